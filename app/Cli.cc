@@ -1,0 +1,55 @@
+#include "Cli.hh"
+
+#include <algorithm>
+#include <cstdlib>
+
+#include "util/Error.hh"
+
+namespace aproscal {
+
+Args::Args(int argc, char **argv, int first, const std::vector<std::string> &known,
+           const std::vector<std::string> &flags, const std::string &usage)
+    : usage_(usage) {
+  for (int i = first; i < argc; ++i) {
+    std::string a = argv[i];
+    if (a.rfind("--", 0) != 0)
+      throw Error("unexpected argument '" + a + "'\nusage: " + usage_);
+    std::string name = a.substr(2);
+    bool is_flag = std::find(flags.begin(), flags.end(), name) != flags.end();
+    if (!is_flag && std::find(known.begin(), known.end(), name) == known.end())
+      throw Error("unknown option '" + a + "'\nusage: " + usage_);
+    if (is_flag) {
+      values_[name] = "1";
+    } else {
+      if (i + 1 >= argc) throw Error("option '" + a + "' needs a value\nusage: " + usage_);
+      values_[name] = argv[++i];
+    }
+  }
+}
+
+std::string Args::get(const std::string &name, const std::string &fallback) const {
+  auto it = values_.find(name);
+  return it == values_.end() ? fallback : it->second;
+}
+
+std::string Args::require(const std::string &name) const {
+  auto it = values_.find(name);
+  if (it == values_.end()) throw Error("option --" + name + " is required\nusage: " + usage_);
+  return it->second;
+}
+
+double Args::number(const std::string &name, double fallback) const {
+  auto it = values_.find(name);
+  if (it == values_.end()) return fallback;
+  char *end = nullptr;
+  double v = std::strtod(it->second.c_str(), &end);
+  if (end == it->second.c_str() || *end)
+    throw Error("option --" + name + " needs a number, not '" + it->second + "'");
+  return v;
+}
+
+int Args::integer(const std::string &name, int fallback) const {
+  return static_cast<int>(number(name, fallback));
+}
+
+}  // namespace aproscal

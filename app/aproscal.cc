@@ -1,0 +1,80 @@
+// aproscal: the command line. Each subcommand reads its options and calls
+// the library; no measurement or formatting logic lives here.
+#include <cstdio>
+#include <functional>
+#include <iostream>
+#include <map>
+#include <string>
+
+#include "Cli.hh"
+#include "char/Characterizer.hh"
+#include "liberty/LibertyReader.hh"
+#include "report/Compare.hh"
+#include "util/Error.hh"
+#include "util/Files.hh"
+
+namespace aproscal {
+namespace {
+
+int cmdCharacterize(int argc, char **argv) {
+  Args a(argc, argv, 2, {"corner", "out", "netlist", "cells", "rows-per-deck"}, {"no-checks"},
+         "aproscal characterize [--corner tt_025C_1v80] [--out out/tt] "
+         "[--netlist FILE.spice] [--no-checks]");
+  CharacterizeOptions opt;
+  opt.corner = a.get("corner", opt.corner);
+  opt.out_dir = a.get("out", "out/" + opt.corner.substr(0, 2));
+  if (a.has("netlist")) {
+    opt.netlist_path = a.get("netlist");
+    opt.netlist_kind = "extracted";
+  }
+  opt.rows_per_deck = a.integer("rows-per-deck", opt.rows_per_deck);
+  opt.constraints = !a.has("no-checks");
+  CharacterizeResult r = characterize(opt);
+  std::printf("wrote %s (%.1f s)\n", r.lib_path.c_str(), r.summary["wall_s"].number());
+  return 0;
+}
+
+int cmdCompare(int argc, char **argv) {
+  Args a(argc, argv, 2, {"lib", "reference", "json", "md"}, {},
+         "aproscal compare --lib OURS.lib --reference KIT.lib [--json F] [--md F.md]");
+  std::string ours_path = a.require("lib"), ref_path = a.require("reference");
+  Library ours = readLiberty(ours_path);
+  std::set<std::string> cells;
+  for (const Cell &c : ours.cells) cells.insert(c.name);
+  Library ref = readLiberty(ref_path, cells);
+  Comparison c = compareLibraries(ours, ref);
+  if (a.has("json")) writeJsonFile(a.get("json"), comparisonJson(c, ours_path, ref_path));
+  if (a.has("md"))
+    writeFileAtomic(a.get("md"), comparisonMarkdown(c, "Characterized " + ours.name +
+                                                           " against " + ref.name));
+  std::printf("median_rel_err %.4f over %zu delay tables (worst point %.4f)\n",
+              c.median_rel_err, c.tables.size(), c.max_rel_err);
+  return 0;
+}
+
+void usage() {
+  std::fprintf(stderr,
+               "usage: aproscal <command> [options]\n"
+               "commands:\n"
+               "  characterize  measure every arc of the lpflow cells with ngspice, write Liberty\n"
+               "  compare       compare a Liberty with the kit's, table by table\n");
+}
+
+}  // namespace
+}  // namespace aproscal
+
+int main(int argc, char **argv) {
+  using namespace aproscal;
+  std::map<std::string, std::function<int(int, char **)>> cmds = {
+      {"characterize", cmdCharacterize}, {"compare", cmdCompare}};
+  if (argc < 2 || !cmds.count(argv[1])) {
+    usage();
+    return 2;
+  }
+  try {
+    return cmds[argv[1]](argc, argv);
+  } catch (const std::exception &e) {
+    std::fprintf(stderr, "aproscal %s: error: %s\n", argv[1], e.what());
+    return 1;
+  }
+}

@@ -1,0 +1,57 @@
+* aproscal: one combinational timing arc of one cell over a list of
+* (input slew, output load) points.
+*
+* Per point the input under test ramps up at t1, holds until the output has
+* settled (t3), ramps down and holds again until t5. The ramp's full-swing
+* time comes from the library's slew thresholds and derate (computed by the
+* caller into the PWL). Side inputs sit at the state that sensitizes the arc.
+*
+* Named measures per point (edge 1 = input rising, edge 2 = input falling):
+*   d1, d2      input 50 % to output 50 %            (cell_rise / cell_fall)
+*   s1, s2      output lower to upper slew threshold (rise/fall_transition)
+*   v1, v2      output voltage at the end of each window (settling check)
+*   qin1, qin2  charge into the input pin over each input ramp (pin
+*               capacitance: charge / supply)
+*   q_<rail>_1, q_<rail>_2   charge from each supply per edge (internal power)
+
+.param vin={{vin}} vout={{vout}}
+.include "{{models}}"
+.include "{{netlist}}"
+.option scale=1e-6
+.option chgtol={{chgtol}} reltol={{reltol}} trtol={{trtol}}
+.temp {{temp}}
+
+* Supplies, one source per pg_pin so each rail's current is its own.
+*@for r in rails
+V{{r.name}} {{r.node}} 0 {{r.volts}}
+*@end
+* Side inputs.
+*@for s in sides
+V{{s.name}} {{s.node}} 0 {{s.volts}}
+*@end
+VIN in 0 PWL(0 0 1n 0)
+XDUT {{ports}} {{cell}}
+CLOAD out 0 1f
+
+.control
+*@for p in points
+alter @vin[pwl] = [ {{p.pwl}} ]
+alter cload = {{p.load}}
+tran {{tstep}} {{p.tstop}}
+echo "@point {{p.k}}"
+meas tran d1 trig v(in) val={{vin_th1}} rise=1 targ v(out) val={{vout_th1}} {{out1}}=1
+meas tran s1 trig v(out) val={{s1_from}} {{out1}}=1 targ v(out) val={{s1_to}} {{out1}}=1
+meas tran d2 trig v(in) val={{vin_th2}} fall=1 targ v(out) val={{vout_th2}} {{out2}}=1
+meas tran s2 trig v(out) val={{s2_from}} {{out2}}=1 targ v(out) val={{s2_to}} {{out2}}=1
+meas tran v1 find v(out) at={{p.t3}}
+meas tran v2 find v(out) at={{p.t5}}
+meas tran qin1 integ i(vin) from={{p.t1}} to={{p.tin1}}
+meas tran qin2 integ i(vin) from={{p.t3}} to={{p.tin2}}
+*@for r in rails
+meas tran q_{{r.name}}_1 integ i(v{{r.name}}) from={{p.t1}} to={{p.t3}}
+meas tran q_{{r.name}}_2 integ i(v{{r.name}}) from={{p.t3}} to={{p.t5}}
+*@end
+destroy all
+*@end
+.endc
+.end

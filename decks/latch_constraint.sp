@@ -1,0 +1,38 @@
+* aproscal: candidate points of a latch timing check (setup, hold, minimum
+* pulse width): data and enable waveforms per point come from the caller's
+* search; the caller judges pass or fail from the measures.
+*
+* Named measures per point:
+*   qend        Q at the end of the run
+*   qmax, qmin  Q's extremes after the closing edge (hold glitch check)
+*   dq          data 50 % to Q 50 % (the data-to-output delay under test)
+
+.param vin={{vin}} vout={{vout}}
+.include "{{models}}"
+.include "{{netlist}}"
+.option scale=1e-6
+.option chgtol={{chgtol}} reltol={{reltol}} trtol={{trtol}}
+.temp {{temp}}
+
+*@for r in rails
+V{{r.name}} {{r.node}} 0 {{r.volts}}
+*@end
+VD d 0 PWL(0 0 1n 0)
+VEN en 0 PWL(0 0 1n 0)
+XDUT {{ports}} {{cell}}
+CLOAD out 0 {{load}}
+
+.control
+*@for p in points
+alter @vd[pwl] = [ {{p.pwl_d}} ]
+alter @ven[pwl] = [ {{p.pwl_en}} ]
+tran {{tstep}} {{p.tstop}}
+echo "@point {{p.k}}"
+meas tran qend find v(out) at={{p.tend}}
+meas tran qmax max v(out) from={{p.tclose}} to={{p.tend}}
+meas tran qmin min v(out) from={{p.tclose}} to={{p.tend}}
+meas tran dq trig v(d) val={{vin_mid}} {{d_edge}}=1 targ v(out) val={{vout_mid}} {{q_edge}}=1
+destroy all
+*@end
+.endc
+.end

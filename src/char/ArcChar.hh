@@ -1,0 +1,45 @@
+// Delay, transition, internal energy and pin charge of one delay arc over a
+// grid of (input slew, output load) points: deck generation and reading.
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "char/Arcs.hh"
+#include "char/Bench.hh"
+#include "spice/MeasureParser.hh"
+
+namespace aproscal {
+
+// One output edge at one grid point.
+struct EdgeMeasure {
+  double delay = 0.0;       // s, input threshold to output threshold
+  double transition = 0.0;  // s, library transition (derated)
+  double input_charge = 0.0;  // C into the related pin over its ramp (combinational)
+  std::map<std::string, double> rail_energy;  // J per pg_pin over the window
+  double window = 0.0;      // s
+};
+
+struct ArcGridResult {
+  std::string cell;
+  DerivedArc arc;
+  std::vector<double> slews, loads;  // index_1, index_2
+  std::vector<EdgeMeasure> out_rise, out_fall;  // row-major slews x loads
+  bool input_rises_for_out_rise = true;  // edge of the related pin
+};
+
+// Builds the decks for one arc: `rows_per_deck` slew rows in each.
+std::vector<SpiceJob> arcJobs(Bench &bench, const Cell &cell, const DerivedArc &arc,
+                              const std::vector<double> &slews,
+                              const std::vector<double> &loads, int rows_per_deck);
+
+// Reads an arc's results from its decks' logs (in arcJobs order). Throws,
+// naming deck, cell, arc and point, on any failed or missing measure or an
+// output that did not settle.
+ArcGridResult readArcResults(Bench &bench, const Cell &cell, const DerivedArc &arc,
+                             const std::vector<double> &slews,
+                             const std::vector<double> &loads,
+                             const std::vector<SpiceResult> &results);
+
+}  // namespace aproscal

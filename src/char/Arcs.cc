@@ -1,0 +1,285 @@
+#include "char/Arcs.hh"
+
+#include <algorithm>
+#include <set>
+
+#include "liberty/FuncExpr.hh"
+#include "util/Error.hh"
+
+namespace aproscal {
+
+bool DerivedArc::isDelay() const {
+  return timing_type == "combinational" || timing_type == "rising_edge" ||
+         timing_type == "falling_edge";
+}
+
+std::string DerivedArc::id() const {
+  TimingArc t;
+  t.related_pin = related_pin;
+  t.timing_type = timing_type;
+  t.when = when;
+  return t.id(pin);
+}
+
+namespace {
+
+using Assign = std::map<std::string, bool>;
+
+// Every assignment of `vars`.
+std::vector<Assign> allAssignments(const std::vector<std::string> &vars) {
+  std::vector<Assign> out;
+  size_t n = vars.size();
+  for (size_t bits = 0; bits < (size_t{1} << n); ++bits) {
+    Assign a;
+    for (size_t i = 0; i < n; ++i) a[vars[i]] = (bits >> (n - 1 - i)) & 1;
+    out.push_back(a);
+  }
+  return out;
+}
+
+std::vector<std::string> inputNames(const Cell &cell) {
+  std::vector<std::string> out;
+  for (const Pin *p : cell.inputs()) out.push_back(p->name);
+  return out;
+}
+
+std::string where(const Cell &cell, const std::string &pin) {
+  return "cell " + cell.name + " pin " + pin;
+}
+
+void combinationalArcs(const Cell &cell, const Pin &out, const FuncExpr &f,
+                       std::vector<DerivedArc> &arcs) {
+  std::vector<std::string> vars = f.variables();
+  for (const std::string &x : inputNames(cell)) {
+    if (std::find(vars.begin(), vars.end(), x) == vars.end()) continue;
+    std::vector<std::string> others;
+    for (const std::string &v : vars)
+      if (v != x) others.push_back(v);
+    std::vector<Assign> sens;
+    bool pos = false, neg = false;
+    for (Assign s : allAssignments(others)) {
+      s[x] = false;
+      bool f0 = f.eval(s);
+      s[x] = true;
+      bool f1 = f.eval(s);
+      if (f0 == f1) continue;
+      s.erase(x);
+      sens.push_back(s);
+      (f1 ? pos : neg) = true;
+    }
+    std::string sense = pos && neg ? "non_unate" : pos ? "positive_unate" : "negative_unate";
+    for (const Assign &s : sens) {
+      DerivedArc a;
+      a.pin = out.name;
+      a.related_pin = x;
+      a.timing_sense = sense;
+      a.timing_type = "combinational";
+      a.side = s;
+      if (sens.size() > 1) a.when = whenString(others, s);
+      arcs.push_back(a);
+    }
+  }
+}
+
+// True when `expr` is true for `pin` high with every other variable chosen to
+// make it so, i.e. the enable is active-high in `pin`.
+bool activeHigh(const FuncExpr &expr, const std::string &pin) {
+  std::vector<std::string> others;
+  for (const std::string &v : expr.variables())
+    if (v != pin) others.push_back(v);
+  for (Assign s : allAssignments(others)) {
+    s[pin] = true;
+    bool on_high = expr.eval(s);
+    s[pin] = false;
+    if (on_high && !expr.eval(s)) return true;
+  }
+  return false;
+}
+
+void latchArcs(const Cell &cell, const Pin &out, std::vector<DerivedArc> &arcs) {
+  const Latch &l = *cell.latch;
+  FuncExpr data = FuncExpr::parse(l.data_in, where(cell, "latch data_in"));
+  FuncExpr enable = FuncExpr::parse(l.enable, where(cell, "latch enable"));
+  if (enable.variables().size() != 1)
+    throw Error(where(cell, out.name) + ": latch enable '" + l.enable +
+                "' must name one pin; extend deriveArcs for gated enables");
+  std::string en = enable.variables().front();
+  bool high = activeHigh(enable, en);
+  for (const std::string &d : data.variables()) {
+    DerivedArc a;
+    a.pin = out.name;
+    a.related_pin = d;
+    a.timing_type = "combinational";
+    Assign s{{d, true}};
+    a.timing_sense = data.eval(s) ? "positive_unate" : "negative_unate";
+    a.side[en] = high;
+    arcs.push_back(a);
+  }
+  DerivedArc e;
+  e.pin = out.name;
+  e.related_pin = en;
+  e.timing_type = high ? "rising_edge" : "falling_edge";
+  e.timing_sense = "non_unate";
+  arcs.push_back(e);
+  std::string close = high ? "falling" : "rising";
+  for (const std::string &d : data.variables())
+    for (const char *kind : {"setup_", "hold_"}) {
+      DerivedArc c;
+      c.pin = d;
+      c.related_pin = en;
+      c.timing_type = kind + close;
+      arcs.push_back(c);
+    }
+  DerivedArc mpw;
+  mpw.pin = en;
+  mpw.related_pin = en;
+  mpw.timing_type = "min_pulse_width";
+  mpw.related_output_pin = out.name;
+  arcs.push_back(mpw);
+}
+
+bool usesLatchState(const Cell &cell, const FuncExpr &f) {
+  if (!cell.latch) return false;
+  for (const std::string &v : f.variables())
+    if (v == cell.latch->state || v == cell.latch->state_n) return true;
+  return false;
+}
+
+}  // namespace
+
+std::vector<DerivedArc> deriveArcs(const Cell &cell) {
+  std::vector<DerivedArc> arcs;
+  for (const Pin *out : cell.outputs()) {
+    if (out->function.empty())
+      throw Error(where(cell, out->name) +
+                  ": output has no function; the reference Liberty must give one");
+    FuncExpr f = FuncExpr::parse(out->function, where(cell, out->name));
+    if (usesLatchState(cell, f)) {
+      if (f.variables().size() != 1 || f.variables()[0] != cell.latch->state)
+        throw Error(where(cell, out->name) + ": function '" + out->function +
+                    "' mixes latch state and inputs; extend deriveArcs");
+      latchArcs(cell, *out, arcs);
+    } else {
+      combinationalArcs(cell, *out, f, arcs);
+    }
+  }
+  return arcs;
+}
+
+std::vector<Assign> leakageStates(const Cell &cell) {
+  std::vector<std::string> vars = inputNames(cell);
+  std::string q;
+  std::unique_ptr<FuncExpr> data, enable;
+  if (cell.latch) {
+    q = cell.outputs().at(0)->name;
+    vars.push_back(q);
+    data = std::make_unique<FuncExpr>(FuncExpr::parse(cell.latch->data_in, where(cell, "data_in")));
+    enable = std::make_unique<FuncExpr>(FuncExpr::parse(cell.latch->enable, where(cell, "enable")));
+  }
+  std::vector<Assign> out;
+  for (const Assign &a : allAssignments(vars)) {
+    if (cell.latch && enable->eval(a) && data->eval(a) != a.at(q)) continue;
+    out.push_back(a);
+  }
+  return out;
+}
+
+bool quietState(const Cell &cell, const std::string &pin, Assign *side) {
+  side->clear();
+  std::vector<std::string> others;
+  for (const std::string &n : inputNames(cell))
+    if (n != pin) others.push_back(n);
+  if (cell.latch) {
+    FuncExpr enable = FuncExpr::parse(cell.latch->enable, where(cell, "enable"));
+    FuncExpr data = FuncExpr::parse(cell.latch->data_in, where(cell, "data_in"));
+    std::string en = enable.variables().front();
+    if (pin == en) {
+      // Enable toggles while data equals the stored value: low data, so the
+      // latch holds what it passes.
+      for (const std::string &d : data.variables()) (*side)[d] = false;
+    } else {
+      (*side)[en] = !activeHigh(enable, en);
+    }
+    return true;
+  }
+  for (Assign s : allAssignments(others)) {
+    bool quiet = true;
+    for (const Pin *out : cell.outputs()) {
+      FuncExpr f = FuncExpr::parse(out->function, where(cell, out->name));
+      s[pin] = false;
+      bool f0 = f.eval(s);
+      s[pin] = true;
+      quiet = quiet && f0 == f.eval(s);
+    }
+    if (quiet) {
+      s.erase(pin);
+      *side = s;
+      return true;
+    }
+  }
+  return false;
+}
+
+bool arcOutput(const Cell &cell, const DerivedArc &arc, bool input_high) {
+  const Pin *out = cell.pin(arc.pin);
+  if (!out) throw Error("cell " + cell.name + " has no pin " + arc.pin);
+  Assign s = arc.side;
+  s[arc.related_pin] = input_high;
+  FuncExpr f = FuncExpr::parse(out->function, where(cell, out->name));
+  if (usesLatchState(cell, f)) {
+    bool d = FuncExpr::parse(cell.latch->data_in, where(cell, "data_in")).eval(s);
+    s[cell.latch->state] = d;
+    s[cell.latch->state_n] = !d;
+  }
+  return f.eval(s);
+}
+
+namespace {
+
+bool sameWhen(const std::string &a, const std::string &b) {
+  if (a.empty() || b.empty()) return a.empty() && b.empty();
+  FuncExpr fa = FuncExpr::parse(a, "when"), fb = FuncExpr::parse(b, "when");
+  std::vector<std::string> vars = fa.variables();
+  for (const std::string &v : fb.variables())
+    if (std::find(vars.begin(), vars.end(), v) == vars.end()) vars.push_back(v);
+  for (const Assign &s : allAssignments(vars))
+    if (fa.eval(s) != fb.eval(s)) return false;
+  return true;
+}
+
+std::string key(const std::string &pin, const std::string &rel,
+                const std::string &type, const std::string &sense) {
+  return pin + " " + rel + " " + type + " " + sense;
+}
+
+}  // namespace
+
+std::vector<std::string> diffArcLists(const std::vector<DerivedArc> &derived,
+                                      const Cell &reference) {
+  struct Ref { std::string key, when, id; bool used = false; };
+  std::vector<Ref> refs;
+  for (const Pin &p : reference.pins)
+    for (const TimingArc &t : p.timing)
+      refs.push_back({key(p.name, t.related_pin, t.timing_type, t.timing_sense),
+                      t.when, t.id(p.name)});
+  std::vector<std::string> diffs;
+  for (const DerivedArc &a : derived) {
+    std::string k = key(a.pin, a.related_pin, a.timing_type, a.timing_sense);
+    bool found = false;
+    for (Ref &r : refs)
+      if (!r.used && r.key == k && sameWhen(r.when, a.when)) {
+        r.used = found = true;
+        break;
+      }
+    if (!found)
+      diffs.push_back(reference.name + ": derived arc " + a.id() + " (" +
+                      a.timing_sense + ") is not in the reference");
+  }
+  for (const Ref &r : refs)
+    if (!r.used)
+      diffs.push_back(reference.name + ": reference arc " + r.id +
+                      " was not derived from the function strings");
+  return diffs;
+}
+
+}  // namespace aproscal

@@ -1,0 +1,54 @@
+// Timing arcs, leakage states and quiet states derived from a cell's
+// function strings by Boolean evaluation.
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "liberty/Library.hh"
+
+namespace aproscal {
+
+// One arc to characterize.
+struct DerivedArc {
+  std::string pin;          // output pin (delay arcs) or constrained pin
+  std::string related_pin;  // switching input, or the latch enable
+  std::string timing_type;  // combinational, rising_edge, setup_falling, ...
+  std::string timing_sense; // empty for constraints
+  std::string when;         // empty when one state sensitizes the arc
+  std::map<std::string, bool> side;  // values of the other inputs
+  std::string related_output_pin;    // min_pulse_width
+
+  bool isDelay() const;
+  // Same text as TimingArc::id.
+  std::string id() const;
+};
+
+// All arcs of a cell: combinational arcs for each output and each input that
+// can change it; for a latch (cell.latch set) D->Q combinational with the
+// enable active, enable->Q edge arc, setup/hold on the closing edge of D
+// against the enable, and min_pulse_width on the enable. Throws on a
+// function the derivation cannot handle.
+std::vector<DerivedArc> deriveArcs(const Cell &cell);
+
+// Input states for leakage_power, each a full assignment of inputs and, for a
+// latch, its output; latch states that the function forbids are left out.
+std::vector<std::map<std::string, bool>> leakageStates(const Cell &cell);
+
+// A state of the other inputs in which toggling `pin` changes no output, for
+// input-pin internal power; empty map and false when none exists.
+bool quietState(const Cell &cell, const std::string &pin,
+                std::map<std::string, bool> *side);
+
+// Output value of a combinational arc with its related pin at `input_high`
+// and the other inputs at the arc's side state (a transparent latch passes
+// its data_in expression).
+bool arcOutput(const Cell &cell, const DerivedArc &arc, bool input_high);
+
+// Compares two arc lists by (pin, related_pin, timing_type, timing_sense,
+// when). Returns one line per difference, empty when equal.
+std::vector<std::string> diffArcLists(const std::vector<DerivedArc> &derived,
+                                      const Cell &reference);
+
+}  // namespace aproscal

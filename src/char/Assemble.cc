@@ -1,0 +1,138 @@
+#include "char/Assemble.hh"
+
+#include <algorithm>
+
+#include "liberty/FuncExpr.hh"
+
+namespace aproscal {
+
+namespace {
+
+Table gridTable(const ArcGridResult &r, const std::string &template_name,
+                const std::vector<EdgeMeasure> &edges, double EdgeMeasure::*field) {
+  Table t;
+  t.template_name = template_name;
+  t.index_1 = r.slews;
+  t.index_2 = r.loads;
+  for (const EdgeMeasure &m : edges) t.values.push_back(m.*field);
+  return t;
+}
+
+bool isPowerType(const std::string &pg_type) {
+  return pg_type == "primary_power" || pg_type == "backup_power" ||
+         pg_type == "internal_power";
+}
+
+double railSum(const std::map<std::string, double> &energy,
+               const std::vector<std::string> &pins) {
+  double e = 0.0;
+  for (const std::string &p : pins) {
+    auto it = energy.find(p);
+    if (it != energy.end()) e += it->second;
+  }
+  return e;
+}
+
+}  // namespace
+
+TimingArc timingFromResult(const ArcGridResult &r, const std::string &template_name) {
+  TimingArc t;
+  t.related_pin = r.arc.related_pin;
+  t.timing_type = r.arc.timing_type;
+  t.timing_sense = r.arc.timing_sense;
+  t.when = r.arc.when;
+  t.setTable("cell_rise", gridTable(r, template_name, r.out_rise, &EdgeMeasure::delay));
+  t.setTable("rise_transition", gridTable(r, template_name, r.out_rise, &EdgeMeasure::transition));
+  t.setTable("cell_fall", gridTable(r, template_name, r.out_fall, &EdgeMeasure::delay));
+  t.setTable("fall_transition", gridTable(r, template_name, r.out_fall, &EdgeMeasure::transition));
+  return t;
+}
+
+std::vector<std::pair<std::string, std::vector<std::string>>> powerRails(const Cell &cell) {
+  std::vector<std::pair<std::string, std::vector<std::string>>> rails;
+  for (const PgPin &pg : cell.pg_pins) {
+    if (!isPowerType(pg.pg_type)) continue;
+    std::vector<std::string> pins{pg.name};
+    if (!pg.related_bias_pin.empty()) pins.push_back(pg.related_bias_pin);
+    rails.emplace_back(pg.name, pins);
+  }
+  return rails;
+}
+
+std::vector<InternalPower> outputPowerFromResult(const Cell &cell, const ArcGridResult &r,
+                                                 const std::string &template_name,
+                                                 double vout) {
+  const Pin *out = cell.pin(r.arc.pin);
+  std::vector<InternalPower> groups;
+  for (const auto &rail : powerRails(cell)) {
+    InternalPower p;
+    p.related_pin = r.arc.related_pin;
+    p.related_pg_pin = rail.first;
+    p.when = r.arc.when;
+    bool load_rail = out && out->related_power_pin == rail.first;
+    for (int e = 0; e < 2; ++e) {
+      const std::vector<EdgeMeasure> &edges = e == 0 ? r.out_rise : r.out_fall;
+      Table t;
+      t.template_name = template_name;
+      t.index_1 = r.slews;
+      t.index_2 = r.loads;
+      for (size_t k = 0; k < edges.size(); ++k) {
+        double c = r.loads[k % r.loads.size()];
+        double energy = railSum(edges[k].rail_energy, rail.second);
+        if (load_rail) energy -= 0.5 * c * vout * vout;
+        t.values.push_back(energy);
+      }
+      (e == 0 ? p.rise_power : p.fall_power) = t;
+    }
+    groups.push_back(p);
+  }
+  return groups;
+}
+
+std::vector<InternalPower> inputPowerFromResult(const Cell &cell, const InputPinResult &r,
+                                                const std::string &template_name) {
+  std::vector<std::string> order;
+  for (const Pin *p : cell.inputs())
+    if (p->name != r.pin) order.push_back(p->name);
+  std::vector<InternalPower> groups;
+  for (const auto &rail : powerRails(cell)) {
+    InternalPower p;
+    p.related_pg_pin = rail.first;
+    p.when = whenString(order, r.side);
+    for (int e = 0; e < 2; ++e) {
+      Table t;
+      t.template_name = template_name;
+      t.index_1 = r.slews;
+      for (const InputEdgeMeasure &m : e == 0 ? r.rise : r.fall)
+        t.values.push_back(railSum(m.rail_energy, rail.second));
+      (e == 0 ? p.rise_power : p.fall_power) = t;
+    }
+    groups.push_back(p);
+  }
+  return groups;
+}
+
+void setLeakage(Cell &cell, const std::vector<LeakageResult> &results) {
+  cell.leakage_power.clear();
+  double sum = 0.0;
+  for (const LeakageResult &r : results) {
+    LeakagePower lp;
+    lp.when = r.when;
+    lp.value = r.total;
+    cell.leakage_power.push_back(lp);
+    sum += r.total;
+  }
+  if (!results.empty()) cell.cell_leakage_power = sum / static_cast<double>(results.size());
+}
+
+TimingArc constraintFromResult(const ConstraintTables &c) {
+  TimingArc t;
+  t.related_pin = c.arc.related_pin;
+  t.timing_type = c.arc.timing_type;
+  t.related_output_pin = c.arc.related_output_pin;
+  t.setTable("rise_constraint", c.rise);
+  if (!c.fall.empty()) t.setTable("fall_constraint", c.fall);
+  return t;
+}
+
+}  // namespace aproscal

@@ -1,0 +1,128 @@
+#include "char/Bench.hh"
+
+#include <cctype>
+#include <cstdlib>
+#include <filesystem>
+#include <regex>
+#include <unistd.h>
+
+#include "util/Error.hh"
+#include "util/Files.hh"
+
+namespace aproscal {
+
+namespace fs = std::filesystem;
+
+ToolPaths ToolPaths::locate() {
+  ToolPaths p;
+  std::error_code ec;
+  fs::path exe = fs::read_symlink("/proc/self/exe", ec);
+  fs::path build = ec ? fs::current_path() / "build" : exe.parent_path();
+  // Tests run from build/tests; the executable lives in build/.
+  if (build.filename() == "tests") build = build.parent_path();
+  p.decks_dir = envOr("APROSCAL_DECKS", (build.parent_path() / "decks").string());
+  p.models_dir = envOr("APROSCAL_MODELS", (build / "models").string());
+  return p;
+}
+
+std::string ToolPaths::modelInclude(const std::string &section) const {
+  std::string path = models_dir + "/" + section + ".inc";
+  if (!fs::exists(path))
+    throw Error("model include '" + path + "' is missing; run scripts/setup "
+                "(it writes one file per section of sky130.lib.spice)");
+  return path;
+}
+
+std::string ToolPaths::spiceinit() const { return decks_dir + "/spiceinit"; }
+
+std::string KitPaths::libDir() const {
+  return pdk_root + "/sky130A/libs.ref/sky130_fd_sc_hd/lib";
+}
+std::string KitPaths::spice() const {
+  return pdk_root + "/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice";
+}
+std::string KitPaths::lef() const {
+  return pdk_root + "/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef";
+}
+
+Corner Corner::resolve(const std::string &name, const std::string &pdk_root) {
+  static const std::regex re(R"(^([a-z]+)_(n?)([0-9]+)C_([0-9])v([0-9]+)$)");
+  std::smatch m;
+  if (!std::regex_match(name, m, re))
+    throw Error("corner '" + name + "' is not of the form tt_025C_1v80 "
+                "(process_temperatureC_voltage); check --corner");
+  Corner c;
+  c.name = name;
+  c.section = m[1];
+  c.temperature = std::atof(m[3].str().c_str()) * (m[2] == "n" ? -1.0 : 1.0);
+  KitPaths kit{pdk_root};
+  std::string lib = kit.libDir() + "/sky130_fd_sc_hd__" + name + ".lib";
+  if (fs::exists(lib)) c.kit_lib = lib;
+  return c;
+}
+
+Bench::Bench(ToolPaths tools, Corner corner, Accuracy acc, std::string netlist_path,
+             std::string work_dir, const Library &conventions)
+    : tools_(std::move(tools)), corner_(std::move(corner)), acc_(acc),
+      netlist_path_(std::move(netlist_path)), work_dir_(std::move(work_dir)),
+      conv_(conventions), thr_(Thresholds::fromLibrary(conventions)) {
+  makeDirs(work_dir_ + "/cells");
+}
+
+const CellNetlist &Bench::netlist(const std::string &cell) {
+  auto it = netlists_.find(cell);
+  if (it != netlists_.end()) return it->second;
+  CellNetlist n = readCellNetlist(netlist_path_, cell);
+  writeFileAtomic(work_dir_ + "/cells/" + cell + ".sp", n.text);
+  return netlists_.emplace(cell, std::move(n)).first->second;
+}
+
+std::string Bench::netlistFile(const std::string &cell) {
+  netlist(cell);
+  return fs::absolute(work_dir_ + "/cells/" + cell + ".sp").string();
+}
+
+double Bench::pgVoltage(const Cell &cell, const std::string &pg_pin) const {
+  const PgPin *pg = cell.pgPin(pg_pin);
+  if (!pg)
+    throw Error("cell " + cell.name + ": pg_pin '" + pg_pin +
+                "' is not defined; check related_power_pin in the reference");
+  return conv_.voltage(pg->voltage_name);
+}
+
+double Bench::pinVoltage(const Cell &cell, const Pin &pin) const {
+  return pgVoltage(cell, pin.related_power_pin);
+}
+
+std::string Bench::railNode(const std::string &pg_pin) {
+  std::string s;
+  for (char c : pg_pin) s += static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  return s;
+}
+
+DeckValues Bench::commonValues(const Cell &cell) {
+  DeckValues v;
+  v.set("models", tools_.modelInclude(corner_.section));
+  v.set("netlist", netlistFile(cell.name));
+  v.set("cell", cell.name);
+  v.set("chgtol", acc_.chgtol).set("reltol", acc_.reltol).set("trtol", acc_.trtol);
+  v.set("tstep", acc_.tstep);
+  v.set("temp", corner_.temperature);
+  std::vector<DeckRecord> rails;
+  for (const PgPin &pg : cell.pg_pins)
+    rails.push_back({{"name", railNode(pg.name)},
+                     {"node", railNode(pg.name)},
+                     {"volts", spiceNumber(conv_.voltage(pg.voltage_name))}});
+  v.setList("rails", rails);
+  return v;
+}
+
+DeckTemplate Bench::deck(const std::string &name) const {
+  return DeckTemplate(tools_.decks_dir, name);
+}
+
+NgspiceRunner Bench::runner(const std::string &sub_dir) const {
+  return NgspiceRunner(work_dir_ + "/" + sub_dir, tools_.spiceinit());
+}
+
+}  // namespace aproscal

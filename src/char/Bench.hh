@@ -1,0 +1,98 @@
+// Everything a characterization deck needs about the process, the corner,
+// the cell and the library conventions, in one place.
+#pragma once
+
+#include <map>
+#include <memory>
+#include <string>
+#include <vector>
+
+#include "char/CellNetlist.hh"
+#include "char/Stimulus.hh"
+#include "liberty/Library.hh"
+#include "spice/DeckTemplate.hh"
+#include "spice/NgspiceRunner.hh"
+
+namespace aproscal {
+
+// Where the tool's own files are: decks/, build/models/.
+struct ToolPaths {
+  std::string decks_dir;
+  std::string models_dir;  // <section>.inc files and .spiceinit from setup
+  // Finds them from the executable's location (build/aproscal ->
+  // ../decks, build/models), overridable by APROSCAL_DECKS and
+  // APROSCAL_MODELS.
+  static ToolPaths locate();
+  // build/models/<section>.inc; throws "run scripts/setup" when missing.
+  std::string modelInclude(const std::string &section) const;
+  std::string spiceinit() const;
+};
+
+// A process corner as the kit's Liberty file for it states it.
+struct Corner {
+  std::string name;     // tt_025C_1v80
+  std::string section;  // model section of sky130.lib.spice: tt, ss, ff, ...
+  double temperature = 25.0;
+  std::string kit_lib;  // path of the kit's Liberty for this corner, or ""
+
+  // Resolves a corner name against $PDK_ROOT; throws naming the files it
+  // looked for when the corner is unknown.
+  static Corner resolve(const std::string &name, const std::string &pdk_root);
+};
+
+// Simulator accuracy for every transient deck.
+struct Accuracy {
+  double chgtol = 1e-16, reltol = 1e-5, trtol = 1.0;
+  double tstep = 100e-12;  // also the largest internal step
+};
+
+// Paths of the kit's files for sky130_fd_sc_hd.
+struct KitPaths {
+  std::string pdk_root;
+  std::string libDir() const;
+  std::string spice() const;  // schematic netlists
+  std::string lef() const;
+};
+
+class Bench {
+public:
+  Bench(ToolPaths tools, Corner corner, Accuracy acc, std::string netlist_path,
+        std::string work_dir, const Library &conventions);
+
+  const Corner &corner() const { return corner_; }
+  const Accuracy &accuracy() const { return acc_; }
+  const Thresholds &thresholds() const { return thr_; }
+  const Library &conventions() const { return conv_; }
+  const ToolPaths &tools() const { return tools_; }
+  const std::string &workDir() const { return work_dir_; }
+  const std::string &netlistPath() const { return netlist_path_; }
+
+  // The cell's subckt, read once and written to <work>/cells/<cell>.sp.
+  const CellNetlist &netlist(const std::string &cell);
+  std::string netlistFile(const std::string &cell);
+
+  // Voltage of a pin: its related_power_pin's voltage_map value.
+  double pinVoltage(const Cell &cell, const Pin &pin) const;
+  double pgVoltage(const Cell &cell, const std::string &pg_pin) const;
+
+  // Values every deck takes: models, netlist, options, temperature,
+  // supply rails (list `rails`: name, node, volts).
+  DeckValues commonValues(const Cell &cell);
+  // Node of a rail in the decks (lower-case pg_pin name).
+  static std::string railNode(const std::string &pg_pin);
+
+  DeckTemplate deck(const std::string &name) const;
+  NgspiceRunner runner(const std::string &sub_dir) const;
+
+private:
+  ToolPaths tools_;
+  Corner corner_;
+  Accuracy acc_;
+  std::string netlist_path_;
+  std::string work_dir_;
+  const Library &conv_;
+  Thresholds thr_;
+  std::map<std::string, CellNetlist> netlists_;
+};
+
+}  // namespace aproscal

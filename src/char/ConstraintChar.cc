@@ -1,0 +1,291 @@
+#include "char/ConstraintChar.hh"
+
+#include <algorithm>
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+
+#include "liberty/FuncExpr.hh"
+#include "spice/MeasureParser.hh"
+#include "util/Error.hh"
+
+namespace aproscal {
+
+namespace {
+
+constexpr double kDegrade = 0.10;   // the kit's violation_delay_degrade_pct
+constexpr double kLead = 50e-12;
+constexpr int kCandidates = 7;      // interior points per round
+
+double tailWindow(double ramp) { return 300e-12 + 4.0 * ramp + 1e-9; }
+
+struct Stimulus {
+  std::string pwl_d, pwl_en;
+  double tclose = 0.0, tend = 0.0;
+};
+
+// Setup/hold: enable open with old data (Q = old), data moves to new, the
+// enable closes; x is setup (data 50 % before enable 50 %) or hold (data
+// 50 % after enable 50 %).
+Stimulus checkStimulus(CheckKind kind, bool data_rises, double x, double t_close,
+                       double td, double v, bool active_high) {
+  Stimulus s;
+  double on = active_high ? v : 0.0, off = active_high ? 0.0 : v;
+  double f = 0.5;
+  double anchor = kLead + t_close + td + std::fabs(x);
+  double t_em = anchor;
+  double t_dm = kind == CheckKind::Setup ? anchor - x : anchor + x;
+  double d_old = data_rises ? 0.0 : v, d_new = data_rises ? v : 0.0;
+  Pwl en(on), d(d_old);
+  en.rampAt(t_em - f * t_close, off, t_close);
+  d.rampAt(t_dm - f * td, d_new, td);
+  s.tclose = t_em;
+  s.tend = std::max(t_em + t_close, t_dm + td) + tailWindow(std::max(t_close, td));
+  s.pwl_en = en.holdUntil(s.tend).text();
+  s.pwl_d = d.holdUntil(s.tend).text();
+  return s;
+}
+
+// Minimum pulse width: the latch stores old data, data moves to new, then
+// an enable pulse of width x (50 % to 50 %) must pass it.
+Stimulus pulseStimulus(bool data_rises, double x, double t_open, double t_close,
+                       double td, double v, bool active_high) {
+  Stimulus s;
+  double on = active_high ? v : 0.0, off = active_high ? 0.0 : v;
+  double d_old = data_rises ? 0.0 : v, d_new = data_rises ? v : 0.0;
+  Pwl en(on), d(d_old);
+  en.rampAt(kLead, off, t_close);
+  double td0 = kLead + 2 * t_close + 200e-12;
+  d.rampAt(td0, d_new, td);
+  double r0 = td0 + 2 * td + 200e-12;         // enable starts to open
+  double t_pm = r0 + 0.5 * t_open;            // opening 50 %
+  double f0 = t_pm + x - 0.5 * t_close;       // closing ramp starts
+  if (f0 >= r0 + t_open) {
+    en.rampAt(r0, on, t_open).rampAt(f0, off, t_close);
+  } else {
+    // The closing ramp starts before the opening one ends: a triangle.
+    double a = 1.0 / t_open, b = 1.0 / t_close;
+    double t_peak = (r0 * a + 1.0 + f0 * b) / (a + b);
+    double frac = (t_peak - r0) * a;
+    en.rampAt(r0, off + (on - off) * frac, t_peak - r0);
+    en.rampAt(t_peak, off, f0 + t_close - t_peak);
+  }
+  s.tclose = f0 + 0.5 * t_close;
+  s.tend = f0 + t_close + tailWindow(std::max(t_open, t_close));
+  s.pwl_en = en.holdUntil(s.tend).text();
+  s.pwl_d = d.holdUntil(s.tend).text();
+  return s;
+}
+
+struct SearchState {
+  const DerivedArc *arc;
+  CheckKind kind;
+  bool data_rises;
+  size_t i, j;  // en slew index, data slew index
+  Bracket bracket;
+  double dq_open = 0.0;
+  bool done = false;
+};
+
+CheckKind kindOf(const DerivedArc &a) {
+  if (a.timing_type.rfind("setup", 0) == 0) return CheckKind::Setup;
+  if (a.timing_type.rfind("hold", 0) == 0) return CheckKind::Hold;
+  return CheckKind::MinPulseWidth;
+}
+
+// The reference table's grid with every value unset (NaN) until measured.
+Table gridOnly(const Table &t) {
+  Table g = t;
+  std::fill(g.values.begin(), g.values.end(), std::nan(""));
+  return g;
+}
+
+const TimingArc *referenceArc(const Cell &ref, const DerivedArc &a) {
+  const Pin *p = ref.pin(a.pin);
+  if (p)
+    for (const TimingArc &t : p->timing)
+      if (t.related_pin == a.related_pin && t.timing_type == a.timing_type) return &t;
+  throw Error("reference cell " + ref.name + " has no arc " + a.id() +
+              "; the grid for it is unknown");
+}
+
+}  // namespace
+
+bool judgeCheck(CheckKind kind, bool data_rises, const CheckMeasures &m, double vout,
+                double dq_open, double degrade) {
+  double v_new = data_rises ? vout : 0.0, v_old = data_rises ? 0.0 : vout;
+  switch (kind) {
+    case CheckKind::Setup:
+      return std::fabs(m.qend - v_new) < 0.1 * vout && m.has_dq &&
+             m.dq <= (1.0 + degrade) * dq_open;
+    case CheckKind::Hold: {
+      double moved = data_rises ? m.qmax - v_old : v_old - m.qmin;
+      return moved < degrade * vout && std::fabs(m.qend - v_old) < 0.1 * vout;
+    }
+    case CheckKind::MinPulseWidth:
+      return std::fabs(m.qend - v_new) < 0.1 * vout;
+  }
+  return false;
+}
+
+std::vector<ConstraintTables> characterizeConstraints(Bench &bench, const Cell &cell,
+                                                      const Cell &reference,
+                                                      const std::vector<DerivedArc> &arcs,
+                                                      double load, double tol) {
+  if (!cell.latch) return {};
+  const Thresholds &thr = bench.thresholds();
+  FuncExpr enable = FuncExpr::parse(cell.latch->enable, "cell " + cell.name);
+  std::string en = enable.variables().front();
+  bool high = enable.eval({{en, true}});
+  std::string data = FuncExpr::parse(cell.latch->data_in, "cell " + cell.name).variables().front();
+  const Pin *q = cell.outputs().at(0);
+  double v = bench.pinVoltage(cell, *cell.pin(data));
+  double vout = bench.pinVoltage(cell, *q);
+
+  std::vector<ConstraintTables> out;
+  std::vector<SearchState> searches;
+  for (const DerivedArc &a : arcs) {
+    if (a.isDelay()) continue;
+    const TimingArc *ref = referenceArc(reference, a);
+    const Table *grid = ref->table("rise_constraint");
+    if (!grid) throw Error("reference arc " + a.id() + " has no rise_constraint grid");
+    ConstraintTables ct;
+    ct.arc = a;
+    ct.rise = gridOnly(*grid);
+    bool two_edges = kindOf(a) != CheckKind::MinPulseWidth;
+    if (two_edges) {
+      const Table *fg = ref->table("fall_constraint");
+      if (!fg) throw Error("reference arc " + a.id() + " has no fall_constraint grid");
+      ct.fall = gridOnly(*fg);
+    }
+    out.push_back(ct);
+  }
+  for (ConstraintTables &ct : out) {
+    CheckKind kind = kindOf(ct.arc);
+    for (int e = 0; e < (ct.fall.empty() ? 1 : 2); ++e) {
+      Table &t = e == 0 ? ct.rise : ct.fall;
+      for (size_t i = 0; i < t.rows(); ++i)
+        for (size_t j = 0; j < t.cols(); ++j) {
+          double t_close = thr.rampTime(t.index_1[i], !high);
+          double t_open = thr.rampTime(t.index_1[i], high);
+          double td = t.index_2.empty() ? thr.rampTime(t.index_1.front(), e == 0)
+                                        : thr.rampTime(t.index_2[j], e == 0);
+          Bracket b;
+          if (kind == CheckKind::Setup) b = {-(t_close + td) - 0.5e-9, 2 * (t_close + td) + 2e-9};
+          else if (kind == CheckKind::Hold) b = {-(t_close + td) - 1e-9, t_close + td + 1e-9};
+          else b = {1e-12, 2 * (t_open + t_close) + 2e-9};
+          searches.push_back({&ct.arc, kind, e == 0, i, j, b});
+        }
+    }
+  }
+
+  NgspiceRunner runner = bench.runner("constraints");
+  DeckTemplate deck = bench.deck("latch_constraint.sp");
+  std::vector<std::pair<std::string, std::string>> ports;
+  for (const PgPin &pg : cell.pg_pins) ports.emplace_back(pg.name, Bench::railNode(pg.name));
+  ports.emplace_back(data, "d");
+  ports.emplace_back(en, "en");
+  ports.emplace_back(q->name, "out");
+  std::string port_text = instancePorts(bench.netlist(cell.name), ports);
+
+  auto ownerOf = [&](const SearchState &s) -> ConstraintTables & {
+    for (ConstraintTables &ct : out)
+      if (&ct.arc == s.arc) return ct;
+    throw Error("internal: search without table");
+  };
+  auto tableOf = [&](const SearchState &s) -> Table & {
+    ConstraintTables &ct = ownerOf(s);
+    return s.data_rises ? ct.rise : ct.fall;
+  };
+  for (int round = 0;; ++round) {
+    // One deck per search, its candidates as points.
+    std::vector<SpiceJob> jobs;
+    std::vector<std::pair<size_t, std::vector<double>>> plan;
+    for (size_t s = 0; s < searches.size(); ++s) {
+      SearchState &st = searches[s];
+      if (st.done) continue;
+      std::vector<double> xs = interiorPoints(st.bracket, kCandidates);
+      if (round == 0) {
+        xs.insert(xs.begin(), st.bracket.lo);
+        xs.push_back(st.bracket.hi);
+      }
+      Table &t = tableOf(st);
+      double t_close = thr.rampTime(t.index_1[st.i], !high);
+      double t_open = thr.rampTime(t.index_1[st.i], high);
+      double td = t.index_2.empty() ? thr.rampTime(t.index_1.front(), st.data_rises)
+                                    : thr.rampTime(t.index_2[st.j], st.data_rises);
+      std::vector<DeckRecord> points;
+      for (size_t k = 0; k < xs.size(); ++k) {
+        Stimulus sm = st.kind == CheckKind::MinPulseWidth
+                          ? pulseStimulus(st.data_rises, xs[k], t_open, t_close, td, v, high)
+                          : checkStimulus(st.kind, st.data_rises, xs[k], t_close, td, v, high);
+        points.push_back({{"k", std::to_string(k)}, {"pwl_d", sm.pwl_d}, {"pwl_en", sm.pwl_en},
+                          {"tclose", spiceNumber(sm.tclose)}, {"tend", spiceNumber(sm.tend)},
+                          {"tstop", spiceNumber(sm.tend + 20e-12)}});
+      }
+      DeckValues dv = bench.commonValues(cell);
+      dv.set("vin", v).set("vout", vout).set("load", load).set("ports", port_text);
+      dv.set("vin_mid", (st.data_rises ? thr.input_rise : thr.input_fall) * v);
+      dv.set("vout_mid", (st.data_rises ? thr.output_rise : thr.output_fall) * vout);
+      dv.set("d_edge", st.data_rises ? "rise" : "fall").set("q_edge", st.data_rises ? "rise" : "fall");
+      dv.setList("points", points);
+      std::string name = cell.name + "__" + st.arc->timing_type + (st.data_rises ? "_r" : "_f") +
+                         "_" + std::to_string(st.i) + std::to_string(st.j) + "_round" +
+                         std::to_string(round);
+      jobs.push_back({name, deck.fill(dv)});
+      plan.emplace_back(s, xs);
+    }
+    if (jobs.empty()) break;
+    std::vector<SpiceResult> results =
+        runner.run(jobs, cell.name + " timing checks, round " + std::to_string(round + 1));
+    for (size_t r = 0; r < results.size(); ++r) {
+      SearchState &st = searches[plan[r].first];
+      const std::vector<double> &xs = plan[r].second;
+      MeasureLog log = parseMeasureLog(results[r].output);
+      std::vector<CheckMeasures> ms(xs.size());
+      for (size_t k = 0; k < xs.size(); ++k) {
+        MeasureContext ctx{results[r].deck_path, cell.name, st.arc->id(),
+                           "candidate " + spiceNumber(xs[k]) + " s"};
+        int idx = static_cast<int>(k);
+        ms[k].qend = requireMeasure(log, idx, "qend", ctx);
+        ms[k].qmax = requireMeasure(log, idx, "qmax", ctx);
+        ms[k].qmin = requireMeasure(log, idx, "qmin", ctx);
+        const PointMeasures *pm = log.point(idx);
+        auto it = pm->values.find("dq");
+        ms[k].has_dq = it != pm->values.end();
+        if (ms[k].has_dq) ms[k].dq = it->second;
+      }
+      if (round == 0 && st.kind == CheckKind::Setup) {
+        if (!ms.back().has_dq)
+          throw Error("cell " + cell.name + ", arc " + st.arc->id() +
+                      ": no data-to-Q delay with the latch wide open (deck " +
+                      results[r].deck_path + "); widen the setup bracket");
+        st.dq_open = ms.back().dq;
+      }
+      ownerOf(st).runs += static_cast<int>(xs.size());
+      std::vector<bool> pass;
+      for (const CheckMeasures &m : ms)
+        pass.push_back(judgeCheck(st.kind, st.data_rises, m, vout, st.dq_open, kDegrade));
+      Bracket nb;
+      std::string why;
+      if (!narrowBracket(st.bracket, xs, pass, &nb, &why))
+        throw Error("cell " + cell.name + ", arc " + st.arc->id() + ", point (" +
+                    std::to_string(st.i) + "," + std::to_string(st.j) + "): the check " +
+                    why + " (deck " + results[r].deck_path + ")");
+      st.bracket = nb;
+      if (st.bracket.width() <= tol) {
+        st.done = true;
+        tableOf(st).at(st.i, st.j) = st.bracket.hi;
+      }
+    }
+  }
+  for (const ConstraintTables &ct : out)
+    for (const Table *t : {&ct.rise, &ct.fall})
+      for (double x : t->values)
+        if (std::isnan(x))
+          throw Error("cell " + cell.name + ", arc " + ct.arc.id() +
+                      ": a grid point was never resolved; rerun with a wider bracket");
+  return out;
+}
+
+}  // namespace aproscal

@@ -1,0 +1,232 @@
+#include "liberty/LibertyWriter.hh"
+
+#include <cstdio>
+#include <set>
+#include <sstream>
+
+#include "util/Error.hh"
+#include "util/Files.hh"
+
+namespace aproscal {
+
+namespace {
+
+std::string num(double v) {
+  char buf[64];
+  std::snprintf(buf, sizeof buf, "%.10g", v);
+  return buf;
+}
+
+std::string quote(const std::string &s) { return "\"" + s + "\""; }
+
+// Header attributes written unquoted (numbers and keywords).
+bool bareHeaderValue(const std::string &name, const std::string &value) {
+  static const std::set<std::string> keywords = {"delay_model",
+                                                 "default_wire_load_mode"};
+  if (keywords.count(name)) return true;
+  char *end = nullptr;
+  std::strtod(value.c_str(), &end);
+  return end != value.c_str() && *end == '\0';
+}
+
+class Writer {
+public:
+  Writer(const Library &lib, std::ostream &out) : lib_(lib), out_(out) {}
+
+  void write() {
+    out_ << "library (" << quote(lib_.name) << ") {\n";
+    writeUnits();
+    for (const auto &h : lib_.header)
+      line(1, h.first + " : " +
+                  (bareHeaderValue(h.first, h.second) ? h.second : quote(h.second)) +
+                  ";");
+    for (const OperatingConditions &oc : lib_.operating_conditions) {
+      line(1, "operating_conditions (" + quote(oc.name) + ") {");
+      line(2, "process : " + num(oc.process) + ";");
+      line(2, "temperature : " + num(oc.temperature) + ";");
+      line(2, "voltage : " + num(lib_.units.fromSi(Quantity::Voltage, oc.voltage)) + ";");
+      if (!oc.tree_type.empty()) line(2, "tree_type : " + quote(oc.tree_type) + ";");
+      line(1, "}");
+    }
+    for (const auto &v : lib_.voltage_map)
+      line(1, "voltage_map (" + quote(v.first) + ", " +
+                  num(lib_.units.fromSi(Quantity::Voltage, v.second)) + ");");
+    for (const TableTemplate &t : lib_.templates) writeTemplate(t);
+    for (const Cell &c : lib_.cells) writeCell(c);
+    out_ << "}\n";
+  }
+
+private:
+  void line(int depth, const std::string &text) {
+    out_ << std::string(static_cast<size_t>(depth) * 4, ' ') << text << "\n";
+  }
+
+  void writeUnits() {
+    const Units &u = lib_.units;
+    line(1, "time_unit : " + quote(u.text(Quantity::Time)) + ";");
+    line(1, "voltage_unit : " + quote(u.text(Quantity::Voltage)) + ";");
+    line(1, "current_unit : " + quote(u.text(Quantity::Current)) + ";");
+    line(1, "leakage_power_unit : " + quote(u.text(Quantity::LeakagePower)) + ";");
+    line(1, "pulling_resistance_unit : " + quote(u.text(Quantity::Resistance)) + ";");
+    line(1, "capacitive_load_unit (" + num(u.capMultiplier()) + ", " +
+                quote(u.capUnit()) + ");");
+  }
+
+  void writeTemplate(const TableTemplate &t) {
+    line(1, t.kind + " (" + quote(t.name) + ") {");
+    for (size_t i = 0; i < t.variables.size(); ++i)
+      line(2, "variable_" + std::to_string(i + 1) + " : " + t.variables[i] + ";");
+    for (size_t i = 0; i < t.indices.size(); ++i)
+      line(2, "index_" + std::to_string(i + 1) + " (" + quote(t.indices[i]) + ");");
+    line(1, "}");
+  }
+
+  std::string list(const std::vector<double> &v, size_t from, size_t n, Quantity q) {
+    std::string s;
+    for (size_t i = from; i < from + n; ++i) {
+      if (i > from) s += ", ";
+      s += num(lib_.units.fromSi(q, v[i]));
+    }
+    return quote(s);
+  }
+
+  void writeTable(int depth, const std::string &type, const Table &t, Quantity q,
+                  const std::string &sigma_type = "") {
+    line(depth, type + " (" + quote(t.template_name) + ") {");
+    if (!sigma_type.empty()) line(depth + 1, "sigma_type : " + quote(sigma_type) + ";");
+    const TableTemplate *tt = lib_.tableTemplate(t.template_name);
+    if (!tt)
+      throw Error("library '" + lib_.name + "': table '" + type +
+                  "' uses template '" + t.template_name +
+                  "' that the library does not define; add the template");
+    auto index = [&](size_t k, const std::vector<double> &ix) {
+      if (ix.empty()) return;
+      Quantity iq = templateVariableQuantity(tt->variables.at(k - 1),
+                                             "template " + tt->name);
+      line(depth + 1, "index_" + std::to_string(k) + " (" +
+                          list(ix, 0, ix.size(), iq) + ");");
+    };
+    index(1, t.index_1);
+    index(2, t.index_2);
+    // A one-dimensional table is one row; a two-dimensional one a row per
+    // index_1 value.
+    size_t n_rows = t.index_2.empty() ? 1 : t.rows();
+    size_t n_cols = t.index_2.empty() ? t.values.size() : t.cols();
+    std::string rows;
+    for (size_t r = 0; r < n_rows; ++r) {
+      if (r > 0) rows += ", \\\n" + std::string(static_cast<size_t>(depth + 2) * 4, ' ');
+      rows += list(t.values, r * n_cols, n_cols, q);
+    }
+    line(depth + 1, "values (" + rows + ");");
+    line(depth, "}");
+  }
+
+  void writeTiming(const TimingArc &arc) {
+    line(3, "timing () {");
+    line(4, "related_pin : " + quote(arc.related_pin) + ";");
+    if (!arc.related_output_pin.empty())
+      line(4, "related_output_pin : " + quote(arc.related_output_pin) + ";");
+    line(4, "timing_type : " + quote(arc.timing_type) + ";");
+    if (!arc.timing_sense.empty())
+      line(4, "timing_sense : " + quote(arc.timing_sense) + ";");
+    if (!arc.when.empty()) line(4, "when : " + quote(arc.when) + ";");
+    for (const auto &t : arc.tables) {
+      std::string sigma;
+      for (const auto &st : arc.table_sigma_types)
+        if (st.first == t.first) sigma = st.second;
+      writeTable(4, t.first, t.second, Quantity::Time, sigma);
+    }
+    line(3, "}");
+  }
+
+  void writePower(const InternalPower &p) {
+    line(3, "internal_power () {");
+    if (!p.related_pin.empty()) line(4, "related_pin : " + quote(p.related_pin) + ";");
+    if (!p.related_pg_pin.empty())
+      line(4, "related_pg_pin : " + quote(p.related_pg_pin) + ";");
+    if (!p.when.empty()) line(4, "when : " + quote(p.when) + ";");
+    if (!p.rise_power.empty()) writeTable(4, "rise_power", p.rise_power, Quantity::Energy);
+    if (!p.fall_power.empty()) writeTable(4, "fall_power", p.fall_power, Quantity::Energy);
+    line(3, "}");
+  }
+
+  void capAttr(const char *name, const std::optional<double> &v) {
+    if (v) line(3, std::string(name) + " : " +
+                       num(lib_.units.fromSi(Quantity::Capacitance, *v)) + ";");
+  }
+
+  void writePin(const Pin &p) {
+    line(2, "pin (" + quote(p.name) + ") {");
+    line(3, "direction : " + quote(p.direction) + ";");
+    if (!p.function.empty()) line(3, "function : " + quote(p.function) + ";");
+    if (p.clock) line(3, "clock : " + quote(*p.clock) + ";");
+    if (!p.related_power_pin.empty())
+      line(3, "related_power_pin : " + quote(p.related_power_pin) + ";");
+    if (!p.related_ground_pin.empty())
+      line(3, "related_ground_pin : " + quote(p.related_ground_pin) + ";");
+    if (!p.power_down_function.empty())
+      line(3, "power_down_function : " + quote(p.power_down_function) + ";");
+    for (const auto &f : p.flags) line(3, f.first + " : " + quote(f.second) + ";");
+    capAttr("capacitance", p.capacitance);
+    capAttr("rise_capacitance", p.rise_capacitance);
+    capAttr("fall_capacitance", p.fall_capacitance);
+    capAttr("max_capacitance", p.max_capacitance);
+    if (p.max_transition)
+      line(3, "max_transition : " +
+                  num(lib_.units.fromSi(Quantity::Time, *p.max_transition)) + ";");
+    for (const TimingArc &arc : p.timing) writeTiming(arc);
+    for (const InternalPower &ip : p.internal_power) writePower(ip);
+    line(2, "}");
+  }
+
+  void writeCell(const Cell &c) {
+    line(1, "cell (" + quote(c.name) + ") {");
+    if (c.area) line(2, "area : " + num(*c.area) + ";");
+    for (const auto &f : c.flags) line(2, f.first + " : " + quote(f.second) + ";");
+    for (const PgPin &pg : c.pg_pins) {
+      line(2, "pg_pin (" + quote(pg.name) + ") {");
+      line(3, "pg_type : " + quote(pg.pg_type) + ";");
+      line(3, "voltage_name : " + quote(pg.voltage_name) + ";");
+      if (!pg.related_bias_pin.empty())
+        line(3, "related_bias_pin : " + quote(pg.related_bias_pin) + ";");
+      if (!pg.physical_connection.empty())
+        line(3, "physical_connection : " + quote(pg.physical_connection) + ";");
+      line(2, "}");
+    }
+    if (c.latch) {
+      line(2, "latch (" + quote(c.latch->state) + ", " + quote(c.latch->state_n) + ") {");
+      line(3, "data_in : " + quote(c.latch->data_in) + ";");
+      line(3, "enable : " + quote(c.latch->enable) + ";");
+      line(2, "}");
+    }
+    for (const LeakagePower &lp : c.leakage_power) {
+      line(2, "leakage_power () {");
+      if (!lp.when.empty()) line(3, "when : " + quote(lp.when) + ";");
+      if (!lp.related_pg_pin.empty())
+        line(3, "related_pg_pin : " + quote(lp.related_pg_pin) + ";");
+      line(3, "value : " + num(lib_.units.fromSi(Quantity::LeakagePower, lp.value)) + ";");
+      line(2, "}");
+    }
+    if (c.cell_leakage_power)
+      line(2, "cell_leakage_power : " +
+                  num(lib_.units.fromSi(Quantity::LeakagePower, *c.cell_leakage_power)) +
+                  ";");
+    for (const Pin &p : c.pins) writePin(p);
+    line(1, "}");
+  }
+
+  const Library &lib_;
+  std::ostream &out_;
+};
+
+}  // namespace
+
+void writeLiberty(const Library &lib, std::ostream &out) { Writer(lib, out).write(); }
+
+void writeLibertyFile(const Library &lib, const std::string &path) {
+  std::ostringstream text;
+  writeLiberty(lib, text);
+  writeFileAtomic(path, text.str());
+}
+
+}  // namespace aproscal

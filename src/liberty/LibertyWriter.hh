@@ -1,0 +1,19 @@
+// Formats a Library model as Liberty text. It converts SI to the library's
+// units through Units and does nothing else: every value it writes is in
+// the model.
+#pragma once
+
+#include <ostream>
+#include <string>
+
+#include "liberty/Library.hh"
+
+namespace aproscal {
+
+void writeLiberty(const Library &lib, std::ostream &out);
+
+// Writes to `path` atomically: a temporary file beside it, then a rename.
+// Throws aproscal::Error when the directory cannot be written.
+void writeLibertyFile(const Library &lib, const std::string &path);
+
+}  // namespace aproscal

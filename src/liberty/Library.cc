@@ -1,0 +1,125 @@
+#include "liberty/Library.hh"
+
+#include <cstdlib>
+
+#include "util/Error.hh"
+
+namespace aproscal {
+
+const Table *TimingArc::table(const std::string &table_name) const {
+  for (const auto &t : tables)
+    if (t.first == table_name) return &t.second;
+  return nullptr;
+}
+
+Table &TimingArc::setTable(const std::string &table_name, Table t) {
+  for (auto &existing : tables)
+    if (existing.first == table_name) return existing.second = std::move(t);
+  tables.emplace_back(table_name, std::move(t));
+  return tables.back().second;
+}
+
+bool TimingArc::isConstraint() const {
+  return timing_type.rfind("setup", 0) == 0 ||
+         timing_type.rfind("hold", 0) == 0 ||
+         timing_type.rfind("recovery", 0) == 0 ||
+         timing_type.rfind("removal", 0) == 0 ||
+         timing_type == "min_pulse_width";
+}
+
+std::string TimingArc::id(const std::string &pin) const {
+  std::string s;
+  if (isConstraint())
+    s = pin + " " + timing_type + " " + related_pin;
+  else if (timing_type == "combinational")
+    s = related_pin + "->" + pin;
+  else
+    s = related_pin + "->" + pin + " " + timing_type;
+  if (!when.empty()) s += " [" + when + "]";
+  return s;
+}
+
+const Pin *Cell::pin(const std::string &pin_name) const {
+  for (const Pin &p : pins)
+    if (p.name == pin_name) return &p;
+  return nullptr;
+}
+
+Pin *Cell::pin(const std::string &pin_name) {
+  for (Pin &p : pins)
+    if (p.name == pin_name) return &p;
+  return nullptr;
+}
+
+const PgPin *Cell::pgPin(const std::string &pin_name) const {
+  for (const PgPin &p : pg_pins)
+    if (p.name == pin_name) return &p;
+  return nullptr;
+}
+
+std::vector<const Pin *> Cell::inputs() const {
+  std::vector<const Pin *> out;
+  for (const Pin &p : pins)
+    if (p.isInput()) out.push_back(&p);
+  return out;
+}
+
+std::vector<const Pin *> Cell::outputs() const {
+  std::vector<const Pin *> out;
+  for (const Pin &p : pins)
+    if (p.isOutput()) out.push_back(&p);
+  return out;
+}
+
+double Library::headerNumber(const std::string &attr) const {
+  std::string text = headerText(attr);
+  char *end = nullptr;
+  double v = std::strtod(text.c_str(), &end);
+  if (end == text.c_str())
+    throw Error("library '" + name + "': header attribute '" + attr +
+                "' is '" + text + "', not a number; fix the header");
+  return v;
+}
+
+std::string Library::headerText(const std::string &attr) const {
+  for (const auto &h : header)
+    if (h.first == attr) return h.second;
+  throw Error("library '" + name + "': header attribute '" + attr +
+              "' is missing; the reference Liberty must define it");
+}
+
+void Library::setHeader(const std::string &attr, const std::string &value) {
+  for (auto &h : header)
+    if (h.first == attr) {
+      h.second = value;
+      return;
+    }
+  header.emplace_back(attr, value);
+}
+
+double Library::voltage(const std::string &voltage_name) const {
+  for (const auto &v : voltage_map)
+    if (v.first == voltage_name) return v.second;
+  throw Error("library '" + name + "': no voltage_map entry for '" +
+              voltage_name + "'; add it to the header");
+}
+
+const Cell *Library::cell(const std::string &cell_name) const {
+  for (const Cell &c : cells)
+    if (c.name == cell_name) return &c;
+  return nullptr;
+}
+
+Cell *Library::cell(const std::string &cell_name) {
+  for (Cell &c : cells)
+    if (c.name == cell_name) return &c;
+  return nullptr;
+}
+
+const TableTemplate *Library::tableTemplate(const std::string &t) const {
+  for (const TableTemplate &tt : templates)
+    if (tt.name == t) return &tt;
+  return nullptr;
+}
+
+}  // namespace aproscal

@@ -1,0 +1,153 @@
+// The library model: what a Liberty file says, in SI units (seconds, farads,
+// volts, watts, joules). LibertyReader fills it from a file, the
+// characterizer from ngspice runs, and LibertyWriter formats it.
+#pragma once
+
+#include <map>
+#include <optional>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "liberty/Units.hh"
+
+namespace aproscal {
+
+// A lookup table. index_2 is empty for one-dimensional tables; values are
+// row-major (index_1 rows, index_2 columns).
+struct Table {
+  std::string template_name;
+  std::vector<double> index_1;
+  std::vector<double> index_2;
+  std::vector<double> values;
+
+  size_t rows() const { return index_1.size(); }
+  size_t cols() const { return index_2.empty() ? 1 : index_2.size(); }
+  double at(size_t i, size_t j) const { return values.at(i * cols() + j); }
+  double &at(size_t i, size_t j) { return values.at(i * cols() + j); }
+  bool empty() const { return values.empty(); }
+};
+
+// One timing() group of an output or constrained pin.
+struct TimingArc {
+  std::string related_pin;
+  std::string timing_type = "combinational";
+  std::string timing_sense;         // empty for constraints
+  std::string when;                 // empty when unconditional
+  std::string related_output_pin;   // min_pulse_width
+  // Named tables in write order: cell_rise, rise_transition, ...,
+  // rise_constraint, ocv_sigma_cell_rise, ...
+  std::vector<std::pair<std::string, Table>> tables;
+  // Extra attributes (name, value) for ocv tables: sigma_type per table.
+  std::vector<std::pair<std::string, std::string>> table_sigma_types;
+
+  const Table *table(const std::string &name) const;
+  Table &setTable(const std::string &name, Table t);
+  bool isConstraint() const;
+  // "A->Y", "SLEEP_B->Q rising_edge", "D setup_falling SLEEP_B", with the
+  // `when` condition appended in brackets.
+  std::string id(const std::string &pin) const;
+};
+
+// One internal_power() group.
+struct InternalPower {
+  std::string related_pin;     // empty on input pins
+  std::string related_pg_pin;  // empty when not split per rail
+  std::string when;
+  Table rise_power;            // J per transition
+  Table fall_power;
+};
+
+struct LeakagePower {
+  std::string when;
+  std::string related_pg_pin;
+  double value = 0.0;  // W
+};
+
+struct PgPin {
+  std::string name;
+  std::string pg_type;
+  std::string voltage_name;
+  std::string related_bias_pin;
+  std::string physical_connection;
+};
+
+struct Pin {
+  std::string name;
+  std::string direction;
+  std::string function;
+  std::string related_power_pin;
+  std::string related_ground_pin;
+  std::string power_down_function;
+  std::optional<double> capacitance, rise_capacitance, fall_capacitance;  // F
+  std::optional<double> max_capacitance;  // F
+  std::optional<double> max_transition;   // s
+  std::optional<std::string> clock;       // "true"/"false" as written
+  // Attributes carried as they stand (isolation_cell_data_pin, ...).
+  std::vector<std::pair<std::string, std::string>> flags;
+  std::vector<TimingArc> timing;
+  std::vector<InternalPower> internal_power;
+
+  bool isInput() const { return direction == "input"; }
+  bool isOutput() const { return direction == "output"; }
+};
+
+// latch("IQ", "IQ_N") { data_in; enable; }
+struct Latch {
+  std::string state, state_n, data_in, enable;
+};
+
+struct Cell {
+  std::string name;
+  std::optional<double> area;  // um^2
+  std::vector<std::pair<std::string, std::string>> flags;  // is_isolation_cell, ...
+  std::vector<PgPin> pg_pins;
+  std::vector<Pin> pins;
+  std::optional<Latch> latch;
+  std::vector<LeakagePower> leakage_power;
+  std::optional<double> cell_leakage_power;  // W
+
+  const Pin *pin(const std::string &name) const;
+  Pin *pin(const std::string &name);
+  const PgPin *pgPin(const std::string &name) const;
+  std::vector<const Pin *> inputs() const;
+  std::vector<const Pin *> outputs() const;
+};
+
+// lu_table_template / power_lut_template: variables and placeholder indices.
+struct TableTemplate {
+  std::string kind;  // lu_table_template, power_lut_template, ...
+  std::string name;
+  std::vector<std::string> variables;
+  std::vector<std::string> indices;  // as written, e.g. "1, 2, 3"
+};
+
+struct OperatingConditions {
+  std::string name;
+  double process = 1.0, voltage = 0.0, temperature = 25.0;
+  std::string tree_type;
+};
+
+struct Library {
+  std::string name;
+  Units units;
+  // Header attributes in file order, kept as text (delay_model,
+  // thresholds, nom_*, default_*, ...).
+  std::vector<std::pair<std::string, std::string>> header;
+  std::vector<OperatingConditions> operating_conditions;
+  std::string default_operating_conditions;
+  std::vector<std::pair<std::string, double>> voltage_map;  // V
+  std::vector<TableTemplate> templates;
+  std::vector<Cell> cells;
+
+  // A header attribute as a number; throws naming the attribute if absent.
+  double headerNumber(const std::string &attr) const;
+  std::string headerText(const std::string &attr) const;
+  void setHeader(const std::string &attr, const std::string &value);
+  double voltage(const std::string &voltage_name) const;
+  const Cell *cell(const std::string &name) const;
+  Cell *cell(const std::string &name);
+  const TableTemplate *tableTemplate(const std::string &name) const;
+};
+
+}  // namespace aproscal

@@ -1,0 +1,120 @@
+#include "spice/NgspiceRunner.hh"
+
+#include <atomic>
+#include <chrono>
+#include <cstdio>
+#include <cstdlib>
+#include <fcntl.h>
+#include <mutex>
+#include <signal.h>
+#include <spawn.h>
+#include <sys/wait.h>
+#include <thread>
+#include <unistd.h>
+
+#include "util/Error.hh"
+#include "util/Files.hh"
+
+extern char **environ;
+
+namespace aproscal {
+
+int defaultWorkers() {
+  std::string env = envOr("APROSCAL_JOBS", "");
+  if (!env.empty() && std::atoi(env.c_str()) > 0) return std::atoi(env.c_str());
+  unsigned n = std::thread::hardware_concurrency();
+  return n > 0 ? static_cast<int>(n) : 1;
+}
+
+NgspiceRunner::NgspiceRunner(std::string work_dir, std::string spiceinit, int workers)
+    : work_dir_(std::move(work_dir)), workers_(workers > 0 ? workers : defaultWorkers()) {
+  makeDirs(work_dir_);
+  writeFileAtomic(work_dir_ + "/.spiceinit", readFile(spiceinit));
+}
+
+SpiceResult NgspiceRunner::runOne(const SpiceJob &job) const {
+  SpiceResult r;
+  r.name = job.name;
+  r.deck_path = work_dir_ + "/" + job.name + ".sp";
+  r.log_path = work_dir_ + "/" + job.name + ".log";
+  writeFileAtomic(r.deck_path, job.deck_text);
+  auto start = std::chrono::steady_clock::now();
+
+  posix_spawn_file_actions_t fa;
+  posix_spawn_file_actions_init(&fa);
+  posix_spawn_file_actions_addchdir_np(&fa, work_dir_.c_str());
+  std::string log_name = job.name + ".log";
+  posix_spawn_file_actions_addopen(&fa, 1, log_name.c_str(),
+                                   O_WRONLY | O_CREAT | O_TRUNC, 0644);
+  posix_spawn_file_actions_adddup2(&fa, 1, 2);
+  posix_spawn_file_actions_addopen(&fa, 0, "/dev/null", O_RDONLY, 0);
+  std::string deck_name = job.name + ".sp";
+  char arg0[] = "ngspice", arg1[] = "-b";
+  char *argv[] = {arg0, arg1, deck_name.data(), nullptr};
+  pid_t pid = 0;
+  int rc = posix_spawnp(&pid, "ngspice", &fa, nullptr, argv, environ);
+  posix_spawn_file_actions_destroy(&fa);
+  if (rc != 0)
+    throw Error("cannot start ngspice for deck " + r.deck_path +
+                "; is ngspice 45 on PATH?");
+  int status = 0;
+  while (true) {
+    pid_t w = waitpid(pid, &status, WNOHANG);
+    if (w == pid) break;
+    double t = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    if (t > timeout_) {
+      kill(pid, SIGKILL);
+      waitpid(pid, &status, 0);
+      throw Error("ngspice ran over " + std::to_string(static_cast<int>(timeout_)) +
+                  " s on deck " + r.deck_path + "; read " + r.log_path);
+    }
+    std::this_thread::sleep_for(std::chrono::milliseconds(5));
+  }
+  r.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+  r.exit_code = WIFEXITED(status) ? WEXITSTATUS(status) : 128 + WTERMSIG(status);
+  r.output = readFile(r.log_path);
+  if (r.exit_code != 0)
+    throw Error("ngspice exited with code " + std::to_string(r.exit_code) +
+                " on deck " + r.deck_path + "; read " + r.log_path);
+  return r;
+}
+
+std::vector<SpiceResult> NgspiceRunner::run(const std::vector<SpiceJob> &jobs,
+                                            const std::string &label) const {
+  std::vector<SpiceResult> results(jobs.size());
+  std::atomic<size_t> next{0};
+  std::atomic<size_t> done{0};
+  std::mutex mu;
+  std::string first_error;
+  auto start = std::chrono::steady_clock::now();
+  auto worker = [&]() {
+    while (true) {
+      size_t i = next++;
+      if (i >= jobs.size()) return;
+      {
+        std::lock_guard<std::mutex> lock(mu);
+        if (!first_error.empty()) return;
+      }
+      try {
+        results[i] = runOne(jobs[i]);
+      } catch (const std::exception &e) {
+        std::lock_guard<std::mutex> lock(mu);
+        if (first_error.empty()) first_error = e.what();
+        return;
+      }
+      size_t d = ++done;
+      double t = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+      std::lock_guard<std::mutex> lock(mu);
+      std::fprintf(stderr, "%s: %zu/%zu decks, %.1f s elapsed\n", label.c_str(), d,
+                   jobs.size(), t);
+    }
+  };
+  std::vector<std::thread> threads;
+  int n = std::min<int>(workers_, static_cast<int>(jobs.size()));
+  for (int k = 0; k < n; ++k) threads.emplace_back(worker);
+  for (auto &t : threads) t.join();
+  if (!first_error.empty()) throw Error(first_error);
+  return results;
+}
+
+}  // namespace aproscal

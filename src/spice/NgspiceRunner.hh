@@ -1,0 +1,55 @@
+// Runs ngspice in batch mode over a pool of worker threads, one ngspice
+// process per deck, with progress on stderr.
+#pragma once
+
+#include <functional>
+#include <string>
+#include <vector>
+
+namespace aproscal {
+
+struct SpiceJob {
+  std::string name;       // file stem: <work_dir>/<name>.sp and .log
+  std::string deck_text;  // filled deck
+};
+
+struct SpiceResult {
+  std::string name;
+  std::string deck_path;
+  std::string log_path;
+  std::string output;  // stdout and stderr of ngspice
+  int exit_code = 0;
+  double seconds = 0.0;
+};
+
+class NgspiceRunner {
+public:
+  // `work_dir` receives the decks and logs; `spiceinit` (a file path) is
+  // copied there as .spiceinit. `workers` <= 0 means one per core.
+  NgspiceRunner(std::string work_dir, std::string spiceinit, int workers = 0);
+
+  // Runs every job; calls `done` (if set) from the worker thread as each
+  // finishes. Progress "label: k/n decks, t s" goes to stderr. Throws
+  // aproscal::Error if ngspice cannot start or exits non-zero, naming the
+  // deck and the log.
+  std::vector<SpiceResult> run(const std::vector<SpiceJob> &jobs,
+                               const std::string &label) const;
+
+  int workers() const { return workers_; }
+  const std::string &workDir() const { return work_dir_; }
+
+  // Seconds a job may run before it is killed.
+  void setTimeout(double seconds) { timeout_ = seconds; }
+
+private:
+  SpiceResult runOne(const SpiceJob &job) const;
+
+  std::string work_dir_;
+  int workers_;
+  double timeout_ = 1800.0;
+};
+
+// Worker count: the APROSCAL_JOBS environment variable, else the core count.
+int defaultWorkers();
+
+}  // namespace aproscal

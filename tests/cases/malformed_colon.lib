@@ -1,0 +1,3 @@
+library (bad) {
+  time_unit "1ns";
+}

@@ -1,0 +1,90 @@
+#include <gtest/gtest.h>
+
+#include "char/Arcs.hh"
+#include "char/Characterizer.hh"
+#include "liberty/FuncExpr.hh"
+#include "liberty/LibertyReader.hh"
+#include "util/Error.hh"
+
+namespace aproscal {
+namespace {
+
+TEST(FuncExpr, ParsesLibertyOperators) {
+  FuncExpr f = FuncExpr::parse("(A) | (!SLEEP_B)", "t");
+  EXPECT_TRUE(f.eval({{"A", false}, {"SLEEP_B", false}}));
+  EXPECT_FALSE(f.eval({{"A", false}, {"SLEEP_B", true}}));
+  EXPECT_TRUE(FuncExpr::parse("A B", "t").eval({{"A", true}, {"B", true}}));
+  EXPECT_FALSE(FuncExpr::parse("A'", "t").eval({{"A", true}}));
+  EXPECT_TRUE(FuncExpr::parse("A^B", "t").eval({{"A", true}, {"B", false}}));
+  EXPECT_TRUE(FuncExpr::parse("A+B*C", "t").eval({{"A", false}, {"B", true}, {"C", true}}));
+  EXPECT_EQ(FuncExpr::parse("(!SLEEP&A)", "t").variables(),
+            (std::vector<std::string>{"SLEEP", "A"}));
+  EXPECT_THROW(FuncExpr::parse("(A&", "t"), Error);
+  EXPECT_THROW(FuncExpr::parse("A)", "t"), Error);
+}
+
+class KitCells : public ::testing::Test {
+protected:
+  static void SetUpTestSuite() {
+    std::set<std::string> cells(lpflowCells().begin(), lpflowCells().end());
+    kit_ = new Library(readLiberty(
+        pdkRoot() + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib",
+        cells));
+  }
+  static void TearDownTestSuite() { delete kit_; }
+  static Library *kit_;
+};
+Library *KitCells::kit_ = nullptr;
+
+TEST_F(KitCells, DerivedArcsMatchTheKitForAllEightCells) {
+  size_t delay_arcs = 0;
+  for (const Cell &c : kit_->cells) {
+    std::vector<DerivedArc> arcs = deriveArcs(c);
+    EXPECT_TRUE(diffArcLists(arcs, c).empty()) << c.name;
+    for (const DerivedArc &a : arcs) delay_arcs += a.isDelay();
+  }
+  // 3 inverters, the buffer, two arcs on each of the three isolation cells,
+  // D->Q and SLEEP_B->Q on the latch.
+  EXPECT_EQ(delay_arcs, 12u);
+}
+
+TEST_F(KitCells, DerivationDetails) {
+  std::vector<DerivedArc> iso = deriveArcs(*kit_->cell("sky130_fd_sc_hd__lpflow_inputiso1n_1"));
+  ASSERT_EQ(iso.size(), 2u);
+  EXPECT_EQ(iso[0].related_pin, "A");
+  EXPECT_EQ(iso[0].timing_sense, "positive_unate");
+  EXPECT_TRUE(iso[0].side.at("SLEEP_B"));
+  EXPECT_EQ(iso[1].timing_sense, "negative_unate");
+  EXPECT_FALSE(iso[1].side.at("A"));
+  std::vector<DerivedArc> latch = deriveArcs(*kit_->cell("sky130_fd_sc_hd__lpflow_inputisolatch_1"));
+  std::vector<std::string> types;
+  for (const DerivedArc &a : latch) types.push_back(a.pin + ":" + a.timing_type);
+  EXPECT_EQ(types, (std::vector<std::string>{"Q:combinational", "Q:rising_edge",
+                                             "D:setup_falling", "D:hold_falling",
+                                             "SLEEP_B:min_pulse_width"}));
+  EXPECT_EQ(latch[1].timing_sense, "non_unate");
+}
+
+TEST_F(KitCells, DiffReportsAMissingArc) {
+  Cell c = *kit_->cell("sky130_fd_sc_hd__lpflow_inputiso0p_1");
+  std::vector<DerivedArc> arcs = deriveArcs(c);
+  arcs.pop_back();
+  std::vector<std::string> d = diffArcLists(arcs, c);
+  ASSERT_EQ(d.size(), 1u);
+  EXPECT_NE(d[0].find("SLEEP->X"), std::string::npos);
+}
+
+TEST_F(KitCells, LeakageStatesAndQuietStates) {
+  const Cell &latch = *kit_->cell("sky130_fd_sc_hd__lpflow_inputisolatch_1");
+  EXPECT_EQ(leakageStates(latch).size(), 6u);  // SLEEP_B=1 forces Q = D
+  EXPECT_EQ(leakageStates(*kit_->cell("sky130_fd_sc_hd__lpflow_isobufsrc_4")).size(), 4u);
+  std::map<std::string, bool> side;
+  EXPECT_TRUE(quietState(*kit_->cell("sky130_fd_sc_hd__lpflow_inputiso0p_1"), "A", &side));
+  EXPECT_TRUE(side.at("SLEEP"));
+  EXPECT_FALSE(quietState(*kit_->cell("sky130_fd_sc_hd__lpflow_clkinvkapwr_1"), "A", &side));
+  EXPECT_TRUE(quietState(latch, "D", &side));
+  EXPECT_FALSE(side.at("SLEEP_B"));
+}
+
+}  // namespace
+}  // namespace aproscal

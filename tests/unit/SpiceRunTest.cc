@@ -1,0 +1,74 @@
+#include <gtest/gtest.h>
+
+#include <cmath>
+
+#include "char/Characterizer.hh"
+#include "spice/DeckTemplate.hh"
+#include "spice/MeasureParser.hh"
+#include "spice/NgspiceRunner.hh"
+#include "util/Files.hh"
+
+namespace aproscal {
+namespace {
+
+const std::string kCases = APROSCAL_CASES;
+const std::string kOut = APROSCAL_TEST_OUT;
+const std::string kInv = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1";
+
+const Table &cellFall(const CharacterizeResult &r) {
+  return *r.lib.cell(kInv)->pin("Y")->timing.at(0).table("cell_fall");
+}
+
+CharacterizeResult characterizeInverter(const std::string &dir, const Accuracy &acc) {
+  CharacterizeOptions opt;
+  opt.cells = {kInv};
+  opt.out_dir = kOut + "/" + dir;
+  opt.constraints = false;
+  opt.rows_per_deck = 1;
+  opt.accuracy = acc;
+  return characterize(opt);
+}
+
+TEST(SpiceRun, CellFallAgreesWithAnIndependentSinglePointDeck) {
+  CharacterizeResult r = characterizeInverter("inv_default", Accuracy());
+  const Table &t = cellFall(r);
+  size_t i = 3, j = 3;
+  DeckTemplate deck = DeckTemplate::fromText("single_point_fall.sp",
+                                             readFile(kCases + "/single_point_fall.sp"));
+  ToolPaths tools = ToolPaths::locate();
+  DeckValues v;
+  v.set("models", tools.modelInclude("tt"));
+  v.set("netlist", kOut + "/inv_default/work/cells/" + kInv + ".sp");
+  v.set("temp", 25.0).set("vdd", 1.8).set("half", 0.9).set("cell", kInv);
+  v.set("ramp", t.index_1[i] / 0.6).set("load", t.index_2[j]);
+  NgspiceRunner runner(kOut + "/single_point", tools.spiceinit(), 1);
+  std::vector<SpiceResult> res = runner.run({{"single", deck.fill(v)}}, "single point");
+  MeasureLog log = parseMeasureLog(res[0].output);
+  ASSERT_TRUE(log.errors.empty());
+  // A netlist .measure prints before any @point marker: it is point -1.
+  double independent = requireMeasure(log, -1, "tphl", {"single_point_fall.sp", kInv, "A->Y", "3,3"});
+  EXPECT_NEAR(t.at(i, j), independent, 0.005 * independent)
+      << "characterized " << t.at(i, j) << " s, single-point deck " << independent << " s";
+}
+
+TEST(SpiceRun, TighterAccuracyMovesNoDelayByMoreThanPointTwoPercent) {
+  CharacterizeResult base = characterizeInverter("inv_base", Accuracy());
+  Accuracy tight;
+  tight.reltol = 1e-6;
+  tight.chgtol = 1e-17;
+  tight.tstep = 1e-12;
+  CharacterizeResult fine = characterizeInverter("inv_tight", tight);
+  double worst = 0.0;
+  for (const char *name : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}) {
+    const Table *a = base.lib.cell(kInv)->pin("Y")->timing[0].table(name);
+    const Table *b = fine.lib.cell(kInv)->pin("Y")->timing[0].table(name);
+    for (size_t k = 0; k < a->values.size(); ++k)
+      worst = std::max(worst, std::fabs(a->values[k] - b->values[k]) / std::fabs(b->values[k]));
+  }
+  RecordProperty("worst_rel_change", std::to_string(worst));
+  std::printf("worst relative change with tighter accuracy: %.5f\n", worst);
+  EXPECT_LE(worst, 0.002);
+}
+
+}  // namespace
+}  // namespace aproscal

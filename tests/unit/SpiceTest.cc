@@ -1,0 +1,117 @@
+#include <gtest/gtest.h>
+
+#include "char/ConstraintChar.hh"
+#include "char/Search.hh"
+#include "char/Stimulus.hh"
+#include "spice/DeckTemplate.hh"
+#include "spice/MeasureParser.hh"
+#include "util/Error.hh"
+#include "util/Files.hh"
+
+namespace aproscal {
+namespace {
+
+const std::string kCases = APROSCAL_CASES;
+
+TEST(MeasureParser, GroupsByPointAndRecordsFailures) {
+  MeasureLog log = parseMeasureLog(readFile(kCases + "/measure_ok.out"));
+  ASSERT_EQ(log.points.size(), 2u);
+  EXPECT_DOUBLE_EQ(log.points[0].values.at("d1"), 6.545997e-11);
+  EXPECT_DOUBLE_EQ(log.points[0].values.at("qin1"), -3.07570e-15);
+  ASSERT_EQ(log.points[0].failed.size(), 1u);
+  EXPECT_EQ(log.points[0].failed[0], "d2");
+  EXPECT_TRUE(log.errors.empty());
+  MeasureContext ctx{"deck.sp", "cellX", "A->Y", "slew 1e-11"};
+  EXPECT_DOUBLE_EQ(requireMeasure(log, 1, "d1", ctx), 1.5e-10);
+  try {
+    requireMeasure(log, 0, "d2", ctx);
+    FAIL();
+  } catch (const Error &e) {
+    std::string m = e.what();
+    for (const char *part : {"d2", "deck.sp", "cellX", "A->Y", "slew 1e-11"})
+      EXPECT_NE(m.find(part), std::string::npos) << m;
+  }
+  EXPECT_THROW(requireMeasure(log, 1, "s1", ctx), Error);   // missing
+  EXPECT_THROW(requireMeasure(log, 7, "d1", ctx), Error);   // no such point
+}
+
+TEST(MeasureParser, SimulatorErrorFailsThePoint) {
+  MeasureLog log = parseMeasureLog(readFile(kCases + "/measure_error.out"));
+  ASSERT_EQ(log.points.size(), 1u);
+  EXPECT_EQ(log.points[0].errors.size(), 1u);
+  EXPECT_THROW(requireMeasure(log, 0, "d1", {"d", "c", "a", "p"}), Error);
+}
+
+TEST(DeckTemplate, FillsScalarsAndNestedLists) {
+  DeckTemplate t = DeckTemplate::fromText(
+      "t.sp", "* {{title}}\n*@for p in points\nV{{p.k}} n 0 {{p.v}}\n*@for r in rails\n"
+              "m{{p.k}}{{r.name}}\n*@end\n*@end\n.end\n");
+  DeckValues v;
+  v.set("title", "hello");
+  v.setList("points", {{{"k", "1"}, {"v", "0.5"}}, {{"k", "2"}, {"v", "1.5"}}});
+  v.setList("rails", {{{"name", "a"}}, {{"name", "b"}}});
+  EXPECT_EQ(t.fill(v), "* hello\nV1 n 0 0.5\nm1a\nm1b\nV2 n 0 1.5\nm2a\nm2b\n.end\n");
+}
+
+TEST(DeckTemplate, UnfilledOrUnusedKeysAreErrors) {
+  DeckTemplate t = DeckTemplate::fromText("t.sp", "R1 a b {{r}}\n");
+  EXPECT_THROW(t.fill(DeckValues()), Error);
+  DeckValues v;
+  v.set("r", 1.0).set("extra", 2.0);
+  EXPECT_THROW(t.fill(v), Error);
+  EXPECT_THROW(DeckTemplate::fromText("u.sp", "*@for x in l\n").fill(
+                   DeckValues().setList("l", {})),
+               Error);
+}
+
+TEST(Stimulus, RampFromThresholdsAndDerate) {
+  Thresholds t;  // 20/80 %, derate 1
+  EXPECT_NEAR(t.rampTime(0.06e-9, true), 0.1e-9, 1e-22);
+  t.slew_lower_rise = 0.3;
+  t.slew_upper_rise = 0.7;
+  t.slew_derate = 0.5;
+  // The ramp crosses 30 % -> 70 % in slew * derate: full swing 1.25 slew.
+  EXPECT_NEAR(t.rampTime(1e-9, true), 1.25e-9, 1e-21);
+  EXPECT_NEAR(t.libraryTransition(0.5e-9, true), 1e-9, 1e-21);
+  Pwl p(0.0);
+  p.rampAt(1e-9, 1.8, 0.5e-9).holdUntil(3e-9);
+  EXPECT_EQ(p.text(), "0 0 1e-09 0 1.5e-09 1.8 3e-09 1.8");
+  Pwl bad(0.0);
+  bad.rampAt(1e-9, 1.0, 1e-9);
+  EXPECT_THROW(bad.rampAt(1.5e-9, 0.0, 1e-9), Error);
+}
+
+TEST(Search, NarrowsAMonotonicBracket) {
+  Bracket b{0.0, 8.0};
+  std::vector<double> xs = {0, 1, 2, 3, 4, 5, 6, 7, 8};
+  std::vector<bool> pass = {false, false, false, true, true, true, true, true, true};
+  Bracket n;
+  std::string why;
+  ASSERT_TRUE(narrowBracket(b, xs, pass, &n, &why));
+  EXPECT_DOUBLE_EQ(n.lo, 2.0);
+  EXPECT_DOUBLE_EQ(n.hi, 3.0);
+  pass[5] = false;  // pass, fail, pass: not monotonic
+  EXPECT_FALSE(narrowBracket(b, xs, pass, &n, &why));
+  EXPECT_NE(why.find("not monotonic"), std::string::npos);
+  std::vector<bool> all(9, true);
+  EXPECT_FALSE(narrowBracket(b, xs, all, &n, &why));  // low end passes
+  EXPECT_EQ(interiorPoints(Bracket{0, 4}, 3), (std::vector<double>{1, 2, 3}));
+}
+
+TEST(ConstraintJudge, Criteria) {
+  CheckMeasures m;
+  m.qend = 1.79;
+  m.has_dq = true;
+  m.dq = 100e-12;
+  EXPECT_TRUE(judgeCheck(CheckKind::Setup, true, m, 1.8, 95e-12, 0.1));
+  EXPECT_FALSE(judgeCheck(CheckKind::Setup, true, m, 1.8, 80e-12, 0.1));  // degraded
+  m.qend = 0.01;
+  m.qmax = 0.1;
+  EXPECT_TRUE(judgeCheck(CheckKind::Hold, true, m, 1.8, 0, 0.1));
+  m.qmax = 0.3;  // glitched more than 10 % of the supply
+  EXPECT_FALSE(judgeCheck(CheckKind::Hold, true, m, 1.8, 0, 0.1));
+  EXPECT_FALSE(judgeCheck(CheckKind::MinPulseWidth, true, m, 1.8, 0, 0.1));
+}
+
+}  // namespace
+}  // namespace aproscal
