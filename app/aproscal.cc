@@ -12,14 +12,16 @@
 #include "report/Compare.hh"
 #include "util/Error.hh"
 #include "util/Files.hh"
+#include "validate/Validate.hh"
 
 namespace aproscal {
 namespace {
 
 int cmdCharacterize(int argc, char **argv) {
-  Args a(argc, argv, 2, {"corner", "out", "netlist", "cells", "rows-per-deck"}, {"no-checks"},
+  Args a(argc, argv, 2, {"corner", "out", "netlist", "rows-per-deck", "refine", "name"},
+         {"no-checks"},
          "aproscal characterize [--corner tt_025C_1v80] [--out out/tt] "
-         "[--netlist FILE.spice] [--no-checks]");
+         "[--netlist FILE.spice] [--refine K] [--name LIB] [--no-checks]");
   CharacterizeOptions opt;
   opt.corner = a.get("corner", opt.corner);
   opt.out_dir = a.get("out", "out/" + opt.corner.substr(0, 2));
@@ -28,6 +30,8 @@ int cmdCharacterize(int argc, char **argv) {
     opt.netlist_kind = "extracted";
   }
   opt.rows_per_deck = a.integer("rows-per-deck", opt.rows_per_deck);
+  opt.refine = a.integer("refine", opt.refine);
+  opt.lib_name = a.get("name", "");
   opt.constraints = !a.has("no-checks");
   CharacterizeResult r = characterize(opt);
   std::printf("wrote %s (%.1f s)\n", r.lib_path.c_str(), r.summary["wall_s"].number());
@@ -52,12 +56,31 @@ int cmdCompare(int argc, char **argv) {
   return 0;
 }
 
+int cmdValidate(int argc, char **argv) {
+  Args a(argc, argv, 2, {"lib", "corner", "json", "md", "netlist", "random", "seed", "work"}, {},
+         "aproscal validate --lib OURS.lib [--corner tt_025C_1v80] [--json F] [--md F] "
+         "[--netlist F.spice] [--random N] [--seed S]");
+  ValidateOptions opt;
+  opt.lib_path = a.require("lib");
+  opt.corner = a.get("corner", opt.corner);
+  opt.netlist_path = a.get("netlist", "");
+  opt.n_random = a.integer("random", opt.n_random);
+  opt.seed = static_cast<uint64_t>(a.number("seed", static_cast<double>(opt.seed)));
+  opt.work_dir = a.get("work", opt.lib_path + ".validate");
+  ValidateResult r = validateLibrary(opt);
+  if (a.has("json")) writeJsonFile(a.get("json"), r.json);
+  if (a.has("md")) writeFileAtomic(a.get("md"), r.markdown);
+  std::printf("%s", r.summary.c_str());
+  return r.pass ? 0 : 1;
+}
+
 void usage() {
   std::fprintf(stderr,
                "usage: aproscal <command> [options]\n"
                "commands:\n"
                "  characterize  measure every arc of the lpflow cells with ngspice, write Liberty\n"
-               "  compare       compare a Liberty with the kit's, table by table\n");
+               "  compare       compare a Liberty with the kit's, table by table\n"
+               "  validate      OpenSTA and Yosys reads, off-grid playback, timed paths\n");
 }
 
 }  // namespace
@@ -66,7 +89,7 @@ void usage() {
 int main(int argc, char **argv) {
   using namespace aproscal;
   std::map<std::string, std::function<int(int, char **)>> cmds = {
-      {"characterize", cmdCharacterize}, {"compare", cmdCompare}};
+      {"characterize", cmdCharacterize}, {"compare", cmdCompare}, {"validate", cmdValidate}};
   if (argc < 2 || !cmds.count(argv[1])) {
     usage();
     return 2;

@@ -103,6 +103,14 @@ Timeline latchTimeline(const Thresholds &thr, double slew, double data_slew, dou
   return t;
 }
 
+Timeline timeline(const Thresholds &thr, const DerivedArc &arc, const ArcPoint &p,
+                  const ArcPointSet &set, double vin) {
+  if (isLatchEnableArc(arc))
+    return latchTimeline(thr, p.slew, set.data_slew, p.load, set.max_load, vin,
+                         arc.timing_type == "rising_edge");
+  return combTimeline(thr, p.slew, p.load, set.max_load, vin);
+}
+
 // Output edge after the first (rising) input edge, for a combinational arc.
 bool firstOutputRises(const Cell &cell, const DerivedArc &arc) {
   return arcOutput(cell, arc, true);
@@ -120,9 +128,8 @@ void setEdgeThresholds(DeckValues &v, const Thresholds &thr, double vout, int k,
 
 }  // namespace
 
-std::vector<SpiceJob> arcJobs(Bench &bench, const Cell &cell, const DerivedArc &arc,
-                              const std::vector<double> &slews,
-                              const std::vector<double> &loads, int rows_per_deck) {
+std::vector<SpiceJob> arcPointJobs(Bench &bench, const Cell &cell, const DerivedArc &arc,
+                                   const ArcPointSet &set, size_t points_per_deck) {
   const Thresholds &thr = bench.thresholds();
   const Pin *in = cell.pin(arc.related_pin);
   const Pin *out = cell.pin(arc.pin);
@@ -147,72 +154,56 @@ std::vector<SpiceJob> arcJobs(Bench &bench, const Cell &cell, const DerivedArc &
   }
   DeckTemplate deck = bench.deck(latch ? "latch_enable_arc.sp" : "comb_arc.sp");
   std::vector<SpiceJob> jobs;
-  for (size_t r0 = 0; r0 < slews.size(); r0 += static_cast<size_t>(rows_per_deck)) {
-    std::vector<DeckRecord> points;
-    for (size_t r = r0; r < std::min(slews.size(), r0 + rows_per_deck); ++r)
-      for (size_t c = 0; c < loads.size(); ++c) {
-        Timeline t = latch ? latchTimeline(thr, slews[r], slews.front(), loads[c],
-                                           loads.back(), vin,
-                                           arc.timing_type == "rising_edge")
-                           : combTimeline(thr, slews[r], loads[c], loads.back(), vin);
-        DeckRecord p{{"k", std::to_string(r * loads.size() + c)},
-                     {"load", spiceNumber(loads[c])}, {"t1", spiceNumber(t.t1)},
-                     {"t3", spiceNumber(t.t3)}, {"t5", spiceNumber(t.t5)},
-                     {"tstop", spiceNumber(t.t5 + kTail)}};
-        if (latch) {
-          p["t4"] = spiceNumber(t.t4);
-          p["pwl_d"] = t.pwl_d;
-          p["pwl_en"] = t.pwl_en;
-        } else {
-          p["pwl"] = t.pwl_in;
-          p["tin1"] = spiceNumber(t.tin1);
-          p["tin2"] = spiceNumber(t.tin2);
-        }
-        points.push_back(p);
+  const std::vector<ArcPoint> &pts = set.points;
+  for (size_t k0 = 0; k0 < pts.size(); k0 += points_per_deck) {
+    std::vector<DeckRecord> records;
+    for (size_t k = k0; k < std::min(pts.size(), k0 + points_per_deck); ++k) {
+      Timeline t = timeline(thr, arc, pts[k], set, vin);
+      DeckRecord p{{"k", std::to_string(k)},
+                   {"load", spiceNumber(pts[k].load)}, {"t1", spiceNumber(t.t1)},
+                   {"t3", spiceNumber(t.t3)}, {"t5", spiceNumber(t.t5)},
+                   {"tstop", spiceNumber(t.t5 + kTail)}};
+      if (latch) {
+        p["t4"] = spiceNumber(t.t4);
+        p["pwl_d"] = t.pwl_d;
+        p["pwl_en"] = t.pwl_en;
+      } else {
+        p["pwl"] = t.pwl_in;
+        p["tin1"] = spiceNumber(t.tin1);
+        p["tin2"] = spiceNumber(t.tin2);
       }
+      records.push_back(p);
+    }
     DeckValues v = base;
-    v.setList("points", points);
-    jobs.push_back({cell.name + "__" + slug(arc) + "__r" + std::to_string(r0),
+    v.setList("points", records);
+    jobs.push_back({cell.name + "__" + slug(arc) + "__" + set.tag + std::to_string(k0),
                     deck.fill(v)});
   }
   return jobs;
 }
 
-ArcGridResult readArcResults(Bench &bench, const Cell &cell, const DerivedArc &arc,
-                             const std::vector<double> &slews,
-                             const std::vector<double> &loads,
-                             const std::vector<SpiceResult> &results) {
+std::vector<ArcPointResult> readArcPoints(Bench &bench, const Cell &cell,
+                                          const DerivedArc &arc, const ArcPointSet &set,
+                                          const std::vector<SpiceResult> &results) {
   const Thresholds &thr = bench.thresholds();
-  const Pin *in = cell.pin(arc.related_pin);
-  const Pin *out = cell.pin(arc.pin);
-  double vin = bench.pinVoltage(cell, *in), vout = bench.pinVoltage(cell, *out);
+  double vin = bench.pinVoltage(cell, *cell.pin(arc.related_pin));
+  double vout = bench.pinVoltage(cell, *cell.pin(arc.pin));
   bool latch = isLatchEnableArc(arc);
-  ArcGridResult res;
-  res.cell = cell.name;
-  res.arc = arc;
-  res.slews = slews;
-  res.loads = loads;
   bool rise1 = latch ? true : firstOutputRises(cell, arc);
-  res.input_rises_for_out_rise = latch ? (arc.timing_type == "rising_edge") : rise1;
-  size_t n = slews.size() * loads.size();
-  res.out_rise.resize(n);
-  res.out_fall.resize(n);
+  const std::vector<ArcPoint> &pts = set.points;
+  std::vector<ArcPointResult> res(pts.size());
+  std::vector<bool> seen(pts.size(), false);
   for (const SpiceResult &sr : results) {
     MeasureLog log = parseMeasureLog(sr.output);
     for (const PointMeasures &pm : log.points) {
       size_t k = static_cast<size_t>(pm.index);
-      if (k >= n) throw Error("deck " + sr.deck_path + " reports unknown point " +
-                              std::to_string(pm.index));
-      size_t r = k / loads.size(), c = k % loads.size();
+      if (pm.index < 0 || k >= pts.size())
+        throw Error("deck " + sr.deck_path + " reports unknown point " + std::to_string(pm.index));
       MeasureContext ctx{sr.deck_path, cell.name, arc.id(),
-                         "slew " + spiceNumber(slews[r]) + " s, load " +
-                             spiceNumber(loads[c]) + " F"};
-      auto get = [&](const std::string &name) {
-        return requireMeasure(log, pm.index, name, ctx);
-      };
-      Timeline t = latch ? latchTimeline(thr, slews[r], slews.front(), loads[c],
-                                         loads.back(), vin, arc.timing_type == "rising_edge")
-                         : combTimeline(thr, slews[r], loads[c], loads.back(), vin);
+                         "slew " + spiceNumber(pts[k].slew) + " s, load " +
+                             spiceNumber(pts[k].load) + " F"};
+      auto get = [&](const std::string &name) { return requireMeasure(log, pm.index, name, ctx); };
+      Timeline t = timeline(thr, arc, pts[k], set, vin);
       for (int e = 1; e <= 2; ++e) {
         std::string s = std::to_string(e);
         bool out_rises = (e == 1) == rise1;
@@ -228,19 +219,54 @@ ArcGridResult readArcResults(Bench &bench, const Cell &cell, const DerivedArc &a
           m.input_charge = e == 1 ? -q_in : q_in;
         }
         m.window = e == 1 ? t.t3 - t.t1 : t.t5 - t.t4;
-        for (const PgPin &pg : cell.pg_pins) {
-          std::string rn = Bench::railNode(pg.name);
-          double vr = bench.pgVoltage(cell, pg.name);
-          m.rail_energy[pg.name] = -vr * get("q_" + rn + "_" + s);
-        }
-        (out_rises ? res.out_rise : res.out_fall)[k] = m;
+        for (const PgPin &pg : cell.pg_pins)
+          m.rail_energy[pg.name] =
+              -bench.pgVoltage(cell, pg.name) * get("q_" + Bench::railNode(pg.name) + "_" + s);
+        (out_rises ? res[k].out_rise : res[k].out_fall) = m;
       }
+      seen[k] = true;
     }
   }
-  for (size_t k = 0; k < n; ++k)
-    if (res.out_rise[k].window == 0.0)
+  for (size_t k = 0; k < pts.size(); ++k)
+    if (!seen[k])
       throw Error("no result for cell " + cell.name + ", arc " + arc.id() + ", point " +
                   std::to_string(k) + "; a deck is missing from the run");
+  return res;
+}
+
+ArcPointSet gridPointSet(const std::vector<double> &slews, const std::vector<double> &loads) {
+  ArcPointSet set;
+  for (double s : slews)
+    for (double c : loads) set.points.push_back({s, c});
+  set.max_load = loads.back();
+  set.data_slew = slews.front();
+  set.tag = "g";
+  return set;
+}
+
+std::vector<SpiceJob> arcJobs(Bench &bench, const Cell &cell, const DerivedArc &arc,
+                              const std::vector<double> &slews,
+                              const std::vector<double> &loads, int rows_per_deck) {
+  return arcPointJobs(bench, cell, arc, gridPointSet(slews, loads),
+                      static_cast<size_t>(rows_per_deck) * loads.size());
+}
+
+ArcGridResult readArcResults(Bench &bench, const Cell &cell, const DerivedArc &arc,
+                             const std::vector<double> &slews,
+                             const std::vector<double> &loads,
+                             const std::vector<SpiceResult> &results) {
+  ArcGridResult res;
+  res.cell = cell.name;
+  res.arc = arc;
+  res.slews = slews;
+  res.loads = loads;
+  res.input_rises_for_out_rise =
+      isLatchEnableArc(arc) ? arc.timing_type == "rising_edge" : firstOutputRises(cell, arc);
+  for (const ArcPointResult &p :
+       readArcPoints(bench, cell, arc, gridPointSet(slews, loads), results)) {
+    res.out_rise.push_back(p.out_rise);
+    res.out_fall.push_back(p.out_fall);
+  }
   return res;
 }
 

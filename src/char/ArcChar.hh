@@ -29,7 +29,32 @@ struct ArcGridResult {
   bool input_rises_for_out_rise = true;  // edge of the related pin
 };
 
-// Builds the decks for one arc: `rows_per_deck` slew rows in each.
+// Any list of (input slew, output load) points of one arc.
+struct ArcPoint {
+  double slew = 0.0, load = 0.0;
+};
+struct ArcPointSet {
+  std::vector<ArcPoint> points;
+  double max_load = 0.0;   // the arc's grid's largest load (sets the windows)
+  double data_slew = 0.0;  // a latch's data edges (the grid's smallest slew)
+  std::string tag;         // deck name part
+};
+struct ArcPointResult {
+  EdgeMeasure out_rise, out_fall;
+};
+
+// Decks for a point set, `points_per_deck` points in each.
+std::vector<SpiceJob> arcPointJobs(Bench &bench, const Cell &cell, const DerivedArc &arc,
+                                   const ArcPointSet &set, size_t points_per_deck);
+// Results in point order. Throws, naming deck, cell, arc and point, on any
+// failed or missing measure or an output that did not settle.
+std::vector<ArcPointResult> readArcPoints(Bench &bench, const Cell &cell,
+                                          const DerivedArc &arc, const ArcPointSet &set,
+                                          const std::vector<SpiceResult> &results);
+// The grid as a point set, row-major.
+ArcPointSet gridPointSet(const std::vector<double> &slews, const std::vector<double> &loads);
+
+// Builds the decks for one arc's grid: `rows_per_deck` slew rows in each.
 std::vector<SpiceJob> arcJobs(Bench &bench, const Cell &cell, const DerivedArc &arc,
                               const std::vector<double> &slews,
                               const std::vector<double> &loads, int rows_per_deck);

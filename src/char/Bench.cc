@@ -21,6 +21,7 @@ ToolPaths ToolPaths::locate() {
   // Tests run from build/tests; the executable lives in build/.
   if (build.filename() == "tests") build = build.parent_path();
   p.decks_dir = envOr("APROSCAL_DECKS", (build.parent_path() / "decks").string());
+  p.tcl_dir = envOr("APROSCAL_TCL", (build.parent_path() / "tcl").string());
   p.models_dir = envOr("APROSCAL_MODELS", (build / "models").string());
   return p;
 }

@@ -18,10 +18,11 @@ namespace aproscal {
 // Where the tool's own files are: decks/, build/models/.
 struct ToolPaths {
   std::string decks_dir;
+  std::string tcl_dir;
   std::string models_dir;  // <section>.inc files and .spiceinit from setup
   // Finds them from the executable's location (build/aproscal ->
-  // ../decks, build/models), overridable by APROSCAL_DECKS and
-  // APROSCAL_MODELS.
+  // ../decks, ../tcl, build/models), overridable by APROSCAL_DECKS,
+  // APROSCAL_TCL and APROSCAL_MODELS.
   static ToolPaths locate();
   // build/models/<section>.inc; throws "run scripts/setup" when missing.
   std::string modelInclude(const std::string &section) const;

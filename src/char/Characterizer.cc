@@ -1,6 +1,7 @@
 #include "char/Characterizer.hh"
 
 #include <chrono>
+#include <cmath>
 #include <cstdio>
 #include <filesystem>
 #include <map>
@@ -105,7 +106,37 @@ Library librarySkeleton(const Library &reference, const std::string &name,
   return lib;
 }
 
+std::vector<double> refineGrid(const std::vector<double> &grid, int k) {
+  if (k <= 1 || grid.size() < 2) return grid;
+  std::vector<double> out;
+  for (size_t i = 0; i + 1 < grid.size(); ++i)
+    for (int j = 0; j < k; ++j)
+      out.push_back(grid[i] * std::pow(grid[i + 1] / grid[i], static_cast<double>(j) / k));
+  out.push_back(grid.back());
+  return out;
+}
+
 namespace {
+
+// The template for a refined table: a copy of `base` named for its size.
+std::string refinedTemplate(Library &lib, const std::string &base, size_t n1, size_t n2) {
+  if (n1 == 7 && (n2 == 7 || n2 == 0)) return base;
+  std::string name = base + "_" + std::to_string(n1) + (n2 ? "x" + std::to_string(n2) : "");
+  if (lib.tableTemplate(name)) return name;
+  const TableTemplate *t = lib.tableTemplate(base);
+  if (!t) throw Error("library '" + lib.name + "' has no template '" + base + "'");
+  TableTemplate r = *t;
+  r.name = name;
+  auto index = [](size_t n) {
+    std::string s;
+    for (size_t i = 1; i <= n; ++i) s += (i > 1 ? ", " : "") + std::to_string(i);
+    return s;
+  };
+  r.indices = {index(n1)};
+  if (n2) r.indices.push_back(index(n2));
+  lib.templates.push_back(r);
+  return name;
+}
 
 const TimingArc &referenceTiming(const Cell &ref, const DerivedArc &a) {
   const Pin *p = ref.pin(a.pin);
@@ -147,9 +178,10 @@ Plan planJobs(Bench &bench, const Library &ref, const CharacterizeOptions &opt) 
       if (!a.isDelay()) continue;
       const Table *g = referenceTiming(rc, a).table("cell_rise");
       if (!g) throw Error("reference arc " + a.id() + " of " + rc.name + " has no cell_rise grid");
-      std::vector<SpiceJob> jobs = arcJobs(bench, rc, a, g->index_1, g->index_2, opt.rows_per_deck);
-      plan.arcs.push_back({&rc, a, g->index_1, g->index_2, g->template_name,
-                           plan.jobs.size(), jobs.size()});
+      std::vector<double> slews = refineGrid(g->index_1, opt.refine);
+      std::vector<double> loads = refineGrid(g->index_2, opt.refine);
+      std::vector<SpiceJob> jobs = arcJobs(bench, rc, a, slews, loads, opt.rows_per_deck);
+      plan.arcs.push_back({&rc, a, slews, loads, g->template_name, plan.jobs.size(), jobs.size()});
       plan.jobs.insert(plan.jobs.end(), jobs.begin(), jobs.end());
       min_load = g->index_2.front();
     }
@@ -207,10 +239,11 @@ CharacterizeResult characterize(const CharacterizeOptions &opt) {
                                      slice(results, a.first, a.count));
     Cell &c = *lib.cell(a.cell->name);
     Pin &out = *c.pin(a.arc.pin);
-    out.timing.push_back(timingFromResult(r, a.tmpl));
+    size_t n1 = a.slews.size(), n2 = a.loads.size();
+    out.timing.push_back(timingFromResult(r, refinedTemplate(lib, a.tmpl, n1, n2)));
     out.max_capacitance = a.loads.back();
     double vout = bench.pinVoltage(c, out);
-    const std::string power_tmpl = "power_outputs_1";
+    const std::string power_tmpl = refinedTemplate(lib, "power_outputs_1", n1, n2);
     for (InternalPower &p : outputPowerFromResult(c, r, power_tmpl, vout))
       out.internal_power.push_back(p);
     Pin &in = *c.pin(a.arc.related_pin);
@@ -229,7 +262,8 @@ CharacterizeResult characterize(const CharacterizeOptions &opt) {
                                         results[it.first]);
     Cell &c = *lib.cell(it.cell->name);
     Pin &in = *c.pin(it.pin);
-    for (InternalPower &p : inputPowerFromResult(c, r, "power_inputs_1"))
+    for (InternalPower &p : inputPowerFromResult(
+             c, r, refinedTemplate(lib, "power_inputs_1", it.slews.size(), 0)))
       in.internal_power.push_back(p);
     if (!cap_done[c.name + "/" + in.name]) {
       size_t mid = it.slews.size() / 2;

@@ -26,6 +26,9 @@ struct CharacterizeOptions {
   double check_tol = 1e-12;  // timing-check search resolution, s
   std::string lib_name;      // default aproscal__<corner>
   bool constraints = true;   // latch setup/hold/min_pulse_width
+  // 1: the kit's grid; k > 1: k - 1 geometric points inserted between
+  // neighbouring grid values (the kit's points stay in the grid).
+  int refine = 1;
 };
 
 struct CharacterizeResult {
@@ -44,6 +47,9 @@ CharacterizeResult characterize(const CharacterizeOptions &opt);
 // library name, with no measured value.
 Library librarySkeleton(const Library &reference, const std::string &name,
                         const std::string &lef_path);
+
+// A grid with k - 1 geometric points between neighbours (k = 1: unchanged).
+std::vector<double> refineGrid(const std::vector<double> &grid, int k);
 
 // $PDK_ROOT, or /opt/pdk.
 std::string pdkRoot();

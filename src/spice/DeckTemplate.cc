@@ -73,8 +73,10 @@ private:
                 "; fix the template or the code that fills it");
   }
 
+  // "*@for" in SPICE, "#@for" in Tcl: both are comments in their language.
   static bool directive(const std::string &l, const char *word) {
-    return l.rfind(word, 0) == 0;
+    return (l.rfind(word, 0) == 0) ||
+           (word[0] == '*' && l.size() > 1 && l[0] == '#' && l.rfind(word + 1, 1) == 1);
   }
 
   // Expands lines [i, end) into out; stops at a matching *@end.
@@ -84,7 +86,7 @@ private:
       const std::string &l = lines[i];
       if (directive(l, "*@end")) return;
       if (directive(l, "*@for ")) {
-        std::istringstream ws(l.substr(6));
+        std::istringstream ws(l.substr(6));  // after "*@for " or "#@for "
         std::string x, in, key;
         ws >> x >> in >> key;
         if (in != "in" || key.empty()) fail("malformed line '" + l + "'");

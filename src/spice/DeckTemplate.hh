@@ -6,7 +6,7 @@
 //   ...{{x.field}}...       per record of the list `key`
 //   *@end
 // Both directive lines are SPICE comments, so a template stays a readable
-// deck. Every key of the template must be given and every given key used.
+// deck; Tcl templates (tcl/*.tcl) write them `#@for` and `#@end`. Every key of the template must be given and every given key used.
 #pragma once
 
 #include <map>

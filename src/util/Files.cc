@@ -44,6 +44,10 @@ void writeFileAtomic(const std::string &path, const std::string &text) {
   if (ec) throw Error("cannot rename '" + tmp + "' to '" + path + "': " + ec.message());
 }
 
+std::string absolutePath(const std::string &path) {
+  return fs::absolute(path).lexically_normal().string();
+}
+
 std::string envOr(const char *name, const std::string &fallback) {
   const char *v = std::getenv(name);
   return v && *v ? std::string(v) : fallback;

@@ -15,6 +15,9 @@ void writeFileAtomic(const std::string &path, const std::string &text);
 // Creates a directory and its parents; throws if that fails.
 void makeDirs(const std::string &path);
 
+// Absolute form of a path (relative to the current directory).
+std::string absolutePath(const std::string &path);
+
 // Value of an environment variable, or `fallback`.
 std::string envOr(const char *name, const std::string &fallback);
 

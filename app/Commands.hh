@@ -1,0 +1,11 @@
+// The subcommands of the aproscal command line. Each reads its options,
+// calls the library and prints a short result; no logic of its own.
+#pragma once
+
+namespace aproscal {
+
+int cmdCharacterize(int argc, char **argv);
+int cmdCompare(int argc, char **argv);
+int cmdValidate(int argc, char **argv);
+
+}  // namespace aproscal
