@@ -22,6 +22,7 @@ ToolPaths ToolPaths::locate() {
   if (build.filename() == "tests") build = build.parent_path();
   p.decks_dir = envOr("APROSCAL_DECKS", (build.parent_path() / "decks").string());
   p.tcl_dir = envOr("APROSCAL_TCL", (build.parent_path() / "tcl").string());
+  p.cases_dir = envOr("APROSCAL_CASES", (build.parent_path() / "tests" / "cases").string());
   p.models_dir = envOr("APROSCAL_MODELS", (build / "models").string());
   return p;
 }

@@ -19,6 +19,7 @@ namespace aproscal {
 struct ToolPaths {
   std::string decks_dir;
   std::string tcl_dir;
+  std::string cases_dir;   // tests/cases: the designs the validation maps
   std::string models_dir;  // <section>.inc files and .spiceinit from setup
   // Finds them from the executable's location (build/aproscal ->
   // ../decks, ../tcl, build/models), overridable by APROSCAL_DECKS,

@@ -9,7 +9,9 @@
 #include "sta/Sta.hh"
 #include "util/Error.hh"
 #include "util/Files.hh"
+#include "validate/Paths.hh"
 #include "validate/Playback.hh"
+#include "validate/Yosys.hh"
 
 namespace aproscal {
 
@@ -26,6 +28,58 @@ int staReadWarnings(const std::string &lib_path, const std::string &work_dir) {
   return o.warnings + o.errors;
 }
 
+Json cellsJson(const YosysMapResult &y) {
+  Json c = Json::object();
+  for (const auto &kv : y.cells) c.set(kv.first, kv.second);
+  return c;
+}
+
+Json resultJson(const ValidateOptions &opt, const PlaybackResult &pb, const PathsResult &paths,
+                const YosysMapResult &parity, const YosysMapResult &latch, int sta_warnings,
+                int yosys_errors, bool pass) {
+  Json rows = Json::array();
+  for (const PathRow &p : paths.rows)
+    rows.push(Json::object().set("design", p.design).set("path", p.name)
+                  .set("out_edge", p.out_rise ? "rise" : "fall").set("sta_max_s", p.sta_max)
+                  .set("sta_min_s", p.sta_min).set("spice_s", p.spice)
+                  .set("rel_err", p.worst_rel_err));
+  return Json::object()
+      .set("library", opt.lib_path)
+      .set("offgrid_worst_rel_err", std::fabs(pb.worst_rel_err))
+      .set("offgrid_worst_where", pb.worst_where)
+      .set("offgrid_bound", opt.offgrid_bound)
+      .set("path_worst_rel_err", paths.worst_rel_err)
+      .set("path_bound", opt.path_bound)
+      .set("sta_warnings", sta_warnings)
+      .set("yosys_errors", yosys_errors)
+      .set("parity_equivalent", parity.equivalent)
+      .set("parity_cells", cellsJson(parity))
+      .set("latch_cells", cellsJson(latch))
+      .set("pass", pass)
+      .set("paths", rows)
+      .set("offgrid", playbackJson(pb));
+}
+
+std::string resultMarkdown(const Library &lib, const PlaybackResult &pb, const PathsResult &paths,
+                           const YosysMapResult &parity, const YosysMapResult &latch) {
+  std::string md = "# Validation of " + lib.name + "\n\n## Yosys\n\nParity (8-bit XOR) mapped with this library alone: ";
+  for (const auto &kv : parity.cells) md += kv.first.substr(kv.first.find("lpflow_")) + " x" + std::to_string(kv.second) + ", ";
+  md += std::string("proved equal to the RTL by SAT: ") + (parity.equivalent ? "yes" : "NO") + ". Latch: ";
+  for (const auto &kv : latch.cells) md += kv.first.substr(kv.first.find("lpflow_")) + " x" + std::to_string(kv.second) + " ";
+  md += "\n\n## Off-grid playback\n\nWorst |OpenSTA - ngspice| / max(|ngspice|, " +
+        fmt(100 * kNearZeroFraction, "%.0f") + " % of the input transition) over " +
+        std::to_string(pb.rows.size()) + " values: " + fmt(100 * std::fabs(pb.worst_rel_err), "%.2f") +
+        " % (" + pb.worst_where + "); " + std::to_string(pb.near_zero) +
+        " values are near zero; the worst plain relative error is " +
+        fmt(100 * pb.worst_raw_rel_err, "%.2f") + " %.\n\n" + playbackMarkdown(pb);
+  md += "\n## Timed paths (SPEF wire caps, OpenSTA vs ngspice)\n\n| design | path | out | STA max ns | STA min ns | ngspice ns | error % |\n|---|---|---|---:|---:|---:|---:|\n";
+  for (const PathRow &p : paths.rows)
+    md += "| " + p.design + " | " + p.name + " | " + (p.out_rise ? "rise" : "fall") + " | " +
+          fmt(p.sta_max * 1e9, "%.4f") + " | " + fmt(p.sta_min * 1e9, "%.4f") + " | " +
+          fmt(p.spice * 1e9, "%.4f") + " | " + fmt(100 * p.worst_rel_err, "%.2f") + " |\n";
+  return md;
+}
+
 }  // namespace
 
 ValidateResult validateLibrary(const ValidateOptions &options) {
@@ -36,32 +90,43 @@ ValidateResult validateLibrary(const ValidateOptions &options) {
   KitPaths kit{pdkRoot()};
   Corner corner = Corner::resolve(opt.corner, kit.pdk_root);
   std::string netlist = opt.netlist_path.empty() ? kit.spice() : opt.netlist_path;
-  Bench bench(ToolPaths::locate(), corner, Accuracy(), netlist, opt.work_dir, lib);
+  ToolPaths tools = ToolPaths::locate();
+  Bench bench(tools, corner, Accuracy(), netlist, opt.work_dir, lib);
 
   ValidateResult r;
   int sta_warnings = staReadWarnings(opt.lib_path, opt.work_dir);
+  YosysMapResult parity = yosysMap(tools.tcl_dir, opt.work_dir + "/yosys",
+                                   tools.cases_dir + "/parity8.v", "parity8", opt.lib_path, true);
+  YosysMapResult latch = yosysMap(tools.tcl_dir, opt.work_dir + "/yosys",
+                                  tools.cases_dir + "/latch1.v", "latch1", opt.lib_path, false);
+  int yosys_errors = parity.errors + latch.errors + parity.internal_cells + latch.internal_cells;
+  bool latch_mapped = latch.cells.count("sky130_fd_sc_hd__lpflow_inputisolatch_1") > 0;
   PlaybackResult pb = offGridPlayback(bench, lib, opt.lib_path, opt.work_dir + "/offgrid",
                                       opt.n_random, opt.seed);
   sta_warnings += pb.sta_warnings;
+  PathsResult paths;
+  if (opt.paths && parity.errors == 0) {
+    PathDesign pd{"parity8", parity.mapped_path, parityPaths()};
+    PathDesign cd{"chain_all", tools.cases_dir + "/chain_all.v", chainPaths()};
+    for (const PathDesign &d : {pd, cd}) {
+      PathsResult one = timePaths(bench, lib, opt.lib_path, d, opt.work_dir + "/paths");
+      paths.rows.insert(paths.rows.end(), one.rows.begin(), one.rows.end());
+      paths.worst_rel_err = std::max(paths.worst_rel_err, one.worst_rel_err);
+      paths.sta_warnings += one.sta_warnings;
+    }
+    sta_warnings += paths.sta_warnings;
+  }
   double offgrid = std::fabs(pb.worst_rel_err);
-  r.pass = sta_warnings == 0 && offgrid <= opt.offgrid_bound;
-  r.json = Json::object()
-               .set("library", opt.lib_path)
-               .set("offgrid_worst_rel_err", offgrid)
-               .set("offgrid_worst_where", pb.worst_where)
-               .set("offgrid_bound", opt.offgrid_bound)
-               .set("sta_warnings", sta_warnings)
-               .set("pass", r.pass)
-               .set("offgrid", playbackJson(pb));
-  r.markdown = "# Validation of " + lib.name + "\n\n## Off-grid playback\n\n" +
-               "Worst |OpenSTA - ngspice| / max(|ngspice|, " +
-               fmt(100 * kNearZeroFraction, "%.0f") + " % of the input transition) over " +
-               std::to_string(pb.rows.size()) + " values: " + fmt(100 * offgrid, "%.2f") +
-               " % (" + pb.worst_where + "); " + std::to_string(pb.near_zero) +
-               " values are near zero; the worst plain relative error is " +
-               fmt(100 * pb.worst_raw_rel_err, "%.2f") + " %.\n\n" + playbackMarkdown(pb);
-  r.summary = "offgrid_worst_rel_err " + fmt(offgrid, "%.4f") + " (" + pb.worst_where +
-              ")\nsta_warnings " + std::to_string(sta_warnings) + "\n";
+  r.pass = sta_warnings == 0 && yosys_errors == 0 && parity.equivalent && latch_mapped &&
+           offgrid <= opt.offgrid_bound && (!opt.paths || paths.worst_rel_err <= opt.path_bound);
+  r.json = resultJson(opt, pb, paths, parity, latch, sta_warnings, yosys_errors, r.pass);
+  r.markdown = resultMarkdown(lib, pb, paths, parity, latch);
+  r.summary = "offgrid_worst_rel_err " + fmt(offgrid, "%.4f") + " (" + pb.worst_where + ")\n" +
+              "path_worst_rel_err " + fmt(paths.worst_rel_err, "%.4f") + "\nsta_warnings " +
+              std::to_string(sta_warnings) + "\nyosys_errors " + std::to_string(yosys_errors) +
+              "\nparity_equivalent " + (parity.equivalent ? "true" : "false") +
+              "\nlatch_mapped " + (latch_mapped ? "true" : "false") + "\npass " +
+              (r.pass ? "true" : "false") + "\n";
   return r;
 }
 

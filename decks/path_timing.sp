@@ -1,0 +1,39 @@
+* aproscal: one timed path of a gate netlist at transistor level: the kit's
+* cell subcircuits, the same lumped wire capacitance per net as the SPEF,
+* the same input ramp and output load as the timing run. The path's input
+* makes one edge; the other inputs hold the path's sensitizing values.
+*
+* Named measures:
+*   delay   path input 50 % to path output 50 %, on the output edge the
+*           timing run reported
+*   vend    the output at the end of the run (settling check)
+
+.param slew={{slew}} load={{load}}
+.include "{{models}}"
+*@for f in cells
+.include "{{f.path}}"
+*@end
+.option scale=1e-6
+.option chgtol={{chgtol}} reltol={{reltol}} trtol={{trtol}}
+.temp {{temp}}
+
+*@for r in rails
+V{{r.name}} {{r.node}} 0 {{r.volts}}
+*@end
+*@for s in sources
+V{{s.name}} {{s.node}} 0 PWL({{s.pwl}})
+*@end
+*@for x in instances
+X{{x.name}} {{x.ports}} {{x.cell}}
+*@end
+*@for c in caps
+C{{c.name}} {{c.node}} 0 {{c.value}}
+*@end
+
+.control
+tran {{tstep}} {{tstop}}
+echo "@point 0"
+meas tran delay trig v({{from}}) val={{vin_th}} {{in_edge}}=1 targ v({{to}}) val={{vout_th}} {{out_edge}}=1
+meas tran vend find v({{to}}) at={{tend}}
+.endc
+.end
