@@ -7,5 +7,10 @@ namespace aproscal {
 int cmdCharacterize(int argc, char **argv);
 int cmdCompare(int argc, char **argv);
 int cmdValidate(int argc, char **argv);
+int cmdRing(int argc, char **argv);
+int cmdChain(int argc, char **argv);
+int cmdFaults(int argc, char **argv);
+int cmdSampling(int argc, char **argv);
+int cmdExtract(int argc, char **argv);
 
 }  // namespace aproscal

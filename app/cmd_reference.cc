@@ -11,6 +11,7 @@
 #include "report/Compare.hh"
 #include "util/Error.hh"
 #include "util/Files.hh"
+#include "validate/AllFaults.hh"
 #include "validate/Validate.hh"
 
 namespace aproscal {
@@ -70,6 +71,43 @@ int cmdValidate(int argc, char **argv) {
   if (a.has("md")) writeFileAtomic(a.get("md"), r.markdown);
   std::printf("%s", r.summary.c_str());
   return r.pass ? 0 : 1;
+}
+
+int cmdFaults(int argc, char **argv) {
+  Args a(argc, argv, 2, {"lib", "corner", "json", "md", "work", "extracted"}, {},
+         "aproscal faults [--lib CLEAN.lib] [--corner tt_025C_1v80] [--extracted F.spice] "
+         "[--json F] [--md F]");
+  FaultOptions opt;
+  opt.corner = a.get("corner", opt.corner);
+  opt.work_dir = a.get("work", "out/faults");
+  opt.lib_path = a.get("lib", "");
+  opt.extracted_netlist = a.get("extracted", "");
+  if (opt.lib_path.empty()) {
+    // The checks hold a clean library to the off-grid bound, which the
+    // kit's coarse grid cannot meet (see reports/validation_tt.md): use a
+    // refined one, characterized here when absent.
+    CharacterizeOptions co;
+    co.corner = opt.corner;
+    co.out_dir = opt.work_dir + "/clean";
+    co.refine = 2;
+    co.lib_name = "aproscal__" + opt.corner + "_r2";
+    opt.lib_path = co.out_dir + "/" + co.lib_name + ".lib";
+    if (!fileExists(opt.lib_path)) characterize(co);
+  }
+  std::vector<FaultOutcome> rows = runFaults(allFaults(), opt);
+  Json arr = Json::array();
+  bool all = true;
+  for (const FaultOutcome &f : rows) {
+    arr.push(faultJson(f));
+    all = all && f.caught && f.by == "value";
+  }
+  if (a.has("json"))
+    writeJsonFile(a.get("json"), Json::object().set("library", opt.lib_path).set("faults", arr)
+                                     .set("all_caught_by_value", all));
+  std::string md = faultsMarkdown(rows);
+  if (a.has("md")) writeFileAtomic(a.get("md"), md);
+  std::printf("%s", md.c_str());
+  return all ? 0 : 1;
 }
 
 }  // namespace aproscal

@@ -4,9 +4,9 @@
 * makes one edge; the other inputs hold the path's sensitizing values.
 *
 * Named measures:
-*   delay   path input 50 % to path output 50 %, on the output edge the
-*           timing run reported
-*   vend    the output at the end of the run (settling check)
+*   delay   path input 50 % to the output's first crossing of its threshold
+*   vend    the output at the end of the run: which edge it made, and the
+*           settling check
 
 .param slew={{slew}} load={{load}}
 .include "{{models}}"
@@ -33,7 +33,7 @@ C{{c.name}} {{c.node}} 0 {{c.value}}
 .control
 tran {{tstep}} {{tstop}}
 echo "@point 0"
-meas tran delay trig v({{from}}) val={{vin_th}} {{in_edge}}=1 targ v({{to}}) val={{vout_th}} {{out_edge}}=1
+meas tran delay trig v({{from}}) val={{vin_th}} {{in_edge}}=1 targ v({{to}}) val={{vout_th}} cross=1
 meas tran vend find v({{to}}) at={{tend}}
 .endc
 .end

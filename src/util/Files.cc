@@ -44,6 +44,8 @@ void writeFileAtomic(const std::string &path, const std::string &text) {
   if (ec) throw Error("cannot rename '" + tmp + "' to '" + path + "': " + ec.message());
 }
 
+bool fileExists(const std::string &path) { return fs::exists(path); }
+
 std::string absolutePath(const std::string &path) {
   return fs::absolute(path).lexically_normal().string();
 }

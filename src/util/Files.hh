@@ -15,6 +15,8 @@ void writeFileAtomic(const std::string &path, const std::string &text);
 // Creates a directory and its parents; throws if that fails.
 void makeDirs(const std::string &path);
 
+bool fileExists(const std::string &path);
+
 // Absolute form of a path (relative to the current directory).
 std::string absolutePath(const std::string &path);
 

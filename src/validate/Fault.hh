@@ -13,6 +13,7 @@ struct FaultOutcome {
   std::string arc;        // where the check looks, e.g. "ring n=11 2a prediction"
   double figure = 0.0;    // the value the check measured
   double tolerance = 0.0; // the bound it holds the value to
+  double clean_figure = 0.0;  // the same check without the fault (must pass)
   bool caught = false;    // the check failed
   std::string by;         // "value" when the check failed on the number;
                           // "error: ..." when something else stopped it
@@ -24,6 +25,7 @@ inline Json faultJson(const FaultOutcome &f) {
       .set("arc", f.arc)
       .set("figure", f.figure)
       .set("tolerance", f.tolerance)
+      .set("clean_figure", f.clean_figure)
       .set("caught", f.caught)
       .set("by", f.by);
 }

@@ -166,15 +166,18 @@ SpiceJob pathDeck(Bench &bench, const Library &lib, const GateNetlist &n, const 
   dv.set("from", spiceNet(p.from)).set("to", spiceNet(p.out));
   dv.set("vin_th", (p.rise ? thr.input_rise : thr.input_fall) * v);
   dv.set("vout_th", (out_rise ? thr.output_rise : thr.output_fall) * v);
-  dv.set("in_edge", p.rise ? "rise" : "fall").set("out_edge", out_rise ? "rise" : "fall");
+  dv.set("in_edge", p.rise ? "rise" : "fall");
   dv.set("tstop", kRun).set("tend", kRun - 10e-12);
   return {job, bench.deck("path_timing.sp").fill(dv)};
 }
 
 }  // namespace
 
-PathsResult timePaths(Bench &bench, const Library &lib, const std::string &lib_path,
-                      const PathDesign &design, const std::string &work_dir) {
+PathsResult timePaths(Bench &bench, const Library &lib, const std::string &lib_path_in,
+                      const PathDesign &design_in, const std::string &work_dir_in) {
+  std::string lib_path = absolutePath(lib_path_in), work_dir = absolutePath(work_dir_in);
+  PathDesign design = design_in;
+  design.netlist_path = absolutePath(design.netlist_path);
   makeDirs(work_dir);
   GateNetlist n = readGateNetlist(design.netlist_path);
   std::map<std::string, double> caps = wireCaps(n, lib);
@@ -203,11 +206,13 @@ PathsResult timePaths(Bench &bench, const Library &lib, const std::string &lib_p
     MeasureLog log = parseMeasureLog(results[k].output);
     MeasureContext ctx{results[k].deck_path, design.name, p.name, "path"};
     double vend = requireMeasure(log, 0, "vend", ctx);
-    if (std::fabs(vend - (s.out_rise ? v : 0.0)) > 0.01 * v)
+    bool spice_rise = vend > 0.5 * v;
+    if (std::fabs(vend - (spice_rise ? v : 0.0)) > 0.01 * v)
       throw Error("path output did not settle (" + spiceNumber(vend) + " V) at " +
                   ctx.describe() + "; lengthen the run");
-    PathRow row{design.name, p.name, s.out_rise, s.max_ns * 1e-9, s.min_ns * 1e-9,
+    PathRow row{design.name, p.name, s.out_rise, spice_rise, s.max_ns * 1e-9, s.min_ns * 1e-9,
                 requireMeasure(log, 0, "delay", ctx), 0.0};
+    res.edge_mismatches += row.out_rise != row.spice_out_rise;
     row.worst_rel_err = std::max(std::fabs(row.sta_max - row.spice), std::fabs(row.sta_min - row.spice)) /
                         row.spice;
     res.worst_rel_err = std::max(res.worst_rel_err, row.worst_rel_err);

@@ -25,7 +25,8 @@ struct PathSpec {
 
 struct PathRow {
   std::string design, name;
-  bool out_rise = true;
+  bool out_rise = true;        // the edge OpenSTA timed at the output
+  bool spice_out_rise = true;  // the edge the transistor-level run made
   double sta_max = 0.0, sta_min = 0.0, spice = 0.0;  // s
   double worst_rel_err = 0.0;
 };
@@ -33,6 +34,7 @@ struct PathRow {
 struct PathsResult {
   std::vector<PathRow> rows;
   double worst_rel_err = 0.0;
+  int edge_mismatches = 0;  // paths whose output edge differs between the two
   int sta_warnings = 0;  // path run plus the read-back of SPEF and SDF
   std::string spef_path, sdf_path;
 };

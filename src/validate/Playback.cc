@@ -50,8 +50,9 @@ std::vector<ArcPoint> offGridPoints(const std::vector<double> &slews,
   return pts;
 }
 
-PlaybackResult offGridPlayback(Bench &bench, const Library &lib, const std::string &lib_path,
-                               const std::string &work_dir, int n_random, uint64_t seed) {
+PlaybackResult offGridPlayback(Bench &bench, const Library &lib, const std::string &lib_path_in,
+                               const std::string &work_dir_in, int n_random, uint64_t seed) {
+  std::string lib_path = absolutePath(lib_path_in), work_dir = absolutePath(work_dir_in);
   std::vector<ArcJob> arcs;
   std::vector<SpiceJob> jobs;
   std::vector<VerilogInstance> instances;

@@ -50,6 +50,7 @@ Json resultJson(const ValidateOptions &opt, const PlaybackResult &pb, const Path
       .set("offgrid_bound", opt.offgrid_bound)
       .set("path_worst_rel_err", paths.worst_rel_err)
       .set("path_bound", opt.path_bound)
+      .set("path_edge_mismatches", paths.edge_mismatches)
       .set("sta_warnings", sta_warnings)
       .set("yosys_errors", yosys_errors)
       .set("parity_equivalent", parity.equivalent)
@@ -113,12 +114,14 @@ ValidateResult validateLibrary(const ValidateOptions &options) {
       paths.rows.insert(paths.rows.end(), one.rows.begin(), one.rows.end());
       paths.worst_rel_err = std::max(paths.worst_rel_err, one.worst_rel_err);
       paths.sta_warnings += one.sta_warnings;
+      paths.edge_mismatches += one.edge_mismatches;
     }
     sta_warnings += paths.sta_warnings;
   }
   double offgrid = std::fabs(pb.worst_rel_err);
   r.pass = sta_warnings == 0 && yosys_errors == 0 && parity.equivalent && latch_mapped &&
-           offgrid <= opt.offgrid_bound && (!opt.paths || paths.worst_rel_err <= opt.path_bound);
+           offgrid <= opt.offgrid_bound &&
+           (!opt.paths || (paths.worst_rel_err <= opt.path_bound && paths.edge_mismatches == 0));
   r.json = resultJson(opt, pb, paths, parity, latch, sta_warnings, yosys_errors, r.pass);
   r.markdown = resultMarkdown(lib, pb, paths, parity, latch);
   r.summary = "offgrid_worst_rel_err " + fmt(offgrid, "%.4f") + " (" + pb.worst_where + ")\n" +
