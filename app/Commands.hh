@@ -10,6 +10,7 @@ int cmdValidate(int argc, char **argv);
 int cmdRing(int argc, char **argv);
 int cmdChain(int argc, char **argv);
 int cmdFaults(int argc, char **argv);
+int cmdMc(int argc, char **argv);
 int cmdSampling(int argc, char **argv);
 int cmdExtract(int argc, char **argv);
 

@@ -20,6 +20,15 @@ const Command kCommands[] = {
     {"compare", aproscal::cmdCompare, "compare a Liberty with the kit's, table by table"},
     {"validate", aproscal::cmdValidate,
      "OpenSTA and Yosys reads, off-grid playback, timed paths"},
+    {"ring", aproscal::cmdRing,
+     "ring oscillator: t_inv by the paper's formula, gate-corrected, fitted"},
+    {"chain", aproscal::cmdChain, "inverter chain mode: leakage and dynamic power per stage"},
+    {"faults", aproscal::cmdFaults, "plant faults and check each is caught by value"},
+    {"mc", aproscal::cmdMc, "Monte Carlo with the kit's mismatch models: LVF sigma tables"},
+    {"sampling", aproscal::cmdSampling,
+     "random sampling of a periodic DUT chain: error law and Trr against the reference"},
+    {"extract", aproscal::cmdExtract,
+     "check Magic-extracted netlists (scripts/extract) against the schematic"},
 };
 
 void usage() {

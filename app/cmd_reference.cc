@@ -74,14 +74,16 @@ int cmdValidate(int argc, char **argv) {
 }
 
 int cmdFaults(int argc, char **argv) {
-  Args a(argc, argv, 2, {"lib", "corner", "json", "md", "work", "extracted"}, {},
+  Args a(argc, argv, 2, {"lib", "corner", "json", "md", "work", "extracted", "ring", "mc"}, {},
          "aproscal faults [--lib CLEAN.lib] [--corner tt_025C_1v80] [--extracted F.spice] "
-         "[--json F] [--md F]");
+         "[--ring out/ring.json] [--mc out/mc.json] [--json F] [--md F]");
   FaultOptions opt;
   opt.corner = a.get("corner", opt.corner);
   opt.work_dir = a.get("work", "out/faults");
   opt.lib_path = a.get("lib", "");
   opt.extracted_netlist = a.get("extracted", "");
+  opt.ring_report = a.get("ring", "");
+  opt.mc_report = a.get("mc", "");
   if (opt.lib_path.empty()) {
     // The checks hold a clean library to the off-grid bound, which the
     // kit's coarse grid cannot meet (see reports/validation_tt.md): use a

@@ -10,8 +10,8 @@
 *   d1, d2      input 50 % to output 50 %            (cell_rise / cell_fall)
 *   s1, s2      output lower to upper slew threshold (rise/fall_transition)
 *   v1, v2      output voltage at the end of each window (settling check)
-*   qin1, qin2  charge into the input pin over each input ramp (pin
-*               capacitance: charge / supply)
+*   qin1, qin2  charge into the input pin over each window (pin
+*               capacitance: charge / supply, Miller charge included)
 *   q_<rail>_1, q_<rail>_2   charge from each supply per edge (internal power)
 
 .param vin={{vin}} vout={{vout}}
@@ -45,8 +45,8 @@ meas tran d2 trig v(in) val={{vin_th2}} fall=1 targ v(out) val={{vout_th2}} {{ou
 meas tran s2 trig v(out) val={{s2_from}} {{out2}}=1 targ v(out) val={{s2_to}} {{out2}}=1
 meas tran v1 find v(out) at={{p.t3}}
 meas tran v2 find v(out) at={{p.t5}}
-meas tran qin1 integ i(vin) from={{p.t1}} to={{p.tin1}}
-meas tran qin2 integ i(vin) from={{p.t3}} to={{p.tin2}}
+meas tran qin1 integ i(vin) from={{p.t1}} to={{p.t3}}
+meas tran qin2 integ i(vin) from={{p.t3}} to={{p.t5}}
 *@for r in rails
 meas tran q_{{r.name}}_1 integ i(v{{r.name}}) from={{p.t1}} to={{p.t3}}
 meas tran q_{{r.name}}_2 integ i(v{{r.name}}) from={{p.t3}} to={{p.t5}}

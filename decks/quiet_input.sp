@@ -6,7 +6,7 @@
 * Named measures per point (edge 1 = pin rising, edge 2 = pin falling):
 *   v1, v2, vmin, vmax   output at the end of each window and its extremes
 *                        (the output must stay put)
-*   qin1, qin2           charge into the pin over each input ramp
+*   qin1, qin2           charge into the pin over each window
 *   q_<rail>_1, q_<rail>_2   charge from each supply per edge
 
 .param vin={{vin}} vout={{vout}}
@@ -35,8 +35,8 @@ meas tran v1 find v(out) at={{p.t3}}
 meas tran v2 find v(out) at={{p.t5}}
 meas tran vmin min v(out) from={{p.t1}} to={{p.t5}}
 meas tran vmax max v(out) from={{p.t1}} to={{p.t5}}
-meas tran qin1 integ i(vin) from={{p.t1}} to={{p.tin1}}
-meas tran qin2 integ i(vin) from={{p.t3}} to={{p.tin2}}
+meas tran qin1 integ i(vin) from={{p.t1}} to={{p.t3}}
+meas tran qin2 integ i(vin) from={{p.t3}} to={{p.t5}}
 *@for r in rails
 meas tran q_{{r.name}}_1 integ i(v{{r.name}}) from={{p.t1}} to={{p.t3}}
 meas tran q_{{r.name}}_2 integ i(v{{r.name}}) from={{p.t3}} to={{p.t5}}

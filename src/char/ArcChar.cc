@@ -3,6 +3,7 @@
 #include <cctype>
 #include <cmath>
 
+#include "char/Timeline.hh"
 #include "liberty/FuncExpr.hh"
 #include "util/Error.hh"
 
@@ -10,9 +11,7 @@ namespace aproscal {
 
 namespace {
 
-constexpr double kStart = 50e-12;       // first edge starts here
 constexpr double kSettleTol = 0.01;     // output within 1 % of its rail
-constexpr double kDataRampSettle = 300e-12;
 constexpr double kTail = 20e-12;        // run past the last measured instant
 
 std::string lowerName(const std::string &s) { return Bench::railNode(s); }
@@ -55,60 +54,12 @@ std::vector<DeckRecord> sideSources(Bench &bench, const Cell &cell, const Derive
   return out;
 }
 
-struct Timeline {
-  double t1, t3, t4, t5;
-  double tin1 = 0.0, tin2 = 0.0;  // ends of the input ramps
-  std::string pwl_in, pwl_d, pwl_en;
-};
-
-Timeline combTimeline(const Thresholds &thr, double slew, double load, double max_load,
-                      double vin) {
-  Timeline t;
-  double tr = thr.rampTime(slew, true), tf = thr.rampTime(slew, false);
-  t.t1 = kStart;
-  t.t3 = t.t1 + settleWindow(tr, load, max_load);
-  t.t4 = t.t3;
-  t.t5 = t.t3 + settleWindow(tf, load, max_load);
-  t.tin1 = t.t1 + tr;
-  t.tin2 = t.t3 + tf;
-  t.pwl_in = Pwl(0.0).rampAt(t.t1, vin, tr).rampAt(t.t3, 0.0, tf).holdUntil(t.t5).text();
-  return t;
-}
-
-// Enable opens with data low (Q low), closes, data rises, enable opens at t1
-// (Q rises), closes at t3, data falls, opens at t4 (Q falls), ends at t5.
-Timeline latchTimeline(const Thresholds &thr, double slew, double data_slew, double load,
-                       double max_load, double vin, bool active_high) {
-  Timeline t;
-  double on = active_high ? vin : 0.0, off = active_high ? 0.0 : vin;
-  double t_open = thr.rampTime(slew, active_high), t_close = thr.rampTime(slew, !active_high);
-  double td_r = thr.rampTime(data_slew, true), td_f = thr.rampTime(data_slew, false);
-  double settle_close = 2 * t_close + kDataRampSettle;
-  Pwl en(on), d(0.0);
-  double ta = kStart;
-  en.rampAt(ta, off, t_close);
-  double tb = ta + settle_close;
-  d.rampAt(tb, vin, td_r);
-  t.t1 = tb + td_r + kDataRampSettle;
-  en.rampAt(t.t1, on, t_open);
-  t.t3 = t.t1 + settleWindow(t_open, load, max_load);
-  en.rampAt(t.t3, off, t_close);
-  double tc = t.t3 + settle_close;
-  d.rampAt(tc, 0.0, td_f);
-  t.t4 = tc + td_f + kDataRampSettle;
-  en.rampAt(t.t4, on, t_open);
-  t.t5 = t.t4 + settleWindow(t_open, load, max_load);
-  t.pwl_en = en.holdUntil(t.t5).text();
-  t.pwl_d = d.holdUntil(t.t5).text();
-  return t;
-}
-
 Timeline timeline(const Thresholds &thr, const DerivedArc &arc, const ArcPoint &p,
                   const ArcPointSet &set, double vin) {
   if (isLatchEnableArc(arc))
-    return latchTimeline(thr, p.slew, set.data_slew, p.load, set.max_load, vin,
+    return latchTimeline(thr, p.slew, set.data_slew, p.load / set.max_load, vin,
                          arc.timing_type == "rising_edge");
-  return combTimeline(thr, p.slew, p.load, set.max_load, vin);
+  return combTimeline(thr, p.slew, p.load / set.max_load, vin);
 }
 
 // Output edge after the first (rising) input edge, for a combinational arc.
@@ -169,8 +120,6 @@ std::vector<SpiceJob> arcPointJobs(Bench &bench, const Cell &cell, const Derived
         p["pwl_en"] = t.pwl_en;
       } else {
         p["pwl"] = t.pwl_in;
-        p["tin1"] = spiceNumber(t.tin1);
-        p["tin2"] = spiceNumber(t.tin2);
       }
       records.push_back(p);
     }

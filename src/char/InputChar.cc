@@ -14,7 +14,7 @@ constexpr double kStart = 50e-12;
 constexpr double kQuietSwing = 0.1;  // the output may move 10 % of its supply
 
 struct QuietTimeline {
-  double t1, t3, t5, tin1, tin2;
+  double t1, t3, t5;
   std::string pwl;
 };
 
@@ -29,10 +29,8 @@ QuietTimeline quietTimeline(const Thresholds &thr, double slew, double load,
   p.rampAt(kStart, 0.0, tf);
   t.t1 = kStart + w_f;
   p.rampAt(t.t1, v, tr);
-  t.tin1 = t.t1 + tr;
   t.t3 = t.t1 + w_r;
   p.rampAt(t.t3, 0.0, tf);
-  t.tin2 = t.t3 + tf;
   t.t5 = t.t3 + w_f;
   t.pwl = p.holdUntil(t.t5).text();
   return t;
@@ -71,7 +69,6 @@ std::vector<SpiceJob> inputJobs(Bench &bench, const Cell &cell, const std::strin
     QuietTimeline t = quietTimeline(bench.thresholds(), slews[k], load, vin);
     points.push_back({{"k", std::to_string(k)}, {"pwl", t.pwl}, {"t1", spiceNumber(t.t1)},
                       {"t3", spiceNumber(t.t3)}, {"t5", spiceNumber(t.t5)},
-                      {"tin1", spiceNumber(t.tin1)}, {"tin2", spiceNumber(t.tin2)},
                       {"tstop", spiceNumber(t.t5 + 20e-12)}});
   }
   v.setList("points", points);

@@ -148,9 +148,9 @@ private:
     arc.related_output_pin = g.attrValue("related_output_pin");
     if (arc.related_pin.empty()) fail(g.line, "timing group without related_pin");
     for (const auto &t : g.groups) {
-      arc.setTable(t->type, readTable(*t, Quantity::Time));
-      if (const LibAttr *st = t->attr("sigma_type"))
-        arc.table_sigma_types.emplace_back(t->type, st->value);
+      std::string key = t->type;
+      if (const LibAttr *st = t->attr("sigma_type")) key += ":" + st->value;
+      arc.setTable(key, readTable(*t, Quantity::Time));
     }
     return arc;
   }

@@ -131,10 +131,9 @@ private:
       line(4, "timing_sense : " + quote(arc.timing_sense) + ";");
     if (!arc.when.empty()) line(4, "when : " + quote(arc.when) + ";");
     for (const auto &t : arc.tables) {
-      std::string sigma;
-      for (const auto &st : arc.table_sigma_types)
-        if (st.first == t.first) sigma = st.second;
-      writeTable(4, t.first, t.second, Quantity::Time, sigma);
+      size_t colon = t.first.find(':');
+      std::string sigma = colon == std::string::npos ? "" : t.first.substr(colon + 1);
+      writeTable(4, t.first.substr(0, colon), t.second, Quantity::Time, sigma);
     }
     line(3, "}");
   }

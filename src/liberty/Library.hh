@@ -36,10 +36,9 @@ struct TimingArc {
   std::string when;                 // empty when unconditional
   std::string related_output_pin;   // min_pulse_width
   // Named tables in write order: cell_rise, rise_transition, ...,
-  // rise_constraint, ocv_sigma_cell_rise, ...
+  // rise_constraint, ... An LVF table's key carries its sigma_type after a
+  // colon: "ocv_sigma_cell_rise:early_and_late".
   std::vector<std::pair<std::string, Table>> tables;
-  // Extra attributes (name, value) for ocv tables: sigma_type per table.
-  std::vector<std::pair<std::string, std::string>> table_sigma_types;
 
   const Table *table(const std::string &name) const;
   Table &setTable(const std::string &name, Table t);

@@ -19,6 +19,11 @@ struct FaultOptions {
   // Magic-extracted netlists (scripts/extract); the transistor-length fault
   // uses them when given.
   std::string extracted_netlist;
+  // Reports of the method runs whose faults the harness also plants: the
+  // ring sweep (out/ring.json) and the Monte Carlo (out/mc.json, with its
+  // LVF library and its independent playback sigmas). Empty: not run.
+  std::string ring_report;
+  std::string mc_report;
 };
 
 // A fault and the check that must catch it, as one callable: returns the

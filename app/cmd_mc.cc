@@ -1,0 +1,31 @@
+// The `mc` subcommand: Monte Carlo samples, LVF tables, playback.
+#include <cstdio>
+
+#include "Cli.hh"
+#include "Commands.hh"
+#include "mc/MonteCarlo.hh"
+#include "util/Files.hh"
+
+namespace aproscal {
+
+int cmdMc(int argc, char **argv) {
+  Args a(argc, argv, 2,
+         {"lib", "corner", "out", "samples", "seed", "playback-samples", "json", "md"}, {},
+         "aproscal mc [--lib NOMINAL.lib] [--samples 100] [--seed 1] [--playback-samples 200] "
+         "[--out out/mc] [--json F] [--md F]");
+  McOptions opt;
+  opt.lib_path = a.get("lib", "out/tt/aproscal__tt_025C_1v80.lib");
+  opt.corner = a.get("corner", opt.corner);
+  opt.out_dir = a.get("out", opt.out_dir);
+  opt.samples = a.integer("samples", opt.samples);
+  opt.seed = static_cast<long>(a.number("seed", static_cast<double>(opt.seed)));
+  opt.playback_samples = a.integer("playback-samples", opt.playback_samples);
+  McResult r = runMonteCarlo(opt);
+  if (a.has("json")) writeJsonFile(a.get("json"), r.json);
+  if (a.has("md")) writeFileAtomic(a.get("md"), r.markdown);
+  std::printf("wrote %s\nplayback_within_ci %s\n", r.lvf_path.c_str(),
+              r.playback_within_ci ? "true" : "false");
+  return 0;
+}
+
+}  // namespace aproscal

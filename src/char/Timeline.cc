@@ -1,0 +1,49 @@
+#include "char/Timeline.hh"
+
+namespace aproscal {
+
+namespace {
+
+constexpr double kStart = 50e-12;  // first edge starts here
+constexpr double kDataRampSettle = 300e-12;
+
+}  // namespace
+
+Timeline combTimeline(const Thresholds &thr, double slew, double load_fraction, double vin) {
+  Timeline t;
+  double tr = thr.rampTime(slew, true), tf = thr.rampTime(slew, false);
+  t.t1 = kStart;
+  t.t3 = t.t1 + settleWindow(tr, load_fraction, 1.0);
+  t.t4 = t.t3;
+  t.t5 = t.t3 + settleWindow(tf, load_fraction, 1.0);
+  t.pwl_in = Pwl(0.0).rampAt(t.t1, vin, tr).rampAt(t.t3, 0.0, tf).holdUntil(t.t5).text();
+  return t;
+}
+
+Timeline latchTimeline(const Thresholds &thr, double slew, double data_slew,
+                       double load_fraction, double vin, bool active_high) {
+  Timeline t;
+  double on = active_high ? vin : 0.0, off = active_high ? 0.0 : vin;
+  double t_open = thr.rampTime(slew, active_high), t_close = thr.rampTime(slew, !active_high);
+  double td_r = thr.rampTime(data_slew, true), td_f = thr.rampTime(data_slew, false);
+  double settle_close = 2 * t_close + kDataRampSettle;
+  Pwl en(on), d(0.0);
+  double ta = kStart;
+  en.rampAt(ta, off, t_close);
+  double tb = ta + settle_close;
+  d.rampAt(tb, vin, td_r);
+  t.t1 = tb + td_r + kDataRampSettle;
+  en.rampAt(t.t1, on, t_open);
+  t.t3 = t.t1 + settleWindow(t_open, load_fraction, 1.0);
+  en.rampAt(t.t3, off, t_close);
+  double tc = t.t3 + settle_close;
+  d.rampAt(tc, 0.0, td_f);
+  t.t4 = tc + td_f + kDataRampSettle;
+  en.rampAt(t.t4, on, t_open);
+  t.t5 = t.t4 + settleWindow(t_open, load_fraction, 1.0);
+  t.pwl_en = en.holdUntil(t.t5).text();
+  t.pwl_d = d.holdUntil(t.t5).text();
+  return t;
+}
+
+}  // namespace aproscal

@@ -1,0 +1,28 @@
+// The stimulus timelines of the delay decks: when each input edge starts,
+// how long each output window lasts, and the input waveforms.
+#pragma once
+
+#include <string>
+
+#include "char/Stimulus.hh"
+
+namespace aproscal {
+
+struct Timeline {
+  double t1 = 0.0, t3 = 0.0, t4 = 0.0, t5 = 0.0;  // window 1 [t1,t3], window 2 [t4,t5]
+  std::string pwl_in, pwl_d, pwl_en;
+};
+
+// A combinational arc: the input rises at t1, falls at t3 (= t4), the run
+// ends at t5. `load_fraction` is the load over the grid's largest (it sets
+// the windows, see settleWindow).
+Timeline combTimeline(const Thresholds &thr, double slew, double load_fraction, double vin);
+
+// A latch's enable arc: the latch opens with data low (Q low), closes, data
+// rises, the enable opens at t1 (Q rises), closes at t3, data falls, opens at
+// t4 (Q falls), the run ends at t5. Enable edges have `slew`, data edges
+// `data_slew`.
+Timeline latchTimeline(const Thresholds &thr, double slew, double data_slew,
+                       double load_fraction, double vin, bool active_high);
+
+}  // namespace aproscal

@@ -1,0 +1,293 @@
+#include "mc/MonteCarlo.hh"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <map>
+
+#include "char/Characterizer.hh"
+#include "fit/Distributions.hh"
+#include "liberty/LibertyReader.hh"
+#include "liberty/LibertyWriter.hh"
+#include "mc/Lvf.hh"
+#include "mc/McBench.hh"
+#include "report/Stats.hh"
+#include "util/Error.hh"
+#include "util/Files.hh"
+
+namespace aproscal {
+
+namespace {
+
+std::string fmt(double v, const char *f) {
+  char b[64];
+  std::snprintf(b, sizeof b, f, v);
+  return b;
+}
+
+std::string shortCell(const std::string &c) {
+  size_t p = c.find("lpflow_");
+  return p == std::string::npos ? c : c.substr(p);
+}
+
+// Stats per arc, table, point.
+using McStats = std::vector<std::array<std::vector<PointStats>, 4>>;
+
+// nominal[arc][point][table]; samples[sample][arc][point][table].
+McStats statistics(const std::vector<McArcValues> &nominal,
+                   const std::vector<std::vector<McArcValues>> &samples) {
+  McStats st(nominal.size());
+  for (size_t b = 0; b < nominal.size(); ++b)
+    for (size_t t = 0; t < 4; ++t)
+      for (size_t k = 0; k < nominal[b].size(); ++k) {
+        std::vector<double> x;
+        for (const auto &s : samples) x.push_back(s[b][k][t]);
+        st[b][t].push_back(pointStats(x, nominal[b][k][t]));
+      }
+  return st;
+}
+
+// The arcs grouped by cell, keeping their order, and each group's first
+// index in `arcs`.
+std::vector<std::pair<size_t, std::vector<McArc>>> byCell(const std::vector<McArc> &arcs) {
+  std::vector<std::pair<size_t, std::vector<McArc>>> out;
+  for (size_t k = 0; k < arcs.size(); ++k) {
+    if (out.empty() || out.back().second.front().cell != arcs[k].cell)
+      out.push_back({k, {}});
+    out.back().second.push_back(arcs[k]);
+  }
+  return out;
+}
+
+// Runs `n` samples (or the nominal when n = 0) of every cell; values per
+// sample, per arc in `arcs` order.
+std::vector<std::vector<McArcValues>> runSamples(Bench &bench, const Library &lib,
+                                                 const std::vector<McArc> &arcs,
+                                                 const std::string &section, long seed, int n,
+                                                 const std::string &label) {
+  auto groups = byCell(arcs);
+  std::vector<SpiceJob> jobs;
+  int count = std::max(n, 1);
+  for (int k = 0; k < count; ++k)
+    for (const auto &g : groups) {
+      char name[64];
+      std::snprintf(name, sizeof name, "%s_%04d_", label.c_str(), k);
+      jobs.push_back(mcCellJob(bench, lib, g.second, section, seed + k,
+                               name + g.second.front().cell.substr(16)));
+    }
+  std::vector<SpiceResult> res = bench.runner(label).run(jobs, "monte carlo " + label);
+  std::vector<std::vector<McArcValues>> out(static_cast<size_t>(count),
+                                            std::vector<McArcValues>(arcs.size()));
+  size_t r = 0;
+  for (int k = 0; k < count; ++k)
+    for (const auto &g : groups) {
+      std::vector<McArcValues> v = readMcCell(bench, lib, g.second, res[r++]);
+      for (size_t a = 0; a < v.size(); ++a) out[static_cast<size_t>(k)][g.first + a] = v[a];
+    }
+  return out;
+}
+
+TimingArc &arcOf(Library &lib, const McArc &b) {
+  Pin *p = lib.cell(b.cell)->pin(b.arc.pin);
+  for (TimingArc &t : p->timing)
+    if (t.id(b.arc.pin) == b.arc.id()) return t;
+  throw Error("library has no arc " + b.arc.id() + " on " + b.cell);
+}
+
+// The playback targets: a few arcs (the smallest inverter, the isolation
+// buffer's enable arc, the latch's data arc) at one inner grid point, their
+// two delay tables.
+struct Target {
+  size_t bench, i, j, table;
+};
+
+std::vector<Target> playbackTargets(const std::vector<McArc> &benches) {
+  std::vector<Target> out;
+  auto find = [&](const std::string &cell, const std::string &arc) -> long {
+    for (size_t b = 0; b < benches.size(); ++b)
+      if (benches[b].cell.find(cell) != std::string::npos && benches[b].arc.id() == arc)
+        return static_cast<long>(b);
+    return -1;
+  };
+  const std::pair<const char *, const char *> picks[] = {
+      {"clkinvkapwr_1", "A->Y"}, {"isobufsrc_4", "SLEEP->X"}, {"inputisolatch_1", "D->Q"}};
+  for (const auto &p : picks) {
+    long b = find(p.first, p.second);
+    if (b < 0) continue;
+    for (size_t t : {size_t{0}, size_t{2}}) out.push_back({static_cast<size_t>(b), 3, 3, t});
+  }
+  return out;
+}
+
+Json arcsJson(const std::vector<McArc> &benches, const McStats &st,
+              const std::vector<std::array<bool, 4>> &split) {
+  Json arcs = Json::array();
+  for (size_t b = 0; b < benches.size(); ++b)
+    for (size_t t = 0; t < 4; ++t) {
+      std::vector<double> sig, rel, shift;
+      for (const PointStats &p : st[b][t]) {
+        sig.push_back(p.sigma);
+        rel.push_back(p.sigma / std::fabs(p.mean));
+        shift.push_back(p.shift / std::fabs(p.nominal));
+      }
+      arcs.push(Json::object()
+                    .set("cell", benches[b].cell)
+                    .set("arc", benches[b].arc.id())
+                    .set("table", kDelayTables[t])
+                    .set("sigma_type", split[b][t] ? "early/late" : "early_and_late")
+                    .set("sigma_median_s", median(sig))
+                    .set("sigma_over_mean_median", median(rel))
+                    .set("sigma_over_mean_min", minOf(rel))
+                    .set("sigma_over_mean_max", maxOf(rel))
+                    .set("mean_shift_rel_median", median(shift)));
+    }
+  return arcs;
+}
+
+std::string markdown(const McOptions &opt, const std::vector<McArc> &benches,
+                     const McStats &st, const std::vector<std::array<bool, 4>> &split,
+                     const Json &playback, bool within, const Json &fault) {
+  std::string md = "# Monte Carlo (mismatch, " + opt.corner + ")\n\n" +
+                   std::to_string(opt.samples) + " samples, seeds " + std::to_string(opt.seed) +
+                   ".." + std::to_string(opt.seed + opt.samples - 1) +
+                   ", section `tt_mm` (MC_MM_SWITCH=1), every delay arc and grid point of a "
+                   "sample in one deck.\n\n## sigma / mean over the grid, per arc\n\n"
+                   "| cell | arc | table | sigma type | median % | min % | max % | mean shift % |\n"
+                   "|---|---|---|---|---:|---:|---:|---:|\n";
+  for (size_t b = 0; b < benches.size(); ++b)
+    for (size_t t = 0; t < 4; ++t) {
+      std::vector<double> rel, shift;
+      for (const PointStats &p : st[b][t]) {
+        rel.push_back(p.sigma / std::fabs(p.mean));
+        shift.push_back(p.shift / std::fabs(p.nominal));
+      }
+      md += "| " + shortCell(benches[b].cell) + " | " + benches[b].arc.id() + " | " +
+            kDelayTables[t] + " | " + (split[b][t] ? "early, late" : "early_and_late") + " | " +
+            fmt(100 * median(rel), "%.2f") + " | " + fmt(100 * minOf(rel), "%.2f") + " | " +
+            fmt(100 * maxOf(rel), "%.2f") + " | " + fmt(100 * median(shift), "%.2f") + " |\n";
+    }
+  md += "\n## Playback: independent Monte Carlo, " + std::to_string(opt.playback_samples) +
+        " samples, other seeds\n\nEach table sigma's chi-square interval (" +
+        std::to_string(opt.samples - 1) + " degrees of freedom) at " +
+        fmt(100 * playback["confidence_per_check"].number(), "%.2f") +
+        " % per check, " + fmt(100 * opt.confidence, "%.0f") +
+        " % for the family of checks together (Sidak).\n\n"
+        "| cell | arc | table | slew ns | load pF | table sigma ps | interval ps | playback sigma ps | inside |\n"
+        "|---|---|---|---:|---:|---:|---|---:|---|\n";
+  const Json &rows = playback["rows"];
+  for (size_t r = 0; r < rows.size(); ++r) {
+    const Json &x = rows[r];
+    md += "| " + shortCell(x["cell"].str()) + " | " + x["arc"].str() + " | " + x["table"].str() +
+          " | " + fmt(x["slew_s"].number() * 1e9, "%.4g") + " | " +
+          fmt(x["load_f"].number() * 1e12, "%.4g") + " | " +
+          fmt(x["table_sigma_s"].number() * 1e12, "%.3f") + " | " +
+          fmt(x["ci_low_s"].number() * 1e12, "%.3f") + " .. " +
+          fmt(x["ci_high_s"].number() * 1e12, "%.3f") + " | " +
+          fmt(x["playback_sigma_s"].number() * 1e12, "%.3f") + " | " +
+          (x["within"].boolean() ? "yes" : "NO") + " |\n";
+  }
+  md += std::string("\nAll inside: ") + (within ? "yes" : "NO") + ".\n\n" +
+        "Planted fault: " + fault["table"].str() + " scaled by 1000: playback sigma " +
+        fmt(fault["playback_sigma_s"].number() * 1e12, "%.3f") + " ps against an interval " +
+        fmt(fault["ci_low_s"].number() * 1e12, "%.4g") + " .. " +
+        fmt(fault["ci_high_s"].number() * 1e12, "%.4g") + " ps: " +
+        (fault["caught"].boolean() ? "caught by value" : "NOT caught") + ".\n";
+  return md;
+}
+
+}  // namespace
+
+SigmaCheck checkSigma(double table_sigma, int n_table, double playback_sigma,
+                      double confidence) {
+  SigmaCheck c;
+  c.table_sigma = table_sigma;
+  c.playback_sigma = playback_sigma;
+  SigmaInterval ci = sigmaConfidenceInterval(table_sigma, n_table, confidence);
+  c.ci_low = ci.low;
+  c.ci_high = ci.high;
+  c.within = playback_sigma >= ci.low && playback_sigma <= ci.high;
+  return c;
+}
+
+McResult runMonteCarlo(const McOptions &opt) {
+  if (opt.samples < 2) throw Error("Monte Carlo needs at least 2 samples; use --samples N");
+  Library lib = readLiberty(opt.lib_path);
+  KitPaths kit{pdkRoot()};
+  Corner corner = Corner::resolve(opt.corner, kit.pdk_root);
+  Bench bench(ToolPaths::locate(), corner, Accuracy(), kit.spice(), opt.out_dir + "/work", lib);
+  std::vector<McArc> benches = mcArcs(lib);
+  std::vector<McArcValues> nominal =
+      runSamples(bench, lib, benches, corner.section, opt.seed, 0, "nominal").front();
+  std::vector<std::vector<McArcValues>> samples =
+      runSamples(bench, lib, benches, corner.section + "_mm", opt.seed, opt.samples, "sample");
+  McStats st = statistics(nominal, samples);
+
+  Library lvf = lib;
+  lvf.name = lib.name + "_lvf";
+  std::vector<std::array<bool, 4>> split(benches.size());
+  for (size_t b = 0; b < benches.size(); ++b)
+    for (size_t t = 0; t < 4; ++t) {
+      split[b][t] = skewedTable(st[b][t], opt.samples);
+      addSigmaTables(arcOf(lvf, benches[b]), kDelayTables[t], st[b][t], split[b][t]);
+    }
+  McResult r;
+  r.lvf_path = opt.out_dir + "/" + lvf.name + ".lib";
+  writeLibertyFile(lvf, r.lvf_path);
+
+  // Playback by an independent Monte Carlo.
+  std::vector<Target> targets = playbackTargets(benches);
+  std::vector<SpiceJob> pjobs;
+  for (size_t k = 0; k < targets.size(); k += 2)
+    pjobs.push_back(mcPointJob(bench, lib, benches[targets[k].bench], targets[k].i, targets[k].j,
+                               opt.playback_seed + static_cast<long>(k) * 7919,
+                               opt.playback_samples, "playback_" + std::to_string(k / 2)));
+  std::vector<SpiceResult> pres = bench.runner("playback").run(pjobs, "monte carlo playback");
+  double per_check = std::pow(opt.confidence, 1.0 / static_cast<double>(targets.size()));
+  Json rows = Json::array();
+  r.playback_within_ci = true;
+  SigmaCheck first{};
+  double first_playback = 0.0;
+  for (size_t k = 0; k < targets.size(); ++k) {
+    const Target &t = targets[k];
+    const McArc &b = benches[t.bench];
+    McArcValues pv = readMcPoint(bench, lib, b, pres[k / 2], opt.playback_samples);
+    std::vector<double> x;
+    for (const auto &s : pv) x.push_back(s[t.table]);
+    size_t point = t.i * b.loads.size() + t.j;
+    SigmaCheck c = checkSigma(st[t.bench][t.table][point].sigma, opt.samples, stddev(x), per_check);
+    if (k == 0) first = c, first_playback = stddev(x);
+    r.playback_within_ci = r.playback_within_ci && c.within;
+    rows.push(Json::object().set("cell", b.cell).set("arc", b.arc.id())
+                  .set("table", kDelayTables[t.table]).set("slew_s", b.slews[t.i])
+                  .set("load_f", b.loads[t.j]).set("table_sigma_s", c.table_sigma)
+                  .set("ci_low_s", c.ci_low).set("ci_high_s", c.ci_high)
+                  .set("playback_sigma_s", c.playback_sigma).set("within", c.within));
+  }
+  Json playback = Json::object().set("samples", opt.playback_samples)
+                      .set("confidence_family", opt.confidence)
+                      .set("confidence_per_check", per_check).set("rows", rows);
+  // Planted fault: the first target's sigma table scaled by 1000.
+  SigmaCheck bad = checkSigma(first.table_sigma * 1000.0, opt.samples, first_playback, per_check);
+  Json fault = Json::object()
+                   .set("table", std::string(sigmaTableName(kDelayTables[targets[0].table])) +
+                                     " of " + shortCell(benches[targets[0].bench].cell) + " " +
+                                     benches[targets[0].bench].arc.id())
+                   .set("table_sigma_s", bad.table_sigma).set("ci_low_s", bad.ci_low)
+                   .set("ci_high_s", bad.ci_high).set("playback_sigma_s", bad.playback_sigma)
+                   .set("caught", !bad.within).set("by", "value");
+  r.json = Json::object()
+               .set("library", opt.lib_path)
+               .set("lvf_library", r.lvf_path)
+               .set("samples", opt.samples)
+               .set("seeds", Json::array().push(static_cast<double>(opt.seed))
+                                 .push(static_cast<double>(opt.seed + opt.samples - 1)))
+               .set("section", corner.section + "_mm")
+               .set("arcs", arcsJson(benches, st, split))
+               .set("playback_within_ci", r.playback_within_ci)
+               .set("playback", playback)
+               .set("fault_sigma_x1000", fault);
+  r.markdown = markdown(opt, benches, st, split, playback, r.playback_within_ci, fault);
+  return r;
+}
+
+}  // namespace aproscal

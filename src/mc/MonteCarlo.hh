@@ -1,0 +1,47 @@
+// Monte Carlo with the kit's mismatch models: every delay arc and grid point
+// of a characterized library under each of N seeded mismatch samples, the
+// statistics per point, LVF sigma tables, and the playback of a few table
+// sigmas by an independent Monte Carlo.
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "util/Json.hh"
+
+namespace aproscal {
+
+struct McOptions {
+  std::string lib_path;        // nominal characterization (kit grid)
+  std::string corner = "tt_025C_1v80";
+  std::string out_dir = "out/mc";
+  int samples = 100;
+  long seed = 1;               // sample k uses seed + k
+  int playback_samples = 200;
+  long playback_seed = 100001; // other seeds than the table's
+  double confidence = 0.95;
+};
+
+struct McResult {
+  std::string lvf_path;
+  Json json;             // samples, seeds, arcs, playback_within_ci, ...
+  std::string markdown;  // the report
+  bool playback_within_ci = false;
+};
+
+// Runs the samples (one deck each, in parallel) and the nominal deck,
+// writes <out_dir>/<lib>_lvf.lib (the nominal library plus ocv_sigma_*
+// tables) and runs the playback. Throws on any failed measure.
+McResult runMonteCarlo(const McOptions &opt);
+
+// The playback check of one table sigma against an independent sigma from
+// `n_playback` samples: inside the chi-square interval of the table's sigma
+// (n_table samples, `confidence`)?
+struct SigmaCheck {
+  double table_sigma = 0.0, ci_low = 0.0, ci_high = 0.0, playback_sigma = 0.0;
+  bool within = false;
+};
+SigmaCheck checkSigma(double table_sigma, int n_table, double playback_sigma,
+                      double confidence);
+
+}  // namespace aproscal

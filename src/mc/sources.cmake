@@ -1,0 +1,7 @@
+# Monte Carlo with the kit's mismatch models and LVF tables (issue 7).
+list(APPEND APROSCAL_CORE_SOURCES
+  src/mc/McBench.cc
+  src/mc/Lvf.cc
+  src/mc/MonteCarlo.cc)
+list(APPEND APROSCAL_APP_SOURCES app/cmd_mc.cc)
+list(APPEND APROSCAL_UNIT_TESTS tests/unit/McTest.cc)

@@ -1,0 +1,83 @@
+// The reference side of the ring: OpenSTA reads a Liberty (by default our
+// reference characterization) on the ring netlist broken at the enable gate
+// and gives every stage's delay at its in-ring input slew and load, and the
+// power the Liberty predicts at the ring's activity.
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "liberty/Library.hh"
+#include "methods/ring/RingCircuit.hh"
+#include "methods/ring/RingMath.hh"
+
+namespace aproscal {
+
+// Where OpenSTA finds things.
+struct RingStaSetup {
+  std::string tcl_dir;   // tcl/ring_dcalc.tcl, tcl/ring_power.tcl
+  std::string lib_path;  // the Liberty OpenSTA reads
+  const Library *lib = nullptr;  // the same file, read (pin capacitances)
+  std::string work_dir;  // scripts, Verilog and logs
+};
+
+// The load the ring presents, measured by ngspice (RingSim), to replace the
+// Liberty's pin capacitances: every inverter net carries `stage` (the mean
+// of the probed stage's rising and falling edge charge over V; OpenSTA takes
+// one load per net), ring_out the gate's data input per edge.
+struct InRingLoad {
+  double stage = 0.0;
+  double gate_rise = 0.0, gate_fall = 0.0;
+};
+InRingLoad inRingLoad(const RingSim &sim);
+
+struct RingTiming {
+  int n = 0;
+  std::vector<StageDelay> stages, stage_slews;  // per stage, output edges
+  StageDelay gate, gate_slew;
+  double in_slew_rise = 0.0, in_slew_fall = 0.0;  // at the gate's data pin
+  int iterations = 0;
+  int warnings = 0;
+
+  double tInvRef() const { return meanStageDelay(stages); }
+  // A middle stage's mean(rise, fall), far from both ends of the chain: the
+  // stage the deck probes (probeStage, (n + 1) / 2 + 1).
+  const StageDelay &midStage() const { return stages.at((stages.size() + 1) / 2); }
+  double tInvMid() const { return midStage().mean(); }
+  double tGate() const { return gate.mean(); }
+  double period() const { return periodFromDelays(stages, gate); }
+  // Input slew of stage k (1-based) for an input edge.
+  double inputSlew(int k, bool input_rising) const;
+};
+
+// Runs OpenSTA until the slew into the gate's data pin equals the last
+// stage's output slew (within 1e-4 relative; at most 6 runs). Times in s.
+// Throws if sta fails, reports an error, or a stage is missing.
+// With `load`, the nets carry the measured in-ring load (set_load
+// -subtract_pin_load) instead of the Liberty's pin capacitances.
+RingTiming staRingTiming(const RingStaSetup &setup, const RingSpec &ring,
+                         const InRingLoad *load = nullptr);
+
+struct InstancePower {
+  std::string name;
+  double internal = 0.0, switching = 0.0, leakage = 0.0;  // W
+};
+
+// report_power at a ring period `t_c` with every ring net toggling twice per
+// period. Throws if sta fails or reports an error.
+struct RingStaPower {
+  std::vector<InstancePower> instances;
+  int warnings = 0;
+  // Internal + switching power of the inverter instances (i1 ... in).
+  double inverterDynamic() const;
+  double inverterLeakage() const;
+};
+RingStaPower staRingPower(const RingStaSetup &setup, const RingSpec &ring,
+                          const RingTiming &timing, double t_c,
+                          const InRingLoad *load = nullptr);
+
+// Reads the instance rows of `report_power -instances`: internal, switching,
+// leakage, total and the instance name. Pure.
+std::vector<InstancePower> parseInstancePower(const std::string &text);
+
+}  // namespace aproscal

@@ -1,0 +1,71 @@
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <random>
+
+#include "fit/Distributions.hh"
+#include "mc/Lvf.hh"
+#include "mc/MonteCarlo.hh"
+
+namespace aproscal {
+namespace {
+
+TEST(Distributions, NormalAndChiSquare) {
+  EXPECT_NEAR(normalCdf(1.959963985), 0.975, 1e-9);
+  EXPECT_NEAR(normalQuantile(0.975), 1.959963985, 1e-8);
+  EXPECT_NEAR(normalQuantile(0.001), -3.090232306, 1e-8);
+  // Tabulated chi-square quantiles.
+  EXPECT_NEAR(chiSquareQuantile(0.975, 15), 27.488, 1e-3);
+  EXPECT_NEAR(chiSquareQuantile(0.025, 15), 6.262, 1e-3);
+  EXPECT_NEAR(chiSquareQuantile(0.975, 99), 128.422, 1e-2);
+  EXPECT_NEAR(chiSquareQuantile(0.025, 99), 73.361, 1e-2);
+  SigmaInterval ci = sigmaConfidenceInterval(1.0, 100, 0.95);
+  EXPECT_NEAR(ci.low, std::sqrt(99 / 128.422), 1e-4);
+  EXPECT_NEAR(ci.high, std::sqrt(99 / 73.361), 1e-4);
+}
+
+TEST(Lvf, PointStatsOfASymmetricAndASkewedSample) {
+  std::mt19937_64 rng(7);
+  std::normal_distribution<double> n(10.0, 2.0);
+  std::vector<double> x;
+  for (int i = 0; i < 20000; ++i) x.push_back(n(rng));
+  PointStats s = pointStats(x, 10.0);
+  EXPECT_NEAR(s.sigma, 2.0, 0.05);
+  EXPECT_NEAR(s.sigma_early, 2.0, 0.06);
+  EXPECT_NEAR(s.sigma_late, 2.0, 0.06);
+  EXPECT_NEAR(s.shift, 0.0, 0.05);
+  EXPECT_FALSE(skewedTable({s}, 20000));
+  std::lognormal_distribution<double> ln(0.0, 0.5);
+  std::vector<double> y;
+  for (int i = 0; i < 20000; ++i) y.push_back(ln(rng));
+  PointStats k = pointStats(y, 1.0);
+  EXPECT_GT(k.sigma_late, k.sigma_early);
+  EXPECT_TRUE(skewedTable({k}, 20000));
+}
+
+TEST(Lvf, SigmaTablesTakeTheGridAndTheType) {
+  TimingArc arc;
+  arc.related_pin = "A";
+  Table g;
+  g.template_name = "t";
+  g.index_1 = {1, 2};
+  g.index_2 = {3};
+  g.values = {5, 6};
+  arc.setTable("cell_rise", g);
+  PointStats a, b;
+  a.sigma = 0.1;
+  b.sigma = 0.2;
+  addSigmaTables(arc, "cell_rise", {a, b}, false);
+  const Table *s = arc.table("ocv_sigma_cell_rise:early_and_late");
+  ASSERT_NE(s, nullptr);
+  EXPECT_EQ(s->values, (std::vector<double>{0.1, 0.2}));
+  EXPECT_EQ(sigmaTableName("rise_constraint"), "ocv_sigma_rise_constraint");
+}
+
+TEST(Lvf, PlaybackCheckCatchesASigmaScaledByAThousand) {
+  EXPECT_TRUE(checkSigma(1.0e-12, 100, 1.05e-12, 0.95).within);
+  EXPECT_FALSE(checkSigma(1.0e-9, 100, 1.05e-12, 0.95).within);
+}
+
+}  // namespace
+}  // namespace aproscal

@@ -1,0 +1,40 @@
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <filesystem>
+
+#include "methods/sampling/SamplingRun.hh"
+
+namespace aproscal {
+namespace {
+
+const std::string kCases = APROSCAL_CASES;
+const std::string kOut = APROSCAL_TEST_OUT;
+
+// A small run: one cell, a 2-cell chain, few samples. The waveform read
+// from ngspice's binary raw file gives the same Trr as its .measure, the
+// calibration keeps a period, and the sampled Trr lies within a few
+// predicted rms of the exact one.
+TEST(SamplingSpice, SmallChainAgreesWithMeasureAndReference) {
+  std::string ref = kCases + "/../../out/tt/aproscal__tt_025C_1v80.lib";
+  if (!std::filesystem::exists(ref))
+    GTEST_SKIP() << "reference Liberty " << ref << " is absent; run aproscal characterize";
+  SamplingOptions opt;
+  opt.stages = std::vector<int>(1, 2);
+  opt.n_samples = {1000, 100000};
+  opt.repeats = 20;
+  opt.reference_lib = ref;
+  opt.work_dir = kOut + "/sampling";
+  SamplingResult r = runSampling(opt);
+  const Json &c = r.json["configs"][0];
+  EXPECT_LT(std::fabs(c["raw_minus_measure_trr_s"].number()), 1e-15);
+  EXPECT_GT(c["period_s"].number(), 0.0);
+  EXPECT_LT(c["period_s"].number(), c["calibration"]["longest_period_s"].number());
+  const Json &row = c["rows"][1];
+  EXPECT_LT(row["max_abs_err_s"].number(), 5 * row["predicted_rms_s"].number());
+  EXPECT_EQ(c["reference"]["sta_warnings"].number(), 0.0);
+  EXPECT_LT(r.json["err_vs_reference"].number(), 0.10);
+}
+
+}  // namespace
+}  // namespace aproscal
