@@ -13,5 +13,8 @@ int cmdFaults(int argc, char **argv);
 int cmdMc(int argc, char **argv);
 int cmdSampling(int argc, char **argv);
 int cmdExtract(int argc, char **argv);
+int cmdBeat(int argc, char **argv);
+int cmdCorners(int argc, char **argv);
+int cmdThreshold(int argc, char **argv);
 
 }  // namespace aproscal

@@ -29,6 +29,12 @@ const Command kCommands[] = {
      "random sampling of a periodic DUT chain: error law and Trr against the reference"},
     {"extract", aproscal::cmdExtract,
      "check Magic-extracted netlists (scripts/extract) against the schematic"},
+    {"beat", aproscal::cmdBeat,
+     "phase accumulation: two rings differing in one DUT, its delay from the beat"},
+    {"corners", aproscal::cmdCorners,
+     "corners and the level shifter: list, validate, floor, lsbuf, offgrid, report"},
+    {"threshold", aproscal::cmdThreshold,
+     "threshold counting: M chains under mismatch, flop count vs clock period, sigma vs MC"},
 };
 
 void usage() {

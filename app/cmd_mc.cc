@@ -10,9 +10,11 @@ namespace aproscal {
 
 int cmdMc(int argc, char **argv) {
   Args a(argc, argv, 2,
-         {"lib", "corner", "out", "samples", "seed", "playback-samples", "json", "md"}, {},
-         "aproscal mc [--lib NOMINAL.lib] [--samples 100] [--seed 1] [--playback-samples 200] "
-         "[--out out/mc] [--json F] [--md F]");
+         {"lib", "corner", "out", "samples", "check-samples", "seed", "playback-samples", "reltol",
+          "json", "md"},
+         {},
+         "aproscal mc [--lib NOMINAL.lib] [--samples 100] [--check-samples N] [--seed 1] "
+         "[--playback-samples 400] [--reltol 1e-5] [--out out/mc] [--json F] [--md F]");
   McOptions opt;
   opt.lib_path = a.get("lib", "out/tt/aproscal__tt_025C_1v80.lib");
   opt.corner = a.get("corner", opt.corner);
@@ -20,6 +22,8 @@ int cmdMc(int argc, char **argv) {
   opt.samples = a.integer("samples", opt.samples);
   opt.seed = static_cast<long>(a.number("seed", static_cast<double>(opt.seed)));
   opt.playback_samples = a.integer("playback-samples", opt.playback_samples);
+  opt.check_samples = a.integer("check-samples", opt.check_samples);
+  opt.accuracy.reltol = a.number("reltol", opt.accuracy.reltol);
   McResult r = runMonteCarlo(opt);
   if (a.has("json")) writeJsonFile(a.get("json"), r.json);
   if (a.has("md")) writeFileAtomic(a.get("md"), r.markdown);

@@ -1,8 +1,11 @@
 // Subcommands of the reference characterization: characterize, compare,
 // validate.
 #include <cstdio>
+#include <cstdlib>
 #include <set>
 #include <string>
+#include <utility>
+#include <vector>
 
 #include "Cli.hh"
 #include "Commands.hh"
@@ -16,14 +19,75 @@
 
 namespace aproscal {
 
+namespace {
+
+std::vector<std::string> splitList(const std::string &s) {
+  std::vector<std::string> out;
+  std::string cur;
+  for (char c : s + ",") {
+    if (c != ',') {
+      cur += c;
+      continue;
+    }
+    if (!cur.empty()) out.push_back(cur);
+    cur.clear();
+  }
+  return out;
+}
+
+// "LOWLVPWR=1.2,VPWR=1.8" -> voltage_map overrides.
+std::vector<std::pair<std::string, double>> parseSupplies(const std::string &s) {
+  std::vector<std::pair<std::string, double>> out;
+  for (const std::string &item : splitList(s)) {
+    size_t eq = item.find('=');
+    char *end = nullptr;
+    double v = eq == std::string::npos ? 0.0 : std::strtod(item.c_str() + eq + 1, &end);
+    if (eq == std::string::npos || eq == 0 || end == item.c_str() + eq + 1 || *end != '\0')
+      throw Error("--supply '" + item + "' is not NAME=VOLTS (e.g. LOWLVPWR=1.2)");
+    out.emplace_back(item.substr(0, eq), v);
+  }
+  return out;
+}
+
+std::vector<std::string> cellList(const std::string &s) {
+  std::vector<std::string> out;
+  for (const std::string &c : splitList(s))
+    out.push_back(c.rfind("sky130_fd_sc_hd__", 0) == 0 ? c : "sky130_fd_sc_hd__" + c);
+  return out;
+}
+
+// compare.json / compare.md beside a corner's Liberty when the kit ships it.
+void compareWithKit(const CharacterizeResult &r, const std::string &out_dir) {
+  Corner corner = Corner::resolve(r.summary["corner"].str(), pdkRoot());
+  if (corner.kit_lib.empty()) return;
+  std::set<std::string> cells;
+  for (const Cell &c : r.lib.cells) cells.insert(c.name);
+  Library kit = readLiberty(corner.kit_lib, cells);
+  Comparison c = compareLibraries(r.lib, kit);
+  writeJsonFile(out_dir + "/compare.json", comparisonJson(c, r.lib_path, corner.kit_lib));
+  writeFileAtomic(out_dir + "/compare.md",
+                  comparisonMarkdown(c, "Characterized " + r.lib.name + " against " + kit.name));
+  std::printf("%s: median_rel_err %.4f over %zu delay tables vs %s\n", corner.name.c_str(),
+              c.median_rel_err, c.tables.size(), kit.name.c_str());
+}
+
+}  // namespace
+
 int cmdCharacterize(int argc, char **argv) {
-  Args a(argc, argv, 2, {"corner", "out", "netlist", "rows-per-deck", "refine", "name"},
+  Args a(argc, argv, 2,
+         {"corner", "out", "netlist", "rows-per-deck", "refine", "name", "cells", "supply"},
          {"no-checks"},
-         "aproscal characterize [--corner tt_025C_1v80] [--out out/tt] "
-         "[--netlist FILE.spice] [--refine K] [--name LIB] [--no-checks]");
+         "aproscal characterize [--corner tt_025C_1v80 | NAME,NAME,... | all] [--out out/tt] "
+         "[--netlist FILE.spice] [--refine K] [--name LIB] [--cells C1,C2] "
+         "[--supply LOWLVPWR=1.2,...] [--no-checks]\n"
+         "  --corner all: every corner the kit ships plus ss/ff at -40/125 C; each to "
+         "<out>/<corner>/ (default out/), all decks in one ngspice pool, compare.json per "
+         "corner with a kit file");
   CharacterizeOptions opt;
-  opt.corner = a.get("corner", opt.corner);
-  opt.out_dir = a.get("out", "out/" + opt.corner.substr(0, 2));
+  std::string corner_arg = a.get("corner", opt.corner);
+  std::vector<std::string> corners =
+      corner_arg == "all" ? Corner::studyCorners(pdkRoot()) : splitList(corner_arg);
+  bool many = corner_arg == "all" || corners.size() > 1;
   if (a.has("netlist")) {
     opt.netlist_path = a.get("netlist");
     opt.netlist_kind = "extracted";
@@ -32,9 +96,33 @@ int cmdCharacterize(int argc, char **argv) {
   opt.refine = a.integer("refine", opt.refine);
   opt.lib_name = a.get("name", "");
   opt.constraints = !a.has("no-checks");
-  CharacterizeResult r = characterize(opt);
-  std::printf("wrote %s (%.1f s)\n", r.lib_path.c_str(), r.summary["wall_s"].number());
-  return 0;
+  if (a.has("cells")) opt.cells = cellList(a.get("cells"));
+  if (a.has("supply")) opt.supplies = parseSupplies(a.get("supply"));
+  if (!many) {
+    opt.corner = corners.at(0);
+    opt.out_dir = a.get("out", "out/" + opt.corner.substr(0, 2));
+    CharacterizeResult r = characterize(opt);
+    std::printf("wrote %s (%.1f s)\n", r.lib_path.c_str(), r.summary["wall_s"].number());
+    return 0;
+  }
+  if (!opt.lib_name.empty())
+    throw Error("--name applies to one corner; leave it out with several corners");
+  std::string root = a.get("out", "out");
+  std::vector<CharacterizeOptions> opts;
+  for (const std::string &c : corners) {
+    CharacterizeOptions o = opt;
+    o.corner = c;
+    o.out_dir = root + "/" + c;
+    opts.push_back(o);
+  }
+  std::vector<std::string> errors;
+  std::vector<CharacterizeResult> rs = characterizeMany(opts, root + "/work_corners", &errors);
+  for (const CharacterizeResult &r : rs) {
+    std::printf("wrote %s\n", r.lib_path.c_str());
+    compareWithKit(r, root + "/" + r.summary["corner"].str());
+  }
+  for (const std::string &e : errors) std::printf("FAILED %s\n", e.c_str());
+  return errors.empty() ? 0 : 1;
 }
 
 int cmdCompare(int argc, char **argv) {

@@ -57,9 +57,10 @@ std::vector<DeckRecord> sideSources(Bench &bench, const Cell &cell, const Derive
 Timeline timeline(const Thresholds &thr, const DerivedArc &arc, const ArcPoint &p,
                   const ArcPointSet &set, double vin) {
   if (isLatchEnableArc(arc))
-    return latchTimeline(thr, p.slew, set.data_slew, p.load / set.max_load, vin,
+    return latchTimeline(thr, p.slew, set.data_slew,
+                         gridWindows(thr, p.slew, p.load / set.max_load, true), vin,
                          arc.timing_type == "rising_edge");
-  return combTimeline(thr, p.slew, p.load / set.max_load, vin);
+  return combTimeline(thr, p.slew, gridWindows(thr, p.slew, p.load / set.max_load, true), vin);
 }
 
 // Output edge after the first (rising) input edge, for a combinational arc.

@@ -1,6 +1,9 @@
 #include "char/Bench.hh"
 
+#include <algorithm>
 #include <cctype>
+#include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <filesystem>
 #include <regex>
@@ -47,19 +50,112 @@ std::string KitPaths::lef() const {
   return pdk_root + "/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef";
 }
 
-Corner Corner::resolve(const std::string &name, const std::string &pdk_root) {
+namespace {
+
+struct CornerName {
+  std::string section;
+  double temperature = 0.0, voltage = 0.0;
+};
+
+bool parseCornerName(const std::string &name, CornerName *out) {
   static const std::regex re(R"(^([a-z]+)_(n?)([0-9]+)C_([0-9])v([0-9]+)$)");
   std::smatch m;
-  if (!std::regex_match(name, m, re))
+  if (!std::regex_match(name, m, re)) return false;
+  out->section = m[1];
+  out->temperature = std::atof(m[3].str().c_str()) * (m[2] == "n" ? -1.0 : 1.0);
+  out->voltage = std::atof((m[4].str() + "." + m[5].str()).c_str());
+  return true;
+}
+
+}  // namespace
+
+std::string Corner::makeName(const std::string &section, double temperature, double voltage) {
+  char t[32], v[32];
+  long deg = std::lround(temperature);
+  if (deg < 0) std::snprintf(t, sizeof t, "n%ld", -deg);
+  else std::snprintf(t, sizeof t, "%03ld", deg);
+  long centi = std::lround(voltage * 100.0);
+  std::snprintf(v, sizeof v, "%ldv%02ld", centi / 100, centi % 100);
+  return section + "_" + t + "C_" + v;
+}
+
+std::vector<std::string> Corner::kitCorners(const std::string &pdk_root) {
+  KitPaths kit{pdk_root};
+  static const std::string prefix = "sky130_fd_sc_hd__";
+  std::vector<std::string> out;
+  std::error_code ec;
+  for (const auto &e : fs::directory_iterator(kit.libDir(), ec)) {
+    std::string f = e.path().filename().string();
+    if (f.rfind(prefix, 0) != 0 || e.path().extension() != ".lib") continue;
+    std::string c = f.substr(prefix.size(), f.size() - prefix.size() - 4);
+    CornerName cn;
+    if (parseCornerName(c, &cn)) out.push_back(c);  // leaves out *_ccsnoise
+  }
+  if (ec || out.empty())
+    throw Error("no corner Liberty files (" + prefix + "<corner>.lib) in " + kit.libDir() +
+                "; check PDK_ROOT");
+  std::sort(out.begin(), out.end());
+  return out;
+}
+
+std::vector<std::string> Corner::studyCorners(const std::string &pdk_root) {
+  std::vector<std::string> kit = kitCorners(pdk_root);
+  std::vector<std::string> out = kit;
+  for (const char *section : {"ss", "ff"})
+    for (double temp : {-40.0, 125.0}) {
+      std::vector<CornerName> same;
+      for (const std::string &c : kit) {
+        CornerName cn;
+        parseCornerName(c, &cn);
+        if (cn.section == section) same.push_back(cn);
+      }
+      bool shipped = false;
+      double nearest = 1e9;
+      for (const CornerName &cn : same) {
+        shipped = shipped || cn.temperature == temp;
+        if (std::fabs(cn.temperature - temp) < std::fabs(nearest - temp)) nearest = cn.temperature;
+      }
+      if (shipped || same.empty()) continue;
+      for (const CornerName &cn : same)
+        if (cn.temperature == nearest) out.push_back(makeName(section, temp, cn.voltage));
+    }
+  return out;
+}
+
+Corner Corner::resolve(const std::string &name, const std::string &pdk_root) {
+  CornerName cn;
+  if (!parseCornerName(name, &cn))
     throw Error("corner '" + name + "' is not of the form tt_025C_1v80 "
                 "(process_temperatureC_voltage); check --corner");
   Corner c;
   c.name = name;
-  c.section = m[1];
-  c.temperature = std::atof(m[3].str().c_str()) * (m[2] == "n" ? -1.0 : 1.0);
+  c.section = cn.section;
+  c.temperature = cn.temperature;
+  c.voltage = cn.voltage;
   KitPaths kit{pdk_root};
   std::string lib = kit.libDir() + "/sky130_fd_sc_hd__" + name + ".lib";
-  if (fs::exists(lib)) c.kit_lib = lib;
+  if (fs::exists(lib)) {
+    c.kit_lib = c.conventions_lib = lib;
+    return c;
+  }
+  // Nearest shipped corner of the same process: same voltage first, then
+  // nearest temperature, then nearest voltage.
+  std::error_code ec;
+  std::vector<std::string> shipped;
+  if (fs::is_directory(kit.libDir(), ec)) shipped = kitCorners(pdk_root);
+  double best = 1e18;
+  for (const std::string &s : shipped) {
+    CornerName sn;
+    parseCornerName(s, &sn);
+    if (sn.section != cn.section) continue;
+    double score = (std::fabs(sn.voltage - cn.voltage) > 1e-9 ? 1e6 : 0.0) +
+                   std::fabs(sn.temperature - cn.temperature) * 1e3 +
+                   std::fabs(sn.voltage - cn.voltage);
+    if (score < best) {
+      best = score;
+      c.conventions_lib = kit.libDir() + "/sky130_fd_sc_hd__" + s + ".lib";
+    }
+  }
   return c;
 }
 

@@ -35,11 +35,27 @@ struct Corner {
   std::string name;     // tt_025C_1v80
   std::string section;  // model section of sky130.lib.spice: tt, ss, ff, ...
   double temperature = 25.0;
+  double voltage = 0.0;  // nominal supply the name states (1v80: 1.8 V)
   std::string kit_lib;  // path of the kit's Liberty for this corner, or ""
+  // The kit Liberty whose header gives the conventions: kit_lib, or for a
+  // corner the kit ships no file for, the nearest shipped corner of the
+  // same process (same voltage when one exists, then nearest temperature).
+  std::string conventions_lib;
 
-  // Resolves a corner name against $PDK_ROOT; throws naming the files it
-  // looked for when the corner is unknown.
+  // Resolves a corner name against $PDK_ROOT (no file is read); throws
+  // naming the files it looked for when the kit has no corner of that
+  // process at all.
   static Corner resolve(const std::string &name, const std::string &pdk_root);
+
+  // Names of the corners the kit ships Liberty for (sky130_fd_sc_hd__<c>.lib,
+  // *_ccsnoise files left out), sorted.
+  static std::vector<std::string> kitCorners(const std::string &pdk_root);
+  // The kit's corners, plus ss and ff at -40 C and 125 C where the kit has
+  // no file: one per voltage the kit ships for that process at the nearest
+  // shipped temperature.
+  static std::vector<std::string> studyCorners(const std::string &pdk_root);
+  // The name of a corner: ss, 125, 1.6 -> ss_125C_1v60; -40 -> n40C.
+  static std::string makeName(const std::string &section, double temperature, double voltage);
 };
 
 // Simulator accuracy for every transient deck.

@@ -5,17 +5,22 @@
 #include <cstdio>
 #include <filesystem>
 #include <map>
+#include <memory>
 #include <set>
 #include <sstream>
 #include <sys/resource.h>
 
 #include "char/Assemble.hh"
+#include "liberty/FuncExpr.hh"
+#include "spice/MeasureParser.hh"
 #include "liberty/LibertyReader.hh"
 #include "liberty/LibertyWriter.hh"
 #include "util/Error.hh"
 #include "util/Files.hh"
 
 namespace aproscal {
+
+namespace fs = std::filesystem;
 
 const std::vector<std::string> &lpflowCells() {
   static const std::vector<std::string> cells = {
@@ -70,6 +75,7 @@ Cell cellSkeleton(const Cell &ref, const std::map<std::string, double> &areas) {
   auto a = areas.find(ref.name);
   if (a != areas.end()) c.area = a->second;
   c.flags = ref.flags;
+  c.complex_flags = ref.complex_flags;
   c.pg_pins = ref.pg_pins;
   c.latch = ref.latch;
   for (const Pin &rp : ref.pins) {
@@ -100,6 +106,8 @@ Library librarySkeleton(const Library &reference, const std::string &name,
   lib.operating_conditions = reference.operating_conditions;
   lib.default_operating_conditions = reference.default_operating_conditions;
   lib.voltage_map = reference.voltage_map;
+  lib.input_voltages = reference.input_voltages;
+  lib.output_voltages = reference.output_voltages;
   lib.templates = reference.templates;
   std::map<std::string, double> areas = lefAreas(lef_path);
   for (const Cell &c : reference.cells) lib.cells.push_back(cellSkeleton(c, areas));
@@ -212,31 +220,279 @@ void setCap(Pin &p, double rise_charge, double fall_charge, double v) {
 
 }  // namespace
 
-CharacterizeResult characterize(const CharacterizeOptions &opt) {
-  auto t0 = std::chrono::steady_clock::now();
-  std::string root = pdkRoot();
-  KitPaths kit{root};
-  Corner corner = Corner::resolve(opt.corner, root);
-  if (corner.kit_lib.empty())
-    throw Error("corner " + opt.corner + " has no kit Liberty in " + kit.libDir() +
-                "; characterize a shipped corner");
+namespace {
+
+std::string fmtNumber(double v) {
+  char b[32];
+  std::snprintf(b, sizeof b, "%.10g", v);
+  return b;
+}
+
+// Process section named by a header: the default operating conditions'
+// name up to its first underscore (ss_100C_1v40 -> ss).
+std::string headerSection(const Library &lib, const std::string &file) {
+  std::string oc = lib.default_operating_conditions;
+  size_t us = oc.find('_');
+  if (oc.empty() || us == std::string::npos || us == 0)
+    throw Error(file + ": default_operating_conditions '" + oc +
+                "' does not name a process corner (tt_025C_1v80 style)");
+  return oc.substr(0, us);
+}
+
+void checkHeaderAgrees(const Corner &c, const Library &lib, const std::string &file) {
+  double t = lib.headerNumber("nom_temperature"), v = lib.headerNumber("nom_voltage");
+  if (std::fabs(t - c.temperature) > 1e-6 || std::fabs(v - c.voltage) > 1e-6)
+    throw Error(file + ": nom_temperature " + fmtNumber(t) + " / nom_voltage " + fmtNumber(v) +
+                " disagree with the corner name " + c.name + "; check the kit file");
+}
+
+// The nearest corner's header moved to this corner's temperature and voltage.
+void moveConventions(Library &lib, const Corner &c) {
+  double v_old = lib.headerNumber("nom_voltage");
+  for (auto &v : lib.voltage_map)
+    if (v.second != 0.0 && std::fabs(v.second - v_old) < 1e-9) v.second = c.voltage;
+  lib.setHeader("nom_temperature", fmtNumber(c.temperature));
+  lib.setHeader("nom_voltage", fmtNumber(c.voltage));
+  lib.setHeader("default_operating_conditions", c.name);
+  lib.default_operating_conditions = c.name;
+  for (OperatingConditions &oc : lib.operating_conditions) {
+    oc.name = c.name;
+    oc.temperature = c.temperature;
+    oc.voltage = c.voltage;
+  }
+}
+
+}  // namespace
+
+CornerConventions cornerConventions(const std::string &corner_name,
+                                    const std::set<std::string> &cells) {
+  KitPaths kit{pdkRoot()};
+  CornerConventions cc;
+  cc.corner = Corner::resolve(corner_name, kit.pdk_root);
+  Corner &c = cc.corner;
+  if (c.conventions_lib.empty())
+    throw Error("corner " + corner_name + ": the kit ships no Liberty of process '" + c.section +
+                "' in " + kit.libDir() + " to take conventions from; pick a shipped process");
+  cc.library = readLiberty(c.conventions_lib, cells);
+  std::string section = headerSection(cc.library, c.conventions_lib);
+  if (section != c.section)
+    throw Error(c.conventions_lib + ": its operating conditions name process '" + section +
+                "', the corner name " + corner_name + " says '" + c.section + "'");
+  if (!c.kit_lib.empty()) {
+    checkHeaderAgrees(c, cc.library, c.kit_lib);
+    c.temperature = cc.library.headerNumber("nom_temperature");
+    return cc;
+  }
+  std::string from = fs::path(c.conventions_lib).filename().string();
+  cc.note = "no kit file; conventions, cells and grids from " + from + " with nom_temperature " +
+            fmtNumber(c.temperature) + " C and nom_voltage " + fmtNumber(c.voltage) + " V (was " +
+            fmtNumber(cc.library.headerNumber("nom_temperature")) + " C, " +
+            fmtNumber(cc.library.headerNumber("nom_voltage")) + " V)";
+  moveConventions(cc.library, c);
+  return cc;
+}
+
+bool isLevelShifter(const Cell &cell) {
+  for (const auto &f : cell.flags)
+    if (f.first == "is_level_shifter") return f.second == "true";
+  return false;
+}
+
+namespace {
+
+constexpr double kLevelStart = 10e-9, kLevelRamp = 100e-9, kLevelHold = 20e-9;
+
+std::vector<std::pair<std::string, std::string>> levelPorts(const Cell &cell,
+                                                            const std::string &data) {
+  std::vector<std::pair<std::string, std::string>> m;
+  for (const PgPin &pg : cell.pg_pins) m.emplace_back(pg.name, Bench::railNode(pg.name));
+  for (const Pin &p : cell.pins) {
+    if (p.isOutput())
+      m.emplace_back(p.name, p.name == cell.outputs().front()->name
+                                 ? "out" : "o_" + Bench::railNode(p.name));
+    else m.emplace_back(p.name, p.name == data ? "in" : "s_" + Bench::railNode(p.name));
+  }
+  return m;
+}
+
+}  // namespace
+
+SpiceJob shifterLevelJob(Bench &bench, const Cell &cell, const std::vector<double> &vsups,
+                         const std::string &job_name) {
+  const Pin *data = cell.inputs().at(0);
+  const Pin *out = cell.outputs().at(0);
+  DerivedArc arc;
+  for (const DerivedArc &a : deriveArcs(cell))
+    if (a.isDelay() && a.related_pin == data->name) arc = a;
+  if (arc.related_pin.empty())
+    throw Error("level shifter " + cell.name + ": no delay arc from " + data->name);
+  double vout = bench.pinVoltage(cell, *out);
+  DeckValues v = bench.commonValues(cell);
+  v.set("vout", vout).set("load", 1e-15);
+  v.set("ports", instancePorts(bench.netlist(cell.name), levelPorts(cell, data->name)));
+  std::vector<DeckRecord> sides;
+  for (const auto &kv : arc.side)
+    sides.push_back({{"name", "s_" + Bench::railNode(kv.first)},
+                     {"node", "s_" + Bench::railNode(kv.first)},
+                     {"volts", spiceNumber(kv.second ? bench.pinVoltage(cell, *cell.pin(kv.first))
+                                                     : 0.0)}});
+  v.setList("sides", sides);
+  v.set("rail", Bench::railNode(data->related_power_pin));
+  double t_high_end = kLevelStart + kLevelRamp + kLevelHold;
+  double tstop = t_high_end + kLevelRamp + kLevelHold;
+  v.set("t_start", kLevelStart).set("t_high_end", t_high_end).set("tstop", tstop);
+  v.set("tramp", kLevelRamp).set("out_lo", 0.1 * vout).set("out_hi", 0.9 * vout);
+  std::vector<DeckRecord> points;
+  for (size_t k = 0; k < vsups.size(); ++k) {
+    Pwl pwl(0.0);
+    pwl.rampAt(kLevelStart, vsups[k], kLevelRamp).rampAt(t_high_end, 0.0, kLevelRamp);
+    points.push_back({{"k", std::to_string(k)}, {"vsup", spiceNumber(vsups[k])},
+                      {"pwl", pwl.holdUntil(tstop).text()}});
+  }
+  v.setList("points", points);
+  return {job_name, bench.deck("ls_levels.sp").fill(v)};
+}
+
+std::vector<ShifterLevels> readShifterLevels(Bench &bench, const Cell &cell,
+                                             const std::vector<double> &vsups,
+                                             const SpiceResult &result, bool require) {
+  double vout = bench.pinVoltage(cell, *cell.outputs().at(0));
+  MeasureLog log = parseMeasureLog(result.output);
+  std::vector<ShifterLevels> out;
+  for (size_t k = 0; k < vsups.size(); ++k) {
+    int idx = static_cast<int>(k);
+    MeasureContext ctx{result.deck_path, cell.name, "signal levels",
+                       "input supply " + spiceNumber(vsups[k]) + " V"};
+    auto get = [&](const char *n) { return requireMeasure(log, idx, n, ctx); };
+    ShifterLevels lv;
+    lv.vsup = vsups[k];
+    lv.vol0 = get("vol0");
+    lv.voh = get("voh");
+    lv.vol = get("vol");
+    lv.works = lv.vol0 < 0.1 * vout && lv.voh > 0.9 * vout && lv.vol < 0.1 * vout;
+    const PointMeasures *pm = log.point(idx);
+    lv.thresholds = pm && pm->failed.empty();
+    if (require && !lv.works)
+      throw Error("level shifter does not shift at " + ctx.describe() + ": output " +
+                  spiceNumber(lv.vol0) + " V, " + spiceNumber(lv.voh) + " V, " +
+                  spiceNumber(lv.vol) + " V for input low, high, low; raise the input supply");
+    if (require || lv.thresholds) {
+      lv.vil_up = get("vil_up");
+      lv.vih_up = get("vih_up");
+      lv.vih_dn = get("vih_dn");
+      lv.vil_dn = get("vil_dn");
+    }
+    out.push_back(lv);
+  }
+  return out;
+}
+
+void setShifterLevels(Library &lib, Cell &cell, const ShifterLevels &lv, double vout) {
+  const Pin *data = cell.inputs().at(0);
+  Pin *out = cell.pin(cell.outputs().at(0)->name);
+  const PgPin *in_pg = cell.pgPin(data->related_power_pin);
+  const PgPin *out_pg = cell.pgPin(out->related_power_pin);
+  std::string in_name = "in_" + (in_pg ? in_pg->voltage_name : data->related_power_pin);
+  std::string out_name = "out_" + (out_pg ? out_pg->voltage_name : out->related_power_pin);
+  SignalLevels in{in_name, {{"vil", std::min(lv.vil_up, lv.vil_dn)},
+                            {"vih", std::max(lv.vih_up, lv.vih_dn)},
+                            {"vimin", 0.0}, {"vimax", lv.vsup}}};
+  SignalLevels o{out_name, {{"vol", std::max(lv.vol0, lv.vol)}, {"voh", lv.voh},
+                            {"vomin", 0.0}, {"vomax", vout}}};
+  auto put = [](std::vector<SignalLevels> &v, const SignalLevels &s) {
+    for (SignalLevels &x : v)
+      if (x.name == s.name) {
+        x = s;
+        return;
+      }
+    v.push_back(s);
+  };
+  put(lib.input_voltages, in);
+  put(lib.output_voltages, o);
+  auto flag = [](Pin &p, const std::string &name, const std::string &value) {
+    for (auto &f : p.flags)
+      if (f.first == name) {
+        f.second = value;
+        return;
+      }
+    p.flags.emplace_back(name, value);
+  };
+  flag(*cell.pin(data->name), "input_voltage", in_name);
+  flag(*out, "output_voltage", out_name);
+}
+
+namespace {
+
+// One option set in flight: conventions, bench, planned decks, results.
+struct Run {
+  double pool_wall = -1.0;  // characterizeMany: the shared pool's wall time
+  CharacterizeOptions opt;
+  std::string name;
+  std::string note;
+  std::unique_ptr<Library> ref;
+  Library lib;
+  std::unique_ptr<Bench> bench;
+  Plan plan;
+  std::vector<const Cell *> shifters;
+  size_t first_level_job = 0;
+  std::vector<SpiceResult> results;
+  std::chrono::steady_clock::time_point t0;
+};
+
+std::string libName(const CharacterizeOptions &opt) {
+  if (!opt.lib_name.empty()) return opt.lib_name;
+  std::string name = "aproscal__" + opt.corner;
+  for (const auto &s : opt.supplies) {
+    char v[32];
+    long centi = std::lround(s.second * 100.0);
+    std::snprintf(v, sizeof v, "%ldv%02ld", centi / 100, centi % 100);
+    name += "__" + s.first + "_" + v;
+  }
+  return name;
+}
+
+std::unique_ptr<Run> prepare(const CharacterizeOptions &opt) {
+  auto run = std::make_unique<Run>();
+  run->t0 = std::chrono::steady_clock::now();
+  run->opt = opt;
+  KitPaths kit{pdkRoot()};
   std::set<std::string> wanted(opt.cells.begin(), opt.cells.end());
-  Library ref = readLiberty(corner.kit_lib, wanted);
-  std::string name = opt.lib_name.empty() ? "aproscal__" + opt.corner : opt.lib_name;
-  Library lib = librarySkeleton(ref, name, kit.lef());
+  CornerConventions cc = cornerConventions(opt.corner, wanted);
+  run->note = cc.note;
+  run->ref = std::make_unique<Library>(std::move(cc.library));
+  for (const auto &s : opt.supplies) {
+    bool known = false;
+    for (const auto &v : run->ref->voltage_map) known = known || v.first == s.first;
+    if (!known)
+      throw Error("--supply " + s.first + ": the corner's voltage_map has no entry '" +
+                  s.first + "'; name one of its voltage_map entries");
+    run->ref->setVoltage(s.first, s.second);
+  }
+  run->name = libName(opt);
+  run->lib = librarySkeleton(*run->ref, run->name, kit.lef());
   std::string netlist = opt.netlist_path.empty() ? kit.spice() : opt.netlist_path;
-  Bench bench(ToolPaths::locate(), corner, opt.accuracy, netlist, opt.out_dir + "/work", ref);
+  run->bench = std::make_unique<Bench>(ToolPaths::locate(), cc.corner, opt.accuracy, netlist,
+                                       opt.out_dir + "/work", *run->ref);
+  run->plan = planJobs(*run->bench, *run->ref, opt);
+  run->first_level_job = run->plan.jobs.size();
+  for (const Cell &c : run->ref->cells) {
+    if (!isLevelShifter(c)) continue;
+    const Pin *data = nullptr;
+    for (const Pin *p : c.inputs()) data = data ? data : p;
+    double vsup = run->bench->pinVoltage(c, *data);
+    run->plan.jobs.push_back(shifterLevelJob(*run->bench, c, {vsup}, c.name + "__levels"));
+    run->shifters.push_back(&c);
+  }
+  return run;
+}
 
-  Plan plan = planJobs(bench, ref, opt);
-  std::vector<SpiceResult> results = bench.runner("decks").run(plan.jobs, "characterize " + opt.corner);
-  double sim_cpu = 0.0;
-  for (const SpiceResult &r : results) sim_cpu += r.seconds;
-
-  Json arcs_json = Json::array();
+void assembleArcs(Run &run, Json &arcs_json) {
+  Bench &bench = *run.bench;
+  Library &lib = run.lib;
   std::map<std::string, bool> cap_done;
-  for (const Plan::ArcItem &a : plan.arcs) {
+  for (const Plan::ArcItem &a : run.plan.arcs) {
     ArcGridResult r = readArcResults(bench, *a.cell, a.arc, a.slews, a.loads,
-                                     slice(results, a.first, a.count));
+                                     slice(run.results, a.first, a.count));
     Cell &c = *lib.cell(a.cell->name);
     Pin &out = *c.pin(a.arc.pin);
     size_t n1 = a.slews.size(), n2 = a.loads.size();
@@ -257,9 +513,9 @@ CharacterizeResult characterize(const CharacterizeOptions &opt) {
     }
     arcs_json.push(Json::object().set("cell", c.name).set("arc", a.arc.id()));
   }
-  for (const Plan::InputItem &it : plan.inputs) {
+  for (const Plan::InputItem &it : run.plan.inputs) {
     InputPinResult r = readInputResults(bench, *it.cell, it.pin, it.slews, it.load,
-                                        results[it.first]);
+                                        run.results[it.first]);
     Cell &c = *lib.cell(it.cell->name);
     Pin &in = *c.pin(it.pin);
     for (InternalPower &p : inputPowerFromResult(
@@ -271,11 +527,14 @@ CharacterizeResult characterize(const CharacterizeOptions &opt) {
       cap_done[c.name + "/" + in.name] = true;
     }
   }
+}
+
+Json assembleLeakage(Run &run) {
   Json leak_json = Json::array();
-  for (const Plan::LeakItem &l : plan.leaks) {
-    std::vector<LeakageResult> lr = readLeakageResults(bench, *l.cell,
-                                                       slice(results, l.first, l.count));
-    setLeakage(*lib.cell(l.cell->name), lr);
+  for (const Plan::LeakItem &l : run.plan.leaks) {
+    std::vector<LeakageResult> lr = readLeakageResults(*run.bench, *l.cell,
+                                                       slice(run.results, l.first, l.count));
+    setLeakage(*run.lib.cell(l.cell->name), lr);
     for (const LeakageResult &x : lr) {
       Json rails = Json::object();
       for (const auto &kv : x.rail_power) rails.set(kv.first, kv.second);
@@ -283,35 +542,127 @@ CharacterizeResult characterize(const CharacterizeOptions &opt) {
                          .set("total_w", x.total).set("rails_w", rails));
     }
   }
+  return leak_json;
+}
+
+Json assembleShifters(Run &run) {
+  Json out = Json::array();
+  for (size_t i = 0; i < run.shifters.size(); ++i) {
+    const Cell &rc = *run.shifters[i];
+    const SpiceResult &sr = run.results[run.first_level_job + i];
+    double vsup = run.bench->pinVoltage(rc, *rc.inputs().front());
+    ShifterLevels lv = readShifterLevels(*run.bench, rc, {vsup}, sr, true).front();
+    Cell &c = *run.lib.cell(rc.name);
+    setShifterLevels(run.lib, c, lv, run.bench->pinVoltage(c, *c.outputs().front()));
+    out.push(Json::object().set("cell", c.name).set("input_supply_v", lv.vsup)
+                 .set("vil_up", lv.vil_up).set("vih_up", lv.vih_up).set("vih_dn", lv.vih_dn)
+                 .set("vil_dn", lv.vil_dn).set("vol", lv.vol).set("voh", lv.voh));
+  }
+  return out;
+}
+
+int constraintRuns(Run &run) {
   int check_runs = 0;
-  if (opt.constraints)
-    for (const Cell &rc : ref.cells) {
-      if (!rc.latch) continue;
-      double load = rc.outputs().at(0)->timing.at(0).table("cell_rise")->index_2.front();
-      for (const ConstraintTables &ct :
-           characterizeConstraints(bench, rc, rc, deriveArcs(rc), load, opt.check_tol)) {
-        lib.cell(rc.name)->pin(ct.arc.pin)->timing.push_back(constraintFromResult(ct));
-        check_runs += ct.runs;
-      }
+  if (!run.opt.constraints) return 0;
+  for (const Cell &rc : run.ref->cells) {
+    if (!rc.latch) continue;
+    double load = rc.outputs().at(0)->timing.at(0).table("cell_rise")->index_2.front();
+    for (const ConstraintTables &ct : characterizeConstraints(
+             *run.bench, rc, rc, deriveArcs(rc), load, run.opt.check_tol)) {
+      run.lib.cell(rc.name)->pin(ct.arc.pin)->timing.push_back(constraintFromResult(ct));
+      check_runs += ct.runs;
     }
+  }
+  return check_runs;
+}
+
+CharacterizeResult finish(Run &run) {
+  const CharacterizeOptions &opt = run.opt;
+  double sim_cpu = 0.0;
+  for (const SpiceResult &r : run.results) sim_cpu += r.seconds;
+  auto t_finish = std::chrono::steady_clock::now();
+  Json arcs_json = Json::array();
+  assembleArcs(run, arcs_json);
+  Json leak_json = assembleLeakage(run);
+  Json shifters = assembleShifters(run);
+  int check_runs = constraintRuns(run);
 
   CharacterizeResult res;
-  res.lib_path = opt.out_dir + "/" + name + ".lib";
-  writeLibertyFile(lib, res.lib_path);
-  double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+  res.lib_path = opt.out_dir + "/" + run.name + ".lib";
+  writeLibertyFile(run.lib, res.lib_path);
+  double wall =
+      std::chrono::duration<double>(std::chrono::steady_clock::now() - run.t0).count();
   res.summary = Json::object()
                     .set("corner", opt.corner)
                     .set("netlist", opt.netlist_kind)
                     .set("liberty", res.lib_path)
-                    .set("decks", plan.jobs.size())
+                    .set("decks", run.plan.jobs.size())
                     .set("wall_s", wall)
                     .set("ngspice_process_s", sim_cpu)
                     .set("timing_check_runs", check_runs)
                     .set("arcs", arcs_json)
                     .set("leakage", leak_json);
+  if (run.pool_wall >= 0.0) {
+    res.summary.set("pool_wall_s", run.pool_wall);
+    res.summary.set("post_pool_s", std::chrono::duration<double>(
+                                       std::chrono::steady_clock::now() - t_finish).count());
+  }
+  if (!run.note.empty()) res.summary.set("conventions", run.note);
+  if (!opt.supplies.empty()) {
+    Json s = Json::object();
+    for (const auto &kv : opt.supplies) s.set(kv.first, kv.second);
+    res.summary.set("supplies_v", s);
+  }
+  if (!run.shifters.empty()) res.summary.set("level_shifters", shifters);
   writeJsonFile(opt.out_dir + "/characterize.json", res.summary);
-  res.lib = std::move(lib);
+  res.lib = std::move(run.lib);
   return res;
+}
+
+}  // namespace
+
+CharacterizeResult characterize(const CharacterizeOptions &opt) {
+  std::unique_ptr<Run> run = prepare(opt);
+  run->results = run->bench->runner("decks").run(run->plan.jobs, "characterize " + opt.corner);
+  return finish(*run);
+}
+
+std::vector<CharacterizeResult> characterizeMany(const std::vector<CharacterizeOptions> &opts,
+                                                 const std::string &pool_dir,
+                                                 std::vector<std::string> *errors) {
+  std::vector<std::unique_ptr<Run>> runs;
+  std::vector<SpiceJob> all;
+  std::set<std::string> names;
+  for (const CharacterizeOptions &o : opts) {
+    runs.push_back(prepare(o));
+    if (!names.insert(runs.back()->name).second)
+      throw Error("two option sets write the same library " + runs.back()->name +
+                  "; give each corner once");
+    for (const SpiceJob &j : runs.back()->plan.jobs)
+      all.push_back({runs.back()->name + "__" + j.name, j.deck_text});
+  }
+  NgspiceRunner pool(pool_dir, ToolPaths::locate().spiceinit());
+  auto t0 = std::chrono::steady_clock::now();
+  std::vector<SpiceResult> results =
+      pool.run(all, "characterize " + std::to_string(opts.size()) + " corners");
+  double pool_wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+  std::vector<CharacterizeResult> out;
+  size_t at = 0;
+  for (auto &run : runs) {
+    size_t n = run->plan.jobs.size();
+    run->results = slice(results, at, n);
+    run->pool_wall = pool_wall;
+    at += n;
+    try {
+      out.push_back(finish(*run));
+    } catch (const Error &e) {
+      if (!errors) throw;
+      errors->push_back(run->opt.corner + ": " + e.what());
+      std::fprintf(stderr, "corner %s failed, no Liberty written: %s\n",
+                   run->opt.corner.c_str(), e.what());
+    }
+  }
+  return out;
 }
 
 }  // namespace aproscal

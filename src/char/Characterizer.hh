@@ -2,7 +2,9 @@
 // of a cell set measured by ngspice and assembled into a Library.
 #pragma once
 
+#include <set>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "char/Bench.hh"
@@ -29,6 +31,9 @@ struct CharacterizeOptions {
   // 1: the kit's grid; k > 1: k - 1 geometric points inserted between
   // neighbouring grid values (the kit's points stay in the grid).
   int refine = 1;
+  // voltage_map entries set after the corner's header is read (e.g.
+  // LOWLVPWR 1.2 V for a level shifter at split supplies).
+  std::vector<std::pair<std::string, double>> supplies;
 };
 
 struct CharacterizeResult {
@@ -41,6 +46,62 @@ struct CharacterizeResult {
 // <out_dir>/characterize.json. Throws aproscal::Error (and writes no
 // Liberty) on any failed run or measure.
 CharacterizeResult characterize(const CharacterizeOptions &opt);
+
+// Several option sets (corners) at once: every grid, input and leakage deck
+// of all of them in one ngspice pool under `pool_dir`, then each set's
+// latch timing checks in turn (rounds of the same pool size). Each set
+// writes its own Liberty and characterize.json as characterize() does.
+// A set whose reading or checks fail writes no Liberty; with `errors` set
+// the others still finish and each failure is appended as "<corner>: what",
+// without it the first failure throws.
+std::vector<CharacterizeResult> characterizeMany(const std::vector<CharacterizeOptions> &opts,
+                                                 const std::string &pool_dir,
+                                                 std::vector<std::string> *errors = nullptr);
+
+// A corner's conventions: the header (units, thresholds, voltage_map,
+// operating conditions, nom_*) and the `cells` of corner.conventions_lib.
+struct CornerConventions {
+  Corner corner;     // section and temperature as the header states them
+  Library library;
+  std::string note;  // where the conventions came from, for reports
+};
+
+// Reads a corner's conventions. For a corner the kit ships, the process
+// section comes from the header's default_operating_conditions, .temp from
+// nom_temperature; the name must agree with nom_temperature and nom_voltage.
+// For a corner the kit lacks, the nearest shipped corner's header with
+// nom_temperature, nom_voltage, the operating conditions and every
+// voltage_map entry at that corner's nominal voltage set to the corner's own.
+CornerConventions cornerConventions(const std::string &corner_name,
+                                    const std::set<std::string> &cells);
+
+// Signal levels of a level shifter's data path at one input-side supply
+// (volts; see decks/ls_levels.sp).
+struct ShifterLevels {
+  double vsup = 0.0;   // input-side supply
+  bool works = false;  // output low, then high, then low again (10 % / 90 %)
+  bool thresholds = false;  // the four crossings exist
+  double vol0 = 0, voh = 0, vol = 0;
+  double vil_up = 0, vih_up = 0, vih_dn = 0, vil_dn = 0;
+};
+
+// Whether a cell is a level shifter (is_level_shifter : true).
+bool isLevelShifter(const Cell &cell);
+
+// One deck: the level shifter's data input swept slowly at each input-side
+// supply in `vsups` (rail of the data pin's related_power_pin).
+SpiceJob shifterLevelJob(Bench &bench, const Cell &cell, const std::vector<double> &vsups,
+                         const std::string &job_name);
+// Reads that deck. With `require`, a missing crossing at any point is an
+// error naming deck, cell and point; without, it only marks the point.
+std::vector<ShifterLevels> readShifterLevels(Bench &bench, const Cell &cell,
+                                             const std::vector<double> &vsups,
+                                             const SpiceResult &result, bool require);
+
+// input_voltage / output_voltage groups from measured levels, and the data
+// and output pins' input_voltage / output_voltage attributes naming them.
+void setShifterLevels(Library &lib, Cell &cell, const ShifterLevels &levels,
+                      double vout);
 
 // The header conventions, templates and cell skeletons (pins, pg_pins,
 // functions, latch; area from the kit's LEF) of `reference`, under a new

@@ -13,20 +13,13 @@ namespace aproscal {
 
 namespace {
 
-constexpr double kDegrade = 0.10;   // the kit's violation_delay_degrade_pct
 constexpr double kLead = 50e-12;
 constexpr int kCandidates = 7;      // interior points per round
 
 double tailWindow(double ramp) { return 300e-12 + 4.0 * ramp + 1e-9; }
 
-struct Stimulus {
-  std::string pwl_d, pwl_en;
-  double tclose = 0.0, tend = 0.0;
-};
+}  // namespace
 
-// Setup/hold: enable open with old data (Q = old), data moves to new, the
-// enable closes; x is setup (data 50 % before enable 50 %) or hold (data
-// 50 % after enable 50 %).
 Stimulus checkStimulus(CheckKind kind, bool data_rises, double x, double t_close,
                        double td, double v, bool active_high) {
   Stimulus s;
@@ -46,8 +39,6 @@ Stimulus checkStimulus(CheckKind kind, bool data_rises, double x, double t_close
   return s;
 }
 
-// Minimum pulse width: the latch stores old data, data moves to new, then
-// an enable pulse of width x (50 % to 50 %) must pass it.
 Stimulus pulseStimulus(bool data_rises, double x, double t_open, double t_close,
                        double td, double v, bool active_high) {
   Stimulus s;
@@ -76,6 +67,8 @@ Stimulus pulseStimulus(bool data_rises, double x, double t_open, double t_close,
   s.pwl_d = d.holdUntil(s.tend).text();
   return s;
 }
+
+namespace {
 
 struct SearchState {
   const DerivedArc *arc;
@@ -265,7 +258,7 @@ std::vector<ConstraintTables> characterizeConstraints(Bench &bench, const Cell &
       ownerOf(st).runs += static_cast<int>(xs.size());
       std::vector<bool> pass;
       for (const CheckMeasures &m : ms)
-        pass.push_back(judgeCheck(st.kind, st.data_rises, m, vout, st.dq_open, kDegrade));
+        pass.push_back(judgeCheck(st.kind, st.data_rises, m, vout, st.dq_open, kCheckDegrade));
       Bracket nb;
       std::string why;
       if (!narrowBracket(st.bracket, xs, pass, &nb, &why))

@@ -23,6 +23,28 @@ namespace aproscal {
 
 enum class CheckKind { Setup, Hold, MinPulseWidth };
 
+// The kit's violation_delay_degrade_pct, as a fraction.
+constexpr double kCheckDegrade = 0.10;
+
+// The data and enable waveforms of one candidate, and when the enable
+// closes and the run ends.
+struct Stimulus {
+  std::string pwl_d, pwl_en;
+  double tclose = 0.0, tend = 0.0;
+};
+
+// Setup/hold: the enable open with old data (Q = old), data moves to new,
+// the enable closes; x is setup (data 50 % before enable 50 %) or hold (data
+// 50 % after enable 50 %). Ramps: the enable closes over t_close, data over
+// td; `v` the supply.
+Stimulus checkStimulus(CheckKind kind, bool data_rises, double x, double t_close, double td,
+                       double v, bool active_high);
+
+// Minimum pulse width: the latch stores old data, data moves to new, then
+// an enable pulse of width x (50 % to 50 %) must pass it.
+Stimulus pulseStimulus(bool data_rises, double x, double t_open, double t_close, double td,
+                       double v, bool active_high);
+
 // The measures of one candidate run.
 struct CheckMeasures {
   double qend = 0.0, qmax = 0.0, qmin = 0.0;

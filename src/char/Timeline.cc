@@ -9,19 +9,24 @@ constexpr double kDataRampSettle = 300e-12;
 
 }  // namespace
 
-Timeline combTimeline(const Thresholds &thr, double slew, double load_fraction, double vin) {
+Windows gridWindows(const Thresholds &thr, double slew, double load_fraction, bool active_high) {
+  return {settleWindow(thr.rampTime(slew, active_high), load_fraction, 1.0),
+          settleWindow(thr.rampTime(slew, !active_high), load_fraction, 1.0)};
+}
+
+Timeline combTimeline(const Thresholds &thr, double slew, const Windows &w, double vin) {
   Timeline t;
   double tr = thr.rampTime(slew, true), tf = thr.rampTime(slew, false);
   t.t1 = kStart;
-  t.t3 = t.t1 + settleWindow(tr, load_fraction, 1.0);
+  t.t3 = t.t1 + w.after_rise;
   t.t4 = t.t3;
-  t.t5 = t.t3 + settleWindow(tf, load_fraction, 1.0);
+  t.t5 = t.t3 + w.after_fall;
   t.pwl_in = Pwl(0.0).rampAt(t.t1, vin, tr).rampAt(t.t3, 0.0, tf).holdUntil(t.t5).text();
   return t;
 }
 
-Timeline latchTimeline(const Thresholds &thr, double slew, double data_slew,
-                       double load_fraction, double vin, bool active_high) {
+Timeline latchTimeline(const Thresholds &thr, double slew, double data_slew, const Windows &w,
+                       double vin, bool active_high) {
   Timeline t;
   double on = active_high ? vin : 0.0, off = active_high ? 0.0 : vin;
   double t_open = thr.rampTime(slew, active_high), t_close = thr.rampTime(slew, !active_high);
@@ -34,13 +39,13 @@ Timeline latchTimeline(const Thresholds &thr, double slew, double data_slew,
   d.rampAt(tb, vin, td_r);
   t.t1 = tb + td_r + kDataRampSettle;
   en.rampAt(t.t1, on, t_open);
-  t.t3 = t.t1 + settleWindow(t_open, load_fraction, 1.0);
+  t.t3 = t.t1 + w.after_rise;
   en.rampAt(t.t3, off, t_close);
   double tc = t.t3 + settle_close;
   d.rampAt(tc, 0.0, td_f);
   t.t4 = tc + td_f + kDataRampSettle;
   en.rampAt(t.t4, on, t_open);
-  t.t5 = t.t4 + settleWindow(t_open, load_fraction, 1.0);
+  t.t5 = t.t4 + w.after_rise;
   t.pwl_en = en.holdUntil(t.t5).text();
   t.pwl_d = d.holdUntil(t.t5).text();
   return t;

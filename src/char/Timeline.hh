@@ -13,16 +13,25 @@ struct Timeline {
   std::string pwl_in, pwl_d, pwl_en;
 };
 
+// How long the output windows after the input's rising and falling edge
+// last (each from the start of its input ramp).
+struct Windows {
+  double after_rise = 0.0, after_fall = 0.0;
+};
+
+// The characterization's windows: settleWindow of each ramp at
+// `load_fraction` (the load over the grid's largest).
+Windows gridWindows(const Thresholds &thr, double slew, double load_fraction, bool active_high);
+
 // A combinational arc: the input rises at t1, falls at t3 (= t4), the run
-// ends at t5. `load_fraction` is the load over the grid's largest (it sets
-// the windows, see settleWindow).
-Timeline combTimeline(const Thresholds &thr, double slew, double load_fraction, double vin);
+// ends at t5.
+Timeline combTimeline(const Thresholds &thr, double slew, const Windows &w, double vin);
 
 // A latch's enable arc: the latch opens with data low (Q low), closes, data
 // rises, the enable opens at t1 (Q rises), closes at t3, data falls, opens at
 // t4 (Q falls), the run ends at t5. Enable edges have `slew`, data edges
-// `data_slew`.
-Timeline latchTimeline(const Thresholds &thr, double slew, double data_slew,
-                       double load_fraction, double vin, bool active_high);
+// `data_slew`; both measured windows last w.after_rise.
+Timeline latchTimeline(const Thresholds &thr, double slew, double data_slew, const Windows &w,
+                       double vin, bool active_high);
 
 }  // namespace aproscal

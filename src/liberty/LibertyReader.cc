@@ -79,6 +79,10 @@ private:
           c.args[0], lib_.units.toSi(Quantity::Voltage,
                                      std::strtod(c.args[1].c_str(), nullptr)));
     }
+    readSignalLevels(top, "input_voltage", {"vil", "vih", "vimin", "vimax"},
+                     lib_.input_voltages);
+    readSignalLevels(top, "output_voltage", {"vol", "voh", "vomin", "vomax"},
+                     lib_.output_voltages);
     lib_.default_operating_conditions =
         top.attrValue("default_operating_conditions");
     for (const LibGroup *g : top.children("operating_conditions")) {
@@ -103,6 +107,21 @@ private:
           t.indices.push_back(ix->args.empty() ? "" : ix->args[0]);
       }
       lib_.templates.push_back(t);
+    }
+  }
+
+  // input_voltage / output_voltage groups with numeric levels (an
+  // expression such as "VDD + 0.3" is an error naming the line).
+  void readSignalLevels(const LibGroup &top, const std::string &type,
+                        const std::vector<std::string> &names,
+                        std::vector<SignalLevels> &out) {
+    for (const LibGroup *g : top.children(type)) {
+      SignalLevels s;
+      s.name = g->name();
+      for (const std::string &n : names)
+        if (const LibAttr *a = g->attr(n))
+          s.levels.emplace_back(n, lib_.units.toSi(Quantity::Voltage, number(*a)));
+      out.push_back(s);
     }
   }
 
@@ -190,8 +209,8 @@ private:
       p.max_transition = lib_.units.toSi(Quantity::Time, number(*a));
     if (const LibAttr *a = g.attr("clock")) p.clock = a->value;
     for (const char *flag : {"isolation_cell_data_pin", "isolation_cell_enable_pin",
-                             "level_shifter_data_pin", "input_voltage",
-                             "output_voltage"})
+                             "level_shifter_data_pin", "input_signal_level",
+                             "input_voltage", "output_voltage"})
       if (const LibAttr *a = g.attr(flag)) p.flags.emplace_back(flag, a->value);
     for (const LibGroup *t : g.children("timing")) p.timing.push_back(readTiming(*t));
     for (const LibGroup *t : g.children("internal_power"))
@@ -206,6 +225,12 @@ private:
     for (const char *flag : {"always_on", "is_isolation_cell", "is_level_shifter",
                              "level_shifter_type", "cell_footprint"})
       if (const LibAttr *a = g.attr(flag)) c.flags.emplace_back(flag, a->value);
+    for (const char *flag : {"input_voltage_range", "output_voltage_range"})
+      if (const LibComplexAttr *a = g.complexAttr(flag)) {
+        std::string args;
+        for (const std::string &s : a->args) args += (args.empty() ? "" : ", ") + s;
+        c.complex_flags.emplace_back(flag, args);
+      }
     for (const LibGroup *pg : g.children("pg_pin")) {
       PgPin p;
       p.name = pg->name();

@@ -51,6 +51,8 @@ public:
     for (const auto &v : lib_.voltage_map)
       line(1, "voltage_map (" + quote(v.first) + ", " +
                   num(lib_.units.fromSi(Quantity::Voltage, v.second)) + ");");
+    for (const SignalLevels &s : lib_.input_voltages) writeSignalLevels("input_voltage", s);
+    for (const SignalLevels &s : lib_.output_voltages) writeSignalLevels("output_voltage", s);
     for (const TableTemplate &t : lib_.templates) writeTemplate(t);
     for (const Cell &c : lib_.cells) writeCell(c);
     out_ << "}\n";
@@ -70,6 +72,13 @@ private:
     line(1, "pulling_resistance_unit : " + quote(u.text(Quantity::Resistance)) + ";");
     line(1, "capacitive_load_unit (" + num(u.capMultiplier()) + ", " +
                 quote(u.capUnit()) + ");");
+  }
+
+  void writeSignalLevels(const std::string &type, const SignalLevels &s) {
+    line(1, type + " (" + quote(s.name) + ") {");
+    for (const auto &l : s.levels)
+      line(2, l.first + " : " + num(lib_.units.fromSi(Quantity::Voltage, l.second)) + ";");
+    line(1, "}");
   }
 
   void writeTemplate(const TableTemplate &t) {
@@ -182,6 +191,7 @@ private:
     line(1, "cell (" + quote(c.name) + ") {");
     if (c.area) line(2, "area : " + num(*c.area) + ";");
     for (const auto &f : c.flags) line(2, f.first + " : " + quote(f.second) + ";");
+    for (const auto &f : c.complex_flags) line(2, f.first + " (" + f.second + ");");
     for (const PgPin &pg : c.pg_pins) {
       line(2, "pg_pin (" + quote(pg.name) + ") {");
       line(3, "pg_type : " + quote(pg.pg_type) + ";");

@@ -104,6 +104,15 @@ double Library::voltage(const std::string &voltage_name) const {
               voltage_name + "'; add it to the header");
 }
 
+void Library::setVoltage(const std::string &voltage_name, double volts) {
+  for (auto &v : voltage_map)
+    if (v.first == voltage_name) {
+      v.second = volts;
+      return;
+    }
+  voltage_map.emplace_back(voltage_name, volts);
+}
+
 const Cell *Library::cell(const std::string &cell_name) const {
   for (const Cell &c : cells)
     if (c.name == cell_name) return &c;

@@ -82,7 +82,8 @@ struct Pin {
   std::optional<double> max_capacitance;  // F
   std::optional<double> max_transition;   // s
   std::optional<std::string> clock;       // "true"/"false" as written
-  // Attributes carried as they stand (isolation_cell_data_pin, ...).
+  // Attributes carried as they stand (isolation_cell_data_pin,
+  // input_signal_level, input_voltage, output_voltage, ...).
   std::vector<std::pair<std::string, std::string>> flags;
   std::vector<TimingArc> timing;
   std::vector<InternalPower> internal_power;
@@ -100,6 +101,9 @@ struct Cell {
   std::string name;
   std::optional<double> area;  // um^2
   std::vector<std::pair<std::string, std::string>> flags;  // is_isolation_cell, ...
+  // Complex attributes carried as they stand: name and argument text, e.g.
+  // ("input_voltage_range", "1.2, 2.1") for a level shifter.
+  std::vector<std::pair<std::string, std::string>> complex_flags;
   std::vector<PgPin> pg_pins;
   std::vector<Pin> pins;
   std::optional<Latch> latch;
@@ -121,6 +125,13 @@ struct TableTemplate {
   std::vector<std::string> indices;  // as written, e.g. "1, 2, 3"
 };
 
+// input_voltage / output_voltage group: the signal levels of a pin class
+// (vil, vih, vimin, vimax or vol, voh, vomin, vomax), in volts.
+struct SignalLevels {
+  std::string name;
+  std::vector<std::pair<std::string, double>> levels;
+};
+
 struct OperatingConditions {
   std::string name;
   double process = 1.0, voltage = 0.0, temperature = 25.0;
@@ -136,6 +147,7 @@ struct Library {
   std::vector<OperatingConditions> operating_conditions;
   std::string default_operating_conditions;
   std::vector<std::pair<std::string, double>> voltage_map;  // V
+  std::vector<SignalLevels> input_voltages, output_voltages;
   std::vector<TableTemplate> templates;
   std::vector<Cell> cells;
 
@@ -144,6 +156,8 @@ struct Library {
   std::string headerText(const std::string &attr) const;
   void setHeader(const std::string &attr, const std::string &value);
   double voltage(const std::string &voltage_name) const;
+  // Sets a voltage_map entry (adds it when absent).
+  void setVoltage(const std::string &voltage_name, double volts);
   const Cell *cell(const std::string &name) const;
   Cell *cell(const std::string &name);
   const TableTemplate *tableTemplate(const std::string &name) const;

@@ -37,6 +37,24 @@ std::string nodeOf(const std::vector<std::string> &order, const std::string &pin
   return "p" + std::to_string(std::find(order.begin(), order.end(), pin) - order.begin());
 }
 
+// Windows from the nominal delay and transition of the output edge each
+// input edge makes: the ramp, then half again of the delay plus three
+// transitions (50 % to within 1 % of the rail is about 2.8 transitions),
+// plus 150 ps. Mismatch moves these by a few percent.
+Windows nominalWindows(const Thresholds &thr, const McArc &a, size_t i, size_t j, bool rise1) {
+  auto need = [&](bool out_rise, double ramp) {
+    size_t d = out_rise ? 0 : 2;
+    double delay = std::max(0.0, a.nominal[d].at(i, j)), trans = a.nominal[d + 1].at(i, j);
+    return ramp + 1.5 * (delay + 3.0 * trans) + 150e-12;
+  };
+  double tr = thr.rampTime(a.slews[i], true), tf = thr.rampTime(a.slews[i], false);
+  if (a.latch) {
+    double w = std::max(need(true, tr), need(false, tr));
+    return {w, w};
+  }
+  return {need(rise1, tr), need(!rise1, tf)};
+}
+
 // Per point: the two input waveforms, the windows and every measure's edges
 // and thresholds.
 DeckRecord pointRecord(Bench &bench, const Cell &cell, const McArc &a, size_t i, size_t j) {
@@ -45,10 +63,10 @@ DeckRecord pointRecord(Bench &bench, const Cell &cell, const McArc &a, size_t i,
   const Pin &in = *cell.pin(a.arc.related_pin);
   const Pin &out = *cell.pin(a.arc.pin);
   double vin = bench.pinVoltage(cell, in), vout = bench.pinVoltage(cell, out);
-  double frac = a.loads[j] / a.loads.back();
   bool rise1 = a.latch ? true : arcOutput(cell, a.arc, true);
-  Timeline t = a.latch ? latchTimeline(thr, a.slews[i], a.slews.front(), frac, vin, true)
-                       : combTimeline(thr, a.slews[i], frac, vin);
+  Windows w = nominalWindows(thr, a, i, j, rise1);
+  Timeline t = a.latch ? latchTimeline(thr, a.slews[i], a.slews.front(), w, vin, true)
+                       : combTimeline(thr, a.slews[i], w, vin);
   double tstop = t.t5 + kTail;
   DeckRecord r{{"load", spiceNumber(a.loads[j])}, {"tstop", spiceNumber(tstop)},
                {"t3", spiceNumber(t.t3)}, {"t5", spiceNumber(t.t5)},
@@ -139,6 +157,12 @@ std::vector<McArc> mcArcs(const Library &lib) {
       m.slews = t->table("cell_rise")->index_1;
       m.loads = t->table("cell_rise")->index_2;
       m.latch = a.timing_type == "rising_edge";
+      for (size_t k = 0; k < 4; ++k) {
+        const Table *nt = t->table(kDelayTables[k]);
+        if (!nt) throw Error("library " + lib.name + " lacks " + kDelayTables[k] + " of " +
+                             c.name + " " + a.id());
+        m.nominal[k] = *nt;
+      }
       out.push_back(m);
     }
   return out;

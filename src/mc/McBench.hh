@@ -28,6 +28,9 @@ struct McArc {
   DerivedArc arc;
   std::vector<double> slews, loads;  // the arc's grid
   bool latch = false;                // a latch enable arc
+  // The nominal library's values on the grid, as in kDelayTables: they size
+  // each point's windows (the settling checks guard them).
+  std::array<Table, 4> nominal;
 };
 
 // Every delay arc of `lib` (a characterized library) with its grid.

@@ -11,9 +11,15 @@
 #include "liberty/LibertyWriter.hh"
 #include "mc/Lvf.hh"
 #include "mc/McBench.hh"
+#include "mc/McChecks.hh"
 #include "report/Stats.hh"
 #include "util/Error.hh"
 #include "util/Files.hh"
+#include "spice/DeckTemplate.hh"
+#include "sta/Sta.hh"
+
+#include <regex>
+#include <sstream>
 
 namespace aproscal {
 
@@ -59,6 +65,12 @@ std::vector<std::pair<size_t, std::vector<McArc>>> byCell(const std::vector<McAr
   return out;
 }
 
+// The seed of sample k of the c-th cell. The same seed draws the same
+// normal numbers in the same order, so cells sharing a seed would share
+// their transistors' draws; each cell's samples take their own stretch of
+// seeds (cells are different instances).
+long cellSeed(long seed, int k, size_t c) { return seed + k + 100003L * static_cast<long>(c); }
+
 // Runs `n` samples (or the nominal when n = 0) of every cell; values per
 // sample, per arc in `arcs` order.
 std::vector<std::vector<McArcValues>> runSamples(Bench &bench, const Library &lib,
@@ -69,10 +81,11 @@ std::vector<std::vector<McArcValues>> runSamples(Bench &bench, const Library &li
   std::vector<SpiceJob> jobs;
   int count = std::max(n, 1);
   for (int k = 0; k < count; ++k)
-    for (const auto &g : groups) {
+    for (size_t c = 0; c < groups.size(); ++c) {
+      const auto &g = groups[c];
       char name[64];
       std::snprintf(name, sizeof name, "%s_%04d_", label.c_str(), k);
-      jobs.push_back(mcCellJob(bench, lib, g.second, section, seed + k,
+      jobs.push_back(mcCellJob(bench, lib, g.second, section, cellSeed(seed, k, c),
                                name + g.second.front().cell.substr(16)));
     }
   std::vector<SpiceResult> res = bench.runner(label).run(jobs, "monte carlo " + label);
@@ -120,8 +133,9 @@ std::vector<Target> playbackTargets(const std::vector<McArc> &benches) {
 }
 
 Json arcsJson(const std::vector<McArc> &benches, const McStats &st,
-              const std::vector<std::array<bool, 4>> &split) {
+              const std::vector<std::array<bool, 4>> &split, const Json &check_arcs) {
   Json arcs = Json::array();
+  for (size_t k = 0; k < check_arcs.size(); ++k) arcs.push(check_arcs[k]);
   for (size_t b = 0; b < benches.size(); ++b)
     for (size_t t = 0; t < 4; ++t) {
       std::vector<double> sig, rel, shift;
@@ -197,6 +211,28 @@ std::string markdown(const McOptions &opt, const std::vector<McArc> &benches,
 
 }  // namespace
 
+double pocvPathSigma(const std::string &tcl_dir, const std::string &lvf_path,
+                     const std::string &netlist, const std::string &work_dir, bool rise) {
+  DeckValues v;
+  v.set("liberty", absolutePath(lvf_path)).set("netlist", absolutePath(netlist));
+  v.set("edge", rise ? "rise" : "fall");
+  v.setList("quantiles", {{{"value", "0"}}, {{"value", "1"}}});
+  StaOutput o = runSta(absolutePath(work_dir), std::string("pocv_") + (rise ? "rise" : "fall"),
+                       DeckTemplate(tcl_dir, "mc_pocv.tcl").fill(v));
+  if (o.warnings + o.errors > 0)
+    throw Error("OpenSTA warned reading the LVF library; read " + o.script_path);
+  std::regex arr(R"(^\s*([-0-9.]+)\s+data arrival time)");
+  std::vector<double> a;
+  std::istringstream in(o.text);
+  std::smatch m;
+  for (std::string l; std::getline(in, l);)
+    if (std::regex_search(l, m, arr)) a.push_back(std::stod(m[1]) * 1e-9);
+  if (a.size() != 2)
+    throw Error("OpenSTA reported " + std::to_string(a.size()) + " arrivals for the POCV path; read " +
+                o.script_path);
+  return a[1] - a[0];
+}
+
 SigmaCheck checkSigma(double table_sigma, int n_table, double playback_sigma,
                       double confidence) {
   SigmaCheck c;
@@ -214,7 +250,8 @@ McResult runMonteCarlo(const McOptions &opt) {
   Library lib = readLiberty(opt.lib_path);
   KitPaths kit{pdkRoot()};
   Corner corner = Corner::resolve(opt.corner, kit.pdk_root);
-  Bench bench(ToolPaths::locate(), corner, Accuracy(), kit.spice(), opt.out_dir + "/work", lib);
+  Bench bench(ToolPaths::locate(), corner, opt.accuracy, kit.spice(), opt.out_dir + "/work", lib);
+  int check_samples = opt.check_samples > 0 ? opt.check_samples : opt.samples;
   std::vector<McArc> benches = mcArcs(lib);
   std::vector<McArcValues> nominal =
       runSamples(bench, lib, benches, corner.section, opt.seed, 0, "nominal").front();
@@ -230,6 +267,37 @@ McResult runMonteCarlo(const McOptions &opt) {
       split[b][t] = skewedTable(st[b][t], opt.samples);
       addSigmaTables(arcOf(lvf, benches[b]), kDelayTables[t], st[b][t], split[b][t]);
     }
+  Json check_arcs = Json::array();
+  for (size_t ci = 0; ci < lib.cells.size(); ++ci) {
+    const Cell &c = lib.cells[ci];
+    for (const McCheckTable &t :
+         runMcChecks(bench, c, check_samples, cellSeed(opt.seed, 0, ci), 1e-12)) {
+      std::vector<PointStats> pts;
+      for (size_t k = 0; k < t.nominal.values.size(); ++k) {
+        std::vector<double> x;
+        for (const auto &s : t.samples) x.push_back(s[k]);
+        pts.push_back(pointStats(x, t.nominal.values[k]));
+      }
+      bool skewed = skewedTable(pts, check_samples);
+      for (TimingArc &a : lvf.cell(c.name)->pin(t.pin)->timing)
+        if (a.timing_type == t.timing_type) addSigmaTables(a, t.table, pts, skewed);
+      std::vector<double> sig;
+      for (const PointStats &p : pts) sig.push_back(p.sigma);
+      Json nominal = Json::array(), per_sample = Json::array();
+      for (double v : t.nominal.values) nominal.push(v);
+      for (const auto &smp : t.samples) {
+        Json row = Json::array();
+        for (double v : smp) row.push(v);
+        per_sample.push(row);
+      }
+      check_arcs.push(Json::object().set("cell", c.name).set("arc", t.pin + " " + t.timing_type)
+                          .set("nominal_s", nominal).set("samples_s", per_sample)
+                          .set("table", t.table).set("samples", check_samples)
+                          .set("sigma_type", skewed ? "early/late" : "early_and_late")
+                          .set("sigma_median_s", median(sig)).set("sigma_min_s", minOf(sig))
+                          .set("sigma_max_s", maxOf(sig)));
+    }
+  }
   McResult r;
   r.lvf_path = opt.out_dir + "/" + lvf.name + ".lib";
   writeLibertyFile(lvf, r.lvf_path);
@@ -275,18 +343,40 @@ McResult runMonteCarlo(const McOptions &opt) {
                    .set("table_sigma_s", bad.table_sigma).set("ci_low_s", bad.ci_low)
                    .set("ci_high_s", bad.ci_high).set("playback_sigma_s", bad.playback_sigma)
                    .set("caught", !bad.within).set("by", "value");
+  std::string chain = bench.tools().cases_dir + "/chain_all.v";
+  double pocv_rise = pocvPathSigma(bench.tools().tcl_dir, r.lvf_path, chain, opt.out_dir, true);
+  double pocv_fall = pocvPathSigma(bench.tools().tcl_dir, r.lvf_path, chain, opt.out_dir, false);
   r.json = Json::object()
                .set("library", opt.lib_path)
+               .set("pocv_path_sigma_rise_s", pocv_rise)
+               .set("pocv_path_sigma_fall_s", pocv_fall)
                .set("lvf_library", r.lvf_path)
                .set("samples", opt.samples)
+               .set("check_samples", check_samples)
+               .set("reltol", opt.accuracy.reltol)
                .set("seeds", Json::array().push(static_cast<double>(opt.seed))
                                  .push(static_cast<double>(opt.seed + opt.samples - 1)))
                .set("section", corner.section + "_mm")
-               .set("arcs", arcsJson(benches, st, split))
+               .set("arcs", arcsJson(benches, st, split, check_arcs))
                .set("playback_within_ci", r.playback_within_ci)
                .set("playback", playback)
                .set("fault_sigma_x1000", fault);
-  r.markdown = markdown(opt, benches, st, split, playback, r.playback_within_ci, fault);
+  std::string checks_md = "\n## Timing checks of the latch (sigma per grid point, " +
+                          std::to_string(check_samples) + " samples)\n\n"
+                          "| check | table | sigma type | median ps | min ps | max ps |\n"
+                          "|---|---|---|---:|---:|---:|\n";
+  for (size_t k = 0; k < check_arcs.size(); ++k) {
+    const Json &c = check_arcs[k];
+    checks_md += "| " + c["arc"].str() + " | " + c["table"].str() + " | " + c["sigma_type"].str() +
+                 " | " + fmt(c["sigma_median_s"].number() * 1e12, "%.3f") + " | " +
+                 fmt(c["sigma_min_s"].number() * 1e12, "%.3f") + " | " +
+                 fmt(c["sigma_max_s"].number() * 1e12, "%.3f") + " |\n";
+  }
+  r.markdown = markdown(opt, benches, st, split, playback, r.playback_within_ci, fault) + checks_md +
+               "\nOpenSTA (POCV mode) reads the LVF library silently and times the chain_all "
+               "path in -> u8/D with a sigma of " + fmt(pocv_rise * 1e12, "%.3f") +
+               " ps (input rising) and " + fmt(pocv_fall * 1e12, "%.3f") +
+               " ps (falling): arrival at quantile 1 less arrival at quantile 0.\n";
   return r;
 }
 

@@ -7,6 +7,7 @@
 #include <string>
 #include <vector>
 
+#include "char/Bench.hh"
 #include "util/Json.hh"
 
 namespace aproscal {
@@ -16,8 +17,12 @@ struct McOptions {
   std::string corner = "tt_025C_1v80";
   std::string out_dir = "out/mc";
   int samples = 100;
-  long seed = 1;               // sample k uses seed + k
-  int playback_samples = 200;
+  // Samples of the latch's timing checks (each a root search per grid point
+  // and sample, ~25 s of CPU a sample): 0 means `samples`.
+  int check_samples = 0;
+  long seed = 1;               // sample k uses seed + k (each cell its own stretch)
+  Accuracy accuracy;           // of every Monte Carlo deck
+  int playback_samples = 400;
   long playback_seed = 100001; // other seeds than the table's
   double confidence = 0.95;
 };
@@ -41,6 +46,11 @@ struct SigmaCheck {
   double table_sigma = 0.0, ci_low = 0.0, ci_high = 0.0, playback_sigma = 0.0;
   bool within = false;
 };
+// The sigma OpenSTA (POCV mode) gives the path in -> u8/D of
+// tests/cases/chain_all.v with `lvf_path`. Throws if sta warns.
+double pocvPathSigma(const std::string &tcl_dir, const std::string &lvf_path,
+                     const std::string &netlist, const std::string &work_dir, bool rise);
+
 SigmaCheck checkSigma(double table_sigma, int n_table, double playback_sigma,
                       double confidence);
 

@@ -2,6 +2,8 @@
 list(APPEND APROSCAL_CORE_SOURCES
   src/mc/McBench.cc
   src/mc/Lvf.cc
+  src/mc/McChecks.cc
   src/mc/MonteCarlo.cc)
 list(APPEND APROSCAL_APP_SOURCES app/cmd_mc.cc)
 list(APPEND APROSCAL_UNIT_TESTS tests/unit/McTest.cc)
+list(APPEND APROSCAL_SPICE_TESTS tests/unit/McSpiceTest.cc)

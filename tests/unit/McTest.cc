@@ -5,6 +5,7 @@
 
 #include "fit/Distributions.hh"
 #include "mc/Lvf.hh"
+#include "mc/McChecks.hh"
 #include "mc/MonteCarlo.hh"
 
 namespace aproscal {
@@ -65,6 +66,32 @@ TEST(Lvf, SigmaTablesTakeTheGridAndTheType) {
 TEST(Lvf, PlaybackCheckCatchesASigmaScaledByAThousand) {
   EXPECT_TRUE(checkSigma(1.0e-12, 100, 1.05e-12, 0.95).within);
   EXPECT_FALSE(checkSigma(1.0e-9, 100, 1.05e-12, 0.95).within);
+}
+
+// A synthetic check: passes for x >= 3.2 ps, margin x - 3.2 ps where it is
+// defined (|x - 3.2| < 20 ps), undefined beyond.
+TEST(CheckRootFinder, InterpolatesTheMarginOrBisects) {
+  auto run = [](double nominal, bool margins) {
+    CheckRootFinder f(nominal, 10e-12, 1e-12);
+    for (int round = 0; round < 20 && !f.done(); ++round)
+      for (double x : f.next()) {
+        std::string why;
+        double m = margins && std::fabs(x - 3.2e-12) < 20e-12 ? x - 3.2e-12
+                                                               : std::nan("");
+        EXPECT_TRUE(f.record(x, x >= 3.2e-12, m, &why)) << why;
+      }
+    EXPECT_TRUE(f.done());
+    return f;
+  };
+  EXPECT_NEAR(run(0.0, true).threshold(), 3.2e-12, 1e-18);      // one round
+  EXPECT_NEAR(run(50e-12, true).threshold(), 3.2e-12, 1e-18);   // expands down first
+  CheckRootFinder b = run(0.0, false);                          // bisection
+  EXPECT_GE(b.threshold(), 3.2e-12);
+  EXPECT_LE(b.threshold() - 3.2e-12, 1e-12);
+  CheckRootFinder f(0.0, 10e-12, 1e-12);
+  std::string why;
+  EXPECT_TRUE(f.record(5e-12, true, std::nan(""), &why));
+  EXPECT_FALSE(f.record(8e-12, false, std::nan(""), &why));  // fails above a pass
 }
 
 }  // namespace

@@ -147,7 +147,7 @@ Json rowJson(const RingRow &w, const RingRow &pin, const RingSim &sim, double pi
       .set("t_inv_mid_spice", sim.stage_delay.mean())
       .set("t_inv_mid_spice_rise", sim.stage_delay.rise)
       .set("t_inv_mid_spice_fall", sim.stage_delay.fall)
-      .set("pin_cap_reference", Json::object()
+      .set("in_ring_load_reference", Json::object()
                                     .set("t_c_sta", pin.t_c_sta)
                                     .set("t_inv_ref", pin.t_inv_ref)
                                     .set("t_gate", pin.t_gate)
@@ -172,7 +172,7 @@ Json summaryJson(const RingResult &r) {
 std::string ringMarkdown(const RingResult &r, const RingResult &pin, const RingOptions &opt,
                          const std::vector<RingSim> &sims) {
   std::string md = "| n | set | t_c (ps) | t_c STA (ps) | t_inv ref (ps) | t_gate (ps) | 2a err | "
-                   "2a predicted | 2b err | 2c err | C_load ring (fF) | 2b err, pin-cap ref |\n"
+                   "2a predicted | 2b err | 2c err | C_load ring (fF) | 2b err at that load |\n"
                    "|---|---|---|---|---|---|---|---|---|---|---|---|\n";
   for (size_t i = 0; i < r.rows.size(); ++i) {
     const RingRow &w = r.rows[i];
@@ -189,9 +189,9 @@ std::string ringMarkdown(const RingResult &r, const RingResult &pin, const RingO
     md += (i ? ", " : "") + std::to_string(opt.calibration[i]);
   md += "}: t_inv = " + ps(r.fit.slope) + " ps, t_0 = " + ps(r.fit.intercept) +
         " ps, rms residual " + ps(r.fit.rms_residual) + " ps.\n";
-  md += "Held-out worst |error| against the Liberty at the in-ring load: 2b " +
+  md += "Held-out worst |error| against the Liberty at its pin capacitances: 2b " +
         pct(r.worst_err_gate_corrected_heldout) + ", 2c " + pct(r.worst_err_fit_heldout) +
-        "; against the Liberty at its pin capacitances: 2b " +
+        "; at the load ngspice measured in the ring: 2b " +
         pct(pin.worst_err_gate_corrected_heldout) + ", 2c " + pct(pin.worst_err_fit_heldout) +
         ". 2a prediction: worst |measured - predicted| " + pct(r.worst_prediction_diff) +
         (r.prediction_pass ? " (pass)" : " (FAIL)") + ".\n";
@@ -257,8 +257,8 @@ Json ringJson(const RingContext &ctx, const RingOptions &opt, const RingResult &
   j.set("inverter", ctx.inv->name).set("enable", ctx.gate->name);
   j.set("enable_pin", ctx.spec.gate.enable_pin).set("enable_level", ctx.spec.gate.enable_level);
   j.set("lib", opt.lib_path).set("corner", opt.corner);
-  j.set("reference", "OpenSTA on the Liberty, ring broken at the enable gate, every net at the "
-                     "load ngspice measured in the ring");
+  j.set("reference", "OpenSTA on the Liberty at its pin capacitances, ring broken at the "
+                     "enable gate");
   j.set("reltol", opt.accuracy.reltol).set("tstep", opt.accuracy.tstep);
   j.set("periods", opt.window.periods).set("skip_periods", opt.window.skip_periods);
   j.set("rows", rows);
@@ -266,7 +266,7 @@ Json ringJson(const RingContext &ctx, const RingOptions &opt, const RingResult &
   for (const auto &m : summary.members()) j.set(m.first, m.second);
   j.set("fit_rms_residual", r.fit.rms_residual);
   j.set("formula_prediction_tolerance", opt.prediction_tolerance);
-  j.set("pin_cap_reference", summaryJson(pin));
+  j.set("in_ring_load_reference", summaryJson(pin));
   j.set("wall_s", r.wall_s);
   return j;
 }
@@ -283,12 +283,15 @@ RingResult runRing(const RingOptions &opt) {
   std::vector<RingTiming> timing = staAll(ctx, opt.stages, &sims, "ring sta (in-ring load)");
   std::vector<double> t_c;
   for (const RingSim &s : sims) t_c.push_back(s.t_c);
-  RingResult r = deriveRing(opt.stages, t_c, timing, opt.calibration, opt.prediction_tolerance);
-  RingResult pin =
+  // The reference is the Liberty at its pin capacitances (the issue's); the
+  // same timing at the load ngspice measured in the ring is the cross-check.
+  RingResult r =
       deriveRing(opt.stages, t_c, timing_pin, opt.calibration, opt.prediction_tolerance);
+  RingResult in_ring =
+      deriveRing(opt.stages, t_c, timing, opt.calibration, opt.prediction_tolerance);
   r.wall_s = since(t0);
-  r.json = ringJson(ctx, opt, r, pin, sims);
-  r.markdown = ringMarkdown(r, pin, opt, sims);
+  r.json = ringJson(ctx, opt, r, in_ring, sims);
+  r.markdown = ringMarkdown(r, in_ring, opt, sims);
   return r;
 }
 

@@ -1,0 +1,74 @@
+// Subcommand beat: phase accumulation between two ring oscillators that
+// differ in one DUT cell (mission item 5).
+#include <cstdio>
+#include <sstream>
+#include <string>
+
+#include "Cli.hh"
+#include "Commands.hh"
+#include "methods/beat/Beat.hh"
+#include "methods/ring/Ring.hh"
+#include "util/Error.hh"
+#include "util/Files.hh"
+
+namespace aproscal {
+
+namespace {
+
+std::vector<std::string> parseCells(const std::string &text) {
+  std::vector<std::string> cells;
+  std::istringstream in(text);
+  for (std::string c; std::getline(in, c, ',');)
+    if (!c.empty()) cells.push_back(lpflowCellName(c));
+  if (cells.empty()) throw Error("--duts lists no cell; give e.g. clkbufkapwr_2,inputiso0p_1");
+  return cells;
+}
+
+// Decks and logs go under out/ or a build directory, never into git.
+std::string beatWorkDir(const Args &a, const std::string &fallback) {
+  std::string w = a.get("work", fallback);
+  std::string abs = absolutePath(w);
+  bool ok = abs.find("/out/") != std::string::npos || abs.find("/build") != std::string::npos ||
+            (abs.size() >= 4 && abs.compare(abs.size() - 4, 4, "/out") == 0);
+  if (!ok)
+    throw Error("--work " + w + " is outside out/ and build*/; runs write decks and logs there, "
+                "which must stay out of git: give a directory under out/");
+  return w;
+}
+
+}  // namespace
+
+int cmdBeat(int argc, char **argv) {
+  Args a(argc, argv, 2,
+         {"inverter", "enable", "duts", "lib", "corner", "work", "stages", "turns", "skip",
+          "partial-turns", "json", "md"},
+         {},
+         "aproscal beat [--duts clkinvkapwr_1,...,inputisolatch_1] [--stages 11] "
+         "[--inverter clkinvkapwr_1] [--enable inputiso0p_1] "
+         "[--lib out/tt/aproscal__tt_025C_1v80.lib] [--corner tt_025C_1v80] [--work out/beat] "
+         "[--turns 3] [--skip 2] [--partial-turns 0.5] [--json out/beat.json] [--md F.md]");
+  BeatOptions opt;
+  opt.inverter = a.get("inverter", opt.inverter);
+  opt.enable = a.get("enable", opt.enable);
+  if (a.has("duts")) opt.duts = parseCells(a.get("duts"));
+  opt.lib_path = a.get("lib", opt.lib_path);
+  opt.corner = a.get("corner", opt.corner);
+  opt.work_dir = beatWorkDir(a, opt.work_dir);
+  opt.n = a.integer("stages", opt.n);
+  opt.window.turns = a.number("turns", opt.window.turns);
+  opt.window.skip_periods = a.integer("skip", opt.window.skip_periods);
+  opt.partial_turns = a.number("partial-turns", opt.partial_turns);
+  if (opt.window.turns < 2.0)
+    throw Error("--turns " + std::to_string(opt.window.turns) + ": the beat needs two whole-turn "
+                "crossings, so plan at least 2 turns");
+  if (opt.window.skip_periods < 1) throw Error("--skip must be at least 1 (start-up period)");
+  if (!(opt.partial_turns > 0.0 && opt.partial_turns < 1.0))
+    throw Error("--partial-turns must lie between 0 and 1 (a fit on less than one turn)");
+  BeatResult r = runBeat(opt);
+  if (a.has("json")) writeJsonFile(a.get("json"), r.json);
+  if (a.has("md")) writeFileAtomic(a.get("md"), r.markdown);
+  std::printf("%s", r.markdown.c_str());
+  return r.worst_rel_err <= 0.05 ? 0 : 1;
+}
+
+}  // namespace aproscal

@@ -1,0 +1,198 @@
+// aproscal corners: list, validate, floor, lsbuf, offgrid, report.
+// Characterizing corners is `aproscal characterize --corner all`.
+#include <chrono>
+#include <cstdio>
+#include <cstring>
+#include <string>
+#include <vector>
+
+#include "Cli.hh"
+#include "Commands.hh"
+#include "char/Characterizer.hh"
+#include "corners/Corners.hh"
+#include "liberty/LibertyReader.hh"
+#include "report/Compare.hh"
+#include "util/Error.hh"
+#include "util/Files.hh"
+#include "validate/Validate.hh"
+
+namespace aproscal {
+
+namespace {
+
+const char *kUsage =
+    "aproscal corners <list|validate|floor|lsbuf|offgrid|report> [options]\n"
+    "  list                                  corners of --corner all, conventions source\n"
+    "  validate --dir D [--corners all|a,b]  validate D/<c>/aproscal__<c>.lib per corner\n"
+    "  floor [--corner C] [--netlist F] [--from V --to V --step V] [--json F]\n"
+    "  lsbuf [--out out/lsbuf] [--corner tt_025C_1v80] [--low 1.2] [--refine 2]\n"
+    "  offgrid --lib F --corner C [--netlist F] [--work D] [--json F] [--md F]\n"
+    "  report --dir D --refined D2 [--corners all|a,b] --md reports/corners.md";
+
+std::vector<std::string> split(const std::string &s) {
+  std::vector<std::string> out;
+  std::string cur;
+  for (char c : s + ",") {
+    if (c != ',') cur += c;
+    else if (!cur.empty()) out.push_back(cur), cur.clear();
+  }
+  return out;
+}
+
+std::vector<std::string> cornerArg(const Args &a) {
+  std::string c = a.get("corners", "all");
+  return c == "all" ? Corner::studyCorners(pdkRoot()) : split(c);
+}
+
+double since(std::chrono::steady_clock::time_point t0) {
+  return std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+}
+
+int cornersList(int argc, char **argv) {
+  Args a(argc, argv, 3, {}, {}, kUsage);
+  for (const std::string &c : Corner::studyCorners(pdkRoot())) {
+    Corner k = Corner::resolve(c, pdkRoot());
+    std::printf("%-14s section %-3s %6.1f C %.2f V  %s\n", c.c_str(), k.section.c_str(),
+                k.temperature, k.voltage,
+                k.kit_lib.empty() ? ("no kit file; conventions from " +
+                                     k.conventions_lib.substr(k.conventions_lib.rfind('/') + 1))
+                                        .c_str()
+                                  : "kit file");
+  }
+  return 0;
+}
+
+int cornersValidate(int argc, char **argv) {
+  Args a(argc, argv, 3, {"dir", "corners", "random", "seed"}, {"no-paths"}, kUsage);
+  std::string dir = a.require("dir");
+  bool all_pass = true;
+  for (const std::string &c : cornerArg(a)) {
+    auto t0 = std::chrono::steady_clock::now();
+    ValidateOptions opt;
+    opt.corner = c;
+    opt.lib_path = dir + "/" + c + "/aproscal__" + c + ".lib";
+    if (!fileExists(opt.lib_path))
+      throw Error(opt.lib_path + " is missing; run aproscal characterize --corner all --refine 2 "
+                  "--out " + dir + " first");
+    opt.work_dir = dir + "/" + c + "/validate";
+    opt.n_random = a.integer("random", opt.n_random);
+    opt.seed = static_cast<uint64_t>(a.number("seed", static_cast<double>(opt.seed)));
+    opt.paths = !a.has("no-paths");
+    ValidateResult r = validateLibrary(opt);
+    Json j = r.json;
+    j.set("corner", c).set("wall_s", since(t0));
+    writeJsonFile(dir + "/" + c + "/validate.json", j);
+    writeFileAtomic(dir + "/" + c + "/validate.md", r.markdown);
+    std::printf("%-14s offgrid_worst %.4f pass %s (%.0f s)\n", c.c_str(),
+                j["offgrid_worst_rel_err"].number(), r.pass ? "true" : "false", since(t0));
+    all_pass = all_pass && r.pass;
+  }
+  return all_pass ? 0 : 1;
+}
+
+int cornersFloor(int argc, char **argv) {
+  Args a(argc, argv, 3, {"corner", "netlist", "from", "to", "step", "json", "work"}, {}, kUsage);
+  FloorOptions opt;
+  opt.corner = a.get("corner", opt.corner);
+  opt.netlist_path = a.get("netlist", "");
+  opt.from = a.number("from", opt.from);
+  opt.to = a.number("to", opt.to);
+  opt.step = a.number("step", opt.step);
+  opt.work_dir = a.get("work", "out/lsbuf/floor_" + opt.corner);
+  FloorResult r = shifterFloor(opt);
+  if (a.has("json")) writeJsonFile(a.get("json"), r.json);
+  if (r.lowest_working)
+    std::printf("%s: lowest working input supply %.3f V\n", opt.corner.c_str(), *r.lowest_working);
+  else
+    std::printf("%s: does not shift at %.3f V\n", opt.corner.c_str(), opt.to);
+  return 0;
+}
+
+int cornersOffgrid(int argc, char **argv) {
+  Args a(argc, argv, 3, {"lib", "corner", "netlist", "work", "json", "md", "random", "seed"}, {},
+         kUsage);
+  std::string lib = a.require("lib");
+  OffGridCheck r = offGridCheck(lib, a.require("corner"), a.get("netlist", ""),
+                                a.get("work", lib + ".offgrid"), a.integer("random", 8),
+                                static_cast<uint64_t>(a.number("seed", 1)));
+  if (a.has("json")) writeJsonFile(a.get("json"), r.json);
+  if (a.has("md")) writeFileAtomic(a.get("md"), r.markdown);
+  double worst = r.json["offgrid_worst_rel_err"].number();
+  std::printf("sta_warnings %d\noffgrid_worst_rel_err %.4f (%s)\n", r.sta_warnings, worst,
+              r.playback.worst_where.c_str());
+  return r.sta_warnings == 0 && worst <= 0.05 ? 0 : 1;
+}
+
+// The level shifter end to end: extraction, equal supplies vs the kit,
+// split supplies refined and checked off-grid, and the floor.
+int cornersLsbuf(int argc, char **argv) {
+  Args a(argc, argv, 3, {"out", "corner", "low", "refine", "netlist"}, {"no-extract"}, kUsage);
+  std::string out = a.get("out", "out/lsbuf");
+  std::string corner = a.get("corner", "tt_025C_1v80");
+  double low = a.number("low", 1.2);
+  const std::string cell = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4";
+  std::string netlist = a.has("netlist") ? a.get("netlist") : extractCell(cell, out + "/extract");
+  CharacterizeOptions eq;
+  eq.corner = corner;
+  eq.cells = {cell};
+  eq.netlist_path = netlist;
+  eq.netlist_kind = "extracted";
+  eq.out_dir = out + "/equal";
+  CharacterizeResult r_eq = characterize(eq);
+  Corner k = Corner::resolve(corner, pdkRoot());
+  Library kit = readLiberty(k.conventions_lib, {cell});
+  Comparison cmp = compareLibraries(r_eq.lib, kit);
+  writeJsonFile(eq.out_dir + "/compare.json", comparisonJson(cmp, r_eq.lib_path, k.conventions_lib));
+  writeFileAtomic(eq.out_dir + "/compare.md",
+                  comparisonMarkdown(cmp, "Level shifter at equal supplies against " + kit.name));
+  CharacterizeOptions split_opt = eq;
+  split_opt.supplies = {{"LOWLVPWR", low}};
+  split_opt.refine = a.integer("refine", 2);
+  split_opt.out_dir = out + "/split";
+  CharacterizeResult r_split = characterize(split_opt);
+  OffGridCheck chk = offGridCheck(r_split.lib_path, corner, netlist, out + "/split/offgrid", 8, 1);
+  writeJsonFile(out + "/split/offgrid.json", chk.json);
+  writeFileAtomic(out + "/split/offgrid.md", chk.markdown);
+  FloorOptions fo;
+  fo.corner = corner;
+  fo.netlist_path = netlist;
+  fo.work_dir = out + "/floor";
+  FloorResult fl = shifterFloor(fo);
+  writeJsonFile(out + "/floor.json", fl.json);
+  double worst = chk.json["offgrid_worst_rel_err"].number();
+  std::printf("equal supplies: median_rel_err %.4f vs %s\n", cmp.median_rel_err, kit.name.c_str());
+  std::printf("split supplies (LOWLVPWR %.2f V): %s, sta_warnings %d, offgrid_worst %.4f (%s)\n",
+              low, r_split.lib_path.c_str(), chk.sta_warnings, worst,
+              chk.playback.worst_where.c_str());
+  if (fl.lowest_working)
+    std::printf("lowest working LOWLVPWR at %s: %.3f V\n", corner.c_str(), *fl.lowest_working);
+  return chk.sta_warnings == 0 && worst <= 0.05 ? 0 : 1;
+}
+
+int cornersReport(int argc, char **argv) {
+  Args a(argc, argv, 3, {"dir", "refined", "corners", "md"}, {}, kUsage);
+  std::string dir = a.get("dir", "out"), refined = a.get("refined", "out/corners_r2");
+  std::vector<CornerRow> rows;
+  for (const std::string &c : cornerArg(a)) rows.push_back(readCornerRow(c, dir, refined));
+  std::string md = cornersMarkdown(rows);
+  if (a.has("md")) writeFileAtomic(a.get("md"), md);
+  std::printf("%s", md.c_str());
+  return 0;
+}
+
+}  // namespace
+
+int cmdCorners(int argc, char **argv) {
+  struct Sub {
+    const char *name;
+    int (*run)(int, char **);
+  };
+  static const Sub subs[] = {{"list", cornersList},       {"validate", cornersValidate},
+                             {"floor", cornersFloor},     {"lsbuf", cornersLsbuf},
+                             {"offgrid", cornersOffgrid}, {"report", cornersReport}};
+  for (const Sub &s : subs)
+    if (argc >= 3 && std::strcmp(argv[2], s.name) == 0) return s.run(argc, argv);
+  throw Error(std::string("unknown or missing corners subcommand; usage:\n") + kUsage);
+}
+
+}  // namespace aproscal

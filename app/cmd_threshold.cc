@@ -1,0 +1,43 @@
+// Subcommand `threshold`: the threshold-counting bench (mission item 7).
+#include <cstdio>
+
+#include "Cli.hh"
+#include "Commands.hh"
+#include "methods/threshold/Threshold.hh"
+#include "util/Files.hh"
+
+namespace aproscal {
+
+int cmdThreshold(int argc, char **argv) {
+  Args a(argc, argv, 2,
+         {"chains", "stages", "seed", "json", "md", "corner", "lvf", "work", "pass-points",
+          "min-inside", "max-passes", "reltol", "trtol", "slew-ps", "t-read-ps", "deck-timeout"},
+         {},
+         "aproscal threshold [--chains 16] [--stages 20] [--seed 1] [--json out/threshold.json]"
+         " [--md out/threshold.md] [--corner tt_025C_1v80]"
+         " [--lvf out/mc/aproscal__tt_025C_1v80_lvf.lib] [--work out/threshold/work]"
+         " [--pass-points 12] [--min-inside 8] [--max-passes 6] [--reltol 1e-3] [--trtol 7]"
+         " [--slew-ps 20] [--t-read-ps 500] [--deck-timeout 7200]");
+  ThresholdOptions o;
+  o.chains = a.integer("chains", o.chains);
+  o.stages = a.integer("stages", o.stages);
+  o.seed = a.integer("seed", static_cast<int>(o.seed));
+  o.corner = a.get("corner", o.corner);
+  o.lvf_lib = a.get("lvf", o.lvf_lib);
+  o.work_dir = a.get("work", o.work_dir);
+  o.pass_points = a.integer("pass-points", o.pass_points);
+  o.min_inside = a.integer("min-inside", o.min_inside);
+  o.max_passes = a.integer("max-passes", o.max_passes);
+  o.reltol = a.number("reltol", o.reltol);
+  o.trtol = a.number("trtol", o.trtol);
+  o.launch_slew = a.number("slew-ps", o.launch_slew * 1e12) * 1e-12;
+  o.t_read = a.number("t-read-ps", o.t_read * 1e12) * 1e-12;
+  o.deck_timeout = a.number("deck-timeout", o.deck_timeout);
+  ThresholdResult r = runThreshold(o);
+  if (a.has("json")) writeJsonFile(a.get("json"), r.json);
+  if (a.has("md")) writeFileAtomic(a.get("md"), r.markdown);
+  std::printf("%s", r.summary.c_str());
+  return 0;
+}
+
+}  // namespace aproscal

@@ -1,0 +1,452 @@
+#include "methods/beat/Beat.hh"
+
+#include <sys/resource.h>
+
+#include <algorithm>
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <memory>
+#include <set>
+
+#include "char/Characterizer.hh"
+#include "liberty/LibertyReader.hh"
+#include "methods/ring/Ring.hh"
+#include "util/Error.hh"
+#include "util/Files.hh"
+
+namespace aproscal {
+
+std::vector<std::string> BeatOptions::defaultBeatDuts() {
+  return {"sky130_fd_sc_hd__lpflow_clkinvkapwr_1",  "sky130_fd_sc_hd__lpflow_clkinvkapwr_4",
+          "sky130_fd_sc_hd__lpflow_clkinvkapwr_8",  "sky130_fd_sc_hd__lpflow_clkbufkapwr_2",
+          "sky130_fd_sc_hd__lpflow_inputiso0p_1",   "sky130_fd_sc_hd__lpflow_inputiso1n_1",
+          "sky130_fd_sc_hd__lpflow_isobufsrc_4",    "sky130_fd_sc_hd__lpflow_inputisolatch_1"};
+}
+
+BeatRow deriveBeat(const std::string &dut, const DutSpec &spec, const BeatSim &sim,
+                   int skip, double t_a_sta, double t_b_sta, double partial_turns) {
+  if (static_cast<int>(std::min(sim.edges_a.size(), sim.edges_b.size())) < skip + 2)
+    throw Error("DUT " + dut + ": fewer than " + std::to_string(skip + 2) +
+                " rising edges per ring; simulate longer");
+  std::vector<double> a(sim.edges_a.begin() + skip, sim.edges_a.end());
+  std::vector<double> b(sim.edges_b.begin() + skip, sim.edges_b.end());
+  BeatRow r;
+  r.dut = dut;
+  r.placement = spec.placement;
+  r.copies = spec.copies();
+  std::string where = "beat rings with DUT " + dut;
+  r.beat = beatFromEdges(a, b, where.c_str());
+  std::vector<PhasePoint> d = phaseDifference(a, b);
+  r.fit = fitPhase(d, r.beat.t_a, r.beat.t_b);
+  r.fit_partial = fitPhase(d, r.beat.t_a, r.beat.t_b, partial_turns);
+  r.d_t_direct = r.beat.t_b - r.beat.t_a;
+  r.t_dut_beat = dutDelayFromPeriodDifference(r.beat.d_t, r.copies);
+  r.t_dut_fit = dutDelayFromPeriodDifference(r.fit.d_t, r.copies);
+  r.t_dut_fit_partial = dutDelayFromPeriodDifference(r.fit_partial.d_t, r.copies);
+  r.t_a_sta = t_a_sta;
+  r.t_b_sta = t_b_sta;
+  r.t_dut_ref = dutDelayFromPeriodDifference(t_b_sta - t_a_sta, r.copies);
+  r.rel_err = relErr(r.t_dut_beat, r.t_dut_ref);
+  r.rel_err_fit = relErr(r.t_dut_fit, r.t_dut_ref);
+  r.rel_err_fit_partial = relErr(r.t_dut_fit_partial, r.t_dut_ref);
+  r.deck_seconds = sim.seconds;
+  return r;
+}
+
+namespace {
+
+double since(std::chrono::steady_clock::time_point t0) {
+  return std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+}
+
+double childrenCpu() {
+  rusage u{};
+  getrusage(RUSAGE_CHILDREN, &u);
+  return u.ru_utime.tv_sec + u.ru_stime.tv_sec + 1e-6 * (u.ru_utime.tv_usec + u.ru_stime.tv_usec);
+}
+
+double pinCapMean(const Library &lib, const RingCell &c) {
+  const Pin &p = *lib.cell(c.cell)->pin(c.in_pin);
+  if (p.rise_capacitance && p.fall_capacitance)
+    return 0.5 * (*p.rise_capacitance + *p.fall_capacitance);
+  if (p.capacitance) return *p.capacitance;
+  throw Error("pin " + c.cell + "/" + c.in_pin + " has no capacitance in " + "the Liberty");
+}
+
+// Everything one DUT needs: its ring, the STA of it, the deck plan.
+struct DutCase {
+  DutSpec spec;
+  BeatRing ring;
+  BeatRingTiming timing;
+  BeatPlan plan;
+  std::vector<ProbeSpec> probes;
+  size_t dut_index = 0;
+};
+
+std::string ps(double v) {
+  char b[32];
+  std::snprintf(b, sizeof b, "%.2f", v * 1e12);
+  return b;
+}
+std::string pct(double v) {
+  char b[32];
+  std::snprintf(b, sizeof b, "%+.2f %%", 100.0 * v);
+  return b;
+}
+std::string ff(double v) {
+  char b[32];
+  std::snprintf(b, sizeof b, "%.3f", v * 1e15);
+  return b;
+}
+std::string shortName(const std::string &cell) {
+  const std::string pre = "sky130_fd_sc_hd__lpflow_";
+  return cell.rfind(pre, 0) == 0 ? cell.substr(pre.size()) : cell;
+}
+
+Json delayJson(const StageDelay &d) {
+  return Json::object().set("rise", d.rise).set("fall", d.fall).set("mean", d.mean());
+}
+
+Json probesJson(const std::map<std::string, ProbeSim> &probes) {
+  Json j = Json::object();
+  for (const auto &p : probes)
+    j.set(p.first, Json::object()
+                       .set("c_rise_f", p.second.c_rise)
+                       .set("c_fall_f", p.second.c_fall)
+                       .set("c_mid_rise_f", p.second.c_mid_rise)
+                       .set("c_mid_fall_f", p.second.c_mid_fall)
+                       .set("delay", delayJson(p.second.delay)));
+  return j;
+}
+
+Json rowJson(const BeatRow &r) {
+  return Json::object()
+      .set("dut", r.dut)
+      .set("placement", placementName(r.placement))
+      .set("dut_copies", r.copies)
+      .set("t_dut_beat_s", r.t_dut_beat)
+      .set("t_dut_fit_s", r.t_dut_fit)
+      .set("t_dut_ref_s", r.t_dut_ref)
+      .set("rel_err", r.rel_err)
+      .set("rel_err_fit", r.rel_err_fit)
+      .set("t_dut_fit_partial_s", r.t_dut_fit_partial)
+      .set("rel_err_fit_partial", r.rel_err_fit_partial)
+      .set("t_dut_ref_mid_swing_load_s", r.t_dut_ref_mid)
+      .set("rel_err_mid_swing_load", r.rel_err_mid)
+      .set("fit_partial_turns", r.fit_partial.turns_spanned)
+      .set("fit_partial_time_s", r.fit_partial.time_spanned)
+      .set("t_a_s", r.beat.t_a)
+      .set("t_b_s", r.beat.t_b)
+      .set("t_beat_s", r.beat.t_beat)
+      .set("crossings", r.beat.crossings)
+      .set("d_t_beat_s", r.beat.d_t)
+      .set("d_t_fit_s", r.fit.d_t)
+      .set("d_t_direct_s", r.d_t_direct)
+      .set("fit_turns", r.fit.turns_spanned)
+      .set("fit_rms_residual_turns", r.fit.rms_residual)
+      .set("t_a_sta_s", r.t_a_sta)
+      .set("t_b_sta_s", r.t_b_sta)
+      .set("dut_sta", delayJson(r.dut_sta))
+      .set("dut_spice", delayJson(r.dut_spice))
+      .set("ring_a_at_dut_position_sta", delayJson(r.replaced_sta))
+      .set("ring_a_at_dut_position_spice", delayJson(r.replaced_spice))
+      .set("local_t_dut_spice_s", r.local.spice)
+      .set("local_t_dut_sta_s", r.local.sta)
+      .set("local_driver_spice_s", r.local.driver_spice)
+      .set("local_driver_sta_s", r.local.driver_sta)
+      .set("c_dut_in_ring_f", r.c_dut_in)
+      .set("c_dut_in_lib_f", r.c_dut_in_lib)
+      .set("c_next_in_ring_f", r.c_next)
+      .set("c_ring_a_in_ring_f", r.c_ring_a)
+      .set("c_inv_lib_f", r.c_inv_lib)
+      .set("driver_sta", delayJson(r.driver_sta))
+      .set("driver_spice_in_ring", delayJson(r.driver_spice))
+      .set("load_check", r.load_checked
+                             ? Json::object()
+                                   .set("lumped_pin_cap", delayJson(r.load_check.lumped))
+                                   .set("dut_as_load", delayJson(r.load_check.inverter_load))
+                             : Json())
+      .set("probes", probesJson(r.probes))
+      .set("sim_time_s", r.sim_time)
+      .set("deck_seconds", r.deck_seconds);
+}
+
+std::string markdown(const BeatResult &res, const BeatOptions &opt) {
+  std::string md =
+      "| DUT | placement | T_A (ps) | T_B (ps) | T_beat (ns) | turns | t_dut beat (ps) | "
+      "t_dut fit (ps) | t_dut fit <" + std::to_string(opt.partial_turns).substr(0, 4) +
+      " turn (ps) | t_dut ref (ps) | err beat | err fit | err fit partial | "
+      "ref mid-swing load (ps) | err vs it | DUT own STA / "
+      "SPICE (ps) | local part SPICE / STA (ps) | driver part SPICE / STA (ps) | C_in ring / lib (fF) | "
+      "sim ns | deck s |\n"
+      "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+  for (const BeatRow &r : res.rows) {
+    char turns[16], bt[16], st[16], ds[16];
+    std::snprintf(turns, sizeof turns, "%.2f", r.fit.turns_spanned);
+    std::snprintf(bt, sizeof bt, "%.3f", r.beat.t_beat * 1e9);
+    std::snprintf(st, sizeof st, "%.1f", r.sim_time * 1e9);
+    std::snprintf(ds, sizeof ds, "%.1f", r.deck_seconds);
+    md += "| " + shortName(r.dut) + " | " +
+          placementName(r.placement) + " | " +
+          ps(r.beat.t_a) + " | " + ps(r.beat.t_b) + " | " + bt + " | " + turns + " | " +
+          ps(r.t_dut_beat) + " | " + ps(r.t_dut_fit) + " | " + ps(r.t_dut_fit_partial) + " | " +
+          ps(r.t_dut_ref) + " | " + pct(r.rel_err) + " | " + pct(r.rel_err_fit) + " | " +
+          pct(r.rel_err_fit_partial) + " | " + ps(r.t_dut_ref_mid) + " | " + pct(r.rel_err_mid) +
+          " | " + ps(r.dut_sta.mean()) + " / " +
+          ps(r.dut_spice.mean()) + " | " + ps(r.local.spice) + " / " + ps(r.local.sta) + " | " +
+          ps(r.local.driver_spice) + " / " + ps(r.local.driver_sta) + " | " + ff(r.c_dut_in) + " / " + ff(r.c_dut_in_lib) + " | " +
+          st + " | " + ds + " |\n";
+  }
+  char tail[640];
+  std::snprintf(tail, sizeof tail,
+                "\nWorst |rel_err|: beat %.2f %%, fit %.2f %%, fit on < %.2f turn %.2f %%; "
+                "worst overall %.2f %% (bound 5 %%); against the mid-swing-load reference %.2f %%. Simulated %.1f ns in %zu decks, "
+                "%.1f s of ngspice deck time, %.1f s CPU of child processes, %.1f s wall.\n",
+                100 * res.worst_rel_err_beat, 100 * res.worst_rel_err_fit, opt.partial_turns,
+                100 * res.worst_rel_err_fit_partial, 100 * res.worst_rel_err,
+                100 * res.worst_rel_err_mid,
+                res.sim_time_total * 1e9, res.rows.size(), res.deck_seconds_total,
+                res.cpu_children_s, res.wall_s);
+  md += tail;
+  for (const BeatRow &r : res.rows) {
+    if (!r.load_checked) continue;
+    md += "\nDriver of swapped " + shortName(r.dut) + " (rise / fall, ps): STA " +
+          ps(r.driver_sta.rise) + " / " + ps(r.driver_sta.fall) + "; ngspice in the ring " +
+          ps(r.driver_spice.rise) + " / " + ps(r.driver_spice.fall) +
+          "; load check at the ring's slews: into the lumped pin capacitance " +
+          ps(r.load_check.lumped.rise) + " / " + ps(r.load_check.lumped.fall) + ", into the " +
+          "DUT itself " + ps(r.load_check.inverter_load.rise) + " / " +
+          ps(r.load_check.inverter_load.fall) + ".\n";
+  }
+  return md;
+}
+
+
+// Probes on every cell from the DUT's driver to the cell after the DUT in
+// ring B (pb0 the driver, pb1 the DUT, ...), and on ring A's cells from the
+// same driver to the inverter that follows the position (pa0, pa1, ...).
+std::vector<ProbeSpec> localProbes(const BeatRing &a, const BeatRing &b, size_t dut) {
+  size_t b_end = lastDutIndex(b) + 1, a_end = b_end + a.cells.size() - b.cells.size();
+  std::vector<ProbeSpec> p;
+  for (size_t k = dut - 1; k <= b_end; ++k) p.push_back({"pb" + std::to_string(k - dut + 1), 1, k});
+  for (size_t k = dut - 1; k <= a_end; ++k) p.push_back({"pa" + std::to_string(k - dut + 1), 0, k});
+  return p;
+}
+
+// The period difference of the cells around the DUT (rise + fall summed
+// over the probed span of B minus that of A, i.e. 2 copies t_dut of the
+// local part), from ngspice and from STA, and its driver part.
+LocalTerms localTerms(size_t dut, const BeatRingTiming &ta,
+                      const BeatRingTiming &tb, const BeatSim &sim, int copies) {
+  LocalTerms t;
+  double scale = 0.5 / copies;
+  for (const auto &pr : sim.probes) {
+    bool in_b = pr.first[1] == 'b';
+    size_t k = dut - 1 + std::stoul(pr.first.substr(2));
+    const StageDelay &sta = (in_b ? tb : ta).delays.at(k);
+    double sign = in_b ? scale : -scale;
+    t.spice += sign * (pr.second.delay.rise + pr.second.delay.fall);
+    t.sta += sign * (sta.rise + sta.fall);
+    if (k == dut - 1) {
+      t.driver_spice += sign * (pr.second.delay.rise + pr.second.delay.fall);
+      t.driver_sta += sign * (sta.rise + sta.fall);
+    }
+  }
+  return t;
+}
+
+// Mid-swing loads (ProbeSim::cMidMean) of the inputs of cells 1 ... of a
+// ring: the probed cell's own where a probe sits on it, else the one of
+// ring A's probed inverter pa0.
+std::vector<double> midLoads(const BeatRing &ring, size_t dut, const BeatSim &sim) {
+  const char prefix = ring.name == "a" ? 'a' : 'b';
+  std::vector<double> loads;
+  for (size_t k = 1; k < ring.cells.size(); ++k) {
+    double c = sim.probes.at("pa0").cMidMean();
+    if (k + 1 >= dut) {
+      auto it = sim.probes.find(std::string("p") + prefix + std::to_string(k + 1 - dut));
+      if (it != sim.probes.end()) c = it->second.cMidMean();
+    }
+    loads.push_back(c);
+  }
+  return loads;
+}
+
+// What every DUT shares: the library, the bench, ring A and its STA.
+struct BeatContext {
+  std::vector<std::string> names;  // inverter, enable, DUTs
+  Library lib;
+  Bench bench;
+  RingStaSetup sta;
+  BeatRing a;
+  BeatRingTiming ta;
+
+  explicit BeatContext(const BeatOptions &opt)
+      : names(cellNames(opt)),
+        lib(readLiberty(opt.lib_path, std::set<std::string>(names.begin(), names.end()))),
+        bench(ToolPaths::locate(), Corner::resolve(opt.corner, pdkRoot()), opt.accuracy,
+              KitPaths{pdkRoot()}.spice(), opt.work_dir, checked(lib, names, opt.lib_path)),
+        sta{bench.tools().tcl_dir, opt.lib_path, &lib, opt.work_dir + "/sta"},
+        a(referenceRing(inverterOf(*lib.cell(names[0])), enableGateOf(*lib.cell(names[1])),
+                        opt.n)),
+        ta(staBeatRing(sta, a, "ring_a")) {}
+  size_t duts() const { return names.size() - 2; }
+  const std::string &dut(size_t i) const { return names[i + 2]; }
+
+  static std::vector<std::string> cellNames(const BeatOptions &opt) {
+    std::vector<std::string> n{lpflowCellName(opt.inverter), lpflowCellName(opt.enable)};
+    for (const std::string &d : opt.duts) n.push_back(lpflowCellName(d));
+    return n;
+  }
+  static const Library &checked(const Library &lib, const std::vector<std::string> &names,
+                                const std::string &path) {
+    for (const std::string &c : names)
+      if (!lib.cell(c)) throw Error(path + " has no cell " + c + "; choose another --lib");
+    return lib;
+  }
+};
+
+// Ring B, its STA, plan and deck of every DUT.
+std::vector<DutCase> prepareCases(BeatContext &ctx, const BeatOptions &opt,
+                                  std::vector<SpiceJob> *jobs) {
+  auto t0 = std::chrono::steady_clock::now();
+  std::vector<DutCase> cases;
+  for (size_t i = 0; i < ctx.duts(); ++i) {
+    DutCase c;
+    c.spec = dutOf(*ctx.lib.cell(ctx.dut(i)), ctx.names[0]);
+    c.ring = dutRing(ctx.a, c.spec, dutStage(opt.n));
+    c.dut_index = cellIndex(c.ring, "d");
+    c.timing = staBeatRing(ctx.sta, c.ring, "ring_b_" + shortName(ctx.dut(i)));
+    c.plan = planBeat(ctx.ta.period(), c.timing.period(), opt.window);
+    c.probes = localProbes(ctx.a, c.ring, c.dut_index);
+    std::fprintf(stderr, "beat sta: %zu/%zu DUT rings, %.1f s elapsed\n", i + 1, ctx.duts(),
+                 since(t0));
+    jobs->push_back(beatJob(ctx.bench, ctx.lib, ctx.a, c.ring, c.probes, c.plan, opt.window,
+                            "beat_" + shortName(ctx.dut(i))));
+    cases.push_back(std::move(c));
+  }
+  return cases;
+}
+
+// The load check of every swapped inverter, by case index.
+std::map<size_t, LoadCheck> runLoadChecks(BeatContext &ctx, const std::vector<DutCase> &cases) {
+  std::vector<SpiceJob> jobs;
+  std::vector<size_t> which;
+  for (size_t i = 0; i < cases.size(); ++i) {
+    const DutCase &c = cases[i];
+    if (c.spec.placement != DutPlacement::Swapped) continue;
+    const StageDelay &in_slew = c.timing.slews.at(c.dut_index - 2);
+    const RingCell &drv = c.ring.cells[c.dut_index - 1];
+    jobs.push_back(loadCheckJob(ctx.bench, *ctx.lib.cell(drv.cell), *ctx.lib.cell(ctx.dut(i)),
+                                pinCapMean(ctx.lib, c.ring.cells[c.dut_index]),
+                                pinCapMean(ctx.lib, c.ring.cells[c.dut_index + 1]),
+                                in_slew.rise, in_slew.fall, "load_check_" + shortName(ctx.dut(i))));
+    which.push_back(i);
+  }
+  std::map<size_t, LoadCheck> out;
+  if (jobs.empty()) return out;
+  std::vector<SpiceResult> res = ctx.bench.runner("decks").run(jobs, "beat load check");
+  for (size_t j = 0; j < which.size(); ++j) {
+    const DutCase &c = cases[which[j]];
+    out[which[j]] = readLoadCheck(*ctx.lib.cell(c.ring.cells[c.dut_index - 1].cell),
+                                  *ctx.lib.cell(ctx.dut(which[j])), res[j]);
+  }
+  return out;
+}
+
+// The diagnostics of one row: the DUT's and its driver's delays, the loads,
+// the local part and the mid-swing-load reference.
+void addDiagnostics(BeatContext &ctx, const DutCase &c, const BeatSim &sim, BeatRow *r) {
+  const Library &lib = ctx.lib;
+  r->dut_sta = c.timing.delays[c.dut_index];
+  r->dut_spice = sim.probes.at("pb1").delay;
+  r->replaced_sta = ctx.ta.delays[c.dut_index];
+  r->replaced_spice = sim.probes.at("pa1").delay;
+  r->driver_sta = c.timing.delays[c.dut_index - 1];
+  r->driver_spice = sim.probes.at("pb0").delay;
+  r->c_dut_in = sim.probes.at("pb1").cMean();
+  r->c_dut_in_lib = pinCapMean(lib, c.ring.cells[c.dut_index]);
+  r->c_next =
+      sim.probes.at("pb" + std::to_string(lastDutIndex(c.ring) - c.dut_index + 2)).cMean();
+  r->c_ring_a = sim.probes.at("pa1").cMean();
+  r->c_inv_lib = pinCapMean(lib, ctx.a.cells[1]);
+  r->probes = sim.probes;
+  r->local = localTerms(c.dut_index, ctx.ta, c.timing, sim, r->copies);
+  std::vector<double> la = midLoads(ctx.a, c.dut_index, sim);
+  std::vector<double> lb = midLoads(c.ring, c.dut_index, sim);
+  std::string tag = shortName(r->dut);
+  double ta_mid = staBeatRing(ctx.sta, ctx.a, "ring_a_mid_" + tag, &la).period();
+  double tb_mid = staBeatRing(ctx.sta, c.ring, "ring_b_mid_" + tag, &lb).period();
+  r->t_dut_ref_mid = dutDelayFromPeriodDifference(tb_mid - ta_mid, r->copies);
+  r->rel_err_mid = relErr(r->t_dut_beat, r->t_dut_ref_mid);
+}
+
+void addWorst(const BeatRow &r, BeatResult *out) {
+  out->worst_rel_err_beat = std::max(out->worst_rel_err_beat, std::fabs(r.rel_err));
+  out->worst_rel_err_fit = std::max(out->worst_rel_err_fit, std::fabs(r.rel_err_fit));
+  out->worst_rel_err_fit_partial =
+      std::max(out->worst_rel_err_fit_partial, std::fabs(r.rel_err_fit_partial));
+  out->worst_rel_err_mid = std::max(out->worst_rel_err_mid, std::fabs(r.rel_err_mid));
+  out->worst_rel_err = std::max(out->worst_rel_err_beat, out->worst_rel_err_fit);
+  out->sim_time_total += r.sim_time;
+  out->deck_seconds_total += r.deck_seconds;
+}
+
+Json resultJson(const BeatContext &ctx, const BeatOptions &opt, const BeatResult &out) {
+  Json rows = Json::array();
+  for (const BeatRow &r : out.rows) rows.push(rowJson(r));
+  Json j = Json::object();
+  j.set("inverter", ctx.names[0]).set("enable", ctx.names[1]).set("n", opt.n);
+  j.set("dut_stage", dutStage(opt.n)).set("lib", opt.lib_path).set("corner", opt.corner);
+  j.set("reference", "OpenSTA on the Liberty: (T_B - T_A) / (2 copies) with each ring broken "
+                     "at its enable gate, Liberty pin capacitances as loads");
+  j.set("reltol", opt.accuracy.reltol).set("tstep", opt.accuracy.tstep);
+  j.set("skip_periods", opt.window.skip_periods).set("turns_planned", opt.window.turns);
+  j.set("rows", rows);
+  j.set("worst_rel_err", out.worst_rel_err);
+  j.set("worst_rel_err_beat", out.worst_rel_err_beat);
+  j.set("worst_rel_err_fit", out.worst_rel_err_fit);
+  j.set("worst_rel_err_fit_partial", out.worst_rel_err_fit_partial);
+  j.set("partial_turns", opt.partial_turns);
+  j.set("worst_rel_err_mid_swing_load", out.worst_rel_err_mid);
+  j.set("sim_time_total_s", out.sim_time_total);
+  j.set("deck_seconds_total", out.deck_seconds_total);
+  j.set("cpu_children_s", out.cpu_children_s).set("wall_s", out.wall_s);
+  return j;
+}
+
+}  // namespace
+
+BeatResult runBeat(const BeatOptions &opt) {
+  auto t0 = std::chrono::steady_clock::now();
+  double cpu0 = childrenCpu();
+  makeDirs(opt.work_dir);
+  BeatContext ctx(opt);
+  std::vector<SpiceJob> jobs;
+  std::vector<DutCase> cases = prepareCases(ctx, opt, &jobs);
+  std::vector<SpiceResult> res = ctx.bench.runner("decks").run(jobs, "beat");
+  std::map<size_t, LoadCheck> checks = runLoadChecks(ctx, cases);
+  BeatResult out;
+  for (size_t i = 0; i < cases.size(); ++i) {
+    const DutCase &c = cases[i];
+    BeatSim sim = readBeatSim(ctx.bench, ctx.lib, ctx.a, c.ring, c.probes, c.plan, res[i]);
+    BeatRow r = deriveBeat(ctx.dut(i), c.spec, sim, opt.window.skip_periods, ctx.ta.period(),
+                           c.timing.period(), opt.partial_turns);
+    r.sim_time = c.plan.tstop;
+    addDiagnostics(ctx, c, sim, &r);
+    if (checks.count(i)) {
+      r.load_check = checks.at(i);
+      r.load_checked = true;
+    }
+    addWorst(r, &out);
+    out.rows.push_back(r);
+  }
+  out.cpu_children_s = childrenCpu() - cpu0;
+  out.wall_s = since(t0);
+  out.json = resultJson(ctx, opt, out);
+  out.markdown = markdown(out, opt);
+  return out;
+}
+
+}  // namespace aproscal

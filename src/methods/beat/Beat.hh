@@ -1,0 +1,100 @@
+// Mission item 5, the phase-accumulation method of the second seed paper:
+// two ring oscillators differing in one DUT cell run in one transient; the
+// time their phase difference takes to accumulate whole turns gives the
+// period difference and so the DUT's delay. Scored against the same
+// difference computed by OpenSTA from our reference Liberty on the two
+// ring netlists.
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "char/Bench.hh"
+#include "methods/beat/BeatCircuit.hh"
+#include "methods/beat/BeatMath.hh"
+#include "methods/beat/BeatSta.hh"
+#include "util/Json.hh"
+
+namespace aproscal {
+
+struct BeatOptions {
+  std::string inverter = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1";
+  std::string enable = "sky130_fd_sc_hd__lpflow_inputiso0p_1";
+  std::vector<std::string> duts = defaultBeatDuts();
+  std::string lib_path = "out/tt/aproscal__tt_025C_1v80.lib";
+  std::string corner = "tt_025C_1v80";
+  std::string work_dir = "out/beat";
+  int n = 11;  // ring A's inverters
+  BeatWindow window;
+  Accuracy accuracy = ringAccuracy();
+  double partial_turns = 0.5;  // the fit repeated on less than one turn
+
+  static std::vector<std::string> defaultBeatDuts();
+};
+
+// The part of t_dut (dT / (2 copies)) made by the cells around the DUT:
+// the DUT's driver, the DUT and the cell after it in ring B, minus their
+// counterparts in ring A, each at its in-ring point; from the ngspice
+// probes and from STA. `driver_*` is the driver's share alone.
+struct LocalTerms {
+  double spice = 0.0, sta = 0.0, driver_spice = 0.0, driver_sta = 0.0;
+};
+
+struct BeatRow {
+  std::string dut;
+  DutPlacement placement = DutPlacement::Inserted;
+  int copies = 1;
+  // Simulation: periods, the beat and the fits.
+  BeatEstimate beat;
+  PhaseFit fit, fit_partial;
+  double d_t_direct = 0.0;  // T_B - T_A from the period fits
+  double t_dut_beat = 0.0, t_dut_fit = 0.0, t_dut_fit_partial = 0.0;
+  // Reference: OpenSTA periods of both rings.
+  double t_a_sta = 0.0, t_b_sta = 0.0, t_dut_ref = 0.0;
+  double rel_err = 0.0, rel_err_fit = 0.0, rel_err_fit_partial = 0.0;
+  // A second reference, not the acceptance: STA with every ring net
+  // loaded by the charge its input draws until it crosses vth (measured in
+  // the same deck, mean of both edges) instead of the full charge per
+  // transition that the Liberty's pin capacitance holds.
+  double t_dut_ref_mid = 0.0, rel_err_mid = 0.0;
+  // Diagnostics: the (first) DUT's own delay in ring B, from STA and
+  // measured in the simulated ring; ring A's cell at the DUT's position
+  // (the inverter a swap replaces, else the one that follows the DUT in B).
+  StageDelay dut_sta, dut_spice, replaced_sta, replaced_spice;
+  LocalTerms local;
+  // The DUT's driver (the inverter before it) in ring B: STA and ngspice in
+  // the ring; for a swapped inverter also the load check (the driver alone,
+  // into a lumped capacitor and into the DUT, at the ring's slews).
+  StageDelay driver_sta, driver_spice;
+  bool load_checked = false;
+  LoadCheck load_check;
+  std::map<std::string, ProbeSim> probes;  // pb0 (DUT's driver), pb1 (DUT), ..., pa0, ...
+  // Loads measured in the rings against the Liberty pin capacitances.
+  double c_dut_in = 0.0, c_dut_in_lib = 0.0, c_next = 0.0, c_ring_a = 0.0, c_inv_lib = 0.0;
+  double sim_time = 0.0, deck_seconds = 0.0;
+};
+
+struct BeatResult {
+  std::vector<BeatRow> rows;
+  double worst_rel_err = 0.0;       // over every row, beat and fit
+  double worst_rel_err_beat = 0.0, worst_rel_err_fit = 0.0, worst_rel_err_fit_partial = 0.0;
+  double worst_rel_err_mid = 0.0;
+  double sim_time_total = 0.0, deck_seconds_total = 0.0;
+  double cpu_children_s = 0.0, wall_s = 0.0;
+  Json json;
+  std::string markdown;
+};
+
+// STA on ring A and each ring B, one deck per DUT in the NgspiceRunner
+// pool, then the beat and the fits. Throws aproscal::Error on any failed
+// run or measure.
+BeatResult runBeat(const BeatOptions &opt);
+
+// The row's figures from one simulation and the two STA periods; pure.
+// `skip` rising edges of each ring are dropped as start-up. t_dut is
+// dT / (2 copies) on both sides.
+BeatRow deriveBeat(const std::string &dut, const DutSpec &spec, const BeatSim &sim,
+                   int skip, double t_a_sta, double t_b_sta, double partial_turns);
+
+}  // namespace aproscal

@@ -1,0 +1,346 @@
+#include "methods/threshold/Threshold.hh"
+
+#include <algorithm>
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <limits>
+#include <map>
+#include <set>
+
+#include "char/Bench.hh"
+#include "char/Characterizer.hh"
+#include "fit/Distributions.hh"
+#include "liberty/LibertyReader.hh"
+#include "methods/threshold/ThresholdMath.hh"
+#include "methods/threshold/ThresholdReport.hh"
+#include "report/Compare.hh"
+#include "report/Stats.hh"
+#include "spice/MeasureParser.hh"
+#include "util/Error.hh"
+#include "util/Files.hh"
+
+namespace aproscal {
+
+namespace {
+
+constexpr double kFirstLaunch = 0.6e-9;  // after the initializing clock pulse
+constexpr double kInitClock = 0.1e-9;
+constexpr double kReclockAfterRead = 20e-12;
+
+std::string fmtPs(double s) {
+  char b[48];
+  std::snprintf(b, sizeof b, "%.3f ps", s * 1e12);
+  return b;
+}
+
+struct Launch {
+  bool rising = true;
+  double period = 0.0;
+};
+
+// Everything fixed for a run: cells, rails, values every deck shares.
+struct Plan {
+  const ThresholdOptions *opt = nullptr;
+  Bench *bench = nullptr;
+  const Cell *inv = nullptr, *drv = nullptr;
+  double vdd = 0.0, ramp_rise = 0.0, ramp_fall = 0.0;
+  int mid = 1;
+  std::vector<DeckRecord> drivers, stage_list, flops, chain_meas, netlists;
+  std::string saved;
+};
+
+std::vector<std::pair<std::string, std::string>> railMap(const Cell &c) {
+  std::vector<std::pair<std::string, std::string>> m;
+  for (const PgPin &pg : c.pg_pins) m.emplace_back(pg.name, Bench::railNode(pg.name));
+  return m;
+}
+
+std::string node(int chain, int k) {
+  return "c" + std::to_string(chain) + "_" + std::to_string(k);
+}
+
+// Ports of the three cells. The flop is not in the lpflow set: its rails are
+// the kit's standard VGND VNB VPB VPWR, which the inverter's rails include.
+void instanceRecords(Plan &p) {
+  const ThresholdOptions &o = *p.opt;
+  const CellNetlist &inv = p.bench->netlist(o.inverter);
+  const CellNetlist &drv = p.bench->netlist(o.driver);
+  const CellNetlist &flop = p.bench->netlist(o.flop);
+  std::vector<std::pair<std::string, std::string>> rails = railMap(*p.inv);
+  for (int i = 0; i < o.chains; ++i) {
+    std::string is = std::to_string(i);
+    auto m = rails;
+    m.emplace_back("A", "launch");
+    m.emplace_back("X", node(i, 0));
+    p.drivers.push_back({{"i", is}, {"ports", instancePorts(drv, m)}});
+    for (int k = 1; k <= o.stages; ++k) {
+      auto s = rails;
+      s.emplace_back("A", node(i, k - 1));
+      s.emplace_back("Y", node(i, k));
+      p.stage_list.push_back({{"name", is + "_" + std::to_string(k)},
+                              {"ports", instancePorts(inv, s)}});
+    }
+    auto f = rails;
+    f.emplace_back("CLK", "clk");
+    f.emplace_back("D", node(i, o.stages));
+    f.emplace_back("Q", "q" + is);
+    p.flops.push_back({{"i", is}, {"ports", instancePorts(flop, f)}});
+    p.chain_meas.push_back({{"i", is}});
+    p.saved += " " + node(i, 0) + " " + node(i, p.mid) + " " + node(i, o.stages) + " q" + is;
+  }
+  for (const std::string &c : {o.inverter, o.driver, o.flop})
+    p.netlists.push_back({{"path", p.bench->netlistFile(c)}});
+}
+
+// Launch and clock waveforms and read instants of one deck.
+struct Timing {
+  std::string launch_pwl, clk_pwl;
+  std::vector<double> t_read;
+  double tstop = 0.0;
+};
+
+Timing deckTiming(const Plan &p, const std::vector<Launch> &ls, double settle) {
+  const ThresholdOptions &o = *p.opt;
+  double pmax = 0.0;
+  for (const Launch &l : ls) pmax = std::max(pmax, l.period);
+  double base = std::max(pmax, settle);  // every chain settled, every capture done
+  Pwl launch(0.0), clk(0.0);
+  auto pulse = [&](double edge) {  // a clock pulse whose rising 50 % point is `edge`
+    clk.rampAt(edge - p.ramp_rise / 2, p.vdd, p.ramp_rise);
+    clk.rampAt(edge - p.ramp_rise / 2 + o.clk_high, 0.0, p.ramp_fall);
+  };
+  pulse(kInitClock);
+  Timing t;
+  double tk = kFirstLaunch;
+  for (const Launch &l : ls) {
+    double ramp = l.rising ? p.ramp_rise : p.ramp_fall;
+    launch.rampAt(tk - ramp / 2, l.rising ? p.vdd : 0.0, ramp);
+    pulse(tk + l.period);  // the capture edge
+    t.t_read.push_back(tk + l.period + o.t_read);
+    // Re-clock the settled value so that every capture starts from Q = the
+    // value before its launch, as under a free-running clock.
+    double reclock = tk + base + o.t_read + kReclockAfterRead;
+    pulse(reclock);
+    t.tstop = reclock;
+    tk = reclock + o.t_read + o.gap;
+  }
+  t.launch_pwl = launch.text();
+  t.clk_pwl = clk.text();
+  return t;
+}
+
+SpiceJob deckJob(const Plan &p, const std::vector<Launch> &ls, double settle,
+                 const std::string &name) {
+  const ThresholdOptions &o = *p.opt;
+  const Thresholds &th = p.bench->thresholds();
+  Timing t = deckTiming(p, ls, settle);
+  DeckValues v = p.bench->commonValues(*p.inv);
+  v.scalars.erase("netlist");
+  v.scalars.erase("cell");
+  v.set("models", p.bench->tools().modelInclude(p.bench->corner().section + "_mm"));
+  v.set("section", p.bench->corner().section + "_mm");
+  v.set("reltol", o.reltol).set("trtol", o.trtol).set("tstop", t.tstop);
+  v.set("chains", std::to_string(o.chains)).set("stages", std::to_string(o.stages));
+  v.set("mid", std::to_string(p.mid)).set("seed", std::to_string(o.seed));
+  v.set("inv", o.inverter).set("drv", o.driver).set("flop", o.flop).set("vdd", p.vdd);
+  v.set("launch_pwl", t.launch_pwl).set("clk_pwl", t.clk_pwl).set("saved", p.saved);
+  v.set("vth", th.input_rise * p.vdd);
+  v.set("end_on_rise", o.stages % 2 == 0 ? "rise" : "fall");
+  v.set("end_on_fall", o.stages % 2 == 0 ? "fall" : "rise");
+  v.set("s_lo_r", th.slew_lower_rise * p.vdd).set("s_hi_r", th.slew_upper_rise * p.vdd);
+  v.set("s_lo_f", th.slew_lower_fall * p.vdd).set("s_hi_f", th.slew_upper_fall * p.vdd);
+  std::vector<DeckRecord> launches;
+  for (size_t k = 0; k < ls.size(); ++k)
+    launches.push_back({{"point", std::to_string(k + 1)}, {"t_read", spiceNumber(t.t_read[k])}});
+  v.setList("netlists", p.netlists).setList("drivers", p.drivers);
+  v.setList("stage_list", p.stage_list).setList("flops", p.flops);
+  v.setList("chain_meas", p.chain_meas).setList("launches", launches);
+  return {name, p.bench->deck("threshold_chains.sp").fill(v)};
+}
+
+ChainMeasures readChains(const MeasureLog &log, const Plan &p, const std::string &deck) {
+  ChainMeasures c;
+  for (int i = 0; i < p.opt->chains; ++i) {
+    MeasureContext ctx{deck, p.opt->inverter, "chain " + std::to_string(i),
+                       "first rising and falling launch"};
+    std::string is = std::to_string(i);
+    c.dr.push_back(requireMeasure(log, 0, "dr" + is, ctx));
+    c.df.push_back(requireMeasure(log, 0, "df" + is, ctx));
+    c.br.push_back(requireMeasure(log, 0, "br" + is, ctx));
+    c.bf.push_back(requireMeasure(log, 0, "bf" + is, ctx));
+    c.sr.push_back(requireMeasure(log, 0, "sr" + is, ctx));
+    c.sf.push_back(requireMeasure(log, 0, "sf" + is, ctx));
+  }
+  return c;
+}
+
+void readLaunches(const MeasureLog &log, const Plan &p, const std::string &deck,
+                  const std::vector<Launch> &ls, EdgeRun *rise, EdgeRun *fall) {
+  const ThresholdOptions &o = *p.opt;
+  for (size_t k = 0; k < ls.size(); ++k) {
+    std::vector<double> q;
+    std::string where = "launch " + std::to_string(k) + (ls[k].rising ? " (rising" : " (falling") +
+                        ", P = " + fmtPs(ls[k].period) + ")";
+    for (int i = 0; i < o.chains; ++i) {
+      MeasureContext ctx{deck, o.flop, "flop " + std::to_string(i), where};
+      q.push_back(requireMeasure(log, static_cast<int>(k) + 1, "qr" + std::to_string(i), ctx));
+    }
+    bool new_high = ls[k].rising == (o.stages % 2 == 0);
+    ArrivalCount a = countArrivals(q, p.vdd, new_high);
+    if (!a.unresolved.empty())
+      throw Error("deck " + deck + ", " + where + ": flop " + std::to_string(a.unresolved[0]) +
+                  " reads " + std::to_string(q[a.unresolved[0]]) + " V, between 10 % and 90 % " +
+                  "of the supply at the read instant (metastable); rerun with another "
+                  "--seed or a longer --t-read-ps");
+    EdgeRun *e = ls[k].rising ? rise : fall;
+    e->points.push_back({ls[k].period, a.count});
+    std::vector<bool> c;
+    for (double v : q) c.push_back((v >= 0.5 * p.vdd) == new_high);
+    e->caught.push_back(c);
+  }
+}
+
+// The delay of a chain of S stages loaded by the next stage, from the
+// library's nominal tables: the prior that places the first sweep. The
+// in-chain slew is the fixed point of the transition tables.
+double priorEstimate(const Library &lvf, const ThresholdOptions &o) {
+  const Cell *inv = lvf.cell(o.inverter), *drv = lvf.cell(o.driver);
+  const Pin *a = inv->pin("A");
+  double load = a->capacitance.value_or(0.0);
+  const TimingArc &ia = inv->pin("Y")->timing.at(0);
+  const TimingArc &da = drv->pin("X")->timing.at(0);
+  double s_r = o.launch_slew, s_f = o.launch_slew;
+  for (int k = 0; k < 20; ++k) {
+    double nr = lookup(*ia.table("rise_transition"), s_f, load);
+    double nf = lookup(*ia.table("fall_transition"), s_r, load);
+    s_r = nr;
+    s_f = nf;
+  }
+  double stage = 0.5 * (lookup(*ia.table("cell_rise"), s_f, load) +
+                        lookup(*ia.table("cell_fall"), s_r, load));
+  double buf = lookup(*da.table("cell_rise"), o.launch_slew, load);
+  return buf + o.stages * stage;
+}
+
+double settleHint(const ThresholdRun &s, int chains, double estimate) {
+  double hint = 2.0 * estimate;
+  bool all = true;
+  double worst = 0.0;
+  for (const EdgeRun *e : {&s.rise, &s.fall}) {
+    Bracket b = bracketOf(sortCounts(e->points, chains), chains);
+    all = all && b.hasHigh();
+    if (b.hasHigh()) worst = std::max(worst, b.high);
+  }
+  return all ? worst : hint;
+}
+
+void absorbChains(ThresholdRun &s, const ChainMeasures &c) {
+  if (s.chains.dr.empty()) {
+    s.chains = c;
+    return;
+  }
+  for (size_t i = 0; i < c.dr.size(); ++i) {
+    s.max_delay_diff = std::max(s.max_delay_diff, std::fabs(c.dr[i] - s.chains.dr[i]));
+    s.max_delay_diff = std::max(s.max_delay_diff, std::fabs(c.df[i] - s.chains.df[i]));
+  }
+}
+
+// One pass: the launches split over decks that run in parallel.
+void runPass(const Plan &p, ThresholdRun &s, int pass, const std::vector<double> &pr,
+             const std::vector<double> &pf, double settle) {
+  const ThresholdOptions &o = *p.opt;
+  NgspiceRunner runner(p.bench->workDir() + "/pass" + std::to_string(pass),
+                       p.bench->tools().spiceinit());
+  runner.setTimeout(o.deck_timeout);
+  size_t pairs = std::max(pr.size(), pf.size());
+  size_t n_decks = std::min(pairs, static_cast<size_t>(std::max(1, runner.workers())));
+  std::vector<std::vector<Launch>> plans(n_decks);
+  for (size_t j = 0; j < pairs; ++j) {
+    plans[j % n_decks].push_back({true, pr[std::min(j, pr.size() - 1)]});
+    plans[j % n_decks].push_back({false, pf[std::min(j, pf.size() - 1)]});
+  }
+  std::vector<SpiceJob> jobs;
+  for (size_t d = 0; d < n_decks; ++d)
+    jobs.push_back(deckJob(p, plans[d], settle,
+                           "threshold_p" + std::to_string(pass) + "_d" + std::to_string(d)));
+  auto t0 = std::chrono::steady_clock::now();
+  std::vector<SpiceResult> res =
+      runner.run(jobs, "threshold pass " + std::to_string(pass));
+  double secs = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+  for (size_t d = 0; d < res.size(); ++d) {
+    MeasureLog log = parseMeasureLog(res[d].output);
+    absorbChains(s, readChains(log, p, res[d].deck_path));
+    readLaunches(log, p, res[d].deck_path, plans[d], &s.rise, &s.fall);
+  }
+  s.decks += static_cast<int>(n_decks);
+  s.passes.push(Json::object().set("pass", pass).set("launches", static_cast<int>(2 * pairs))
+                    .set("decks", static_cast<int>(n_decks)).set("seconds", secs));
+}
+
+// The sweep: passes of decks until both edges have enough periods inside
+// their brackets.
+ThresholdRun sweep(const Plan &p, double estimate) {
+  const ThresholdOptions &o = *p.opt;
+  ThresholdRun s;
+  s.rise.rising = true;
+  s.fall.rising = false;
+  s.passes = Json::array();
+  for (int pass = 1;; ++pass) {
+    std::vector<CountPoint> sr = sortCounts(s.rise.points, o.chains);
+    std::vector<CountPoint> sf = sortCounts(s.fall.points, o.chains);
+    std::vector<double> pr = nextSweep(sr, o.chains, o.pass_points, o.min_inside, estimate);
+    std::vector<double> pf = nextSweep(sf, o.chains, o.pass_points, o.min_inside, estimate);
+    if (pr.empty() && pf.empty()) break;
+    if (pass > o.max_passes)
+      throw Error("the sweep did not bracket both edges with " + std::to_string(o.min_inside) +
+                  " periods inside after " + std::to_string(o.max_passes) +
+                  " passes; raise --max-passes or --pass-points");
+    // A finished edge keeps sampling inside its bracket: the decks alternate edges.
+    if (pr.empty()) pr = nextSweep(sr, o.chains, o.pass_points, o.chains + 1, estimate);
+    if (pf.empty()) pf = nextSweep(sf, o.chains, o.pass_points, o.chains + 1, estimate);
+    runPass(p, s, pass, pr, pf, settleHint(s, o.chains, estimate));
+    Bracket br = bracketOf(sortCounts(s.rise.points, o.chains), o.chains);
+    Bracket bf = bracketOf(sortCounts(s.fall.points, o.chains), o.chains);
+    std::fprintf(stderr, "threshold pass %d: rising %d inside [%s, %s], falling %d inside [%s, %s]\n",
+                 pass, br.inside, fmtPs(br.low).c_str(), fmtPs(br.high).c_str(), bf.inside,
+                 fmtPs(bf.low).c_str(), fmtPs(bf.high).c_str());
+  }
+  return s;
+}
+
+}  // namespace
+
+ThresholdResult runThreshold(const ThresholdOptions &opt) {
+  if (opt.chains < 2 || opt.stages < 1)
+    throw Error("--chains must be at least 2 and --stages at least 1");
+  auto t0 = std::chrono::steady_clock::now();
+  KitPaths kit{pdkRoot()};
+  Corner corner = Corner::resolve(opt.corner, kit.pdk_root);
+  if (corner.conventions_lib.empty())
+    throw Error("corner " + opt.corner + ": no kit Liberty for its header conventions");
+  if (!fileExists(opt.lvf_lib))
+    throw Error("the Monte Carlo LVF Liberty '" + opt.lvf_lib + "' is missing; run "
+                "`aproscal mc --samples 100 --out out/mc` first or give --lvf");
+  Library conv = readLiberty(corner.conventions_lib, {opt.inverter, opt.driver});
+  Library lvf = readLiberty(opt.lvf_lib, {opt.inverter, opt.driver});
+  Bench bench(ToolPaths::locate(), corner, Accuracy(), kit.spice(), opt.work_dir, conv);
+  Plan p;
+  p.opt = &opt;
+  p.bench = &bench;
+  p.inv = conv.cell(opt.inverter);
+  p.drv = conv.cell(opt.driver);
+  p.vdd = bench.pinVoltage(*p.inv, *p.inv->pin("A"));
+  p.ramp_rise = bench.thresholds().rampTime(opt.launch_slew, true);
+  p.ramp_fall = bench.thresholds().rampTime(opt.launch_slew, false);
+  p.mid = std::max(1, opt.stages / 2);
+  instanceRecords(p);
+  double estimate = priorEstimate(lvf, opt);
+  ThresholdRun s = sweep(p, estimate);
+  s.estimate = estimate;
+  s.vdd = p.vdd;
+  s.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+  return thresholdReport(opt, lvf, bench.thresholds(), s);
+}
+
+}  // namespace aproscal

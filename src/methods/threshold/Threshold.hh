@@ -1,0 +1,52 @@
+// The threshold-counting bench (mission item 7; seed paper 000, Fig. 3 and
+// 4): M chains of S lpflow_clkinvkapwr_1 stages under the mismatch models,
+// launched together through balanced drivers and sampled by one kit flop
+// each at a swept clock period P (decks/threshold_chains.sp). The count of
+// flops that caught the launch against P is the CDF of the chain delay; its
+// fit (ThresholdMath.hh) gives sigma, compared with the mismatch-only
+// prediction from the Monte Carlo LVF tables (mission item 6).
+#pragma once
+
+#include <string>
+
+#include "util/Json.hh"
+
+namespace aproscal {
+
+struct ThresholdOptions {
+  std::string corner = "tt_025C_1v80";
+  int chains = 16;
+  int stages = 20;
+  long seed = 1;  // ngspice setseed: the mismatch realization
+  // The Monte Carlo LVF Liberty (aproscal mc): per-stage sigma and the
+  // prior chain-delay estimate that places the first sweep.
+  std::string lvf_lib = "out/mc/aproscal__tt_025C_1v80_lvf.lib";
+  std::string work_dir = "out/threshold/work";
+  std::string inverter = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1";
+  std::string driver = "sky130_fd_sc_hd__lpflow_clkbufkapwr_2";
+  std::string flop = "sky130_fd_sc_hd__dfxtp_1";
+  double launch_slew = 20e-12;  // library slew of the ideal launch and clock ramps
+  int pass_points = 12;         // clock periods per launch edge and pass
+  int min_inside = 8;           // periods with 0 < count < M that end the sweep
+  int max_passes = 6;
+  double reltol = 1e-3, trtol = 7.0;  // bench accuracy (README of the report)
+  double t_read = 0.5e-9;     // Q read after the capture edge
+  double clk_high = 0.25e-9;  // capture pulse width
+  double gap = 0.1e-9;        // after the read, before the next launch
+  double confidence = 0.95;
+  double deck_timeout = 7200.0;  // s per deck
+};
+
+struct ThresholdResult {
+  Json json;
+  std::string markdown;
+  std::string summary;
+  bool agrees = false;
+};
+
+// Runs the sweep passes and the fits. Throws aproscal::Error naming the
+// deck, chain and launch on a failed measure, an unresolved flop or a count
+// that falls with a longer period.
+ThresholdResult runThreshold(const ThresholdOptions &opt);
+
+}  // namespace aproscal

@@ -1,0 +1,299 @@
+#include "methods/threshold/ThresholdMath.hh"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <limits>
+
+#include <Eigen/Dense>
+
+#include "fit/Distributions.hh"
+#include "util/Error.hh"
+
+namespace aproscal {
+
+namespace {
+
+constexpr double kNan = std::numeric_limits<double>::quiet_NaN();
+constexpr double kInf = std::numeric_limits<double>::infinity();
+
+std::string ps(double seconds) {
+  char b[48];
+  std::snprintf(b, sizeof b, "%.4f ps", seconds * 1e12);
+  return b;
+}
+
+// Standard normal density; 0 at +-infinity.
+double phi(double z) {
+  if (std::isinf(z)) return 0.0;
+  return std::exp(-0.5 * z * z) / std::sqrt(2.0 * M_PI);
+}
+
+// z * phi(z); 0 at +-infinity.
+double zPhi(double z) { return std::isinf(z) ? 0.0 : z * phi(z); }
+
+// Phi(b) - Phi(a) for a < b without cancellation in the upper tail.
+double massBetween(double a, double b) {
+  if (a > 0.0) return 0.5 * (std::erfc(a / std::sqrt(2.0)) - std::erfc(b / std::sqrt(2.0)));
+  return 0.5 * (std::erfc(-b / std::sqrt(2.0)) - std::erfc(-a / std::sqrt(2.0)));
+}
+
+// Interval-censored data in scaled units x = (P - center) / scale.
+struct Group {
+  double lo, hi;  // -inf / +inf for the tails
+  int weight;
+};
+
+std::vector<Group> groupsOf(const std::vector<CountPoint> &s, int chains, double center,
+                            double scale) {
+  std::vector<Group> g;
+  auto x = [&](double p) { return (p - center) / scale; };
+  if (s.front().count > 0) g.push_back({-kInf, x(s.front().period), s.front().count});
+  for (size_t j = 0; j + 1 < s.size(); ++j) {
+    int dn = s[j + 1].count - s[j].count;
+    if (dn > 0) g.push_back({x(s[j].period), x(s[j + 1].period), dn});
+  }
+  if (s.back().count < chains) g.push_back({x(s.back().period), kInf, chains - s.back().count});
+  return g;
+}
+
+// Log-likelihood and gradient in (m, t = log sigma), scaled units.
+double logLikelihood(const std::vector<Group> &g, double m, double t, Eigen::Vector2d *grad) {
+  double sd = std::exp(t), ll = 0.0;
+  Eigen::Vector2d gr = Eigen::Vector2d::Zero();
+  for (const Group &k : g) {
+    double a = (k.lo - m) / sd, b = (k.hi - m) / sd;
+    double d = std::max(massBetween(a, b), 1e-300);
+    ll += k.weight * std::log(d);
+    gr(0) += k.weight * (phi(a) - phi(b)) / sd / d;
+    gr(1) += k.weight * (zPhi(a) - zPhi(b)) / d;
+  }
+  if (grad) *grad = gr;
+  return ll;
+}
+
+// Starting point: mean and sd of interval midpoints (tails: one adjacent
+// interval width beyond the sampled period).
+void midpointMoments(const std::vector<Group> &g, double *m, double *sd) {
+  double width = kInf;
+  for (const Group &k : g)
+    if (std::isfinite(k.lo) && std::isfinite(k.hi)) width = std::min(width, k.hi - k.lo);
+  if (!std::isfinite(width)) width = 1.0;
+  double n = 0, s1 = 0, s2 = 0;
+  for (const Group &k : g) {
+    double x = std::isinf(k.lo) ? k.hi - width : std::isinf(k.hi) ? k.lo + width
+                                                                   : 0.5 * (k.lo + k.hi);
+    n += k.weight;
+    s1 += k.weight * x;
+    s2 += k.weight * x * x;
+  }
+  *m = s1 / n;
+  double var = s2 / n - (*m) * (*m);
+  *sd = std::sqrt(std::max(var, 0.0));
+  if (!(*sd > 0.0)) *sd = 0.5 * width;
+}
+
+}  // namespace
+
+ArrivalCount countArrivals(const std::vector<double> &q, double vdd, bool new_high,
+                           double low_frac, double high_frac) {
+  ArrivalCount r;
+  for (size_t i = 0; i < q.size(); ++i) {
+    bool high = q[i] >= high_frac * vdd, low = q[i] <= low_frac * vdd;
+    if (!high && !low) r.unresolved.push_back(static_cast<int>(i));
+    else if (high == new_high) ++r.count;
+  }
+  return r;
+}
+
+std::vector<CountPoint> sortCounts(std::vector<CountPoint> points, int chains) {
+  std::stable_sort(points.begin(), points.end(),
+                   [](const CountPoint &a, const CountPoint &b) { return a.period < b.period; });
+  std::vector<CountPoint> out;
+  for (const CountPoint &p : points) {
+    if (p.count < 0 || p.count > chains)
+      throw Error("count " + std::to_string(p.count) + " at period " + ps(p.period) +
+                  " is outside 0.." + std::to_string(chains) + "; check the flop reads");
+    if (!out.empty() && p.period == out.back().period) {
+      if (p.count != out.back().count)
+        throw Error("period " + ps(p.period) + " sampled twice gave counts " +
+                    std::to_string(out.back().count) + " and " + std::to_string(p.count) +
+                    ": the chains are not deterministic; check the flop reads for metastability");
+      continue;
+    }
+    if (!out.empty() && p.count < out.back().count)
+      throw Error("the count falls from " + std::to_string(out.back().count) + " at " +
+                  ps(out.back().period) + " to " + std::to_string(p.count) + " at " +
+                  ps(p.period) + ": a longer period caught fewer launches; check the flop "
+                  "reads (metastability) and that every chain settled before the next launch");
+    out.push_back(p);
+  }
+  return out;
+}
+
+bool Bracket::hasLow() const { return !std::isnan(low); }
+bool Bracket::hasHigh() const { return !std::isnan(high); }
+
+Bracket bracketOf(const std::vector<CountPoint> &sorted, int chains) {
+  Bracket b;
+  b.low = b.high = kNan;
+  for (const CountPoint &p : sorted) {
+    if (p.count == 0) b.low = p.period;
+    if (p.count == chains && std::isnan(b.high)) b.high = p.period;
+    if (p.count > 0 && p.count < chains) ++b.inside;
+  }
+  return b;
+}
+
+namespace {
+
+// n periods geometrically from lo to hi, both included.
+std::vector<double> geometric(double lo, double hi, int n) {
+  std::vector<double> v;
+  for (int k = 0; k < n; ++k)
+    v.push_back(n == 1 ? lo : lo * std::pow(hi / lo, static_cast<double>(k) / (n - 1)));
+  return v;
+}
+
+}  // namespace
+
+std::vector<double> nextSweep(const std::vector<CountPoint> &sorted, int chains, int n,
+                              int min_inside, double estimate) {
+  if (n < 1) throw Error("a sweep needs at least one period per pass");
+  if (sorted.empty()) return geometric(0.5 * estimate, 2.0 * estimate, n);
+  Bracket b = bracketOf(sorted, chains);
+  if (!b.hasLow()) {
+    std::vector<double> v = geometric(0.5 * sorted.front().period, sorted.front().period, n + 1);
+    v.pop_back();
+    return v;
+  }
+  if (!b.hasHigh()) {
+    std::vector<double> v = geometric(sorted.back().period, 2.0 * sorted.back().period, n + 1);
+    v.erase(v.begin());
+    return v;
+  }
+  if (b.inside >= min_inside) return {};
+  std::vector<double> v;
+  for (int k = 1; k <= n; ++k) v.push_back(b.low + (b.high - b.low) * k / (n + 1));
+  return v;
+}
+
+CdfFit fitCountsMl(const std::vector<CountPoint> &sorted, int chains) {
+  CdfFit f;
+  if (chains < 2 || sorted.empty()) {
+    f.status = "needs at least two chains and one sampled period";
+    return f;
+  }
+  Bracket br = bracketOf(sorted, chains);
+  double span = sorted.back().period - sorted.front().period;
+  double center = 0.5 * (sorted.front().period + sorted.back().period);
+  double scale = span > 0 ? span : 1e-12;
+  std::vector<Group> g = groupsOf(sorted, chains, center, scale);
+  bool finite_data = false;
+  for (const Group &k : g) finite_data = finite_data || (std::isfinite(k.lo) && std::isfinite(k.hi));
+  if (!finite_data || br.inside == 0) {
+    f.status = br.inside == 0 && finite_data
+                   ? "every threshold fell between two neighbouring periods: sigma is below "
+                     "the sweep step; sweep finer"
+                   : "no threshold is bracketed by two sampled periods; widen the sweep";
+    return f;
+  }
+  double m, sd;
+  midpointMoments(g, &m, &sd);
+  double t = std::log(sd);
+  Eigen::Vector2d grad;
+  double ll = logLikelihood(g, m, t, &grad);
+  for (f.iterations = 1; f.iterations <= 200; ++f.iterations) {
+    Eigen::Matrix2d h;
+    for (int c = 0; c < 2; ++c) {
+      double step = c == 0 ? 1e-5 * std::exp(t) : 1e-5;
+      Eigen::Vector2d gp, gm;
+      logLikelihood(g, m + (c == 0 ? step : 0), t + (c == 1 ? step : 0), &gp);
+      logLikelihood(g, m - (c == 0 ? step : 0), t - (c == 1 ? step : 0), &gm);
+      h.col(c) = (gp - gm) / (2 * step);
+    }
+    h = 0.5 * (h + h.transpose()).eval();
+    Eigen::Vector2d dir;
+    if (h.determinant() > 0 && h(0, 0) < 0) dir = -h.ldlt().solve(grad);
+    else dir = grad * std::exp(2 * t) / std::max(1.0, grad.norm());
+    double lambda = 1.0, ll_new = ll;
+    Eigen::Vector2d grad_new;
+    for (int k = 0; k < 60; ++k, lambda *= 0.5) {
+      ll_new = logLikelihood(g, m + lambda * dir(0), t + lambda * dir(1), &grad_new);
+      if (ll_new >= ll - 1e-12) break;
+    }
+    m += lambda * dir(0);
+    t += lambda * dir(1);
+    bool small = std::fabs(lambda * dir(0)) < 1e-10 * std::exp(t) &&
+                 std::fabs(lambda * dir(1)) < 1e-10;
+    ll = ll_new;
+    grad = grad_new;
+    if (small || grad.norm() < 1e-10) {
+      f.ok = true;
+      break;
+    }
+  }
+  f.mu = center + m * scale;
+  f.sigma_ml = std::exp(t) * scale;
+  f.sigma = f.sigma_ml * std::sqrt(static_cast<double>(chains) / (chains - 1));
+  f.log_likelihood = ll;
+  if (!f.ok) f.status = "Newton did not converge in 200 iterations";
+  return f;
+}
+
+CdfFit fitCountsProbit(const std::vector<CountPoint> &sorted, int chains) {
+  CdfFit f;
+  std::vector<double> z, p;
+  for (const CountPoint &c : sorted)
+    if (c.count > 0 && c.count < chains) {
+      z.push_back(normalQuantile(static_cast<double>(c.count) / chains));
+      p.push_back(c.period);
+    }
+  if (z.size() < 2) {
+    f.status = "probit needs two periods with 0 < count < M";
+    return f;
+  }
+  Eigen::MatrixXd a(z.size(), 2);
+  Eigen::VectorXd y(z.size());
+  for (size_t k = 0; k < z.size(); ++k) {
+    a(k, 0) = 1.0;
+    a(k, 1) = z[k];
+    y(k) = p[k];
+  }
+  Eigen::Vector2d x = a.colPivHouseholderQr().solve(y);
+  f.mu = x(0);
+  f.sigma = f.sigma_ml = x(1);
+  f.iterations = 1;
+  f.ok = x(1) > 0;
+  if (!f.ok) f.status = "probit slope is not positive";
+  return f;
+}
+
+ChainPrediction predictChainSigma(double sigma_stage_rise, double sigma_stage_fall, int stages,
+                                  bool rising_input) {
+  if (stages < 1) throw Error("a chain needs at least one stage");
+  ChainPrediction p;
+  int odd = (stages + 1) / 2, even = stages / 2;  // stages 1, 3, ... and 2, 4, ...
+  p.n_fall = rising_input ? odd : even;
+  p.n_rise = rising_input ? even : odd;
+  p.sigma = std::sqrt(p.n_fall * sigma_stage_fall * sigma_stage_fall +
+                      p.n_rise * sigma_stage_rise * sigma_stage_rise);
+  return p;
+}
+
+double stageResolution(int stages) {
+  if (stages < 1) throw Error("a chain needs at least one stage");
+  return 1.0 / stages;
+}
+
+double chainThreshold(const std::vector<double> &periods, const std::vector<bool> &caught) {
+  double missed = -kInf, got = kInf;
+  for (size_t k = 0; k < periods.size() && k < caught.size(); ++k) {
+    if (caught[k]) got = std::min(got, periods[k]);
+    else missed = std::max(missed, periods[k]);
+  }
+  if (std::isinf(missed) || std::isinf(got) || missed > got) return kNan;
+  return 0.5 * (missed + got);
+}
+
+}  // namespace aproscal

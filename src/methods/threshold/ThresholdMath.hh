@@ -1,0 +1,113 @@
+// The threshold-counting method (seed paper 000, Fig. 3 and 4) as pure
+// functions: counting the flops that caught a launch, the clock-period sweep,
+// the fit of the count curve to a normal CDF and the mismatch-only prediction
+// of the chain sigma from per-stage sigmas.
+//
+// Model. Chain i (driver, S stages, flop) catches a launch at clock period P
+// when P >= T_i, T_i = T_path,i + t_setup,i. The count of ones n(P) is then
+// the empirical CDF of the M thresholds T_i: for deterministic chains it is
+// non-decreasing in P, and a sweep brackets every T_i between two sampled
+// periods. A common setup offset shifts mu; its chain-to-chain spread adds to
+// sigma in quadrature.
+#pragma once
+
+#include <string>
+#include <vector>
+
+namespace aproscal {
+
+// One sampled clock period and how many of the M flops caught the launch.
+struct CountPoint {
+  double period = 0.0;  // s
+  int count = 0;
+};
+
+// Flops whose output at the read instant is neither below `low_frac` nor
+// above `high_frac` of `vdd` are unresolved (metastable at the read).
+struct ArrivalCount {
+  int count = 0;
+  std::vector<int> unresolved;  // indices into the input
+};
+
+// Counts the outputs `q` (volts, one per flop) that hold the launched value:
+// high when `new_high`, else low.
+ArrivalCount countArrivals(const std::vector<double> &q, double vdd, bool new_high,
+                           double low_frac = 0.1, double high_frac = 0.9);
+
+// Sorts by period and checks that the count never falls as the period grows
+// and that equal periods give equal counts. Throws aproscal::Error naming
+// the two offending periods and counts (a count that falls means the chains
+// are not deterministic: a metastable or mis-read flop).
+std::vector<CountPoint> sortCounts(std::vector<CountPoint> points, int chains);
+
+// The periods that bracket the transition: the largest period with count 0
+// and the smallest with count M (NaN when absent), and how many sampled
+// periods lie strictly inside (0 < count < M).
+struct Bracket {
+  double low = 0.0, high = 0.0;  // NaN when missing
+  int inside = 0;
+  bool hasLow() const;
+  bool hasHigh() const;
+};
+Bracket bracketOf(const std::vector<CountPoint> &sorted, int chains);
+
+// The next sweep of one launch edge, as a bench operator would run it:
+// no data: `n` periods geometrically from 0.5 * estimate to 2 * estimate;
+// no count-0 period yet: `n` periods geometrically from lowest/2 up to below
+// the lowest; no count-M period: above the highest up to 2 * highest;
+// fewer than `min_inside` periods inside the bracket: `n` periods evenly
+// spaced strictly inside it. Empty when the edge needs nothing more.
+std::vector<double> nextSweep(const std::vector<CountPoint> &sorted, int chains, int n,
+                              int min_inside, double estimate);
+
+// Fit of the count curve to M * Phi((P - mu) / sigma).
+struct CdfFit {
+  double mu = 0.0;        // s
+  double sigma_ml = 0.0;  // maximum-likelihood sigma (divides by M), s
+  double sigma = 0.0;     // sigma_ml * sqrt(M / (M - 1)): the sample-sd scale
+                          // the chi-square interval is stated for
+  double log_likelihood = 0.0;
+  int iterations = 0;
+  bool ok = false;
+  std::string status;  // what went wrong when !ok
+};
+
+// Maximum likelihood for interval-censored normal data: the count rises by
+// dn between two sampled periods, so dn thresholds lie in that interval
+// (below the lowest and above the highest period: the open tails). Newton
+// on (mu, log sigma) with Eigen, from the moments of interval midpoints.
+// `sorted` as from sortCounts.
+CdfFit fitCountsMl(const std::vector<CountPoint> &sorted, int chains);
+
+// Probit regression, the textbook alternative: P = mu + sigma * z with
+// z = normalQuantile(n / M) over the points with 0 < n < M, least squares
+// (Eigen). sigma_ml = sigma (no correction). Needs two such points.
+CdfFit fitCountsProbit(const std::vector<CountPoint> &sorted, int chains);
+
+// The mismatch-only prediction of the chain sigma: independent stages, each
+// contributing the sigma of the arc it takes. An inverter chain alternates
+// edges: for a rising chain input, stage k's output falls for odd k, so
+// ceil(S/2) stages take the cell_fall arc and floor(S/2) the cell_rise arc
+// (the reverse for a falling input):
+//   sigma_chain^2 = n_fall * sigma_fall^2 + n_rise * sigma_rise^2.
+// For even S this is sqrt(S) * sqrt((sigma_rise^2 + sigma_fall^2) / 2).
+struct ChainPrediction {
+  int n_rise = 0, n_fall = 0;  // stages taking each arc
+  double sigma = 0.0;          // s
+};
+ChainPrediction predictChainSigma(double sigma_stage_rise, double sigma_stage_fall, int stages,
+                                  bool rising_input);
+
+// The paper's resolution statement: a chain of S stages resolves a
+// variation of one stage delay in the chain, 1 / S of its delay
+// (200 stages: 0.5 %).
+double stageResolution(int stages);
+
+// Per-chain threshold read from each flop separately (a diagnostic the
+// simulation allows; the method itself sees only the count): the midpoint
+// between the largest period the flop missed and the smallest it caught.
+// `caught[k]` for `periods[k]`, any order. NaN when the flop never missed
+// or never caught.
+double chainThreshold(const std::vector<double> &periods, const std::vector<bool> &caught);
+
+}  // namespace aproscal

@@ -1,0 +1,206 @@
+#include "methods/threshold/ThresholdReport.hh"
+
+#include <cmath>
+#include <cstdio>
+#include <limits>
+
+#include "report/Compare.hh"
+#include "report/Stats.hh"
+#include "util/Error.hh"
+
+namespace aproscal {
+
+namespace {
+
+constexpr double kNan = std::numeric_limits<double>::quiet_NaN();
+
+std::string num(double v, const char *f) {
+  char b[64];
+  std::snprintf(b, sizeof b, f, v);
+  return b;
+}
+
+std::string ps(double s) { return num(s * 1e12, "%.3f"); }
+
+// An ocv_sigma table: the early_and_late one, else the rms of early and late.
+double sigmaAt(const TimingArc &arc, const std::string &table, double slew, double load,
+               const std::string &cell, std::string *type) {
+  if (const Table *t = arc.table(table + ":early_and_late")) {
+    *type = "early_and_late";
+    return lookup(*t, slew, load);
+  }
+  const Table *e = arc.table(table + ":early"), *l = arc.table(table + ":late");
+  if (!e || !l)
+    throw Error("cell " + cell + " arc " + arc.id("Y") + " has no " + table +
+                " table (early_and_late, or early and late) in the LVF library; rerun "
+                "`aproscal mc` or give --lvf");
+  *type = "rms(early, late)";
+  double a = lookup(*e, slew, load), b = lookup(*l, slew, load);
+  return std::sqrt(0.5 * (a * a + b * b));
+}
+
+}  // namespace
+
+StageSigma stageSigma(const Library &lvf, const std::string &inverter, const Thresholds &th,
+                      const ChainMeasures &c) {
+  const Cell *cell = lvf.cell(inverter);
+  const Pin *a = cell ? cell->pin("A") : nullptr;
+  const Pin *y = cell ? cell->pin("Y") : nullptr;
+  if (!a || !y || y->timing.empty() || !a->capacitance)
+    throw Error("the LVF library lacks " + inverter + " with pin A's capacitance and an "
+                "A -> Y arc; rerun `aproscal mc` or give --lvf");
+  StageSigma s;
+  s.slew_rise = th.libraryTransition(median(c.sr), true);
+  s.slew_fall = th.libraryTransition(median(c.sf), false);
+  s.load = *a->capacitance;
+  const TimingArc &arc = y->timing.front();
+  s.sigma_rise = sigmaAt(arc, "ocv_sigma_cell_rise", s.slew_fall, s.load, inverter, &s.sigma_type);
+  s.sigma_fall = sigmaAt(arc, "ocv_sigma_cell_fall", s.slew_rise, s.load, inverter, &s.sigma_type);
+  return s;
+}
+
+EdgeAnalysis analyzeEdge(const EdgeRun &e, const ChainMeasures &c, const StageSigma &st,
+                         int chains, int stages, double confidence) {
+  EdgeAnalysis a;
+  a.rising = e.rising;
+  a.sorted = sortCounts(e.points, chains);
+  a.ml = fitCountsMl(a.sorted, chains);
+  a.probit = fitCountsProbit(a.sorted, chains);
+  a.final_step = kNan;
+  for (size_t k = 0; k + 1 < a.sorted.size(); ++k) {
+    double d = a.sorted[k + 1].period - a.sorted[k].period;
+    if (std::isnan(a.final_step) || d < a.final_step) a.final_step = d;
+  }
+  const std::vector<double> &delay = e.rising ? c.dr : c.df;
+  const std::vector<double> &buf = e.rising ? c.br : c.bf;
+  std::vector<double> path;
+  for (size_t i = 0; i < delay.size(); ++i) path.push_back(delay[i] + buf[i]);
+  a.mean_delay = mean(delay);
+  a.sigma_true = stddev(delay);
+  a.mean_path = mean(path);
+  a.sigma_path = stddev(path);
+  a.sigma_driver = stddev(buf);
+  a.predicted = predictChainSigma(st.sigma_rise, st.sigma_fall, stages, e.rising);
+  a.ci = a.ml.ok ? sigmaConfidenceInterval(a.ml.sigma, chains, confidence) : SigmaInterval{kNan, kNan};
+  a.agrees = a.ml.ok && a.predicted.sigma >= a.ci.low && a.predicted.sigma <= a.ci.high;
+  a.ci_true = sigmaConfidenceInterval(a.sigma_true, chains, confidence);
+  a.true_agrees = a.predicted.sigma >= a.ci_true.low && a.predicted.sigma <= a.ci_true.high;
+  std::vector<double> offsets, periods;
+  for (const CountPoint &p : e.points) periods.push_back(p.period);
+  for (int i = 0; i < chains; ++i) {
+    std::vector<bool> got;
+    for (const std::vector<bool> &l : e.caught) got.push_back(l[static_cast<size_t>(i)]);
+    double t = chainThreshold(periods, got);
+    if (!std::isnan(t)) offsets.push_back(t - path[static_cast<size_t>(i)]);
+  }
+  a.offsets = static_cast<int>(offsets.size());
+  a.offset_mean = offsets.empty() ? kNan : mean(offsets);
+  a.offset_sigma = offsets.size() < 2 ? kNan : stddev(offsets);
+  return a;
+}
+
+namespace {
+
+Json fitJson(const CdfFit &f) {
+  Json j = Json::object().set("ok", f.ok).set("mu_s", f.mu).set("sigma_s", f.sigma)
+               .set("sigma_ml_s", f.sigma_ml).set("iterations", f.iterations);
+  if (!f.ok) j.set("status", f.status);
+  return j;
+}
+
+Json edgeJson(const EdgeAnalysis &a, const StageSigma &st) {
+  Json pts = Json::array();
+  for (const CountPoint &p : a.sorted)
+    pts.push(Json::object().set("period_s", p.period).set("count", p.count));
+  return Json::object()
+      .set("edge", a.rising ? "rise" : "fall")
+      .set("fit_ml", fitJson(a.ml)).set("fit_probit", fitJson(a.probit))
+      .set("sigma_fit_s", a.ml.sigma).set("mu_fit_s", a.ml.mu)
+      .set("sigma_mc_s", a.predicted.sigma)
+      .set("stages_on_cell_rise", a.predicted.n_rise).set("stages_on_cell_fall", a.predicted.n_fall)
+      .set("sigma_stage_rise_s", st.sigma_rise).set("sigma_stage_fall_s", st.sigma_fall)
+      .set("ci_low_s", a.ci.low).set("ci_high_s", a.ci.high).set("agrees", a.agrees)
+      .set("sigma_true_s", a.sigma_true).set("mean_chain_delay_s", a.mean_delay)
+      .set("ci_true_low_s", a.ci_true.low).set("ci_true_high_s", a.ci_true.high)
+      .set("mc_inside_ci_true", a.true_agrees)
+      .set("sigma_driver_s", a.sigma_driver).set("sigma_path_s", a.sigma_path)
+      .set("mean_path_s", a.mean_path)
+      .set("flop_offset_mean_s", a.offset_mean).set("flop_offset_sigma_s", a.offset_sigma)
+      .set("flop_offsets_read", a.offsets)
+      .set("final_step_s", a.final_step).set("points", pts);
+}
+
+std::string edgeRow(const EdgeAnalysis &a) {
+  return std::string("| ") + (a.rising ? "rising" : "falling") + " | " + ps(a.ml.sigma) + " | " +
+         ps(a.probit.sigma) + " | " + ps(a.sigma_true) + " | " + ps(a.sigma_path) + " | " +
+         ps(a.predicted.sigma) + " | [" + ps(a.ci.low) + ", " + ps(a.ci.high) + "] | " +
+         (a.agrees ? "yes" : "no") + " | [" + ps(a.ci_true.low) + ", " + ps(a.ci_true.high) +
+         "] | " + ps(a.ml.mu) + " | " + ps(a.mean_path) + " | " + ps(a.offset_mean) + " | " +
+         ps(a.offset_sigma) + " | " + ps(a.final_step) + " |\n";
+}
+
+std::string markdown(const ThresholdOptions &o, const ThresholdRun &r, const StageSigma &st,
+                     const EdgeAnalysis &er, const EdgeAnalysis &ef) {
+  std::string m = "# Threshold counting, " + o.corner + ": " + std::to_string(o.chains) +
+                  " chains x " + std::to_string(o.stages) + " stages, seed " +
+                  std::to_string(o.seed) + "\n\n";
+  m += "Sigmas in ps. Interval: " + num(100 * o.confidence, "%.0f") +
+       " % chi-square on M - 1 = " + std::to_string(o.chains - 1) + " degrees of freedom.\n\n";
+  m += "| launch | sigma fit (ML) | probit | sigma true (chain) | sigma path (driver+chain) | "
+       "sigma MC | CI of fit | MC in CI | CI of true | mu fit | mean path | flop offset mean | "
+       "flop offset sigma | finest step |\n";
+  m += "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+  m += edgeRow(er) + edgeRow(ef);
+  m += "\nPer stage (LVF " + st.sigma_type + ", at slew rise " + ps(st.slew_rise) + " ps, fall " +
+       ps(st.slew_fall) + " ps, load " + num(st.load * 1e15, "%.4f") + " fF): sigma cell_rise " +
+       ps(st.sigma_rise) + " ps, cell_fall " + ps(st.sigma_fall) + " ps.\n";
+  m += "Resolution: one stage in " + std::to_string(o.stages) + " = " +
+       num(100 * stageResolution(o.stages), "%.3g") + " % of the chain delay (" +
+       ps(er.mean_delay / o.stages) + " ps per stage).\n";
+  m += "Same seed across decks: largest difference of one chain's delay " + ps(r.max_delay_diff) +
+       " ps (reltol " + num(o.reltol, "%g") + ", trtol " + num(o.trtol, "%g") + "). " +
+       std::to_string(r.decks) + " decks, " + num(r.seconds, "%.1f") + " s.\n";
+  return m;
+}
+
+}  // namespace
+
+ThresholdResult thresholdReport(const ThresholdOptions &opt, const Library &lvf,
+                                const Thresholds &th, const ThresholdRun &run) {
+  StageSigma st = stageSigma(lvf, opt.inverter, th, run.chains);
+  EdgeAnalysis er = analyzeEdge(run.rise, run.chains, st, opt.chains, opt.stages, opt.confidence);
+  EdgeAnalysis ef = analyzeEdge(run.fall, run.chains, st, opt.chains, opt.stages, opt.confidence);
+  ThresholdResult r;
+  r.agrees = er.agrees && ef.agrees;
+  Json edges = Json::array();
+  edges.push(edgeJson(er, st));
+  edges.push(edgeJson(ef, st));
+  r.json = Json::object()
+      .set("chains", opt.chains).set("stages", opt.stages).set("seed", opt.seed)
+      .set("corner", opt.corner).set("edge", "rise")
+      .set("sigma_fit_s", er.ml.sigma).set("sigma_mc_s", er.predicted.sigma)
+      .set("ci_low_s", er.ci.low).set("ci_high_s", er.ci.high).set("agrees", r.agrees)
+      .set("sigma_true_s", er.sigma_true).set("confidence", opt.confidence)
+      .set("resolution_fraction", stageResolution(opt.stages))
+      .set("stage_delay_s", er.mean_delay / opt.stages)
+      .set("in_chain", Json::object().set("slew_rise_s", st.slew_rise)
+                           .set("slew_fall_s", st.slew_fall).set("load_f", st.load)
+                           .set("sigma_type", st.sigma_type))
+      .set("cells", Json::object().set("inverter", opt.inverter).set("driver", opt.driver)
+                        .set("flop", opt.flop))
+      .set("numerics", Json::object().set("reltol", opt.reltol).set("trtol", opt.trtol)
+                           .set("max_cross_deck_delay_diff_s", run.max_delay_diff))
+      .set("prior_path_estimate_s", run.estimate).set("lvf_lib", opt.lvf_lib)
+      .set("edges", edges).set("passes", run.passes).set("decks", run.decks)
+      .set("seconds", run.seconds);
+  r.markdown = markdown(opt, run, st, er, ef);
+  r.summary = "threshold " + std::to_string(opt.chains) + "x" + std::to_string(opt.stages) +
+              ": rising sigma fit " + ps(er.ml.sigma) + " ps (true " + ps(er.sigma_true) +
+              "), MC " + ps(er.predicted.sigma) + " ps, CI [" + ps(er.ci.low) + ", " +
+              ps(er.ci.high) + "]; falling fit " + ps(ef.ml.sigma) + " (true " +
+              ps(ef.sigma_true) + "), MC " + ps(ef.predicted.sigma) + ", CI [" + ps(ef.ci.low) +
+              ", " + ps(ef.ci.high) + "]; agrees " + (r.agrees ? "yes" : "no") + "\n";
+  return r;
+}
+
+}  // namespace aproscal

@@ -1,0 +1,83 @@
+// What a threshold-counting run measured, its analysis per launch edge
+// (fit, chains' own delays, Monte Carlo prediction, chi-square interval)
+// and the JSON, Markdown and one-screen summary made from it.
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "char/Stimulus.hh"
+#include "fit/Distributions.hh"
+#include "liberty/Library.hh"
+#include "methods/threshold/Threshold.hh"
+#include "methods/threshold/ThresholdMath.hh"
+#include "util/Json.hh"
+
+namespace aproscal {
+
+// The launches of one edge: the count at each period and which flops caught.
+struct EdgeRun {
+  bool rising = true;
+  std::vector<CountPoint> points;         // one per launch, in run order
+  std::vector<std::vector<bool>> caught;  // [launch][chain]
+};
+
+// Per chain, from the first rising and falling launch of a deck (s):
+// chain delay, driver delay, mid-chain slew-threshold times.
+struct ChainMeasures {
+  std::vector<double> dr, df, br, bf, sr, sf;
+};
+
+struct ThresholdRun {
+  EdgeRun rise, fall;
+  ChainMeasures chains;
+  double max_delay_diff = 0.0;  // one chain's delay between decks of one seed, s
+  Json passes;
+  int decks = 0;
+  double seconds = 0.0;
+  double estimate = 0.0;  // prior chain-path estimate that placed the sweep, s
+  double vdd = 0.0;
+};
+
+// The Monte Carlo per-stage sigmas at the in-chain point.
+struct StageSigma {
+  double slew_rise = 0.0, slew_fall = 0.0;  // library transitions at mid-chain, s
+  double load = 0.0;                        // next stage's A capacitance, F
+  double sigma_rise = 0.0;  // ocv_sigma_cell_rise at (slew_fall, load): output rising
+  double sigma_fall = 0.0;  // ocv_sigma_cell_fall at (slew_rise, load)
+  std::string sigma_type;   // "early_and_late", or "rms(early, late)"
+};
+
+// Reads the inverter's sigma tables from the LVF library at the measured
+// in-chain slews (median over chains) and load. Throws naming the file's
+// cell and table when absent.
+StageSigma stageSigma(const Library &lvf, const std::string &inverter,
+                      const Thresholds &th, const ChainMeasures &c);
+
+struct EdgeAnalysis {
+  bool rising = true;
+  std::vector<CountPoint> sorted;
+  CdfFit ml, probit;
+  double final_step = 0.0;  // smallest spacing of the sampled periods, s
+  double mean_delay = 0.0, sigma_true = 0.0;  // chains' own delays
+  double mean_path = 0.0, sigma_path = 0.0;   // launch -> chain end (driver + chain)
+  double sigma_driver = 0.0;
+  ChainPrediction predicted;
+  SigmaInterval ci;        // of sigma from the fit, M - 1 degrees of freedom
+  bool agrees = false;     // predicted inside ci
+  SigmaInterval ci_true;   // of sigma_true
+  bool true_agrees = false;
+  // Per flop (read separately): threshold minus path = the flop's setup
+  // offset plus the sweep's half step.
+  double offset_mean = 0.0, offset_sigma = 0.0;
+  int offsets = 0;
+};
+
+// Pure analysis of one edge.
+EdgeAnalysis analyzeEdge(const EdgeRun &e, const ChainMeasures &c, const StageSigma &st,
+                         int chains, int stages, double confidence);
+
+ThresholdResult thresholdReport(const ThresholdOptions &opt, const Library &lvf,
+                                const Thresholds &th, const ThresholdRun &run);
+
+}  // namespace aproscal

@@ -1,0 +1,197 @@
+// Threshold counting without ngspice: counting, the sweep, the CDF fits on
+// synthetic thresholds of known mu and sigma, and the chain prediction.
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <random>
+
+#include "fit/Distributions.hh"
+#include "methods/threshold/ThresholdMath.hh"
+#include "methods/threshold/ThresholdReport.hh"
+#include "report/Stats.hh"
+#include "util/Error.hh"
+
+namespace aproscal {
+namespace {
+
+std::vector<double> draws(int n, double mu, double sigma, unsigned seed) {
+  std::mt19937 rng(seed);
+  std::normal_distribution<double> d(mu, sigma);
+  std::vector<double> v;
+  for (int i = 0; i < n; ++i) v.push_back(d(rng));
+  return v;
+}
+
+// The bench's count at each period: thresholds at or below it.
+std::vector<CountPoint> countsOf(const std::vector<double> &t, double lo, double hi, double step) {
+  std::vector<CountPoint> pts;
+  for (double p = lo; p <= hi + 1e-18; p += step) {
+    int n = 0;
+    for (double x : t) n += x <= p;
+    pts.push_back({p, n});
+  }
+  return pts;
+}
+
+TEST(ThresholdCount, CountsTheLaunchedValue) {
+  std::vector<double> q = {1.8, 0.0, 1.79, 0.01, 1.8};
+  EXPECT_EQ(countArrivals(q, 1.8, true).count, 3);
+  EXPECT_EQ(countArrivals(q, 1.8, false).count, 2);
+  ArrivalCount m = countArrivals({1.8, 0.9, 0.0}, 1.8, true);
+  EXPECT_EQ(m.count, 1);
+  ASSERT_EQ(m.unresolved.size(), 1u);
+  EXPECT_EQ(m.unresolved[0], 1);
+}
+
+TEST(ThresholdCount, SortsAndRejectsAFallingCount) {
+  std::vector<CountPoint> s = sortCounts({{3e-10, 5}, {1e-10, 0}, {2e-10, 2}, {2e-10, 2}}, 8);
+  ASSERT_EQ(s.size(), 3u);
+  EXPECT_EQ(s[0].count, 0);
+  EXPECT_EQ(s[2].count, 5);
+  EXPECT_THROW(sortCounts({{1e-10, 3}, {2e-10, 2}}, 8), Error);
+  EXPECT_THROW(sortCounts({{1e-10, 3}, {1e-10, 4}}, 8), Error);
+  EXPECT_THROW(sortCounts({{1e-10, 9}}, 8), Error);
+}
+
+TEST(ThresholdSweep, BracketsThenZooms) {
+  const int m = 16;
+  std::vector<double> first = nextSweep({}, m, 8, 8, 600e-12);
+  ASSERT_EQ(first.size(), 8u);
+  EXPECT_NEAR(first.front(), 300e-12, 1e-18);
+  EXPECT_NEAR(first.back(), 1200e-12, 1e-18);
+  // No count-M period yet: extend above the highest.
+  std::vector<double> up = nextSweep({{500e-12, 0}, {600e-12, 3}}, m, 4, 8, 600e-12);
+  ASSERT_EQ(up.size(), 4u);
+  EXPECT_GT(up.front(), 600e-12);
+  EXPECT_NEAR(up.back(), 1200e-12, 1e-18);
+  // No count-0 period: extend below the lowest.
+  std::vector<double> down = nextSweep({{600e-12, 3}, {700e-12, 16}}, m, 4, 8, 600e-12);
+  EXPECT_NEAR(down.front(), 300e-12, 1e-18);
+  EXPECT_LT(down.back(), 600e-12);
+  // Bracketed with one inside: n points strictly inside [500, 700].
+  std::vector<CountPoint> b = {{500e-12, 0}, {600e-12, 7}, {700e-12, 16}};
+  std::vector<double> in = nextSweep(b, m, 3, 8, 600e-12);
+  ASSERT_EQ(in.size(), 3u);
+  EXPECT_NEAR(in[0], 550e-12, 1e-18);
+  EXPECT_NEAR(in[2], 650e-12, 1e-18);
+  EXPECT_TRUE(nextSweep(b, m, 3, 1, 600e-12).empty());
+  Bracket br = bracketOf(b, m);
+  EXPECT_EQ(br.inside, 1);
+  EXPECT_NEAR(br.low, 500e-12, 1e-18);
+  EXPECT_NEAR(br.high, 700e-12, 1e-18);
+}
+
+// Known thresholds, fine sweep: the ML fit recovers their sample mean and
+// sample sd (what the chi-square interval speaks of).
+TEST(ThresholdFit, MaximumLikelihoodRecoversSampleMoments) {
+  std::vector<double> t = draws(64, 600e-12, 8e-12, 7);
+  std::vector<CountPoint> pts = sortCounts(countsOf(t, 560e-12, 640e-12, 1e-12), 64);
+  CdfFit f = fitCountsMl(pts, 64);
+  ASSERT_TRUE(f.ok) << f.status;
+  EXPECT_NEAR(f.mu, mean(t), 0.3e-12);
+  EXPECT_NEAR(f.sigma / stddev(t), 1.0, 0.03);
+  EXPECT_NEAR(f.sigma / f.sigma_ml, std::sqrt(64.0 / 63.0), 1e-12);
+}
+
+// A coarse sweep (step = sigma / 2) and many chains: the population sigma.
+TEST(ThresholdFit, CoarseStepLargeSample) {
+  std::vector<double> t = draws(4000, 600e-12, 8e-12, 11);
+  std::vector<CountPoint> pts = sortCounts(countsOf(t, 560e-12, 640e-12, 4e-12), 4000);
+  CdfFit f = fitCountsMl(pts, 4000);
+  ASSERT_TRUE(f.ok) << f.status;
+  EXPECT_NEAR(f.sigma / 8e-12, 1.0, 0.04);
+  EXPECT_NEAR(f.mu, 600e-12, 0.5e-12);
+  CdfFit p = fitCountsProbit(pts, 4000);
+  ASSERT_TRUE(p.ok) << p.status;
+  EXPECT_NEAR(p.sigma / 8e-12, 1.0, 0.06);
+}
+
+// The flop's setup offset: a common offset shifts mu and leaves sigma.
+TEST(ThresholdFit, SetupOffsetShiftsMuNotSigma) {
+  std::vector<double> t = draws(32, 600e-12, 8e-12, 3), shifted;
+  for (double x : t) shifted.push_back(x + 45e-12);
+  CdfFit a = fitCountsMl(sortCounts(countsOf(t, 560e-12, 640e-12, 2e-12), 32), 32);
+  CdfFit b = fitCountsMl(sortCounts(countsOf(shifted, 605e-12, 685e-12, 2e-12), 32), 32);
+  ASSERT_TRUE(a.ok && b.ok);
+  EXPECT_NEAR(b.mu - a.mu, 45e-12, 1e-14);
+  EXPECT_NEAR(b.sigma / a.sigma, 1.0, 1e-6);
+}
+
+TEST(ThresholdFit, TailsOnlyAndOneIntervalAreNotFits) {
+  EXPECT_FALSE(fitCountsMl({{1e-10, 0}, {2e-10, 16}}, 16).ok);  // one interval
+  EXPECT_FALSE(fitCountsMl({{1e-10, 0}, {2e-10, 0}}, 16).ok);   // nothing bracketed
+  EXPECT_FALSE(fitCountsProbit({{1e-10, 0}, {2e-10, 16}}, 16).ok);
+}
+
+TEST(ThresholdPrediction, AlternatingEdgesAddInQuadrature) {
+  ChainPrediction p = predictChainSigma(0.4e-12, 2.5e-12, 20, true);
+  EXPECT_EQ(p.n_rise, 10);
+  EXPECT_EQ(p.n_fall, 10);
+  EXPECT_NEAR(p.sigma, std::sqrt(20.0) * std::sqrt((0.16 + 6.25) / 2) * 1e-12, 1e-18);
+  ChainPrediction odd = predictChainSigma(1e-12, 2e-12, 3, true);
+  EXPECT_EQ(odd.n_fall, 2);  // stages 1 and 3 fall after a rising input
+  EXPECT_EQ(odd.n_rise, 1);
+  EXPECT_NEAR(odd.sigma, std::sqrt(2 * 4.0 + 1.0) * 1e-12, 1e-18);
+  ChainPrediction oddf = predictChainSigma(1e-12, 2e-12, 3, false);
+  EXPECT_EQ(oddf.n_rise, 2);
+  EXPECT_NEAR(oddf.sigma, std::sqrt(2 * 1.0 + 4.0) * 1e-12, 1e-18);
+}
+
+// The seed paper's figures: one stage in 200 is 0.5 %, in 500 is 0.2 %.
+TEST(ThresholdPrediction, PaperResolution) {
+  EXPECT_DOUBLE_EQ(stageResolution(200), 0.005);
+  EXPECT_DOUBLE_EQ(stageResolution(500), 0.002);
+  EXPECT_DOUBLE_EQ(stageResolution(20), 0.05);
+}
+
+// The interval M = 16 sets: chi-square on 15 degrees of freedom.
+TEST(ThresholdPrediction, ChiSquareIntervalOfSixteenChains) {
+  SigmaInterval ci = sigmaConfidenceInterval(1.0, 16, 0.95);
+  EXPECT_NEAR(ci.low, 0.7387, 1e-3);
+  EXPECT_NEAR(ci.high, 1.5477, 1e-3);
+}
+
+TEST(ThresholdPrediction, PerFlopThreshold) {
+  EXPECT_NEAR(chainThreshold({3e-10, 1e-10, 2e-10}, {true, false, true}), 1.5e-10, 1e-22);
+  EXPECT_TRUE(std::isnan(chainThreshold({1e-10, 2e-10}, {true, true})));
+  EXPECT_TRUE(std::isnan(chainThreshold({1e-10, 2e-10}, {true, false})));
+}
+
+// analyzeEdge on synthetic chains: the fit, the chains' own sigma, the
+// per-flop offsets and the agreement test against a given prediction.
+TEST(ThresholdAnalysis, SyntheticEdge) {
+  const int m = 16, s = 20;
+  std::vector<double> delay = draws(m, 560e-12, 8e-12, 5), setup = draws(m, 30e-12, 1e-12, 6);
+  ChainMeasures c;
+  EdgeRun e;
+  for (int i = 0; i < m; ++i) {
+    c.dr.push_back(delay[i]);
+    c.df.push_back(delay[i]);
+    c.br.push_back(40e-12);
+    c.bf.push_back(40e-12);
+  }
+  for (double p = 560e-12; p <= 700e-12; p += 1e-12) {
+    std::vector<bool> got;
+    int n = 0;
+    for (int i = 0; i < m; ++i) {
+      got.push_back(delay[i] + 40e-12 + setup[i] <= p);
+      n += got.back();
+    }
+    e.points.push_back({p, n});
+    e.caught.push_back(got);
+  }
+  StageSigma st;
+  st.sigma_rise = st.sigma_fall = 8e-12 / std::sqrt(20.0);
+  EdgeAnalysis a = analyzeEdge(e, c, st, m, s, 0.95);
+  ASSERT_TRUE(a.ml.ok) << a.ml.status;
+  EXPECT_NEAR(a.sigma_true, stddev(delay), 1e-18);
+  EXPECT_NEAR(a.predicted.sigma, 8e-12, 1e-18);
+  EXPECT_NEAR(a.ml.mu, mean(delay) + 40e-12 + mean(setup), 1e-12);
+  EXPECT_NEAR(a.offset_mean, mean(setup), 0.6e-12);
+  EXPECT_GT(a.ci.high, a.ml.sigma);
+  EXPECT_LT(a.ci.low, a.ml.sigma);
+  EXPECT_EQ(a.agrees, a.predicted.sigma >= a.ci.low && a.predicted.sigma <= a.ci.high);
+}
+
+}  // namespace
+}  // namespace aproscal
