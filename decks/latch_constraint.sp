@@ -7,7 +7,7 @@
 *   qmax, qmin  Q's extremes after the closing edge (hold glitch check)
 *   dq          data 50 % to Q 50 % (the data-to-output delay under test)
 
-.param vin={{vin}} vout={{vout}}
+.param cload={{load}}
 .include "{{models}}"
 .include "{{netlist}}"
 .option scale=1e-6
@@ -20,7 +20,7 @@ V{{r.name}} {{r.node}} 0 {{r.volts}}
 VD d 0 PWL(0 0 1n 0)
 VEN en 0 PWL(0 0 1n 0)
 XDUT {{ports}} {{cell}}
-CLOAD out 0 {{load}}
+CLOAD out 0 {cload}
 
 .control
 *@for p in points
@@ -31,7 +31,7 @@ echo "@point {{p.k}}"
 meas tran qend find v(out) at={{p.tend}}
 meas tran qmax max v(out) from={{p.tclose}} to={{p.tend}}
 meas tran qmin min v(out) from={{p.tclose}} to={{p.tend}}
-meas tran dq trig v(d) val={{vin_mid}} {{d_edge}}=1 targ v(out) val={{vout_mid}} {{q_edge}}=1
+meas tran dq trig v(d) val={{p.vin_mid}} {{p.d_edge}}=1 targ v(out) val={{p.vout_mid}} {{p.q_edge}}=1
 destroy all
 *@end
 .endc

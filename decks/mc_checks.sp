@@ -9,7 +9,7 @@
 *   qmax, qmin  Q's extremes after the closing edge (hold glitch check)
 *   dq          data 50 % to Q 50 % (setup's delay degradation)
 
-.param seed={{seed}}
+.param seed={{seed}} cload={{load}}
 .include "{{models}}"
 .include "{{netlist}}"
 .option scale=1e-6
@@ -22,7 +22,7 @@ V{{r.name}} {{r.node}} 0 {{r.volts}}
 VD d 0 PWL(0 0 1n 0)
 VEN en 0 PWL(0 0 1n 0)
 XDUT {{ports}} {{cell}}
-CLOAD out 0 {{load}}
+CLOAD out 0 {cload}
 
 .control
 setseed {{seed}}

@@ -102,7 +102,107 @@ const TimingArc *referenceArc(const Cell &ref, const DerivedArc &a) {
               "; the grid for it is unknown");
 }
 
+// Judges one round of a search's candidates and narrows its bracket; true
+// when the search is done.
+bool advanceSearch(SearchState &st, const std::vector<double> &xs, const SpiceResult &result,
+                   const LatchCheckBench &lb, const Cell &cell, int round, double tol) {
+  MeasureLog log = parseMeasureLog(result.output);
+  std::vector<CheckMeasures> ms;
+  for (size_t k = 0; k < xs.size(); ++k)
+    ms.push_back(lb.measures(log, static_cast<int>(k),
+                             {result.deck_path, cell.name, st.arc->id(),
+                              "candidate " + spiceNumber(xs[k]) + " s"}));
+  if (round == 0 && st.kind == CheckKind::Setup) {
+    if (!ms.back().has_dq)
+      throw Error("cell " + cell.name + ", arc " + st.arc->id() +
+                  ": no data-to-Q delay with the latch wide open (deck " + result.deck_path +
+                  "); widen the setup bracket");
+    st.dq_open = ms.back().dq;
+  }
+  std::vector<bool> pass;
+  for (const CheckMeasures &m : ms)
+    pass.push_back(judgeCheck(st.kind, st.data_rises, m, lb.vout(), st.dq_open, kCheckDegrade));
+  Bracket nb;
+  std::string why;
+  if (!narrowBracket(st.bracket, xs, pass, &nb, &why))
+    throw Error("cell " + cell.name + ", arc " + st.arc->id() + ", point (" +
+                std::to_string(st.i) + "," + std::to_string(st.j) + "): the check " + why +
+                " (deck " + result.deck_path + ")");
+  st.bracket = nb;
+  st.done = st.bracket.width() <= tol;
+  return st.done;
+}
+
 }  // namespace
+
+LatchCheckBench::LatchCheckBench(Bench &bench, const Cell &cell, double load)
+    : bench_(bench), cell_(cell), load_(load) {
+  FuncExpr enable = FuncExpr::parse(cell.latch->enable, "cell " + cell.name);
+  std::string en = enable.variables().front();
+  high_ = enable.eval({{en, true}});
+  std::string data =
+      FuncExpr::parse(cell.latch->data_in, "cell " + cell.name).variables().front();
+  const Pin *q = cell.outputs().at(0);
+  v_ = bench.pinVoltage(cell, *cell.pin(data));
+  vout_ = bench.pinVoltage(cell, *q);
+  std::vector<std::pair<std::string, std::string>> ports;
+  for (const PgPin &pg : cell.pg_pins) ports.emplace_back(pg.name, Bench::railNode(pg.name));
+  ports.emplace_back(data, "d");
+  ports.emplace_back(en, "en");
+  ports.emplace_back(q->name, "out");
+  ports_ = instancePorts(bench.netlist(cell.name), ports);
+}
+
+LatchCheckBench::Ramps LatchCheckBench::ramps(const Table &t, size_t i, size_t j,
+                                              bool data_rises) const {
+  const Thresholds &thr = bench_.thresholds();
+  Ramps r;
+  r.t_close = thr.rampTime(t.index_1[i], !high_);
+  r.t_open = thr.rampTime(t.index_1[i], high_);
+  r.td = t.index_2.empty() ? thr.rampTime(t.index_1.front(), data_rises)
+                           : thr.rampTime(t.index_2[j], data_rises);
+  return r;
+}
+
+std::vector<DeckRecord> LatchCheckBench::records(CheckKind kind, bool data_rises,
+                                                 const Ramps &r,
+                                                 const std::vector<double> &xs) const {
+  const Thresholds &thr = bench_.thresholds();
+  std::string edge = data_rises ? "rise" : "fall";
+  std::vector<DeckRecord> out;
+  for (size_t k = 0; k < xs.size(); ++k) {
+    Stimulus sm = kind == CheckKind::MinPulseWidth
+                      ? pulseStimulus(data_rises, xs[k], r.t_open, r.t_close, r.td, v_, high_)
+                      : checkStimulus(kind, data_rises, xs[k], r.t_close, r.td, v_, high_);
+    out.push_back({{"k", std::to_string(k)}, {"pwl_d", sm.pwl_d}, {"pwl_en", sm.pwl_en},
+                   {"tclose", spiceNumber(sm.tclose)}, {"tend", spiceNumber(sm.tend)},
+                   {"tstop", spiceNumber(sm.tend + 20e-12)},
+                   {"vin_mid", spiceNumber((data_rises ? thr.input_rise : thr.input_fall) * v_)},
+                   {"vout_mid",
+                    spiceNumber((data_rises ? thr.output_rise : thr.output_fall) * vout_)},
+                   {"d_edge", edge}, {"q_edge", edge}});
+  }
+  return out;
+}
+
+DeckValues LatchCheckBench::values() const {
+  DeckValues v = bench_.commonValues(cell_);
+  v.set("load", load_).set("ports", ports_);
+  return v;
+}
+
+CheckMeasures LatchCheckBench::measures(const MeasureLog &log, int k,
+                                        const MeasureContext &ctx) const {
+  CheckMeasures m;
+  m.qend = requireMeasure(log, k, "qend", ctx);
+  m.qmax = requireMeasure(log, k, "qmax", ctx);
+  m.qmin = requireMeasure(log, k, "qmin", ctx);
+  const PointMeasures *pm = log.point(k);
+  auto it = pm->values.find("dq");
+  m.has_dq = it != pm->values.end();
+  if (m.has_dq) m.dq = it->second;
+  return m;
+}
 
 bool judgeCheck(CheckKind kind, bool data_rises, const CheckMeasures &m, double vout,
                 double dq_open, double degrade) {
@@ -128,13 +228,7 @@ std::vector<ConstraintTables> characterizeConstraints(Bench &bench, const Cell &
   if (!cell.latch) return {};
   const Thresholds &thr = bench.thresholds();
   FuncExpr enable = FuncExpr::parse(cell.latch->enable, "cell " + cell.name);
-  std::string en = enable.variables().front();
-  bool high = enable.eval({{en, true}});
-  std::string data = FuncExpr::parse(cell.latch->data_in, "cell " + cell.name).variables().front();
-  const Pin *q = cell.outputs().at(0);
-  double v = bench.pinVoltage(cell, *cell.pin(data));
-  double vout = bench.pinVoltage(cell, *q);
-
+  bool high = enable.eval({{enable.variables().front(), true}});
   std::vector<ConstraintTables> out;
   std::vector<SearchState> searches;
   for (const DerivedArc &a : arcs) {
@@ -172,15 +266,9 @@ std::vector<ConstraintTables> characterizeConstraints(Bench &bench, const Cell &
     }
   }
 
+  LatchCheckBench lb(bench, cell, load);
   NgspiceRunner runner = bench.runner("constraints");
   DeckTemplate deck = bench.deck("latch_constraint.sp");
-  std::vector<std::pair<std::string, std::string>> ports;
-  for (const PgPin &pg : cell.pg_pins) ports.emplace_back(pg.name, Bench::railNode(pg.name));
-  ports.emplace_back(data, "d");
-  ports.emplace_back(en, "en");
-  ports.emplace_back(q->name, "out");
-  std::string port_text = instancePorts(bench.netlist(cell.name), ports);
-
   auto ownerOf = [&](const SearchState &s) -> ConstraintTables & {
     for (ConstraintTables &ct : out)
       if (&ct.arc == s.arc) return ct;
@@ -202,30 +290,13 @@ std::vector<ConstraintTables> characterizeConstraints(Bench &bench, const Cell &
         xs.insert(xs.begin(), st.bracket.lo);
         xs.push_back(st.bracket.hi);
       }
-      Table &t = tableOf(st);
-      double t_close = thr.rampTime(t.index_1[st.i], !high);
-      double t_open = thr.rampTime(t.index_1[st.i], high);
-      double td = t.index_2.empty() ? thr.rampTime(t.index_1.front(), st.data_rises)
-                                    : thr.rampTime(t.index_2[st.j], st.data_rises);
-      std::vector<DeckRecord> points;
-      for (size_t k = 0; k < xs.size(); ++k) {
-        Stimulus sm = st.kind == CheckKind::MinPulseWidth
-                          ? pulseStimulus(st.data_rises, xs[k], t_open, t_close, td, v, high)
-                          : checkStimulus(st.kind, st.data_rises, xs[k], t_close, td, v, high);
-        points.push_back({{"k", std::to_string(k)}, {"pwl_d", sm.pwl_d}, {"pwl_en", sm.pwl_en},
-                          {"tclose", spiceNumber(sm.tclose)}, {"tend", spiceNumber(sm.tend)},
-                          {"tstop", spiceNumber(sm.tend + 20e-12)}});
-      }
-      DeckValues dv = bench.commonValues(cell);
-      dv.set("vin", v).set("vout", vout).set("load", load).set("ports", port_text);
-      dv.set("vin_mid", (st.data_rises ? thr.input_rise : thr.input_fall) * v);
-      dv.set("vout_mid", (st.data_rises ? thr.output_rise : thr.output_fall) * vout);
-      dv.set("d_edge", st.data_rises ? "rise" : "fall").set("q_edge", st.data_rises ? "rise" : "fall");
-      dv.setList("points", points);
-      std::string name = cell.name + "__" + st.arc->timing_type + (st.data_rises ? "_r" : "_f") +
-                         "_" + std::to_string(st.i) + std::to_string(st.j) + "_round" +
-                         std::to_string(round);
-      jobs.push_back({name, deck.fill(dv)});
+      DeckValues dv = lb.values();
+      dv.setList("points", lb.records(st.kind, st.data_rises,
+                                      lb.ramps(tableOf(st), st.i, st.j, st.data_rises), xs));
+      jobs.push_back({cell.name + "__" + st.arc->timing_type + (st.data_rises ? "_r" : "_f") +
+                          "_" + std::to_string(st.i) + std::to_string(st.j) + "_round" +
+                          std::to_string(round),
+                      deck.fill(dv)});
       plan.emplace_back(s, xs);
     }
     if (jobs.empty()) break;
@@ -233,43 +304,9 @@ std::vector<ConstraintTables> characterizeConstraints(Bench &bench, const Cell &
         runner.run(jobs, cell.name + " timing checks, round " + std::to_string(round + 1));
     for (size_t r = 0; r < results.size(); ++r) {
       SearchState &st = searches[plan[r].first];
-      const std::vector<double> &xs = plan[r].second;
-      MeasureLog log = parseMeasureLog(results[r].output);
-      std::vector<CheckMeasures> ms(xs.size());
-      for (size_t k = 0; k < xs.size(); ++k) {
-        MeasureContext ctx{results[r].deck_path, cell.name, st.arc->id(),
-                           "candidate " + spiceNumber(xs[k]) + " s"};
-        int idx = static_cast<int>(k);
-        ms[k].qend = requireMeasure(log, idx, "qend", ctx);
-        ms[k].qmax = requireMeasure(log, idx, "qmax", ctx);
-        ms[k].qmin = requireMeasure(log, idx, "qmin", ctx);
-        const PointMeasures *pm = log.point(idx);
-        auto it = pm->values.find("dq");
-        ms[k].has_dq = it != pm->values.end();
-        if (ms[k].has_dq) ms[k].dq = it->second;
-      }
-      if (round == 0 && st.kind == CheckKind::Setup) {
-        if (!ms.back().has_dq)
-          throw Error("cell " + cell.name + ", arc " + st.arc->id() +
-                      ": no data-to-Q delay with the latch wide open (deck " +
-                      results[r].deck_path + "); widen the setup bracket");
-        st.dq_open = ms.back().dq;
-      }
-      ownerOf(st).runs += static_cast<int>(xs.size());
-      std::vector<bool> pass;
-      for (const CheckMeasures &m : ms)
-        pass.push_back(judgeCheck(st.kind, st.data_rises, m, vout, st.dq_open, kCheckDegrade));
-      Bracket nb;
-      std::string why;
-      if (!narrowBracket(st.bracket, xs, pass, &nb, &why))
-        throw Error("cell " + cell.name + ", arc " + st.arc->id() + ", point (" +
-                    std::to_string(st.i) + "," + std::to_string(st.j) + "): the check " +
-                    why + " (deck " + results[r].deck_path + ")");
-      st.bracket = nb;
-      if (st.bracket.width() <= tol) {
-        st.done = true;
+      ownerOf(st).runs += static_cast<int>(plan[r].second.size());
+      if (advanceSearch(st, plan[r].second, results[r], lb, cell, round, tol))
         tableOf(st).at(st.i, st.j) = st.bracket.hi;
-      }
     }
   }
   for (const ConstraintTables &ct : out)

@@ -18,6 +18,7 @@
 #include "char/Arcs.hh"
 #include "char/Bench.hh"
 #include "char/Search.hh"
+#include "spice/MeasureParser.hh"
 
 namespace aproscal {
 
@@ -56,6 +57,35 @@ struct CheckMeasures {
 // `dq_open` the reference delay (setup only).
 bool judgeCheck(CheckKind kind, bool data_rises, const CheckMeasures &m, double vout,
                 double dq_open, double degrade);
+
+// The latch, its pins and supplies as the timing-check decks
+// (latch_constraint.sp, mc_checks.sp) see them, and the candidates' deck
+// records and measures.
+class LatchCheckBench {
+public:
+  LatchCheckBench(Bench &bench, const Cell &cell, double load);
+
+  struct Ramps {
+    double t_close = 0.0, t_open = 0.0, td = 0.0;
+  };
+  // Enable and data ramps at grid point (i, j) of a check table.
+  Ramps ramps(const Table &t, size_t i, size_t j, bool data_rises) const;
+  // Deck records of candidates xs (points k = 0, 1, ...).
+  std::vector<DeckRecord> records(CheckKind kind, bool data_rises, const Ramps &r,
+                                  const std::vector<double> &xs) const;
+  // The deck values common to every check deck of this cell.
+  DeckValues values() const;
+  // Measures of candidate `k` of a log. Throws through requireMeasure.
+  CheckMeasures measures(const MeasureLog &log, int k, const MeasureContext &ctx) const;
+  double vout() const { return vout_; }
+
+private:
+  Bench &bench_;
+  const Cell &cell_;
+  double load_, v_, vout_;
+  bool high_;
+  std::string ports_;
+};
 
 struct ConstraintTables {
   DerivedArc arc;

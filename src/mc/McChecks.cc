@@ -29,23 +29,13 @@ struct Search {
   size_t point;       // row-major over the table's grid
   CheckKind kind;
   bool data_rises;
-  double t_close, t_open, td;
+  LatchCheckBench::Ramps ramps;
   std::vector<CheckRootFinder> finders;  // per sample
   std::vector<double> dq_open;           // per sample (setup)
 };
 
-double dataRamp(const Thresholds &thr, const Table &t, size_t j, bool rises) {
-  return thr.rampTime(t.index_2.empty() ? t.index_1.front() : t.index_2[j], rises);
-}
-
-Stimulus stimulusOf(const Search &s, double x, double v, bool high) {
-  return s.kind == CheckKind::MinPulseWidth
-             ? pulseStimulus(s.data_rises, x, s.t_open, s.t_close, s.td, v, high)
-             : checkStimulus(s.kind, s.data_rises, x, s.t_close, s.td, v, high);
-}
-
 // The far candidate that gives setup's wide-open data-to-Q delay.
-double openOffset(const Search &s) { return 2 * (s.t_close + s.td) + 2e-9; }
+double openOffset(const Search &s) { return 2 * (s.ramps.t_close + s.ramps.td) + 2e-9; }
 
 }  // namespace
 
@@ -111,20 +101,11 @@ void CheckRootFinder::settle() {
   done_ = true;
 }
 
-std::vector<McCheckTable> runMcChecks(Bench &bench, const Cell &cell, int n, long seed,
-                                      double tol) {
-  const Thresholds &thr = bench.thresholds();
-  if (!cell.latch) return {};
-  FuncExpr enable = FuncExpr::parse(cell.latch->enable, "cell " + cell.name);
-  std::string en = enable.variables().front();
-  bool high = enable.eval({{en, true}});
-  std::string data =
-      FuncExpr::parse(cell.latch->data_in, "cell " + cell.name).variables().front();
-  const Pin *q = cell.outputs().at(0);
-  double v = bench.pinVoltage(cell, *cell.pin(data)), vout = bench.pinVoltage(cell, *q);
-  double load = q->timing.at(0).table("cell_rise")->index_2.front();
+namespace {
 
-  std::vector<McCheckTable> tables;
+// Every grid point of every check table of the latch, one search per sample.
+std::vector<Search> plannedSearches(const Cell &cell, const LatchCheckBench &lb, int n,
+                                    double tol, std::vector<McCheckTable> *tables) {
   std::vector<Search> searches;
   for (const Pin &p : cell.pins)
     for (const TimingArc &t : p.timing) {
@@ -132,112 +113,118 @@ std::vector<McCheckTable> runMcChecks(Bench &bench, const Cell &cell, int n, lon
       for (const char *name : {"rise_constraint", "fall_constraint"}) {
         const Table *nom = t.table(name);
         if (!nom) continue;
-        McCheckTable mt{p.name, t.timing_type, name, *nom,
-                        std::vector<std::vector<double>>(static_cast<size_t>(n))};
         bool rises = std::string(name) == "rise_constraint";
         for (size_t i = 0; i < nom->rows(); ++i)
           for (size_t j = 0; j < nom->cols(); ++j) {
-            Search s{tables.size(), i * nom->cols() + j, kindOf(t.timing_type), rises,
-                     thr.rampTime(nom->index_1[i], !high), thr.rampTime(nom->index_1[i], high),
-                     dataRamp(thr, *nom, j, rises), {}, std::vector<double>(static_cast<size_t>(n))};
+            Search s{tables->size(), i * nom->cols() + j, kindOf(t.timing_type), rises,
+                     lb.ramps(*nom, i, j, rises), {}, std::vector<double>(static_cast<size_t>(n))};
             for (int k = 0; k < n; ++k)
-              s.finders.emplace_back(nom->at(i, j), firstStep(s.t_close, s.td), tol);
+              s.finders.emplace_back(nom->at(i, j), firstStep(s.ramps.t_close, s.ramps.td), tol);
             searches.push_back(s);
           }
-        tables.push_back(mt);
+        tables->push_back({p.name, t.timing_type, name, *nom,
+                           std::vector<std::vector<double>>(static_cast<size_t>(n))});
       }
     }
+  return searches;
+}
 
+// Per sample: (search, x) of every candidate to run this round.
+std::vector<std::vector<std::pair<size_t, double>>> roundPlan(const std::vector<Search> &searches,
+                                                              int n, int round) {
+  std::vector<std::vector<std::pair<size_t, double>>> plan(static_cast<size_t>(n));
+  for (size_t si = 0; si < searches.size(); ++si)
+    for (size_t k = 0; k < static_cast<size_t>(n); ++k) {
+      const Search &s = searches[si];
+      if (round == 0 && s.kind == CheckKind::Setup) plan[k].push_back({si, openOffset(s)});
+      for (double x : s.finders[k].next()) plan[k].push_back({si, x});
+    }
+  return plan;
+}
+
+// Records one sample's round: every candidate's pass and margin.
+void recordSample(std::vector<Search> &searches, const std::vector<McCheckTable> &tables,
+                  const std::vector<std::pair<size_t, double>> &plan, size_t k,
+                  const SpiceResult &res, const LatchCheckBench &lb, const std::string &cell,
+                  int round) {
+  double vout = lb.vout();
+  MeasureLog log = parseMeasureLog(res.output);
+  for (size_t c = 0; c < plan.size(); ++c) {
+    Search &s = searches[plan[c].first];
+    double x = plan[c].second;
+    MeasureContext ctx{res.deck_path, cell,
+                       tables[s.table].pin + " " + tables[s.table].timing_type,
+                       "candidate " + spiceNumber(x) + " s"};
+    CheckMeasures m = lb.measures(log, static_cast<int>(c), ctx);
+    if (round == 0 && s.kind == CheckKind::Setup && x == openOffset(s)) {
+      if (!m.has_dq)
+        throw Error("no wide-open data-to-Q delay at " + ctx.describe() +
+                    "; the latch did not pass data");
+      s.dq_open[k] = m.dq;
+      continue;
+    }
+    bool pass = judgeCheck(s.kind, s.data_rises, m, vout, s.dq_open[k], kCheckDegrade);
+    double margin = kNaN;
+    bool captured = std::fabs(m.qend - (s.data_rises ? vout : 0.0)) < 0.1 * vout;
+    if (s.kind == CheckKind::Setup && m.has_dq && captured)
+      margin = (1.0 + kCheckDegrade) * s.dq_open[k] - m.dq;
+    if (s.kind == CheckKind::Hold)
+      margin = kCheckDegrade * vout - (s.data_rises ? m.qmax : vout - m.qmin);
+    std::string why;
+    if (!s.finders[k].record(x, pass, margin, &why))
+      throw Error("timing check not monotonic at " + ctx.describe() + ": " + why);
+  }
+}
+
+}  // namespace
+
+std::vector<McCheckTable> runMcChecks(Bench &bench, const Cell &cell, int n, long seed,
+                                      double tol) {
+  if (!cell.latch) return {};
+  const Pin *q = cell.outputs().at(0);
+  LatchCheckBench lb(bench, cell, q->timing.at(0).table("cell_rise")->index_2.front());
+  std::vector<McCheckTable> tables;
+  std::vector<Search> searches = plannedSearches(cell, lb, n, tol, &tables);
   DeckTemplate deck = bench.deck("mc_checks.sp");
-  std::vector<std::pair<std::string, std::string>> ports;
-  for (const PgPin &pg : cell.pg_pins) ports.emplace_back(pg.name, Bench::railNode(pg.name));
-  ports.emplace_back(data, "d");
-  ports.emplace_back(en, "en");
-  ports.emplace_back(q->name, "out");
   NgspiceRunner runner = bench.runner("checks");
   for (int round = 0; round < kMaxRounds; ++round) {
-    // Per sample: (search, x) of every candidate to run.
-    std::vector<std::vector<std::pair<size_t, double>>> plan(static_cast<size_t>(n));
-    for (size_t si = 0; si < searches.size(); ++si)
-      for (int k = 0; k < n; ++k) {
-        const Search &s = searches[si];
-        if (round == 0 && s.kind == CheckKind::Setup) plan[k].push_back({si, openOffset(s)});
-        for (double x : s.finders[static_cast<size_t>(k)].next()) plan[k].push_back({si, x});
-      }
+    auto plan = roundPlan(searches, n, round);
     std::vector<SpiceJob> jobs;
-    std::vector<int> job_sample;
-    for (int k = 0; k < n; ++k) {
+    std::vector<size_t> job_sample;
+    for (size_t k = 0; k < plan.size(); ++k) {
       if (plan[k].empty()) continue;
-      DeckValues dv = bench.commonValues(cell);
+      DeckValues dv = lb.values();
       dv.set("models", bench.tools().modelInclude(bench.corner().section + "_mm"));
-      dv.set("seed", std::to_string(seed + k)).set("load", load);
-      dv.set("ports", instancePorts(bench.netlist(cell.name), ports));
+      dv.set("seed", std::to_string(seed + static_cast<long>(k)));
       std::vector<DeckRecord> pts;
-      for (size_t c = 0; c < plan[k].size(); ++c) {
-        const Search &s = searches[plan[k][c].first];
-        Stimulus sm = stimulusOf(s, plan[k][c].second, v, high);
-        std::string edge = s.data_rises ? "rise" : "fall";
-        pts.push_back({{"k", std::to_string(c)}, {"pwl_d", sm.pwl_d}, {"pwl_en", sm.pwl_en},
-                       {"tclose", spiceNumber(sm.tclose)}, {"tend", spiceNumber(sm.tend)},
-                       {"tstop", spiceNumber(sm.tend + 20e-12)},
-                       {"vin_mid", spiceNumber((s.data_rises ? thr.input_rise : thr.input_fall) * v)},
-                       {"vout_mid", spiceNumber((s.data_rises ? thr.output_rise : thr.output_fall) * vout)},
-                       {"d_edge", edge}, {"q_edge", edge}});
+      for (const auto &c : plan[k]) {
+        const Search &s = searches[c.first];
+        DeckRecord r = lb.records(s.kind, s.data_rises, s.ramps, {c.second}).front();
+        r["k"] = std::to_string(pts.size());
+        pts.push_back(r);
       }
       dv.setList("points", pts);
       char name[64];
-      std::snprintf(name, sizeof name, "sample_%04d_round%d", k, round);
+      std::snprintf(name, sizeof name, "sample_%04zu_round%d", k, round);
       jobs.push_back({name, deck.fill(dv)});
       job_sample.push_back(k);
     }
     if (jobs.empty()) break;
     std::vector<SpiceResult> res =
         runner.run(jobs, "monte carlo timing checks, round " + std::to_string(round + 1));
-    for (size_t r = 0; r < res.size(); ++r) {
-      size_t k = static_cast<size_t>(job_sample[r]);
-      MeasureLog log = parseMeasureLog(res[r].output);
-      for (size_t c = 0; c < plan[k].size(); ++c) {
-        Search &s = searches[plan[k][c].first];
-        double x = plan[k][c].second;
-        MeasureContext ctx{res[r].deck_path, cell.name, tables[s.table].pin + " " +
-                           tables[s.table].timing_type, "candidate " + spiceNumber(x) + " s"};
-        int idx = static_cast<int>(c);
-        CheckMeasures m;
-        m.qend = requireMeasure(log, idx, "qend", ctx);
-        m.qmax = requireMeasure(log, idx, "qmax", ctx);
-        m.qmin = requireMeasure(log, idx, "qmin", ctx);
-        auto it = log.point(idx)->values.find("dq");
-        m.has_dq = it != log.point(idx)->values.end();
-        if (m.has_dq) m.dq = it->second;
-        if (round == 0 && s.kind == CheckKind::Setup && x == openOffset(s)) {
-          if (!m.has_dq)
-            throw Error("no wide-open data-to-Q delay at " + ctx.describe() +
-                        "; the latch did not pass data");
-          s.dq_open[k] = m.dq;
-          continue;
-        }
-        bool pass = judgeCheck(s.kind, s.data_rises, m, vout, s.dq_open[k], kCheckDegrade);
-        double margin = kNaN;
-        if (s.kind == CheckKind::Setup && m.has_dq && std::fabs(m.qend - (s.data_rises ? vout : 0.0)) < 0.1 * vout)
-          margin = (1.0 + kCheckDegrade) * s.dq_open[k] - m.dq;
-        if (s.kind == CheckKind::Hold)
-          margin = kCheckDegrade * vout - (s.data_rises ? m.qmax : vout - m.qmin);
-        std::string why;
-        if (!s.finders[k].record(x, pass, margin, &why))
-          throw Error("timing check not monotonic at " + ctx.describe() + ": " + why);
-      }
-    }
+    for (size_t r = 0; r < res.size(); ++r)
+      recordSample(searches, tables, plan[job_sample[r]], job_sample[r], res[r], lb, cell.name,
+                   round);
   }
   for (const Search &s : searches)
-    for (int k = 0; k < n; ++k) {
-      const CheckRootFinder &f = s.finders[static_cast<size_t>(k)];
-      if (!f.done())
+    for (size_t k = 0; k < static_cast<size_t>(n); ++k) {
+      if (!s.finders[k].done())
         throw Error("cell " + cell.name + ": a Monte Carlo timing-check search of sample " +
                     std::to_string(k) + " did not converge in " + std::to_string(kMaxRounds) +
                     " rounds; widen its first step");
-      std::vector<double> &row = tables[s.table].samples[static_cast<size_t>(k)];
+      std::vector<double> &row = tables[s.table].samples[k];
       row.resize(tables[s.table].nominal.values.size());
-      row[s.point] = f.threshold();
+      row[s.point] = s.finders[k].threshold();
     }
   return tables;
 }
