@@ -164,8 +164,9 @@ std::string markdown(const McOptions &opt, const std::vector<McArc> &benches,
   std::string md = "# Monte Carlo (mismatch, " + opt.corner + ")\n\n" +
                    std::to_string(opt.samples) + " samples, seeds " + std::to_string(opt.seed) +
                    ".." + std::to_string(opt.seed + opt.samples - 1) +
-                   ", section `tt_mm` (MC_MM_SWITCH=1), every delay arc and grid point of a "
-                   "sample in one deck.\n\n## sigma / mean over the grid, per arc\n\n"
+                   ", section `tt_mm` (MC_MM_SWITCH=1): per sample and cell one deck holds "
+                   "every delay arc and grid point of the cell under one mismatch draw (`setseed`, "
+                   "one `reset`); each cell takes its own stretch of seeds.\n\n## sigma / mean over the grid, per arc\n\n"
                    "| cell | arc | table | sigma type | median % | min % | max % | mean shift % |\n"
                    "|---|---|---|---|---:|---:|---:|---:|\n";
   for (size_t b = 0; b < benches.size(); ++b)
