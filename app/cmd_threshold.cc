@@ -11,13 +11,13 @@ namespace aproscal {
 int cmdThreshold(int argc, char **argv) {
   Args a(argc, argv, 2,
          {"chains", "stages", "seed", "json", "md", "corner", "lvf", "work", "pass-points",
-          "min-inside", "max-passes", "reltol", "trtol", "slew-ps", "t-read-ps", "deck-timeout"},
-         {},
+          "min-inside", "max-passes", "chains-per-deck", "reltol", "trtol", "slew-ps", "t-read-ps", "deck-timeout"},
+         {"delays-only", "stage-delays"},
          "aproscal threshold [--chains 16] [--stages 20] [--seed 1] [--json out/threshold.json]"
          " [--md out/threshold.md] [--corner tt_025C_1v80]"
          " [--lvf out/mc/aproscal__tt_025C_1v80_lvf.lib] [--work out/threshold/work]"
-         " [--pass-points 12] [--min-inside 8] [--max-passes 6] [--reltol 1e-3] [--trtol 7]"
-         " [--slew-ps 20] [--t-read-ps 500] [--deck-timeout 7200]");
+         " [--pass-points 10] [--min-inside 8] [--max-passes 6] [--chains-per-deck 0] [--reltol 1e-3] [--trtol 7]"
+         " [--slew-ps 20] [--t-read-ps 500] [--deck-timeout 7200] [--delays-only] [--stage-delays]");
   ThresholdOptions o;
   o.chains = a.integer("chains", o.chains);
   o.stages = a.integer("stages", o.stages);
@@ -28,11 +28,14 @@ int cmdThreshold(int argc, char **argv) {
   o.pass_points = a.integer("pass-points", o.pass_points);
   o.min_inside = a.integer("min-inside", o.min_inside);
   o.max_passes = a.integer("max-passes", o.max_passes);
+  o.chains_per_deck = a.integer("chains-per-deck", o.chains_per_deck);
   o.reltol = a.number("reltol", o.reltol);
   o.trtol = a.number("trtol", o.trtol);
   o.launch_slew = a.number("slew-ps", o.launch_slew * 1e12) * 1e-12;
   o.t_read = a.number("t-read-ps", o.t_read * 1e12) * 1e-12;
   o.deck_timeout = a.number("deck-timeout", o.deck_timeout);
+  o.delays_only = a.has("delays-only");
+  o.stage_delays = a.has("stage-delays");
   ThresholdResult r = runThreshold(o);
   if (a.has("json")) writeJsonFile(a.get("json"), r.json);
   if (a.has("md")) writeFileAtomic(a.get("md"), r.markdown);

@@ -22,6 +22,8 @@
 *     dr<i>, df<i>  chain delay c<i>_0 -> c<i>_{{stages}} (50 %), rising / falling launch
 *     br<i>, bf<i>  driver delay launch -> c<i>_0 (50 %)
 *     sr<i>, sf<i>  rise / fall slew-threshold time at mid-chain node c<i>_{{mid}}
+*     ta<i>_<k>, tb<i>_<k>  stage k's delay (50 % to 50 %) in the rising /
+*                   falling launch, when the stage delays are asked for
 *   point k + 1 (launch k): qr<i>  flop i's Q at the read instant (a measure named
 *   like a node would shadow v(node) in later measures)
 
@@ -63,6 +65,9 @@ meas tran br{{c.i}} trig v(launch) val={{vth}} rise=1 targ v(c{{c.i}}_0) val={{v
 meas tran bf{{c.i}} trig v(launch) val={{vth}} fall=1 targ v(c{{c.i}}_0) val={{vth}} fall=1
 meas tran sr{{c.i}} trig v(c{{c.i}}_{{mid}}) val={{s_lo_r}} rise=1 targ v(c{{c.i}}_{{mid}}) val={{s_hi_r}} rise=1
 meas tran sf{{c.i}} trig v(c{{c.i}}_{{mid}}) val={{s_hi_f}} fall=1 targ v(c{{c.i}}_{{mid}}) val={{s_lo_f}} fall=1
+*@end
+*@for s in stage_meas
+meas tran {{s.name}} trig v({{s.a}}) val={{vth}} {{s.in_edge}}=1 targ v({{s.y}}) val={{vth}} {{s.out_edge}}=1
 *@end
 *@for l in launches
 echo "@point {{l.point}}"

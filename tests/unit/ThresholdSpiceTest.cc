@@ -21,7 +21,8 @@ TEST(ThresholdSpice, SmallBenchBracketsBothEdges) {
   o.pass_points = 6;
   o.min_inside = 3;
   o.work_dir = kOut + "/threshold";
-  o.lvf_lib = envOr("APROSCAL_LVF", o.lvf_lib);
+  // The Monte Carlo LVF of `aproscal mc`, in the repository's out/ (tests/cases/../../).
+  o.lvf_lib = envOr("APROSCAL_LVF", std::string(APROSCAL_CASES) + "/../../" + o.lvf_lib);
   if (!fileExists(o.lvf_lib)) GTEST_SKIP() << "no LVF Liberty at " << o.lvf_lib << "; run aproscal mc";
   ThresholdResult r = runThreshold(o);
   const Json &j = r.json;
@@ -38,9 +39,11 @@ TEST(ThresholdSpice, SmallBenchBracketsBothEdges) {
     double expect = edge["mean_path_s"].number() + edge["flop_offset_mean_s"].number();
     EXPECT_NEAR(mu, expect, 2 * edge["final_step_s"].number() + 0.5 * edge["sigma_fit_s"].number());
   }
-  // Same seed in every deck: one chain's delay differs only numerically.
+  // Same seed in every deck: one chain's delay differs only numerically
+  // (measured ~1 ps at reltol 1e-3, trtol 7); another realization would move
+  // it by sqrt(2) sigma_true rms, over five times this bound.
   EXPECT_LT(j["numerics"]["max_cross_deck_delay_diff_s"].number(),
-            0.1 * j["edges"][0]["sigma_true_s"].number());
+            0.25 * j["edges"][0]["sigma_true_s"].number());
 }
 
 }  // namespace

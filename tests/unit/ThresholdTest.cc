@@ -28,7 +28,7 @@ std::vector<CountPoint> countsOf(const std::vector<double> &t, double lo, double
   for (double p = lo; p <= hi + 1e-18; p += step) {
     int n = 0;
     for (double x : t) n += x <= p;
-    pts.push_back({p, n});
+    pts.push_back({p, static_cast<double>(n)});
   }
   return pts;
 }
@@ -43,14 +43,27 @@ TEST(ThresholdCount, CountsTheLaunchedValue) {
   EXPECT_EQ(m.unresolved[0], 1);
 }
 
-TEST(ThresholdCount, SortsAndRejectsAFallingCount) {
-  std::vector<CountPoint> s = sortCounts({{3e-10, 5}, {1e-10, 0}, {2e-10, 2}, {2e-10, 2}}, 8);
+TEST(ThresholdCount, SortsAndPoolsAFallingCount) {
+  MonotoneStats st;
+  std::vector<CountPoint> s =
+      monotoneCounts({{3e-10, 5}, {1e-10, 0}, {2e-10, 2}, {2e-10, 2}}, 8, &st);
   ASSERT_EQ(s.size(), 3u);
   EXPECT_EQ(s[0].count, 0);
+  EXPECT_EQ(s[1].count, 2);
   EXPECT_EQ(s[2].count, 5);
-  EXPECT_THROW(sortCounts({{1e-10, 3}, {2e-10, 2}}, 8), Error);
-  EXPECT_THROW(sortCounts({{1e-10, 3}, {1e-10, 4}}, 8), Error);
-  EXPECT_THROW(sortCounts({{1e-10, 9}}, 8), Error);
+  EXPECT_EQ(st.falls, 0);
+  // 0, 3, 2, 8: the fall 3 -> 2 pools to 2.5, 2.5.
+  s = monotoneCounts({{1e-10, 0}, {2e-10, 3}, {3e-10, 2}, {4e-10, 8}}, 8, &st);
+  ASSERT_EQ(s.size(), 4u);
+  EXPECT_DOUBLE_EQ(s[1].count, 2.5);
+  EXPECT_DOUBLE_EQ(s[2].count, 2.5);
+  EXPECT_EQ(st.falls, 1);
+  EXPECT_DOUBLE_EQ(st.largest_fall, 1.0);
+  // Equal periods average: 3 and 4 -> 3.5.
+  s = monotoneCounts({{1e-10, 3}, {1e-10, 4}}, 8);
+  ASSERT_EQ(s.size(), 1u);
+  EXPECT_DOUBLE_EQ(s[0].count, 3.5);
+  EXPECT_THROW(monotoneCounts({{1e-10, 9}}, 8), Error);
 }
 
 TEST(ThresholdSweep, BracketsThenZooms) {
@@ -85,7 +98,7 @@ TEST(ThresholdSweep, BracketsThenZooms) {
 // sample sd (what the chi-square interval speaks of).
 TEST(ThresholdFit, MaximumLikelihoodRecoversSampleMoments) {
   std::vector<double> t = draws(64, 600e-12, 8e-12, 7);
-  std::vector<CountPoint> pts = sortCounts(countsOf(t, 560e-12, 640e-12, 1e-12), 64);
+  std::vector<CountPoint> pts = monotoneCounts(countsOf(t, 560e-12, 640e-12, 1e-12), 64);
   CdfFit f = fitCountsMl(pts, 64);
   ASSERT_TRUE(f.ok) << f.status;
   EXPECT_NEAR(f.mu, mean(t), 0.3e-12);
@@ -96,7 +109,7 @@ TEST(ThresholdFit, MaximumLikelihoodRecoversSampleMoments) {
 // A coarse sweep (step = sigma / 2) and many chains: the population sigma.
 TEST(ThresholdFit, CoarseStepLargeSample) {
   std::vector<double> t = draws(4000, 600e-12, 8e-12, 11);
-  std::vector<CountPoint> pts = sortCounts(countsOf(t, 560e-12, 640e-12, 4e-12), 4000);
+  std::vector<CountPoint> pts = monotoneCounts(countsOf(t, 560e-12, 640e-12, 4e-12), 4000);
   CdfFit f = fitCountsMl(pts, 4000);
   ASSERT_TRUE(f.ok) << f.status;
   EXPECT_NEAR(f.sigma / 8e-12, 1.0, 0.04);
@@ -110,8 +123,8 @@ TEST(ThresholdFit, CoarseStepLargeSample) {
 TEST(ThresholdFit, SetupOffsetShiftsMuNotSigma) {
   std::vector<double> t = draws(32, 600e-12, 8e-12, 3), shifted;
   for (double x : t) shifted.push_back(x + 45e-12);
-  CdfFit a = fitCountsMl(sortCounts(countsOf(t, 560e-12, 640e-12, 2e-12), 32), 32);
-  CdfFit b = fitCountsMl(sortCounts(countsOf(shifted, 605e-12, 685e-12, 2e-12), 32), 32);
+  CdfFit a = fitCountsMl(monotoneCounts(countsOf(t, 560e-12, 640e-12, 2e-12), 32), 32);
+  CdfFit b = fitCountsMl(monotoneCounts(countsOf(shifted, 605e-12, 685e-12, 2e-12), 32), 32);
   ASSERT_TRUE(a.ok && b.ok);
   EXPECT_NEAR(b.mu - a.mu, 45e-12, 1e-14);
   EXPECT_NEAR(b.sigma / a.sigma, 1.0, 1e-6);
@@ -157,6 +170,34 @@ TEST(ThresholdPrediction, PerFlopThreshold) {
   EXPECT_TRUE(std::isnan(chainThreshold({1e-10, 2e-10}, {true, false})));
 }
 
+// Independent stages: variance ratio 1, no neighbour correlation; a term
+// shared by neighbours (stage k's output slew feeding stage k + 1) shows in both.
+TEST(ThresholdStages, SpreadAndNeighbourCorrelation) {
+  const int m = 4000, n = 10;
+  std::mt19937 rng(9);
+  std::normal_distribution<double> z(0.0, 1.0);
+  std::vector<std::vector<double>> indep(m), coupled(m);
+  for (int i = 0; i < m; ++i) {
+    std::vector<double> e;
+    for (int k = 0; k <= n; ++k) e.push_back(z(rng));
+    for (int k = 0; k < n; ++k) {
+      double sd = k % 2 ? 1e-12 : 2e-12;  // odd positions (k even) 2 ps
+      indep[i].push_back(30e-12 + sd * e[k + 1]);
+      coupled[i].push_back(30e-12 + 1e-12 * (e[k + 1] + e[k]));
+    }
+  }
+  StageSpread a = stageSpread(indep);
+  EXPECT_NEAR(a.sigma_odd / 2e-12, 1.0, 0.05);
+  EXPECT_NEAR(a.sigma_even / 1e-12, 1.0, 0.05);
+  EXPECT_NEAR(a.lag1_correlation, 0.0, 0.05);
+  EXPECT_NEAR(a.variance_ratio, 1.0, 0.1);
+  StageSpread b = stageSpread(coupled);
+  EXPECT_NEAR(b.lag1_correlation, 0.5, 0.05);
+  // Var(sum) = sum of Var + 2 * (n - 1) * Cov: 2n + 2(n - 1) over 2n = 1.9.
+  EXPECT_NEAR(b.variance_ratio, 1.9, 0.15);
+  EXPECT_THROW(stageSpread({{1.0, 2.0, 3.0, 4.0}}), Error);
+}
+
 // analyzeEdge on synthetic chains: the fit, the chains' own sigma, the
 // per-flop offsets and the agreement test against a given prediction.
 TEST(ThresholdAnalysis, SyntheticEdge) {
@@ -177,7 +218,7 @@ TEST(ThresholdAnalysis, SyntheticEdge) {
       got.push_back(delay[i] + 40e-12 + setup[i] <= p);
       n += got.back();
     }
-    e.points.push_back({p, n});
+    e.points.push_back({p, static_cast<double>(n)});
     e.caught.push_back(got);
   }
   StageSigma st;

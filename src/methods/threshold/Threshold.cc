@@ -39,6 +39,17 @@ struct Launch {
   double period = 0.0;
 };
 
+// The chains of one deck: a memory bound (every mismatched transistor
+// instance carries its own model, ~0.6 MB in ngspice) splits the M chains
+// into groups; each group draws its own realization (seed + 7919 * g) and
+// runs the same launch schedule, so the count at a period sums the groups.
+struct ChainGroup {
+  int first = 0, count = 0;
+  long seed = 0;
+  std::vector<DeckRecord> drivers, stage_list, flops, chain_meas, stage_meas;
+  std::string saved;
+};
+
 // Everything fixed for a run: cells, rails, values every deck shares.
 struct Plan {
   const ThresholdOptions *opt = nullptr;
@@ -46,8 +57,8 @@ struct Plan {
   const Cell *inv = nullptr, *drv = nullptr;
   double vdd = 0.0, ramp_rise = 0.0, ramp_fall = 0.0;
   int mid = 1;
-  std::vector<DeckRecord> drivers, stage_list, flops, chain_meas, netlists;
-  std::string saved;
+  std::vector<ChainGroup> groups;
+  std::vector<DeckRecord> netlists;
 };
 
 std::vector<std::pair<std::string, std::string>> railMap(const Cell &c) {
@@ -62,32 +73,52 @@ std::string node(int chain, int k) {
 
 // Ports of the three cells. The flop is not in the lpflow set: its rails are
 // the kit's standard VGND VNB VPB VPWR, which the inverter's rails include.
+void chainRecords(const Plan &p, int i, ChainGroup &g) {
+  const ThresholdOptions &o = *p.opt;
+  std::vector<std::pair<std::string, std::string>> rails = railMap(*p.inv);
+  std::string is = std::to_string(i);
+  auto m = rails;
+  m.emplace_back("A", "launch");
+  m.emplace_back("X", node(i, 0));
+  g.drivers.push_back({{"i", is}, {"ports", instancePorts(p.bench->netlist(o.driver), m)}});
+  for (int k = 1; k <= o.stages; ++k) {
+    auto s = rails;
+    s.emplace_back("A", node(i, k - 1));
+    s.emplace_back("Y", node(i, k));
+    g.stage_list.push_back({{"name", is + "_" + std::to_string(k)},
+                            {"ports", instancePorts(p.bench->netlist(o.inverter), s)}});
+  }
+  auto f = rails;
+  f.emplace_back("CLK", "clk");
+  f.emplace_back("D", node(i, o.stages));
+  f.emplace_back("Q", "q" + is);
+  g.flops.push_back({{"i", is}, {"ports", instancePorts(p.bench->netlist(o.flop), f)}});
+  g.chain_meas.push_back({{"i", is}});
+  g.saved += " " + node(i, 0) + " " + node(i, p.mid) + " " + node(i, o.stages) + " q" + is;
+  if (!o.stage_delays) return;
+  for (int k = 1; k <= o.stages; ++k) {
+    bool in_rises = (k - 1) % 2 == 0;  // in the rising launch
+    std::string ks = is + "_" + std::to_string(k);
+    for (bool rising : {true, false}) {
+      bool in_up = in_rises == rising;
+      g.stage_meas.push_back({{"name", (rising ? "ta" : "tb") + ks}, {"a", node(i, k - 1)},
+                              {"y", node(i, k)}, {"in_edge", in_up ? "rise" : "fall"},
+                              {"out_edge", in_up ? "fall" : "rise"}});
+    }
+    if (k != p.mid && k != o.stages) g.saved += " " + node(i, k);
+  }
+}
+
 void instanceRecords(Plan &p) {
   const ThresholdOptions &o = *p.opt;
-  const CellNetlist &inv = p.bench->netlist(o.inverter);
-  const CellNetlist &drv = p.bench->netlist(o.driver);
-  const CellNetlist &flop = p.bench->netlist(o.flop);
-  std::vector<std::pair<std::string, std::string>> rails = railMap(*p.inv);
-  for (int i = 0; i < o.chains; ++i) {
-    std::string is = std::to_string(i);
-    auto m = rails;
-    m.emplace_back("A", "launch");
-    m.emplace_back("X", node(i, 0));
-    p.drivers.push_back({{"i", is}, {"ports", instancePorts(drv, m)}});
-    for (int k = 1; k <= o.stages; ++k) {
-      auto s = rails;
-      s.emplace_back("A", node(i, k - 1));
-      s.emplace_back("Y", node(i, k));
-      p.stage_list.push_back({{"name", is + "_" + std::to_string(k)},
-                              {"ports", instancePorts(inv, s)}});
-    }
-    auto f = rails;
-    f.emplace_back("CLK", "clk");
-    f.emplace_back("D", node(i, o.stages));
-    f.emplace_back("Q", "q" + is);
-    p.flops.push_back({{"i", is}, {"ports", instancePorts(flop, f)}});
-    p.chain_meas.push_back({{"i", is}});
-    p.saved += " " + node(i, 0) + " " + node(i, p.mid) + " " + node(i, o.stages) + " q" + is;
+  int per = o.chains_per_deck > 0 ? o.chains_per_deck : o.chains;
+  for (int first = 0; first < o.chains; first += per) {
+    ChainGroup g;
+    g.first = first;
+    g.count = std::min(per, o.chains - first);
+    g.seed = o.seed + 7919L * static_cast<long>(p.groups.size());
+    for (int i = first; i < first + g.count; ++i) chainRecords(p, i, g);
+    p.groups.push_back(std::move(g));
   }
   for (const std::string &c : {o.inverter, o.driver, o.flop})
     p.netlists.push_back({{"path", p.bench->netlistFile(c)}});
@@ -130,8 +161,8 @@ Timing deckTiming(const Plan &p, const std::vector<Launch> &ls, double settle) {
   return t;
 }
 
-SpiceJob deckJob(const Plan &p, const std::vector<Launch> &ls, double settle,
-                 const std::string &name) {
+SpiceJob deckJob(const Plan &p, const ChainGroup &g, const std::vector<Launch> &ls,
+                 double settle, const std::string &name) {
   const ThresholdOptions &o = *p.opt;
   const Thresholds &th = p.bench->thresholds();
   Timing t = deckTiming(p, ls, settle);
@@ -141,10 +172,10 @@ SpiceJob deckJob(const Plan &p, const std::vector<Launch> &ls, double settle,
   v.set("models", p.bench->tools().modelInclude(p.bench->corner().section + "_mm"));
   v.set("section", p.bench->corner().section + "_mm");
   v.set("reltol", o.reltol).set("trtol", o.trtol).set("tstop", t.tstop);
-  v.set("chains", std::to_string(o.chains)).set("stages", std::to_string(o.stages));
-  v.set("mid", std::to_string(p.mid)).set("seed", std::to_string(o.seed));
+  v.set("chains", std::to_string(g.count)).set("stages", std::to_string(o.stages));
+  v.set("mid", std::to_string(p.mid)).set("seed", std::to_string(g.seed));
   v.set("inv", o.inverter).set("drv", o.driver).set("flop", o.flop).set("vdd", p.vdd);
-  v.set("launch_pwl", t.launch_pwl).set("clk_pwl", t.clk_pwl).set("saved", p.saved);
+  v.set("launch_pwl", t.launch_pwl).set("clk_pwl", t.clk_pwl).set("saved", g.saved);
   v.set("vth", th.input_rise * p.vdd);
   v.set("end_on_rise", o.stages % 2 == 0 ? "rise" : "fall");
   v.set("end_on_fall", o.stages % 2 == 0 ? "fall" : "rise");
@@ -153,15 +184,17 @@ SpiceJob deckJob(const Plan &p, const std::vector<Launch> &ls, double settle,
   std::vector<DeckRecord> launches;
   for (size_t k = 0; k < ls.size(); ++k)
     launches.push_back({{"point", std::to_string(k + 1)}, {"t_read", spiceNumber(t.t_read[k])}});
-  v.setList("netlists", p.netlists).setList("drivers", p.drivers);
-  v.setList("stage_list", p.stage_list).setList("flops", p.flops);
-  v.setList("chain_meas", p.chain_meas).setList("launches", launches);
+  v.setList("netlists", p.netlists).setList("drivers", g.drivers);
+  v.setList("stage_list", g.stage_list).setList("flops", g.flops);
+  v.setList("chain_meas", g.chain_meas).setList("launches", launches);
+  v.setList("stage_meas", g.stage_meas);
   return {name, p.bench->deck("threshold_chains.sp").fill(v)};
 }
 
-ChainMeasures readChains(const MeasureLog &log, const Plan &p, const std::string &deck) {
-  ChainMeasures c;
-  for (int i = 0; i < p.opt->chains; ++i) {
+// Appends the group's chains' measures of point 0 to `c`.
+void readChains(const MeasureLog &log, const Plan &p, const ChainGroup &g,
+                const std::string &deck, ChainMeasures &c) {
+  for (int i = g.first; i < g.first + g.count; ++i) {
     MeasureContext ctx{deck, p.opt->inverter, "chain " + std::to_string(i),
                        "first rising and falling launch"};
     std::string is = std::to_string(i);
@@ -171,32 +204,48 @@ ChainMeasures readChains(const MeasureLog &log, const Plan &p, const std::string
     c.bf.push_back(requireMeasure(log, 0, "bf" + is, ctx));
     c.sr.push_back(requireMeasure(log, 0, "sr" + is, ctx));
     c.sf.push_back(requireMeasure(log, 0, "sf" + is, ctx));
+    if (!p.opt->stage_delays) continue;
+    c.stage_rise.emplace_back();
+    c.stage_fall.emplace_back();
+    for (int k = 1; k <= p.opt->stages; ++k) {
+      std::string ks = is + "_" + std::to_string(k);
+      c.stage_rise.back().push_back(requireMeasure(log, 0, "ta" + ks, ctx));
+      c.stage_fall.back().push_back(requireMeasure(log, 0, "tb" + ks, ctx));
+    }
   }
-  return c;
 }
 
-void readLaunches(const MeasureLog &log, const Plan &p, const std::string &deck,
-                  const std::vector<Launch> &ls, EdgeRun *rise, EdgeRun *fall) {
+// Appends the group's flop reads of every launch: q[launch] gets g.count values.
+void readFlops(const MeasureLog &log, const Plan &p, const ChainGroup &g, const std::string &deck,
+               const std::vector<Launch> &ls, std::vector<std::vector<double>> &q) {
   const ThresholdOptions &o = *p.opt;
+  q.resize(ls.size());
   for (size_t k = 0; k < ls.size(); ++k) {
-    std::vector<double> q;
     std::string where = "launch " + std::to_string(k) + (ls[k].rising ? " (rising" : " (falling") +
                         ", P = " + fmtPs(ls[k].period) + ")";
-    for (int i = 0; i < o.chains; ++i) {
+    for (int i = g.first; i < g.first + g.count; ++i) {
       MeasureContext ctx{deck, o.flop, "flop " + std::to_string(i), where};
-      q.push_back(requireMeasure(log, static_cast<int>(k) + 1, "qr" + std::to_string(i), ctx));
+      q[k].push_back(requireMeasure(log, static_cast<int>(k) + 1, "qr" + std::to_string(i), ctx));
     }
-    bool new_high = ls[k].rising == (o.stages % 2 == 0);
-    ArrivalCount a = countArrivals(q, p.vdd, new_high);
+  }
+}
+
+// Counts every launch of one part of a pass (all groups' reads in chain order).
+void countLaunches(const Plan &p, const std::string &decks, const std::vector<Launch> &ls,
+                   const std::vector<std::vector<double>> &q, EdgeRun *rise, EdgeRun *fall) {
+  for (size_t k = 0; k < ls.size(); ++k) {
+    bool new_high = ls[k].rising == (p.opt->stages % 2 == 0);
+    ArrivalCount a = countArrivals(q[k], p.vdd, new_high);
     if (!a.unresolved.empty())
-      throw Error("deck " + deck + ", " + where + ": flop " + std::to_string(a.unresolved[0]) +
-                  " reads " + std::to_string(q[a.unresolved[0]]) + " V, between 10 % and 90 % " +
-                  "of the supply at the read instant (metastable); rerun with another "
-                  "--seed or a longer --t-read-ps");
+      throw Error("decks " + decks + ", launch " + std::to_string(k) + " (P = " +
+                  fmtPs(ls[k].period) + "): flop " + std::to_string(a.unresolved[0]) + " reads " +
+                  std::to_string(q[k][a.unresolved[0]]) + " V, between 10 % and 90 % of the "
+                  "supply at the read instant (metastable); rerun with another --seed or a "
+                  "longer --t-read-ps");
     EdgeRun *e = ls[k].rising ? rise : fall;
-    e->points.push_back({ls[k].period, a.count});
+    e->points.push_back({ls[k].period, static_cast<double>(a.count)});
     std::vector<bool> c;
-    for (double v : q) c.push_back((v >= 0.5 * p.vdd) == new_high);
+    for (double v : q[k]) c.push_back((v >= 0.5 * p.vdd) == new_high);
     e->caught.push_back(c);
   }
 }
@@ -228,7 +277,7 @@ double settleHint(const ThresholdRun &s, int chains, double estimate) {
   bool all = true;
   double worst = 0.0;
   for (const EdgeRun *e : {&s.rise, &s.fall}) {
-    Bracket b = bracketOf(sortCounts(e->points, chains), chains);
+    Bracket b = bracketOf(monotoneCounts(e->points, chains), chains);
     all = all && b.hasHigh();
     if (b.hasHigh()) worst = std::max(worst, b.high);
   }
@@ -246,36 +295,46 @@ void absorbChains(ThresholdRun &s, const ChainMeasures &c) {
   }
 }
 
-// One pass: the launches split over decks that run in parallel.
+// One pass: the launches split into parts that run in parallel, each part
+// one deck per chain group.
 void runPass(const Plan &p, ThresholdRun &s, int pass, const std::vector<double> &pr,
              const std::vector<double> &pf, double settle) {
   const ThresholdOptions &o = *p.opt;
   NgspiceRunner runner(p.bench->workDir() + "/pass" + std::to_string(pass),
                        p.bench->tools().spiceinit());
   runner.setTimeout(o.deck_timeout);
-  size_t pairs = std::max(pr.size(), pf.size());
-  size_t n_decks = std::min(pairs, static_cast<size_t>(std::max(1, runner.workers())));
-  std::vector<std::vector<Launch>> plans(n_decks);
+  size_t pairs = std::max(pr.size(), pf.size()), n_groups = p.groups.size();
+  size_t parts = std::max<size_t>(
+      1, std::min(pairs, static_cast<size_t>(std::max(1, runner.workers())) / n_groups));
+  std::vector<std::vector<Launch>> plans(parts);
   for (size_t j = 0; j < pairs; ++j) {
-    plans[j % n_decks].push_back({true, pr[std::min(j, pr.size() - 1)]});
-    plans[j % n_decks].push_back({false, pf[std::min(j, pf.size() - 1)]});
+    plans[j % parts].push_back({true, pr[std::min(j, pr.size() - 1)]});
+    plans[j % parts].push_back({false, pf[std::min(j, pf.size() - 1)]});
   }
   std::vector<SpiceJob> jobs;
-  for (size_t d = 0; d < n_decks; ++d)
-    jobs.push_back(deckJob(p, plans[d], settle,
-                           "threshold_p" + std::to_string(pass) + "_d" + std::to_string(d)));
+  for (size_t d = 0; d < parts; ++d)
+    for (size_t g = 0; g < n_groups; ++g)
+      jobs.push_back(deckJob(p, p.groups[g], plans[d], settle,
+                             "threshold_p" + std::to_string(pass) + "_d" + std::to_string(d) +
+                                 "_g" + std::to_string(g)));
   auto t0 = std::chrono::steady_clock::now();
-  std::vector<SpiceResult> res =
-      runner.run(jobs, "threshold pass " + std::to_string(pass));
+  std::vector<SpiceResult> res = runner.run(jobs, "threshold pass " + std::to_string(pass));
   double secs = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
-  for (size_t d = 0; d < res.size(); ++d) {
-    MeasureLog log = parseMeasureLog(res[d].output);
-    absorbChains(s, readChains(log, p, res[d].deck_path));
-    readLaunches(log, p, res[d].deck_path, plans[d], &s.rise, &s.fall);
+  for (size_t d = 0; d < parts; ++d) {
+    ChainMeasures c;
+    std::vector<std::vector<double>> q;
+    for (size_t g = 0; g < n_groups; ++g) {
+      const SpiceResult &r = res[d * n_groups + g];
+      MeasureLog log = parseMeasureLog(r.output);
+      readChains(log, p, p.groups[g], r.deck_path, c);
+      readFlops(log, p, p.groups[g], r.deck_path, plans[d], q);
+    }
+    absorbChains(s, c);
+    countLaunches(p, res[d * n_groups].deck_path + " ...", plans[d], q, &s.rise, &s.fall);
   }
-  s.decks += static_cast<int>(n_decks);
+  s.decks += static_cast<int>(jobs.size());
   s.passes.push(Json::object().set("pass", pass).set("launches", static_cast<int>(2 * pairs))
-                    .set("decks", static_cast<int>(n_decks)).set("seconds", secs));
+                    .set("decks", static_cast<int>(jobs.size())).set("seconds", secs));
 }
 
 // The sweep: passes of decks until both edges have enough periods inside
@@ -286,9 +345,13 @@ ThresholdRun sweep(const Plan &p, double estimate) {
   s.rise.rising = true;
   s.fall.rising = false;
   s.passes = Json::array();
+  if (o.delays_only) {
+    runPass(p, s, 1, {2.0 * estimate}, {2.0 * estimate}, 2.0 * estimate);
+    return s;
+  }
   for (int pass = 1;; ++pass) {
-    std::vector<CountPoint> sr = sortCounts(s.rise.points, o.chains);
-    std::vector<CountPoint> sf = sortCounts(s.fall.points, o.chains);
+    std::vector<CountPoint> sr = monotoneCounts(s.rise.points, o.chains);
+    std::vector<CountPoint> sf = monotoneCounts(s.fall.points, o.chains);
     std::vector<double> pr = nextSweep(sr, o.chains, o.pass_points, o.min_inside, estimate);
     std::vector<double> pf = nextSweep(sf, o.chains, o.pass_points, o.min_inside, estimate);
     if (pr.empty() && pf.empty()) break;
@@ -300,8 +363,8 @@ ThresholdRun sweep(const Plan &p, double estimate) {
     if (pr.empty()) pr = nextSweep(sr, o.chains, o.pass_points, o.chains + 1, estimate);
     if (pf.empty()) pf = nextSweep(sf, o.chains, o.pass_points, o.chains + 1, estimate);
     runPass(p, s, pass, pr, pf, settleHint(s, o.chains, estimate));
-    Bracket br = bracketOf(sortCounts(s.rise.points, o.chains), o.chains);
-    Bracket bf = bracketOf(sortCounts(s.fall.points, o.chains), o.chains);
+    Bracket br = bracketOf(monotoneCounts(s.rise.points, o.chains), o.chains);
+    Bracket bf = bracketOf(monotoneCounts(s.fall.points, o.chains), o.chains);
     std::fprintf(stderr, "threshold pass %d: rising %d inside [%s, %s], falling %d inside [%s, %s]\n",
                  pass, br.inside, fmtPs(br.low).c_str(), fmtPs(br.high).c_str(), bf.inside,
                  fmtPs(bf.low).c_str(), fmtPs(bf.high).c_str());

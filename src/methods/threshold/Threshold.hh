@@ -26,9 +26,20 @@ struct ThresholdOptions {
   std::string driver = "sky130_fd_sc_hd__lpflow_clkbufkapwr_2";
   std::string flop = "sky130_fd_sc_hd__dfxtp_1";
   double launch_slew = 20e-12;  // library slew of the ideal launch and clock ramps
-  int pass_points = 12;         // clock periods per launch edge and pass
+  int pass_points = 10;         // clock periods per launch edge and pass
   int min_inside = 8;           // periods with 0 < count < M that end the sweep
   int max_passes = 6;
+  // Chains per deck (0: all): ngspice holds one model per mismatched
+  // transistor instance (~0.6 MB each), so large benches split into groups.
+  int chains_per_deck = 0;
+  // Only the chains' own delays (one rising and one falling launch, no
+  // sweep): the mismatch-only prediction checked at sizes the sweep cannot
+  // afford (64 x 200).
+  bool delays_only = false;
+  // Also measure every stage's own delay in the first launches (S x M
+  // measures per deck): the in-chain stage sigma and the correlation of
+  // neighbouring stages that the independent-stage prediction assumes away.
+  bool stage_delays = false;
   double reltol = 1e-3, trtol = 7.0;  // bench accuracy (README of the report)
   double t_read = 0.5e-9;     // Q read after the capture edge
   double clk_high = 0.25e-9;  // capture pulse width

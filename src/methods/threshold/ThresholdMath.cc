@@ -41,7 +41,7 @@ double massBetween(double a, double b) {
 // Interval-censored data in scaled units x = (P - center) / scale.
 struct Group {
   double lo, hi;  // -inf / +inf for the tails
-  int weight;
+  double weight;
 };
 
 std::vector<Group> groupsOf(const std::vector<CountPoint> &s, int chains, double center,
@@ -50,7 +50,7 @@ std::vector<Group> groupsOf(const std::vector<CountPoint> &s, int chains, double
   auto x = [&](double p) { return (p - center) / scale; };
   if (s.front().count > 0) g.push_back({-kInf, x(s.front().period), s.front().count});
   for (size_t j = 0; j + 1 < s.size(); ++j) {
-    int dn = s[j + 1].count - s[j].count;
+    double dn = s[j + 1].count - s[j].count;
     if (dn > 0) g.push_back({x(s[j].period), x(s[j + 1].period), dn});
   }
   if (s.back().count < chains) g.push_back({x(s.back().period), kInf, chains - s.back().count});
@@ -106,28 +106,55 @@ ArrivalCount countArrivals(const std::vector<double> &q, double vdd, bool new_hi
   return r;
 }
 
-std::vector<CountPoint> sortCounts(std::vector<CountPoint> points, int chains) {
+std::vector<CountPoint> monotoneCounts(std::vector<CountPoint> points, int chains,
+                                       MonotoneStats *stats) {
   std::stable_sort(points.begin(), points.end(),
                    [](const CountPoint &a, const CountPoint &b) { return a.period < b.period; });
-  std::vector<CountPoint> out;
+  MonotoneStats st;
+  // Blocks of (period, summed count, weight); equal periods share a block.
+  struct Block {
+    double period, sum, weight;
+  };
+  std::vector<Block> blocks;
   for (const CountPoint &p : points) {
     if (p.count < 0 || p.count > chains)
       throw Error("count " + std::to_string(p.count) + " at period " + ps(p.period) +
                   " is outside 0.." + std::to_string(chains) + "; check the flop reads");
-    if (!out.empty() && p.period == out.back().period) {
-      if (p.count != out.back().count)
-        throw Error("period " + ps(p.period) + " sampled twice gave counts " +
-                    std::to_string(out.back().count) + " and " + std::to_string(p.count) +
-                    ": the chains are not deterministic; check the flop reads for metastability");
-      continue;
+    if (!blocks.empty() && blocks.back().period == p.period) {
+      blocks.back().sum += p.count;
+      blocks.back().weight += 1;
+    } else {
+      blocks.push_back({p.period, p.count, 1.0});
     }
-    if (!out.empty() && p.count < out.back().count)
-      throw Error("the count falls from " + std::to_string(out.back().count) + " at " +
-                  ps(out.back().period) + " to " + std::to_string(p.count) + " at " +
-                  ps(p.period) + ": a longer period caught fewer launches; check the flop "
-                  "reads (metastability) and that every chain settled before the next launch");
-    out.push_back(p);
   }
+  for (size_t k = 0; k + 1 < blocks.size(); ++k) {
+    double fall = blocks[k].sum / blocks[k].weight - blocks[k + 1].sum / blocks[k + 1].weight;
+    if (fall > 0) {
+      ++st.falls;
+      st.largest_fall = std::max(st.largest_fall, fall);
+    }
+  }
+  // Pool adjacent violators; each original period keeps its pooled value.
+  std::vector<Block> pool;
+  std::vector<size_t> first;  // first block index of each pool
+  for (size_t k = 0; k < blocks.size(); ++k) {
+    pool.push_back(blocks[k]);
+    first.push_back(k);
+    while (pool.size() > 1 && pool[pool.size() - 2].sum / pool[pool.size() - 2].weight >
+                                  pool.back().sum / pool.back().weight) {
+      pool[pool.size() - 2].sum += pool.back().sum;
+      pool[pool.size() - 2].weight += pool.back().weight;
+      pool.pop_back();
+      first.pop_back();
+    }
+  }
+  std::vector<CountPoint> out;
+  for (size_t j = 0; j < pool.size(); ++j) {
+    size_t end = j + 1 < pool.size() ? first[j + 1] : blocks.size();
+    for (size_t k = first[j]; k < end; ++k)
+      out.push_back({blocks[k].period, pool[j].sum / pool[j].weight});
+  }
+  if (stats) *stats = st;
   return out;
 }
 
@@ -246,7 +273,7 @@ CdfFit fitCountsProbit(const std::vector<CountPoint> &sorted, int chains) {
   std::vector<double> z, p;
   for (const CountPoint &c : sorted)
     if (c.count > 0 && c.count < chains) {
-      z.push_back(normalQuantile(static_cast<double>(c.count) / chains));
+      z.push_back(normalQuantile(c.count / chains));
       p.push_back(c.period);
     }
   if (z.size() < 2) {
@@ -294,6 +321,56 @@ double chainThreshold(const std::vector<double> &periods, const std::vector<bool
   }
   if (std::isinf(missed) || std::isinf(got) || missed > got) return kNan;
   return 0.5 * (missed + got);
+}
+
+namespace {
+
+double sampleCov(const std::vector<double> &a, const std::vector<double> &b) {
+  double ma = 0, mb = 0, c = 0;
+  for (size_t i = 0; i < a.size(); ++i) {
+    ma += a[i];
+    mb += b[i];
+  }
+  ma /= a.size();
+  mb /= b.size();
+  for (size_t i = 0; i < a.size(); ++i) c += (a[i] - ma) * (b[i] - mb);
+  return c / (a.size() - 1);
+}
+
+}  // namespace
+
+StageSpread stageSpread(const std::vector<std::vector<double>> &d) {
+  size_t m = d.size(), n = m ? d[0].size() : 0;
+  if (m < 3 || n < 4) throw Error("stageSpread needs at least 3 chains of 4 stages");
+  std::vector<std::vector<double>> col(n, std::vector<double>(m));
+  std::vector<double> total(m, 0.0);
+  for (size_t i = 0; i < m; ++i) {
+    if (d[i].size() != n) throw Error("stageSpread: chains of unequal length");
+    for (size_t k = 0; k < n; ++k) {
+      col[k][i] = d[i][k];
+      total[i] += d[i][k];
+    }
+  }
+  StageSpread s;
+  double v_odd = 0, v_even = 0, sum_var = 0, corr = 0;
+  int n_odd = 0, n_even = 0, n_corr = 0;
+  for (size_t k = 0; k < n; ++k) {
+    double v = sampleCov(col[k], col[k]);
+    sum_var += v;
+    if (k == 0 || k + 1 == n) continue;
+    ((k + 1) % 2 ? v_odd : v_even) += v;  // position k + 1
+    ++((k + 1) % 2 ? n_odd : n_even);
+    if (k + 2 < n) {
+      corr += sampleCov(col[k], col[k + 1]) /
+              std::sqrt(v * sampleCov(col[k + 1], col[k + 1]));
+      ++n_corr;
+    }
+  }
+  s.sigma_odd = std::sqrt(v_odd / n_odd);
+  s.sigma_even = std::sqrt(v_even / n_even);
+  s.lag1_correlation = n_corr ? corr / n_corr : 0.0;
+  s.variance_ratio = sampleCov(total, total) / sum_var;
+  return s;
 }
 
 }  // namespace aproscal

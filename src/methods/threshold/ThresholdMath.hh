@@ -11,15 +11,17 @@
 // sigma in quadrature.
 #pragma once
 
+#include <limits>
 #include <string>
 #include <vector>
 
 namespace aproscal {
 
-// One sampled clock period and how many of the M flops caught the launch.
+// One sampled clock period and how many of the M flops caught the launch
+// (a whole number as counted; fractional after pooling, see monotoneCounts).
 struct CountPoint {
   double period = 0.0;  // s
-  int count = 0;
+  double count = 0.0;
 };
 
 // Flops whose output at the read instant is neither below `low_frac` nor
@@ -34,11 +36,20 @@ struct ArrivalCount {
 ArrivalCount countArrivals(const std::vector<double> &q, double vdd, bool new_high,
                            double low_frac = 0.1, double high_frac = 0.9);
 
-// Sorts by period and checks that the count never falls as the period grows
-// and that equal periods give equal counts. Throws aproscal::Error naming
-// the two offending periods and counts (a count that falls means the chains
-// are not deterministic: a metastable or mis-read flop).
-std::vector<CountPoint> sortCounts(std::vector<CountPoint> points, int chains);
+// Where the counted curve fell as the period grew.
+struct MonotoneStats {
+  int falls = 0;             // neighbouring periods whose count fell
+  double largest_fall = 0.0; // in counts
+};
+
+// Sorts by period, averages counts of equal periods and pools adjacent
+// violators (isotonic regression, the nonparametric maximum-likelihood CDF)
+// so that the count never falls as the period grows. Deterministic chains
+// give a non-decreasing count; a fall comes from the simulator's numerical
+// noise between decks (a chain's threshold moves by a fraction of a ps) and
+// is reported in `stats`. Throws aproscal::Error on a count outside 0..M.
+std::vector<CountPoint> monotoneCounts(std::vector<CountPoint> points, int chains,
+                                       MonotoneStats *stats = nullptr);
 
 // The periods that bracket the transition: the largest period with count 0
 // and the smallest with count M (NaN when absent), and how many sampled
@@ -61,11 +72,13 @@ std::vector<double> nextSweep(const std::vector<CountPoint> &sorted, int chains,
                               int min_inside, double estimate);
 
 // Fit of the count curve to M * Phi((P - mu) / sigma).
+// NaN until a fit sets them.
 struct CdfFit {
-  double mu = 0.0;        // s
-  double sigma_ml = 0.0;  // maximum-likelihood sigma (divides by M), s
-  double sigma = 0.0;     // sigma_ml * sqrt(M / (M - 1)): the sample-sd scale
-                          // the chi-square interval is stated for
+  double mu = std::numeric_limits<double>::quiet_NaN();        // s
+  double sigma_ml = std::numeric_limits<double>::quiet_NaN();  // ML sigma (divides by M), s
+  // sigma_ml * sqrt(M / (M - 1)): the sample-sd scale the chi-square
+  // interval is stated for.
+  double sigma = std::numeric_limits<double>::quiet_NaN();
   double log_likelihood = 0.0;
   int iterations = 0;
   bool ok = false;
@@ -76,7 +89,7 @@ struct CdfFit {
 // dn between two sampled periods, so dn thresholds lie in that interval
 // (below the lowest and above the highest period: the open tails). Newton
 // on (mu, log sigma) with Eigen, from the moments of interval midpoints.
-// `sorted` as from sortCounts.
+// `sorted` as from monotoneCounts.
 CdfFit fitCountsMl(const std::vector<CountPoint> &sorted, int chains);
 
 // Probit regression, the textbook alternative: P = mu + sigma * z with
@@ -109,5 +122,20 @@ double stageResolution(int stages);
 // `caught[k]` for `periods[k]`, any order. NaN when the flop never missed
 // or never caught.
 double chainThreshold(const std::vector<double> &periods, const std::vector<bool> &caught);
+
+// How the stages of M chains vary, from each stage's own delay in each
+// chain (d[chain][stage], stage 1 first, one launch edge): what the
+// independent-stage prediction assumes, measured.
+struct StageSpread {
+  // Across-chain sigma of one stage position, rms over the interior
+  // positions (2 .. S-1: not the driver-fed first, not the flop-loaded last)
+  // of odd and of even positions (they take opposite output edges).
+  double sigma_odd = 0.0, sigma_even = 0.0;
+  double lag1_correlation = 0.0;  // mean corr(d_k, d_k+1) over chains, interior k
+  // Var(sum of stage delays) / sum of Var(stage delay): 1 for independent stages.
+  double variance_ratio = 0.0;
+};
+// Needs at least 3 chains and 4 stages; throws otherwise.
+StageSpread stageSpread(const std::vector<std::vector<double>> &d);
 
 }  // namespace aproscal

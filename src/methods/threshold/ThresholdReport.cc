@@ -41,21 +41,36 @@ double sigmaAt(const TimingArc &arc, const std::string &table, double slew, doub
 
 }  // namespace
 
-StageSigma stageSigma(const Library &lvf, const std::string &inverter, const Thresholds &th,
+namespace {
+
+const TimingArc &onlyArc(const Library &lvf, const std::string &cell, const std::string &out) {
+  const Cell *c = lvf.cell(cell);
+  const Pin *y = c ? c->pin(out) : nullptr;
+  if (!y || y->timing.empty())
+    throw Error("the LVF library lacks " + cell + " with an A -> " + out + " arc; rerun "
+                "`aproscal mc` or give --lvf");
+  return y->timing.front();
+}
+
+}  // namespace
+
+StageSigma stageSigma(const Library &lvf, const ThresholdOptions &opt, const Thresholds &th,
                       const ChainMeasures &c) {
-  const Cell *cell = lvf.cell(inverter);
-  const Pin *a = cell ? cell->pin("A") : nullptr;
-  const Pin *y = cell ? cell->pin("Y") : nullptr;
-  if (!a || !y || y->timing.empty() || !a->capacitance)
-    throw Error("the LVF library lacks " + inverter + " with pin A's capacitance and an "
-                "A -> Y arc; rerun `aproscal mc` or give --lvf");
+  const TimingArc &arc = onlyArc(lvf, opt.inverter, "Y");
+  const TimingArc &drv = onlyArc(lvf, opt.driver, "X");
+  const Pin *a = lvf.cell(opt.inverter)->pin("A");
+  if (!a || !a->capacitance)
+    throw Error("the LVF library gives no capacitance for " + opt.inverter + " pin A; rerun "
+                "`aproscal mc` or give --lvf");
   StageSigma s;
   s.slew_rise = th.libraryTransition(median(c.sr), true);
   s.slew_fall = th.libraryTransition(median(c.sf), false);
   s.load = *a->capacitance;
-  const TimingArc &arc = y->timing.front();
-  s.sigma_rise = sigmaAt(arc, "ocv_sigma_cell_rise", s.slew_fall, s.load, inverter, &s.sigma_type);
-  s.sigma_fall = sigmaAt(arc, "ocv_sigma_cell_fall", s.slew_rise, s.load, inverter, &s.sigma_type);
+  s.sigma_rise = sigmaAt(arc, "ocv_sigma_cell_rise", s.slew_fall, s.load, opt.inverter, &s.sigma_type);
+  s.sigma_fall = sigmaAt(arc, "ocv_sigma_cell_fall", s.slew_rise, s.load, opt.inverter, &s.sigma_type);
+  std::string t;
+  s.driver_rise = sigmaAt(drv, "ocv_sigma_cell_rise", opt.launch_slew, s.load, opt.driver, &t);
+  s.driver_fall = sigmaAt(drv, "ocv_sigma_cell_fall", opt.launch_slew, s.load, opt.driver, &t);
   return s;
 }
 
@@ -63,7 +78,7 @@ EdgeAnalysis analyzeEdge(const EdgeRun &e, const ChainMeasures &c, const StageSi
                          int chains, int stages, double confidence) {
   EdgeAnalysis a;
   a.rising = e.rising;
-  a.sorted = sortCounts(e.points, chains);
+  a.sorted = monotoneCounts(e.points, chains, &a.monotone);
   a.ml = fitCountsMl(a.sorted, chains);
   a.probit = fitCountsProbit(a.sorted, chains);
   a.final_step = kNan;
@@ -83,19 +98,28 @@ EdgeAnalysis analyzeEdge(const EdgeRun &e, const ChainMeasures &c, const StageSi
   a.predicted = predictChainSigma(st.sigma_rise, st.sigma_fall, stages, e.rising);
   a.ci = a.ml.ok ? sigmaConfidenceInterval(a.ml.sigma, chains, confidence) : SigmaInterval{kNan, kNan};
   a.agrees = a.ml.ok && a.predicted.sigma >= a.ci.low && a.predicted.sigma <= a.ci.high;
+  double drv = e.rising ? st.driver_rise : st.driver_fall;
+  a.predicted_path = std::sqrt(a.predicted.sigma * a.predicted.sigma + drv * drv);
+  a.path_agrees = a.ml.ok && a.predicted_path >= a.ci.low && a.predicted_path <= a.ci.high;
   a.ci_true = sigmaConfidenceInterval(a.sigma_true, chains, confidence);
   a.true_agrees = a.predicted.sigma >= a.ci_true.low && a.predicted.sigma <= a.ci_true.high;
-  std::vector<double> offsets, periods;
+  std::vector<double> offsets, periods, thresholds;
   for (const CountPoint &p : e.points) periods.push_back(p.period);
   for (int i = 0; i < chains; ++i) {
     std::vector<bool> got;
     for (const std::vector<bool> &l : e.caught) got.push_back(l[static_cast<size_t>(i)]);
     double t = chainThreshold(periods, got);
-    if (!std::isnan(t)) offsets.push_back(t - path[static_cast<size_t>(i)]);
+    if (std::isnan(t)) continue;
+    thresholds.push_back(t);
+    offsets.push_back(t - path[static_cast<size_t>(i)]);
   }
+  const std::vector<std::vector<double>> &sd = e.rising ? c.stage_rise : c.stage_fall;
+  a.has_stages = sd.size() >= 3 && stages >= 4;
+  if (a.has_stages) a.stages = stageSpread(sd);
   a.offsets = static_cast<int>(offsets.size());
   a.offset_mean = offsets.empty() ? kNan : mean(offsets);
   a.offset_sigma = offsets.size() < 2 ? kNan : stddev(offsets);
+  a.sigma_thresholds = thresholds.size() < 2 ? kNan : stddev(thresholds);
   return a;
 }
 
@@ -106,6 +130,12 @@ Json fitJson(const CdfFit &f) {
                .set("sigma_ml_s", f.sigma_ml).set("iterations", f.iterations);
   if (!f.ok) j.set("status", f.status);
   return j;
+}
+
+Json stageJson(const StageSpread &s) {
+  return Json::object().set("sigma_odd_positions_s", s.sigma_odd)
+      .set("sigma_even_positions_s", s.sigma_even)
+      .set("lag1_correlation", s.lag1_correlation).set("variance_ratio", s.variance_ratio);
 }
 
 Json edgeJson(const EdgeAnalysis &a, const StageSigma &st) {
@@ -119,6 +149,8 @@ Json edgeJson(const EdgeAnalysis &a, const StageSigma &st) {
       .set("sigma_mc_s", a.predicted.sigma)
       .set("stages_on_cell_rise", a.predicted.n_rise).set("stages_on_cell_fall", a.predicted.n_fall)
       .set("sigma_stage_rise_s", st.sigma_rise).set("sigma_stage_fall_s", st.sigma_fall)
+      .set("sigma_mc_driver_s", a.rising ? st.driver_rise : st.driver_fall)
+      .set("sigma_mc_path_s", a.predicted_path).set("path_agrees", a.path_agrees)
       .set("ci_low_s", a.ci.low).set("ci_high_s", a.ci.high).set("agrees", a.agrees)
       .set("sigma_true_s", a.sigma_true).set("mean_chain_delay_s", a.mean_delay)
       .set("ci_true_low_s", a.ci_true.low).set("ci_true_high_s", a.ci_true.high)
@@ -127,14 +159,20 @@ Json edgeJson(const EdgeAnalysis &a, const StageSigma &st) {
       .set("mean_path_s", a.mean_path)
       .set("flop_offset_mean_s", a.offset_mean).set("flop_offset_sigma_s", a.offset_sigma)
       .set("flop_offsets_read", a.offsets)
-      .set("final_step_s", a.final_step).set("points", pts);
+      .set("sigma_path_plus_flop_s", std::hypot(a.sigma_path, a.offset_sigma))
+      .set("sigma_flop_thresholds_s", a.sigma_thresholds)
+      .set("count_falls", a.monotone.falls).set("largest_count_fall", a.monotone.largest_fall)
+      .set("final_step_s", a.final_step)
+      .set("stage_spread", a.has_stages ? stageJson(a.stages) : Json())
+      .set("points", pts);
 }
 
 std::string edgeRow(const EdgeAnalysis &a) {
   return std::string("| ") + (a.rising ? "rising" : "falling") + " | " + ps(a.ml.sigma) + " | " +
          ps(a.probit.sigma) + " | " + ps(a.sigma_true) + " | " + ps(a.sigma_path) + " | " +
-         ps(a.predicted.sigma) + " | [" + ps(a.ci.low) + ", " + ps(a.ci.high) + "] | " +
-         (a.agrees ? "yes" : "no") + " | [" + ps(a.ci_true.low) + ", " + ps(a.ci_true.high) +
+         ps(a.predicted.sigma) + " | " + ps(a.predicted_path) + " | [" + ps(a.ci.low) + ", " +
+         ps(a.ci.high) + "] | " + (a.agrees ? "yes" : "no") + " / " +
+         (a.path_agrees ? "yes" : "no") + " | [" + ps(a.ci_true.low) + ", " + ps(a.ci_true.high) +
          "] | " + ps(a.ml.mu) + " | " + ps(a.mean_path) + " | " + ps(a.offset_mean) + " | " +
          ps(a.offset_sigma) + " | " + ps(a.final_step) + " |\n";
 }
@@ -144,16 +182,36 @@ std::string markdown(const ThresholdOptions &o, const ThresholdRun &r, const Sta
   std::string m = "# Threshold counting, " + o.corner + ": " + std::to_string(o.chains) +
                   " chains x " + std::to_string(o.stages) + " stages, seed " +
                   std::to_string(o.seed) + "\n\n";
+  if (o.delays_only)
+    m += "Delays only: one rising and one falling launch, no sweep; the fit columns are "
+         "empty and the check is the MC prediction against the CI of the chains' own sigma.\n\n";
   m += "Sigmas in ps. Interval: " + num(100 * o.confidence, "%.0f") +
        " % chi-square on M - 1 = " + std::to_string(o.chains - 1) + " degrees of freedom.\n\n";
   m += "| launch | sigma fit (ML) | probit | sigma true (chain) | sigma path (driver+chain) | "
-       "sigma MC | CI of fit | MC in CI | CI of true | mu fit | mean path | flop offset mean | "
+       "sigma MC chain | MC chain+driver | CI of fit | MC in CI (chain / +driver) | CI of true | mu fit | mean path | flop offset mean | "
        "flop offset sigma | finest step |\n";
-  m += "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+  m += "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
   m += edgeRow(er) + edgeRow(ef);
   m += "\nPer stage (LVF " + st.sigma_type + ", at slew rise " + ps(st.slew_rise) + " ps, fall " +
        ps(st.slew_fall) + " ps, load " + num(st.load * 1e15, "%.4f") + " fF): sigma cell_rise " +
-       ps(st.sigma_rise) + " ps, cell_fall " + ps(st.sigma_fall) + " ps.\n";
+       ps(st.sigma_rise) + " ps, cell_fall " + ps(st.sigma_fall) + " ps; driver " + o.driver +
+       " cell_rise " + ps(st.driver_rise) + " ps, cell_fall " + ps(st.driver_fall) + " ps.\n";
+  for (const EdgeAnalysis *a : {&er, &ef})
+    m += std::string("Decomposition, ") + (a->rising ? "rising" : "falling") +
+         ": sqrt(sigma path^2 + flop offset sigma^2) = " +
+         ps(std::hypot(a->sigma_path, a->offset_sigma)) + " ps; sd of the per-flop thresholds " +
+         ps(a->sigma_thresholds) + " ps; the count fit " + ps(a->ml.sigma) + " ps.\n";
+  for (const EdgeAnalysis *a : {&er, &ef}) {
+    if (!a->has_stages) continue;
+    // Odd positions take cell_fall after a rising launch, cell_rise after a falling one.
+    double lvf_odd = a->rising ? st.sigma_fall : st.sigma_rise;
+    double lvf_even = a->rising ? st.sigma_rise : st.sigma_fall;
+    m += std::string("Stages in the chain, ") + (a->rising ? "rising" : "falling") +
+         " launch: sigma of one stage " + ps(a->stages.sigma_odd) + " ps at odd positions (LVF " +
+         ps(lvf_odd) + "), " + ps(a->stages.sigma_even) + " ps at even (LVF " + ps(lvf_even) +
+         "); neighbour correlation " + num(a->stages.lag1_correlation, "%.3f") +
+         "; Var(chain) / sum of stage variances " + num(a->stages.variance_ratio, "%.3f") + ".\n";
+  }
   m += "Resolution: one stage in " + std::to_string(o.stages) + " = " +
        num(100 * stageResolution(o.stages), "%.3g") + " % of the chain delay (" +
        ps(er.mean_delay / o.stages) + " ps per stage).\n";
@@ -167,7 +225,7 @@ std::string markdown(const ThresholdOptions &o, const ThresholdRun &r, const Sta
 
 ThresholdResult thresholdReport(const ThresholdOptions &opt, const Library &lvf,
                                 const Thresholds &th, const ThresholdRun &run) {
-  StageSigma st = stageSigma(lvf, opt.inverter, th, run.chains);
+  StageSigma st = stageSigma(lvf, opt, th, run.chains);
   EdgeAnalysis er = analyzeEdge(run.rise, run.chains, st, opt.chains, opt.stages, opt.confidence);
   EdgeAnalysis ef = analyzeEdge(run.fall, run.chains, st, opt.chains, opt.stages, opt.confidence);
   ThresholdResult r;
@@ -175,12 +233,21 @@ ThresholdResult thresholdReport(const ThresholdOptions &opt, const Library &lvf,
   Json edges = Json::array();
   edges.push(edgeJson(er, st));
   edges.push(edgeJson(ef, st));
+  Json per_chain = Json::array();
+  for (size_t i = 0; i < run.chains.dr.size(); ++i)
+    per_chain.push(Json::object().set("chain", static_cast<int>(i))
+                       .set("delay_rise_s", run.chains.dr[i]).set("delay_fall_s", run.chains.df[i])
+                       .set("driver_rise_s", run.chains.br[i]).set("driver_fall_s", run.chains.bf[i]));
   r.json = Json::object()
       .set("chains", opt.chains).set("stages", opt.stages).set("seed", opt.seed)
       .set("corner", opt.corner).set("edge", "rise")
+      .set("mode", opt.delays_only ? "delays_only" : "sweep")
       .set("sigma_fit_s", er.ml.sigma).set("sigma_mc_s", er.predicted.sigma)
       .set("ci_low_s", er.ci.low).set("ci_high_s", er.ci.high).set("agrees", r.agrees)
       .set("sigma_true_s", er.sigma_true).set("confidence", opt.confidence)
+      .set("sigma_mc_path_s", er.predicted_path)
+      .set("path_agrees", er.path_agrees && ef.path_agrees)
+      .set("mc_inside_ci_true", er.true_agrees && ef.true_agrees)
       .set("resolution_fraction", stageResolution(opt.stages))
       .set("stage_delay_s", er.mean_delay / opt.stages)
       .set("in_chain", Json::object().set("slew_rise_s", st.slew_rise)
@@ -191,15 +258,27 @@ ThresholdResult thresholdReport(const ThresholdOptions &opt, const Library &lvf,
       .set("numerics", Json::object().set("reltol", opt.reltol).set("trtol", opt.trtol)
                            .set("max_cross_deck_delay_diff_s", run.max_delay_diff))
       .set("prior_path_estimate_s", run.estimate).set("lvf_lib", opt.lvf_lib)
-      .set("edges", edges).set("passes", run.passes).set("decks", run.decks)
+      .set("edges", edges).set("per_chain", per_chain)
+      .set("passes", run.passes).set("decks", run.decks)
       .set("seconds", run.seconds);
   r.markdown = markdown(opt, run, st, er, ef);
-  r.summary = "threshold " + std::to_string(opt.chains) + "x" + std::to_string(opt.stages) +
-              ": rising sigma fit " + ps(er.ml.sigma) + " ps (true " + ps(er.sigma_true) +
-              "), MC " + ps(er.predicted.sigma) + " ps, CI [" + ps(er.ci.low) + ", " +
-              ps(er.ci.high) + "]; falling fit " + ps(ef.ml.sigma) + " (true " +
-              ps(ef.sigma_true) + "), MC " + ps(ef.predicted.sigma) + ", CI [" + ps(ef.ci.low) +
-              ", " + ps(ef.ci.high) + "]; agrees " + (r.agrees ? "yes" : "no") + "\n";
+  std::string size = std::to_string(opt.chains) + "x" + std::to_string(opt.stages);
+  if (opt.delays_only) {
+    r.summary = "threshold " + size + " delays only: rising sigma true " + ps(er.sigma_true) +
+                " ps CI [" + ps(er.ci_true.low) + ", " + ps(er.ci_true.high) + "], MC " +
+                ps(er.predicted.sigma) + "; falling true " + ps(ef.sigma_true) + " CI [" +
+                ps(ef.ci_true.low) + ", " + ps(ef.ci_true.high) + "], MC " +
+                ps(ef.predicted.sigma) + "; MC inside both: " +
+                (er.true_agrees && ef.true_agrees ? "yes" : "no") + "\n";
+    return r;
+  }
+  r.summary = "threshold " + size + ": rising sigma fit " + ps(er.ml.sigma) + " ps (true " +
+              ps(er.sigma_true) + "), MC " + ps(er.predicted.sigma) + " ps (+driver " +
+              ps(er.predicted_path) + "), CI [" + ps(er.ci.low) + ", " + ps(er.ci.high) +
+              "]; falling fit " + ps(ef.ml.sigma) + " (true " + ps(ef.sigma_true) + "), MC " +
+              ps(ef.predicted.sigma) + " (+driver " + ps(ef.predicted_path) + "), CI [" +
+              ps(ef.ci.low) + ", " + ps(ef.ci.high) + "]; agrees " + (r.agrees ? "yes" : "no") +
+              ", with driver " + (er.path_agrees && ef.path_agrees ? "yes" : "no") + "\n";
   return r;
 }
 

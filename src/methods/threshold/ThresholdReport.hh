@@ -26,6 +26,9 @@ struct EdgeRun {
 // chain delay, driver delay, mid-chain slew-threshold times.
 struct ChainMeasures {
   std::vector<double> dr, df, br, bf, sr, sf;
+  // Each stage's delay [chain][stage - 1] in the rising / falling launch,
+  // when asked for (ThresholdOptions::stage_delays); else empty.
+  std::vector<std::vector<double>> stage_rise, stage_fall;
 };
 
 struct ThresholdRun {
@@ -45,32 +48,42 @@ struct StageSigma {
   double load = 0.0;                        // next stage's A capacitance, F
   double sigma_rise = 0.0;  // ocv_sigma_cell_rise at (slew_fall, load): output rising
   double sigma_fall = 0.0;  // ocv_sigma_cell_fall at (slew_rise, load)
+  // The driver (non-inverting) at the launch slew into the same load:
+  // cell_rise for the rising launch, cell_fall for the falling one.
+  double driver_rise = 0.0, driver_fall = 0.0;
   std::string sigma_type;   // "early_and_late", or "rms(early, late)"
 };
 
-// Reads the inverter's sigma tables from the LVF library at the measured
-// in-chain slews (median over chains) and load. Throws naming the file's
-// cell and table when absent.
-StageSigma stageSigma(const Library &lvf, const std::string &inverter,
-                      const Thresholds &th, const ChainMeasures &c);
+// Reads the inverter's and the driver's sigma tables from the LVF library:
+// the inverter at the measured in-chain slews (median over chains) and the
+// next stage's pin capacitance, the driver at `launch_slew`. Throws naming
+// the cell and table when absent.
+StageSigma stageSigma(const Library &lvf, const ThresholdOptions &opt, const Thresholds &th,
+                      const ChainMeasures &c);
 
 struct EdgeAnalysis {
   bool rising = true;
-  std::vector<CountPoint> sorted;
+  std::vector<CountPoint> sorted;  // monotone (pooled) count curve
+  MonotoneStats monotone;          // where the counted curve fell
   CdfFit ml, probit;
   double final_step = 0.0;  // smallest spacing of the sampled periods, s
   double mean_delay = 0.0, sigma_true = 0.0;  // chains' own delays
   double mean_path = 0.0, sigma_path = 0.0;   // launch -> chain end (driver + chain)
   double sigma_driver = 0.0;
-  ChainPrediction predicted;
+  ChainPrediction predicted;   // the chain alone (mismatch-only, independent stages)
+  double predicted_path = 0.0; // with the driver's LVF sigma added in quadrature
   SigmaInterval ci;        // of sigma from the fit, M - 1 degrees of freedom
-  bool agrees = false;     // predicted inside ci
+  bool agrees = false;     // predicted (chain alone) inside ci
+  bool path_agrees = false;  // predicted_path inside ci
   SigmaInterval ci_true;   // of sigma_true
   bool true_agrees = false;
   // Per flop (read separately): threshold minus path = the flop's setup
   // offset plus the sweep's half step.
   double offset_mean = 0.0, offset_sigma = 0.0;
   int offsets = 0;
+  double sigma_thresholds = 0.0;  // sample sd of the per-flop thresholds themselves
+  bool has_stages = false;
+  StageSpread stages;  // when the stage delays were measured
 };
 
 // Pure analysis of one edge.
