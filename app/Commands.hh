@@ -16,5 +16,6 @@ int cmdExtract(int argc, char **argv);
 int cmdBeat(int argc, char **argv);
 int cmdCorners(int argc, char **argv);
 int cmdThreshold(int argc, char **argv);
+int cmdStudy(int argc, char **argv);
 
 }  // namespace aproscal

@@ -35,6 +35,8 @@ const Command kCommands[] = {
      "corners and the level shifter: list, validate, floor, lsbuf, offgrid, report"},
     {"threshold", aproscal::cmdThreshold,
      "threshold counting: M chains under mismatch, flop count vs clock period, sigma vs MC"},
+    {"study", aproscal::cmdStudy,
+     "every method's verdict, the Rosc/Inv array under mismatch, the paper's statistics"},
 };
 
 void usage() {

@@ -1,0 +1,351 @@
+#include "methods/study/RoscArray.hh"
+
+#include <algorithm>
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <sys/resource.h>
+
+#include "char/CellNetlist.hh"
+#include "char/Stimulus.hh"
+#include "methods/ring/Ring.hh"
+#include "methods/ring/RingMath.hh"
+#include "methods/ring/RingSta.hh"
+#include "report/Stats.hh"
+#include "spice/MeasureParser.hh"
+#include "util/Error.hh"
+#include "util/Files.hh"
+
+namespace aproscal {
+
+namespace {
+
+std::string node(int k) { return "x" + std::to_string(k); }
+
+std::vector<std::pair<std::string, std::string>> pgMap(const Cell &cell, const std::string &pre) {
+  std::vector<std::pair<std::string, std::string>> m;
+  for (const PgPin &pg : cell.pg_pins) m.emplace_back(pg.name, pre + Bench::railNode(pg.name));
+  return m;
+}
+
+// The gate, the stages and the chain's static levels.
+void structureValues(Bench &bench, const Cell &inv, const Cell &gate, const RingSpec &ring,
+                     DeckValues &v) {
+  auto gp = pgMap(gate, "g_");
+  gp.emplace_back(ring.gate.data_pin, node(ring.n));
+  gp.emplace_back(ring.gate.enable_pin, "en");
+  gp.emplace_back(ring.gate.output_pin, node(0));
+  v.set("gate_ports", instancePorts(bench.netlist(gate.name), gp));
+  std::vector<DeckRecord> stages;
+  for (int k = 1; k <= ring.n; ++k) {
+    auto ip = pgMap(inv, "i_");
+    ip.emplace_back(ring.inv.in, node(k - 1));
+    ip.emplace_back(ring.inv.out, node(k));
+    stages.push_back(
+        {{"k", std::to_string(k)}, {"ports", instancePorts(bench.netlist(inv.name), ip)}});
+  }
+  v.setList("stages", stages);
+  double v_out = bench.pinVoltage(inv, *inv.pin(ring.inv.out));
+  std::vector<bool> in_levels = chainInputLevels(ring);
+  std::vector<DeckRecord> nodeset;
+  for (int k = 0; k <= ring.n; ++k) {
+    bool high = k < ring.n ? in_levels[k] : !in_levels[k - 1];
+    nodeset.push_back({{"node", node(k)}, {"volts", spiceNumber(high ? v_out : 0.0)}});
+  }
+  v.setList("nodeset", nodeset);
+}
+
+// x0 sits at the gate's disabled level; the enable makes it follow x<n>,
+// which is its opposite, so its first edge is the enable's. The first
+// data-driven edge is the other direction: the one the period is timed on.
+std::string timedEdge(const RingSpec &ring) { return ring.gate.disabled_output ? "rise" : "fall"; }
+
+constexpr double kEnableTime = 0.2e-9, kEnableRamp = 10e-12;
+
+}  // namespace
+
+SpiceJob roscArrayJob(Bench &bench, const Cell &inv, const Cell &gate, const RingSpec &ring,
+                      const std::string &section, long seed, int first, int count,
+                      double t_c_guess, const std::string &name) {
+  checkStageCount(ring.n);
+  DeckValues v;
+  v.set("n", std::to_string(ring.n)).set("inv_cell", inv.name).set("gate_cell", gate.name);
+  v.set("section", section).set("models", bench.tools().modelInclude(section));
+  v.setList("netlists", {{{"path", bench.netlistFile(inv.name)}},
+                         {{"path", bench.netlistFile(gate.name)}}});
+  const Accuracy &acc = bench.accuracy();
+  v.set("chgtol", acc.chgtol).set("reltol", acc.reltol).set("trtol", acc.trtol);
+  v.set("tstep", acc.tstep).set("temp", bench.corner().temperature);
+  std::vector<DeckRecord> rails;
+  for (const RingRail &r : ringRails(bench, inv, gate))
+    rails.push_back({{"node", r.node}, {"volts", spiceNumber(r.volts)}});
+  v.setList("rails", rails);
+  double v_en = bench.pinVoltage(gate, *gate.pin(ring.gate.enable_pin));
+  double v_off = ring.gate.enable_level ? 0.0 : v_en, v_on = v_en - v_off;
+  Pwl en(v_off);
+  en.rampAt(kEnableTime, v_on, kEnableRamp);
+  v.set("en_pwl", en.text()).set("t_en", kEnableTime);
+  structureValues(bench, inv, gate, ring, v);
+  double v_out = bench.pinVoltage(inv, *inv.pin(ring.inv.out));
+  v.set("vth", bench.thresholds().output_rise * v_out);
+  v.set("edge", timedEdge(ring)).set("last", node(ring.n));
+  // The second timed edge comes 1.5 periods after the enable's edge;
+  // mismatch moves t_c by a few percent: 2 periods leave a third of one.
+  v.set("tstop", kEnableTime + kEnableRamp + 2.0 * t_c_guess);
+  std::vector<DeckRecord> structures;
+  for (int k = first; k < first + count; ++k)
+    structures.push_back({{"seed", std::to_string(seed + k)},
+                          {"chain", std::to_string(2 * (k - first))},
+                          {"osc", std::to_string(2 * (k - first) + 1)}});
+  v.setList("structures", structures);
+  return {name, bench.deck("study_rosc.sp").fill(v)};
+}
+
+std::vector<RoscRaw> readRoscArray(const Bench &bench, const Cell &inv, const Cell &gate,
+                                   const RingSpec &ring, long seed, int first, int count,
+                                   const SpiceResult &result) {
+  MeasureLog log = parseMeasureLog(result.output);
+  std::string cells = inv.name + " x " + std::to_string(ring.n) + " (gate " + gate.name + ")";
+  std::vector<RoscRaw> out;
+  for (int k = first; k < first + count; ++k) {
+    int c = 2 * (k - first), o = c + 1;
+    std::string point = "structure " + std::to_string(k) + ", setseed " + std::to_string(seed + k);
+    MeasureContext chain{result.deck_path, cells, "chain mode (enable off)", point};
+    MeasureContext osc{result.deck_path, cells, "oscillation", point};
+    RoscRaw r;
+    r.seed = seed + k;
+    r.t_c = requireMeasure(log, o, "t2", osc) - requireMeasure(log, o, "t1", osc);
+    r.gate_rise = requireMeasure(log, o, "go_r", osc) - requireMeasure(log, o, "gd_r", osc);
+    r.gate_fall = requireMeasure(log, o, "go_f", osc) - requireMeasure(log, o, "gd_f", osc);
+    if (!(r.t_c > 0.0) || !(r.gate_rise > 0.0) || !(r.gate_fall > 0.0))
+      throw Error("period or gate delay not positive at " + osc.describe() + "; read the log " +
+                  result.log_path);
+    for (const RingRail &rail : ringRails(bench, inv, gate)) {
+      // A source's current is positive into its + node: delivered power is -V I.
+      r.leak_w[rail.node] = -rail.volts * requireMeasure(log, c, "leak_" + rail.node, chain);
+      r.osc_w[rail.node] = -rail.volts * requireMeasure(log, o, "i_" + rail.node, osc);
+    }
+    out.push_back(r);
+  }
+  return out;
+}
+
+RoscSample deriveRosc(const RoscRaw &raw, int n, double t_gate_lib,
+                      const std::vector<RingRail> &rails) {
+  RoscSample s;
+  s.seed = raw.seed;
+  s.t_c = raw.t_c;
+  s.t_gate_meas = 0.5 * (raw.gate_rise + raw.gate_fall);
+  s.t_inv_2a = tInvFormula(raw.t_c, n);
+  s.t_inv_2b = tInvGateCorrected(raw.t_c, n, t_gate_lib);
+  s.t_inv_meas = tInvGateCorrected(raw.t_c, n, s.t_gate_meas);
+  s.err_2a = relErr(s.t_inv_2a, s.t_inv_meas);
+  s.err_2b = relErr(s.t_inv_2b, s.t_inv_meas);
+  for (const RingRail &r : rails) {
+    s.p_leak += raw.leak_w.at(r.node);
+    s.p_tot += raw.osc_w.at(r.node);
+    if (r.volts != 0.0) s.leak_rail_w[r.node] = raw.leak_w.at(r.node);
+  }
+  s.p_leak_inv = groupPower(raw.leak_w, rails, "inverter");
+  s.p_tot_inv = groupPower(raw.osc_w, rails, "inverter");
+  s.p_dyn = s.p_tot - s.p_leak;
+  s.p_dyn_inv = s.p_tot_inv - s.p_leak_inv;
+  return s;
+}
+
+RoscArrayStats roscArrayStats(const std::vector<RoscSample> &samples) {
+  auto col = [&](double RoscSample::*f) {
+    std::vector<double> v;
+    for (const RoscSample &s : samples) v.push_back(s.*f);
+    return v;
+  };
+  RoscArrayStats st;
+  st.t_inv_2a = spreadStats(col(&RoscSample::t_inv_2a), "t_inv (2a)");
+  st.t_inv_2b = spreadStats(col(&RoscSample::t_inv_2b), "t_inv (2b)");
+  st.t_inv_meas = spreadStats(col(&RoscSample::t_inv_meas), "t_inv (measured)");
+  st.t_gate_meas = spreadStats(col(&RoscSample::t_gate_meas), "t_gate (measured)");
+  st.p_dyn = spreadStats(col(&RoscSample::p_dyn), "P_dyn");
+  st.p_dyn_inv = spreadStats(col(&RoscSample::p_dyn_inv), "P_dyn (inverters)");
+  st.p_leak = spreadStats(col(&RoscSample::p_leak), "P_leak");
+  st.p_leak_inv = spreadStats(col(&RoscSample::p_leak_inv), "P_leak (inverters)");
+  for (const auto &rail : samples.front().leak_rail_w) {
+    std::vector<double> v;
+    for (const RoscSample &s : samples) v.push_back(s.leak_rail_w.at(rail.first));
+    if (maxOf(v) <= 0.0) continue;  // a rail the cell does not use (clkinvkapwr's VPWR)
+    st.leak_rail[rail.first] = spreadStats(v, ("P_leak of rail " + rail.first).c_str());
+  }
+  for (const RoscSample &s : samples) {
+    st.worst_err_2a = std::max(st.worst_err_2a, std::fabs(s.err_2a));
+    st.worst_err_2b = std::max(st.worst_err_2b, std::fabs(s.err_2b));
+  }
+  return st;
+}
+
+namespace {
+
+// CPU seconds of the finished child processes (ngspice) so far.
+double childCpu() {
+  struct rusage u;
+  getrusage(RUSAGE_CHILDREN, &u);
+  return u.ru_utime.tv_sec + 1e-6 * u.ru_utime.tv_usec + u.ru_stime.tv_sec +
+         1e-6 * u.ru_stime.tv_usec;
+}
+
+double since(std::chrono::steady_clock::time_point t0) {
+  return std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+}
+
+std::string mismatchSection(const RoscArrayOptions &opt, const Corner &corner) {
+  if (!opt.section.empty()) return opt.section;
+  return corner.section + "_mm";
+}
+
+// The nominal ring (the ring method's deck) and its Liberty reference at
+// the load it measured.
+RoscNominal runNominal(RingContext &ctx, const RoscArrayOptions &opt) {
+  RingSpec ring = ctx.ring(opt.stages);
+  RingTiming pin = staRingTiming(ctx.sta, ring);
+  RingWindow window;
+  std::vector<SpiceResult> res = ctx.bench->runner("decks").run(
+      {ringJob(*ctx.bench, *ctx.inv, *ctx.gate, ring, pin.period(), window,
+               "nominal_n" + std::to_string(opt.stages))},
+      "study nominal ring");
+  RingSim sim = readRingSim(*ctx.bench, *ctx.inv, *ctx.gate, ring, window, res.front());
+  InRingLoad load = inRingLoad(sim);
+  RingTiming timing = staRingTiming(ctx.sta, ring, &load);
+  std::vector<RingRail> rails = ringRails(*ctx.bench, *ctx.inv, *ctx.gate);
+  RoscNominal nom;
+  nom.t_c = sim.t_c;
+  nom.t_inv_ref = timing.tInvRef();
+  nom.t_gate_lib = timing.tGate();
+  for (const RingRail &r : rails) {
+    nom.p_leak += sim.leak_w.at(r.node);
+    nom.p_dyn += sim.osc_w.at(r.node) - sim.leak_w.at(r.node);
+  }
+  nom.p_leak_inv = groupPower(sim.leak_w, rails, "inverter");
+  nom.p_dyn_inv = groupPower(sim.osc_w, rails, "inverter") - nom.p_leak_inv;
+  return nom;
+}
+
+}  // namespace
+
+RoscArrayResult runRoscArray(const RoscArrayOptions &opt) {
+  auto t0 = std::chrono::steady_clock::now();
+  if (opt.structures < 2)
+    throw Error("--structures " + std::to_string(opt.structures) +
+                ": the array's statistics need at least two structures");
+  if (opt.per_deck < 1) throw Error("--per-deck must be at least 1");
+  makeDirs(opt.work_dir);
+  RingContext ctx(opt.inverter, opt.enable, opt.lib_path, opt.corner, opt.work_dir,
+                  ringAccuracy());
+  RoscArrayResult r;
+  r.section = mismatchSection(opt, ctx.corner);
+  r.nominal = runNominal(ctx, opt);
+  RingSpec ring = ctx.ring(opt.stages);
+  std::vector<SpiceJob> jobs;
+  std::vector<std::pair<int, int>> spans;
+  for (int first = 0; first < opt.structures; first += opt.per_deck) {
+    int count = std::min(opt.per_deck, opt.structures - first);
+    spans.emplace_back(first, count);
+    jobs.push_back(roscArrayJob(*ctx.bench, *ctx.inv, *ctx.gate, ring, r.section, opt.seed,
+                                first, count, r.nominal.t_c,
+                                "rosc_" + std::to_string(first)));
+  }
+  NgspiceRunner runner = ctx.bench->runner("decks");
+  runner.setTimeout(std::max(1800.0, 600.0 * opt.per_deck * (opt.stages / 25.0) *
+                                         (opt.stages / 25.0)));
+  double cpu0 = childCpu();
+  std::vector<SpiceResult> res = runner.run(jobs, "study rosc array");
+  r.cpu_s = childCpu() - cpu0;
+  std::vector<RingRail> rails = ringRails(*ctx.bench, *ctx.inv, *ctx.gate);
+  for (size_t j = 0; j < res.size(); ++j) {
+    for (const RoscRaw &raw : readRoscArray(*ctx.bench, *ctx.inv, *ctx.gate, ring, opt.seed,
+                                            spans[j].first, spans[j].second, res[j]))
+      r.samples.push_back(deriveRosc(raw, opt.stages, r.nominal.t_gate_lib, rails));
+  }
+  r.stats = roscArrayStats(r.samples);
+  r.wall_s = since(t0);
+  r.json = roscArrayJson(opt, r);
+  return r;
+}
+
+namespace {
+
+Json statsJson(const SpreadStats &s) {
+  return Json::object()
+      .set("count", s.count)
+      .set("mean", s.mean)
+      .set("sigma", s.sigma)
+      .set("min", s.min)
+      .set("max", s.max)
+      .set("spread", s.spread)
+      .set("ratio", s.ratio);
+}
+
+Json sampleJson(const RoscSample &s) {
+  Json rails = Json::object();
+  for (const auto &r : s.leak_rail_w) rails.set(r.first, r.second);
+  return Json::object()
+      .set("seed", s.seed)
+      .set("t_c_s", s.t_c)
+      .set("t_gate_meas_s", s.t_gate_meas)
+      .set("t_inv_2a_s", s.t_inv_2a)
+      .set("t_inv_2b_s", s.t_inv_2b)
+      .set("t_inv_meas_s", s.t_inv_meas)
+      .set("err_2a", s.err_2a)
+      .set("err_2b", s.err_2b)
+      .set("p_leak_w", s.p_leak)
+      .set("p_tot_w", s.p_tot)
+      .set("p_dyn_w", s.p_dyn)
+      .set("p_leak_inv_w", s.p_leak_inv)
+      .set("p_dyn_inv_w", s.p_dyn_inv)
+      .set("p_leak_by_rail_w", rails);
+}
+
+}  // namespace
+
+Json roscArrayJson(const RoscArrayOptions &opt, const RoscArrayResult &r) {
+  const RoscArrayStats &st = r.stats;
+  Json samples = Json::array();
+  for (const RoscSample &s : r.samples) samples.push(sampleJson(s));
+  Json stats = Json::object()
+                   .set("t_inv_2a_s", statsJson(st.t_inv_2a))
+                   .set("t_inv_2b_s", statsJson(st.t_inv_2b))
+                   .set("t_inv_meas_s", statsJson(st.t_inv_meas))
+                   .set("t_gate_meas_s", statsJson(st.t_gate_meas))
+                   .set("p_dyn_w", statsJson(st.p_dyn))
+                   .set("p_dyn_inv_w", statsJson(st.p_dyn_inv))
+                   .set("p_leak_w", statsJson(st.p_leak))
+                   .set("p_leak_inv_w", statsJson(st.p_leak_inv));
+  Json rails = Json::object();
+  for (const auto &rail : st.leak_rail) rails.set(rail.first, statsJson(rail.second));
+  stats.set("p_leak_by_rail_w", rails);
+  const RoscNominal &n = r.nominal;
+  Json nominal = Json::object()
+                     .set("t_c_s", n.t_c)
+                     .set("t_inv_ref_s", n.t_inv_ref)
+                     .set("t_gate_lib_s", n.t_gate_lib)
+                     .set("p_leak_w", n.p_leak)
+                     .set("p_dyn_w", n.p_dyn)
+                     .set("p_leak_inv_w", n.p_leak_inv)
+                     .set("p_dyn_inv_w", n.p_dyn_inv);
+  return Json::object()
+      .set("inverter", lpflowCellName(opt.inverter))
+      .set("enable", lpflowCellName(opt.enable))
+      .set("lib", opt.lib_path)
+      .set("corner", opt.corner)
+      .set("section", r.section)
+      .set("stages", opt.stages)
+      .set("structures", static_cast<int>(r.samples.size()))
+      .set("seed_first", opt.seed)
+      .set("per_deck", opt.per_deck)
+      .set("nominal", nominal)
+      .set("stats", stats)
+      .set("worst_err_2a_vs_meas", st.worst_err_2a)
+      .set("worst_err_2b_vs_meas", st.worst_err_2b)
+      .set("ngspice_cpu_s", r.cpu_s)
+      .set("wall_s", r.wall_s)
+      .set("samples", samples);
+}
+
+}  // namespace aproscal
