@@ -29,7 +29,10 @@ Timeline latchTimeline(const Thresholds &thr, double slew, double data_slew, con
                        double vin, bool active_high) {
   Timeline t;
   double on = active_high ? vin : 0.0, off = active_high ? 0.0 : vin;
-  double t_open = thr.rampTime(slew, active_high), t_close = thr.rampTime(slew, !active_high);
+  // Only the opening edges are measured; the closing edges only prepare the
+  // state, at the data edges' (fast) slew.
+  double t_open = thr.rampTime(slew, active_high),
+         t_close = thr.rampTime(data_slew, !active_high);
   double td_r = thr.rampTime(data_slew, true), td_f = thr.rampTime(data_slew, false);
   double settle_close = 2 * t_close + kDataRampSettle;
   Pwl en(on), d(0.0);

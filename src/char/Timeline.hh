@@ -29,8 +29,9 @@ Timeline combTimeline(const Thresholds &thr, double slew, const Windows &w, doub
 
 // A latch's enable arc: the latch opens with data low (Q low), closes, data
 // rises, the enable opens at t1 (Q rises), closes at t3, data falls, opens at
-// t4 (Q falls), the run ends at t5. Enable edges have `slew`, data edges
-// `data_slew`; both measured windows last w.after_rise.
+// t4 (Q falls), the run ends at t5. The measured (opening) enable edges have
+// `slew`; the data edges and the closing edges, which only prepare the
+// latch's state, `data_slew`; both measured windows last w.after_rise.
 Timeline latchTimeline(const Thresholds &thr, double slew, double data_slew, const Windows &w,
                        double vin, bool active_high);
 

@@ -248,7 +248,7 @@ SigmaCheck checkSigma(double table_sigma, int n_table, double playback_sigma,
 
 McResult runMonteCarlo(const McOptions &opt) {
   if (opt.samples < 2) throw Error("Monte Carlo needs at least 2 samples; use --samples N");
-  Library lib = readLiberty(opt.lib_path);
+  Library lib = readLiberty(opt.lib_path, {opt.cells.begin(), opt.cells.end()});
   KitPaths kit{pdkRoot()};
   Corner corner = Corner::resolve(opt.corner, kit.pdk_root);
   Bench bench(ToolPaths::locate(), corner, opt.accuracy, kit.spice(), opt.out_dir + "/work", lib);
@@ -305,6 +305,9 @@ McResult runMonteCarlo(const McOptions &opt) {
 
   // Playback by an independent Monte Carlo.
   std::vector<Target> targets = playbackTargets(benches);
+  if (targets.empty())
+    throw Error("the playback needs clkinvkapwr_1, isobufsrc_4 or inputisolatch_1 among the "
+                "Monte Carlo cells; add one to --cells");
   std::vector<SpiceJob> pjobs;
   for (size_t k = 0; k < targets.size(); k += 2)
     pjobs.push_back(mcPointJob(bench, lib, benches[targets[k].bench], targets[k].i, targets[k].j,

@@ -14,6 +14,7 @@ namespace aproscal {
 
 struct McOptions {
   std::string lib_path;        // nominal characterization (kit grid)
+  std::vector<std::string> cells;  // a sample of the library's cells; empty: all
   std::string corner = "tt_025C_1v80";
   std::string out_dir = "out/mc";
   int samples = 100;
