@@ -14,7 +14,6 @@
 #include "report/Compare.hh"
 #include "util/Error.hh"
 #include "util/Files.hh"
-#include "validate/Validate.hh"
 
 namespace aproscal {
 
@@ -23,11 +22,13 @@ namespace {
 const char *kUsage =
     "aproscal corners <list|validate|floor|lsbuf|offgrid|report> [options]\n"
     "  list                                  corners of --corner all, conventions source\n"
-    "  validate --dir D [--corners all|a,b]  validate D/<c>/aproscal__<c>.lib per corner\n"
+    "  validate --dir D [--corners all|a,b]  sta read + off-grid playback of\n"
+    "                                        D/<c>/aproscal__<c>.lib per corner\n"
     "  floor [--corner C] [--netlist F] [--from V --to V --step V] [--json F]\n"
     "  lsbuf [--out out/lsbuf] [--corner tt_025C_1v80] [--low 1.2] [--refine 2]\n"
     "  offgrid --lib F --corner C [--netlist F] [--work D] [--json F] [--md F]\n"
-    "  report --dir D --refined D2 [--corners all|a,b] --md reports/corners.md";
+    "  report --dir D --refined D2[,D3] [--corners all|a,b] --md reports/corners.md\n"
+    "                                        (per corner the last refined dir validated)";
 
 std::vector<std::string> split(const std::string &s) {
   std::vector<std::string> out;
@@ -63,29 +64,27 @@ int cornersList(int argc, char **argv) {
 }
 
 int cornersValidate(int argc, char **argv) {
-  Args a(argc, argv, 3, {"dir", "corners", "random", "seed"}, {"no-paths"}, kUsage);
+  Args a(argc, argv, 3, {"dir", "corners", "random", "seed"}, {}, kUsage);
   std::string dir = a.require("dir");
   bool all_pass = true;
   for (const std::string &c : cornerArg(a)) {
     auto t0 = std::chrono::steady_clock::now();
-    ValidateOptions opt;
-    opt.corner = c;
-    opt.lib_path = dir + "/" + c + "/aproscal__" + c + ".lib";
-    if (!fileExists(opt.lib_path))
-      throw Error(opt.lib_path + " is missing; run aproscal characterize --corner all --refine 2 "
-                  "--out " + dir + " first");
-    opt.work_dir = dir + "/" + c + "/validate";
-    opt.n_random = a.integer("random", opt.n_random);
-    opt.seed = static_cast<uint64_t>(a.number("seed", static_cast<double>(opt.seed)));
-    opt.paths = !a.has("no-paths");
-    ValidateResult r = validateLibrary(opt);
+    std::string lib = dir + "/" + c + "/aproscal__" + c + ".lib";
+    if (!fileExists(lib))
+      throw Error(lib + " is missing; run aproscal characterize --corner " + c +
+                  " --refine 2 --out " + dir + " first");
+    OffGridCheck r = offGridCheck(lib, c, "", dir + "/" + c + "/validate", a.integer("random", 8),
+                                  static_cast<uint64_t>(a.number("seed", 1)));
+    double worst = r.json["offgrid_worst_rel_err"].number();
+    bool pass = r.sta_warnings == 0 && worst <= 0.05;
     Json j = r.json;
-    j.set("corner", c).set("wall_s", since(t0));
+    j.set("pass", pass).set("wall_s", since(t0));
     writeJsonFile(dir + "/" + c + "/validate.json", j);
     writeFileAtomic(dir + "/" + c + "/validate.md", r.markdown);
-    std::printf("%-14s offgrid_worst %.4f pass %s (%.0f s)\n", c.c_str(),
-                j["offgrid_worst_rel_err"].number(), r.pass ? "true" : "false", since(t0));
-    all_pass = all_pass && r.pass;
+    std::printf("%-14s sta_warnings %d offgrid_worst %.4f (%s) pass %s (%.0f s)\n", c.c_str(),
+                r.sta_warnings, worst, r.playback.worst_where.c_str(), pass ? "true" : "false",
+                since(t0));
+    all_pass = all_pass && pass;
   }
   return all_pass ? 0 : 1;
 }
@@ -171,7 +170,8 @@ int cornersLsbuf(int argc, char **argv) {
 
 int cornersReport(int argc, char **argv) {
   Args a(argc, argv, 3, {"dir", "refined", "corners", "md"}, {}, kUsage);
-  std::string dir = a.get("dir", "out"), refined = a.get("refined", "out/corners_r2");
+  std::string dir = a.get("dir", "out");
+  std::vector<std::string> refined = split(a.get("refined", "out/corners_r2"));
   std::vector<CornerRow> rows;
   for (const std::string &c : cornerArg(a)) rows.push_back(readCornerRow(c, dir, refined));
   std::string md = cornersMarkdown(rows);

@@ -56,11 +56,12 @@ std::vector<DeckRecord> sideSources(Bench &bench, const Cell &cell, const Derive
 
 Timeline timeline(const Thresholds &thr, const DerivedArc &arc, const ArcPoint &p,
                   const ArcPointSet &set, double vin) {
+  Windows w = gridWindows(thr, p.slew, p.load / set.max_load, true);
+  w.after_rise *= set.window_scale;
+  w.after_fall *= set.window_scale;
   if (isLatchEnableArc(arc))
-    return latchTimeline(thr, p.slew, set.data_slew,
-                         gridWindows(thr, p.slew, p.load / set.max_load, true), vin,
-                         arc.timing_type == "rising_edge");
-  return combTimeline(thr, p.slew, gridWindows(thr, p.slew, p.load / set.max_load, true), vin);
+    return latchTimeline(thr, p.slew, set.data_slew, w, vin, arc.timing_type == "rising_edge");
+  return combTimeline(thr, p.slew, w, vin);
 }
 
 // Output edge after the first (rising) input edge, for a combinational arc.

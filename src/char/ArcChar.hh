@@ -38,6 +38,7 @@ struct ArcPointSet {
   double max_load = 0.0;   // the arc's grid's largest load (sets the windows)
   double data_slew = 0.0;  // a latch's data edges (the grid's smallest slew)
   std::string tag;         // deck name part
+  double window_scale = 1.0;  // multiplies both output windows (slow corners)
 };
 struct ArcPointResult {
   EdgeMeasure out_rise, out_fall;

@@ -158,7 +158,11 @@ const TimingArc &referenceTiming(const Cell &ref, const DerivedArc &a) {
 
 struct Plan {
   struct ArcItem { const Cell *cell; DerivedArc arc; std::vector<double> slews, loads;
-                   std::string tmpl; size_t first, count; };
+                   std::string tmpl; size_t first, count;
+                   ArcPointSet set;          // the grid; set.max_load sets the windows
+                   double stretch = 1.0;     // windows lengthened by this factor
+                   size_t points_per_deck = 0;
+                   std::vector<SpiceResult> results; };
   struct InputItem { const Cell *cell; std::string pin; std::vector<double> slews;
                      double load; size_t first, count; };
   struct LeakItem { const Cell *cell; size_t first, count; };
@@ -188,8 +192,11 @@ Plan planJobs(Bench &bench, const Library &ref, const CharacterizeOptions &opt) 
       if (!g) throw Error("reference arc " + a.id() + " of " + rc.name + " has no cell_rise grid");
       std::vector<double> slews = refineGrid(g->index_1, opt.refine);
       std::vector<double> loads = refineGrid(g->index_2, opt.refine);
-      std::vector<SpiceJob> jobs = arcJobs(bench, rc, a, slews, loads, opt.rows_per_deck);
-      plan.arcs.push_back({&rc, a, slews, loads, g->template_name, plan.jobs.size(), jobs.size()});
+      ArcPointSet set = gridPointSet(slews, loads);
+      size_t per_deck = static_cast<size_t>(opt.rows_per_deck) * loads.size();
+      std::vector<SpiceJob> jobs = arcPointJobs(bench, rc, a, set, per_deck);
+      plan.arcs.push_back({&rc, a, slews, loads, g->template_name, plan.jobs.size(), jobs.size(),
+                           set, 1.0, per_deck, {}});
       plan.jobs.insert(plan.jobs.end(), jobs.begin(), jobs.end());
       min_load = g->index_2.front();
     }
@@ -290,6 +297,22 @@ CornerConventions cornerConventions(const std::string &corner_name,
             fmtNumber(cc.library.headerNumber("nom_voltage")) + " V)";
   moveConventions(cc.library, c);
   return cc;
+}
+
+bool arcPointsSettled(Bench &bench, const Cell &cell, const DerivedArc &arc,
+                      const std::vector<SpiceResult> &results) {
+  double vout = bench.pinVoltage(cell, *cell.pin(arc.pin));
+  bool edge = arc.timing_type == "rising_edge" || arc.timing_type == "falling_edge";
+  bool rise1 = edge ? true : arcOutput(cell, arc, true);
+  for (const SpiceResult &r : results)
+    for (const PointMeasures &pm : parseMeasureLog(r.output).points)
+      for (int e = 1; e <= 2; ++e) {
+        auto it = pm.values.find("v" + std::to_string(e));
+        bool high = (e == 1) == rise1;
+        if (it != pm.values.end() && std::fabs(it->second - (high ? vout : 0.0)) > 0.01 * vout)
+          return false;
+      }
+  return true;
 }
 
 bool isLevelShifter(const Cell &cell) {
@@ -486,13 +509,34 @@ std::unique_ptr<Run> prepare(const CharacterizeOptions &opt) {
   return run;
 }
 
+// An arc's grid result from its own decks (ArcChar's readArcResults with
+// the item's point set, whose max_load may be stretched).
+ArcGridResult gridResult(Bench &bench, const Plan::ArcItem &a) {
+  ArcGridResult res;
+  res.cell = a.cell->name;
+  res.arc = a.arc;
+  res.slews = a.slews;
+  res.loads = a.loads;
+  bool edge = a.arc.timing_type == "rising_edge" || a.arc.timing_type == "falling_edge";
+  res.input_rises_for_out_rise =
+      edge ? a.arc.timing_type == "rising_edge" : arcOutput(*a.cell, a.arc, true);
+  for (const ArcPointResult &p : readArcPoints(bench, *a.cell, a.arc, a.set, a.results)) {
+    res.out_rise.push_back(p.out_rise);
+    res.out_fall.push_back(p.out_fall);
+  }
+  return res;
+}
+
+bool arcSettled(Bench &bench, const Plan::ArcItem &a) {
+  return arcPointsSettled(bench, *a.cell, a.arc, a.results);
+}
+
 void assembleArcs(Run &run, Json &arcs_json) {
   Bench &bench = *run.bench;
   Library &lib = run.lib;
   std::map<std::string, bool> cap_done;
   for (const Plan::ArcItem &a : run.plan.arcs) {
-    ArcGridResult r = readArcResults(bench, *a.cell, a.arc, a.slews, a.loads,
-                                     slice(run.results, a.first, a.count));
+    ArcGridResult r = gridResult(bench, a);
     Cell &c = *lib.cell(a.cell->name);
     Pin &out = *c.pin(a.arc.pin);
     size_t n1 = a.slews.size(), n2 = a.loads.size();
@@ -511,7 +555,9 @@ void assembleArcs(Run &run, Json &arcs_json) {
       setCap(in, up.input_charge, down.input_charge, bench.pinVoltage(c, in));
       cap_done[c.name + "/" + in.name] = true;
     }
-    arcs_json.push(Json::object().set("cell", c.name).set("arc", a.arc.id()));
+    Json aj = Json::object().set("cell", c.name).set("arc", a.arc.id());
+    if (a.stretch != 1.0) aj.set("window_stretch", a.stretch);
+    arcs_json.push(aj);
   }
   for (const Plan::InputItem &it : run.plan.inputs) {
     InputPinResult r = readInputResults(bench, *it.cell, it.pin, it.slews, it.load,
@@ -579,7 +625,13 @@ int constraintRuns(Run &run) {
 CharacterizeResult finish(Run &run) {
   const CharacterizeOptions &opt = run.opt;
   double sim_cpu = 0.0;
+  size_t decks = run.plan.jobs.size();
   for (const SpiceResult &r : run.results) sim_cpu += r.seconds;
+  for (const Plan::ArcItem &a : run.plan.arcs)
+    if (a.stretch != 1.0) {
+      decks += a.results.size();
+      for (const SpiceResult &r : a.results) sim_cpu += r.seconds;
+    }
   auto t_finish = std::chrono::steady_clock::now();
   Json arcs_json = Json::array();
   assembleArcs(run, arcs_json);
@@ -596,7 +648,8 @@ CharacterizeResult finish(Run &run) {
                     .set("corner", opt.corner)
                     .set("netlist", opt.netlist_kind)
                     .set("liberty", res.lib_path)
-                    .set("decks", run.plan.jobs.size())
+                    .set("decks", decks)
+                    .set("refine", opt.refine)
                     .set("wall_s", wall)
                     .set("ngspice_process_s", sim_cpu)
                     .set("timing_check_runs", check_runs)
@@ -607,6 +660,7 @@ CharacterizeResult finish(Run &run) {
     res.summary.set("post_pool_s", std::chrono::duration<double>(
                                        std::chrono::steady_clock::now() - t_finish).count());
   }
+  if (!opt.constraints) res.summary.set("timing_checks", false);
   if (!run.note.empty()) res.summary.set("conventions", run.note);
   if (!opt.supplies.empty()) {
     Json s = Json::object();
@@ -621,38 +675,87 @@ CharacterizeResult finish(Run &run) {
 
 }  // namespace
 
+namespace {
+
+constexpr int kStretchRounds = 3;  // windows x2, x4, x8 at most
+
+std::string jobName(const Run &run, const std::string &name, bool prefix) {
+  return prefix ? run.name + "__" + name : name;
+}
+
+// Runs every run's planned decks in one pool, then re-runs the arcs whose
+// output did not settle within its windows with the windows doubled (a slow
+// corner at low supply needs longer than tt), up to kStretchRounds times.
+void runDecks(std::vector<Run *> &runs, const NgspiceRunner &pool, const std::string &label,
+              bool prefix) {
+  std::vector<SpiceJob> all;
+  for (Run *run : runs)
+    for (const SpiceJob &j : run->plan.jobs)
+      all.push_back({jobName(*run, j.name, prefix), j.deck_text});
+  std::vector<SpiceResult> results = pool.run(all, label);
+  size_t at = 0;
+  for (Run *run : runs) {
+    run->results = slice(results, at, run->plan.jobs.size());
+    at += run->plan.jobs.size();
+    for (Plan::ArcItem &a : run->plan.arcs) a.results = slice(run->results, a.first, a.count);
+  }
+  for (int round = 1; round <= kStretchRounds; ++round) {
+    std::vector<std::pair<Plan::ArcItem *, Run *>> redo;
+    std::vector<SpiceJob> jobs;
+    std::vector<size_t> counts;
+    for (Run *run : runs)
+      for (Plan::ArcItem &a : run->plan.arcs) {
+        if (arcSettled(*run->bench, a)) continue;
+        a.stretch *= 2.0;
+        a.set.window_scale = a.stretch;
+        a.set.tag = "w" + std::to_string(static_cast<int>(a.stretch)) + "_g";
+        std::vector<SpiceJob> js = arcPointJobs(*run->bench, *a.cell, a.arc, a.set,
+                                                a.points_per_deck);
+        for (const SpiceJob &j : js) jobs.push_back({jobName(*run, j.name, prefix), j.deck_text});
+        counts.push_back(js.size());
+        redo.emplace_back(&a, run);
+      }
+    if (redo.empty()) return;
+    std::vector<SpiceResult> rr =
+        pool.run(jobs, label + ", windows x" + std::to_string(1 << round) + " for " +
+                           std::to_string(redo.size()) + " unsettled arcs");
+    size_t k = 0;
+    for (size_t i = 0; i < redo.size(); ++i) {
+      redo[i].first->results = slice(rr, k, counts[i]);
+      k += counts[i];
+    }
+  }
+}
+
+}  // namespace
+
 CharacterizeResult characterize(const CharacterizeOptions &opt) {
   std::unique_ptr<Run> run = prepare(opt);
-  run->results = run->bench->runner("decks").run(run->plan.jobs, "characterize " + opt.corner);
+  std::vector<Run *> runs{run.get()};
+  runDecks(runs, run->bench->runner("decks"), "characterize " + opt.corner, false);
   return finish(*run);
 }
 
 std::vector<CharacterizeResult> characterizeMany(const std::vector<CharacterizeOptions> &opts,
                                                  const std::string &pool_dir,
                                                  std::vector<std::string> *errors) {
-  std::vector<std::unique_ptr<Run>> runs;
-  std::vector<SpiceJob> all;
+  std::vector<std::unique_ptr<Run>> owned;
+  std::vector<Run *> runs;
   std::set<std::string> names;
   for (const CharacterizeOptions &o : opts) {
-    runs.push_back(prepare(o));
+    owned.push_back(prepare(o));
+    runs.push_back(owned.back().get());
     if (!names.insert(runs.back()->name).second)
       throw Error("two option sets write the same library " + runs.back()->name +
                   "; give each corner once");
-    for (const SpiceJob &j : runs.back()->plan.jobs)
-      all.push_back({runs.back()->name + "__" + j.name, j.deck_text});
   }
   NgspiceRunner pool(pool_dir, ToolPaths::locate().spiceinit());
   auto t0 = std::chrono::steady_clock::now();
-  std::vector<SpiceResult> results =
-      pool.run(all, "characterize " + std::to_string(opts.size()) + " corners");
+  runDecks(runs, pool, "characterize " + std::to_string(opts.size()) + " corners", true);
   double pool_wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
   std::vector<CharacterizeResult> out;
-  size_t at = 0;
-  for (auto &run : runs) {
-    size_t n = run->plan.jobs.size();
-    run->results = slice(results, at, n);
+  for (Run *run : runs) {
     run->pool_wall = pool_wall;
-    at += n;
     try {
       out.push_back(finish(*run));
     } catch (const Error &e) {

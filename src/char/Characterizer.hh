@@ -7,6 +7,7 @@
 #include <utility>
 #include <vector>
 
+#include "char/Arcs.hh"
 #include "char/Bench.hh"
 #include "liberty/Library.hh"
 #include "util/Json.hh"
@@ -57,6 +58,14 @@ CharacterizeResult characterize(const CharacterizeOptions &opt);
 std::vector<CharacterizeResult> characterizeMany(const std::vector<CharacterizeOptions> &opts,
                                                  const std::string &pool_dir,
                                                  std::vector<std::string> *errors = nullptr);
+
+// Whether every point of an arc's decks (arcPointJobs) ended both output
+// windows within 1 % of the rail (readArcPoints' settling criterion). A
+// point without v1/v2 counts as settled: the reader reports that failure.
+// The characterization re-runs an unsettled arc with its windows doubled
+// (ArcPointSet::window_scale), at most three times.
+bool arcPointsSettled(Bench &bench, const Cell &cell, const DerivedArc &arc,
+                      const std::vector<SpiceResult> &results);
 
 // A corner's conventions: the header (units, thresholds, voltage_map,
 // operating conditions, nom_*) and the `cells` of corner.conventions_lib.

@@ -10,6 +10,7 @@
 #include <sstream>
 
 #include "char/Bench.hh"
+#include "corners/CornerPlayback.hh"
 #include "liberty/LibertyReader.hh"
 #include "sta/Sta.hh"
 #include "util/Error.hh"
@@ -184,7 +185,7 @@ OffGridCheck offGridCheck(const std::string &lib_path_in, const std::string &cor
   v.set("liberty", lib_path);
   StaOutput sta = runSta(work, "read", DeckTemplate(bench.tools().tcl_dir,
                                                     "corners_read.tcl").fill(v));
-  r.playback = offGridPlayback(bench, lib, lib_path, work + "/offgrid", n_random, seed);
+  r.playback = cornerPlayback(bench, lib, lib_path, work + "/offgrid", n_random, seed);
   r.sta_warnings = sta.warnings + sta.errors + r.playback.sta_warnings;
   double worst = std::fabs(r.playback.worst_rel_err);
   r.json = Json::object()
@@ -214,26 +215,32 @@ Json readIf(const std::string &path) {
 }  // namespace
 
 CornerRow readCornerRow(const std::string &corner, const std::string &dir,
-                        const std::string &refined_dir) {
+                        const std::vector<std::string> &refined_dirs) {
   CornerRow row;
   row.corner = corner;
   row.kit_file = !Corner::resolve(corner, pdkRoot()).kit_lib.empty();
   Json ch = readIf(dir + "/" + corner + "/characterize.json");
   if (ch.kind() == Json::Kind::Object) {
+    row.characterized = true;
     row.char_cpu_s = ch["ngspice_process_s"].number();
     if (ch.has("post_pool_s")) row.char_wall_s = ch["post_pool_s"].number();
     if (ch.has("conventions")) row.note = ch["conventions"].str();
+    if (ch.has("timing_checks")) row.timing_checks = ch["timing_checks"].boolean();
   }
   Json cmp = readIf(dir + "/" + corner + "/compare.json");
   if (cmp.kind() == Json::Kind::Object) row.median_vs_kit = cmp["median_rel_err"].number();
-  Json rch = readIf(refined_dir + "/" + corner + "/characterize.json");
-  if (rch.kind() == Json::Kind::Object) row.refined_cpu_s = rch["ngspice_process_s"].number();
-  Json val = readIf(refined_dir + "/" + corner + "/validate.json");
-  if (val.kind() == Json::Kind::Object) {
+  for (const std::string &rd : refined_dirs) {
+    Json val = readIf(rd + "/" + corner + "/validate.json");
+    if (val.kind() != Json::Kind::Object) continue;
     row.offgrid_worst = val["offgrid_worst_rel_err"].number();
     row.offgrid_where = val["offgrid_worst_where"].str();
     row.validate_pass = val["pass"].boolean();
-    if (val.has("wall_s")) row.validate_wall_s = val["wall_s"].number();
+    row.validate_wall_s = val.has("wall_s") ? val["wall_s"].number() : -1.0;
+    Json rch = readIf(rd + "/" + corner + "/characterize.json");
+    if (rch.kind() == Json::Kind::Object) {
+      row.refined_cpu_s = rch["ngspice_process_s"].number();
+      row.refine = rch.has("refine") ? static_cast<int>(rch["refine"].number()) : 0;
+    }
   }
   return row;
 }
@@ -242,20 +249,24 @@ std::string cornersMarkdown(const std::vector<CornerRow> &rows) {
   auto pct = [](double v) { return v < 0 ? std::string("not run") : fmt(100 * v, "%.2f %%"); };
   auto sec = [](double v) { return v < 0 ? std::string("-") : fmt(v, "%.0f"); };
   std::string md =
-      "| corner | median vs kit | off-grid worst vs SPICE (refine 2) | validate | "
-      "ngspice CPU s (kit grid) | checks+assembly wall s | ngspice CPU s (refine 2) | "
-      "validate wall s |\n|---|---:|---:|---|---:|---:|---:|---:|\n";
+      "| corner | median vs kit | off-grid worst vs SPICE | refine | pass | latch checks | "
+      "ngspice CPU s (kit grid) | checks+assembly wall s | ngspice CPU s (refined) | "
+      "validate wall s |\n|---|---:|---:|---:|---|---|---:|---:|---:|---:|\n";
   for (const CornerRow &r : rows) {
-    std::string median = r.kit_file ? pct(r.median_vs_kit) : "no kit file";
+    std::string median = !r.kit_file ? "no kit file"
+                         : r.characterized ? pct(r.median_vs_kit) : "no Liberty";
+    std::string checks = !r.characterized ? "-" : (r.timing_checks ? "yes" : "no");
     md += "| " + r.corner + " | " + median + " | " + pct(r.offgrid_worst) + " | " +
-          (r.offgrid_worst < 0 ? "-" : (r.validate_pass ? "pass" : "FAIL")) + " | " +
-          sec(r.char_cpu_s) + " | " + sec(r.char_wall_s) + " | " + sec(r.refined_cpu_s) +
-          " | " + sec(r.validate_wall_s) + " |\n";
+          (r.refine > 0 ? std::to_string(r.refine) : "-") + " | " +
+          (r.offgrid_worst < 0 ? "-" : (r.validate_pass ? "yes" : "NO")) + " | " + checks +
+          " | " + sec(r.char_cpu_s) + " | " + sec(r.char_wall_s) + " | " +
+          sec(r.refined_cpu_s) + " | " + sec(r.validate_wall_s) + " |\n";
   }
   std::string notes;
   for (const CornerRow &r : rows)
     if (!r.note.empty()) notes += "- " + r.corner + ": " + r.note + "\n";
-  if (!notes.empty()) md += "\nCorners without a kit file (direct SPICE is their only reference):\n\n" + notes;
+  if (!notes.empty())
+    md += "\nCorners without a kit file (direct SPICE is their only reference):\n\n" + notes;
   return md;
 }
 

@@ -62,9 +62,10 @@ std::string extractCell(const std::string &cell, const std::string &work_dir);
 // --- Off-grid check without Yosys ----------------------------------------
 
 // OpenSTA reads the Liberty (warnings counted), then off-grid playback of
-// every delay arc against direct ngspice runs at the library's own supplies
-// (its voltage_map) and the corner's models and temperature. For a library
-// Yosys cannot map a design with (a level shifter alone).
+// every delay arc (cornerPlayback) against direct ngspice runs at the
+// library's own supplies (its voltage_map) and the corner's models and
+// temperature. The per-corner check, and the level shifter's (a library
+// Yosys cannot map a design with).
 struct OffGridCheck {
   int sta_warnings = 0;
   PlaybackResult playback;
@@ -87,14 +88,18 @@ struct CornerRow {
   double char_cpu_s = -1.0;       // ngspice process seconds, kit grid
   double char_wall_s = -1.0;      // this corner's share: its checks and assembly
   double refined_cpu_s = -1.0;
+  int refine = 0;                 // refinement of the validated library
   double validate_wall_s = -1.0;
+  bool characterized = false;     // a Liberty on the kit grid exists
+  bool timing_checks = true;      // the latch's checks are in it
   std::string note;               // conventions for a corner without a kit file
 };
 
-// Reads <dir>/<corner>/{characterize,compare}.json and
-// <refined_dir>/<corner>/{characterize,validate}.json, whichever exist.
+// Reads <dir>/<corner>/{characterize,compare}.json and, from the last of
+// `refined_dirs` that has <corner>/validate.json, that library's
+// characterize.json and validate.json.
 CornerRow readCornerRow(const std::string &corner, const std::string &dir,
-                        const std::string &refined_dir);
+                        const std::vector<std::string> &refined_dirs);
 
 // The Markdown table: one row per corner. Pure.
 std::string cornersMarkdown(const std::vector<CornerRow> &rows);

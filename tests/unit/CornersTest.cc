@@ -157,6 +157,8 @@ TEST(Corners, ReportSaysNoKitFile) {
   CornerRow kit;
   kit.corner = "tt_025C_1v80";
   kit.kit_file = true;
+  kit.characterized = true;
+  kit.refine = 2;
   kit.median_vs_kit = 0.084;
   kit.offgrid_worst = 0.031;
   kit.validate_pass = true;
@@ -164,7 +166,7 @@ TEST(Corners, ReportSaysNoKitFile) {
   hot.corner = "ss_125C_1v60";
   hot.note = "no kit file; conventions from ss_100C_1v60";
   std::string md = cornersMarkdown({kit, hot});
-  EXPECT_NE(md.find("| tt_025C_1v80 | 8.40 % | 3.10 % | pass"), std::string::npos) << md;
+  EXPECT_NE(md.find("| tt_025C_1v80 | 8.40 % | 3.10 % | 2 | yes | yes"), std::string::npos) << md;
   EXPECT_NE(md.find("| ss_125C_1v60 | no kit file | not run"), std::string::npos) << md;
   EXPECT_NE(md.find("conventions from ss_100C_1v60"), std::string::npos);
 }
