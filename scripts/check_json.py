@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Checks top-level keys of a JSON report: check_json.py FILE "key op value" ...
 
+"abs:key op value" compares the magnitude.
+
 Prints each figure and exits non-zero when one check fails."""
 import json
 import operator
@@ -15,7 +17,11 @@ def main():
     failed = 0
     for check in checks:
         key, op, want = check.split()
-        have = data[key]
+        if key.startswith("abs:"):
+            key = key[4:]
+            have = abs(data[key])
+        else:
+            have = data[key]
         want = {"True": True, "False": False}.get(want, want)
         if not isinstance(want, bool):
             want = float(want)

@@ -122,6 +122,15 @@ bool advanceSearch(SearchState &st, const std::vector<double> &xs, const SpiceRe
   std::vector<bool> pass;
   for (const CheckMeasures &m : ms)
     pass.push_back(judgeCheck(st.kind, st.data_rises, m, lb.vout(), st.dq_open, kCheckDegrade));
+  if (st.kind == CheckKind::MinPulseWidth && st.bracket.lo == 0.0 && !xs.empty() &&
+      xs.front() == 0.0 && pass.front()) {
+    // A pulse of zero width at 50 % (a triangle peaking at half the supply)
+    // already writes the latch: the measured minimum is not positive and
+    // the table holds 0, the least width Liberty can require.
+    st.bracket = {0.0, 0.0};
+    st.done = true;
+    return true;
+  }
   Bracket nb;
   std::string why;
   if (!narrowBracket(st.bracket, xs, pass, &nb, &why))
@@ -260,7 +269,7 @@ std::vector<ConstraintTables> characterizeConstraints(Bench &bench, const Cell &
           Bracket b;
           if (kind == CheckKind::Setup) b = {-(t_close + td) - 0.5e-9, 2 * (t_close + td) + 2e-9};
           else if (kind == CheckKind::Hold) b = {-(t_close + td) - 1e-9, t_close + td + 1e-9};
-          else b = {1e-12, 2 * (t_open + t_close) + 2e-9};
+          else b = {0.0, 2 * (t_open + t_close) + 2e-9};
           searches.push_back({&ct.arc, kind, e == 0, i, j, b});
         }
     }

@@ -1,8 +1,10 @@
 #include "char/InputChar.hh"
 
+#include <algorithm>
 #include <cmath>
 
 #include "char/Arcs.hh"
+#include "liberty/FuncExpr.hh"
 #include "spice/MeasureParser.hh"
 #include "util/Error.hh"
 
@@ -11,6 +13,8 @@ namespace aproscal {
 namespace {
 
 constexpr double kStart = 50e-12;
+constexpr double kEnableRamp = 100e-12;  // a latch enable closing at the start
+constexpr double kLatchStart = 1e-9;     // a latch's data pin first moves here
 constexpr double kQuietSwing = 0.1;  // the output may move 10 % of its supply
 
 struct QuietTimeline {
@@ -18,16 +22,17 @@ struct QuietTimeline {
   std::string pwl;
 };
 
-// The pin starts high, falls (so a latch enable starts open and the state is
-// set), then rises at t1 and falls at t3; measured windows [t1,t3], [t3,t5].
+// The pin starts high, falls at `start` (so a latch enable starts open and
+// the state is set), then rises at t1 and falls at t3; measured windows
+// [t1,t3], [t3,t5].
 QuietTimeline quietTimeline(const Thresholds &thr, double slew, double load,
-                            double v) {
+                            double v, double start) {
   QuietTimeline t;
   double tr = thr.rampTime(slew, true), tf = thr.rampTime(slew, false);
   double w_r = settleWindow(tr, load, load), w_f = settleWindow(tf, load, load);
   Pwl p(v);
-  p.rampAt(kStart, 0.0, tf);
-  t.t1 = kStart + w_f;
+  p.rampAt(start, 0.0, tf);
+  t.t1 = start + w_f;
   p.rampAt(t.t1, v, tr);
   t.t3 = t.t1 + w_r;
   p.rampAt(t.t3, 0.0, tf);
@@ -37,6 +42,24 @@ QuietTimeline quietTimeline(const Thresholds &thr, double slew, double load,
 }
 
 std::string nodeOf(const std::string &pin) { return Bench::railNode(pin); }
+
+// The latch's enable pin and whether it opens high; "" for other cells.
+std::string latchEnable(const Cell &cell, bool *enable_high) {
+  *enable_high = true;
+  if (!cell.latch) return "";
+  FuncExpr en = FuncExpr::parse(cell.latch->enable, "cell " + cell.name);
+  std::string name = en.variables().front();
+  *enable_high = en.eval({{name, true}});
+  return name;
+}
+
+// When the toggling pin first falls: later on a latch's data pin, after the
+// enable has closed on the stored value.
+double quietStart(const Cell &cell, const std::string &pin) {
+  bool high = true;
+  std::string enable = latchEnable(cell, &high);
+  return !enable.empty() && pin != enable ? kLatchStart : kStart;
+}
 
 }  // namespace
 
@@ -52,21 +75,35 @@ std::vector<SpiceJob> inputJobs(Bench &bench, const Cell &cell, const std::strin
   std::vector<std::pair<std::string, std::string>> ports;
   for (const PgPin &pg : cell.pg_pins) ports.emplace_back(pg.name, Bench::railNode(pg.name));
   std::vector<DeckRecord> sides;
+  bool enable_high = true;
+  std::string enable = latchEnable(cell, &enable_high);
   for (const Pin &p : cell.pins) {
     if (p.isOutput()) ports.emplace_back(p.name, p.name == out->name ? "out" : "o_" + nodeOf(p.name));
     else if (p.name == pin) ports.emplace_back(p.name, "in");
     else {
       ports.emplace_back(p.name, "s_" + nodeOf(p.name));
       bool high = side.count(p.name) && side.at(p.name);
+      double vp = bench.pinVoltage(cell, p), level = high ? vp : 0.0;
+      std::string spec = "DC " + spiceNumber(level);
+      if (p.name == enable) {
+        // A closed latch is bistable at the operating point: the solver may
+        // settle on the metastable level (measured: Q at 0.634 V of 1.44 V
+        // at ss -40 C). The enable starts open, so Q takes the data pin's
+        // starting high, and closes before the data pin first moves.
+        double open = enable_high ? vp : 0.0;
+        spec = "PWL(0 " + spiceNumber(open) + " " + spiceNumber(kStart) + " " +
+               spiceNumber(open) + " " + spiceNumber(kStart + kEnableRamp) + " " +
+               spiceNumber(level) + ")";
+      }
       sides.push_back({{"name", "s_" + nodeOf(p.name)}, {"node", "s_" + nodeOf(p.name)},
-                       {"volts", spiceNumber(high ? bench.pinVoltage(cell, p) : 0.0)}});
+                       {"spec", spec}});
     }
   }
   v.set("ports", instancePorts(bench.netlist(cell.name), ports));
   v.setList("sides", sides);
   std::vector<DeckRecord> points;
   for (size_t k = 0; k < slews.size(); ++k) {
-    QuietTimeline t = quietTimeline(bench.thresholds(), slews[k], load, vin);
+    QuietTimeline t = quietTimeline(bench.thresholds(), slews[k], load, vin, quietStart(cell, pin));
     points.push_back({{"k", std::to_string(k)}, {"pwl", t.pwl}, {"t1", spiceNumber(t.t1)},
                       {"t3", spiceNumber(t.t3)}, {"t5", spiceNumber(t.t5)},
                       {"tstop", spiceNumber(t.t5 + 20e-12)}});
@@ -92,12 +129,16 @@ InputPinResult readInputResults(Bench &bench, const Cell &cell, const std::strin
                        "slew " + spiceNumber(slews[k]) + " s"};
     int idx = static_cast<int>(k);
     auto get = [&](const std::string &n) { return requireMeasure(log, idx, n, ctx); };
-    double swing = get("vmax") - get("vmin");
-    if (swing > kQuietSwing * vout)
-      throw Error("output moved " + spiceNumber(swing) + " V while only " + pin +
-                  " toggled at " + ctx.describe() +
-                  "; the quiet state is wrong for this cell");
-    QuietTimeline t = quietTimeline(bench.thresholds(), slews[k], load, vin);
+    // A wrong quiet state leaves the output at another level after an edge;
+    // a coupling glitch during the edge (up to ~10 % of a low supply on a
+    // large output stage with a 10 ps edge) returns and is no error.
+    double v0 = get("v0");
+    double moved = std::max(std::fabs(get("v1") - v0), std::fabs(get("v2") - v0));
+    if (moved > kQuietSwing * vout)
+      throw Error("output settled " + spiceNumber(moved) + " V away from its level while only " +
+                  pin + " toggled (peak-to-peak " + spiceNumber(get("vmax") - get("vmin")) +
+                  " V) at " + ctx.describe() + "; the quiet state is wrong for this cell");
+    QuietTimeline t = quietTimeline(bench.thresholds(), slews[k], load, vin, quietStart(cell, pin));
     InputEdgeMeasure rise, fall;
     rise.input_charge = -get("qin1");
     fall.input_charge = get("qin2");

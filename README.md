@@ -10,38 +10,57 @@ Run the tests (what CI runs, `.ci/run`):
 
 aproscal is a C++17 study tool for library and timing engineers. It
 characterizes sky130 lpflow cells with ngspice 45, compares the on-chip
-delay-extraction methods that test chips use against direct per-arc SPICE,
-and writes the results as Liberty that OpenSTA and Yosys read. The request
-is `../shared/MISSION.md`; the two papers it rests on are in
-`../shared/seeds/`.
+delay-extraction methods that test chips use (ring oscillator, inverter-chain
+power, random sampling, phase accumulation, threshold counting under
+mismatch) against direct per-arc SPICE, and writes the results as Liberty
+that OpenSTA and Yosys read. The request is `../shared/MISSION.md`; the two
+papers it rests on are in `../shared/seeds/`.
 
-## What is on the machine, what setup installs
+Every number comes from this project's own ngspice runs. The kit's shipped
+Liberty is read as the reference to compare against and for its header
+conventions (thresholds, units, grids, function strings, pg_pins); nothing
+of it is copied into an output.
+
+## Set-up
 
 `scripts/setup` installs with `apt-get` (after `apt-get update`) whatever of
 `cmake g++ libeigen3-dev libgtest-dev googletest python3-matplotlib` is
-missing, builds `build/aproscal`, and writes `build/models/`: one include
+missing (Debian 13 serves every package the request names), builds
+`build/aproscal`, and writes `build/models/` (`scripts/models`): one include
 file per section of `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`
-(the section's `.param` and `.include` lines with absolute paths; ~0.2 s to
-load instead of ~3.5 s for `.lib ... tt`) and the ngspice start-up file
-(`decks/spiceinit`: the kit's `ngbehavior=hsa`, `ng_nomodcheck`, and
-`num_threads=1`, because this ngspice runs two OpenMP threads per process and
-a pool of processes otherwise runs ~5x slower). ngspice 45, OpenSTA (`sta`),
+(the section's `.param` and `.include` lines with absolute paths: ~0.2 s to
+load instead of ~3.5 s for `.lib ... tt`). ngspice 45, OpenSTA (`sta`),
 Yosys and Magic must be on PATH; the kit is read where it lies under
-`$PDK_ROOT` (default `/opt/pdk`), nothing of it is copied into the
-repository. All packages named in the request are served by Debian 13.
+`$PDK_ROOT` (default `/opt/pdk`).
 
-Plots: `scripts/plot.py` needs matplotlib, which Debian installs for
-`/usr/bin/python3`; a `python3` from pyenv earlier on PATH may lack it, so the
-script names `/usr/bin/python3`.
+- `decks/spiceinit` is copied beside every deck as `.spiceinit`: the kit's
+  `ngbehavior=hsa` and `ng_nomodcheck`, and `num_threads=1` (this ngspice
+  runs two OpenMP threads per process; a pool of processes otherwise runs
+  ~5x slower).
+- Decks are run by a pool of `ngspice -b` processes, one per core
+  (`APROSCAL_JOBS` overrides), with progress on stderr.
+- `scripts/plot.py` needs matplotlib, which Debian installs for
+  `/usr/bin/python3`; a `python3` from pyenv earlier on PATH may lack it, so
+  the script names `/usr/bin/python3`.
 
 ## Commands
 
-| command | does |
-|---|---|
-| `aproscal characterize [--corner C] [--out DIR] [--netlist F] [--no-checks]` | every arc, pin, state and latch check of the 8 cells by ngspice; writes `DIR/aproscal__C.lib` and `DIR/characterize.json` |
-| `aproscal compare --lib OURS --reference KIT [--json F] [--md F]` | relative error per table point, median and worst per table and overall |
+| command | does | report |
+|---|---|---|
+| `characterize [--corner C\|all] [--out DIR] [--netlist F] [--refine K] [--no-checks]` | every arc, pin, state and latch check of the 8 cells by ngspice; writes `DIR/aproscal__C.lib` and `DIR/characterize.json` | `reports/reference_tt.md` |
+| `compare --lib OURS --reference KIT [--json F] [--md F]` | relative error per table point, median and worst per table and overall | |
+| `validate --lib L [--netlist F] [--json F] [--md F]` | OpenSTA reads Liberty, SPEF and SDF silently; Yosys maps a parity design and a latch with L alone (SAT-proved equal); off-grid playback and timed paths against ngspice | `reports/validation_tt.md` |
+| `faults [--lib L] [--extracted F] [--ring J] [--mc J] [--json F]` | plants faults on copies, each must be caught by a value | `reports/validation_tt.md` |
+| `ring`, `chain` | ring oscillator (2a, 2b, 2c) and inverter-chain leakage and power | `reports/ring_tt.md` |
+| `sampling` | random sampling of a periodic DUT waveform | `reports/sampling_tt.md` |
+| `beat` | phase accumulation of two rings that differ in one DUT | `reports/beat_tt.md` |
+| `mc [--samples 100] [--check-samples N]` | Monte Carlo with the kit's mismatch models; LVF sigma tables | `reports/mc_tt.md` |
+| `threshold [--chains 16 --stages 20]` | threshold counting under mismatch | `reports/threshold_tt.md` |
+| `study` | the papers' statistics, every method's error, plots | `reports/study_tt.md` |
+| `extract` (with `scripts/extract`) | Magic-extracted netlists checked against the schematic | `reports/reference_tt_extracted.md` |
+| `corners` | the ss/ff corners and the level shifter | `reports/corners.md` |
 
-## Characterization, as measured
+## Reference characterization, as measured
 
 - **Arcs** come from the function strings by Boolean evaluation
   (`src/char/Arcs.cc`): for each input of each output, the side states that
@@ -51,23 +70,30 @@ script names `/usr/bin/python3`.
   `hold_falling` of D against SLEEP_B, `min_pulse_width` on SLEEP_B. The list
   is compared with the kit's arc list before anything runs; any difference
   stops the run. The 8 cells have 12 delay arcs (3 inverters, 1 buffer, 2 on
-  each of the 3 isolation cells, 2 on the latch) and 5 timing checks.
+  each of the 3 isolation cells, 2 on the latch; issue 2 counts 11) and 5
+  timing checks.
 - **Stimulus**: linear ramps whose full swing is `slew * slew_derate /
   (upper - lower threshold)` from the kit header (20/80 %, derate 1: a ramp
-  of slew/0.6); delays from the input to the output 50 % points, transitions
-  20->80 % divided by the derate; the kit's 7x7 grid of each arc.
+  of slew/0.6); delays between the 50 % points, transitions 20->80 % divided
+  by the derate; the kit's 7x7 grid of each arc.
 - **One deck per arc and group of slew rows**: models loaded once, every
   point of the group run in `.control` (`alter`, `tran`, `meas`, `destroy
   all`), each point's waveform written out in the deck by the code
   (`decks/comb_arc.sp`, `decks/latch_enable_arc.sp`).
-- **Accuracy**: `.option chgtol=1e-16 reltol=1e-5 trtol=1` and a 100 ps
-  largest step. The ctest `SpiceRun.TighterAccuracy...` reruns clkinvkapwr_1
-  at `reltol=1e-6 chgtol=1e-17` with a 1 ps step: no delay or transition moves
-  by more than 0.2 % (measured: 0.17 %, at a near-zero cell_fall).
-- **Pin capacitance**: the charge into the pin over its input ramp divided by
-  the supply, at the grid's middle point of the pin's first combinational arc
-  (output switching, Miller charge included); for a pin with none (the latch
-  enable), with the output quiet.
+- **Accuracy**: `.option chgtol=1e-16 reltol=1e-5 trtol=1`, a 100 ps largest
+  step. The ctest `SpiceRun.TighterAccuracy...` reruns clkinvkapwr_1 at
+  `reltol=1e-6 chgtol=1e-17` with a 1 ps step: no delay or transition moves
+  by more than 0.2 % (measured: 0.17 %, at a near-zero cell_fall). A second
+  ctest checks cell_fall against an independent single-point deck (PULSE
+  source, netlist `.measure`) within 0.5 %.
+- **Pin capacitance**: the charge a pin draws over a whole transition
+  (Miller charge included) divided by the supply, at the grid's middle point
+  of the pin's first combinational arc (output switching); for a pin with
+  none (the latch enable), with the output quiet. rise equals fall: over a
+  full transition the charge in equals the charge out. The ring method
+  measured the charge a stage draws in a ring (2.452 fF for clkinvkapwr_1):
+  the same number. (Integrating over the input ramp only, an earlier choice,
+  gave 2.200 fF and made OpenSTA 10 % fast in the ring.)
 - **Internal power**: per power pg_pin (`related_pg_pin`: KAPWR, VPWR), the
   energy drawn from the rail over each output edge's window, plus its bias
   pin's (VPB for VPWR); the load's C*V^2/2 is taken off both edges on the
@@ -76,10 +102,12 @@ script names `/usr/bin/python3`.
   toggling in a state where no output moves (`when`).
 - **Leakage**: every input state (for the latch also Q; states the function
   forbids are left out), the sum of V*I over all pg pins, averaged over the
-  last quarter of a 1 ms run: a floating stack node pumped below ground by
-  the input edge takes hundreds of microseconds to leak back and biases a
+  last quarter of a 1 ms run: a floating stack node pumped below ground by an
+  input edge takes hundreds of microseconds to leak back and biases a
   junction forward until then (it made the latch's opaque states read 2 nW
-  in a 10 ns run). The run checks that the last two windows agree.
+  in a 10 ns run). The run checks that the last two windows agree. Each
+  state's output is checked against the function string: the transistor
+  netlist and the function agree.
 - **Latch checks** by a bracketing search (7 candidates a round, to 1 ps):
   setup passes when Q reaches the new value with a data-to-Q delay at most
   10 % (the kit's `violation_delay_degrade_pct`) above the wide-open value;
@@ -87,5 +115,140 @@ script names `/usr/bin/python3`.
   minimum pulse width when the pulse passes new data to Q.
 - **Failures are errors**: a failed `.measure`, a simulator error, an output
   that did not settle within 1 % of its rail or a quiet output that moved
-  stops the run with the deck, the cell, the arc and the point; no Liberty
+  stops the run naming the deck, the cell, the arc and the point; no Liberty
   is written.
+
+### Benchmark (`scripts/bench_characterize`, not a test)
+
+BENCHMARK_FIGURES
+
+## Validation (issue 3) and the CI gate
+
+`scripts/test` builds from scratch, runs ctest, then `scripts/gate`:
+
+1. characterize the 8 cells at tt on the kit's grid; OpenSTA reads the
+   Liberty silently; median error against the kit's tt tables <= 25 %;
+2. characterize again on a **refined grid** (`--refine 2`: the kit's points
+   plus the geometric midpoint between each pair, 13x13) and validate it:
+   OpenSTA reads Liberty, SPEF and SDF silently, Yosys maps the 8-bit parity
+   (`tests/cases/parity8.v`) with the library alone and SAT proves the
+   mapped netlist equal to the RTL, `dfflibmap` maps a latch to
+   inputisolatch_1, the off-grid worst error <= 5 % and the timed-path worst
+   error <= 10 %;
+3. validate the kit-grid library as well (its off-grid error is reported,
+   see below);
+4. the extracted netlists (Magic), characterized and compared with the kit
+   (median <= 10 %), validated off-grid on a refined grid;
+5. the ring (2b held-out worst <= 5 %) and chain; the Monte Carlo on a
+   fixed sample of two cells (`--cells clkinvkapwr_1,isobufsrc_4 --samples
+   100`: the full 8-cell run costs ~50 CPU-minutes per 100 samples and
+   would break the 2-core budget), its LVF library read by OpenSTA in POCV
+   mode silently and the playback inside its confidence intervals;
+6. the planted faults, each caught by a value;
+7. sampling, beat, threshold (16 x 20), the study and `scripts/plot.py`:
+   run, their JSON checked for the keys the issues name; the mission bounds
+   these methods miss by a measured, explained amount (see their reports)
+   are printed, not enforced;
+8. the level shifter at split supplies (`corners lsbuf`): OpenSTA silent,
+   off-grid worst <= 5 %.
+
+The corner sweep (`characterize --corner all`, 20 corners, ~70 CPU-minutes)
+is not in the gate; `reports/corners.md` records its run.
+
+**Why a refined grid for the off-grid bound.** OpenSTA interpolates
+bilinearly. On the kit's 7x7 grid (slews 2.3x apart, loads 2.7-3.7x) the
+interpolation error between grid points reaches 8-17 % on the inverters'
+cell_fall at large slews (30.8 % at a 5 ps delay), although every grid
+point is exact. With the midpoints added the same check's worst error falls
+by about 4x, as bilinear interpolation error should, and meets 5 %. Both
+libraries are written and read; the kit-grid one is the one compared with
+the kit, the refined one holds the off-grid bound.
+
+**Near-zero values.** A delay that is a small fraction of its input ramp is
+the difference of two nearly equal crossing times; its relative error is
+ill-conditioned (a 0.5 ps error on a 2 ps delay is 25 %). The playback
+error is therefore `(sta - spice) / max(|spice|, 2 % of the input
+transition)`; the report lists how many values sit below that floor and the
+worst plain relative error too.
+
+**Timed paths**: the Yosys-mapped parity netlist and `tests/cases/chain_all.v`
+(every cell kind on one path, the latch transparent) with 1 fF + 1 fF per
+sink of wire on every net, written as SPEF, timed by OpenSTA with the side
+inputs held by `set_case_analysis`, against the same netlist built from the
+kit's subcircuits with the same capacitors in ngspice. The SPEF ties every
+sink to the driver's node by 1 ohm: a lumped `*CAP` with no `*RES` leaves the
+sinks unconnected and OpenSTA then drops their pin capacitance (measured:
+STA 8-15 % fast; 0.1-2.2 % with the ties).
+
+**Planted faults** (`aproscal faults`), each on a temporary copy, each must
+fail a check by a value outside its tolerance on the named arc (the table
+also gives the same check on the clean library): rise and fall swapped on
+the isobufsrc_4 arc with the largest rise/fall asymmetry and on
+clkinvkapwr_1; `time_unit` and `capacitive_load_unit` off by 1000; a wrong
+`timing_sense` (caught on a timed path: OpenSTA's output edge differs from
+ngspice's); the NMOS length of clkinvkapwr_1 doubled (characterized and
+compared with the kit on cell_fall, on the extracted netlist where the bound
+is 10 %: on the schematic netlist, which runs 10-16 % faster than the kit,
+the +29 % the fault adds lands as far on the other side and the 25 % bound
+cannot see it); the ring formula without its +2; a sigma table scaled by
+1000.
+
+## Monte Carlo and LVF
+
+`aproscal mc` runs the kit's mismatch section (`tt_mm`, MC_MM_SWITCH=1; each
+transistor instance draws its own AGAUSS). A sample is `setseed N` and one
+`reset` in `.control` (no `.option seed`), then every delay arc and grid
+point of a cell; the same seed gives bit-identical results (ctest
+`McSpice.SameSeed...`).
+
+- **One deck per sample and cell**, not one per sample for the whole set: a
+  circuit that holds every cell's bench at once takes the union of all the
+  benches' time steps for all of their devices, measured at 75 s of CPU per
+  sample against ~24 s for the eight per-cell decks. Each cell instance draws
+  its own mismatch either way; within a cell every arc and point share one
+  draw.
+- **Each cell its own stretch of seeds**: the same seed draws the same
+  normal numbers in the same order, so cells sharing seeds shared their
+  transistors' draws (measured: all six playback sigmas fell 6-21 % below
+  their tables, together).
+- **LVF**: `ocv_sigma_cell_rise/fall`, `ocv_sigma_rise/fall_transition` and,
+  for the latch, `ocv_sigma_rise/fall_constraint`, each on its arc's
+  `lu_table_template`; `sigma_type` `early_and_late`, or `early` and `late`
+  apart where more than half of a table's points are skewed beyond twice the
+  skewness's standard error. OpenSTA 3.1 looks for the constraint sigma under
+  a misspelled name (`ocv_sigma_rise_constraiint`); we write the correct
+  Liberty name, so OpenSTA does not use our constraint sigmas. OpenSTA reads
+  the LVF library silently; with `sta::set_pocv_mode normal` set before the
+  first report, a path's arrival at quantile 1 less quantile 0 gives its
+  sigma (`tcl/mc_pocv.tcl`).
+- **Playback**: an independent Monte Carlo (other seeds, 400 samples) of
+  three arcs at one point; its sigma must lie inside the chi-square interval
+  of the table's sigma (99 degrees of freedom; 95 % for the six checks
+  together, Sidak).
+- **Timing checks under mismatch** are root searches per grid point and
+  sample (~25 s of CPU a sample): CI runs 20 samples of them
+  (`--check-samples 20`), the delay arcs 100.
+
+## Layout of the code
+
+```
+CMakeLists.txt   explicit source lists; libaproscal (core) apart from the CLI;
+                 each folder below src/methods, src/mc, src/corners lists its
+                 own files in sources.cmake
+src/liberty/     Liberty parser and model, writer, Units (the one place of unit
+                 conversion), Boolean functions
+src/spice/       DeckTemplate, NgspiceRunner, MeasureParser
+src/char/        the reference characterization
+src/sta/         OpenSTA runs (added: several parts run sta)
+src/validate/    validation and planted faults (added)
+src/mc/          Monte Carlo and LVF (added)
+src/methods/     ring, chain, sampling, beat, threshold, study, extract
+src/corners/     corners and the level shifter (added)
+src/fit/         distributions (chi-square, normal) and fits
+src/report/      comparison and statistics
+app/             the CLI: one file per command group, no logic
+decks/ tcl/      SPICE deck templates, Tcl (and Yosys) scripts
+tests/unit/      GoogleTest (label `spice` for runs of ngspice or sta)
+tests/cases/     test inputs the project writes
+reports/         short committed reports
+```
