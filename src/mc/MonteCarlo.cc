@@ -260,7 +260,9 @@ McResult runMonteCarlo(const McOptions &opt) {
       runSamples(bench, lib, benches, corner.section + "_mm", opt.seed, opt.samples, "sample");
   McStats st = statistics(nominal, samples);
 
-  Library lvf = lib;
+  // The LVF library holds every cell of the nominal one, so a design of all
+  // of them links; with --cells only the sampled cells carry sigma tables.
+  Library lvf = opt.cells.empty() ? lib : readLiberty(opt.lib_path);
   lvf.name = lib.name + "_lvf";
   std::vector<std::array<bool, 4>> split(benches.size());
   for (size_t b = 0; b < benches.size(); ++b)
@@ -355,6 +357,7 @@ McResult runMonteCarlo(const McOptions &opt) {
                .set("pocv_path_sigma_rise_s", pocv_rise)
                .set("pocv_path_sigma_fall_s", pocv_fall)
                .set("lvf_library", r.lvf_path)
+               .set("sigma_cells", static_cast<double>(lib.cells.size()))
                .set("samples", opt.samples)
                .set("check_samples", check_samples)
                .set("reltol", opt.accuracy.reltol)
@@ -380,7 +383,10 @@ McResult runMonteCarlo(const McOptions &opt) {
                "\nOpenSTA (POCV mode) reads the LVF library silently and times the chain_all "
                "path in -> u8/D with a sigma of " + fmt(pocv_rise * 1e12, "%.3f") +
                " ps (input rising) and " + fmt(pocv_fall * 1e12, "%.3f") +
-               " ps (falling): arrival at quantile 1 less arrival at quantile 0.\n";
+               " ps (falling): arrival at quantile 1 less arrival at quantile 0" +
+               (opt.cells.empty() ? std::string(".\n")
+                                  : std::string("; only the --cells sample carries sigma "
+                                                "tables, the other cells add none.\n"));
   return r;
 }
 

@@ -140,7 +140,8 @@ BENCHMARK_FIGURES
 4. the extracted netlists (Magic), characterized and compared with the kit
    (median <= 10 %), validated off-grid on a refined grid;
 5. the ring (2b held-out worst <= 5 %) and chain; the Monte Carlo on a
-   fixed sample of two cells (`--cells clkinvkapwr_1,isobufsrc_4 --samples
+   fixed sample of two cells, the threshold bench's stage and driver (`--cells
+   clkinvkapwr_1,clkbufkapwr_2 --samples
    100`: the full 8-cell run costs ~50 CPU-minutes per 100 samples and
    would break the 2-core budget), its LVF library read by OpenSTA in POCV
    mode silently and the playback inside its confidence intervals;
