@@ -10,7 +10,6 @@
 #include <sstream>
 
 #include "char/Bench.hh"
-#include "corners/CornerPlayback.hh"
 #include "liberty/LibertyReader.hh"
 #include "sta/Sta.hh"
 #include "util/Error.hh"
@@ -185,7 +184,7 @@ OffGridCheck offGridCheck(const std::string &lib_path_in, const std::string &cor
   v.set("liberty", lib_path);
   StaOutput sta = runSta(work, "read", DeckTemplate(bench.tools().tcl_dir,
                                                     "corners_read.tcl").fill(v));
-  r.playback = cornerPlayback(bench, lib, lib_path, work + "/offgrid", n_random, seed);
+  r.playback = offGridPlayback(bench, lib, lib_path, work + "/offgrid", n_random, seed);
   r.sta_warnings = sta.warnings + sta.errors + r.playback.sta_warnings;
   double worst = std::fabs(r.playback.worst_rel_err);
   r.json = Json::object()

@@ -62,7 +62,7 @@ std::string extractCell(const std::string &cell, const std::string &work_dir);
 // --- Off-grid check without Yosys ----------------------------------------
 
 // OpenSTA reads the Liberty (warnings counted), then off-grid playback of
-// every delay arc (cornerPlayback) against direct ngspice runs at the
+// every delay arc (offGridPlayback) against direct ngspice runs at the
 // library's own supplies (its voltage_map) and the corner's models and
 // temperature. The per-corner check, and the level shifter's (a library
 // Yosys cannot map a design with).

@@ -6,6 +6,7 @@
 #include <random>
 
 #include "char/Arcs.hh"
+#include "char/Characterizer.hh"
 #include "spice/DeckTemplate.hh"
 #include "sta/Sta.hh"
 #include "util/Error.hh"
@@ -15,21 +16,76 @@ namespace aproscal {
 
 namespace {
 
+constexpr size_t kPointsPerDeck = 16;
+constexpr int kStretchRounds = 3;
+
 std::string fmt(double v, const char *f) {
   char b[64];
   std::snprintf(b, sizeof b, f, v);
   return b;
 }
 
-struct ArcJob {
+struct ArcRun {
   const Cell *cell;
   DerivedArc arc;
   ArcPointSet set;
-  size_t first_job = 0, n_jobs = 0;
   int first_sta_point = 0;
+  std::vector<SpiceResult> results;
 };
 
-std::string instanceName(size_t i) { return "u" + std::to_string(i); }
+const Table &delayGrid(const Cell &cell, const DerivedArc &a, const std::string &lib_path) {
+  for (const TimingArc &ta : cell.pin(a.pin)->timing)
+    if (ta.id(a.pin) == a.id() && ta.table("cell_rise")) return *ta.table("cell_rise");
+  throw Error(lib_path + ": cell " + cell.name + " has no tables for arc " + a.id() +
+              "; characterize it first");
+}
+
+// Runs every arc's decks in one pool, then re-runs unsettled arcs with
+// doubled windows.
+void runArcs(Bench &bench, std::vector<ArcRun> &arcs) {
+  NgspiceRunner pool = bench.runner("playback");
+  for (int round = 0; round <= kStretchRounds; ++round) {
+    std::vector<SpiceJob> jobs;
+    std::vector<std::pair<size_t, size_t>> spans;  // arc index, job count
+    for (size_t i = 0; i < arcs.size(); ++i) {
+      ArcRun &a = arcs[i];
+      if (round > 0) {
+        if (arcPointsSettled(bench, *a.cell, a.arc, a.results)) continue;
+        a.set.window_scale *= 2.0;
+        a.set.tag = "w" + std::to_string(static_cast<int>(a.set.window_scale)) + "_off";
+      }
+      std::vector<SpiceJob> js = arcPointJobs(bench, *a.cell, a.arc, a.set, kPointsPerDeck);
+      spans.emplace_back(i, js.size());
+      jobs.insert(jobs.end(), js.begin(), js.end());
+    }
+    if (jobs.empty()) return;
+    std::string label = round == 0 ? "off-grid playback"
+                                   : "off-grid playback, windows x" + std::to_string(1 << round);
+    std::vector<SpiceResult> rs = pool.run(jobs, label);
+    size_t k = 0;
+    for (const auto &s : spans) {
+      arcs[s.first].results.assign(rs.begin() + static_cast<long>(k),
+                                   rs.begin() + static_cast<long>(k + s.second));
+      k += s.second;
+    }
+  }
+}
+
+void score(PlaybackResult &res, PlaybackRow row) {
+  row.rel_err = (row.sta - row.spice) / row.spice;
+  double floor = kNearZeroFraction * row.slew;
+  row.near_zero = std::fabs(row.spice) < floor;
+  row.scored_err = (row.sta - row.spice) / std::max(std::fabs(row.spice), floor);
+  res.near_zero += row.near_zero;
+  res.worst_raw_rel_err = std::max(res.worst_raw_rel_err, std::fabs(row.rel_err));
+  if (std::fabs(row.scored_err) > std::fabs(res.worst_rel_err)) {
+    res.worst_rel_err = row.scored_err;
+    res.worst_where = row.cell + " " + row.arc + " " + row.table + " at slew " +
+                      fmt(row.slew * 1e9, "%.4g") + " ns, load " + fmt(row.load * 1e12, "%.4g") +
+                      " pF";
+  }
+  res.rows.push_back(row);
+}
 
 }  // namespace
 
@@ -53,33 +109,23 @@ std::vector<ArcPoint> offGridPoints(const std::vector<double> &slews,
 PlaybackResult offGridPlayback(Bench &bench, const Library &lib, const std::string &lib_path_in,
                                const std::string &work_dir_in, int n_random, uint64_t seed) {
   std::string lib_path = absolutePath(lib_path_in), work_dir = absolutePath(work_dir_in);
-  std::vector<ArcJob> arcs;
-  std::vector<SpiceJob> jobs;
+  std::vector<ArcRun> arcs;
   std::vector<VerilogInstance> instances;
   std::vector<DeckRecord> sta_points;
   for (size_t ci = 0; ci < lib.cells.size(); ++ci) {
     const Cell &cell = lib.cells[ci];
-    VerilogInstance inst{cell.name, instanceName(ci), {}, {}};
+    VerilogInstance inst{cell.name, "u" + std::to_string(ci), {}, {}};
     for (const Pin &p : cell.pins) (p.isInput() ? inst.inputs : inst.outputs).push_back(p.name);
     instances.push_back(inst);
     for (const DerivedArc &a : deriveArcs(cell)) {
       if (!a.isDelay()) continue;
-      const TimingArc *t = nullptr;
-      for (const TimingArc &ta : cell.pin(a.pin)->timing)
-        if (ta.id(a.pin) == a.id()) t = &ta;
-      if (!t || !t->table("cell_rise"))
-        throw Error(lib_path + ": cell " + cell.name + " has no tables for arc " + a.id() +
-                    "; characterize it first");
-      const Table &g = *t->table("cell_rise");
-      ArcJob aj{&cell, a, {}, jobs.size(), 0, static_cast<int>(sta_points.size())};
-      aj.set.points = offGridPoints(g.index_1, g.index_2, n_random, seed + ci * 131 + arcs.size());
-      aj.set.max_load = g.index_2.back();
-      aj.set.data_slew = g.index_1.front();
-      aj.set.tag = "off";
-      std::vector<SpiceJob> js = arcPointJobs(bench, cell, a, aj.set, 16);
-      aj.n_jobs = js.size();
-      jobs.insert(jobs.end(), js.begin(), js.end());
-      for (const ArcPoint &p : aj.set.points)
+      const Table &g = delayGrid(cell, a, lib_path);
+      ArcRun r{&cell, a, {}, static_cast<int>(sta_points.size()), {}};
+      r.set.points = offGridPoints(g.index_1, g.index_2, n_random, seed + ci * 131 + arcs.size());
+      r.set.max_load = g.index_2.back();
+      r.set.data_slew = g.index_1.front();
+      r.set.tag = "off";
+      for (const ArcPoint &p : r.set.points)
         sta_points.push_back({{"k", std::to_string(sta_points.size())},
                               {"slew", fmt(p.slew * 1e9, "%.9g")},
                               {"load", fmt(p.load * 1e12, "%.9g")},
@@ -87,7 +133,7 @@ PlaybackResult offGridPlayback(Bench &bench, const Library &lib, const std::stri
                               {"out_port", inst.name + "_" + a.pin},
                               {"from", inst.name + "/" + a.related_pin},
                               {"to", inst.name + "/" + a.pin}});
-      arcs.push_back(aj);
+      arcs.push_back(r);
     }
   }
   makeDirs(work_dir);
@@ -95,50 +141,37 @@ PlaybackResult offGridPlayback(Bench &bench, const Library &lib, const std::stri
   DeckValues tv;
   tv.set("liberty", lib_path).set("netlist", work_dir + "/playback.v");
   tv.setList("points", sta_points);
-  DeckTemplate tcl(bench.tools().tcl_dir, "dcalc_points.tcl");
-  StaOutput sta = runSta(work_dir, "playback", tcl.fill(tv));
+  StaOutput sta = runSta(work_dir, "playback",
+                         DeckTemplate(bench.tools().tcl_dir, "dcalc_points.tcl").fill(tv));
   auto dcalc = parseDcalc(sta.text);
-  std::vector<SpiceResult> results = bench.runner("playback").run(jobs, "off-grid playback");
+  runArcs(bench, arcs);
 
   PlaybackResult res;
   res.sta_warnings = sta.warnings + sta.errors;
-  for (const ArcJob &aj : arcs) {
-    std::vector<SpiceResult> mine(results.begin() + static_cast<long>(aj.first_job),
-                                  results.begin() + static_cast<long>(aj.first_job + aj.n_jobs));
-    std::vector<ArcPointResult> spice = readArcPoints(bench, *aj.cell, aj.arc, aj.set, mine);
+  for (const ArcRun &a : arcs) {
+    std::vector<ArcPointResult> spice = readArcPoints(bench, *a.cell, a.arc, a.set, a.results);
     for (size_t k = 0; k < spice.size(); ++k) {
-      int sp = aj.first_sta_point + static_cast<int>(k);
+      int sp = a.first_sta_point + static_cast<int>(k);
       for (const char *edge : {"rise", "fall"}) {
-        auto pit = dcalc.find(sp);
-        if (pit == dcalc.end() || !pit->second.count(edge))
-          throw Error("OpenSTA reported no " + std::string(edge) + " arc for " + aj.cell->name +
-                      " " + aj.arc.id() + " at playback point " + std::to_string(sp) +
+        auto it = dcalc.find(sp);
+        if (it == dcalc.end() || !it->second.count(edge))
+          throw Error("OpenSTA reported no " + std::string(edge) + " arc for " + a.cell->name +
+                      " " + a.arc.id() + " at playback point " + std::to_string(sp) +
                       "; read " + sta.script_path);
-        const DcalcValue &dv = pit->second.at(edge);
-        const EdgeMeasure &m = std::string(edge) == "rise" ? spice[k].out_rise : spice[k].out_fall;
+        const DcalcValue &dv = it->second.at(edge);
+        bool rise = std::string(edge) == "rise";
+        const EdgeMeasure &m = rise ? spice[k].out_rise : spice[k].out_fall;
         for (int which = 0; which < 2; ++which) {
           PlaybackRow row;
-          row.cell = aj.cell->name;
-          row.arc = aj.arc.id();
+          row.cell = a.cell->name;
+          row.arc = a.arc.id();
           row.table = which == 0 ? "cell_" + std::string(edge) : std::string(edge) + "_transition";
-          row.slew = aj.set.points[k].slew;
-          row.load = aj.set.points[k].load;
+          row.slew = a.set.points[k].slew;
+          row.load = a.set.points[k].load;
           row.sta = (which == 0 ? dv.delay : dv.slew) * 1e-9;
           row.spice = which == 0 ? m.delay : m.transition;
-          row.rel_err = (row.sta - row.spice) / row.spice;
-          double floor = kNearZeroFraction * row.slew;
-          row.near_zero = std::fabs(row.spice) < floor;
-          row.scored_err = (row.sta - row.spice) / std::max(std::fabs(row.spice), floor);
           row.midpoint = k + static_cast<size_t>(n_random) < spice.size();
-          res.near_zero += row.near_zero;
-          res.worst_raw_rel_err = std::max(res.worst_raw_rel_err, std::fabs(row.rel_err));
-          if (std::fabs(row.scored_err) > std::fabs(res.worst_rel_err)) {
-            res.worst_rel_err = row.scored_err;
-            res.worst_where = row.cell + " " + row.arc + " " + row.table + " at slew " +
-                              fmt(row.slew * 1e9, "%.4g") + " ns, load " +
-                              fmt(row.load * 1e12, "%.4g") + " pF";
-          }
-          res.rows.push_back(row);
+          score(res, row);
         }
       }
     }

@@ -48,7 +48,10 @@ std::vector<ArcPoint> offGridPoints(const std::vector<double> &slews,
                                     uint64_t seed);
 
 // Runs the playback for every delay arc of `lib` (read from `lib_path`).
-// `bench` simulates the transistor netlists of the same cells.
+// `bench` simulates the transistor netlists of the same cells, at its
+// corner's models, temperature and supplies; an arc whose output did not
+// settle is run again with its windows doubled (a slow corner at low
+// supply), as the characterization does.
 PlaybackResult offGridPlayback(Bench &bench, const Library &lib, const std::string &lib_path,
                                const std::string &work_dir, int n_random, uint64_t seed);
 
