@@ -159,12 +159,12 @@ std::vector<DeckRecord> nodesetValues(const RingSpec &ring, double v_out) {
 
 }  // namespace
 
-SpiceJob ringJob(Bench &bench, const Cell &inv, const Cell &gate, const RingSpec &ring,
-                 double t_c_guess, const RingWindow &window, const std::string &name) {
+DeckValues ringDeckValues(Bench &bench, const Cell &inv, const Cell &gate, const RingSpec &ring,
+                          const std::string &section, double t_enable, double enable_ramp) {
   checkStageCount(ring.n);
   DeckValues v;
   v.set("n", std::to_string(ring.n)).set("inv_cell", inv.name).set("gate_cell", gate.name);
-  v.set("models", bench.tools().modelInclude(bench.corner().section));
+  v.set("models", bench.tools().modelInclude(section));
   v.setList("netlists", {{{"path", bench.netlistFile(inv.name)}},
                          {{"path", bench.netlistFile(gate.name)}}});
   const Accuracy &acc = bench.accuracy();
@@ -177,8 +177,15 @@ SpiceJob ringJob(Bench &bench, const Cell &inv, const Cell &gate, const RingSpec
   double v_en = bench.pinVoltage(gate, *gate.pin(ring.gate.enable_pin));
   double v_off = ring.gate.enable_level ? 0.0 : v_en, v_on = v_en - v_off;
   Pwl en(v_off);
-  en.rampAt(window.t_enable, v_on, window.enable_ramp);
-  v.set("en_pwl", en.text()).set("t_en", window.t_enable);
+  en.rampAt(t_enable, v_on, enable_ramp);
+  v.set("en_pwl", en.text()).set("t_en", t_enable);
+  return v;
+}
+
+SpiceJob ringJob(Bench &bench, const Cell &inv, const Cell &gate, const RingSpec &ring,
+                 double t_c_guess, const RingWindow &window, const std::string &name) {
+  DeckValues v = ringDeckValues(bench, inv, gate, ring, bench.corner().section,
+                                window.t_enable, window.enable_ramp);
   instanceValues(bench, inv, gate, ring, v);
   double v_out = bench.pinVoltage(inv, *inv.pin(ring.inv.out));
   v.setList("nodeset", nodesetValues(ring, v_out));

@@ -81,6 +81,12 @@ struct RingRail {
 };
 std::vector<RingRail> ringRails(const Bench &bench, const Cell &inv, const Cell &gate);
 
+// The values every ring deck shares: cells, models of `section`, netlists,
+// accuracy, temperature, rails, and the enable's PWL switching the ring on
+// at t_enable. Checks the stage count.
+DeckValues ringDeckValues(Bench &bench, const Cell &inv, const Cell &gate, const RingSpec &ring,
+                          const std::string &section, double t_enable, double enable_ramp);
+
 // The deck (decks/ring_osc.sp) of one ring. `t_c_guess` sizes the run.
 SpiceJob ringJob(Bench &bench, const Cell &inv, const Cell &gate, const RingSpec &ring,
                  double t_c_guess, const RingWindow &window, const std::string &name);

@@ -67,24 +67,9 @@ constexpr double kEnableTime = 0.2e-9, kEnableRamp = 10e-12;
 SpiceJob roscArrayJob(Bench &bench, const Cell &inv, const Cell &gate, const RingSpec &ring,
                       const std::string &section, long seed, int first, int count,
                       double t_c_guess, const std::string &name) {
-  checkStageCount(ring.n);
-  DeckValues v;
-  v.set("n", std::to_string(ring.n)).set("inv_cell", inv.name).set("gate_cell", gate.name);
-  v.set("section", section).set("models", bench.tools().modelInclude(section));
-  v.setList("netlists", {{{"path", bench.netlistFile(inv.name)}},
-                         {{"path", bench.netlistFile(gate.name)}}});
-  const Accuracy &acc = bench.accuracy();
-  v.set("chgtol", acc.chgtol).set("reltol", acc.reltol).set("trtol", acc.trtol);
-  v.set("tstep", acc.tstep).set("temp", bench.corner().temperature);
-  std::vector<DeckRecord> rails;
-  for (const RingRail &r : ringRails(bench, inv, gate))
-    rails.push_back({{"node", r.node}, {"volts", spiceNumber(r.volts)}});
-  v.setList("rails", rails);
-  double v_en = bench.pinVoltage(gate, *gate.pin(ring.gate.enable_pin));
-  double v_off = ring.gate.enable_level ? 0.0 : v_en, v_on = v_en - v_off;
-  Pwl en(v_off);
-  en.rampAt(kEnableTime, v_on, kEnableRamp);
-  v.set("en_pwl", en.text()).set("t_en", kEnableTime);
+  DeckValues v =
+      ringDeckValues(bench, inv, gate, ring, section, kEnableTime, kEnableRamp);
+  v.set("section", section);
   structureValues(bench, inv, gate, ring, v);
   double v_out = bench.pinVoltage(inv, *inv.pin(ring.inv.out));
   v.set("vth", bench.thresholds().output_rise * v_out);
