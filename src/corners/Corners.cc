@@ -14,20 +14,11 @@
 #include "sta/Sta.hh"
 #include "util/Error.hh"
 #include "util/Files.hh"
+#include "util/Format.hh"
 
 namespace aproscal {
 
 namespace fs = std::filesystem;
-
-namespace {
-
-std::string fmt(double v, const char *f) {
-  char b[64];
-  std::snprintf(b, sizeof b, f, v);
-  return b;
-}
-
-}  // namespace
 
 std::optional<double> lowestWorkingSupply(const std::vector<ShifterLevels> &sweep) {
   std::vector<ShifterLevels> s = sweep;
@@ -43,8 +34,8 @@ std::optional<double> lowestWorkingSupply(const std::vector<ShifterLevels> &swee
 
 FloorResult shifterFloor(const FloorOptions &opt) {
   if (!(opt.step > 0.0) || opt.to < opt.from)
-    throw Error("floor sweep from " + fmt(opt.from, "%g") + " V to " + fmt(opt.to, "%g") +
-                " V in steps of " + fmt(opt.step, "%g") + " V is empty; check --from/--to/--step");
+    throw Error("floor sweep from " + formatNumber(opt.from, "%g") + " V to " + formatNumber(opt.to, "%g") +
+                " V in steps of " + formatNumber(opt.step, "%g") + " V is empty; check --from/--to/--step");
   CornerConventions cc = cornerConventions(opt.corner, {opt.cell});
   KitPaths kit{pdkRoot()};
   std::string netlist = opt.netlist_path.empty() ? kit.spice() : opt.netlist_path;
@@ -163,7 +154,7 @@ std::string extractCell(const std::string &cell, const std::string &work_dir_in)
   double farads = 0.0;
   std::string clean = dropCapacitorOnlyNodes(readFile(out), &removed, &farads);
   std::string note = "* aproscal: capacitors of nodes no device touches removed (" +
-                     fmt(farads * 1e15, "%.4g") + " fF):";
+                     formatNumber(farads * 1e15, "%.4g") + " fF):";
   for (const std::string &n : removed) note += " " + n;
   std::string path = work + "/" + cell + ".spice";
   writeFileAtomic(path, note + "\n" + clean);
@@ -196,11 +187,11 @@ OffGridCheck offGridCheck(const std::string &lib_path_in, const std::string &cor
                .set("offgrid_worst_raw_rel_err", r.playback.worst_raw_rel_err)
                .set("offgrid", playbackJson(r.playback));
   std::string supplies;
-  for (const auto &kv : lib.voltage_map) supplies += kv.first + " " + fmt(kv.second, "%g") + " V, ";
+  for (const auto &kv : lib.voltage_map) supplies += kv.first + " " + formatNumber(kv.second, "%g") + " V, ";
   r.markdown = "# Off-grid check of " + lib.name + "\n\nSupplies (voltage_map): " + supplies +
                "corner " + corner_name + ". OpenSTA warnings and errors: " +
                std::to_string(r.sta_warnings) + ". Worst off-grid error against direct ngspice " +
-               "runs: " + fmt(100 * worst, "%.2f") + " % (" + r.playback.worst_where + ").\n\n" +
+               "runs: " + formatNumber(100 * worst, "%.2f") + " % (" + r.playback.worst_where + ").\n\n" +
                playbackMarkdown(r.playback);
   return r;
 }
@@ -245,8 +236,8 @@ CornerRow readCornerRow(const std::string &corner, const std::string &dir,
 }
 
 std::string cornersMarkdown(const std::vector<CornerRow> &rows) {
-  auto pct = [](double v) { return v < 0 ? std::string("not run") : fmt(100 * v, "%.2f %%"); };
-  auto sec = [](double v) { return v < 0 ? std::string("-") : fmt(v, "%.0f"); };
+  auto pct = [](double v) { return v < 0 ? std::string("not run") : formatNumber(100 * v, "%.2f %%"); };
+  auto sec = [](double v) { return v < 0 ? std::string("-") : formatNumber(v, "%.0f"); };
   std::string md =
       "| corner | median vs kit | off-grid worst vs SPICE | refine | pass | latch checks | "
       "ngspice CPU s (kit grid) | checks+assembly wall s | ngspice CPU s (refined) | "

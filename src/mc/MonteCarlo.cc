@@ -15,6 +15,7 @@
 #include "report/Stats.hh"
 #include "util/Error.hh"
 #include "util/Files.hh"
+#include "util/Format.hh"
 #include "spice/DeckTemplate.hh"
 #include "sta/Sta.hh"
 
@@ -24,12 +25,6 @@
 namespace aproscal {
 
 namespace {
-
-std::string fmt(double v, const char *f) {
-  char b[64];
-  std::snprintf(b, sizeof b, f, v);
-  return b;
-}
 
 std::string shortCell(const std::string &c) {
   size_t p = c.find("lpflow_");
@@ -178,14 +173,14 @@ std::string markdown(const McOptions &opt, const std::vector<McArc> &benches,
       }
       md += "| " + shortCell(benches[b].cell) + " | " + benches[b].arc.id() + " | " +
             kDelayTables[t] + " | " + (split[b][t] ? "early, late" : "early_and_late") + " | " +
-            fmt(100 * median(rel), "%.2f") + " | " + fmt(100 * minOf(rel), "%.2f") + " | " +
-            fmt(100 * maxOf(rel), "%.2f") + " | " + fmt(100 * median(shift), "%.2f") + " |\n";
+            formatNumber(100 * median(rel), "%.2f") + " | " + formatNumber(100 * minOf(rel), "%.2f") + " | " +
+            formatNumber(100 * maxOf(rel), "%.2f") + " | " + formatNumber(100 * median(shift), "%.2f") + " |\n";
     }
   md += "\n## Playback: independent Monte Carlo, " + std::to_string(opt.playback_samples) +
         " samples, other seeds\n\nEach table sigma's chi-square interval (" +
         std::to_string(opt.samples - 1) + " degrees of freedom) at " +
-        fmt(100 * playback["confidence_per_check"].number(), "%.2f") +
-        " % per check, " + fmt(100 * opt.confidence, "%.0f") +
+        formatNumber(100 * playback["confidence_per_check"].number(), "%.2f") +
+        " % per check, " + formatNumber(100 * opt.confidence, "%.0f") +
         " % for the family of checks together (Sidak).\n\n"
         "| cell | arc | table | slew ns | load pF | table sigma ps | interval ps | playback sigma ps | inside |\n"
         "|---|---|---|---:|---:|---:|---|---:|---|\n";
@@ -193,19 +188,19 @@ std::string markdown(const McOptions &opt, const std::vector<McArc> &benches,
   for (size_t r = 0; r < rows.size(); ++r) {
     const Json &x = rows[r];
     md += "| " + shortCell(x["cell"].str()) + " | " + x["arc"].str() + " | " + x["table"].str() +
-          " | " + fmt(x["slew_s"].number() * 1e9, "%.4g") + " | " +
-          fmt(x["load_f"].number() * 1e12, "%.4g") + " | " +
-          fmt(x["table_sigma_s"].number() * 1e12, "%.3f") + " | " +
-          fmt(x["ci_low_s"].number() * 1e12, "%.3f") + " .. " +
-          fmt(x["ci_high_s"].number() * 1e12, "%.3f") + " | " +
-          fmt(x["playback_sigma_s"].number() * 1e12, "%.3f") + " | " +
+          " | " + formatNumber(x["slew_s"].number() * 1e9, "%.4g") + " | " +
+          formatNumber(x["load_f"].number() * 1e12, "%.4g") + " | " +
+          formatNumber(x["table_sigma_s"].number() * 1e12, "%.3f") + " | " +
+          formatNumber(x["ci_low_s"].number() * 1e12, "%.3f") + " .. " +
+          formatNumber(x["ci_high_s"].number() * 1e12, "%.3f") + " | " +
+          formatNumber(x["playback_sigma_s"].number() * 1e12, "%.3f") + " | " +
           (x["within"].boolean() ? "yes" : "NO") + " |\n";
   }
   md += std::string("\nAll inside: ") + (within ? "yes" : "NO") + ".\n\n" +
         "Planted fault: " + fault["table"].str() + " scaled by 1000: playback sigma " +
-        fmt(fault["playback_sigma_s"].number() * 1e12, "%.3f") + " ps against an interval " +
-        fmt(fault["ci_low_s"].number() * 1e12, "%.4g") + " .. " +
-        fmt(fault["ci_high_s"].number() * 1e12, "%.4g") + " ps: " +
+        formatNumber(fault["playback_sigma_s"].number() * 1e12, "%.3f") + " ps against an interval " +
+        formatNumber(fault["ci_low_s"].number() * 1e12, "%.4g") + " .. " +
+        formatNumber(fault["ci_high_s"].number() * 1e12, "%.4g") + " ps: " +
         (fault["caught"].boolean() ? "caught by value" : "NOT caught") + ".\n";
   return md;
 }
@@ -375,14 +370,14 @@ McResult runMonteCarlo(const McOptions &opt) {
   for (size_t k = 0; k < check_arcs.size(); ++k) {
     const Json &c = check_arcs[k];
     checks_md += "| " + c["arc"].str() + " | " + c["table"].str() + " | " + c["sigma_type"].str() +
-                 " | " + fmt(c["sigma_median_s"].number() * 1e12, "%.3f") + " | " +
-                 fmt(c["sigma_min_s"].number() * 1e12, "%.3f") + " | " +
-                 fmt(c["sigma_max_s"].number() * 1e12, "%.3f") + " |\n";
+                 " | " + formatNumber(c["sigma_median_s"].number() * 1e12, "%.3f") + " | " +
+                 formatNumber(c["sigma_min_s"].number() * 1e12, "%.3f") + " | " +
+                 formatNumber(c["sigma_max_s"].number() * 1e12, "%.3f") + " |\n";
   }
   r.markdown = markdown(opt, benches, st, split, playback, r.playback_within_ci, fault) + checks_md +
                "\nOpenSTA (POCV mode) reads the LVF library silently and times the chain_all "
-               "path in -> u8/D with a sigma of " + fmt(pocv_rise * 1e12, "%.3f") +
-               " ps (input rising) and " + fmt(pocv_fall * 1e12, "%.3f") +
+               "path in -> u8/D with a sigma of " + formatNumber(pocv_rise * 1e12, "%.3f") +
+               " ps (input rising) and " + formatNumber(pocv_fall * 1e12, "%.3f") +
                " ps (falling): arrival at quantile 1 less arrival at quantile 0" +
                (opt.cells.empty() ? std::string(".\n")
                                   : std::string("; only the --cells sample carries sigma "

@@ -14,6 +14,7 @@
 #include "spice/DeckTemplate.hh"
 #include "util/Error.hh"
 #include "util/Files.hh"
+#include "util/Format.hh"
 #include "validate/Paths.hh"
 #include "validate/Playback.hh"
 
@@ -27,12 +28,6 @@ constexpr double kPlaybackTol = 0.05;  // the off-grid bound
 constexpr double kPathTol = 0.10;      // the timed-path bound
 constexpr double kKitMedianTol = 0.25; // the plain-netlist median bound vs the kit
 constexpr double kExtractedMedianTol = 0.10;  // the extracted-netlist bound
-
-std::string fmt(double v, const char *f) {
-  char b[64];
-  std::snprintf(b, sizeof b, f, v);
-  return b;
-}
 
 Bench makeBench(const FaultOptions &opt, const Library &lib, const std::string &work,
                 const std::string &netlist = "") {
@@ -242,8 +237,8 @@ std::string faultsMarkdown(const std::vector<FaultOutcome> &rows) {
   std::string md = "| fault | arc | figure | tolerance | clean figure | caught | by |\n"
                    "|---|---|---:|---:|---:|---|---|\n";
   for (const FaultOutcome &f : rows)
-    md += "| " + f.name + " | " + f.arc + " | " + fmt(f.figure, "%.4g") + " | " +
-          fmt(f.tolerance, "%.4g") + " | " + fmt(f.clean_figure, "%.4g") + " | " +
+    md += "| " + f.name + " | " + f.arc + " | " + formatNumber(f.figure, "%.4g") + " | " +
+          formatNumber(f.tolerance, "%.4g") + " | " + formatNumber(f.clean_figure, "%.4g") + " | " +
           (f.caught ? "yes" : "NO") + " | " + f.by + " |\n";
   return md;
 }

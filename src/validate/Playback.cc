@@ -11,6 +11,7 @@
 #include "sta/Sta.hh"
 #include "util/Error.hh"
 #include "util/Files.hh"
+#include "util/Format.hh"
 
 namespace aproscal {
 
@@ -18,12 +19,6 @@ namespace {
 
 constexpr size_t kPointsPerDeck = 16;
 constexpr int kStretchRounds = 3;
-
-std::string fmt(double v, const char *f) {
-  char b[64];
-  std::snprintf(b, sizeof b, f, v);
-  return b;
-}
 
 struct ArcRun {
   const Cell *cell;
@@ -81,7 +76,7 @@ void score(PlaybackResult &res, PlaybackRow row) {
   if (std::fabs(row.scored_err) > std::fabs(res.worst_rel_err)) {
     res.worst_rel_err = row.scored_err;
     res.worst_where = row.cell + " " + row.arc + " " + row.table + " at slew " +
-                      fmt(row.slew * 1e9, "%.4g") + " ns, load " + fmt(row.load * 1e12, "%.4g") +
+                      formatNumber(row.slew * 1e9, "%.4g") + " ns, load " + formatNumber(row.load * 1e12, "%.4g") +
                       " pF";
   }
   res.rows.push_back(row);
@@ -127,8 +122,8 @@ PlaybackResult offGridPlayback(Bench &bench, const Library &lib, const std::stri
       r.set.tag = "off";
       for (const ArcPoint &p : r.set.points)
         sta_points.push_back({{"k", std::to_string(sta_points.size())},
-                              {"slew", fmt(p.slew * 1e9, "%.9g")},
-                              {"load", fmt(p.load * 1e12, "%.9g")},
+                              {"slew", formatNumber(p.slew * 1e9, "%.9g")},
+                              {"load", formatNumber(p.load * 1e12, "%.9g")},
                               {"in_port", inst.name + "_" + a.related_pin},
                               {"out_port", inst.name + "_" + a.pin},
                               {"from", inst.name + "/" + a.related_pin},
@@ -211,7 +206,7 @@ std::string playbackMarkdown(const PlaybackResult &r) {
   std::string md = "| cell | arc | table | worst % | worst raw % | near-zero values |\n"
                    "|---|---|---|---:|---:|---:|\n";
   for (const std::string &k : order)
-    md += k + " | " + fmt(100 * worst[k], "%.2f") + " | " + fmt(100 * raw[k], "%.2f") + " | " +
+    md += k + " | " + formatNumber(100 * worst[k], "%.2f") + " | " + formatNumber(100 * raw[k], "%.2f") + " | " +
           std::to_string(near[k]) + " |\n";
   return md;
 }

@@ -9,6 +9,7 @@
 #include "sta/Sta.hh"
 #include "util/Error.hh"
 #include "util/Files.hh"
+#include "util/Format.hh"
 #include "validate/Paths.hh"
 #include "validate/Playback.hh"
 #include "validate/Yosys.hh"
@@ -16,12 +17,6 @@
 namespace aproscal {
 
 namespace {
-
-std::string fmt(double v, const char *f) {
-  char b[64];
-  std::snprintf(b, sizeof b, f, v);
-  return b;
-}
 
 int staReadWarnings(const std::string &lib_path, const std::string &work_dir) {
   StaOutput o = runSta(work_dir, "read_liberty", "read_liberty " + lib_path + "\n");
@@ -68,16 +63,16 @@ std::string resultMarkdown(const Library &lib, const PlaybackResult &pb, const P
   md += std::string("proved equal to the RTL by SAT: ") + (parity.equivalent ? "yes" : "NO") + ". Latch: ";
   for (const auto &kv : latch.cells) md += kv.first.substr(kv.first.find("lpflow_")) + " x" + std::to_string(kv.second) + " ";
   md += "\n\n## Off-grid playback\n\nWorst |OpenSTA - ngspice| / max(|ngspice|, " +
-        fmt(100 * kNearZeroFraction, "%.0f") + " % of the input transition) over " +
-        std::to_string(pb.rows.size()) + " values: " + fmt(100 * std::fabs(pb.worst_rel_err), "%.2f") +
+        formatNumber(100 * kNearZeroFraction, "%.0f") + " % of the input transition) over " +
+        std::to_string(pb.rows.size()) + " values: " + formatNumber(100 * std::fabs(pb.worst_rel_err), "%.2f") +
         " % (" + pb.worst_where + "); " + std::to_string(pb.near_zero) +
         " values are near zero; the worst plain relative error is " +
-        fmt(100 * pb.worst_raw_rel_err, "%.2f") + " %.\n\n" + playbackMarkdown(pb);
+        formatNumber(100 * pb.worst_raw_rel_err, "%.2f") + " %.\n\n" + playbackMarkdown(pb);
   md += "\n## Timed paths (SPEF wire caps, OpenSTA vs ngspice)\n\n| design | path | out | STA max ns | STA min ns | ngspice ns | error % |\n|---|---|---|---:|---:|---:|---:|\n";
   for (const PathRow &p : paths.rows)
     md += "| " + p.design + " | " + p.name + " | " + (p.out_rise ? "rise" : "fall") + " | " +
-          fmt(p.sta_max * 1e9, "%.4f") + " | " + fmt(p.sta_min * 1e9, "%.4f") + " | " +
-          fmt(p.spice * 1e9, "%.4f") + " | " + fmt(100 * p.worst_rel_err, "%.2f") + " |\n";
+          formatNumber(p.sta_max * 1e9, "%.4f") + " | " + formatNumber(p.sta_min * 1e9, "%.4f") + " | " +
+          formatNumber(p.spice * 1e9, "%.4f") + " | " + formatNumber(100 * p.worst_rel_err, "%.2f") + " |\n";
   return md;
 }
 
@@ -124,8 +119,8 @@ ValidateResult validateLibrary(const ValidateOptions &options) {
            (!opt.paths || (paths.worst_rel_err <= opt.path_bound && paths.edge_mismatches == 0));
   r.json = resultJson(opt, pb, paths, parity, latch, sta_warnings, yosys_errors, r.pass);
   r.markdown = resultMarkdown(lib, pb, paths, parity, latch);
-  r.summary = "offgrid_worst_rel_err " + fmt(offgrid, "%.4f") + " (" + pb.worst_where + ")\n" +
-              "path_worst_rel_err " + fmt(paths.worst_rel_err, "%.4f") + "\nsta_warnings " +
+  r.summary = "offgrid_worst_rel_err " + formatNumber(offgrid, "%.4f") + " (" + pb.worst_where + ")\n" +
+              "path_worst_rel_err " + formatNumber(paths.worst_rel_err, "%.4f") + "\nsta_warnings " +
               std::to_string(sta_warnings) + "\nyosys_errors " + std::to_string(yosys_errors) +
               "\nparity_equivalent " + (parity.equivalent ? "true" : "false") +
               "\nlatch_mapped " + (latch_mapped ? "true" : "false") + "\npass " +

@@ -16,18 +16,13 @@
 #include "sta/Sta.hh"
 #include "util/Error.hh"
 #include "util/Files.hh"
+#include "util/Format.hh"
 
 namespace aproscal {
 
 namespace {
 
 constexpr double kDelay = 20e-12;  // PULSE delay before the first rise
-
-std::string fmt(double v, const char *f) {
-  char b[64];
-  std::snprintf(b, sizeof b, f, v);
-  return b;
-}
 
 std::string shortName(const std::string &cell) {
   size_t p = cell.find("lpflow_");
@@ -141,7 +136,7 @@ CalibrationPoint readPoint(const MeasureLog &log, int k, double period, const Co
                            const SamplingOptions &opt, const std::string &deck,
                            std::map<std::string, double> *slews) {
   MeasureContext ctx{deck, c.cell->name, c.arc.id() + " x" + std::to_string(c.n),
-                     "period " + fmt(period * 1e9, "%.5g") + " ns"};
+                     "period " + formatNumber(period * 1e9, "%.5g") + " ns"};
   CalibrationPoint p;
   p.period = period;
   for (int j = 0; j < opt.window_periods; ++j) {
@@ -193,7 +188,7 @@ StaChain staChain(const Config &c, const SamplingOptions &opt, const std::string
                       {"to", "u" + std::to_string(k) + "/" + c.arc.pin}});
   DeckValues v;
   v.set("liberty", lib_path).set("netlist", dir + "/chain.v").set("in_port", "in");
-  v.set("slew", fmt(opt.slew * 1e9, "%.9g")).setList("stages", stages);
+  v.set("slew", formatNumber(opt.slew * 1e9, "%.9g")).setList("stages", stages);
   DeckTemplate tcl(ToolPaths::locate().tcl_dir, "sampling_chain.tcl");
   StaOutput o = runSta(dir, "chain", tcl.fill(v));
   auto dc = parseDcalc(o.text);
@@ -375,13 +370,13 @@ Json configJson(const Config &c, const SamplingOptions &opt, const Thresholds &t
 std::string mdRow(const Config &c, const ConfigResult &r, const StaChain &sta) {
   const ErrorLawRow &big = r.rows.back();
   return "| " + shortName(c.cell->name) + " | " + std::to_string(c.n) + " | " +
-         fmt(r.period * 1e12, "%.1f") + " | " + fmt(r.exact.trr * 1e12, "%.3f") + " | " +
-         fmt(r.exact.tff * 1e12, "%.3f") + " | " + fmt(sta.trr * 1e12, "%.3f") + " | " +
-         fmt(sta.tff * 1e12, "%.3f") + " | " + fmt(big.first_trr * 1e12, "%.3f") + " | " +
-         fmt(100 * (big.first_trr / sta.trr - 1), "%+.2f") + " / " +
-         fmt(100 * (big.first_tff / sta.tff - 1), "%+.2f") + " | " + fmt(r.slope, "%.4f") +
-         " | " + fmt(r.worst_ratio, "%.3f") + " | " + std::to_string(r.beyond) + " / " +
-         fmt(r.expected_beyond, "%.2f") + " |\n";
+         formatNumber(r.period * 1e12, "%.1f") + " | " + formatNumber(r.exact.trr * 1e12, "%.3f") + " | " +
+         formatNumber(r.exact.tff * 1e12, "%.3f") + " | " + formatNumber(sta.trr * 1e12, "%.3f") + " | " +
+         formatNumber(sta.tff * 1e12, "%.3f") + " | " + formatNumber(big.first_trr * 1e12, "%.3f") + " | " +
+         formatNumber(100 * (big.first_trr / sta.trr - 1), "%+.2f") + " / " +
+         formatNumber(100 * (big.first_tff / sta.tff - 1), "%+.2f") + " | " + formatNumber(r.slope, "%.4f") +
+         " | " + formatNumber(r.worst_ratio, "%.3f") + " | " + std::to_string(r.beyond) + " / " +
+         formatNumber(r.expected_beyond, "%.2f") + " |\n";
 }
 
 // Sampling, error law and reference comparison of one calibrated config.
@@ -455,17 +450,17 @@ SamplingResult summarize(const std::vector<Config> &configs, const SamplingOptio
       "| cell | N | T ps | Trr ps | Tff ps | STA Trr ps | STA Tff ps | sampled Trr ps (N_s max) | "
       "sampled vs STA % rise / fall | slope | worst err / predicted rms | beyond 3x / expected |\n"
       "|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|\n" + table;
-  out.summary = "slope " + fmt(primary.slope, "%.4f") + " (all within -0.5 +- 0.05: " +
+  out.summary = "slope " + formatNumber(primary.slope, "%.4f") + " (all within -0.5 +- 0.05: " +
                 (out.slope_ok ? "yes" : "no") + ")\nworst_ratio_to_predicted " +
-                fmt(worst, "%.3f") + " (" + std::to_string(beyond) + " of " +
+                formatNumber(worst, "%.3f") + " (" + std::to_string(beyond) + " of " +
                 std::to_string(trials) + " repeats beyond 3x; binomial expectation " +
-                fmt(expected, "%.2f") + ")\nerr_vs_reference " + fmt(err_ref, "%.4f") +
-                " (exact crossings: " + fmt(err_exact, "%.4f") + ")\n";
+                formatNumber(expected, "%.2f") + ")\nerr_vs_reference " + formatNumber(err_ref, "%.4f") +
+                " (exact crossings: " + formatNumber(err_exact, "%.4f") + ")\n";
   if (scan_worst.size() > 1)
     out.summary += "seeds " + std::to_string(opt.seed) + ".." +
                    std::to_string(opt.seed + scan_worst.size() - 1) + ": every repeat within 3x in " +
                    std::to_string(scan_within) + " of " + std::to_string(scan_worst.size()) +
-                   " (binomial probability " + fmt(std::exp(log_p_none), "%.2f") + ")\n";
+                   " (binomial probability " + formatNumber(std::exp(log_p_none), "%.2f") + ")\n";
   return out;
 }
 
