@@ -198,6 +198,15 @@ std::string Bench::railNode(const std::string &pg_pin) {
   return s;
 }
 
+std::vector<std::pair<std::string, std::string>> Bench::portMap(
+    const Cell &cell, const std::function<std::string(const Pin &)> &node_of,
+    const std::string &rail_prefix) {
+  std::vector<std::pair<std::string, std::string>> m;
+  for (const PgPin &pg : cell.pg_pins) m.emplace_back(pg.name, rail_prefix + railNode(pg.name));
+  for (const Pin &p : cell.pins) m.emplace_back(p.name, node_of(p));
+  return m;
+}
+
 DeckValues Bench::commonValues(const Cell &cell) {
   DeckValues v;
   v.set("models", tools_.modelInclude(corner_.section));

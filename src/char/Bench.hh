@@ -2,6 +2,7 @@
 // the cell and the library conventions, in one place.
 #pragma once
 
+#include <functional>
 #include <map>
 #include <memory>
 #include <string>
@@ -98,6 +99,12 @@ public:
   DeckValues commonValues(const Cell &cell);
   // Node of a rail in the decks (lower-case pg_pin name).
   static std::string railNode(const std::string &pg_pin);
+  // The one port-to-node map of an instance of `cell` (for instancePorts):
+  // each pg_pin to rail_prefix + railNode(pg_pin), each signal pin, in the
+  // Liberty's order, to node_of(pin).
+  static std::vector<std::pair<std::string, std::string>> portMap(
+      const Cell &cell, const std::function<std::string(const Pin &)> &node_of,
+      const std::string &rail_prefix = "");
 
   DeckTemplate deck(const std::string &name) const;
   NgspiceRunner runner(const std::string &sub_dir) const;

@@ -1,3 +1,4 @@
+// Runs OpenSTA on generated Tcl and reads its reports (dcalc, one-level Verilog).
 #include "sta/Sta.hh"
 
 #include <cstdlib>
@@ -56,6 +57,30 @@ std::map<int, std::map<std::string, DcalcValue>> parseDcalc(const std::string &t
     }
   }
   return out;
+}
+
+DcalcRun runDcalc(const std::string &work_dir, const std::string &name,
+                  const std::string &script, int count,
+                  const std::function<std::string(int)> &point_name) {
+  StaOutput out = runSta(work_dir, name, script);
+  std::string log = work_dir + "/" + name + ".log";
+  if (out.warnings > 0 || out.errors > 0)
+    throw Error("sta reported " + std::to_string(out.warnings) + " warning(s) and " +
+                std::to_string(out.errors) + " error(s) on " + out.script_path + "; read " + log +
+                " and fix the Liberty or the netlist it names");
+  auto dc = parseDcalc(out.text);
+  DcalcRun run;
+  run.script_path = out.script_path;
+  constexpr double kNs = 1e-9;
+  for (int k = 0; k < count; ++k) {
+    auto it = dc.find(k);
+    if (it == dc.end() || !it->second.count("rise") || !it->second.count("fall"))
+      throw Error("sta gave no rise and fall delay for " + point_name(k) + " in " +
+                  out.script_path + "; read " + log);
+    const DcalcValue &r = it->second.at("rise"), &f = it->second.at("fall");
+    run.points.push_back({r.delay * kNs, f.delay * kNs, r.slew * kNs, f.slew * kNs});
+  }
+  return run;
 }
 
 std::string oneLevelVerilog(const std::vector<VerilogInstance> &instances) {

@@ -1,6 +1,7 @@
 // Runs OpenSTA (`sta`) on a Tcl script and reads what it reports.
 #pragma once
 
+#include <functional>
 #include <map>
 #include <string>
 #include <vector>
@@ -26,6 +27,23 @@ struct DcalcValue {
   double delay = 0.0, slew = 0.0;
 };
 std::map<int, std::map<std::string, DcalcValue>> parseDcalc(const std::string &text);
+
+// The one OpenSTA delay-calculation read-out: runs `script` (a Tcl template
+// printing "@point k" before each report_dcalc, in ns) as <work_dir>/<name>
+// and returns points 0..count-1, rise and fall output edges, in seconds.
+// Policy: any warning or error line from sta is an error (a warning means the
+// Liberty or the design was not read as meant); so is a point without both
+// edges, named by `point_name(k)`.
+struct DcalcPoint {
+  double rise_delay = 0.0, fall_delay = 0.0, rise_slew = 0.0, fall_slew = 0.0;
+};
+struct DcalcRun {
+  std::vector<DcalcPoint> points;
+  std::string script_path;
+};
+DcalcRun runDcalc(const std::string &work_dir, const std::string &name,
+                  const std::string &script, int count,
+                  const std::function<std::string(int)> &point_name);
 
 // A one-level Verilog netlist: module `top` with one instance per cell, each
 // pin on its own port named <instance>_<pin>.
