@@ -24,18 +24,6 @@ std::vector<std::string> parseCells(const std::string &text) {
   return cells;
 }
 
-// Decks and logs go under out/ or a build directory, never into git.
-std::string beatWorkDir(const Args &a, const std::string &fallback) {
-  std::string w = a.get("work", fallback);
-  std::string abs = absolutePath(w);
-  bool ok = abs.find("/out/") != std::string::npos || abs.find("/build") != std::string::npos ||
-            (abs.size() >= 4 && abs.compare(abs.size() - 4, 4, "/out") == 0);
-  if (!ok)
-    throw Error("--work " + w + " is outside out/ and build*/; runs write decks and logs there, "
-                "which must stay out of git: give a directory under out/");
-  return w;
-}
-
 }  // namespace
 
 int cmdBeat(int argc, char **argv) {
@@ -53,7 +41,7 @@ int cmdBeat(int argc, char **argv) {
   if (a.has("duts")) opt.duts = parseCells(a.get("duts"));
   opt.lib_path = a.get("lib", opt.lib_path);
   opt.corner = a.get("corner", opt.corner);
-  opt.work_dir = beatWorkDir(a, opt.work_dir);
+  opt.work_dir = checkedWorkDir(a.get("work", opt.work_dir));
   opt.n = a.integer("stages", opt.n);
   opt.window.turns = a.number("turns", opt.window.turns);
   opt.window.skip_periods = a.integer("skip", opt.window.skip_periods);

@@ -74,9 +74,7 @@ int cmdStudy(int argc, char **argv) {
   writeJsonFile(opt.json, res.json);
   writeFileAtomic(opt.md, res.markdown);
   for (const MethodScore &s : res.scores)
-    std::printf("%-32s worst err %7.2f %%  %s %.4g (bound %.4g)  %s\n", s.name.c_str(),
-                100.0 * s.worst_rel_err, s.bound_on.substr(0, 40).c_str(), s.bound_value,
-                s.bound, s.pass ? "pass" : "FAIL");
+    std::printf("%s: %s\n", s.name.c_str(), verdictText(s).c_str());
   for (const StepStatus &s : res.steps)
     if (s.status == "failed")
       std::printf("step %s failed: %s\n", s.name.c_str(), s.detail.c_str());

@@ -99,7 +99,7 @@ def plot_sampling(out):
         label = f"{c['cell'].split('__')[-1]} x{c['n_elements']}"
         ns = [r["n_samples"] for r in c["rows"]]
         ax.plot(ns, [r["worst_ratio"] for r in c["rows"]], "o-", label=label + " worst")
-        ax.plot(ns, [r["ratio"] for r in c["rows"]], "s--", label=label + " rms")
+        ax.plot(ns, [r["rms_ratio"] for r in c["rows"]], "s--", label=label + " rms")
     ax.axhline(3.0, color="red", ls="--", lw=1, label="3x bound")
     ax.set_xscale("log")
     ax.set_xlabel("samples N_s")

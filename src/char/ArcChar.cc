@@ -30,16 +30,10 @@ bool isLatchEnableArc(const DerivedArc &arc) {
 // inputs "s_<pin>", pg pins their rail nodes.
 std::vector<std::pair<std::string, std::string>> portMap(const Cell &cell,
                                                          const DerivedArc &arc) {
-  std::vector<std::pair<std::string, std::string>> m;
-  for (const PgPin &pg : cell.pg_pins) m.emplace_back(pg.name, Bench::railNode(pg.name));
-  for (const Pin &p : cell.pins) {
-    if (p.isOutput()) m.emplace_back(p.name, p.name == arc.pin ? "out" : "o_" + lowerName(p.name));
-    else if (isLatchEnableArc(arc))
-      m.emplace_back(p.name, p.name == arc.related_pin ? "en" : "d");
-    else
-      m.emplace_back(p.name, p.name == arc.related_pin ? "in" : "s_" + lowerName(p.name));
-  }
-  return m;
+  return Bench::portMap(cell, [&](const Pin &p) -> std::string {
+    if (!p.isOutput() && isLatchEnableArc(arc)) return p.name == arc.related_pin ? "en" : "d";
+    return dutNode(p, arc.pin, arc.related_pin);
+  });
 }
 
 std::vector<DeckRecord> sideSources(Bench &bench, const Cell &cell, const DerivedArc &arc) {
@@ -80,6 +74,11 @@ void setEdgeThresholds(DeckValues &v, const Thresholds &thr, double vout, int k,
 }
 
 }  // namespace
+
+std::string dutNode(const Pin &p, const std::string &out_pin, const std::string &in_pin) {
+  if (p.isOutput()) return p.name == out_pin ? "out" : "o_" + lowerName(p.name);
+  return p.name == in_pin ? "in" : "s_" + lowerName(p.name);
+}
 
 std::vector<SpiceJob> arcPointJobs(Bench &bench, const Cell &cell, const DerivedArc &arc,
                                    const ArcPointSet &set, size_t points_per_deck) {

@@ -44,6 +44,11 @@ struct ArcPointResult {
   EdgeMeasure out_rise, out_fall;
 };
 
+// The bench node of a pin of the cell under test: "out" for output
+// `out_pin`, "o_<pin>" for the other outputs, "in" for input `in_pin`,
+// "s_<pin>" for the side inputs (pin names lower-cased).
+std::string dutNode(const Pin &p, const std::string &out_pin, const std::string &in_pin);
+
 // Decks for a point set, `points_per_deck` points in each.
 std::vector<SpiceJob> arcPointJobs(Bench &bench, const Cell &cell, const DerivedArc &arc,
                                    const ArcPointSet &set, size_t points_per_deck);

@@ -16,13 +16,6 @@ std::string lower(std::string s) {
   return s;
 }
 
-std::vector<std::string> words(const std::string &l) {
-  std::istringstream in(l);
-  std::vector<std::string> w;
-  for (std::string x; in >> x;) w.push_back(x);
-  return w;
-}
-
 // Nets of a device line: the tokens after the name up to the first
 // parameter; an X line's last such token is its model or subcircuit name.
 std::vector<std::string> deviceNets(const std::vector<std::string> &w) {
@@ -42,6 +35,13 @@ std::vector<std::string> deviceNets(const std::vector<std::string> &w) {
 
 }  // namespace
 
+std::vector<std::string> spiceWords(const std::string &line) {
+  std::istringstream in(line);
+  std::vector<std::string> w;
+  for (std::string x; in >> x;) w.push_back(x);
+  return w;
+}
+
 CellNetlist parseCellNetlist(const std::string &text, const std::string &cell,
                              const std::string &where) {
   std::vector<std::string> lines;
@@ -57,7 +57,7 @@ CellNetlist parseCellNetlist(const std::string &text, const std::string &cell,
   n.cell = cell;
   bool inside = false;
   for (const std::string &l : lines) {
-    std::vector<std::string> w = words(l);
+    std::vector<std::string> w = spiceWords(l);
     if (w.empty()) continue;
     std::string head = lower(w[0]);
     if (!inside) {

@@ -12,6 +12,7 @@
 
 #include "char/Assemble.hh"
 #include "liberty/FuncExpr.hh"
+#include "liberty/LibertyAst.hh"
 #include "spice/MeasureParser.hh"
 #include "liberty/LibertyReader.hh"
 #include "liberty/LibertyWriter.hh"
@@ -29,6 +30,11 @@ const std::vector<std::string> &lpflowCells() {
       "sky130_fd_sc_hd__lpflow_inputiso0p_1",  "sky130_fd_sc_hd__lpflow_inputiso1n_1",
       "sky130_fd_sc_hd__lpflow_isobufsrc_4",   "sky130_fd_sc_hd__lpflow_inputisolatch_1"};
   return cells;
+}
+
+std::string shortCellName(const std::string &cell) {
+  size_t p = cell.find("lpflow_");
+  return p == std::string::npos ? cell : cell.substr(p);
 }
 
 std::string pdkRoot() { return envOr("PDK_ROOT", "/opt/pdk"); }
@@ -126,13 +132,25 @@ std::vector<double> refineGrid(const std::vector<double> &grid, int k) {
 
 namespace {
 
-// The template for a refined table: a copy of `base` named for its size.
+// Whether a table of n1 x n2 points (n2 = 0: one axis) fits template `t`.
+bool templateFits(const TableTemplate &t, size_t n1, size_t n2) {
+  auto size = [&](size_t axis) {
+    return parseNumberList(t.indices[axis], "template '" + t.name + "' index_" +
+                                                std::to_string(axis + 1)).size();
+  };
+  if (t.indices.empty() || size(0) != n1) return false;
+  return n2 == 0 || (t.indices.size() > 1 && size(1) == n2);
+}
+
+// The template for a table of n1 x n2 points: `base` (from the kit's
+// conventions) when its grid has that size, else a copy named for the size.
 std::string refinedTemplate(Library &lib, const std::string &base, size_t n1, size_t n2) {
-  if (n1 == 7 && (n2 == 7 || n2 == 0)) return base;
+  const TableTemplate *t = lib.tableTemplate(base);
+  if (!t) throw Error("library '" + lib.name + "' has no template '" + base +
+                      "'; the conventions library must define it");
+  if (templateFits(*t, n1, n2)) return base;
   std::string name = base + "_" + std::to_string(n1) + (n2 ? "x" + std::to_string(n2) : "");
   if (lib.tableTemplate(name)) return name;
-  const TableTemplate *t = lib.tableTemplate(base);
-  if (!t) throw Error("library '" + lib.name + "' has no template '" + base + "'");
   TableTemplate r = *t;
   r.name = name;
   auto index = [](size_t n) {
@@ -229,12 +247,6 @@ void setCap(Pin &p, double rise_charge, double fall_charge, double v) {
 
 namespace {
 
-std::string fmtNumber(double v) {
-  char b[32];
-  std::snprintf(b, sizeof b, "%.10g", v);
-  return b;
-}
-
 // Process section named by a header: the default operating conditions'
 // name up to its first underscore (ss_100C_1v40 -> ss).
 std::string headerSection(const Library &lib, const std::string &file) {
@@ -249,8 +261,8 @@ std::string headerSection(const Library &lib, const std::string &file) {
 void checkHeaderAgrees(const Corner &c, const Library &lib, const std::string &file) {
   double t = lib.headerNumber("nom_temperature"), v = lib.headerNumber("nom_voltage");
   if (std::fabs(t - c.temperature) > 1e-6 || std::fabs(v - c.voltage) > 1e-6)
-    throw Error(file + ": nom_temperature " + fmtNumber(t) + " / nom_voltage " + fmtNumber(v) +
-                " disagree with the corner name " + c.name + "; check the kit file");
+    throw Error(file + ": nom_temperature " + libertyNumber(t) + " / nom_voltage " +
+                libertyNumber(v) + " disagree with the corner name " + c.name + "; check the kit file");
 }
 
 // The nearest corner's header moved to this corner's temperature and voltage.
@@ -258,8 +270,8 @@ void moveConventions(Library &lib, const Corner &c) {
   double v_old = lib.headerNumber("nom_voltage");
   for (auto &v : lib.voltage_map)
     if (v.second != 0.0 && std::fabs(v.second - v_old) < 1e-9) v.second = c.voltage;
-  lib.setHeader("nom_temperature", fmtNumber(c.temperature));
-  lib.setHeader("nom_voltage", fmtNumber(c.voltage));
+  lib.setHeader("nom_temperature", libertyNumber(c.temperature));
+  lib.setHeader("nom_voltage", libertyNumber(c.voltage));
   lib.setHeader("default_operating_conditions", c.name);
   lib.default_operating_conditions = c.name;
   for (OperatingConditions &oc : lib.operating_conditions) {
@@ -292,9 +304,10 @@ CornerConventions cornerConventions(const std::string &corner_name,
   }
   std::string from = fs::path(c.conventions_lib).filename().string();
   cc.note = "no kit file; conventions, cells and grids from " + from + " with nom_temperature " +
-            fmtNumber(c.temperature) + " C and nom_voltage " + fmtNumber(c.voltage) + " V (was " +
-            fmtNumber(cc.library.headerNumber("nom_temperature")) + " C, " +
-            fmtNumber(cc.library.headerNumber("nom_voltage")) + " V)";
+            libertyNumber(c.temperature) + " C and nom_voltage " + libertyNumber(c.voltage) +
+            " V (was " +
+            libertyNumber(cc.library.headerNumber("nom_temperature")) + " C, " +
+            libertyNumber(cc.library.headerNumber("nom_voltage")) + " V)";
   moveConventions(cc.library, c);
   return cc;
 }
@@ -313,135 +326,6 @@ bool arcPointsSettled(Bench &bench, const Cell &cell, const DerivedArc &arc,
           return false;
       }
   return true;
-}
-
-bool isLevelShifter(const Cell &cell) {
-  for (const auto &f : cell.flags)
-    if (f.first == "is_level_shifter") return f.second == "true";
-  return false;
-}
-
-namespace {
-
-constexpr double kLevelStart = 10e-9, kLevelRamp = 100e-9, kLevelHold = 20e-9;
-
-std::vector<std::pair<std::string, std::string>> levelPorts(const Cell &cell,
-                                                            const std::string &data) {
-  std::vector<std::pair<std::string, std::string>> m;
-  for (const PgPin &pg : cell.pg_pins) m.emplace_back(pg.name, Bench::railNode(pg.name));
-  for (const Pin &p : cell.pins) {
-    if (p.isOutput())
-      m.emplace_back(p.name, p.name == cell.outputs().front()->name
-                                 ? "out" : "o_" + Bench::railNode(p.name));
-    else m.emplace_back(p.name, p.name == data ? "in" : "s_" + Bench::railNode(p.name));
-  }
-  return m;
-}
-
-}  // namespace
-
-SpiceJob shifterLevelJob(Bench &bench, const Cell &cell, const std::vector<double> &vsups,
-                         const std::string &job_name) {
-  const Pin *data = cell.inputs().at(0);
-  const Pin *out = cell.outputs().at(0);
-  DerivedArc arc;
-  for (const DerivedArc &a : deriveArcs(cell))
-    if (a.isDelay() && a.related_pin == data->name) arc = a;
-  if (arc.related_pin.empty())
-    throw Error("level shifter " + cell.name + ": no delay arc from " + data->name);
-  double vout = bench.pinVoltage(cell, *out);
-  DeckValues v = bench.commonValues(cell);
-  v.set("vout", vout).set("load", 1e-15);
-  v.set("ports", instancePorts(bench.netlist(cell.name), levelPorts(cell, data->name)));
-  std::vector<DeckRecord> sides;
-  for (const auto &kv : arc.side)
-    sides.push_back({{"name", "s_" + Bench::railNode(kv.first)},
-                     {"node", "s_" + Bench::railNode(kv.first)},
-                     {"volts", spiceNumber(kv.second ? bench.pinVoltage(cell, *cell.pin(kv.first))
-                                                     : 0.0)}});
-  v.setList("sides", sides);
-  v.set("rail", Bench::railNode(data->related_power_pin));
-  double t_high_end = kLevelStart + kLevelRamp + kLevelHold;
-  double tstop = t_high_end + kLevelRamp + kLevelHold;
-  v.set("t_start", kLevelStart).set("t_high_end", t_high_end).set("tstop", tstop);
-  v.set("tramp", kLevelRamp).set("out_lo", 0.1 * vout).set("out_hi", 0.9 * vout);
-  std::vector<DeckRecord> points;
-  for (size_t k = 0; k < vsups.size(); ++k) {
-    Pwl pwl(0.0);
-    pwl.rampAt(kLevelStart, vsups[k], kLevelRamp).rampAt(t_high_end, 0.0, kLevelRamp);
-    points.push_back({{"k", std::to_string(k)}, {"vsup", spiceNumber(vsups[k])},
-                      {"pwl", pwl.holdUntil(tstop).text()}});
-  }
-  v.setList("points", points);
-  return {job_name, bench.deck("ls_levels.sp").fill(v)};
-}
-
-std::vector<ShifterLevels> readShifterLevels(Bench &bench, const Cell &cell,
-                                             const std::vector<double> &vsups,
-                                             const SpiceResult &result, bool require) {
-  double vout = bench.pinVoltage(cell, *cell.outputs().at(0));
-  MeasureLog log = parseMeasureLog(result.output);
-  std::vector<ShifterLevels> out;
-  for (size_t k = 0; k < vsups.size(); ++k) {
-    int idx = static_cast<int>(k);
-    MeasureContext ctx{result.deck_path, cell.name, "signal levels",
-                       "input supply " + spiceNumber(vsups[k]) + " V"};
-    auto get = [&](const char *n) { return requireMeasure(log, idx, n, ctx); };
-    ShifterLevels lv;
-    lv.vsup = vsups[k];
-    lv.vol0 = get("vol0");
-    lv.voh = get("voh");
-    lv.vol = get("vol");
-    lv.works = lv.vol0 < 0.1 * vout && lv.voh > 0.9 * vout && lv.vol < 0.1 * vout;
-    const PointMeasures *pm = log.point(idx);
-    lv.thresholds = pm && pm->failed.empty();
-    if (require && !lv.works)
-      throw Error("level shifter does not shift at " + ctx.describe() + ": output " +
-                  spiceNumber(lv.vol0) + " V, " + spiceNumber(lv.voh) + " V, " +
-                  spiceNumber(lv.vol) + " V for input low, high, low; raise the input supply");
-    if (require || lv.thresholds) {
-      lv.vil_up = get("vil_up");
-      lv.vih_up = get("vih_up");
-      lv.vih_dn = get("vih_dn");
-      lv.vil_dn = get("vil_dn");
-    }
-    out.push_back(lv);
-  }
-  return out;
-}
-
-void setShifterLevels(Library &lib, Cell &cell, const ShifterLevels &lv, double vout) {
-  const Pin *data = cell.inputs().at(0);
-  Pin *out = cell.pin(cell.outputs().at(0)->name);
-  const PgPin *in_pg = cell.pgPin(data->related_power_pin);
-  const PgPin *out_pg = cell.pgPin(out->related_power_pin);
-  std::string in_name = "in_" + (in_pg ? in_pg->voltage_name : data->related_power_pin);
-  std::string out_name = "out_" + (out_pg ? out_pg->voltage_name : out->related_power_pin);
-  SignalLevels in{in_name, {{"vil", std::min(lv.vil_up, lv.vil_dn)},
-                            {"vih", std::max(lv.vih_up, lv.vih_dn)},
-                            {"vimin", 0.0}, {"vimax", lv.vsup}}};
-  SignalLevels o{out_name, {{"vol", std::max(lv.vol0, lv.vol)}, {"voh", lv.voh},
-                            {"vomin", 0.0}, {"vomax", vout}}};
-  auto put = [](std::vector<SignalLevels> &v, const SignalLevels &s) {
-    for (SignalLevels &x : v)
-      if (x.name == s.name) {
-        x = s;
-        return;
-      }
-    v.push_back(s);
-  };
-  put(lib.input_voltages, in);
-  put(lib.output_voltages, o);
-  auto flag = [](Pin &p, const std::string &name, const std::string &value) {
-    for (auto &f : p.flags)
-      if (f.first == name) {
-        f.second = value;
-        return;
-      }
-    p.flags.emplace_back(name, value);
-  };
-  flag(*cell.pin(data->name), "input_voltage", in_name);
-  flag(*out, "output_voltage", out_name);
 }
 
 namespace {

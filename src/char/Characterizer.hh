@@ -9,6 +9,7 @@
 
 #include "char/Arcs.hh"
 #include "char/Bench.hh"
+#include "char/LevelShifterChar.hh"
 #include "liberty/Library.hh"
 #include "util/Json.hh"
 
@@ -16,6 +17,11 @@ namespace aproscal {
 
 // The mission's cell set.
 const std::vector<std::string> &lpflowCells();
+// A cell's name from "lpflow_" on for reports (the whole name without it).
+std::string shortCellName(const std::string &cell);
+
+// The resolution of a timing-check search, seconds.
+constexpr double kCheckResolution = 1e-12;
 
 struct CharacterizeOptions {
   std::string corner = "tt_025C_1v80";
@@ -26,7 +32,7 @@ struct CharacterizeOptions {
   std::vector<std::string> cells = lpflowCells();
   Accuracy accuracy;
   int rows_per_deck = 4;     // slew rows per delay deck
-  double check_tol = 1e-12;  // timing-check search resolution, s
+  double check_tol = kCheckResolution;  // timing-check search resolution, s
   std::string lib_name;      // default aproscal__<corner>
   bool constraints = true;   // latch setup/hold/min_pulse_width
   // 1: the kit's grid; k > 1: k - 1 geometric points inserted between
@@ -83,34 +89,6 @@ struct CornerConventions {
 // voltage_map entry at that corner's nominal voltage set to the corner's own.
 CornerConventions cornerConventions(const std::string &corner_name,
                                     const std::set<std::string> &cells);
-
-// Signal levels of a level shifter's data path at one input-side supply
-// (volts; see decks/ls_levels.sp).
-struct ShifterLevels {
-  double vsup = 0.0;   // input-side supply
-  bool works = false;  // output low, then high, then low again (10 % / 90 %)
-  bool thresholds = false;  // the four crossings exist
-  double vol0 = 0, voh = 0, vol = 0;
-  double vil_up = 0, vih_up = 0, vih_dn = 0, vil_dn = 0;
-};
-
-// Whether a cell is a level shifter (is_level_shifter : true).
-bool isLevelShifter(const Cell &cell);
-
-// One deck: the level shifter's data input swept slowly at each input-side
-// supply in `vsups` (rail of the data pin's related_power_pin).
-SpiceJob shifterLevelJob(Bench &bench, const Cell &cell, const std::vector<double> &vsups,
-                         const std::string &job_name);
-// Reads that deck. With `require`, a missing crossing at any point is an
-// error naming deck, cell and point; without, it only marks the point.
-std::vector<ShifterLevels> readShifterLevels(Bench &bench, const Cell &cell,
-                                             const std::vector<double> &vsups,
-                                             const SpiceResult &result, bool require);
-
-// input_voltage / output_voltage groups from measured levels, and the data
-// and output pins' input_voltage / output_voltage attributes naming them.
-void setShifterLevels(Library &lib, Cell &cell, const ShifterLevels &levels,
-                      double vout);
 
 // The header conventions, templates and cell skeletons (pins, pg_pins,
 // functions, latch; area from the kit's LEF) of `reference`, under a new

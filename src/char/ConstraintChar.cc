@@ -1,9 +1,7 @@
 #include "char/ConstraintChar.hh"
 
 #include <algorithm>
-#include <chrono>
 #include <cmath>
-#include <cstdio>
 
 #include "liberty/FuncExpr.hh"
 #include "spice/MeasureParser.hh"
@@ -15,6 +13,13 @@ namespace {
 
 constexpr double kLead = 50e-12;
 constexpr int kCandidates = 7;      // interior points per round
+// Search brackets beyond the ramps' own span (see checkBracket): setup
+// starts failing this much before the enable and data ramps overlap fully,
+// hold this far on either side; setup and pulse width pass by this much
+// past twice the ramps.
+constexpr double kSetupEarlyMargin = 0.5e-9;
+constexpr double kHoldMargin = 1e-9;
+constexpr double kCheckLateMargin = 2e-9;
 
 double tailWindow(double ramp) { return 300e-12 + 4.0 * ramp + 1e-9; }
 
@@ -154,12 +159,15 @@ LatchCheckBench::LatchCheckBench(Bench &bench, const Cell &cell, double load)
   const Pin *q = cell.outputs().at(0);
   v_ = bench.pinVoltage(cell, *cell.pin(data));
   vout_ = bench.pinVoltage(cell, *q);
-  std::vector<std::pair<std::string, std::string>> ports;
-  for (const PgPin &pg : cell.pg_pins) ports.emplace_back(pg.name, Bench::railNode(pg.name));
-  ports.emplace_back(data, "d");
-  ports.emplace_back(en, "en");
-  ports.emplace_back(q->name, "out");
-  ports_ = instancePorts(bench.netlist(cell.name), ports);
+  auto node_of = [&](const Pin &p) -> std::string {
+    if (p.name == data) return "d";
+    if (p.name == en) return "en";
+    if (p.name == q->name) return "out";
+    throw Error("latch " + cell.name + ": pin " + p.name + " is neither data (" + data +
+                "), enable (" + en + ") nor output (" + q->name +
+                "); the timing-check bench drives only those three");
+  };
+  ports_ = instancePorts(bench.netlist(cell.name), Bench::portMap(cell, node_of));
 }
 
 LatchCheckBench::Ramps LatchCheckBench::ramps(const Table &t, size_t i, size_t j,
@@ -230,16 +238,31 @@ bool judgeCheck(CheckKind kind, bool data_rises, const CheckMeasures &m, double 
   return false;
 }
 
-std::vector<ConstraintTables> characterizeConstraints(Bench &bench, const Cell &cell,
-                                                      const Cell &reference,
-                                                      const std::vector<DerivedArc> &arcs,
-                                                      double load, double tol) {
-  if (!cell.latch) return {};
-  const Thresholds &thr = bench.thresholds();
-  FuncExpr enable = FuncExpr::parse(cell.latch->enable, "cell " + cell.name);
-  bool high = enable.eval({{enable.variables().front(), true}});
+Bracket checkBracket(CheckKind kind, const LatchCheckBench::Ramps &r) {
+  double ramps = r.t_close + r.td;
+  switch (kind) {
+    case CheckKind::Setup:
+      return {-ramps - kSetupEarlyMargin, 2 * ramps + kCheckLateMargin};
+    case CheckKind::Hold:
+      return {-ramps - kHoldMargin, ramps + kHoldMargin};
+    case CheckKind::MinPulseWidth:
+      break;
+  }
+  return {0.0, 2 * (r.t_open + r.t_close) + kCheckLateMargin};
+}
+
+std::string checkDeckName(const std::string &cell, const std::string &timing_type,
+                          bool data_rises, size_t i, size_t j, int round) {
+  return cell + "__" + timing_type + (data_rises ? "_r" : "_f") + "_" + std::to_string(i) +
+         "_" + std::to_string(j) + "_round" + std::to_string(round);
+}
+
+namespace {
+
+// Every constraint arc's tables on the reference grids, values unset.
+std::vector<ConstraintTables> unsetTables(const Cell &reference,
+                                          const std::vector<DerivedArc> &arcs) {
   std::vector<ConstraintTables> out;
-  std::vector<SearchState> searches;
   for (const DerivedArc &a : arcs) {
     if (a.isDelay()) continue;
     const TimingArc *ref = referenceArc(reference, a);
@@ -248,82 +271,107 @@ std::vector<ConstraintTables> characterizeConstraints(Bench &bench, const Cell &
     ConstraintTables ct;
     ct.arc = a;
     ct.rise = gridOnly(*grid);
-    bool two_edges = kindOf(a) != CheckKind::MinPulseWidth;
-    if (two_edges) {
+    if (kindOf(a) != CheckKind::MinPulseWidth) {
       const Table *fg = ref->table("fall_constraint");
       if (!fg) throw Error("reference arc " + a.id() + " has no fall_constraint grid");
       ct.fall = gridOnly(*fg);
     }
     out.push_back(ct);
   }
-  for (ConstraintTables &ct : out) {
+  return out;
+}
+
+// One search per grid point of every table in `tables` (which must outlive
+// the searches: they point at its arcs).
+std::vector<SearchState> plannedSearches(const std::vector<ConstraintTables> &tables,
+                                         const LatchCheckBench &lb) {
+  std::vector<SearchState> searches;
+  for (const ConstraintTables &ct : tables) {
     CheckKind kind = kindOf(ct.arc);
     for (int e = 0; e < (ct.fall.empty() ? 1 : 2); ++e) {
-      Table &t = e == 0 ? ct.rise : ct.fall;
+      const Table &t = e == 0 ? ct.rise : ct.fall;
       for (size_t i = 0; i < t.rows(); ++i)
-        for (size_t j = 0; j < t.cols(); ++j) {
-          double t_close = thr.rampTime(t.index_1[i], !high);
-          double t_open = thr.rampTime(t.index_1[i], high);
-          double td = t.index_2.empty() ? thr.rampTime(t.index_1.front(), e == 0)
-                                        : thr.rampTime(t.index_2[j], e == 0);
-          Bracket b;
-          if (kind == CheckKind::Setup) b = {-(t_close + td) - 0.5e-9, 2 * (t_close + td) + 2e-9};
-          else if (kind == CheckKind::Hold) b = {-(t_close + td) - 1e-9, t_close + td + 1e-9};
-          else b = {0.0, 2 * (t_open + t_close) + 2e-9};
-          searches.push_back({&ct.arc, kind, e == 0, i, j, b});
-        }
+        for (size_t j = 0; j < t.cols(); ++j)
+          searches.push_back(
+              {&ct.arc, kind, e == 0, i, j, checkBracket(kind, lb.ramps(t, i, j, e == 0))});
     }
   }
+  return searches;
+}
 
-  LatchCheckBench lb(bench, cell, load);
-  NgspiceRunner runner = bench.runner("constraints");
-  DeckTemplate deck = bench.deck("latch_constraint.sp");
-  auto ownerOf = [&](const SearchState &s) -> ConstraintTables & {
-    for (ConstraintTables &ct : out)
-      if (&ct.arc == s.arc) return ct;
-    throw Error("internal: search without table");
-  };
-  auto tableOf = [&](const SearchState &s) -> Table & {
-    ConstraintTables &ct = ownerOf(s);
-    return s.data_rises ? ct.rise : ct.fall;
-  };
-  for (int round = 0;; ++round) {
-    // One deck per search, its candidates as points.
-    std::vector<SpiceJob> jobs;
-    std::vector<std::pair<size_t, std::vector<double>>> plan;
-    for (size_t s = 0; s < searches.size(); ++s) {
-      SearchState &st = searches[s];
-      if (st.done) continue;
-      std::vector<double> xs = interiorPoints(st.bracket, kCandidates);
-      if (round == 0) {
-        xs.insert(xs.begin(), st.bracket.lo);
-        xs.push_back(st.bracket.hi);
-      }
-      DeckValues dv = lb.values();
-      dv.setList("points", lb.records(st.kind, st.data_rises,
-                                      lb.ramps(tableOf(st), st.i, st.j, st.data_rises), xs));
-      jobs.push_back({cell.name + "__" + st.arc->timing_type + (st.data_rises ? "_r" : "_f") +
-                          "_" + std::to_string(st.i) + std::to_string(st.j) + "_round" +
-                          std::to_string(round),
-                      deck.fill(dv)});
-      plan.emplace_back(s, xs);
+ConstraintTables &ownerOf(std::vector<ConstraintTables> &tables, const SearchState &s) {
+  for (ConstraintTables &ct : tables)
+    if (&ct.arc == s.arc) return ct;
+  throw Error("internal: timing-check search of " + s.arc->id() +
+              " has no table; report this as a bug");
+}
+
+Table &tableOf(std::vector<ConstraintTables> &tables, const SearchState &s) {
+  ConstraintTables &ct = ownerOf(tables, s);
+  return s.data_rises ? ct.rise : ct.fall;
+}
+
+// One deck per open search, its candidates as points; `plan` gets each
+// deck's search index and candidates.
+std::vector<SpiceJob> roundJobs(std::vector<ConstraintTables> &tables,
+                                const std::vector<SearchState> &searches,
+                                const LatchCheckBench &lb, const DeckTemplate &deck,
+                                const Cell &cell, int round,
+                                std::vector<std::pair<size_t, std::vector<double>>> *plan) {
+  std::vector<SpiceJob> jobs;
+  for (size_t s = 0; s < searches.size(); ++s) {
+    const SearchState &st = searches[s];
+    if (st.done) continue;
+    std::vector<double> xs = interiorPoints(st.bracket, kCandidates);
+    if (round == 0) {
+      xs.insert(xs.begin(), st.bracket.lo);
+      xs.push_back(st.bracket.hi);
     }
-    if (jobs.empty()) break;
-    std::vector<SpiceResult> results =
-        runner.run(jobs, cell.name + " timing checks, round " + std::to_string(round + 1));
-    for (size_t r = 0; r < results.size(); ++r) {
-      SearchState &st = searches[plan[r].first];
-      ownerOf(st).runs += static_cast<int>(plan[r].second.size());
-      if (advanceSearch(st, plan[r].second, results[r], lb, cell, round, tol))
-        tableOf(st).at(st.i, st.j) = st.bracket.hi;
-    }
+    DeckValues dv = lb.values();
+    dv.setList("points", lb.records(st.kind, st.data_rises,
+                                    lb.ramps(tableOf(tables, st), st.i, st.j, st.data_rises), xs));
+    jobs.push_back({checkDeckName(cell.name, st.arc->timing_type, st.data_rises, st.i, st.j, round),
+                    deck.fill(dv)});
+    plan->emplace_back(s, xs);
   }
-  for (const ConstraintTables &ct : out)
+  return jobs;
+}
+
+void requireResolved(const Cell &cell, const std::vector<ConstraintTables> &tables) {
+  for (const ConstraintTables &ct : tables)
     for (const Table *t : {&ct.rise, &ct.fall})
       for (double x : t->values)
         if (std::isnan(x))
           throw Error("cell " + cell.name + ", arc " + ct.arc.id() +
                       ": a grid point was never resolved; rerun with a wider bracket");
+}
+
+}  // namespace
+
+std::vector<ConstraintTables> characterizeConstraints(Bench &bench, const Cell &cell,
+                                                      const Cell &reference,
+                                                      const std::vector<DerivedArc> &arcs,
+                                                      double load, double tol) {
+  if (!cell.latch) return {};
+  std::vector<ConstraintTables> out = unsetTables(reference, arcs);
+  LatchCheckBench lb(bench, cell, load);
+  std::vector<SearchState> searches = plannedSearches(out, lb);
+  NgspiceRunner runner = bench.runner("constraints");
+  DeckTemplate deck = bench.deck("latch_constraint.sp");
+  for (int round = 0;; ++round) {
+    std::vector<std::pair<size_t, std::vector<double>>> plan;
+    std::vector<SpiceJob> jobs = roundJobs(out, searches, lb, deck, cell, round, &plan);
+    if (jobs.empty()) break;
+    std::vector<SpiceResult> results =
+        runner.run(jobs, cell.name + " timing checks, round " + std::to_string(round + 1));
+    for (size_t r = 0; r < results.size(); ++r) {
+      SearchState &st = searches[plan[r].first];
+      ownerOf(out, st).runs += static_cast<int>(plan[r].second.size());
+      if (advanceSearch(st, plan[r].second, results[r], lb, cell, round, tol))
+        tableOf(out, st).at(st.i, st.j) = st.bracket.hi;
+    }
+  }
+  requireResolved(cell, out);
   return out;
 }
 

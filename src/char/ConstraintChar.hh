@@ -87,6 +87,18 @@ private:
   std::string ports_;
 };
 
+// Where a check's search starts at ramps `r` (bracket.lo fails, .hi
+// passes): setup from -(t_close + td) - 0.5 ns to 2 (t_close + td) + 2 ns,
+// hold +-(t_close + td + 1 ns), minimum pulse width from 0 to
+// 2 (t_open + t_close) + 2 ns. Setup's high end is also the candidate that
+// gives the wide-open data-to-Q delay.
+Bracket checkBracket(CheckKind kind, const LatchCheckBench::Ramps &r);
+
+// The deck of one search round at grid point (i, j):
+// <cell>__<timing_type>_<r|f>_<i>_<j>_round<round>.
+std::string checkDeckName(const std::string &cell, const std::string &timing_type,
+                          bool data_rises, size_t i, size_t j, int round);
+
 struct ConstraintTables {
   DerivedArc arc;
   Table rise, fall;  // rise_constraint / fall_constraint (fall empty for mpw)

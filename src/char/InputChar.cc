@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cmath>
 
+#include "char/ArcChar.hh"
 #include "char/Arcs.hh"
 #include "liberty/FuncExpr.hh"
 #include "spice/MeasureParser.hh"
@@ -61,6 +62,34 @@ double quietStart(const Cell &cell, const std::string &pin) {
   return !enable.empty() && pin != enable ? kLatchStart : kStart;
 }
 
+// DC sources of the side inputs at their quiet levels; a latch enable opens
+// first, then closes on its level.
+std::vector<DeckRecord> sideSources(Bench &bench, const Cell &cell, const std::string &pin,
+                                    const std::map<std::string, bool> &side) {
+  bool enable_high = true;
+  std::string enable = latchEnable(cell, &enable_high);
+  std::vector<DeckRecord> sides;
+  for (const Pin &p : cell.pins) {
+    if (p.isOutput() || p.name == pin) continue;
+    bool high = side.count(p.name) && side.at(p.name);
+    double vp = bench.pinVoltage(cell, p), level = high ? vp : 0.0;
+    std::string spec = "DC " + spiceNumber(level);
+    if (p.name == enable) {
+      // A closed latch is bistable at the operating point: the solver may
+      // settle on the metastable level (measured: Q at 0.634 V of 1.44 V
+      // at ss -40 C). The enable starts open, so Q takes the data pin's
+      // starting high, and closes before the data pin first moves.
+      double open = enable_high ? vp : 0.0;
+      spec = "PWL(0 " + spiceNumber(open) + " " + spiceNumber(kStart) + " " +
+             spiceNumber(open) + " " + spiceNumber(kStart + kEnableRamp) + " " +
+             spiceNumber(level) + ")";
+    }
+    sides.push_back({{"name", "s_" + nodeOf(p.name)}, {"node", "s_" + nodeOf(p.name)},
+                     {"spec", spec}});
+  }
+  return sides;
+}
+
 }  // namespace
 
 std::vector<SpiceJob> inputJobs(Bench &bench, const Cell &cell, const std::string &pin,
@@ -72,35 +101,9 @@ std::vector<SpiceJob> inputJobs(Bench &bench, const Cell &cell, const std::strin
   const Pin *out = cell.outputs().at(0);
   DeckValues v = bench.commonValues(cell);
   v.set("vin", vin).set("vout", bench.pinVoltage(cell, *out)).set("load", load);
-  std::vector<std::pair<std::string, std::string>> ports;
-  for (const PgPin &pg : cell.pg_pins) ports.emplace_back(pg.name, Bench::railNode(pg.name));
-  std::vector<DeckRecord> sides;
-  bool enable_high = true;
-  std::string enable = latchEnable(cell, &enable_high);
-  for (const Pin &p : cell.pins) {
-    if (p.isOutput()) ports.emplace_back(p.name, p.name == out->name ? "out" : "o_" + nodeOf(p.name));
-    else if (p.name == pin) ports.emplace_back(p.name, "in");
-    else {
-      ports.emplace_back(p.name, "s_" + nodeOf(p.name));
-      bool high = side.count(p.name) && side.at(p.name);
-      double vp = bench.pinVoltage(cell, p), level = high ? vp : 0.0;
-      std::string spec = "DC " + spiceNumber(level);
-      if (p.name == enable) {
-        // A closed latch is bistable at the operating point: the solver may
-        // settle on the metastable level (measured: Q at 0.634 V of 1.44 V
-        // at ss -40 C). The enable starts open, so Q takes the data pin's
-        // starting high, and closes before the data pin first moves.
-        double open = enable_high ? vp : 0.0;
-        spec = "PWL(0 " + spiceNumber(open) + " " + spiceNumber(kStart) + " " +
-               spiceNumber(open) + " " + spiceNumber(kStart + kEnableRamp) + " " +
-               spiceNumber(level) + ")";
-      }
-      sides.push_back({{"name", "s_" + nodeOf(p.name)}, {"node", "s_" + nodeOf(p.name)},
-                       {"spec", spec}});
-    }
-  }
-  v.set("ports", instancePorts(bench.netlist(cell.name), ports));
-  v.setList("sides", sides);
+  auto node_of = [&](const Pin &p) { return dutNode(p, out->name, pin); };
+  v.set("ports", instancePorts(bench.netlist(cell.name), Bench::portMap(cell, node_of)));
+  v.setList("sides", sideSources(bench, cell, pin, side));
   std::vector<DeckRecord> points;
   for (size_t k = 0; k < slews.size(); ++k) {
     QuietTimeline t = quietTimeline(bench.thresholds(), slews[k], load, vin, quietStart(cell, pin));

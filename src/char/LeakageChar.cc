@@ -2,6 +2,7 @@
 
 #include <cmath>
 
+#include "char/ArcChar.hh"
 #include "char/Arcs.hh"
 #include "liberty/FuncExpr.hh"
 #include "spice/MeasureParser.hh"
@@ -33,11 +34,17 @@ bool expectedOutput(const Cell &cell, const std::map<std::string, bool> &state) 
   return FuncExpr::parse(out->function, "cell " + cell.name).eval(state);
 }
 
+// Every input is driven on its own node p_<pin>.
+std::string inputNode(const Pin &p) { return "p_" + Bench::railNode(p.name); }
+
 }  // namespace
 
 std::vector<SpiceJob> leakageJobs(Bench &bench, const Cell &cell) {
   std::vector<SpiceJob> jobs;
   const Pin *out = cell.outputs().at(0);
+  auto node_of = [&](const Pin &p) {
+    return p.isOutput() ? dutNode(p, out->name, "") : inputNode(p);
+  };
   std::string enable;
   bool enable_high = true;
   if (cell.latch) {
@@ -48,16 +55,10 @@ std::vector<SpiceJob> leakageJobs(Bench &bench, const Cell &cell) {
   int k = 0;
   for (const auto &state : leakageStates(cell)) {
     DeckValues v = bench.commonValues(cell);
-    std::vector<std::pair<std::string, std::string>> ports;
-    for (const PgPin &pg : cell.pg_pins) ports.emplace_back(pg.name, Bench::railNode(pg.name));
     std::vector<DeckRecord> inputs;
     for (const Pin &p : cell.pins) {
-      if (p.isOutput()) {
-        ports.emplace_back(p.name, p.name == out->name ? "out" : "o_" + Bench::railNode(p.name));
-        continue;
-      }
-      std::string node = "p_" + Bench::railNode(p.name);
-      ports.emplace_back(p.name, node);
+      if (p.isOutput()) continue;
+      std::string node = inputNode(p);
       double vp = bench.pinVoltage(cell, p);
       double final_v = state.at(p.name) ? vp : 0.0;
       // A latch first opens with data at the stored value, then closes, then
@@ -70,7 +71,7 @@ std::vector<SpiceJob> leakageJobs(Bench &bench, const Cell &cell) {
       if (start_v != final_v) pwl.rampAt(at, final_v, kRamp);
       inputs.push_back({{"name", node}, {"node", node}, {"pwl", pwl.holdUntil(kTo).text()}});
     }
-    v.set("ports", instancePorts(bench.netlist(cell.name), ports));
+    v.set("ports", instancePorts(bench.netlist(cell.name), Bench::portMap(cell, node_of)));
     v.setList("inputs", inputs);
     v.set("t_prev", kPrev).set("t_from", kFrom).set("t_to", kTo).set("tstop", kTo + 1e-6);
     v.set("tmax", kMaxStep).set("abstol", kAbstol).set("load", 1e-15);

@@ -10,7 +10,9 @@
 #include <sstream>
 
 #include "char/Bench.hh"
+#include "char/CellNetlist.hh"
 #include "liberty/LibertyReader.hh"
+#include "methods/extract/ExtractCheck.hh"
 #include "sta/Sta.hh"
 #include "util/Error.hh"
 #include "util/Files.hh"
@@ -74,29 +76,6 @@ FloorResult shifterFloor(const FloorOptions &opt) {
   return r;
 }
 
-namespace {
-
-std::vector<std::string> words(const std::string &line) {
-  std::vector<std::string> w;
-  std::istringstream in(line);
-  for (std::string s; in >> s;) w.push_back(s);
-  return w;
-}
-
-double spiceValue(const std::string &s) {
-  char *end = nullptr;
-  double v = std::strtod(s.c_str(), &end);
-  std::string suffix = end;
-  for (char &c : suffix) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-  static const std::pair<const char *, double> scale[] = {
-      {"meg", 1e6}, {"f", 1e-15}, {"p", 1e-12}, {"n", 1e-9}, {"u", 1e-6}, {"m", 1e-3}, {"k", 1e3}};
-  for (const auto &s2 : scale)
-    if (suffix.rfind(s2.first, 0) == 0) return v * s2.second;
-  return v;
-}
-
-}  // namespace
-
 std::string dropCapacitorOnlyNodes(const std::string &spice, std::vector<std::string> *removed,
                                    double *farads) {
   std::set<std::string> anchored;  // ports and device terminals
@@ -104,7 +83,7 @@ std::string dropCapacitorOnlyNodes(const std::string &spice, std::vector<std::st
   std::vector<std::string> lines;
   for (std::string line; std::getline(in, line);) lines.push_back(line);
   for (const std::string &line : lines) {
-    std::vector<std::string> w = words(line);
+    std::vector<std::string> w = spiceWords(line);
     if (w.empty()) continue;
     char k = static_cast<char>(std::toupper(static_cast<unsigned char>(w[0][0])));
     if (w[0] == ".subckt" || w[0] == ".SUBCKT") anchored.insert(w.begin() + 2, w.end());
@@ -118,12 +97,12 @@ std::string dropCapacitorOnlyNodes(const std::string &spice, std::vector<std::st
   double c_out = 0.0;
   std::string out;
   for (const std::string &line : lines) {
-    std::vector<std::string> w = words(line);
+    std::vector<std::string> w = spiceWords(line);
     bool cap = !w.empty() && (w[0][0] == 'C' || w[0][0] == 'c') && w.size() >= 4;
     if (cap && (!anchored.count(w[1]) || !anchored.count(w[2]))) {
       for (int i : {1, 2})
         if (!anchored.count(w[i])) dropped.insert(w[i]);
-      c_out += spiceValue(w[3]);
+      c_out += spiceValue(w[3], "capacitor " + w[0]);
       continue;
     }
     out += line + "\n";
@@ -187,11 +166,12 @@ OffGridCheck offGridCheck(const std::string &lib_path_in, const std::string &cor
                .set("offgrid_worst_raw_rel_err", r.playback.worst_raw_rel_err)
                .set("offgrid", playbackJson(r.playback));
   std::string supplies;
-  for (const auto &kv : lib.voltage_map) supplies += kv.first + " " + formatNumber(kv.second, "%g") + " V, ";
+  for (const auto &kv : lib.voltage_map)
+    supplies += kv.first + " " + formatNumber(kv.second, "%g") + " V, ";
   r.markdown = "# Off-grid check of " + lib.name + "\n\nSupplies (voltage_map): " + supplies +
                "corner " + corner_name + ". OpenSTA warnings and errors: " +
                std::to_string(r.sta_warnings) + ". Worst off-grid error against direct ngspice " +
-               "runs: " + formatNumber(100 * worst, "%.2f") + " % (" + r.playback.worst_where + ").\n\n" +
+               "runs: " + formatPercent(worst) + " (" + r.playback.worst_where + ").\n\n" +
                playbackMarkdown(r.playback);
   return r;
 }
@@ -236,22 +216,20 @@ CornerRow readCornerRow(const std::string &corner, const std::string &dir,
 }
 
 std::string cornersMarkdown(const std::vector<CornerRow> &rows) {
-  auto pct = [](double v) { return v < 0 ? std::string("not run") : formatNumber(100 * v, "%.2f %%"); };
+  auto pct = [](double v) { return v < 0 ? std::string("not run") : formatPercent(v); };
   auto sec = [](double v) { return v < 0 ? std::string("-") : formatNumber(v, "%.0f"); };
-  std::string md =
-      "| corner | median vs kit | off-grid worst vs SPICE | refine | pass | latch checks | "
-      "ngspice CPU s (kit grid) | checks+assembly wall s | ngspice CPU s (refined) | "
-      "validate wall s |\n|---|---:|---:|---:|---|---|---:|---:|---:|---:|\n";
+  MarkdownTable t({"corner", "median vs kit", "off-grid worst vs SPICE", "refine", "pass",
+                   "latch checks", "ngspice CPU s (kit grid)", "checks+assembly wall s",
+                   "ngspice CPU s (refined)", "validate wall s"});
   for (const CornerRow &r : rows) {
     std::string median = !r.kit_file ? "no kit file"
                          : r.characterized ? pct(r.median_vs_kit) : "no Liberty";
     std::string checks = !r.characterized ? "-" : (r.timing_checks ? "yes" : "no");
-    md += "| " + r.corner + " | " + median + " | " + pct(r.offgrid_worst) + " | " +
-          (r.refine > 0 ? std::to_string(r.refine) : "-") + " | " +
-          (r.offgrid_worst < 0 ? "-" : (r.validate_pass ? "yes" : "NO")) + " | " + checks +
-          " | " + sec(r.char_cpu_s) + " | " + sec(r.char_wall_s) + " | " +
-          sec(r.refined_cpu_s) + " | " + sec(r.validate_wall_s) + " |\n";
+    t.row({r.corner, median, pct(r.offgrid_worst), r.refine > 0 ? std::to_string(r.refine) : "-",
+           r.offgrid_worst < 0 ? "-" : (r.validate_pass ? "yes" : "NO"), checks,
+           sec(r.char_cpu_s), sec(r.char_wall_s), sec(r.refined_cpu_s), sec(r.validate_wall_s)});
   }
+  std::string md = t.str();
   std::string notes;
   for (const CornerRow &r : rows)
     if (!r.note.empty()) notes += "- " + r.corner + ": " + r.note + "\n";

@@ -10,6 +10,7 @@
 #include <vector>
 
 #include "char/Characterizer.hh"
+#include "char/LevelShifterChar.hh"
 #include "util/Json.hh"
 #include "validate/Playback.hh"
 

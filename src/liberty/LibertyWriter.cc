@@ -6,16 +6,11 @@
 
 #include "util/Error.hh"
 #include "util/Files.hh"
+#include "util/Format.hh"
 
 namespace aproscal {
 
 namespace {
-
-std::string num(double v) {
-  char buf[64];
-  std::snprintf(buf, sizeof buf, "%.10g", v);
-  return buf;
-}
 
 std::string quote(const std::string &s) { return "\"" + s + "\""; }
 
@@ -42,15 +37,15 @@ public:
                   ";");
     for (const OperatingConditions &oc : lib_.operating_conditions) {
       line(1, "operating_conditions (" + quote(oc.name) + ") {");
-      line(2, "process : " + num(oc.process) + ";");
-      line(2, "temperature : " + num(oc.temperature) + ";");
-      line(2, "voltage : " + num(lib_.units.fromSi(Quantity::Voltage, oc.voltage)) + ";");
+      line(2, "process : " + libertyNumber(oc.process) + ";");
+      line(2, "temperature : " + libertyNumber(oc.temperature) + ";");
+      line(2, "voltage : " + libertyNumber(lib_.units.fromSi(Quantity::Voltage, oc.voltage)) + ";");
       if (!oc.tree_type.empty()) line(2, "tree_type : " + quote(oc.tree_type) + ";");
       line(1, "}");
     }
     for (const auto &v : lib_.voltage_map)
       line(1, "voltage_map (" + quote(v.first) + ", " +
-                  num(lib_.units.fromSi(Quantity::Voltage, v.second)) + ");");
+                  libertyNumber(lib_.units.fromSi(Quantity::Voltage, v.second)) + ");");
     for (const SignalLevels &s : lib_.input_voltages) writeSignalLevels("input_voltage", s);
     for (const SignalLevels &s : lib_.output_voltages) writeSignalLevels("output_voltage", s);
     for (const TableTemplate &t : lib_.templates) writeTemplate(t);
@@ -70,14 +65,15 @@ private:
     line(1, "current_unit : " + quote(u.text(Quantity::Current)) + ";");
     line(1, "leakage_power_unit : " + quote(u.text(Quantity::LeakagePower)) + ";");
     line(1, "pulling_resistance_unit : " + quote(u.text(Quantity::Resistance)) + ";");
-    line(1, "capacitive_load_unit (" + num(u.capMultiplier()) + ", " +
+    line(1, "capacitive_load_unit (" + libertyNumber(u.capMultiplier()) + ", " +
                 quote(u.capUnit()) + ");");
   }
 
   void writeSignalLevels(const std::string &type, const SignalLevels &s) {
     line(1, type + " (" + quote(s.name) + ") {");
     for (const auto &l : s.levels)
-      line(2, l.first + " : " + num(lib_.units.fromSi(Quantity::Voltage, l.second)) + ";");
+      line(2, l.first + " : " +
+                  libertyNumber(lib_.units.fromSi(Quantity::Voltage, l.second)) + ";");
     line(1, "}");
   }
 
@@ -94,7 +90,7 @@ private:
     std::string s;
     for (size_t i = from; i < from + n; ++i) {
       if (i > from) s += ", ";
-      s += num(lib_.units.fromSi(q, v[i]));
+      s += libertyNumber(lib_.units.fromSi(q, v[i]));
     }
     return quote(s);
   }
@@ -160,7 +156,7 @@ private:
 
   void capAttr(const char *name, const std::optional<double> &v) {
     if (v) line(3, std::string(name) + " : " +
-                       num(lib_.units.fromSi(Quantity::Capacitance, *v)) + ";");
+                       libertyNumber(lib_.units.fromSi(Quantity::Capacitance, *v)) + ";");
   }
 
   void writePin(const Pin &p) {
@@ -181,7 +177,7 @@ private:
     capAttr("max_capacitance", p.max_capacitance);
     if (p.max_transition)
       line(3, "max_transition : " +
-                  num(lib_.units.fromSi(Quantity::Time, *p.max_transition)) + ";");
+                  libertyNumber(lib_.units.fromSi(Quantity::Time, *p.max_transition)) + ";");
     for (const TimingArc &arc : p.timing) writeTiming(arc);
     for (const InternalPower &ip : p.internal_power) writePower(ip);
     line(2, "}");
@@ -189,7 +185,7 @@ private:
 
   void writeCell(const Cell &c) {
     line(1, "cell (" + quote(c.name) + ") {");
-    if (c.area) line(2, "area : " + num(*c.area) + ";");
+    if (c.area) line(2, "area : " + libertyNumber(*c.area) + ";");
     for (const auto &f : c.flags) line(2, f.first + " : " + quote(f.second) + ";");
     for (const auto &f : c.complex_flags) line(2, f.first + " (" + f.second + ");");
     for (const PgPin &pg : c.pg_pins) {
@@ -213,12 +209,13 @@ private:
       if (!lp.when.empty()) line(3, "when : " + quote(lp.when) + ";");
       if (!lp.related_pg_pin.empty())
         line(3, "related_pg_pin : " + quote(lp.related_pg_pin) + ";");
-      line(3, "value : " + num(lib_.units.fromSi(Quantity::LeakagePower, lp.value)) + ";");
+      line(3, "value : " +
+                  libertyNumber(lib_.units.fromSi(Quantity::LeakagePower, lp.value)) + ";");
       line(2, "}");
     }
     if (c.cell_leakage_power)
       line(2, "cell_leakage_power : " +
-                  num(lib_.units.fromSi(Quantity::LeakagePower, *c.cell_leakage_power)) +
+                  libertyNumber(lib_.units.fromSi(Quantity::LeakagePower, *c.cell_leakage_power)) +
                   ";");
     for (const Pin &p : c.pins) writePin(p);
     line(1, "}");
@@ -229,6 +226,8 @@ private:
 };
 
 }  // namespace
+
+std::string libertyNumber(double v) { return formatNumber(v, "%.10g"); }
 
 void writeLiberty(const Library &lib, std::ostream &out) { Writer(lib, out).write(); }
 

@@ -10,6 +10,9 @@
 
 namespace aproscal {
 
+// A number as every Liberty (and header) value is written: "%.10g".
+std::string libertyNumber(double v);
+
 void writeLiberty(const Library &lib, std::ostream &out);
 
 // Writes to `path` atomically: a temporary file beside it, then a rename.

@@ -6,6 +6,18 @@
 
 namespace aproscal {
 
+namespace {
+
+// The element of `items` called `name`, or nullptr (const or not as `items`).
+template <class Items>
+auto findNamed(Items &items, const std::string &name) -> decltype(&*items.begin()) {
+  for (auto &x : items)
+    if (x.name == name) return &x;
+  return nullptr;
+}
+
+}  // namespace
+
 const Table *TimingArc::table(const std::string &table_name) const {
   for (const auto &t : tables)
     if (t.first == table_name) return &t.second;
@@ -39,22 +51,12 @@ std::string TimingArc::id(const std::string &pin) const {
   return s;
 }
 
-const Pin *Cell::pin(const std::string &pin_name) const {
-  for (const Pin &p : pins)
-    if (p.name == pin_name) return &p;
-  return nullptr;
-}
+const Pin *Cell::pin(const std::string &pin_name) const { return findNamed(pins, pin_name); }
 
-Pin *Cell::pin(const std::string &pin_name) {
-  for (Pin &p : pins)
-    if (p.name == pin_name) return &p;
-  return nullptr;
-}
+Pin *Cell::pin(const std::string &pin_name) { return findNamed(pins, pin_name); }
 
 const PgPin *Cell::pgPin(const std::string &pin_name) const {
-  for (const PgPin &p : pg_pins)
-    if (p.name == pin_name) return &p;
-  return nullptr;
+  return findNamed(pg_pins, pin_name);
 }
 
 std::vector<const Pin *> Cell::inputs() const {
@@ -114,21 +116,13 @@ void Library::setVoltage(const std::string &voltage_name, double volts) {
 }
 
 const Cell *Library::cell(const std::string &cell_name) const {
-  for (const Cell &c : cells)
-    if (c.name == cell_name) return &c;
-  return nullptr;
+  return findNamed(cells, cell_name);
 }
 
-Cell *Library::cell(const std::string &cell_name) {
-  for (Cell &c : cells)
-    if (c.name == cell_name) return &c;
-  return nullptr;
-}
+Cell *Library::cell(const std::string &cell_name) { return findNamed(cells, cell_name); }
 
 const TableTemplate *Library::tableTemplate(const std::string &t) const {
-  for (const TableTemplate &tt : templates)
-    if (tt.name == t) return &tt;
-  return nullptr;
+  return findNamed(templates, t);
 }
 
 }  // namespace aproscal

@@ -108,11 +108,8 @@ DeckValues cellValues(Bench &bench, const Cell &cell, const std::string &section
   if (cell.outputs().size() != 1)
     throw Error("cell " + cell.name + " has " + std::to_string(cell.outputs().size()) +
                 " outputs; the Monte Carlo decks load one (out)");
-  std::vector<std::pair<std::string, std::string>> map;
-  for (const PgPin &pg : cell.pg_pins) map.emplace_back(pg.name, Bench::railNode(pg.name));
-  for (const Pin &p : cell.pins)
-    map.emplace_back(p.name, p.isOutput() ? "out" : nodeOf(order, p.name));
-  v.set("ports", instancePorts(bench.netlist(cell.name), map));
+  auto node_of = [&](const Pin &p) { return p.isOutput() ? "out" : nodeOf(order, p.name); };
+  v.set("ports", instancePorts(bench.netlist(cell.name), Bench::portMap(cell, node_of)));
   return v;
 }
 

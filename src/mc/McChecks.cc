@@ -14,7 +14,11 @@ namespace {
 
 // First candidates at nominal +- (10 ps + 1 % of the ramps): mismatch moves
 // a check's threshold by a few ps at sharp edges, tens of ps at 2.5 ns ramps.
-double firstStep(double t_close, double td) { return 10e-12 + 0.01 * (t_close + td); }
+constexpr double kFirstStepFloor = 10e-12;
+constexpr double kFirstStepOfRamps = 0.01;
+double firstStep(double t_close, double td) {
+  return kFirstStepFloor + kFirstStepOfRamps * (t_close + td);
+}
 constexpr int kMaxRounds = 16;
 const double kNaN = std::numeric_limits<double>::quiet_NaN();
 
@@ -34,8 +38,9 @@ struct Search {
   std::vector<double> dq_open;           // per sample (setup)
 };
 
-// The far candidate that gives setup's wide-open data-to-Q delay.
-double openOffset(const Search &s) { return 2 * (s.ramps.t_close + s.ramps.td) + 2e-9; }
+// The far candidate that gives setup's wide-open data-to-Q delay: the high
+// end of the nominal search's bracket.
+double openOffset(const Search &s) { return checkBracket(CheckKind::Setup, s.ramps).hi; }
 
 }  // namespace
 

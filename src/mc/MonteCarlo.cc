@@ -26,11 +26,6 @@ namespace aproscal {
 
 namespace {
 
-std::string shortCell(const std::string &c) {
-  size_t p = c.find("lpflow_");
-  return p == std::string::npos ? c : c.substr(p);
-}
-
 // Stats per arc, table, point.
 using McStats = std::vector<std::array<std::vector<PointStats>, 4>>;
 
@@ -153,56 +148,212 @@ Json arcsJson(const std::vector<McArc> &benches, const McStats &st,
   return arcs;
 }
 
-std::string markdown(const McOptions &opt, const std::vector<McArc> &benches,
-                     const McStats &st, const std::vector<std::array<bool, 4>> &split,
-                     const Json &playback, bool within, const Json &fault) {
+// Report digits: sigmas in ps to 0.001, percentages to 0.01.
+constexpr const char *kPsDigits = "%.3f";
+constexpr const char *kPctDigits = "%.2f";
+
+std::string sigmaMarkdown(const McOptions &opt, const std::vector<McArc> &benches,
+                          const McStats &st, const std::vector<std::array<bool, 4>> &split) {
   std::string md = "# Monte Carlo (mismatch, " + opt.corner + ")\n\n" +
                    std::to_string(opt.samples) + " samples, seeds " + std::to_string(opt.seed) +
                    ".." + std::to_string(opt.seed + opt.samples - 1) +
                    ", section `tt_mm` (MC_MM_SWITCH=1): per sample and cell one deck holds "
                    "every delay arc and grid point of the cell under one mismatch draw (`setseed`, "
-                   "one `reset`); each cell takes its own stretch of seeds.\n\n## sigma / mean over the grid, per arc\n\n"
-                   "| cell | arc | table | sigma type | median % | min % | max % | mean shift % |\n"
-                   "|---|---|---|---|---:|---:|---:|---:|\n";
+                   "one `reset`); each cell takes its own stretch of seeds.\n\n"
+                   "## sigma / mean over the grid, per arc\n\n";
+  MarkdownTable t({"cell", "arc", "table", "sigma type", "median %", "min %", "max %",
+                   "mean shift %"});
   for (size_t b = 0; b < benches.size(); ++b)
-    for (size_t t = 0; t < 4; ++t) {
+    for (size_t k = 0; k < 4; ++k) {
       std::vector<double> rel, shift;
-      for (const PointStats &p : st[b][t]) {
+      for (const PointStats &p : st[b][k]) {
         rel.push_back(p.sigma / std::fabs(p.mean));
         shift.push_back(p.shift / std::fabs(p.nominal));
       }
-      md += "| " + shortCell(benches[b].cell) + " | " + benches[b].arc.id() + " | " +
-            kDelayTables[t] + " | " + (split[b][t] ? "early, late" : "early_and_late") + " | " +
-            formatNumber(100 * median(rel), "%.2f") + " | " + formatNumber(100 * minOf(rel), "%.2f") + " | " +
-            formatNumber(100 * maxOf(rel), "%.2f") + " | " + formatNumber(100 * median(shift), "%.2f") + " |\n";
+      t.row({shortCellName(benches[b].cell), benches[b].arc.id(), kDelayTables[k],
+             split[b][k] ? "early, late" : "early_and_late",
+             formatNumber(100 * median(rel), kPctDigits), formatNumber(100 * minOf(rel), kPctDigits),
+             formatNumber(100 * maxOf(rel), kPctDigits),
+             formatNumber(100 * median(shift), kPctDigits)});
     }
-  md += "\n## Playback: independent Monte Carlo, " + std::to_string(opt.playback_samples) +
-        " samples, other seeds\n\nEach table sigma's chi-square interval (" +
-        std::to_string(opt.samples - 1) + " degrees of freedom) at " +
-        formatNumber(100 * playback["confidence_per_check"].number(), "%.2f") +
-        " % per check, " + formatNumber(100 * opt.confidence, "%.0f") +
-        " % for the family of checks together (Sidak).\n\n"
-        "| cell | arc | table | slew ns | load pF | table sigma ps | interval ps | playback sigma ps | inside |\n"
-        "|---|---|---|---:|---:|---:|---|---:|---|\n";
+  return md + t.str();
+}
+
+std::string mcPlaybackMarkdown(const McOptions &opt, const Json &playback, bool within,
+                               const Json &fault) {
+  std::string md =
+      "\n## Playback: independent Monte Carlo, " + std::to_string(opt.playback_samples) +
+      " samples, other seeds\n\nEach table sigma's chi-square interval (" +
+      std::to_string(opt.samples - 1) + " degrees of freedom) at " +
+      formatNumber(100 * playback["confidence_per_check"].number(), kPctDigits) +
+      " % per check, " +
+      formatNumber(100 * opt.confidence, "%.0f") +
+      " % for the family of checks together (Sidak).\n\n";
+  MarkdownTable t({"cell", "arc", "table", "slew ns", "load pF", "table sigma ps", "interval ps",
+                   "playback sigma ps", "inside"});
   const Json &rows = playback["rows"];
   for (size_t r = 0; r < rows.size(); ++r) {
     const Json &x = rows[r];
-    md += "| " + shortCell(x["cell"].str()) + " | " + x["arc"].str() + " | " + x["table"].str() +
-          " | " + formatNumber(x["slew_s"].number() * 1e9, "%.4g") + " | " +
-          formatNumber(x["load_f"].number() * 1e12, "%.4g") + " | " +
-          formatNumber(x["table_sigma_s"].number() * 1e12, "%.3f") + " | " +
-          formatNumber(x["ci_low_s"].number() * 1e12, "%.3f") + " .. " +
-          formatNumber(x["ci_high_s"].number() * 1e12, "%.3f") + " | " +
-          formatNumber(x["playback_sigma_s"].number() * 1e12, "%.3f") + " | " +
-          (x["within"].boolean() ? "yes" : "NO") + " |\n";
+    t.row({shortCellName(x["cell"].str()), x["arc"].str(), x["table"].str(),
+           formatNumber(x["slew_s"].number() * 1e9, "%.4g"),
+           formatNumber(x["load_f"].number() * 1e12, "%.4g"),
+           formatPs(x["table_sigma_s"].number(), kPsDigits),
+           formatPs(x["ci_low_s"].number(), kPsDigits) + " .. " +
+               formatPs(x["ci_high_s"].number(), kPsDigits),
+           formatPs(x["playback_sigma_s"].number(), kPsDigits),
+           x["within"].boolean() ? "yes" : "NO"});
   }
-  md += std::string("\nAll inside: ") + (within ? "yes" : "NO") + ".\n\n" +
-        "Planted fault: " + fault["table"].str() + " scaled by 1000: playback sigma " +
-        formatNumber(fault["playback_sigma_s"].number() * 1e12, "%.3f") + " ps against an interval " +
-        formatNumber(fault["ci_low_s"].number() * 1e12, "%.4g") + " .. " +
-        formatNumber(fault["ci_high_s"].number() * 1e12, "%.4g") + " ps: " +
-        (fault["caught"].boolean() ? "caught by value" : "NOT caught") + ".\n";
-  return md;
+  return md + t.str() + "\nAll inside: " + (within ? "yes" : "NO") + ".\n\n" +
+         "Planted fault: " + fault["table"].str() + " scaled by 1000: playback sigma " +
+         formatPs(fault["playback_sigma_s"].number(), kPsDigits) + " ps against an interval " +
+         formatPs(fault["ci_low_s"].number(), "%.4g") + " .. " +
+         formatPs(fault["ci_high_s"].number(), "%.4g") + " ps: " +
+         (fault["caught"].boolean() ? "caught by value" : "NOT caught") + ".\n";
+}
+
+std::string checksMarkdown(const Json &check_arcs, int check_samples) {
+  MarkdownTable t({"check", "table", "sigma type", "median ps", "min ps", "max ps"});
+  for (size_t k = 0; k < check_arcs.size(); ++k) {
+    const Json &c = check_arcs[k];
+    t.row({c["arc"].str(), c["table"].str(), c["sigma_type"].str(),
+           formatPs(c["sigma_median_s"].number(), kPsDigits),
+           formatPs(c["sigma_min_s"].number(), kPsDigits),
+           formatPs(c["sigma_max_s"].number(), kPsDigits)});
+  }
+  return "\n## Timing checks of the latch (sigma per grid point, " +
+         std::to_string(check_samples) + " samples)\n\n" + t.str();
+}
+
+std::string pocvMarkdown(const McOptions &opt, double pocv_rise, double pocv_fall) {
+  return "\nOpenSTA (POCV mode) reads the LVF library silently and times the chain_all "
+         "path in -> u8/D with a sigma of " + formatPs(pocv_rise, kPsDigits) +
+         " ps (input rising) and " + formatPs(pocv_fall, kPsDigits) +
+         " ps (falling): arrival at quantile 1 less arrival at quantile 0" +
+         (opt.cells.empty() ? std::string(".\n")
+                            : std::string("; only the --cells sample carries sigma "
+                                          "tables, the other cells add none.\n"));
+}
+
+// One check table's JSON row: nominal and per-sample values, sigma summary.
+Json checkArcJson(const std::string &cell, const McCheckTable &t,
+                  const std::vector<PointStats> &pts, bool skewed, int check_samples) {
+  std::vector<double> sig;
+  for (const PointStats &p : pts) sig.push_back(p.sigma);
+  Json nominal = Json::array(), per_sample = Json::array();
+  for (double v : t.nominal.values) nominal.push(v);
+  for (const auto &smp : t.samples) {
+    Json row = Json::array();
+    for (double v : smp) row.push(v);
+    per_sample.push(row);
+  }
+  return Json::object().set("cell", cell).set("arc", t.pin + " " + t.timing_type)
+      .set("nominal_s", nominal).set("samples_s", per_sample)
+      .set("table", t.table).set("samples", check_samples)
+      .set("sigma_type", skewed ? "early/late" : "early_and_late")
+      .set("sigma_median_s", median(sig)).set("sigma_min_s", minOf(sig))
+      .set("sigma_max_s", maxOf(sig));
+}
+
+// The latch checks' Monte Carlo: sigma tables added to `lvf`; one JSON row
+// per check table.
+Json addCheckSigmas(Bench &bench, const Library &lib, Library &lvf, int check_samples,
+                    long seed) {
+  Json check_arcs = Json::array();
+  for (size_t ci = 0; ci < lib.cells.size(); ++ci) {
+    const Cell &c = lib.cells[ci];
+    for (const McCheckTable &t :
+         runMcChecks(bench, c, check_samples, cellSeed(seed, 0, ci), kCheckResolution)) {
+      std::vector<PointStats> pts;
+      for (size_t k = 0; k < t.nominal.values.size(); ++k) {
+        std::vector<double> x;
+        for (const auto &s : t.samples) x.push_back(s[k]);
+        pts.push_back(pointStats(x, t.nominal.values[k]));
+      }
+      bool skewed = skewedTable(pts, check_samples);
+      for (TimingArc &a : lvf.cell(c.name)->pin(t.pin)->timing)
+        if (a.timing_type == t.timing_type) addSigmaTables(a, t.table, pts, skewed);
+      check_arcs.push(checkArcJson(c.name, t, pts, skewed, check_samples));
+    }
+  }
+  return check_arcs;
+}
+
+// The delay arcs' sigma tables added to `lvf`; per arc and table, whether
+// the table is split early/late.
+std::vector<std::array<bool, 4>> addArcSigmas(Library &lvf, const std::vector<McArc> &benches,
+                                              const McStats &st, int samples) {
+  std::vector<std::array<bool, 4>> split(benches.size());
+  for (size_t b = 0; b < benches.size(); ++b)
+    for (size_t t = 0; t < 4; ++t) {
+      split[b][t] = skewedTable(st[b][t], samples);
+      addSigmaTables(arcOf(lvf, benches[b]), kDelayTables[t], st[b][t], split[b][t]);
+    }
+  return split;
+}
+
+struct McPlayback {
+  Json json;   // samples, confidence, rows
+  Json fault;  // the planted fault
+  bool within = true;
+};
+
+// Playback's JSON row of one target.
+Json playbackRow(const McArc &b, const Target &t, const SigmaCheck &c) {
+  return Json::object().set("cell", b.cell).set("arc", b.arc.id())
+      .set("table", kDelayTables[t.table]).set("slew_s", b.slews[t.i])
+      .set("load_f", b.loads[t.j]).set("table_sigma_s", c.table_sigma)
+      .set("ci_low_s", c.ci_low).set("ci_high_s", c.ci_high)
+      .set("playback_sigma_s", c.playback_sigma).set("within", c.within);
+}
+
+// Planted fault: the first target's sigma table scaled by 1000.
+Json plantedFault(const SigmaCheck &first, double first_playback, int samples,
+                  double per_check, const McArc &b, const Target &t) {
+  SigmaCheck bad = checkSigma(first.table_sigma * 1000.0, samples, first_playback, per_check);
+  return Json::object()
+      .set("table", std::string(sigmaTableName(kDelayTables[t.table])) + " of " +
+                        shortCellName(b.cell) + " " + b.arc.id())
+      .set("table_sigma_s", bad.table_sigma).set("ci_low_s", bad.ci_low)
+      .set("ci_high_s", bad.ci_high).set("playback_sigma_s", bad.playback_sigma)
+      .set("caught", !bad.within).set("by", "value");
+}
+
+// Playback by an independent Monte Carlo of the targets' points.
+McPlayback runPlayback(Bench &bench, const Library &lib, const McOptions &opt,
+                     const std::vector<McArc> &benches, const McStats &st) {
+  std::vector<Target> targets = playbackTargets(benches);
+  if (targets.empty())
+    throw Error("the playback needs clkinvkapwr_1, isobufsrc_4 or inputisolatch_1 among the "
+                "Monte Carlo cells; add one to --cells");
+  std::vector<SpiceJob> pjobs;
+  for (size_t k = 0; k < targets.size(); k += 2)
+    pjobs.push_back(mcPointJob(bench, lib, benches[targets[k].bench], targets[k].i, targets[k].j,
+                               opt.playback_seed + static_cast<long>(k) * 7919,
+                               opt.playback_samples, "playback_" + std::to_string(k / 2)));
+  std::vector<SpiceResult> pres = bench.runner("playback").run(pjobs, "monte carlo playback");
+  double per_check = std::pow(opt.confidence, 1.0 / static_cast<double>(targets.size()));
+  McPlayback pb;
+  Json rows = Json::array();
+  SigmaCheck first{};
+  double first_playback = 0.0;
+  for (size_t k = 0; k < targets.size(); ++k) {
+    const Target &t = targets[k];
+    const McArc &b = benches[t.bench];
+    McArcValues pv = readMcPoint(bench, lib, b, pres[k / 2], opt.playback_samples);
+    std::vector<double> x;
+    for (const auto &s : pv) x.push_back(s[t.table]);
+    size_t point = t.i * b.loads.size() + t.j;
+    SigmaCheck c = checkSigma(st[t.bench][t.table][point].sigma, opt.samples, stddev(x), per_check);
+    if (k == 0) first = c, first_playback = stddev(x);
+    pb.within = pb.within && c.within;
+    rows.push(playbackRow(b, t, c));
+  }
+  pb.json = Json::object().set("samples", opt.playback_samples)
+                .set("confidence_family", opt.confidence)
+                .set("confidence_per_check", per_check).set("rows", rows);
+  pb.fault = plantedFault(first, first_playback, opt.samples, per_check,
+                          benches[targets[0].bench], targets[0]);
+  return pb;
 }
 
 }  // namespace
@@ -259,91 +410,14 @@ McResult runMonteCarlo(const McOptions &opt) {
   // of them links; with --cells only the sampled cells carry sigma tables.
   Library lvf = opt.cells.empty() ? lib : readLiberty(opt.lib_path);
   lvf.name = lib.name + "_lvf";
-  std::vector<std::array<bool, 4>> split(benches.size());
-  for (size_t b = 0; b < benches.size(); ++b)
-    for (size_t t = 0; t < 4; ++t) {
-      split[b][t] = skewedTable(st[b][t], opt.samples);
-      addSigmaTables(arcOf(lvf, benches[b]), kDelayTables[t], st[b][t], split[b][t]);
-    }
-  Json check_arcs = Json::array();
-  for (size_t ci = 0; ci < lib.cells.size(); ++ci) {
-    const Cell &c = lib.cells[ci];
-    for (const McCheckTable &t :
-         runMcChecks(bench, c, check_samples, cellSeed(opt.seed, 0, ci), 1e-12)) {
-      std::vector<PointStats> pts;
-      for (size_t k = 0; k < t.nominal.values.size(); ++k) {
-        std::vector<double> x;
-        for (const auto &s : t.samples) x.push_back(s[k]);
-        pts.push_back(pointStats(x, t.nominal.values[k]));
-      }
-      bool skewed = skewedTable(pts, check_samples);
-      for (TimingArc &a : lvf.cell(c.name)->pin(t.pin)->timing)
-        if (a.timing_type == t.timing_type) addSigmaTables(a, t.table, pts, skewed);
-      std::vector<double> sig;
-      for (const PointStats &p : pts) sig.push_back(p.sigma);
-      Json nominal = Json::array(), per_sample = Json::array();
-      for (double v : t.nominal.values) nominal.push(v);
-      for (const auto &smp : t.samples) {
-        Json row = Json::array();
-        for (double v : smp) row.push(v);
-        per_sample.push(row);
-      }
-      check_arcs.push(Json::object().set("cell", c.name).set("arc", t.pin + " " + t.timing_type)
-                          .set("nominal_s", nominal).set("samples_s", per_sample)
-                          .set("table", t.table).set("samples", check_samples)
-                          .set("sigma_type", skewed ? "early/late" : "early_and_late")
-                          .set("sigma_median_s", median(sig)).set("sigma_min_s", minOf(sig))
-                          .set("sigma_max_s", maxOf(sig)));
-    }
-  }
+  std::vector<std::array<bool, 4>> split = addArcSigmas(lvf, benches, st, opt.samples);
+  Json check_arcs = addCheckSigmas(bench, lib, lvf, check_samples, opt.seed);
   McResult r;
   r.lvf_path = opt.out_dir + "/" + lvf.name + ".lib";
   writeLibertyFile(lvf, r.lvf_path);
 
-  // Playback by an independent Monte Carlo.
-  std::vector<Target> targets = playbackTargets(benches);
-  if (targets.empty())
-    throw Error("the playback needs clkinvkapwr_1, isobufsrc_4 or inputisolatch_1 among the "
-                "Monte Carlo cells; add one to --cells");
-  std::vector<SpiceJob> pjobs;
-  for (size_t k = 0; k < targets.size(); k += 2)
-    pjobs.push_back(mcPointJob(bench, lib, benches[targets[k].bench], targets[k].i, targets[k].j,
-                               opt.playback_seed + static_cast<long>(k) * 7919,
-                               opt.playback_samples, "playback_" + std::to_string(k / 2)));
-  std::vector<SpiceResult> pres = bench.runner("playback").run(pjobs, "monte carlo playback");
-  double per_check = std::pow(opt.confidence, 1.0 / static_cast<double>(targets.size()));
-  Json rows = Json::array();
-  r.playback_within_ci = true;
-  SigmaCheck first{};
-  double first_playback = 0.0;
-  for (size_t k = 0; k < targets.size(); ++k) {
-    const Target &t = targets[k];
-    const McArc &b = benches[t.bench];
-    McArcValues pv = readMcPoint(bench, lib, b, pres[k / 2], opt.playback_samples);
-    std::vector<double> x;
-    for (const auto &s : pv) x.push_back(s[t.table]);
-    size_t point = t.i * b.loads.size() + t.j;
-    SigmaCheck c = checkSigma(st[t.bench][t.table][point].sigma, opt.samples, stddev(x), per_check);
-    if (k == 0) first = c, first_playback = stddev(x);
-    r.playback_within_ci = r.playback_within_ci && c.within;
-    rows.push(Json::object().set("cell", b.cell).set("arc", b.arc.id())
-                  .set("table", kDelayTables[t.table]).set("slew_s", b.slews[t.i])
-                  .set("load_f", b.loads[t.j]).set("table_sigma_s", c.table_sigma)
-                  .set("ci_low_s", c.ci_low).set("ci_high_s", c.ci_high)
-                  .set("playback_sigma_s", c.playback_sigma).set("within", c.within));
-  }
-  Json playback = Json::object().set("samples", opt.playback_samples)
-                      .set("confidence_family", opt.confidence)
-                      .set("confidence_per_check", per_check).set("rows", rows);
-  // Planted fault: the first target's sigma table scaled by 1000.
-  SigmaCheck bad = checkSigma(first.table_sigma * 1000.0, opt.samples, first_playback, per_check);
-  Json fault = Json::object()
-                   .set("table", std::string(sigmaTableName(kDelayTables[targets[0].table])) +
-                                     " of " + shortCell(benches[targets[0].bench].cell) + " " +
-                                     benches[targets[0].bench].arc.id())
-                   .set("table_sigma_s", bad.table_sigma).set("ci_low_s", bad.ci_low)
-                   .set("ci_high_s", bad.ci_high).set("playback_sigma_s", bad.playback_sigma)
-                   .set("caught", !bad.within).set("by", "value");
+  McPlayback pb = runPlayback(bench, lib, opt, benches, st);
+  r.playback_within_ci = pb.within;
   std::string chain = bench.tools().cases_dir + "/chain_all.v";
   double pocv_rise = pocvPathSigma(bench.tools().tcl_dir, r.lvf_path, chain, opt.out_dir, true);
   double pocv_fall = pocvPathSigma(bench.tools().tcl_dir, r.lvf_path, chain, opt.out_dir, false);
@@ -361,27 +435,12 @@ McResult runMonteCarlo(const McOptions &opt) {
                .set("section", corner.section + "_mm")
                .set("arcs", arcsJson(benches, st, split, check_arcs))
                .set("playback_within_ci", r.playback_within_ci)
-               .set("playback", playback)
-               .set("fault_sigma_x1000", fault);
-  std::string checks_md = "\n## Timing checks of the latch (sigma per grid point, " +
-                          std::to_string(check_samples) + " samples)\n\n"
-                          "| check | table | sigma type | median ps | min ps | max ps |\n"
-                          "|---|---|---|---:|---:|---:|\n";
-  for (size_t k = 0; k < check_arcs.size(); ++k) {
-    const Json &c = check_arcs[k];
-    checks_md += "| " + c["arc"].str() + " | " + c["table"].str() + " | " + c["sigma_type"].str() +
-                 " | " + formatNumber(c["sigma_median_s"].number() * 1e12, "%.3f") + " | " +
-                 formatNumber(c["sigma_min_s"].number() * 1e12, "%.3f") + " | " +
-                 formatNumber(c["sigma_max_s"].number() * 1e12, "%.3f") + " |\n";
-  }
-  r.markdown = markdown(opt, benches, st, split, playback, r.playback_within_ci, fault) + checks_md +
-               "\nOpenSTA (POCV mode) reads the LVF library silently and times the chain_all "
-               "path in -> u8/D with a sigma of " + formatNumber(pocv_rise * 1e12, "%.3f") +
-               " ps (input rising) and " + formatNumber(pocv_fall * 1e12, "%.3f") +
-               " ps (falling): arrival at quantile 1 less arrival at quantile 0" +
-               (opt.cells.empty() ? std::string(".\n")
-                                  : std::string("; only the --cells sample carries sigma "
-                                                "tables, the other cells add none.\n"));
+               .set("playback", pb.json)
+               .set("fault_sigma_x1000", pb.fault);
+  r.markdown = sigmaMarkdown(opt, benches, st, split) +
+               mcPlaybackMarkdown(opt, pb.json, pb.within, pb.fault) +
+               checksMarkdown(check_arcs, check_samples) +
+               pocvMarkdown(opt, pocv_rise, pocv_fall);
   return r;
 }
 

@@ -2,13 +2,14 @@
 
 #include <algorithm>
 #include <cmath>
-#include <cstdio>
 #include <functional>
 #include <map>
 #include <optional>
 
+#include "char/Characterizer.hh"
 #include "liberty/FuncExpr.hh"
 #include "report/Stats.hh"
+#include "util/Format.hh"
 
 namespace aproscal {
 
@@ -28,12 +29,6 @@ double lerp1(const std::vector<double> &ix, const std::function<double(size_t)> 
   size_t i = segment(ix, x);
   double f = (x - ix[i]) / (ix[i + 1] - ix[i]);
   return val(i) + f * (val(i + 1) - val(i));
-}
-
-std::string fmt(double v, const char *f = "%.4f") {
-  char b[64];
-  std::snprintf(b, sizeof b, f, v);
-  return b;
 }
 
 const TimingArc *matchArc(const Pin &ref_pin, const TimingArc &a) {
@@ -214,22 +209,21 @@ Json comparisonJson(const Comparison &c, const std::string &ours_path,
 }
 
 std::string comparisonMarkdown(const Comparison &c, const std::string &title) {
+  auto pct = [](double fraction) { return formatNumber(100 * fraction, "%.1f"); };
   std::string md = "# " + title + "\n\n";
   md += "Overall median |relative error| over every point of the " +
-        std::to_string(c.tables.size()) + " delay tables: **" +
-        fmt(100 * c.median_rel_err, "%.1f") + " %** (worst point " +
-        fmt(100 * c.max_rel_err, "%.1f") + " %).\n\n";
-  md += "| cell | arc | table | median % | worst % |\n|---|---|---|---:|---:|\n";
+        std::to_string(c.tables.size()) + " delay tables: **" + pct(c.median_rel_err) +
+        " %** (worst point " + pct(c.max_rel_err) + " %).\n\n";
+  MarkdownTable delays({"cell", "arc", "table", "median %", "worst %"});
   for (const TableComparison &t : c.tables)
-    md += "| " + t.cell.substr(t.cell.find("lpflow_") == std::string::npos ? 0 : t.cell.find("lpflow_")) +
-          " | " + t.arc + " | " + t.table + " | " + fmt(100 * t.median_rel_err, "%.1f") +
-          " | " + fmt(100 * t.max_rel_err, "%.1f") + " |\n";
+    delays.row({shortCellName(t.cell), t.arc, t.table, pct(t.median_rel_err), pct(t.max_rel_err)});
+  md += delays.str();
   if (!c.constraints.empty()) {
     md += "\nTiming checks (error relative to the table's largest |value|):\n\n";
-    md += "| cell | check | table | median % | worst % |\n|---|---|---|---:|---:|\n";
+    MarkdownTable checks({"cell", "check", "table", "median %", "worst %"});
     for (const TableComparison &t : c.constraints)
-      md += "| " + t.cell + " | " + t.arc + " | " + t.table + " | " +
-            fmt(100 * t.median_rel_err, "%.1f") + " | " + fmt(100 * t.max_rel_err, "%.1f") + " |\n";
+      checks.row({t.cell, t.arc, t.table, pct(t.median_rel_err), pct(t.max_rel_err)});
+    md += checks.str();
   }
   if (!c.missing.empty()) {
     md += "\nWithout a counterpart:\n";

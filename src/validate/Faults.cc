@@ -234,13 +234,11 @@ std::vector<FaultOutcome> runFaults(const std::vector<PlantedFault> &faults,
 }
 
 std::string faultsMarkdown(const std::vector<FaultOutcome> &rows) {
-  std::string md = "| fault | arc | figure | tolerance | clean figure | caught | by |\n"
-                   "|---|---|---:|---:|---:|---|---|\n";
+  MarkdownTable t({"fault", "arc", "figure", "tolerance", "clean figure", "caught", "by"});
   for (const FaultOutcome &f : rows)
-    md += "| " + f.name + " | " + f.arc + " | " + formatNumber(f.figure, "%.4g") + " | " +
-          formatNumber(f.tolerance, "%.4g") + " | " + formatNumber(f.clean_figure, "%.4g") + " | " +
-          (f.caught ? "yes" : "NO") + " | " + f.by + " |\n";
-  return md;
+    t.row({f.name, f.arc, formatNumber(f.figure, "%.4g"), formatNumber(f.tolerance, "%.4g"),
+           formatNumber(f.clean_figure, "%.4g"), f.caught ? "yes" : "NO", f.by});
+  return t.str();
 }
 
 }  // namespace aproscal

@@ -116,6 +116,15 @@ StaOutput runPathSta(Bench &bench, const PathDesign &d, const GateNetlist &n,
   return runSta(work, d.name + "_paths", DeckTemplate(bench.tools().tcl_dir, "paths.tcl").fill(v));
 }
 
+// The deck node of the net an instance pin connects to (constants tie to
+// the rails).
+std::string instanceNode(const GateNetlist &n, const std::string &pin_net) {
+  std::string net = n.resolve(pin_net);
+  if (net == "1'b0") net = "vgnd";
+  else if (net == "1'b1") net = "vpwr";
+  return spiceNet(net);
+}
+
 SpiceJob pathDeck(Bench &bench, const Library &lib, const GateNetlist &n, const PathSpec &p,
                   bool out_rise, const std::map<std::string, double> &caps,
                   const std::string &job) {
@@ -134,16 +143,14 @@ SpiceJob pathDeck(Bench &bench, const Library &lib, const GateNetlist &n, const 
     if (!c) throw Error("netlist uses cell " + g.cell + " that library " + lib.name + " lacks");
     if (cells.insert(g.cell).second) files.push_back({{"path", bench.netlistFile(g.cell)}});
     for (const PgPin &pg : c->pg_pins) rail_v[pg.name] = lib.voltage(pg.voltage_name);
-    std::vector<std::pair<std::string, std::string>> map;
-    for (const PgPin &pg : c->pg_pins) map.emplace_back(pg.name, Bench::railNode(pg.name));
-    for (const auto &pn : g.pins) {
-      std::string net = n.resolve(pn.second);
-      if (net == "1'b0") net = "vgnd";
-      else if (net == "1'b1") net = "vpwr";
-      map.emplace_back(pn.first, spiceNet(net));
-    }
+    auto node_of = [&](const Pin &p) {
+      for (const auto &pn : g.pins)
+        if (pn.first == p.name) return instanceNode(n, pn.second);
+      throw Error("instance " + g.name + " (" + g.cell + ") leaves pin " + p.name +
+                  " unconnected; connect every pin in the design's netlist");
+    };
     insts.push_back({{"name", spiceNet(g.name)}, {"cell", g.cell},
-                     {"ports", instancePorts(bench.netlist(g.cell), map)}});
+                     {"ports", instancePorts(bench.netlist(g.cell), Bench::portMap(*c, node_of))}});
   }
   for (const auto &r : rail_v)
     rails.push_back({{"name", Bench::railNode(r.first)}, {"node", Bench::railNode(r.first)},

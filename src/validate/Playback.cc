@@ -101,76 +101,100 @@ std::vector<ArcPoint> offGridPoints(const std::vector<double> &slews,
   return pts;
 }
 
-PlaybackResult offGridPlayback(Bench &bench, const Library &lib, const std::string &lib_path_in,
-                               const std::string &work_dir_in, int n_random, uint64_t seed) {
-  std::string lib_path = absolutePath(lib_path_in), work_dir = absolutePath(work_dir_in);
+namespace {
+
+// Every delay arc of every cell at its off-grid points, and the OpenSTA
+// points (one instance per cell in a one-level netlist) that time them.
+struct PlaybackPlan {
   std::vector<ArcRun> arcs;
   std::vector<VerilogInstance> instances;
   std::vector<DeckRecord> sta_points;
+};
+
+PlaybackPlan playbackPlan(const Library &lib, const std::string &lib_path, int n_random,
+                          uint64_t seed) {
+  PlaybackPlan pl;
   for (size_t ci = 0; ci < lib.cells.size(); ++ci) {
     const Cell &cell = lib.cells[ci];
     VerilogInstance inst{cell.name, "u" + std::to_string(ci), {}, {}};
     for (const Pin &p : cell.pins) (p.isInput() ? inst.inputs : inst.outputs).push_back(p.name);
-    instances.push_back(inst);
+    pl.instances.push_back(inst);
     for (const DerivedArc &a : deriveArcs(cell)) {
       if (!a.isDelay()) continue;
       const Table &g = delayGrid(cell, a, lib_path);
-      ArcRun r{&cell, a, {}, static_cast<int>(sta_points.size()), {}};
-      r.set.points = offGridPoints(g.index_1, g.index_2, n_random, seed + ci * 131 + arcs.size());
+      ArcRun r{&cell, a, {}, static_cast<int>(pl.sta_points.size()), {}};
+      r.set.points =
+          offGridPoints(g.index_1, g.index_2, n_random, seed + ci * 131 + pl.arcs.size());
       r.set.max_load = g.index_2.back();
       r.set.data_slew = g.index_1.front();
       r.set.tag = "off";
       for (const ArcPoint &p : r.set.points)
-        sta_points.push_back({{"k", std::to_string(sta_points.size())},
-                              {"slew", formatNumber(p.slew * 1e9, "%.9g")},
-                              {"load", formatNumber(p.load * 1e12, "%.9g")},
-                              {"in_port", inst.name + "_" + a.related_pin},
-                              {"out_port", inst.name + "_" + a.pin},
-                              {"from", inst.name + "/" + a.related_pin},
-                              {"to", inst.name + "/" + a.pin}});
-      arcs.push_back(r);
+        pl.sta_points.push_back({{"k", std::to_string(pl.sta_points.size())},
+                                 {"slew", formatNumber(p.slew * 1e9, "%.9g")},
+                                 {"load", formatNumber(p.load * 1e12, "%.9g")},
+                                 {"in_port", inst.name + "_" + a.related_pin},
+                                 {"out_port", inst.name + "_" + a.pin},
+                                 {"from", inst.name + "/" + a.related_pin},
+                                 {"to", inst.name + "/" + a.pin}});
+      pl.arcs.push_back(r);
     }
   }
-  makeDirs(work_dir);
-  writeFileAtomic(work_dir + "/playback.v", oneLevelVerilog(instances));
-  DeckValues tv;
-  tv.set("liberty", lib_path).set("netlist", work_dir + "/playback.v");
-  tv.setList("points", sta_points);
-  StaOutput sta = runSta(work_dir, "playback",
-                         DeckTemplate(bench.tools().tcl_dir, "dcalc_points.tcl").fill(tv));
-  auto dcalc = parseDcalc(sta.text);
-  runArcs(bench, arcs);
+  return pl;
+}
 
-  PlaybackResult res;
-  res.sta_warnings = sta.warnings + sta.errors;
-  for (const ArcRun &a : arcs) {
-    std::vector<ArcPointResult> spice = readArcPoints(bench, *a.cell, a.arc, a.set, a.results);
-    for (size_t k = 0; k < spice.size(); ++k) {
-      int sp = a.first_sta_point + static_cast<int>(k);
-      for (const char *edge : {"rise", "fall"}) {
-        auto it = dcalc.find(sp);
-        if (it == dcalc.end() || !it->second.count(edge))
-          throw Error("OpenSTA reported no " + std::string(edge) + " arc for " + a.cell->name +
-                      " " + a.arc.id() + " at playback point " + std::to_string(sp) +
-                      "; read " + sta.script_path);
-        const DcalcValue &dv = it->second.at(edge);
-        bool rise = std::string(edge) == "rise";
-        const EdgeMeasure &m = rise ? spice[k].out_rise : spice[k].out_fall;
-        for (int which = 0; which < 2; ++which) {
-          PlaybackRow row;
-          row.cell = a.cell->name;
-          row.arc = a.arc.id();
-          row.table = which == 0 ? "cell_" + std::string(edge) : std::string(edge) + "_transition";
-          row.slew = a.set.points[k].slew;
-          row.load = a.set.points[k].load;
-          row.sta = (which == 0 ? dv.delay : dv.slew) * 1e-9;
-          row.spice = which == 0 ? m.delay : m.transition;
-          row.midpoint = k + static_cast<size_t>(n_random) < spice.size();
-          score(res, row);
-        }
+// One arc's rows: per point and output edge, the delay and the transition
+// of OpenSTA against ngspice.
+void scoreArc(PlaybackResult &res, const ArcRun &a, const std::vector<ArcPointResult> &spice,
+              const std::map<int, std::map<std::string, DcalcValue>> &dcalc,
+              const std::string &script_path, int n_random) {
+  for (size_t k = 0; k < spice.size(); ++k) {
+    int sp = a.first_sta_point + static_cast<int>(k);
+    for (const char *edge : {"rise", "fall"}) {
+      auto it = dcalc.find(sp);
+      if (it == dcalc.end() || !it->second.count(edge))
+        throw Error("OpenSTA reported no " + std::string(edge) + " arc for " + a.cell->name +
+                    " " + a.arc.id() + " at playback point " + std::to_string(sp) +
+                    "; read " + script_path);
+      const DcalcValue &dv = it->second.at(edge);
+      bool rise = std::string(edge) == "rise";
+      const EdgeMeasure &m = rise ? spice[k].out_rise : spice[k].out_fall;
+      for (int which = 0; which < 2; ++which) {
+        PlaybackRow row;
+        row.cell = a.cell->name;
+        row.arc = a.arc.id();
+        row.table = which == 0 ? "cell_" + std::string(edge) : std::string(edge) + "_transition";
+        row.slew = a.set.points[k].slew;
+        row.load = a.set.points[k].load;
+        row.sta = (which == 0 ? dv.delay : dv.slew) * 1e-9;
+        row.spice = which == 0 ? m.delay : m.transition;
+        row.midpoint = k + static_cast<size_t>(n_random) < spice.size();
+        score(res, row);
       }
     }
   }
+}
+
+}  // namespace
+
+PlaybackResult offGridPlayback(Bench &bench, const Library &lib, const std::string &lib_path_in,
+                               const std::string &work_dir_in, int n_random, uint64_t seed) {
+  std::string lib_path = absolutePath(lib_path_in), work_dir = absolutePath(work_dir_in);
+  PlaybackPlan pl = playbackPlan(lib, lib_path, n_random, seed);
+  makeDirs(work_dir);
+  writeFileAtomic(work_dir + "/playback.v", oneLevelVerilog(pl.instances));
+  DeckValues tv;
+  tv.set("liberty", lib_path).set("netlist", work_dir + "/playback.v");
+  tv.setList("points", pl.sta_points);
+  StaOutput sta = runSta(work_dir, "playback",
+                         DeckTemplate(bench.tools().tcl_dir, "dcalc_points.tcl").fill(tv));
+  auto dcalc = parseDcalc(sta.text);
+  runArcs(bench, pl.arcs);
+
+  PlaybackResult res;
+  res.sta_warnings = sta.warnings + sta.errors;
+  for (const ArcRun &a : pl.arcs)
+    scoreArc(res, a, readArcPoints(bench, *a.cell, a.arc, a.set, a.results), dcalc,
+             sta.script_path, n_random);
   return res;
 }
 
@@ -195,20 +219,20 @@ Json playbackJson(const PlaybackResult &r) {
 std::string playbackMarkdown(const PlaybackResult &r) {
   std::map<std::string, double> worst, raw;
   std::map<std::string, int> near;
-  std::vector<std::string> order;
+  std::vector<std::pair<std::string, const PlaybackRow *>> order;
   for (const PlaybackRow &x : r.rows) {
-    std::string key = "| " + x.cell.substr(x.cell.find("lpflow_")) + " | " + x.arc + " | " + x.table;
-    if (!worst.count(key)) order.push_back(key);
+    std::string key = x.cell + "|" + x.arc + "|" + x.table;
+    if (!worst.count(key)) order.emplace_back(key, &x);
     worst[key] = std::max(worst[key], std::fabs(x.scored_err));
     raw[key] = std::max(raw[key], std::fabs(x.rel_err));
     near[key] += x.near_zero;
   }
-  std::string md = "| cell | arc | table | worst % | worst raw % | near-zero values |\n"
-                   "|---|---|---|---:|---:|---:|\n";
-  for (const std::string &k : order)
-    md += k + " | " + formatNumber(100 * worst[k], "%.2f") + " | " + formatNumber(100 * raw[k], "%.2f") + " | " +
-          std::to_string(near[k]) + " |\n";
-  return md;
+  MarkdownTable t({"cell", "arc", "table", "worst %", "worst raw %", "near-zero values"});
+  for (const auto &k : order)
+    t.row({shortCellName(k.second->cell), k.second->arc, k.second->table,
+           formatNumber(100 * worst[k.first], "%.2f"), formatNumber(100 * raw[k.first], "%.2f"),
+           std::to_string(near[k.first])});
+  return t.str();
 }
 
 }  // namespace aproscal

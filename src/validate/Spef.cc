@@ -1,20 +1,16 @@
 #include "validate/Spef.hh"
 
 #include <algorithm>
-#include <cstdio>
 
 #include "util/Error.hh"
+#include "util/Format.hh"
 
 namespace aproscal {
 
 namespace {
 
-std::string num(double v) {
-  char b[40];
-  std::snprintf(b, sizeof b, "%.9g", v);
-  return b;
-}
-
+// SPEF values: nine significant digits.
+constexpr const char *kSpefNumber = "%.9g";
 constexpr double kTieOhms = 1.0;
 
 }  // namespace
@@ -54,11 +50,13 @@ std::string lumpedSpef(const GateNetlist &n, const Library &lib,
     // The wire capacitance sits on the driver's node; every sink hangs on it
     // by kTieOhms, so the network is connected and the cap is, in effect,
     // lumped (1 ohm x a few fF is a few attoseconds).
-    s += "*D_NET " + net + " " + num(c) + "\n*CONN\n" + conn + "*CAP\n1 " + driver + " " +
-         num(c) + "\n*RES\n";
+    std::string cap = formatNumber(c, kSpefNumber);
+    s += "*D_NET " + net + " " + cap + "\n*CONN\n" + conn + "*CAP\n1 " + driver + " " + cap +
+         "\n*RES\n";
     int k = 1;
     for (const std::string &sink : sinks)
-      s += std::to_string(k++) + " " + driver + " " + sink + " " + num(kTieOhms) + "\n";
+      s += std::to_string(k++) + " " + driver + " " + sink + " " +
+           formatNumber(kTieOhms, kSpefNumber) + "\n";
     s += "*END\n\n";
   }
   return s;

@@ -59,21 +59,23 @@ Json resultJson(const ValidateOptions &opt, const PlaybackResult &pb, const Path
 std::string resultMarkdown(const Library &lib, const PlaybackResult &pb, const PathsResult &paths,
                            const YosysMapResult &parity, const YosysMapResult &latch) {
   std::string md = "# Validation of " + lib.name + "\n\n## Yosys\n\nParity (8-bit XOR) mapped with this library alone: ";
-  for (const auto &kv : parity.cells) md += kv.first.substr(kv.first.find("lpflow_")) + " x" + std::to_string(kv.second) + ", ";
+  for (const auto &kv : parity.cells)
+    md += shortCellName(kv.first) + " x" + std::to_string(kv.second) + ", ";
   md += std::string("proved equal to the RTL by SAT: ") + (parity.equivalent ? "yes" : "NO") + ". Latch: ";
-  for (const auto &kv : latch.cells) md += kv.first.substr(kv.first.find("lpflow_")) + " x" + std::to_string(kv.second) + " ";
+  for (const auto &kv : latch.cells)
+    md += shortCellName(kv.first) + " x" + std::to_string(kv.second) + " ";
   md += "\n\n## Off-grid playback\n\nWorst |OpenSTA - ngspice| / max(|ngspice|, " +
         formatNumber(100 * kNearZeroFraction, "%.0f") + " % of the input transition) over " +
-        std::to_string(pb.rows.size()) + " values: " + formatNumber(100 * std::fabs(pb.worst_rel_err), "%.2f") +
-        " % (" + pb.worst_where + "); " + std::to_string(pb.near_zero) +
+        std::to_string(pb.rows.size()) + " values: " + formatPercent(std::fabs(pb.worst_rel_err)) +
+        " (" + pb.worst_where + "); " + std::to_string(pb.near_zero) +
         " values are near zero; the worst plain relative error is " +
-        formatNumber(100 * pb.worst_raw_rel_err, "%.2f") + " %.\n\n" + playbackMarkdown(pb);
-  md += "\n## Timed paths (SPEF wire caps, OpenSTA vs ngspice)\n\n| design | path | out | STA max ns | STA min ns | ngspice ns | error % |\n|---|---|---|---:|---:|---:|---:|\n";
+        formatPercent(pb.worst_raw_rel_err) + ".\n\n" + playbackMarkdown(pb);
+  MarkdownTable t({"design", "path", "out", "STA max ns", "STA min ns", "ngspice ns", "error %"});
   for (const PathRow &p : paths.rows)
-    md += "| " + p.design + " | " + p.name + " | " + (p.out_rise ? "rise" : "fall") + " | " +
-          formatNumber(p.sta_max * 1e9, "%.4f") + " | " + formatNumber(p.sta_min * 1e9, "%.4f") + " | " +
-          formatNumber(p.spice * 1e9, "%.4f") + " | " + formatNumber(100 * p.worst_rel_err, "%.2f") + " |\n";
-  return md;
+    t.row({p.design, p.name, p.out_rise ? "rise" : "fall", formatNumber(p.sta_max * 1e9, "%.4f"),
+           formatNumber(p.sta_min * 1e9, "%.4f"), formatNumber(p.spice * 1e9, "%.4f"),
+           formatNumber(100 * p.worst_rel_err, "%.2f")});
+  return md + "\n## Timed paths (SPEF wire caps, OpenSTA vs ngspice)\n\n" + t.str();
 }
 
 }  // namespace

@@ -1,5 +1,6 @@
 #include <gtest/gtest.h>
 
+#include "char/ArcChar.hh"
 #include "char/Arcs.hh"
 #include "char/Characterizer.hh"
 #include "liberty/FuncExpr.hh"
@@ -84,6 +85,27 @@ TEST_F(KitCells, LeakageStatesAndQuietStates) {
   EXPECT_FALSE(quietState(*kit_->cell("sky130_fd_sc_hd__lpflow_clkinvkapwr_1"), "A", &side));
   EXPECT_TRUE(quietState(latch, "D", &side));
   EXPECT_FALSE(side.at("SLEEP_B"));
+}
+
+TEST(BenchPorts, DutNodesAndPortMap) {
+  Cell c;
+  c.name = "iso";
+  c.pg_pins = {PgPin{}, PgPin{}};
+  c.pg_pins[0].name = "VPWR";
+  c.pg_pins[1].name = "VGND";
+  for (const char *n : {"A", "SLEEP", "X", "Y"}) {
+    Pin p;
+    p.name = n;
+    p.direction = (n[0] == 'X' || n[0] == 'Y') ? "output" : "input";
+    c.pins.push_back(p);
+  }
+  auto node_of = [](const Pin &p) { return dutNode(p, "X", "A"); };
+  std::vector<std::pair<std::string, std::string>> want = {
+      {"VPWR", "vpwr"}, {"VGND", "vgnd"}, {"A", "in"},
+      {"SLEEP", "s_sleep"}, {"X", "out"}, {"Y", "o_y"}};
+  EXPECT_EQ(Bench::portMap(c, node_of), want);
+  EXPECT_EQ(shortCellName("sky130_fd_sc_hd__lpflow_isobufsrc_4"), "lpflow_isobufsrc_4");
+  EXPECT_EQ(shortCellName("other"), "other");
 }
 
 }  // namespace

@@ -1,3 +1,4 @@
+// BeatCircuit: DUT roles from function strings, the rings, their Verilog and the plan.
 #include <gtest/gtest.h>
 
 #include "methods/beat/BeatCircuit.hh"
@@ -19,6 +20,15 @@ Cell cell(const std::string &name, std::vector<Pin> pins) {
   c.name = name;
   c.pins = std::move(pins);
   return c;
+}
+
+// Ring B of `a` with DUT `name` placed at stage 3 as `placement`.
+BeatRing placed(const BeatRing &a, const std::string &name, bool inverting,
+                DutPlacement placement) {
+  DutSpec d;
+  d.cell = {"d", name, "A", inverting ? "Y" : "X", inverting, {}};
+  d.placement = placement;
+  return dutRing(a, d, 3);
 }
 
 // Function strings as the lpflow Liberty states them.
@@ -60,24 +70,16 @@ TEST(BeatCircuit, RingsAndVerilog) {
   BeatRing a = referenceRing({"inv1", "A", "Y"}, g, 5);
   ASSERT_EQ(a.cells.size(), 6u);
   EXPECT_EQ(dutStage(5), 3);
-  DutSpec buf;
-  buf.cell = {"d", "buf2", "A", "X", false, {}};
-  BeatRing b = dutRing(a, buf, dutStage(5));
+  BeatRing b = placed(a, "buf2", false, DutPlacement::Inserted);
   ASSERT_EQ(b.cells.size(), 7u);
   EXPECT_EQ(cellIndex(b, "d"), 4u);
   EXPECT_EQ(b.cells[3].inst, "i3");
   EXPECT_EQ(b.cells[5].inst, "i4");
-  DutSpec inv;
-  inv.cell = {"d", "inv4", "A", "Y", true, {}};
-  inv.placement = DutPlacement::Swapped;
-  BeatRing s = dutRing(a, inv, 3);
+  BeatRing s = placed(a, "inv4", true, DutPlacement::Swapped);
   ASSERT_EQ(s.cells.size(), 6u);
   EXPECT_EQ(cellIndex(s, "d"), 3u);
   EXPECT_THROW(cellIndex(a, "d"), Error);
-  DutSpec pair;
-  pair.cell = {"d", "inv1", "A", "Y", true, {}};
-  pair.placement = DutPlacement::InsertedPair;
-  BeatRing p = dutRing(a, pair, 3);
+  BeatRing p = placed(a, "inv1", true, DutPlacement::InsertedPair);
   ASSERT_EQ(p.cells.size(), 8u);
   EXPECT_EQ(cellIndex(p, "d"), 4u);
   EXPECT_EQ(lastDutIndex(p), 5u);

@@ -1,3 +1,4 @@
+// BeatMath: period fits, phase interpolation and the beat from crossings.
 #include <gtest/gtest.h>
 
 #include <cmath>

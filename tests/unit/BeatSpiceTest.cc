@@ -1,3 +1,5 @@
+// The beat decks end to end (ngspice, OpenSTA): the beat, the fit and the
+// direct period difference agree.
 #include <gtest/gtest.h>
 
 #include <cmath>

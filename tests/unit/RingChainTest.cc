@@ -1,3 +1,5 @@
+// Chain mode: Liberty leakage per state and stage, stage energy, and the
+// in-ring stage points.
 #include <gtest/gtest.h>
 
 #include "methods/chain/ChainPower.hh"

@@ -1,3 +1,5 @@
+// RingCircuit: the gate and inverter roles from function strings, chain
+// levels, the ring Verilog, the window and the ring derivations.
 #include <gtest/gtest.h>
 
 #include "methods/ring/Ring.hh"

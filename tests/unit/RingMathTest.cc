@@ -1,3 +1,5 @@
+// RingMath: the ring formulas, the gate correction, the fit and the 2a
+// prediction, on worked numbers.
 #include <gtest/gtest.h>
 
 #include <cmath>

@@ -1,3 +1,4 @@
+// The ring deck against a 1 ps / reltol 1e-6 reference run (ngspice).
 #include <gtest/gtest.h>
 
 #include <cmath>

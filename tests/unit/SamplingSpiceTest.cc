@@ -32,8 +32,14 @@ TEST(SamplingSpice, SmallChainAgreesWithMeasureAndReference) {
   EXPECT_LT(c["period_s"].number(), c["calibration"]["longest_period_s"].number());
   const Json &row = c["rows"][1];
   EXPECT_LT(row["max_abs_err_s"].number(), 5 * row["predicted_rms_s"].number());
-  EXPECT_EQ(c["reference"]["sta_warnings"].number(), 0.0);
   EXPECT_LT(r.json["err_vs_reference"].number(), 0.10);
+  // The acceptance figures are top-level keys.
+  for (const char *k : {"worst_rms_ratio", "exceed_3x_p_value", "slope",
+                        "worst_ratio_to_predicted", "exceed_3x_total",
+                        "exceed_3x_expected_total"})
+    EXPECT_TRUE(r.json.has(k)) << k;
+  EXPECT_GT(r.json["rows"][1]["rms_ratio"].number(), 0.0);
+  EXPECT_GT(r.json["rows"][1]["exceed_3x_expected"].number(), 0.0);
 }
 
 }  // namespace

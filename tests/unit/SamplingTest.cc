@@ -228,6 +228,67 @@ TEST(Sampling, BinomialTailAgainstTheNormalLimit) {
   EXPECT_NEAR(binomialBeyond(4, 0.5, 0.9), 2.0 / 16.0, 1e-12);
 }
 
+TEST(Sampling, PoissonBinomialByHand) {
+  // Two trials with p 0.5 and 0.2: P(0) = 0.4, P(1) = 0.5, P(2) = 0.1.
+  std::vector<double> pmf = poissonBinomialPmf({0.5, 0.2});
+  ASSERT_EQ(pmf.size(), 3u);
+  EXPECT_NEAR(pmf[0], 0.4, 1e-15);
+  EXPECT_NEAR(pmf[1], 0.5, 1e-15);
+  EXPECT_NEAR(pmf[2], 0.1, 1e-15);
+  // Equal probabilities give the binomial: Binomial(10, 0.3) at 3.
+  std::vector<double> b = poissonBinomialPmf(std::vector<double>(10, 0.3));
+  EXPECT_NEAR(b[3], 120 * std::pow(0.3, 3) * std::pow(0.7, 7), 1e-14);
+  double total = 0.0;
+  for (double q : b) total += q;
+  EXPECT_NEAR(total, 1.0, 1e-14);
+  EXPECT_THROW(poissonBinomialPmf({1.5}), Error);
+}
+
+TEST(Sampling, TwoSidedPValueByHand) {
+  // Binomial(4, 0.5): 1/16, 4/16, 6/16, 4/16, 1/16.
+  std::vector<double> b = poissonBinomialPmf(std::vector<double>(4, 0.5));
+  EXPECT_NEAR(twoSidedPValue(b, 0), 2.0 / 16.0, 1e-15);
+  EXPECT_NEAR(twoSidedPValue(b, 1), 10.0 / 16.0, 1e-15);
+  EXPECT_NEAR(twoSidedPValue(b, 2), 1.0, 1e-15);
+  // 200 repeats at the normal 3x tail 0.0027 (mean 0.54): 0 is the likeliest
+  // count; 5 has p = 2.3517e-4 (Python, math.comb over the whole support).
+  std::vector<double> t = poissonBinomialPmf(std::vector<double>(200, 0.0027));
+  EXPECT_NEAR(twoSidedPValue(t, 0), 1.0, 1e-12);
+  EXPECT_NEAR(twoSidedPValue(t, 5), 2.3517e-4, 1e-8);
+  EXPECT_THROW(twoSidedPValue(b, 5), Error);
+}
+
+TEST(Sampling, WorstLogRatioKeepsTheRatio) {
+  EXPECT_DOUBLE_EQ(worstLogRatio({0.9, 1.2, 0.7}), 0.7);   // 1/0.7 = 1.43 > 1.2
+  EXPECT_DOUBLE_EQ(worstLogRatio({0.9, 1.5, 0.7}), 1.5);
+  EXPECT_THROW(worstLogRatio({}), Error);
+  EXPECT_THROW(worstLogRatio({1.0, 0.0}), Error);
+}
+
+TEST(Sampling, PooledExceedAddsRows) {
+  ErrorLawRow a, b;
+  a.repeats = 2, a.p_exceed_3x = 0.5, a.exceed_3x = 1, a.exceed_3x_expected = 1.0;
+  b.repeats = 1, b.p_exceed_3x = 0.2, b.exceed_3x = 1, b.exceed_3x_expected = 0.2;
+  PooledExceed p = pooledExceed({a, b});
+  EXPECT_EQ(p.count, 2);
+  EXPECT_EQ(p.trials, 3);
+  EXPECT_NEAR(p.expected, 1.2, 1e-15);
+  // Trials 0.5, 0.5, 0.2: P = 0.2, 0.45, 0.3, 0.05 for 0..3; at 2: 0.3 + 0.2 + 0.05.
+  EXPECT_NEAR(p.p_value, 0.55, 1e-14);
+}
+
+TEST(Sampling, ErrorLawRowsCarryTheBinomialExpectation) {
+  StateTimeline tl = pulseTimeline(400e-12, 30e-12, 45e-12);
+  StateTimes exact = crossingTimes(tl, 1);
+  ErrorLawRow r = errorLaw(tl, 1, exact, {1000}, 300, 5).front();
+  double p = exact.trr / tl.period;
+  EXPECT_NEAR(r.p_exceed_3x, binomialBeyond(1000, p, 3.0), 1e-15);
+  EXPECT_NEAR(r.exceed_3x_expected, 300 * r.p_exceed_3x, 1e-12);
+  EXPECT_GT(r.exceed_3x_p_value, 0.0);
+  EXPECT_LE(r.exceed_3x_p_value, 1.0);
+  EXPECT_NEAR(r.rmsRatio(), r.rms_err / r.predicted_rms, 1e-15);
+}
+
 TEST(Sampling, ChoosePeriodStopsAtTheMargin) {
   std::vector<CalibrationPoint> pts = {
       {2e-9, 50e-12, 950e-12, 60e-12, 940e-12},

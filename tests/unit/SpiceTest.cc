@@ -113,5 +113,30 @@ TEST(ConstraintJudge, Criteria) {
   EXPECT_FALSE(judgeCheck(CheckKind::MinPulseWidth, true, m, 1.8, 0, 0.1));
 }
 
+TEST(ConstraintDecks, NamesSeparateGridIndices) {
+  // (1, 12) and (11, 2) once both gave "_112".
+  std::string a = checkDeckName("c", "setup_falling", true, 1, 12, 0);
+  std::string b = checkDeckName("c", "setup_falling", true, 11, 2, 0);
+  EXPECT_NE(a, b);
+  EXPECT_EQ(a, "c__setup_falling_r_1_12_round0");
+  EXPECT_EQ(checkDeckName("c", "hold_falling", false, 0, 3, 2), "c__hold_falling_f_0_3_round2");
+}
+
+TEST(ConstraintDecks, BracketsSpanTheRamps) {
+  LatchCheckBench::Ramps r;
+  r.t_close = 1e-9;
+  r.t_open = 2e-9;
+  r.td = 0.5e-9;
+  Bracket setup = checkBracket(CheckKind::Setup, r);
+  EXPECT_DOUBLE_EQ(setup.lo, -2e-9);
+  EXPECT_DOUBLE_EQ(setup.hi, 5e-9);
+  Bracket hold = checkBracket(CheckKind::Hold, r);
+  EXPECT_DOUBLE_EQ(hold.lo, -2.5e-9);
+  EXPECT_DOUBLE_EQ(hold.hi, 2.5e-9);
+  Bracket mpw = checkBracket(CheckKind::MinPulseWidth, r);
+  EXPECT_DOUBLE_EQ(mpw.lo, 0.0);
+  EXPECT_DOUBLE_EQ(mpw.hi, 8e-9);
+}
+
 }  // namespace
 }  // namespace aproscal

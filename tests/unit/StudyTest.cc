@@ -150,47 +150,104 @@ TEST(StudySteps, OrderAndUnknownStep) {
   EXPECT_THROW(studySteps(opt), Error);
 }
 
-TEST(StudyScores, VerdictsAreTheMethodsOwn) {
+TEST(StudyScores, VerdictOps) {
+  Json in = Json::array().push(1.0 / 3.0).push(3.0);
+  EXPECT_TRUE(verdictPasses(1.42, "in", in, "x"));
+  EXPECT_TRUE(verdictPasses(3.0, "in", in, "x"));
+  EXPECT_FALSE(verdictPasses(0.3, "in", in, "x"));
+  EXPECT_TRUE(verdictPasses(0.05, "<=", 0.05, "x"));
+  EXPECT_FALSE(verdictPasses(0.009, ">=", 0.01, "x"));
+  EXPECT_TRUE(verdictPasses(-0.04, "abs<=", 0.05, "x"));
+  EXPECT_FALSE(verdictPasses(-0.06, "abs<=", 0.05, "x"));
+  EXPECT_TRUE(verdictPasses(true, "==", true, "x"));
+  EXPECT_FALSE(verdictPasses(false, "==", true, "x"));
+  EXPECT_THROW(verdictPasses(1.0, "==", true, "x"), Error);
+  EXPECT_THROW(verdictPasses(1.0, "in", 3.0, "x"), Error);
+  EXPECT_THROW(verdictPasses(Json(), "<=", 3.0, "x"), Error);  // a non-finite figure
+  EXPECT_THROW(verdictPasses(1.0, "<", 3.0, "x"), Error);
+}
+
+TEST(StudyScores, RingAndChainIdsFigureOpBound) {
   Json ring = Json::parse(R"({"worst_err_formula": 0.11, "worst_formula_prediction_diff": 0.023,
       "formula_prediction_tolerance": 0.02, "formula_prediction_pass": false,
       "worst_err_gate_corrected_heldout": 0.0238, "worst_err_fit_heldout": 0.0243})", "ring");
   std::vector<MethodScore> r = scoreRing(ring, "out/ring.json");
   ASSERT_EQ(r.size(), 3u);
+  EXPECT_EQ(r[0].id, "ring.worst_formula_prediction_diff");
+  EXPECT_DOUBLE_EQ(r[0].bound.number(), 0.02);  // read from the JSON
   EXPECT_FALSE(r[0].pass);
+  EXPECT_DOUBLE_EQ(r[0].worst_rel_err_vs_reference, 0.11);
+  EXPECT_EQ(r[1].id, "ring.worst_err_gate_corrected_heldout");
   EXPECT_TRUE(r[1].pass);
-  EXPECT_DOUBLE_EQ(r[1].worst_rel_err, 0.0238);
-  EXPECT_DOUBLE_EQ(r[1].bound, 0.05);
+  EXPECT_DOUBLE_EQ(r[1].figure.number(), 0.0238);
+  EXPECT_EQ(r[2].id, "ring.worst_err_fit_heldout");
 
+  Json chain = Json::parse(R"({"leak_lib_rel_err": -0.07, "pdyn_lib_rel_err": 0.01,
+      "pdyn_sta_rel_err": 0.02})", "c");
+  std::vector<MethodScore> c = scoreChain(chain, "out/chain.json");
+  EXPECT_EQ(c[0].id, "chain.leak_lib_rel_err");
+  EXPECT_EQ(c[0].op, "abs<=");
+  EXPECT_DOUBLE_EQ(c[0].figure.number(), -0.07);  // signed, as in the JSON
+  EXPECT_FALSE(c[0].pass);
+  EXPECT_TRUE(c[1].pass);
+  EXPECT_EQ(c[2].id, "chain.pdyn_sta_rel_err");
+  EXPECT_EQ(verdictText(c[0]), "chain.leak_lib_rel_err = -0.07 (want |x| <= 0.05) FAIL");
+}
+
+TEST(StudyScores, SamplingVerdictsReadTheirOwnKeys) {
+  // The per-repeat maximum (3.8) is shown, never checked.
   Json sampling = Json::parse(R"({"err_vs_reference": 0.0274, "worst_ratio_to_predicted": 3.8,
-      "within_3x": false, "slope": -0.496, "slope_ok": true, "beyond_3x": 5, "trials": 2000,
-      "expected_beyond_3x": 1.75, "p_all_within_3x": 0.17})", "sampling");
+      "worst_rms_ratio": 1.42, "exceed_3x_p_value": 0.004, "slope": -0.496,
+      "exceed_3x_total": 5, "trials": 2000, "exceed_3x_expected_total": 1.75})", "sampling");
   std::vector<MethodScore> s = scoreSampling(sampling, "out/sampling.json");
-  EXPECT_FALSE(s[0].pass);
-  EXPECT_DOUBLE_EQ(s[0].bound_value, 3.8);
-  EXPECT_TRUE(s[1].pass);
+  ASSERT_EQ(s.size(), 4u);
+  EXPECT_EQ(s[0].id, "sampling.worst_rms_ratio");
+  EXPECT_TRUE(s[0].pass);
+  EXPECT_EQ(verdictText(s[0]), "sampling.worst_rms_ratio = 1.42 (want in [0.333, 3]) pass");
+  EXPECT_EQ(s[1].id, "sampling.exceed_3x_p_value");
+  EXPECT_FALSE(s[1].pass);
+  EXPECT_EQ(s[2].id, "sampling.slope");
+  EXPECT_TRUE(s[2].pass);
+  EXPECT_DOUBLE_EQ(s[2].worst_rel_err_vs_reference, 0.0274);
+  EXPECT_EQ(s[3].id, "sampling.err_vs_reference");
+  EXPECT_TRUE(s[3].pass);
+  Json j = methodScoreJson(s[0]);
+  EXPECT_EQ(j["op"].str(), "in");
+  EXPECT_DOUBLE_EQ(j["bound"][1].number(), 3.0);
+  EXPECT_DOUBLE_EQ(j["figure"].number(), 1.42);
+}
 
+TEST(StudyScores, BeatThresholdMcAndArray) {
   Json beat = Json::parse(R"({"worst_rel_err": 0.1353, "rows": [
       {"dut": "a", "rel_err": 0.02}, {"dut": "b", "rel_err": -0.1353}]})", "beat");
   std::vector<MethodScore> b = scoreBeat(beat, "out/beat.json");
+  EXPECT_EQ(b[0].id, "beat.worst_rel_err");
   EXPECT_FALSE(b[0].pass);
-  EXPECT_NE(b[0].note.find("b -13.53 %"), std::string::npos);
+  EXPECT_NE(b[0].note.find("Beyond 5 %: b -13.53 %"), std::string::npos);
 
   Json thr = Json::parse(R"({"sigma_fit_s": 10e-12, "sigma_mc_s": 9e-12, "ci_low_s": 7e-12,
       "ci_high_s": 15e-12, "agrees": true, "sigma_true_s": 9.5e-12, "chains": 16,
       "stages": 20})", "threshold");
   std::vector<MethodScore> t = scoreThreshold(thr, "out/threshold.json");
+  EXPECT_EQ(t[0].id, "threshold.agrees");
   EXPECT_TRUE(t[0].pass);
-  EXPECT_NEAR(t[0].bound_value, 1.0 / 3.0, 1e-9);  // 1 ps of the 3 ps to the low edge
-  EXPECT_NEAR(t[0].worst_rel_err, 1.0 / 9.0, 1e-9);
+  EXPECT_NEAR(t[0].worst_rel_err_vs_reference, 1.0 / 9.0, 1e-9);
 
   Json mc = Json::parse(R"({"playback_within_ci": false, "playback": {"rows": [
       {"cell": "c", "arc": "A->Y", "table": "cell_rise", "table_sigma_s": 1e-12,
        "playback_sigma_s": 0.8e-12, "ci_low_s": 0.9e-12, "ci_high_s": 1.2e-12,
        "within": false}]}})", "mc");
   std::vector<MethodScore> m = scoreMc(mc, "out/mc.json");
+  EXPECT_EQ(m[0].id, "mc.playback_within_ci");
   EXPECT_FALSE(m[0].pass);
-  EXPECT_DOUBLE_EQ(m[0].bound_value, 1.0);
-  EXPECT_NEAR(m[0].worst_rel_err, 0.2, 1e-12);
+  EXPECT_NEAR(m[0].worst_rel_err_vs_reference, 0.2, 1e-12);
+  EXPECT_EQ(verdictText(m[0]), "mc.playback_within_ci = false (want == true) FAIL");
+
+  Json arr = Json::parse(R"({"worst_err_2b_vs_meas": 0.012, "worst_err_2a_vs_meas": 0.08})",
+                         "array");
+  std::vector<MethodScore> a = scoreRoscArray(arr, "out/study/rosc_array.json");
+  EXPECT_EQ(a[0].id, "rosc_array.worst_err_2b_vs_meas");
+  EXPECT_TRUE(a[0].pass);
 
   EXPECT_THROW(scoreBeat(Json::parse("{}", "x"), "out/beat.json"), Error);
 }

@@ -1,3 +1,6 @@
+// Mission item 5, the phase-accumulation method: ring A and every DUT's
+// ring B through STA and one two-ring deck each, the beat and the fits, and
+// the JSON and Markdown report.
 #include "methods/beat/Beat.hh"
 
 #include <sys/resource.h>
@@ -14,6 +17,7 @@
 #include "methods/ring/Ring.hh"
 #include "util/Error.hh"
 #include "util/Files.hh"
+#include "util/Format.hh"
 
 namespace aproscal {
 
@@ -67,11 +71,8 @@ double childrenCpu() {
 }
 
 double pinCapMean(const Library &lib, const RingCell &c) {
-  const Pin &p = *lib.cell(c.cell)->pin(c.in_pin);
-  if (p.rise_capacitance && p.fall_capacitance)
-    return 0.5 * (*p.rise_capacitance + *p.fall_capacitance);
-  if (p.capacitance) return *p.capacitance;
-  throw Error("pin " + c.cell + "/" + c.in_pin + " has no capacitance in " + "the Liberty");
+  const Cell &cell = *lib.cell(c.cell);
+  return 0.5 * (libertyPinCap(cell, c.in_pin, true) + libertyPinCap(cell, c.in_pin, false));
 }
 
 // Everything one DUT needs: its ring, the STA of it, the deck plan.
@@ -84,21 +85,7 @@ struct DutCase {
   size_t dut_index = 0;
 };
 
-std::string ps(double v) {
-  char b[32];
-  std::snprintf(b, sizeof b, "%.2f", v * 1e12);
-  return b;
-}
-std::string pct(double v) {
-  char b[32];
-  std::snprintf(b, sizeof b, "%+.2f %%", 100.0 * v);
-  return b;
-}
-std::string ff(double v) {
-  char b[32];
-  std::snprintf(b, sizeof b, "%.3f", v * 1e15);
-  return b;
-}
+std::string ff(double farads) { return formatNumber(farads * 1e15, "%.3f"); }
 std::string shortName(const std::string &cell) {
   const std::string pre = "sky130_fd_sc_hd__lpflow_";
   return cell.rfind(pre, 0) == 0 ? cell.substr(pre.size()) : cell;
@@ -172,56 +159,54 @@ Json rowJson(const BeatRow &r) {
       .set("deck_seconds", r.deck_seconds);
 }
 
+MarkdownTable rowTable(const BeatResult &res, const BeatOptions &opt) {
+  MarkdownTable t({"DUT", "placement", "T_A (ps)", "T_B (ps)", "T_beat (ns)", "turns",
+                   "t_dut beat (ps)", "t_dut fit (ps)",
+                   "t_dut fit <" + std::to_string(opt.partial_turns).substr(0, 4) + " turn (ps)",
+                   "t_dut ref (ps)", "err beat", "err fit", "err fit partial",
+                   "ref mid-swing load (ps)", "err vs it", "DUT own STA / SPICE (ps)",
+                   "local part SPICE / STA (ps)", "driver part SPICE / STA (ps)",
+                   "C_in ring / lib (fF)", "sim ns", "deck s"});
+  for (const BeatRow &r : res.rows)
+    t.row({shortName(r.dut), placementName(r.placement), formatPs(r.beat.t_a),
+           formatPs(r.beat.t_b), formatNumber(r.beat.t_beat * 1e9, "%.3f"),
+           formatNumber(r.fit.turns_spanned, "%.2f"), formatPs(r.t_dut_beat),
+           formatPs(r.t_dut_fit), formatPs(r.t_dut_fit_partial), formatPs(r.t_dut_ref),
+           formatSignedPercent(r.rel_err), formatSignedPercent(r.rel_err_fit),
+           formatSignedPercent(r.rel_err_fit_partial), formatPs(r.t_dut_ref_mid),
+           formatSignedPercent(r.rel_err_mid),
+           formatPs(r.dut_sta.mean()) + " / " + formatPs(r.dut_spice.mean()),
+           formatPs(r.local.spice) + " / " + formatPs(r.local.sta),
+           formatPs(r.local.driver_spice) + " / " + formatPs(r.local.driver_sta),
+           ff(r.c_dut_in) + " / " + ff(r.c_dut_in_lib), formatNumber(r.sim_time * 1e9, "%.1f"),
+           formatNumber(r.deck_seconds, "%.1f")});
+  return t;
+}
+
 std::string markdown(const BeatResult &res, const BeatOptions &opt) {
-  std::string md =
-      "| DUT | placement | T_A (ps) | T_B (ps) | T_beat (ns) | turns | t_dut beat (ps) | "
-      "t_dut fit (ps) | t_dut fit <" + std::to_string(opt.partial_turns).substr(0, 4) +
-      " turn (ps) | t_dut ref (ps) | err beat | err fit | err fit partial | "
-      "ref mid-swing load (ps) | err vs it | DUT own STA / "
-      "SPICE (ps) | local part SPICE / STA (ps) | driver part SPICE / STA (ps) | C_in ring / lib (fF) | "
-      "sim ns | deck s |\n"
-      "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
-  for (const BeatRow &r : res.rows) {
-    char turns[16], bt[16], st[16], ds[16];
-    std::snprintf(turns, sizeof turns, "%.2f", r.fit.turns_spanned);
-    std::snprintf(bt, sizeof bt, "%.3f", r.beat.t_beat * 1e9);
-    std::snprintf(st, sizeof st, "%.1f", r.sim_time * 1e9);
-    std::snprintf(ds, sizeof ds, "%.1f", r.deck_seconds);
-    md += "| " + shortName(r.dut) + " | " +
-          placementName(r.placement) + " | " +
-          ps(r.beat.t_a) + " | " + ps(r.beat.t_b) + " | " + bt + " | " + turns + " | " +
-          ps(r.t_dut_beat) + " | " + ps(r.t_dut_fit) + " | " + ps(r.t_dut_fit_partial) + " | " +
-          ps(r.t_dut_ref) + " | " + pct(r.rel_err) + " | " + pct(r.rel_err_fit) + " | " +
-          pct(r.rel_err_fit_partial) + " | " + ps(r.t_dut_ref_mid) + " | " + pct(r.rel_err_mid) +
-          " | " + ps(r.dut_sta.mean()) + " / " +
-          ps(r.dut_spice.mean()) + " | " + ps(r.local.spice) + " / " + ps(r.local.sta) + " | " +
-          ps(r.local.driver_spice) + " / " + ps(r.local.driver_sta) + " | " + ff(r.c_dut_in) + " / " + ff(r.c_dut_in_lib) + " | " +
-          st + " | " + ds + " |\n";
-  }
-  char tail[640];
-  std::snprintf(tail, sizeof tail,
-                "\nWorst |rel_err|: beat %.2f %%, fit %.2f %%, fit on < %.2f turn %.2f %%; "
-                "worst overall %.2f %% (bound 5 %%); against the mid-swing-load reference %.2f %%. Simulated %.1f ns in %zu decks, "
-                "%.1f s of ngspice deck time, %.1f s CPU of child processes, %.1f s wall.\n",
-                100 * res.worst_rel_err_beat, 100 * res.worst_rel_err_fit, opt.partial_turns,
-                100 * res.worst_rel_err_fit_partial, 100 * res.worst_rel_err,
-                100 * res.worst_rel_err_mid,
-                res.sim_time_total * 1e9, res.rows.size(), res.deck_seconds_total,
-                res.cpu_children_s, res.wall_s);
-  md += tail;
+  std::string md = rowTable(res, opt).str();
+  md += "\nWorst |rel_err|: beat " + formatPercent(res.worst_rel_err_beat) + ", fit " +
+        formatPercent(res.worst_rel_err_fit) + ", fit on < " +
+        formatNumber(opt.partial_turns, "%.2f") + " turn " +
+        formatPercent(res.worst_rel_err_fit_partial) + "; worst overall " +
+        formatPercent(res.worst_rel_err) + " (bound 5 %); against the mid-swing-load reference " +
+        formatPercent(res.worst_rel_err_mid) + ". Simulated " +
+        formatNumber(res.sim_time_total * 1e9, "%.1f") + " ns in " +
+        std::to_string(res.rows.size()) + " decks, " +
+        formatNumber(res.deck_seconds_total, "%.1f") + " s of ngspice deck time, " +
+        formatNumber(res.cpu_children_s, "%.1f") + " s CPU of child processes, " +
+        formatNumber(res.wall_s, "%.1f") + " s wall.\n";
   for (const BeatRow &r : res.rows) {
     if (!r.load_checked) continue;
+    auto pair = [](const StageDelay &d) { return formatPs(d.rise) + " / " + formatPs(d.fall); };
     md += "\nDriver of swapped " + shortName(r.dut) + " (rise / fall, ps): STA " +
-          ps(r.driver_sta.rise) + " / " + ps(r.driver_sta.fall) + "; ngspice in the ring " +
-          ps(r.driver_spice.rise) + " / " + ps(r.driver_spice.fall) +
+          pair(r.driver_sta) + "; ngspice in the ring " + pair(r.driver_spice) +
           "; load check at the ring's slews: into the lumped pin capacitance " +
-          ps(r.load_check.lumped.rise) + " / " + ps(r.load_check.lumped.fall) + ", into the " +
-          "DUT itself " + ps(r.load_check.inverter_load.rise) + " / " +
-          ps(r.load_check.inverter_load.fall) + ".\n";
+          pair(r.load_check.lumped) + ", into the DUT itself " +
+          pair(r.load_check.inverter_load) + ".\n";
   }
   return md;
 }
-
 
 // Probes on every cell from the DUT's driver to the cell after the DUT in
 // ring B (pb0 the driver, pb1 the DUT, ...), and on ring A's cells from the

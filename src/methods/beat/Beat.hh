@@ -14,20 +14,16 @@
 #include "methods/beat/BeatCircuit.hh"
 #include "methods/beat/BeatMath.hh"
 #include "methods/beat/BeatSta.hh"
+#include "methods/ring/Ring.hh"
 #include "util/Json.hh"
 
 namespace aproscal {
 
-struct BeatOptions {
-  std::string inverter = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1";
-  std::string enable = "sky130_fd_sc_hd__lpflow_inputiso0p_1";
+struct BeatOptions : RingRunOptions {
+  BeatOptions() { work_dir = "out/beat"; }
   std::vector<std::string> duts = defaultBeatDuts();
-  std::string lib_path = "out/tt/aproscal__tt_025C_1v80.lib";
-  std::string corner = "tt_025C_1v80";
-  std::string work_dir = "out/beat";
   int n = 11;  // ring A's inverters
   BeatWindow window;
-  Accuracy accuracy = ringAccuracy();
   double partial_turns = 0.5;  // the fit repeated on less than one turn
 
   static std::vector<std::string> defaultBeatDuts();

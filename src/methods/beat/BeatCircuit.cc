@@ -1,3 +1,5 @@
+// The beat rings: DUT roles read from the Liberty, ring A and ring B, their
+// Verilog for OpenSTA, the two-ring deck and the load-check deck.
 #include "methods/beat/BeatCircuit.hh"
 
 #include <algorithm>
@@ -15,18 +17,10 @@ namespace aproscal {
 
 namespace {
 
-const Pin &onlyOutput(const Cell &cell) {
-  std::vector<const Pin *> outs = cell.outputs();
-  if (outs.size() != 1 || outs[0]->function.empty())
-    throw Error("cell " + cell.name + " has " + std::to_string(outs.size()) +
-                " outputs; a DUT in the beat rings needs exactly one with a function");
-  return *outs[0];
-}
-
 // The latch's data pin in the ring, its enable held transparent.
 DutSpec latchDut(const Cell &cell) {
   const Latch &l = *cell.latch;
-  const Pin &out = onlyOutput(cell);
+  const Pin &out = singleOutput(cell, "a DUT in the beat rings");
   if (out.function != l.state)
     throw Error("cell " + cell.name + ": output " + out.name + " is '" + out.function +
                 "', not the latch state " + l.state + "; the beat ring needs Q = state");
@@ -58,7 +52,7 @@ const char *placementName(DutPlacement p) {
 
 DutSpec dutOf(const Cell &cell, const std::string &ring_inverter) {
   if (cell.latch) return latchDut(cell);
-  const Pin &out = onlyOutput(cell);
+  const Pin &out = singleOutput(cell, "a DUT in the beat rings");
   std::vector<const Pin *> ins = cell.inputs();
   DutSpec d;
   if (ins.size() == 1) {
@@ -174,6 +168,49 @@ struct DeckParts {
   std::vector<DeckRecord> instances, rails, ties, nodeset;
 };
 
+// Adds the cell's rails to the shared sources; throws when two cells of the
+// rings need one rail at different voltages.
+void addRails(const Bench &bench, const Cell &cell, std::map<std::string, double> *rails) {
+  for (const PgPin &pg : cell.pg_pins) {
+    std::string rn = Bench::railNode(pg.name);
+    double v = bench.pgVoltage(cell, pg.name);
+    auto it = rails->find(rn);
+    if (it != rails->end() && std::fabs(it->second - v) > 1e-9)
+      throw Error("rail " + pg.name + " of " + cell.name + " is at " + spiceNumber(v) +
+                  " V but another cell of the beat rings puts it at " +
+                  spiceNumber(it->second) + " V; the rings share one source per rail");
+    (*rails)[rn] = v;
+  }
+}
+
+// The node of each signal pin of ring cell k: its input, its output, and
+// every held pin (the shared enable, or a tie source added to `parts`).
+std::map<std::string, std::string> cellNodes(const Bench &bench, const Cell &cell,
+                                             const BeatRing &r, size_t k, bool probed,
+                                             DeckParts *parts) {
+  const RingCell &c = r.cells[k];
+  std::map<std::string, std::string> nodes{{c.in_pin, inputNode(r, k, probed)},
+                                           {c.out_pin, node(r, k)}};
+  for (const HeldPin &h : c.held) {
+    if (h.enable) {
+      nodes[h.pin] = "en";
+      continue;
+    }
+    std::string t = "t" + r.name + "_" + c.inst + "_" + h.pin;
+    for (char &ch : t) ch = static_cast<char>(std::tolower(static_cast<unsigned char>(ch)));
+    double v = h.level ? bench.pinVoltage(cell, *cell.pin(h.pin)) : 0.0;
+    parts->ties.push_back({{"node", t}, {"volts", spiceNumber(v)}});
+    nodes[h.pin] = t;
+  }
+  return nodes;
+}
+
+// The subckt ports of `cell` in the beat decks.
+std::string portsOf(Bench &bench, const Cell &cell,
+                    const std::map<std::string, std::string> &nodes) {
+  return cellPorts(bench, cell, nodes, "", "the beat decks");
+}
+
 void addRing(Bench &bench, const Library &lib, const BeatRing &r, int ring_id,
              const std::vector<ProbeSpec> &probes, DeckParts *parts,
              std::map<std::string, double> *rails) {
@@ -183,34 +220,11 @@ void addRing(Bench &bench, const Library &lib, const BeatRing &r, int ring_id,
     bool probed = std::any_of(probes.begin(), probes.end(), [&](const ProbeSpec &p) {
       return p.ring == ring_id && p.cell == k;
     });
-    std::vector<std::pair<std::string, std::string>> ports;
-    for (const PgPin &pg : cell.pg_pins) {
-      std::string rn = Bench::railNode(pg.name);
-      double v = bench.pgVoltage(cell, pg.name);
-      auto it = rails->find(rn);
-      if (it != rails->end() && std::fabs(it->second - v) > 1e-9)
-        throw Error("rail " + pg.name + " of " + c.cell + " is at " + spiceNumber(v) +
-                    " V but another cell of the beat rings puts it at " +
-                    spiceNumber(it->second) + " V; the rings share one source per rail");
-      (*rails)[rn] = v;
-      ports.emplace_back(pg.name, rn);
-    }
-    ports.emplace_back(c.in_pin, inputNode(r, k, probed));
-    ports.emplace_back(c.out_pin, node(r, k));
-    for (const HeldPin &h : c.held) {
-      if (h.enable) {
-        ports.emplace_back(h.pin, "en");
-        continue;
-      }
-      std::string t = "t" + r.name + "_" + c.inst + "_" + h.pin;
-      for (char &ch : t) ch = static_cast<char>(std::tolower(static_cast<unsigned char>(ch)));
-      double v = h.level ? bench.pinVoltage(cell, *cell.pin(h.pin)) : 0.0;
-      parts->ties.push_back({{"node", t}, {"volts", spiceNumber(v)}});
-      ports.emplace_back(h.pin, t);
-    }
-    parts->instances.push_back({{"inst", r.name + "_" + c.inst},
-                                {"ports", instancePorts(bench.netlist(c.cell), ports)},
-                                {"cell", c.cell}});
+    addRails(bench, cell, rails);
+    parts->instances.push_back(
+        {{"inst", r.name + "_" + c.inst},
+         {"ports", portsOf(bench, cell, cellNodes(bench, cell, r, k, probed, parts))},
+         {"cell", c.cell}});
   }
   // Static levels with the enable off: the gate's disabled output, then
   // each cell's function of its input.
@@ -337,26 +351,15 @@ SpiceJob loadCheckJob(Bench &bench, const Cell &driver, const Cell &load, double
   v.set("chgtol", acc.chgtol).set("reltol", acc.reltol).set("trtol", acc.trtol);
   v.set("temp", bench.corner().temperature);
   std::map<std::string, double> rails;
-  std::vector<std::pair<std::string, std::string>> pg_d, pg_l;
   for (const Cell *c : {&driver, &load})
-    for (const PgPin &pg : c->pg_pins) {
+    for (const PgPin &pg : c->pg_pins)
       rails[Bench::railNode(pg.name)] = bench.pgVoltage(*c, pg.name);
-      (c == &driver ? pg_d : pg_l).emplace_back(pg.name, Bench::railNode(pg.name));
-    }
   std::vector<DeckRecord> rr;
   for (const auto &r : rails) rr.push_back({{"node", r.first}, {"volts", spiceNumber(r.second)}});
   v.setList("rails", rr);
-  auto ports = [&](const CellNetlist &n, std::vector<std::pair<std::string, std::string>> m,
-                   const std::string &in_pin, const std::string &in, const std::string &out_pin,
-                   const std::string &out) {
-    m.emplace_back(in_pin, in);
-    m.emplace_back(out_pin, out);
-    return instancePorts(n, m);
-  };
-  const CellNetlist &dn = bench.netlist(driver.name), &ln = bench.netlist(load.name);
-  v.set("driver_lumped_ports", ports(dn, pg_d, d.in, "in", d.out, "yl"));
-  v.set("driver_real_ports", ports(dn, pg_d, d.in, "in", d.out, "yx"));
-  v.set("load_ports", ports(ln, pg_l, l.in, "yx", l.out, "zx"));
+  v.set("driver_lumped_ports", portsOf(bench, driver, {{d.in, "in"}, {d.out, "yl"}}));
+  v.set("driver_real_ports", portsOf(bench, driver, {{d.in, "in"}, {d.out, "yx"}}));
+  v.set("load_ports", portsOf(bench, load, {{l.in, "yx"}, {l.out, "zx"}}));
   v.set("cap", cap).set("tail_cap", tail_cap);
   double v_in = bench.pinVoltage(driver, *driver.pin(d.in));
   double ramp_r = bench.thresholds().rampTime(slew_rise, true);

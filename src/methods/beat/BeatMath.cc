@@ -1,3 +1,5 @@
+// Phase accumulation as pure functions on edge times: periods, the beat,
+// the phase difference and its fit.
 #include "methods/beat/BeatMath.hh"
 
 #include <algorithm>

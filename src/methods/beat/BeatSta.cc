@@ -1,6 +1,6 @@
+// OpenSTA on one beat ring broken at its enable gate: every cell's delay at
+// its in-ring slew and load (settleRingSlews, warnings are errors).
 #include "methods/beat/BeatSta.hh"
-
-#include <cmath>
 
 #include "spice/DeckTemplate.hh"
 #include "sta/Sta.hh"
@@ -12,17 +12,6 @@ namespace aproscal {
 namespace {
 
 constexpr double kNs = 1e-9, kPf = 1e-12;
-constexpr double kSlewAgree = 1e-4;
-constexpr int kMaxRuns = 6;
-
-double pinCap(const Cell &c, const std::string &pin, bool rising) {
-  const Pin &p = *c.pin(pin);
-  const std::optional<double> &v = rising ? p.rise_capacitance : p.fall_capacitance;
-  if (v) return *v;
-  if (p.capacitance) return *p.capacitance;
-  throw Error("pin " + c.name + "/" + pin + " has no capacitance in the Liberty; "
-              "characterize it first");
-}
 
 DeckValues tclValues(const RingStaSetup &setup, const BeatRing &ring, const std::string &tag,
                      double slew_rise, double slew_fall, const std::vector<double> *loads) {
@@ -54,24 +43,9 @@ DeckValues tclValues(const RingStaSetup &setup, const BeatRing &ring, const std:
   v.setList("net_loads", net_loads);
   v.set("slew_rise", slew_rise / kNs).set("slew_fall", slew_fall / kNs);
   const std::string &data = ring.cells[0].in_pin;
-  v.set("load_rise", pinCap(*gate, data, true) / kPf);
-  v.set("load_fall", pinCap(*gate, data, false) / kPf);
+  v.set("load_rise", libertyPinCap(*gate, data, true) / kPf);
+  v.set("load_fall", libertyPinCap(*gate, data, false) / kPf);
   return v;
-}
-
-void readTiming(const std::string &text, const BeatRing &ring, const std::string &where,
-                BeatRingTiming *t) {
-  auto dc = parseDcalc(text);
-  t->delays.clear();
-  t->slews.clear();
-  for (size_t k = 0; k < ring.cells.size(); ++k) {
-    auto it = dc.find(static_cast<int>(k));
-    if (it == dc.end() || !it->second.count("rise") || !it->second.count("fall"))
-      throw Error("sta gave no rise and fall delay for " + ring.cells[k].inst + " (" +
-                  ring.cells[k].cell + ") in " + where + "; read its log");
-    t->delays.push_back({it->second.at("rise").delay * kNs, it->second.at("fall").delay * kNs});
-    t->slews.push_back({it->second.at("rise").slew * kNs, it->second.at("fall").slew * kNs});
-  }
 }
 
 }  // namespace
@@ -86,27 +60,23 @@ BeatRingTiming staBeatRing(const RingStaSetup &setup, const BeatRing &ring,
                            const std::string &tag, const std::vector<double> *input_loads) {
   makeDirs(setup.work_dir);
   DeckTemplate tcl(setup.tcl_dir, "beat_dcalc.tcl");
+  auto script = [&](double slew_rise, double slew_fall) {
+    return tcl.fill(tclValues(setup, ring, tag, slew_rise, slew_fall, input_loads));
+  };
+  auto cell_name = [&](int k) {
+    return ring.cells.at(k).inst + " (" + ring.cells.at(k).cell + ")";
+  };
+  SettledRing s = settleRingSlews(setup.work_dir, tag, static_cast<int>(ring.cells.size()),
+                                  script, cell_name, "beat ring " + tag);
   BeatRingTiming t;
-  t.in_slew_rise = t.in_slew_fall = 0.03e-9;  // first guess; the loop replaces it
-  for (int run = 1; run <= kMaxRuns; ++run) {
-    StaOutput out =
-        runSta(setup.work_dir, tag, tcl.fill(tclValues(setup, ring, tag, t.in_slew_rise,
-                                                       t.in_slew_fall, input_loads)));
-    if (out.errors > 0)
-      throw Error("sta reported " + std::to_string(out.errors) + " error(s) on " +
-                  out.script_path + "; read " + setup.work_dir + "/" + tag + ".log");
-    readTiming(out.text, ring, out.script_path, &t);
-    t.iterations = run;
-    t.warnings = out.warnings;
-    const StageDelay &last = t.slews.back();
-    bool agree = std::fabs(last.rise - t.in_slew_rise) <= kSlewAgree * last.rise &&
-                 std::fabs(last.fall - t.in_slew_fall) <= kSlewAgree * last.fall;
-    t.in_slew_rise = last.rise;
-    t.in_slew_fall = last.fall;
-    if (agree) return t;
+  t.iterations = s.iterations;
+  t.in_slew_rise = s.in_slew_rise;
+  t.in_slew_fall = s.in_slew_fall;
+  for (const DcalcPoint &p : s.points) {
+    t.delays.push_back({p.rise_delay, p.fall_delay});
+    t.slews.push_back({p.rise_slew, p.fall_slew});
   }
-  throw Error("beat ring " + tag + ": the slew into the enable gate did not settle in " +
-              std::to_string(kMaxRuns) + " OpenSTA runs; read " + setup.work_dir);
+  return t;
 }
 
 }  // namespace aproscal

@@ -16,15 +16,15 @@ namespace aproscal {
 struct BeatRingTiming {
   std::vector<StageDelay> delays, slews;  // per cell of the ring, output edges
   double in_slew_rise = 0.0, in_slew_fall = 0.0;
-  int iterations = 0, warnings = 0;
+  int iterations = 0;
   // Sum of rise + fall over every cell: the period the Liberty predicts
   // for a ring carrying one edge at a time.
   double period() const;
 };
 
 // Runs tcl/beat_dcalc.tcl until the slew into the gate's data pin equals
-// the last cell's output slew (1e-4 relative, at most 6 runs). Throws if
-// sta fails, reports an error or misses a cell. `tag` names the files.
+// the last cell's output slew (settleRingSlews). Throws if sta fails,
+// reports a warning or an error, or misses a cell. `tag` names the files.
 // `input_loads`, when given, holds one load per cell k >= 1 of the ring
 // (index k - 1): the net into cell k carries it in place of the Liberty's
 // pin capacitance (set_load -subtract_pin_load).

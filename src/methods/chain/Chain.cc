@@ -1,23 +1,20 @@
+// Mission item 3, chain mode: one ring deck (static chain, then
+// oscillation), leakage and dynamic power against the Liberties and
+// OpenSTA report_power, as JSON and Markdown.
 #include "methods/chain/Chain.hh"
 
 #include <chrono>
-#include <cstdio>
 #include <memory>
 
 #include "liberty/LibertyReader.hh"
 #include "methods/chain/ChainPower.hh"
 #include "util/Error.hh"
 #include "util/Files.hh"
+#include "util/Format.hh"
 
 namespace aproscal {
 
 namespace {
-
-std::string fmt(const char *f, double v) {
-  char b[64];
-  std::snprintf(b, sizeof b, f, v);
-  return b;
-}
 
 // What one Liberty says about the chain.
 struct LibView {
@@ -78,7 +75,6 @@ struct ChainData {
   LibView ours[2];
   std::unique_ptr<LibView> kit[2];
   RingStaPower sta[2];
-  int sta_warnings = 0;
 };
 
 ChainData measureChain(RingContext &ctx, const ChainOptions &opt) {
@@ -94,7 +90,6 @@ ChainData measureChain(RingContext &ctx, const ChainOptions &opt) {
   RingTiming timing = staRingTiming(ctx.sta, ring, &d.load);
   d.sta[0] = staRingPower(ctx.sta, ring, timing, sim.t_c, &d.load);
   d.sta[1] = staRingPower(ctx.sta, ring, timing_pin, sim.t_c);
-  d.sta_warnings = d.sta[0].warnings + d.sta[1].warnings + timing.warnings + timing_pin.warnings;
   d.t_c = sim.t_c;
   d.f = sim.frequency();
   d.t_c_sta = timing.period();
@@ -145,17 +140,15 @@ Json chainJson(const ChainData &d, const RingContext &ctx, const ChainOptions &o
   append(j, pdynJson(d.pdyn, d.f, n, d.ours[0], d.kit[0].get(), d.sta[0]));
   j.set("pin_cap_reference", pdynJson(d.pdyn, d.f, n, d.ours[1], d.kit[1].get(), d.sta[1]));
   j.set("gate_pdyn_w", d.gate_pdyn).set("sta_leak_per_stage_w", d.sta[0].inverterLeakage() / n);
-  j.set("sta_warnings", d.sta_warnings);
   return j;
 }
 
 std::string chainMarkdown(const ChainData &d) {
-  std::string md = "| quantity | ngspice | our Liberty | err | kit Liberty | err |\n"
-                   "|---|---|---|---|---|---|\n";
+  MarkdownTable table({"quantity", "ngspice", "our Liberty", "err", "kit Liberty", "err"});
   auto row = [&](const std::string &q, double s, double o, const double *k) {
-    md += "| " + q + " | " + fmt("%.4g", s) + " | " + fmt("%.4g", o) + " | " +
-          fmt("%+.2f %%", 100 * relErr(o, s)) + " | " +
-          (k ? fmt("%.4g", *k) + " | " + fmt("%+.2f %%", 100 * relErr(*k, s)) : "- | -") + " |\n";
+    table.row({q, formatNumber(s, "%.4g"), formatNumber(o, "%.4g"),
+               formatSignedPercent(relErr(o, s)), k ? formatNumber(*k, "%.4g") : "-",
+               k ? formatSignedPercent(relErr(*k, s)) : "-"});
   };
   const int n = d.n;
   double kl = d.kit[0] ? d.kit[0]->leak_per_stage : 0.0;
@@ -170,7 +163,7 @@ std::string chainMarkdown(const ChainData &d) {
         k ? &kp : nullptr);
     row("P_dyn, OpenSTA report_power (W)" + at, d.pdyn, d.sta[v].inverterDynamic(), nullptr);
   }
-  return md;
+  return table.str();
 }
 
 }  // namespace
@@ -186,12 +179,12 @@ ChainResult runChain(const ChainOptions &opt) {
              std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count());
   r.markdown = chainMarkdown(d);
   double lib = d.ours[0].energy.total() * d.f;
-  r.summary = "chain n=" + std::to_string(d.n) + ": leakage/stage " + fmt("%.4g W", d.leak / d.n) +
-              " (lib " + fmt("%+.2f %%", 100 * relErr(d.ours[0].leak_per_stage, d.leak / d.n)) +
-              "); P_dyn " + fmt("%.5g W", d.pdyn) + " (lib " +
-              fmt("%+.2f %%", 100 * relErr(lib, d.pdyn)) + ", report_power " +
-              fmt("%+.2f %%", 100 * relErr(d.sta[0].inverterDynamic(), d.pdyn)) +
-              ") at the in-ring load " + fmt("%.3g F", d.load.stage) + "\n";
+  r.summary = "chain n=" + std::to_string(d.n) + ": leakage/stage " +
+              formatNumber(d.leak / d.n, "%.4g W") + " (lib " +
+              formatSignedPercent(relErr(d.ours[0].leak_per_stage, d.leak / d.n)) + "); P_dyn " +
+              formatNumber(d.pdyn, "%.5g W") + " (lib " + formatSignedPercent(relErr(lib, d.pdyn)) +
+              ", report_power " + formatSignedPercent(relErr(d.sta[0].inverterDynamic(), d.pdyn)) +
+              ") at the in-ring load " + formatNumber(d.load.stage, "%.3g F") + "\n";
   return r;
 }
 

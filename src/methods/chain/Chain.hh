@@ -13,15 +13,10 @@
 
 namespace aproscal {
 
-struct ChainOptions {
-  std::string inverter = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1";
-  std::string enable = "sky130_fd_sc_hd__lpflow_inputiso0p_1";
-  std::string lib_path = "out/tt/aproscal__tt_025C_1v80.lib";
-  std::string corner = "tt_025C_1v80";
-  std::string work_dir = "out/chain";
+struct ChainOptions : RingRunOptions {
+  ChainOptions() { work_dir = "out/chain"; }
   int n = 51;
   RingWindow window;
-  Accuracy accuracy = ringAccuracy();
 };
 
 struct ChainResult {

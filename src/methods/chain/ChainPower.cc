@@ -1,3 +1,5 @@
+// What a Liberty says about an inverter chain: leakage per stage and the
+// energy per stage per ring cycle.
 #include "methods/chain/ChainPower.hh"
 
 #include "liberty/FuncExpr.hh"

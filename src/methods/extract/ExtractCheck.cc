@@ -1,3 +1,5 @@
+// Checks of a Magic-extracted cell netlist against the schematic: ports,
+// devices and per-node capacitance in both extraction styles.
 #include "methods/extract/ExtractCheck.hh"
 
 #include <algorithm>

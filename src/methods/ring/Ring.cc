@@ -1,3 +1,5 @@
+// Mission item 2, the ring-oscillator method: the rings' STA and decks, the
+// three derivations of t_inv, and the JSON and Markdown report.
 #include "methods/ring/Ring.hh"
 
 #include <algorithm>
@@ -10,22 +12,11 @@
 #include "liberty/LibertyReader.hh"
 #include "util/Error.hh"
 #include "util/Files.hh"
+#include "util/Format.hh"
 
 namespace aproscal {
 
 namespace {
-
-std::string pct(double v) {
-  char b[32];
-  std::snprintf(b, sizeof b, "%+.2f %%", 100.0 * v);
-  return b;
-}
-
-std::string ps(double v) {
-  char b[32];
-  std::snprintf(b, sizeof b, "%.2f", v * 1e12);
-  return b;
-}
 
 void checkCalibration(const std::vector<int> &n, const std::vector<int> &cal) {
   std::set<int> all(n.begin(), n.end()), c(cal.begin(), cal.end());
@@ -45,6 +36,17 @@ std::string lpflowCellName(const std::string &s) {
   if (s.rfind("sky130_fd_sc_hd__", 0) == 0) return s;
   if (s.rfind("lpflow_", 0) == 0) return "sky130_fd_sc_hd__" + s;
   return "sky130_fd_sc_hd__lpflow_" + s;
+}
+
+std::string checkedWorkDir(const std::string &w) {
+  std::string abs = absolutePath(w);
+  bool under_out = abs.find("/out/") != std::string::npos ||
+                   (abs.size() >= 4 && abs.compare(abs.size() - 4, 4, "/out") == 0);
+  bool under_build = abs.find("/build") != std::string::npos;
+  if (!under_out && !under_build)
+    throw Error("--work " + w + " is outside out/ and build*/; runs write decks and logs there, "
+                "which must stay out of git: give a directory under out/");
+  return w;
 }
 
 RingContext::RingContext(const std::string &inverter, const std::string &enable,
@@ -171,36 +173,34 @@ Json summaryJson(const RingResult &r) {
 
 std::string ringMarkdown(const RingResult &r, const RingResult &pin, const RingOptions &opt,
                          const std::vector<RingSim> &sims) {
-  std::string md = "| n | set | t_c (ps) | t_c STA (ps) | t_inv ref (ps) | t_gate (ps) | 2a err | "
-                   "2a predicted | 2b err | 2c err | C_load ring (fF) | 2b err at that load |\n"
-                   "|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+  MarkdownTable table({"n", "set", "t_c (ps)", "t_c STA (ps)", "t_inv ref (ps)", "t_gate (ps)",
+                       "2a err", "2a predicted", "2b err", "2c err", "C_load ring (fF)",
+                       "2b err at that load"});
   for (size_t i = 0; i < r.rows.size(); ++i) {
     const RingRow &w = r.rows[i];
-    char c[32];
-    std::snprintf(c, sizeof c, "%.3f", 0.5e15 * (sims[i].c_stage_rise + sims[i].c_stage_fall));
-    md += "| " + std::to_string(w.n) + " | " + (w.calibration ? "cal" : "held-out") + " | " +
-          ps(w.t_c) + " | " + ps(w.t_c_sta) + " | " + ps(w.t_inv_ref) + " | " + ps(w.t_gate) +
-          " | " + pct(w.err_formula) + " | " + pct(w.prediction.predicted) + " | " +
-          pct(w.err_gate_corrected) + " | " + pct(w.err_fit) + " | " + c + " | " +
-          pct(pin.rows[i].err_gate_corrected) + " |\n";
+    double c_ring = 0.5 * (sims[i].c_stage_rise + sims[i].c_stage_fall);
+    table.row({std::to_string(w.n), w.calibration ? "cal" : "held-out", formatPs(w.t_c),
+               formatPs(w.t_c_sta), formatPs(w.t_inv_ref), formatPs(w.t_gate),
+               formatSignedPercent(w.err_formula), formatSignedPercent(w.prediction.predicted),
+               formatSignedPercent(w.err_gate_corrected), formatSignedPercent(w.err_fit),
+               formatNumber(c_ring * 1e15, "%.3f"),
+               formatSignedPercent(pin.rows[i].err_gate_corrected)});
   }
-  md += "\nFit (2c) on n in {";
+  std::string md = table.str() + "\nFit (2c) on n in {";
   for (size_t i = 0; i < opt.calibration.size(); ++i)
     md += (i ? ", " : "") + std::to_string(opt.calibration[i]);
-  md += "}: t_inv = " + ps(r.fit.slope) + " ps, t_0 = " + ps(r.fit.intercept) +
-        " ps, rms residual " + ps(r.fit.rms_residual) + " ps.\n";
+  md += "}: t_inv = " + formatPs(r.fit.slope) + " ps, t_0 = " + formatPs(r.fit.intercept) +
+        " ps, rms residual " + formatPs(r.fit.rms_residual) + " ps.\n";
   md += "Held-out worst |error| against the Liberty at its pin capacitances: 2b " +
-        pct(r.worst_err_gate_corrected_heldout) + ", 2c " + pct(r.worst_err_fit_heldout) +
-        "; at the load ngspice measured in the ring: 2b " +
-        pct(pin.worst_err_gate_corrected_heldout) + ", 2c " + pct(pin.worst_err_fit_heldout) +
-        ". 2a prediction: worst |measured - predicted| " + pct(r.worst_prediction_diff) +
+        formatSignedPercent(r.worst_err_gate_corrected_heldout) + ", 2c " +
+        formatSignedPercent(r.worst_err_fit_heldout) + "; at the load ngspice measured in the "
+        "ring: 2b " + formatSignedPercent(pin.worst_err_gate_corrected_heldout) + ", 2c " +
+        formatSignedPercent(pin.worst_err_fit_heldout) +
+        ". 2a prediction: worst |measured - predicted| " +
+        formatSignedPercent(r.worst_prediction_diff) +
         (r.prediction_pass ? " (pass)" : " (FAIL)") + ".\n";
   return md;
 }
-
-}  // namespace
-
-namespace {
 
 double since(std::chrono::steady_clock::time_point t0) {
   return std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();

@@ -17,21 +17,33 @@
 
 namespace aproscal {
 
-struct RingOptions {
+// What every run on the ring structure (ring, chain, beat) is given: the
+// inverter and enable cells, the Liberty the reference reads, the corner,
+// where decks and logs go, the decks' accuracy.
+struct RingRunOptions {
   std::string inverter = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1";
   std::string enable = "sky130_fd_sc_hd__lpflow_inputiso0p_1";
   std::string lib_path = "out/tt/aproscal__tt_025C_1v80.lib";
   std::string corner = "tt_025C_1v80";
-  std::string work_dir = "out/ring";
+  std::string work_dir;
+  Accuracy accuracy = ringAccuracy();
+};
+
+struct RingOptions : RingRunOptions {
+  RingOptions() { work_dir = "out/ring"; }
   std::vector<int> stages = defaultStageCounts();
   std::vector<int> calibration = defaultCalibrationCounts();
   RingWindow window;
-  Accuracy accuracy = ringAccuracy();
   double prediction_tolerance = 0.02;  // 2a measured vs predicted, absolute
 };
 
 // "clkinvkapwr_4" or the full name -> "sky130_fd_sc_hd__lpflow_clkinvkapwr_4".
 std::string lpflowCellName(const std::string &short_or_full);
+
+// The --work directory of a ring, chain or beat run: decks, logs and raw
+// results go there and never into git, so it must lie under out/ or a
+// build*/ directory. Returns `work_dir`; throws otherwise.
+std::string checkedWorkDir(const std::string &work_dir);
 
 // What every ring run shares: the library, the cells, the bench.
 struct RingContext {

@@ -1,3 +1,5 @@
+// The ring-oscillator structure: its cells' roles read from the Liberty,
+// its Verilog for OpenSTA, and its ngspice deck and read-out.
 #include "methods/ring/RingCircuit.hh"
 
 #include <algorithm>
@@ -13,20 +15,60 @@ namespace aproscal {
 
 namespace {
 
-const Pin &singleOutput(const Cell &cell) {
-  std::vector<const Pin *> outs = cell.outputs();
-  if (outs.size() != 1 || outs[0]->function.empty())
-    throw Error("cell " + cell.name + " has " + std::to_string(outs.size()) +
-                " outputs; a ring stage or enable gate needs exactly one with a function");
-  return *outs[0];
-}
-
-std::string node(int k) { return "x" + std::to_string(k); }
+std::string node(int k) { return ringNode(k); }
 
 }  // namespace
 
+const Pin &singleOutput(const Cell &cell, const std::string &role) {
+  std::vector<const Pin *> outs = cell.outputs();
+  if (outs.size() != 1 || outs[0]->function.empty())
+    throw Error("cell " + cell.name + " has " + std::to_string(outs.size()) + " outputs; " +
+                role + " needs exactly one with a function");
+  return *outs[0];
+}
+
+std::string cellPorts(Bench &bench, const Cell &cell,
+                      const std::map<std::string, std::string> &nodes,
+                      const std::string &rail_prefix, const std::string &where) {
+  auto node_of = [&](const Pin &pin) {
+    auto it = nodes.find(pin.name);
+    if (it == nodes.end())
+      throw Error("cell " + cell.name + ": pin " + pin.name + " has no node in " + where +
+                  "; choose a cell with the pins that bench wires");
+    return it->second;
+  };
+  return instancePorts(bench.netlist(cell.name), Bench::portMap(cell, node_of, rail_prefix));
+}
+
+std::string ringNode(int k) { return "x" + std::to_string(k); }
+
+std::string ringGatePorts(Bench &bench, const Cell &gate, const RingSpec &ring,
+                          const std::string &data_node) {
+  return cellPorts(bench, gate,
+                   {{ring.gate.data_pin, data_node},
+                    {ring.gate.enable_pin, "en"},
+                    {ring.gate.output_pin, node(0)}},
+                   "g_", "the ring (as its enable gate)");
+}
+
+std::string ringStagePorts(Bench &bench, const Cell &inv, const RingSpec &ring, int k,
+                           const std::string &in_node) {
+  return cellPorts(bench, inv, {{ring.inv.in, in_node}, {ring.inv.out, node(k)}}, "i_",
+                   "the ring (as a stage)");
+}
+
+std::vector<DeckRecord> ringNodeset(const RingSpec &ring, double v_out) {
+  std::vector<DeckRecord> nodeset;
+  std::vector<bool> in_levels = chainInputLevels(ring);
+  for (int k = 0; k <= ring.n; ++k) {
+    bool high = k < ring.n ? in_levels[k] : !in_levels[k - 1];
+    nodeset.push_back({{"node", node(k)}, {"volts", spiceNumber(high ? v_out : 0.0)}});
+  }
+  return nodeset;
+}
+
 EnableGate enableGateOf(const Cell &gate) {
-  const Pin &out = singleOutput(gate);
+  const Pin &out = singleOutput(gate, "a ring enable gate");
   std::vector<const Pin *> ins = gate.inputs();
   if (ins.size() != 2 || gate.latch)
     throw Error("cell " + gate.name + " cannot be a ring's enable gate: it needs two inputs "
@@ -49,7 +91,7 @@ EnableGate enableGateOf(const Cell &gate) {
 }
 
 InverterPins inverterOf(const Cell &inv) {
-  const Pin &out = singleOutput(inv);
+  const Pin &out = singleOutput(inv, "a ring stage");
   std::vector<const Pin *> ins = inv.inputs();
   if (ins.size() != 1)
     throw Error("cell " + inv.name + " has " + std::to_string(ins.size()) +
@@ -115,12 +157,6 @@ std::vector<RingRail> ringRails(const Bench &bench, const Cell &inv, const Cell 
 
 namespace {
 
-std::vector<std::pair<std::string, std::string>> pgMap(const Cell &cell, const std::string &pre) {
-  std::vector<std::pair<std::string, std::string>> m;
-  for (const PgPin &pg : cell.pg_pins) m.emplace_back(pg.name, pre + Bench::railNode(pg.name));
-  return m;
-}
-
 // The gate and stage instances, with the probe sources' nodes: stage m + 1's
 // input and the gate's data input are renamed <node>p behind a 0 V source.
 void instanceValues(Bench &bench, const Cell &inv, const Cell &gate, const RingSpec &ring,
@@ -129,32 +165,14 @@ void instanceValues(Bench &bench, const Cell &inv, const Cell &gate, const RingS
   v.set("probe_stage", std::to_string(m + 1));
   v.set("probe_from", node(m)).set("probe_to", node(m) + "p").set("probe_out", node(m + 1));
   v.set("gate_from", node(ring.n)).set("gate_to", node(ring.n) + "p");
-  auto gp = pgMap(gate, "g_");
-  gp.emplace_back(ring.gate.data_pin, node(ring.n) + "p");
-  gp.emplace_back(ring.gate.enable_pin, "en");
-  gp.emplace_back(ring.gate.output_pin, node(0));
-  v.set("gate_ports", instancePorts(bench.netlist(gate.name), gp));
+  v.set("gate_ports", ringGatePorts(bench, gate, ring, node(ring.n) + "p"));
   std::vector<DeckRecord> stages;
   for (int k = 1; k <= ring.n; ++k) {
-    auto ip = pgMap(inv, "i_");
-    ip.emplace_back(ring.inv.in, k - 1 == m ? node(m) + "p" : node(k - 1));
-    ip.emplace_back(ring.inv.out, node(k));
+    std::string in = k - 1 == m ? node(m) + "p" : node(k - 1);
     stages.push_back(
-        {{"k", std::to_string(k)}, {"ports", instancePorts(bench.netlist(inv.name), ip)}});
+        {{"k", std::to_string(k)}, {"ports", ringStagePorts(bench, inv, ring, k, in)}});
   }
   v.setList("stages", stages);
-}
-
-// The chain's static levels as .nodeset (Newton starts there, no gmin
-// stepping).
-std::vector<DeckRecord> nodesetValues(const RingSpec &ring, double v_out) {
-  std::vector<DeckRecord> nodeset;
-  std::vector<bool> in_levels = chainInputLevels(ring);
-  for (int k = 0; k <= ring.n; ++k) {
-    bool high = k < ring.n ? in_levels[k] : !in_levels[k - 1];
-    nodeset.push_back({{"node", node(k)}, {"volts", spiceNumber(high ? v_out : 0.0)}});
-  }
-  return nodeset;
 }
 
 }  // namespace
@@ -188,7 +206,7 @@ SpiceJob ringJob(Bench &bench, const Cell &inv, const Cell &gate, const RingSpec
                                 window.t_enable, window.enable_ramp);
   instanceValues(bench, inv, gate, ring, v);
   double v_out = bench.pinVoltage(inv, *inv.pin(ring.inv.out));
-  v.setList("nodeset", nodesetValues(ring, v_out));
+  v.setList("nodeset", ringNodeset(ring, v_out));
   v.set("vth", bench.thresholds().output_rise * v_out);
   v.set("r1", std::to_string(window.riseAtT1())).set("r2", std::to_string(window.riseAtT2()));
   v.set("periods", std::to_string(window.periods));

@@ -87,6 +87,32 @@ std::vector<RingRail> ringRails(const Bench &bench, const Cell &inv, const Cell 
 DeckValues ringDeckValues(Bench &bench, const Cell &inv, const Cell &gate, const RingSpec &ring,
                           const std::string &section, double t_enable, double enable_ramp);
 
+// The cell's one output pin with a function; throws naming the cell and
+// `role` (e.g. "a ring stage") otherwise.
+const Pin &singleOutput(const Cell &cell, const std::string &role);
+
+// Subckt ports of one instance of `cell` (Bench::portMap): pg pins on
+// rail_prefix + their rail node, signal pins on `nodes` by pin name. Throws
+// naming the cell, the pin and `where` (the bench) when a pin has no node.
+std::string cellPorts(Bench &bench, const Cell &cell,
+                      const std::map<std::string, std::string> &nodes,
+                      const std::string &rail_prefix, const std::string &where);
+
+// Node x<k> of the ring (x0 the gate's output, x<k> stage k's output).
+std::string ringNode(int k);
+
+// Subckt ports (Bench::portMap, rails g_<rail>) of the gate with its data
+// input at `data_node`, its enable at "en" and its output at x0.
+std::string ringGatePorts(Bench &bench, const Cell &gate, const RingSpec &ring,
+                          const std::string &data_node);
+// Subckt ports (rails i_<rail>) of stage k with its input at `in_node`,
+// its output at x<k>.
+std::string ringStagePorts(Bench &bench, const Cell &inv, const RingSpec &ring, int k,
+                           const std::string &in_node);
+// The static chain's levels (enable off) of x0 ... x<n> as .nodeset records,
+// high at `v_out`: Newton starts there, no gmin stepping.
+std::vector<DeckRecord> ringNodeset(const RingSpec &ring, double v_out);
+
 // The deck (decks/ring_osc.sp) of one ring. `t_c_guess` sizes the run.
 SpiceJob ringJob(Bench &bench, const Cell &inv, const Cell &gate, const RingSpec &ring,
                  double t_c_guess, const RingWindow &window, const std::string &name);

@@ -1,3 +1,5 @@
+// The ring-oscillator formulas (t_inv from t_c, the gate correction, the
+// line fit, the 2a prediction) as pure functions.
 #include "methods/ring/RingMath.hh"
 
 #include <algorithm>

@@ -1,3 +1,6 @@
+// OpenSTA on a ring broken at its enable gate: the settled in-ring timing of
+// every stage (runDcalc, warnings are errors) and report_power at the ring's
+// activity.
 #include "methods/ring/RingSta.hh"
 
 #include <cmath>
@@ -16,15 +19,9 @@ namespace {
 constexpr double kNs = 1e-9, kPf = 1e-12;
 constexpr double kSlewAgree = 1e-4;
 constexpr int kMaxRuns = 6;
+constexpr double kFirstSlewGuess = 0.03e-9;  // the settling loop replaces it
 
 std::string ringName(const RingSpec &ring) { return "ring" + std::to_string(ring.n); }
-
-double pinCap(const Pin &p, bool rising) {
-  const std::optional<double> &c = rising ? p.rise_capacitance : p.fall_capacitance;
-  if (c) return *c;
-  if (p.capacitance) return *p.capacitance;
-  throw Error("pin " + p.name + " has no capacitance in the Liberty; characterize it first");
-}
 
 // Values both Tcl templates take.
 DeckValues commonTcl(const RingStaSetup &setup, const RingSpec &ring, double slew_rise,
@@ -32,7 +29,6 @@ DeckValues commonTcl(const RingStaSetup &setup, const RingSpec &ring, double sle
   const Cell *gate = setup.lib->cell(ring.gate.cell);
   if (!gate)
     throw Error(setup.lib_path + " has no cell " + ring.gate.cell + "; choose another --lib");
-  const Pin &data = *gate->pin(ring.gate.data_pin);
   std::string verilog = absolutePath(setup.work_dir + "/" + ringName(ring) + ".v");
   writeFileAtomic(verilog, ringVerilog(ring));
   DeckValues v;
@@ -46,45 +42,61 @@ DeckValues commonTcl(const RingStaSetup &setup, const RingSpec &ring, double sle
     for (int k = 0; k < ring.n; ++k) nets += (k ? " x" : "x") + std::to_string(k);
     net_loads.push_back({{"cap", spiceNumber(load->stage / kPf)}, {"nets", nets}});
   } else {
-    v.set("load_rise", pinCap(data, true) / kPf).set("load_fall", pinCap(data, false) / kPf);
+    v.set("load_rise", libertyPinCap(*gate, ring.gate.data_pin, true) / kPf);
+    v.set("load_fall", libertyPinCap(*gate, ring.gate.data_pin, false) / kPf);
   }
   v.setList("net_loads", net_loads);
   return v;
 }
 
-StaOutput runChecked(const RingStaSetup &setup, const std::string &name, const std::string &tcl) {
+// report_power's output; any sta warning or error is an error (the policy
+// of runDcalc).
+StaOutput runPower(const RingStaSetup &setup, const std::string &name, const std::string &tcl) {
   StaOutput out = runSta(setup.work_dir, name, tcl);
-  if (out.errors > 0)
-    throw Error("sta reported " + std::to_string(out.errors) + " error(s) on " +
-                out.script_path + "; read " + setup.work_dir + "/" + name + ".log");
+  if (out.warnings > 0 || out.errors > 0)
+    throw Error("sta reported " + std::to_string(out.warnings) + " warning(s) and " +
+                std::to_string(out.errors) + " error(s) on " + out.script_path + "; read " +
+                setup.work_dir + "/" + name + ".log and fix the Liberty or the netlist it names");
   return out;
 }
 
-// One dcalc run; fills the timing from its report.
-void readTiming(const std::string &text, const RingSpec &ring, const std::string &where,
-                RingTiming *t) {
-  auto dc = parseDcalc(text);
-  auto get = [&](int k) {
-    auto it = dc.find(k);
-    if (it == dc.end() || !it->second.count("rise") || !it->second.count("fall"))
-      throw Error("sta gave no rise and fall delay for " +
-                  (k == 0 ? std::string("the gate g") : "stage i" + std::to_string(k)) + " in " +
-                  where + "; read its log");
-    return it->second;
-  };
-  auto d = get(0);
-  t->gate = {d["rise"].delay * kNs, d["fall"].delay * kNs};
-  t->gate_slew = {d["rise"].slew * kNs, d["fall"].slew * kNs};
-  t->stages.clear();
-  t->stage_slews.clear();
-  for (int k = 1; k <= ring.n; ++k) {
-    auto s = get(k);
-    t->stages.push_back({s["rise"].delay * kNs, s["fall"].delay * kNs});
-    t->stage_slews.push_back({s["rise"].slew * kNs, s["fall"].slew * kNs});
-  }
+std::string stageName(int k) {
+  return k == 0 ? std::string("the gate g") : "stage i" + std::to_string(k);
 }
 
 }  // namespace
+
+double libertyPinCap(const Cell &cell, const std::string &pin, bool rising) {
+  const Pin *p = cell.pin(pin);
+  if (!p) throw Error("cell " + cell.name + " has no pin " + pin + " in the Liberty");
+  const std::optional<double> &c = rising ? p->rise_capacitance : p->fall_capacitance;
+  if (c) return *c;
+  if (p->capacitance) return *p->capacitance;
+  throw Error("pin " + cell.name + "/" + pin + " has no capacitance in the Liberty; "
+              "characterize it first");
+}
+
+SettledRing settleRingSlews(const std::string &work_dir, const std::string &name, int count,
+                            const std::function<std::string(double, double)> &script,
+                            const std::function<std::string(int)> &point_name,
+                            const std::string &what) {
+  SettledRing s;
+  s.in_slew_rise = s.in_slew_fall = kFirstSlewGuess;
+  for (s.iterations = 1; s.iterations <= kMaxRuns; ++s.iterations) {
+    s.points =
+        runDcalc(work_dir, name, script(s.in_slew_rise, s.in_slew_fall), count, point_name)
+            .points;
+    // The last cell's output edge is the gate's data input edge.
+    const DcalcPoint &last = s.points.back();
+    bool agree = std::fabs(last.rise_slew - s.in_slew_rise) <= kSlewAgree * last.rise_slew &&
+                 std::fabs(last.fall_slew - s.in_slew_fall) <= kSlewAgree * last.fall_slew;
+    s.in_slew_rise = last.rise_slew;
+    s.in_slew_fall = last.fall_slew;
+    if (agree) return s;
+  }
+  throw Error(what + ": the slew into the enable gate did not settle in " +
+              std::to_string(kMaxRuns) + " OpenSTA runs; read the logs in " + work_dir);
+}
 
 double RingTiming::inputSlew(int k, bool input_rising) const {
   const StageDelay &s = k == 1 ? gate_slew : stage_slews.at(k - 2);
@@ -112,27 +124,26 @@ RingTiming staRingTiming(const RingStaSetup &setup, const RingSpec &ring,
     stages.push_back({{"k", std::to_string(k)}, {"from", i + "/" + ring.inv.in},
                       {"to", i + "/" + ring.inv.out}});
   }
+  auto script = [&](double slew_rise, double slew_fall) {
+    DeckValues v = commonTcl(setup, ring, slew_rise, slew_fall, load);
+    v.setList("stages", stages);
+    return tcl.fill(v);
+  };
+  std::string name = ringName(ring) + (load ? "_dcalc_ringload" : "_dcalc");
+  SettledRing s = settleRingSlews(setup.work_dir, name, ring.n + 1, script, stageName,
+                                  "ring n=" + std::to_string(ring.n));
   RingTiming t;
   t.n = ring.n;
-  t.in_slew_rise = t.in_slew_fall = 0.03e-9;  // first guess; the loop replaces it
-  for (int run = 1; run <= kMaxRuns; ++run) {
-    DeckValues v = commonTcl(setup, ring, t.in_slew_rise, t.in_slew_fall, load);
-    v.setList("stages", stages);
-    std::string name = ringName(ring) + (load ? "_dcalc_ringload" : "_dcalc");
-    StaOutput out = runChecked(setup, name, tcl.fill(v));
-    readTiming(out.text, ring, out.script_path, &t);
-    t.iterations = run;
-    t.warnings = out.warnings;
-    // The last stage's output edge is the gate's data input edge.
-    const StageDelay &last = t.stage_slews.back();
-    bool agree = std::fabs(last.rise - t.in_slew_rise) <= kSlewAgree * last.rise &&
-                 std::fabs(last.fall - t.in_slew_fall) <= kSlewAgree * last.fall;
-    t.in_slew_rise = last.rise;
-    t.in_slew_fall = last.fall;
-    if (agree) return t;
+  t.iterations = s.iterations;
+  t.in_slew_rise = s.in_slew_rise;
+  t.in_slew_fall = s.in_slew_fall;
+  t.gate = {s.points[0].rise_delay, s.points[0].fall_delay};
+  t.gate_slew = {s.points[0].rise_slew, s.points[0].fall_slew};
+  for (int k = 1; k <= ring.n; ++k) {
+    t.stages.push_back({s.points[k].rise_delay, s.points[k].fall_delay});
+    t.stage_slews.push_back({s.points[k].rise_slew, s.points[k].fall_slew});
   }
-  throw Error("ring n=" + std::to_string(ring.n) + ": the slew into the enable gate did not "
-              "settle in " + std::to_string(kMaxRuns) + " OpenSTA runs; read " + setup.work_dir);
+  return t;
 }
 
 std::vector<InstancePower> parseInstancePower(const std::string &text) {
@@ -166,12 +177,19 @@ double RingStaPower::inverterLeakage() const {
 
 RingStaPower staRingPower(const RingStaSetup &setup, const RingSpec &ring,
                           const RingTiming &timing, double t_c, const InRingLoad *load) {
-  DeckValues v = commonTcl(setup, ring, timing.in_slew_rise, timing.in_slew_fall, load);
+  // The ring as the dcalc script sets it up (no stages reported), then the
+  // power run.
+  DeckValues ring_values =
+      commonTcl(setup, ring, timing.in_slew_rise, timing.in_slew_fall, load);
+  ring_values.setList("stages", {});
+  DeckValues v;
   v.set("period", t_c / kNs).set("gate_out", ring.gate.output_pin).set("inv_out", ring.inv.out);
+  v.set("enable_level", ring.gate.enable_level ? "1" : "0");
   std::string name = ringName(ring) + (load ? "_power_ringload" : "_power");
-  StaOutput out = runChecked(setup, name, DeckTemplate(setup.tcl_dir, "ring_power.tcl").fill(v));
+  StaOutput out = runPower(setup, name,
+                           DeckTemplate(setup.tcl_dir, "ring_dcalc.tcl").fill(ring_values) +
+                               DeckTemplate(setup.tcl_dir, "ring_power.tcl").fill(v));
   RingStaPower p;
-  p.warnings = out.warnings;
   size_t at = out.text.find("@power");
   p.instances = parseInstancePower(at == std::string::npos ? "" : out.text.substr(at));
   if (p.instances.size() != static_cast<size_t>(ring.n) + 1)

@@ -4,12 +4,14 @@
 // power the Liberty predicts at the ring's activity.
 #pragma once
 
+#include <functional>
 #include <string>
 #include <vector>
 
 #include "liberty/Library.hh"
 #include "methods/ring/RingCircuit.hh"
 #include "methods/ring/RingMath.hh"
+#include "sta/Sta.hh"
 
 namespace aproscal {
 
@@ -25,6 +27,26 @@ struct RingStaSetup {
 // Liberty's pin capacitances: every inverter net carries `stage` (the mean
 // of the probed stage's rising and falling edge charge over V; OpenSTA takes
 // one load per net), ring_out the gate's data input per edge.
+// A pin's capacitance from the Liberty for an input edge: rise_/fall_
+// capacitance, else capacitance. Throws when it has neither.
+double libertyPinCap(const Cell &cell, const std::string &pin, bool rising);
+
+// One ring broken at its enable gate's data pin, read by OpenSTA (runDcalc:
+// any sta warning is an error) until the slew into the gate's data pin
+// equals the last cell's output slew (1e-4 relative; at most 6 runs).
+// `script(slew_rise, slew_fall)` gives the Tcl for those input slews (s);
+// its points are the ring's cells in order, 0 the gate, count - 1 the last.
+// `what` names the ring in errors. Throws when sta fails or never settles.
+struct SettledRing {
+  std::vector<DcalcPoint> points;
+  double in_slew_rise = 0.0, in_slew_fall = 0.0;
+  int iterations = 0;
+};
+SettledRing settleRingSlews(const std::string &work_dir, const std::string &name, int count,
+                            const std::function<std::string(double, double)> &script,
+                            const std::function<std::string(int)> &point_name,
+                            const std::string &what);
+
 struct InRingLoad {
   double stage = 0.0;
   double gate_rise = 0.0, gate_fall = 0.0;
@@ -37,7 +59,6 @@ struct RingTiming {
   StageDelay gate, gate_slew;
   double in_slew_rise = 0.0, in_slew_fall = 0.0;  // at the gate's data pin
   int iterations = 0;
-  int warnings = 0;
 
   double tInvRef() const { return meanStageDelay(stages); }
   // A middle stage's mean(rise, fall), far from both ends of the chain: the
@@ -51,8 +72,8 @@ struct RingTiming {
 };
 
 // Runs OpenSTA until the slew into the gate's data pin equals the last
-// stage's output slew (within 1e-4 relative; at most 6 runs). Times in s.
-// Throws if sta fails, reports an error, or a stage is missing.
+// stage's output slew (settleRingSlews). Times in s.
+// Throws if sta fails, reports a warning or an error, or a stage is missing.
 // With `load`, the nets carry the measured in-ring load (set_load
 // -subtract_pin_load) instead of the Liberty's pin capacitances.
 RingTiming staRingTiming(const RingStaSetup &setup, const RingSpec &ring,
@@ -64,10 +85,9 @@ struct InstancePower {
 };
 
 // report_power at a ring period `t_c` with every ring net toggling twice per
-// period. Throws if sta fails or reports an error.
+// period. Throws if sta fails or reports a warning or an error.
 struct RingStaPower {
   std::vector<InstancePower> instances;
-  int warnings = 0;
   // Internal + switching power of the inverter instances (i1 ... in).
   double inverterDynamic() const;
   double inverterLeakage() const;

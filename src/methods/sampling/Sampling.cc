@@ -2,21 +2,15 @@
 
 #include <algorithm>
 #include <cmath>
-#include <cstdio>
 
 #include <Eigen/Dense>
 
 #include "util/Error.hh"
+#include "util/Format.hh"
 
 namespace aproscal {
 
 namespace {
-
-std::string num(double v) {
-  char b[64];
-  std::snprintf(b, sizeof b, "%.6g", v);
-  return b;
-}
 
 // Keeps the crossings of one signal in [t_from, t_to) and checks that each
 // period holds one rising and one falling crossing.
@@ -33,9 +27,19 @@ void splitEdges(const std::vector<Crossing> &xs, const std::string &signal, doub
     if (n_rise[j] != 1 || n_fall[j] != 1)
       throw Error(where + ": " + signal + " crosses its thresholds " + std::to_string(n_rise[j]) +
                   " times up and " + std::to_string(n_fall[j]) + " times down in period " +
-                  std::to_string(j) + " (from " + num(t0 + j * period) +
+                  std::to_string(j) + " (from " + formatNumber(t0 + j * period, "%.6g") +
                   " s); expected one of each. The waveform glitches or a pulse is lost: "
                   "lengthen the period or check the deck");
+}
+
+// The binomial expectation of a row's exceed-3x count, from the rising
+// state's share of the period.
+void setExceedExpectation(ErrorLawRow *row, double p_rising) {
+  row->p_exceed_3x = binomialBeyond(row->n_samples, p_rising, 3.0);
+  row->exceed_3x_expected = row->repeats * row->p_exceed_3x;
+  std::vector<double> p(static_cast<size_t>(row->repeats), row->p_exceed_3x);
+  row->exceed_3x_p_value =
+      twoSidedPValue(poissonBinomialPmf(p), static_cast<size_t>(row->exceed_3x));
 }
 
 }  // namespace
@@ -54,7 +58,7 @@ StateTimes stateTimes(const Counters &c, double period, int n_elements) {
   if (c.c5 == 0) throw Error("sampling counters are empty; take at least one sample");
   if (n_elements < 1 || !(period > 0.0))
     throw Error("stateTimes needs n_elements >= 1 and a positive period (got " +
-                std::to_string(n_elements) + ", " + num(period) + " s)");
+                std::to_string(n_elements) + ", " + formatNumber(period, "%.6g") + " s)");
   double scale = period / static_cast<double>(n_elements) / static_cast<double>(c.sum());
   StateTimes s;
   s.trr = static_cast<double>(c.c[0]) * scale;
@@ -125,9 +129,11 @@ StateTimeline stateTimeline(const std::vector<double> &t, const std::vector<doub
     throw Error(where + ": the sampling window needs at least one period of positive length");
   double t1 = t0 + periods * period;
   if (t.empty() || t.front() > t0 || t.back() < t1)
-    throw Error(where + ": the waveform (" + num(t.empty() ? 0.0 : t.front()) + " .. " +
-                num(t.empty() ? 0.0 : t.back()) + " s) does not cover the sampling window " +
-                num(t0) + " .. " + num(t1) + " s; lengthen the transient");
+    throw Error(where + ": the waveform (" +
+                formatNumber(t.empty() ? 0.0 : t.front(), "%.6g") + " .. " +
+                formatNumber(t.empty() ? 0.0 : t.back(), "%.6g") +
+                " s) does not cover the sampling window " + formatNumber(t0, "%.6g") + " .. " +
+                formatNumber(t1, "%.6g") + " s; lengthen the transient");
   StateTimeline tl;
   tl.t0 = t0;
   tl.period = period;
@@ -222,13 +228,14 @@ std::vector<ErrorLawRow> errorLaw(const StateTimeline &tl, int n_elements,
       sum2 += e * e;
       sum2_f += ef * ef;
       row.max_abs_err = std::max(row.max_abs_err, std::fabs(e));
-      row.beyond_3x += std::fabs(e) > 3.0 * row.predicted_rms;
+      row.exceed_3x += std::fabs(e) > 3.0 * row.predicted_rms;
       row.worst_ratio_tff = std::max(row.worst_ratio_tff, std::fabs(ef) / row.predicted_rms_tff);
     }
     row.rms_err = std::sqrt(sum2 / repeats);
     row.mean_err = sum / repeats;
     row.rms_err_tff = std::sqrt(sum2_f / repeats);
     row.worst_ratio = row.max_abs_err / row.predicted_rms;
+    setExceedExpectation(&row, exact.trr * n_elements / tl.period);
     rows.push_back(row);
   }
   return rows;
@@ -242,7 +249,7 @@ double logLogSlope(const std::vector<double> &x, const std::vector<double> &y) {
   for (size_t i = 0; i < x.size(); ++i) {
     if (!(x[i] > 0.0) || !(y[i] > 0.0))
       throw Error("log-log slope: value " + std::to_string(i) + " is not positive (" +
-                  num(x[i]) + ", " + num(y[i]) + ")");
+                  formatNumber(x[i], "%.6g") + ", " + formatNumber(y[i], "%.6g") + ")");
     a(static_cast<long>(i), 0) = std::log(x[i]);
     a(static_cast<long>(i), 1) = 1.0;
     b(static_cast<long>(i)) = std::log(y[i]);
@@ -267,6 +274,56 @@ double binomialBeyond(uint64_t n, double p, double z) {
   return tail;
 }
 
+std::vector<double> poissonBinomialPmf(const std::vector<double> &p) {
+  std::vector<double> pmf(p.size() + 1, 0.0);
+  pmf[0] = 1.0;
+  for (size_t i = 0; i < p.size(); ++i) {
+    if (!(p[i] >= 0.0 && p[i] <= 1.0))
+      throw Error("Poisson-binomial: probability " + std::to_string(i) + " is " +
+                  formatNumber(p[i], "%.6g") +
+                  ", outside [0, 1]; check the per-repeat exceed probabilities");
+    for (size_t k = i + 1; k > 0; --k) pmf[k] = pmf[k] * (1.0 - p[i]) + pmf[k - 1] * p[i];
+    pmf[0] *= 1.0 - p[i];
+  }
+  return pmf;
+}
+
+double twoSidedPValue(const std::vector<double> &pmf, size_t observed) {
+  if (observed >= pmf.size())
+    throw Error("two-sided p-value: observed count " + std::to_string(observed) +
+                " is outside the distribution's support 0.." + std::to_string(pmf.size() - 1) +
+                "; the count and the trials disagree");
+  double limit = pmf[observed] * (1.0 + 1e-7), p = 0.0;
+  for (double q : pmf)
+    if (q <= limit) p += q;
+  return std::min(1.0, p);
+}
+
+double worstLogRatio(const std::vector<double> &ratios) {
+  if (ratios.empty()) throw Error("worst ratio of an empty list; run at least one N_s");
+  double worst = ratios.front();
+  for (double r : ratios) {
+    if (!(r > 0.0))
+      throw Error("rms ratio " + formatNumber(r, "%.6g") +
+                  " is not positive; the error law has a zero or non-finite row");
+    if (std::fabs(std::log(r)) > std::fabs(std::log(worst))) worst = r;
+  }
+  return worst;
+}
+
+PooledExceed pooledExceed(const std::vector<ErrorLawRow> &rows) {
+  PooledExceed out;
+  std::vector<double> p;
+  for (const ErrorLawRow &r : rows) {
+    out.count += r.exceed_3x;
+    out.trials += r.repeats;
+    out.expected += r.exceed_3x_expected;
+    p.insert(p.end(), static_cast<size_t>(r.repeats), r.p_exceed_3x);
+  }
+  out.p_value = twoSidedPValue(poissonBinomialPmf(p), static_cast<size_t>(out.count));
+  return out;
+}
+
 CalibrationChoice choosePeriod(const std::vector<CalibrationPoint> &points, double margin,
                                double settle_tol) {
   CalibrationChoice c;
@@ -279,16 +336,19 @@ CalibrationChoice choosePeriod(const std::vector<CalibrationPoint> &points, doub
     const CalibrationPoint &p = points[i];
     if (i > 0 && !(p.period < points[i - 1].period))
       throw Error("calibration periods must decrease; point " + std::to_string(i) + " (" +
-                  num(p.period) + " s) does not");
+                  formatNumber(p.period, "%.6g") + " s) does not");
     double need = margin * std::max(p.trr, p.tff);
     double drift = std::max(std::fabs(p.trr / ref.trr - 1.0), std::fabs(p.tff / ref.tff - 1.0));
     std::string why;
     if (std::min(p.thh, p.tll) < need)
-      why = "at T = " + num(p.period) + " s min(Thh, Tll) = " + num(std::min(p.thh, p.tll)) +
-            " s is below the margin " + num(margin) + " x max(Trr, Tff) = " + num(need) + " s";
+      why = "at T = " + formatNumber(p.period, "%.6g") + " s min(Thh, Tll) = " +
+            formatNumber(std::min(p.thh, p.tll), "%.6g") + " s is below the margin " +
+            formatNumber(margin, "%.6g") + " x max(Trr, Tff) = " + formatNumber(need, "%.6g") +
+            " s";
     else if (drift > settle_tol)
-      why = "at T = " + num(p.period) + " s Trr or Tff moved by " + num(100 * drift) +
-            " % from the longest period (limit " + num(100 * settle_tol) + " %)";
+      why = "at T = " + formatNumber(p.period, "%.6g") + " s Trr or Tff moved by " +
+            formatNumber(100 * drift, "%.6g") + " % from the longest period (limit " +
+            formatNumber(100 * settle_tol, "%.6g") + " %)";
     if (!why.empty()) {
       c.reason = why;
       return c;

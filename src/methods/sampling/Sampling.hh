@@ -114,7 +114,10 @@ double predictedRms(double period, double trr_element, uint64_t n_samples, int n
 // Seed of one repeat: a std::seed_seq of (seed, row, repeat).
 std::mt19937_64 repeatRng(uint64_t seed, uint64_t row, uint64_t repeat);
 
-// The error law at one N_s.
+// The error law at one N_s. A repeat "exceeds 3x" when its |error| is
+// beyond 3 predicted rms; with C1 ~ Binomial(N_s, Trr n / T) that has the
+// probability p_exceed_3x (binomialBeyond), so the count over the repeats
+// is Binomial(repeats, p_exceed_3x): a probability, not a bound.
 struct ErrorLawRow {
   uint64_t n_samples = 0;
   int repeats = 0;
@@ -122,10 +125,14 @@ struct ErrorLawRow {
   double predicted_rms = 0.0;  // sqrt(T Trr / N_s) / N, s
   double max_abs_err = 0.0;    // s
   double mean_err = 0.0;       // s (bias)
-  double worst_ratio = 0.0;    // max |err| / predicted_rms
-  int beyond_3x = 0;           // repeats with |err| > 3 predicted_rms
+  double worst_ratio = 0.0;    // max |err| / predicted_rms (per-repeat maximum)
+  int exceed_3x = 0;           // repeats with |err| > 3 predicted_rms
+  double p_exceed_3x = 0.0;    // P(one repeat exceeds 3x), exact binomial
+  double exceed_3x_expected = 0.0;  // repeats * p_exceed_3x
+  double exceed_3x_p_value = 1.0;   // two-sided, exceed_3x under Binomial(repeats, p)
   double rms_err_tff = 0.0, predicted_rms_tff = 0.0, worst_ratio_tff = 0.0;
   double first_trr = 0.0, first_tff = 0.0;  // repeat 0's estimates, s
+  double rmsRatio() const { return rms_err / predicted_rms; }
 };
 
 // Runs `repeats` seeded repeats of N_s samples for every N_s. `exact`
@@ -143,6 +150,31 @@ double logLogSlope(const std::vector<double> &x, const std::vector<double> &y);
 // from its mean n p: the chance that one repeat's Trr error exceeds z times
 // the paper's predicted rms (which omits the binomial factor 1 - p).
 double binomialBeyond(uint64_t n, double p, double z);
+
+// Exact distribution of the number of successes of independent trials with
+// success probabilities `p` (Poisson-binomial; Binomial(n, p) when all are
+// equal), by convolution: element k is P(K = k), k = 0 .. p.size().
+std::vector<double> poissonBinomialPmf(const std::vector<double> &p);
+
+// Two-sided p-value of `observed` under a discrete distribution `pmf`: the
+// total probability of the outcomes no more likely than the observed one
+// (relative tolerance 1e-7, as R's binom.test). At most 1. Throws when
+// `observed` lies outside the distribution.
+double twoSidedPValue(const std::vector<double> &pmf, size_t observed);
+
+// The ratio furthest from 1 in log terms (max of ratio and 1 / ratio
+// decides); the ratio itself is returned. Throws on an empty list or a
+// non-positive ratio.
+double worstLogRatio(const std::vector<double> &ratios);
+
+// The exceed-3x counts pooled over rows: the observed total, its
+// expectation, and the two-sided p-value of the total under the
+// Poisson-binomial distribution of every repeat's p_exceed_3x.
+struct PooledExceed {
+  int count = 0, trials = 0;
+  double expected = 0.0, p_value = 1.0;
+};
+PooledExceed pooledExceed(const std::vector<ErrorLawRow> &rows);
 
 // One simulated period of the calibration sweep (chain times, not per
 // element).

@@ -58,14 +58,11 @@ DerivedArc passArc(const Cell &cell) {
 
 std::vector<std::pair<std::string, std::string>> stagePorts(const Cell &cell,
                                                             const DerivedArc &arc, int k) {
-  std::vector<std::pair<std::string, std::string>> m;
-  for (const PgPin &pg : cell.pg_pins) m.emplace_back(pg.name, Bench::railNode(pg.name));
-  for (const Pin &p : cell.pins) {
-    if (p.name == arc.related_pin) m.emplace_back(p.name, "n" + std::to_string(k - 1));
-    else if (p.name == arc.pin) m.emplace_back(p.name, "n" + std::to_string(k));
-    else m.emplace_back(p.name, "s_" + Bench::railNode(p.name));
-  }
-  return m;
+  return Bench::portMap(cell, [&](const Pin &p) {
+    if (p.name == arc.related_pin) return "n" + std::to_string(k - 1);
+    if (p.name == arc.pin) return "n" + std::to_string(k);
+    return "s_" + Bench::railNode(p.name);
+  });
 }
 
 DeckValues chainValues(Bench &bench, const Config &c, const SamplingOptions &opt) {
@@ -172,10 +169,11 @@ struct StaChain {
   double trr = 0.0, tff = 0.0;            // per element, s
   double slew1_rise = 0.0, slew1_fall = 0.0;  // first stage's output, s
   std::vector<double> stage_rise, stage_fall;  // per stage, s
-  int warnings = 0;
   std::string script;
 };
 
+// The chain through OpenSTA (runDcalc: a warning is an error); point k is
+// stage u{k+1}.
 StaChain staChain(const Config &c, const SamplingOptions &opt, const std::string &lib_path) {
   std::string dir = c.dir + "/sta";
   makeDirs(dir);
@@ -183,32 +181,26 @@ StaChain staChain(const Config &c, const SamplingOptions &opt, const std::string
                                                  c.arc.side, c.n));
   std::vector<DeckRecord> stages;
   for (int k = 1; k <= c.n; ++k)
-    stages.push_back({{"k", std::to_string(k)},
+    stages.push_back({{"k", std::to_string(k - 1)},
                       {"from", "u" + std::to_string(k) + "/" + c.arc.related_pin},
                       {"to", "u" + std::to_string(k) + "/" + c.arc.pin}});
   DeckValues v;
   v.set("liberty", lib_path).set("netlist", dir + "/chain.v").set("in_port", "in");
   v.set("slew", formatNumber(opt.slew * 1e9, "%.9g")).setList("stages", stages);
   DeckTemplate tcl(ToolPaths::locate().tcl_dir, "sampling_chain.tcl");
-  StaOutput o = runSta(dir, "chain", tcl.fill(v));
-  auto dc = parseDcalc(o.text);
+  DcalcRun run = runDcalc(dir, "chain", tcl.fill(v), c.n, [&](int k) {
+    return "stage u" + std::to_string(k + 1) + " of the " + c.tag + " chain";
+  });
   StaChain s;
-  s.warnings = o.warnings + o.errors;
-  s.script = o.script_path;
-  for (int k = 1; k <= c.n; ++k) {
-    auto it = dc.find(k);
-    if (it == dc.end() || !it->second.count("rise") || !it->second.count("fall"))
-      throw Error("OpenSTA reported no rise and fall delay for stage u" + std::to_string(k) +
-                  " of the " + c.tag + " chain; read " + o.script_path + " and its log");
-    s.trr += it->second.at("rise").delay * 1e-9 / c.n;
-    s.tff += it->second.at("fall").delay * 1e-9 / c.n;
-    s.stage_rise.push_back(it->second.at("rise").delay * 1e-9);
-    s.stage_fall.push_back(it->second.at("fall").delay * 1e-9);
-    if (k == 1) {
-      s.slew1_rise = it->second.at("rise").slew * 1e-9;
-      s.slew1_fall = it->second.at("fall").slew * 1e-9;
-    }
+  s.script = run.script_path;
+  for (const DcalcPoint &p : run.points) {
+    s.trr += p.rise_delay / c.n;
+    s.tff += p.fall_delay / c.n;
+    s.stage_rise.push_back(p.rise_delay);
+    s.stage_fall.push_back(p.fall_delay);
   }
+  s.slew1_rise = run.points.front().rise_slew;
+  s.slew1_fall = run.points.front().fall_slew;
   return s;
 }
 
@@ -218,31 +210,52 @@ Json rowJson(const ErrorLawRow &r) {
       .set("repeats", r.repeats)
       .set("rms_err_s", r.rms_err)
       .set("predicted_rms_s", r.predicted_rms)
-      .set("ratio", r.rms_err / r.predicted_rms)
+      .set("rms_ratio", r.rmsRatio())
       .set("max_abs_err_s", r.max_abs_err)
       .set("mean_err_s", r.mean_err)
       .set("worst_ratio", r.worst_ratio)
-      .set("beyond_3x", r.beyond_3x)
+      .set("exceed_3x", r.exceed_3x)
+      .set("p_exceed_3x", r.p_exceed_3x)
+      .set("exceed_3x_expected", r.exceed_3x_expected)
+      .set("exceed_3x_p_value", r.exceed_3x_p_value)
       .set("rms_err_tff_s", r.rms_err_tff)
       .set("predicted_rms_tff_s", r.predicted_rms_tff)
       .set("worst_ratio_tff", r.worst_ratio_tff);
 }
 
 Json timesJson(const StateTimes &t) {
-  return Json::object().set("trr_s", t.trr).set("thh_s", t.thh).set("tff_s", t.tff).set("tll_s", t.tll);
+  return Json::object()
+      .set("trr_s", t.trr).set("thh_s", t.thh).set("tff_s", t.tff).set("tll_s", t.tll);
+}
+
+// The figures the acceptance reads, over a set of error-law rows.
+struct LawFigures {
+  double worst_ratio = 0.0;      // per-repeat max |err| / predicted rms
+  double worst_rms_ratio = 1.0;  // rms / predicted, furthest from 1 in log terms
+  PooledExceed exceed;
+};
+
+LawFigures lawFigures(const std::vector<ErrorLawRow> &rows) {
+  LawFigures f;
+  std::vector<double> ratios;
+  for (const ErrorLawRow &r : rows) {
+    f.worst_ratio = std::max(f.worst_ratio, r.worst_ratio);
+    ratios.push_back(r.rmsRatio());
+  }
+  f.worst_rms_ratio = worstLogRatio(ratios);
+  f.exceed = pooledExceed(rows);
+  return f;
 }
 
 struct ConfigResult {
   Json json;
-  std::string md_row;
+  std::vector<std::string> md_cells;
   std::vector<ErrorLawRow> rows;
   StateTimes exact, from_raw;
   double period = 0.0, p_rising = 0.0;
-  double slope = 0.0, worst_ratio = 0.0, err_sampled = 0.0, err_exact = 0.0;
-  double expected_beyond = 0.0;
-  double log_p_none = 0.0;  // log P(every repeat within 3x), binomial
-  int beyond = 0, trials = 0;
-  std::vector<double> scan_worst;  // worst ratio per scanned seed
+  double slope = 0.0, err_sampled = 0.0, err_exact = 0.0;
+  LawFigures law;
+  std::vector<LawFigures> scan;  // per scanned seed
 };
 
 // The timeline of the chosen period's raw file, and the exact times from
@@ -266,13 +279,13 @@ StateTimeline chosenTimeline(const Config &c, const SamplingOptions &opt, const 
   return tl;
 }
 
-// The error law over every N_s, its slope, the 3x count against the
-// binomial expectation, and the optional scan over further seeds.
+// The error law over every N_s, its slope, the acceptance figures, and the
+// optional scan over further seeds.
 void runErrorLaw(const Config &c, const StateTimeline &tl, const SamplingOptions &opt,
                  ConfigResult *r) {
   auto start = std::chrono::steady_clock::now();
-  int total = static_cast<int>(opt.n_samples.size()) * std::max(1, opt.seed_scan);
-  for (int s = 0; s < std::max(1, opt.seed_scan); ++s) {
+  int seeds = std::max(1, opt.seed_scan), per_seed = static_cast<int>(opt.n_samples.size());
+  for (int s = 0; s < seeds; ++s) {
     uint64_t seed = opt.seed + static_cast<uint64_t>(s);
     std::vector<ErrorLawRow> rows;
     for (size_t i = 0; i < opt.n_samples.size(); ++i) {
@@ -280,23 +293,16 @@ void runErrorLaw(const Config &c, const StateTimeline &tl, const SamplingOptions
                               seed + 1000003ULL * i).front());
       double t = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
       std::fprintf(stderr, "sampling %s: %d/%d error-law rows, %.1f s\n", c.tag.c_str(),
-                   s * static_cast<int>(opt.n_samples.size()) + static_cast<int>(i) + 1, total, t);
+                   s * per_seed + static_cast<int>(i) + 1, seeds * per_seed, t);
     }
-    double worst = 0.0;
-    for (const ErrorLawRow &row : rows) worst = std::max(worst, row.worst_ratio);
-    r->scan_worst.push_back(worst);
+    r->scan.push_back(lawFigures(rows));
     if (s == 0) r->rows = rows;
   }
+  r->law = r->scan.front();
   std::vector<double> xs, ys;
   for (const ErrorLawRow &row : r->rows) {
     xs.push_back(static_cast<double>(row.n_samples));
     ys.push_back(row.rms_err);
-    r->worst_ratio = std::max(r->worst_ratio, row.worst_ratio);
-    r->beyond += row.beyond_3x;
-    r->trials += row.repeats;
-    double q = binomialBeyond(row.n_samples, r->p_rising, 3.0);
-    r->expected_beyond += row.repeats * q;
-    r->log_p_none += row.repeats * std::log1p(-q);
   }
   r->slope = logLogSlope(xs, ys);
 }
@@ -324,7 +330,7 @@ Json referenceJson(const Config &c, const ConfigResult &r, const StaChain &sta,
                     .set("spice_fall_s", sl.at("df" + i)).set("sta_fall_s", sta.stage_fall[k - 1]));
   }
   return Json::object()
-      .set("liberty", lib_path).set("sta_script", sta.script).set("sta_warnings", sta.warnings)
+      .set("liberty", lib_path).set("sta_script", sta.script)
       .set("sta_trr_s", sta.trr).set("sta_tff_s", sta.tff)
       .set("sampled_trr_s", big.first_trr).set("sampled_tff_s", big.first_tff)
       .set("sampled_n_samples", static_cast<double>(big.n_samples))
@@ -334,13 +340,23 @@ Json referenceJson(const Config &c, const ConfigResult &r, const StaChain &sta,
       .set("stages", stages);
 }
 
+Json seedScanJson(const ConfigResult &r, const SamplingOptions &opt) {
+  Json rms = Json::array(), exceed = Json::array(), p = Json::array();
+  for (const LawFigures &f : r.scan)
+    rms.push(f.worst_rms_ratio), exceed.push(f.exceed.count), p.push(f.exceed.p_value);
+  return Json::object()
+      .set("first_seed", static_cast<double>(opt.seed))
+      .set("worst_rms_ratio_per_seed", rms)
+      .set("exceed_3x_per_seed", exceed)
+      .set("exceed_3x_p_value_per_seed", p)
+      .set("exceed_3x_expected_per_seed", r.law.exceed.expected);
+}
+
 Json configJson(const Config &c, const SamplingOptions &opt, const Thresholds &th,
                 const ConfigResult &r, const StaChain &sta, const std::string &lib_path) {
   const std::map<std::string, double> &sl = c.slews[static_cast<size_t>(c.choice.index)];
-  Json rows = Json::array(), scan = Json::array();
+  Json rows = Json::array();
   for (const ErrorLawRow &row : r.rows) rows.push(rowJson(row));
-  int scan_within = 0;
-  for (double w : r.scan_worst) scan.push(w), scan_within += w <= 3.0;
   return Json::object()
       .set("cell", c.cell->name).set("n_elements", c.n)
       .set("input_slew_s", opt.slew).set("input_ramp_s", c.tr)
@@ -353,13 +369,12 @@ Json configJson(const Config &c, const SamplingOptions &opt, const Thresholds &t
       .set("p_rising", r.p_rising)
       .set("rows", rows)
       .set("slope", r.slope)
-      .set("worst_ratio_to_predicted", r.worst_ratio)
-      .set("beyond_3x", r.beyond).set("trials", r.trials)
-      .set("expected_beyond_3x", r.expected_beyond)
-      .set("p_all_within_3x", std::exp(r.log_p_none))
-      .set("seed_scan", Json::object().set("first_seed", static_cast<double>(opt.seed))
-                            .set("worst_ratio_per_seed", scan)
-                            .set("seeds_within_3x", scan_within))
+      .set("worst_rms_ratio", r.law.worst_rms_ratio)
+      .set("worst_ratio_to_predicted", r.law.worst_ratio)
+      .set("exceed_3x", r.law.exceed.count).set("trials", r.law.exceed.trials)
+      .set("exceed_3x_expected", r.law.exceed.expected)
+      .set("exceed_3x_p_value", r.law.exceed.p_value)
+      .set("seed_scan", seedScanJson(r, opt))
       .set("in_chain_slew", Json::object()
                                 .set("spice_rise_s", th.libraryTransition(sl.at("s1r"), true))
                                 .set("spice_fall_s", th.libraryTransition(sl.at("s1f"), false))
@@ -367,16 +382,28 @@ Json configJson(const Config &c, const SamplingOptions &opt, const Thresholds &t
       .set("reference", referenceJson(c, r, sta, lib_path));
 }
 
-std::string mdRow(const Config &c, const ConfigResult &r, const StaChain &sta) {
+const std::vector<std::string> &configHeader() {
+  static const std::vector<std::string> h = {
+      "cell", "N", "T ps", "Trr ps", "Tff ps", "STA Trr ps", "STA Tff ps",
+      "sampled Trr ps (N_s max)", "sampled vs STA % rise / fall", "slope",
+      "worst rms / predicted rms", "exceed 3x / expected (p-value)",
+      "per-repeat max |err| / predicted rms"};
+  return h;
+}
+
+std::vector<std::string> configCells(const Config &c, const ConfigResult &r,
+                                     const StaChain &sta) {
   const ErrorLawRow &big = r.rows.back();
-  return "| " + shortName(c.cell->name) + " | " + std::to_string(c.n) + " | " +
-         formatNumber(r.period * 1e12, "%.1f") + " | " + formatNumber(r.exact.trr * 1e12, "%.3f") + " | " +
-         formatNumber(r.exact.tff * 1e12, "%.3f") + " | " + formatNumber(sta.trr * 1e12, "%.3f") + " | " +
-         formatNumber(sta.tff * 1e12, "%.3f") + " | " + formatNumber(big.first_trr * 1e12, "%.3f") + " | " +
-         formatNumber(100 * (big.first_trr / sta.trr - 1), "%+.2f") + " / " +
-         formatNumber(100 * (big.first_tff / sta.tff - 1), "%+.2f") + " | " + formatNumber(r.slope, "%.4f") +
-         " | " + formatNumber(r.worst_ratio, "%.3f") + " | " + std::to_string(r.beyond) + " / " +
-         formatNumber(r.expected_beyond, "%.2f") + " |\n";
+  return {shortName(c.cell->name), std::to_string(c.n), formatPs(r.period, "%.1f"),
+          formatPs(r.exact.trr, "%.3f"), formatPs(r.exact.tff, "%.3f"),
+          formatPs(sta.trr, "%.3f"), formatPs(sta.tff, "%.3f"), formatPs(big.first_trr, "%.3f"),
+          formatNumber(100 * (big.first_trr / sta.trr - 1), "%+.2f") + " / " +
+              formatNumber(100 * (big.first_tff / sta.tff - 1), "%+.2f"),
+          formatNumber(r.slope, "%.4f"), formatNumber(r.law.worst_rms_ratio, "%.3f"),
+          std::to_string(r.law.exceed.count) + " / " +
+              formatNumber(r.law.exceed.expected, "%.2f") + " (" +
+              formatNumber(r.law.exceed.p_value, "%.3g") + ")",
+          formatNumber(r.law.worst_ratio, "%.3f")};
 }
 
 // Sampling, error law and reference comparison of one calibrated config.
@@ -387,80 +414,122 @@ ConfigResult analyse(const Config &c, const SamplingOptions &opt, const Threshol
   runErrorLaw(c, tl, opt, &r);
   StaChain sta = staChain(c, opt, lib_path);
   const ErrorLawRow &big = r.rows.back();
-  r.err_exact = std::max(std::fabs(r.exact.trr / sta.trr - 1), std::fabs(r.exact.tff / sta.tff - 1));
+  r.err_exact =
+      std::max(std::fabs(r.exact.trr / sta.trr - 1), std::fabs(r.exact.tff / sta.tff - 1));
   r.err_sampled =
       std::max(std::fabs(big.first_trr / sta.trr - 1), std::fabs(big.first_tff / sta.tff - 1));
   r.json = configJson(c, opt, th, r, sta, lib_path);
-  r.md_row = mdRow(c, r, sta);
+  r.md_cells = configCells(c, r, sta);
   return r;
+}
+
+std::string configName(const ConfigResult &r) {
+  return r.json["cell"].str() + " x" +
+         std::to_string(static_cast<int>(r.json["n_elements"].number()));
+}
+
+// The acceptance figures over every configuration: every row pooled, the
+// slope furthest from -0.5, the worst errors against the reference.
+struct Overall {
+  LawFigures law;
+  std::string worst_rms_of, slope_of;
+  double slope = 0.0, err_ref = 0.0, err_exact = 0.0;
+};
+
+Overall overall(const std::vector<ConfigResult> &results) {
+  Overall o;
+  std::vector<ErrorLawRow> all;
+  o.slope = results.front().slope;
+  o.slope_of = configName(results.front());
+  for (const ConfigResult &r : results) {
+    all.insert(all.end(), r.rows.begin(), r.rows.end());
+    if (std::fabs(r.slope + 0.5) > std::fabs(o.slope + 0.5))
+      o.slope = r.slope, o.slope_of = configName(r);
+    o.err_ref = std::max(o.err_ref, r.err_sampled);
+    o.err_exact = std::max(o.err_exact, r.err_exact);
+  }
+  o.law = lawFigures(all);
+  for (const ConfigResult &r : results)
+    for (const ErrorLawRow &row : r.rows)
+      if (row.rmsRatio() == o.law.worst_rms_ratio)
+        o.worst_rms_of = configName(r) + " at N_s = " + std::to_string(row.n_samples);
+  return o;
+}
+
+Json summaryJson(const std::vector<ConfigResult> &results, const Overall &o,
+                 const SamplingOptions &opt) {
+  Json cfgs = Json::array(), rows = Json::array();
+  for (const ConfigResult &r : results) cfgs.push(r.json);
+  for (const ErrorLawRow &row : results.front().rows) rows.push(rowJson(row));
+  return Json::object()
+      .set("method", "random sampling (seed 001, Maggioni et al. 2003)")
+      .set("corner", opt.corner).set("seed", static_cast<double>(opt.seed))
+      .set("repeats", opt.repeats)
+      .set("primary", configName(results.front()))
+      .set("rows", rows)
+      .set("slope", o.slope)
+      .set("slope_of", "the configuration furthest from -0.5: " + o.slope_of)
+      .set("worst_rms_ratio", o.law.worst_rms_ratio)
+      .set("worst_rms_ratio_of", o.worst_rms_of)
+      .set("exceed_3x_total", o.law.exceed.count).set("trials", o.law.exceed.trials)
+      .set("exceed_3x_expected_total", o.law.exceed.expected)
+      .set("exceed_3x_p_value", o.law.exceed.p_value)
+      .set("exceed_3x_p_value_is", "two-sided, the pooled exceed_3x count of every row of "
+                                   "every configuration under the Poisson-binomial "
+                                   "distribution of the rows' exact binomial probabilities")
+      .set("worst_ratio_to_predicted", o.law.worst_ratio)
+      .set("worst_ratio_to_predicted_is",
+           "per-repeat maximum |error|/predicted rms, a probability not a bound")
+      .set("err_vs_reference", o.err_ref)
+      .set("err_vs_reference_exact", o.err_exact)
+      .set("configs", cfgs);
+}
+
+std::string errorLawTable(const ConfigResult &r) {
+  MarkdownTable t({"N_s", "rms / predicted rms", "exceed 3x", "expected", "p-value",
+                   "per-repeat max |err| / predicted rms"});
+  for (const ErrorLawRow &row : r.rows)
+    t.row({std::to_string(row.n_samples), formatNumber(row.rmsRatio(), "%.3f"),
+           std::to_string(row.exceed_3x), formatNumber(row.exceed_3x_expected, "%.2f"),
+           formatNumber(row.exceed_3x_p_value, "%.3g"), formatNumber(row.worst_ratio, "%.3f")});
+  return t.str();
+}
+
+std::string summaryText(const Overall &o, const SamplingOptions &opt,
+                        const std::vector<ConfigResult> &results) {
+  std::string s = "slope " + formatNumber(o.slope, "%.4f") + " (" + o.slope_of + ")\n" +
+                  "worst_rms_ratio " + formatNumber(o.law.worst_rms_ratio, "%.3f") + " (" +
+                  o.worst_rms_of + ")\nexceed_3x " + std::to_string(o.law.exceed.count) +
+                  " of " + std::to_string(o.law.exceed.trials) + " repeats, " +
+                  formatNumber(o.law.exceed.expected, "%.2f") + " expected, p-value " +
+                  formatNumber(o.law.exceed.p_value, "%.3g") + "\nworst_ratio_to_predicted " +
+                  formatNumber(o.law.worst_ratio, "%.3f") + " (per-repeat maximum, a "
+                  "probability not a bound)\nerr_vs_reference " +
+                  formatNumber(o.err_ref, "%.4f") + " (exact crossings: " +
+                  formatNumber(o.err_exact, "%.4f") + ")\n";
+  for (size_t i = 1; i < results.front().scan.size(); ++i) {
+    const LawFigures &f = results.front().scan[i];
+    s += "seed " + std::to_string(opt.seed + i) + " (" + configName(results.front()) +
+         "): worst_rms_ratio " +
+         formatNumber(f.worst_rms_ratio, "%.3f") + ", exceed_3x " +
+         std::to_string(f.exceed.count) + " (p-value " + formatNumber(f.exceed.p_value, "%.3g") +
+         ")\n";
+  }
+  return s;
 }
 
 SamplingResult summarize(const std::vector<Config> &configs, const SamplingOptions &opt,
                          const Thresholds &th) {
-  SamplingResult out;
-  Json cfgs = Json::array();
-  double worst = 0.0, err_ref = 0.0, err_exact = 0.0, expected = 0.0, log_p_none = 0.0;
-  int beyond = 0, trials = 0;
-  out.slope_ok = true;
-  std::string table;
-  std::vector<double> scan_worst;
   std::vector<ConfigResult> results;
   for (const Config &c : configs) results.push_back(analyse(c, opt, th, opt.reference_lib));
-  for (const ConfigResult &r : results) {
-    cfgs.push(r.json);
-    worst = std::max(worst, r.worst_ratio);
-    err_ref = std::max(err_ref, r.err_sampled);
-    err_exact = std::max(err_exact, r.err_exact);
-    expected += r.expected_beyond;
-    log_p_none += r.log_p_none;
-    beyond += r.beyond;
-    trials += r.trials;
-    out.slope_ok = out.slope_ok && std::fabs(r.slope + 0.5) <= 0.05;
-    table += r.md_row;
-    scan_worst.resize(r.scan_worst.size(), 0.0);
-    for (size_t i = 0; i < r.scan_worst.size(); ++i)
-      scan_worst[i] = std::max(scan_worst[i], r.scan_worst[i]);
-  }
-  int scan_within = 0;
-  for (double w : scan_worst) scan_within += w <= 3.0;
-  out.within_3x = worst <= 3.0;
-  const ConfigResult &primary = results.front();
-  Json rows = Json::array();
-  for (const ErrorLawRow &row : primary.rows) rows.push(rowJson(row));
-  out.json = Json::object()
-      .set("method", "random sampling (seed 001, Maggioni et al. 2003)")
-      .set("corner", opt.corner).set("seed", static_cast<double>(opt.seed))
-      .set("repeats", opt.repeats)
-      .set("primary", primary.json["cell"].str() + " x" +
-                          std::to_string(static_cast<int>(primary.json["n_elements"].number())))
-      .set("rows", rows)
-      .set("slope", primary.slope)
-      .set("slope_bound", "-0.5 +- 0.05").set("slope_ok", out.slope_ok)
-      .set("worst_ratio_to_predicted", worst)
-      .set("within_3x", out.within_3x)
-      .set("beyond_3x", beyond).set("trials", trials)
-      .set("expected_beyond_3x", expected)
-      .set("p_all_within_3x", std::exp(log_p_none))
-      .set("seeds_scanned", static_cast<int>(scan_worst.size()))
-      .set("seeds_all_within_3x", scan_within)
-      .set("err_vs_reference", err_ref)
-      .set("err_vs_reference_exact", err_exact)
-      .set("configs", cfgs);
-  out.markdown =
-      "| cell | N | T ps | Trr ps | Tff ps | STA Trr ps | STA Tff ps | sampled Trr ps (N_s max) | "
-      "sampled vs STA % rise / fall | slope | worst err / predicted rms | beyond 3x / expected |\n"
-      "|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|\n" + table;
-  out.summary = "slope " + formatNumber(primary.slope, "%.4f") + " (all within -0.5 +- 0.05: " +
-                (out.slope_ok ? "yes" : "no") + ")\nworst_ratio_to_predicted " +
-                formatNumber(worst, "%.3f") + " (" + std::to_string(beyond) + " of " +
-                std::to_string(trials) + " repeats beyond 3x; binomial expectation " +
-                formatNumber(expected, "%.2f") + ")\nerr_vs_reference " + formatNumber(err_ref, "%.4f") +
-                " (exact crossings: " + formatNumber(err_exact, "%.4f") + ")\n";
-  if (scan_worst.size() > 1)
-    out.summary += "seeds " + std::to_string(opt.seed) + ".." +
-                   std::to_string(opt.seed + scan_worst.size() - 1) + ": every repeat within 3x in " +
-                   std::to_string(scan_within) + " of " + std::to_string(scan_worst.size()) +
-                   " (binomial probability " + formatNumber(std::exp(log_p_none), "%.2f") + ")\n";
+  Overall o = overall(results);
+  SamplingResult out;
+  out.json = summaryJson(results, o, opt);
+  MarkdownTable t(configHeader());
+  for (const ConfigResult &r : results) t.row(r.md_cells);
+  out.markdown = t.str() + "\nError law of " + configName(results.front()) + ":\n\n" +
+                 errorLawTable(results.front());
+  out.summary = summaryText(o, opt, results);
   return out;
 }
 
@@ -493,31 +562,24 @@ std::string chainVerilog(const std::string &cell, const std::string &in_pin,
   return v + "endmodule\n";
 }
 
-SamplingResult runSampling(const SamplingOptions &options) {
-  SamplingOptions opt = options;
-  opt.work_dir = absolutePath(opt.work_dir);
-  opt.reference_lib = absolutePath(opt.reference_lib);
+namespace {
+
+void checkOptions(const SamplingOptions &opt) {
   if (opt.repeats < 2 || opt.n_samples.size() < 2)
     throw Error("sampling needs at least 2 repeats and 2 sample counts for the error law");
   if (!(opt.period_ratio > 0.0 && opt.period_ratio < 1.0) || !(opt.margin >= 0.0) ||
       opt.window_periods < 1 || opt.warm_periods < 1)
     throw Error("sampling: the period ratio must lie in (0, 1), the margin be >= 0 and the "
                 "warm-up and window hold at least one period; check the options");
-  KitPaths kit{pdkRoot()};
-  Corner corner = Corner::resolve(opt.corner, kit.pdk_root);
-  if (corner.kit_lib.empty())
-    throw Error("no kit Liberty for corner " + opt.corner + " under " + kit.libDir() +
-                "; the header conventions come from it");
-  std::set<std::string> wanted(opt.cells.begin(), opt.cells.end());
-  Library conv = readLiberty(corner.kit_lib, wanted);
-  readLiberty(opt.reference_lib, wanted);  // fails early, naming the file, if absent
-  Bench bench(ToolPaths::locate(), corner, Accuracy(), kit.spice(), opt.work_dir, conv);
-  const Thresholds &th = bench.thresholds();
+}
 
+std::vector<Config> makeConfigs(const SamplingOptions &opt, const Library &conv, Bench &bench) {
+  const Thresholds &th = bench.thresholds();
   std::vector<Config> configs;
   for (const std::string &name : opt.cells)
     for (int n : opt.stages) {
-      if (n < 1) throw Error("chain length " + std::to_string(n) + " is not positive; use --stages 1,4");
+      if (n < 1)
+        throw Error("chain length " + std::to_string(n) + " is not positive; use --stages 1,4");
       Config c;
       c.cell = conv.cell(name);
       c.n = n;
@@ -531,8 +593,11 @@ SamplingResult runSampling(const SamplingOptions &options) {
       c.tf = th.rampTime(opt.slew, false);
       configs.push_back(c);
     }
+  return configs;
+}
 
-  // Step 1 of the calibration: one long period per config, for the delays.
+// Step 1 of the calibration: one long period per config, for the delays.
+void runLongPeriods(Bench &bench, const SamplingOptions &opt, std::vector<Config> &configs) {
   std::vector<SpiceJob> jobs;
   for (Config &c : configs)
     jobs.push_back(chainJob(bench, c, opt, "long", {2e-9 + 0.6e-9 * c.n}, nullptr));
@@ -540,14 +605,17 @@ SamplingResult runSampling(const SamplingOptions &options) {
   for (size_t i = 0; i < configs.size(); ++i)
     configs[i].longest = readPoint(parseMeasureLog(res[i].output), 0, 2e-9 + 0.6e-9 * configs[i].n,
                                    configs[i], opt, res[i].deck_path, nullptr);
-  // Step 2: shrink T over a geometric sweep; keep the shortest that passes.
-  jobs.clear();
+}
+
+// Step 2: shrink T over a geometric sweep; keep the shortest that passes.
+void runSweep(Bench &bench, const SamplingOptions &opt, std::vector<Config> &configs) {
+  std::vector<SpiceJob> jobs;
   std::vector<std::vector<double>> periods;
   for (Config &c : configs) {
     periods.push_back(candidatePeriods(c.longest, opt, std::max(c.tr, c.tf)));
     jobs.push_back(chainJob(bench, c, opt, "sweep", periods.back(), &c.raws));
   }
-  res = bench.runner("sampling").run(jobs, "sampling: period sweep");
+  std::vector<SpiceResult> res = bench.runner("sampling").run(jobs, "sampling: period sweep");
   for (size_t i = 0; i < configs.size(); ++i) {
     Config &c = configs[i];
     MeasureLog log = parseMeasureLog(res[i].output);
@@ -563,7 +631,28 @@ SamplingResult runSampling(const SamplingOptions &options) {
                   "); read " + res[i].deck_path + " and widen --margin or the sweep");
     c.choice.index -= 1;  // index into the candidates (sweep[0] is the longest)
   }
-  return summarize(configs, opt, th);
+}
+
+}  // namespace
+
+SamplingResult runSampling(const SamplingOptions &options) {
+  SamplingOptions opt = options;
+  opt.work_dir = absolutePath(opt.work_dir);
+  opt.reference_lib = absolutePath(opt.reference_lib);
+  checkOptions(opt);
+  KitPaths kit{pdkRoot()};
+  Corner corner = Corner::resolve(opt.corner, kit.pdk_root);
+  if (corner.kit_lib.empty())
+    throw Error("no kit Liberty for corner " + opt.corner + " under " + kit.libDir() +
+                "; the header conventions come from it");
+  std::set<std::string> wanted(opt.cells.begin(), opt.cells.end());
+  Library conv = readLiberty(corner.kit_lib, wanted);
+  readLiberty(opt.reference_lib, wanted);  // fails early, naming the file, if absent
+  Bench bench(ToolPaths::locate(), corner, Accuracy(), kit.spice(), opt.work_dir, conv);
+  std::vector<Config> configs = makeConfigs(opt, conv, bench);
+  runLongPeriods(bench, opt, configs);
+  runSweep(bench, opt, configs);
+  return summarize(configs, opt, bench.thresholds());
 }
 
 }  // namespace aproscal

@@ -27,8 +27,8 @@ struct SamplingOptions {
   int repeats = 200;
   uint64_t seed = 1;
   // > 1: repeat the error law for seeds seed .. seed + seed_scan - 1 and
-  // count those whose every repeat stays within 3x (the first seed's rows
-  // are the ones reported).
+  // report each seed's worst rms ratio and exceed-3x count (the first
+  // seed's rows are the ones the acceptance reads).
   int seed_scan = 1;
   double margin = 0.5;       // min(Thh, Tll) >= margin * max(Trr, Tff)
   double settle_tol = 2e-3;  // Trr, Tff within this of the long-period value
@@ -43,8 +43,6 @@ struct SamplingResult {
   Json json;
   std::string markdown;
   std::string summary;
-  bool within_3x = false;  // every repeat within 3x the predicted rms
-  bool slope_ok = false;   // every configuration's slope within -0.5 +- 0.05
 };
 
 // Runs every (cell, N) configuration. Throws aproscal::Error, naming the

@@ -22,25 +22,36 @@ namespace {
 
 std::string node(int k) { return "x" + std::to_string(k); }
 
-std::vector<std::pair<std::string, std::string>> pgMap(const Cell &cell, const std::string &pre) {
-  std::vector<std::pair<std::string, std::string>> m;
-  for (const PgPin &pg : cell.pg_pins) m.emplace_back(pg.name, pre + Bench::railNode(pg.name));
-  return m;
+// A signal pin the structure does not wire is an error naming the cell.
+std::string unwired(const Cell &cell, const Pin &p) {
+  throw Error("cell " + cell.name + " pin " + p.name + " has no node in the Rosc/Inv array; "
+              "the array takes a 2-pin inverter and a 3-pin enable gate (data, enable, "
+              "output): choose such cells with --inverter and --enable");
 }
 
 // The gate, the stages and the chain's static levels.
 void structureValues(Bench &bench, const Cell &inv, const Cell &gate, const RingSpec &ring,
                      DeckValues &v) {
-  auto gp = pgMap(gate, "g_");
-  gp.emplace_back(ring.gate.data_pin, node(ring.n));
-  gp.emplace_back(ring.gate.enable_pin, "en");
-  gp.emplace_back(ring.gate.output_pin, node(0));
+  auto gp = Bench::portMap(
+      gate,
+      [&](const Pin &p) {
+        if (p.name == ring.gate.data_pin) return node(ring.n);
+        if (p.name == ring.gate.enable_pin) return std::string("en");
+        if (p.name == ring.gate.output_pin) return node(0);
+        return unwired(gate, p);
+      },
+      "g_");
   v.set("gate_ports", instancePorts(bench.netlist(gate.name), gp));
   std::vector<DeckRecord> stages;
   for (int k = 1; k <= ring.n; ++k) {
-    auto ip = pgMap(inv, "i_");
-    ip.emplace_back(ring.inv.in, node(k - 1));
-    ip.emplace_back(ring.inv.out, node(k));
+    auto ip = Bench::portMap(
+        inv,
+        [&](const Pin &p) {
+          if (p.name == ring.inv.in) return node(k - 1);
+          if (p.name == ring.inv.out) return node(k);
+          return unwired(inv, p);
+        },
+        "i_");
     stages.push_back(
         {{"k", std::to_string(k)}, {"ports", instancePorts(bench.netlist(inv.name), ip)}});
   }

@@ -9,26 +9,11 @@
 #include "methods/threshold/ThresholdMath.hh"
 #include "util/Error.hh"
 #include "util/Files.hh"
+#include "util/Format.hh"
 
 namespace aproscal {
 
 namespace {
-
-std::string fmt(const char *f, double v) {
-  char b[64];
-  std::snprintf(b, sizeof b, f, v);
-  return b;
-}
-std::string pct(double v) { return fmt("%+.2f %%", 100.0 * v); }
-std::string upct(double v) { return fmt("%.2f %%", 100.0 * v); }
-std::string ps(double v) { return fmt("%.2f", 1e12 * v); }
-std::string sci(double v) { return fmt("%.4g", v); }
-// Text for a markdown table cell: a bare '|' would split the cell.
-std::string cell(const std::string &text) {
-  std::string out;
-  for (char c : text) out += c == '|' ? std::string("\\|") : std::string(1, c);
-  return out;
-}
 
 bool isNum(const Json &j, const std::string &k) {
   return j.kind() == Json::Kind::Object && j.has(k) && j[k].kind() == Json::Kind::Number;
@@ -117,130 +102,138 @@ namespace {
 
 using Section = std::function<std::string(const Json &)>;
 
+MarkdownTable verdictTable() {
+  return MarkdownTable({"check", "id", "figure", "want", "verdict",
+                        "worst rel. error vs reference (not the checked figure)"});
+}
+
+void verdictRow(MarkdownTable &t, const MethodScore &s) {
+  t.row({s.name, "`" + s.id + "`", figureText(s), wantText(s), s.pass ? "pass" : "**FAIL**",
+         formatPercent(s.worst_rel_err_vs_reference)});
+}
+
 std::string verdicts(const std::vector<MethodScore> &scores, const std::string &source) {
-  std::string md = "| check | worst error vs reference | checked figure | bound | verdict |\n"
-                   "|---|---:|---|---:|---|\n";
-  int rows = 0;
+  MarkdownTable t = verdictTable();
+  std::string notes;
   for (const MethodScore &s : scores) {
     if (s.source != source) continue;
-    ++rows;
-    md += "| " + s.name + " | " + upct(s.worst_rel_err) + " | " + cell(s.bound_on) + ": " +
-          sci(s.bound_value) + " | " + sci(s.bound) + " | " + (s.pass ? "pass" : "**FAIL**") +
-          " |\n";
+    verdictRow(t, s);
+    notes += "- `" + s.id + "`: " + s.figure_is + ". Reference error: " + s.reference_is +
+             (s.note.empty() ? "" : ". " + s.note) + ".\n";
   }
-  md += "\n";
-  for (const MethodScore &s : scores)
-    if (s.source == source && !s.note.empty()) md += "- " + s.name + ": " + s.note + "\n";
-  return rows ? md + "\n" : "";
+  return t.rows() ? t.str() + "\n" + notes + "\n" : "";
 }
 
 std::string ringTable(const Json &j) {
-  std::string md = "| n | set | 2a err | 2b err | 2c err |\n|---:|---|---:|---:|---:|\n";
+  MarkdownTable t({"n", "set", "2a err", "2b err", "2c err"});
   const Json &rows = j["rows"];
   for (size_t i = 0; i < rows.size(); ++i) {
     const Json &w = rows[i];
-    md += "| " + fmt("%.0f", num(w, "n")) + " | " +
-          (w["calibration"].boolean() ? "cal" : "held-out") + " | " + pct(num(w, "err_formula")) +
-          " | " + pct(num(w, "err_gate_corrected")) + " | " + pct(num(w, "err_fit")) + " |\n";
+    t.row({formatNumber(num(w, "n"), "%.0f"), w["calibration"].boolean() ? "cal" : "held-out",
+           formatSignedPercent(num(w, "err_formula")),
+           formatSignedPercent(num(w, "err_gate_corrected")),
+           formatSignedPercent(num(w, "err_fit"))});
   }
-  return md;
+  return t.str();
 }
 
 std::string chainTable(const Json &j) {
-  std::string md = "| quantity | ngspice | reference Liberty | err |\n|---|---:|---:|---:|\n";
-  md += "| leakage per stage, W | " + sci(num(j, "leak_per_stage_w")) + " | " +
-        sci(num(j, "leak_lib_per_stage_w")) + " | " + pct(num(j, "leak_lib_rel_err")) + " |\n";
-  md += "| P_dyn of the inverters, W | " + sci(num(j, "pdyn_w")) + " | " +
-        sci(num(j, "pdyn_lib_w")) + " | " + pct(num(j, "pdyn_lib_rel_err")) + " |\n";
-  md += "| P_dyn, OpenSTA report_power, W | " + sci(num(j, "pdyn_w")) + " | " +
-        sci(num(j, "pdyn_sta_w")) + " | " + pct(num(j, "pdyn_sta_rel_err")) + " |\n";
-  return md;
+  MarkdownTable t({"quantity", "ngspice", "reference Liberty", "err"});
+  auto row = [&](const char *what, const char *ours, const char *lib, const char *err) {
+    t.row({what, formatNumber(num(j, ours), "%.4g"), formatNumber(num(j, lib), "%.4g"),
+           formatSignedPercent(num(j, err))});
+  };
+  row("leakage per stage, W", "leak_per_stage_w", "leak_lib_per_stage_w", "leak_lib_rel_err");
+  row("P_dyn of the inverters, W", "pdyn_w", "pdyn_lib_w", "pdyn_lib_rel_err");
+  row("P_dyn, OpenSTA report_power, W", "pdyn_w", "pdyn_sta_w", "pdyn_sta_rel_err");
+  return t.str();
 }
 
 std::string samplingTable(const Json &j) {
-  std::string md = "| DUT | N_s | rms / predicted | worst / predicted | sampled Trr, Tff vs "
-                   "reference |\n|---|---:|---:|---:|---|\n";
+  MarkdownTable t({"DUT", "N_s", "rms / predicted", "exceed 3x / expected (p-value)",
+                   "per-repeat max / predicted", "sampled Trr, Tff vs reference"});
   const Json &cf = j["configs"];
   for (size_t c = 0; c < cf.size(); ++c) {
-    std::string dut = cf[c]["cell"].str() + " x" + fmt("%.0f", num(cf[c], "n_elements"));
+    std::string dut = cf[c]["cell"].str() + " x" + formatNumber(num(cf[c], "n_elements"), "%.0f");
     const Json &ref = cf[c]["reference"];
-    std::string err = pct(num(ref, "err_sampled_trr")) + ", " + pct(num(ref, "err_sampled_tff"));
+    std::string err = formatSignedPercent(num(ref, "err_sampled_trr")) + ", " +
+                      formatSignedPercent(num(ref, "err_sampled_tff"));
     const Json &rows = cf[c]["rows"];
     for (size_t i = 0; i < rows.size(); ++i)
-      md += "| " + dut + " | " + sci(num(rows[i], "n_samples")) + " | " +
-            fmt("%.3f", num(rows[i], "ratio")) + " | " + fmt("%.3f", num(rows[i], "worst_ratio")) +
-            " | " + (i == 0 ? err : "") + " |\n";
+      t.row({dut, formatNumber(num(rows[i], "n_samples"), "%.4g"),
+             formatNumber(num(rows[i], "rms_ratio"), "%.3f"),
+             formatNumber(num(rows[i], "exceed_3x"), "%.0f") + " / " +
+                 formatNumber(num(rows[i], "exceed_3x_expected"), "%.2f") + " (" +
+                 formatNumber(num(rows[i], "exceed_3x_p_value"), "%.3g") + ")",
+             formatNumber(num(rows[i], "worst_ratio"), "%.3f"), i == 0 ? err : ""});
   }
-  return md;
+  return t.str();
 }
 
 std::string beatTable(const Json &j) {
-  std::string md = "| DUT | placement | t_dut beat ps | t_dut ref ps | err |\n"
-                   "|---|---|---:|---:|---:|\n";
+  MarkdownTable t({"DUT", "placement", "t_dut beat ps", "t_dut ref ps", "err"});
   const Json &rows = j["rows"];
   for (size_t i = 0; i < rows.size(); ++i)
-    md += "| " + rows[i]["dut"].str() + " | " + rows[i]["placement"].str() + " | " +
-          ps(num(rows[i], "t_dut_beat_s")) + " | " + ps(num(rows[i], "t_dut_ref_s")) + " | " +
-          pct(num(rows[i], "rel_err")) + " |\n";
-  return md;
+    t.row({rows[i]["dut"].str(), rows[i]["placement"].str(),
+           formatPs(num(rows[i], "t_dut_beat_s")), formatPs(num(rows[i], "t_dut_ref_s")),
+           formatSignedPercent(num(rows[i], "rel_err"))});
+  return t.str();
 }
 
 std::string mcTable(const Json &j) {
-  std::string md = "| cell | arc | table | table sigma ps | playback sigma ps | interval ps | "
-                   "inside |\n|---|---|---|---:|---:|---|---|\n";
+  MarkdownTable t({"cell", "arc", "table", "table sigma ps", "playback sigma ps", "interval ps",
+                   "inside"});
   const Json &rows = j["playback"]["rows"];
   for (size_t i = 0; i < rows.size(); ++i) {
     const Json &w = rows[i];
-    md += "| " + w["cell"].str() + " | " + w["arc"].str() + " | " + w["table"].str() + " | " +
-          fmt("%.3f", 1e12 * num(w, "table_sigma_s")) + " | " +
-          fmt("%.3f", 1e12 * num(w, "playback_sigma_s")) + " | [" +
-          fmt("%.3f", 1e12 * num(w, "ci_low_s")) + ", " + fmt("%.3f", 1e12 * num(w, "ci_high_s")) +
-          "] | " + (w["within"].boolean() ? "yes" : "**no**") + " |\n";
+    t.row({w["cell"].str(), w["arc"].str(), w["table"].str(),
+           formatPs(num(w, "table_sigma_s"), "%.3f"), formatPs(num(w, "playback_sigma_s"), "%.3f"),
+           "[" + formatPs(num(w, "ci_low_s"), "%.3f") + ", " +
+               formatPs(num(w, "ci_high_s"), "%.3f") + "]",
+           w["within"].boolean() ? "yes" : "**no**"});
   }
-  md += "\n" + fmt("%.0f", num(j, "samples")) + " samples per arc, " +
-        std::to_string(j["arcs"].size()) + " arc tables; the distributions of sigma/mean per "
-        "table are in study_mc.png.\n";
-  return md;
+  return t.str() + "\n" + formatNumber(num(j, "samples"), "%.0f") + " samples per arc, " +
+         std::to_string(j["arcs"].size()) + " arc tables; the distributions of sigma/mean per "
+         "table are in study_mc.png.\n";
 }
 
 std::string thresholdTable(const Json &j) {
-  std::string md = "| chains x stages | sigma fit ps | sigma MC ps | interval ps | agrees | "
-                   "sigma true ps | resolution |\n|---|---:|---:|---|---|---:|---:|\n";
-  md += "| " + fmt("%.0f", num(j, "chains")) + " x " + fmt("%.0f", num(j, "stages")) + " | " +
-        fmt("%.3f", 1e12 * num(j, "sigma_fit_s")) + " | " +
-        fmt("%.3f", 1e12 * num(j, "sigma_mc_s")) + " | [" + fmt("%.3f", 1e12 * num(j, "ci_low_s")) +
-        ", " + fmt("%.3f", 1e12 * num(j, "ci_high_s")) + "] | " +
-        (j["agrees"].boolean() ? "yes" : "**no**") + " | " +
-        fmt("%.3f", 1e12 * num(j, "sigma_true_s")) + " | " +
-        (isNum(j, "resolution_fraction") ? upct(num(j, "resolution_fraction")) : "") + " |\n";
-  return md;
+  MarkdownTable t({"chains x stages", "sigma fit ps", "sigma MC ps", "interval ps", "agrees",
+                   "sigma true ps", "resolution"});
+  t.row({formatNumber(num(j, "chains"), "%.0f") + " x " + formatNumber(num(j, "stages"), "%.0f"),
+         formatPs(num(j, "sigma_fit_s"), "%.3f"), formatPs(num(j, "sigma_mc_s"), "%.3f"),
+         "[" + formatPs(num(j, "ci_low_s"), "%.3f") + ", " + formatPs(num(j, "ci_high_s"), "%.3f") +
+             "]",
+         j["agrees"].boolean() ? "yes" : "**no**", formatPs(num(j, "sigma_true_s"), "%.3f"),
+         isNum(j, "resolution_fraction") ? formatPercent(num(j, "resolution_fraction")) : ""});
+  return t.str();
 }
 
-std::string statRow(const char *what, const Json &s, double scale, const char *unit,
-                    const std::string &paper) {
-  return std::string("| ") + what + " | " + fmt("%.4g", scale * num(s, "mean")) + " | " +
-         fmt("%.4g", scale * num(s, "min")) + " | " + fmt("%.4g", scale * num(s, "max")) + " | " +
-         fmt("%.3g", scale * num(s, "sigma")) + " " + unit + " (" +
-         upct(num(s, "sigma") / num(s, "mean")) + ") | " + upct(num(s, "spread")) + " | " +
-         fmt("%.3f", num(s, "ratio")) + " | " + paper + " |\n";
+std::vector<std::string> statCells(const std::string &what, const Json &s, double scale,
+                                   const char *unit, const std::string &paper) {
+  return {what, formatNumber(scale * num(s, "mean"), "%.4g"),
+          formatNumber(scale * num(s, "min"), "%.4g"), formatNumber(scale * num(s, "max"), "%.4g"),
+          formatNumber(scale * num(s, "sigma"), "%.3g") + " " + unit + " (" +
+              formatPercent(num(s, "sigma") / num(s, "mean")) + ")",
+          formatPercent(num(s, "spread")), formatNumber(num(s, "ratio"), "%.3f"), paper};
 }
 
 std::string arrayTable(const Json &a) {
   const Json &s = a["stats"];
-  std::string md = "| quantity | mean | min | max | sigma | (max-min)/min | max/min | paper "
-                   "(500 stages, 90 nm) |\n|---|---:|---:|---:|---:|---:|---:|---|\n";
-  md += statRow("t_inv 2a, ps", s["t_inv_2a_s"], 1e12, "ps", "25.1 [18.2, 32.5]: 78.6 %");
-  md += statRow("t_inv 2b, ps", s["t_inv_2b_s"], 1e12, "ps", "");
-  md += statRow("t_inv measured, ps", s["t_inv_meas_s"], 1e12, "ps", "");
-  md += statRow("t_gate measured, ps", s["t_gate_meas_s"], 1e12, "ps", "");
-  md += statRow("P_dyn structure, uW", s["p_dyn_w"], 1e6, "uW", "94.2 [68.4, 132.7]: 94.0 %");
-  md += statRow("P_dyn inverters, uW", s["p_dyn_inv_w"], 1e6, "uW", "");
-  md += statRow("P_leak structure, pW", s["p_leak_w"], 1e12, "pW",
-                "24.5 [10.8, 210.4] uW: 19.5x");
-  md += statRow("P_leak inverters, pW", s["p_leak_inv_w"], 1e12, "pW", "");
+  MarkdownTable t({"quantity", "mean", "min", "max", "sigma", "(max-min)/min", "max/min",
+                   "paper (500 stages, 90 nm)"});
+  t.row(statCells("t_inv 2a, ps", s["t_inv_2a_s"], 1e12, "ps", "25.1 [18.2, 32.5]: 78.6 %"));
+  t.row(statCells("t_inv 2b, ps", s["t_inv_2b_s"], 1e12, "ps", ""));
+  t.row(statCells("t_inv measured, ps", s["t_inv_meas_s"], 1e12, "ps", ""));
+  t.row(statCells("t_gate measured, ps", s["t_gate_meas_s"], 1e12, "ps", ""));
+  t.row(statCells("P_dyn structure, uW", s["p_dyn_w"], 1e6, "uW", "94.2 [68.4, 132.7]: 94.0 %"));
+  t.row(statCells("P_dyn inverters, uW", s["p_dyn_inv_w"], 1e6, "uW", ""));
+  t.row(statCells("P_leak structure, pW", s["p_leak_w"], 1e12, "pW",
+                  "24.5 [10.8, 210.4] uW: 19.5x"));
+  t.row(statCells("P_leak inverters, pW", s["p_leak_inv_w"], 1e12, "pW", ""));
   for (const auto &rail : s["p_leak_by_rail_w"].members())
-    md += statRow(("P_leak rail " + rail.first + ", pW").c_str(), rail.second, 1e12, "pW", "");
-  return md;
+    t.row(statCells("P_leak rail " + rail.first + ", pW", rail.second, 1e12, "pW", ""));
+  return t.str();
 }
 
 std::string section(const std::string &title, const StudyResult &r, const std::string &step,
@@ -271,41 +264,46 @@ std::string arrayText(const Json &j) {
   double d2 = expectedNormalRange(k);
   std::string md;
   md += "The array of seed paper 000, Fig. 2, as " + std::to_string(k) + " structures of " +
-        fmt("%.0f", num(a, "stages")) + " `" + a["inverter"].str() + "` stages closed by `" +
+        formatNumber(num(a, "stages"), "%.0f") + " `" + a["inverter"].str() +
+        "` stages closed by `" +
         a["enable"].str() + "` (the ring method's structure; odd n because the enable gate "
         "does not invert, so the formula's n + 2 counts the gate as two inverters). Models: "
         "section `" + a["section"].str() + "`; structure k draws its own mismatch with "
-        "`setseed " + fmt("%.0f", num(a, "seed_first")) + " + k` and `reset` "
-        "(`decks/study_rosc.sp`, " + fmt("%.0f", num(a, "per_deck")) + " structures per deck). "
+        "`setseed " + formatNumber(num(a, "seed_first"), "%.0f") + " + k` and `reset` "
+        "(`decks/study_rosc.sp`, " + formatNumber(num(a, "per_deck"), "%.0f") +
+        " structures per deck). "
         "Each is measured in chain mode (the enable off: the static operating point's rail "
         "currents, the DC state a long settling run converges to; the chain is never switched "
         "before it, so no pumped stack node needs LeakageChar's 1 ms) and oscillating (one whole "
         "period between the first two data-driven edges of the gate output, rail power over "
         "it, the gate's own in-ring delay). P_dyn = P_tot - P_leak (the paper's eq. 1).\n\n";
   md += "- Delay: 2a = t_c/(2(n+2)); 2b = (t_c/2 - t_gate)/n with the reference Liberty's gate "
-        "delay at the nominal ring's in-ring point (" + ps(num(nom, "t_gate_lib_s")) +
+        "delay at the nominal ring's in-ring point (" + formatPs(num(nom, "t_gate_lib_s")) +
         " ps); measured = (t_c/2 - t_gate,measured)/n, each structure's exact mean stage "
-        "delay. Nominal ring (no mismatch): t_c " + ps(num(nom, "t_c_s")) + " ps, reference "
-        "t_inv " + ps(num(nom, "t_inv_ref_s")) + " ps; array mean measured t_inv " +
-        ps(num(s["t_inv_meas_s"], "mean")) + " ps.\n";
+        "delay. Nominal ring (no mismatch): t_c " + formatPs(num(nom, "t_c_s")) + " ps, reference "
+        "t_inv " + formatPs(num(nom, "t_inv_ref_s")) + " ps; array mean measured t_inv " +
+        formatPs(num(s["t_inv_meas_s"], "mean")) + " ps.\n";
   md += "- 2a and 2b against each structure's measured t_inv: worst " +
-        upct(num(a, "worst_err_2a_vs_meas")) + " (2a: the gate's share, a bias) and " +
-        upct(num(a, "worst_err_2b_vs_meas")) + " (2b: the gate's own mismatch).\n";
+        formatPercent(num(a, "worst_err_2a_vs_meas")) + " (2a: the gate's share, a bias) and " +
+        formatPercent(num(a, "worst_err_2b_vs_meas")) + " (2b: the gate's own mismatch).\n";
   md += "- **The paper's statistics, measured: delay spread " +
-        upct(num(s["t_inv_2a_s"], "spread")) + " (2a; 2b " +
-        upct(num(s["t_inv_2b_s"], "spread")) + ", measured " +
-        upct(num(s["t_inv_meas_s"], "spread")) + "), dynamic power spread " +
-        upct(num(s["p_dyn_w"], "spread")) + ", leakage max/min " +
-        fmt("%.3f", num(s["p_leak_w"], "ratio")) + "x** against the paper's 78.6 %, 94.0 % and "
+        formatPercent(num(s["t_inv_2a_s"], "spread")) + " (2a; 2b " +
+        formatPercent(num(s["t_inv_2b_s"], "spread")) + ", measured " +
+        formatPercent(num(s["t_inv_meas_s"], "spread")) + "), dynamic power spread " +
+        formatPercent(num(s["p_dyn_w"], "spread")) + ", leakage max/min " +
+        formatNumber(num(s["p_leak_w"], "ratio"), "%.3f") +
+        "x** against the paper's 78.6 %, 94.0 % and "
         "19.5x.\n";
   md += "- Why so much smaller: the mismatch models vary each transistor independently, and "
         "a structure's t_inv, P_dyn and P_leak are sums over its stages, so their relative sigma "
         "falls as 1/sqrt(n). For normal values the expected (max - min)/min of " +
-        std::to_string(k) + " draws is about " + fmt("%.3f", d2) + " relative sigmas (the "
+        std::to_string(k) + " draws is about " + formatNumber(d2, "%.3f") + " relative sigmas (the "
         "expected range of " + std::to_string(k) + " standard normals): measured t_inv sigma " +
-        upct(num(s["t_inv_meas_s"], "sigma") / num(s["t_inv_meas_s"], "mean")) + " gives " +
-        upct(d2 * num(s["t_inv_meas_s"], "sigma") / num(s["t_inv_meas_s"], "mean")) +
-        " expected against the " + upct(num(s["t_inv_meas_s"], "spread")) + " measured. The "
+        formatPercent(num(s["t_inv_meas_s"], "sigma") / num(s["t_inv_meas_s"], "mean")) +
+        " gives " +
+        formatPercent(d2 * num(s["t_inv_meas_s"], "sigma") / num(s["t_inv_meas_s"], "mean")) +
+        " expected against the " + formatPercent(num(s["t_inv_meas_s"], "spread")) +
+        " measured. The "
         "paper's figures come from 36 chips of a 90 nm process at 1.0 V: they hold die-to-die "
         "process variation (and the spread of 36 x 63 structures), which `tt_mm` leaves out by "
         "design. The kit's `mc` section (`--section mc`, MC_PR_SWITCH) does not supply it in "
@@ -313,8 +311,9 @@ std::string arrayText(const Json &j) {
         "mc` array's per-rail leakage sigmas also fall as 1/sqrt(instances) (compare the "
         "single gate's rails with the inverters' in its JSON). A die-to-die spread would need "
         "one shared offset per structure, e.g. the process corners.\n";
-  md += "- Cost: " + fmt("%.0f", num(a, "ngspice_cpu_s")) + " s of ngspice CPU for the array, " +
-        fmt("%.0f", num(a, "wall_s")) + " s wall (APROSCAL_JOBS workers).\n";
+  md += "- Cost: " + formatNumber(num(a, "ngspice_cpu_s"), "%.0f") +
+        " s of ngspice CPU for the array, " +
+        formatNumber(num(a, "wall_s"), "%.0f") + " s wall (APROSCAL_JOBS workers).\n";
   return md;
 }
 
@@ -332,20 +331,19 @@ std::string compareText(const StudyOptions &opt, const Json &j) {
     }
   }
   if (arrays.size() < 2) return "";
-  std::string md = "Arrays side by side (`--compare`):\n\n| array | section | K x n | delay "
-                   "spread 2a | measured | t_inv sigma | P_dyn spread | leakage max/min |\n"
-                   "|---|---|---|---:|---:|---:|---:|---:|\n";
+  MarkdownTable t({"array", "section", "K x n", "delay spread 2a", "measured", "t_inv sigma",
+                   "P_dyn spread", "leakage max/min"});
   for (const auto &a : arrays) {
-    const Json &s = a.second["stats"];
-    md += "| `" + a.first + "` | " + a.second["section"].str() + " | " +
-          fmt("%.0f", num(a.second, "structures")) + " x " + fmt("%.0f", num(a.second, "stages")) +
-          " | " + upct(num(s["t_inv_2a_s"], "spread")) + " | " +
-          upct(num(s["t_inv_meas_s"], "spread")) + " | " +
-          upct(num(s["t_inv_meas_s"], "sigma") / num(s["t_inv_meas_s"], "mean")) + " | " +
-          upct(num(s["p_dyn_w"], "spread")) + " | " + fmt("%.3f", num(s["p_leak_w"], "ratio")) +
-          " |\n";
+    const Json &s = a.second["stats"], &m = s["t_inv_meas_s"];
+    t.row({"`" + a.first + "`", a.second["section"].str(),
+           formatNumber(num(a.second, "structures"), "%.0f") + " x " +
+               formatNumber(num(a.second, "stages"), "%.0f"),
+           formatPercent(num(s["t_inv_2a_s"], "spread")), formatPercent(num(m, "spread")),
+           formatPercent(num(m, "sigma") / num(m, "mean")),
+           formatPercent(num(s["p_dyn_w"], "spread")),
+           formatNumber(num(s["p_leak_w"], "ratio"), "%.3f")});
   }
-  return md + "\n";
+  return "Arrays side by side (`--compare`):\n\n" + t.str() + "\n";
 }
 
 std::string workedFigures() {
@@ -353,20 +351,36 @@ std::string workedFigures() {
   std::string md = "## Worked figures of the papers (tests/unit/StudyTest.cc)\n\n";
   md += "Recomputed through the project's functions (`chainDelay`, `instrumentResolution`, "
         "`stageResolution`, `spreadOf`, `ratioOf`, `tInvFormula`, `stateTimes`):\n\n";
-  md += "| figure | recomputed | paper |\n|---|---:|---:|\n";
-  md += "| 500 stages at 25.1 ps | " + fmt("%.3f ns", 1e9 * chainDelay(500, 25.1e-12)) +
-        " | 12.6 ns |\n";
-  md += "| 0.2 ns resolution on 12.6 ns | " + upct(instrumentResolution(0.2e-9, 12.6e-9)) +
-        " | 1.6 % |\n";
-  md += "| one stage in 200 / in 500 | " + upct(stageResolution(200)) + " / " +
-        upct(stageResolution(500)) + " | 0.5 % / 0.2 % |\n";
-  md += "| delay (32.5 - 18.2)/18.2 | " + upct(spreadOf(p.t_inv_min, p.t_inv_max)) +
-        " | 78.6 % |\n";
-  md += "| dynamic power (132.7 - 68.4)/68.4 | " + upct(spreadOf(p.pdyn_min, p.pdyn_max)) +
-        " | 94.0 % |\n";
-  md += "| leakage 210.4/10.8 | " + fmt("%.2fx", ratioOf(p.leak_min, p.leak_max)) +
-        " | 19.5x |\n\n";
-  return md;
+  MarkdownTable t({"figure", "recomputed", "paper"});
+  t.row({"500 stages at 25.1 ps", formatNumber(1e9 * chainDelay(500, 25.1e-12), "%.3f ns"),
+         "12.6 ns"});
+  t.row({"0.2 ns resolution on 12.6 ns", formatPercent(instrumentResolution(0.2e-9, 12.6e-9)),
+         "1.6 %"});
+  t.row({"one stage in 200 / in 500",
+         formatPercent(stageResolution(200)) + " / " + formatPercent(stageResolution(500)),
+         "0.5 % / 0.2 %"});
+  t.row({"delay (32.5 - 18.2)/18.2", formatPercent(spreadOf(p.t_inv_min, p.t_inv_max)),
+         "78.6 %"});
+  t.row({"dynamic power (132.7 - 68.4)/68.4", formatPercent(spreadOf(p.pdyn_min, p.pdyn_max)),
+         "94.0 %"});
+  t.row({"leakage 210.4/10.8", formatNumber(ratioOf(p.leak_min, p.leak_max), "%.2fx"),
+         "19.5x"});
+  return md + t.str() + "\n";
+}
+
+// Every verdict, then every step.
+std::string verdictsText(const StudyResult &r) {
+  MarkdownTable v = verdictTable();
+  for (const MethodScore &s : r.scores) verdictRow(v, s);
+  MarkdownTable steps({"step", "JSON", "status", "exit", "seconds"});
+  for (const StepStatus &s : r.steps)
+    steps.row({s.name, "`" + s.json + "`", s.status, std::to_string(s.exit_code),
+               formatNumber(s.seconds, "%.0f")});
+  return "## Verdicts\n\nEach verdict is `figure op bound`: the figure is the top-level key "
+         "that the id names (`<JSON stem>.<key>`) in that method's JSON, and pass is computed "
+         "from figure, op and bound alone. The last column is the method's worst relative "
+         "error against its reference, shown beside the verdict, not checked by it.\n\n" +
+         v.str() + "\n" + steps.str() + "\n";
 }
 
 std::string plotsText(const StudyOptions &opt) {
@@ -401,19 +415,10 @@ std::string studyMarkdown(const StudyOptions &opt, const StudyResult &r) {
         "as new as the reference Liberty `" + opt.lib + "`, the aproscal binary and the JSONs "
         "the method reads), then the Rosc/Inv array below. `--rerun` runs everything; "
         "`--reuse-stale` renders from whatever JSON is present.\n\n";
-  md += "Every verdict is the method's own (its JSON and its report under `reports/`); nothing "
-        "is re-scored. Errors are against the reference (mission item 1: our ngspice-"
+  md += "Every verdict reads the method's own JSON (its report is under `reports/`); nothing "
+        "is re-measured. Errors are against the reference (mission item 1: our ngspice-"
         "characterized Liberty, read through OpenSTA at each method's own operating point).\n\n";
-  md += "## Verdicts\n\n| method | worst error vs reference | bound | checked figure | verdict "
-        "|\n|---|---:|---:|---:|---|\n";
-  for (const MethodScore &s : r.scores)
-    md += "| " + s.name + " | " + upct(s.worst_rel_err) + " | " + sci(s.bound) + " | " +
-          sci(s.bound_value) + " | " + (s.pass ? "pass" : "**FAIL**") + " |\n";
-  md += "\n| step | JSON | status | exit | seconds |\n|---|---|---|---:|---:|\n";
-  for (const StepStatus &s : r.steps)
-    md += "| " + s.name + " | `" + s.json + "` | " + s.status + " | " +
-          std::to_string(s.exit_code) + " | " + fmt("%.0f", s.seconds) + " |\n";
-  md += "\n";
+  md += verdictsText(r);
   md += section("Ring oscillator, 2a / 2b / 2c (reports/ring_tt.md)", r, "ring", ringTable, "");
   md += section("Chain mode: leakage and P_dyn (reports/ring_tt.md)", r, "chain", chainTable,
                 "");

@@ -1,10 +1,13 @@
+// The study's verdicts: one `figure op bound` per checked key of each
+// method's JSON (StudyScores.hh).
 #include "methods/study/StudyScores.hh"
 
 #include <algorithm>
 #include <cmath>
-#include <cstdio>
+#include <filesystem>
 
 #include "util/Error.hh"
+#include "util/Format.hh"
 
 namespace aproscal {
 
@@ -31,97 +34,170 @@ bool flag(const Json &j, const std::string &key, const std::string &source) {
   return v.boolean();
 }
 
-std::string pct(double v) {
-  char b[32];
-  std::snprintf(b, sizeof b, "%.2f %%", 100.0 * v);
-  return b;
+std::string valueText(const Json &v, const char *number_format) {
+  if (v.kind() == Json::Kind::Bool) return v.boolean() ? "true" : "false";
+  if (v.kind() == Json::Kind::Number) return formatNumber(v.number(), number_format);
+  if (v.kind() == Json::Kind::Array && v.size() == 2)
+    return "[" + valueText(v[0], number_format) + ", " + valueText(v[1], number_format) + "]";
+  return "null";
 }
 
-std::string sci(double v) {
-  char b[32];
-  std::snprintf(b, sizeof b, "%.4g", v);
-  return b;
+Json range(double lo, double hi) { return Json::array().push(lo).push(hi); }
+
+// The verdict on top-level `key` of `j`; the caller adds the extra column.
+MethodScore verdict(const std::string &name, const Json &j, const std::string &src,
+                    const std::string &key, const std::string &op, const Json &bound,
+                    const std::string &figure_is) {
+  MethodScore s;
+  s.name = name;
+  s.source = src;
+  s.id = std::filesystem::path(src).stem().string() + "." + key;
+  s.figure = need(j, key, src);
+  s.op = op;
+  s.bound = bound;
+  s.figure_is = figure_is;
+  s.pass = verdictPasses(s.figure, op, bound, s.id);
+  return s;
 }
 
-MethodScore score(const std::string &name, const std::string &source, double err,
-                  const std::string &error_of, double bound, double bound_value,
-                  const std::string &bound_on, bool pass, const std::string &note = "") {
-  return {name, source, err, error_of, bound, bound_value, bound_on, pass, note};
+MethodScore withReference(MethodScore s, double err, const std::string &reference_is,
+                          const std::string &note = "") {
+  s.worst_rel_err_vs_reference = err;
+  s.reference_is = reference_is;
+  s.note = note;
+  return s;
 }
 
 }  // namespace
 
+bool verdictPasses(const Json &figure, const std::string &op, const Json &bound,
+                   const std::string &id) {
+  using K = Json::Kind;
+  auto fail = [&](const std::string &why) {
+    return Error("verdict " + id + ": " + why + " (figure " + valueText(figure, "%.6g") +
+                 ", op '" + op + "', bound " + valueText(bound, "%.6g") +
+                 "); fix the score in src/methods/study/StudyScores.cc");
+  };
+  bool numbers = figure.kind() == K::Number && bound.kind() == K::Number;
+  if (op == "<=" || op == ">=" || op == "abs<=") {
+    if (!numbers) throw fail("the figure and the bound must be numbers");
+    double f = figure.number(), b = bound.number();
+    return op == "<=" ? f <= b : op == ">=" ? f >= b : std::fabs(f) <= b;
+  }
+  if (op == "==") {
+    if (figure.kind() != bound.kind() || (figure.kind() != K::Bool && !numbers))
+      throw fail("the figure and the bound must both be booleans or both numbers");
+    return numbers ? figure.number() == bound.number() : figure.boolean() == bound.boolean();
+  }
+  if (op == "in") {
+    if (figure.kind() != K::Number || bound.kind() != K::Array || bound.size() != 2 ||
+        bound[0].kind() != K::Number || bound[1].kind() != K::Number)
+      throw fail("'in' needs a number and a bound [lo, hi]");
+    return figure.number() >= bound[0].number() && figure.number() <= bound[1].number();
+  }
+  throw fail("unknown op; use <=, >=, ==, in or abs<=");
+}
+
+std::string figureText(const MethodScore &s) { return valueText(s.figure, "%.4g"); }
+
+std::string wantText(const MethodScore &s) {
+  return (s.op == "abs<=" ? "|x| <=" : s.op) + " " + valueText(s.bound, "%.3g");
+}
+
+std::string verdictText(const MethodScore &s) {
+  return s.id + " = " + figureText(s) + " (want " + wantText(s) + ") " +
+         (s.pass ? "pass" : "FAIL");
+}
+
 std::vector<MethodScore> scoreRing(const Json &j, const std::string &src) {
-  double e2a = num(j, "worst_err_formula", src);
-  double diff = num(j, "worst_formula_prediction_diff", src);
-  double tol = num(j, "formula_prediction_tolerance", src);
-  double e2b = num(j, "worst_err_gate_corrected_heldout", src);
-  double e2c = num(j, "worst_err_fit_heldout", src);
   const std::string ref = "t_inv against the reference Liberty at the in-ring point, every n";
   const std::string held = "t_inv against the reference Liberty at the in-ring point, "
                            "held-out n";
   return {
-      score("ring 2a (paper's formula)", src, e2a, ref, tol, diff,
-            "|measured - predicted| 2a error, worst over n (issue 4: 2 pp)",
-            flag(j, "formula_prediction_pass", src),
-            "the formula's own bias is the gate's share, (t_gate - 2 t_inv)/((n + 2) t_inv); "
-            "it carries no error bound of its own"),
-      score("ring 2b (gate-corrected)", src, e2b, held, 0.05, e2b,
-            "worst held-out |error| (mission: 5 %)", e2b <= 0.05),
-      score("ring 2c (fit)", src, e2c, held, 0.05, e2c,
-            "worst held-out |error| (the 2b bound, for comparison; the mission bounds 2b)",
-            e2c <= 0.05),
+      withReference(
+          verdict("ring 2a (paper's formula)", j, src, "worst_formula_prediction_diff", "<=",
+                  num(j, "formula_prediction_tolerance", src),
+                  "|measured - predicted| 2a error, worst over n (issue 4: "
+                  "formula_prediction_tolerance)"),
+          num(j, "worst_err_formula", src), ref,
+          "The formula's own bias is the gate's share, (t_gate - 2 t_inv)/((n + 2) t_inv); "
+          "it carries no error bound of its own"),
+      withReference(verdict("ring 2b (gate-corrected)", j, src,
+                            "worst_err_gate_corrected_heldout", "<=", 0.05,
+                            "worst held-out |error| (mission: 5 %)"),
+                    num(j, "worst_err_gate_corrected_heldout", src), held),
+      withReference(verdict("ring 2c (fit)", j, src, "worst_err_fit_heldout", "<=", 0.05,
+                            "worst held-out |error| (the 2b bound, for comparison; the "
+                            "mission bounds 2b)"),
+                    num(j, "worst_err_fit_heldout", src), held),
   };
 }
 
 std::vector<MethodScore> scoreChain(const Json &j, const std::string &src) {
-  double leak = std::fabs(num(j, "leak_lib_rel_err", src));
-  double pdyn = std::fabs(num(j, "pdyn_lib_rel_err", src));
-  const std::string bound = "|error| (the mission's 5 % bound against transistor-level runs)";
+  const std::string bound = "signed error; |error| <= 5 % (the mission's bound against "
+                            "transistor-level runs)";
   return {
-      score("chain leakage per stage", src, leak,
-            "reference Liberty's leakage_power in the chain's states against ngspice", 0.05,
-            leak, bound, leak <= 0.05),
-      score("chain P_dyn", src, pdyn,
-            "reference Liberty's internal power + C V^2 against ngspice's P_tot - P_leak", 0.05,
-            pdyn, bound, pdyn <= 0.05),
+      withReference(verdict("chain leakage per stage", j, src, "leak_lib_rel_err", "abs<=",
+                            0.05, bound),
+                    std::fabs(num(j, "leak_lib_rel_err", src)),
+                    "reference Liberty's leakage_power in the chain's states against ngspice"),
+      withReference(verdict("chain P_dyn", j, src, "pdyn_lib_rel_err", "abs<=", 0.05, bound),
+                    std::fabs(num(j, "pdyn_lib_rel_err", src)),
+                    "reference Liberty's internal power + C V^2 against ngspice's "
+                    "P_tot - P_leak"),
+      withReference(verdict("chain P_dyn (OpenSTA)", j, src, "pdyn_sta_rel_err", "abs<=", 0.05,
+                            "signed error; |error| <= 5 % (issue 4: OpenSTA's report_power)"),
+                    std::fabs(num(j, "pdyn_sta_rel_err", src)),
+                    "OpenSTA's report_power on the reference Liberty against ngspice's "
+                    "P_tot - P_leak"),
   };
 }
 
 std::vector<MethodScore> scoreSampling(const Json &j, const std::string &src) {
   double err = num(j, "err_vs_reference", src);
-  double ratio = num(j, "worst_ratio_to_predicted", src);
-  double slope = num(j, "slope", src);
-  std::string note = sci(num(j, "beyond_3x", src)) + " of " + sci(num(j, "trials", src)) +
-                     " repeats beyond 3x, " + sci(num(j, "expected_beyond_3x", src)) +
-                     " expected from the binomial tail; P(all within 3x) = " +
-                     sci(num(j, "p_all_within_3x", src));
+  const std::string ref =
+      "sampled Trr/Tff per element against the reference Liberty (OpenSTA on the chain)";
+  std::string note =
+      formatNumber(num(j, "exceed_3x_total", src), "%.4g") + " of " +
+      formatNumber(num(j, "trials", src), "%.4g") + " repeats beyond 3x predicted rms, " +
+      formatNumber(num(j, "exceed_3x_expected_total", src), "%.4g") +
+      " expected from the exact binomial tail; per-repeat maximum |error| / predicted rms " +
+      formatNumber(num(j, "worst_ratio_to_predicted", src), "%.4g") +
+      " (a probability, not a bound)";
   return {
-      score("sampling (error law)", src, err,
-            "sampled Trr/Tff per element against the reference Liberty (OpenSTA on the chain)",
-            3.0, ratio, "worst |error| / predicted rms over every repeat (mission: 3x)",
-            flag(j, "within_3x", src), note),
-      score("sampling (slope)", src, err,
-            "sampled Trr/Tff per element against the reference Liberty (OpenSTA on the chain)",
-            0.05, std::fabs(slope + 0.5), "|slope + 0.5| of log rms against log N_s (issue 5)",
-            flag(j, "slope_ok", src), "slope " + sci(slope)),
+      withReference(verdict("sampling (error law)", j, src, "worst_rms_ratio", "in",
+                            range(1.0 / 3.0, 3.0),
+                            "rms error over the repeats / predicted rms sqrt(T Trr / N_s), "
+                            "furthest from 1 over every N_s (mission: within 3x)"),
+                    err, ref, note),
+      withReference(verdict("sampling (exceed 3x)", j, src, "exceed_3x_p_value", ">=", 0.01,
+                            "two-sided p-value of the repeats beyond 3x predicted rms under "
+                            "their exact binomial distribution"),
+                    err, ref),
+      withReference(verdict("sampling (slope)", j, src, "slope", "in", range(-0.55, -0.45),
+                            "slope of log rms error against log N_s (issue 5: -0.5 +- 0.05)"),
+                    err, ref),
+      withReference(verdict("sampling (vs reference)", j, src, "err_vs_reference", "abs<=", 0.05,
+                            "worst |error| of the sampled Trr, Tff at the largest N_s (issue 5)"),
+                    err, ref),
   };
 }
 
 std::vector<MethodScore> scoreBeat(const Json &j, const std::string &src) {
-  double err = num(j, "worst_rel_err", src);
   std::string note;
   const Json &rows = need(j, "rows", src);
   for (size_t i = 0; i < rows.size(); ++i) {
     double e = num(rows[i], "rel_err", src);
     if (std::fabs(e) > 0.05) {
       std::string dut = need(rows[i], "dut", src).str();
-      note += (note.empty() ? "beyond 5 %: " : ", ") + dut + " " + pct(e);
+      note += (note.empty() ? "Beyond 5 %: " : ", ") + dut + " " + formatSignedPercent(e);
     }
   }
-  return {score("beat (phase accumulation)", src, err,
-                "DUT delay (mean of rise and fall) against OpenSTA on the two rings", 0.05, err,
-                "worst |error| over every DUT (mission: 5 %)", err <= 0.05, note)};
+  return {withReference(verdict("beat (phase accumulation)", j, src, "worst_rel_err", "<=",
+                                0.05, "worst |error| over every DUT (mission: 5 %)"),
+                        num(j, "worst_rel_err", src),
+                        "DUT delay (mean of rise and fall) against OpenSTA on the two rings",
+                        note)};
 }
 
 std::vector<MethodScore> scoreMc(const Json &j, const std::string &src) {
@@ -134,57 +210,63 @@ std::vector<MethodScore> scoreMc(const Json &j, const std::string &src) {
     worst = std::max(worst, std::fabs(p - t) / t);
     if (!flag(rows[i], "within", src)) {
       ++outside;
-      note += (note.empty() ? "outside: " : ", ") + need(rows[i], "cell", src).str() + " " +
+      note += (note.empty() ? "outside " : ", ") + need(rows[i], "cell", src).str() + " " +
               need(rows[i], "arc", src).str() + " " + need(rows[i], "table", src).str() +
-              " playback " + sci(p) + " s, interval [" + sci(num(rows[i], "ci_low_s", src)) +
-              ", " + sci(num(rows[i], "ci_high_s", src)) + "] s";
+              " playback " + formatNumber(p, "%.4g") + " s, interval [" +
+              formatNumber(num(rows[i], "ci_low_s", src), "%.4g") + ", " +
+              formatNumber(num(rows[i], "ci_high_s", src), "%.4g") + "] s";
     }
   }
-  return {score("mc playback (LVF sigma)", src, worst,
-                "independent Monte Carlo sigma against the LVF table's sigma", 0.0, outside,
-                "playback points outside the chi-square interval of the table sigma (issue 7)",
-                flag(j, "playback_within_ci", src), note)};
+  note = std::to_string(outside) + " of " + std::to_string(rows.size()) +
+         " playback points outside the interval" +
+         (note.empty() ? "" : "; " + note);
+  return {withReference(verdict("mc playback (LVF sigma)", j, src, "playback_within_ci", "==",
+                                true, "every playback sigma inside the chi-square interval "
+                                      "of the table sigma (issue 7)"),
+                        worst, "independent Monte Carlo sigma against the LVF table's sigma",
+                        note)};
 }
 
 std::vector<MethodScore> scoreThreshold(const Json &j, const std::string &src) {
   double fit = num(j, "sigma_fit_s", src), mc = num(j, "sigma_mc_s", src);
   double lo = num(j, "ci_low_s", src), hi = num(j, "ci_high_s", src);
-  // The interval belongs to the fitted sigma (M chains); the check is that
-  // the Monte Carlo prediction lies inside it. As a relative figure: the
-  // distance to the prediction over the distance to the interval's edge on
-  // that side (<= 1 inside).
-  double edge = mc < fit ? fit - lo : hi - fit;
-  double reach = edge > 0.0 ? std::fabs(mc - fit) / edge : INFINITY;
-  std::string note = "sigma fit " + sci(fit) + " s, interval [" + sci(lo) + ", " + sci(hi) +
-                     "] s, Monte Carlo " + sci(mc) + " s, true " +
-                     sci(num(j, "sigma_true_s", src)) + " s (" + sci(num(j, "chains", src)) +
-                     " chains x " + sci(num(j, "stages", src)) + " stages)";
-  return {score("threshold sigma", src, std::fabs(fit - mc) / mc,
-                "sigma fitted from the count against the Monte Carlo (LVF) prediction", 1.0,
-                reach, "|MC - fit| / distance to the interval's edge (inside when <= 1)",
-                flag(j, "agrees", src), note)};
+  std::string note = "Sigma fit " + formatNumber(fit, "%.4g") + " s, interval [" +
+                     formatNumber(lo, "%.4g") + ", " + formatNumber(hi, "%.4g") +
+                     "] s, Monte Carlo " + formatNumber(mc, "%.4g") + " s, true " +
+                     formatNumber(num(j, "sigma_true_s", src), "%.4g") + " s (" +
+                     formatNumber(num(j, "chains", src), "%.0f") + " chains x " +
+                     formatNumber(num(j, "stages", src), "%.0f") + " stages)";
+  return {withReference(verdict("threshold sigma", j, src, "agrees", "==", true,
+                                "the Monte Carlo sigma lies inside the interval the chain "
+                                "count sets on the fitted sigma (mission item 7)"),
+                        std::fabs(fit - mc) / mc,
+                        "sigma fitted from the count against the Monte Carlo (LVF) prediction",
+                        note)};
 }
 
 std::vector<MethodScore> scoreRoscArray(const Json &j, const std::string &src) {
-  double e2b = num(j, "worst_err_2b_vs_meas", src);
-  return {score("rosc array 2b under mismatch", src, e2b,
-                "2b with the Liberty's nominal gate delay against each structure's measured "
-                "mean stage delay",
-                0.05, e2b, "worst |error| over the structures (the 2b bound)", e2b <= 0.05,
-                "2a worst " + pct(num(j, "worst_err_2a_vs_meas", src)) +
-                    " (the formula's gate-share bias)")};
+  return {withReference(
+      verdict("rosc array 2b under mismatch", j, src, "worst_err_2b_vs_meas", "<=", 0.05,
+              "worst |error| over the structures (the 2b bound)"),
+      num(j, "worst_err_2b_vs_meas", src),
+      "2b with the Liberty's nominal gate delay against each structure's measured mean stage "
+      "delay",
+      "2a: worst " + formatPercent(num(j, "worst_err_2a_vs_meas", src)) +
+          " (the formula's gate-share bias)")};
 }
 
 Json methodScoreJson(const MethodScore &s) {
   return Json::object()
       .set("name", s.name)
+      .set("id", s.id)
       .set("source", s.source)
-      .set("worst_rel_err", s.worst_rel_err)
-      .set("error_of", s.error_of)
+      .set("figure", s.figure)
+      .set("op", s.op)
       .set("bound", s.bound)
-      .set("bound_value", s.bound_value)
-      .set("bound_on", s.bound_on)
       .set("pass", s.pass)
+      .set("figure_is", s.figure_is)
+      .set("worst_rel_err_vs_reference", s.worst_rel_err_vs_reference)
+      .set("reference_is", s.reference_is)
       .set("note", s.note);
 }
 

@@ -1,11 +1,11 @@
-// Each method's verdict as its own JSON states it (out/ring.json,
-// out/chain.json, out/sampling.json, out/beat.json, out/mc.json,
-// out/threshold.json): its error against the reference (mission item 1),
-// the bound the mission or its issue sets, the figure that bound is checked
-// on, and pass or fail. Nothing is re-scored: where a method's JSON carries
-// its own verdict (sampling within_3x, mc playback_within_ci, threshold
-// agrees, ring formula_prediction_pass) that verdict is the pass. Pure
-// functions over Json.
+// Each method's verdict from its own JSON (out/ring.json, out/chain.json,
+// out/sampling.json, out/beat.json, out/mc.json, out/threshold.json,
+// out/study/rosc_array.json). A verdict is `figure op bound`: the figure is
+// one top-level key of that JSON, and its id is <stem of the JSON>.<key>
+// (e.g. sampling.worst_rms_ratio), the id the gate's checker uses. Pass is
+// computed from figure, op and bound alone. The worst relative error
+// against the reference rides along as an extra column. Pure functions over
+// Json.
 #pragma once
 
 #include <string>
@@ -16,16 +16,31 @@
 namespace aproscal {
 
 struct MethodScore {
-  std::string name;      // "ring 2b (gate-corrected)", ...
-  std::string source;    // the JSON it came from
-  double worst_rel_err = 0.0;  // worst |error| against the reference, fraction
-  std::string error_of;  // what worst_rel_err measures
-  double bound = 0.0;    // the bound ...
-  double bound_value = 0.0;    // ... and the figure it is checked on
-  std::string bound_on;  // what bound_value is, and where the bound comes from
-  bool pass = false;
-  std::string note;      // the method's measured reason, or the interval
+  std::string name;       // "ring 2b (gate-corrected)", ...
+  std::string source;     // the JSON it came from
+  std::string id;         // <stem of source>.<top-level key>
+  Json figure;            // the value of that key: the one the bound applies to
+  std::string op;         // "<=", ">=", "==", "in" or "abs<=" (|figure| <= bound)
+  Json bound;             // number, bool, or [lo, hi] for "in"
+  std::string figure_is;  // what the figure is and where the bound comes from
+  bool pass = false;      // verdictPasses(figure, op, bound)
+  double worst_rel_err_vs_reference = 0.0;  // extra column, fraction
+  std::string reference_is;  // what that error compares
+  std::string note;          // the method's measured reason, or the interval
 };
+
+// `figure op bound`. Throws aproscal::Error naming `id` when the kinds do
+// not fit the op (a number against a bool, an "in" bound that is not
+// [lo, hi], an unknown op).
+bool verdictPasses(const Json &figure, const std::string &op, const Json &bound,
+                   const std::string &id);
+
+// The figure as text ("1.42", "true") and what it must satisfy
+// ("in [0.333, 3]", "|x| <= 0.05").
+std::string figureText(const MethodScore &s);
+std::string wantText(const MethodScore &s);
+// "sampling.worst_rms_ratio = 1.42 (want in [0.333, 3]) pass".
+std::string verdictText(const MethodScore &s);
 
 // Throw aproscal::Error naming `source` and the key when a key the score
 // needs is absent.

@@ -1,3 +1,5 @@
+// The threshold-counting bench: the chain decks (M chains, drivers, flops),
+// the sweep of clock periods in passes, and the counts they read.
 #include "methods/threshold/Threshold.hh"
 
 #include <algorithm>
@@ -12,6 +14,7 @@
 #include "char/Characterizer.hh"
 #include "fit/Distributions.hh"
 #include "liberty/LibertyReader.hh"
+#include "methods/ring/RingCircuit.hh"
 #include "methods/threshold/ThresholdMath.hh"
 #include "methods/threshold/ThresholdReport.hh"
 #include "report/Compare.hh"
@@ -19,6 +22,7 @@
 #include "spice/MeasureParser.hh"
 #include "util/Error.hh"
 #include "util/Files.hh"
+#include "util/Format.hh"
 
 namespace aproscal {
 
@@ -28,11 +32,7 @@ constexpr double kFirstLaunch = 0.6e-9;  // after the initializing clock pulse
 constexpr double kInitClock = 0.1e-9;
 constexpr double kReclockAfterRead = 20e-12;
 
-std::string fmtPs(double s) {
-  char b[48];
-  std::snprintf(b, sizeof b, "%.3f ps", s * 1e12);
-  return b;
-}
+constexpr const char *kPsUnit = "%.3f ps";  // periods in messages
 
 struct Launch {
   bool rising = true;
@@ -54,45 +54,37 @@ struct ChainGroup {
 struct Plan {
   const ThresholdOptions *opt = nullptr;
   Bench *bench = nullptr;
-  const Cell *inv = nullptr, *drv = nullptr;
+  const Cell *inv = nullptr, *drv = nullptr, *flop = nullptr;
   double vdd = 0.0, ramp_rise = 0.0, ramp_fall = 0.0;
   int mid = 1;
   std::vector<ChainGroup> groups;
   std::vector<DeckRecord> netlists;
 };
 
-std::vector<std::pair<std::string, std::string>> railMap(const Cell &c) {
-  std::vector<std::pair<std::string, std::string>> m;
-  for (const PgPin &pg : c.pg_pins) m.emplace_back(pg.name, Bench::railNode(pg.name));
-  return m;
-}
-
 std::string node(int chain, int k) {
   return "c" + std::to_string(chain) + "_" + std::to_string(k);
 }
 
-// Ports of the three cells. The flop is not in the lpflow set: its rails are
-// the kit's standard VGND VNB VPB VPWR, which the inverter's rails include.
+// The subckt ports of one instance of `cell` in the threshold decks.
+std::string portsOf(const Plan &p, const Cell &cell,
+                    const std::map<std::string, std::string> &nodes) {
+  return cellPorts(*p.bench, cell, nodes, "", "the threshold bench");
+}
+
+// Ports of the three cells; the flop is the kit's dfxtp (rails VGND VNB VPB
+// VPWR, all among the inverter's, whose rails the deck drives).
 void chainRecords(const Plan &p, int i, ChainGroup &g) {
   const ThresholdOptions &o = *p.opt;
-  std::vector<std::pair<std::string, std::string>> rails = railMap(*p.inv);
   std::string is = std::to_string(i);
-  auto m = rails;
-  m.emplace_back("A", "launch");
-  m.emplace_back("X", node(i, 0));
-  g.drivers.push_back({{"i", is}, {"ports", instancePorts(p.bench->netlist(o.driver), m)}});
-  for (int k = 1; k <= o.stages; ++k) {
-    auto s = rails;
-    s.emplace_back("A", node(i, k - 1));
-    s.emplace_back("Y", node(i, k));
-    g.stage_list.push_back({{"name", is + "_" + std::to_string(k)},
-                            {"ports", instancePorts(p.bench->netlist(o.inverter), s)}});
-  }
-  auto f = rails;
-  f.emplace_back("CLK", "clk");
-  f.emplace_back("D", node(i, o.stages));
-  f.emplace_back("Q", "q" + is);
-  g.flops.push_back({{"i", is}, {"ports", instancePorts(p.bench->netlist(o.flop), f)}});
+  g.drivers.push_back(
+      {{"i", is}, {"ports", portsOf(p, *p.drv, {{"A", "launch"}, {"X", node(i, 0)}})}});
+  for (int k = 1; k <= o.stages; ++k)
+    g.stage_list.push_back(
+        {{"name", is + "_" + std::to_string(k)},
+         {"ports", portsOf(p, *p.inv, {{"A", node(i, k - 1)}, {"Y", node(i, k)}})}});
+  std::map<std::string, std::string> flop{
+      {"CLK", "clk"}, {"D", node(i, o.stages)}, {"Q", "q" + is}};
+  g.flops.push_back({{"i", is}, {"ports", portsOf(p, *p.flop, flop)}});
   g.chain_meas.push_back({{"i", is}});
   g.saved += " " + node(i, 0) + " " + node(i, p.mid) + " " + node(i, o.stages) + " q" + is;
   if (!o.stage_delays) return;
@@ -222,7 +214,7 @@ void readFlops(const MeasureLog &log, const Plan &p, const ChainGroup &g, const 
   q.resize(ls.size());
   for (size_t k = 0; k < ls.size(); ++k) {
     std::string where = "launch " + std::to_string(k) + (ls[k].rising ? " (rising" : " (falling") +
-                        ", P = " + fmtPs(ls[k].period) + ")";
+                        ", P = " + formatPs(ls[k].period, kPsUnit) + ")";
     for (int i = g.first; i < g.first + g.count; ++i) {
       MeasureContext ctx{deck, o.flop, "flop " + std::to_string(i), where};
       q[k].push_back(requireMeasure(log, static_cast<int>(k) + 1, "qr" + std::to_string(i), ctx));
@@ -238,7 +230,8 @@ void countLaunches(const Plan &p, const std::string &decks, const std::vector<La
     ArrivalCount a = countArrivals(q[k], p.vdd, new_high);
     if (!a.unresolved.empty())
       throw Error("decks " + decks + ", launch " + std::to_string(k) + " (P = " +
-                  fmtPs(ls[k].period) + "): flop " + std::to_string(a.unresolved[0]) + " reads " +
+                  formatPs(ls[k].period, kPsUnit) + "): flop " + std::to_string(a.unresolved[0]) +
+                  " reads " +
                   std::to_string(q[k][a.unresolved[0]]) + " V, between 10 % and 90 % of the "
                   "supply at the read instant (metastable); rerun with another --seed or a "
                   "longer --t-read-ps");
@@ -366,8 +359,9 @@ ThresholdRun sweep(const Plan &p, double estimate) {
     Bracket br = bracketOf(monotoneCounts(s.rise.points, o.chains), o.chains);
     Bracket bf = bracketOf(monotoneCounts(s.fall.points, o.chains), o.chains);
     std::fprintf(stderr, "threshold pass %d: rising %d inside [%s, %s], falling %d inside [%s, %s]\n",
-                 pass, br.inside, fmtPs(br.low).c_str(), fmtPs(br.high).c_str(), bf.inside,
-                 fmtPs(bf.low).c_str(), fmtPs(bf.high).c_str());
+                 pass, br.inside, formatPs(br.low, kPsUnit).c_str(),
+                 formatPs(br.high, kPsUnit).c_str(), bf.inside, formatPs(bf.low, kPsUnit).c_str(),
+                 formatPs(bf.high, kPsUnit).c_str());
   }
   return s;
 }
@@ -385,7 +379,10 @@ ThresholdResult runThreshold(const ThresholdOptions &opt) {
   if (!fileExists(opt.lvf_lib))
     throw Error("the Monte Carlo LVF Liberty '" + opt.lvf_lib + "' is missing; run "
                 "`aproscal mc --samples 100 --out out/mc` first or give --lvf");
-  Library conv = readLiberty(corner.conventions_lib, {opt.inverter, opt.driver});
+  Library conv = readLiberty(corner.conventions_lib, {opt.inverter, opt.driver, opt.flop});
+  for (const std::string &c : {opt.inverter, opt.driver, opt.flop})
+    if (!conv.cell(c))
+      throw Error(corner.conventions_lib + " has no cell " + c + "; choose a cell of the kit");
   Library lvf = readLiberty(opt.lvf_lib, {opt.inverter, opt.driver});
   Bench bench(ToolPaths::locate(), corner, Accuracy(), kit.spice(), opt.work_dir, conv);
   Plan p;
@@ -393,6 +390,7 @@ ThresholdResult runThreshold(const ThresholdOptions &opt) {
   p.bench = &bench;
   p.inv = conv.cell(opt.inverter);
   p.drv = conv.cell(opt.driver);
+  p.flop = conv.cell(opt.flop);
   p.vdd = bench.pinVoltage(*p.inv, *p.inv->pin("A"));
   p.ramp_rise = bench.thresholds().rampTime(opt.launch_slew, true);
   p.ramp_fall = bench.thresholds().rampTime(opt.launch_slew, false);

@@ -1,14 +1,17 @@
+// The threshold bench's arithmetic: counts against period, the sweep's next
+// periods, the CDF fits (maximum likelihood and probit) and the mismatch
+// prediction of a chain's sigma.
 #include "methods/threshold/ThresholdMath.hh"
 
 #include <algorithm>
 #include <cmath>
-#include <cstdio>
 #include <limits>
 
 #include <Eigen/Dense>
 
 #include "fit/Distributions.hh"
 #include "util/Error.hh"
+#include "util/Format.hh"
 
 namespace aproscal {
 
@@ -16,12 +19,6 @@ namespace {
 
 constexpr double kNan = std::numeric_limits<double>::quiet_NaN();
 constexpr double kInf = std::numeric_limits<double>::infinity();
-
-std::string ps(double seconds) {
-  char b[48];
-  std::snprintf(b, sizeof b, "%.4f ps", seconds * 1e12);
-  return b;
-}
 
 // Standard normal density; 0 at +-infinity.
 double phi(double z) {
@@ -118,8 +115,9 @@ std::vector<CountPoint> monotoneCounts(std::vector<CountPoint> points, int chain
   std::vector<Block> blocks;
   for (const CountPoint &p : points) {
     if (p.count < 0 || p.count > chains)
-      throw Error("count " + std::to_string(p.count) + " at period " + ps(p.period) +
-                  " is outside 0.." + std::to_string(chains) + "; check the flop reads");
+      throw Error("count " + std::to_string(p.count) + " at period " +
+                  formatPs(p.period, "%.4f ps") + " is outside 0.." + std::to_string(chains) +
+                  "; check the flop reads");
     if (!blocks.empty() && blocks.back().period == p.period) {
       blocks.back().sum += p.count;
       blocks.back().weight += 1;
@@ -205,6 +203,24 @@ std::vector<double> nextSweep(const std::vector<CountPoint> &sorted, int chains,
   return v;
 }
 
+namespace {
+
+// The log-likelihood's Hessian in (m, t = log sd) by central differences of
+// its gradient, symmetrized.
+Eigen::Matrix2d hessian(const std::vector<Group> &g, double m, double t) {
+  Eigen::Matrix2d h;
+  for (int c = 0; c < 2; ++c) {
+    double step = c == 0 ? 1e-5 * std::exp(t) : 1e-5;
+    Eigen::Vector2d gp, gm;
+    logLikelihood(g, m + (c == 0 ? step : 0), t + (c == 1 ? step : 0), &gp);
+    logLikelihood(g, m - (c == 0 ? step : 0), t - (c == 1 ? step : 0), &gm);
+    h.col(c) = (gp - gm) / (2 * step);
+  }
+  return 0.5 * (h + h.transpose());
+}
+
+}  // namespace
+
 CdfFit fitCountsMl(const std::vector<CountPoint> &sorted, int chains) {
   CdfFit f;
   if (chains < 2 || sorted.empty()) {
@@ -231,15 +247,7 @@ CdfFit fitCountsMl(const std::vector<CountPoint> &sorted, int chains) {
   Eigen::Vector2d grad;
   double ll = logLikelihood(g, m, t, &grad);
   for (f.iterations = 1; f.iterations <= 200; ++f.iterations) {
-    Eigen::Matrix2d h;
-    for (int c = 0; c < 2; ++c) {
-      double step = c == 0 ? 1e-5 * std::exp(t) : 1e-5;
-      Eigen::Vector2d gp, gm;
-      logLikelihood(g, m + (c == 0 ? step : 0), t + (c == 1 ? step : 0), &gp);
-      logLikelihood(g, m - (c == 0 ? step : 0), t - (c == 1 ? step : 0), &gm);
-      h.col(c) = (gp - gm) / (2 * step);
-    }
-    h = 0.5 * (h + h.transpose()).eval();
+    Eigen::Matrix2d h = hessian(g, m, t);
     Eigen::Vector2d dir;
     if (h.determinant() > 0 && h(0, 0) < 0) dir = -h.ldlt().solve(grad);
     else dir = grad * std::exp(2 * t) / std::max(1.0, grad.norm());

@@ -1,12 +1,14 @@
+// The threshold bench's report: per launch edge the fits, the Monte Carlo
+// prediction and its interval, as JSON, Markdown and terminal lines.
 #include "methods/threshold/ThresholdReport.hh"
 
 #include <cmath>
-#include <cstdio>
 #include <limits>
 
 #include "report/Compare.hh"
 #include "report/Stats.hh"
 #include "util/Error.hh"
+#include "util/Format.hh"
 
 namespace aproscal {
 
@@ -14,13 +16,7 @@ namespace {
 
 constexpr double kNan = std::numeric_limits<double>::quiet_NaN();
 
-std::string num(double v, const char *f) {
-  char b[64];
-  std::snprintf(b, sizeof b, f, v);
-  return b;
-}
-
-std::string ps(double s) { return num(s * 1e12, "%.3f"); }
+constexpr const char *kPs = "%.3f";  // picoseconds in the report and the summary
 
 // An ocv_sigma table: the early_and_late one, else the rms of early and late.
 double sigmaAt(const TimingArc &arc, const std::string &table, double slew, double load,
@@ -167,14 +163,52 @@ Json edgeJson(const EdgeAnalysis &a, const StageSigma &st) {
       .set("points", pts);
 }
 
-std::string edgeRow(const EdgeAnalysis &a) {
-  return std::string("| ") + (a.rising ? "rising" : "falling") + " | " + ps(a.ml.sigma) + " | " +
-         ps(a.probit.sigma) + " | " + ps(a.sigma_true) + " | " + ps(a.sigma_path) + " | " +
-         ps(a.predicted.sigma) + " | " + ps(a.predicted_path) + " | [" + ps(a.ci.low) + ", " +
-         ps(a.ci.high) + "] | " + (a.agrees ? "yes" : "no") + " / " +
-         (a.path_agrees ? "yes" : "no") + " | [" + ps(a.ci_true.low) + ", " + ps(a.ci_true.high) +
-         "] | " + ps(a.ml.mu) + " | " + ps(a.mean_path) + " | " + ps(a.offset_mean) + " | " +
-         ps(a.offset_sigma) + " | " + ps(a.final_step) + " |\n";
+// "[low, high]" in ps.
+std::string psRange(double low, double high) {
+  return "[" + formatPs(low, kPs) + ", " + formatPs(high, kPs) + "]";
+}
+
+std::vector<std::string> edgeRow(const EdgeAnalysis &a) {
+  return {a.rising ? "rising" : "falling", formatPs(a.ml.sigma, kPs),
+          formatPs(a.probit.sigma, kPs), formatPs(a.sigma_true, kPs),
+          formatPs(a.sigma_path, kPs), formatPs(a.predicted.sigma, kPs),
+          formatPs(a.predicted_path, kPs), psRange(a.ci.low, a.ci.high),
+          std::string(a.agrees ? "yes" : "no") + " / " + (a.path_agrees ? "yes" : "no"),
+          psRange(a.ci_true.low, a.ci_true.high), formatPs(a.ml.mu, kPs),
+          formatPs(a.mean_path, kPs), formatPs(a.offset_mean, kPs),
+          formatPs(a.offset_sigma, kPs), formatPs(a.final_step, kPs)};
+}
+
+// The per-stage, decomposition and in-chain stage lines.
+std::string stageLines(const ThresholdOptions &o, const StageSigma &st, const EdgeAnalysis &er,
+                       const EdgeAnalysis &ef) {
+  std::string m = "Per stage (LVF " + st.sigma_type + ", at slew rise " +
+                  formatPs(st.slew_rise, kPs) + " ps, fall " + formatPs(st.slew_fall, kPs) +
+                  " ps, load " + formatNumber(st.load * 1e15, "%.4f") +
+                  " fF): sigma cell_rise " + formatPs(st.sigma_rise, kPs) + " ps, cell_fall " +
+                  formatPs(st.sigma_fall, kPs) + " ps; driver " + o.driver + " cell_rise " +
+                  formatPs(st.driver_rise, kPs) + " ps, cell_fall " +
+                  formatPs(st.driver_fall, kPs) + " ps.\n";
+  for (const EdgeAnalysis *a : {&er, &ef})
+    m += std::string("Decomposition, ") + (a->rising ? "rising" : "falling") +
+         ": sqrt(sigma path^2 + flop offset sigma^2) = " +
+         formatPs(std::hypot(a->sigma_path, a->offset_sigma), kPs) +
+         " ps; sd of the per-flop thresholds " + formatPs(a->sigma_thresholds, kPs) +
+         " ps; the count fit " + formatPs(a->ml.sigma, kPs) + " ps.\n";
+  for (const EdgeAnalysis *a : {&er, &ef}) {
+    if (!a->has_stages) continue;
+    // Odd positions take cell_fall after a rising launch, cell_rise after a falling one.
+    double lvf_odd = a->rising ? st.sigma_fall : st.sigma_rise;
+    double lvf_even = a->rising ? st.sigma_rise : st.sigma_fall;
+    m += std::string("Stages in the chain, ") + (a->rising ? "rising" : "falling") +
+         " launch: sigma of one stage " + formatPs(a->stages.sigma_odd, kPs) +
+         " ps at odd positions (LVF " + formatPs(lvf_odd, kPs) + "), " +
+         formatPs(a->stages.sigma_even, kPs) + " ps at even (LVF " + formatPs(lvf_even, kPs) +
+         "); neighbour correlation " + formatNumber(a->stages.lag1_correlation, "%.3f") +
+         "; Var(chain) / sum of stage variances " +
+         formatNumber(a->stages.variance_ratio, "%.3f") + ".\n";
+  }
+  return m;
 }
 
 std::string markdown(const ThresholdOptions &o, const ThresholdRun &r, const StageSigma &st,
@@ -185,40 +219,43 @@ std::string markdown(const ThresholdOptions &o, const ThresholdRun &r, const Sta
   if (o.delays_only)
     m += "Delays only: one rising and one falling launch, no sweep; the fit columns are "
          "empty and the check is the MC prediction against the CI of the chains' own sigma.\n\n";
-  m += "Sigmas in ps. Interval: " + num(100 * o.confidence, "%.0f") +
+  m += "Sigmas in ps. Interval: " + formatNumber(100 * o.confidence, "%.0f") +
        " % chi-square on M - 1 = " + std::to_string(o.chains - 1) + " degrees of freedom.\n\n";
-  m += "| launch | sigma fit (ML) | probit | sigma true (chain) | sigma path (driver+chain) | "
-       "sigma MC chain | MC chain+driver | CI of fit | MC in CI (chain / +driver) | CI of true | mu fit | mean path | flop offset mean | "
-       "flop offset sigma | finest step |\n";
-  m += "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
-  m += edgeRow(er) + edgeRow(ef);
-  m += "\nPer stage (LVF " + st.sigma_type + ", at slew rise " + ps(st.slew_rise) + " ps, fall " +
-       ps(st.slew_fall) + " ps, load " + num(st.load * 1e15, "%.4f") + " fF): sigma cell_rise " +
-       ps(st.sigma_rise) + " ps, cell_fall " + ps(st.sigma_fall) + " ps; driver " + o.driver +
-       " cell_rise " + ps(st.driver_rise) + " ps, cell_fall " + ps(st.driver_fall) + " ps.\n";
-  for (const EdgeAnalysis *a : {&er, &ef})
-    m += std::string("Decomposition, ") + (a->rising ? "rising" : "falling") +
-         ": sqrt(sigma path^2 + flop offset sigma^2) = " +
-         ps(std::hypot(a->sigma_path, a->offset_sigma)) + " ps; sd of the per-flop thresholds " +
-         ps(a->sigma_thresholds) + " ps; the count fit " + ps(a->ml.sigma) + " ps.\n";
-  for (const EdgeAnalysis *a : {&er, &ef}) {
-    if (!a->has_stages) continue;
-    // Odd positions take cell_fall after a rising launch, cell_rise after a falling one.
-    double lvf_odd = a->rising ? st.sigma_fall : st.sigma_rise;
-    double lvf_even = a->rising ? st.sigma_rise : st.sigma_fall;
-    m += std::string("Stages in the chain, ") + (a->rising ? "rising" : "falling") +
-         " launch: sigma of one stage " + ps(a->stages.sigma_odd) + " ps at odd positions (LVF " +
-         ps(lvf_odd) + "), " + ps(a->stages.sigma_even) + " ps at even (LVF " + ps(lvf_even) +
-         "); neighbour correlation " + num(a->stages.lag1_correlation, "%.3f") +
-         "; Var(chain) / sum of stage variances " + num(a->stages.variance_ratio, "%.3f") + ".\n";
-  }
+  MarkdownTable table({"launch", "sigma fit (ML)", "probit", "sigma true (chain)",
+                       "sigma path (driver+chain)", "sigma MC chain", "MC chain+driver",
+                       "CI of fit", "MC in CI (chain / +driver)", "CI of true", "mu fit",
+                       "mean path", "flop offset mean", "flop offset sigma", "finest step"});
+  table.row(edgeRow(er)).row(edgeRow(ef));
+  m += table.str() + "\n" + stageLines(o, st, er, ef);
   m += "Resolution: one stage in " + std::to_string(o.stages) + " = " +
-       num(100 * stageResolution(o.stages), "%.3g") + " % of the chain delay (" +
-       ps(er.mean_delay / o.stages) + " ps per stage).\n";
-  m += "Same seed across decks: largest difference of one chain's delay " + ps(r.max_delay_diff) +
-       " ps (reltol " + num(o.reltol, "%g") + ", trtol " + num(o.trtol, "%g") + "). " +
-       std::to_string(r.decks) + " decks, " + num(r.seconds, "%.1f") + " s.\n";
+       formatNumber(100 * stageResolution(o.stages), "%.3g") + " % of the chain delay (" +
+       formatPs(er.mean_delay / o.stages, kPs) + " ps per stage).\n";
+  m += "Same seed across decks: largest difference of one chain's delay " +
+       formatPs(r.max_delay_diff, kPs) + " ps (reltol " + formatNumber(o.reltol, "%g") +
+       ", trtol " + formatNumber(o.trtol, "%g") + "). " + std::to_string(r.decks) + " decks, " +
+       formatNumber(r.seconds, "%.1f") + " s.\n";
   return m;
+}
+
+// The few terminal lines.
+std::string summary(const ThresholdOptions &opt, const EdgeAnalysis &er, const EdgeAnalysis &ef,
+                    bool agrees) {
+  std::string size = std::to_string(opt.chains) + "x" + std::to_string(opt.stages);
+  if (opt.delays_only)
+    return "threshold " + size + " delays only: rising sigma true " +
+           formatPs(er.sigma_true, kPs) + " ps CI " + psRange(er.ci_true.low, er.ci_true.high) +
+           ", MC " + formatPs(er.predicted.sigma, kPs) + "; falling true " +
+           formatPs(ef.sigma_true, kPs) + " CI " + psRange(ef.ci_true.low, ef.ci_true.high) +
+           ", MC " + formatPs(ef.predicted.sigma, kPs) + "; MC inside both: " +
+           (er.true_agrees && ef.true_agrees ? "yes" : "no") + "\n";
+  return "threshold " + size + ": rising sigma fit " + formatPs(er.ml.sigma, kPs) + " ps (true " +
+         formatPs(er.sigma_true, kPs) + "), MC " + formatPs(er.predicted.sigma, kPs) +
+         " ps (+driver " + formatPs(er.predicted_path, kPs) + "), CI " +
+         psRange(er.ci.low, er.ci.high) + "; falling fit " + formatPs(ef.ml.sigma, kPs) +
+         " (true " + formatPs(ef.sigma_true, kPs) + "), MC " + formatPs(ef.predicted.sigma, kPs) +
+         " (+driver " + formatPs(ef.predicted_path, kPs) + "), CI " +
+         psRange(ef.ci.low, ef.ci.high) + "; agrees " + (agrees ? "yes" : "no") +
+         ", with driver " + (er.path_agrees && ef.path_agrees ? "yes" : "no") + "\n";
 }
 
 }  // namespace
@@ -262,23 +299,7 @@ ThresholdResult thresholdReport(const ThresholdOptions &opt, const Library &lvf,
       .set("passes", run.passes).set("decks", run.decks)
       .set("seconds", run.seconds);
   r.markdown = markdown(opt, run, st, er, ef);
-  std::string size = std::to_string(opt.chains) + "x" + std::to_string(opt.stages);
-  if (opt.delays_only) {
-    r.summary = "threshold " + size + " delays only: rising sigma true " + ps(er.sigma_true) +
-                " ps CI [" + ps(er.ci_true.low) + ", " + ps(er.ci_true.high) + "], MC " +
-                ps(er.predicted.sigma) + "; falling true " + ps(ef.sigma_true) + " CI [" +
-                ps(ef.ci_true.low) + ", " + ps(ef.ci_true.high) + "], MC " +
-                ps(ef.predicted.sigma) + "; MC inside both: " +
-                (er.true_agrees && ef.true_agrees ? "yes" : "no") + "\n";
-    return r;
-  }
-  r.summary = "threshold " + size + ": rising sigma fit " + ps(er.ml.sigma) + " ps (true " +
-              ps(er.sigma_true) + "), MC " + ps(er.predicted.sigma) + " ps (+driver " +
-              ps(er.predicted_path) + "), CI [" + ps(er.ci.low) + ", " + ps(er.ci.high) +
-              "]; falling fit " + ps(ef.ml.sigma) + " (true " + ps(ef.sigma_true) + "), MC " +
-              ps(ef.predicted.sigma) + " (+driver " + ps(ef.predicted_path) + "), CI [" +
-              ps(ef.ci.low) + ", " + ps(ef.ci.high) + "]; agrees " + (r.agrees ? "yes" : "no") +
-              ", with driver " + (er.path_agrees && ef.path_agrees ? "yes" : "no") + "\n";
+  r.summary = summary(opt, er, ef, r.agrees);
   return r;
 }
 

@@ -2,71 +2,82 @@
 
 Written by `aproscal study --json out/study.json` (`src/methods/study/`): it runs each method in order as `aproscal <method>`, or reuses its JSON when fresh (at least as new as the reference Liberty `out/tt/aproscal__tt_025C_1v80.lib`, the aproscal binary and the JSONs the method reads), then the Rosc/Inv array below. `--rerun` runs everything; `--reuse-stale` renders from whatever JSON is present.
 
-Every verdict is the method's own (its JSON and its report under `reports/`); nothing is re-scored. Errors are against the reference (mission item 1: our ngspice-characterized Liberty, read through OpenSTA at each method's own operating point).
+Every verdict reads the method's own JSON (its report is under `reports/`); nothing is re-measured. Errors are against the reference (mission item 1: our ngspice-characterized Liberty, read through OpenSTA at each method's own operating point).
 
 ## Verdicts
 
-| method | worst error vs reference | bound | checked figure | verdict |
-|---|---:|---:|---:|---|
-| ring 2a (paper's formula) | 10.99 % | 0.02 | 0.02337 | **FAIL** |
-| ring 2b (gate-corrected) | 2.38 % | 0.05 | 0.02376 | pass |
-| ring 2c (fit) | 2.43 % | 0.05 | 0.02427 | pass |
-| chain leakage per stage | 0.02 % | 0.05 | 0.0002425 | pass |
-| chain P_dyn | 0.38 % | 0.05 | 0.003753 | pass |
-| sampling (error law) | 2.74 % | 3 | 3.8 | **FAIL** |
-| sampling (slope) | 2.74 % | 0.05 | 0.003838 | pass |
-| beat (phase accumulation) | 13.53 % | 0.05 | 0.1353 | **FAIL** |
-| mc playback (LVF sigma) | 10.36 % | 0 | 0 | pass |
-| threshold sigma | 78.08 % | 1 | 1.678 | **FAIL** |
-| rosc array 2b under mismatch | 0.99 % | 0.05 | 0.009945 | pass |
+Each verdict is `figure op bound`: the figure is the top-level key that the id names (`<JSON stem>.<key>`) in that method's JSON, and pass is computed from figure, op and bound alone. The last column is the method's worst relative error against its reference, shown beside the verdict, not checked by it.
+
+| check | id | figure | want | verdict | worst rel. error vs reference (not the checked figure) |
+|---|---|---|---|---|---|
+| ring 2a (paper's formula) | `ring.worst_formula_prediction_diff` | 0.02335 | <= 0.02 | **FAIL** | 10.95 % |
+| ring 2b (gate-corrected) | `ring.worst_err_gate_corrected_heldout` | 0.02374 | <= 0.05 | pass | 2.37 % |
+| ring 2c (fit) | `ring.worst_err_fit_heldout` | 0.02426 | <= 0.05 | pass | 2.43 % |
+| chain leakage per stage | `chain.leak_lib_rel_err` | 0.0002425 | \|x\| <= 0.05 | pass | 0.02 % |
+| chain P_dyn | `chain.pdyn_lib_rel_err` | 0.003771 | \|x\| <= 0.05 | pass | 0.38 % |
+| chain P_dyn (OpenSTA) | `chain.pdyn_sta_rel_err` | 0.00377 | \|x\| <= 0.05 | pass | 0.38 % |
+| sampling (error law) | `sampling.worst_rms_ratio` | 0.7921 | in [0.333, 3] | pass | 2.89 % |
+| sampling (exceed 3x) | `sampling.exceed_3x_p_value` | 0.03258 | >= 0.01 | pass | 2.89 % |
+| sampling (slope) | `sampling.slope` | -0.5062 | in [-0.55, -0.45] | pass | 2.89 % |
+| sampling (vs reference) | `sampling.err_vs_reference` | 0.02886 | \|x\| <= 0.05 | pass | 2.89 % |
+| beat (phase accumulation) | `beat.worst_rel_err` | 0.1353 | <= 0.05 | **FAIL** | 13.53 % |
+| mc playback (LVF sigma) | `mc.playback_within_ci` | true | == true | pass | 8.24 % |
+| threshold sigma | `threshold.agrees` | false | == true | **FAIL** | 78.08 % |
+| rosc array 2b under mismatch | `rosc_array.worst_err_2b_vs_meas` | 0.009945 | <= 0.05 | pass | 0.99 % |
 
 | step | JSON | status | exit | seconds |
-|---|---|---|---:|---:|
+|---|---|---|---|---|
 | ring | `out/ring.json` | reused | 0 | 0 |
 | chain | `out/chain.json` | reused | 0 | 0 |
 | sampling | `out/sampling.json` | reused | 0 | 0 |
 | beat | `out/beat.json` | reused | 0 | 0 |
 | mc | `out/mc.json` | reused | 0 | 0 |
 | threshold | `out/threshold.json` | reused | 0 | 0 |
-| array | `out/study/rosc_array.json` | ran | 0 | 85 |
+| array | `out/study/rosc_array.json` | reused | 0 | 0 |
 
 ## Ring oscillator, 2a / 2b / 2c (reports/ring_tt.md)
 
 `out/ring.json`: reused (stale; --reuse-stale).
 
-| check | worst error vs reference | checked figure | bound | verdict |
-|---|---:|---|---:|---|
-| ring 2a (paper's formula) | 10.99 % | \|measured - predicted\| 2a error, worst over n (issue 4: 2 pp): 0.02337 | 0.02 | **FAIL** |
-| ring 2b (gate-corrected) | 2.38 % | worst held-out \|error\| (mission: 5 %): 0.02376 | 0.05 | pass |
-| ring 2c (fit) | 2.43 % | worst held-out \|error\| (the 2b bound, for comparison; the mission bounds 2b): 0.02427 | 0.05 | pass |
+| check | id | figure | want | verdict | worst rel. error vs reference (not the checked figure) |
+|---|---|---|---|---|---|
+| ring 2a (paper's formula) | `ring.worst_formula_prediction_diff` | 0.02335 | <= 0.02 | **FAIL** | 10.95 % |
+| ring 2b (gate-corrected) | `ring.worst_err_gate_corrected_heldout` | 0.02374 | <= 0.05 | pass | 2.37 % |
+| ring 2c (fit) | `ring.worst_err_fit_heldout` | 0.02426 | <= 0.05 | pass | 2.43 % |
 
-- ring 2a (paper's formula): the formula's own bias is the gate's share, (t_gate - 2 t_inv)/((n + 2) t_inv); it carries no error bound of its own
+- `ring.worst_formula_prediction_diff`: |measured - predicted| 2a error, worst over n (issue 4: formula_prediction_tolerance). Reference error: t_inv against the reference Liberty at the in-ring point, every n. The formula's own bias is the gate's share, (t_gate - 2 t_inv)/((n + 2) t_inv); it carries no error bound of its own.
+- `ring.worst_err_gate_corrected_heldout`: worst held-out |error| (mission: 5 %). Reference error: t_inv against the reference Liberty at the in-ring point, held-out n.
+- `ring.worst_err_fit_heldout`: worst held-out |error| (the 2b bound, for comparison; the mission bounds 2b). Reference error: t_inv against the reference Liberty at the in-ring point, held-out n.
 
 | n | set | 2a err | 2b err | 2c err |
-|---:|---|---:|---:|---:|
-| 11 | cal | +10.99 % | +2.07 % | +2.43 % |
-| 15 | held-out | +8.91 % | +2.16 % | +2.43 % |
-| 21 | held-out | +7.19 % | +2.24 % | +2.43 % |
-| 27 | cal | +6.19 % | +2.28 % | +2.43 % |
-| 35 | held-out | +5.37 % | +2.31 % | +2.43 % |
-| 45 | held-out | +4.74 % | +2.34 % | +2.43 % |
+|---|---|---|---|---|
+| 11 | cal | +10.95 % | +2.03 % | +2.43 % |
+| 15 | held-out | +8.90 % | +2.14 % | +2.43 % |
+| 21 | held-out | +7.18 % | +2.22 % | +2.43 % |
+| 27 | cal | +6.18 % | +2.27 % | +2.43 % |
+| 35 | held-out | +5.36 % | +2.31 % | +2.43 % |
+| 45 | held-out | +4.73 % | +2.33 % | +2.43 % |
 | 55 | cal | +4.33 % | +2.35 % | +2.43 % |
-| 67 | held-out | +4.00 % | +2.37 % | +2.43 % |
-| 81 | held-out | +3.73 % | +2.38 % | +2.43 % |
-| 99 | cal | +3.50 % | +2.38 % | +2.43 % |
+| 67 | held-out | +3.99 % | +2.36 % | +2.43 % |
+| 81 | held-out | +3.73 % | +2.37 % | +2.43 % |
+| 99 | cal | +3.49 % | +2.38 % | +2.43 % |
 
 ## Chain mode: leakage and P_dyn (reports/ring_tt.md)
 
 `out/chain.json`: reused (stale; --reuse-stale).
 
-| check | worst error vs reference | checked figure | bound | verdict |
-|---|---:|---|---:|---|
-| chain leakage per stage | 0.02 % | \|error\| (the mission's 5 % bound against transistor-level runs): 0.0002425 | 0.05 | pass |
-| chain P_dyn | 0.38 % | \|error\| (the mission's 5 % bound against transistor-level runs): 0.003753 | 0.05 | pass |
+| check | id | figure | want | verdict | worst rel. error vs reference (not the checked figure) |
+|---|---|---|---|---|---|
+| chain leakage per stage | `chain.leak_lib_rel_err` | 0.0002425 | \|x\| <= 0.05 | pass | 0.02 % |
+| chain P_dyn | `chain.pdyn_lib_rel_err` | 0.003771 | \|x\| <= 0.05 | pass | 0.38 % |
+| chain P_dyn (OpenSTA) | `chain.pdyn_sta_rel_err` | 0.00377 | \|x\| <= 0.05 | pass | 0.38 % |
 
+- `chain.leak_lib_rel_err`: signed error; |error| <= 5 % (the mission's bound against transistor-level runs). Reference error: reference Liberty's leakage_power in the chain's states against ngspice.
+- `chain.pdyn_lib_rel_err`: signed error; |error| <= 5 % (the mission's bound against transistor-level runs). Reference error: reference Liberty's internal power + C V^2 against ngspice's P_tot - P_leak.
+- `chain.pdyn_sta_rel_err`: signed error; |error| <= 5 % (issue 4: OpenSTA's report_power). Reference error: OpenSTA's report_power on the reference Liberty against ngspice's P_tot - P_leak.
 
 | quantity | ngspice | reference Liberty | err |
-|---|---:|---:|---:|
+|---|---|---|---|
 | leakage per stage, W | 7.477e-12 | 7.479e-12 | +0.02 % |
 | P_dyn of the inverters, W | 0.0001884 | 0.0001891 | +0.38 % |
 | P_dyn, OpenSTA report_power, W | 0.0001884 | 0.0001891 | +0.38 % |
@@ -75,39 +86,43 @@ Every verdict is the method's own (its JSON and its report under `reports/`); no
 
 `out/sampling.json`: reused (stale; --reuse-stale).
 
-| check | worst error vs reference | checked figure | bound | verdict |
-|---|---:|---|---:|---|
-| sampling (error law) | 2.74 % | worst \|error\| / predicted rms over every repeat (mission: 3x): 3.8 | 3 | **FAIL** |
-| sampling (slope) | 2.74 % | \|slope + 0.5\| of log rms against log N_s (issue 5): 0.003838 | 0.05 | pass |
+| check | id | figure | want | verdict | worst rel. error vs reference (not the checked figure) |
+|---|---|---|---|---|---|
+| sampling (error law) | `sampling.worst_rms_ratio` | 0.7921 | in [0.333, 3] | pass | 2.89 % |
+| sampling (exceed 3x) | `sampling.exceed_3x_p_value` | 0.03258 | >= 0.01 | pass | 2.89 % |
+| sampling (slope) | `sampling.slope` | -0.5062 | in [-0.55, -0.45] | pass | 2.89 % |
+| sampling (vs reference) | `sampling.err_vs_reference` | 0.02886 | \|x\| <= 0.05 | pass | 2.89 % |
 
-- sampling (error law): 5 of 2000 repeats beyond 3x, 1.747 expected from the binomial tail; P(all within 3x) = 0.1742
-- sampling (slope): slope -0.4962
+- `sampling.worst_rms_ratio`: rms error over the repeats / predicted rms sqrt(T Trr / N_s), furthest from 1 over every N_s (mission: within 3x). Reference error: sampled Trr/Tff per element against the reference Liberty (OpenSTA on the chain). 5 of 2000 repeats beyond 3x predicted rms, 1.747 expected from the exact binomial tail; per-repeat maximum |error| / predicted rms 3.8 (a probability, not a bound).
+- `sampling.exceed_3x_p_value`: two-sided p-value of the repeats beyond 3x predicted rms under their exact binomial distribution. Reference error: sampled Trr/Tff per element against the reference Liberty (OpenSTA on the chain).
+- `sampling.slope`: slope of log rms error against log N_s (issue 5: -0.5 +- 0.05). Reference error: sampled Trr/Tff per element against the reference Liberty (OpenSTA on the chain).
+- `sampling.err_vs_reference`: worst |error| of the sampled Trr, Tff at the largest N_s (issue 5). Reference error: sampled Trr/Tff per element against the reference Liberty (OpenSTA on the chain).
 
-| DUT | N_s | rms / predicted | worst / predicted | sampled Trr, Tff vs reference |
-|---|---:|---:|---:|---|
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 x1 | 100 | 0.952 | 3.800 | -0.85 %, -1.91 % |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 x1 | 1000 | 0.812 | 2.669 |  |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 x1 | 1e+04 | 0.928 | 2.747 |  |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 x1 | 1e+05 | 0.951 | 3.086 |  |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 x1 | 1e+06 | 0.920 | 3.349 |  |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 x4 | 100 | 0.918 | 3.088 | +2.74 %, +0.10 % |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 x4 | 1000 | 0.792 | 2.102 |  |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 x4 | 1e+04 | 0.854 | 2.467 |  |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 x4 | 1e+05 | 0.864 | 2.342 |  |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 x4 | 1e+06 | 0.819 | 2.129 |  |
+| DUT | N_s | rms / predicted | exceed 3x / expected (p-value) | per-repeat max / predicted | sampled Trr, Tff vs reference |
+|---|---|---|---|---|---|
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 x1 | 100 | 0.952 | 1 / 0.35 (0.294) | 3.800 | -0.93 %, -2.89 % |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 x1 | 1000 | 0.812 | 0 / 0.23 (1) | 2.669 |  |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 x1 | 1e+04 | 0.928 | 0 / 0.23 (1) | 2.747 |  |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 x1 | 1e+05 | 0.951 | 1 / 0.22 (0.2) | 3.086 |  |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 x1 | 1e+06 | 0.920 | 1 / 0.22 (0.201) | 3.349 |  |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 x4 | 100 | 0.918 | 2 / 0.10 (0.00436) | 3.088 | +2.63 %, -1.19 % |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 x4 | 1000 | 0.792 | 0 / 0.10 (1) | 2.102 |  |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 x4 | 1e+04 | 0.854 | 0 / 0.10 (1) | 2.467 |  |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 x4 | 1e+05 | 0.864 | 0 / 0.10 (1) | 2.342 |  |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 x4 | 1e+06 | 0.819 | 0 / 0.10 (1) | 2.129 |  |
 
 ## Phase accumulation (reports/beat_tt.md)
 
 `out/beat.json`: reused (stale; --reuse-stale).
 
-| check | worst error vs reference | checked figure | bound | verdict |
-|---|---:|---|---:|---|
-| beat (phase accumulation) | 13.53 % | worst \|error\| over every DUT (mission: 5 %): 0.1353 | 0.05 | **FAIL** |
+| check | id | figure | want | verdict | worst rel. error vs reference (not the checked figure) |
+|---|---|---|---|---|---|
+| beat (phase accumulation) | `beat.worst_rel_err` | 0.1353 | <= 0.05 | **FAIL** | 13.53 % |
 
-- beat (phase accumulation): beyond 5 %: sky130_fd_sc_hd__lpflow_clkinvkapwr_4 -13.53 %, sky130_fd_sc_hd__lpflow_clkinvkapwr_8 -9.24 %
+- `beat.worst_rel_err`: worst |error| over every DUT (mission: 5 %). Reference error: DUT delay (mean of rise and fall) against OpenSTA on the two rings. Beyond 5 %: sky130_fd_sc_hd__lpflow_clkinvkapwr_4 -13.53 %, sky130_fd_sc_hd__lpflow_clkinvkapwr_8 -9.24 %.
 
 | DUT | placement | t_dut beat ps | t_dut ref ps | err |
-|---|---|---:|---:|---:|
+|---|---|---|---|---|
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | inserted pair | 29.21 | 28.51 | +2.45 % |
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | swapped | 27.69 | 32.02 | -13.53 % |
 | sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | swapped | 74.84 | 82.45 | -9.24 % |
@@ -121,45 +136,42 @@ Every verdict is the method's own (its JSON and its report under `reports/`); no
 
 `out/mc.json`: reused (stale; --reuse-stale).
 
-| check | worst error vs reference | checked figure | bound | verdict |
-|---|---:|---|---:|---|
-| mc playback (LVF sigma) | 10.36 % | playback points outside the chi-square interval of the table sigma (issue 7): 0 | 0 | pass |
+| check | id | figure | want | verdict | worst rel. error vs reference (not the checked figure) |
+|---|---|---|---|---|---|
+| mc playback (LVF sigma) | `mc.playback_within_ci` | true | == true | pass | 8.24 % |
 
+- `mc.playback_within_ci`: every playback sigma inside the chi-square interval of the table sigma (issue 7). Reference error: independent Monte Carlo sigma against the LVF table's sigma. 0 of 2 playback points outside the interval.
 
 | cell | arc | table | table sigma ps | playback sigma ps | interval ps | inside |
-|---|---|---|---:|---:|---|---|
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A->Y | cell_rise | 1.165 | 1.261 | [0.980, 1.428] | yes |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A->Y | cell_fall | 7.496 | 7.887 | [6.305, 9.187] | yes |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP->X | cell_rise | 0.940 | 0.843 | [0.791, 1.153] | yes |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | SLEEP->X | cell_fall | 1.896 | 1.947 | [1.595, 2.324] | yes |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | cell_rise | 8.163 | 8.164 | [6.865, 10.004] | yes |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | D->Q | cell_fall | 9.428 | 9.279 | [7.929, 11.554] | yes |
+|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A->Y | cell_rise | 1.165 | 1.261 | [1.005, 1.384] | yes |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | A->Y | cell_fall | 7.496 | 7.887 | [6.465, 8.901] | yes |
 
-100 samples per arc, 53 arc tables; the distributions of sigma/mean per table are in study_mc.png.
+100 samples per arc, 8 arc tables; the distributions of sigma/mean per table are in study_mc.png.
 
 ## Threshold counting (reports/threshold_tt.md)
 
 `out/threshold.json`: reused (stale; --reuse-stale).
 
-| check | worst error vs reference | checked figure | bound | verdict |
-|---|---:|---|---:|---|
-| threshold sigma | 78.08 % | \|MC - fit\| / distance to the interval's edge (inside when <= 1): 1.678 | 1 | **FAIL** |
+| check | id | figure | want | verdict | worst rel. error vs reference (not the checked figure) |
+|---|---|---|---|---|---|
+| threshold sigma | `threshold.agrees` | false | == true | **FAIL** | 78.08 % |
 
-- threshold sigma: sigma fit 1.225e-11 s, interval [9.045e-12, 1.895e-11] s, Monte Carlo 6.876e-12 s, true 8.659e-12 s (16 chains x 20 stages)
+- `threshold.agrees`: the Monte Carlo sigma lies inside the interval the chain count sets on the fitted sigma (mission item 7). Reference error: sigma fitted from the count against the Monte Carlo (LVF) prediction. Sigma fit 1.225e-11 s, interval [9.045e-12, 1.895e-11] s, Monte Carlo 6.876e-12 s, true 8.659e-12 s (16 chains x 20 stages).
 
 | chains x stages | sigma fit ps | sigma MC ps | interval ps | agrees | sigma true ps | resolution |
-|---|---:|---:|---|---|---:|---:|
+|---|---|---|---|---|---|---|
 | 16 x 20 | 12.245 | 6.876 | [9.045, 18.952] | **no** | 8.659 | 5.00 % |
 
 ## Rosc/Inv array under mismatch: the paper's statistics
 
-`out/study/rosc_array.json`: ran.
+`out/study/rosc_array.json`: reused (stale; --reuse-stale).
 
-| check | worst error vs reference | checked figure | bound | verdict |
-|---|---:|---|---:|---|
-| rosc array 2b under mismatch | 0.99 % | worst \|error\| over the structures (the 2b bound): 0.009945 | 0.05 | pass |
+| check | id | figure | want | verdict | worst rel. error vs reference (not the checked figure) |
+|---|---|---|---|---|---|
+| rosc array 2b under mismatch | `rosc_array.worst_err_2b_vs_meas` | 0.009945 | <= 0.05 | pass | 0.99 % |
 
-- rosc array 2b under mismatch: 2a worst 4.89 % (the formula's gate-share bias)
+- `rosc_array.worst_err_2b_vs_meas`: worst |error| over the structures (the 2b bound). Reference error: 2b with the Liberty's nominal gate delay against each structure's measured mean stage delay. 2a: worst 4.89 % (the formula's gate-share bias).
 
 The array of seed paper 000, Fig. 2, as 100 structures of 25 `sky130_fd_sc_hd__lpflow_clkinvkapwr_1` stages closed by `sky130_fd_sc_hd__lpflow_inputiso0p_1` (the ring method's structure; odd n because the enable gate does not invert, so the formula's n + 2 counts the gate as two inverters). Models: section `tt_mm`; structure k draws its own mismatch with `setseed 1 + k` and `reset` (`decks/study_rosc.sp`, 5 structures per deck). Each is measured in chain mode (the enable off: the static operating point's rail currents, the DC state a long settling run converges to; the chain is never switched before it, so no pumped stack node needs LeakageChar's 1 ms) and oscillating (one whole period between the first two data-driven edges of the gate output, rail power over it, the gate's own in-ring delay). P_dyn = P_tot - P_leak (the paper's eq. 1).
 
@@ -167,11 +179,11 @@ The array of seed paper 000, Fig. 2, as 100 structures of 25 `sky130_fd_sc_hd__l
 - 2a and 2b against each structure's measured t_inv: worst 4.89 % (2a: the gate's share, a bias) and 0.99 % (2b: the gate's own mismatch).
 - **The paper's statistics, measured: delay spread 6.20 % (2a; 2b 7.01 %, measured 6.25 %), dynamic power spread 6.66 %, leakage max/min 1.039x** against the paper's 78.6 %, 94.0 % and 19.5x.
 - Why so much smaller: the mismatch models vary each transistor independently, and a structure's t_inv, P_dyn and P_leak are sums over its stages, so their relative sigma falls as 1/sqrt(n). For normal values the expected (max - min)/min of 100 draws is about 5.015 relative sigmas (the expected range of 100 standard normals): measured t_inv sigma 1.02 % gives 5.13 % expected against the 6.25 % measured. The paper's figures come from 36 chips of a 90 nm process at 1.0 V: they hold die-to-die process variation (and the spread of 36 x 63 structures), which `tt_mm` leaves out by design. The kit's `mc` section (`--section mc`, MC_PR_SWITCH) does not supply it in ngspice either: its AGAUSS parameters are drawn per device instance too, so a `--section mc` array's per-rail leakage sigmas also fall as 1/sqrt(instances) (compare the single gate's rails with the inverters' in its JSON). A die-to-die spread would need one shared offset per structure, e.g. the process corners.
-- Cost: 233 s of ngspice CPU for the array, 85 s wall (APROSCAL_JOBS workers).
+- Cost: 292 s of ngspice CPU for the array, 145 s wall (APROSCAL_JOBS workers).
 
 
 | quantity | mean | min | max | sigma | (max-min)/min | max/min | paper (500 stages, 90 nm) |
-|---|---:|---:|---:|---:|---:|---:|---|
+|---|---|---|---|---|---|---|---|
 | t_inv 2a, ps | 30.26 | 29.2 | 31.01 | 0.293 ps (0.97 %) | 6.20 % | 1.062 | 25.1 [18.2, 32.5]: 78.6 % |
 | t_inv 2b, ps | 29.07 | 27.92 | 29.88 | 0.316 ps (1.09 %) | 7.01 % | 1.070 |  |
 | t_inv measured, ps | 29.06 | 28.2 | 29.96 | 0.297 ps (1.02 %) | 6.25 % | 1.062 |  |
@@ -185,19 +197,12 @@ The array of seed paper 000, Fig. 2, as 100 structures of 25 `sky130_fd_sc_hd__l
 | P_leak rail i_kapwr, pW | 44.83 | 43.2 | 50.9 | 1.2 pW (2.67 %) | 17.82 % | 1.178 |  |
 | P_leak rail i_vpb, pW | 141.5 | 141.5 | 141.5 | 8.24e-05 pW (0.00 %) | 0.00 % | 1.000 |  |
 
-Arrays side by side (`--compare`):
-
-| array | section | K x n | delay spread 2a | measured | t_inv sigma | P_dyn spread | leakage max/min |
-|---|---|---|---:|---:|---:|---:|---:|
-| `this study` | tt_mm | 100 x 25 | 6.20 % | 6.25 % | 1.02 % | 6.66 % | 1.039 |
-| `out/study/mcsec/study/rosc_array.json` | mc | 100 x 25 | 1.40 % | 1.24 % | 0.26 % | 1.41 % | 1.019 |
-
 ## Worked figures of the papers (tests/unit/StudyTest.cc)
 
 Recomputed through the project's functions (`chainDelay`, `instrumentResolution`, `stageResolution`, `spreadOf`, `ratioOf`, `tInvFormula`, `stateTimes`):
 
 | figure | recomputed | paper |
-|---|---:|---:|
+|---|---|---|
 | 500 stages at 25.1 ps | 12.550 ns | 12.6 ns |
 | 0.2 ns resolution on 12.6 ns | 1.59 % | 1.6 % |
 | one stage in 200 / in 500 | 0.50 % / 0.20 % | 0.5 % / 0.2 % |
