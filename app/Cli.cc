@@ -52,4 +52,18 @@ int Args::integer(const std::string &name, int fallback) const {
   return static_cast<int>(number(name, fallback));
 }
 
+std::vector<std::string> splitList(const std::string &text) {
+  std::vector<std::string> out;
+  std::string cur;
+  for (char c : text + ",") {
+    if (c != ',') {
+      cur += c;
+      continue;
+    }
+    if (!cur.empty()) out.push_back(cur);
+    cur.clear();
+  }
+  return out;
+}
+
 }  // namespace aproscal

@@ -27,4 +27,7 @@ private:
   std::string usage_;
 };
 
+// "a,b,,c" -> {"a", "b", "c"}: an option's comma list, empty items dropped.
+std::vector<std::string> splitList(const std::string &text);
+
 }  // namespace aproscal

@@ -21,20 +21,6 @@ namespace aproscal {
 
 namespace {
 
-std::vector<std::string> splitList(const std::string &s) {
-  std::vector<std::string> out;
-  std::string cur;
-  for (char c : s + ",") {
-    if (c != ',') {
-      cur += c;
-      continue;
-    }
-    if (!cur.empty()) out.push_back(cur);
-    cur.clear();
-  }
-  return out;
-}
-
 // "LOWLVPWR=1.2,VPWR=1.8" -> voltage_map overrides.
 std::vector<std::pair<std::string, double>> parseSupplies(const std::string &s) {
   std::vector<std::pair<std::string, double>> out;

@@ -15,14 +15,6 @@ namespace aproscal {
 
 namespace {
 
-std::vector<std::string> splitList(const std::string &s) {
-  std::vector<std::string> out;
-  std::istringstream in(s);
-  for (std::string x; std::getline(in, x, ',');)
-    if (!x.empty()) out.push_back(x);
-  return out;
-}
-
 double listNumber(const std::string &x, const char *option) {
   char *end = nullptr;
   double v = std::strtod(x.c_str(), &end);
@@ -31,7 +23,7 @@ double listNumber(const std::string &x, const char *option) {
   return v;
 }
 
-std::vector<std::string> cellList(const std::string &text) {
+std::vector<std::string> samplingCellList(const std::string &text) {
   const std::vector<std::string> &known = samplingCells();
   if (text == "all") return known;
   std::vector<std::string> out;
@@ -63,7 +55,7 @@ int cmdSampling(int argc, char **argv) {
          " [--reference out/tt/aproscal__tt_025C_1v80.lib] [--work out/sampling/work]");
   SamplingOptions opt;
   opt.corner = a.get("corner", opt.corner);
-  if (a.has("cells")) opt.cells = cellList(a.get("cells"));
+  if (a.has("cells")) opt.cells = samplingCellList(a.get("cells"));
   if (a.has("stages")) {
     opt.stages.clear();
     for (const std::string &s : splitList(a.get("stages"))) opt.stages.push_back(static_cast<int>(listNumber(s, "stages")));

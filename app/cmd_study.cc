@@ -14,14 +14,6 @@ namespace aproscal {
 
 namespace {
 
-std::vector<std::string> splitList(const std::string &text) {
-  std::vector<std::string> out;
-  std::stringstream ss(text);
-  for (std::string item; std::getline(ss, item, ',');)
-    if (!item.empty()) out.push_back(item);
-  return out;
-}
-
 // The array's work directory must stay out of git.
 void checkWorkDir(const std::string &w) {
   std::string abs = absolutePath(w);

@@ -561,15 +561,13 @@ CharacterizeResult finish(Run &run) {
 
 namespace {
 
-constexpr int kStretchRounds = 3;  // windows x2, x4, x8 at most
-
 std::string jobName(const Run &run, const std::string &name, bool prefix) {
   return prefix ? run.name + "__" + name : name;
 }
 
 // Runs every run's planned decks in one pool, then re-runs the arcs whose
 // output did not settle within its windows with the windows doubled (a slow
-// corner at low supply needs longer than tt), up to kStretchRounds times.
+// corner at low supply needs longer than tt), up to kWindowStretchRounds times.
 void runDecks(std::vector<Run *> &runs, const NgspiceRunner &pool, const std::string &label,
               bool prefix) {
   std::vector<SpiceJob> all;
@@ -583,7 +581,7 @@ void runDecks(std::vector<Run *> &runs, const NgspiceRunner &pool, const std::st
     at += run->plan.jobs.size();
     for (Plan::ArcItem &a : run->plan.arcs) a.results = slice(run->results, a.first, a.count);
   }
-  for (int round = 1; round <= kStretchRounds; ++round) {
+  for (int round = 1; round <= kWindowStretchRounds; ++round) {
     std::vector<std::pair<Plan::ArcItem *, Run *>> redo;
     std::vector<SpiceJob> jobs;
     std::vector<size_t> counts;

@@ -15,6 +15,11 @@
 
 namespace aproscal {
 
+// How many times an arc whose output did not settle within its windows is
+// re-run with the windows doubled (x2, x4, x8 at most): characterization
+// and playback alike.
+constexpr int kWindowStretchRounds = 3;
+
 // The mission's cell set.
 const std::vector<std::string> &lpflowCells();
 // A cell's name from "lpflow_" on for reports (the whole name without it).

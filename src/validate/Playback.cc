@@ -18,7 +18,6 @@ namespace aproscal {
 namespace {
 
 constexpr size_t kPointsPerDeck = 16;
-constexpr int kStretchRounds = 3;
 
 struct ArcRun {
   const Cell *cell;
@@ -39,7 +38,7 @@ const Table &delayGrid(const Cell &cell, const DerivedArc &a, const std::string 
 // doubled windows.
 void runArcs(Bench &bench, std::vector<ArcRun> &arcs) {
   NgspiceRunner pool = bench.runner("playback");
-  for (int round = 0; round <= kStretchRounds; ++round) {
+  for (int round = 0; round <= kWindowStretchRounds; ++round) {
     std::vector<SpiceJob> jobs;
     std::vector<std::pair<size_t, size_t>> spans;  // arc index, job count
     for (size_t i = 0; i < arcs.size(); ++i) {

@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include "TestPaths.hh"
+
 #include <cmath>
 #include <sstream>
 
@@ -12,7 +14,6 @@
 namespace aproscal {
 namespace {
 
-const std::string kCases = APROSCAL_CASES;
 
 std::string kitLib() {
   return pdkRoot() + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";

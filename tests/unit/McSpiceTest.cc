@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include "TestPaths.hh"
+
 #include "char/Characterizer.hh"
 #include "liberty/LibertyReader.hh"
 #include "mc/McBench.hh"
@@ -7,8 +9,6 @@
 namespace aproscal {
 namespace {
 
-const std::string kOut = APROSCAL_TEST_OUT;
-const std::string kInv = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1";
 
 // The same seed redraws the same mismatch: bit-identical measures; another
 // seed draws another one.

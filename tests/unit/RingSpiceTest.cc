@@ -1,6 +1,8 @@
 // The ring deck against a 1 ps / reltol 1e-6 reference run (ngspice).
 #include <gtest/gtest.h>
 
+#include "TestPaths.hh"
+
 #include <cmath>
 #include <cstdio>
 
@@ -11,9 +13,6 @@
 namespace aproscal {
 namespace {
 
-const std::string kOut = APROSCAL_TEST_OUT;
-const std::string kInv = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1";
-const std::string kGate = "sky130_fd_sc_hd__lpflow_inputiso0p_1";
 
 RingSim simulate(const Library &lib, const Accuracy &acc, const std::string &tag) {
   Corner corner = Corner::resolve("tt_025C_1v80", pdkRoot());

@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include "TestPaths.hh"
+
 #include <cmath>
 #include <filesystem>
 
@@ -8,8 +10,6 @@
 namespace aproscal {
 namespace {
 
-const std::string kCases = APROSCAL_CASES;
-const std::string kOut = APROSCAL_TEST_OUT;
 
 // A small run: one cell, a 2-cell chain, few samples. The waveform read
 // from ngspice's binary raw file gives the same Trr as its .measure, the

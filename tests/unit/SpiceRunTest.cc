@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include "TestPaths.hh"
+
 #include <cmath>
 
 #include "char/Characterizer.hh"
@@ -11,9 +13,6 @@
 namespace aproscal {
 namespace {
 
-const std::string kCases = APROSCAL_CASES;
-const std::string kOut = APROSCAL_TEST_OUT;
-const std::string kInv = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1";
 
 const Table &cellFall(const CharacterizeResult &r) {
   return *r.lib.cell(kInv)->pin("Y")->timing.at(0).table("cell_fall");

@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include "TestPaths.hh"
+
 #include "char/ConstraintChar.hh"
 #include "char/Search.hh"
 #include "char/Stimulus.hh"
@@ -11,7 +13,6 @@
 namespace aproscal {
 namespace {
 
-const std::string kCases = APROSCAL_CASES;
 
 TEST(MeasureParser, GroupsByPointAndRecordsFailures) {
   MeasureLog log = parseMeasureLog(readFile(kCases + "/measure_ok.out"));

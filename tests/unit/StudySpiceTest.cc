@@ -3,6 +3,8 @@
 // draw differently, and the nominal section draws nothing.
 #include <gtest/gtest.h>
 
+#include "TestPaths.hh"
+
 #include <cmath>
 
 #include "char/Characterizer.hh"
@@ -13,9 +15,6 @@
 namespace aproscal {
 namespace {
 
-const std::string kOut = APROSCAL_TEST_OUT;
-const std::string kInv = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1";
-const std::string kGate = "sky130_fd_sc_hd__lpflow_inputiso0p_1";
 
 TEST(StudySpice, MismatchDrawDependsOnTheSeedAlone) {
   Corner corner = Corner::resolve("tt_025C_1v80", pdkRoot());

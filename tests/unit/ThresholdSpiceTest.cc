@@ -4,6 +4,8 @@
 // chains' own path delays plus a flop setup offset.
 #include <gtest/gtest.h>
 
+#include "TestPaths.hh"
+
 #include <cmath>
 
 #include "methods/threshold/Threshold.hh"
@@ -12,7 +14,6 @@
 namespace aproscal {
 namespace {
 
-const std::string kOut = APROSCAL_TEST_OUT;
 
 TEST(ThresholdSpice, SmallBenchBracketsBothEdges) {
   ThresholdOptions o;

@@ -88,7 +88,7 @@ TEST(ThresholdSweep, BracketsThenZooms) {
   EXPECT_NEAR(in[0], 550e-12, 1e-18);
   EXPECT_NEAR(in[2], 650e-12, 1e-18);
   EXPECT_TRUE(nextSweep(b, m, 3, 1, 600e-12).empty());
-  Bracket br = bracketOf(b, m);
+  CountBracket br = bracketOf(b, m);
   EXPECT_EQ(br.inside, 1);
   EXPECT_NEAR(br.low, 500e-12, 1e-18);
   EXPECT_NEAR(br.high, 700e-12, 1e-18);

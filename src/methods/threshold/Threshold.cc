@@ -270,7 +270,7 @@ double settleHint(const ThresholdRun &s, int chains, double estimate) {
   bool all = true;
   double worst = 0.0;
   for (const EdgeRun *e : {&s.rise, &s.fall}) {
-    Bracket b = bracketOf(monotoneCounts(e->points, chains), chains);
+    CountBracket b = bracketOf(monotoneCounts(e->points, chains), chains);
     all = all && b.hasHigh();
     if (b.hasHigh()) worst = std::max(worst, b.high);
   }
@@ -356,8 +356,8 @@ ThresholdRun sweep(const Plan &p, double estimate) {
     if (pr.empty()) pr = nextSweep(sr, o.chains, o.pass_points, o.chains + 1, estimate);
     if (pf.empty()) pf = nextSweep(sf, o.chains, o.pass_points, o.chains + 1, estimate);
     runPass(p, s, pass, pr, pf, settleHint(s, o.chains, estimate));
-    Bracket br = bracketOf(monotoneCounts(s.rise.points, o.chains), o.chains);
-    Bracket bf = bracketOf(monotoneCounts(s.fall.points, o.chains), o.chains);
+    CountBracket br = bracketOf(monotoneCounts(s.rise.points, o.chains), o.chains);
+    CountBracket bf = bracketOf(monotoneCounts(s.fall.points, o.chains), o.chains);
     std::fprintf(stderr, "threshold pass %d: rising %d inside [%s, %s], falling %d inside [%s, %s]\n",
                  pass, br.inside, formatPs(br.low, kPsUnit).c_str(),
                  formatPs(br.high, kPsUnit).c_str(), bf.inside, formatPs(bf.low, kPsUnit).c_str(),

@@ -17,7 +17,6 @@ namespace aproscal {
 
 namespace {
 
-constexpr double kNan = std::numeric_limits<double>::quiet_NaN();
 constexpr double kInf = std::numeric_limits<double>::infinity();
 
 // Standard normal density; 0 at +-infinity.
@@ -156,11 +155,11 @@ std::vector<CountPoint> monotoneCounts(std::vector<CountPoint> points, int chain
   return out;
 }
 
-bool Bracket::hasLow() const { return !std::isnan(low); }
-bool Bracket::hasHigh() const { return !std::isnan(high); }
+bool CountBracket::hasLow() const { return !std::isnan(low); }
+bool CountBracket::hasHigh() const { return !std::isnan(high); }
 
-Bracket bracketOf(const std::vector<CountPoint> &sorted, int chains) {
-  Bracket b;
+CountBracket bracketOf(const std::vector<CountPoint> &sorted, int chains) {
+  CountBracket b;
   b.low = b.high = kNan;
   for (const CountPoint &p : sorted) {
     if (p.count == 0) b.low = p.period;
@@ -186,7 +185,7 @@ std::vector<double> nextSweep(const std::vector<CountPoint> &sorted, int chains,
                               int min_inside, double estimate) {
   if (n < 1) throw Error("a sweep needs at least one period per pass");
   if (sorted.empty()) return geometric(0.5 * estimate, 2.0 * estimate, n);
-  Bracket b = bracketOf(sorted, chains);
+  CountBracket b = bracketOf(sorted, chains);
   if (!b.hasLow()) {
     std::vector<double> v = geometric(0.5 * sorted.front().period, sorted.front().period, n + 1);
     v.pop_back();
@@ -227,7 +226,7 @@ CdfFit fitCountsMl(const std::vector<CountPoint> &sorted, int chains) {
     f.status = "needs at least two chains and one sampled period";
     return f;
   }
-  Bracket br = bracketOf(sorted, chains);
+  CountBracket br = bracketOf(sorted, chains);
   double span = sorted.back().period - sorted.front().period;
   double center = 0.5 * (sorted.front().period + sorted.back().period);
   double scale = span > 0 ? span : 1e-12;

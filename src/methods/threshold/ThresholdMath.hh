@@ -17,6 +17,9 @@
 
 namespace aproscal {
 
+// Not a number: a figure the counts cannot give (written as null).
+inline constexpr double kNan = std::numeric_limits<double>::quiet_NaN();
+
 // One sampled clock period and how many of the M flops caught the launch
 // (a whole number as counted; fractional after pooling, see monotoneCounts).
 struct CountPoint {
@@ -54,13 +57,13 @@ std::vector<CountPoint> monotoneCounts(std::vector<CountPoint> points, int chain
 // The periods that bracket the transition: the largest period with count 0
 // and the smallest with count M (NaN when absent), and how many sampled
 // periods lie strictly inside (0 < count < M).
-struct Bracket {
+struct CountBracket {
   double low = 0.0, high = 0.0;  // NaN when missing
   int inside = 0;
   bool hasLow() const;
   bool hasHigh() const;
 };
-Bracket bracketOf(const std::vector<CountPoint> &sorted, int chains);
+CountBracket bracketOf(const std::vector<CountPoint> &sorted, int chains);
 
 // The next sweep of one launch edge, as a bench operator would run it:
 // no data: `n` periods geometrically from 0.5 * estimate to 2 * estimate;

@@ -14,8 +14,6 @@ namespace aproscal {
 
 namespace {
 
-constexpr double kNan = std::numeric_limits<double>::quiet_NaN();
-
 constexpr const char *kPs = "%.3f";  // picoseconds in the report and the summary
 
 // An ocv_sigma table: the early_and_late one, else the rms of early and late.
