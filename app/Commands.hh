@@ -4,6 +4,12 @@
 
 namespace aproscal {
 
+// Exit codes: 0 the figures are written and within the command's bounds;
+// 1 an error (nothing or not everything written); 2 a usage error; 3 the
+// figures are written and one misses its bound. The gate accepts 0 and 3
+// and leaves the judgement to scripts/check_bounds.py.
+constexpr int kExitBoundMissed = 3;
+
 int cmdCharacterize(int argc, char **argv);
 int cmdCompare(int argc, char **argv);
 int cmdValidate(int argc, char **argv);

@@ -56,7 +56,7 @@ int cmdBeat(int argc, char **argv) {
   if (a.has("json")) writeJsonFile(a.get("json"), r.json);
   if (a.has("md")) writeFileAtomic(a.get("md"), r.markdown);
   std::printf("%s", r.markdown.c_str());
-  return r.worst_rel_err <= 0.05 ? 0 : 1;
+  return r.worst_rel_err <= 0.05 ? 0 : kExitBoundMissed;
 }
 
 }  // namespace aproscal

@@ -86,7 +86,7 @@ int cornersValidate(int argc, char **argv) {
                 since(t0));
     all_pass = all_pass && pass;
   }
-  return all_pass ? 0 : 1;
+  return all_pass ? 0 : kExitBoundMissed;
 }
 
 int cornersFloor(int argc, char **argv) {
@@ -119,7 +119,7 @@ int cornersOffgrid(int argc, char **argv) {
   double worst = r.json["offgrid_worst_rel_err"].number();
   std::printf("sta_warnings %d\noffgrid_worst_rel_err %.4f (%s)\n", r.sta_warnings, worst,
               r.playback.worst_where.c_str());
-  return r.sta_warnings == 0 && worst <= 0.05 ? 0 : 1;
+  return r.sta_warnings == 0 && worst <= 0.05 ? 0 : kExitBoundMissed;
 }
 
 // The level shifter end to end: extraction, equal supplies vs the kit,
@@ -165,7 +165,7 @@ int cornersLsbuf(int argc, char **argv) {
               chk.playback.worst_where.c_str());
   if (fl.lowest_working)
     std::printf("lowest working LOWLVPWR at %s: %.3f V\n", corner.c_str(), *fl.lowest_working);
-  return chk.sta_warnings == 0 && worst <= 0.05 ? 0 : 1;
+  return chk.sta_warnings == 0 && worst <= 0.05 ? 0 : kExitBoundMissed;
 }
 
 int cornersReport(int argc, char **argv) {

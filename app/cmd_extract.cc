@@ -37,7 +37,7 @@ int cmdExtract(int argc, char **argv) {
   if (a.has("json")) writeJsonFile(a.get("json"), r.json);
   if (a.has("md")) writeFileAtomic(a.get("md"), r.markdown);
   std::printf("%s", r.summary.c_str());
-  return r.pass ? 0 : 1;
+  return r.pass ? 0 : kExitBoundMissed;
 }
 
 }  // namespace aproscal

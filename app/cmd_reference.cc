@@ -144,7 +144,7 @@ int cmdValidate(int argc, char **argv) {
   if (a.has("json")) writeJsonFile(a.get("json"), r.json);
   if (a.has("md")) writeFileAtomic(a.get("md"), r.markdown);
   std::printf("%s", r.summary.c_str());
-  return r.pass ? 0 : 1;
+  return r.pass ? 0 : kExitBoundMissed;
 }
 
 int cmdFaults(int argc, char **argv) {
@@ -183,7 +183,7 @@ int cmdFaults(int argc, char **argv) {
   std::string md = faultsMarkdown(rows);
   if (a.has("md")) writeFileAtomic(a.get("md"), md);
   std::printf("%s", md.c_str());
-  return all ? 0 : 1;
+  return all ? 0 : kExitBoundMissed;
 }
 
 }  // namespace aproscal

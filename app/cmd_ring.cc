@@ -55,7 +55,7 @@ int cmdRing(int argc, char **argv) {
   // The mission's bound: 2b within 5 % over the held-out stage counts. The
   // 2a prediction check is reported (JSON formula_prediction_pass) but is
   // not the mission's acceptance.
-  return r.worst_err_gate_corrected_heldout <= 0.05 ? 0 : 1;
+  return r.worst_err_gate_corrected_heldout <= 0.05 ? 0 : kExitBoundMissed;
 }
 
 int cmdChain(int argc, char **argv) {

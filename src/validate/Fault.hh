@@ -17,10 +17,13 @@ struct FaultOutcome {
   bool caught = false;    // the check failed
   std::string by;         // "value" when the check failed on the number;
                           // "error: ..." when something else stopped it
+  std::string id;         // the planted fault's id in scripts/bounds.txt
+                          // ("ring_formula"), set by runFaults
 };
 
 inline Json faultJson(const FaultOutcome &f) {
   return Json::object()
+      .set("id", f.id)
       .set("name", f.name)
       .set("arc", f.arc)
       .set("figure", f.figure)

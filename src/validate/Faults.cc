@@ -219,6 +219,12 @@ std::vector<PlantedFault> libraryFaults() {
   };
 }
 
+std::string faultId(const std::string &name) {
+  std::string id;
+  for (char c : name) id += c == ' ' ? '_' : c;
+  return id;
+}
+
 std::vector<FaultOutcome> runFaults(const std::vector<PlantedFault> &faults,
                                     const FaultOptions &opt) {
   std::vector<FaultOutcome> out;
@@ -226,8 +232,10 @@ std::vector<FaultOutcome> runFaults(const std::vector<PlantedFault> &faults,
     std::fprintf(stderr, "faults: %zu/%zu %s\n", i + 1, faults.size(), faults[i].name.c_str());
     try {
       out.push_back(faults[i].run(opt));
+      out.back().id = faultId(faults[i].name);
     } catch (const std::exception &e) {
-      out.push_back({faults[i].name, "", 0.0, 0.0, 0.0, false, std::string("error: ") + e.what()});
+      out.push_back({faults[i].name, "", 0.0, 0.0, 0.0, false, std::string("error: ") + e.what(),
+                     faultId(faults[i].name)});
     }
   }
   return out;

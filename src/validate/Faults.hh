@@ -43,6 +43,10 @@ std::vector<PlantedFault> libraryFaults();
 
 // Runs every fault, each guarded: an exception becomes caught = false,
 // by = "error: ...".
+// The id of a planted fault in scripts/bounds.txt and faults.json: its
+// registry name with '_' for ' ' ("swap clkinv" -> "swap_clkinv").
+std::string faultId(const std::string &name);
+
 std::vector<FaultOutcome> runFaults(const std::vector<PlantedFault> &faults,
                                     const FaultOptions &opt);
 

@@ -17,7 +17,7 @@ namespace {
 const char *kLs = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4";
 
 TEST(CornersSpice, LevelShifterShiftsAt1v2AndNotAt0v5) {
-  if (std::system("command -v magic >/dev/null 2>&1") != 0) GTEST_SKIP() << "magic not on PATH";
+  ASSERT_EQ(std::system("command -v magic >/dev/null 2>&1"), 0) << "magic not on PATH; install Magic 8.3";
   std::string out = std::string(APROSCAL_TEST_OUT) + "/corners_ls";
   std::string netlist = extractCell(kLs, out + "/extract");
   FloorOptions fo;

@@ -33,7 +33,7 @@ TEST(Corners, ResolveParsesNameParts) {
 }
 
 TEST(Corners, StudyCornersAddHotSsAndFfWhereTheKitHasNone) {
-  if (!hasKit()) GTEST_SKIP() << "kit not installed";
+  ASSERT_TRUE(hasKit()) << "the sky130A kit is not under $PDK_ROOT; set PDK_ROOT";
   std::vector<std::string> kit = Corner::kitCorners(pdkRoot());
   std::vector<std::string> all = Corner::studyCorners(pdkRoot());
   for (const std::string &c : kit) EXPECT_EQ(c.find("ccsnoise"), std::string::npos) << c;
@@ -48,7 +48,7 @@ TEST(Corners, StudyCornersAddHotSsAndFfWhereTheKitHasNone) {
 }
 
 TEST(Corners, ConventionsOfAHotCornerTakeItsOwnTemperature) {
-  if (!hasKit()) GTEST_SKIP() << "kit not installed";
+  ASSERT_TRUE(hasKit()) << "the sky130A kit is not under $PDK_ROOT; set PDK_ROOT";
   CornerConventions cc =
       cornerConventions("ff_125C_1v95", {"sky130_fd_sc_hd__lpflow_clkinvkapwr_1"});
   EXPECT_EQ(cc.corner.section, "ff");
@@ -62,7 +62,7 @@ TEST(Corners, ConventionsOfAHotCornerTakeItsOwnTemperature) {
 }
 
 TEST(Corners, ShippedCornerTakesTheHeadersValues) {
-  if (!hasKit()) GTEST_SKIP() << "kit not installed";
+  ASSERT_TRUE(hasKit()) << "the sky130A kit is not under $PDK_ROOT; set PDK_ROOT";
   CornerConventions cc =
       cornerConventions("ss_n40C_1v28", {"sky130_fd_sc_hd__lpflow_clkinvkapwr_1"});
   EXPECT_EQ(cc.corner.section, "ss");

@@ -17,8 +17,10 @@ namespace {
 // predicted rms of the exact one.
 TEST(SamplingSpice, SmallChainAgreesWithMeasureAndReference) {
   std::string ref = kCases + "/../../out/tt/aproscal__tt_025C_1v80.lib";
-  if (!std::filesystem::exists(ref))
-    GTEST_SKIP() << "reference Liberty " << ref << " is absent; run aproscal characterize";
+  // Label after_gate: scripts/test runs it after scripts/gate wrote out/tt.
+  ASSERT_TRUE(std::filesystem::exists(ref))
+      << "reference Liberty " << ref << " is absent; run scripts/gate (or aproscal characterize "
+      << "--out out/tt) first";
   SamplingOptions opt;
   opt.stages = std::vector<int>(1, 2);
   opt.n_samples = {1000, 100000};

@@ -24,7 +24,9 @@ TEST(ThresholdSpice, SmallBenchBracketsBothEdges) {
   o.work_dir = kOut + "/threshold";
   // The Monte Carlo LVF of `aproscal mc`, in the repository's out/ (tests/cases/../../).
   o.lvf_lib = envOr("APROSCAL_LVF", std::string(APROSCAL_CASES) + "/../../" + o.lvf_lib);
-  if (!fileExists(o.lvf_lib)) GTEST_SKIP() << "no LVF Liberty at " << o.lvf_lib << "; run aproscal mc";
+  // Label after_gate: scripts/test runs it after scripts/gate wrote out/mc.
+  ASSERT_TRUE(fileExists(o.lvf_lib))
+      << "no LVF Liberty at " << o.lvf_lib << "; run scripts/gate (or aproscal mc) first";
   ThresholdResult r = runThreshold(o);
   const Json &j = r.json;
   EXPECT_EQ(j["chains"].number(), 4);

@@ -7,4 +7,4 @@ list(APPEND APROSCAL_APP_SOURCES app/cmd_sampling.cc)
 list(APPEND APROSCAL_UNIT_TESTS
   tests/unit/SamplingTest.cc
   tests/unit/SamplingRawFileTest.cc)
-list(APPEND APROSCAL_SPICE_TESTS tests/unit/SamplingSpiceTest.cc)
+list(APPEND APROSCAL_AFTER_GATE_TESTS tests/unit/SamplingSpiceTest.cc)

@@ -6,4 +6,4 @@ list(APPEND APROSCAL_CORE_SOURCES
   src/methods/threshold/Threshold.cc)
 list(APPEND APROSCAL_APP_SOURCES app/cmd_threshold.cc)
 list(APPEND APROSCAL_UNIT_TESTS tests/unit/ThresholdTest.cc)
-list(APPEND APROSCAL_SPICE_TESTS tests/unit/ThresholdSpiceTest.cc)
+list(APPEND APROSCAL_AFTER_GATE_TESTS tests/unit/ThresholdSpiceTest.cc)
