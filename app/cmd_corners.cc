@@ -12,6 +12,7 @@
 #include "corners/Corners.hh"
 #include "liberty/LibertyReader.hh"
 #include "report/Compare.hh"
+#include "util/Clock.hh"
 #include "util/Error.hh"
 #include "util/Files.hh"
 
@@ -30,23 +31,9 @@ const char *kUsage =
     "  report --dir D --refined D2[,D3] [--corners all|a,b] --md reports/corners.md\n"
     "                                        (per corner the last refined dir validated)";
 
-std::vector<std::string> split(const std::string &s) {
-  std::vector<std::string> out;
-  std::string cur;
-  for (char c : s + ",") {
-    if (c != ',') cur += c;
-    else if (!cur.empty()) out.push_back(cur), cur.clear();
-  }
-  return out;
-}
-
 std::vector<std::string> cornerArg(const Args &a) {
   std::string c = a.get("corners", "all");
-  return c == "all" ? Corner::studyCorners(pdkRoot()) : split(c);
-}
-
-double since(std::chrono::steady_clock::time_point t0) {
-  return std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+  return c == "all" ? Corner::studyCorners(pdkRoot()) : splitList(c);
 }
 
 int cornersList(int argc, char **argv) {
@@ -78,12 +65,12 @@ int cornersValidate(int argc, char **argv) {
     double worst = r.json["offgrid_worst_rel_err"].number();
     bool pass = r.sta_warnings == 0 && worst <= 0.05;
     Json j = r.json;
-    j.set("pass", pass).set("wall_s", since(t0));
+    j.set("pass", pass).set("wall_s", secondsSince(t0));
     writeJsonFile(dir + "/" + c + "/validate.json", j);
     writeFileAtomic(dir + "/" + c + "/validate.md", r.markdown);
     std::printf("%-14s sta_warnings %d offgrid_worst %.4f (%s) pass %s (%.0f s)\n", c.c_str(),
                 r.sta_warnings, worst, r.playback.worst_where.c_str(), pass ? "true" : "false",
-                since(t0));
+                secondsSince(t0));
     all_pass = all_pass && pass;
   }
   return all_pass ? 0 : kExitBoundMissed;
@@ -171,7 +158,7 @@ int cornersLsbuf(int argc, char **argv) {
 int cornersReport(int argc, char **argv) {
   Args a(argc, argv, 3, {"dir", "refined", "corners", "md"}, {}, kUsage);
   std::string dir = a.get("dir", "out");
-  std::vector<std::string> refined = split(a.get("refined", "out/corners_r2"));
+  std::vector<std::string> refined = splitList(a.get("refined", "out/corners_r2"));
   std::vector<CornerRow> rows;
   for (const std::string &c : cornerArg(a)) rows.push_back(readCornerRow(c, dir, refined));
   std::string md = cornersMarkdown(rows);

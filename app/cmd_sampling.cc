@@ -7,6 +7,7 @@
 
 #include "Cli.hh"
 #include "Commands.hh"
+#include "char/Characterizer.hh"
 #include "methods/sampling/SamplingRun.hh"
 #include "util/Error.hh"
 #include "util/Files.hh"
@@ -33,7 +34,7 @@ std::vector<std::string> samplingCellList(const std::string &text) {
     for (const std::string &k : known) ok = ok || k == full;
     if (!ok) {
       std::string names;
-      for (const std::string &k : known) names += " " + k.substr(k.find("lpflow_") + 7);
+      for (const std::string &k : known) names += " " + bareCellName(k);
       throw Error("--cells: '" + x + "' is not a non-inverting cell of the set; use 'all' or"
                   " a comma list of:" + names);
     }

@@ -1,20 +1,15 @@
 #include "char/ArcChar.hh"
 
-#include <cctype>
 #include <cmath>
 
 #include "char/Timeline.hh"
 #include "liberty/FuncExpr.hh"
 #include "util/Error.hh"
+#include "util/Text.hh"
 
 namespace aproscal {
 
 namespace {
-
-constexpr double kSettleTol = 0.01;     // output within 1 % of its rail
-constexpr double kTail = 20e-12;        // run past the last measured instant
-
-std::string lowerName(const std::string &s) { return Bench::railNode(s); }
 
 std::string slug(const DerivedArc &arc) {
   std::string s = arc.related_pin + "_" + arc.pin + "_" + arc.timing_type;
@@ -41,8 +36,8 @@ std::vector<DeckRecord> sideSources(Bench &bench, const Cell &cell, const Derive
   for (const auto &kv : arc.side) {
     const Pin *p = cell.pin(kv.first);
     if (!p) throw Error("cell " + cell.name + ": side input '" + kv.first + "' is not a pin");
-    out.push_back({{"name", "s_" + lowerName(kv.first)},
-                   {"node", "s_" + lowerName(kv.first)},
+    out.push_back({{"name", "s_" + toLower(kv.first)},
+                   {"node", "s_" + toLower(kv.first)},
                    {"volts", spiceNumber(kv.second ? bench.pinVoltage(cell, *p) : 0.0)}});
   }
   return out;
@@ -76,8 +71,8 @@ void setEdgeThresholds(DeckValues &v, const Thresholds &thr, double vout, int k,
 }  // namespace
 
 std::string dutNode(const Pin &p, const std::string &out_pin, const std::string &in_pin) {
-  if (p.isOutput()) return p.name == out_pin ? "out" : "o_" + lowerName(p.name);
-  return p.name == in_pin ? "in" : "s_" + lowerName(p.name);
+  if (p.isOutput()) return p.name == out_pin ? "out" : "o_" + toLower(p.name);
+  return p.name == in_pin ? "in" : "s_" + toLower(p.name);
 }
 
 std::vector<SpiceJob> arcPointJobs(Bench &bench, const Cell &cell, const DerivedArc &arc,
@@ -114,7 +109,7 @@ std::vector<SpiceJob> arcPointJobs(Bench &bench, const Cell &cell, const Derived
       DeckRecord p{{"k", std::to_string(k)},
                    {"load", spiceNumber(pts[k].load)}, {"t1", spiceNumber(t.t1)},
                    {"t3", spiceNumber(t.t3)}, {"t5", spiceNumber(t.t5)},
-                   {"tstop", spiceNumber(t.t5 + kTail)}};
+                   {"tstop", spiceNumber(t.t5 + kRunTail)}};
       if (latch) {
         p["t4"] = spiceNumber(t.t4);
         p["pwl_d"] = t.pwl_d;
@@ -158,7 +153,7 @@ std::vector<ArcPointResult> readArcPoints(Bench &bench, const Cell &cell,
         std::string s = std::to_string(e);
         bool out_rises = (e == 1) == rise1;
         double v_end = get("v" + s);
-        if (std::fabs(v_end - (out_rises ? vout : 0.0)) > kSettleTol * vout)
+        if (std::fabs(v_end - (out_rises ? vout : 0.0)) > kSettleTolerance * vout)
           throw Error("output did not settle (" + spiceNumber(v_end) + " V) at " +
                       ctx.describe() + "; lengthen settleWindow");
         EdgeMeasure m;

@@ -1,7 +1,6 @@
 #include "char/Bench.hh"
 
 #include <algorithm>
-#include <cctype>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -11,6 +10,7 @@
 
 #include "util/Error.hh"
 #include "util/Files.hh"
+#include "util/Text.hh"
 
 namespace aproscal {
 
@@ -193,9 +193,7 @@ double Bench::pinVoltage(const Cell &cell, const Pin &pin) const {
 }
 
 std::string Bench::railNode(const std::string &pg_pin) {
-  std::string s;
-  for (char c : pg_pin) s += static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-  return s;
+  return toLower(pg_pin);
 }
 
 std::vector<std::pair<std::string, std::string>> Bench::portMap(

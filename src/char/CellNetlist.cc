@@ -6,15 +6,11 @@
 
 #include "util/Error.hh"
 #include "util/Files.hh"
+#include "util/Text.hh"
 
 namespace aproscal {
 
 namespace {
-
-std::string lower(std::string s) {
-  for (char &c : s) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-  return s;
-}
 
 // Nets of a device line: the tokens after the name up to the first
 // parameter; an X line's last such token is its model or subcircuit name.
@@ -35,13 +31,6 @@ std::vector<std::string> deviceNets(const std::vector<std::string> &w) {
 
 }  // namespace
 
-std::vector<std::string> spiceWords(const std::string &line) {
-  std::istringstream in(line);
-  std::vector<std::string> w;
-  for (std::string x; in >> x;) w.push_back(x);
-  return w;
-}
-
 CellNetlist parseCellNetlist(const std::string &text, const std::string &cell,
                              const std::string &where) {
   std::vector<std::string> lines;
@@ -57,9 +46,9 @@ CellNetlist parseCellNetlist(const std::string &text, const std::string &cell,
   n.cell = cell;
   bool inside = false;
   for (const std::string &l : lines) {
-    std::vector<std::string> w = spiceWords(l);
+    std::vector<std::string> w = words(l);
     if (w.empty()) continue;
-    std::string head = lower(w[0]);
+    std::string head = toLower(w[0]);
     if (!inside) {
       if (head == ".subckt" && w.size() >= 2 && w[1] == cell) {
         inside = true;

@@ -17,9 +17,6 @@ struct CellNetlist {
   bool usesPort(const std::string &port) const { return used_nets.count(port) > 0; }
 };
 
-// The whitespace-separated words of a SPICE line.
-std::vector<std::string> spiceWords(const std::string &line);
-
 // Finds `.subckt <cell>` in a SPICE file (continuation lines joined).
 // Throws aproscal::Error naming file and cell if absent.
 CellNetlist readCellNetlist(const std::string &spice_path, const std::string &cell);

@@ -16,6 +16,7 @@
 #include "spice/MeasureParser.hh"
 #include "liberty/LibertyReader.hh"
 #include "liberty/LibertyWriter.hh"
+#include "util/Clock.hh"
 #include "util/Error.hh"
 #include "util/Files.hh"
 
@@ -35,6 +36,12 @@ const std::vector<std::string> &lpflowCells() {
 std::string shortCellName(const std::string &cell) {
   size_t p = cell.find("lpflow_");
   return p == std::string::npos ? cell : cell.substr(p);
+}
+
+std::string bareCellName(const std::string &cell) {
+  const std::string lpflow = "lpflow_";
+  size_t p = cell.find(lpflow);
+  return p == std::string::npos ? cell : cell.substr(p + lpflow.size());
 }
 
 std::string pdkRoot() { return envOr("PDK_ROOT", "/opt/pdk"); }
@@ -527,7 +534,7 @@ CharacterizeResult finish(Run &run) {
   res.lib_path = opt.out_dir + "/" + run.name + ".lib";
   writeLibertyFile(run.lib, res.lib_path);
   double wall =
-      std::chrono::duration<double>(std::chrono::steady_clock::now() - run.t0).count();
+      secondsSince(run.t0);
   res.summary = Json::object()
                     .set("corner", opt.corner)
                     .set("netlist", opt.netlist_kind)
@@ -541,8 +548,7 @@ CharacterizeResult finish(Run &run) {
                     .set("leakage", leak_json);
   if (run.pool_wall >= 0.0) {
     res.summary.set("pool_wall_s", run.pool_wall);
-    res.summary.set("post_pool_s", std::chrono::duration<double>(
-                                       std::chrono::steady_clock::now() - t_finish).count());
+    res.summary.set("post_pool_s", secondsSince(t_finish));
   }
   if (!opt.constraints) res.summary.set("timing_checks", false);
   if (!run.note.empty()) res.summary.set("conventions", run.note);
@@ -634,7 +640,7 @@ std::vector<CharacterizeResult> characterizeMany(const std::vector<CharacterizeO
   NgspiceRunner pool(pool_dir, ToolPaths::locate().spiceinit());
   auto t0 = std::chrono::steady_clock::now();
   runDecks(runs, pool, "characterize " + std::to_string(opts.size()) + " corners", true);
-  double pool_wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+  double pool_wall = secondsSince(t0);
   std::vector<CharacterizeResult> out;
   for (Run *run : runs) {
     run->pool_wall = pool_wall;

@@ -24,6 +24,9 @@ constexpr int kWindowStretchRounds = 3;
 const std::vector<std::string> &lpflowCells();
 // A cell's name from "lpflow_" on for reports (the whole name without it).
 std::string shortCellName(const std::string &cell);
+// The same without "lpflow_" ("sky130_fd_sc_hd__lpflow_isobufsrc_4" ->
+// "isobufsrc_4"): deck names and method tables.
+std::string bareCellName(const std::string &cell);
 
 // The resolution of a timing-check search, seconds.
 constexpr double kCheckResolution = 1e-12;

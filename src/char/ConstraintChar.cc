@@ -25,6 +25,12 @@ double tailWindow(double ramp) { return 300e-12 + 4.0 * ramp + 1e-9; }
 
 }  // namespace
 
+CheckKind checkKindOf(const std::string &timing_type) {
+  if (timing_type.rfind("setup", 0) == 0) return CheckKind::Setup;
+  if (timing_type.rfind("hold", 0) == 0) return CheckKind::Hold;
+  return CheckKind::MinPulseWidth;
+}
+
 Stimulus checkStimulus(CheckKind kind, bool data_rises, double x, double t_close,
                        double td, double v, bool active_high) {
   Stimulus s;
@@ -84,12 +90,6 @@ struct SearchState {
   double dq_open = 0.0;
   bool done = false;
 };
-
-CheckKind kindOf(const DerivedArc &a) {
-  if (a.timing_type.rfind("setup", 0) == 0) return CheckKind::Setup;
-  if (a.timing_type.rfind("hold", 0) == 0) return CheckKind::Hold;
-  return CheckKind::MinPulseWidth;
-}
 
 // The reference table's grid with every value unset (NaN) until measured.
 Table gridOnly(const Table &t) {
@@ -271,7 +271,7 @@ std::vector<ConstraintTables> unsetTables(const Cell &reference,
     ConstraintTables ct;
     ct.arc = a;
     ct.rise = gridOnly(*grid);
-    if (kindOf(a) != CheckKind::MinPulseWidth) {
+    if (checkKindOf(a.timing_type) != CheckKind::MinPulseWidth) {
       const Table *fg = ref->table("fall_constraint");
       if (!fg) throw Error("reference arc " + a.id() + " has no fall_constraint grid");
       ct.fall = gridOnly(*fg);
@@ -287,7 +287,7 @@ std::vector<SearchState> plannedSearches(const std::vector<ConstraintTables> &ta
                                          const LatchCheckBench &lb) {
   std::vector<SearchState> searches;
   for (const ConstraintTables &ct : tables) {
-    CheckKind kind = kindOf(ct.arc);
+    CheckKind kind = checkKindOf(ct.arc.timing_type);
     for (int e = 0; e < (ct.fall.empty() ? 1 : 2); ++e) {
       const Table &t = e == 0 ? ct.rise : ct.fall;
       for (size_t i = 0; i < t.rows(); ++i)

@@ -24,6 +24,10 @@ namespace aproscal {
 
 enum class CheckKind { Setup, Hold, MinPulseWidth };
 
+// The kind of a Liberty timing check: "setup_*" Setup, "hold_*" Hold, any
+// other (min_pulse_width) MinPulseWidth.
+CheckKind checkKindOf(const std::string &timing_type);
+
 // The kit's violation_delay_degrade_pct, as a fraction.
 constexpr double kCheckDegrade = 0.10;
 

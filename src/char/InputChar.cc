@@ -5,16 +5,17 @@
 
 #include "char/ArcChar.hh"
 #include "char/Arcs.hh"
+#include "char/Timeline.hh"
 #include "liberty/FuncExpr.hh"
 #include "spice/MeasureParser.hh"
 #include "util/Error.hh"
+#include "util/Text.hh"
 
 namespace aproscal {
 
 namespace {
 
-constexpr double kStart = 50e-12;
-constexpr double kEnableRamp = 100e-12;  // a latch enable closing at the start
+constexpr double kLatchCloseRamp = 100e-12;  // a latch enable closing at the start
 constexpr double kLatchStart = 1e-9;     // a latch's data pin first moves here
 constexpr double kQuietSwing = 0.1;  // the output may move 10 % of its supply
 
@@ -42,8 +43,6 @@ QuietTimeline quietTimeline(const Thresholds &thr, double slew, double load,
   return t;
 }
 
-std::string nodeOf(const std::string &pin) { return Bench::railNode(pin); }
-
 // The latch's enable pin and whether it opens high; "" for other cells.
 std::string latchEnable(const Cell &cell, bool *enable_high) {
   *enable_high = true;
@@ -59,13 +58,13 @@ std::string latchEnable(const Cell &cell, bool *enable_high) {
 double quietStart(const Cell &cell, const std::string &pin) {
   bool high = true;
   std::string enable = latchEnable(cell, &high);
-  return !enable.empty() && pin != enable ? kLatchStart : kStart;
+  return !enable.empty() && pin != enable ? kLatchStart : kFirstEdgeTime;
 }
 
 // DC sources of the side inputs at their quiet levels; a latch enable opens
 // first, then closes on its level.
-std::vector<DeckRecord> sideSources(Bench &bench, const Cell &cell, const std::string &pin,
-                                    const std::map<std::string, bool> &side) {
+std::vector<DeckRecord> inputDeckSides(Bench &bench, const Cell &cell, const std::string &pin,
+                                       const std::map<std::string, bool> &side) {
   bool enable_high = true;
   std::string enable = latchEnable(cell, &enable_high);
   std::vector<DeckRecord> sides;
@@ -80,11 +79,11 @@ std::vector<DeckRecord> sideSources(Bench &bench, const Cell &cell, const std::s
       // at ss -40 C). The enable starts open, so Q takes the data pin's
       // starting high, and closes before the data pin first moves.
       double open = enable_high ? vp : 0.0;
-      spec = "PWL(0 " + spiceNumber(open) + " " + spiceNumber(kStart) + " " +
-             spiceNumber(open) + " " + spiceNumber(kStart + kEnableRamp) + " " +
+      spec = "PWL(0 " + spiceNumber(open) + " " + spiceNumber(kFirstEdgeTime) + " " +
+             spiceNumber(open) + " " + spiceNumber(kFirstEdgeTime + kLatchCloseRamp) + " " +
              spiceNumber(level) + ")";
     }
-    sides.push_back({{"name", "s_" + nodeOf(p.name)}, {"node", "s_" + nodeOf(p.name)},
+    sides.push_back({{"name", "s_" + toLower(p.name)}, {"node", "s_" + toLower(p.name)},
                      {"spec", spec}});
   }
   return sides;
@@ -103,7 +102,7 @@ std::vector<SpiceJob> inputJobs(Bench &bench, const Cell &cell, const std::strin
   v.set("vin", vin).set("vout", bench.pinVoltage(cell, *out)).set("load", load);
   auto node_of = [&](const Pin &p) { return dutNode(p, out->name, pin); };
   v.set("ports", instancePorts(bench.netlist(cell.name), Bench::portMap(cell, node_of)));
-  v.setList("sides", sideSources(bench, cell, pin, side));
+  v.setList("sides", inputDeckSides(bench, cell, pin, side));
   std::vector<DeckRecord> points;
   for (size_t k = 0; k < slews.size(); ++k) {
     QuietTimeline t = quietTimeline(bench.thresholds(), slews[k], load, vin, quietStart(cell, pin));

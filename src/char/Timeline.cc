@@ -4,7 +4,6 @@ namespace aproscal {
 
 namespace {
 
-constexpr double kStart = 50e-12;  // first edge starts here
 constexpr double kDataRampSettle = 300e-12;
 
 }  // namespace
@@ -17,7 +16,7 @@ Windows gridWindows(const Thresholds &thr, double slew, double load_fraction, bo
 Timeline combTimeline(const Thresholds &thr, double slew, const Windows &w, double vin) {
   Timeline t;
   double tr = thr.rampTime(slew, true), tf = thr.rampTime(slew, false);
-  t.t1 = kStart;
+  t.t1 = kFirstEdgeTime;
   t.t3 = t.t1 + w.after_rise;
   t.t4 = t.t3;
   t.t5 = t.t3 + w.after_fall;
@@ -36,7 +35,7 @@ Timeline latchTimeline(const Thresholds &thr, double slew, double data_slew, con
   double td_r = thr.rampTime(data_slew, true), td_f = thr.rampTime(data_slew, false);
   double settle_close = 2 * t_close + kDataRampSettle;
   Pwl en(on), d(0.0);
-  double ta = kStart;
+  double ta = kFirstEdgeTime;
   en.rampAt(ta, off, t_close);
   double tb = ta + settle_close;
   d.rampAt(tb, vin, td_r);

@@ -8,6 +8,13 @@
 
 namespace aproscal {
 
+// The first input edge of a delay or input deck starts here.
+constexpr double kFirstEdgeTime = 50e-12;
+// A delay deck runs this long past its last measured instant.
+constexpr double kRunTail = 20e-12;
+// An output has settled when within this fraction of its supply of its rail.
+constexpr double kSettleTolerance = 0.01;
+
 struct Timeline {
   double t1 = 0.0, t3 = 0.0, t4 = 0.0, t5 = 0.0;  // window 1 [t1,t3], window 2 [t4,t5]
   std::string pwl_in, pwl_d, pwl_en;

@@ -17,6 +17,7 @@
 #include "util/Error.hh"
 #include "util/Files.hh"
 #include "util/Format.hh"
+#include "util/Text.hh"
 
 namespace aproscal {
 
@@ -83,7 +84,7 @@ std::string dropCapacitorOnlyNodes(const std::string &spice, std::vector<std::st
   std::vector<std::string> lines;
   for (std::string line; std::getline(in, line);) lines.push_back(line);
   for (const std::string &line : lines) {
-    std::vector<std::string> w = spiceWords(line);
+    std::vector<std::string> w = words(line);
     if (w.empty()) continue;
     char k = static_cast<char>(std::toupper(static_cast<unsigned char>(w[0][0])));
     if (w[0] == ".subckt" || w[0] == ".SUBCKT") anchored.insert(w.begin() + 2, w.end());
@@ -97,7 +98,7 @@ std::string dropCapacitorOnlyNodes(const std::string &spice, std::vector<std::st
   double c_out = 0.0;
   std::string out;
   for (const std::string &line : lines) {
-    std::vector<std::string> w = spiceWords(line);
+    std::vector<std::string> w = words(line);
     bool cap = !w.empty() && (w[0][0] == 'C' || w[0][0] == 'c') && w.size() >= 4;
     if (cap && (!anchored.count(w[1]) || !anchored.count(w[2]))) {
       for (int i : {1, 2})
@@ -133,7 +134,7 @@ std::string extractCell(const std::string &cell, const std::string &work_dir_in)
   double farads = 0.0;
   std::string clean = dropCapacitorOnlyNodes(readFile(out), &removed, &farads);
   std::string note = "* aproscal: capacitors of nodes no device touches removed (" +
-                     formatNumber(farads * 1e15, "%.4g") + " fF):";
+                     formatFf(farads, "%.4g") + " fF):";
   for (const std::string &n : removed) note += " " + n;
   std::string path = work + "/" + cell + ".spice";
   writeFileAtomic(path, note + "\n" + clean);

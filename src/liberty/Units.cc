@@ -1,19 +1,14 @@
 #include "liberty/Units.hh"
 
-#include <cctype>
 #include <cstdlib>
 #include <map>
 
 #include "util/Error.hh"
+#include "util/Text.hh"
 
 namespace aproscal {
 
 namespace {
-
-std::string lower(std::string s) {
-  for (char &c : s) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-  return s;
-}
 
 double prefixScale(const std::string &prefix, bool *ok) {
   static const std::map<std::string, double> table = {
@@ -27,7 +22,7 @@ double prefixScale(const std::string &prefix, bool *ok) {
 // "1ns" with base unit "s" -> 1e-9.
 double parseUnit(const std::string &text, const std::string &base,
                  const std::string &where) {
-  std::string t = lower(text);
+  std::string t = toLower(text);
   char *end = nullptr;
   double mult = std::strtod(t.c_str(), &end);
   if (end == t.c_str()) mult = 1.0, end = const_cast<char *>(t.c_str());

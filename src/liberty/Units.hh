@@ -6,6 +6,10 @@
 
 namespace aproscal {
 
+// SI value of one nanosecond and one picofarad: the sky130 header's time and
+// capacitance units, in which OpenSTA reports and takes values in our Tcl.
+constexpr double kNs = 1e-9, kPf = 1e-12;
+
 enum class Quantity {
   Time,         // s
   Capacitance,  // F
@@ -39,7 +43,7 @@ public:
   const std::string &capUnit() const { return cap_unit_; }
 
 private:
-  double time_ = 1e-9, cap_ = 1e-12, volt_ = 1.0, current_ = 1e-3,
+  double time_ = kNs, cap_ = kPf, volt_ = 1.0, current_ = 1e-3,
          res_ = 1e3, leak_ = 1e-9;
   std::string time_text_ = "1ns", volt_text_ = "1V", current_text_ = "1mA",
               res_text_ = "1kohm", leak_text_ = "1nW", cap_unit_ = "pf",

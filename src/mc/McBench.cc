@@ -12,9 +12,6 @@ namespace aproscal {
 
 namespace {
 
-constexpr double kTail = 20e-12;
-constexpr double kSettleTol = 0.01;
-
 const TimingArc *libArc(const Cell &cell, const DerivedArc &a) {
   const Pin *p = cell.pin(a.pin);
   if (p)
@@ -33,7 +30,7 @@ std::vector<std::string> inputOrder(const Cell &cell) {
   return in;
 }
 
-std::string nodeOf(const std::vector<std::string> &order, const std::string &pin) {
+std::string orderedPinNode(const std::vector<std::string> &order, const std::string &pin) {
   return "p" + std::to_string(std::find(order.begin(), order.end(), pin) - order.begin());
 }
 
@@ -57,7 +54,7 @@ Windows nominalWindows(const Thresholds &thr, const McArc &a, size_t i, size_t j
 
 // Per point: the two input waveforms, the windows and every measure's edges
 // and thresholds.
-DeckRecord pointRecord(Bench &bench, const Cell &cell, const McArc &a, size_t i, size_t j) {
+DeckRecord mcPointRecord(Bench &bench, const Cell &cell, const McArc &a, size_t i, size_t j) {
   const Thresholds &thr = bench.thresholds();
   std::vector<std::string> order = inputOrder(cell);
   const Pin &in = *cell.pin(a.arc.related_pin);
@@ -67,10 +64,10 @@ DeckRecord pointRecord(Bench &bench, const Cell &cell, const McArc &a, size_t i,
   Windows w = nominalWindows(thr, a, i, j, rise1);
   Timeline t = a.latch ? latchTimeline(thr, a.slews[i], a.slews.front(), w, vin, true)
                        : combTimeline(thr, a.slews[i], w, vin);
-  double tstop = t.t5 + kTail;
+  double tstop = t.t5 + kRunTail;
   DeckRecord r{{"load", spiceNumber(a.loads[j])}, {"tstop", spiceNumber(tstop)},
                {"t3", spiceNumber(t.t3)}, {"t5", spiceNumber(t.t5)},
-               {"in", nodeOf(order, a.arc.related_pin)},
+               {"in", orderedPinNode(order, a.arc.related_pin)},
                {"in_edge1", "rise"}, {"in_n1", "1"},
                {"in_edge2", a.latch ? "rise" : "fall"}, {"in_n2", a.latch ? "2" : "1"},
                {"in_th1", spiceNumber(thr.input_rise * vin)},
@@ -108,14 +105,16 @@ DeckValues cellValues(Bench &bench, const Cell &cell, const std::string &section
   if (cell.outputs().size() != 1)
     throw Error("cell " + cell.name + " has " + std::to_string(cell.outputs().size()) +
                 " outputs; the Monte Carlo decks load one (out)");
-  auto node_of = [&](const Pin &p) { return p.isOutput() ? "out" : nodeOf(order, p.name); };
+  auto node_of = [&](const Pin &p) {
+    return p.isOutput() ? "out" : orderedPinNode(order, p.name);
+  };
   v.set("ports", instancePorts(bench.netlist(cell.name), Bench::portMap(cell, node_of)));
   return v;
 }
 
 // Delay and transition of both output edges of one point.
-std::array<double, 4> readPoint(Bench &bench, const Cell &cell, const McArc &a,
-                                const MeasureLog &log, int k, const MeasureContext &ctx) {
+std::array<double, 4> readMcSample(Bench &bench, const Cell &cell, const McArc &a,
+                                   const MeasureLog &log, int k, const MeasureContext &ctx) {
   const Thresholds &thr = bench.thresholds();
   double vout = bench.pinVoltage(cell, *cell.pin(a.arc.pin));
   bool rise1 = a.latch ? true : arcOutput(cell, a.arc, true);
@@ -124,7 +123,7 @@ std::array<double, 4> readPoint(Bench &bench, const Cell &cell, const McArc &a,
     std::string s = std::to_string(e);
     bool rise = (e == 1) == rise1;
     double v_end = requireMeasure(log, k, "v" + s, ctx);
-    if (std::fabs(v_end - (rise ? vout : 0.0)) > kSettleTol * vout)
+    if (std::fabs(v_end - (rise ? vout : 0.0)) > kSettleTolerance * vout)
       throw Error("output did not settle (" + spiceNumber(v_end) + " V) at " + ctx.describe() +
                   "; lengthen settleWindow");
     size_t d = rise ? 0 : 2;
@@ -173,7 +172,7 @@ SpiceJob mcCellJob(Bench &bench, const Library &lib, const std::vector<McArc> &a
   for (const McArc &a : arcs)
     for (size_t i = 0; i < a.slews.size(); ++i)
       for (size_t j = 0; j < a.loads.size(); ++j) {
-        DeckRecord r = pointRecord(bench, cell, a, i, j);
+        DeckRecord r = mcPointRecord(bench, cell, a, i, j);
         r["k"] = std::to_string(points.size());
         points.push_back(r);
       }
@@ -194,7 +193,7 @@ std::vector<McArcValues> readMcCell(Bench &bench, const Library &lib,
         MeasureContext ctx{result.deck_path, a.cell, a.arc.id(),
                            "slew " + spiceNumber(a.slews[i]) + " s, load " +
                                spiceNumber(a.loads[j]) + " F"};
-        v.push_back(readPoint(bench, cell, a, log, k, ctx));
+        v.push_back(readMcSample(bench, cell, a, log, k, ctx));
       }
     out.push_back(v);
   }
@@ -205,7 +204,7 @@ SpiceJob mcPointJob(Bench &bench, const Library &lib, const McArc &a, size_t i, 
                     long seed, int samples, const std::string &name) {
   const Cell &cell = *lib.cell(a.cell);
   DeckValues v = cellValues(bench, cell, bench.corner().section + "_mm", seed);
-  DeckRecord r = pointRecord(bench, cell, a, i, j);
+  DeckRecord r = mcPointRecord(bench, cell, a, i, j);
   for (const auto &f : r) v.set(f.first, f.second);
   std::vector<DeckRecord> s;
   for (int k = 0; k < samples; ++k) s.push_back({{"k", std::to_string(k)}});
@@ -220,7 +219,7 @@ McArcValues readMcPoint(Bench &bench, const Library &lib, const McArc &a,
   McArcValues out;
   for (int k = 0; k < samples; ++k) {
     MeasureContext ctx{result.deck_path, a.cell, a.arc.id(), "sample " + std::to_string(k)};
-    out.push_back(readPoint(bench, cell, a, log, k, ctx));
+    out.push_back(readMcSample(bench, cell, a, log, k, ctx));
   }
   return out;
 }

@@ -22,12 +22,6 @@ double firstStep(double t_close, double td) {
 constexpr int kMaxRounds = 16;
 const double kNaN = std::numeric_limits<double>::quiet_NaN();
 
-CheckKind kindOf(const std::string &timing_type) {
-  if (timing_type.rfind("setup", 0) == 0) return CheckKind::Setup;
-  if (timing_type.rfind("hold", 0) == 0) return CheckKind::Hold;
-  return CheckKind::MinPulseWidth;
-}
-
 struct Search {
   size_t table;       // index into the McCheckTable list
   size_t point;       // row-major over the table's grid
@@ -109,8 +103,8 @@ void CheckRootFinder::settle() {
 namespace {
 
 // Every grid point of every check table of the latch, one search per sample.
-std::vector<Search> plannedSearches(const Cell &cell, const LatchCheckBench &lb, int n,
-                                    double tol, std::vector<McCheckTable> *tables) {
+std::vector<Search> plannedMcSearches(const Cell &cell, const LatchCheckBench &lb, int n,
+                                      double tol, std::vector<McCheckTable> *tables) {
   std::vector<Search> searches;
   for (const Pin &p : cell.pins)
     for (const TimingArc &t : p.timing) {
@@ -121,7 +115,7 @@ std::vector<Search> plannedSearches(const Cell &cell, const LatchCheckBench &lb,
         bool rises = std::string(name) == "rise_constraint";
         for (size_t i = 0; i < nom->rows(); ++i)
           for (size_t j = 0; j < nom->cols(); ++j) {
-            Search s{tables->size(), i * nom->cols() + j, kindOf(t.timing_type), rises,
+            Search s{tables->size(), i * nom->cols() + j, checkKindOf(t.timing_type), rises,
                      lb.ramps(*nom, i, j, rises), {}, std::vector<double>(static_cast<size_t>(n))};
             for (int k = 0; k < n; ++k)
               s.finders.emplace_back(nom->at(i, j), firstStep(s.ramps.t_close, s.ramps.td), tol);
@@ -189,7 +183,7 @@ std::vector<McCheckTable> runMcChecks(Bench &bench, const Cell &cell, int n, lon
   const Pin *q = cell.outputs().at(0);
   LatchCheckBench lb(bench, cell, q->timing.at(0).table("cell_rise")->index_2.front());
   std::vector<McCheckTable> tables;
-  std::vector<Search> searches = plannedSearches(cell, lb, n, tol, &tables);
+  std::vector<Search> searches = plannedMcSearches(cell, lb, n, tol, &tables);
   DeckTemplate deck = bench.deck("mc_checks.sp");
   NgspiceRunner runner = bench.runner("checks");
   for (int round = 0; round < kMaxRounds; ++round) {

@@ -6,12 +6,14 @@
 #include <cstdlib>
 #include <fcntl.h>
 #include <mutex>
+#include <sched.h>
 #include <signal.h>
 #include <spawn.h>
 #include <sys/wait.h>
 #include <thread>
 #include <unistd.h>
 
+#include "util/Clock.hh"
 #include "util/Error.hh"
 #include "util/Files.hh"
 
@@ -22,6 +24,11 @@ namespace aproscal {
 int defaultWorkers() {
   std::string env = envOr("APROSCAL_JOBS", "");
   if (!env.empty() && std::atoi(env.c_str()) > 0) return std::atoi(env.c_str());
+  // The cores this process may run on, as nproc counts them (a taskset or a
+  // container's CPU set), not every core of the machine.
+  cpu_set_t cpus;
+  if (sched_getaffinity(0, sizeof cpus, &cpus) == 0 && CPU_COUNT(&cpus) > 0)
+    return CPU_COUNT(&cpus);
   unsigned n = std::thread::hardware_concurrency();
   return n > 0 ? static_cast<int>(n) : 1;
 }
@@ -61,7 +68,7 @@ SpiceResult NgspiceRunner::runOne(const SpiceJob &job) const {
   while (true) {
     pid_t w = waitpid(pid, &status, WNOHANG);
     if (w == pid) break;
-    double t = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    double t = secondsSince(start);
     if (t > timeout_) {
       kill(pid, SIGKILL);
       waitpid(pid, &status, 0);
@@ -70,7 +77,7 @@ SpiceResult NgspiceRunner::runOne(const SpiceJob &job) const {
     }
     std::this_thread::sleep_for(std::chrono::milliseconds(5));
   }
-  r.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+  r.seconds = secondsSince(start);
   r.exit_code = WIFEXITED(status) ? WEXITSTATUS(status) : 128 + WTERMSIG(status);
   r.output = readFile(r.log_path);
   if (r.exit_code != 0)
@@ -103,7 +110,7 @@ std::vector<SpiceResult> NgspiceRunner::run(const std::vector<SpiceJob> &jobs,
         return;
       }
       size_t d = ++done;
-      double t = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+      double t = secondsSince(start);
       std::lock_guard<std::mutex> lock(mu);
       std::fprintf(stderr, "%s: %zu/%zu decks, %.1f s elapsed\n", label.c_str(), d,
                    jobs.size(), t);

@@ -49,7 +49,8 @@ private:
   double timeout_ = 1800.0;
 };
 
-// Worker count: the APROSCAL_JOBS environment variable, else the core count.
+// Worker count: the APROSCAL_JOBS environment variable, else the number of
+// cores this process may run on (nproc).
 int defaultWorkers();
 
 }  // namespace aproscal

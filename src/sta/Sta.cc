@@ -6,6 +6,7 @@
 #include <sstream>
 #include <sys/wait.h>
 
+#include "liberty/Units.hh"
 #include "util/Error.hh"
 #include "util/Files.hh"
 
@@ -71,7 +72,6 @@ DcalcRun runDcalc(const std::string &work_dir, const std::string &name,
   auto dc = parseDcalc(out.text);
   DcalcRun run;
   run.script_path = out.script_path;
-  constexpr double kNs = 1e-9;
   for (int k = 0; k < count; ++k) {
     auto it = dc.find(k);
     if (it == dc.end() || !it->second.count("rise") || !it->second.count("fall"))

@@ -39,6 +39,10 @@ std::string formatPs(double seconds, const char *printf_format) {
   return formatNumber(seconds * 1e12, printf_format);
 }
 
+std::string formatFf(double farads, const char *printf_format) {
+  return formatNumber(farads * 1e15, printf_format);
+}
+
 MarkdownTable::MarkdownTable(std::vector<std::string> header) : header_(std::move(header)) {}
 
 MarkdownTable &MarkdownTable::row(std::vector<std::string> cells) {

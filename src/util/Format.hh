@@ -17,6 +17,8 @@ std::string formatPercent(double fraction);
 std::string formatSignedPercent(double fraction);
 // Seconds as picoseconds, number only: 2.51e-11 -> "25.10" (default "%.2f").
 std::string formatPs(double seconds, const char *printf_format = "%.2f");
+// Farads as femtofarads, number only: 1.5e-15 -> "1.500" (default "%.3f").
+std::string formatFf(double farads, const char *printf_format = "%.3f");
 
 // A Markdown table: a header row, then rows of the same width. Cells are
 // escaped ('|' -> "\|"); str() ends every line with '\n'.

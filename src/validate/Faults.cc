@@ -96,10 +96,10 @@ FaultOutcome swapFault(const FaultOptions &opt, const std::string &cell, std::st
   t->setTable("cell_fall", rise);
   t->setTable("rise_transition", tf);
   t->setTable("fall_transition", tr);
-  std::string work = opt.work_dir + "/swap_" + cell.substr(cell.find("lpflow_"));
+  std::string work = opt.work_dir + "/swap_" + shortCellName(cell);
   std::string path = work + "/swapped.lib";
   writeLibertyFile(lib, path);
-  FaultOutcome f{"rise and fall swapped", cell + " " + arc, 0.0, kPlaybackTol, 0.0, false, ""};
+  FaultOutcome f{"rise and fall swapped", cell + " " + arc, 0.0, kPlaybackTol, 0.0, false, "", ""};
   f.figure = playbackOnArc(opt, absolutePath(path), cell, arc, work);
   f.clean_figure = playbackOnArc(opt, absolutePath(opt.lib_path), cell, arc, work + "/clean");
   f.caught = f.figure > f.tolerance;
@@ -121,7 +121,7 @@ FaultOutcome unitFault(const FaultOptions &opt, const std::string &what) {
   std::string path = work + "/unit.lib";
   writeFileAtomic(path, faulty);
   FaultOutcome f{what + " off by 1000", std::string(kInv) + " A->Y", 0.0, kPlaybackTol, 0.0,
-                 false, ""};
+                 false, "", ""};
   f.figure = playbackOnArc(opt, absolutePath(path), kInv, "A->Y", work);
   f.clean_figure = playbackOnArc(opt, absolutePath(opt.lib_path), kInv, "A->Y", work + "/clean");
   f.caught = f.figure > f.tolerance;
@@ -144,7 +144,7 @@ FaultOutcome senseFault(const FaultOptions &opt) {
   PathsResult clean = timePaths(bench, clean_lib, opt.lib_path, d, work + "/clean");
   FaultOutcome f{"timing_sense negative_unate -> positive_unate",
                  std::string(kInv) + " A->Y on the chain_all path", r.worst_rel_err, kPathTol,
-                 clean.worst_rel_err, false, "value"};
+                 clean.worst_rel_err, false, "value", ""};
   f.caught = r.worst_rel_err > kPathTol || r.edge_mismatches > 0;
   if (r.edge_mismatches > 0)
     f.arc += " (OpenSTA's output edge differs from ngspice's on " +
@@ -199,7 +199,7 @@ FaultOutcome lengthFault(const FaultOptions &opt) {
   FaultOutcome f{"NMOS length doubled in the netlist",
                  std::string(kInv) + " A->Y cell_fall (median vs the kit, " +
                      (extracted ? "extracted" : "schematic") + " netlist)",
-                 0.0, extracted ? kExtractedMedianTol : kKitMedianTol, 0.0, false, "value"};
+                 0.0, extracted ? kExtractedMedianTol : kKitMedianTol, 0.0, false, "value", ""};
   f.figure = cellFallMedian(opt, work + "/long_nmos.spice", work + "/long", kit_lib);
   f.clean_figure = cellFallMedian(opt, work + "/clean.spice", work + "/clean", kit_lib);
   f.caught = f.figure > f.tolerance;

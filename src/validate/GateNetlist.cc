@@ -7,6 +7,7 @@
 
 #include "util/Error.hh"
 #include "util/Files.hh"
+#include "util/Text.hh"
 
 namespace aproscal {
 
@@ -64,13 +65,6 @@ void addBits(const std::string &decl, std::vector<std::string> &dst) {
     for (int b = std::min(hi, lo); b <= std::max(hi, lo); ++b)
       dst.push_back(name + "[" + std::to_string(b) + "]");
   }
-}
-
-std::string trim(std::string s) {
-  while (!s.empty() && std::isspace(static_cast<unsigned char>(s.back()))) s.pop_back();
-  size_t i = 0;
-  while (i < s.size() && std::isspace(static_cast<unsigned char>(s[i]))) ++i;
-  return s.substr(i);
 }
 
 // ANSI port declarations in the module header: "(input [7:0] d, output p)".

@@ -21,7 +21,7 @@ constexpr double kSlew = 50e-12;     // input transition, s
 constexpr double kOutLoad = 5e-15;   // F on every output
 constexpr double kWireBase = 1e-15;  // F per net
 constexpr double kWirePerSink = 1e-15;
-constexpr double kStart = 100e-12;
+constexpr double kPathEdgeTime = 100e-12;
 constexpr double kRun = 5e-9;
 
 std::string tclName(const std::string &n) { return "{" + n + "}"; }
@@ -158,7 +158,7 @@ SpiceJob pathDeck(Bench &bench, const Library &lib, const GateNetlist &n, const 
   double ramp = thr.rampTime(kSlew, p.rise);
   for (const std::string &in : n.inputs) {
     Pwl pwl(in == p.from ? (p.rise ? 0.0 : v) : (p.side.count(in) && p.side.at(in) ? v : 0.0));
-    if (in == p.from) pwl.rampAt(kStart, p.rise ? v : 0.0, ramp);
+    if (in == p.from) pwl.rampAt(kPathEdgeTime, p.rise ? v : 0.0, ramp);
     srcs.push_back({{"name", "in_" + spiceNet(in)}, {"node", spiceNet(in)},
                     {"pwl", pwl.holdUntil(kRun).text()}});
   }

@@ -29,9 +29,9 @@ Json cellsJson(const YosysMapResult &y) {
   return c;
 }
 
-Json resultJson(const ValidateOptions &opt, const PlaybackResult &pb, const PathsResult &paths,
-                const YosysMapResult &parity, const YosysMapResult &latch, int sta_warnings,
-                int yosys_errors, bool pass) {
+Json validateJson(const ValidateOptions &opt, const PlaybackResult &pb, const PathsResult &paths,
+                  const YosysMapResult &parity, const YosysMapResult &latch, int sta_warnings,
+                  int yosys_errors, bool pass) {
   Json rows = Json::array();
   for (const PathRow &p : paths.rows)
     rows.push(Json::object().set("design", p.design).set("path", p.name)
@@ -119,7 +119,7 @@ ValidateResult validateLibrary(const ValidateOptions &options) {
   r.pass = sta_warnings == 0 && yosys_errors == 0 && parity.equivalent && latch_mapped &&
            offgrid <= opt.offgrid_bound &&
            (!opt.paths || (paths.worst_rel_err <= opt.path_bound && paths.edge_mismatches == 0));
-  r.json = resultJson(opt, pb, paths, parity, latch, sta_warnings, yosys_errors, r.pass);
+  r.json = validateJson(opt, pb, paths, parity, latch, sta_warnings, yosys_errors, r.pass);
   r.markdown = resultMarkdown(lib, pb, paths, parity, latch);
   r.summary = "offgrid_worst_rel_err " + formatNumber(offgrid, "%.4f") + " (" + pb.worst_where + ")\n" +
               "path_worst_rel_err " + formatNumber(paths.worst_rel_err, "%.4f") + "\nsta_warnings " +

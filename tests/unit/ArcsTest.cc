@@ -1,8 +1,11 @@
 #include <gtest/gtest.h>
 
+#include "TestPaths.hh"
+
 #include "char/ArcChar.hh"
 #include "char/Arcs.hh"
 #include "char/Characterizer.hh"
+#include "char/ConstraintChar.hh"
 #include "liberty/FuncExpr.hh"
 #include "liberty/LibertyReader.hh"
 #include "util/Error.hh"
@@ -28,9 +31,7 @@ class KitCells : public ::testing::Test {
 protected:
   static void SetUpTestSuite() {
     std::set<std::string> cells(lpflowCells().begin(), lpflowCells().end());
-    kit_ = new Library(readLiberty(
-        pdkRoot() + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib",
-        cells));
+    kit_ = new Library(readLiberty(kitTtLib(), cells));
   }
   static void TearDownTestSuite() { delete kit_; }
   static Library *kit_;
@@ -67,7 +68,7 @@ TEST_F(KitCells, DerivationDetails) {
 }
 
 TEST_F(KitCells, DiffReportsAMissingArc) {
-  Cell c = *kit_->cell("sky130_fd_sc_hd__lpflow_inputiso0p_1");
+  Cell c = *kit_->cell(kGate);
   std::vector<DerivedArc> arcs = deriveArcs(c);
   arcs.pop_back();
   std::vector<std::string> d = diffArcLists(arcs, c);
@@ -80,9 +81,9 @@ TEST_F(KitCells, LeakageStatesAndQuietStates) {
   EXPECT_EQ(leakageStates(latch).size(), 6u);  // SLEEP_B=1 forces Q = D
   EXPECT_EQ(leakageStates(*kit_->cell("sky130_fd_sc_hd__lpflow_isobufsrc_4")).size(), 4u);
   std::map<std::string, bool> side;
-  EXPECT_TRUE(quietState(*kit_->cell("sky130_fd_sc_hd__lpflow_inputiso0p_1"), "A", &side));
+  EXPECT_TRUE(quietState(*kit_->cell(kGate), "A", &side));
   EXPECT_TRUE(side.at("SLEEP"));
-  EXPECT_FALSE(quietState(*kit_->cell("sky130_fd_sc_hd__lpflow_clkinvkapwr_1"), "A", &side));
+  EXPECT_FALSE(quietState(*kit_->cell(kInv), "A", &side));
   EXPECT_TRUE(quietState(latch, "D", &side));
   EXPECT_FALSE(side.at("SLEEP_B"));
 }
@@ -106,6 +107,14 @@ TEST(BenchPorts, DutNodesAndPortMap) {
   EXPECT_EQ(Bench::portMap(c, node_of), want);
   EXPECT_EQ(shortCellName("sky130_fd_sc_hd__lpflow_isobufsrc_4"), "lpflow_isobufsrc_4");
   EXPECT_EQ(shortCellName("other"), "other");
+  EXPECT_EQ(bareCellName("sky130_fd_sc_hd__lpflow_isobufsrc_4"), "isobufsrc_4");
+  EXPECT_EQ(bareCellName("other"), "other");
+}
+
+TEST(ConstraintChar, CheckKindFromTimingType) {
+  EXPECT_EQ(checkKindOf("setup_falling"), CheckKind::Setup);
+  EXPECT_EQ(checkKindOf("hold_falling"), CheckKind::Hold);
+  EXPECT_EQ(checkKindOf("min_pulse_width"), CheckKind::MinPulseWidth);
 }
 
 }  // namespace

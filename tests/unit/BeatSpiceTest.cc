@@ -2,6 +2,8 @@
 // direct period difference agree.
 #include <gtest/gtest.h>
 
+#include "TestPaths.hh"
+
 #include <cmath>
 #include <cstdio>
 
@@ -22,7 +24,7 @@ TEST(BeatSpice, BeatFitAndDirectPeriodDifferenceAgree) {
   BeatOptions opt;
   opt.duts = {"sky130_fd_sc_hd__lpflow_clkbufkapwr_2"};
   opt.lib_path = corner.kit_lib;
-  opt.work_dir = std::string(APROSCAL_TEST_OUT) + "/beat";
+  opt.work_dir = kOut + "/beat";
   BeatResult r = runBeat(opt);
   ASSERT_EQ(r.rows.size(), 1u);
   const BeatRow &row = r.rows[0];

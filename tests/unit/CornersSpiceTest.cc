@@ -4,6 +4,8 @@
 // a hot corner's decks take the corner's temperature and supply.
 #include <gtest/gtest.h>
 
+#include "TestPaths.hh"
+
 #include <cstdlib>
 
 #include "char/Bench.hh"
@@ -18,7 +20,7 @@ const char *kLs = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4";
 
 TEST(CornersSpice, LevelShifterShiftsAt1v2AndNotAt0v5) {
   ASSERT_EQ(std::system("command -v magic >/dev/null 2>&1"), 0) << "magic not on PATH; install Magic 8.3";
-  std::string out = std::string(APROSCAL_TEST_OUT) + "/corners_ls";
+  std::string out = kOut + "/corners_ls";
   std::string netlist = extractCell(kLs, out + "/extract");
   FloorOptions fo;
   fo.netlist_path = netlist;
@@ -38,11 +40,11 @@ TEST(CornersSpice, LevelShifterShiftsAt1v2AndNotAt0v5) {
 }
 
 TEST(CornersSpice, HotCornerDeckUsesItsTemperatureAndSupply) {
-  CornerConventions cc = cornerConventions("ss_125C_1v60", {"sky130_fd_sc_hd__lpflow_clkinvkapwr_1"});
-  std::string out = std::string(APROSCAL_TEST_OUT) + "/corners_hot";
+  CornerConventions cc = cornerConventions("ss_125C_1v60", {kInv});
+  std::string out = kOut + "/corners_hot";
   Bench bench(ToolPaths::locate(), cc.corner, Accuracy(), KitPaths{pdkRoot()}.spice(), out,
               cc.library);
-  DeckValues v = bench.commonValues(*cc.library.cell("sky130_fd_sc_hd__lpflow_clkinvkapwr_1"));
+  DeckValues v = bench.commonValues(*cc.library.cell(kInv));
   EXPECT_EQ(v.scalars.at("temp"), spiceNumber(125.0));
   EXPECT_NE(v.scalars.at("models").find("/ss.inc"), std::string::npos);
   bool vpwr = false;

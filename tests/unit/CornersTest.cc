@@ -4,6 +4,8 @@
 // and the report table.
 #include <gtest/gtest.h>
 
+#include "TestPaths.hh"
+
 #include <algorithm>
 #include <sstream>
 
@@ -50,7 +52,7 @@ TEST(Corners, StudyCornersAddHotSsAndFfWhereTheKitHasNone) {
 TEST(Corners, ConventionsOfAHotCornerTakeItsOwnTemperature) {
   ASSERT_TRUE(hasKit()) << "the sky130A kit is not under $PDK_ROOT; set PDK_ROOT";
   CornerConventions cc =
-      cornerConventions("ff_125C_1v95", {"sky130_fd_sc_hd__lpflow_clkinvkapwr_1"});
+      cornerConventions("ff_125C_1v95", {kInv});
   EXPECT_EQ(cc.corner.section, "ff");
   EXPECT_DOUBLE_EQ(cc.corner.temperature, 125.0);
   EXPECT_DOUBLE_EQ(cc.library.headerNumber("nom_temperature"), 125.0);
@@ -64,7 +66,7 @@ TEST(Corners, ConventionsOfAHotCornerTakeItsOwnTemperature) {
 TEST(Corners, ShippedCornerTakesTheHeadersValues) {
   ASSERT_TRUE(hasKit()) << "the sky130A kit is not under $PDK_ROOT; set PDK_ROOT";
   CornerConventions cc =
-      cornerConventions("ss_n40C_1v28", {"sky130_fd_sc_hd__lpflow_clkinvkapwr_1"});
+      cornerConventions("ss_n40C_1v28", {kInv});
   EXPECT_EQ(cc.corner.section, "ss");
   EXPECT_DOUBLE_EQ(cc.corner.temperature, -40.0);
   EXPECT_DOUBLE_EQ(cc.library.voltage("VPWR"), 1.28);

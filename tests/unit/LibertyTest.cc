@@ -14,11 +14,6 @@
 namespace aproscal {
 namespace {
 
-
-std::string kitLib() {
-  return pdkRoot() + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
-}
-
 TEST(LibertyReader, ReadsSmallLibraryInSi) {
   Library lib = readLiberty(kCases + "/small.lib");
   EXPECT_EQ(lib.name, "small");
@@ -85,14 +80,14 @@ TEST(LibertyWriter, UnitChangeScalesWrittenNumbers) {
 
 TEST(KitLiberty, HeaderConventionsAndLpflowCells) {
   std::set<std::string> cells(lpflowCells().begin(), lpflowCells().end());
-  Library kit = readLiberty(kitLib(), cells);
+  Library kit = readLiberty(kitTtLib(), cells);
   EXPECT_EQ(kit.cells.size(), 8u);
   EXPECT_DOUBLE_EQ(kit.headerNumber("slew_lower_threshold_pct_rise"), 20.0);
   EXPECT_DOUBLE_EQ(kit.headerNumber("input_threshold_pct_fall"), 50.0);
   EXPECT_DOUBLE_EQ(kit.headerNumber("slew_derate_from_library"), 1.0);
   EXPECT_DOUBLE_EQ(kit.voltage("KAPWR"), 1.8);
   EXPECT_DOUBLE_EQ(kit.units.scale(Quantity::Capacitance), 1e-12);
-  const Cell *inv = kit.cell("sky130_fd_sc_hd__lpflow_clkinvkapwr_1");
+  const Cell *inv = kit.cell(kInv);
   ASSERT_NE(inv, nullptr);
   const PgPin *ka = inv->pgPin("KAPWR");
   ASSERT_NE(ka, nullptr);

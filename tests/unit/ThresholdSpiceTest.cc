@@ -23,7 +23,7 @@ TEST(ThresholdSpice, SmallBenchBracketsBothEdges) {
   o.min_inside = 3;
   o.work_dir = kOut + "/threshold";
   // The Monte Carlo LVF of `aproscal mc`, in the repository's out/ (tests/cases/../../).
-  o.lvf_lib = envOr("APROSCAL_LVF", std::string(APROSCAL_CASES) + "/../../" + o.lvf_lib);
+  o.lvf_lib = envOr("APROSCAL_LVF", kCases + "/../../" + o.lvf_lib);
   // Label after_gate: scripts/test runs it after scripts/gate wrote out/mc.
   ASSERT_TRUE(fileExists(o.lvf_lib))
       << "no LVF Liberty at " << o.lvf_lib << "; run scripts/gate (or aproscal mc) first";

@@ -3,8 +3,6 @@
 // the JSON and Markdown report.
 #include "methods/beat/Beat.hh"
 
-#include <sys/resource.h>
-
 #include <algorithm>
 #include <chrono>
 #include <cmath>
@@ -15,6 +13,7 @@
 #include "char/Characterizer.hh"
 #include "liberty/LibertyReader.hh"
 #include "methods/ring/Ring.hh"
+#include "util/Clock.hh"
 #include "util/Error.hh"
 #include "util/Files.hh"
 #include "util/Format.hh"
@@ -60,16 +59,6 @@ BeatRow deriveBeat(const std::string &dut, const DutSpec &spec, const BeatSim &s
 
 namespace {
 
-double since(std::chrono::steady_clock::time_point t0) {
-  return std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
-}
-
-double childrenCpu() {
-  rusage u{};
-  getrusage(RUSAGE_CHILDREN, &u);
-  return u.ru_utime.tv_sec + u.ru_stime.tv_sec + 1e-6 * (u.ru_utime.tv_usec + u.ru_stime.tv_usec);
-}
-
 double pinCapMean(const Library &lib, const RingCell &c) {
   const Cell &cell = *lib.cell(c.cell);
   return 0.5 * (libertyPinCap(cell, c.in_pin, true) + libertyPinCap(cell, c.in_pin, false));
@@ -84,12 +73,6 @@ struct DutCase {
   std::vector<ProbeSpec> probes;
   size_t dut_index = 0;
 };
-
-std::string ff(double farads) { return formatNumber(farads * 1e15, "%.3f"); }
-std::string shortName(const std::string &cell) {
-  const std::string pre = "sky130_fd_sc_hd__lpflow_";
-  return cell.rfind(pre, 0) == 0 ? cell.substr(pre.size()) : cell;
-}
 
 Json delayJson(const StageDelay &d) {
   return Json::object().set("rise", d.rise).set("fall", d.fall).set("mean", d.mean());
@@ -107,7 +90,7 @@ Json probesJson(const std::map<std::string, ProbeSim> &probes) {
   return j;
 }
 
-Json rowJson(const BeatRow &r) {
+Json beatRowJson(const BeatRow &r) {
   return Json::object()
       .set("dut", r.dut)
       .set("placement", placementName(r.placement))
@@ -168,7 +151,7 @@ MarkdownTable rowTable(const BeatResult &res, const BeatOptions &opt) {
                    "local part SPICE / STA (ps)", "driver part SPICE / STA (ps)",
                    "C_in ring / lib (fF)", "sim ns", "deck s"});
   for (const BeatRow &r : res.rows)
-    t.row({shortName(r.dut), placementName(r.placement), formatPs(r.beat.t_a),
+    t.row({bareCellName(r.dut), placementName(r.placement), formatPs(r.beat.t_a),
            formatPs(r.beat.t_b), formatNumber(r.beat.t_beat * 1e9, "%.3f"),
            formatNumber(r.fit.turns_spanned, "%.2f"), formatPs(r.t_dut_beat),
            formatPs(r.t_dut_fit), formatPs(r.t_dut_fit_partial), formatPs(r.t_dut_ref),
@@ -178,12 +161,13 @@ MarkdownTable rowTable(const BeatResult &res, const BeatOptions &opt) {
            formatPs(r.dut_sta.mean()) + " / " + formatPs(r.dut_spice.mean()),
            formatPs(r.local.spice) + " / " + formatPs(r.local.sta),
            formatPs(r.local.driver_spice) + " / " + formatPs(r.local.driver_sta),
-           ff(r.c_dut_in) + " / " + ff(r.c_dut_in_lib), formatNumber(r.sim_time * 1e9, "%.1f"),
+           formatFf(r.c_dut_in) + " / " + formatFf(r.c_dut_in_lib),
+           formatNumber(r.sim_time * 1e9, "%.1f"),
            formatNumber(r.deck_seconds, "%.1f")});
   return t;
 }
 
-std::string markdown(const BeatResult &res, const BeatOptions &opt) {
+std::string beatMarkdown(const BeatResult &res, const BeatOptions &opt) {
   std::string md = rowTable(res, opt).str();
   md += "\nWorst |rel_err|: beat " + formatPercent(res.worst_rel_err_beat) + ", fit " +
         formatPercent(res.worst_rel_err_fit) + ", fit on < " +
@@ -199,7 +183,7 @@ std::string markdown(const BeatResult &res, const BeatOptions &opt) {
   for (const BeatRow &r : res.rows) {
     if (!r.load_checked) continue;
     auto pair = [](const StageDelay &d) { return formatPs(d.rise) + " / " + formatPs(d.fall); };
-    md += "\nDriver of swapped " + shortName(r.dut) + " (rise / fall, ps): STA " +
+    md += "\nDriver of swapped " + bareCellName(r.dut) + " (rise / fall, ps): STA " +
           pair(r.driver_sta) + "; ngspice in the ring " + pair(r.driver_spice) +
           "; load check at the ring's slews: into the lumped pin capacitance " +
           pair(r.load_check.lumped) + ", into the DUT itself " +
@@ -302,13 +286,13 @@ std::vector<DutCase> prepareCases(BeatContext &ctx, const BeatOptions &opt,
     c.spec = dutOf(*ctx.lib.cell(ctx.dut(i)), ctx.names[0]);
     c.ring = dutRing(ctx.a, c.spec, dutStage(opt.n));
     c.dut_index = cellIndex(c.ring, "d");
-    c.timing = staBeatRing(ctx.sta, c.ring, "ring_b_" + shortName(ctx.dut(i)));
+    c.timing = staBeatRing(ctx.sta, c.ring, "ring_b_" + bareCellName(ctx.dut(i)));
     c.plan = planBeat(ctx.ta.period(), c.timing.period(), opt.window);
     c.probes = localProbes(ctx.a, c.ring, c.dut_index);
     std::fprintf(stderr, "beat sta: %zu/%zu DUT rings, %.1f s elapsed\n", i + 1, ctx.duts(),
-                 since(t0));
+                 secondsSince(t0));
     jobs->push_back(beatJob(ctx.bench, ctx.lib, ctx.a, c.ring, c.probes, c.plan, opt.window,
-                            "beat_" + shortName(ctx.dut(i))));
+                            "beat_" + bareCellName(ctx.dut(i))));
     cases.push_back(std::move(c));
   }
   return cases;
@@ -326,7 +310,8 @@ std::map<size_t, LoadCheck> runLoadChecks(BeatContext &ctx, const std::vector<Du
     jobs.push_back(loadCheckJob(ctx.bench, *ctx.lib.cell(drv.cell), *ctx.lib.cell(ctx.dut(i)),
                                 pinCapMean(ctx.lib, c.ring.cells[c.dut_index]),
                                 pinCapMean(ctx.lib, c.ring.cells[c.dut_index + 1]),
-                                in_slew.rise, in_slew.fall, "load_check_" + shortName(ctx.dut(i))));
+                                in_slew.rise, in_slew.fall,
+                                "load_check_" + bareCellName(ctx.dut(i))));
     which.push_back(i);
   }
   std::map<size_t, LoadCheck> out;
@@ -360,7 +345,7 @@ void addDiagnostics(BeatContext &ctx, const DutCase &c, const BeatSim &sim, Beat
   r->local = localTerms(c.dut_index, ctx.ta, c.timing, sim, r->copies);
   std::vector<double> la = midLoads(ctx.a, c.dut_index, sim);
   std::vector<double> lb = midLoads(c.ring, c.dut_index, sim);
-  std::string tag = shortName(r->dut);
+  std::string tag = bareCellName(r->dut);
   double ta_mid = staBeatRing(ctx.sta, ctx.a, "ring_a_mid_" + tag, &la).period();
   double tb_mid = staBeatRing(ctx.sta, c.ring, "ring_b_mid_" + tag, &lb).period();
   r->t_dut_ref_mid = dutDelayFromPeriodDifference(tb_mid - ta_mid, r->copies);
@@ -378,9 +363,9 @@ void addWorst(const BeatRow &r, BeatResult *out) {
   out->deck_seconds_total += r.deck_seconds;
 }
 
-Json resultJson(const BeatContext &ctx, const BeatOptions &opt, const BeatResult &out) {
+Json beatJson(const BeatContext &ctx, const BeatOptions &opt, const BeatResult &out) {
   Json rows = Json::array();
-  for (const BeatRow &r : out.rows) rows.push(rowJson(r));
+  for (const BeatRow &r : out.rows) rows.push(beatRowJson(r));
   Json j = Json::object();
   j.set("inverter", ctx.names[0]).set("enable", ctx.names[1]).set("n", opt.n);
   j.set("dut_stage", dutStage(opt.n)).set("lib", opt.lib_path).set("corner", opt.corner);
@@ -405,7 +390,7 @@ Json resultJson(const BeatContext &ctx, const BeatOptions &opt, const BeatResult
 
 BeatResult runBeat(const BeatOptions &opt) {
   auto t0 = std::chrono::steady_clock::now();
-  double cpu0 = childrenCpu();
+  double cpu0 = childrenCpuSeconds();
   makeDirs(opt.work_dir);
   BeatContext ctx(opt);
   std::vector<SpiceJob> jobs;
@@ -427,10 +412,10 @@ BeatResult runBeat(const BeatOptions &opt) {
     addWorst(r, &out);
     out.rows.push_back(r);
   }
-  out.cpu_children_s = childrenCpu() - cpu0;
-  out.wall_s = since(t0);
-  out.json = resultJson(ctx, opt, out);
-  out.markdown = markdown(out, opt);
+  out.cpu_children_s = childrenCpuSeconds() - cpu0;
+  out.wall_s = secondsSince(t0);
+  out.json = beatJson(ctx, opt, out);
+  out.markdown = beatMarkdown(out, opt);
   return out;
 }
 

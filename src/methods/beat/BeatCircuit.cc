@@ -3,7 +3,6 @@
 #include "methods/beat/BeatCircuit.hh"
 
 #include <algorithm>
-#include <cctype>
 #include <cmath>
 #include <set>
 
@@ -12,6 +11,7 @@
 #include "liberty/FuncExpr.hh"
 #include "spice/MeasureParser.hh"
 #include "util/Error.hh"
+#include "util/Text.hh"
 
 namespace aproscal {
 
@@ -155,12 +155,12 @@ BeatPlan planBeat(double t_a, double t_b, const BeatWindow &w) {
 
 namespace {
 
-std::string node(const BeatRing &r, size_t k) { return r.name + std::to_string(k); }
+std::string beatNode(const BeatRing &r, size_t k) { return r.name + std::to_string(k); }
 
 // Input node of cell k: the previous cell's output, the last node for
 // cell 0; "<node>p" when a probe sits in front of it.
-std::string inputNode(const BeatRing &r, size_t k, bool probed) {
-  std::string n = node(r, k == 0 ? r.cells.size() - 1 : k - 1);
+std::string beatInputNode(const BeatRing &r, size_t k, bool probed) {
+  std::string n = beatNode(r, k == 0 ? r.cells.size() - 1 : k - 1);
   return probed ? n + "p" : n;
 }
 
@@ -189,15 +189,14 @@ std::map<std::string, std::string> cellNodes(const Bench &bench, const Cell &cel
                                              const BeatRing &r, size_t k, bool probed,
                                              DeckParts *parts) {
   const RingCell &c = r.cells[k];
-  std::map<std::string, std::string> nodes{{c.in_pin, inputNode(r, k, probed)},
-                                           {c.out_pin, node(r, k)}};
+  std::map<std::string, std::string> nodes{{c.in_pin, beatInputNode(r, k, probed)},
+                                           {c.out_pin, beatNode(r, k)}};
   for (const HeldPin &h : c.held) {
     if (h.enable) {
       nodes[h.pin] = "en";
       continue;
     }
-    std::string t = "t" + r.name + "_" + c.inst + "_" + h.pin;
-    for (char &ch : t) ch = static_cast<char>(std::tolower(static_cast<unsigned char>(ch)));
+    std::string t = toLower("t" + r.name + "_" + c.inst + "_" + h.pin);
     double v = h.level ? bench.pinVoltage(cell, *cell.pin(h.pin)) : 0.0;
     parts->ties.push_back({{"node", t}, {"volts", spiceNumber(v)}});
     nodes[h.pin] = t;
@@ -206,8 +205,8 @@ std::map<std::string, std::string> cellNodes(const Bench &bench, const Cell &cel
 }
 
 // The subckt ports of `cell` in the beat decks.
-std::string portsOf(Bench &bench, const Cell &cell,
-                    const std::map<std::string, std::string> &nodes) {
+std::string beatPorts(Bench &bench, const Cell &cell,
+                      const std::map<std::string, std::string> &nodes) {
   return cellPorts(bench, cell, nodes, "", "the beat decks");
 }
 
@@ -223,7 +222,7 @@ void addRing(Bench &bench, const Library &lib, const BeatRing &r, int ring_id,
     addRails(bench, cell, rails);
     parts->instances.push_back(
         {{"inst", r.name + "_" + c.inst},
-         {"ports", portsOf(bench, cell, cellNodes(bench, cell, r, k, probed, parts))},
+         {"ports", beatPorts(bench, cell, cellNodes(bench, cell, r, k, probed, parts))},
          {"cell", c.cell}});
   }
   // Static levels with the enable off: the gate's disabled output, then
@@ -233,7 +232,7 @@ void addRing(Bench &bench, const Library &lib, const BeatRing &r, int ring_id,
   double v_hi = bench.pinVoltage(gate, *gate.pin(r.cells[0].out_pin));
   for (size_t k = 0; k < r.cells.size(); ++k) {
     if (k > 0) v = r.cells[k].inverting ? !v : v;
-    parts->nodeset.push_back({{"node", node(r, k)}, {"volts", spiceNumber(v ? v_hi : 0.0)}});
+    parts->nodeset.push_back({{"node", beatNode(r, k)}, {"volts", spiceNumber(v ? v_hi : 0.0)}});
   }
 }
 
@@ -291,9 +290,9 @@ SpiceJob beatJob(Bench &bench, const Library &lib, const BeatRing &a, const Beat
     const RingCell &c = r.cells.at(p.cell);
     std::string pre = p.ring == 0 ? "ra" : "rb";
     pr.push_back({{"name", p.name},
-                  {"from", inputNode(r, p.cell, false)},
-                  {"to", inputNode(r, p.cell, true)},
-                  {"out", node(r, p.cell)},
+                  {"from", beatInputNode(r, p.cell, false)},
+                  {"to", beatInputNode(r, p.cell, true)},
+                  {"out", beatNode(r, p.cell)},
                   {"out_after_rise", c.inverting ? "fall" : "rise"},
                   {"out_after_fall", c.inverting ? "rise" : "fall"},
                   {"e1", pre + std::to_string(e1)},
@@ -357,9 +356,9 @@ SpiceJob loadCheckJob(Bench &bench, const Cell &driver, const Cell &load, double
   std::vector<DeckRecord> rr;
   for (const auto &r : rails) rr.push_back({{"node", r.first}, {"volts", spiceNumber(r.second)}});
   v.setList("rails", rr);
-  v.set("driver_lumped_ports", portsOf(bench, driver, {{d.in, "in"}, {d.out, "yl"}}));
-  v.set("driver_real_ports", portsOf(bench, driver, {{d.in, "in"}, {d.out, "yx"}}));
-  v.set("load_ports", portsOf(bench, load, {{l.in, "yx"}, {l.out, "zx"}}));
+  v.set("driver_lumped_ports", beatPorts(bench, driver, {{d.in, "in"}, {d.out, "yl"}}));
+  v.set("driver_real_ports", beatPorts(bench, driver, {{d.in, "in"}, {d.out, "yx"}}));
+  v.set("load_ports", beatPorts(bench, load, {{l.in, "yx"}, {l.out, "zx"}}));
   v.set("cap", cap).set("tail_cap", tail_cap);
   double v_in = bench.pinVoltage(driver, *driver.pin(d.in));
   double ramp_r = bench.thresholds().rampTime(slew_rise, true);

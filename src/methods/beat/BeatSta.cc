@@ -2,6 +2,7 @@
 // its in-ring slew and load (settleRingSlews, warnings are errors).
 #include "methods/beat/BeatSta.hh"
 
+#include "liberty/Units.hh"
 #include "spice/DeckTemplate.hh"
 #include "sta/Sta.hh"
 #include "util/Error.hh"
@@ -10,8 +11,6 @@
 namespace aproscal {
 
 namespace {
-
-constexpr double kNs = 1e-9, kPf = 1e-12;
 
 DeckValues tclValues(const RingStaSetup &setup, const BeatRing &ring, const std::string &tag,
                      double slew_rise, double slew_fall, const std::vector<double> *loads) {

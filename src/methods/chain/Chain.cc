@@ -8,6 +8,7 @@
 
 #include "liberty/LibertyReader.hh"
 #include "methods/chain/ChainPower.hh"
+#include "util/Clock.hh"
 #include "util/Error.hh"
 #include "util/Files.hh"
 #include "util/Format.hh"
@@ -176,7 +177,7 @@ ChainResult runChain(const ChainOptions &opt) {
   ChainResult r;
   r.json = chainJson(d, ctx, opt);
   r.json.set("wall_s",
-             std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count());
+             secondsSince(t0));
   r.markdown = chainMarkdown(d);
   double lib = d.ours[0].energy.total() * d.f;
   r.summary = "chain n=" + std::to_string(d.n) + ": leakage/stage " +

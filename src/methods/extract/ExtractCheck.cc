@@ -11,29 +11,18 @@
 #include <sstream>
 
 #include "util/Error.hh"
+#include "util/Text.hh"
 
 namespace aproscal {
 
 namespace {
-
-std::string lower(std::string s) {
-  for (char &c : s) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-  return s;
-}
-
-std::vector<std::string> words(const std::string &l) {
-  std::istringstream in(l);
-  std::vector<std::string> w;
-  for (std::string x; in >> x;) w.push_back(x);
-  return w;
-}
 
 // key=value parameters of a device line.
 std::map<std::string, std::string> params(const std::vector<std::string> &w) {
   std::map<std::string, std::string> p;
   for (const std::string &s : w) {
     size_t eq = s.find('=');
-    if (eq != std::string::npos) p[lower(s.substr(0, eq))] = s.substr(eq + 1);
+    if (eq != std::string::npos) p[toLower(s.substr(0, eq))] = s.substr(eq + 1);
   }
   return p;
 }
@@ -109,7 +98,7 @@ double spiceValue(const std::string &text, const std::string &where) {
   char *end = nullptr;
   double v = std::strtod(s, &end);
   if (end == s) throw Error(where + ": '" + text + "' is not a number");
-  std::string suffix = lower(end);
+  std::string suffix = toLower(end);
   static const std::vector<std::pair<std::string, double>> kSuffix = {
       {"meg", 1e6}, {"mil", 25.4e-6}, {"f", 1e-15}, {"p", 1e-12}, {"n", 1e-9},
       {"u", 1e-6},  {"m", 1e-3},      {"k", 1e3},   {"g", 1e9},   {"t", 1e12}};

@@ -16,7 +16,7 @@ namespace aproscal {
 
 namespace {
 
-std::string shortName(const std::string &cell) {
+std::string libLocalName(const std::string &cell) {
   const std::string prefix = "sky130_fd_sc_hd__";
   return cell.compare(0, prefix.size(), prefix) == 0 ? cell.substr(prefix.size()) : cell;
 }
@@ -26,8 +26,6 @@ std::string join(const std::vector<std::string> &v) {
   for (const std::string &x : v) s += (s.empty() ? "" : " ") + x;
   return s;
 }
-
-std::string fF(double farads) { return formatNumber(farads * 1e15, "%.3f"); }
 
 struct Totals {
   double coupling = 0.0, sub_c = 0.0, sub_rc = 0.0, total_c = 0.0, total_rc = 0.0;
@@ -74,14 +72,14 @@ void cellMarkdown(const std::string &cell, const PortCheck &p, const DeviceCheck
                   const std::vector<StyleComparison> &nets,
                   const std::vector<std::string> &ports,
                   const std::map<std::string, double> &res, CheckTables *out) {
-  out->cells.row({shortName(cell), p.same_set ? "yes" : "NO", p.same_order ? "yes" : "no",
+  out->cells.row({libLocalName(cell), p.same_set ? "yes" : "NO", p.same_order ? "yes" : "no",
                   std::to_string(d.extracted_count) + "/" + std::to_string(d.schematic_count) +
                       (d.match ? " match" : " DIFFER")});
   for (const StyleComparison &s : nets) {
     out->totals.add(s, std::find(ports.begin(), ports.end(), s.net) != ports.end());
     double r = res.count(s.net) ? res.at(s.net) : 0.0;
-    out->nets.row({shortName(cell), s.net, fF(s.c.total), fF(s.rc.total), fF(s.c.coupling),
-                   fF(s.c.substrate), fF(s.rc.substrate),
+    out->nets.row({libLocalName(cell), s.net, formatFf(s.c.total), formatFf(s.rc.total),
+                   formatFf(s.c.coupling), formatFf(s.c.substrate), formatFf(s.rc.substrate),
                    formatNumber(s.excess_over_coupling, "%.3f"), formatNumber(r, "%.0f")});
   }
 }
@@ -131,8 +129,9 @@ std::string checkMarkdown(const CheckTables &tables, const Sources &src) {
   return "# Magic extraction check\n\nSchematic `" + src.schematic_path + "`, lumped C `" +
          src.c_path + "`, extresist `" + src.rc_path + "`; substrate net " + src.substrate +
          ".\n\n" +
-         tables.cells.str() + "\nOver all nets of all cells: coupling " + fF(t.coupling) +
-         " fF; capacitance to substrate " + fF(t.sub_c) + " fF (C style) and " + fF(t.sub_rc) +
+         tables.cells.str() + "\nOver all nets of all cells: coupling " + formatFf(t.coupling) +
+         " fF; capacitance to substrate " + formatFf(t.sub_c) + " fF (C style) and " +
+         formatFf(t.sub_rc) +
          " fF (RC style); (RC - C) substrate / coupling = " +
          formatNumber(t.excess(), "%.3f") +
          " (1 means the RC style counts each coupling capacitance a second time "
@@ -147,8 +146,8 @@ std::string checkSummary(const Totals &t, bool pass, size_t cells) {
          std::to_string(cells) + " cells; RC style adds " + formatNumber(t.excess(), "%.3f") +
          " x the coupling capacitance to substrate (" + formatNumber(t.portExcess(), "%.3f") +
          " x on the " + std::to_string(t.r_nets) + " port nets; total " +
-         formatNumber(t.total_c * 1e15, "%.2f") + " fF C style, " +
-         formatNumber(t.total_rc * 1e15, "%.2f") + " fF RC style)\n";
+         formatFf(t.total_c, "%.2f") + " fF C style, " +
+         formatFf(t.total_rc, "%.2f") + " fF RC style)\n";
 }
 
 }  // namespace
@@ -190,8 +189,8 @@ std::map<std::string, const Json *> byKey(const Json &list, bool scalars) {
   return m;
 }
 
-const Json &need(const std::map<std::string, const Json *> &m, const std::string &key,
-                 const char *which) {
+const Json &comparisonEntry(const std::map<std::string, const Json *> &m, const std::string &key,
+                            const char *which) {
   auto it = m.find(key);
   if (it == m.end())
     throw Error(std::string("run comparison: '") + key + "' is missing from the " + which +
@@ -218,9 +217,9 @@ std::string runDeltaMarkdown(const Json &ext_vs_kit, const Json &sch_vs_kit,
     const Json &t = tl[i];
     std::string key = tableKey(t);
     double e = t["median_rel_err"].number();
-    double b = need(sch, key, "schematic-vs-kit")["median_rel_err"].number();
-    double d = need(delta, key, "extracted-vs-schematic")["median_rel_err"].number();
-    tables.row({shortName(t["cell"].str()), t["arc"].str(), t["table"].str(), pct1(e), pct1(b),
+    double b = comparisonEntry(sch, key, "schematic-vs-kit")["median_rel_err"].number();
+    double d = comparisonEntry(delta, key, "extracted-vs-schematic")["median_rel_err"].number();
+    tables.row({libLocalName(t["cell"].str()), t["arc"].str(), t["table"].str(), pct1(e), pct1(b),
                 signed1(e - b), pct1(d)});
   }
   auto sch_scalars = byKey(sch_vs_kit["scalars"], true);
@@ -230,11 +229,12 @@ std::string runDeltaMarkdown(const Json &ext_vs_kit, const Json &sch_vs_kit,
   for (size_t i = 0; i < scalars.size(); ++i) {
     const Json &c = scalars[i];
     if (!isCapacitance(c["what"].str())) continue;
-    const Json &b = need(sch_scalars, c["cell"].str() + "|" + c["what"].str(),
-                         "schematic-vs-kit");
-    caps.row({shortName(c["cell"].str()), c["what"].str(), fF(c["reference"].number()),
-              fF(b["ours"].number()) + " (" + signed1(b["rel_err"].number()) + ")",
-              fF(c["ours"].number()) + " (" + signed1(c["rel_err"].number()) + ")"});
+    const Json &b = comparisonEntry(sch_scalars, c["cell"].str() + "|" + c["what"].str(),
+                                    "schematic-vs-kit");
+    caps.row({libLocalName(c["cell"].str()), c["what"].str(),
+              formatFf(c["reference"].number()),
+              formatFf(b["ours"].number()) + " (" + signed1(b["rel_err"].number()) + ")",
+              formatFf(c["ours"].number()) + " (" + signed1(c["rel_err"].number()) + ")"});
   }
   return "Overall median |error| against the kit: extracted " +
          pct1(ext_vs_kit["median_rel_err"].number()) + " %, schematic " +

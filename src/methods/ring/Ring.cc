@@ -10,6 +10,7 @@
 
 #include "char/Characterizer.hh"
 #include "liberty/LibertyReader.hh"
+#include "util/Clock.hh"
 #include "util/Error.hh"
 #include "util/Files.hh"
 #include "util/Format.hh"
@@ -123,7 +124,7 @@ RingResult deriveRing(const std::vector<int> &n, const std::vector<double> &t_c,
 
 namespace {
 
-Json rowJson(const RingRow &w, const RingRow &pin, const RingSim &sim, double pin_cap) {
+Json ringRowJson(const RingRow &w, const RingRow &pin, const RingSim &sim, double pin_cap) {
   return Json::object()
       .set("n", w.n)
       .set("calibration", w.calibration)
@@ -159,7 +160,7 @@ Json rowJson(const RingRow &w, const RingRow &pin, const RingSim &sim, double pi
                                     .set("err_fit", pin.err_fit));
 }
 
-Json summaryJson(const RingResult &r) {
+Json ringSummaryJson(const RingResult &r) {
   return Json::object()
       .set("fit_t_inv", r.fit.slope)
       .set("fit_t_0", r.fit.intercept)
@@ -183,7 +184,7 @@ std::string ringMarkdown(const RingResult &r, const RingResult &pin, const RingO
                formatPs(w.t_c_sta), formatPs(w.t_inv_ref), formatPs(w.t_gate),
                formatSignedPercent(w.err_formula), formatSignedPercent(w.prediction.predicted),
                formatSignedPercent(w.err_gate_corrected), formatSignedPercent(w.err_fit),
-               formatNumber(c_ring * 1e15, "%.3f"),
+               formatFf(c_ring),
                formatSignedPercent(pin.rows[i].err_gate_corrected)});
   }
   std::string md = table.str() + "\nFit (2c) on n in {";
@@ -202,10 +203,6 @@ std::string ringMarkdown(const RingResult &r, const RingResult &pin, const RingO
   return md;
 }
 
-double since(std::chrono::steady_clock::time_point t0) {
-  return std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
-}
-
 // OpenSTA timing of every ring, with the Liberty's pin capacitances
 // (sims == nullptr) or at the loads the simulations measured.
 std::vector<RingTiming> staAll(const RingContext &ctx, const std::vector<int> &stages,
@@ -220,7 +217,7 @@ std::vector<RingTiming> staAll(const RingContext &ctx, const std::vector<int> &s
       out.push_back(staRingTiming(ctx.sta, ctx.ring(stages[i])));
     }
     std::fprintf(stderr, "%s: %zu/%zu rings, %.1f s elapsed\n", label, i + 1, stages.size(),
-                 since(t0));
+                 secondsSince(t0));
   }
   return out;
 }
@@ -252,7 +249,7 @@ Json ringJson(const RingContext &ctx, const RingOptions &opt, const RingResult &
   double pin_cap = in.capacitance ? *in.capacitance : 0.0;
   Json rows = Json::array();
   for (size_t i = 0; i < r.rows.size(); ++i)
-    rows.push(rowJson(r.rows[i], pin.rows[i], sims[i], pin_cap));
+    rows.push(ringRowJson(r.rows[i], pin.rows[i], sims[i], pin_cap));
   Json j = Json::object();
   j.set("inverter", ctx.inv->name).set("enable", ctx.gate->name);
   j.set("enable_pin", ctx.spec.gate.enable_pin).set("enable_level", ctx.spec.gate.enable_level);
@@ -262,11 +259,11 @@ Json ringJson(const RingContext &ctx, const RingOptions &opt, const RingResult &
   j.set("reltol", opt.accuracy.reltol).set("tstep", opt.accuracy.tstep);
   j.set("periods", opt.window.periods).set("skip_periods", opt.window.skip_periods);
   j.set("rows", rows);
-  Json summary = summaryJson(r);
+  Json summary = ringSummaryJson(r);
   for (const auto &m : summary.members()) j.set(m.first, m.second);
   j.set("fit_rms_residual", r.fit.rms_residual);
   j.set("formula_prediction_tolerance", opt.prediction_tolerance);
-  j.set("in_ring_load_reference", summaryJson(pin));
+  j.set("in_ring_load_reference", ringSummaryJson(pin));
   j.set("wall_s", r.wall_s);
   return j;
 }
@@ -289,7 +286,7 @@ RingResult runRing(const RingOptions &opt) {
       deriveRing(opt.stages, t_c, timing_pin, opt.calibration, opt.prediction_tolerance);
   RingResult in_ring =
       deriveRing(opt.stages, t_c, timing, opt.calibration, opt.prediction_tolerance);
-  r.wall_s = since(t0);
+  r.wall_s = secondsSince(t0);
   r.json = ringJson(ctx, opt, r, in_ring, sims);
   r.markdown = ringMarkdown(r, in_ring, opt, sims);
   return r;

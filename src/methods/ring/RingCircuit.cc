@@ -13,12 +13,6 @@
 
 namespace aproscal {
 
-namespace {
-
-std::string node(int k) { return ringNode(k); }
-
-}  // namespace
-
 const Pin &singleOutput(const Cell &cell, const std::string &role) {
   std::vector<const Pin *> outs = cell.outputs();
   if (outs.size() != 1 || outs[0]->function.empty())
@@ -47,13 +41,13 @@ std::string ringGatePorts(Bench &bench, const Cell &gate, const RingSpec &ring,
   return cellPorts(bench, gate,
                    {{ring.gate.data_pin, data_node},
                     {ring.gate.enable_pin, "en"},
-                    {ring.gate.output_pin, node(0)}},
+                    {ring.gate.output_pin, ringNode(0)}},
                    "g_", "the ring (as its enable gate)");
 }
 
 std::string ringStagePorts(Bench &bench, const Cell &inv, const RingSpec &ring, int k,
                            const std::string &in_node) {
-  return cellPorts(bench, inv, {{ring.inv.in, in_node}, {ring.inv.out, node(k)}}, "i_",
+  return cellPorts(bench, inv, {{ring.inv.in, in_node}, {ring.inv.out, ringNode(k)}}, "i_",
                    "the ring (as a stage)");
 }
 
@@ -62,7 +56,7 @@ std::vector<DeckRecord> ringNodeset(const RingSpec &ring, double v_out) {
   std::vector<bool> in_levels = chainInputLevels(ring);
   for (int k = 0; k <= ring.n; ++k) {
     bool high = k < ring.n ? in_levels[k] : !in_levels[k - 1];
-    nodeset.push_back({{"node", node(k)}, {"volts", spiceNumber(high ? v_out : 0.0)}});
+    nodeset.push_back({{"node", ringNode(k)}, {"volts", spiceNumber(high ? v_out : 0.0)}});
   }
   return nodeset;
 }
@@ -125,12 +119,12 @@ std::string ringVerilog(const RingSpec &ring) {
   const InverterPins &p = ring.inv;
   std::string v = "module ring (ring_in, en, ring_out);\n  input ring_in, en;\n"
                   "  output ring_out;\n";
-  for (int k = 0; k < ring.n; ++k) v += "  wire " + node(k) + ";\n";
+  for (int k = 0; k < ring.n; ++k) v += "  wire " + ringNode(k) + ";\n";
   v += "  " + g.cell + " g (." + g.data_pin + "(ring_in), ." + g.enable_pin + "(en), ." +
        g.output_pin + "(x0));\n";
   for (int k = 1; k <= ring.n; ++k) {
-    std::string out = k == ring.n ? "ring_out" : node(k);
-    v += "  " + p.cell + " i" + std::to_string(k) + " (." + p.in + "(" + node(k - 1) + "), ." +
+    std::string out = k == ring.n ? "ring_out" : ringNode(k);
+    v += "  " + p.cell + " i" + std::to_string(k) + " (." + p.in + "(" + ringNode(k - 1) + "), ." +
          p.out + "(" + out + "));\n";
   }
   return v + "endmodule\n";
@@ -163,12 +157,13 @@ void instanceValues(Bench &bench, const Cell &inv, const Cell &gate, const RingS
                     DeckValues &v) {
   const int m = probeStage(ring) - 1;
   v.set("probe_stage", std::to_string(m + 1));
-  v.set("probe_from", node(m)).set("probe_to", node(m) + "p").set("probe_out", node(m + 1));
-  v.set("gate_from", node(ring.n)).set("gate_to", node(ring.n) + "p");
-  v.set("gate_ports", ringGatePorts(bench, gate, ring, node(ring.n) + "p"));
+  v.set("probe_from", ringNode(m)).set("probe_to", ringNode(m) + "p");
+  v.set("probe_out", ringNode(m + 1));
+  v.set("gate_from", ringNode(ring.n)).set("gate_to", ringNode(ring.n) + "p");
+  v.set("gate_ports", ringGatePorts(bench, gate, ring, ringNode(ring.n) + "p"));
   std::vector<DeckRecord> stages;
   for (int k = 1; k <= ring.n; ++k) {
-    std::string in = k - 1 == m ? node(m) + "p" : node(k - 1);
+    std::string in = k - 1 == m ? ringNode(m) + "p" : ringNode(k - 1);
     stages.push_back(
         {{"k", std::to_string(k)}, {"ports", ringStagePorts(bench, inv, ring, k, in)}});
   }

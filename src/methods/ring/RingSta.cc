@@ -7,6 +7,7 @@
 #include <regex>
 #include <sstream>
 
+#include "liberty/Units.hh"
 #include "spice/DeckTemplate.hh"
 #include "sta/Sta.hh"
 #include "util/Error.hh"
@@ -16,7 +17,6 @@ namespace aproscal {
 
 namespace {
 
-constexpr double kNs = 1e-9, kPf = 1e-12;
 constexpr double kSlewAgree = 1e-4;
 constexpr int kMaxRuns = 6;
 constexpr double kFirstSlewGuess = 0.03e-9;  // the settling loop replaces it

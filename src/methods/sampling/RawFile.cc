@@ -1,28 +1,16 @@
 #include "methods/sampling/RawFile.hh"
 
-#include <cctype>
 #include <cstdlib>
 #include <cstring>
 #include <sstream>
 
 #include "util/Error.hh"
 #include "util/Files.hh"
+#include "util/Text.hh"
 
 namespace aproscal {
 
 namespace {
-
-std::string lower(std::string s) {
-  for (char &c : s) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-  return s;
-}
-
-std::string trim(const std::string &s) {
-  size_t a = s.find_first_not_of(" \t\r");
-  if (a == std::string::npos) return "";
-  size_t b = s.find_last_not_of(" \t\r");
-  return s.substr(a, b - a + 1);
-}
 
 class RawParser {
 public:
@@ -61,7 +49,7 @@ private:
 
   static bool field(const std::string &line, const char *key, std::string *value) {
     size_t n = std::strlen(key);
-    if (lower(line.substr(0, n)) != lower(key)) return false;
+    if (toLower(line.substr(0, n)) != toLower(key)) return false;
     *value = trim(line.substr(n));
     return true;
   }
@@ -122,7 +110,7 @@ private:
       if (field(l, "Title:", &v)) p.title = v;
       else if (field(l, "Date:", &v)) p.date = v;
       else if (field(l, "Plotname:", &v)) p.plotname = v;
-      else if (field(l, "Flags:", &v)) p.flags = lower(v);
+      else if (field(l, "Flags:", &v)) p.flags = toLower(v);
       else if (field(l, "No. Variables:", &v)) n_vars = count(v, "No. Variables");
       else if (field(l, "No. Points:", &v)) n_points = count(v, "No. Points");
       else if (field(l, "Variables:", &v)) {
@@ -150,7 +138,7 @@ private:
 const std::vector<double> &RawPlot::vector(const std::string &name,
                                            const std::string &where) const {
   for (size_t i = 0; i < names.size(); ++i)
-    if (lower(names[i]) == lower(name)) return values[i];
+    if (toLower(names[i]) == toLower(name)) return values[i];
   std::string have;
   for (const std::string &n : names) have += (have.empty() ? "" : ", ") + n;
   throw Error("raw file " + where + ": plot '" + plotname + "' has no vector '" + name +

@@ -14,6 +14,7 @@
 #include "methods/sampling/Sampling.hh"
 #include "spice/MeasureParser.hh"
 #include "sta/Sta.hh"
+#include "util/Clock.hh"
 #include "util/Error.hh"
 #include "util/Files.hh"
 #include "util/Format.hh"
@@ -23,11 +24,6 @@ namespace aproscal {
 namespace {
 
 constexpr double kDelay = 20e-12;  // PULSE delay before the first rise
-
-std::string shortName(const std::string &cell) {
-  size_t p = cell.find("lpflow_");
-  return p == std::string::npos ? cell : cell.substr(p + 7);
-}
 
 // One DUT configuration: a cell, a chain length and what the runs found.
 struct Config {
@@ -204,7 +200,7 @@ StaChain staChain(const Config &c, const SamplingOptions &opt, const std::string
   return s;
 }
 
-Json rowJson(const ErrorLawRow &r) {
+Json errorLawRowJson(const ErrorLawRow &r) {
   return Json::object()
       .set("n_samples", static_cast<double>(r.n_samples))
       .set("repeats", r.repeats)
@@ -291,7 +287,7 @@ void runErrorLaw(const Config &c, const StateTimeline &tl, const SamplingOptions
     for (size_t i = 0; i < opt.n_samples.size(); ++i) {
       rows.push_back(errorLaw(tl, c.n, r->exact, {opt.n_samples[i]}, opt.repeats,
                               seed + 1000003ULL * i).front());
-      double t = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+      double t = secondsSince(start);
       std::fprintf(stderr, "sampling %s: %d/%d error-law rows, %.1f s\n", c.tag.c_str(),
                    s * per_seed + static_cast<int>(i) + 1, seeds * per_seed, t);
     }
@@ -356,7 +352,7 @@ Json configJson(const Config &c, const SamplingOptions &opt, const Thresholds &t
                 const ConfigResult &r, const StaChain &sta, const std::string &lib_path) {
   const std::map<std::string, double> &sl = c.slews[static_cast<size_t>(c.choice.index)];
   Json rows = Json::array();
-  for (const ErrorLawRow &row : r.rows) rows.push(rowJson(row));
+  for (const ErrorLawRow &row : r.rows) rows.push(errorLawRowJson(row));
   return Json::object()
       .set("cell", c.cell->name).set("n_elements", c.n)
       .set("input_slew_s", opt.slew).set("input_ramp_s", c.tr)
@@ -394,7 +390,7 @@ const std::vector<std::string> &configHeader() {
 std::vector<std::string> configCells(const Config &c, const ConfigResult &r,
                                      const StaChain &sta) {
   const ErrorLawRow &big = r.rows.back();
-  return {shortName(c.cell->name), std::to_string(c.n), formatPs(r.period, "%.1f"),
+  return {bareCellName(c.cell->name), std::to_string(c.n), formatPs(r.period, "%.1f"),
           formatPs(r.exact.trr, "%.3f"), formatPs(r.exact.tff, "%.3f"),
           formatPs(sta.trr, "%.3f"), formatPs(sta.tff, "%.3f"), formatPs(big.first_trr, "%.3f"),
           formatNumber(100 * (big.first_trr / sta.trr - 1), "%+.2f") + " / " +
@@ -456,11 +452,11 @@ Overall overall(const std::vector<ConfigResult> &results) {
   return o;
 }
 
-Json summaryJson(const std::vector<ConfigResult> &results, const Overall &o,
-                 const SamplingOptions &opt) {
+Json samplingSummaryJson(const std::vector<ConfigResult> &results, const Overall &o,
+                         const SamplingOptions &opt) {
   Json cfgs = Json::array(), rows = Json::array();
   for (const ConfigResult &r : results) cfgs.push(r.json);
-  for (const ErrorLawRow &row : results.front().rows) rows.push(rowJson(row));
+  for (const ErrorLawRow &row : results.front().rows) rows.push(errorLawRowJson(row));
   return Json::object()
       .set("method", "random sampling (seed 001, Maggioni et al. 2003)")
       .set("corner", opt.corner).set("seed", static_cast<double>(opt.seed))
@@ -524,7 +520,7 @@ SamplingResult summarize(const std::vector<Config> &configs, const SamplingOptio
   for (const Config &c : configs) results.push_back(analyse(c, opt, th, opt.reference_lib));
   Overall o = overall(results);
   SamplingResult out;
-  out.json = summaryJson(results, o, opt);
+  out.json = samplingSummaryJson(results, o, opt);
   MarkdownTable t(configHeader());
   for (const ConfigResult &r : results) t.row(r.md_cells);
   out.markdown = t.str() + "\nError law of " + configName(results.front()) + ":\n\n" +
@@ -584,7 +580,7 @@ std::vector<Config> makeConfigs(const SamplingOptions &opt, const Library &conv,
       c.cell = conv.cell(name);
       c.n = n;
       c.arc = passArc(*c.cell);
-      c.tag = shortName(name) + "_n" + std::to_string(n);
+      c.tag = bareCellName(name) + "_n" + std::to_string(n);
       c.dir = opt.work_dir + "/" + c.tag;
       makeDirs(c.dir);
       c.vin = bench.pinVoltage(*c.cell, *c.cell->pin(c.arc.related_pin));

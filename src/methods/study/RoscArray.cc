@@ -4,7 +4,6 @@
 #include <chrono>
 #include <cmath>
 #include <cstdio>
-#include <sys/resource.h>
 
 #include "char/CellNetlist.hh"
 #include "char/Stimulus.hh"
@@ -13,14 +12,13 @@
 #include "methods/ring/RingSta.hh"
 #include "report/Stats.hh"
 #include "spice/MeasureParser.hh"
+#include "util/Clock.hh"
 #include "util/Error.hh"
 #include "util/Files.hh"
 
 namespace aproscal {
 
 namespace {
-
-std::string node(int k) { return "x" + std::to_string(k); }
 
 // A signal pin the structure does not wire is an error naming the cell.
 std::string unwired(const Cell &cell, const Pin &p) {
@@ -35,9 +33,9 @@ void structureValues(Bench &bench, const Cell &inv, const Cell &gate, const Ring
   auto gp = Bench::portMap(
       gate,
       [&](const Pin &p) {
-        if (p.name == ring.gate.data_pin) return node(ring.n);
+        if (p.name == ring.gate.data_pin) return ringNode(ring.n);
         if (p.name == ring.gate.enable_pin) return std::string("en");
-        if (p.name == ring.gate.output_pin) return node(0);
+        if (p.name == ring.gate.output_pin) return ringNode(0);
         return unwired(gate, p);
       },
       "g_");
@@ -47,8 +45,8 @@ void structureValues(Bench &bench, const Cell &inv, const Cell &gate, const Ring
     auto ip = Bench::portMap(
         inv,
         [&](const Pin &p) {
-          if (p.name == ring.inv.in) return node(k - 1);
-          if (p.name == ring.inv.out) return node(k);
+          if (p.name == ring.inv.in) return ringNode(k - 1);
+          if (p.name == ring.inv.out) return ringNode(k);
           return unwired(inv, p);
         },
         "i_");
@@ -56,14 +54,7 @@ void structureValues(Bench &bench, const Cell &inv, const Cell &gate, const Ring
         {{"k", std::to_string(k)}, {"ports", instancePorts(bench.netlist(inv.name), ip)}});
   }
   v.setList("stages", stages);
-  double v_out = bench.pinVoltage(inv, *inv.pin(ring.inv.out));
-  std::vector<bool> in_levels = chainInputLevels(ring);
-  std::vector<DeckRecord> nodeset;
-  for (int k = 0; k <= ring.n; ++k) {
-    bool high = k < ring.n ? in_levels[k] : !in_levels[k - 1];
-    nodeset.push_back({{"node", node(k)}, {"volts", spiceNumber(high ? v_out : 0.0)}});
-  }
-  v.setList("nodeset", nodeset);
+  v.setList("nodeset", ringNodeset(ring, bench.pinVoltage(inv, *inv.pin(ring.inv.out))));
 }
 
 // x0 sits at the gate's disabled level; the enable makes it follow x<n>,
@@ -84,7 +75,7 @@ SpiceJob roscArrayJob(Bench &bench, const Cell &inv, const Cell &gate, const Rin
   structureValues(bench, inv, gate, ring, v);
   double v_out = bench.pinVoltage(inv, *inv.pin(ring.inv.out));
   v.set("vth", bench.thresholds().output_rise * v_out);
-  v.set("edge", timedEdge(ring)).set("last", node(ring.n));
+  v.set("edge", timedEdge(ring)).set("last", ringNode(ring.n));
   // The second timed edge comes 1.5 periods after the enable's edge;
   // mismatch moves t_c by a few percent: 2 periods leave a third of one.
   v.set("tstop", kEnableTime + kEnableRamp + 2.0 * t_c_guess);
@@ -180,17 +171,6 @@ RoscArrayStats roscArrayStats(const std::vector<RoscSample> &samples) {
 namespace {
 
 // CPU seconds of the finished child processes (ngspice) so far.
-double childCpu() {
-  struct rusage u;
-  getrusage(RUSAGE_CHILDREN, &u);
-  return u.ru_utime.tv_sec + 1e-6 * u.ru_utime.tv_usec + u.ru_stime.tv_sec +
-         1e-6 * u.ru_stime.tv_usec;
-}
-
-double since(std::chrono::steady_clock::time_point t0) {
-  return std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
-}
-
 std::string mismatchSection(const RoscArrayOptions &opt, const Corner &corner) {
   if (!opt.section.empty()) return opt.section;
   return corner.section + "_mm";
@@ -250,9 +230,9 @@ RoscArrayResult runRoscArray(const RoscArrayOptions &opt) {
   NgspiceRunner runner = ctx.bench->runner("decks");
   runner.setTimeout(std::max(1800.0, 600.0 * opt.per_deck * (opt.stages / 25.0) *
                                          (opt.stages / 25.0)));
-  double cpu0 = childCpu();
+  double cpu0 = childrenCpuSeconds();
   std::vector<SpiceResult> res = runner.run(jobs, "study rosc array");
-  r.cpu_s = childCpu() - cpu0;
+  r.cpu_s = childrenCpuSeconds() - cpu0;
   std::vector<RingRail> rails = ringRails(*ctx.bench, *ctx.inv, *ctx.gate);
   for (size_t j = 0; j < res.size(); ++j) {
     for (const RoscRaw &raw : readRoscArray(*ctx.bench, *ctx.inv, *ctx.gate, ring, opt.seed,
@@ -260,7 +240,7 @@ RoscArrayResult runRoscArray(const RoscArrayOptions &opt) {
       r.samples.push_back(deriveRosc(raw, opt.stages, r.nominal.t_gate_lib, rails));
   }
   r.stats = roscArrayStats(r.samples);
-  r.wall_s = since(t0);
+  r.wall_s = secondsSince(t0);
   r.json = roscArrayJson(opt, r);
   return r;
 }

@@ -20,7 +20,7 @@ const Json &need(const Json &j, const std::string &key, const std::string &sourc
   return j[key];
 }
 
-double num(const Json &j, const std::string &key, const std::string &source) {
+double jsonNum(const Json &j, const std::string &key, const std::string &source) {
   const Json &v = need(j, key, source);
   if (v.kind() != Json::Kind::Number)
     throw Error(source + ": '" + key + "' is not a number (a null is a non-finite value the "
@@ -116,20 +116,20 @@ std::vector<MethodScore> scoreRing(const Json &j, const std::string &src) {
   return {
       withReference(
           verdict("ring 2a (paper's formula)", j, src, "worst_formula_prediction_diff", "<=",
-                  num(j, "formula_prediction_tolerance", src),
+                  jsonNum(j, "formula_prediction_tolerance", src),
                   "|measured - predicted| 2a error, worst over n (issue 4: "
                   "formula_prediction_tolerance)"),
-          num(j, "worst_err_formula", src), ref,
+          jsonNum(j, "worst_err_formula", src), ref,
           "The formula's own bias is the gate's share, (t_gate - 2 t_inv)/((n + 2) t_inv); "
           "it carries no error bound of its own"),
       withReference(verdict("ring 2b (gate-corrected)", j, src,
                             "worst_err_gate_corrected_heldout", "<=", 0.05,
                             "worst held-out |error| (mission: 5 %)"),
-                    num(j, "worst_err_gate_corrected_heldout", src), held),
+                    jsonNum(j, "worst_err_gate_corrected_heldout", src), held),
       withReference(verdict("ring 2c (fit)", j, src, "worst_err_fit_heldout", "<=", 0.05,
                             "worst held-out |error| (the 2b bound, for comparison; the "
                             "mission bounds 2b)"),
-                    num(j, "worst_err_fit_heldout", src), held),
+                    jsonNum(j, "worst_err_fit_heldout", src), held),
   };
 }
 
@@ -139,30 +139,30 @@ std::vector<MethodScore> scoreChain(const Json &j, const std::string &src) {
   return {
       withReference(verdict("chain leakage per stage", j, src, "leak_lib_rel_err", "abs<=",
                             0.05, bound),
-                    std::fabs(num(j, "leak_lib_rel_err", src)),
+                    std::fabs(jsonNum(j, "leak_lib_rel_err", src)),
                     "reference Liberty's leakage_power in the chain's states against ngspice"),
       withReference(verdict("chain P_dyn", j, src, "pdyn_lib_rel_err", "abs<=", 0.05, bound),
-                    std::fabs(num(j, "pdyn_lib_rel_err", src)),
+                    std::fabs(jsonNum(j, "pdyn_lib_rel_err", src)),
                     "reference Liberty's internal power + C V^2 against ngspice's "
                     "P_tot - P_leak"),
       withReference(verdict("chain P_dyn (OpenSTA)", j, src, "pdyn_sta_rel_err", "abs<=", 0.05,
                             "signed error; |error| <= 5 % (issue 4: OpenSTA's report_power)"),
-                    std::fabs(num(j, "pdyn_sta_rel_err", src)),
+                    std::fabs(jsonNum(j, "pdyn_sta_rel_err", src)),
                     "OpenSTA's report_power on the reference Liberty against ngspice's "
                     "P_tot - P_leak"),
   };
 }
 
 std::vector<MethodScore> scoreSampling(const Json &j, const std::string &src) {
-  double err = num(j, "err_vs_reference", src);
+  double err = jsonNum(j, "err_vs_reference", src);
   const std::string ref =
       "sampled Trr/Tff per element against the reference Liberty (OpenSTA on the chain)";
   std::string note =
-      formatNumber(num(j, "exceed_3x_total", src), "%.4g") + " of " +
-      formatNumber(num(j, "trials", src), "%.4g") + " repeats beyond 3x predicted rms, " +
-      formatNumber(num(j, "exceed_3x_expected_total", src), "%.4g") +
+      formatNumber(jsonNum(j, "exceed_3x_total", src), "%.4g") + " of " +
+      formatNumber(jsonNum(j, "trials", src), "%.4g") + " repeats beyond 3x predicted rms, " +
+      formatNumber(jsonNum(j, "exceed_3x_expected_total", src), "%.4g") +
       " expected from the exact binomial tail; per-repeat maximum |error| / predicted rms " +
-      formatNumber(num(j, "worst_ratio_to_predicted", src), "%.4g") +
+      formatNumber(jsonNum(j, "worst_ratio_to_predicted", src), "%.4g") +
       " (a probability, not a bound)";
   return {
       withReference(verdict("sampling (error law)", j, src, "worst_rms_ratio", "in",
@@ -187,7 +187,7 @@ std::vector<MethodScore> scoreBeat(const Json &j, const std::string &src) {
   std::string note;
   const Json &rows = need(j, "rows", src);
   for (size_t i = 0; i < rows.size(); ++i) {
-    double e = num(rows[i], "rel_err", src);
+    double e = jsonNum(rows[i], "rel_err", src);
     if (std::fabs(e) > 0.05) {
       std::string dut = need(rows[i], "dut", src).str();
       note += (note.empty() ? "Beyond 5 %: " : ", ") + dut + " " + formatSignedPercent(e);
@@ -195,7 +195,7 @@ std::vector<MethodScore> scoreBeat(const Json &j, const std::string &src) {
   }
   return {withReference(verdict("beat (phase accumulation)", j, src, "worst_rel_err", "<=",
                                 0.05, "worst |error| over every DUT (mission: 5 %)"),
-                        num(j, "worst_rel_err", src),
+                        jsonNum(j, "worst_rel_err", src),
                         "DUT delay (mean of rise and fall) against OpenSTA on the two rings",
                         note)};
 }
@@ -206,15 +206,16 @@ std::vector<MethodScore> scoreMc(const Json &j, const std::string &src) {
   int outside = 0;
   std::string note;
   for (size_t i = 0; i < rows.size(); ++i) {
-    double t = num(rows[i], "table_sigma_s", src), p = num(rows[i], "playback_sigma_s", src);
+    double t = jsonNum(rows[i], "table_sigma_s", src);
+    double p = jsonNum(rows[i], "playback_sigma_s", src);
     worst = std::max(worst, std::fabs(p - t) / t);
     if (!flag(rows[i], "within", src)) {
       ++outside;
       note += (note.empty() ? "outside " : ", ") + need(rows[i], "cell", src).str() + " " +
               need(rows[i], "arc", src).str() + " " + need(rows[i], "table", src).str() +
               " playback " + formatNumber(p, "%.4g") + " s, interval [" +
-              formatNumber(num(rows[i], "ci_low_s", src), "%.4g") + ", " +
-              formatNumber(num(rows[i], "ci_high_s", src), "%.4g") + "] s";
+              formatNumber(jsonNum(rows[i], "ci_low_s", src), "%.4g") + ", " +
+              formatNumber(jsonNum(rows[i], "ci_high_s", src), "%.4g") + "] s";
     }
   }
   note = std::to_string(outside) + " of " + std::to_string(rows.size()) +
@@ -228,14 +229,14 @@ std::vector<MethodScore> scoreMc(const Json &j, const std::string &src) {
 }
 
 std::vector<MethodScore> scoreThreshold(const Json &j, const std::string &src) {
-  double fit = num(j, "sigma_fit_s", src), mc = num(j, "sigma_mc_s", src);
-  double lo = num(j, "ci_low_s", src), hi = num(j, "ci_high_s", src);
+  double fit = jsonNum(j, "sigma_fit_s", src), mc = jsonNum(j, "sigma_mc_s", src);
+  double lo = jsonNum(j, "ci_low_s", src), hi = jsonNum(j, "ci_high_s", src);
   std::string note = "Sigma fit " + formatNumber(fit, "%.4g") + " s, interval [" +
                      formatNumber(lo, "%.4g") + ", " + formatNumber(hi, "%.4g") +
                      "] s, Monte Carlo " + formatNumber(mc, "%.4g") + " s, true " +
-                     formatNumber(num(j, "sigma_true_s", src), "%.4g") + " s (" +
-                     formatNumber(num(j, "chains", src), "%.0f") + " chains x " +
-                     formatNumber(num(j, "stages", src), "%.0f") + " stages)";
+                     formatNumber(jsonNum(j, "sigma_true_s", src), "%.4g") + " s (" +
+                     formatNumber(jsonNum(j, "chains", src), "%.0f") + " chains x " +
+                     formatNumber(jsonNum(j, "stages", src), "%.0f") + " stages)";
   return {withReference(verdict("threshold sigma", j, src, "agrees", "==", true,
                                 "the Monte Carlo sigma lies inside the interval the chain "
                                 "count sets on the fitted sigma (mission item 7)"),
@@ -248,10 +249,10 @@ std::vector<MethodScore> scoreRoscArray(const Json &j, const std::string &src) {
   return {withReference(
       verdict("rosc array 2b under mismatch", j, src, "worst_err_2b_vs_meas", "<=", 0.05,
               "worst |error| over the structures (the 2b bound)"),
-      num(j, "worst_err_2b_vs_meas", src),
+      jsonNum(j, "worst_err_2b_vs_meas", src),
       "2b with the Liberty's nominal gate delay against each structure's measured mean stage "
       "delay",
-      "2a: worst " + formatPercent(num(j, "worst_err_2a_vs_meas", src)) +
+      "2a: worst " + formatPercent(jsonNum(j, "worst_err_2a_vs_meas", src)) +
           " (the formula's gate-share bias)")};
 }
 

@@ -20,6 +20,7 @@
 #include "report/Compare.hh"
 #include "report/Stats.hh"
 #include "spice/MeasureParser.hh"
+#include "util/Clock.hh"
 #include "util/Error.hh"
 #include "util/Files.hh"
 #include "util/Format.hh"
@@ -51,7 +52,7 @@ struct ChainGroup {
 };
 
 // Everything fixed for a run: cells, rails, values every deck shares.
-struct Plan {
+struct ThresholdPlan {
   const ThresholdOptions *opt = nullptr;
   Bench *bench = nullptr;
   const Cell *inv = nullptr, *drv = nullptr, *flop = nullptr;
@@ -61,47 +62,48 @@ struct Plan {
   std::vector<DeckRecord> netlists;
 };
 
-std::string node(int chain, int k) {
+std::string chainNode(int chain, int k) {
   return "c" + std::to_string(chain) + "_" + std::to_string(k);
 }
 
 // The subckt ports of one instance of `cell` in the threshold decks.
-std::string portsOf(const Plan &p, const Cell &cell,
-                    const std::map<std::string, std::string> &nodes) {
+std::string benchPorts(const ThresholdPlan &p, const Cell &cell,
+                       const std::map<std::string, std::string> &nodes) {
   return cellPorts(*p.bench, cell, nodes, "", "the threshold bench");
 }
 
 // Ports of the three cells; the flop is the kit's dfxtp (rails VGND VNB VPB
 // VPWR, all among the inverter's, whose rails the deck drives).
-void chainRecords(const Plan &p, int i, ChainGroup &g) {
+void chainRecords(const ThresholdPlan &p, int i, ChainGroup &g) {
   const ThresholdOptions &o = *p.opt;
   std::string is = std::to_string(i);
   g.drivers.push_back(
-      {{"i", is}, {"ports", portsOf(p, *p.drv, {{"A", "launch"}, {"X", node(i, 0)}})}});
+      {{"i", is}, {"ports", benchPorts(p, *p.drv, {{"A", "launch"}, {"X", chainNode(i, 0)}})}});
   for (int k = 1; k <= o.stages; ++k)
     g.stage_list.push_back(
         {{"name", is + "_" + std::to_string(k)},
-         {"ports", portsOf(p, *p.inv, {{"A", node(i, k - 1)}, {"Y", node(i, k)}})}});
+         {"ports", benchPorts(p, *p.inv, {{"A", chainNode(i, k - 1)}, {"Y", chainNode(i, k)}})}});
   std::map<std::string, std::string> flop{
-      {"CLK", "clk"}, {"D", node(i, o.stages)}, {"Q", "q" + is}};
-  g.flops.push_back({{"i", is}, {"ports", portsOf(p, *p.flop, flop)}});
+      {"CLK", "clk"}, {"D", chainNode(i, o.stages)}, {"Q", "q" + is}};
+  g.flops.push_back({{"i", is}, {"ports", benchPorts(p, *p.flop, flop)}});
   g.chain_meas.push_back({{"i", is}});
-  g.saved += " " + node(i, 0) + " " + node(i, p.mid) + " " + node(i, o.stages) + " q" + is;
+  g.saved += " " + chainNode(i, 0) + " " + chainNode(i, p.mid) + " " + chainNode(i, o.stages) +
+             " q" + is;
   if (!o.stage_delays) return;
   for (int k = 1; k <= o.stages; ++k) {
     bool in_rises = (k - 1) % 2 == 0;  // in the rising launch
     std::string ks = is + "_" + std::to_string(k);
     for (bool rising : {true, false}) {
       bool in_up = in_rises == rising;
-      g.stage_meas.push_back({{"name", (rising ? "ta" : "tb") + ks}, {"a", node(i, k - 1)},
-                              {"y", node(i, k)}, {"in_edge", in_up ? "rise" : "fall"},
+      g.stage_meas.push_back({{"name", (rising ? "ta" : "tb") + ks}, {"a", chainNode(i, k - 1)},
+                              {"y", chainNode(i, k)}, {"in_edge", in_up ? "rise" : "fall"},
                               {"out_edge", in_up ? "fall" : "rise"}});
     }
-    if (k != p.mid && k != o.stages) g.saved += " " + node(i, k);
+    if (k != p.mid && k != o.stages) g.saved += " " + chainNode(i, k);
   }
 }
 
-void instanceRecords(Plan &p) {
+void instanceRecords(ThresholdPlan &p) {
   const ThresholdOptions &o = *p.opt;
   int per = o.chains_per_deck > 0 ? o.chains_per_deck : o.chains;
   for (int first = 0; first < o.chains; first += per) {
@@ -123,7 +125,7 @@ struct Timing {
   double tstop = 0.0;
 };
 
-Timing deckTiming(const Plan &p, const std::vector<Launch> &ls, double settle) {
+Timing deckTiming(const ThresholdPlan &p, const std::vector<Launch> &ls, double settle) {
   const ThresholdOptions &o = *p.opt;
   double pmax = 0.0;
   for (const Launch &l : ls) pmax = std::max(pmax, l.period);
@@ -153,7 +155,7 @@ Timing deckTiming(const Plan &p, const std::vector<Launch> &ls, double settle) {
   return t;
 }
 
-SpiceJob deckJob(const Plan &p, const ChainGroup &g, const std::vector<Launch> &ls,
+SpiceJob deckJob(const ThresholdPlan &p, const ChainGroup &g, const std::vector<Launch> &ls,
                  double settle, const std::string &name) {
   const ThresholdOptions &o = *p.opt;
   const Thresholds &th = p.bench->thresholds();
@@ -184,7 +186,7 @@ SpiceJob deckJob(const Plan &p, const ChainGroup &g, const std::vector<Launch> &
 }
 
 // Appends the group's chains' measures of point 0 to `c`.
-void readChains(const MeasureLog &log, const Plan &p, const ChainGroup &g,
+void readChains(const MeasureLog &log, const ThresholdPlan &p, const ChainGroup &g,
                 const std::string &deck, ChainMeasures &c) {
   for (int i = g.first; i < g.first + g.count; ++i) {
     MeasureContext ctx{deck, p.opt->inverter, "chain " + std::to_string(i),
@@ -208,8 +210,9 @@ void readChains(const MeasureLog &log, const Plan &p, const ChainGroup &g,
 }
 
 // Appends the group's flop reads of every launch: q[launch] gets g.count values.
-void readFlops(const MeasureLog &log, const Plan &p, const ChainGroup &g, const std::string &deck,
-               const std::vector<Launch> &ls, std::vector<std::vector<double>> &q) {
+void readFlops(const MeasureLog &log, const ThresholdPlan &p, const ChainGroup &g,
+               const std::string &deck, const std::vector<Launch> &ls,
+               std::vector<std::vector<double>> &q) {
   const ThresholdOptions &o = *p.opt;
   q.resize(ls.size());
   for (size_t k = 0; k < ls.size(); ++k) {
@@ -223,7 +226,7 @@ void readFlops(const MeasureLog &log, const Plan &p, const ChainGroup &g, const 
 }
 
 // Counts every launch of one part of a pass (all groups' reads in chain order).
-void countLaunches(const Plan &p, const std::string &decks, const std::vector<Launch> &ls,
+void countLaunches(const ThresholdPlan &p, const std::string &decks, const std::vector<Launch> &ls,
                    const std::vector<std::vector<double>> &q, EdgeRun *rise, EdgeRun *fall) {
   for (size_t k = 0; k < ls.size(); ++k) {
     bool new_high = ls[k].rising == (p.opt->stages % 2 == 0);
@@ -290,7 +293,7 @@ void absorbChains(ThresholdRun &s, const ChainMeasures &c) {
 
 // One pass: the launches split into parts that run in parallel, each part
 // one deck per chain group.
-void runPass(const Plan &p, ThresholdRun &s, int pass, const std::vector<double> &pr,
+void runPass(const ThresholdPlan &p, ThresholdRun &s, int pass, const std::vector<double> &pr,
              const std::vector<double> &pf, double settle) {
   const ThresholdOptions &o = *p.opt;
   NgspiceRunner runner(p.bench->workDir() + "/pass" + std::to_string(pass),
@@ -312,7 +315,7 @@ void runPass(const Plan &p, ThresholdRun &s, int pass, const std::vector<double>
                                  "_g" + std::to_string(g)));
   auto t0 = std::chrono::steady_clock::now();
   std::vector<SpiceResult> res = runner.run(jobs, "threshold pass " + std::to_string(pass));
-  double secs = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+  double secs = secondsSince(t0);
   for (size_t d = 0; d < parts; ++d) {
     ChainMeasures c;
     std::vector<std::vector<double>> q;
@@ -332,7 +335,7 @@ void runPass(const Plan &p, ThresholdRun &s, int pass, const std::vector<double>
 
 // The sweep: passes of decks until both edges have enough periods inside
 // their brackets.
-ThresholdRun sweep(const Plan &p, double estimate) {
+ThresholdRun sweep(const ThresholdPlan &p, double estimate) {
   const ThresholdOptions &o = *p.opt;
   ThresholdRun s;
   s.rise.rising = true;
@@ -385,7 +388,7 @@ ThresholdResult runThreshold(const ThresholdOptions &opt) {
       throw Error(corner.conventions_lib + " has no cell " + c + "; choose a cell of the kit");
   Library lvf = readLiberty(opt.lvf_lib, {opt.inverter, opt.driver});
   Bench bench(ToolPaths::locate(), corner, Accuracy(), kit.spice(), opt.work_dir, conv);
-  Plan p;
+  ThresholdPlan p;
   p.opt = &opt;
   p.bench = &bench;
   p.inv = conv.cell(opt.inverter);
@@ -400,7 +403,7 @@ ThresholdResult runThreshold(const ThresholdOptions &opt) {
   ThresholdRun s = sweep(p, estimate);
   s.estimate = estimate;
   s.vdd = p.vdd;
-  s.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+  s.seconds = secondsSince(t0);
   return thresholdReport(opt, lvf, bench.thresholds(), s);
 }
 

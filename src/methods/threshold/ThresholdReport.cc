@@ -182,7 +182,7 @@ std::string stageLines(const ThresholdOptions &o, const StageSigma &st, const Ed
                        const EdgeAnalysis &ef) {
   std::string m = "Per stage (LVF " + st.sigma_type + ", at slew rise " +
                   formatPs(st.slew_rise, kPs) + " ps, fall " + formatPs(st.slew_fall, kPs) +
-                  " ps, load " + formatNumber(st.load * 1e15, "%.4f") +
+                  " ps, load " + formatFf(st.load, "%.4f") +
                   " fF): sigma cell_rise " + formatPs(st.sigma_rise, kPs) + " ps, cell_fall " +
                   formatPs(st.sigma_fall, kPs) + " ps; driver " + o.driver + " cell_rise " +
                   formatPs(st.driver_rise, kPs) + " ps, cell_fall " +
@@ -209,8 +209,9 @@ std::string stageLines(const ThresholdOptions &o, const StageSigma &st, const Ed
   return m;
 }
 
-std::string markdown(const ThresholdOptions &o, const ThresholdRun &r, const StageSigma &st,
-                     const EdgeAnalysis &er, const EdgeAnalysis &ef) {
+std::string thresholdMarkdown(const ThresholdOptions &o, const ThresholdRun &r,
+                              const StageSigma &st, const EdgeAnalysis &er,
+                              const EdgeAnalysis &ef) {
   std::string m = "# Threshold counting, " + o.corner + ": " + std::to_string(o.chains) +
                   " chains x " + std::to_string(o.stages) + " stages, seed " +
                   std::to_string(o.seed) + "\n\n";
@@ -296,7 +297,7 @@ ThresholdResult thresholdReport(const ThresholdOptions &opt, const Library &lvf,
       .set("edges", edges).set("per_chain", per_chain)
       .set("passes", run.passes).set("decks", run.decks)
       .set("seconds", run.seconds);
-  r.markdown = markdown(opt, run, st, er, ef);
+  r.markdown = thresholdMarkdown(opt, run, st, er, ef);
   r.summary = summary(opt, er, ef, r.agrees);
   return r;
 }

@@ -8,6 +8,9 @@ Run the tests (what CI runs, `.ci/run`):
 
     scripts/test
 
+Figures the project does not meet yet are listed in one place, `UNMET.md`;
+`scripts/test` ends by printing it with this run's figures.
+
 aproscal is a C++17 study tool for library and timing engineers. It
 characterizes sky130 lpflow cells with ngspice 45, compares the on-chip
 delay-extraction methods that test chips use (ring oscillator, inverter-chain
@@ -135,34 +138,68 @@ running):
 
 ## Validation (issue 3) and the CI gate
 
-`scripts/test` builds from scratch, runs ctest, then `scripts/gate`:
+`scripts/test` installs what is missing (`scripts/deps`), builds from
+scratch (a unity build: about half the compiler time of a file-by-file one
+on 2 cores), runs ctest beside `scripts/gate`, then the two ctests that read
+the gate's outputs (label `after_gate`: the sampling and threshold benches
+on the gate's Liberty and LVF), then **one checker**.
 
-1. characterize the 8 cells at tt on the kit's grid; OpenSTA reads the
-   Liberty silently; median error against the kit's tt tables <= 25 %;
-2. characterize again on a **refined grid** (`--refine 2`: the kit's points
-   plus the geometric midpoint between each pair, 13x13) and validate it:
-   OpenSTA reads Liberty, SPEF and SDF silently, Yosys maps the 8-bit parity
-   (`tests/cases/parity8.v`) with the library alone and SAT proves the
-   mapped netlist equal to the RTL, `dfflibmap` maps a latch to
-   inputisolatch_1, the off-grid worst error <= 5 % and the timed-path worst
-   error <= 10 %;
-3. validate the kit-grid library as well (its off-grid error is reported,
-   see below);
-4. the extracted netlists (Magic), characterized and compared with the kit
-   (median <= 10 %), validated off-grid on a refined grid;
-5. the ring (2b held-out worst <= 5 %) and chain; the Monte Carlo on a
-   fixed sample of two cells, the threshold bench's stage and driver (`--cells
-   clkinvkapwr_1,clkbufkapwr_2 --samples
-   100`: the full 8-cell run costs ~50 CPU-minutes per 100 samples and
-   would break the 2-core budget), its LVF library read by OpenSTA in POCV
-   mode silently and the playback inside its confidence intervals;
-6. the planted faults, each caught by a value;
-7. sampling, beat, threshold (16 x 20), the study and `scripts/plot.py`:
-   run, their JSON checked for the keys the issues name; the mission bounds
-   these methods miss by a measured, explained amount (see their reports)
-   are printed, not enforced;
-8. the level shifter at split supplies (`corners lsbuf`): OpenSTA silent,
-   off-grid worst <= 5 %.
+**Every bound goes through one checker.** `scripts/bounds.txt` lists each
+bound the project holds itself to (the mission's acceptance list, the
+issues' bounds, every planted fault, OpenSTA's silent reads, CI's 30
+minutes), one line each: an id, the JSON file and key the figure is read
+from, the bound, where it comes from. `scripts/check_bounds.py check`
+prints, per id, `ok`, `UNMET (listed)` or `FAIL`. A figure that misses its
+bound passes only when its id is a row of **`UNMET.md`**, the one list of
+figures not yet met, with what was measured and why it misses; a listed id
+whose figure now holds fails CI ("holds now: remove its row from
+UNMET.md"), so the list never goes stale; a figure that was not written
+fails whatever the list says. The study's verdict table (`aproscal study`)
+uses the same ids and shows the same figures; the checker compares them.
+The checker's own test (ctest label `gate`) runs it on crafted JSON.
+
+**No swallowed failures.** Every command that produces a figure must
+succeed: the commands exit 0 when their figures are written and within
+their own bounds, 3 when they are written and one misses (the checker then
+judges it against `UNMET.md`), 1 on an error and 2 on a usage error; the
+gate takes 0 and 3 and stops on anything else. There is no `|| true` in
+`scripts/gate` or `scripts/test`.
+
+**Releases**: `scripts/release VERSION` tags `vVERSION` only when `UNMET.md`
+has no row (and the tree is clean); otherwise it refuses and prints the
+list.
+
+**One build.** Every method is built (the study reads every method, the
+planted faults use the ring and the Monte Carlo); there is no per-method
+build option. Each method folder lists its own files in `sources.cmake`.
+
+The gate (`scripts/gate`) runs in two lanes side by side, each command with
+a pool of `nproc` ngspice processes (the second lane fills the cores the
+first leaves idle in single-deck, OpenSTA, Yosys and Magic steps), and
+prints a table of its steps' times at the end:
+
+- lane a: characterize the 8 cells at tt on the kit's grid (OpenSTA reads
+  it silently; median error against the kit's tt tables <= 25 %); the ring
+  (2b held-out worst <= 5 %) and chain; the Monte Carlo on a fixed sample
+  of two cells, the threshold bench's stage and driver (`--cells
+  clkinvkapwr_1,clkbufkapwr_2 --samples 100`: the full 8-cell run costs
+  ~50 CPU-minutes per 100 samples), its LVF library read by OpenSTA in POCV
+  mode silently and the playback inside its confidence intervals; the
+  threshold bench (16 x 20);
+- lane b: characterize again on a **refined grid** (`--refine 2`: the kit's
+  points plus the geometric midpoint between each pair, 13x13) and validate
+  it: OpenSTA reads Liberty, SPEF and SDF silently, Yosys maps the 8-bit
+  parity (`tests/cases/parity8.v`) with the library alone and SAT proves the
+  mapped netlist equal to the RTL, `dfflibmap` maps a latch to
+  inputisolatch_1, the off-grid worst error <= 5 % and the timed-path worst
+  error <= 10 %; the extracted netlists (Magic), characterized and compared
+  with the kit (median <= 10 %), validated off-grid on a refined grid; the
+  kit-grid library validated (timed paths <= 10 %; its off-grid error is
+  reported, see below); random sampling; the beat method; the level
+  shifter at split supplies (`corners lsbuf`: OpenSTA silent, off-grid
+  worst <= 5 %);
+- then the planted faults, each caught by a value; the study and
+  `scripts/plot.py`.
 
 The corner sweep (`characterize --corner all`, 20 corners, ~70 CPU-minutes)
 is not in the gate; `reports/corners.md` records its run.
@@ -244,14 +281,17 @@ point of a cell; the same seed gives bit-identical results (ctest
 ## Layout of the code
 
 ```
-CMakeLists.txt   explicit source lists; libaproscal (core) apart from the CLI;
-                 each folder below src/methods, src/mc, src/corners lists its
-                 own files in sources.cmake
+CMakeLists.txt   explicit source lists; libaproscal apart from the CLI; each
+                 folder below src/methods, src/mc, src/corners lists its own
+                 files in sources.cmake (all are built)
 src/liberty/     Liberty parser and model, writer, Units (the one place of unit
                  conversion), Boolean functions
 src/spice/       DeckTemplate, NgspiceRunner, MeasureParser
 src/char/        the reference characterization
-src/sta/         OpenSTA runs (added: several parts run sta)
+src/sta/         OpenSTA runs (added: several parts run sta); runDcalc, the one
+                 delay-calculation read-out (a warning from sta is an error)
+src/util/        errors, files, JSON; Format: the one number formatter and
+                 Markdown table writer
 src/validate/    validation and planted faults (added)
 src/mc/          Monte Carlo and LVF (added)
 src/methods/     ring, chain, sampling, beat, threshold, study, extract
@@ -260,7 +300,12 @@ src/fit/         distributions (chi-square, normal) and fits
 src/report/      comparison and statistics
 app/             the CLI: one file per command group, no logic
 decks/ tcl/      SPICE deck templates, Tcl (and Yosys) scripts
-tests/unit/      GoogleTest (label `spice` for runs of ngspice or sta)
+tests/unit/      GoogleTest (label `spice` for runs of ngspice or sta,
+                 `after_gate` for runs on the gate's outputs)
+tests/check_bounds_test.sh   the checker on crafted JSON (label `gate`)
+scripts/         setup, deps, test, gate, extract, models, plot.py,
+                 check_bounds.py with bounds.txt (every bound), release
+UNMET.md         the one list of figures not yet met
 tests/cases/     test inputs the project writes
 reports/         short committed reports
 ```
