@@ -61,11 +61,14 @@ void compareWithKit(const CharacterizeResult &r, const std::string &out_dir) {
 
 int cmdCharacterize(int argc, char **argv) {
   Args a(argc, argv, 2,
-         {"corner", "out", "netlist", "rows-per-deck", "refine", "name", "cells", "supply"},
+         {"corner", "out", "netlist", "rows-per-deck", "refine", "name", "cells", "supply",
+          "kit-grid", "kit-grid-name"},
          {"no-checks"},
          "aproscal characterize [--corner tt_025C_1v80 | NAME,NAME,... | all] [--out out/tt] "
          "[--netlist FILE.spice] [--refine K] [--name LIB] [--cells C1,C2] "
-         "[--supply LOWLVPWR=1.2,...] [--no-checks]\n"
+         "[--supply LOWLVPWR=1.2,...] [--no-checks] [--kit-grid DIR [--kit-grid-name LIB]]\n"
+         "  --kit-grid DIR (with --refine K): also write the kit-grid library, every K-th "
+         "point of the refined one, to DIR\n"
          "  --corner all: every corner the kit ships plus ss/ff at -40/125 C; each to "
          "<out>/<corner>/ (default out/), all decks in one ngspice pool, compare.json per "
          "corner with a kit file");
@@ -81,6 +84,8 @@ int cmdCharacterize(int argc, char **argv) {
   opt.rows_per_deck = a.integer("rows-per-deck", opt.rows_per_deck);
   opt.refine = a.integer("refine", opt.refine);
   opt.lib_name = a.get("name", "");
+  opt.kit_grid_dir = a.get("kit-grid", "");
+  opt.kit_grid_name = a.get("kit-grid-name", "");
   opt.constraints = !a.has("no-checks");
   if (a.has("cells")) opt.cells = cellList(a.get("cells"));
   if (a.has("supply")) opt.supplies = parseSupplies(a.get("supply"));
@@ -91,8 +96,9 @@ int cmdCharacterize(int argc, char **argv) {
     std::printf("wrote %s (%.1f s)\n", r.lib_path.c_str(), r.summary["wall_s"].number());
     return 0;
   }
-  if (!opt.lib_name.empty())
-    throw Error("--name applies to one corner; leave it out with several corners");
+  if (!opt.lib_name.empty() || !opt.kit_grid_dir.empty())
+    throw Error("--name and --kit-grid apply to one corner; leave them out with several "
+                "corners");
   std::string root = a.get("out", "out");
   std::vector<CharacterizeOptions> opts;
   for (const std::string &c : corners) {

@@ -1,3 +1,5 @@
+// The reference characterization: plans every arc, input and leakage deck of a
+// cell set, runs them in one pool, assembles and writes the Liberty.
 #include "char/Characterizer.hh"
 
 #include <chrono>
@@ -11,6 +13,7 @@
 #include <sys/resource.h>
 
 #include "char/Assemble.hh"
+#include "char/KitGrid.hh"
 #include "liberty/FuncExpr.hh"
 #include "liberty/LibertyAst.hh"
 #include "spice/MeasureParser.hh"
@@ -513,6 +516,28 @@ int constraintRuns(Run &run) {
   return check_runs;
 }
 
+// The kit-grid library as the refined run's every refine-th point.
+void writeKitGrid(const CharacterizeOptions &opt, const Library &refined,
+                  const std::string &refined_path) {
+  if (opt.kit_grid_dir.empty()) return;
+  if (opt.refine < 2)
+    throw Error("--kit-grid " + opt.kit_grid_dir + " needs --refine 2 or more: the kit-grid "
+                "library is taken from the refined one");
+  std::string name = opt.kit_grid_name.empty() ? "aproscal__" + opt.corner : opt.kit_grid_name;
+  Library kit = kitGridSubset(refined, opt.refine, name);
+  makeDirs(opt.kit_grid_dir);
+  std::string path = opt.kit_grid_dir + "/" + name + ".lib";
+  writeLibertyFile(kit, path);
+  writeJsonFile(opt.kit_grid_dir + "/characterize.json",
+                Json::object()
+                    .set("corner", opt.corner)
+                    .set("netlist", opt.netlist_kind)
+                    .set("liberty", path)
+                    .set("derived_from", refined_path)
+                    .set("refine", opt.refine)
+                    .set("timing_checks", opt.constraints));
+}
+
 CharacterizeResult finish(Run &run) {
   const CharacterizeOptions &opt = run.opt;
   double sim_cpu = 0.0;
@@ -533,6 +558,7 @@ CharacterizeResult finish(Run &run) {
   CharacterizeResult res;
   res.lib_path = opt.out_dir + "/" + run.name + ".lib";
   writeLibertyFile(run.lib, res.lib_path);
+  writeKitGrid(opt, run.lib, res.lib_path);
   double wall =
       secondsSince(run.t0);
   res.summary = Json::object()

@@ -46,6 +46,11 @@ struct CharacterizeOptions {
   // 1: the kit's grid; k > 1: k - 1 geometric points inserted between
   // neighbouring grid values (the kit's points stay in the grid).
   int refine = 1;
+  // With refine > 1: also write the kit-grid library, every refine-th point
+  // of the refined one (kitGridSubset), as <kit_grid_dir>/<kit_grid_name>.lib
+  // with a characterize.json naming its source; "" writes none.
+  std::string kit_grid_dir;
+  std::string kit_grid_name;  // default aproscal__<corner>
   // voltage_map entries set after the corner's header is read (e.g.
   // LOWLVPWR 1.2 V for a level shifter at split supplies).
   std::vector<std::pair<std::string, double>> supplies;

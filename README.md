@@ -178,28 +178,32 @@ a pool of `nproc` ngspice processes (the second lane fills the cores the
 first leaves idle in single-deck, OpenSTA, Yosys and Magic steps), and
 prints a table of its steps' times at the end:
 
-- lane a: characterize the 8 cells at tt on the kit's grid (OpenSTA reads
-  it silently; median error against the kit's tt tables <= 25 %); the ring
-  (2b held-out worst <= 5 %) and chain; the Monte Carlo on a fixed sample
-  of two cells, the threshold bench's stage and driver (`--cells
-  clkinvkapwr_1,clkbufkapwr_2 --samples 100`: the full 8-cell run costs
-  ~50 CPU-minutes per 100 samples), its LVF library read by OpenSTA in POCV
-  mode silently and the playback inside its confidence intervals; the
-  threshold bench (16 x 20);
-- lane b: characterize again on a **refined grid** (`--refine 2`: the kit's
-  points plus the geometric midpoint between each pair, 13x13) and validate
-  it: OpenSTA reads Liberty, SPEF and SDF silently, Yosys maps the 8-bit
-  parity (`tests/cases/parity8.v`) with the library alone and SAT proves the
+- lane a: characterize the 8 cells at tt on a **refined grid** (`--refine
+  2`: the kit's points plus the geometric midpoint between each pair, 13x13)
+  and take the kit-grid library from it (`--kit-grid out/tt`: every second
+  point under the kit's templates; refineGrid keeps the kit's points
+  exactly, and the library is byte-identical to a kit-grid run, measured);
+  OpenSTA reads both silently; median error of the kit-grid one against the
+  kit's tt tables <= 25 %; the ring (2b held-out worst <= 5 %) and chain;
+  the Monte Carlo on a fixed sample of two cells, the threshold bench's
+  stage and driver (`--cells clkinvkapwr_1,clkbufkapwr_2 --samples 100`:
+  the full 8-cell run costs ~50 CPU-minutes per 100 samples), its LVF
+  library read by OpenSTA in POCV mode silently and the playback inside its
+  confidence intervals; the threshold bench (16 x 20); the study's Rosc/Inv
+  array;
+- lane b: the level shifter at split supplies (`corners lsbuf`: OpenSTA
+  silent, off-grid worst <= 5 %); the extracted netlists (Magic),
+  characterized the same way and compared with the kit (median <= 10 %),
+  validated off-grid; the refined library validated: OpenSTA reads
+  Liberty, SPEF and SDF silently, Yosys maps the 8-bit parity
+  (`tests/cases/parity8.v`) with the library alone and SAT proves the
   mapped netlist equal to the RTL, `dfflibmap` maps a latch to
   inputisolatch_1, the off-grid worst error <= 5 % and the timed-path worst
-  error <= 10 %; the extracted netlists (Magic), characterized and compared
-  with the kit (median <= 10 %), validated off-grid on a refined grid; the
-  kit-grid library validated (timed paths <= 10 %; its off-grid error is
-  reported, see below); random sampling; the beat method; the level
-  shifter at split supplies (`corners lsbuf`: OpenSTA silent, off-grid
-  worst <= 5 %);
-- then the planted faults, each caught by a value; the study and
-  `scripts/plot.py`.
+  error <= 10 %; the kit-grid library validated (timed paths <= 10 %; its
+  off-grid error is reported, see below); random sampling; the beat method;
+  the planted faults, each caught by a value, once lane a's ring and Monte
+  Carlo are written;
+- then the study (reusing every JSON) and `scripts/plot.py`.
 
 The corner sweep (`characterize --corner all`, 20 corners, ~70 CPU-minutes)
 is not in the gate; `reports/corners.md` records its run.
