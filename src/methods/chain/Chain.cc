@@ -105,8 +105,8 @@ ChainData measureChain(RingContext &ctx, const ChainOptions &opt) {
     d.pdyn_rail.set(r.pg_pin, sim.osc_w.at(r.node) - sim.leak_w.at(r.node) + 0.0);
   }
   const double volts = ctx.bench->pinVoltage(*ctx.inv, *ctx.inv->pin(ring.inv.out));
-  const Pin &in = *ctx.inv->pin(ring.inv.in);
-  d.pin_cap = in.capacitance ? *in.capacitance : 0.0;
+  d.pin_cap = 0.5 * (libertyPinCap(*ctx.inv, ring.inv.in, true) +
+                     libertyPinCap(*ctx.inv, ring.inv.in, false));
   d.ours[0] = libView(ctx.lib, *ctx.inv, *ctx.gate, ring, timing, volts, &d.load);
   d.ours[1] = libView(ctx.lib, *ctx.inv, *ctx.gate, ring, timing_pin, volts, nullptr);
   if (!ctx.corner.kit_lib.empty()) {

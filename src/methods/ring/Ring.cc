@@ -245,8 +245,9 @@ std::vector<RingSim> simulateAll(RingContext &ctx, const RingOptions &opt,
 
 Json ringJson(const RingContext &ctx, const RingOptions &opt, const RingResult &r,
               const RingResult &pin, const std::vector<RingSim> &sims) {
-  const Pin &in = *ctx.inv->pin(ctx.spec.inv.in);
-  double pin_cap = in.capacitance ? *in.capacitance : 0.0;
+  // The Liberty's pin capacitance (rise and fall, averaged); absent is an error.
+  double pin_cap = 0.5 * (libertyPinCap(*ctx.inv, ctx.spec.inv.in, true) +
+                          libertyPinCap(*ctx.inv, ctx.spec.inv.in, false));
   Json rows = Json::array();
   for (size_t i = 0; i < r.rows.size(); ++i)
     rows.push(ringRowJson(r.rows[i], pin.rows[i], sims[i], pin_cap));

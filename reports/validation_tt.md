@@ -1,8 +1,53 @@
 # Validation at tt_025C_1v80 (issue 3)
 
 Made by `scripts/test` (`scripts/gate`) on a fresh clone on 2 cores
-(`taskset -c 0,1`): build, ctest, and the gate in 1902 s in all (the gate
-1709 s). Every figure below is from that run's `out/`.
+(`taskset -c 0,1`). The figures are unchanged since the 1902 s run of
+issue 3; issue 14 brought the whole of `scripts/test` to **1402 s**
+(set-up and build 100 s, gate 1291 s) with every check still run. The
+figures below are from that run's `out/`.
+
+### Where the time went (issue 14)
+
+Measured on 2 cores, before and after issue 14 (set-up and build; ctest;
+gate):
+
+| run | build s | ctest s | gate s | all s |
+|---|---:|---:|---:|---:|
+| before: one lane, 8 ngspice workers on 2 cores (the pool read the machine's 8 cores, not the 2 it may use) | ~190 | 58 | 2077 | 2334 |
+| after: unity build; ctest beside the gate; two lanes; one characterization per netlist; the pool sized by nproc | 100 | (in the gate's time) | 1291 | 1402 |
+
+The cuts, none of which drops a check: the pool counts the cores it may
+run on (`sched_getaffinity`, as `nproc` does), so a 2-core run no longer
+runs 8 ngspice processes and the threshold bench no longer splits each
+pass into 8 decks; a unity build (the code now compiles as one
+translation unit per target: no two files define one file-local name)
+halves the compiler's time (each `<regex>` user instantiated it anew); the
+kit-grid library is every second point of the refined one (byte-identical
+to a kit-grid run, measured), so each netlist is characterized once, and
+the timing checks of the extracted library are run once; two lanes fill
+the cores one lane leaves idle in single-deck, OpenSTA, Yosys and Magic
+steps; ctest runs beside the gate.
+
+| lane | gate step | s |
+|---|---|---:|
+| a | characterize, refined grid and kit grid | 213 |
+| a | ring oscillator and inverter chain | 187 |
+| a | Monte Carlo on clkinvkapwr_1 and clkbufkapwr_2 (100 samples) | 272 |
+| a | threshold counting, 16 x 20 | 361 |
+| a | the study's Rosc/Inv array under mismatch | 228 |
+| b | level shifter at split supplies | 213 |
+| b | Magic extraction, extracted characterization and validation | 520 |
+| b | validate the refined library | 190 |
+| b | validate the kit-grid library | 67 |
+| b | random sampling | 56 |
+| b | phase accumulation (beat) | 186 |
+| b | planted faults | 56 |
+| c | study (reusing every JSON) and plots | 3 |
+| | all (lanes a and b side by side) | 1291 |
+
+A lane's step times are wall times while the other lane shares the two
+cores. `scripts/check_bounds.py` held 44 bounds: 41 ok, 3 unmet and listed
+in `UNMET.md` (beat, threshold, the ring's 2a prediction).
 
 ## Tool reads
 
