@@ -7,7 +7,7 @@ of figures not yet met; a listed figure that holds fails ("holds now"), so the
 list never goes stale. A figure that is absent (its command did not write it)
 fails whatever the list says.
 
-  check_bounds.py check [--out out] [--bounds F] [--unmet F] [--ids ID,...]
+  check_bounds.py check [--out out] [--bounds F] [--unmet F]
       prints one line per id: ok, UNMET (listed), FAIL, holds now, MISSING;
       exits 1 when any line is not ok or UNMET (listed).
   check_bounds.py unmet [--out out] [--bounds F] [--unmet F]
@@ -116,7 +116,7 @@ def holds(b, fig):
     if b.op == "caught":
         return bool(fig.get("caught")) and fig.get("by") == "value"
     if b.op == "in":
-        lo, hi = (float(eval_number(x)) for x in b.bound.split(".."))
+        lo, hi = (eval_number(x) for x in b.bound.split(".."))
         return lo <= fig <= hi
     want = parse_value(b.bound)
     if isinstance(want, bool) or isinstance(fig, bool):
@@ -195,24 +195,17 @@ def study_agrees(rows, out_dir):
 
 def cmd_check(args, bounds, unmet):
     known = {b.id for b in bounds}
-    if args.ids:
-        wanted = set(args.ids.split(","))
-        unknown = wanted - known
-        if unknown:
-            raise SystemExit(f"check_bounds: no bound has id {', '.join(sorted(unknown))}")
-        bounds = [b for b in bounds if b.id in wanted]
     rows = evaluate(bounds, unmet, args.out)
     bad = 0
     for b, status, text, _ in rows:
         print(f"{LABEL[status]:<16} {b.id} = {text} (want {b.text()})")
         bad += status not in ("ok", "unmet")
-    if not args.ids:
-        for i in sorted(set(unmet) - known):
-            print(f"FAIL             UNMET.md lists {i}, which no bound in {args.bounds} has")
-            bad += 1
-        for p in study_agrees(rows, args.out):
-            print(f"FAIL             {p}")
-            bad += 1
+    for i in sorted(set(unmet) - known):
+        print(f"FAIL             UNMET.md lists {i}, which no bound in {args.bounds} has")
+        bad += 1
+    for p in study_agrees(rows, args.out):
+        print(f"FAIL             {p}")
+        bad += 1
     n_unmet = sum(r[1] == "unmet" for r in rows)
     print(f"check_bounds: {len(rows)} bounds, {n_unmet} unmet and listed, {bad} failing")
     return 1 if bad else 0
@@ -220,8 +213,7 @@ def cmd_check(args, bounds, unmet):
 
 def cmd_unmet(args, bounds, unmet):
     by_id = {b.id: b for b in bounds}
-    print(f"{os.path.relpath(args.unmet, ROOT) if args.unmet.startswith(ROOT) else args.unmet}"
-          f" with this run's figures ({len(unmet)} rows):")
+    print(f"{args.unmet} with this run's figures ({len(unmet)} rows):")
     print("| id | bound | this run | what was measured and why it misses | issue |")
     print("|---|---|---|---|---|")
     for i, cells in unmet.items():
@@ -242,7 +234,6 @@ def main():
     p.add_argument("--out", default=os.path.join(ROOT, "out"))
     p.add_argument("--bounds", default=os.path.join(HERE, "bounds.txt"))
     p.add_argument("--unmet", default=os.path.join(ROOT, "UNMET.md"))
-    p.add_argument("--ids", default="")
     args = p.parse_args()
     bounds = read_bounds(args.bounds)
     unmet = read_unmet(args.unmet)
