@@ -4,6 +4,7 @@
 #include <cstdlib>
 
 #include "util/Error.hh"
+#include "util/Files.hh"
 
 namespace aproscal {
 
@@ -64,6 +65,17 @@ std::vector<std::string> splitList(const std::string &text) {
     cur.clear();
   }
   return out;
+}
+
+std::string checkedWorkDir(const std::string &w) {
+  std::string abs = absolutePath(w);
+  bool under_out = abs.find("/out/") != std::string::npos ||
+                   (abs.size() >= 4 && abs.compare(abs.size() - 4, 4, "/out") == 0);
+  bool under_build = abs.find("/build") != std::string::npos;
+  if (!under_out && !under_build)
+    throw Error("--work " + w + " is outside out/ and build*/; runs write decks and logs there, "
+                "which must stay out of git: give a directory under out/");
+  return w;
 }
 
 }  // namespace aproscal

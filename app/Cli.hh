@@ -27,6 +27,11 @@ private:
   std::string usage_;
 };
 
+// The --work directory of a run: decks, logs and raw results go there and
+// never into git, so it must lie under out/ or a build*/ directory. Returns
+// `work_dir`; throws otherwise.
+std::string checkedWorkDir(const std::string &work_dir);
+
 // "a,b,,c" -> {"a", "b", "c"}: an option's comma list, empty items dropped.
 std::vector<std::string> splitList(const std::string &text);
 

@@ -1,7 +1,6 @@
 // Subcommand `sampling`: the random-sampling method (mission item 4).
 #include <cstdio>
 #include <cstdlib>
-#include <sstream>
 #include <string>
 #include <vector>
 

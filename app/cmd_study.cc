@@ -1,28 +1,14 @@
 // Subcommand of the study (mission item 8): every method's verdict, the
 // Rosc/Inv array under mismatch and the seed paper's statistics.
 #include <cstdio>
-#include <sstream>
 #include <string>
 
 #include "Cli.hh"
 #include "Commands.hh"
 #include "methods/study/Study.hh"
-#include "util/Error.hh"
 #include "util/Files.hh"
 
 namespace aproscal {
-
-namespace {
-
-// The array's work directory must stay out of git.
-void checkWorkDir(const std::string &w) {
-  std::string abs = absolutePath(w);
-  if (abs.find("/out/") == std::string::npos && abs.find("/build") == std::string::npos)
-    throw Error("--work " + w + " is outside out/ and build*/; the decks and logs must stay out "
-                "of git: give a directory under out/");
-}
-
-}  // namespace
 
 int cmdStudy(int argc, char **argv) {
   Args a(argc, argv, 2,
@@ -60,8 +46,7 @@ int cmdStudy(int argc, char **argv) {
   r.inverter = a.get("inverter", r.inverter);
   r.enable = a.get("enable", r.enable);
   r.corner = a.get("corner", r.corner);
-  r.work_dir = a.get("work", opt.out_dir + "/study/rosc");
-  checkWorkDir(r.work_dir);
+  r.work_dir = checkedWorkDir(a.get("work", opt.out_dir + "/study/rosc"));
   StudyResult res = runStudy(opt, selfExecutable());
   writeJsonFile(opt.json, res.json);
   writeFileAtomic(opt.md, res.markdown);

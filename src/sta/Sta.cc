@@ -60,15 +60,21 @@ std::map<int, std::map<std::string, DcalcValue>> parseDcalc(const std::string &t
   return out;
 }
 
+StaOutput runStaSilent(const std::string &work_dir, const std::string &name,
+                       const std::string &script) {
+  StaOutput out = runSta(work_dir, name, script);
+  if (out.warnings > 0 || out.errors > 0)
+    throw Error("sta reported " + std::to_string(out.warnings) + " warning(s) and " +
+                std::to_string(out.errors) + " error(s) on " + out.script_path + "; read " +
+                work_dir + "/" + name + ".log and fix the Liberty or the netlist it names");
+  return out;
+}
+
 DcalcRun runDcalc(const std::string &work_dir, const std::string &name,
                   const std::string &script, int count,
                   const std::function<std::string(int)> &point_name) {
-  StaOutput out = runSta(work_dir, name, script);
+  StaOutput out = runStaSilent(work_dir, name, script);
   std::string log = work_dir + "/" + name + ".log";
-  if (out.warnings > 0 || out.errors > 0)
-    throw Error("sta reported " + std::to_string(out.warnings) + " warning(s) and " +
-                std::to_string(out.errors) + " error(s) on " + out.script_path + "; read " + log +
-                " and fix the Liberty or the netlist it names");
   auto dc = parseDcalc(out.text);
   DcalcRun run;
   run.script_path = out.script_path;

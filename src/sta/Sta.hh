@@ -20,6 +20,12 @@ struct StaOutput {
 StaOutput runSta(const std::string &work_dir, const std::string &name,
                  const std::string &script);
 
+// runSta under the policy of every OpenSTA run that produces a figure: any
+// warning or error line is an error (a warning means the Liberty or the
+// design was not read as meant).
+StaOutput runStaSilent(const std::string &work_dir, const std::string &name,
+                       const std::string &script);
+
 // Reads the @point-marked output of `report_dcalc` (tcl/dcalc_points.tcl):
 // per point, per output edge ("rise"/"fall"), the delay and slew in the
 // command units (ns).
@@ -31,9 +37,8 @@ std::map<int, std::map<std::string, DcalcValue>> parseDcalc(const std::string &t
 // The one OpenSTA delay-calculation read-out: runs `script` (a Tcl template
 // printing "@point k" before each report_dcalc, in ns) as <work_dir>/<name>
 // and returns points 0..count-1, rise and fall output edges, in seconds.
-// Policy: any warning or error line from sta is an error (a warning means the
-// Liberty or the design was not read as meant); so is a point without both
-// edges, named by `point_name(k)`.
+// It runs through runStaSilent; a point without both edges is an error too,
+// named by `point_name(k)`.
 struct DcalcPoint {
   double rise_delay = 0.0, fall_delay = 0.0, rise_slew = 0.0, fall_slew = 0.0;
 };

@@ -39,17 +39,6 @@ std::string lpflowCellName(const std::string &s) {
   return "sky130_fd_sc_hd__lpflow_" + s;
 }
 
-std::string checkedWorkDir(const std::string &w) {
-  std::string abs = absolutePath(w);
-  bool under_out = abs.find("/out/") != std::string::npos ||
-                   (abs.size() >= 4 && abs.compare(abs.size() - 4, 4, "/out") == 0);
-  bool under_build = abs.find("/build") != std::string::npos;
-  if (!under_out && !under_build)
-    throw Error("--work " + w + " is outside out/ and build*/; runs write decks and logs there, "
-                "which must stay out of git: give a directory under out/");
-  return w;
-}
-
 RingContext::RingContext(const std::string &inverter, const std::string &enable,
                          const std::string &lib_path, const std::string &corner_name,
                          const std::string &work_dir, const Accuracy &acc)

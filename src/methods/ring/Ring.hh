@@ -40,11 +40,6 @@ struct RingOptions : RingRunOptions {
 // "clkinvkapwr_4" or the full name -> "sky130_fd_sc_hd__lpflow_clkinvkapwr_4".
 std::string lpflowCellName(const std::string &short_or_full);
 
-// The --work directory of a ring, chain or beat run: decks, logs and raw
-// results go there and never into git, so it must lie under out/ or a
-// build*/ directory. Returns `work_dir`; throws otherwise.
-std::string checkedWorkDir(const std::string &work_dir);
-
 // What every ring run shares: the library, the cells, the bench.
 struct RingContext {
   Library lib;           // --lib, the two cells only

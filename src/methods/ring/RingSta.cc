@@ -49,17 +49,6 @@ DeckValues commonTcl(const RingStaSetup &setup, const RingSpec &ring, double sle
   return v;
 }
 
-// report_power's output; any sta warning or error is an error (the policy
-// of runDcalc).
-StaOutput runPower(const RingStaSetup &setup, const std::string &name, const std::string &tcl) {
-  StaOutput out = runSta(setup.work_dir, name, tcl);
-  if (out.warnings > 0 || out.errors > 0)
-    throw Error("sta reported " + std::to_string(out.warnings) + " warning(s) and " +
-                std::to_string(out.errors) + " error(s) on " + out.script_path + "; read " +
-                setup.work_dir + "/" + name + ".log and fix the Liberty or the netlist it names");
-  return out;
-}
-
 std::string stageName(int k) {
   return k == 0 ? std::string("the gate g") : "stage i" + std::to_string(k);
 }
@@ -186,9 +175,9 @@ RingStaPower staRingPower(const RingStaSetup &setup, const RingSpec &ring,
   v.set("period", t_c / kNs).set("gate_out", ring.gate.output_pin).set("inv_out", ring.inv.out);
   v.set("enable_level", ring.gate.enable_level ? "1" : "0");
   std::string name = ringName(ring) + (load ? "_power_ringload" : "_power");
-  StaOutput out = runPower(setup, name,
-                           DeckTemplate(setup.tcl_dir, "ring_dcalc.tcl").fill(ring_values) +
-                               DeckTemplate(setup.tcl_dir, "ring_power.tcl").fill(v));
+  std::string tcl = DeckTemplate(setup.tcl_dir, "ring_dcalc.tcl").fill(ring_values) +
+                    DeckTemplate(setup.tcl_dir, "ring_power.tcl").fill(v);
+  StaOutput out = runStaSilent(setup.work_dir, name, tcl);
   RingStaPower p;
   size_t at = out.text.find("@power");
   p.instances = parseInstancePower(at == std::string::npos ? "" : out.text.substr(at));
