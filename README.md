@@ -200,7 +200,7 @@ prints a table of its steps' times at the end:
   mapped netlist equal to the RTL, `dfflibmap` maps a latch to
   inputisolatch_1, the off-grid worst error <= 5 % and the timed-path worst
   error <= 10 %; the kit-grid library validated (timed paths <= 10 %; its
-  off-grid error is reported, see below); random sampling; the beat method;
+  off-grid error misses 5 % and is listed in `UNMET.md`, see below); random sampling; the beat method;
   the planted faults, each caught by a value, once lane a's ring and Monte
   Carlo are written;
 - then the study (reusing every JSON) and `scripts/plot.py`.
