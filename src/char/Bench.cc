@@ -70,13 +70,18 @@ bool parseCornerName(const std::string &name, CornerName *out) {
 }  // namespace
 
 std::string Corner::makeName(const std::string &section, double temperature, double voltage) {
-  char t[32], v[32];
+  char t[32];
   long deg = std::lround(temperature);
   if (deg < 0) std::snprintf(t, sizeof t, "n%ld", -deg);
   else std::snprintf(t, sizeof t, "%03ld", deg);
+  return section + "_" + t + "C_" + voltageName(voltage);
+}
+
+std::string Corner::voltageName(double voltage) {
+  char v[32];
   long centi = std::lround(voltage * 100.0);
   std::snprintf(v, sizeof v, "%ldv%02ld", centi / 100, centi % 100);
-  return section + "_" + t + "C_" + v;
+  return v;
 }
 
 std::vector<std::string> Corner::kitCorners(const std::string &pdk_root) {

@@ -57,6 +57,8 @@ struct Corner {
   static std::vector<std::string> studyCorners(const std::string &pdk_root);
   // The name of a corner: ss, 125, 1.6 -> ss_125C_1v60; -40 -> n40C.
   static std::string makeName(const std::string &section, double temperature, double voltage);
+  // A voltage as corner names write it: 1.8 -> "1v80".
+  static std::string voltageName(double voltage);
 };
 
 // Simulator accuracy for every transient deck.

@@ -359,12 +359,7 @@ struct Run {
 std::string libName(const CharacterizeOptions &opt) {
   if (!opt.lib_name.empty()) return opt.lib_name;
   std::string name = "aproscal__" + opt.corner;
-  for (const auto &s : opt.supplies) {
-    char v[32];
-    long centi = std::lround(s.second * 100.0);
-    std::snprintf(v, sizeof v, "%ldv%02ld", centi / 100, centi % 100);
-    name += "__" + s.first + "_" + v;
-  }
+  for (const auto &s : opt.supplies) name += "__" + s.first + "_" + Corner::voltageName(s.second);
   return name;
 }
 
