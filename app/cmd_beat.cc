@@ -30,11 +30,13 @@ int cmdBeat(int argc, char **argv) {
   Args a(argc, argv, 2,
          {"inverter", "enable", "duts", "lib", "corner", "work", "stages", "turns", "skip",
           "partial-turns", "json", "md"},
-         {},
-         "aproscal beat [--duts clkinvkapwr_1,...,inputisolatch_1] [--stages 11] "
+         {"load-matched"},
+         "aproscal beat [--duts clkinvkapwr_1,...,inputisolatch_1] [--stages 11[,21,51,99]] "
          "[--inverter clkinvkapwr_1] [--enable inputiso0p_1] "
          "[--lib out/tt/aproscal__tt_025C_1v80.lib] [--corner tt_025C_1v80] [--work out/beat] "
-         "[--turns 3] [--skip 2] [--partial-turns 0.5] [--json out/beat.json] [--md F.md]");
+         "[--turns 3] [--skip 2] [--partial-turns 0.5] [--load-matched] [--json out/beat.json] [--md F.md]\n"
+         "  --load-matched: the DUT's driver carries the DUT and the ring's inverter in both "
+         "rings (one in the loop, the other a dummy load), as test chips match loads");
   BeatOptions opt;
   opt.inverter = a.get("inverter", opt.inverter);
   opt.enable = a.get("enable", opt.enable);
@@ -42,17 +44,20 @@ int cmdBeat(int argc, char **argv) {
   opt.lib_path = a.get("lib", opt.lib_path);
   opt.corner = a.get("corner", opt.corner);
   opt.work_dir = checkedWorkDir(a.get("work", opt.work_dir));
-  opt.n = a.integer("stages", opt.n);
+  std::vector<int> stages;
+  for (const std::string &s : splitList(a.get("stages", std::to_string(opt.n))))
+    stages.push_back(std::stoi(s));
   opt.window.turns = a.number("turns", opt.window.turns);
   opt.window.skip_periods = a.integer("skip", opt.window.skip_periods);
   opt.partial_turns = a.number("partial-turns", opt.partial_turns);
-  if (opt.window.turns < 2.0)
-    throw Error("--turns " + std::to_string(opt.window.turns) + ": the beat needs two whole-turn "
-                "crossings, so plan at least 2 turns");
+  opt.load_matched = a.has("load-matched");
+  if (!(opt.window.turns > 0.0))
+    throw Error("--turns " + std::to_string(opt.window.turns) + ": plan a positive number of "
+                "turns (under 2, the phase fit alone gives the reading)");
   if (opt.window.skip_periods < 1) throw Error("--skip must be at least 1 (start-up period)");
   if (!(opt.partial_turns > 0.0 && opt.partial_turns < 1.0))
     throw Error("--partial-turns must lie between 0 and 1 (a fit on less than one turn)");
-  BeatResult r = runBeat(opt);
+  BeatResult r = runBeatSweep(opt, stages);
   if (a.has("json")) writeJsonFile(a.get("json"), r.json);
   if (a.has("md")) writeFileAtomic(a.get("md"), r.markdown);
   std::printf("%s", r.markdown.c_str());

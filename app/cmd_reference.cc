@@ -57,26 +57,9 @@ void compareWithKit(const CharacterizeResult &r, const std::string &out_dir) {
               c.median_rel_err, c.tables.size(), kit.name.c_str());
 }
 
-}  // namespace
-
-int cmdCharacterize(int argc, char **argv) {
-  Args a(argc, argv, 2,
-         {"corner", "out", "netlist", "rows-per-deck", "refine", "name", "cells", "supply",
-          "kit-grid", "kit-grid-name"},
-         {"no-checks"},
-         "aproscal characterize [--corner tt_025C_1v80 | NAME,NAME,... | all] [--out out/tt] "
-         "[--netlist FILE.spice] [--refine K] [--name LIB] [--cells C1,C2] "
-         "[--supply LOWLVPWR=1.2,...] [--no-checks] [--kit-grid DIR [--kit-grid-name LIB]]\n"
-         "  --kit-grid DIR (with --refine K): also write the kit-grid library, every K-th "
-         "point of the refined one, to DIR\n"
-         "  --corner all: every corner the kit ships plus ss/ff at -40/125 C; each to "
-         "<out>/<corner>/ (default out/), all decks in one ngspice pool, compare.json per "
-         "corner with a kit file");
+// The options every corner shares, from the command line.
+CharacterizeOptions characterizeOptions(const Args &a) {
   CharacterizeOptions opt;
-  std::string corner_arg = a.get("corner", opt.corner);
-  std::vector<std::string> corners =
-      corner_arg == "all" ? Corner::studyCorners(pdkRoot()) : splitList(corner_arg);
-  bool many = corner_arg == "all" || corners.size() > 1;
   if (a.has("netlist")) {
     opt.netlist_path = a.get("netlist");
     opt.netlist_kind = "extracted";
@@ -87,8 +70,40 @@ int cmdCharacterize(int argc, char **argv) {
   opt.kit_grid_dir = a.get("kit-grid", "");
   opt.kit_grid_name = a.get("kit-grid-name", "");
   opt.constraints = !a.has("no-checks");
+  opt.ccs = a.has("ccs");
+  if (a.has("driver-cell")) {
+    std::string d = a.get("driver-cell");
+    opt.driver_cell = d == "ramp" ? d : cellList(d).at(0);
+  }
   if (a.has("cells")) opt.cells = cellList(a.get("cells"));
   if (a.has("supply")) opt.supplies = parseSupplies(a.get("supply"));
+  return opt;
+}
+
+}  // namespace
+
+int cmdCharacterize(int argc, char **argv) {
+  Args a(argc, argv, 2,
+         {"corner", "out", "netlist", "rows-per-deck", "refine", "name", "cells", "supply",
+          "kit-grid", "kit-grid-name", "driver-cell"},
+         {"no-checks", "ccs"},
+         "aproscal characterize [--corner tt_025C_1v80 | NAME,NAME,... | all] [--out out/tt] "
+         "[--netlist FILE.spice] [--refine K] [--name LIB] [--cells C1,C2] "
+         "[--supply LOWLVPWR=1.2,...] [--no-checks] [--kit-grid DIR [--kit-grid-name LIB]] "
+         "[--ccs] [--driver-cell CELL|ramp]\n"
+         "  --ccs: also CCS output_current_rise/fall and receiver_capacitance1/2 on every "
+         "delay arc; the input edges are then the measured waveform of --driver-cell "
+         "(default lpflow_clkinvkapwr_1; 'ramp' keeps linear ramps)\n"
+         "  --kit-grid DIR (with --refine K): also write the kit-grid library, every K-th "
+         "point of the refined one, to DIR\n"
+         "  --corner all: every corner the kit ships plus ss/ff at -40/125 C; each to "
+         "<out>/<corner>/ (default out/), all decks in one ngspice pool, compare.json per "
+         "corner with a kit file");
+  CharacterizeOptions opt = characterizeOptions(a);
+  std::string corner_arg = a.get("corner", opt.corner);
+  std::vector<std::string> corners =
+      corner_arg == "all" ? Corner::studyCorners(pdkRoot()) : splitList(corner_arg);
+  bool many = corner_arg == "all" || corners.size() > 1;
   if (!many) {
     opt.corner = corners.at(0);
     opt.out_dir = a.get("out", "out/" + opt.corner.substr(0, 2));
@@ -136,9 +151,16 @@ int cmdCompare(int argc, char **argv) {
 }
 
 int cmdValidate(int argc, char **argv) {
-  Args a(argc, argv, 2, {"lib", "corner", "json", "md", "netlist", "random", "seed", "work"}, {},
+  Args a(argc, argv, 2,
+         {"lib", "corner", "json", "md", "netlist", "random", "seed", "work", "delay-calc"},
+         {"rc-one-calc"},
          "aproscal validate --lib OURS.lib [--corner tt_025C_1v80] [--json F] [--md F] "
-         "[--netlist F.spice] [--random N] [--seed S]");
+         "[--netlist F.spice] [--random N] [--seed S] [--delay-calc NAME] [--rc-one-calc]\n"
+         "  --delay-calc: OpenSTA delay calculator for the off-grid playback and the timed "
+         "paths: dmp_ceff_elmore (default, OpenSTA's), dmp_ceff_two_pole, ccs_ceff, prima, "
+         "arnoldi\n"
+         "  the RC paths (tests/cases/rc_chain.v, met1/met2 wires of 50-2000 um) are also "
+         "timed under every other calculator unless --rc-one-calc");
   ValidateOptions opt;
   opt.lib_path = a.require("lib");
   opt.corner = a.get("corner", opt.corner);
@@ -146,6 +168,8 @@ int cmdValidate(int argc, char **argv) {
   opt.n_random = a.integer("random", opt.n_random);
   opt.seed = static_cast<uint64_t>(a.number("seed", static_cast<double>(opt.seed)));
   opt.work_dir = a.get("work", opt.lib_path + ".validate");
+  opt.delay_calc = a.get("delay-calc", opt.delay_calc);
+  opt.rc_all_calcs = !a.has("rc-one-calc");
   ValidateResult r = validateLibrary(opt);
   if (a.has("json")) writeJsonFile(a.get("json"), r.json);
   if (a.has("md")) writeFileAtomic(a.get("md"), r.markdown);

@@ -13,6 +13,13 @@
 *   qin1, qin2  charge into the input pin over each window (pin
 *               capacitance: charge / supply, Miller charge included)
 *   q_<rail>_1, q_<rail>_2   charge from each supply per edge (internal power)
+* With CCS (the lists ccs and levels are empty without it):
+*   ti1, ti2    the input crossing its delay threshold (reference time)
+*   qr1a, qr1b  charge into the input from the edge's start to its delay
+*               threshold, and from there to its far slew threshold
+*               (receiver capacitance 1 and 2); qr2a, qr2b on edge 2
+*   ct<e>_<j>   the output crossing fraction j of its swing after edge e
+*   ci<e>_<j>   the current into the load at that instant (CCS vector)
 
 .param vin={{vin}} vout={{vout}}
 .include "{{models}}"
@@ -31,7 +38,14 @@ V{{s.name}} {{s.node}} 0 {{s.volts}}
 *@end
 VIN in 0 PWL(0 0 1n 0)
 XDUT {{ports}} {{cell}}
+* The load: with CCS through a 0 V source that measures its current.
+*@for c in plain_load
 CLOAD out 0 1f
+*@end
+*@for c in ccs
+VLOAD out out_c 0
+CLOAD out_c 0 1f
+*@end
 
 .control
 *@for p in points
@@ -50,6 +64,22 @@ meas tran qin2 integ i(vin) from={{p.t3}} to={{p.t5}}
 *@for r in rails
 meas tran q_{{r.name}}_1 integ i(v{{r.name}}) from={{p.t1}} to={{p.t3}}
 meas tran q_{{r.name}}_2 integ i(v{{r.name}}) from={{p.t3}} to={{p.t5}}
+*@end
+*@for c in ccs
+meas tran ti1 when v(in)={{vin_th1}} rise=1
+meas tran te1 when v(in)={{c.in_end1}} rise=1
+meas tran qr1a integ i(vin) from={{p.t1}} to=$&ti1
+meas tran qr1b integ i(vin) from=$&ti1 to=$&te1
+meas tran ti2 when v(in)={{vin_th2}} fall=1
+meas tran te2 when v(in)={{c.in_end2}} fall=1
+meas tran qr2a integ i(vin) from={{p.t3}} to=$&ti2
+meas tran qr2b integ i(vin) from=$&ti2 to=$&te2
+*@end
+*@for l in levels
+meas tran ct1_{{l.j}} when v(out)={{l.v1}} {{out1}}=1 td={{p.t1}}
+meas tran ci1_{{l.j}} find i(vload) at=$&ct1_{{l.j}}
+meas tran ct2_{{l.j}} when v(out)={{l.v2}} {{out2}}=1 td={{p.t3}}
+meas tran ci2_{{l.j}} find i(vload) at=$&ct2_{{l.j}}
 *@end
 destroy all
 *@end

@@ -10,6 +10,13 @@
 *   d2, s2   enable 50 % to Q fall 50 %, Q fall transition  (cell_fall)
 *   v1, v2   Q at t3 and t5 (settling check)
 *   q_<rail>_1, q_<rail>_2   charge from each supply per measured window
+* With CCS (the lists ccs and levels are empty without it):
+*   ti1, ti2    the enable crossing its delay threshold on each opening edge
+*   qr1a, qr1b  charge into the enable from the edge's start to its delay
+*               threshold, and from there to its far slew threshold
+*               (receiver capacitance 1 and 2); qr2a, qr2b on edge 2
+*   ct<e>_<j>   Q crossing fraction j of its swing after opening edge e
+*   ci<e>_<j>   the current into the load at that instant (CCS vector)
 
 .param vin={{vin}} vout={{vout}}
 .include "{{models}}"
@@ -24,7 +31,14 @@ V{{r.name}} {{r.node}} 0 {{r.volts}}
 VD d 0 PWL(0 0 1n 0)
 VEN en 0 PWL(0 0 1n 0)
 XDUT {{ports}} {{cell}}
+* The load: with CCS through a 0 V source that measures its current.
+*@for c in plain_load
 CLOAD out 0 1f
+*@end
+*@for c in ccs
+VLOAD out out_c 0
+CLOAD out_c 0 1f
+*@end
 
 .control
 *@for p in points
@@ -42,6 +56,22 @@ meas tran v2 find v(out) at={{p.t5}}
 *@for r in rails
 meas tran q_{{r.name}}_1 integ i(v{{r.name}}) from={{p.t1}} to={{p.t3}}
 meas tran q_{{r.name}}_2 integ i(v{{r.name}}) from={{p.t4}} to={{p.t5}}
+*@end
+*@for c in ccs
+meas tran ti1 when v(en)={{en_th}} {{en_edge}}=1 td={{p.t1}}
+meas tran te1 when v(en)={{c.in_end1}} {{en_edge}}=1 td={{p.t1}}
+meas tran qr1a integ i(ven) from={{p.t1}} to=$&ti1
+meas tran qr1b integ i(ven) from=$&ti1 to=$&te1
+meas tran ti2 when v(en)={{en_th}} {{en_edge}}=1 td={{p.t4}}
+meas tran te2 when v(en)={{c.in_end2}} {{en_edge}}=1 td={{p.t4}}
+meas tran qr2a integ i(ven) from={{p.t4}} to=$&ti2
+meas tran qr2b integ i(ven) from=$&ti2 to=$&te2
+*@end
+*@for l in levels
+meas tran ct1_{{l.j}} when v(out)={{l.v1}} rise=1 td={{p.t1}}
+meas tran ci1_{{l.j}} find i(vload) at=$&ct1_{{l.j}}
+meas tran ct2_{{l.j}} when v(out)={{l.v2}} fall=1 td={{p.t4}}
+meas tran ci2_{{l.j}} find i(vload) at=$&ct2_{{l.j}}
 *@end
 destroy all
 *@end

@@ -1,6 +1,8 @@
 #include "char/ArcChar.hh"
 
+#include <algorithm>
 #include <cmath>
+#include <functional>
 
 #include "char/Timeline.hh"
 #include "liberty/FuncExpr.hh"
@@ -43,14 +45,15 @@ std::vector<DeckRecord> sideSources(Bench &bench, const Cell &cell, const Derive
   return out;
 }
 
-Timeline timeline(const Thresholds &thr, const DerivedArc &arc, const ArcPoint &p,
+Timeline timeline(const EdgeShape &shape, const DerivedArc &arc, const ArcPoint &p,
                   const ArcPointSet &set, double vin) {
-  Windows w = gridWindows(thr, p.slew, p.load / set.max_load, true);
+  Windows w = gridWindows(shape, p.slew, p.load / set.max_load, true);
   w.after_rise *= set.window_scale;
   w.after_fall *= set.window_scale;
   if (isLatchEnableArc(arc))
-    return latchTimeline(thr, p.slew, set.data_slew, w, vin, arc.timing_type == "rising_edge");
-  return combTimeline(thr, p.slew, w, vin);
+    return latchTimeline(shape, p.slew, set.data_slew, w, vin,
+                         arc.timing_type == "rising_edge");
+  return combTimeline(shape, p.slew, w, vin);
 }
 
 // Output edge after the first (rising) input edge, for a combinational arc.
@@ -68,7 +71,95 @@ void setEdgeThresholds(DeckValues &v, const Thresholds &thr, double vout, int k,
   v.set("s" + n + "_to", hi * vout);
 }
 
+// Whether the related pin rises on measured edge e (1 or 2).
+bool inputRises(const DerivedArc &arc, int e) {
+  if (isLatchEnableArc(arc)) return arc.timing_type == "rising_edge";
+  return e == 1;
+}
+
+// The related pin's delay threshold and far slew threshold on an edge, V.
+std::pair<double, double> inputLevels(const Thresholds &thr, bool rising, double vin) {
+  if (rising) return {thr.input_rise * vin, thr.slew_upper_rise * vin};
+  return {thr.input_fall * vin, thr.slew_lower_fall * vin};
+}
+
+// The deck's ccs and levels lists: empty without CCS.
+void setCcsLists(DeckValues &v, const Thresholds &thr, bool ccs, bool latch,
+                 const DerivedArc &arc, double vin, double vout, bool rise1) {
+  std::vector<DeckRecord> c, levels;
+  if (ccs) {
+    c.push_back({{"in_end1", spiceNumber(inputLevels(thr, inputRises(arc, 1), vin).second)},
+                 {"in_end2", spiceNumber(inputLevels(thr, inputRises(arc, 2), vin).second)}});
+    std::vector<double> f = ccsFractions(thr);
+    bool out1 = latch ? true : rise1;
+    for (size_t j = 0; j < f.size(); ++j)
+      levels.push_back({{"j", std::to_string(j)},
+                        {"v1", spiceNumber((out1 ? f[j] : 1.0 - f[j]) * vout)},
+                        {"v2", spiceNumber((out1 ? 1.0 - f[j] : f[j]) * vout)}});
+  }
+  std::vector<DeckRecord> plain;
+  if (!ccs) plain.push_back({});
+  v.setList("ccs", c).setList("levels", levels).setList("plain_load", plain);
+}
+
+// Receiver capacitances and the CCS vector of edge e of a point.
+void readCcs(EdgeMeasure &m, const std::function<double(const std::string &)> &get,
+             const Thresholds &thr, const DerivedArc &arc, int e, double vin, double vout,
+             double t_start, double load, bool out_rises, const std::string &where) {
+  std::string s = std::to_string(e);
+  bool in_rises = inputRises(arc, e);
+  std::pair<double, double> lv = inputLevels(thr, in_rises, vin);
+  double v0 = in_rises ? 0.0 : vin;
+  m.receiver_c1 = -get("qr" + s + "a") / (lv.first - v0);
+  m.receiver_c2 = -get("qr" + s + "b") / (lv.second - lv.first);
+  std::vector<double> f = ccsFractions(thr), times, currents;
+  for (size_t j = 0; j < f.size(); ++j) {
+    times.push_back(get("ct" + s + "_" + std::to_string(j)));
+    currents.push_back(get("ci" + s + "_" + std::to_string(j)));
+  }
+  m.current = ccsVector(f, times, currents, load, out_rises ? vout : -vout, t_start,
+                        get("ti" + s), where);
+}
+
 }  // namespace
+
+std::vector<double> ccsFractions(const Thresholds &thr) {
+  return sortedFractions({0.01, 0.02, 0.04, 0.07, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5,
+                          0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 0.85, 0.9, 0.93, 0.96, 0.98, 0.99},
+                         {thr.slew_lower_rise, thr.slew_upper_rise, 1.0 - thr.slew_upper_fall,
+                          1.0 - thr.slew_lower_fall, thr.output_rise, 1.0 - thr.output_fall});
+}
+
+CurrentVector ccsVector(const std::vector<double> &fractions, const std::vector<double> &times,
+                        const std::vector<double> &currents, double load, double swing,
+                        double t_start, double t_reference, const std::string &where) {
+  size_t n = fractions.size();
+  if (times.size() != n || currents.size() != n || n < 2)
+    throw Error(where + ": CCS vector needs one time and one current per fraction");
+  for (size_t j = 0; j < n; ++j) {
+    if (!(currents[j] * swing > 0.0))
+      throw Error(where + ": the load current " + spiceNumber(currents[j]) +
+                  " A at fraction " + spiceNumber(fractions[j]) +
+                  " flows against the output edge; the edge is not monotonic there");
+    if (j > 0 && !(times[j] > times[j - 1]))
+      throw Error(where + ": the output crosses fraction " + spiceNumber(fractions[j]) +
+                  " before fraction " + spiceNumber(fractions[j - 1]));
+  }
+  CurrentVector v;
+  v.load = load;
+  v.reference_time = t_reference - t_start;
+  double head = 2.0 * fractions.front() * load * swing / currents.front();
+  double tail = 2.0 * (1.0 - fractions.back()) * load * swing / currents.back();
+  v.times.push_back(times.front() - head - t_start);
+  v.currents.push_back(0.0);
+  for (size_t j = 0; j < n; ++j) {
+    v.times.push_back(times[j] - t_start);
+    v.currents.push_back(currents[j]);
+  }
+  v.times.push_back(times.back() + tail - t_start);
+  v.currents.push_back(0.0);
+  return v;
+}
 
 std::string dutNode(const Pin &p, const std::string &out_pin, const std::string &in_pin) {
   if (p.isOutput()) return p.name == out_pin ? "out" : "o_" + toLower(p.name);
@@ -99,13 +190,15 @@ std::vector<SpiceJob> arcPointJobs(Bench &bench, const Cell &cell, const Derived
     setEdgeThresholds(base, thr, vout, 1, rise1);
     setEdgeThresholds(base, thr, vout, 2, !rise1);
   }
+  setCcsLists(base, thr, set.ccs, latch, arc, vin, vout,
+              latch ? true : firstOutputRises(cell, arc));
   DeckTemplate deck = bench.deck(latch ? "latch_enable_arc.sp" : "comb_arc.sp");
   std::vector<SpiceJob> jobs;
   const std::vector<ArcPoint> &pts = set.points;
   for (size_t k0 = 0; k0 < pts.size(); k0 += points_per_deck) {
     std::vector<DeckRecord> records;
     for (size_t k = k0; k < std::min(pts.size(), k0 + points_per_deck); ++k) {
-      Timeline t = timeline(thr, arc, pts[k], set, vin);
+      Timeline t = timeline(bench.edgeShape(), arc, pts[k], set, vin);
       DeckRecord p{{"k", std::to_string(k)},
                    {"load", spiceNumber(pts[k].load)}, {"t1", spiceNumber(t.t1)},
                    {"t3", spiceNumber(t.t3)}, {"t5", spiceNumber(t.t5)},
@@ -148,7 +241,7 @@ std::vector<ArcPointResult> readArcPoints(Bench &bench, const Cell &cell,
                          "slew " + spiceNumber(pts[k].slew) + " s, load " +
                              spiceNumber(pts[k].load) + " F"};
       auto get = [&](const std::string &name) { return requireMeasure(log, pm.index, name, ctx); };
-      Timeline t = timeline(thr, arc, pts[k], set, vin);
+      Timeline t = timeline(bench.edgeShape(), arc, pts[k], set, vin);
       for (int e = 1; e <= 2; ++e) {
         std::string s = std::to_string(e);
         bool out_rises = (e == 1) == rise1;
@@ -164,6 +257,12 @@ std::vector<ArcPointResult> readArcPoints(Bench &bench, const Cell &cell,
           m.input_charge = e == 1 ? -q_in : q_in;
         }
         m.window = e == 1 ? t.t3 - t.t1 : t.t5 - t.t4;
+        if (set.ccs) {
+          double t_start = e == 1 ? t.t1 : (latch ? t.t4 : t.t3);
+          readCcs(m, get, thr, arc, e, vin, vout, t_start, pts[k].load, out_rises,
+                  ctx.describe());
+          m.current.slew = pts[k].slew;
+        }
         for (const PgPin &pg : cell.pg_pins)
           m.rail_energy[pg.name] =
               -bench.pgVoltage(cell, pg.name) * get("q_" + Bench::railNode(pg.name) + "_" + s);

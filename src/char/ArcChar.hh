@@ -19,7 +19,28 @@ struct EdgeMeasure {
   double input_charge = 0.0;  // C into the related pin over its ramp (combinational)
   std::map<std::string, double> rail_energy;  // J per pg_pin over the window
   double window = 0.0;      // s
+  // With CCS (ArcPointSet::ccs): the related pin's charge from its edge's
+  // start to its delay threshold and from there to its far slew threshold,
+  // each over the voltage it moved (receiver capacitance 1 and 2 of the
+  // input edge that made this output edge), and the current into the load
+  // (times from the input edge's start).
+  double receiver_c1 = 0.0, receiver_c2 = 0.0;
+  CurrentVector current;
 };
+
+// Fractions of the output swing at which a CCS vector samples the current
+// (the slew and delay thresholds included).
+std::vector<double> ccsFractions(const Thresholds &thr);
+
+// A CCS vector from the output's crossing times of `fractions` and the
+// load current there: a point of zero current before the first and after
+// the last crossing, placed so that the trapezoid charge of the end
+// segments equals the charge the load takes outside the measured
+// fractions. Times are shifted by -t_start. Pure; throws on a current of
+// the wrong sign or times that do not increase, naming `where`.
+CurrentVector ccsVector(const std::vector<double> &fractions, const std::vector<double> &times,
+                        const std::vector<double> &currents, double load, double swing,
+                        double t_start, double t_reference, const std::string &where);
 
 struct ArcGridResult {
   std::string cell;
@@ -39,6 +60,7 @@ struct ArcPointSet {
   double data_slew = 0.0;  // a latch's data edges (the grid's smallest slew)
   std::string tag;         // deck name part
   double window_scale = 1.0;  // multiplies both output windows (slow corners)
+  bool ccs = false;        // also receiver capacitances and CCS vectors
 };
 struct ArcPointResult {
   EdgeMeasure out_rise, out_fall;

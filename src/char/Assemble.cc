@@ -48,6 +48,33 @@ TimingArc timingFromResult(const ArcGridResult &r, const std::string &template_n
   return t;
 }
 
+void addCcs(TimingArc &t, const ArcGridResult &r, const std::string &template_name,
+            const std::string &ccs_template) {
+  bool edge = r.arc.timing_type == "rising_edge" || r.arc.timing_type == "falling_edge";
+  const std::vector<EdgeMeasure> &in_rise =
+      r.input_rises_for_out_rise ? r.out_rise : r.out_fall;
+  const std::vector<EdgeMeasure> &in_fall =
+      r.input_rises_for_out_rise ? r.out_fall : r.out_rise;
+  for (int which = 1; which <= 2; ++which) {
+    std::string n = "receiver_capacitance" + std::to_string(which);
+    double EdgeMeasure::*field =
+        which == 1 ? &EdgeMeasure::receiver_c1 : &EdgeMeasure::receiver_c2;
+    if (edge) {
+      Table m = gridTable(r, template_name, r.out_rise, field);
+      for (size_t k = 0; k < m.values.size(); ++k)
+        m.values[k] = 0.5 * (r.out_rise[k].*field + r.out_fall[k].*field);
+      t.setTable(n + (r.arc.timing_type == "rising_edge" ? "_rise" : "_fall"), m);
+      continue;
+    }
+    t.setTable(n + "_rise", gridTable(r, template_name, in_rise, field));
+    t.setTable(n + "_fall", gridTable(r, template_name, in_fall, field));
+  }
+  t.output_current_rise.template_name = ccs_template;
+  t.output_current_fall.template_name = ccs_template;
+  for (const EdgeMeasure &m : r.out_rise) t.output_current_rise.vectors.push_back(m.current);
+  for (const EdgeMeasure &m : r.out_fall) t.output_current_fall.vectors.push_back(m.current);
+}
+
 std::vector<std::pair<std::string, std::vector<std::string>>> powerRails(const Cell &cell) {
   std::vector<std::pair<std::string, std::vector<std::string>>> rails;
   for (const PgPin &pg : cell.pg_pins) {

@@ -16,6 +16,13 @@ namespace aproscal {
 // cell_rise, rise_transition, cell_fall, fall_transition on the arc's grid.
 TimingArc timingFromResult(const ArcGridResult &r, const std::string &template_name);
 
+// With CCS results: receiver_capacitance1/2_rise/fall on the delay template
+// (rise: the related pin rising; an edge-triggered arc has its clock edge's
+// direction only, the mean of its two windows) and output_current_rise/fall
+// on `ccs_template`, one vector per grid point.
+void addCcs(TimingArc &t, const ArcGridResult &r, const std::string &template_name,
+            const std::string &ccs_template);
+
 // Internal energy per power pg_pin (primary_power, backup_power) of an arc:
 // the rail's energy plus that of the bias pins that name it as their
 // related_bias_pin's owner, with half the load's C*V^2 taken off both edges

@@ -168,7 +168,8 @@ Bench::Bench(ToolPaths tools, Corner corner, Accuracy acc, std::string netlist_p
              std::string work_dir, const Library &conventions)
     : tools_(std::move(tools)), corner_(std::move(corner)), acc_(acc),
       netlist_path_(std::move(netlist_path)), work_dir_(std::move(work_dir)),
-      conv_(conventions), thr_(Thresholds::fromLibrary(conventions)) {
+      conv_(conventions), thr_(Thresholds::fromLibrary(conventions)),
+      shape_(EdgeShape::ramp(thr_)) {
   makeDirs(work_dir_ + "/cells");
 }
 

@@ -83,6 +83,10 @@ public:
   const Corner &corner() const { return corner_; }
   const Accuracy &accuracy() const { return acc_; }
   const Thresholds &thresholds() const { return thr_; }
+  // The input edges of the delay and input decks: linear ramps unless set
+  // to a measured driver waveform.
+  const EdgeShape &edgeShape() const { return shape_; }
+  void setEdgeShape(EdgeShape shape) { shape_ = std::move(shape); }
   const Library &conventions() const { return conv_; }
   const ToolPaths &tools() const { return tools_; }
   const std::string &workDir() const { return work_dir_; }
@@ -119,6 +123,7 @@ private:
   std::string work_dir_;
   const Library &conv_;
   Thresholds thr_;
+  EdgeShape shape_;
   std::map<std::string, CellNetlist> netlists_;
 };
 

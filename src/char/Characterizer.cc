@@ -13,6 +13,7 @@
 #include <sys/resource.h>
 
 #include "char/Assemble.hh"
+#include "char/DriverWaveform.hh"
 #include "char/KitGrid.hh"
 #include "liberty/FuncExpr.hh"
 #include "liberty/LibertyAst.hh"
@@ -221,6 +222,7 @@ Plan planJobs(Bench &bench, const Library &ref, const CharacterizeOptions &opt) 
       std::vector<double> slews = refineGrid(g->index_1, opt.refine);
       std::vector<double> loads = refineGrid(g->index_2, opt.refine);
       ArcPointSet set = gridPointSet(slews, loads);
+      set.ccs = opt.ccs;
       size_t per_deck = static_cast<size_t>(opt.rows_per_deck) * loads.size();
       std::vector<SpiceJob> jobs = arcPointJobs(bench, rc, a, set, per_deck);
       plan.arcs.push_back({&rc, a, slews, loads, g->template_name, plan.jobs.size(), jobs.size(),
@@ -354,7 +356,62 @@ struct Run {
   size_t first_level_job = 0;
   std::vector<SpiceResult> results;
   std::chrono::steady_clock::time_point t0;
+  Json driver_waveform;  // null with ramps
 };
+
+std::string driverCell(const CharacterizeOptions &opt) {
+  if (!opt.driver_cell.empty()) return opt.driver_cell;
+  return opt.ccs ? kDefaultDriverCell : "ramp";
+}
+
+// Every slew the delay decks run at: the refined grids' index_1 values.
+std::vector<double> plannedSlews(const Library &ref, int refine) {
+  std::set<double> s;
+  for (const Cell &c : ref.cells)
+    for (const DerivedArc &a : deriveArcs(c)) {
+      if (!a.isDelay()) continue;
+      for (double x : refineGrid(referenceTiming(c, a).table("cell_rise")->index_1, refine))
+        s.insert(x);
+    }
+  return {s.begin(), s.end()};
+}
+
+// Measures the driver's waveform, makes it the bench's input edges and
+// writes it into the library (normalized_driver_waveform, and
+// driver_waveform_rise/fall on every input pin).
+void setDriverWaveform(Run &run, const std::string &conventions_lib) {
+  std::string name = driverCell(run.opt);
+  Library drv = readLiberty(conventions_lib, {name});
+  const Cell *d = drv.cell(name);
+  if (!d)
+    throw Error("--driver-cell " + name + ": no such cell in " + conventions_lib +
+                "; name a cell of the kit (an inverter or a buffer) or 'ramp'");
+  MeasuredDriverWaveform m = measureDriverWaveform(
+      *run.bench, *d, plannedSlews(*run.ref, run.opt.refine), "driver_waveform_template");
+  run.bench->setEdgeShape(m.shape(run.bench->thresholds()));
+  run.lib.driver_waveforms = {m.rise, m.fall};
+  for (Cell &c : run.lib.cells)
+    for (Pin &p : c.pins) {
+      if (!p.isInput()) continue;
+      p.flags.emplace_back("driver_waveform_rise", m.rise.name);
+      p.flags.emplace_back("driver_waveform_fall", m.fall.name);
+    }
+  Json loads = Json::array();
+  for (double c : m.rise_rows.loads) loads.push(c);
+  run.driver_waveform = Json::object().set("cell", name).set("rise", m.rise.name)
+                            .set("fall", m.fall.name).set("net_load_f_per_slew", loads);
+}
+
+// The CCS library's additions: the vectors' template, and a voltage_map
+// entry VDD (OpenSTA's ccs_ceff and prima take the swing from it).
+void addCcsConventions(Library &lib, double vdd) {
+  lib.templates.push_back({"output_current_template", kCcsTemplate,
+                           {"input_net_transition", "total_output_net_capacitance", "time"},
+                           {}});
+  bool has_vdd = false;
+  for (const auto &v : lib.voltage_map) has_vdd = has_vdd || v.first == "VDD";
+  if (!has_vdd) lib.voltage_map.emplace_back("VDD", vdd);
+}
 
 std::string libName(const CharacterizeOptions &opt) {
   if (!opt.lib_name.empty()) return opt.lib_name;
@@ -385,6 +442,8 @@ std::unique_ptr<Run> prepare(const CharacterizeOptions &opt) {
   std::string netlist = opt.netlist_path.empty() ? kit.spice() : opt.netlist_path;
   run->bench = std::make_unique<Bench>(ToolPaths::locate(), cc.corner, opt.accuracy, netlist,
                                        opt.out_dir + "/work", *run->ref);
+  if (driverCell(opt) != "ramp") setDriverWaveform(*run, cc.corner.conventions_lib);
+  if (opt.ccs) addCcsConventions(run->lib, cc.corner.voltage);
   run->plan = planJobs(*run->bench, *run->ref, opt);
   run->first_level_job = run->plan.jobs.size();
   for (const Cell &c : run->ref->cells) {
@@ -430,6 +489,8 @@ void assembleArcs(Run &run, Json &arcs_json) {
     Pin &out = *c.pin(a.arc.pin);
     size_t n1 = a.slews.size(), n2 = a.loads.size();
     out.timing.push_back(timingFromResult(r, refinedTemplate(lib, a.tmpl, n1, n2)));
+    if (run.opt.ccs)
+      addCcs(out.timing.back(), r, refinedTemplate(lib, a.tmpl, n1, n2), kCcsTemplate);
     out.max_capacitance = a.loads.back();
     double vout = bench.pinVoltage(c, out);
     const std::string power_tmpl = refinedTemplate(lib, "power_outputs_1", n1, n2);
@@ -572,6 +633,8 @@ CharacterizeResult finish(Run &run) {
     res.summary.set("post_pool_s", secondsSince(t_finish));
   }
   if (!opt.constraints) res.summary.set("timing_checks", false);
+  res.summary.set("ccs", opt.ccs);
+  if (run.driver_waveform.kind() != Json::Kind::Null) res.summary.set("driver_waveform", run.driver_waveform);
   if (!run.note.empty()) res.summary.set("conventions", run.note);
   if (!opt.supplies.empty()) {
     Json s = Json::object();

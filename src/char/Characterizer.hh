@@ -54,7 +54,22 @@ struct CharacterizeOptions {
   // voltage_map entries set after the corner's header is read (e.g.
   // LOWLVPWR 1.2 V for a level shifter at split supplies).
   std::vector<std::pair<std::string, double>> supplies;
+  // CCS: receiver_capacitance1/2 and output_current_rise/fall on every
+  // delay arc, measured in the same decks as the NLDM tables.
+  bool ccs = false;
+  // The input edges of the delay and input decks: "ramp" (linear ramps,
+  // the kit's driver_model) or a driver cell whose measured waveform
+  // (DriverWaveform.hh) drives them and is written as the library's
+  // normalized_driver_waveform. "" picks kDefaultDriverCell with --ccs and
+  // ramps without.
+  std::string driver_cell;
 };
+
+// The driver of a CCS library's input edges: the set's own x1 inverter,
+// the cell that drives every stage of the rings.
+constexpr const char *kDefaultDriverCell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1";
+// The CCS vectors' template (output_current_template).
+constexpr const char *kCcsTemplate = "ccs_template";
 
 struct CharacterizeResult {
   Library lib;

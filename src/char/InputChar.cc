@@ -27,17 +27,17 @@ struct QuietTimeline {
 // The pin starts high, falls at `start` (so a latch enable starts open and
 // the state is set), then rises at t1 and falls at t3; measured windows
 // [t1,t3], [t3,t5].
-QuietTimeline quietTimeline(const Thresholds &thr, double slew, double load,
+QuietTimeline quietTimeline(const EdgeShape &shape, double slew, double load,
                             double v, double start) {
   QuietTimeline t;
-  double tr = thr.rampTime(slew, true), tf = thr.rampTime(slew, false);
+  double tr = shape.duration(slew, true), tf = shape.duration(slew, false);
   double w_r = settleWindow(tr, load, load), w_f = settleWindow(tf, load, load);
   Pwl p(v);
-  p.rampAt(start, 0.0, tf);
+  shape.edgeAt(p, start, 0.0, slew, false);
   t.t1 = start + w_f;
-  p.rampAt(t.t1, v, tr);
+  shape.edgeAt(p, t.t1, v, slew, true);
   t.t3 = t.t1 + w_r;
-  p.rampAt(t.t3, 0.0, tf);
+  shape.edgeAt(p, t.t3, 0.0, slew, false);
   t.t5 = t.t3 + w_f;
   t.pwl = p.holdUntil(t.t5).text();
   return t;
@@ -105,7 +105,7 @@ std::vector<SpiceJob> inputJobs(Bench &bench, const Cell &cell, const std::strin
   v.setList("sides", inputDeckSides(bench, cell, pin, side));
   std::vector<DeckRecord> points;
   for (size_t k = 0; k < slews.size(); ++k) {
-    QuietTimeline t = quietTimeline(bench.thresholds(), slews[k], load, vin, quietStart(cell, pin));
+    QuietTimeline t = quietTimeline(bench.edgeShape(), slews[k], load, vin, quietStart(cell, pin));
     points.push_back({{"k", std::to_string(k)}, {"pwl", t.pwl}, {"t1", spiceNumber(t.t1)},
                       {"t3", spiceNumber(t.t3)}, {"t5", spiceNumber(t.t5)},
                       {"tstop", spiceNumber(t.t5 + 20e-12)}});
@@ -140,7 +140,7 @@ InputPinResult readInputResults(Bench &bench, const Cell &cell, const std::strin
       throw Error("output settled " + spiceNumber(moved) + " V away from its level while only " +
                   pin + " toggled (peak-to-peak " + spiceNumber(get("vmax") - get("vmin")) +
                   " V) at " + ctx.describe() + "; the quiet state is wrong for this cell");
-    QuietTimeline t = quietTimeline(bench.thresholds(), slews[k], load, vin, quietStart(cell, pin));
+    QuietTimeline t = quietTimeline(bench.edgeShape(), slews[k], load, vin, quietStart(cell, pin));
     InputEdgeMeasure rise, fall;
     rise.input_charge = -get("qin1");
     fall.input_charge = get("qin2");

@@ -49,6 +49,19 @@ void coarsen(const Library &lib, Table &t, size_t k, const std::string &where) {
   t = c;
 }
 
+// The vectors of every k-th slew and load of an n1 x n2 row-major grid.
+void coarsenVectors(CurrentTable &ct, size_t n1, size_t n2, size_t k, const std::string &where) {
+  if (ct.empty()) return;
+  if (ct.vectors.size() != n1 * n2)
+    throw Error(where + ": " + std::to_string(ct.vectors.size()) + " CCS vectors for a " +
+                std::to_string(n1) + " x " + std::to_string(n2) +
+                " grid; characterize again with --ccs");
+  std::vector<CurrentVector> kept;
+  for (size_t i = 0; i < n1; i += k)
+    for (size_t j = 0; j < n2; j += k) kept.push_back(ct.vectors[i * n2 + j]);
+  ct.vectors = kept;
+}
+
 }  // namespace
 
 Library kitGridSubset(const Library &refined, int k, const std::string &name) {
@@ -59,11 +72,18 @@ Library kitGridSubset(const Library &refined, int k, const std::string &name) {
   for (Cell &c : lib.cells)
     for (Pin &p : c.pins) {
       std::string where = "cell " + c.name + " pin " + p.name;
-      for (TimingArc &a : p.timing)
+      for (TimingArc &a : p.timing) {
+        if (const Table *g = a.table("cell_rise")) {
+          coarsenVectors(a.output_current_rise, g->rows(), g->cols(), static_cast<size_t>(k),
+                         where + " output_current_rise");
+          coarsenVectors(a.output_current_fall, g->rows(), g->cols(), static_cast<size_t>(k),
+                         where + " output_current_fall");
+        }
         for (auto &kv : a.tables) {
           coarsen(lib, kv.second, static_cast<size_t>(k), where + " " + kv.first);
           used.insert(kv.second.template_name);
         }
+      }
       for (InternalPower &ip : p.internal_power)
         for (Table *t : {&ip.rise_power, &ip.fall_power}) {
           if (t->empty()) continue;

@@ -28,6 +28,50 @@ struct Thresholds {
   double libraryTransition(double measured, bool rising) const;
 };
 
+class Pwl;
+
+// How an input edge of a given library slew looks: a linear ramp (the
+// kit's driver_model "ramp") or a measured normalized driver waveform (a
+// Liberty normalized_driver_waveform table: index_1 slews, index_2
+// fractions of the swing from 0 to 1, values times from the edge's start).
+// A waveform row between two slews is interpolated linearly; outside the
+// table the nearest row is scaled in time to the slew (the same shape).
+class EdgeShape {
+public:
+  static EdgeShape ramp(const Thresholds &thr);
+  // Throws naming `where` unless each table's fractions run from 0 to 1,
+  // its times start at 0 and increase along each row.
+  static EdgeShape waveform(const Thresholds &thr, std::vector<double> slews,
+                            std::vector<double> fractions, std::vector<double> rise_times,
+                            std::vector<double> fall_times, const std::string &where);
+
+  bool isRamp() const { return fractions_.empty(); }
+  // Time from the edge's start to its end.
+  double duration(double slew, bool rising) const;
+  // Time from the edge's start to the crossing of `fraction` of the swing.
+  double crossing(double slew, bool rising, double fraction) const;
+  // Appends the edge to `pwl`: from its present level to v, starting at t.
+  void edgeAt(Pwl &pwl, double t, double v, double slew, bool rising) const;
+  const Thresholds &thresholds() const { return thr_; }
+
+private:
+  // (fraction, time) points of one edge.
+  std::vector<std::pair<double, double>> points(double slew, bool rising) const;
+
+  Thresholds thr_;
+  std::vector<double> slews_, fractions_, rise_, fall_;  // rise_/fall_: row-major
+};
+
+// `base` with `extra` added, sorted, values closer than 1e-9 merged: the
+// fractions of a swing a deck measures at, thresholds included.
+std::vector<double> sortedFractions(std::vector<double> base, const std::vector<double> &extra);
+
+// The input edges a library's tables were characterized with: the
+// normalized_driver_waveform its input pins name (driver_waveform_rise /
+// driver_waveform_fall), or linear ramps when they name none. Throws when
+// pins name different waveforms or one the library does not define.
+EdgeShape edgeShapeOf(const Library &lib);
+
 // A piecewise-linear waveform as (time, volts) points.
 class Pwl {
 public:
@@ -37,6 +81,8 @@ public:
   Pwl &rampAt(double t, double v, double ramp);
   // Holds the present level until t.
   Pwl &holdUntil(double t);
+  // Appends a point (time after the last one).
+  Pwl &point(double t, double v);
   double level() const { return pts_.back().second; }
   double end() const { return pts_.back().first; }
   // "t0 v0 t1 v1 ..." for a deck. Throws if times do not increase.

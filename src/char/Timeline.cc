@@ -8,30 +8,33 @@ constexpr double kDataRampSettle = 300e-12;
 
 }  // namespace
 
-Windows gridWindows(const Thresholds &thr, double slew, double load_fraction, bool active_high) {
-  return {settleWindow(thr.rampTime(slew, active_high), load_fraction, 1.0),
-          settleWindow(thr.rampTime(slew, !active_high), load_fraction, 1.0)};
+Windows gridWindows(const EdgeShape &shape, double slew, double load_fraction,
+                    bool active_high) {
+  return {settleWindow(shape.duration(slew, active_high), load_fraction, 1.0),
+          settleWindow(shape.duration(slew, !active_high), load_fraction, 1.0)};
 }
 
-Timeline combTimeline(const Thresholds &thr, double slew, const Windows &w, double vin) {
+Timeline combTimeline(const EdgeShape &shape, double slew, const Windows &w, double vin) {
   Timeline t;
-  double tr = thr.rampTime(slew, true), tf = thr.rampTime(slew, false);
   t.t1 = kFirstEdgeTime;
   t.t3 = t.t1 + w.after_rise;
   t.t4 = t.t3;
   t.t5 = t.t3 + w.after_fall;
-  t.pwl_in = Pwl(0.0).rampAt(t.t1, vin, tr).rampAt(t.t3, 0.0, tf).holdUntil(t.t5).text();
+  Pwl in(0.0);
+  shape.edgeAt(in, t.t1, vin, slew, true);
+  shape.edgeAt(in, t.t3, 0.0, slew, false);
+  t.pwl_in = in.holdUntil(t.t5).text();
   return t;
 }
 
-Timeline latchTimeline(const Thresholds &thr, double slew, double data_slew, const Windows &w,
+Timeline latchTimeline(const EdgeShape &shape, double slew, double data_slew, const Windows &w,
                        double vin, bool active_high) {
+  const Thresholds &thr = shape.thresholds();
   Timeline t;
   double on = active_high ? vin : 0.0, off = active_high ? 0.0 : vin;
   // Only the opening edges are measured; the closing edges only prepare the
   // state, at the data edges' (fast) slew.
-  double t_open = thr.rampTime(slew, active_high),
-         t_close = thr.rampTime(data_slew, !active_high);
+  double t_close = thr.rampTime(data_slew, !active_high);
   double td_r = thr.rampTime(data_slew, true), td_f = thr.rampTime(data_slew, false);
   double settle_close = 2 * t_close + kDataRampSettle;
   Pwl en(on), d(0.0);
@@ -40,13 +43,13 @@ Timeline latchTimeline(const Thresholds &thr, double slew, double data_slew, con
   double tb = ta + settle_close;
   d.rampAt(tb, vin, td_r);
   t.t1 = tb + td_r + kDataRampSettle;
-  en.rampAt(t.t1, on, t_open);
+  shape.edgeAt(en, t.t1, on, slew, active_high);
   t.t3 = t.t1 + w.after_rise;
   en.rampAt(t.t3, off, t_close);
   double tc = t.t3 + settle_close;
   d.rampAt(tc, 0.0, td_f);
   t.t4 = tc + td_f + kDataRampSettle;
-  en.rampAt(t.t4, on, t_open);
+  shape.edgeAt(en, t.t4, on, slew, active_high);
   t.t5 = t.t4 + w.after_rise;
   t.pwl_en = en.holdUntil(t.t5).text();
   t.pwl_d = d.holdUntil(t.t5).text();

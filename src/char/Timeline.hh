@@ -26,20 +26,21 @@ struct Windows {
   double after_rise = 0.0, after_fall = 0.0;
 };
 
-// The characterization's windows: settleWindow of each ramp at
+// The characterization's windows: settleWindow of each input edge at
 // `load_fraction` (the load over the grid's largest).
-Windows gridWindows(const Thresholds &thr, double slew, double load_fraction, bool active_high);
+Windows gridWindows(const EdgeShape &shape, double slew, double load_fraction, bool active_high);
 
 // A combinational arc: the input rises at t1, falls at t3 (= t4), the run
-// ends at t5.
-Timeline combTimeline(const Thresholds &thr, double slew, const Windows &w, double vin);
+// ends at t5. Both edges have the shape's waveform.
+Timeline combTimeline(const EdgeShape &shape, double slew, const Windows &w, double vin);
 
 // A latch's enable arc: the latch opens with data low (Q low), closes, data
 // rises, the enable opens at t1 (Q rises), closes at t3, data falls, opens at
 // t4 (Q falls), the run ends at t5. The measured (opening) enable edges have
 // `slew`; the data edges and the closing edges, which only prepare the
-// latch's state, `data_slew`; both measured windows last w.after_rise.
-Timeline latchTimeline(const Thresholds &thr, double slew, double data_slew, const Windows &w,
+// latch's state, `data_slew` (linear ramps); both measured windows last
+// w.after_rise. The measured edges have the shape's waveform.
+Timeline latchTimeline(const EdgeShape &shape, double slew, double data_slew, const Windows &w,
                        double vin, bool active_high);
 
 }  // namespace aproscal

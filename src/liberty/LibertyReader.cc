@@ -94,9 +94,15 @@ private:
       oc.tree_type = g->attrValue("tree_type");
       lib_.operating_conditions.push_back(oc);
     }
+    readTemplates(top);
+    readDriverWaveforms(top);
+  }
+
+  void readTemplates(const LibGroup &top) {
+    static const std::set<std::string> kinds = {
+        "lu_table_template", "power_lut_template", "output_current_template"};
     for (const auto &g : top.groups) {
-      if (g->type != "lu_table_template" && g->type != "power_lut_template")
-        continue;
+      if (!kinds.count(g->type)) continue;
       TableTemplate t;
       t.kind = g->type;
       t.name = g->name();
@@ -107,6 +113,16 @@ private:
           t.indices.push_back(ix->args.empty() ? "" : ix->args[0]);
       }
       lib_.templates.push_back(t);
+    }
+  }
+
+  // normalized_driver_waveform groups: tables whose values are times.
+  void readDriverWaveforms(const LibGroup &top) {
+    for (const LibGroup *g : top.children("normalized_driver_waveform")) {
+      DriverWaveform w;
+      w.name = g->attrValue("driver_waveform_name");
+      w.table = readTable(*g, Quantity::Time);
+      lib_.driver_waveforms.push_back(w);
     }
   }
 
@@ -167,11 +183,82 @@ private:
     arc.related_output_pin = g.attrValue("related_output_pin");
     if (arc.related_pin.empty()) fail(g.line, "timing group without related_pin");
     for (const auto &t : g.groups) {
+      if (t->type == "output_current_rise") {
+        arc.output_current_rise = readCurrentTable(*t);
+        continue;
+      }
+      if (t->type == "output_current_fall") {
+        arc.output_current_fall = readCurrentTable(*t);
+        continue;
+      }
       std::string key = t->type;
       if (const LibAttr *st = t->attr("sigma_type")) key += ":" + st->value;
-      arc.setTable(key, readTable(*t, Quantity::Time));
+      arc.setTable(key, readTable(*t, tableQuantity(t->type)));
     }
     return arc;
+  }
+
+  // output_current_rise/fall: one `vector` group per (slew, load) point, all
+  // on the same output_current_template.
+  CurrentTable readCurrentTable(const LibGroup &g) const {
+    CurrentTable table;
+    for (const LibGroup *v : g.children("vector")) {
+      if (table.template_name.empty()) table.template_name = v->name();
+      if (v->name() != table.template_name)
+        fail(v->line, "vector of '" + g.type + "' uses template '" + v->name() +
+                          "' but an earlier one uses '" + table.template_name +
+                          "'; use one output_current_template per table");
+      table.vectors.push_back(readVector(*v));
+    }
+    if (table.vectors.empty())
+      fail(g.line, "'" + g.type + "' has no vector groups; add them or remove it");
+    return table;
+  }
+
+  // The one number of a vector's index_1 or index_2.
+  double vectorPoint(const LibGroup &v, int k, Quantity q) const {
+    std::string name = "index_" + std::to_string(k);
+    const LibComplexAttr *ix = v.complexAttr(name);
+    if (!ix) fail(v.line, "vector lacks " + name);
+    std::vector<double> xs =
+        parseNumberList(ix->args.empty() ? "" : ix->args[0], where(ix->line));
+    if (xs.size() != 1)
+      fail(ix->line, "vector " + name + " has " + std::to_string(xs.size()) +
+                         " values; a CCS vector holds exactly one");
+    return lib_.units.toSi(q, xs[0]);
+  }
+
+  CurrentVector readVector(const LibGroup &v) const {
+    const TableTemplate *tt = lib_.tableTemplate(v.name());
+    static const std::vector<std::string> vars = {
+        "input_net_transition", "total_output_net_capacitance", "time"};
+    if (!tt || tt->kind != "output_current_template")
+      fail(v.line, "vector template '" + v.name() +
+                       "' is not an output_current_template of this library; define it");
+    if (tt->variables != vars)
+      fail(v.line, "output_current_template '" + tt->name +
+                       "' must have variables input_net_transition, "
+                       "total_output_net_capacitance, time in that order");
+    CurrentVector cv;
+    cv.slew = vectorPoint(v, 1, Quantity::Time);
+    cv.load = vectorPoint(v, 2, Quantity::Capacitance);
+    const LibAttr *ref = v.attr("reference_time");
+    if (!ref) fail(v.line, "vector lacks reference_time");
+    cv.reference_time = lib_.units.toSi(Quantity::Time, number(*ref));
+    const LibComplexAttr *ix3 = v.complexAttr("index_3");
+    const LibComplexAttr *vals = v.complexAttr("values");
+    if (!ix3 || !vals) fail(v.line, "vector lacks index_3 (times) or values (currents)");
+    for (const std::string &row : ix3->args)
+      for (double x : parseNumberList(row, where(ix3->line)))
+        cv.times.push_back(lib_.units.toSi(Quantity::Time, x));
+    for (const std::string &row : vals->args)
+      for (double x : parseNumberList(row, where(vals->line)))
+        cv.currents.push_back(lib_.units.toSi(Quantity::Current, x));
+    if (cv.times.empty() || cv.times.size() != cv.currents.size())
+      fail(vals->line, "vector has " + std::to_string(cv.times.size()) + " times and " +
+                           std::to_string(cv.currents.size()) +
+                           " currents; give one current per time");
+    return cv;
   }
 
   InternalPower readPower(const LibGroup &g) const {
@@ -210,7 +297,8 @@ private:
     if (const LibAttr *a = g.attr("clock")) p.clock = a->value;
     for (const char *flag : {"isolation_cell_data_pin", "isolation_cell_enable_pin",
                              "level_shifter_data_pin", "input_signal_level",
-                             "input_voltage", "output_voltage"})
+                             "input_voltage", "output_voltage",
+                             "driver_waveform_rise", "driver_waveform_fall"})
       if (const LibAttr *a = g.attr(flag)) p.flags.emplace_back(flag, a->value);
     for (const LibGroup *t : g.children("timing")) p.timing.push_back(readTiming(*t));
     for (const LibGroup *t : g.children("internal_power"))

@@ -49,6 +49,9 @@ public:
     for (const SignalLevels &s : lib_.input_voltages) writeSignalLevels("input_voltage", s);
     for (const SignalLevels &s : lib_.output_voltages) writeSignalLevels("output_voltage", s);
     for (const TableTemplate &t : lib_.templates) writeTemplate(t);
+    for (const DriverWaveform &w : lib_.driver_waveforms)
+      writeTable(1, "normalized_driver_waveform", w.table, Quantity::Time,
+                 w.name.empty() ? "" : "driver_waveform_name : " + quote(w.name) + ";");
     for (const Cell &c : lib_.cells) writeCell(c);
     out_ << "}\n";
   }
@@ -95,14 +98,23 @@ private:
     return quote(s);
   }
 
+  // "library 'l', cell 'c', pin 'p'": where the writer is, for errors.
+  std::string place() const {
+    std::string s = "library '" + lib_.name + "'";
+    if (!cell_.empty()) s += ", cell '" + cell_ + "'";
+    if (!pin_.empty()) s += ", pin '" + pin_ + "'";
+    return s;
+  }
+
+  // `attr_line` (sigma_type, driver_waveform_name) goes first when not empty.
   void writeTable(int depth, const std::string &type, const Table &t, Quantity q,
-                  const std::string &sigma_type = "") {
+                  const std::string &attr_line = "") {
     line(depth, type + " (" + quote(t.template_name) + ") {");
-    if (!sigma_type.empty()) line(depth + 1, "sigma_type : " + quote(sigma_type) + ";");
+    if (!attr_line.empty()) line(depth + 1, attr_line);
     const TableTemplate *tt = lib_.tableTemplate(t.template_name);
     if (!tt)
-      throw Error("library '" + lib_.name + "': table '" + type +
-                  "' uses template '" + t.template_name +
+      throw Error(place() + ": table '" + type + "' uses template '" +
+                  t.template_name +
                   "' that the library does not define; add the template");
     auto index = [&](size_t k, const std::vector<double> &ix) {
       if (ix.empty()) return;
@@ -138,9 +150,43 @@ private:
     for (const auto &t : arc.tables) {
       size_t colon = t.first.find(':');
       std::string sigma = colon == std::string::npos ? "" : t.first.substr(colon + 1);
-      writeTable(4, t.first.substr(0, colon), t.second, Quantity::Time, sigma);
+      writeTable(4, t.first.substr(0, colon), t.second, tableQuantity(t.first),
+                 sigma.empty() ? "" : "sigma_type : " + quote(sigma) + ";");
     }
+    writeCurrentTable("output_current_rise", arc.output_current_rise);
+    writeCurrentTable("output_current_fall", arc.output_current_fall);
     line(3, "}");
+  }
+
+  void writeCurrentTable(const std::string &type, const CurrentTable &t) {
+    if (t.empty()) return;
+    const TableTemplate *tt = lib_.tableTemplate(t.template_name);
+    if (!tt || tt->kind != "output_current_template")
+      throw Error(place() + ": table '" + type + "' uses template '" +
+                  t.template_name +
+                  "' that is not an output_current_template of the library; "
+                  "add the template");
+    line(4, type + " () {");
+    for (const CurrentVector &v : t.vectors) writeVector(type, t.template_name, v);
+    line(4, "}");
+  }
+
+  void writeVector(const std::string &type, const std::string &tmpl,
+                   const CurrentVector &v) {
+    if (v.times.empty() || v.times.size() != v.currents.size())
+      throw Error(place() + ": a vector of '" + type + "' (template '" + tmpl +
+                  "') has " + std::to_string(v.times.size()) + " times and " +
+                  std::to_string(v.currents.size()) +
+                  " currents; each vector needs one current per time, at least one");
+    const Units &u = lib_.units;
+    line(5, "vector (" + quote(tmpl) + ") {");
+    line(6, "reference_time : " + libertyNumber(u.fromSi(Quantity::Time, v.reference_time)) +
+                ";");
+    line(6, "index_1 (" + list({v.slew}, 0, 1, Quantity::Time) + ");");
+    line(6, "index_2 (" + list({v.load}, 0, 1, Quantity::Capacitance) + ");");
+    line(6, "index_3 (" + list(v.times, 0, v.times.size(), Quantity::Time) + ");");
+    line(6, "values (" + list(v.currents, 0, v.currents.size(), Quantity::Current) + ");");
+    line(5, "}");
   }
 
   void writePower(const InternalPower &p) {
@@ -160,6 +206,7 @@ private:
   }
 
   void writePin(const Pin &p) {
+    pin_ = p.name;
     line(2, "pin (" + quote(p.name) + ") {");
     line(3, "direction : " + quote(p.direction) + ";");
     if (!p.function.empty()) line(3, "function : " + quote(p.function) + ";");
@@ -181,9 +228,11 @@ private:
     for (const TimingArc &arc : p.timing) writeTiming(arc);
     for (const InternalPower &ip : p.internal_power) writePower(ip);
     line(2, "}");
+    pin_.clear();
   }
 
   void writeCell(const Cell &c) {
+    cell_ = c.name;
     line(1, "cell (" + quote(c.name) + ") {");
     if (c.area) line(2, "area : " + libertyNumber(*c.area) + ";");
     for (const auto &f : c.flags) line(2, f.first + " : " + quote(f.second) + ";");
@@ -219,10 +268,12 @@ private:
                   ";");
     for (const Pin &p : c.pins) writePin(p);
     line(1, "}");
+    cell_.clear();
   }
 
   const Library &lib_;
   std::ostream &out_;
+  std::string cell_, pin_;  // being written, for error messages
 };
 
 }  // namespace

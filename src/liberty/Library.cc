@@ -125,4 +125,15 @@ const TableTemplate *Library::tableTemplate(const std::string &t) const {
   return findNamed(templates, t);
 }
 
+const DriverWaveform *Library::driverWaveform(const std::string &n) const {
+  for (const DriverWaveform &w : driver_waveforms)
+    if (w.name == n) return &w;
+  return nullptr;
+}
+
+Quantity tableQuantity(const std::string &table_name) {
+  return table_name.rfind("receiver_capacitance", 0) == 0 ? Quantity::Capacitance
+                                                          : Quantity::Time;
+}
+
 }  // namespace aproscal

@@ -28,6 +28,26 @@ struct Table {
   bool empty() const { return values.empty(); }
 };
 
+// One CCS vector (Liberty `vector` group of output_current_rise/fall): the
+// current into the load against time at one (input slew, load) point.
+// Times are absolute on the vector's own axis; reference_time is when the
+// input crossed its delay threshold on that axis, so a crossing time minus
+// reference_time is a delay.
+struct CurrentVector {
+  double slew = 0.0;            // index_1, s
+  double load = 0.0;            // index_2, F
+  double reference_time = 0.0;  // s
+  std::vector<double> times;    // index_3, s, increasing
+  std::vector<double> currents; // values, A: rise > 0, fall < 0
+};
+
+// output_current_rise/fall of a timing group: one vector per grid point.
+struct CurrentTable {
+  std::string template_name;  // an output_current_template
+  std::vector<CurrentVector> vectors;
+  bool empty() const { return vectors.empty(); }
+};
+
 // One timing() group of an output or constrained pin.
 struct TimingArc {
   std::string related_pin;
@@ -37,8 +57,12 @@ struct TimingArc {
   std::string related_output_pin;   // min_pulse_width
   // Named tables in write order: cell_rise, rise_transition, ...,
   // rise_constraint, ... An LVF table's key carries its sigma_type after a
-  // colon: "ocv_sigma_cell_rise:early_and_late".
+  // colon: "ocv_sigma_cell_rise:early_and_late". CCS receiver tables
+  // (receiver_capacitance1_rise, ...) are kept here too; their values are
+  // farads (tableQuantity).
   std::vector<std::pair<std::string, Table>> tables;
+  // CCS timing; empty for an NLDM-only arc.
+  CurrentTable output_current_rise, output_current_fall;
 
   const Table *table(const std::string &name) const;
   Table &setTable(const std::string &name, Table t);
@@ -117,7 +141,8 @@ struct Cell {
   std::vector<const Pin *> outputs() const;
 };
 
-// lu_table_template / power_lut_template: variables and placeholder indices.
+// lu_table_template / power_lut_template / output_current_template:
+// variables and placeholder indices (none for output_current_template).
 struct TableTemplate {
   std::string kind;  // lu_table_template, power_lut_template, ...
   std::string name;
@@ -130,6 +155,15 @@ struct TableTemplate {
 struct SignalLevels {
   std::string name;
   std::vector<std::pair<std::string, double>> levels;
+};
+
+// normalized_driver_waveform group: the input waveform the tables were
+// characterized with. table.index_1: input_net_transition (s); index_2:
+// normalized_voltage (0 .. 1); values: time (s) at which the waveform of
+// that slew reaches that fraction of the swing, starting at 0.
+struct DriverWaveform {
+  std::string name;  // driver_waveform_name; empty: the library's default
+  Table table;
 };
 
 struct OperatingConditions {
@@ -149,6 +183,7 @@ struct Library {
   std::vector<std::pair<std::string, double>> voltage_map;  // V
   std::vector<SignalLevels> input_voltages, output_voltages;
   std::vector<TableTemplate> templates;
+  std::vector<DriverWaveform> driver_waveforms;
   std::vector<Cell> cells;
 
   // A header attribute as a number; throws naming the attribute if absent.
@@ -161,6 +196,13 @@ struct Library {
   const Cell *cell(const std::string &name) const;
   Cell *cell(const std::string &name);
   const TableTemplate *tableTemplate(const std::string &name) const;
+  // The normalized_driver_waveform of this driver_waveform_name, or nullptr.
+  const DriverWaveform *driverWaveform(const std::string &name) const;
 };
+
+// Quantity of a timing group's table by its name: Capacitance for
+// receiver_capacitance*, Time for the rest (delays, transitions,
+// constraints, LVF sigmas).
+Quantity tableQuantity(const std::string &table_name);
 
 }  // namespace aproscal

@@ -46,11 +46,14 @@ Units::Units() = default;
 
 Quantity templateVariableQuantity(const std::string &variable,
                                   const std::string &where) {
-  if (variable.find("transition") != std::string::npos) return Quantity::Time;
+  if (variable.find("transition") != std::string::npos || variable == "time")
+    return Quantity::Time;
+  if (variable == "normalized_voltage") return Quantity::Fraction;
   if (variable.find("capacitance") != std::string::npos)
     return Quantity::Capacitance;
   throw Error(where + ": table template variable '" + variable +
-              "' is not supported; use transitions and capacitances");
+              "' is not supported; use transitions, capacitances, time or "
+              "normalized_voltage");
 }
 
 void Units::setUnit(Quantity q, const std::string &text,
@@ -64,6 +67,8 @@ void Units::setUnit(Quantity q, const std::string &text,
     case Quantity::Capacitance:
     case Quantity::Energy:
       throw Error(where + ": capacitance is set by capacitive_load_unit");
+    case Quantity::Fraction:
+      throw Error(where + ": a normalized fraction has no unit; remove the unit");
   }
 }
 
@@ -83,6 +88,7 @@ double Units::scale(Quantity q) const {
     case Quantity::Resistance: return res_;
     case Quantity::LeakagePower: return leak_;
     case Quantity::Energy: return cap_ * volt_ * volt_;
+    case Quantity::Fraction: return 1.0;
   }
   return 1.0;
 }

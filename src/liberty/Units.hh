@@ -18,6 +18,7 @@ enum class Quantity {
   Resistance,   // ohm
   LeakagePower, // W
   Energy,       // J; Liberty internal power: capacitive_load_unit * voltage_unit^2
+  Fraction,     // unitless, 0 .. 1 (normalized_voltage)
 };
 
 class Units {
@@ -52,7 +53,8 @@ private:
 };
 
 // Quantity of a table template variable ("input_net_transition" -> Time,
-// "total_output_net_capacitance" -> Capacitance). Throws on any other.
+// "total_output_net_capacitance" -> Capacitance, "time" -> Time,
+// "normalized_voltage" -> Fraction). Throws on any other.
 Quantity templateVariableQuantity(const std::string &variable,
                                   const std::string &where);
 

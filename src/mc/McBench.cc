@@ -38,13 +38,14 @@ std::string orderedPinNode(const std::vector<std::string> &order, const std::str
 // input edge makes: the ramp, then half again of the delay plus three
 // transitions (50 % to within 1 % of the rail is about 2.8 transitions),
 // plus 150 ps. Mismatch moves these by a few percent.
-Windows nominalWindows(const Thresholds &thr, const McArc &a, size_t i, size_t j, bool rise1) {
+Windows nominalWindows(const EdgeShape &shape, const McArc &a, size_t i, size_t j,
+                       bool rise1) {
   auto need = [&](bool out_rise, double ramp) {
     size_t d = out_rise ? 0 : 2;
     double delay = std::max(0.0, a.nominal[d].at(i, j)), trans = a.nominal[d + 1].at(i, j);
     return ramp + 1.5 * (delay + 3.0 * trans) + 150e-12;
   };
-  double tr = thr.rampTime(a.slews[i], true), tf = thr.rampTime(a.slews[i], false);
+  double tr = shape.duration(a.slews[i], true), tf = shape.duration(a.slews[i], false);
   if (a.latch) {
     double w = std::max(need(true, tr), need(false, tr));
     return {w, w};
@@ -61,9 +62,10 @@ DeckRecord mcPointRecord(Bench &bench, const Cell &cell, const McArc &a, size_t 
   const Pin &out = *cell.pin(a.arc.pin);
   double vin = bench.pinVoltage(cell, in), vout = bench.pinVoltage(cell, out);
   bool rise1 = a.latch ? true : arcOutput(cell, a.arc, true);
-  Windows w = nominalWindows(thr, a, i, j, rise1);
-  Timeline t = a.latch ? latchTimeline(thr, a.slews[i], a.slews.front(), w, vin, true)
-                       : combTimeline(thr, a.slews[i], w, vin);
+  const EdgeShape &shape = bench.edgeShape();
+  Windows w = nominalWindows(shape, a, i, j, rise1);
+  Timeline t = a.latch ? latchTimeline(shape, a.slews[i], a.slews.front(), w, vin, true)
+                       : combTimeline(shape, a.slews[i], w, vin);
   double tstop = t.t5 + kRunTail;
   DeckRecord r{{"load", spiceNumber(a.loads[j])}, {"tstop", spiceNumber(tstop)},
                {"t3", spiceNumber(t.t3)}, {"t5", spiceNumber(t.t5)},

@@ -32,8 +32,12 @@ constexpr double kExtractedMedianTol = 0.10;  // the extracted-netlist bound
 Bench makeBench(const FaultOptions &opt, const Library &lib, const std::string &work,
                 const std::string &netlist = "") {
   KitPaths kit{pdkRoot()};
-  return Bench(ToolPaths::locate(), Corner::resolve(opt.corner, kit.pdk_root), Accuracy(),
-               netlist.empty() ? kit.spice() : netlist, work, lib);
+  Bench bench(ToolPaths::locate(), Corner::resolve(opt.corner, kit.pdk_root), Accuracy(),
+              netlist.empty() ? kit.spice() : netlist, work, lib);
+  // Played back with the input edges the clean library was characterized
+  // with (a planted unit fault must not move the reference's stimulus).
+  bench.setEdgeShape(edgeShapeOf(readLiberty(opt.lib_path)));
+  return bench;
 }
 
 // Worst scored playback error on one arc of one cell, OpenSTA reading
@@ -138,7 +142,7 @@ FaultOutcome senseFault(const FaultOptions &opt) {
   std::string path = work + "/sense.lib";
   writeLibertyFile(lib, path);
   Bench bench = makeBench(opt, lib, work);
-  PathDesign d{"chain_all", ToolPaths::locate().cases_dir + "/chain_all.v", chainPaths()};
+  PathDesign d{"chain_all", ToolPaths::locate().cases_dir + "/chain_all.v", chainPaths(), {}, 100.0};
   PathsResult r = timePaths(bench, lib, path, d, work);
   Library clean_lib = readLiberty(opt.lib_path);
   PathsResult clean = timePaths(bench, clean_lib, opt.lib_path, d, work + "/clean");

@@ -1,6 +1,7 @@
-// Timed paths: a gate netlist with a wire capacitance on every net, timed by
-// OpenSTA from a written Liberty and SPEF, against the same netlist built from
-// the kit's transistor subcircuits and simulated in ngspice.
+// Timed paths: a gate netlist with a wire capacitance on every net, or real
+// RC wires on some, timed by OpenSTA (under a chosen delay calculator) from a
+// written Liberty and SPEF, against the same netlist and wires built from the
+// kit's transistor subcircuits and simulated in ngspice.
 #pragma once
 
 #include <map>
@@ -9,7 +10,9 @@
 
 #include "char/Bench.hh"
 #include "liberty/Library.hh"
+#include "validate/DelayCalc.hh"
 #include "validate/GateNetlist.hh"
+#include "validate/WireRc.hh"
 
 namespace aproscal {
 
@@ -23,17 +26,33 @@ struct PathSpec {
   std::string out;                   // output port the SPICE run measures
 };
 
+// One pin of a path: OpenSTA's arrival (max path) and ngspice's crossing of
+// half the supply, both from the path input's threshold crossing.
+struct StageRow {
+  std::string pin;  // "u3/Y"
+  double sta = 0.0, spice = 0.0;  // s
+};
+
+// OpenSTA's figures for a path under one delay calculator.
+struct StaFigures {
+  double sta_max = 0.0, sta_min = 0.0;  // s
+  double rel_err = 0.0;                 // worst of max and min against ngspice
+};
+
 struct PathRow {
   std::string design, name;
   bool out_rise = true;        // the edge OpenSTA timed at the output
   bool spice_out_rise = true;  // the edge the transistor-level run made
-  double sta_max = 0.0, sta_min = 0.0, spice = 0.0;  // s
+  double sta_max = 0.0, sta_min = 0.0, spice = 0.0;  // s, first delay calculator
   double worst_rel_err = 0.0;
+  std::map<std::string, StaFigures> by_calc;  // every delay calculator run
+  std::vector<StageRow> stages;  // RC designs: every probed pin on the path
 };
 
 struct PathsResult {
   std::vector<PathRow> rows;
   double worst_rel_err = 0.0;
+  std::map<std::string, double> worst_by_calc;
   int edge_mismatches = 0;  // paths whose output edge differs between the two
   int sta_warnings = 0;  // path run plus the read-back of SPEF and SDF
   std::string spef_path, sdf_path;
@@ -43,13 +62,19 @@ struct PathDesign {
   std::string name;
   std::string netlist_path;  // structural Verilog
   std::vector<PathSpec> paths;
+  // Nets with real wires (the others keep the lumped capacitance): per net
+  // its pieces from the driver pin to every sink, as SPEF nodes.
+  std::map<std::string, std::vector<WirePiece>> wires;
+  double max_section_um = 100.0;  // pi sections of the wires
 };
 
-// Times `design` with `lib` (at `lib_path`) and simulates each path. Wire
-// capacitance: 1 fF plus 1 fF per sink on every net; 50 ps input ramps;
-// 5 fF on outputs.
+// Times `design` with `lib` (at `lib_path`) under each of `delay_calcs`
+// (the first gives sta_max/sta_min and the output edge) and simulates each
+// path once. Wire capacitance: 1 fF plus 1 fF per sink on every net without
+// a wire; 50 ps input edges of the bench's edge shape; 5 fF on outputs.
 PathsResult timePaths(Bench &bench, const Library &lib, const std::string &lib_path,
-                      const PathDesign &design, const std::string &work_dir);
+                      const PathDesign &design, const std::string &work_dir,
+                      const std::vector<std::string> &delay_calcs = {kDefaultDelayCalc});
 
 // Parity paths (several inputs, both edges, alternating side values) for a
 // netlist whose inputs are d[0..7] and output p.

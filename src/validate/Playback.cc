@@ -176,13 +176,15 @@ void scoreArc(PlaybackResult &res, const ArcRun &a, const std::vector<ArcPointRe
 }  // namespace
 
 PlaybackResult offGridPlayback(Bench &bench, const Library &lib, const std::string &lib_path_in,
-                               const std::string &work_dir_in, int n_random, uint64_t seed) {
+                               const std::string &work_dir_in, int n_random, uint64_t seed,
+                               const std::string &delay_calc) {
   std::string lib_path = absolutePath(lib_path_in), work_dir = absolutePath(work_dir_in);
   PlaybackPlan pl = playbackPlan(lib, lib_path, n_random, seed);
   makeDirs(work_dir);
   writeFileAtomic(work_dir + "/playback.v", oneLevelVerilog(pl.instances));
   DeckValues tv;
   tv.set("liberty", lib_path).set("netlist", work_dir + "/playback.v");
+  tv.set("delay_calc", delay_calc).set("readout", bench.tools().tcl_dir + "/arc_readout.tcl");
   tv.setList("points", pl.sta_points);
   StaOutput sta = runSta(work_dir, "playback",
                          DeckTemplate(bench.tools().tcl_dir, "dcalc_points.tcl").fill(tv));

@@ -11,6 +11,7 @@
 #include "char/Bench.hh"
 #include "liberty/Library.hh"
 #include "util/Json.hh"
+#include "validate/DelayCalc.hh"
 
 namespace aproscal {
 
@@ -51,9 +52,12 @@ std::vector<ArcPoint> offGridPoints(const std::vector<double> &slews,
 // `bench` simulates the transistor netlists of the same cells, at its
 // corner's models, temperature and supplies; an arc whose output did not
 // settle is run again with its windows doubled (a slow corner at low
-// supply), as the characterization does.
+// supply), as the characterization does. OpenSTA times the points under
+// `delay_calc` (on a lumped load ccs_ceff and prima fall back to the NLDM
+// tables).
 PlaybackResult offGridPlayback(Bench &bench, const Library &lib, const std::string &lib_path,
-                               const std::string &work_dir, int n_random, uint64_t seed);
+                               const std::string &work_dir, int n_random, uint64_t seed,
+                               const std::string &delay_calc = kDefaultDelayCalc);
 
 Json playbackJson(const PlaybackResult &r);
 // Worst |error| per cell, arc and table, as Markdown rows.

@@ -1,13 +1,15 @@
 // Independent checks of a written Liberty: OpenSTA reads it silently, Yosys
 // maps a parity design with it alone and the result is proved equal to the
-// RTL, off-grid playback against ngspice, and timed paths against a
-// transistor-level simulation of the same netlist.
+// RTL, off-grid playback against ngspice, and timed paths (lumped wire caps
+// and real RC wires) against a transistor-level simulation of the same
+// netlist, under a chosen OpenSTA delay calculator.
 #pragma once
 
 #include <cstdint>
 #include <string>
 
 #include "util/Json.hh"
+#include "validate/DelayCalc.hh"
 
 namespace aproscal {
 
@@ -21,11 +23,15 @@ struct ValidateOptions {
   double offgrid_bound = 0.05;
   double path_bound = 0.10;
   bool paths = true;
+  std::string delay_calc = kDefaultDelayCalc;  // off-grid playback and paths
+  // The RC paths are also timed under every other delay calculator
+  // (rc_paths_by_delay_calc; one OpenSTA run each, the ngspice runs shared).
+  bool rc_all_calcs = true;
 };
 
 struct ValidateResult {
   bool pass = false;
-  Json json;             // offgrid_worst_rel_err, path_worst_rel_err, sta_warnings, ...
+  Json json;             // offgrid_worst_rel_err, path_worst_rel_err, rc_path_worst_rel_err, ...
   std::string markdown;  // the validation report
   std::string summary;   // a few lines for the terminal
 };

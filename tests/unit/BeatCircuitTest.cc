@@ -102,5 +102,30 @@ TEST(BeatCircuit, PlanCoversTheTurns) {
   EXPECT_THROW(planBeat(1e-9, 1e-9, w), Error);
 }
 
+// The load-matched design: the node driving the DUT carries the DUT and the
+// ring's inverter in both rings, one of them a dummy with its output open.
+TEST(BeatCircuit, LoadMatchedDesignLoadsTheDriverAlike) {
+  InverterPins inv{"inv1", "A", "Y"};
+  EnableGate g{"and2", "A", "SLEEP", "X", false, false};
+  BeatRing a = referenceRing(inv, g, 5);
+  DutSpec d;
+  d.cell = {"d", "inv4", "A", "Y", true, {}};
+  d.placement = DutPlacement::Swapped;
+  BeatRing b = dutRing(a, d, 3);
+  auto m = loadMatched(a, b, d);
+  ASSERT_EQ(m.first.loads.size(), 1u);
+  ASSERT_EQ(m.second.loads.size(), 1u);
+  EXPECT_EQ(m.first.loads[0].cell.cell, "inv4");
+  EXPECT_EQ(m.second.loads[0].cell.cell, "inv1");
+  EXPECT_EQ(m.first.loads[0].node, 2u);  // the output of stage 2 drives stage 3
+  EXPECT_EQ(m.second.loads[0].node, 2u);
+  std::string v = beatRingVerilog(m.first);
+  EXPECT_NE(v.find("inv4 md (.A(x2), .Y());"), std::string::npos) << v;
+  DutSpec pair;
+  pair.cell = {"d", "inv1", "A", "Y", true, {}};
+  pair.placement = DutPlacement::InsertedPair;
+  EXPECT_TRUE(loadMatched(a, dutRing(a, pair, 3), pair).first.loads.empty());
+}
+
 }  // namespace
 }  // namespace aproscal

@@ -2,12 +2,14 @@
 
 #include "TestPaths.hh"
 
+#include <algorithm>
 #include <cmath>
 #include <sstream>
 
 #include "char/Characterizer.hh"
 #include "liberty/LibertyReader.hh"
 #include "liberty/LibertyWriter.hh"
+#include "sta/Sta.hh"
 #include "util/Error.hh"
 #include "util/Files.hh"
 
@@ -102,6 +104,131 @@ TEST(KitLiberty, HeaderConventionsAndLpflowCells) {
   EXPECT_EQ(latch->latch->enable, "SLEEP_B");
   EXPECT_EQ(latch->latch->data_in, "D");
   EXPECT_NEAR(*latch->pin("Q")->max_capacitance, 0.162058e-12, 1e-18);
+}
+
+const TimingArc &ccsArc(const Library &lib) {
+  return lib.cells.at(0).pin("Y")->timing.at(0);
+}
+
+TEST(LibertyReader, ReadsCcsCurrentsReceiverCapsAndDriverWaveformInSi) {
+  Library lib = readLiberty(kCases + "/ccs_small.lib");
+  const TableTemplate *tmpl = lib.tableTemplate("ccs_tmpl");
+  ASSERT_NE(tmpl, nullptr);
+  EXPECT_EQ(tmpl->kind, "output_current_template");
+  EXPECT_EQ(tmpl->variables.at(2), "time");
+  EXPECT_TRUE(tmpl->indices.empty());
+  const TimingArc &arc = ccsArc(lib);
+  ASSERT_EQ(arc.output_current_rise.vectors.size(), 4u);
+  ASSERT_EQ(arc.output_current_fall.vectors.size(), 4u);
+  EXPECT_EQ(arc.output_current_rise.template_name, "ccs_tmpl");
+  const CurrentVector &r = arc.output_current_rise.vectors[1];
+  EXPECT_NEAR(r.slew, 0.01e-9, 1e-21);
+  EXPECT_NEAR(r.load, 0.01e-12, 1e-27);
+  EXPECT_NEAR(r.reference_time, 0.005e-9, 1e-21);
+  ASSERT_EQ(r.times.size(), 4u);
+  EXPECT_NEAR(r.times[0], 1e-11, 1e-23);
+  EXPECT_NEAR(r.currents[1], 5e-4, 1e-15);
+  EXPECT_NEAR(arc.output_current_fall.vectors[3].currents[1], -4e-4, 1e-15);
+  const Table *rc = arc.table("receiver_capacitance1_rise");
+  ASSERT_NE(rc, nullptr);
+  EXPECT_NEAR(rc->at(0, 0), 2e-15, 1e-27);
+  EXPECT_NEAR(rc->index_1[1], 0.1e-9, 1e-21);
+  EXPECT_NE(arc.table("receiver_capacitance2_fall"), nullptr);
+  const DriverWaveform *w = lib.driverWaveform("inv_rise");
+  ASSERT_NE(w, nullptr);
+  EXPECT_EQ(w->table.index_2.size(), 5u);
+  EXPECT_DOUBLE_EQ(w->table.index_2[1], 0.25);
+  EXPECT_NEAR(w->table.at(1, 4), 0.16e-9, 1e-21);
+  const auto &flags = lib.cells[0].pin("A")->flags;
+  EXPECT_NE(std::find(flags.begin(), flags.end(),
+                      std::make_pair(std::string("driver_waveform_rise"),
+                                     std::string("inv_rise"))),
+            flags.end());
+}
+
+void expectSameCurrents(const CurrentTable &a, const CurrentTable &b) {
+  EXPECT_EQ(a.template_name, b.template_name);
+  ASSERT_EQ(a.vectors.size(), b.vectors.size());
+  for (size_t i = 0; i < a.vectors.size(); ++i) {
+    const CurrentVector &x = a.vectors[i], &y = b.vectors[i];
+    EXPECT_DOUBLE_EQ(x.slew, y.slew);
+    EXPECT_DOUBLE_EQ(x.load, y.load);
+    EXPECT_DOUBLE_EQ(x.reference_time, y.reference_time);
+    EXPECT_EQ(x.times, y.times);
+    EXPECT_EQ(x.currents, y.currents);
+  }
+}
+
+std::string writeText(const Library &lib) {
+  std::ostringstream text;
+  writeLiberty(lib, text);
+  return text.str();
+}
+
+TEST(LibertyWriter, CcsRoundTripKeepsTheModel) {
+  Library lib = readLiberty(kCases + "/ccs_small.lib");
+  Library back = readLibertyText(writeText(lib), "ccs_roundtrip.lib");
+  const TimingArc &a = ccsArc(lib), &b = ccsArc(back);
+  expectSameCurrents(a.output_current_rise, b.output_current_rise);
+  expectSameCurrents(a.output_current_fall, b.output_current_fall);
+  ASSERT_EQ(a.tables.size(), b.tables.size());
+  for (size_t i = 0; i < a.tables.size(); ++i) {
+    EXPECT_EQ(a.tables[i].first, b.tables[i].first);
+    EXPECT_EQ(a.tables[i].second.values, b.tables[i].second.values);
+    EXPECT_EQ(a.tables[i].second.index_1, b.tables[i].second.index_1);
+  }
+  ASSERT_EQ(back.driver_waveforms.size(), 1u);
+  EXPECT_EQ(back.driver_waveforms[0].name, "inv_rise");
+  EXPECT_EQ(back.driver_waveforms[0].table.values, lib.driver_waveforms[0].table.values);
+  EXPECT_EQ(back.driver_waveforms[0].table.index_2, lib.driver_waveforms[0].table.index_2);
+  EXPECT_EQ(back.tableTemplate("ccs_tmpl")->variables,
+            lib.tableTemplate("ccs_tmpl")->variables);
+  EXPECT_EQ(back.cells[0].pin("A")->flags, lib.cells[0].pin("A")->flags);
+}
+
+TEST(LibertyWriter, CcsUnitsScaleCurrentsAndReceiverCaps) {
+  Library lib = readLiberty(kCases + "/ccs_small.lib");
+  lib.units.setUnit(Quantity::Current, "1uA", "test");
+  lib.units.setCapacitiveLoadUnit(1, "ff", "test");
+  std::string text = writeText(lib);
+  EXPECT_NE(text.find("values (\"100, 500, 300, 10\");"), std::string::npos) << text;
+  EXPECT_NE(text.find("\"2, 2.1\""), std::string::npos) << text;
+}
+
+TEST(LibertyWriter, RejectsVectorWithMismatchedLengths) {
+  Library lib = readLiberty(kCases + "/ccs_small.lib");
+  lib.cells[0].pin("Y")->timing[0].output_current_fall.vectors[2].currents.pop_back();
+  try {
+    writeText(lib);
+    FAIL() << "a vector with 4 times and 3 currents was written";
+  } catch (const Error &e) {
+    std::string msg = e.what();
+    EXPECT_NE(msg.find("cell 'inv'"), std::string::npos) << msg;
+    EXPECT_NE(msg.find("output_current_fall"), std::string::npos) << msg;
+    EXPECT_NE(msg.find("ccs_tmpl"), std::string::npos) << msg;
+  }
+  lib.cells[0].pin("Y")->timing[0].output_current_fall.vectors[2].times.clear();
+  lib.cells[0].pin("Y")->timing[0].output_current_fall.vectors[2].currents.clear();
+  EXPECT_THROW(writeText(lib), Error);
+}
+
+TEST(LibertyWriter, OpenStaReadsCcsRoundTripSilently) {
+  Library lib = readLiberty(kCases + "/ccs_small.lib");
+  std::string dir = ::testing::TempDir() + "aproscal_ccs_sta";
+  writeLibertyFile(lib, dir + "/ccs_small_roundtrip.lib");
+  StaOutput out = runStaSilent(dir, "read_ccs", "read_liberty ccs_small_roundtrip.lib\n");
+  EXPECT_EQ(out.warnings, 0) << out.text;
+  EXPECT_EQ(out.errors, 0) << out.text;
+}
+
+TEST(KitLiberty, ReadsNormalizedDriverWaveform) {
+  Library kit = readLiberty(kitTtLib(), {kInv});
+  const DriverWaveform *ramp = kit.driverWaveform("ramp");
+  ASSERT_NE(ramp, nullptr);
+  EXPECT_EQ(ramp->table.index_1.size(), 8u);
+  EXPECT_EQ(ramp->table.index_2.size(), 3u);
+  EXPECT_NEAR(ramp->table.at(7, 2), 2.5e-9, 1e-18);
+  EXPECT_DOUBLE_EQ(ramp->table.index_2.back(), 1.0);
 }
 
 }  // namespace

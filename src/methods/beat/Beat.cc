@@ -9,10 +9,12 @@
 #include <cstdio>
 #include <memory>
 #include <set>
+#include <tuple>
 
 #include "char/Characterizer.hh"
 #include "liberty/LibertyReader.hh"
 #include "methods/ring/Ring.hh"
+#include "sta/InContext.hh"
 #include "util/Clock.hh"
 #include "util/Error.hh"
 #include "util/Files.hh"
@@ -28,7 +30,8 @@ std::vector<std::string> BeatOptions::defaultBeatDuts() {
 }
 
 BeatRow deriveBeat(const std::string &dut, const DutSpec &spec, const BeatSim &sim,
-                   int skip, double t_a_sta, double t_b_sta, double partial_turns) {
+                   int skip, double t_a_sta, double t_b_sta, double partial_turns,
+                   bool fit_only) {
   if (static_cast<int>(std::min(sim.edges_a.size(), sim.edges_b.size())) < skip + 2)
     throw Error("DUT " + dut + ": fewer than " + std::to_string(skip + 2) +
                 " rising edges per ring; simulate longer");
@@ -39,9 +42,19 @@ BeatRow deriveBeat(const std::string &dut, const DutSpec &spec, const BeatSim &s
   r.placement = spec.placement;
   r.copies = spec.copies();
   std::string where = "beat rings with DUT " + dut;
-  r.beat = beatFromEdges(a, b, where.c_str());
   std::vector<PhasePoint> d = phaseDifference(a, b);
-  r.fit = fitPhase(d, r.beat.t_a, r.beat.t_b);
+  if (fit_only) {
+    // Less than two turns recorded: the phase fit over the record is the
+    // reading (it agrees with the crossings within 0.01 ps where both exist).
+    r.beat.t_a = fitPeriod(a).period;
+    r.beat.t_b = fitPeriod(b).period;
+    r.fit = fitPhase(d, r.beat.t_a, r.beat.t_b);
+    r.beat.d_t = r.fit.d_t;
+    r.beat.t_beat = beatPeriod(r.beat.t_a, r.beat.t_b);
+  } else {
+    r.beat = beatFromEdges(a, b, where.c_str());
+    r.fit = fitPhase(d, r.beat.t_a, r.beat.t_b);
+  }
   r.fit_partial = fitPhase(d, r.beat.t_a, r.beat.t_b, partial_turns);
   r.d_t_direct = r.beat.t_b - r.beat.t_a;
   r.t_dut_beat = dutDelayFromPeriodDifference(r.beat.d_t, r.copies);
@@ -68,7 +81,11 @@ double pinCapMean(const Library &lib, const RingCell &c) {
 struct DutCase {
   DutSpec spec;
   BeatRing ring;
-  BeatRingTiming timing;
+  BeatRingTiming timing, timing_nldm;
+  // Ring A as this DUT's deck holds it: the shared ring A, or with the
+  // DUT as a dummy load (load-matched design), and its timing.
+  BeatRing ring_a;
+  BeatRingTiming ta, ta_nldm;
   BeatPlan plan;
   std::vector<ProbeSpec> probes;
   size_t dut_index = 0;
@@ -104,6 +121,8 @@ Json beatRowJson(const BeatRow &r) {
       .set("rel_err_fit_partial", r.rel_err_fit_partial)
       .set("t_dut_ref_mid_swing_load_s", r.t_dut_ref_mid)
       .set("rel_err_mid_swing_load", r.rel_err_mid)
+      .set("t_dut_ref_nldm_pin_cap_s", r.t_dut_ref_nldm)
+      .set("rel_err_nldm_pin_cap", r.rel_err_nldm)
       .set("fit_partial_turns", r.fit_partial.turns_spanned)
       .set("fit_partial_time_s", r.fit_partial.time_spanned)
       .set("t_a_s", r.beat.t_a)
@@ -249,7 +268,10 @@ struct BeatContext {
   Bench bench;
   RingStaSetup sta;
   BeatRing a;
-  BeatRingTiming ta;
+  // On a CCS library the reference is its receiver model (ccsBeatRing);
+  // OpenSTA's NLDM timing at the pin capacitances is kept beside it.
+  bool ccs = false;
+  BeatRingTiming ta_nldm, ta;
 
   explicit BeatContext(const BeatOptions &opt)
       : names(cellNames(opt)),
@@ -259,7 +281,9 @@ struct BeatContext {
         sta{bench.tools().tcl_dir, opt.lib_path, &lib, opt.work_dir + "/sta"},
         a(referenceRing(inverterOf(*lib.cell(names[0])), enableGateOf(*lib.cell(names[1])),
                         opt.n)),
-        ta(staBeatRing(sta, a, "ring_a")) {}
+        ccs(hasReceiverModel(lib)),
+        ta_nldm(staBeatRing(sta, a, "ring_a")),
+        ta(ccs ? ccsBeatRing(lib, a, bench.thresholds()) : ta_nldm) {}
   size_t duts() const { return names.size() - 2; }
   const std::string &dut(size_t i) const { return names[i + 2]; }
 
@@ -285,14 +309,24 @@ std::vector<DutCase> prepareCases(BeatContext &ctx, const BeatOptions &opt,
     DutCase c;
     c.spec = dutOf(*ctx.lib.cell(ctx.dut(i)), ctx.names[0]);
     c.ring = dutRing(ctx.a, c.spec, dutStage(opt.n));
+    c.ring_a = ctx.a;
+    c.ta = ctx.ta;
+    c.ta_nldm = ctx.ta_nldm;
+    std::string tag = bareCellName(ctx.dut(i));
+    if (opt.load_matched) {
+      std::tie(c.ring_a, c.ring) = loadMatched(ctx.a, c.ring, c.spec);
+      c.ta_nldm = staBeatRing(ctx.sta, c.ring_a, "ring_a_" + tag);
+      c.ta = ctx.ccs ? ccsBeatRing(ctx.lib, c.ring_a, ctx.bench.thresholds()) : c.ta_nldm;
+    }
     c.dut_index = cellIndex(c.ring, "d");
-    c.timing = staBeatRing(ctx.sta, c.ring, "ring_b_" + bareCellName(ctx.dut(i)));
-    c.plan = planBeat(ctx.ta.period(), c.timing.period(), opt.window);
-    c.probes = localProbes(ctx.a, c.ring, c.dut_index);
+    c.timing_nldm = staBeatRing(ctx.sta, c.ring, "ring_b_" + tag);
+    c.timing = ctx.ccs ? ccsBeatRing(ctx.lib, c.ring, ctx.bench.thresholds()) : c.timing_nldm;
+    c.plan = planBeat(c.ta.period(), c.timing.period(), opt.window);
+    c.probes = localProbes(c.ring_a, c.ring, c.dut_index);
     std::fprintf(stderr, "beat sta: %zu/%zu DUT rings, %.1f s elapsed\n", i + 1, ctx.duts(),
                  secondsSince(t0));
-    jobs->push_back(beatJob(ctx.bench, ctx.lib, ctx.a, c.ring, c.probes, c.plan, opt.window,
-                            "beat_" + bareCellName(ctx.dut(i))));
+    jobs->push_back(beatJob(ctx.bench, ctx.lib, c.ring_a, c.ring, c.probes, c.plan, opt.window,
+                            "beat_" + tag));
     cases.push_back(std::move(c));
   }
   return cases;
@@ -331,7 +365,7 @@ void addDiagnostics(BeatContext &ctx, const DutCase &c, const BeatSim &sim, Beat
   const Library &lib = ctx.lib;
   r->dut_sta = c.timing.delays[c.dut_index];
   r->dut_spice = sim.probes.at("pb1").delay;
-  r->replaced_sta = ctx.ta.delays[c.dut_index];
+  r->replaced_sta = c.ta.delays[c.dut_index];
   r->replaced_spice = sim.probes.at("pa1").delay;
   r->driver_sta = c.timing.delays[c.dut_index - 1];
   r->driver_spice = sim.probes.at("pb0").delay;
@@ -340,13 +374,13 @@ void addDiagnostics(BeatContext &ctx, const DutCase &c, const BeatSim &sim, Beat
   r->c_next =
       sim.probes.at("pb" + std::to_string(lastDutIndex(c.ring) - c.dut_index + 2)).cMean();
   r->c_ring_a = sim.probes.at("pa1").cMean();
-  r->c_inv_lib = pinCapMean(lib, ctx.a.cells[1]);
+  r->c_inv_lib = pinCapMean(lib, c.ring_a.cells[1]);
   r->probes = sim.probes;
-  r->local = localTerms(c.dut_index, ctx.ta, c.timing, sim, r->copies);
-  std::vector<double> la = midLoads(ctx.a, c.dut_index, sim);
+  r->local = localTerms(c.dut_index, c.ta, c.timing, sim, r->copies);
+  std::vector<double> la = midLoads(c.ring_a, c.dut_index, sim);
   std::vector<double> lb = midLoads(c.ring, c.dut_index, sim);
   std::string tag = bareCellName(r->dut);
-  double ta_mid = staBeatRing(ctx.sta, ctx.a, "ring_a_mid_" + tag, &la).period();
+  double ta_mid = staBeatRing(ctx.sta, c.ring_a, "ring_a_mid_" + tag, &la).period();
   double tb_mid = staBeatRing(ctx.sta, c.ring, "ring_b_mid_" + tag, &lb).period();
   r->t_dut_ref_mid = dutDelayFromPeriodDifference(tb_mid - ta_mid, r->copies);
   r->rel_err_mid = relErr(r->t_dut_beat, r->t_dut_ref_mid);
@@ -358,6 +392,7 @@ void addWorst(const BeatRow &r, BeatResult *out) {
   out->worst_rel_err_fit_partial =
       std::max(out->worst_rel_err_fit_partial, std::fabs(r.rel_err_fit_partial));
   out->worst_rel_err_mid = std::max(out->worst_rel_err_mid, std::fabs(r.rel_err_mid));
+  out->worst_rel_err_nldm = std::max(out->worst_rel_err_nldm, std::fabs(r.rel_err_nldm));
   out->worst_rel_err = std::max(out->worst_rel_err_beat, out->worst_rel_err_fit);
   out->sim_time_total += r.sim_time;
   out->deck_seconds_total += r.deck_seconds;
@@ -369,8 +404,16 @@ Json beatJson(const BeatContext &ctx, const BeatOptions &opt, const BeatResult &
   Json j = Json::object();
   j.set("inverter", ctx.names[0]).set("enable", ctx.names[1]).set("n", opt.n);
   j.set("dut_stage", dutStage(opt.n)).set("lib", opt.lib_path).set("corner", opt.corner);
-  j.set("reference", "OpenSTA on the Liberty: (T_B - T_A) / (2 copies) with each ring broken "
-                     "at its enable gate, Liberty pin capacitances as loads");
+  j.set("design", opt.load_matched ? "load_matched" : "plain");
+  j.set("estimator", opt.window.turns < 2.0 ? "phase fit (under 2 turns recorded)"
+                                            : "whole-turn crossings and phase fit");
+  if (ctx.ccs)
+    j.set("reference", "CCS receiver model on the Liberty (src/sta/InContext.hh): (T_B - T_A) / "
+                       "(2 copies), every net loaded by its receiver's receiver_capacitance1/2");
+  else
+    j.set("reference", "OpenSTA on the Liberty: (T_B - T_A) / (2 copies) with each ring broken "
+                       "at its enable gate, Liberty pin capacitances as loads");
+  j.set("worst_rel_err_nldm_pin_cap", out.worst_rel_err_nldm);
   j.set("reltol", opt.accuracy.reltol).set("tstep", opt.accuracy.tstep);
   j.set("skip_periods", opt.window.skip_periods).set("turns_planned", opt.window.turns);
   j.set("rows", rows);
@@ -388,6 +431,61 @@ Json beatJson(const BeatContext &ctx, const BeatOptions &opt, const BeatResult &
 
 }  // namespace
 
+namespace {
+
+void addSweepWorst(const BeatResult &r, BeatResult *all) {
+  all->worst_rel_err = std::max(all->worst_rel_err, r.worst_rel_err);
+  all->worst_rel_err_beat = std::max(all->worst_rel_err_beat, r.worst_rel_err_beat);
+  all->worst_rel_err_fit = std::max(all->worst_rel_err_fit, r.worst_rel_err_fit);
+  all->worst_rel_err_fit_partial =
+      std::max(all->worst_rel_err_fit_partial, r.worst_rel_err_fit_partial);
+  all->worst_rel_err_mid = std::max(all->worst_rel_err_mid, r.worst_rel_err_mid);
+  all->worst_rel_err_nldm = std::max(all->worst_rel_err_nldm, r.worst_rel_err_nldm);
+  all->sim_time_total += r.sim_time_total;
+  all->deck_seconds_total += r.deck_seconds_total;
+  all->cpu_children_s += r.cpu_children_s;
+  all->wall_s += r.wall_s;
+}
+
+}  // namespace
+
+BeatResult runBeatSweep(const BeatOptions &opt, const std::vector<int> &stages) {
+  if (stages.empty()) throw Error("beat: no ring length given; pass --stages 11[,21,...]");
+  if (stages.size() == 1) {
+    BeatOptions o = opt;
+    o.n = stages.front();
+    return runBeat(o);
+  }
+  BeatResult all;
+  Json rows = Json::array(), by_n = Json::array();
+  for (int n : stages) {
+    BeatOptions o = opt;
+    o.n = n;
+    o.work_dir = opt.work_dir + "/n" + std::to_string(n);
+    BeatResult r = runBeat(o);
+    for (size_t i = 0; i < r.json["rows"].size(); ++i) {
+      Json row = r.json["rows"][i];
+      rows.push(row.set("n", n));
+    }
+    by_n.push(Json::object().set("n", n).set("worst_rel_err", r.worst_rel_err)
+                  .set("worst_rel_err_nldm_pin_cap", r.worst_rel_err_nldm)
+                  .set("wall_s", r.wall_s).set("sim_time_total_s", r.sim_time_total));
+    all.rows.insert(all.rows.end(), r.rows.begin(), r.rows.end());
+    addSweepWorst(r, &all);
+    all.markdown += "## n = " + std::to_string(n) + "\n\n" + r.markdown + "\n";
+    if (all.json.kind() == Json::Kind::Null) all.json = r.json;
+  }
+  all.json.set("n", Json()).set("stages", by_n).set("rows", rows);
+  all.json.set("worst_rel_err", all.worst_rel_err).set("worst_rel_err_beat", all.worst_rel_err_beat)
+      .set("worst_rel_err_fit", all.worst_rel_err_fit)
+      .set("worst_rel_err_fit_partial", all.worst_rel_err_fit_partial)
+      .set("worst_rel_err_mid_swing_load", all.worst_rel_err_mid)
+      .set("worst_rel_err_nldm_pin_cap", all.worst_rel_err_nldm)
+      .set("sim_time_total_s", all.sim_time_total).set("deck_seconds_total", all.deck_seconds_total)
+      .set("cpu_children_s", all.cpu_children_s).set("wall_s", all.wall_s);
+  return all;
+}
+
 BeatResult runBeat(const BeatOptions &opt) {
   auto t0 = std::chrono::steady_clock::now();
   double cpu0 = childrenCpuSeconds();
@@ -400,10 +498,13 @@ BeatResult runBeat(const BeatOptions &opt) {
   BeatResult out;
   for (size_t i = 0; i < cases.size(); ++i) {
     const DutCase &c = cases[i];
-    BeatSim sim = readBeatSim(ctx.bench, ctx.lib, ctx.a, c.ring, c.probes, c.plan, res[i]);
-    BeatRow r = deriveBeat(ctx.dut(i), c.spec, sim, opt.window.skip_periods, ctx.ta.period(),
-                           c.timing.period(), opt.partial_turns);
+    BeatSim sim = readBeatSim(ctx.bench, ctx.lib, c.ring_a, c.ring, c.probes, c.plan, res[i]);
+    BeatRow r = deriveBeat(ctx.dut(i), c.spec, sim, opt.window.skip_periods, c.ta.period(),
+                           c.timing.period(), opt.partial_turns, opt.window.turns < 2.0);
     r.sim_time = c.plan.tstop;
+    r.t_dut_ref_nldm =
+        dutDelayFromPeriodDifference(c.timing_nldm.period() - c.ta_nldm.period(), r.copies);
+    r.rel_err_nldm = relErr(r.t_dut_beat, r.t_dut_ref_nldm);
     addDiagnostics(ctx, c, sim, &r);
     if (checks.count(i)) {
       r.load_check = checks.at(i);

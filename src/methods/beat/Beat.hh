@@ -25,6 +25,9 @@ struct BeatOptions : RingRunOptions {
   int n = 11;  // ring A's inverters
   BeatWindow window;
   double partial_turns = 0.5;  // the fit repeated on less than one turn
+  // The load-matched design (loadMatched): the DUT's driver carries the
+  // DUT and the ring inverter in both rings.
+  bool load_matched = false;
 
   static std::vector<std::string> defaultBeatDuts();
 };
@@ -54,6 +57,9 @@ struct BeatRow {
   // the same deck, mean of both edges) instead of the full charge per
   // transition that the Liberty's pin capacitance holds.
   double t_dut_ref_mid = 0.0, rel_err_mid = 0.0;
+  // OpenSTA's NLDM timing at the Liberty's pin capacitances (the reference
+  // itself on an NLDM library; beside the CCS receiver model on a CCS one).
+  double t_dut_ref_nldm = 0.0, rel_err_nldm = 0.0;
   // Diagnostics: the (first) DUT's own delay in ring B, from STA and
   // measured in the simulated ring; ring A's cell at the DUT's position
   // (the inverter a swap replaces, else the one that follows the DUT in B).
@@ -76,6 +82,7 @@ struct BeatResult {
   double worst_rel_err = 0.0;       // over every row, beat and fit
   double worst_rel_err_beat = 0.0, worst_rel_err_fit = 0.0, worst_rel_err_fit_partial = 0.0;
   double worst_rel_err_mid = 0.0;
+  double worst_rel_err_nldm = 0.0;
   double sim_time_total = 0.0, deck_seconds_total = 0.0;
   double cpu_children_s = 0.0, wall_s = 0.0;
   Json json;
@@ -87,10 +94,17 @@ struct BeatResult {
 // run or measure.
 BeatResult runBeat(const BeatOptions &opt);
 
+// runBeat at each ring length in `stages` (ring A's inverters), each in
+// <work_dir>/n<N> when there are several; rows carry their n, the worst
+// errors are over every length. One length is runBeat itself.
+BeatResult runBeatSweep(const BeatOptions &opt, const std::vector<int> &stages);
+
 // The row's figures from one simulation and the two STA periods; pure.
 // `skip` rising edges of each ring are dropped as start-up. t_dut is
-// dT / (2 copies) on both sides.
+// dT / (2 copies) on both sides. With `fit_only` (under two turns
+// recorded) the phase fit over the record is the reading.
 BeatRow deriveBeat(const std::string &dut, const DutSpec &spec, const BeatSim &sim,
-                   int skip, double t_a_sta, double t_b_sta, double partial_turns);
+                   int skip, double t_a_sta, double t_b_sta, double partial_turns,
+                   bool fit_only = false);
 
 }  // namespace aproscal

@@ -104,6 +104,19 @@ BeatRing dutRing(const BeatRing &a, const DutSpec &dut, int stage) {
   return b;
 }
 
+std::pair<BeatRing, BeatRing> loadMatched(const BeatRing &a, const BeatRing &b,
+                                          const DutSpec &dut) {
+  if (dut.placement == DutPlacement::InsertedPair) return {a, b};
+  size_t d = cellIndex(b, "d");
+  BeatRing ma = a, mb = b;
+  RingCell dummy_dut = b.cells[d], dummy_inv = a.cells.at(1);
+  dummy_dut.inst = "md";
+  dummy_inv.inst = "mi";
+  ma.loads.push_back({dummy_dut, d - 1});
+  mb.loads.push_back({dummy_inv, d - 1});
+  return {ma, mb};
+}
+
 size_t cellIndex(const BeatRing &ring, const std::string &inst) {
   for (size_t i = 0; i < ring.cells.size(); ++i)
     if (ring.cells[i].inst == inst) return i;
@@ -121,6 +134,8 @@ std::string beatRingVerilog(const BeatRing &ring) {
   std::vector<std::string> held_ports;
   for (const RingCell &c : ring.cells)
     for (const HeldPin &h : c.held) held_ports.push_back(c.inst + "_" + h.pin);
+  for (const RingLoad &l : ring.loads)
+    for (const HeldPin &h : l.cell.held) held_ports.push_back(l.cell.inst + "_" + h.pin);
   std::string ports = "ring_in, ring_out", ins = "ring_in";
   for (const std::string &p : held_ports) ports += ", " + p, ins += ", " + p;
   std::string v = "module ring (" + ports + ");\n  input " + ins + ";\n  output ring_out;\n";
@@ -133,6 +148,13 @@ std::string beatRingVerilog(const BeatRing &ring) {
     for (const HeldPin &h : c.held) v += ", ." + h.pin + "(" + c.inst + "_" + h.pin + ")";
     v += ", ." + c.out_pin + "(" + out + "));\n";
   }
+  for (const RingLoad &l : ring.loads) {
+    const RingCell &c = l.cell;
+    std::string in = l.node + 1 == m ? "ring_out" : "x" + std::to_string(l.node);
+    v += "  " + c.cell + " " + c.inst + " (." + c.in_pin + "(" + in + ")";
+    for (const HeldPin &h : c.held) v += ", ." + h.pin + "(" + c.inst + "_" + h.pin + ")";
+    v += ", ." + c.out_pin + "());\n";
+  }
   return v + "endmodule\n";
 }
 
@@ -143,7 +165,7 @@ BeatPlan planBeat(double t_a, double t_b, const BeatWindow &w) {
                 "no beat)");
   BeatPlan p;
   p.beat_estimate = beatPeriod(t_a, t_b);
-  double record = w.turns * p.beat_estimate;
+  double record = std::max(w.turns * p.beat_estimate, w.min_record_periods * std::max(t_a, t_b));
   // Edges land at most `margin` times later than estimated, so ask for
   // edges that cover the record even then.
   p.edges_a = w.skip_periods + 1 + static_cast<int>(std::ceil(record / t_a));
@@ -224,6 +246,17 @@ void addRing(Bench &bench, const Library &lib, const BeatRing &r, int ring_id,
         {{"inst", r.name + "_" + c.inst},
          {"ports", beatPorts(bench, cell, cellNodes(bench, cell, r, k, probed, parts))},
          {"cell", c.cell}});
+  }
+  for (const RingLoad &l : r.loads) {
+    const Cell &cell = *lib.cell(l.cell.cell);
+    addRails(bench, cell, rails);
+    BeatRing one{r.name, {l.cell}, {}};
+    std::map<std::string, std::string> nodes = cellNodes(bench, cell, one, 0, false, parts);
+    nodes[l.cell.in_pin] = beatNode(r, l.node);
+    nodes[l.cell.out_pin] = r.name + "_" + l.cell.inst + "_out";
+    parts->instances.push_back({{"inst", r.name + "_" + l.cell.inst},
+                                {"ports", beatPorts(bench, cell, nodes)},
+                                {"cell", l.cell.cell}});
   }
   // Static levels with the enable off: the gate's disabled output, then
   // each cell's function of its input.

@@ -39,9 +39,17 @@ struct RingCell {
   std::vector<HeldPin> held;
 };
 
+// A cell hanging on a ring node as a dummy load: its input on the output of
+// ring cell `node`, its output unloaded, its side inputs held.
+struct RingLoad {
+  RingCell cell;
+  size_t node = 0;
+};
+
 struct BeatRing {
   std::string name;  // "a" or "b": node and instance prefix in the deck
   std::vector<RingCell> cells;
+  std::vector<RingLoad> loads;  // dummies (the load-matched design)
 };
 
 enum class DutPlacement { Inserted, Swapped, InsertedPair };
@@ -74,6 +82,15 @@ int dutStage(int n);
 // its place.
 BeatRing dutRing(const BeatRing &a, const DutSpec &dut, int stage);
 
+// The load-matched design real test chips use: the node that drives the
+// DUT in ring B drives, in each ring, both the DUT and the ring's own
+// inverter (one in the loop, the other as a dummy load), so the DUT's
+// driver sees the same load in both rings. Returns (ring A, ring B) with
+// the dummies added; a pair of the ring's own inverter is matched already
+// and comes back unchanged.
+std::pair<BeatRing, BeatRing> loadMatched(const BeatRing &a, const BeatRing &b,
+                                          const DutSpec &dut);
+
 // Index in ring.cells of the instance named `inst`; throws when absent.
 // The last DUT instance of ring B is lastDutIndex.
 size_t cellIndex(const BeatRing &ring, const std::string &inst);
@@ -94,6 +111,9 @@ struct BeatWindow {
   double turns = 3.0;
   double t_enable = 0.2e-9, enable_ramp = 10e-12;
   double margin = 1.15;
+  // The record spans at least this many periods (a phase fit on a short
+  // ring's fraction of a turn needs edges to fit).
+  double min_record_periods = 10.0;
 };
 struct BeatPlan {
   int edges_a = 0, edges_b = 0;  // rising edges of each ring's node 0 measured

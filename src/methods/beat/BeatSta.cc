@@ -4,6 +4,7 @@
 
 #include "liberty/Units.hh"
 #include "spice/DeckTemplate.hh"
+#include "sta/InContext.hh"
 #include "sta/Sta.hh"
 #include "util/Error.hh"
 #include "util/Files.hh"
@@ -74,6 +75,35 @@ BeatRingTiming staBeatRing(const RingStaSetup &setup, const BeatRing &ring,
   for (const DcalcPoint &p : s.points) {
     t.delays.push_back({p.rise_delay, p.fall_delay});
     t.slews.push_back({p.rise_slew, p.fall_slew});
+  }
+  return t;
+}
+
+BeatRingTiming ccsBeatRing(const Library &lib, const BeatRing &ring, const Thresholds &thr) {
+  std::vector<InContextStage> stages;
+  for (const RingCell &c : ring.cells) {
+    const Cell *cell = lib.cell(c.cell);
+    if (!cell) throw Error("the CCS beat reference needs " + c.cell + " in the library");
+    std::vector<std::pair<std::string, bool>> held;
+    for (const HeldPin &h : c.held) held.emplace_back(h.pin, h.level);
+    stages.push_back({c.inst + " (" + c.cell + ")", &stageArc(*cell, c.in_pin, c.out_pin, held),
+                      c.inverting, 0.0});
+  }
+  for (const RingLoad &l : ring.loads) {
+    const Cell *cell = lib.cell(l.cell.cell);
+    if (!cell) throw Error("the CCS beat reference needs " + l.cell.cell + " in the library");
+    std::vector<std::pair<std::string, bool>> held;
+    for (const HeldPin &h : l.cell.held) held.emplace_back(h.pin, h.level);
+    stages.at(l.node).dummies.push_back(&stageArc(*cell, l.cell.in_pin, l.cell.out_pin, held));
+  }
+  InContextResult r = solveLoop(stages, thr);
+  BeatRingTiming t;
+  t.iterations = r.iterations;
+  t.in_slew_rise = r.slews.back().rise;
+  t.in_slew_fall = r.slews.back().fall;
+  for (size_t k = 0; k < stages.size(); ++k) {
+    t.delays.push_back({r.delays[k].rise, r.delays[k].fall});
+    t.slews.push_back({r.slews[k].rise, r.slews[k].fall});
   }
   return t;
 }

@@ -32,4 +32,8 @@ BeatRingTiming staBeatRing(const RingStaSetup &setup, const BeatRing &ring,
                            const std::string &tag,
                            const std::vector<double> *input_loads = nullptr);
 
+// The same ring by the CCS receiver model (src/sta/InContext.hh) on a CCS
+// library. Throws when the library has no CCS receiver tables.
+BeatRingTiming ccsBeatRing(const Library &lib, const BeatRing &ring, const Thresholds &thr);
+
 }  // namespace aproscal

@@ -10,6 +10,7 @@
 
 #include "char/Characterizer.hh"
 #include "liberty/LibertyReader.hh"
+#include "sta/InContext.hh"
 #include "util/Clock.hh"
 #include "util/Error.hh"
 #include "util/Files.hh"
@@ -162,7 +163,7 @@ Json ringSummaryJson(const RingResult &r) {
 }
 
 std::string ringMarkdown(const RingResult &r, const RingResult &pin, const RingOptions &opt,
-                         const std::vector<RingSim> &sims) {
+                         const std::vector<RingSim> &sims, const RingResult *nldm) {
   MarkdownTable table({"n", "set", "t_c (ps)", "t_c STA (ps)", "t_inv ref (ps)", "t_gate (ps)",
                        "2a err", "2a predicted", "2b err", "2c err", "C_load ring (fF)",
                        "2b err at that load"});
@@ -181,7 +182,8 @@ std::string ringMarkdown(const RingResult &r, const RingResult &pin, const RingO
     md += (i ? ", " : "") + std::to_string(opt.calibration[i]);
   md += "}: t_inv = " + formatPs(r.fit.slope) + " ps, t_0 = " + formatPs(r.fit.intercept) +
         " ps, rms residual " + formatPs(r.fit.rms_residual) + " ps.\n";
-  md += "Held-out worst |error| against the Liberty at its pin capacitances: 2b " +
+  md += std::string("Held-out worst |error| against ") +
+        (nldm ? "the CCS receiver model" : "the Liberty at its pin capacitances") + ": 2b " +
         formatSignedPercent(r.worst_err_gate_corrected_heldout) + ", 2c " +
         formatSignedPercent(r.worst_err_fit_heldout) + "; at the load ngspice measured in the "
         "ring: 2b " + formatSignedPercent(pin.worst_err_gate_corrected_heldout) + ", 2c " +
@@ -189,6 +191,11 @@ std::string ringMarkdown(const RingResult &r, const RingResult &pin, const RingO
         ". 2a prediction: worst |measured - predicted| " +
         formatSignedPercent(r.worst_prediction_diff) +
         (r.prediction_pass ? " (pass)" : " (FAIL)") + ".\n";
+  if (nldm)
+    md += "OpenSTA (NLDM) at the Liberty's pin capacitances: 2b " +
+          formatSignedPercent(nldm->worst_err_gate_corrected_heldout) + ", 2c " +
+          formatSignedPercent(nldm->worst_err_fit_heldout) + ", 2a prediction " +
+          formatSignedPercent(nldm->worst_prediction_diff) + ".\n";
   return md;
 }
 
@@ -233,7 +240,8 @@ std::vector<RingSim> simulateAll(RingContext &ctx, const RingOptions &opt,
 }
 
 Json ringJson(const RingContext &ctx, const RingOptions &opt, const RingResult &r,
-              const RingResult &pin, const std::vector<RingSim> &sims) {
+              const RingResult &pin, const std::vector<RingSim> &sims,
+              const RingResult *nldm) {
   // The Liberty's pin capacitance (rise and fall, averaged); absent is an error.
   double pin_cap = 0.5 * (libertyPinCap(*ctx.inv, ctx.spec.inv.in, true) +
                           libertyPinCap(*ctx.inv, ctx.spec.inv.in, false));
@@ -244,8 +252,15 @@ Json ringJson(const RingContext &ctx, const RingOptions &opt, const RingResult &
   j.set("inverter", ctx.inv->name).set("enable", ctx.gate->name);
   j.set("enable_pin", ctx.spec.gate.enable_pin).set("enable_level", ctx.spec.gate.enable_level);
   j.set("lib", opt.lib_path).set("corner", opt.corner);
-  j.set("reference", "OpenSTA on the Liberty at its pin capacitances, ring broken at the "
-                     "enable gate");
+  if (nldm) {
+    j.set("reference", "CCS receiver model on the Liberty (src/sta/InContext.hh): every net "
+                       "loaded by its receiver's receiver_capacitance1/2, tables characterized "
+                       "with the library's driver waveform");
+    j.set("nldm_pin_cap_reference", ringSummaryJson(*nldm));
+  } else {
+    j.set("reference", "OpenSTA on the Liberty at its pin capacitances, ring broken at the "
+                       "enable gate");
+  }
   j.set("reltol", opt.accuracy.reltol).set("tstep", opt.accuracy.tstep);
   j.set("periods", opt.window.periods).set("skip_periods", opt.window.skip_periods);
   j.set("rows", rows);
@@ -270,15 +285,22 @@ RingResult runRing(const RingOptions &opt) {
   std::vector<RingTiming> timing = staAll(ctx, opt.stages, &sims, "ring sta (in-ring load)");
   std::vector<double> t_c;
   for (const RingSim &s : sims) t_c.push_back(s.t_c);
-  // The reference is the Liberty at its pin capacitances (the issue's); the
-  // same timing at the load ngspice measured in the ring is the cross-check.
-  RingResult r =
+  // The reference is the Liberty at its pin capacitances (the issue's), or
+  // on a CCS library its receiver model; OpenSTA's timing at the load
+  // ngspice measured in the ring is the cross-check.
+  bool ccs = hasReceiverModel(ctx.lib);
+  std::vector<RingTiming> timing_ccs;
+  for (size_t i = 0; ccs && i < opt.stages.size(); ++i)
+    timing_ccs.push_back(ccsRingTiming(ctx.lib, ctx.ring(opt.stages[i]), ctx.bench->thresholds()));
+  RingResult r = deriveRing(opt.stages, t_c, ccs ? timing_ccs : timing_pin, opt.calibration,
+                            opt.prediction_tolerance);
+  RingResult nldm =
       deriveRing(opt.stages, t_c, timing_pin, opt.calibration, opt.prediction_tolerance);
   RingResult in_ring =
       deriveRing(opt.stages, t_c, timing, opt.calibration, opt.prediction_tolerance);
   r.wall_s = secondsSince(t0);
-  r.json = ringJson(ctx, opt, r, in_ring, sims);
-  r.markdown = ringMarkdown(r, in_ring, opt, sims);
+  r.json = ringJson(ctx, opt, r, in_ring, sims, ccs ? &nldm : nullptr);
+  r.markdown = ringMarkdown(r, in_ring, opt, sims, ccs ? &nldm : nullptr);
   return r;
 }
 

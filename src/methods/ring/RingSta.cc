@@ -9,6 +9,7 @@
 
 #include "liberty/Units.hh"
 #include "spice/DeckTemplate.hh"
+#include "sta/InContext.hh"
 #include "sta/Sta.hh"
 #include "util/Error.hh"
 #include "util/Files.hh"
@@ -47,6 +48,23 @@ DeckValues commonTcl(const RingStaSetup &setup, const RingSpec &ring, double sle
   }
   v.setList("net_loads", net_loads);
   return v;
+}
+
+// Point 0 is the gate, points 1 .. n the stages.
+RingTiming ringTimingOf(int n, int iterations, const std::vector<DcalcPoint> &points,
+                        double in_slew_rise, double in_slew_fall) {
+  RingTiming t;
+  t.n = n;
+  t.iterations = iterations;
+  t.in_slew_rise = in_slew_rise;
+  t.in_slew_fall = in_slew_fall;
+  t.gate = {points[0].rise_delay, points[0].fall_delay};
+  t.gate_slew = {points[0].rise_slew, points[0].fall_slew};
+  for (int k = 1; k <= n; ++k) {
+    t.stages.push_back({points[k].rise_delay, points[k].fall_delay});
+    t.stage_slews.push_back({points[k].rise_slew, points[k].fall_slew});
+  }
+  return t;
 }
 
 std::string stageName(int k) {
@@ -121,18 +139,33 @@ RingTiming staRingTiming(const RingStaSetup &setup, const RingSpec &ring,
   std::string name = ringName(ring) + (load ? "_dcalc_ringload" : "_dcalc");
   SettledRing s = settleRingSlews(setup.work_dir, name, ring.n + 1, script, stageName,
                                   "ring n=" + std::to_string(ring.n));
-  RingTiming t;
-  t.n = ring.n;
-  t.iterations = s.iterations;
-  t.in_slew_rise = s.in_slew_rise;
-  t.in_slew_fall = s.in_slew_fall;
-  t.gate = {s.points[0].rise_delay, s.points[0].fall_delay};
-  t.gate_slew = {s.points[0].rise_slew, s.points[0].fall_slew};
-  for (int k = 1; k <= ring.n; ++k) {
-    t.stages.push_back({s.points[k].rise_delay, s.points[k].fall_delay});
-    t.stage_slews.push_back({s.points[k].rise_slew, s.points[k].fall_slew});
+  return ringTimingOf(ring.n, s.iterations, s.points, s.in_slew_rise, s.in_slew_fall);
+}
+
+RingTiming ccsRingTiming(const Library &lib, const RingSpec &ring, const Thresholds &thr) {
+  checkStageCount(ring.n);
+  const Cell *gate = lib.cell(ring.gate.cell), *inv = lib.cell(ring.inv.cell);
+  if (!gate || !inv)
+    throw Error("the CCS ring reference needs " + ring.gate.cell + " and " + ring.inv.cell +
+                " in the library; choose another --lib");
+  std::vector<InContextStage> stages;
+  stages.push_back({"the gate g (" + gate->name + ")",
+                    &stageArc(*gate, ring.gate.data_pin, ring.gate.output_pin,
+                              {{ring.gate.enable_pin, ring.gate.enable_level}}),
+                    false, 0.0});
+  const TimingArc &a = stageArc(*inv, ring.inv.in, ring.inv.out, {});
+  for (int k = 1; k <= ring.n; ++k) stages.push_back({stageName(k) + " (" + inv->name + ")", &a, true, 0.0});
+  InContextResult r = solveLoop(stages, thr);
+  std::vector<DcalcPoint> points;
+  for (size_t k = 0; k < stages.size(); ++k) {
+    DcalcPoint p;
+    p.rise_delay = r.delays[k].rise;
+    p.fall_delay = r.delays[k].fall;
+    p.rise_slew = r.slews[k].rise;
+    p.fall_slew = r.slews[k].fall;
+    points.push_back(p);
   }
-  return t;
+  return ringTimingOf(ring.n, r.iterations, points, r.slews.back().rise, r.slews.back().fall);
 }
 
 std::vector<InstancePower> parseInstancePower(const std::string &text) {

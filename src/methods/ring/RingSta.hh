@@ -79,6 +79,11 @@ struct RingTiming {
 RingTiming staRingTiming(const RingStaSetup &setup, const RingSpec &ring,
                          const InRingLoad *load = nullptr);
 
+// The same ring by the CCS receiver model (src/sta/InContext.hh) on a CCS
+// library: every net loaded by its receiver's receiver_capacitance1/2, the
+// loop settled. Throws when the library has no CCS receiver tables.
+RingTiming ccsRingTiming(const Library &lib, const RingSpec &ring, const Thresholds &thr);
+
 struct InstancePower {
   std::string name;
   double internal = 0.0, switching = 0.0, leakage = 0.0;  // W

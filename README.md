@@ -50,13 +50,13 @@ Yosys and Magic must be on PATH; the kit is read where it lies under
 
 | command | does | report |
 |---|---|---|
-| `characterize [--corner C\|all] [--out DIR] [--netlist F] [--refine K] [--no-checks]` | every arc, pin, state and latch check of the 8 cells by ngspice; writes `DIR/aproscal__C.lib` and `DIR/characterize.json` | `reports/reference_tt.md` |
+| `characterize [--corner C\|all] [--out DIR] [--netlist F] [--refine K] [--no-checks] [--ccs] [--driver-cell CELL\|ramp]` | every arc, pin, state and latch check of the 8 cells by ngspice; writes `DIR/aproscal__C.lib` and `DIR/characterize.json`; `--ccs` adds CCS output currents and receiver capacitances and drives the inputs with a measured driver waveform | `reports/reference_tt.md`, `reports/ccs_tt.md` |
 | `compare --lib OURS --reference KIT [--json F] [--md F]` | relative error per table point, median and worst per table and overall | |
-| `validate --lib L [--netlist F] [--json F] [--md F]` | OpenSTA reads Liberty, SPEF and SDF silently; Yosys maps a parity design and a latch with L alone (SAT-proved equal); off-grid playback and timed paths against ngspice | `reports/validation_tt.md` |
+| `validate --lib L [--netlist F] [--delay-calc NAME] [--json F] [--md F]` | OpenSTA reads Liberty, SPEF and SDF silently; Yosys maps a parity design and a latch with L alone (SAT-proved equal); off-grid playback, timed paths with lumped wires and with met1/met2 RC wires (every delay calculator) against ngspice, inputs driven as L was characterized | `reports/validation_tt.md`, `reports/ccs_tt.md` |
 | `faults [--lib L] [--extracted F] [--ring J] [--mc J] [--json F]` | plants faults on copies, each must be caught by a value | `reports/validation_tt.md` |
 | `ring`, `chain` | ring oscillator (2a, 2b, 2c) and inverter-chain leakage and power | `reports/ring_tt.md` |
 | `sampling` | random sampling of a periodic DUT waveform | `reports/sampling_tt.md` |
-| `beat` | phase accumulation of two rings that differ in one DUT | `reports/beat_tt.md` |
+| `beat [--stages 11,21,51,99] [--turns T] [--load-matched]` | phase accumulation of two rings that differ in one DUT; under 2 turns the phase fit is the reading; `--load-matched` the test-chip design with the DUT's driver equally loaded in both rings | `reports/beat_tt.md` |
 | `mc [--samples 100] [--check-samples N]` | Monte Carlo with the kit's mismatch models; LVF sigma tables | `reports/mc_tt.md` |
 | `threshold [--chains 16 --stages 20]` | threshold counting under mismatch | `reports/threshold_tt.md` |
 | `study` | the papers' statistics, every method's error, plots | `reports/study_tt.md` |
@@ -136,6 +136,66 @@ running):
   one ngspice process per point loading `.lib sky130.lib.spice tt` (the way
   per-point characterizers run) takes 256.4 s CPU: **285x** (target: 20x).
 
+## CCS, receiver capacitance and the driver waveform (issue 15)
+
+`characterize --ccs` writes, from the same decks as the NLDM tables (one
+deck per arc and group of slew rows, models loaded once), on every delay
+arc:
+
+- **Driver waveform.** The input edges are not linear ramps but the edge
+  of a real driver: `decks/driver_waveform.sp` runs a chain of the driver
+  cell (default `lpflow_clkinvkapwr_1`, the cell that drives every stage of
+  the rings; `--driver-cell`), whose output drives a receiver of the same
+  cell plus a swept capacitor (0, then 0.1 fF to 1 pF), and records when the
+  edge crosses 23 fractions of its swing (the last crossing: the driver's
+  own input edge first pushes the node about 1 % the wrong way). Each grid
+  slew takes the shape of the two sweep points whose slews bracket it,
+  scaled so the slew thresholds lie exactly slew x derate apart; slews
+  below the unloaded driver's (about 21 ps at tt) take the unloaded shape
+  scaled. The library carries it as `normalized_driver_waveform` groups
+  (`<driver>_rise`, `<driver>_fall`), named by every input pin's
+  `driver_waveform_rise/fall`. Delay arcs, input-pin power and pin
+  capacitance use it; the latch's setup, hold and pulse-width searches keep
+  linear ramps (their edges are not a driver's). `validate` and `faults`
+  play a library back with the edges it names (`edgeShapeOf`). The kit's
+  header says `driver_model : ramp`, so the library compared with the kit's
+  tables is the ramp one.
+- **CCS output current** (`output_current_rise/fall`, template
+  `ccs_template`: `input_net_transition`, `total_output_net_capacitance`,
+  `time`): per grid point the current into the load (a 0 V source in series
+  with it) at the instants the output crosses 29 fractions of its swing,
+  plus a point of zero current before the first and after the last, placed
+  so that those end segments carry the charge outside the measured
+  fractions; `reference_time` is the input's delay-threshold crossing.
+  Integrated, a vector reproduces its crossing fractions within 0.9 % of
+  the swing.
+- **Receiver capacitance** (`receiver_capacitance1/2_rise/fall`, on the
+  delay template, indexed by the arc's input slew and output load): the
+  charge into the related pin from its edge's start to its delay threshold
+  over the voltage moved (1), and from there to its far slew threshold
+  (80 % rising, 20 % falling) (2). An edge-triggered arc (the latch enable)
+  has its clock edge's direction only, the mean of its two windows.
+- `voltage_map ("VDD", <supply>)` is added: OpenSTA's `ccs_ceff` and `prima`
+  take the swing from an entry of that name and stop without it.
+
+**What OpenSTA 3.1 does with them** (read in its source and checked on
+probes): it reads all of it silently, but no delay calculator uses the
+receiver capacitances (changing them changes no delay under
+`dmp_ceff_elmore`, `ccs_ceff`, `prima` or `arnoldi`), `ccs_ceff` and `prima`
+fall back to NLDM on a net without parasitics, and `report_dcalc` under
+`ccs_ceff` crashes on some netlists (validate reads the timing graph's
+arc delays instead). So where a net has no wire, the in-context timing the
+rings need comes from the project's own evaluation of the CCS receiver
+model (`src/sta/InContext.hh`, pure, unit-tested): each net is loaded by its
+receivers' `receiver_capacitance1` up to the driver's delay threshold and
+`receiver_capacitance2` after; delay = `cell_rise/fall(slew, C1)`;
+transition = r(C1) T(C1) + (1 - r(C2)) T(C2), with T the NLDM transition
+and r the share of the transition before the delay threshold read from the
+CCS vectors; slews and loads are iterated around the loop to a fixed point.
+With C1 = C2 it is the NLDM lookup. The ring and beat commands use it as
+their reference when the library has receiver tables and report OpenSTA's
+NLDM reference at the pin capacitances beside it.
+
 ## Validation (issue 3) and the CI gate
 
 `scripts/test` installs what is missing (`scripts/deps`), builds from
@@ -178,13 +238,13 @@ a pool of `nproc` ngspice processes (the second lane fills the cores the
 first leaves idle in single-deck, OpenSTA, Yosys and Magic steps), and
 prints a table of its steps' times at the end:
 
-- lane a: characterize the 8 cells at tt on a **refined grid** (`--refine
-  2`: the kit's points plus the geometric midpoint between each pair, 13x13)
-  and take the kit-grid library from it (`--kit-grid out/tt`: every second
-  point under the kit's templates; refineGrid keeps the kit's points
-  exactly, and the library is byte-identical to a kit-grid run, measured);
-  OpenSTA reads both silently; median error of the kit-grid one against the
-  kit's tt tables <= 25 %; the ring (2b held-out worst <= 5 %) and chain;
+- lane a: characterize the 8 cells at tt on the kit's grid with linear
+  ramps (`out/tt`, the kit's driver model; median error against the kit's
+  tt tables <= 25 %), then as a **CCS library on a refined grid**
+  (`--ccs --refine 2`: the kit's points plus the geometric midpoint between
+  each pair, 13x13; `out/tt_ccs`); OpenSTA reads both silently; the ring,
+  its reference the CCS receiver model (2b held-out worst <= 2 %, the
+  issue-15 bound; the mission's is 5 %), and the chain;
   the Monte Carlo on a fixed sample of two cells, the threshold bench's
   stage and driver (`--cells clkinvkapwr_1,clkbufkapwr_2 --samples 100`:
   the full 8-cell run costs ~50 CPU-minutes per 100 samples), its LVF
@@ -194,15 +254,16 @@ prints a table of its steps' times at the end:
 - lane b: the level shifter at split supplies (`corners lsbuf`: OpenSTA
   silent, off-grid worst <= 5 %); the extracted netlists (Magic),
   characterized the same way and compared with the kit (median <= 10 %),
-  validated off-grid; the refined library validated: OpenSTA reads
-  Liberty, SPEF and SDF silently, Yosys maps the 8-bit parity
-  (`tests/cases/parity8.v`) with the library alone and SAT proves the
-  mapped netlist equal to the RTL, `dfflibmap` maps a latch to
-  inputisolatch_1, the off-grid worst error <= 5 % and the timed-path worst
-  error <= 10 %; the kit-grid library validated (timed paths <= 10 %; its
-  off-grid error misses 5 % and is listed in `UNMET.md`, see below); random sampling; the beat method;
-  the planted faults, each caught by a value, once lane a's ring and Monte
-  Carlo are written;
+  validated off-grid; the kit-grid library validated (timed paths <= 10 %;
+  its off-grid error misses 5 % and is listed in `UNMET.md`, see below);
+  random sampling; once lane a has written it, the CCS library validated
+  under `ccs_ceff`: OpenSTA reads Liberty, SPEF and SDF silently, Yosys maps
+  the 8-bit parity (`tests/cases/parity8.v`) with the library alone and SAT
+  proves the mapped netlist equal to the RTL, `dfflibmap` maps a latch to
+  inputisolatch_1, the off-grid worst error <= 5 %, the timed-path worst
+  error <= 5 % over lumped and RC-wire paths; the beat method on it (worst
+  <= 5 %); the planted faults on it, each caught by a value, once lane a's
+  ring and Monte Carlo are written;
 - then the study (reusing every JSON) and `scripts/plot.py`.
 
 The corner sweep (`characterize --corner all`, 20 corners, ~70 CPU-minutes)
@@ -214,8 +275,9 @@ interpolation error between grid points reaches 8-17 % on the inverters'
 cell_fall at large slews (30.8 % at a 5 ps delay), although every grid
 point is exact. With the midpoints added the same check's worst error falls
 by about 4x, as bilinear interpolation error should, and meets 5 %. Both
-libraries are written and read; the kit-grid one is the one compared with
-the kit, the refined one holds the off-grid bound.
+libraries are written and read; the kit-grid one (ramps, as the kit) is the
+one compared with the kit, the refined one (CCS, driver waveform) holds the
+off-grid bound.
 
 **Near-zero values.** A delay that is a small fraction of its input ramp is
 the difference of two nearly equal crossing times; its relative error is
@@ -293,7 +355,9 @@ src/liberty/     Liberty parser and model, writer, Units (the one place of unit
 src/spice/       DeckTemplate, NgspiceRunner, MeasureParser
 src/char/        the reference characterization
 src/sta/         OpenSTA runs (added: several parts run sta); runDcalc, the one
-                 delay-calculation read-out (a warning from sta is an error)
+                 delay-calculation read-out (a warning from sta is an error);
+                 InContext: the CCS receiver model on loops of cells (the
+                 rings' reference where OpenSTA uses no receiver model)
 src/util/        errors, files, JSON; Format: the one number formatter and
                  Markdown table writer
 src/validate/    validation and planted faults (added)
