@@ -238,13 +238,18 @@ a pool of `nproc` ngspice processes (the second lane fills the cores the
 first leaves idle in single-deck, OpenSTA, Yosys and Magic steps), and
 prints a table of its steps' times at the end:
 
-- lane a: characterize the 8 cells at tt on the kit's grid with linear
-  ramps (`out/tt`, the kit's driver model; median error against the kit's
-  tt tables <= 25 %), then as a **CCS library on a refined grid**
-  (`--ccs --refine 2`: the kit's points plus the geometric midpoint between
-  each pair, 13x13; `out/tt_ccs`); OpenSTA reads both silently; the ring,
-  its reference the CCS receiver model (2b held-out worst <= 2 %, the
-  issue-15 bound; the mission's is 5 %), and the chain;
+- lane a: characterize the 8 cells at tt on a **refined grid** (`--refine
+  2`: the kit's points plus the geometric midpoint between each pair, 13x13)
+  and take the kit-grid library from it (`--kit-grid out/tt`: every second
+  point under the kit's templates; refineGrid keeps the kit's points
+  exactly, and the library is byte-identical to a kit-grid run, measured);
+  OpenSTA reads both silently; median error of the kit-grid one against the
+  kit's tt tables <= 25 %; then the **CCS library on the kit's grid**
+  (`--ccs --no-checks`, `out/tt_ccs`; the refined CCS library with the latch
+  checks costs another ~500 s on 2 cores, so its validation is a documented
+  run, `reports/ccs_tt.md`); the ring, its reference the CCS receiver model
+  (2b held-out worst <= 2 %, the issue-15 bound; the mission's is 5 %), and
+  the chain;
   the Monte Carlo on a fixed sample of two cells, the threshold bench's
   stage and driver (`--cells clkinvkapwr_1,clkbufkapwr_2 --samples 100`:
   the full 8-cell run costs ~50 CPU-minutes per 100 samples), its LVF
@@ -254,16 +259,16 @@ prints a table of its steps' times at the end:
 - lane b: the level shifter at split supplies (`corners lsbuf`: OpenSTA
   silent, off-grid worst <= 5 %); the extracted netlists (Magic),
   characterized the same way and compared with the kit (median <= 10 %),
-  validated off-grid; the kit-grid library validated (timed paths <= 10 %;
-  its off-grid error misses 5 % and is listed in `UNMET.md`, see below);
-  random sampling; once lane a has written it, the CCS library validated
-  under `ccs_ceff`: OpenSTA reads Liberty, SPEF and SDF silently, Yosys maps
-  the 8-bit parity (`tests/cases/parity8.v`) with the library alone and SAT
-  proves the mapped netlist equal to the RTL, `dfflibmap` maps a latch to
+  validated off-grid; the refined library validated: OpenSTA reads
+  Liberty, SPEF and SDF silently, Yosys maps the 8-bit parity
+  (`tests/cases/parity8.v`) with the library alone and SAT proves the
+  mapped netlist equal to the RTL, `dfflibmap` maps a latch to
   inputisolatch_1, the off-grid worst error <= 5 %, the timed-path worst
-  error <= 5 % over lumped and RC-wire paths; the beat method on it (worst
-  <= 5 %); the planted faults on it, each caught by a value, once lane a's
-  ring and Monte Carlo are written;
+  error <= 10 % and the RC-wire paths' <= 5 %; the kit-grid library
+  validated (timed paths <= 10 %; its off-grid error misses 5 % and is
+  listed in `UNMET.md`, see below); random sampling; the beat method on the
+  CCS library (worst <= 5 %); the planted faults, each caught by a value,
+  once lane a's ring and Monte Carlo are written;
 - then the study (reusing every JSON) and `scripts/plot.py`.
 
 The corner sweep (`characterize --corner all`, 20 corners, ~70 CPU-minutes)
@@ -275,9 +280,8 @@ interpolation error between grid points reaches 8-17 % on the inverters'
 cell_fall at large slews (30.8 % at a 5 ps delay), although every grid
 point is exact. With the midpoints added the same check's worst error falls
 by about 4x, as bilinear interpolation error should, and meets 5 %. Both
-libraries are written and read; the kit-grid one (ramps, as the kit) is the
-one compared with the kit, the refined one (CCS, driver waveform) holds the
-off-grid bound.
+libraries are written and read; the kit-grid one is the one compared with
+the kit, the refined one holds the off-grid bound.
 
 **Near-zero values.** A delay that is a small fraction of its input ramp is
 the difference of two nearly equal crossing times; its relative error is

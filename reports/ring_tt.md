@@ -1,5 +1,12 @@
 # Ring oscillator and inverter chain (mission items 2 and 3), tt_025C_1v80
 
+**Since issue 15** the gate's ring reads the CCS library (`out/tt_ccs`,
+driver waveform and receiver capacitances) and its reference is the CCS
+receiver model: 2b held-out worst **0.52 %**, 2c 0.61 %, 2a measured minus
+predicted 0.52 % (pass); the middle stage 29.03 ps against 29.20 ps in the
+ring (`reports/ccs_tt.md`). The tables below are the NLDM library's (linear
+ramps, pin capacitances), kept for what they show.
+
 Structure of seed paper 000, Fig. 1: n stages of `lpflow_clkinvkapwr_1`
 closed by `lpflow_inputiso0p_1` as the enable gate (X = A & !SLEEP, so
 SLEEP = 0 oscillates; the enable pin, its active level and the chain's
