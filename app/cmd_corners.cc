@@ -3,6 +3,7 @@
 #include <chrono>
 #include <cstdio>
 #include <cstring>
+#include <filesystem>
 #include <string>
 #include <vector>
 
@@ -11,6 +12,8 @@
 #include "char/Characterizer.hh"
 #include "corners/Corners.hh"
 #include "liberty/LibertyReader.hh"
+#include "methods/beat/Beat.hh"
+#include "methods/ring/Ring.hh"
 #include "report/Compare.hh"
 #include "util/Clock.hh"
 #include "util/Error.hh"
@@ -21,15 +24,19 @@ namespace aproscal {
 namespace {
 
 const char *kUsage =
-    "aproscal corners <list|validate|floor|lsbuf|offgrid|report> [options]\n"
+    "aproscal corners <list|validate|floor|lsbuf|offgrid|report|methods> [options]\n"
     "  list                                  corners of --corner all, conventions source\n"
     "  validate --dir D [--corners all|a,b]  sta read + off-grid playback of\n"
     "                                        D/<c>/aproscal__<c>.lib per corner\n"
     "  floor [--corner C] [--netlist F] [--from V --to V --step V] [--json F]\n"
-    "  lsbuf [--out out/lsbuf] [--corner tt_025C_1v80] [--low 1.2] [--refine 2]\n"
+    "  lsbuf [--out out/lsbuf] [--corner tt_025C_1v80] [--low 1.2] [--refine 2] [--ccs]\n"
     "  offgrid --lib F --corner C [--netlist F] [--work D] [--json F] [--md F]\n"
     "  report --dir D --refined D2[,D3] [--corners all|a,b] --md reports/corners.md\n"
-    "                                        (per corner the last refined dir validated)";
+    "                                        (per corner the last refined dir validated)\n"
+    "  methods --dir D [--corners all|a,b] [--keep] [--md F]\n"
+    "                                        ring and beat on D/<c>/aproscal__<c>.lib at\n"
+    "                                        each corner (D/<c>/ring.json, beat.json);\n"
+    "                                        --keep reuses JSON newer than the Liberty";
 
 std::vector<std::string> cornerArg(const Args &a) {
   std::string c = a.get("corners", "all");
@@ -112,7 +119,8 @@ int cornersOffgrid(int argc, char **argv) {
 // The level shifter end to end: extraction, equal supplies vs the kit,
 // split supplies refined and checked off-grid, and the floor.
 int cornersLsbuf(int argc, char **argv) {
-  Args a(argc, argv, 3, {"out", "corner", "low", "refine", "netlist"}, {"no-extract"}, kUsage);
+  Args a(argc, argv, 3, {"out", "corner", "low", "refine", "netlist"}, {"no-extract", "ccs"},
+         kUsage);
   std::string out = a.get("out", "out/lsbuf");
   std::string corner = a.get("corner", "tt_025C_1v80");
   double low = a.number("low", 1.2);
@@ -135,10 +143,18 @@ int cornersLsbuf(int argc, char **argv) {
   split_opt.supplies = {{"LOWLVPWR", low}};
   split_opt.refine = a.integer("refine", 2);
   split_opt.out_dir = out + "/split";
+  if (a.has("ccs")) {
+    // The driver waveform from the kit's schematic clkinvkapwr_1: the
+    // extracted netlist holds the level shifter alone.
+    split_opt.ccs = true;
+    split_opt.driver_netlist = KitPaths{pdkRoot()}.spice();
+    split_opt.out_dir = out + "/split_ccs";
+  }
   CharacterizeResult r_split = characterize(split_opt);
-  OffGridCheck chk = offGridCheck(r_split.lib_path, corner, netlist, out + "/split/offgrid", 8, 1);
-  writeJsonFile(out + "/split/offgrid.json", chk.json);
-  writeFileAtomic(out + "/split/offgrid.md", chk.markdown);
+  OffGridCheck chk =
+      offGridCheck(r_split.lib_path, corner, netlist, split_opt.out_dir + "/offgrid", 8, 1);
+  writeJsonFile(split_opt.out_dir + "/offgrid.json", chk.json);
+  writeFileAtomic(split_opt.out_dir + "/offgrid.md", chk.markdown);
   FloorOptions fo;
   fo.corner = corner;
   fo.netlist_path = netlist;
@@ -167,6 +183,70 @@ int cornersReport(int argc, char **argv) {
   return 0;
 }
 
+// `path` was written after `lib` (a figure of this Liberty, not an older one).
+bool newerThan(const std::string &path, const std::string &lib) {
+  return fileExists(path) &&
+         std::filesystem::last_write_time(path) > std::filesystem::last_write_time(lib);
+}
+
+// Runs `method` at `corner` into D/<corner>/<name>.json and .md unless
+// --keep finds them newer than the Liberty; returns the JSON.
+template <class Run>
+Json cornerMethod(const std::string &dir, const std::string &name, const std::string &lib,
+                  bool keep, Run run) {
+  std::string json = dir + "/" + name + ".json";
+  if (keep && newerThan(json, lib)) {
+    std::fprintf(stderr, "corners methods: keeping %s\n", json.c_str());
+    return readJsonFile(json);
+  }
+  auto r = run(dir + "/" + name);
+  writeJsonFile(json, r.json);
+  writeFileAtomic(dir + "/" + name + ".md", r.markdown);
+  return r.json;
+}
+
+// Ring (2a/2b/2c) and beat on each corner's own library, at the corner's
+// models, temperature and supply; the methods table of reports/corners.md.
+int cornersMethods(int argc, char **argv) {
+  Args a(argc, argv, 3, {"dir", "corners", "md"}, {"keep"}, kUsage);
+  std::string dir = a.get("dir", "out/corners_ccs");
+  std::vector<CornerMethods> rows;
+  bool pass = true;
+  for (const std::string &c : cornerArg(a)) {
+    std::string cdir = dir + "/" + c, lib = cdir + "/aproscal__" + c + ".lib";
+    if (!fileExists(lib))
+      throw Error(lib + " is missing; run aproscal characterize --corner all --ccs --no-checks "
+                  "--out " + dir + " first");
+    auto t0 = std::chrono::steady_clock::now();
+    CornerMethods m{c, Json(), Json()};
+    m.ring = cornerMethod(cdir, "ring", lib, a.has("keep"), [&](const std::string &work) {
+      RingOptions o;
+      o.lib_path = lib;
+      o.corner = c;
+      o.work_dir = work;
+      return runRing(o);
+    });
+    m.beat = cornerMethod(cdir, "beat", lib, a.has("keep"), [&](const std::string &work) {
+      BeatOptions o;
+      o.lib_path = lib;
+      o.corner = c;
+      o.work_dir = work;
+      return runBeatSweep(o, {o.n});
+    });
+    double ring = m.ring["worst_err_gate_corrected_heldout"].number();
+    double beat = m.beat["worst_rel_err"].number();
+    std::printf("%-14s ring 2b held-out worst %.4f, beat worst %.4f (%.0f s)\n", c.c_str(), ring,
+                beat, secondsSince(t0));
+    std::fflush(stdout);
+    pass = pass && ring <= 0.05 && beat <= 0.05;
+    rows.push_back(m);
+  }
+  std::string md = cornerMethodsMarkdown(rows);
+  if (a.has("md")) writeFileAtomic(a.get("md"), md);
+  std::printf("%s", md.c_str());
+  return pass ? 0 : kExitBoundMissed;
+}
+
 }  // namespace
 
 int cmdCorners(int argc, char **argv) {
@@ -176,7 +256,8 @@ int cmdCorners(int argc, char **argv) {
   };
   static const Sub subs[] = {{"list", cornersList},       {"validate", cornersValidate},
                              {"floor", cornersFloor},     {"lsbuf", cornersLsbuf},
-                             {"offgrid", cornersOffgrid}, {"report", cornersReport}};
+                             {"offgrid", cornersOffgrid}, {"report", cornersReport},
+                             {"methods", cornersMethods}};
   for (const Sub &s : subs)
     if (argc >= 3 && std::strcmp(argv[2], s.name) == 0) return s.run(argc, argv);
   throw Error(std::string("unknown or missing corners subcommand; usage:\n") + kUsage);

@@ -12,10 +12,12 @@ namespace aproscal {
 int cmdMc(int argc, char **argv) {
   Args a(argc, argv, 2,
          {"lib", "corner", "out", "samples", "check-samples", "seed", "playback-samples", "reltol",
-          "cells", "json", "md"},
+          "cells", "checks", "json", "md"},
          {},
          "aproscal mc [--lib NOMINAL.lib] [--samples 100] [--check-samples N] [--seed 1] "
-         "[--playback-samples 400] [--reltol 1e-5] [--cells a,b] [--out out/mc] [--json F] [--md F]");
+         "[--playback-samples 400] [--reltol 1e-5] [--cells a,b] [--checks setup,hold,min_pulse_width] "
+         "[--out out/mc] [--json F] [--md F]\n"
+         "  --checks: which timing checks get sigma (default all)");
   McOptions opt;
   opt.lib_path = a.get("lib", "out/tt/aproscal__tt_025C_1v80.lib");
   opt.corner = a.get("corner", opt.corner);
@@ -25,6 +27,7 @@ int cmdMc(int argc, char **argv) {
   opt.playback_samples = a.integer("playback-samples", opt.playback_samples);
   opt.check_samples = a.integer("check-samples", opt.check_samples);
   opt.accuracy.reltol = a.number("reltol", opt.accuracy.reltol);
+  if (a.has("checks")) opt.check_kinds = splitList(a.get("checks"));
   for (std::string rest = a.get("cells", ""); !rest.empty();) {
     size_t comma = rest.find(',');
     std::string c = rest.substr(0, comma);

@@ -75,6 +75,7 @@ CharacterizeOptions characterizeOptions(const Args &a) {
     std::string d = a.get("driver-cell");
     opt.driver_cell = d == "ramp" ? d : cellList(d).at(0);
   }
+  opt.driver_netlist = a.get("driver-netlist", "");
   if (a.has("cells")) opt.cells = cellList(a.get("cells"));
   if (a.has("supply")) opt.supplies = parseSupplies(a.get("supply"));
   return opt;
@@ -85,15 +86,16 @@ CharacterizeOptions characterizeOptions(const Args &a) {
 int cmdCharacterize(int argc, char **argv) {
   Args a(argc, argv, 2,
          {"corner", "out", "netlist", "rows-per-deck", "refine", "name", "cells", "supply",
-          "kit-grid", "kit-grid-name", "driver-cell"},
+          "kit-grid", "kit-grid-name", "driver-cell", "driver-netlist"},
          {"no-checks", "ccs"},
          "aproscal characterize [--corner tt_025C_1v80 | NAME,NAME,... | all] [--out out/tt] "
          "[--netlist FILE.spice] [--refine K] [--name LIB] [--cells C1,C2] "
          "[--supply LOWLVPWR=1.2,...] [--no-checks] [--kit-grid DIR [--kit-grid-name LIB]] "
-         "[--ccs] [--driver-cell CELL|ramp]\n"
+         "[--ccs] [--driver-cell CELL|ramp] [--driver-netlist F]\n"
          "  --ccs: also CCS output_current_rise/fall and receiver_capacitance1/2 on every "
          "delay arc; the input edges are then the measured waveform of --driver-cell "
-         "(default lpflow_clkinvkapwr_1; 'ramp' keeps linear ramps)\n"
+         "(default lpflow_clkinvkapwr_1; 'ramp' keeps linear ramps), read from "
+         "--driver-netlist (default: the netlist characterized)\n"
          "  --kit-grid DIR (with --refine K): also write the kit-grid library, every K-th "
          "point of the refined one, to DIR\n"
          "  --corner all: every corner the kit ships plus ss/ff at -40/125 C; each to "
@@ -109,6 +111,8 @@ int cmdCharacterize(int argc, char **argv) {
     opt.out_dir = a.get("out", "out/" + opt.corner.substr(0, 2));
     CharacterizeResult r = characterize(opt);
     std::printf("wrote %s (%.1f s)\n", r.lib_path.c_str(), r.summary["wall_s"].number());
+    // On the kit's grid the tables compare point by point with the kit's.
+    if (opt.refine <= 1) compareWithKit(r, opt.out_dir);
     return 0;
   }
   if (!opt.lib_name.empty() || !opt.kit_grid_dir.empty())

@@ -1,10 +1,13 @@
-* aproscal: a latch's enable-to-output arc (rising_edge or falling_edge)
-* over a list of (enable slew, output load) points.
+* aproscal: a latch's enable-to-output arc or a flop's clock-to-output arc
+* (rising_edge or falling_edge) over a list of (enable/clock slew, output
+* load) points.
 *
 * Per point (times computed by the caller into the PWLs):
 *   the latch opens with data low, closes, data rises, the enable opens at
 *   t1 (measured edge: Q rises), closes at t3, data falls, the enable opens
-*   again at t4 (measured edge: Q falls) and the run ends at t5.
+*   again at t4 (measured edge: Q falls) and the run ends at t5. A flop's
+*   clock first captures the low data (its "en" starts inactive), then the
+*   same sequence; every measure starts at t1 or t4 (td).
 * Named measures per point:
 *   d1, s1   enable 50 % to Q rise 50 %, Q rise transition  (cell_rise)
 *   d2, s2   enable 50 % to Q fall 50 %, Q fall transition  (cell_fall)
@@ -47,10 +50,10 @@ alter @ven[pwl] = [ {{p.pwl_en}} ]
 alter cload = {{p.load}}
 tran {{tstep}} {{p.tstop}}
 echo "@point {{p.k}}"
-meas tran d1 trig v(en) val={{en_th}} {{en_edge}}=1 targ v(out) val={{q_th_rise}} rise=1
-meas tran s1 trig v(out) val={{rise_from}} rise=1 targ v(out) val={{rise_to}} rise=1
-meas tran d2 trig v(en) val={{en_th}} {{en_edge}}=2 targ v(out) val={{q_th_fall}} fall=1
-meas tran s2 trig v(out) val={{fall_from}} fall=1 targ v(out) val={{fall_to}} fall=1
+meas tran d1 trig v(en) val={{en_th}} td={{p.t1}} {{en_edge}}=1 targ v(out) val={{q_th_rise}} td={{p.t1}} rise=1
+meas tran s1 trig v(out) val={{rise_from}} td={{p.t1}} rise=1 targ v(out) val={{rise_to}} td={{p.t1}} rise=1
+meas tran d2 trig v(en) val={{en_th}} td={{p.t4}} {{en_edge}}=1 targ v(out) val={{q_th_fall}} td={{p.t4}} fall=1
+meas tran s2 trig v(out) val={{fall_from}} td={{p.t4}} fall=1 targ v(out) val={{fall_to}} td={{p.t4}} fall=1
 meas tran v1 find v(out) at={{p.t3}}
 meas tran v2 find v(out) at={{p.t5}}
 *@for r in rails

@@ -8,9 +8,12 @@
 *
 * The cell's inputs sit on p0 and p1, each driven by its own PWL source; per
 * point the code writes both waveforms (the switching pin's ramps, the side
-* pin's constant level, or a latch's data and enable sequence).
+* pin's constant level, or a latch's or flop's data and enable/clock
+* sequence).
 *
-* Named measures per point (edge 1 = the first measured output edge):
+* Named measures per point (edge 1 = the first measured output edge; each
+* measure starts at its measured input edge, t1 or t4, so a flop's
+* preparing clock edge is not counted):
 *   d1, d2   related pin to output 50 %   (cell_rise / cell_fall)
 *   s1, s2   output slew thresholds       (transitions)
 *   v1, v2   output at t3 and t5          (settling check)
@@ -39,10 +42,10 @@ alter @v1[pwl] = [ {{p.pwl1}} ]
 alter cload = {{p.load}}
 tran {{tstep}} {{p.tstop}}
 echo "@point {{p.k}}"
-meas tran d1 trig v({{p.in}}) val={{p.in_th1}} {{p.in_edge1}}={{p.in_n1}} targ v(out) val={{p.out_th1}} {{p.out1}}=1
-meas tran s1 trig v(out) val={{p.s1_from}} {{p.out1}}=1 targ v(out) val={{p.s1_to}} {{p.out1}}=1
-meas tran d2 trig v({{p.in}}) val={{p.in_th2}} {{p.in_edge2}}={{p.in_n2}} targ v(out) val={{p.out_th2}} {{p.out2}}=1
-meas tran s2 trig v(out) val={{p.s2_from}} {{p.out2}}=1 targ v(out) val={{p.s2_to}} {{p.out2}}=1
+meas tran d1 trig v({{p.in}}) val={{p.in_th1}} td={{p.t1}} {{p.in_edge1}}=1 targ v(out) val={{p.out_th1}} td={{p.t1}} {{p.out1}}=1
+meas tran s1 trig v(out) val={{p.s1_from}} td={{p.t1}} {{p.out1}}=1 targ v(out) val={{p.s1_to}} td={{p.t1}} {{p.out1}}=1
+meas tran d2 trig v({{p.in}}) val={{p.in_th2}} td={{p.t4}} {{p.in_edge2}}=1 targ v(out) val={{p.out_th2}} td={{p.t4}} {{p.out2}}=1
+meas tran s2 trig v(out) val={{p.s2_from}} td={{p.t4}} {{p.out2}}=1 targ v(out) val={{p.s2_to}} td={{p.t4}} {{p.out2}}=1
 meas tran v1 find v(out) at={{p.t3}}
 meas tran v2 find v(out) at={{p.t5}}
 destroy all

@@ -7,7 +7,8 @@
 * Named measures per candidate:
 *   qend        Q at the end of the run
 *   qmax, qmin  Q's extremes after the closing edge (hold glitch check)
-*   dq          data 50 % to Q 50 % (setup's delay degradation)
+*   dq          data 50 % to Q 50 % (setup's delay degradation); for a flop
+*               the capture edge's 50 % to Q 50 %
 
 .param seed={{seed}} cload={{load}}
 .include "{{models}}"
@@ -35,7 +36,7 @@ echo "@point {{p.k}}"
 meas tran qend find v(out) at={{p.tend}}
 meas tran qmax max v(out) from={{p.tclose}} to={{p.tend}}
 meas tran qmin min v(out) from={{p.tclose}} to={{p.tend}}
-meas tran dq trig v(d) val={{p.vin_mid}} {{p.d_edge}}=1 targ v(out) val={{p.vout_mid}} {{p.q_edge}}=1
+meas tran dq trig v({{p.trig_node}}) val={{p.trig_mid}} td={{p.trig_td}} {{p.trig_edge}}=1 targ v(out) val={{p.vout_mid}} td={{p.targ_td}} {{p.q_edge}}=1
 destroy all
 *@end
 .endc

@@ -4,16 +4,16 @@
 # POCV mode must be set before the first report.
 read_liberty {{liberty}}
 read_verilog {{netlist}}
-link_design chain_all
+link_design {{design}}
 sta::set_pocv_mode normal
 set_cmd_units -time ns -capacitance pF
-set_input_transition 0.05 [all_inputs]
-set_load 0.005 [all_outputs]
-set_case_analysis 0 [get_ports sleep]
-set_case_analysis 1 [get_ports sleep_b]
-set_case_analysis 1 [get_ports en]
+set_input_transition {{input_transition}} [all_inputs]
+set_load {{load}} [all_outputs]
+#@for c in cases
+set_case_analysis {{c.level}} [get_ports {{c.port}}]
+#@end
 #@for q in quantiles
 sta::set_pocv_quantile {{q.value}}
 puts "@quantile {{q.value}}"
-report_checks -{{edge}}_from [get_ports in] -to [get_pins u8/D] -unconstrained -digits 6
+report_checks -{{edge}}_from {{from}} -to {{to}} -unconstrained -digits 6
 #@end

@@ -45,14 +45,14 @@ std::vector<DeckRecord> sideSources(Bench &bench, const Cell &cell, const Derive
   return out;
 }
 
-Timeline timeline(const EdgeShape &shape, const DerivedArc &arc, const ArcPoint &p,
-                  const ArcPointSet &set, double vin) {
+Timeline timeline(const EdgeShape &shape, const Cell &cell, const DerivedArc &arc,
+                  const ArcPoint &p, const ArcPointSet &set, double vin) {
   Windows w = gridWindows(shape, p.slew, p.load / set.max_load, true);
   w.after_rise *= set.window_scale;
   w.after_fall *= set.window_scale;
   if (isLatchEnableArc(arc))
     return latchTimeline(shape, p.slew, set.data_slew, w, vin,
-                         arc.timing_type == "rising_edge");
+                         arc.timing_type == "rising_edge", cell.ff.has_value());
   return combTimeline(shape, p.slew, w, vin);
 }
 
@@ -198,7 +198,7 @@ std::vector<SpiceJob> arcPointJobs(Bench &bench, const Cell &cell, const Derived
   for (size_t k0 = 0; k0 < pts.size(); k0 += points_per_deck) {
     std::vector<DeckRecord> records;
     for (size_t k = k0; k < std::min(pts.size(), k0 + points_per_deck); ++k) {
-      Timeline t = timeline(bench.edgeShape(), arc, pts[k], set, vin);
+      Timeline t = timeline(bench.edgeShape(), cell, arc, pts[k], set, vin);
       DeckRecord p{{"k", std::to_string(k)},
                    {"load", spiceNumber(pts[k].load)}, {"t1", spiceNumber(t.t1)},
                    {"t3", spiceNumber(t.t3)}, {"t5", spiceNumber(t.t5)},
@@ -241,7 +241,7 @@ std::vector<ArcPointResult> readArcPoints(Bench &bench, const Cell &cell,
                          "slew " + spiceNumber(pts[k].slew) + " s, load " +
                              spiceNumber(pts[k].load) + " F"};
       auto get = [&](const std::string &name) { return requireMeasure(log, pm.index, name, ctx); };
-      Timeline t = timeline(bench.edgeShape(), arc, pts[k], set, vin);
+      Timeline t = timeline(bench.edgeShape(), cell, arc, pts[k], set, vin);
       for (int e = 1; e <= 2; ++e) {
         std::string s = std::to_string(e);
         bool out_rises = (e == 1) == rise1;

@@ -145,7 +145,80 @@ bool usesLatchState(const Cell &cell, const FuncExpr &f) {
   return false;
 }
 
+bool usesFlopState(const Cell &cell, const FuncExpr &f) {
+  if (!cell.ff) return false;
+  for (const std::string &v : f.variables())
+    if (v == cell.ff->state || v == cell.ff->state_n) return true;
+  return false;
+}
+
+// The flop's arcs: clock->Q on the capturing edge, setup and hold of D on
+// it, and the clock's minimum pulse width (high and low).
+void flopArcs(const Storage &st, std::vector<DerivedArc> &arcs) {
+  std::string edge = st.active_high ? "rising" : "falling";
+  DerivedArc cq;
+  cq.pin = st.out;
+  cq.related_pin = st.clock;
+  cq.timing_type = edge + "_edge";
+  cq.timing_sense = "non_unate";
+  arcs.push_back(cq);
+  for (const char *kind : {"setup_", "hold_"}) {
+    DerivedArc c;
+    c.pin = st.data;
+    c.related_pin = st.clock;
+    c.timing_type = kind + edge;
+    arcs.push_back(c);
+  }
+  DerivedArc mpw;
+  mpw.pin = st.clock;
+  mpw.related_pin = st.clock;
+  mpw.timing_type = "min_pulse_width";
+  mpw.related_output_pin = st.out;
+  arcs.push_back(mpw);
+}
+
+// The one pin of a data or clock expression, and whether it is taken true.
+std::string onePin(const Cell &cell, const std::string &expr, const std::string &what,
+                   bool *positive) {
+  FuncExpr e = FuncExpr::parse(expr, where(cell, what));
+  if (e.variables().size() != 1)
+    throw Error(where(cell, what) + " '" + expr + "' must name one pin; extend storageOf");
+  std::string pin = e.variables().front();
+  *positive = activeHigh(e, pin);
+  return pin;
+}
+
 }  // namespace
+
+std::optional<Storage> storageOf(const Cell &cell) {
+  if (!cell.latch && !cell.ff) return std::nullopt;
+  Storage s;
+  s.flop = cell.ff.has_value();
+  bool data_positive = true;
+  if (s.flop) {
+    const Flop &f = *cell.ff;
+    if (!f.clear.empty() || !f.preset.empty())
+      throw Error("cell " + cell.name + ": a flop with clear or preset; the benches drive "
+                  "only clock and data so far (extend storageOf and the benches)");
+    s.data = onePin(cell, f.next_state, "ff next_state", &data_positive);
+    s.clock = onePin(cell, f.clocked_on, "ff clocked_on", &s.active_high);
+    s.state = f.state;
+    s.state_n = f.state_n;
+  } else {
+    s.data = onePin(cell, cell.latch->data_in, "latch data_in", &data_positive);
+    s.clock = onePin(cell, cell.latch->enable, "latch enable", &s.active_high);
+    s.state = cell.latch->state;
+    s.state_n = cell.latch->state_n;
+  }
+  if (!data_positive)
+    throw Error("cell " + cell.name + ": inverted data input; extend storageOf");
+  std::vector<const Pin *> outs = cell.outputs();
+  if (outs.size() != 1)
+    throw Error("cell " + cell.name + ": a storage cell with " + std::to_string(outs.size()) +
+                " outputs; the benches read one (extend storageOf)");
+  s.out = outs.front()->name;
+  return s;
+}
 
 std::vector<DerivedArc> deriveArcs(const Cell &cell) {
   std::vector<DerivedArc> arcs;
@@ -154,7 +227,12 @@ std::vector<DerivedArc> deriveArcs(const Cell &cell) {
       throw Error(where(cell, out->name) +
                   ": output has no function; the reference Liberty must give one");
     FuncExpr f = FuncExpr::parse(out->function, where(cell, out->name));
-    if (usesLatchState(cell, f)) {
+    if (usesFlopState(cell, f)) {
+      if (f.variables().size() != 1 || f.variables()[0] != cell.ff->state)
+        throw Error(where(cell, out->name) + ": function '" + out->function +
+                    "' is not the flop state " + cell.ff->state + "; extend deriveArcs");
+      flopArcs(*storageOf(cell), arcs);
+    } else if (usesLatchState(cell, f)) {
       if (f.variables().size() != 1 || f.variables()[0] != cell.latch->state)
         throw Error(where(cell, out->name) + ": function '" + out->function +
                     "' mixes latch state and inputs; extend deriveArcs");
@@ -168,17 +246,13 @@ std::vector<DerivedArc> deriveArcs(const Cell &cell) {
 
 std::vector<Assign> leakageStates(const Cell &cell) {
   std::vector<std::string> vars = inputNames(cell);
-  std::string q;
-  std::unique_ptr<FuncExpr> data, enable;
-  if (cell.latch) {
-    q = cell.outputs().at(0)->name;
-    vars.push_back(q);
-    data = std::make_unique<FuncExpr>(FuncExpr::parse(cell.latch->data_in, where(cell, "data_in")));
-    enable = std::make_unique<FuncExpr>(FuncExpr::parse(cell.latch->enable, where(cell, "enable")));
-  }
+  std::optional<Storage> st = storageOf(cell);
+  if (st) vars.push_back(st->out);
   std::vector<Assign> out;
   for (const Assign &a : allAssignments(vars)) {
-    if (cell.latch && enable->eval(a) && data->eval(a) != a.at(q)) continue;
+    // An open latch passes its data: Q differs from D in no reachable state.
+    bool open = st && !st->flop && a.at(st->clock) == st->active_high;
+    if (open && a.at(st->data) != a.at(st->out)) continue;
     out.push_back(a);
   }
   return out;
@@ -189,6 +263,17 @@ bool quietState(const Cell &cell, const std::string &pin, Assign *side) {
   std::vector<std::string> others;
   for (const std::string &n : inputNames(cell))
     if (n != pin) others.push_back(n);
+  if (cell.ff) {
+    // The clock toggles with data low and Q prepared low; data toggles with
+    // the clock held at its active level after a capture (the master
+    // closed).
+    Storage st = *storageOf(cell);
+    if (pin == st.clock)
+      (*side)[st.data] = false;
+    else
+      (*side)[st.clock] = st.active_high;
+    return true;
+  }
   if (cell.latch) {
     FuncExpr enable = FuncExpr::parse(cell.latch->enable, where(cell, "enable"));
     FuncExpr data = FuncExpr::parse(cell.latch->data_in, where(cell, "data_in"));

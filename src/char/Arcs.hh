@@ -3,6 +3,7 @@
 #pragma once
 
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -25,10 +26,31 @@ struct DerivedArc {
   std::string id() const;
 };
 
+// A latch or a flop as the benches drive it: the data pin, the pin that
+// opens the latch or clocks the flop, and the stored output.
+struct Storage {
+  bool flop = false;        // edge-triggered (ff group), else a latch
+  std::string data;         // D (data_in / next_state names one pin)
+  std::string clock;        // the latch enable or the flop's clocked_on pin
+  std::string out;          // Q
+  std::string state, state_n;  // IQ, IQ_N
+  // A latch is open while the clock is high; a flop captures on the rising
+  // clock edge. False: open low / captures on the falling edge.
+  bool active_high = true;
+};
+
+// The storage of a latch or a flop, nullopt for a combinational cell.
+// Throws when the cell has set/reset or a data or clock expression of more
+// than one pin (extend the benches first).
+std::optional<Storage> storageOf(const Cell &cell);
+
 // All arcs of a cell: combinational arcs for each output and each input that
 // can change it; for a latch (cell.latch set) D->Q combinational with the
 // enable active, enable->Q edge arc, setup/hold on the closing edge of D
-// against the enable, and min_pulse_width on the enable. Throws on a
+// against the enable, and min_pulse_width on the enable; for a flop
+// (cell.ff set) clock->Q rising_edge (falling_edge), setup/hold on the
+// capturing edge of D against the clock and min_pulse_width (both pulse
+// levels) on the clock. Throws on a
 // function the derivation cannot handle.
 std::vector<DerivedArc> deriveArcs(const Cell &cell);
 

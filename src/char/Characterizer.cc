@@ -95,6 +95,7 @@ Cell cellSkeleton(const Cell &ref, const std::map<std::string, double> &areas) {
   c.complex_flags = ref.complex_flags;
   c.pg_pins = ref.pg_pins;
   c.latch = ref.latch;
+  c.ff = ref.ff;
   for (const Pin &rp : ref.pins) {
     Pin p;
     p.name = rp.name;
@@ -386,8 +387,15 @@ void setDriverWaveform(Run &run, const std::string &conventions_lib) {
   if (!d)
     throw Error("--driver-cell " + name + ": no such cell in " + conventions_lib +
                 "; name a cell of the kit (an inverter or a buffer) or 'ramp'");
+  Bench *bench = run.bench.get();
+  std::unique_ptr<Bench> own;
+  if (!run.opt.driver_netlist.empty()) {
+    own = std::make_unique<Bench>(run.bench->tools(), run.bench->corner(), run.opt.accuracy,
+                                  run.opt.driver_netlist, run.opt.out_dir + "/work", *run.ref);
+    bench = own.get();
+  }
   MeasuredDriverWaveform m = measureDriverWaveform(
-      *run.bench, *d, plannedSlews(*run.ref, run.opt.refine), "driver_waveform_template");
+      *bench, *d, plannedSlews(*run.ref, run.opt.refine), "driver_waveform_template");
   run.bench->setEdgeShape(m.shape(run.bench->thresholds()));
   run.lib.driver_waveforms = {m.rise, m.fall};
   for (Cell &c : run.lib.cells)
@@ -399,6 +407,7 @@ void setDriverWaveform(Run &run, const std::string &conventions_lib) {
   Json loads = Json::array();
   for (double c : m.rise_rows.loads) loads.push(c);
   run.driver_waveform = Json::object().set("cell", name).set("rise", m.rise.name)
+                            .set("netlist", bench->netlistPath())
                             .set("fall", m.fall.name).set("net_load_f_per_slew", loads);
 }
 
@@ -561,7 +570,7 @@ int constraintRuns(Run &run) {
   int check_runs = 0;
   if (!run.opt.constraints) return 0;
   for (const Cell &rc : run.ref->cells) {
-    if (!rc.latch) continue;
+    if (!storageOf(rc)) continue;
     double load = rc.outputs().at(0)->timing.at(0).table("cell_rise")->index_2.front();
     for (const ConstraintTables &ct : characterizeConstraints(
              *run.bench, rc, rc, deriveArcs(rc), load, run.opt.check_tol)) {

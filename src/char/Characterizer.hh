@@ -63,6 +63,9 @@ struct CharacterizeOptions {
   // normalized_driver_waveform. "" picks kDefaultDriverCell with --ccs and
   // ramps without.
   std::string driver_cell;
+  // The netlist the driver cell's subcircuit is read from: "" takes the
+  // characterization's netlist (which must then hold the driver).
+  std::string driver_netlist;
 };
 
 // The driver of a CCS library's input edges: the set's own x1 inverter,

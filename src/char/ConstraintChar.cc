@@ -20,6 +20,8 @@ constexpr int kCandidates = 7;      // interior points per round
 constexpr double kSetupEarlyMargin = 0.5e-9;
 constexpr double kHoldMargin = 1e-9;
 constexpr double kCheckLateMargin = 2e-9;
+// A flop's preparing capture: the clock holds this long at each level.
+constexpr double kPrepHold = 200e-12;
 
 double tailWindow(double ramp) { return 300e-12 + 4.0 * ramp + 1e-9; }
 
@@ -50,6 +52,30 @@ Stimulus checkStimulus(CheckKind kind, bool data_rises, double x, double t_close
   return s;
 }
 
+namespace {
+
+// A pulse from `base` to `peak` and back: the first ramp starts at r0 and
+// the two 50 % points lie x apart; a triangle when the second ramp starts
+// before the first ends. Returns the second edge's 50 % time.
+double addPulse(Pwl &en, double r0, double x, double t_first, double t_second, double base,
+                double peak) {
+  double t_pm = r0 + 0.5 * t_first;           // first edge's 50 %
+  double f0 = t_pm + x - 0.5 * t_second;      // second ramp starts
+  if (f0 >= r0 + t_first) {
+    en.rampAt(r0, peak, t_first).rampAt(f0, base, t_second);
+  } else {
+    // The second ramp starts before the first one ends: a triangle.
+    double a = 1.0 / t_first, b = 1.0 / t_second;
+    double t_peak = (r0 * a + 1.0 + f0 * b) / (a + b);
+    double frac = (t_peak - r0) * a;
+    en.rampAt(r0, base + (peak - base) * frac, t_peak - r0);
+    en.rampAt(t_peak, base, f0 + t_second - t_peak);
+  }
+  return f0 + 0.5 * t_second;
+}
+
+}  // namespace
+
 Stimulus pulseStimulus(bool data_rises, double x, double t_open, double t_close,
                        double td, double v, bool active_high) {
   Stimulus s;
@@ -60,21 +86,76 @@ Stimulus pulseStimulus(bool data_rises, double x, double t_open, double t_close,
   double td0 = kLead + 2 * t_close + 200e-12;
   d.rampAt(td0, d_new, td);
   double r0 = td0 + 2 * td + 200e-12;         // enable starts to open
-  double t_pm = r0 + 0.5 * t_open;            // opening 50 %
-  double f0 = t_pm + x - 0.5 * t_close;       // closing ramp starts
-  if (f0 >= r0 + t_open) {
-    en.rampAt(r0, on, t_open).rampAt(f0, off, t_close);
-  } else {
-    // The closing ramp starts before the opening one ends: a triangle.
-    double a = 1.0 / t_open, b = 1.0 / t_close;
-    double t_peak = (r0 * a + 1.0 + f0 * b) / (a + b);
-    double frac = (t_peak - r0) * a;
-    en.rampAt(r0, off + (on - off) * frac, t_peak - r0);
-    en.rampAt(t_peak, off, f0 + t_close - t_peak);
-  }
-  s.tclose = f0 + 0.5 * t_close;
-  s.tend = f0 + t_close + tailWindow(std::max(t_open, t_close));
+  s.tclose = addPulse(en, r0, x, t_open, t_close, off, on);
+  s.tend = s.tclose + 0.5 * t_close + tailWindow(std::max(t_open, t_close));
   s.pwl_en = en.holdUntil(s.tend).text();
+  s.pwl_d = d.holdUntil(s.tend).text();
+  return s;
+}
+
+namespace {
+
+// A flop's clock starts inactive and captures `q` (data starts there) at
+// kLead; the clock returns inactive. Returns when data may next move.
+double flopPrep(Pwl &clk, double t_cap, double t_back, double on, double off) {
+  clk.rampAt(kLead, on, t_cap);
+  double back = kLead + t_cap + kPrepHold;
+  clk.rampAt(back, off, t_back);
+  return back + t_back + kPrepHold;
+}
+
+}  // namespace
+
+Stimulus flopCheckStimulus(CheckKind kind, bool data_rises, double x, double t_cap,
+                           double t_back, double td, double v, bool active_high) {
+  Stimulus s;
+  double on = active_high ? v : 0.0, off = active_high ? 0.0 : v;
+  double d_old = data_rises ? 0.0 : v, d_new = data_rises ? v : 0.0;
+  bool setup = kind == CheckKind::Setup;
+  // Setup: Q holds old, data moves to new before the capture. Hold: Q holds
+  // new, data returns to old, the edge captures old, data moves to new after.
+  Pwl clk(off), d(setup ? d_old : d_new);
+  double t = flopPrep(clk, t_cap, t_back, on, off);
+  if (!setup) {
+    d.rampAt(t, d_old, td);
+    t += td + kPrepHold;
+  }
+  double anchor = t + td + t_cap + std::fabs(x);  // capture edge 50 %
+  double t_dm = setup ? anchor - x : anchor + x;  // data 50 %
+  clk.rampAt(anchor - 0.5 * t_cap, on, t_cap);
+  d.rampAt(t_dm - 0.5 * td, d_new, td);
+  s.tclose = anchor;
+  s.tedge = anchor - 0.5 * t_cap;
+  s.tend = std::max(anchor + t_cap, t_dm + td) + tailWindow(std::max(t_cap, td));
+  s.pwl_en = clk.holdUntil(s.tend).text();
+  s.pwl_d = d.holdUntil(s.tend).text();
+  return s;
+}
+
+Stimulus flopPulseStimulus(bool high_pulse, double x, double t_cap, double t_back, double td,
+                           double v, bool active_high) {
+  Stimulus s;
+  double on = active_high ? v : 0.0, off = active_high ? 0.0 : v;
+  // A high pulse writes a 1 (data there before the pulse, Q holding 0), a
+  // low pulse a 0 (Q holding 1): the pulse of width x must store it.
+  double d_old = high_pulse ? 0.0 : v, d_new = high_pulse ? v : 0.0;
+  Pwl clk(off), d(d_old);
+  double t = flopPrep(clk, t_cap, t_back, on, off);
+  bool active_pulse = high_pulse == active_high;
+  if (!active_pulse) {
+    // A pulse of the inactive level between two captures: the clock
+    // returns active first (capturing old again), then pulses.
+    clk.rampAt(t, on, t_cap);
+    t += t_cap + kPrepHold;
+  }
+  d.rampAt(t, d_new, td);
+  t += td + kPrepHold;
+  double base = active_pulse ? off : on, peak = active_pulse ? on : off;
+  double first = active_pulse ? t_cap : t_back, second = active_pulse ? t_back : t_cap;
+  s.tclose = addPulse(clk, t, x, first, second, base, peak);
+  s.tedge = t;
+  s.tend = s.tclose + 0.5 * second + tailWindow(std::max(t_cap, t_back));
+  s.pwl_en = clk.holdUntil(s.tend).text();
   s.pwl_d = d.holdUntil(s.tend).text();
   return s;
 }
@@ -110,23 +191,24 @@ const TimingArc *referenceArc(const Cell &ref, const DerivedArc &a) {
 // Judges one round of a search's candidates and narrows its bracket; true
 // when the search is done.
 bool advanceSearch(SearchState &st, const std::vector<double> &xs, const SpiceResult &result,
-                   const LatchCheckBench &lb, const Cell &cell, int round, double tol) {
+                   const CheckBench &lb, const Cell &cell, int round, double tol) {
   MeasureLog log = parseMeasureLog(result.output);
   std::vector<CheckMeasures> ms;
   for (size_t k = 0; k < xs.size(); ++k)
     ms.push_back(lb.measures(log, static_cast<int>(k),
                              {result.deck_path, cell.name, st.arc->id(),
                               "candidate " + spiceNumber(xs[k]) + " s"}));
-  if (round == 0 && st.kind == CheckKind::Setup) {
+  if (round == 0 && lb.needsReference(st.kind)) {
     if (!ms.back().has_dq)
       throw Error("cell " + cell.name + ", arc " + st.arc->id() +
-                  ": no data-to-Q delay with the latch wide open (deck " + result.deck_path +
-                  "); widen the setup bracket");
+                  ": no reference delay to Q at the bracket's far end (deck " +
+                  result.deck_path + "); widen the bracket");
     st.dq_open = ms.back().dq;
   }
   std::vector<bool> pass;
   for (const CheckMeasures &m : ms)
-    pass.push_back(judgeCheck(st.kind, st.data_rises, m, lb.vout(), st.dq_open, kCheckDegrade));
+    pass.push_back(judgeCheck(st.kind, st.data_rises, m, lb.vout(), st.dq_open, kCheckDegrade,
+                              lb.flop()));
   if (st.kind == CheckKind::MinPulseWidth && st.bracket.lo == 0.0 && !xs.empty() &&
       xs.front() == 0.0 && pass.front()) {
     // A pulse of zero width at 50 % (a triangle peaking at half the supply)
@@ -149,28 +231,26 @@ bool advanceSearch(SearchState &st, const std::vector<double> &xs, const SpiceRe
 
 }  // namespace
 
-LatchCheckBench::LatchCheckBench(Bench &bench, const Cell &cell, double load)
+CheckBench::CheckBench(Bench &bench, const Cell &cell, double load)
     : bench_(bench), cell_(cell), load_(load) {
-  FuncExpr enable = FuncExpr::parse(cell.latch->enable, "cell " + cell.name);
-  std::string en = enable.variables().front();
-  high_ = enable.eval({{en, true}});
-  std::string data =
-      FuncExpr::parse(cell.latch->data_in, "cell " + cell.name).variables().front();
-  const Pin *q = cell.outputs().at(0);
-  v_ = bench.pinVoltage(cell, *cell.pin(data));
-  vout_ = bench.pinVoltage(cell, *q);
+  std::optional<Storage> st = storageOf(cell);
+  if (!st) throw Error("cell " + cell.name + " is neither a latch nor a flop: no timing checks");
+  high_ = st->active_high;
+  flop_ = st->flop;
+  v_ = bench.pinVoltage(cell, *cell.pin(st->data));
+  vout_ = bench.pinVoltage(cell, *cell.pin(st->out));
   auto node_of = [&](const Pin &p) -> std::string {
-    if (p.name == data) return "d";
-    if (p.name == en) return "en";
-    if (p.name == q->name) return "out";
-    throw Error("latch " + cell.name + ": pin " + p.name + " is neither data (" + data +
-                "), enable (" + en + ") nor output (" + q->name +
+    if (p.name == st->data) return "d";
+    if (p.name == st->clock) return "en";
+    if (p.name == st->out) return "out";
+    throw Error(cell.name + ": pin " + p.name + " is neither data (" + st->data + "), clock (" +
+                st->clock + ") nor output (" + st->out +
                 "); the timing-check bench drives only those three");
   };
   ports_ = instancePorts(bench.netlist(cell.name), Bench::portMap(cell, node_of));
 }
 
-LatchCheckBench::Ramps LatchCheckBench::ramps(const Table &t, size_t i, size_t j,
+CheckBench::Ramps CheckBench::ramps(const Table &t, size_t i, size_t j,
                                               bool data_rises) const {
   const Thresholds &thr = bench_.thresholds();
   Ramps r;
@@ -181,34 +261,58 @@ LatchCheckBench::Ramps LatchCheckBench::ramps(const Table &t, size_t i, size_t j
   return r;
 }
 
-std::vector<DeckRecord> LatchCheckBench::records(CheckKind kind, bool data_rises,
+std::vector<DeckRecord> CheckBench::records(CheckKind kind, bool data_rises,
                                                  const Ramps &r,
                                                  const std::vector<double> &xs) const {
   const Thresholds &thr = bench_.thresholds();
   std::string edge = data_rises ? "rise" : "fall";
   std::vector<DeckRecord> out;
   for (size_t k = 0; k < xs.size(); ++k) {
-    Stimulus sm = kind == CheckKind::MinPulseWidth
-                      ? pulseStimulus(data_rises, xs[k], r.t_open, r.t_close, r.td, v_, high_)
-                      : checkStimulus(kind, data_rises, xs[k], r.t_close, r.td, v_, high_);
-    out.push_back({{"k", std::to_string(k)}, {"pwl_d", sm.pwl_d}, {"pwl_en", sm.pwl_en},
+    Stimulus sm = stimulus(kind, data_rises, r, xs[k]);
+    DeckRecord rec{{"k", std::to_string(k)}, {"pwl_d", sm.pwl_d}, {"pwl_en", sm.pwl_en},
                    {"tclose", spiceNumber(sm.tclose)}, {"tend", spiceNumber(sm.tend)},
-                   {"tstop", spiceNumber(sm.tend + 20e-12)},
-                   {"vin_mid", spiceNumber((data_rises ? thr.input_rise : thr.input_fall) * v_)},
-                   {"vout_mid",
-                    spiceNumber((data_rises ? thr.output_rise : thr.output_fall) * vout_)},
-                   {"d_edge", edge}, {"q_edge", edge}});
+                   {"tstop", spiceNumber(sm.tend + 20e-12)}};
+    if (!flop_) {
+      // Data to Q: the data pin's first edge to Q's first edge.
+      rec.insert({{"trig_node", "d"}, {"trig_td", "0"}, {"targ_td", "0"}, {"trig_edge", edge},
+                  {"trig_mid", spiceNumber((data_rises ? thr.input_rise : thr.input_fall) * v_)},
+                  {"q_edge", edge}});
+    } else {
+      // Clock to Q: the capture edge to Q's edge towards the captured value
+      // (setup: new data; hold: old), both after the capture edge starts.
+      bool q_rises = kind == CheckKind::Hold ? !data_rises : data_rises;
+      rec.insert({{"trig_node", "en"}, {"trig_td", spiceNumber(sm.tedge)},
+                  {"targ_td", spiceNumber(sm.tedge)}, {"trig_edge", high_ ? "rise" : "fall"},
+                  {"trig_mid", spiceNumber((high_ ? thr.input_rise : thr.input_fall) * v_)},
+                  {"q_edge", q_rises ? "rise" : "fall"}});
+    }
+    bool q_rises = rec["q_edge"] == "rise";
+    rec["vout_mid"] = spiceNumber((q_rises ? thr.output_rise : thr.output_fall) * vout_);
+    out.push_back(rec);
   }
   return out;
 }
 
-DeckValues LatchCheckBench::values() const {
+Stimulus CheckBench::stimulus(CheckKind kind, bool data_rises, const Ramps &r, double x) const {
+  if (flop_) {
+    // The capture edge is the clock's active edge (t_open), the return its
+    // inactive one (t_close).
+    if (kind == CheckKind::MinPulseWidth)
+      return flopPulseStimulus(data_rises, x, r.t_open, r.t_close, r.td, v_, high_);
+    return flopCheckStimulus(kind, data_rises, x, r.t_open, r.t_close, r.td, v_, high_);
+  }
+  if (kind == CheckKind::MinPulseWidth)
+    return pulseStimulus(data_rises, x, r.t_open, r.t_close, r.td, v_, high_);
+  return checkStimulus(kind, data_rises, x, r.t_close, r.td, v_, high_);
+}
+
+DeckValues CheckBench::values() const {
   DeckValues v = bench_.commonValues(cell_);
   v.set("load", load_).set("ports", ports_);
   return v;
 }
 
-CheckMeasures LatchCheckBench::measures(const MeasureLog &log, int k,
+CheckMeasures CheckBench::measures(const MeasureLog &log, int k,
                                         const MeasureContext &ctx) const {
   CheckMeasures m;
   m.qend = requireMeasure(log, k, "qend", ctx);
@@ -222,8 +326,11 @@ CheckMeasures LatchCheckBench::measures(const MeasureLog &log, int k,
 }
 
 bool judgeCheck(CheckKind kind, bool data_rises, const CheckMeasures &m, double vout,
-                double dq_open, double degrade) {
+                double dq_open, double degrade, bool flop) {
   double v_new = data_rises ? vout : 0.0, v_old = data_rises ? 0.0 : vout;
+  if (flop && kind == CheckKind::Hold)
+    return std::fabs(m.qend - v_old) < 0.1 * vout && m.has_dq &&
+           m.dq <= (1.0 + degrade) * dq_open;
   switch (kind) {
     case CheckKind::Setup:
       return std::fabs(m.qend - v_new) < 0.1 * vout && m.has_dq &&
@@ -238,7 +345,7 @@ bool judgeCheck(CheckKind kind, bool data_rises, const CheckMeasures &m, double 
   return false;
 }
 
-Bracket checkBracket(CheckKind kind, const LatchCheckBench::Ramps &r) {
+Bracket checkBracket(CheckKind kind, const CheckBench::Ramps &r) {
   double ramps = r.t_close + r.td;
   switch (kind) {
     case CheckKind::Setup:
@@ -271,9 +378,13 @@ std::vector<ConstraintTables> unsetTables(const Cell &reference,
     ConstraintTables ct;
     ct.arc = a;
     ct.rise = gridOnly(*grid);
+    // A latch enable's pulse width is one table (its open level); a flop's
+    // clock has both levels where the reference lists them.
+    const Table *fg = ref->table("fall_constraint");
     if (checkKindOf(a.timing_type) != CheckKind::MinPulseWidth) {
-      const Table *fg = ref->table("fall_constraint");
       if (!fg) throw Error("reference arc " + a.id() + " has no fall_constraint grid");
+      ct.fall = gridOnly(*fg);
+    } else if (fg && storageOf(reference) && storageOf(reference)->flop) {
       ct.fall = gridOnly(*fg);
     }
     out.push_back(ct);
@@ -284,7 +395,7 @@ std::vector<ConstraintTables> unsetTables(const Cell &reference,
 // One search per grid point of every table in `tables` (which must outlive
 // the searches: they point at its arcs).
 std::vector<SearchState> plannedSearches(const std::vector<ConstraintTables> &tables,
-                                         const LatchCheckBench &lb) {
+                                         const CheckBench &lb) {
   std::vector<SearchState> searches;
   for (const ConstraintTables &ct : tables) {
     CheckKind kind = checkKindOf(ct.arc.timing_type);
@@ -315,7 +426,7 @@ Table &tableOf(std::vector<ConstraintTables> &tables, const SearchState &s) {
 // deck's search index and candidates.
 std::vector<SpiceJob> roundJobs(std::vector<ConstraintTables> &tables,
                                 const std::vector<SearchState> &searches,
-                                const LatchCheckBench &lb, const DeckTemplate &deck,
+                                const CheckBench &lb, const DeckTemplate &deck,
                                 const Cell &cell, int round,
                                 std::vector<std::pair<size_t, std::vector<double>>> *plan) {
   std::vector<SpiceJob> jobs;
@@ -352,9 +463,9 @@ std::vector<ConstraintTables> characterizeConstraints(Bench &bench, const Cell &
                                                       const Cell &reference,
                                                       const std::vector<DerivedArc> &arcs,
                                                       double load, double tol) {
-  if (!cell.latch) return {};
+  if (!storageOf(cell)) return {};
   std::vector<ConstraintTables> out = unsetTables(reference, arcs);
-  LatchCheckBench lb(bench, cell, load);
+  CheckBench lb(bench, cell, load);
   std::vector<SearchState> searches = plannedSearches(out, lb);
   NgspiceRunner runner = bench.runner("constraints");
   DeckTemplate deck = bench.deck("latch_constraint.sp");

@@ -1,6 +1,7 @@
-// Latch timing checks by bracketing search over ngspice runs: setup and
-// hold of the data pin against the enable's closing edge, and the enable's
-// minimum pulse width.
+// Latch and flop timing checks by bracketing search over ngspice runs:
+// setup and hold of the data pin against the enable's closing edge (a
+// flop's capturing clock edge), and the enable's (clock's) minimum pulse
+// width.
 //
 // Criteria (stated in the report):
 //  - setup: Q reaches the new data value and the data-to-Q delay is at most
@@ -36,6 +37,7 @@ constexpr double kCheckDegrade = 0.10;
 struct Stimulus {
   std::string pwl_d, pwl_en;
   double tclose = 0.0, tend = 0.0;
+  double tedge = 0.0;  // a flop's capture edge (or pulse) starts: its measures start here
 };
 
 // Setup/hold: the enable open with old data (Q = old), data moves to new,
@@ -50,6 +52,20 @@ Stimulus checkStimulus(CheckKind kind, bool data_rises, double x, double t_close
 Stimulus pulseStimulus(bool data_rises, double x, double t_open, double t_close, double td,
                        double v, bool active_high);
 
+// A flop's setup/hold: the clock starts inactive and first captures the
+// value Q must hold (setup: old; hold: new, then data returns to old before
+// the capture); the capture edge's 50 % lies x after data's 50 % (setup)
+// or data's 50 % x after it (hold). Ramps: the capture edge t_cap, the
+// return edge t_back, data td.
+Stimulus flopCheckStimulus(CheckKind kind, bool data_rises, double x, double t_cap,
+                           double t_back, double td, double v, bool active_high);
+
+// A flop's minimum pulse width: a clock pulse of width x (50 % to 50 %) at
+// the active level (`high_pulse` on a rising-edge flop) or the inactive one
+// must store new data (a 1 for a high pulse, a 0 for a low one).
+Stimulus flopPulseStimulus(bool high_pulse, double x, double t_cap, double t_back, double td,
+                           double v, bool active_high);
+
 // The measures of one candidate run.
 struct CheckMeasures {
   double qend = 0.0, qmax = 0.0, qmin = 0.0;
@@ -59,15 +75,19 @@ struct CheckMeasures {
 
 // Pure judgement of one candidate. `data_rises`: the constrained edge;
 // `dq_open` the reference delay (setup only).
+// A flop (`flop`): setup as a latch's with dq the clock-to-Q delay; hold
+// passes when Q takes the old data with a clock-to-Q delay at most
+// (1 + degrade) times the reference (data moving long after the edge);
+// minimum pulse width as a latch's.
 bool judgeCheck(CheckKind kind, bool data_rises, const CheckMeasures &m, double vout,
-                double dq_open, double degrade);
+                double dq_open, double degrade, bool flop = false);
 
 // The latch, its pins and supplies as the timing-check decks
 // (latch_constraint.sp, mc_checks.sp) see them, and the candidates' deck
 // records and measures.
-class LatchCheckBench {
+class CheckBench {
 public:
-  LatchCheckBench(Bench &bench, const Cell &cell, double load);
+  CheckBench(Bench &bench, const Cell &cell, double load);
 
   struct Ramps {
     double t_close = 0.0, t_open = 0.0, td = 0.0;
@@ -82,12 +102,20 @@ public:
   // Measures of candidate `k` of a log. Throws through requireMeasure.
   CheckMeasures measures(const MeasureLog &log, int k, const MeasureContext &ctx) const;
   double vout() const { return vout_; }
+  bool flop() const { return flop_; }
+  // Whether a search of `kind` judges against a reference delay taken at
+  // its bracket's far end (the wide-open setup; a flop's hold too).
+  bool needsReference(CheckKind kind) const {
+    return kind == CheckKind::Setup || (flop_ && kind == CheckKind::Hold);
+  }
+  // The candidate's waveforms.
+  Stimulus stimulus(CheckKind kind, bool data_rises, const Ramps &r, double x) const;
 
 private:
   Bench &bench_;
   const Cell &cell_;
   double load_, v_, vout_;
-  bool high_;
+  bool high_, flop_ = false;
   std::string ports_;
 };
 
@@ -96,7 +124,7 @@ private:
 // hold +-(t_close + td + 1 ns), minimum pulse width from 0 to
 // 2 (t_open + t_close) + 2 ns. Setup's high end is also the candidate that
 // gives the wide-open data-to-Q delay.
-Bracket checkBracket(CheckKind kind, const LatchCheckBench::Ramps &r);
+Bracket checkBracket(CheckKind kind, const CheckBench::Ramps &r);
 
 // The deck of one search round at grid point (i, j):
 // <cell>__<timing_type>_<r|f>_<i>_<j>_round<round>.
@@ -105,11 +133,11 @@ std::string checkDeckName(const std::string &cell, const std::string &timing_typ
 
 struct ConstraintTables {
   DerivedArc arc;
-  Table rise, fall;  // rise_constraint / fall_constraint (fall empty for mpw)
+  Table rise, fall;  // rise_constraint / fall_constraint (fall empty for a latch enable's mpw)
   int runs = 0;      // candidate simulations used
 };
 
-// Runs the search for every constraint arc of a latch cell on the grids of
+// Runs the search for every constraint arc of a latch or flop cell on the grids of
 // the reference arc tables; resolution `tol` seconds. Progress on stderr.
 std::vector<ConstraintTables> characterizeConstraints(Bench &bench, const Cell &cell,
                                                       const Cell &reference,

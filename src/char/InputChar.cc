@@ -26,13 +26,15 @@ struct QuietTimeline {
 
 // The pin starts high, falls at `start` (so a latch enable starts open and
 // the state is set), then rises at t1 and falls at t3; measured windows
-// [t1,t3], [t3,t5].
+// [t1,t3], [t3,t5]. With `prep_rise` (a flop's clock) it starts low and
+// first rises at kFirstEdgeTime, capturing the data pin's level.
 QuietTimeline quietTimeline(const EdgeShape &shape, double slew, double load,
-                            double v, double start) {
+                            double v, double start, bool prep_rise) {
   QuietTimeline t;
   double tr = shape.duration(slew, true), tf = shape.duration(slew, false);
   double w_r = settleWindow(tr, load, load), w_f = settleWindow(tf, load, load);
-  Pwl p(v);
+  Pwl p(prep_rise ? 0.0 : v);
+  if (prep_rise) p.rampAt(kFirstEdgeTime, v, kLatchCloseRamp);
   shape.edgeAt(p, start, 0.0, slew, false);
   t.t1 = start + w_f;
   shape.edgeAt(p, t.t1, v, slew, true);
@@ -43,37 +45,61 @@ QuietTimeline quietTimeline(const EdgeShape &shape, double slew, double load,
   return t;
 }
 
-// The latch's enable pin and whether it opens high; "" for other cells.
-std::string latchEnable(const Cell &cell, bool *enable_high) {
-  *enable_high = true;
-  if (!cell.latch) return "";
-  FuncExpr en = FuncExpr::parse(cell.latch->enable, "cell " + cell.name);
-  std::string name = en.variables().front();
-  *enable_high = en.eval({{name, true}});
-  return name;
+// The storage's clock (latch enable) pin and whether it is active high;
+// "" for a combinational cell. A flop clocked on a falling edge is not
+// driven yet.
+std::string storageClock(const Cell &cell, bool *active_high, bool *flop) {
+  *active_high = true;
+  *flop = false;
+  std::optional<Storage> st = storageOf(cell);
+  if (!st) return "";
+  *active_high = st->active_high;
+  *flop = st->flop;
+  if (st->flop && !st->active_high)
+    throw Error("cell " + cell.name + ": a flop clocked on the falling edge; the input-power "
+                "bench prepares rising-edge flops only (extend InputChar)");
+  return st->clock;
 }
 
-// When the toggling pin first falls: later on a latch's data pin, after the
-// enable has closed on the stored value.
+// Whether the toggling pin is a flop's clock (it first captures the data
+// pin's level with a preparing rising edge).
+bool prepRise(const Cell &cell, const std::string &pin) {
+  bool high = true, flop = false;
+  return storageClock(cell, &high, &flop) == pin && flop;
+}
+
+// When the toggling pin first falls: later on a storage cell's data pin,
+// after the enable has closed (the clock captured) on the stored value, and
+// on a flop's clock, after its preparing edge.
 double quietStart(const Cell &cell, const std::string &pin) {
-  bool high = true;
-  std::string enable = latchEnable(cell, &high);
-  return !enable.empty() && pin != enable ? kLatchStart : kFirstEdgeTime;
+  bool high = true, flop = false;
+  std::string clock = storageClock(cell, &high, &flop);
+  if (clock.empty()) return kFirstEdgeTime;
+  return pin != clock || flop ? kLatchStart : kFirstEdgeTime;
 }
 
 // DC sources of the side inputs at their quiet levels; a latch enable opens
 // first, then closes on its level.
 std::vector<DeckRecord> inputDeckSides(Bench &bench, const Cell &cell, const std::string &pin,
                                        const std::map<std::string, bool> &side) {
-  bool enable_high = true;
-  std::string enable = latchEnable(cell, &enable_high);
+  bool enable_high = true, flop = false;
+  std::string enable = storageClock(cell, &enable_high, &flop);
   std::vector<DeckRecord> sides;
   for (const Pin &p : cell.pins) {
     if (p.isOutput() || p.name == pin) continue;
     bool high = side.count(p.name) && side.at(p.name);
     double vp = bench.pinVoltage(cell, p), level = high ? vp : 0.0;
     std::string spec = "DC " + spiceNumber(level);
-    if (p.name == enable) {
+    if (p.name == enable && flop) {
+      // A flop's clock captures the data pin's starting level, then holds.
+      double on = enable_high ? vp : 0.0, off = vp - on;
+      spec = "PWL(0 " + spiceNumber(off) + " " + spiceNumber(kFirstEdgeTime) + " " +
+             spiceNumber(off) + " " + spiceNumber(kFirstEdgeTime + kLatchCloseRamp) + " " +
+             spiceNumber(on) + ")";
+      if (level != on)
+        throw Error("cell " + cell.name + ": the quiet state holds the clock inactive; the "
+                    "bench holds it at its active level after a capture");
+    } else if (p.name == enable) {
       // A closed latch is bistable at the operating point: the solver may
       // settle on the metastable level (measured: Q at 0.634 V of 1.44 V
       // at ss -40 C). The enable starts open, so Q takes the data pin's
@@ -105,7 +131,8 @@ std::vector<SpiceJob> inputJobs(Bench &bench, const Cell &cell, const std::strin
   v.setList("sides", inputDeckSides(bench, cell, pin, side));
   std::vector<DeckRecord> points;
   for (size_t k = 0; k < slews.size(); ++k) {
-    QuietTimeline t = quietTimeline(bench.edgeShape(), slews[k], load, vin, quietStart(cell, pin));
+    QuietTimeline t = quietTimeline(bench.edgeShape(), slews[k], load, vin, quietStart(cell, pin),
+                                    prepRise(cell, pin));
     points.push_back({{"k", std::to_string(k)}, {"pwl", t.pwl}, {"t1", spiceNumber(t.t1)},
                       {"t3", spiceNumber(t.t3)}, {"t5", spiceNumber(t.t5)},
                       {"tstop", spiceNumber(t.t5 + 20e-12)}});
@@ -140,7 +167,8 @@ InputPinResult readInputResults(Bench &bench, const Cell &cell, const std::strin
       throw Error("output settled " + spiceNumber(moved) + " V away from its level while only " +
                   pin + " toggled (peak-to-peak " + spiceNumber(get("vmax") - get("vmin")) +
                   " V) at " + ctx.describe() + "; the quiet state is wrong for this cell");
-    QuietTimeline t = quietTimeline(bench.edgeShape(), slews[k], load, vin, quietStart(cell, pin));
+    QuietTimeline t = quietTimeline(bench.edgeShape(), slews[k], load, vin, quietStart(cell, pin),
+                                    prepRise(cell, pin));
     InputEdgeMeasure rise, fall;
     rise.input_charge = -get("qin1");
     fall.input_charge = get("qin2");

@@ -14,6 +14,7 @@ namespace {
 
 constexpr double kRamp = 100e-12;
 constexpr double kEnableAt = 1e-9, kDataAt = 2e-9;  // enable moves first
+constexpr double kClockBackAt = 1.5e-9;  // a flop's clock returns to an inactive level
 constexpr double kPrev = 0.5e-3, kFrom = 0.75e-3, kTo = 1e-3;  // averaging windows
 constexpr double kMaxStep = 20e-6;
 constexpr double kSettled = 0.02;  // the two windows agree within 2 %
@@ -22,16 +23,43 @@ constexpr double kAbstol = 1e-16;                    // A: leakage is ~1e-13
 std::vector<std::string> stateOrder(const Cell &cell) {
   std::vector<std::string> names;
   for (const Pin *p : cell.inputs()) names.push_back(p->name);
-  if (cell.latch) names.push_back(cell.outputs().at(0)->name);
+  if (storageOf(cell)) names.push_back(cell.outputs().at(0)->name);
   return names;
 }
 
 // Output value the state implies: the function for a combinational cell,
-// the stored value for a latch.
+// the stored value for a latch or a flop.
 bool expectedOutput(const Cell &cell, const std::map<std::string, bool> &state) {
   const Pin *out = cell.outputs().at(0);
-  if (cell.latch) return state.at(out->name);
+  if (storageOf(cell)) return state.at(out->name);
   return FuncExpr::parse(out->function, "cell " + cell.name).eval(state);
+}
+
+// The input waveform that leaves a storage cell holding the state's Q with
+// its pins at the state's levels. A latch first opens with data at the
+// stored value, then closes, then data takes the state's value. A flop's
+// clock starts inactive with data at the stored value, captures it, returns
+// inactive if the state says so, then data takes the state's value.
+Pwl storagePrep(const Storage &st, const Pin &p, double vp,
+                const std::map<std::string, bool> &state) {
+  double final_v = state.at(p.name) ? vp : 0.0;
+  double on = st.active_high ? vp : 0.0, off = vp - on;
+  bool q = state.at(st.out);
+  if (p.name == st.clock) {
+    if (!st.flop) {
+      Pwl pwl(on);
+      if (final_v != on) pwl.rampAt(kEnableAt, final_v, kRamp);
+      return pwl;
+    }
+    Pwl pwl(off);
+    pwl.rampAt(kEnableAt, on, kRamp);
+    if (final_v != on) pwl.rampAt(kClockBackAt, final_v, kRamp);
+    return pwl;
+  }
+  double start_v = p.name == st.data ? (q ? vp : 0.0) : final_v;
+  Pwl pwl(start_v);
+  if (start_v != final_v) pwl.rampAt(kDataAt, final_v, kRamp);
+  return pwl;
 }
 
 // Every input is driven on its own node p_<pin>.
@@ -45,13 +73,7 @@ std::vector<SpiceJob> leakageJobs(Bench &bench, const Cell &cell) {
   auto node_of = [&](const Pin &p) {
     return p.isOutput() ? dutNode(p, out->name, "") : inputNode(p);
   };
-  std::string enable;
-  bool enable_high = true;
-  if (cell.latch) {
-    FuncExpr en = FuncExpr::parse(cell.latch->enable, "cell " + cell.name);
-    enable = en.variables().front();
-    enable_high = en.eval({{enable, true}});
-  }
+  std::optional<Storage> st = storageOf(cell);
   int k = 0;
   for (const auto &state : leakageStates(cell)) {
     DeckValues v = bench.commonValues(cell);
@@ -60,15 +82,7 @@ std::vector<SpiceJob> leakageJobs(Bench &bench, const Cell &cell) {
       if (p.isOutput()) continue;
       std::string node = inputNode(p);
       double vp = bench.pinVoltage(cell, p);
-      double final_v = state.at(p.name) ? vp : 0.0;
-      // A latch first opens with data at the stored value, then closes, then
-      // data takes the state's value.
-      double start_v = final_v;
-      if (cell.latch && p.name == enable) start_v = enable_high ? vp : 0.0;
-      if (cell.latch && p.name != enable) start_v = state.at(out->name) ? vp : 0.0;
-      double at = cell.latch && p.name == enable ? kEnableAt : kDataAt;
-      Pwl pwl(start_v);
-      if (start_v != final_v) pwl.rampAt(at, final_v, kRamp);
+      Pwl pwl = st ? storagePrep(*st, p, vp, state) : Pwl(state.at(p.name) ? vp : 0.0);
       inputs.push_back({{"name", node}, {"node", node}, {"pwl", pwl.holdUntil(kTo).text()}});
     }
     v.set("ports", instancePorts(bench.netlist(cell.name), Bench::portMap(cell, node_of)));

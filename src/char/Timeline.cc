@@ -1,5 +1,7 @@
 #include "char/Timeline.hh"
 
+#include <algorithm>
+
 namespace aproscal {
 
 namespace {
@@ -28,7 +30,7 @@ Timeline combTimeline(const EdgeShape &shape, double slew, const Windows &w, dou
 }
 
 Timeline latchTimeline(const EdgeShape &shape, double slew, double data_slew, const Windows &w,
-                       double vin, bool active_high) {
+                       double vin, bool active_high, bool flop) {
   const Thresholds &thr = shape.thresholds();
   Timeline t;
   double on = active_high ? vin : 0.0, off = active_high ? 0.0 : vin;
@@ -37,8 +39,15 @@ Timeline latchTimeline(const EdgeShape &shape, double slew, double data_slew, co
   double t_close = thr.rampTime(data_slew, !active_high);
   double td_r = thr.rampTime(data_slew, true), td_f = thr.rampTime(data_slew, false);
   double settle_close = 2 * t_close + kDataRampSettle;
-  Pwl en(on), d(0.0);
+  Pwl en(flop ? off : on), d(0.0);
   double ta = kFirstEdgeTime;
+  if (flop) {
+    // The flop captures the low data first (Q low), as the open latch does;
+    // Q may start high (the operating point of a closed flop is bistable),
+    // so it gets a measured window's time to fall at this load.
+    en.rampAt(ta, on, thr.rampTime(data_slew, active_high));
+    ta += std::max(settle_close, std::max(w.after_rise, w.after_fall));
+  }
   en.rampAt(ta, off, t_close);
   double tb = ta + settle_close;
   d.rampAt(tb, vin, td_r);

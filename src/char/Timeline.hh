@@ -39,8 +39,11 @@ Timeline combTimeline(const EdgeShape &shape, double slew, const Windows &w, dou
 // t4 (Q falls), the run ends at t5. The measured (opening) enable edges have
 // `slew`; the data edges and the closing edges, which only prepare the
 // latch's state, `data_slew` (linear ramps); both measured windows last
-// w.after_rise. The measured edges have the shape's waveform.
+// w.after_rise. The measured edges have the shape's waveform. A flop's
+// clock (`flop`) starts inactive and first captures the low data (Q low);
+// then the same sequence: its measured active edges capture high, then low
+// data.
 Timeline latchTimeline(const EdgeShape &shape, double slew, double data_slew, const Windows &w,
-                       double vin, bool active_high);
+                       double vin, bool active_high, bool flop = false);
 
 }  // namespace aproscal

@@ -150,6 +150,7 @@ OffGridCheck offGridCheck(const std::string &lib_path_in, const std::string &cor
   Corner corner = Corner::resolve(corner_name, kit.pdk_root);
   std::string netlist = netlist_path.empty() ? kit.spice() : netlist_path;
   Bench bench(ToolPaths::locate(), corner, Accuracy(), netlist, work, lib);
+  bench.setEdgeShape(edgeShapeOf(lib));
   OffGridCheck r;
   DeckValues v;
   v.set("liberty", lib_path);
@@ -237,6 +238,45 @@ std::string cornersMarkdown(const std::vector<CornerRow> &rows) {
   if (!notes.empty())
     md += "\nCorners without a kit file (direct SPICE is their only reference):\n\n" + notes;
   return md;
+}
+
+namespace {
+
+// The beat's DUT errors as "name +x.x %", worst first.
+std::string beatDutErrors(const Json &beat) {
+  std::vector<std::pair<double, std::string>> errs;
+  const Json &rows = beat["rows"];
+  for (size_t i = 0; i < rows.size(); ++i)
+    errs.emplace_back(rows[i]["rel_err"].number(), bareCellName(rows[i]["dut"].str()));
+  std::sort(errs.begin(), errs.end(), [](const auto &a, const auto &b) {
+    return std::fabs(a.first) > std::fabs(b.first);
+  });
+  std::string s;
+  for (const auto &e : errs) s += (s.empty() ? "" : ", ") + e.second + " " + formatSignedPercent(e.first);
+  return s;
+}
+
+}  // namespace
+
+std::string cornerMethodsMarkdown(const std::vector<CornerMethods> &rows) {
+  auto field = [](const Json &j, const char *key) {
+    return j.kind() == Json::Kind::Object ? formatPercent(j[key].number()) : std::string("not run");
+  };
+  double worst_2b = 0.0, worst_beat = 0.0;
+  MarkdownTable t({"corner", "ring 2b held-out worst", "ring 2c held-out worst",
+                   "2a measured - predicted", "beat worst", "beat per DUT (rel. err, worst first)"});
+  for (const CornerMethods &r : rows) {
+    if (r.ring.kind() == Json::Kind::Object)
+      worst_2b = std::max(worst_2b, r.ring["worst_err_gate_corrected_heldout"].number());
+    if (r.beat.kind() == Json::Kind::Object)
+      worst_beat = std::max(worst_beat, r.beat["worst_rel_err"].number());
+    t.row({r.corner, field(r.ring, "worst_err_gate_corrected_heldout"),
+           field(r.ring, "worst_err_fit_heldout"), field(r.ring, "worst_formula_prediction_diff"),
+           field(r.beat, "worst_rel_err"),
+           r.beat.kind() == Json::Kind::Object ? beatDutErrors(r.beat) : "-"});
+  }
+  return t.str() + "\nWorst over the corners run: ring 2b held-out " + formatPercent(worst_2b) +
+         ", beat " + formatPercent(worst_beat) + ".\n";
 }
 
 }  // namespace aproscal

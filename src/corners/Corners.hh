@@ -105,4 +105,16 @@ CornerRow readCornerRow(const std::string &corner, const std::string &dir,
 // The Markdown table: one row per corner. Pure.
 std::string cornersMarkdown(const std::vector<CornerRow> &rows);
 
+// The on-chip methods at one corner: the ring's and the beat's JSON as
+// `aproscal ring` and `aproscal beat` write them (Null where not run).
+struct CornerMethods {
+  std::string corner;
+  Json ring, beat;
+};
+
+// The methods table: per corner ring 2b and 2c held-out worst, the 2a
+// prediction check, beat worst and each DUT's error; the worst of each
+// column under the table. Pure.
+std::string cornerMethodsMarkdown(const std::vector<CornerMethods> &rows);
+
 }  // namespace aproscal

@@ -329,13 +329,21 @@ private:
       c.pg_pins.push_back(p);
     }
     for (const LibGroup *pin : g.children("pin")) c.pins.push_back(readPin(*pin));
-    for (const LibGroup *l : g.children("latch")) {
-      Latch latch;
-      latch.state = l->args.size() > 0 ? l->args[0] : "";
-      latch.state_n = l->args.size() > 1 ? l->args[1] : "";
-      latch.data_in = l->attrValue("data_in");
-      latch.enable = l->attrValue("enable");
-      c.latch = latch;
+    // latch/ff ("IQ", "IQ_N"): the state variables are the group's arguments.
+    auto arg = [](const LibGroup *l, size_t i) { return i < l->args.size() ? l->args[i] : ""; };
+    for (const LibGroup *l : g.children("latch"))
+      c.latch = Latch{arg(l, 0), arg(l, 1), l->attrValue("data_in"), l->attrValue("enable")};
+    for (const LibGroup *l : g.children("ff")) {
+      Flop f;
+      f.state = arg(l, 0);
+      f.state_n = arg(l, 1);
+      f.clocked_on = l->attrValue("clocked_on");
+      f.next_state = l->attrValue("next_state");
+      f.clear = l->attrValue("clear");
+      f.preset = l->attrValue("preset");
+      f.clear_preset_var1 = l->attrValue("clear_preset_var1");
+      f.clear_preset_var2 = l->attrValue("clear_preset_var2");
+      c.ff = f;
     }
     for (const LibGroup *lp : g.children("leakage_power")) {
       LeakagePower p;

@@ -253,6 +253,17 @@ private:
       line(3, "enable : " + quote(c.latch->enable) + ";");
       line(2, "}");
     }
+    if (c.ff) {
+      line(2, "ff (" + quote(c.ff->state) + ", " + quote(c.ff->state_n) + ") {");
+      for (const auto &a : {std::make_pair("clocked_on", &c.ff->clocked_on),
+                            std::make_pair("next_state", &c.ff->next_state),
+                            std::make_pair("clear", &c.ff->clear),
+                            std::make_pair("preset", &c.ff->preset),
+                            std::make_pair("clear_preset_var1", &c.ff->clear_preset_var1),
+                            std::make_pair("clear_preset_var2", &c.ff->clear_preset_var2)})
+        if (!a.second->empty()) line(3, std::string(a.first) + " : " + quote(*a.second) + ";");
+      line(2, "}");
+    }
     for (const LeakagePower &lp : c.leakage_power) {
       line(2, "leakage_power () {");
       if (!lp.when.empty()) line(3, "when : " + quote(lp.when) + ";");

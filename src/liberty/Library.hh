@@ -121,6 +121,13 @@ struct Latch {
   std::string state, state_n, data_in, enable;
 };
 
+// ff("IQ", "IQ_N") { clocked_on; next_state; clear; preset;
+// clear_preset_var1; clear_preset_var2; } (empty strings where absent)
+struct Flop {
+  std::string state, state_n, clocked_on, next_state;
+  std::string clear, preset, clear_preset_var1, clear_preset_var2;
+};
+
 struct Cell {
   std::string name;
   std::optional<double> area;  // um^2
@@ -131,6 +138,7 @@ struct Cell {
   std::vector<PgPin> pg_pins;
   std::vector<Pin> pins;
   std::optional<Latch> latch;
+  std::optional<Flop> ff;
   std::vector<LeakagePower> leakage_power;
   std::optional<double> cell_leakage_power;  // W
 

@@ -64,14 +64,15 @@ DeckRecord mcPointRecord(Bench &bench, const Cell &cell, const McArc &a, size_t 
   bool rise1 = a.latch ? true : arcOutput(cell, a.arc, true);
   const EdgeShape &shape = bench.edgeShape();
   Windows w = nominalWindows(shape, a, i, j, rise1);
-  Timeline t = a.latch ? latchTimeline(shape, a.slews[i], a.slews.front(), w, vin, true)
+  Timeline t = a.latch ? latchTimeline(shape, a.slews[i], a.slews.front(), w, vin, true,
+                                       cell.ff.has_value())
                        : combTimeline(shape, a.slews[i], w, vin);
   double tstop = t.t5 + kRunTail;
   DeckRecord r{{"load", spiceNumber(a.loads[j])}, {"tstop", spiceNumber(tstop)},
-               {"t3", spiceNumber(t.t3)}, {"t5", spiceNumber(t.t5)},
+               {"t1", spiceNumber(t.t1)}, {"t3", spiceNumber(t.t3)},
+               {"t4", spiceNumber(t.t4)}, {"t5", spiceNumber(t.t5)},
                {"in", orderedPinNode(order, a.arc.related_pin)},
-               {"in_edge1", "rise"}, {"in_n1", "1"},
-               {"in_edge2", a.latch ? "rise" : "fall"}, {"in_n2", a.latch ? "2" : "1"},
+               {"in_edge1", "rise"}, {"in_edge2", a.latch ? "rise" : "fall"},
                {"in_th1", spiceNumber(thr.input_rise * vin)},
                {"in_th2", spiceNumber((a.latch ? thr.input_rise : thr.input_fall) * vin)}};
   for (size_t k = 0; k < 2; ++k) {
@@ -148,7 +149,7 @@ std::vector<McArc> mcArcs(const Library &lib) {
                     "; characterize it first");
       if (a.timing_type == "falling_edge")
         throw Error("cell " + c.name + ": the Monte Carlo decks drive active-high latch "
-                    "enables only");
+                    "enables and rising-edge clocks only");
       McArc m;
       m.cell = c.name;
       m.arc = a;

@@ -27,7 +27,7 @@ struct McArc {
   std::string cell;
   DerivedArc arc;
   std::vector<double> slews, loads;  // the arc's grid
-  bool latch = false;                // a latch enable arc
+  bool latch = false;                // a latch enable or flop clock arc (an edge arc)
   // The nominal library's values on the grid, as in kDelayTables: they size
   // each point's windows (the settling checks guard them).
   std::array<Table, 4> nominal;

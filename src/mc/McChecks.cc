@@ -27,14 +27,15 @@ struct Search {
   size_t point;       // row-major over the table's grid
   CheckKind kind;
   bool data_rises;
-  LatchCheckBench::Ramps ramps;
+  CheckBench::Ramps ramps;
   std::vector<CheckRootFinder> finders;  // per sample
   std::vector<double> dq_open;           // per sample (setup)
 };
 
-// The far candidate that gives setup's wide-open data-to-Q delay: the high
-// end of the nominal search's bracket.
-double openOffset(const Search &s) { return checkBracket(CheckKind::Setup, s.ramps).hi; }
+// The far candidate that gives the reference delay (setup's wide-open
+// data-to-Q, a flop's undisturbed clock-to-Q): the high end of the nominal
+// search's bracket.
+double openOffset(const Search &s) { return checkBracket(s.kind, s.ramps).hi; }
 
 }  // namespace
 
@@ -102,13 +103,22 @@ void CheckRootFinder::settle() {
 
 namespace {
 
-// Every grid point of every check table of the latch, one search per sample.
-std::vector<Search> plannedMcSearches(const Cell &cell, const LatchCheckBench &lb, int n,
-                                      double tol, std::vector<McCheckTable> *tables) {
+// Every grid point of every check table of the latch or flop, one search
+// per sample.
+bool wanted(const std::string &timing_type, const std::vector<std::string> &kinds) {
+  if (kinds.empty()) return true;
+  for (const std::string &k : kinds)
+    if (timing_type.rfind(k, 0) == 0) return true;
+  return false;
+}
+
+std::vector<Search> plannedMcSearches(const Cell &cell, const CheckBench &lb, int n,
+                                      double tol, const std::vector<std::string> &kinds,
+                                      std::vector<McCheckTable> *tables) {
   std::vector<Search> searches;
   for (const Pin &p : cell.pins)
     for (const TimingArc &t : p.timing) {
-      if (!t.isConstraint()) continue;
+      if (!t.isConstraint() || !wanted(t.timing_type, kinds)) continue;
       for (const char *name : {"rise_constraint", "fall_constraint"}) {
         const Table *nom = t.table(name);
         if (!nom) continue;
@@ -130,12 +140,13 @@ std::vector<Search> plannedMcSearches(const Cell &cell, const LatchCheckBench &l
 
 // Per sample: (search, x) of every candidate to run this round.
 std::vector<std::vector<std::pair<size_t, double>>> roundPlan(const std::vector<Search> &searches,
-                                                              int n, int round) {
+                                                              const CheckBench &lb, int n,
+                                                              int round) {
   std::vector<std::vector<std::pair<size_t, double>>> plan(static_cast<size_t>(n));
   for (size_t si = 0; si < searches.size(); ++si)
     for (size_t k = 0; k < static_cast<size_t>(n); ++k) {
       const Search &s = searches[si];
-      if (round == 0 && s.kind == CheckKind::Setup) plan[k].push_back({si, openOffset(s)});
+      if (round == 0 && lb.needsReference(s.kind)) plan[k].push_back({si, openOffset(s)});
       for (double x : s.finders[k].next()) plan[k].push_back({si, x});
     }
   return plan;
@@ -144,7 +155,7 @@ std::vector<std::vector<std::pair<size_t, double>>> roundPlan(const std::vector<
 // Records one sample's round: every candidate's pass and margin.
 void recordSample(std::vector<Search> &searches, const std::vector<McCheckTable> &tables,
                   const std::vector<std::pair<size_t, double>> &plan, size_t k,
-                  const SpiceResult &res, const LatchCheckBench &lb, const std::string &cell,
+                  const SpiceResult &res, const CheckBench &lb, const std::string &cell,
                   int round) {
   double vout = lb.vout();
   MeasureLog log = parseMeasureLog(res.output);
@@ -155,19 +166,22 @@ void recordSample(std::vector<Search> &searches, const std::vector<McCheckTable>
                        tables[s.table].pin + " " + tables[s.table].timing_type,
                        "candidate " + spiceNumber(x) + " s"};
     CheckMeasures m = lb.measures(log, static_cast<int>(c), ctx);
-    if (round == 0 && s.kind == CheckKind::Setup && x == openOffset(s)) {
+    if (round == 0 && lb.needsReference(s.kind) && x == openOffset(s)) {
       if (!m.has_dq)
-        throw Error("no wide-open data-to-Q delay at " + ctx.describe() +
-                    "; the latch did not pass data");
+        throw Error("no reference delay to Q at " + ctx.describe() +
+                    "; the cell did not pass or capture data");
       s.dq_open[k] = m.dq;
       continue;
     }
-    bool pass = judgeCheck(s.kind, s.data_rises, m, vout, s.dq_open[k], kCheckDegrade);
+    bool pass = judgeCheck(s.kind, s.data_rises, m, vout, s.dq_open[k], kCheckDegrade, lb.flop());
     double margin = kNaN;
-    bool captured = std::fabs(m.qend - (s.data_rises ? vout : 0.0)) < 0.1 * vout;
-    if (s.kind == CheckKind::Setup && m.has_dq && captured)
+    // The value Q must end at: new data, except a flop's hold (old data).
+    bool wants_new = !(lb.flop() && s.kind == CheckKind::Hold);
+    bool captured =
+        std::fabs(m.qend - ((s.data_rises == wants_new) ? vout : 0.0)) < 0.1 * vout;
+    if (lb.needsReference(s.kind) && m.has_dq && captured)
       margin = (1.0 + kCheckDegrade) * s.dq_open[k] - m.dq;
-    if (s.kind == CheckKind::Hold)
+    if (s.kind == CheckKind::Hold && !lb.flop())
       margin = kCheckDegrade * vout - (s.data_rises ? m.qmax : vout - m.qmin);
     std::string why;
     if (!s.finders[k].record(x, pass, margin, &why))
@@ -178,16 +192,16 @@ void recordSample(std::vector<Search> &searches, const std::vector<McCheckTable>
 }  // namespace
 
 std::vector<McCheckTable> runMcChecks(Bench &bench, const Cell &cell, int n, long seed,
-                                      double tol) {
-  if (!cell.latch) return {};
+                                      double tol, const std::vector<std::string> &kinds) {
+  if (!storageOf(cell)) return {};
   const Pin *q = cell.outputs().at(0);
-  LatchCheckBench lb(bench, cell, q->timing.at(0).table("cell_rise")->index_2.front());
+  CheckBench lb(bench, cell, q->timing.at(0).table("cell_rise")->index_2.front());
   std::vector<McCheckTable> tables;
-  std::vector<Search> searches = plannedMcSearches(cell, lb, n, tol, &tables);
+  std::vector<Search> searches = plannedMcSearches(cell, lb, n, tol, kinds, &tables);
   DeckTemplate deck = bench.deck("mc_checks.sp");
   NgspiceRunner runner = bench.runner("checks");
   for (int round = 0; round < kMaxRounds; ++round) {
-    auto plan = roundPlan(searches, n, round);
+    auto plan = roundPlan(searches, lb, n, round);
     std::vector<SpiceJob> jobs;
     std::vector<size_t> job_sample;
     for (size_t k = 0; k < plan.size(); ++k) {

@@ -52,9 +52,11 @@ struct McCheckTable {
 };
 
 // Runs `n` samples (seeds seed .. seed + n - 1) of every check of the latch
-// `cell` (from a characterized library); the nominal values come from its
-// tables. Returns nothing for a cell without a latch.
+// or flop `cell` (from a characterized library) whose timing_type starts
+// with one of `kinds` ("setup", "hold", "min_pulse_width"; empty: every
+// check); the nominal values come from its tables. Returns nothing for a
+// combinational cell.
 std::vector<McCheckTable> runMcChecks(Bench &bench, const Cell &cell, int n, long seed,
-                                      double tol);
+                                      double tol, const std::vector<std::string> &kinds = {});
 
 }  // namespace aproscal

@@ -220,7 +220,7 @@ std::string checksMarkdown(const Json &check_arcs, int check_samples) {
            formatPs(c["sigma_min_s"].number(), kPsDigits),
            formatPs(c["sigma_max_s"].number(), kPsDigits)});
   }
-  return "\n## Timing checks of the latch (sigma per grid point, " +
+  return "\n## Timing checks of the latch and flop (sigma per grid point, " +
          std::to_string(check_samples) + " samples)\n\n" + t.str();
 }
 
@@ -257,12 +257,12 @@ Json checkArcJson(const std::string &cell, const McCheckTable &t,
 // The latch checks' Monte Carlo: sigma tables added to `lvf`; one JSON row
 // per check table.
 Json addCheckSigmas(Bench &bench, const Library &lib, Library &lvf, int check_samples,
-                    long seed) {
+                    long seed, const std::vector<std::string> &kinds) {
   Json check_arcs = Json::array();
   for (size_t ci = 0; ci < lib.cells.size(); ++ci) {
     const Cell &c = lib.cells[ci];
     for (const McCheckTable &t :
-         runMcChecks(bench, c, check_samples, cellSeed(seed, 0, ci), kCheckResolution)) {
+         runMcChecks(bench, c, check_samples, cellSeed(seed, 0, ci), kCheckResolution, kinds)) {
       std::vector<PointStats> pts;
       for (size_t k = 0; k < t.nominal.values.size(); ++k) {
         std::vector<double> x;
@@ -358,10 +358,27 @@ McPlayback runPlayback(Bench &bench, const Library &lib, const McOptions &opt,
 
 }  // namespace
 
+PocvPath chainAllPocvPath(const std::string &cases_dir) {
+  PocvPath p;
+  p.netlist = cases_dir + "/chain_all.v";
+  p.design = "chain_all";
+  p.from = "[get_ports in]";
+  p.to = "[get_pins u8/D]";
+  p.cases = {{"sleep", 0}, {"sleep_b", 1}, {"en", 1}};
+  return p;
+}
+
 double pocvPathSigma(const std::string &tcl_dir, const std::string &lvf_path,
-                     const std::string &netlist, const std::string &work_dir, bool rise) {
+                     const PocvPath &path, const std::string &work_dir, bool rise) {
   DeckValues v;
-  v.set("liberty", absolutePath(lvf_path)).set("netlist", absolutePath(netlist));
+  v.set("liberty", absolutePath(lvf_path)).set("netlist", absolutePath(path.netlist));
+  v.set("design", path.design).set("from", path.from).set("to", path.to);
+  v.set("input_transition", formatNumber(path.input_transition_ns, "%.6g"));
+  v.set("load", formatNumber(path.load_pf, "%.6g"));
+  std::vector<DeckRecord> cases;
+  for (const auto &c : path.cases)
+    cases.push_back({{"port", c.first}, {"level", std::to_string(c.second)}});
+  v.setList("cases", cases);
   v.set("edge", rise ? "rise" : "fall");
   v.setList("quantiles", {{{"value", "0"}}, {{"value", "1"}}});
   StaOutput o = runSta(absolutePath(work_dir), std::string("pocv_") + (rise ? "rise" : "fall"),
@@ -411,14 +428,14 @@ McResult runMonteCarlo(const McOptions &opt) {
   Library lvf = opt.cells.empty() ? lib : readLiberty(opt.lib_path);
   lvf.name = lib.name + "_lvf";
   std::vector<std::array<bool, 4>> split = addArcSigmas(lvf, benches, st, opt.samples);
-  Json check_arcs = addCheckSigmas(bench, lib, lvf, check_samples, opt.seed);
+  Json check_arcs = addCheckSigmas(bench, lib, lvf, check_samples, opt.seed, opt.check_kinds);
   McResult r;
   r.lvf_path = opt.out_dir + "/" + lvf.name + ".lib";
   writeLibertyFile(lvf, r.lvf_path);
 
   McPlayback pb = runPlayback(bench, lib, opt, benches, st);
   r.playback_within_ci = pb.within;
-  std::string chain = bench.tools().cases_dir + "/chain_all.v";
+  PocvPath chain = chainAllPocvPath(bench.tools().cases_dir);
   double pocv_rise = pocvPathSigma(bench.tools().tcl_dir, r.lvf_path, chain, opt.out_dir, true);
   double pocv_fall = pocvPathSigma(bench.tools().tcl_dir, r.lvf_path, chain, opt.out_dir, false);
   r.json = Json::object()

@@ -21,6 +21,9 @@ struct McOptions {
   // Samples of the latch's timing checks (each a root search per grid point
   // and sample, ~25 s of CPU a sample): 0 means `samples`.
   int check_samples = 0;
+  // Which timing checks get sigma ("setup", "hold", "min_pulse_width");
+  // empty: all. A flop's searches cost ~3 CPU-minutes a sample.
+  std::vector<std::string> check_kinds;
   long seed = 1;               // sample k uses seed + k (each cell its own stretch)
   Accuracy accuracy;           // of every Monte Carlo deck
   int playback_samples = 400;
@@ -47,10 +50,22 @@ struct SigmaCheck {
   double table_sigma = 0.0, ci_low = 0.0, ci_high = 0.0, playback_sigma = 0.0;
   bool within = false;
 };
-// The sigma OpenSTA (POCV mode) gives the path in -> u8/D of
-// tests/cases/chain_all.v with `lvf_path`. Throws if sta warns.
+// A path for OpenSTA's POCV sigma: the design, from an input port to a pin
+// or port, the pins held by case analysis, the input transition and the
+// output load.
+struct PocvPath {
+  std::string netlist, design, from, to;
+  std::vector<std::pair<std::string, int>> cases;  // port, level
+  double input_transition_ns = 0.05, load_pf = 0.005;
+};
+
+// tests/cases/chain_all.v from `in` to u8/D (the mc report's path).
+PocvPath chainAllPocvPath(const std::string &cases_dir);
+
+// The sigma OpenSTA (POCV mode) gives `path` with `lvf_path` (the arrival
+// at quantile 1 less that at quantile 0). Throws if sta warns.
 double pocvPathSigma(const std::string &tcl_dir, const std::string &lvf_path,
-                     const std::string &netlist, const std::string &work_dir, bool rise);
+                     const PocvPath &path, const std::string &work_dir, bool rise);
 
 SigmaCheck checkSigma(double table_sigma, int n_table, double playback_sigma,
                       double confidence);

@@ -67,6 +67,34 @@ TEST_F(KitCells, DerivationDetails) {
   EXPECT_EQ(latch[1].timing_sense, "non_unate");
 }
 
+// The kit's positive-edge flop: arcs from its ff group match the kit's
+// list; its storage view; every CLK/D/Q state leaks; the quiet states.
+TEST(KitFlop, ArcsStorageLeakageAndQuietStates) {
+  Library kit = readLiberty(kitTtLib(), {"sky130_fd_sc_hd__dfxtp_1"});
+  const Cell &ff = *kit.cell("sky130_fd_sc_hd__dfxtp_1");
+  ASSERT_TRUE(ff.ff.has_value());
+  EXPECT_EQ(ff.ff->clocked_on, "CLK");
+  EXPECT_EQ(ff.ff->next_state, "D");
+  std::vector<DerivedArc> arcs = deriveArcs(ff);
+  EXPECT_TRUE(diffArcLists(arcs, ff).empty());
+  std::vector<std::string> types;
+  for (const DerivedArc &a : arcs) types.push_back(a.pin + ":" + a.timing_type);
+  EXPECT_EQ(types, (std::vector<std::string>{"Q:rising_edge", "D:setup_rising", "D:hold_rising",
+                                             "CLK:min_pulse_width"}));
+  std::optional<Storage> st = storageOf(ff);
+  ASSERT_TRUE(st.has_value());
+  EXPECT_TRUE(st->flop);
+  EXPECT_TRUE(st->active_high);
+  EXPECT_EQ(st->data + st->clock + st->out, "DCLKQ");
+  EXPECT_EQ(leakageStates(ff).size(), 8u);  // no state is forbidden in a flop
+  std::map<std::string, bool> side;
+  EXPECT_TRUE(quietState(ff, "CLK", &side));
+  EXPECT_FALSE(side.at("D"));
+  EXPECT_TRUE(quietState(ff, "D", &side));
+  EXPECT_TRUE(side.at("CLK"));
+  EXPECT_FALSE(storageOf(*readLiberty(kitTtLib(), {kInv}).cell(kInv)).has_value());
+}
+
 TEST_F(KitCells, DiffReportsAMissingArc) {
   Cell c = *kit_->cell(kGate);
   std::vector<DerivedArc> arcs = deriveArcs(c);

@@ -104,5 +104,14 @@ TEST(BeatMath, PhaseFitOnLessThanOneTurn) {
   EXPECT_THROW(fitPhase({{0.0, 0.0}}, ta, tb), Error);
 }
 
+// A slow DUT in a short ring: the phase moves 0.6 turn a period, so no two
+// samples lie within half a turn and the partial fit cannot be made.
+TEST(BeatMath, PhaseSamplesWithinCountsWhatAPartialFitWouldUse) {
+  std::vector<PhasePoint> d{{0.0, 0.0}, {1e-9, 0.6}, {2e-9, 1.2}};
+  EXPECT_EQ(phaseSamplesWithin(d, 0.5), 1u);
+  EXPECT_EQ(phaseSamplesWithin(d, 0.7), 2u);
+  EXPECT_THROW(fitPhase(d, 1e-9, 1.6e-9, 0.5), Error);
+}
+
 }  // namespace
 }  // namespace aproscal

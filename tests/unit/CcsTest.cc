@@ -191,7 +191,7 @@ TimingArc syntheticInverter() {
 TEST(InContext, LoopLoadsEachNetWithItsReceiversCaps) {
   TimingArc inv = syntheticInverter();
   std::vector<InContextStage> loop;
-  for (int k = 0; k < 5; ++k) loop.push_back({"i" + std::to_string(k), &inv, true, 0.0});
+  for (int k = 0; k < 5; ++k) loop.push_back({"i" + std::to_string(k), &inv, true, 0.0, {}});
   InContextResult r = solveLoop(loop, Thresholds());
   for (int k = 0; k < 5; ++k) {
     EXPECT_NEAR(r.nets[k].c1.rise, 1e-15, 1e-27);

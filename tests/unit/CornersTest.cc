@@ -173,5 +173,29 @@ TEST(Corners, ReportSaysNoKitFile) {
   EXPECT_NE(md.find("conventions from ss_100C_1v60"), std::string::npos);
 }
 
+TEST(Corners, MethodsTableListsDutsWorstFirstAndTheWorstOverCorners) {
+  Json rows = Json::array();
+  rows.push(Json::object().set("dut", "sky130_fd_sc_hd__lpflow_clkinvkapwr_1").set("rel_err", 0.006));
+  rows.push(Json::object().set("dut", "sky130_fd_sc_hd__lpflow_clkinvkapwr_4").set("rel_err", -0.0375));
+  CornerMethods tt{"tt_025C_1v80",
+                   Json::object().set("worst_err_gate_corrected_heldout", 0.0125)
+                       .set("worst_err_fit_heldout", 0.0132)
+                       .set("worst_formula_prediction_diff", 0.0124),
+                   Json::object().set("worst_rel_err", 0.0375).set("rows", rows)};
+  CornerMethods ss{"ss_125C_1v40",
+                   Json::object().set("worst_err_gate_corrected_heldout", 0.031)
+                       .set("worst_err_fit_heldout", 0.032)
+                       .set("worst_formula_prediction_diff", 0.01),
+                   Json()};
+  std::string md = cornerMethodsMarkdown({tt, ss});
+  EXPECT_NE(md.find("| tt_025C_1v80 | 1.25 % | 1.32 % | 1.24 % | 3.75 % | clkinvkapwr_4 -3.75 %, "
+                    "clkinvkapwr_1 +0.60 % |"),
+            std::string::npos)
+      << md;
+  EXPECT_NE(md.find("| ss_125C_1v40 | 3.10 % | 3.20 % | 1.00 % | not run | - |"), std::string::npos)
+      << md;
+  EXPECT_NE(md.find("ring 2b held-out 3.10 %, beat 3.75 %"), std::string::npos) << md;
+}
+
 }  // namespace
 }  // namespace aproscal

@@ -72,6 +72,27 @@ TEST(LibertyWriter, RoundTripKeepsEveryValue) {
   EXPECT_EQ(back.cells[0].pg_pins[0].pg_type, "primary_power");
 }
 
+TEST(LibertyWriter, FlopGroupRoundTrip) {
+  Library lib = readLiberty(kCases + "/small.lib");
+  Flop f;
+  f.state = "IQ";
+  f.state_n = "IQ_N";
+  f.clocked_on = "CLK";
+  f.next_state = "D";
+  f.clear = "!RESET_B";
+  lib.cells[0].ff = f;
+  std::ostringstream text;
+  writeLiberty(lib, text);
+  EXPECT_NE(text.str().find("ff (\"IQ\", \"IQ_N\") {"), std::string::npos) << text.str();
+  EXPECT_EQ(text.str().find("preset"), std::string::npos);  // absent attributes are not written
+  Library back = readLibertyText(text.str(), "roundtrip.lib");
+  ASSERT_TRUE(back.cells[0].ff.has_value());
+  EXPECT_EQ(back.cells[0].ff->clocked_on, "CLK");
+  EXPECT_EQ(back.cells[0].ff->next_state, "D");
+  EXPECT_EQ(back.cells[0].ff->clear, "!RESET_B");
+  EXPECT_EQ(back.cells[0].ff->state_n, "IQ_N");
+}
+
 TEST(LibertyWriter, UnitChangeScalesWrittenNumbers) {
   Library lib = readLiberty(kCases + "/small.lib");
   lib.units.setUnit(Quantity::Time, "1ps", "test");

@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include <sstream>
+
 #include "TestPaths.hh"
 
 #include "char/ConstraintChar.hh"
@@ -114,6 +116,46 @@ TEST(ConstraintJudge, Criteria) {
   EXPECT_FALSE(judgeCheck(CheckKind::MinPulseWidth, true, m, 1.8, 0, 0.1));
 }
 
+// A flop's hold: Q must end at the old data with an undegraded clock-to-Q.
+TEST(ConstraintJudge, FlopHoldIsAPushOut) {
+  CheckMeasures m;
+  m.qend = 0.01;  // data rose after the edge; old data (0) captured
+  m.has_dq = true;
+  m.dq = 100e-12;
+  EXPECT_TRUE(judgeCheck(CheckKind::Hold, true, m, 1.8, 95e-12, 0.1, true));
+  EXPECT_FALSE(judgeCheck(CheckKind::Hold, true, m, 1.8, 80e-12, 0.1, true));  // degraded
+  m.qend = 1.79;  // the new data got in
+  EXPECT_FALSE(judgeCheck(CheckKind::Hold, true, m, 1.8, 95e-12, 0.1, true));
+}
+
+// The value of a PWL source's text at time t.
+double pwlAt(const std::string &text, double t) {
+  std::istringstream in(text);
+  std::vector<double> x;
+  for (double v; in >> v;) x.push_back(v);
+  for (size_t i = 2; i + 1 < x.size(); i += 2)
+    if (t <= x[i]) return x[i - 1] + (x[i + 1] - x[i - 1]) * (t - x[i - 2]) / (x[i] - x[i - 2]);
+  return x.back();
+}
+
+TEST(FlopStimulus, SetupAndHoldPlaceDataAroundTheCaptureEdge) {
+  const double v = 1.8, t_cap = 50e-12, t_back = 60e-12, td = 40e-12, x = 120e-12;
+  Stimulus su = flopCheckStimulus(CheckKind::Setup, true, x, t_cap, t_back, td, v, true);
+  EXPECT_NEAR(pwlAt(su.pwl_en, su.tclose), 0.9, 1e-6);           // capture edge's 50 %
+  EXPECT_NEAR(pwlAt(su.pwl_d, su.tclose - x), 0.9, 1e-6);        // data x before it
+  EXPECT_NEAR(pwlAt(su.pwl_d, 0.0), 0.0, 1e-9);                  // Q prepared at old (0)
+  EXPECT_NEAR(pwlAt(su.pwl_en, 100e-12), v, 1e-6);               // the preparing capture
+  EXPECT_NEAR(pwlAt(su.pwl_en, su.tedge), 0.0, 1e-6);            // measures start here
+  Stimulus ho = flopCheckStimulus(CheckKind::Hold, true, x, t_cap, t_back, td, v, true);
+  EXPECT_NEAR(pwlAt(ho.pwl_d, 0.0), v, 1e-9);                    // Q prepared at new (1)
+  EXPECT_NEAR(pwlAt(ho.pwl_d, ho.tclose), 0.0, 1e-9);            // old (0) at the capture
+  EXPECT_NEAR(pwlAt(ho.pwl_d, ho.tclose + x), 0.9, 1e-6);        // new data x after it
+  Stimulus lo = flopPulseStimulus(false, 80e-12, t_cap, t_back, td, v, true);
+  EXPECT_NEAR(pwlAt(lo.pwl_en, lo.tclose), 0.9, 1e-6);           // the pulse's second 50 %
+  EXPECT_NEAR(pwlAt(lo.pwl_en, lo.tclose - 80e-12), 0.9, 1e-6);  // its first, x before
+  EXPECT_NEAR(pwlAt(lo.pwl_en, lo.tclose - 40e-12), 0.0, 1e-6);  // low between them
+}
+
 TEST(ConstraintDecks, NamesSeparateGridIndices) {
   // (1, 12) and (11, 2) once both gave "_112".
   std::string a = checkDeckName("c", "setup_falling", true, 1, 12, 0);
@@ -124,7 +166,7 @@ TEST(ConstraintDecks, NamesSeparateGridIndices) {
 }
 
 TEST(ConstraintDecks, BracketsSpanTheRamps) {
-  LatchCheckBench::Ramps r;
+  CheckBench::Ramps r;
   r.t_close = 1e-9;
   r.t_open = 2e-9;
   r.td = 0.5e-9;

@@ -223,7 +223,11 @@ TEST(ThresholdAnalysis, SyntheticEdge) {
   }
   StageSigma st;
   st.sigma_rise = st.sigma_fall = 8e-12 / std::sqrt(20.0);
-  EdgeAnalysis a = analyzeEdge(e, c, st, m, s, 0.95);
+  PathSigma in_path;  // a driver without spread and 20 independent stages
+  in_path.stages.assign(s + 1, LinearStage{8e-12 / std::sqrt(20.0), 0.0, 0.0, 0.0, 1.0});
+  in_path.stages[0].sigma_delay = 0.0;
+  in_path.linear = propagateLinear(in_path.stages);
+  EdgeAnalysis a = analyzeEdge(e, c, st, in_path, m, s, 0.95);
   ASSERT_TRUE(a.ml.ok) << a.ml.status;
   EXPECT_NEAR(a.sigma_true, stddev(delay), 1e-18);
   EXPECT_NEAR(a.predicted.sigma, 8e-12, 1e-18);
@@ -232,6 +236,11 @@ TEST(ThresholdAnalysis, SyntheticEdge) {
   EXPECT_GT(a.ci.high, a.ml.sigma);
   EXPECT_LT(a.ci.low, a.ml.sigma);
   EXPECT_EQ(a.agrees, a.predicted.sigma >= a.ci.low && a.predicted.sigma <= a.ci.high);
+  EXPECT_NEAR(a.sigma_pred_path, 8e-12, 1e-18);
+  EXPECT_NEAR(a.sigma_pred_chain, 8e-12, 1e-18);
+  EXPECT_EQ(a.pred_agrees, a.agrees);
+  EXPECT_EQ(a.pred_chain_agrees_true, a.sigma_pred_chain >= a.ci_true.low &&
+                                          a.sigma_pred_chain <= a.ci_true.high);
 }
 
 }  // namespace

@@ -55,17 +55,22 @@ BeatRow deriveBeat(const std::string &dut, const DutSpec &spec, const BeatSim &s
     r.beat = beatFromEdges(a, b, where.c_str());
     r.fit = fitPhase(d, r.beat.t_a, r.beat.t_b);
   }
-  r.fit_partial = fitPhase(d, r.beat.t_a, r.beat.t_b, partial_turns);
+  // The partial fit needs two phase samples within `partial_turns`: where
+  // the phase moves further in one period (a slow DUT in a short ring) it is
+  // not made, and said so.
+  r.partial_fitted = phaseSamplesWithin(d, partial_turns) >= 2;
+  if (r.partial_fitted) r.fit_partial = fitPhase(d, r.beat.t_a, r.beat.t_b, partial_turns);
   r.d_t_direct = r.beat.t_b - r.beat.t_a;
   r.t_dut_beat = dutDelayFromPeriodDifference(r.beat.d_t, r.copies);
   r.t_dut_fit = dutDelayFromPeriodDifference(r.fit.d_t, r.copies);
-  r.t_dut_fit_partial = dutDelayFromPeriodDifference(r.fit_partial.d_t, r.copies);
+  if (r.partial_fitted)
+    r.t_dut_fit_partial = dutDelayFromPeriodDifference(r.fit_partial.d_t, r.copies);
   r.t_a_sta = t_a_sta;
   r.t_b_sta = t_b_sta;
   r.t_dut_ref = dutDelayFromPeriodDifference(t_b_sta - t_a_sta, r.copies);
   r.rel_err = relErr(r.t_dut_beat, r.t_dut_ref);
   r.rel_err_fit = relErr(r.t_dut_fit, r.t_dut_ref);
-  r.rel_err_fit_partial = relErr(r.t_dut_fit_partial, r.t_dut_ref);
+  if (r.partial_fitted) r.rel_err_fit_partial = relErr(r.t_dut_fit_partial, r.t_dut_ref);
   r.deck_seconds = sim.seconds;
   return r;
 }
@@ -117,8 +122,9 @@ Json beatRowJson(const BeatRow &r) {
       .set("t_dut_ref_s", r.t_dut_ref)
       .set("rel_err", r.rel_err)
       .set("rel_err_fit", r.rel_err_fit)
-      .set("t_dut_fit_partial_s", r.t_dut_fit_partial)
-      .set("rel_err_fit_partial", r.rel_err_fit_partial)
+      .set("partial_fitted", r.partial_fitted)
+      .set("t_dut_fit_partial_s", r.partial_fitted ? Json(r.t_dut_fit_partial) : Json())
+      .set("rel_err_fit_partial", r.partial_fitted ? Json(r.rel_err_fit_partial) : Json())
       .set("t_dut_ref_mid_swing_load_s", r.t_dut_ref_mid)
       .set("rel_err_mid_swing_load", r.rel_err_mid)
       .set("t_dut_ref_nldm_pin_cap_s", r.t_dut_ref_nldm)
@@ -173,9 +179,11 @@ MarkdownTable rowTable(const BeatResult &res, const BeatOptions &opt) {
     t.row({bareCellName(r.dut), placementName(r.placement), formatPs(r.beat.t_a),
            formatPs(r.beat.t_b), formatNumber(r.beat.t_beat * 1e9, "%.3f"),
            formatNumber(r.fit.turns_spanned, "%.2f"), formatPs(r.t_dut_beat),
-           formatPs(r.t_dut_fit), formatPs(r.t_dut_fit_partial), formatPs(r.t_dut_ref),
-           formatSignedPercent(r.rel_err), formatSignedPercent(r.rel_err_fit),
-           formatSignedPercent(r.rel_err_fit_partial), formatPs(r.t_dut_ref_mid),
+           formatPs(r.t_dut_fit), r.partial_fitted ? formatPs(r.t_dut_fit_partial) : "n/a",
+           formatPs(r.t_dut_ref), formatSignedPercent(r.rel_err),
+           formatSignedPercent(r.rel_err_fit),
+           r.partial_fitted ? formatSignedPercent(r.rel_err_fit_partial) : "n/a",
+           formatPs(r.t_dut_ref_mid),
            formatSignedPercent(r.rel_err_mid),
            formatPs(r.dut_sta.mean()) + " / " + formatPs(r.dut_spice.mean()),
            formatPs(r.local.spice) + " / " + formatPs(r.local.sta),

@@ -47,6 +47,7 @@ struct BeatRow {
   // Simulation: periods, the beat and the fits.
   BeatEstimate beat;
   PhaseFit fit, fit_partial;
+  bool partial_fitted = false;  // two phase samples lay within the partial turns
   double d_t_direct = 0.0;  // T_B - T_A from the period fits
   double t_dut_beat = 0.0, t_dut_fit = 0.0, t_dut_fit_partial = 0.0;
   // Reference: OpenSTA periods of both rings.

@@ -75,7 +75,7 @@ DutSpec dutOf(const Cell &cell, const std::string &ring_inverter) {
 
 BeatRing referenceRing(const InverterPins &inv, const EnableGate &gate, int n) {
   checkStageCount(n);
-  BeatRing r{"a", {}};
+  BeatRing r{"a", {}, {}};
   r.cells.push_back({"g", gate.cell, gate.data_pin, gate.output_pin, false,
                      {{gate.enable_pin, gate.enable_level, true}}});
   for (int k = 1; k <= n; ++k)

@@ -86,12 +86,21 @@ BeatEstimate beatFromEdges(const std::vector<double> &edges_a,
   return b;
 }
 
+size_t phaseSamplesWithin(const std::vector<PhasePoint> &d, double max_turns) {
+  size_t n = 0;
+  for (const PhasePoint &p : d) {
+    if (n > 0 && std::fabs(p.d - d.front().d) > max_turns) break;
+    ++n;
+  }
+  return n;
+}
+
 PhaseFit fitPhase(const std::vector<PhasePoint> &d, double t_a, double t_b, double max_turns) {
   std::vector<double> t, y;
-  for (const PhasePoint &p : d) {
-    if (!t.empty() && std::fabs(p.d - d.front().d) > max_turns) break;
-    t.push_back(p.t);
-    y.push_back(p.d);
+  size_t n = phaseSamplesWithin(d, max_turns);
+  for (size_t i = 0; i < n; ++i) {
+    t.push_back(d[i].t);
+    y.push_back(d[i].d);
   }
   if (t.size() < 2)
     throw Error("phase fit: " + std::to_string(t.size()) + " sample(s) of the phase "

@@ -85,6 +85,10 @@ struct PhaseFit {
 PhaseFit fitPhase(const std::vector<PhasePoint> &d, double t_a, double t_b,
                   double max_turns = std::numeric_limits<double>::infinity());
 
+// How many leading samples of `d` lie within `max_turns` of the first
+// (what fitPhase would use; it needs two).
+size_t phaseSamplesWithin(const std::vector<PhasePoint> &d, double max_turns);
+
 // The DUT's delay from the period difference: dT / 2 for one DUT in the
 // ring (see above), dT / (2 copies) when ring B holds `copies` DUTs in a
 // row (a pair of the ring's own inverter, which keeps the polarity).

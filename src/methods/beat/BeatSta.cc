@@ -87,7 +87,7 @@ BeatRingTiming ccsBeatRing(const Library &lib, const BeatRing &ring, const Thres
     std::vector<std::pair<std::string, bool>> held;
     for (const HeldPin &h : c.held) held.emplace_back(h.pin, h.level);
     stages.push_back({c.inst + " (" + c.cell + ")", &stageArc(*cell, c.in_pin, c.out_pin, held),
-                      c.inverting, 0.0});
+                      c.inverting, 0.0, {}});
   }
   for (const RingLoad &l : ring.loads) {
     const Cell *cell = lib.cell(l.cell.cell);

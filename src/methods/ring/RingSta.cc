@@ -152,9 +152,10 @@ RingTiming ccsRingTiming(const Library &lib, const RingSpec &ring, const Thresho
   stages.push_back({"the gate g (" + gate->name + ")",
                     &stageArc(*gate, ring.gate.data_pin, ring.gate.output_pin,
                               {{ring.gate.enable_pin, ring.gate.enable_level}}),
-                    false, 0.0});
+                    false, 0.0, {}});
   const TimingArc &a = stageArc(*inv, ring.inv.in, ring.inv.out, {});
-  for (int k = 1; k <= ring.n; ++k) stages.push_back({stageName(k) + " (" + inv->name + ")", &a, true, 0.0});
+  for (int k = 1; k <= ring.n; ++k)
+    stages.push_back({stageName(k) + " (" + inv->name + ")", &a, true, 0.0, {}});
   InContextResult r = solveLoop(stages, thr);
   std::vector<DcalcPoint> points;
   for (size_t k = 0; k < stages.size(); ++k) {

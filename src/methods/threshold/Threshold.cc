@@ -9,11 +9,14 @@
 #include <limits>
 #include <map>
 #include <set>
+#include <tuple>
 
 #include "char/Bench.hh"
 #include "char/Characterizer.hh"
 #include "fit/Distributions.hh"
 #include "liberty/LibertyReader.hh"
+#include "liberty/Units.hh"
+#include "mc/MonteCarlo.hh"
 #include "methods/ring/RingCircuit.hh"
 #include "methods/threshold/ThresholdMath.hh"
 #include "methods/threshold/ThresholdReport.hh"
@@ -369,6 +372,31 @@ ThresholdRun sweep(const ThresholdPlan &p, double estimate) {
   return s;
 }
 
+// The bench's launch path as a gate netlist (the driver, then the S
+// inverters to a port loaded by one inverter input) and OpenSTA's POCV
+// sigma of it on the LVF library, both edges.
+std::pair<double, double> pocvSigmas(const ThresholdOptions &opt, const Library &lvf,
+                                     const std::string &tcl_dir) {
+  std::string v = "// aproscal threshold: the launch path (written by the run)\n"
+                  "module threshold_path (input in, output out);\n";
+  for (int k = 0; k < opt.stages; ++k) v += "  wire n" + std::to_string(k) + ";\n";
+  v += "  " + opt.driver + " drv (.A(in), .X(n0));\n";
+  for (int k = 1; k <= opt.stages; ++k)
+    v += "  " + opt.inverter + " s" + std::to_string(k) + " (.A(n" + std::to_string(k - 1) +
+         "), .Y(" + (k == opt.stages ? std::string("out") : "n" + std::to_string(k)) + "));\n";
+  v += "endmodule\n";
+  PocvPath path;
+  path.netlist = opt.work_dir + "/threshold_path.v";
+  writeFileAtomic(path.netlist, v);
+  path.design = "threshold_path";
+  path.from = "[get_ports in]";
+  path.to = "[get_ports out]";
+  path.input_transition_ns = opt.launch_slew / kNs;
+  path.load_pf = *lvf.cell(opt.inverter)->pin("A")->capacitance / kPf;
+  return {pocvPathSigma(tcl_dir, opt.lvf_lib, path, opt.work_dir, true),
+          pocvPathSigma(tcl_dir, opt.lvf_lib, path, opt.work_dir, false)};
+}
+
 }  // namespace
 
 ThresholdResult runThreshold(const ThresholdOptions &opt) {
@@ -386,7 +414,8 @@ ThresholdResult runThreshold(const ThresholdOptions &opt) {
   for (const std::string &c : {opt.inverter, opt.driver, opt.flop})
     if (!conv.cell(c))
       throw Error(corner.conventions_lib + " has no cell " + c + "; choose a cell of the kit");
-  Library lvf = readLiberty(opt.lvf_lib, {opt.inverter, opt.driver});
+  // Whole: the flop is there only when the Monte Carlo library holds it.
+  Library lvf = readLiberty(opt.lvf_lib);
   Bench bench(ToolPaths::locate(), corner, Accuracy(), kit.spice(), opt.work_dir, conv);
   ThresholdPlan p;
   p.opt = &opt;
@@ -403,8 +432,47 @@ ThresholdResult runThreshold(const ThresholdOptions &opt) {
   ThresholdRun s = sweep(p, estimate);
   s.estimate = estimate;
   s.vdd = p.vdd;
+  std::tie(s.pocv_rise, s.pocv_fall) = pocvSigmas(opt, lvf, bench.tools().tcl_dir);
   s.seconds = secondsSince(t0);
   return thresholdReport(opt, lvf, bench.thresholds(), s);
+}
+
+ThresholdResult runThresholdSeeds(const ThresholdOptions &opt, const std::vector<int> &seeds) {
+  if (seeds.empty()) throw Error("--seeds names no seed; give a range such as 1-10");
+  Json runs = Json::array();
+  MarkdownTable t({"seed", "edge", "sigma fit ps", "in-context path ps", "CI of fit ps",
+                   "agrees"});
+  int agree = 0;
+  for (int seed : seeds) {
+    ThresholdOptions o = opt;
+    o.seed = seed;
+    o.work_dir = opt.work_dir + "/seed" + std::to_string(seed);
+    ThresholdResult r = runThreshold(o);
+    agree += r.agrees;
+    for (size_t e = 0; e < r.json["edges"].size(); ++e) {
+      const Json &j = r.json["edges"][e];
+      t.row({std::to_string(seed), j["edge"].str(), formatPs(j["sigma_fit_s"].number(), "%.3f"),
+             formatPs(j["sigma_pred_path_s"].number(), "%.3f"),
+             "[" + formatPs(j["ci_low_s"].number(), "%.3f") + ", " +
+                 formatPs(j["ci_high_s"].number(), "%.3f") + "]",
+             j["pred_agrees"].boolean() ? "yes" : "no"});
+    }
+    runs.push(r.json);
+    std::fprintf(stderr, "threshold seeds: seed %d agrees %s (%d of %zu so far)\n", seed,
+                 r.agrees ? "yes" : "no", agree, seeds.size());
+  }
+  ThresholdResult out;
+  out.agrees = 2 * agree > static_cast<int>(seeds.size());
+  out.json = Json::object().set("seeds", static_cast<int>(seeds.size())).set("agree_count", agree)
+                 .set("chains", opt.chains).set("stages", opt.stages).set("runs", runs);
+  out.markdown = "# Threshold counting over " + std::to_string(seeds.size()) + " seeds, " +
+                 std::to_string(opt.chains) + " x " + std::to_string(opt.stages) + "\n\n" +
+                 t.str() + "\nA seed agrees when both edges' in-context predictions lie inside "
+                 "their fits' intervals: " + std::to_string(agree) + " of " +
+                 std::to_string(seeds.size()) + ".\n";
+  out.summary = "threshold seeds: " + std::to_string(agree) + " of " +
+                std::to_string(seeds.size()) + " agree\n";
+  return out;
 }
 
 }  // namespace aproscal

@@ -60,4 +60,10 @@ struct ThresholdResult {
 // that falls with a longer period.
 ThresholdResult runThreshold(const ThresholdOptions &opt);
 
+// The same bench at several seeds (each its own mismatch realization, its
+// own work directory under opt.work_dir): per seed the fit, the in-context
+// prediction and its interval; `agree_count` of `seeds`. At 95 % about
+// 0.95 x seeds should agree when the prediction is right.
+ThresholdResult runThresholdSeeds(const ThresholdOptions &opt, const std::vector<int> &seeds);
+
 }  // namespace aproscal

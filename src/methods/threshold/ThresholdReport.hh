@@ -9,6 +9,7 @@
 #include "char/Stimulus.hh"
 #include "fit/Distributions.hh"
 #include "liberty/Library.hh"
+#include "mc/PathSigma.hh"
 #include "methods/threshold/Threshold.hh"
 #include "methods/threshold/ThresholdMath.hh"
 #include "util/Json.hh"
@@ -40,6 +41,9 @@ struct ThresholdRun {
   double seconds = 0.0;
   double estimate = 0.0;  // prior chain-path estimate that placed the sweep, s
   double vdd = 0.0;
+  // OpenSTA's POCV sigma of driver + chain on the LVF library (independent
+  // stages, no slew variance), rising and falling launch, s.
+  double pocv_rise = 0.0, pocv_fall = 0.0;
 };
 
 // The Monte Carlo per-stage sigmas at the in-chain point.
@@ -84,11 +88,28 @@ struct EdgeAnalysis {
   double sigma_thresholds = 0.0;  // sample sd of the per-flop thresholds themselves
   bool has_stages = false;
   StageSpread stages;  // when the stage delays were measured
+  // Item 6's in-context prediction (src/mc/PathSigma.hh): driver and chain
+  // with slew variance carried from stage to stage.
+  PathSigma in_path;
+  double sigma_pred_path = 0.0;         // driver + chain
+  double sigma_pred_chain = 0.0;        // the chain's share (its own delay's sigma)
+  double sigma_pred_independent = 0.0;  // driver + chain, independent stages at in-path slews
+  bool pred_agrees = false;             // sigma_pred_path inside ci (the fit's)
+  bool pred_chain_agrees_true = false;  // sigma_pred_chain inside ci_true (the chains' own)
+  bool flop_term = false;               // the flop's setup is in sigma_pred_path
+  double sigma_pred_setup = 0.0;        // its own LVF sigma, s
 };
+
+// The threshold bench's path in the LVF library: the driver (its output
+// takes the launch edge) and the S inverters, each loaded by the
+// inverter's A capacitance, from the launch slew; when the library holds
+// the flop with setup sigma, the last stage loaded by its D pin and its
+// setup at the clock's slew appended (appendCheck).
+PathSigma thresholdPathSigma(const Library &lvf, const ThresholdOptions &opt, bool rising);
 
 // Pure analysis of one edge.
 EdgeAnalysis analyzeEdge(const EdgeRun &e, const ChainMeasures &c, const StageSigma &st,
-                         int chains, int stages, double confidence);
+                         const PathSigma &in_path, int chains, int stages, double confidence);
 
 ThresholdResult thresholdReport(const ThresholdOptions &opt, const Library &lvf,
                                 const Thresholds &th, const ThresholdRun &run);

@@ -58,10 +58,10 @@ Yosys and Magic must be on PATH; the kit is read where it lies under
 | `sampling` | random sampling of a periodic DUT waveform | `reports/sampling_tt.md` |
 | `beat [--stages 11,21,51,99] [--turns T] [--load-matched]` | phase accumulation of two rings that differ in one DUT; under 2 turns the phase fit is the reading; `--load-matched` the test-chip design with the DUT's driver equally loaded in both rings | `reports/beat_tt.md` |
 | `mc [--samples 100] [--check-samples N]` | Monte Carlo with the kit's mismatch models; LVF sigma tables | `reports/mc_tt.md` |
-| `threshold [--chains 16 --stages 20]` | threshold counting under mismatch | `reports/threshold_tt.md` |
+| `threshold [--chains 16 --stages 20] [--seeds 1-10] [--delays-only]` | threshold counting under mismatch; the in-context path sigma (`src/mc/PathSigma.hh`) as item 6's prediction; `--seeds` one run per seed and `agree_count` | `reports/threshold_tt.md` |
 | `study` | the papers' statistics, every method's error, plots | `reports/study_tt.md` |
 | `extract` (with `scripts/extract`) | Magic-extracted netlists checked against the schematic | `reports/reference_tt_extracted.md` |
-| `corners` | the ss/ff corners and the level shifter | `reports/corners.md` |
+| `corners` | the ss/ff corners and the level shifter; `corners methods --dir D` runs ring and beat on each corner's CCS library | `reports/corners.md` |
 
 ## Reference characterization, as measured
 
@@ -116,6 +116,24 @@ Yosys and Magic must be on PATH; the kit is read where it lies under
   10 % (the kit's `violation_delay_degrade_pct`) above the wide-open value;
   hold when Q moves less than 10 % of the supply towards the new data;
   minimum pulse width when the pulse passes new data to Q.
+- **Flops** (`ff` group; so far `clocked_on` and `next_state` of one pin
+  each, no clear or preset: `sky130_fd_sc_hd__dfxtp_1`, `characterize
+  --cells sky130_fd_sc_hd__dfxtp_1`). Arcs from the `ff` group: CLK->Q
+  `rising_edge` (`non_unate`), `setup_rising`/`hold_rising` of D,
+  `min_pulse_width` on CLK at both levels; checked against the kit's list.
+  The operating point of a closed flop is bistable, so every flop bench
+  first captures a known value with a preparing clock edge (given a
+  measured window's time to settle at the point's load) and every measure
+  starts at its measured edge (`td`), not at an edge count. Checks, by the
+  same search as the latch's, against the push-out criterion: setup passes
+  when Q takes the new data with a clock-to-Q delay at most 10 % above the
+  delay with data long before the edge; hold (Q holding the other value,
+  the edge capturing old data, data moving to new after it) when Q takes
+  the old data with the clock-to-Q at most 10 % above the delay with data
+  moving long after; minimum pulse width when a high (a low) clock pulse of
+  that width stores new data. Leakage over all 8 CLK/D/Q states; CLK input
+  power with D low and Q low, D input power with the clock held high after
+  a capture. `reports/flop_tt.md`.
 - **Failures are errors**: a failed `.measure`, a simulator error, an output
   that did not settle within 1 % of its rail or a quiet output that moved
   stops the run naming the deck, the cell, the arc and the point; no Liberty
@@ -147,7 +165,7 @@ arc:
   cell (default `lpflow_clkinvkapwr_1`, the cell that drives every stage of
   the rings; `--driver-cell`), whose output drives a receiver of the same
   cell plus a swept capacitor (0, then 0.1 fF to 1 pF), and records when the
-  edge crosses 23 fractions of its swing (the last crossing: the driver's
+  edge crosses 17 fractions of its swing (the last crossing: the driver's
   own input edge first pushes the node about 1 % the wrong way). Each grid
   slew takes the shape of the two sweep points whose slews bracket it,
   scaled so the slew thresholds lie exactly slew x derate apart; slews
@@ -163,7 +181,7 @@ arc:
 - **CCS output current** (`output_current_rise/fall`, template
   `ccs_template`: `input_net_transition`, `total_output_net_capacitance`,
   `time`): per grid point the current into the load (a 0 V source in series
-  with it) at the instants the output crosses 29 fractions of its swing,
+  with it) at the instants the output crosses 25 fractions of its swing,
   plus a point of zero current before the first and after the last, placed
   so that those end segments carry the charge outside the measured
   fractions; `reference_time` is the input's delay-threshold crossing.
@@ -254,8 +272,12 @@ prints a table of its steps' times at the end:
   stage and driver (`--cells clkinvkapwr_1,clkbufkapwr_2 --samples 100`:
   the full 8-cell run costs ~50 CPU-minutes per 100 samples), its LVF
   library read by OpenSTA in POCV mode silently and the playback inside its
-  confidence intervals; the threshold bench (16 x 20); the study's Rosc/Inv
-  array;
+  confidence intervals; the threshold bench (16 x 20; its prediction the
+  in-context path sigma of driver and chain: the gate's LVF holds no flop,
+  so no setup term, which the documented run with the flop's LVF adds,
+  `reports/threshold_tt.md`); the 64 chains' own delays (64 x 20, delays
+  only: the in-context chain sigma inside their interval, both edges); the
+  study's Rosc/Inv array;
 - lane b: the level shifter at split supplies (`corners lsbuf`: OpenSTA
   silent, off-grid worst <= 5 %); the extracted netlists (Magic),
   characterized the same way and compared with the kit (median <= 10 %),
@@ -266,13 +288,20 @@ prints a table of its steps' times at the end:
   inputisolatch_1, the off-grid worst error <= 5 %, the timed-path worst
   error <= 10 % and the RC-wire paths' <= 5 %; the kit-grid library
   validated (timed paths <= 10 %; its off-grid error misses 5 % and is
-  listed in `UNMET.md`, see below); random sampling; the beat method on the
+  listed in `UNMET.md`, see below); the flop `dfxtp_1` characterized
+  without its timing checks (their searches cost ~5 minutes on 2 cores;
+  `reports/flop_tt.md` has them), read by OpenSTA silently, median against
+  the kit <= 25 %; random sampling; the beat method on the
   CCS library (worst <= 5 %); the planted faults, each caught by a value,
   once lane a's ring and Monte Carlo are written;
 - then the study (reusing every JSON) and `scripts/plot.py`.
 
-The corner sweep (`characterize --corner all`, 20 corners, ~70 CPU-minutes)
-is not in the gate; `reports/corners.md` records its run.
+The corner sweep (`characterize --corner all`, 20 corners, ~70 CPU-minutes;
+with `--ccs` and `corners methods`, the ring and the beat at every corner,
+~55 minutes on 8 cores) is not in the gate: CI runs tt only, the ring and the
+beat at ss_125C_1v40 and ff_n40C_1v95 would add ~10 minutes on 2 cores to a
+run that already takes most of its 30; `reports/corners.md` records the
+sweep.
 
 **Why a refined grid for the off-grid bound.** OpenSTA interpolates
 bilinearly. On the kit's 7x7 grid (slews 2.3x apart, loads 2.7-3.7x) the
