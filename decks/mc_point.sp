@@ -27,10 +27,10 @@ setseed {{seed}}
 reset
 tran {{tstep}} {{tstop}}
 echo "@point {{s.k}}"
-meas tran d1 trig v({{in}}) val={{in_th1}} {{in_edge1}}={{in_n1}} targ v(out) val={{out_th1}} {{out1}}=1
-meas tran s1 trig v(out) val={{s1_from}} {{out1}}=1 targ v(out) val={{s1_to}} {{out1}}=1
-meas tran d2 trig v({{in}}) val={{in_th2}} {{in_edge2}}={{in_n2}} targ v(out) val={{out_th2}} {{out2}}=1
-meas tran s2 trig v(out) val={{s2_from}} {{out2}}=1 targ v(out) val={{s2_to}} {{out2}}=1
+meas tran d1 trig v({{in}}) val={{in_th1}} td={{t1}} {{in_edge1}}=1 targ v(out) val={{out_th1}} td={{t1}} {{out1}}=1
+meas tran s1 trig v(out) val={{s1_from}} td={{t1}} {{out1}}=1 targ v(out) val={{s1_to}} td={{t1}} {{out1}}=1
+meas tran d2 trig v({{in}}) val={{in_th2}} td={{t4}} {{in_edge2}}=1 targ v(out) val={{out_th2}} td={{t4}} {{out2}}=1
+meas tran s2 trig v(out) val={{s2_from}} td={{t4}} {{out2}}=1 targ v(out) val={{s2_to}} td={{t4}} {{out2}}=1
 meas tran v1 find v(out) at={{t3}}
 meas tran v2 find v(out) at={{t5}}
 destroy all
