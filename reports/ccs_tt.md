@@ -4,7 +4,7 @@ Run: `build/aproscal characterize --corner tt_025C_1v80 --ccs --refine 2
 --out out/tt_ccs --name aproscal__tt_025C_1v80_ccs` (8 cells, 13x13 grid,
 82 decks): 101 s wall on 8 workers, 430 s of ngspice CPU against 250 s for
 the same grid with ramps and no CCS measures. Of one deck's 4.50 s, 0.82 s
-are the CCS measures (29 levels x 2 edges x time and current per point)
+are the CCS measures (25 levels x 2 edges x time and current per point)
 and 0.56 s the longer windows the driver waveform's tails need (the ramp
 deck takes 3.12 s). OpenSTA 3.1 reads the library (4.2 MB) and its kit-grid
 subset with no message.
@@ -21,7 +21,7 @@ and the driver waveform"); the figures:
   Its shape is not a ramp: at 10 ps the 0 -> 20 % part takes 3.6 ps and the
   80 -> 100 % part 27 ps (rising) and 38 ps (falling); a ramp spends 3.3 ps
   on each.
-- **CCS vectors**: 31 points per vector (29 crossing fractions plus the
+- **CCS vectors**: 27 points per vector (25 crossing fractions plus the
   zero-current ends). Integrated by the trapezoid rule over the load, a
   vector reaches each measured fraction within 0.89 % of the swing (worst
   over clkinvkapwr_1's 98 vectors).
@@ -114,6 +114,13 @@ in ngspice.
 | NLDM, ramps (`out/tt_r2`) | 3.63 % | 7.19 % | 3.63 % | 3.63 % | 5.56 % |
 | CCS, driver waveform (`out/tt_ccs`) | 2.03 % | 1.03 % | **1.25 %** | 14.96 % | 11.37 % |
 
+The acceptance's own command characterizes on the kit's grid (no
+`--refine`). That library (`out/tt_ccs_kit`, the same points) under
+`ccs_ceff`: paths 3.66 %, RC paths 0.65 %, but off-grid **10.75 %**
+(isobufsrc_4 SLEEP->X cell_fall at 0.988 ns, 0.84 fF): the bilinear
+interpolation between the kit's 7x7 points that keeps the ramp kit-grid
+library at 13.6 % (`UNMET.md`, issue 3). The refined grid is what meets 5 %.
+
 On the NLDM library `ccs_ceff` and `prima` have no CCS data and give the
 `dmp_ceff_elmore` numbers. On the CCS library `prima` and `arnoldi` are 11-15
 % slow on the RC paths; why was not measured (both stamp the Liberty pin
@@ -149,6 +156,15 @@ the load term).
   1.2-2.5 % above the beat, although the DUT's own delay agrees within
   0.9 % and its driver within 1.6 %: the rest sits in the cells after it.
   Not tuned.
+- **On the kit's grid** (the gate's CCS library, `--ccs --no-checks`, the
+  same points every second one): ring 2b held-out worst 1.25 %, 2c 1.32 %,
+  2a prediction 1.24 %; beat worst 2.15 % (clkinvkapwr_8 -2.15 %, _4
+  -2.00 %, clkinvkapwr_1 pair +1.34 %, the rest within 1.85 %). The refined
+  library's tables are the more accurate ones (its off-grid playback is
+  the one that meets 5 %); the kit grid's bilinear interpolation moves the
+  ring's middle stage by -0.7 % (28.82 against 29.03 ps) and the beat rows
+  by up to 1.75 pp, seven of eight towards the simulation: the better
+  beat worst on the coarse grid is interpolation, not a better model.
 - **Load-matched design** (`beat --load-matched`: the DUT's driver carries
   the DUT and the ring inverter in both rings, one a dummy with its output
   open): the inserted DUTs fall to within 1.74 % (clkbufkapwr_2 +1.74 %,
@@ -159,4 +175,62 @@ the load term).
   error sits in ring A's inverter behind the dummy-loaded node, whose slow
   input edge has a shape the library's waveform does not have.
 
-RING_SWEEP_PLACEHOLDER
+## Beat over ring lengths (tt, refined CCS library)
+
+`build/aproscal beat --lib out/tt_ccs/aproscal__tt_025C_1v80_ccs.lib
+--stages 11,21,51,99 --turns 0.1` (no length is tuned on; the reference
+has no free parameter). A ring's beat period grows as n^2 and a deck's cost
+per simulated ns as n, so 3 turns at n = 99 would cost ~600 ns of two
+100-stage rings per DUT; under 2 turns the phase fit over the record is the
+reading (it agrees with the whole-turn crossings within 0.01 ps where both
+exist, `reports/beat_tt.md`), over at least 10 periods:
+
+| DUT | n = 11 | n = 21 | n = 51 | n = 99 |
+|---|---:|---:|---:|---:|
+| clkinvkapwr_1 | +0.63 % | +0.63 % | +0.64 % | +0.64 % |
+| clkinvkapwr_4 | -3.76 % | -3.77 % | -3.76 % | -3.74 % |
+| clkinvkapwr_8 | -2.24 % | -2.21 % | -2.22 % | -2.22 % |
+| clkbufkapwr_2 | -2.13 % | -2.15 % | -2.16 % | -2.15 % |
+| inputiso0p_1 | -2.50 % | -2.45 % | -2.40 % | -2.34 % |
+| inputiso1n_1 | -1.24 % | -1.16 % | -1.03 % | -0.95 % |
+| isobufsrc_4 | -2.09 % | -2.10 % | -2.10 % | -2.12 % |
+| inputisolatch_1 | -1.44 % | -1.31 % | -1.19 % | -1.09 % |
+| worst | 3.76 % | 3.77 % | 3.76 % | 3.74 % |
+| wall s (4 workers) | 108 | 184 | 767 | 2496 |
+
+Each DUT's error is the same at every length within 0.4 pp: the DUT's
+neighbourhood is the same; only the count of ring inverters changes.
+Worst over all lengths and DUTs **3.77 %** (bound 5 %; the 2 % aim missed
+by the swapped clkinvkapwr_4 and the inserted clkbufkapwr_2, inputiso0p_1
+and isobufsrc_4).
+
+## Corners (item 6)
+
+Every corner of `characterize --corner all` has a CCS library of its own
+(`--ccs --no-checks`, the kit's grid, the driver waveform measured at the
+corner) and the ring and the beat ran on each (`aproscal corners methods`;
+table and commands in `reports/corners.md`):
+
+- ring 2b held-out worst over the 20 corners **1.87 %** (ff_n40C_1v95;
+  tt 1.25 %), 2c within 1.90 %;
+- beat worst 2.15 % at tt, 3.33 % at ss_125C_1v40, 2.02 % at
+  ff_n40C_1v95, at most 4.31 % at 16 of the 20 corners; 7.7-10.5 % at the
+  four ss corners at -40 C and 1.28-1.44 V, on the swapped clkinvkapwr_4
+  and _8 only (the inserted DUTs within 2.9 % there).
+
+CI runs tt (the gate's kit-grid CCS library); the corners are the
+documented run above.
+
+## The level shifter (the ninth cell)
+
+`build/aproscal corners lsbuf --ccs --out out/lsbuf_ccs` (105 s wall on 4
+workers): lpflow_lsbuf_lh_isowell_4 extracted with Magic, characterized at
+split supplies (LOWLVPWR 1.2 V, VPWR 1.8 V) on the refined grid with
+`output_current_rise/fall` and `receiver_capacitance1/2` on its A->X arc
+and the driver waveform of the kit's schematic clkinvkapwr_1
+(`--driver-netlist`: the extracted netlist holds the level shifter alone),
+scaled to the 1.2 V input swing. OpenSTA reads it with no message; the
+off-grid playback, its inputs driven by the same waveform, is within
+**0.30 %** of direct runs (A->X fall_transition at 0.80 ns, 12.4 fF), as
+the ramp library. The waveform's shape is that of a 1.8 V driver; a driver
+in the input's own 1.2 V domain was not measured.

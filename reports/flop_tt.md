@@ -83,4 +83,31 @@ Leakage: 54-65 pW per state against the kit's 8.0-9.2 pW; 44-78 % of ours
 flows from VPB (the n-well's junction current), as on the lpflow cells
 (`reports/reference_tt.md`).
 
-FLOP_LVF_PLACEHOLDER
+## LVF of the flop (Monte Carlo, `tt_mm`)
+
+`build/aproscal mc --lib out/tt9/aproscal__tt_025C_1v80.lib --cells
+clkinvkapwr_1,clkbufkapwr_2,sky130_fd_sc_hd__dfxtp_1 --samples 100
+--checks setup --check-samples 50 --out out/mc9` (the 8 lpflow cells and the
+flop characterized together into `out/tt9`; 1047 s wall, 101 CPU-minutes,
+on 8 workers shared with other runs). OpenSTA reads the LVF library in POCV
+mode with no message; the playback (400 independent samples) lies inside
+every table sigma's interval.
+
+- CLK->Q: `ocv_sigma_cell_rise/fall` 3.0 / 3.7 % of the delay (median over
+  the grid; 1.9 to 28 %, the largest at the largest clock slew and the
+  smallest load), transitions 2.1 / 3.9 %; rise_transition is skewed enough
+  to be written as `early` and `late` tables.
+- Setup: `ocv_sigma_rise_constraint` and `ocv_sigma_fall_constraint` (Liberty's
+  names; OpenSTA 3.1 reads constraint sigma only under a misspelled name,
+  so it ignores these) from 50 samples: at the sharpest edges (10 ps clock,
+  10 ps data) 2.9 ps (rising data) and 6.0 ps (falling), growing with the
+  ramps to 26-93 ps at 0.5-1.5 ns slews (a threshold's mismatch times a
+  2.5 ns ramp). The search per sample and point: the same root finder as
+  the latch's (false position on the push-out margin), to 1 ps.
+- Cost: the flop's checks are ~90 CPU-s a sample for the 18 setup points
+  (the latch's 12 points cost ~25 s), so `--checks setup` and 50 samples
+  here (the sigma's 95 % interval at 50 samples is 0.84 to 1.25 times the estimate); hold and
+  pulse-width sigma are the same command without `--checks`.
+
+The threshold bench uses the setup sigma at its clock and data slews
+(`reports/threshold_tt.md`).
