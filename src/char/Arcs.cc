@@ -47,6 +47,11 @@ std::string where(const Cell &cell, const std::string &pin) {
   return "cell " + cell.name + " pin " + pin;
 }
 
+// One arc per sensitizing state of each input, grouped by the sense the
+// state gives (the kit splits a non-unate input, xor's, into a positive and
+// a negative arc): a group of one state is the arc, without `when`; a group
+// of several is one conditional arc (`when`) per state, and defaultArcs adds
+// the unconditional one.
 void combinationalArcs(const Cell &cell, const Pin &out, const FuncExpr &f,
                        std::vector<DerivedArc> &arcs) {
   std::vector<std::string> vars = f.variables();
@@ -55,8 +60,7 @@ void combinationalArcs(const Cell &cell, const Pin &out, const FuncExpr &f,
     std::vector<std::string> others;
     for (const std::string &v : vars)
       if (v != x) others.push_back(v);
-    std::vector<Assign> sens;
-    bool pos = false, neg = false;
+    std::vector<Assign> pos, neg;
     for (Assign s : allAssignments(others)) {
       s[x] = false;
       bool f0 = f.eval(s);
@@ -64,20 +68,19 @@ void combinationalArcs(const Cell &cell, const Pin &out, const FuncExpr &f,
       bool f1 = f.eval(s);
       if (f0 == f1) continue;
       s.erase(x);
-      sens.push_back(s);
-      (f1 ? pos : neg) = true;
+      (f1 ? pos : neg).push_back(s);
     }
-    std::string sense = pos && neg ? "non_unate" : pos ? "positive_unate" : "negative_unate";
-    for (const Assign &s : sens) {
-      DerivedArc a;
-      a.pin = out.name;
-      a.related_pin = x;
-      a.timing_sense = sense;
-      a.timing_type = "combinational";
-      a.side = s;
-      if (sens.size() > 1) a.when = whenString(others, s);
-      arcs.push_back(a);
-    }
+    for (const auto *group : {&pos, &neg})
+      for (const Assign &s : *group) {
+        DerivedArc a;
+        a.pin = out.name;
+        a.related_pin = x;
+        a.timing_sense = group == &pos ? "positive_unate" : "negative_unate";
+        a.timing_type = "combinational";
+        a.side = s;
+        if (group->size() > 1) a.when = whenString(others, s);
+        arcs.push_back(a);
+      }
   }
 }
 
@@ -321,23 +324,27 @@ bool arcOutput(const Cell &cell, const DerivedArc &arc, bool input_high) {
 
 namespace {
 
-bool sameWhen(const std::string &a, const std::string &b) {
-  if (a.empty() || b.empty()) return a.empty() && b.empty();
-  FuncExpr fa = FuncExpr::parse(a, "when"), fb = FuncExpr::parse(b, "when");
-  std::vector<std::string> vars = fa.variables();
-  for (const std::string &v : fb.variables())
-    if (std::find(vars.begin(), vars.end(), v) == vars.end()) vars.push_back(v);
-  for (const Assign &s : allAssignments(vars))
-    if (fa.eval(s) != fb.eval(s)) return false;
-  return true;
-}
-
 std::string key(const std::string &pin, const std::string &rel,
                 const std::string &type, const std::string &sense) {
   return pin + " " + rel + " " + type + " " + sense;
 }
 
 }  // namespace
+
+std::vector<DerivedArc> defaultArcs(const std::vector<DerivedArc> &arcs) {
+  std::vector<DerivedArc> out;
+  std::set<std::string> seen;
+  for (const DerivedArc &a : arcs) {
+    if (a.when.empty() || !a.isDelay()) continue;
+    std::string k = key(a.pin, a.related_pin, a.timing_type, a.timing_sense);
+    if (!seen.insert(k).second) continue;
+    DerivedArc d = a;
+    d.when.clear();
+    d.side.clear();
+    out.push_back(d);
+  }
+  return out;
+}
 
 std::vector<std::string> diffArcLists(const std::vector<DerivedArc> &derived,
                                       const Cell &reference) {
@@ -347,8 +354,11 @@ std::vector<std::string> diffArcLists(const std::vector<DerivedArc> &derived,
     for (const TimingArc &t : p.timing)
       refs.push_back({key(p.name, t.related_pin, t.timing_type, t.timing_sense),
                       t.when, t.id(p.name)});
+  std::vector<DerivedArc> all = derived, defaults = defaultArcs(derived);
+  all.insert(all.end(), defaults.begin(), defaults.end());
   std::vector<std::string> diffs;
-  for (const DerivedArc &a : derived) {
+  for (size_t i = 0; i < all.size(); ++i) {
+    const DerivedArc &a = all[i];
     std::string k = key(a.pin, a.related_pin, a.timing_type, a.timing_sense);
     bool found = false;
     for (Ref &r : refs)
@@ -356,7 +366,10 @@ std::vector<std::string> diffArcLists(const std::vector<DerivedArc> &derived,
         r.used = found = true;
         break;
       }
-    if (!found)
+    // A conditional arc, or the default of a group of them, may be one the
+    // reference does not list: it writes one of the two forms.
+    bool optional = !a.when.empty() || i >= derived.size();
+    if (!found && !optional)
       diffs.push_back(reference.name + ": derived arc " + a.id() + " (" +
                       a.timing_sense + ") is not in the reference");
   }

@@ -68,8 +68,17 @@ bool quietState(const Cell &cell, const std::string &pin,
 // its data_in expression).
 bool arcOutput(const Cell &cell, const DerivedArc &arc, bool input_high);
 
-// Compares two arc lists by (pin, related_pin, timing_type, timing_sense,
-// when). Returns one line per difference, empty when equal.
+// The unconditional arc of each group of conditional delay arcs (same pin,
+// related pin, type and sense, each with its `when`): Liberty's default arc,
+// written as the worst of its states (addDefaultArcs). Its side is empty: it
+// is assembled, not simulated. Pure.
+std::vector<DerivedArc> defaultArcs(const std::vector<DerivedArc> &arcs);
+
+// Compares the derived arcs and their defaults with a reference cell's list
+// by (pin, related_pin, timing_type, timing_sense, when): every reference
+// arc must be derived, and every derived unconditional arc must be in the
+// reference (a conditional arc or a default it lacks is allowed: the
+// reference writes one form or the other). One line per difference.
 std::vector<std::string> diffArcLists(const std::vector<DerivedArc> &derived,
                                       const Cell &reference);
 

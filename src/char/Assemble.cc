@@ -3,6 +3,7 @@
 #include <algorithm>
 
 #include "liberty/FuncExpr.hh"
+#include "util/Error.hh"
 
 namespace aproscal {
 
@@ -160,6 +161,60 @@ TimingArc constraintFromResult(const ConstraintTables &c) {
   t.setTable("rise_constraint", c.rise);
   if (!c.fall.empty()) t.setTable("fall_constraint", c.fall);
   return t;
+}
+
+namespace {
+
+double meanDelay(const TimingArc &t) {
+  double sum = 0.0;
+  size_t n = 0;
+  for (const char *name : {"cell_rise", "cell_fall"})
+    if (const Table *x = t.table(name))
+      for (double v : x->values) sum += v, ++n;
+  return n ? sum / static_cast<double>(n) : 0.0;
+}
+
+// (max - min) / min of a table's middle value over the states.
+double midSpread(const std::vector<const TimingArc *> &states, const char *table) {
+  double lo = 0.0, hi = 0.0;
+  bool first = true;
+  for (const TimingArc *t : states) {
+    const Table *x = t->table(table);
+    if (!x) continue;
+    double v = x->at(x->rows() / 2, x->cols() / 2);
+    lo = first ? v : std::min(lo, v);
+    hi = first ? v : std::max(hi, v);
+    first = false;
+  }
+  return lo > 0.0 ? (hi - lo) / lo : 0.0;
+}
+
+}  // namespace
+
+std::vector<DefaultArc> addDefaultArcs(Cell &cell, const std::vector<DerivedArc> &defaults) {
+  std::vector<DefaultArc> out;
+  for (const DerivedArc &d : defaults) {
+    Pin *p = cell.pin(d.pin);
+    if (!p) throw Error("cell " + cell.name + " has no pin " + d.pin);
+    std::vector<const TimingArc *> states;
+    for (const TimingArc &t : p->timing)
+      if (t.related_pin == d.related_pin && t.timing_type == d.timing_type &&
+          t.timing_sense == d.timing_sense && !t.when.empty())
+        states.push_back(&t);
+    if (states.size() < 2)
+      throw Error("cell " + cell.name + " arc " + d.id() + ": " + std::to_string(states.size()) +
+                  " conditional arc(s) characterized; the default needs every state");
+    const TimingArc *worst = states.front();
+    for (const TimingArc *t : states)
+      if (meanDelay(*t) > meanDelay(*worst)) worst = t;
+    DefaultArc info{d.id(), worst->when, static_cast<int>(states.size()),
+                    midSpread(states, "cell_rise"), midSpread(states, "cell_fall")};
+    TimingArc def = *worst;
+    def.when.clear();
+    p->timing.push_back(def);
+    out.push_back(info);
+  }
+  return out;
 }
 
 }  // namespace aproscal

@@ -46,4 +46,18 @@ void setLeakage(Cell &cell, const std::vector<LeakageResult> &results);
 // rise_constraint/fall_constraint timing group of a check.
 TimingArc constraintFromResult(const ConstraintTables &c);
 
+// What a default arc was made of: the state it copies and the spread of
+// the states' delays at the grid's middle point, (max - min) / min.
+struct DefaultArc {
+  std::string id, worst_when;
+  int states = 0;
+  double spread_rise = 0.0, spread_fall = 0.0;
+};
+
+// Appends to `cell` each default arc of `defaults` (defaultArcs): a copy
+// of the conditional arc of the group with the largest mean delay over the
+// grid (cell_rise and cell_fall), its `when` cleared. Throws when a group
+// has fewer than two characterized states.
+std::vector<DefaultArc> addDefaultArcs(Cell &cell, const std::vector<DerivedArc> &defaults);
+
 }  // namespace aproscal

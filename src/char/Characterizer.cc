@@ -176,13 +176,19 @@ std::string refinedTemplate(Library &lib, const std::string &base, size_t n1, si
   return name;
 }
 
+// The reference arc whose grid an arc takes: the same arc, else (a
+// conditional arc the reference lists only as its default) the reference's
+// arc of the same pins, type and sense.
 const TimingArc &referenceTiming(const Cell &ref, const DerivedArc &a) {
   const Pin *p = ref.pin(a.pin);
+  const TimingArc *same_pins = nullptr;
   if (p)
-    for (const TimingArc &t : p->timing)
-      if (t.related_pin == a.related_pin && t.timing_type == a.timing_type &&
-          t.when == a.when)
-        return t;
+    for (const TimingArc &t : p->timing) {
+      if (t.related_pin != a.related_pin || t.timing_type != a.timing_type) continue;
+      if (t.when == a.when) return t;
+      if (!same_pins && t.timing_sense == a.timing_sense) same_pins = &t;
+    }
+  if (same_pins && !a.when.empty()) return *same_pins;
   throw Error("reference cell " + ref.name + " has no arc " + a.id());
 }
 
@@ -566,6 +572,19 @@ Json assembleShifters(Run &run) {
   return out;
 }
 
+// Every group of conditional arcs gets its unconditional default (the
+// worst state); one JSON row per default with the states' spread.
+Json assembleDefaults(Run &run) {
+  Json out = Json::array();
+  for (const Cell &rc : run.ref->cells)
+    for (const DefaultArc &d :
+         addDefaultArcs(*run.lib.cell(rc.name), defaultArcs(deriveArcs(rc))))
+      out.push(Json::object().set("cell", rc.name).set("arc", d.id).set("states", d.states)
+                   .set("worst_when", d.worst_when).set("spread_cell_rise", d.spread_rise)
+                   .set("spread_cell_fall", d.spread_fall));
+  return out;
+}
+
 int constraintRuns(Run &run) {
   int check_runs = 0;
   if (!run.opt.constraints) return 0;
@@ -616,6 +635,7 @@ CharacterizeResult finish(Run &run) {
   auto t_finish = std::chrono::steady_clock::now();
   Json arcs_json = Json::array();
   assembleArcs(run, arcs_json);
+  Json defaults_json = assembleDefaults(run);
   Json leak_json = assembleLeakage(run);
   Json shifters = assembleShifters(run);
   int check_runs = constraintRuns(run);
@@ -636,6 +656,7 @@ CharacterizeResult finish(Run &run) {
                     .set("ngspice_process_s", sim_cpu)
                     .set("timing_check_runs", check_runs)
                     .set("arcs", arcs_json)
+                    .set("default_arcs", defaults_json)
                     .set("leakage", leak_json);
   if (run.pool_wall >= 0.0) {
     res.summary.set("pool_wall_s", run.pool_wall);

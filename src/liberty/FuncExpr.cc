@@ -174,6 +174,20 @@ bool FuncExpr::eval(const std::map<std::string, bool> &values) const {
   return evalNode(*root_, values);
 }
 
+bool sameWhen(const std::string &a, const std::string &b) {
+  if (a.empty() || b.empty()) return a.empty() && b.empty();
+  FuncExpr fa = FuncExpr::parse(a, "when"), fb = FuncExpr::parse(b, "when");
+  std::vector<std::string> vars = fa.variables();
+  for (const std::string &v : fb.variables())
+    if (std::find(vars.begin(), vars.end(), v) == vars.end()) vars.push_back(v);
+  for (size_t bits = 0; bits < (size_t{1} << vars.size()); ++bits) {
+    std::map<std::string, bool> s;
+    for (size_t i = 0; i < vars.size(); ++i) s[vars[i]] = (bits >> i) & 1;
+    if (fa.eval(s) != fb.eval(s)) return false;
+  }
+  return true;
+}
+
 std::string whenString(const std::vector<std::string> &pins,
                        const std::map<std::string, bool> &values) {
   std::string s;

@@ -36,6 +36,10 @@ private:
   static void collect(const Node &n, std::vector<std::string> &out);
 };
 
+// Whether two `when` conditions are the same Boolean function (over the
+// union of their variables); an empty condition equals only an empty one.
+bool sameWhen(const std::string &a, const std::string &b);
+
 // "!D&SLEEP_B&Q" for an assignment, in the given pin order.
 std::string whenString(const std::vector<std::string> &pins,
                        const std::map<std::string, bool> &values);

@@ -31,14 +31,13 @@ double lerp1(const std::vector<double> &ix, const std::function<double(size_t)> 
   return val(i) + f * (val(i + 1) - val(i));
 }
 
+// The reference arc of the same pins, type, sense and `when` (as a
+// Boolean function); null when the reference has none (a conditional arc
+// it lists only as its default).
 const TimingArc *matchArc(const Pin &ref_pin, const TimingArc &a) {
   for (const TimingArc &t : ref_pin.timing) {
     if (t.related_pin != a.related_pin || t.timing_type != a.timing_type) continue;
-    if (t.when.empty() != a.when.empty()) continue;
-    if (!t.when.empty()) {
-      FuncExpr x = FuncExpr::parse(t.when, "when"), y = FuncExpr::parse(a.when, "when");
-      if (x.variables().size() != y.variables().size()) continue;
-    }
+    if (t.timing_sense != a.timing_sense || !sameWhen(t.when, a.when)) continue;
     return &t;
   }
   return nullptr;

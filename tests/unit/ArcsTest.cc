@@ -4,6 +4,7 @@
 
 #include "char/ArcChar.hh"
 #include "char/Arcs.hh"
+#include "char/Assemble.hh"
 #include "char/Characterizer.hh"
 #include "char/ConstraintChar.hh"
 #include "liberty/FuncExpr.hh"
@@ -93,6 +94,80 @@ TEST(KitFlop, ArcsStorageLeakageAndQuietStates) {
   EXPECT_TRUE(quietState(ff, "D", &side));
   EXPECT_TRUE(side.at("CLK"));
   EXPECT_FALSE(storageOf(*readLiberty(kitTtLib(), {kInv}).cell(kInv)).has_value());
+}
+
+// Several side states sensitize a21oi_1's B1->Y: one conditional arc per
+// state and the default (the kit lists only the default); xor2_1 splits
+// each input by sense with no `when`, as the kit does.
+TEST(KitCombinational, ConditionalArcsDefaultsAndSenseSplit) {
+  Library kit = readLiberty(kitTtLib(), {"sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__xor2_1"});
+  const Cell &aoi = *kit.cell("sky130_fd_sc_hd__a21oi_1");
+  std::vector<DerivedArc> arcs = deriveArcs(aoi);
+  EXPECT_TRUE(diffArcLists(arcs, aoi).empty());
+  int b1 = 0;
+  for (const DerivedArc &a : arcs)
+    if (a.related_pin == "B1") {
+      ++b1;
+      EXPECT_FALSE(a.when.empty());
+      EXPECT_FALSE(a.side.at("A1") && a.side.at("A2"));  // A1&A2 holds Y low
+    }
+  EXPECT_EQ(b1, 3);
+  std::vector<DerivedArc> defaults = defaultArcs(arcs);
+  ASSERT_EQ(defaults.size(), 1u);
+  EXPECT_EQ(defaults[0].related_pin, "B1");
+  EXPECT_TRUE(defaults[0].when.empty());
+  EXPECT_TRUE(defaults[0].side.empty());
+  const Cell &xr = *kit.cell("sky130_fd_sc_hd__xor2_1");
+  std::vector<DerivedArc> x = deriveArcs(xr);
+  EXPECT_TRUE(diffArcLists(x, xr).empty());
+  ASSERT_EQ(x.size(), 4u);
+  EXPECT_EQ(x[0].timing_sense, "positive_unate");
+  EXPECT_EQ(x[1].timing_sense, "negative_unate");
+  EXPECT_TRUE(x[0].when.empty() && defaultArcs(x).empty());
+  // A derived unconditional arc the reference lacks is still a difference.
+  Cell fewer = xr;
+  fewer.pin("X")->timing.pop_back();
+  EXPECT_EQ(diffArcLists(x, fewer).size(), 1u);
+}
+
+// The default arc copies the state with the largest mean delay and keeps
+// the spread of the states at the grid's middle point.
+TEST(DefaultArcs, WorstStateIsCopiedWithoutWhen) {
+  auto arc = [](const std::string &when, double d) {
+    TimingArc t;
+    t.related_pin = "B1";
+    t.timing_sense = "negative_unate";
+    t.when = when;
+    Table x;
+    x.index_1 = {1e-11, 2e-11, 3e-11};
+    x.index_2 = {1e-15, 2e-15, 3e-15};
+    x.values.assign(9, d);
+    t.setTable("cell_rise", x);
+    t.setTable("cell_fall", x);
+    return t;
+  };
+  Cell c;
+  c.name = "c";
+  Pin y;
+  y.name = "Y";
+  y.direction = "output";
+  y.timing = {arc("!A1&!A2", 40e-12), arc("!A1&A2", 50e-12), arc("A1&!A2", 45e-12)};
+  c.pins.push_back(y);
+  DerivedArc d;
+  d.pin = "Y";
+  d.related_pin = "B1";
+  d.timing_type = "combinational";
+  d.timing_sense = "negative_unate";
+  std::vector<DefaultArc> info = addDefaultArcs(c, {d});
+  ASSERT_EQ(info.size(), 1u);
+  EXPECT_EQ(info[0].worst_when, "!A1&A2");
+  EXPECT_EQ(info[0].states, 3);
+  EXPECT_NEAR(info[0].spread_rise, 0.25, 1e-12);
+  const TimingArc &def = c.pin("Y")->timing.back();
+  EXPECT_TRUE(def.when.empty());
+  EXPECT_DOUBLE_EQ(def.table("cell_rise")->values[4], 50e-12);
+  c.pin("Y")->timing.resize(1);  // one state left: no default can be made
+  EXPECT_THROW(addDefaultArcs(c, {d}), Error);
 }
 
 TEST_F(KitCells, DiffReportsAMissingArc) {

@@ -67,7 +67,8 @@ Yosys and Magic must be on PATH; the kit is read where it lies under
 
 - **Arcs** come from the function strings by Boolean evaluation
   (`src/char/Arcs.cc`): for each input of each output, the side states that
-  sensitize it, the unateness, `when` only where several states do; for the
+  sensitize it, grouped by the sense each gives (a non-unate input such as
+  xor's is two arcs, positive and negative, as the kit writes it); for the
   latch (`latch` group: `data_in`, `enable`) D->Q combinational with the
   enable on, SLEEP_B->Q `rising_edge` (`non_unate`), `setup_falling` and
   `hold_falling` of D against SLEEP_B, `min_pulse_width` on SLEEP_B. The list
@@ -75,6 +76,15 @@ Yosys and Magic must be on PATH; the kit is read where it lies under
   stops the run. The 8 cells have 12 delay arcs (3 inverters, 1 buffer, 2 on
   each of the 3 isolation cells, 2 on the latch; issue 2 counts 11) and 5
   timing checks.
+- **Several sensitizing states** (a21oi_1's B1->Y: A1A2 = 00, 01, 10):
+  every state is characterized and written as a conditional arc (`when`),
+  and the unconditional **default arc is the worst state** (the one with
+  the largest mean delay over the grid, its tables copied;
+  `characterize.json` `default_arcs` gives the state and the spread of the
+  states' delays at the grid's middle point). The kit lists one form or the
+  other; the check accepts conditional arcs and defaults it lacks, and
+  still stops on an unconditional arc it lacks or an arc of its not derived.
+  `reports/families_tt.md`: 36 cells of seven families.
 - **Stimulus**: linear ramps whose full swing is `slew * slew_derate /
   (upper - lower threshold)` from the kit header (20/80 %, derate 1: a ramp
   of slew/0.6); delays between the 50 % points, transitions 20->80 % divided

@@ -1,5 +1,94 @@
 # Threshold counting (mission item 7), tt_025C_1v80
 
+## Since issue 16: item 6's prediction of the same path, and the flop in the library
+
+**The prediction.** `src/mc/PathSigma.hh` (pure, Eigen, unit tests
+`PathSigma.*` against the closed form of a hand-made 3-stage path) walks
+the bench's path through the LVF library's NLDM tables and propagates
+mismatch to first order: each stage's delay and output slew move with its
+own mismatch (`ocv_sigma_cell_*`, `ocv_sigma_*_transition` at its in-path
+point) and with its input slew (slopes of `cell_*` and `*_transition` by
+central differences, +-5 %), so a stage inherits part of its predecessor's
+slew spread and neighbours correlate. The LVF carries no correlation
+between a stage's own delay and own slew deviations; the model takes 1 (one
+switching device moves both; 0 is the other bound, unit-tested). The path
+is the driver (clkbufkapwr_2 from the launch's 20 ps), the S inverters and,
+when the LVF library holds the flop with setup sigma, the flop's setup at
+the clock's 20 ps and the last stage's slew (`ocv_sigma_rise/fall_constraint`,
+its slope in the data slew from the nominal setup table), the last stage
+loaded by the flop's D pin. Beside it: the plain independent-stage sum at
+the same in-path slews and OpenSTA's POCV sigma of the same path
+(`threshold_path.v`, written by the run; POCV adds stages independently and
+carries no slew variance).
+
+**Checked against direct Monte Carlo of the path** (`aproscal threshold
+--chains 64 --stages 20 --delays-only --stage-delays --chains-per-deck 16`,
+seed 1, 62 s on 2 cores; the gate runs it, bound `threshold_t64.agrees`):
+
+| launch | chains' own sigma | 95 % CI (63 dof) | in-context chain | independent, in-path slews | old MC (ideal ramps) | OpenSTA POCV (driver + chain) |
+|---|---:|---|---:|---:|---:|---:|
+| rising | 9.416 | [8.021, 11.404] | **8.937** | 7.567 | 6.882 | 7.568 |
+| falling | 9.277 | [7.902, 11.236] | **8.749** | 7.001 | 6.882 | 7.001 |
+
+(ps; the independent and POCV columns include the driver.) Per stage and
+per pair, predicted against measured:
+
+| | rising launch, predicted / measured | falling launch, predicted / measured |
+|---|---|---|
+| one stage, falling output | 2.115 / 2.256 ps | 2.115 / 2.317 ps |
+| one stage, rising output (LVF 0.342 ps) | 0.754 / 0.876 ps | 0.754 / 0.884 ps |
+| neighbour correlation (interior mean) | 0.431 / 0.356 | 0.482 / 0.426 |
+| Var(chain) / sum Var(stage) | 1.490 / 1.533 | 1.515 / 1.474 |
+
+The rising-output stages' spread (0.88 ps against the LVF's 0.34 ps) is
+their input slew's: the preceding falling stage's slew sigma times the
+rising delay's slope in it. The model's neighbour correlation alternates
+(0.89 after a falling stage, 0.02 after a rising one); its mean is within
+0.08 of the measured mean.
+
+**The mission comparison, seed 1** (16 x 20, the gate's run; its LVF holds
+the driver and the inverter only, `mc --cells clkinvkapwr_1,clkbufkapwr_2`):
+in-context driver + chain **9.602 ps** (rising) inside the fit's interval
+[9.045, 18.952] ps, **8.978 ps** (falling) inside [7.244, 15.178] ps:
+`agrees` true (the independent-stage prediction, 6.876 ps, was outside
+both). With the flop's LVF (`out/mc9`, `reports/flop_tt.md`: the 8 cells
+and dfxtp_1, 100 samples, setup sigma from 50): driver + chain + setup
+**10.316 ps** (rising; setup 3.436 ps) and **11.265 ps** (falling; setup
+6.437 ps), both inside. The per-flop offsets read from the same runs
+scatter by 2.4-4.3 ps (rising data) and 4.0-6.2 ps (falling) over the ten
+seeds below: the setup sigma the flop's LVF predicts.
+
+**Ten seeds** (`aproscal threshold --chains 16 --stages 20 --seeds 1-10
+--lvf out/mc9/aproscal__tt_025C_1v80_lvf.lib --json
+out/threshold_seeds.json`, 22 min on 6 cores): **9 of 10 agree** (both
+edges inside); at 95 % per edge about 9 should. The one that does not,
+seed 5, has a falling-launch fit of 7.006 ps (its chains' own sigma 5.90
+ps) with the interval [5.176, 10.844] ps below the prediction 11.265 ps.
+
+| seed | rising: fit / CI | falling: fit / CI | agrees |
+|---|---|---|---|
+| 1 | 12.245 [9.045, 18.952] | 9.785 [7.228, 15.143] | yes |
+| 2 | 8.872 [6.554, 13.731] | 11.836 [8.744, 18.319] | yes |
+| 3 | 9.047 [6.683, 14.003] | 10.852 [8.016, 16.795] | yes |
+| 4 | 8.310 [6.139, 12.862] | 8.417 [6.217, 13.027] | yes |
+| 5 | 7.759 [5.732, 12.009] | 7.006 [5.176, 10.844] | no |
+| 6 | 9.441 [6.974, 14.612] | 11.229 [8.295, 17.378] | yes |
+| 7 | 11.379 [8.406, 17.611] | 13.843 [10.226, 21.425] | yes |
+| 8 | 10.322 [7.625, 15.975] | 9.126 [6.742, 14.125] | yes |
+| 9 | 9.453 [6.983, 14.630] | 8.305 [6.135, 12.853] | yes |
+| 10 | 10.935 [8.077, 16.923] | 9.027 [6.669, 13.972] | yes |
+
+(ps; prediction 10.316 ps rising, 11.265 ps falling for every seed: one
+library.)
+
+**Not done: the 64 x 200 paper-size run.** Its estimate stands (below: 16
+four-chain decks x ~60 launches x ~100 s = ~27 CPU-hours, ~3.4 h on 8
+cores with 13 GB of decks in memory); a resumable run (`--resume`) and a
+sweep with fewer launches were not built this time.
+
+The sections below are the analysis that led here (the independent-stage
+prediction against the same runs).
+
 Seed paper 000, Fig. 3 and 4: M chains launched together, a flop at each
 chain end, the clock period P swept; the count of flops that caught the
 launch against P is the CDF of the path delay. `aproscal threshold`,

@@ -1,0 +1,77 @@
+# Cells beyond the lpflow set: seven families (issue 17, first step), tt_025C_1v80
+
+`build/aproscal characterize --cells inv_1,buf_1,nand2_1,nor2_1,nand3_1,nor3_1,nand4_1,and2_1,or2_1,and3_1,a21oi_1,a21o_1,o21ai_0,o21a_1,a22oi_1,a22o_1,a211oi_1,o211ai_1,a31oi_1,o31ai_1,a32o_1,a2bb2o_1,o2bb2a_1,mux2_1,mux2i_1,mux4_1,xor2_1,xnor2_1,xor3_1,maj3_1,fa_1,ha_1,clkinv_1,dlygate4sd1_1,conb_1,dlxtp_1 --out out/families`
+(schematic netlists, the kit's grids): 36 cells, 1026 decks, 53 minutes of
+ngspice CPU, 901 s wall on 4 workers shared with other runs. OpenSTA reads
+the Liberty with no message. Every number is from our runs; the kit's
+Liberty gave the function strings, grids and conventions and is the
+reference below.
+
+## What made these cells characterizable
+
+Before this change a21oi_1, mux2_1, xor2_1 and every and-or cell stopped at
+the arc check. Two changes to the derivation (`src/char/Arcs.cc`, README
+"Several sensitizing states"):
+
+- **Sense split**: an input that is positive in some side states and
+  negative in others (xor, xnor, mux's select, the adders) is two arcs, one
+  per sense, as the kit writes them; before it was one `non_unate` arc per
+  state.
+- **Conditional arcs and the default**: where several side states give the
+  same sense (a21oi_1's B1->Y: A1A2 = 00, 01, 10), every state is
+  characterized as a conditional arc with its `when`, and the unconditional
+  default arc is the worst state (largest mean delay over the grid, its
+  tables copied). The kit writes one form or the other per cell; the check
+  accepts the conditional arcs and defaults it lacks.
+
+Comparison with the kit now matches arcs by sense and by `when` as a
+Boolean function (it matched by pins and type only, and by the count of
+`when` variables; the lpflow set's median is unchanged, 14.11 %).
+
+## Against the kit, by family
+
+| family | cells | delay tables | median vs kit | default arcs | state spread, median / worst | leakage, ours / kit |
+|---|---|---:|---:|---:|---|---|
+| inv/buf | inv_1, buf_1, clkinv_1, dlygate4sd1_1, conb_1 | 16 | 13.1 % | 0 | - | 0.9-7.8x (conb_1: 0) |
+| nand/nor | nand2_1, nor2_1, nand3_1, nor3_1, nand4_1 | 56 | 10.0 % | 0 | - | 3.2-15.4x |
+| and/or | and2_1, or2_1, and3_1 | 28 | 14.5 % | 0 | - | 2.5-6.2x |
+| and-or/or-and | a21oi_1, a21o_1, o21ai_0, o21a_1, a22oi_1, a22o_1, a211oi_1, o211ai_1, a31oi_1, o31ai_1, a32o_1, a2bb2o_1, o2bb2a_1 | 196 | 11.1 % | 31 | 24.3 / 54.6 % | 2.0-11.8x |
+| mux/xor/maj | mux2_1, mux2i_1, mux4_1, xor2_1, xnor2_1, xor3_1, maj3_1 | 132 | 17.1 % | 21 | 5.4 / 22.1 % | 2.7-10.9x |
+| adders | fa_1, ha_1 | 60 | 18.8 % | 9 | 11.9 / 50.7 % | 3.6-5.1x |
+| latch | dlxtp_1 | 8 | 16.9 % | 0 | - | 4.6x |
+
+Overall median **14.0 %** over 496 delay tables (bound 25 % for schematic
+netlists). The conditional arcs the kit does not list are compared only
+through their default. dlxtp_1's checks: setup and hold fall_constraint
+within 2.4 % of the table's largest value, rise_constraint and the pulse
+width 25-28 %.
+
+- **State spread** ((max - min) / min of the states' delays at the grid's
+  middle point): median 11.9 % over the 61 default arcs, worst 54.6 %
+  (a31oi_1 B1->Y cell_rise over 7 states: the rising output's pull-up path
+  depends on how many of A1..A3 are low). A default arc at the worst state
+  is pessimistic by up to that much for the other states; the conditional
+  arcs are there for a timer that uses `when`.
+- **Schematic against the kit**: the same direction as the lpflow cells
+  (faster; the kit's tables carry layout parasitics) and the same size,
+  10-19 % by family; the adders and the mux/xor family, whose internal
+  nodes are longest, furthest.
+- **Leakage** is 2-15x the kit's on every family, the same convention gap as
+  on the lpflow cells (the VPB junction current, `reports/reference_tt.md`).
+  conb_1 reads exactly 0 W: its schematic ties HI and LO to the rails
+  through resistors only, with no transistor and no DC path; the kit gives
+  3.2 pW.
+
+## Cells that still stop (probed, `characterize --cells X`)
+
+| cell | where it stops | what it needs |
+|---|---|---|
+| einvp_1, ebufn_1 | arc check: `three_state` enable/disable arcs are not derived | tri-state arcs and the resistive-load measurement |
+| dfrtp_1 | `storageOf`: a flop with clear or preset | the clear/preset arcs, recovery/removal |
+| dlclkp_1 | GCLK has no function (a `clock_gating_integrated_cell`) | the clock-gate's statetable and its checks |
+
+Of the 40 cells probed, 36 characterize; with the flop dfxtp_1
+(`reports/flop_tt.md`), the 8 lpflow cells and the level shifter the engine
+has characterized 46 of the kit's 428 cells, and 7 of its 18 timing types
+(combinational, rising_edge, setup_rising/falling, hold_rising/falling,
+min_pulse_width).
