@@ -37,13 +37,14 @@ int cmdThreshold(int argc, char **argv) {
   Args a(argc, argv, 2,
          {"chains", "stages", "seed", "seeds", "json", "md", "corner", "lvf", "work", "pass-points",
           "min-inside", "max-passes", "chains-per-deck", "reltol", "trtol", "slew-ps", "t-read-ps", "deck-timeout"},
-         {"delays-only", "stage-delays"},
+         {"delays-only", "stage-delays", "resume"},
          "aproscal threshold [--chains 16] [--stages 20] [--seed 1] [--json out/threshold.json]"
          " [--md out/threshold.md] [--corner tt_025C_1v80]"
          " [--lvf out/mc/aproscal__tt_025C_1v80_lvf.lib] [--work out/threshold/work]"
          " [--pass-points 10] [--min-inside 8] [--max-passes 6] [--chains-per-deck 0] [--reltol 1e-3] [--trtol 7]"
          " [--slew-ps 20] [--t-read-ps 500] [--deck-timeout 7200] [--delays-only] [--stage-delays]"
-         " [--seeds 1-10]\n  --seeds A-B: one run per seed (work dirs <work>/seedN), agree_count");
+         " [--seeds 1-10] [--resume]\n  --seeds A-B: one run per seed (work dirs <work>/seedN), agree_count\n"
+         "  --resume: read back the decks an earlier run of the same command finished in --work");
   ThresholdOptions o;
   o.chains = a.integer("chains", o.chains);
   o.stages = a.integer("stages", o.stages);
@@ -62,6 +63,7 @@ int cmdThreshold(int argc, char **argv) {
   o.deck_timeout = a.number("deck-timeout", o.deck_timeout);
   o.delays_only = a.has("delays-only");
   o.stage_delays = a.has("stage-delays");
+  o.resume = a.has("resume");
   ThresholdResult r = a.has("seeds") ? runThresholdSeeds(o, parseSeeds(a.get("seeds")))
                                      : runThreshold(o);
   if (a.has("json")) writeJsonFile(a.get("json"), r.json);

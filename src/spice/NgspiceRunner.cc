@@ -16,6 +16,7 @@
 #include "util/Clock.hh"
 #include "util/Error.hh"
 #include "util/Files.hh"
+#include "util/Format.hh"
 
 extern char **environ;
 
@@ -39,11 +40,25 @@ NgspiceRunner::NgspiceRunner(std::string work_dir, std::string spiceinit, int wo
   writeFileAtomic(work_dir_ + "/.spiceinit", readFile(spiceinit));
 }
 
+bool NgspiceRunner::readBack(const SpiceJob &job, SpiceResult *r) const {
+  std::string done = work_dir_ + "/" + job.name + ".done";
+  if (!resume_ || !fileExists(done) || !fileExists(r->deck_path) || !fileExists(r->log_path))
+    return false;
+  if (readFile(r->deck_path) != job.deck_text) return false;
+  r->seconds = std::atof(readFile(done).c_str());
+  r->output = readFile(r->log_path);
+  r->reused = true;
+  return true;
+}
+
 SpiceResult NgspiceRunner::runOne(const SpiceJob &job) const {
   SpiceResult r;
   r.name = job.name;
   r.deck_path = work_dir_ + "/" + job.name + ".sp";
   r.log_path = work_dir_ + "/" + job.name + ".log";
+  if (readBack(job, &r)) return r;
+  std::string done = work_dir_ + "/" + job.name + ".done";
+  std::remove(done.c_str());
   writeFileAtomic(r.deck_path, job.deck_text);
   auto start = std::chrono::steady_clock::now();
 
@@ -83,6 +98,7 @@ SpiceResult NgspiceRunner::runOne(const SpiceJob &job) const {
   if (r.exit_code != 0)
     throw Error("ngspice exited with code " + std::to_string(r.exit_code) +
                 " on deck " + r.deck_path + "; read " + r.log_path);
+  writeFileAtomic(done, formatNumber(r.seconds, "%.6f") + "\n");
   return r;
 }
 
@@ -90,7 +106,7 @@ std::vector<SpiceResult> NgspiceRunner::run(const std::vector<SpiceJob> &jobs,
                                             const std::string &label) const {
   std::vector<SpiceResult> results(jobs.size());
   std::atomic<size_t> next{0};
-  std::atomic<size_t> done{0};
+  std::atomic<size_t> done{0}, reused{0};
   std::mutex mu;
   std::string first_error;
   auto start = std::chrono::steady_clock::now();
@@ -110,10 +126,15 @@ std::vector<SpiceResult> NgspiceRunner::run(const std::vector<SpiceJob> &jobs,
         return;
       }
       size_t d = ++done;
+      size_t kept = reused += results[i].reused;
       double t = secondsSince(start);
       std::lock_guard<std::mutex> lock(mu);
-      std::fprintf(stderr, "%s: %zu/%zu decks, %.1f s elapsed\n", label.c_str(), d,
-                   jobs.size(), t);
+      if (kept > 0)
+        std::fprintf(stderr, "%s: %zu/%zu decks (%zu read back), %.1f s elapsed\n",
+                     label.c_str(), d, jobs.size(), kept, t);
+      else
+        std::fprintf(stderr, "%s: %zu/%zu decks, %.1f s elapsed\n", label.c_str(), d,
+                     jobs.size(), t);
     }
   };
   std::vector<std::thread> threads;

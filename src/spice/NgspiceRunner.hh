@@ -20,6 +20,7 @@ struct SpiceResult {
   std::string output;  // stdout and stderr of ngspice
   int exit_code = 0;
   double seconds = 0.0;
+  bool reused = false;  // read back from an earlier run's finished deck (resume)
 };
 
 class NgspiceRunner {
@@ -41,12 +42,22 @@ public:
   // Seconds a job may run before it is killed.
   void setTimeout(double seconds) { timeout_ = seconds; }
 
+  // Resume: a job whose deck is already in the work directory with the same
+  // text and whose run finished (its <name>.done marker, written only after
+  // ngspice exited 0) is read back instead of run again. A killed run leaves
+  // no marker for the decks it did not finish.
+  void setResume(bool resume) { resume_ = resume; }
+
 private:
   SpiceResult runOne(const SpiceJob &job) const;
+
+  // The finished earlier run of `job`, when resuming and there is one.
+  bool readBack(const SpiceJob &job, SpiceResult *r) const;
 
   std::string work_dir_;
   int workers_;
   double timeout_ = 1800.0;
+  bool resume_ = false;
 };
 
 // Worker count: the APROSCAL_JOBS environment variable, else the number of

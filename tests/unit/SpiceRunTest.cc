@@ -3,6 +3,7 @@
 #include "TestPaths.hh"
 
 #include <cmath>
+#include <cstdio>
 
 #include "char/Characterizer.hh"
 #include "spice/DeckTemplate.hh"
@@ -26,6 +27,36 @@ CharacterizeResult characterizeInverter(const std::string &dir, const Accuracy &
   opt.rows_per_deck = 1;
   opt.accuracy = acc;
   return characterize(opt);
+}
+
+// Resume: a finished deck of the same text is read back, not run; a deck
+// of other text, or one whose run left no marker (killed), runs again.
+TEST(SpiceRun, ResumeReadsBackOnlyFinishedDecksOfTheSameText) {
+  ToolPaths tools = ToolPaths::locate();
+  DeckTemplate deck = DeckTemplate::fromText("resume_divider.sp",
+                                             readFile(kCases + "/resume_divider.sp"));
+  std::string dir = kOut + "/resume";
+  std::remove((dir + "/divider.done").c_str());
+  auto job = [&](const char *r2) {
+    DeckValues v;
+    v.set("r2", r2);
+    return SpiceJob{"divider", deck.fill(v)};
+  };
+  NgspiceRunner first(dir, tools.spiceinit(), 1);
+  SpiceResult a = first.run({job("1k")}, "resume test").at(0);
+  EXPECT_FALSE(a.reused);
+  ASSERT_TRUE(fileExists(dir + "/divider.done"));
+  NgspiceRunner again(dir, tools.spiceinit(), 1);
+  again.setResume(true);
+  SpiceResult b = again.run({job("1k")}, "resume test").at(0);
+  EXPECT_TRUE(b.reused);
+  EXPECT_EQ(b.output, a.output);
+  SpiceResult c = again.run({job("3k")}, "resume test").at(0);  // other text
+  EXPECT_FALSE(c.reused);
+  EXPECT_NEAR(requireMeasure(parseMeasureLog(c.output), 0, "vmid", {"divider", "-", "-", "-"}),
+              1.35, 1e-6);
+  std::remove((dir + "/divider.done").c_str());  // as a killed run leaves it
+  EXPECT_FALSE(again.run({job("3k")}, "resume test").at(0).reused);
 }
 
 TEST(SpiceRun, CellFallAgreesWithAnIndependentSinglePointDeck) {

@@ -302,6 +302,7 @@ void runPass(const ThresholdPlan &p, ThresholdRun &s, int pass, const std::vecto
   NgspiceRunner runner(p.bench->workDir() + "/pass" + std::to_string(pass),
                        p.bench->tools().spiceinit());
   runner.setTimeout(o.deck_timeout);
+  runner.setResume(o.resume);
   size_t pairs = std::max(pr.size(), pf.size()), n_groups = p.groups.size();
   size_t parts = std::max<size_t>(
       1, std::min(pairs, static_cast<size_t>(std::max(1, runner.workers())) / n_groups));

@@ -46,6 +46,10 @@ struct ThresholdOptions {
   double gap = 0.1e-9;        // after the read, before the next launch
   double confidence = 0.95;
   double deck_timeout = 7200.0;  // s per deck
+  // Read back every deck an earlier run with the same options finished in
+  // the same work directory (NgspiceRunner::setResume): a killed run goes
+  // on where it stopped.
+  bool resume = false;
 };
 
 struct ThresholdResult {

@@ -58,7 +58,7 @@ Yosys and Magic must be on PATH; the kit is read where it lies under
 | `sampling` | random sampling of a periodic DUT waveform | `reports/sampling_tt.md` |
 | `beat [--stages 11,21,51,99] [--turns T] [--load-matched]` | phase accumulation of two rings that differ in one DUT; under 2 turns the phase fit is the reading; `--load-matched` the test-chip design with the DUT's driver equally loaded in both rings | `reports/beat_tt.md` |
 | `mc [--samples 100] [--check-samples N]` | Monte Carlo with the kit's mismatch models; LVF sigma tables | `reports/mc_tt.md` |
-| `threshold [--chains 16 --stages 20] [--seeds 1-10] [--delays-only]` | threshold counting under mismatch; the in-context path sigma (`src/mc/PathSigma.hh`) as item 6's prediction; `--seeds` one run per seed and `agree_count` | `reports/threshold_tt.md` |
+| `threshold [--chains 16 --stages 20] [--seeds 1-10] [--delays-only] [--resume]` | threshold counting under mismatch; the in-context path sigma (`src/mc/PathSigma.hh`) as item 6's prediction; `--seeds` one run per seed and `agree_count`; `--resume` reads back the decks a killed run finished | `reports/threshold_tt.md` |
 | `study` | the papers' statistics, every method's error, plots | `reports/study_tt.md` |
 | `extract` (with `scripts/extract`) | Magic-extracted netlists checked against the schematic | `reports/reference_tt_extracted.md` |
 | `corners` | the ss/ff corners and the level shifter; `corners methods --dir D` runs ring and beat on each corner's CCS library | `reports/corners.md` |

@@ -81,10 +81,20 @@ ps) with the interval [5.176, 10.844] ps below the prediction 11.265 ps.
 (ps; prediction 10.316 ps rising, 11.265 ps falling for every seed: one
 library.)
 
+**Resume** (`--resume`; `NgspiceRunner::setResume`): every deck that
+ngspice finished leaves a `<deck>.done` marker beside its log; a rerun of
+the same command in the same `--work` reads back each finished deck whose
+text is the same and runs the rest (a killed deck has no marker). Checked:
+`threshold --chains 16 --stages 20 --work out/thr_res --resume` killed in
+pass 3 (two of its four decks finished), run again: 26.7 s instead of
+82.6 s, and its JSON identical to an uninterrupted run's in another work
+directory, figure for figure (ctest `SpiceRun.ResumeReadsBackOnly...` holds
+the runner's rule).
+
 **Not done: the 64 x 200 paper-size run.** Its estimate stands (below: 16
 four-chain decks x ~60 launches x ~100 s = ~27 CPU-hours, ~3.4 h on 8
-cores with 13 GB of decks in memory); a resumable run (`--resume`) and a
-sweep with fewer launches were not built this time.
+cores with 13 GB of decks in memory); with `--resume` it can now be run in
+parts. A sweep with fewer launches was not built.
 
 The sections below are the analysis that led here (the independent-stage
 prediction against the same runs).
