@@ -396,7 +396,9 @@ CMakeLists.txt   explicit source lists; libaproscal apart from the CLI; each
 src/liberty/     Liberty parser and model, writer, Units (the one place of unit
                  conversion), Boolean functions
 src/spice/       DeckTemplate, NgspiceRunner, MeasureParser
-src/char/        the reference characterization
+src/char/        the reference characterization (combinational cells with
+                 conditional and default arcs, latches and flops through one
+                 Storage view)
 src/sta/         OpenSTA runs (added: several parts run sta); runDcalc, the one
                  delay-calculation read-out (a warning from sta is an error);
                  InContext: the CCS receiver model on loops of cells (the
@@ -404,7 +406,8 @@ src/sta/         OpenSTA runs (added: several parts run sta); runDcalc, the one
 src/util/        errors, files, JSON; Format: the one number formatter and
                  Markdown table writer
 src/validate/    validation and planted faults (added)
-src/mc/          Monte Carlo and LVF (added)
+src/mc/          Monte Carlo and LVF (added); PathSigma: first-order path
+                 sigma with slew variance carried stage to stage (pure)
 src/methods/     ring, chain, sampling, beat, threshold, study, extract
 src/corners/     corners and the level shifter (added)
 src/fit/         distributions (chi-square, normal) and fits
