@@ -62,6 +62,28 @@ width 25-28 %.
   through resistors only, with no transistor and no DC path; the kit gives
   3.2 pW.
 
+## A second batch: 21 more cells
+
+`build/aproscal characterize --cells o22ai_1,a41oi_1,xnor3_1,nor4_1,or4_1,a221oi_1,o221ai_1,a311oi_1,a2111oi_0,o2111ai_1,nand2b_1,nor2b_1,and2b_1,or2b_1,a21boi_0,o21bai_1,a21bo_1,o21ba_1,clkbuf_1,buf_2,inv_2 --out out/families2`
+(440 s wall on 8 workers, 43 minutes of ngspice CPU, 690 decks; OpenSTA
+silent): median **12.2 %** over 284 delay tables. By cell: 7.1 % (nand2b_1,
+o22ai_1) to 17.3 % (and2b_1, or4_1), and xnor3_1 **25.7 %** (the bound
+of 25 % is on a library's median; a three-input xor has the longest
+internal paths, and xor3_1 in the first batch reads 28.7 %). 33 default arcs; state spread median 22.5 %,
+worst 71.6 % (a41oi_1 B1->Y, 15 states). Leakage 2.2-20x the kit's.
+
+Three cells of the batch as first planned were left out, each on a
+measured fault of ours:
+- and4_1: two leakage states (A&B&!C&D, A&!B&C&D) advance the 1 ms
+  settling run by 30 ns to 0.4 us a step; one reached 8 % of its run in
+  13 minutes, so the deck's 1800 s limit would have stopped the run;
+- o311ai_0: the leakage settling check failed on a VPB current at the
+  floor of the simulator's accuracy (8.8e-17 A, then -1.8e-17 A against a
+  1e-16 A floor); the check was not widened;
+- dlxtn_1 (a latch open low): the kit's `min_pulse_width` on GATE_N has
+  only a `fall_constraint` (the low pulse) and the constraint code takes
+  `rise_constraint` as the pulse-width grid.
+
 ## Cells that still stop (probed, `characterize --cells X`)
 
 | cell | where it stops | what it needs |
@@ -70,8 +92,14 @@ width 25-28 %.
 | dfrtp_1 | `storageOf`: a flop with clear or preset | the clear/preset arcs, recovery/removal |
 | dlclkp_1 | GCLK has no function (a `clock_gating_integrated_cell`) | the clock-gate's statetable and its checks |
 
-Of the 40 cells probed, 36 characterize; with the flop dfxtp_1
-(`reports/flop_tt.md`), the 8 lpflow cells and the level shifter the engine
-has characterized 46 of the kit's 428 cells, and 7 of its 18 timing types
-(combinational, rising_edge, setup_rising/falling, hold_rising/falling,
-min_pulse_width).
+| and4_1, o311ai_0 | the leakage bench (above) | a leakage figure robust at the simulator's floor |
+| dlxtn_1 | the pulse-width grid of a latch open low | take the pulse tables the reference lists |
+| dlxbp_1, dlxbn_1, dfxbp_1 | a second output, Q_N (`IQ_N`) | storage cells with two outputs |
+| dlrtp_1 | arc check (the reset's arcs) | clear/preset |
+| edfxtp_1, sdfxtp_1 | `next_state` of several pins (enable, scan) | data expressions in the benches |
+| sdlclkp_1 | a clock gate | as dlclkp_1 |
+
+With both batches, the flop dfxtp_1 (`reports/flop_tt.md`), the 8 lpflow
+cells and the level shifter, the engine has characterized 67 of the kit's
+428 cells, and 7 of its 18 timing types (combinational, rising_edge,
+setup_rising/falling, hold_rising/falling, min_pulse_width).
