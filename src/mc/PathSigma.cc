@@ -77,10 +77,13 @@ const Table &nldm(const PathStage &s, const std::string &name) {
   return *t;
 }
 
-// Central difference of the bilinear lookup in the slew, +-5 %.
-double slewSlope(const Table &t, double slew, double load) {
-  double h = 0.05 * slew;
-  return (lookup(t, slew + h, load) - lookup(t, slew - h, load)) / (2.0 * h);
+// Central difference of the bilinear lookup in index_1 (`in_x1`) or
+// index_2 at (x1, x2), +-5 % of that coordinate.
+double slope(const Table &t, double x1, double x2, bool in_x1) {
+  double h = 0.05 * (in_x1 ? x1 : x2);
+  double up = in_x1 ? lookup(t, x1 + h, x2) : lookup(t, x1, x2 + h);
+  double down = in_x1 ? lookup(t, x1 - h, x2) : lookup(t, x1, x2 - h);
+  return (up - down) / (2.0 * h);
 }
 
 }  // namespace
@@ -95,8 +98,8 @@ PathSigma pathSigma(const std::vector<PathStage> &path, double input_slew, doubl
     LinearStage ls;
     ls.sigma_delay = lvfSigmaAt(*s.arc, "ocv_sigma_cell_" + edge, slew, s.load, s.name);
     ls.sigma_slew = lvfSigmaAt(*s.arc, "ocv_sigma_" + edge + "_transition", slew, s.load, s.name);
-    ls.ddelay_dslew = slewSlope(d, slew, s.load);
-    ls.dslew_dslew = slewSlope(t, slew, s.load);
+    ls.ddelay_dslew = slope(d, slew, s.load, true);
+    ls.dslew_dslew = slope(t, slew, s.load, true);
     ls.rho = rho;
     out.stages.push_back(ls);
     out.slew_in.push_back(slew);
@@ -116,10 +119,10 @@ void appendCheck(PathSigma &p, const std::string &name, const TimingArc &check, 
   if (!t)
     throw Error("path check " + name + " has no " + table + " table; characterize its timing "
                 "checks first");
-  double d = p.slew_end, h = 0.05 * d;
+  double d = p.slew_end;
   LinearStage ls;
   ls.sigma_delay = lvfSigmaAt(check, "ocv_sigma_" + table, clock_slew, d, name);
-  ls.ddelay_dslew = (lookup(*t, clock_slew, d + h) - lookup(*t, clock_slew, d - h)) / (2.0 * h);
+  ls.ddelay_dslew = slope(*t, clock_slew, d, false);
   p.stages.push_back(ls);
   p.slew_in.push_back(d);
   p.delay.push_back(lookup(*t, clock_slew, d));
