@@ -30,6 +30,7 @@ const char *kUsage =
     "                                        D/<c>/aproscal__<c>.lib per corner\n"
     "  floor [--corner C] [--netlist F] [--from V --to V --step V] [--json F]\n"
     "  lsbuf [--out out/lsbuf] [--corner tt_025C_1v80] [--low 1.2] [--refine 2] [--ccs]\n"
+    "        [--no-floor]                    (no lowest-working-supply sweep: the gate's)\n"
     "  offgrid --lib F --corner C [--netlist F] [--work D] [--json F] [--md F]\n"
     "  report --dir D --refined D2[,D3] [--corners all|a,b] --md reports/corners.md\n"
     "                                        (per corner the last refined dir validated)\n"
@@ -119,8 +120,8 @@ int cornersOffgrid(int argc, char **argv) {
 // The level shifter end to end: extraction, equal supplies vs the kit,
 // split supplies refined and checked off-grid, and the floor.
 int cornersLsbuf(int argc, char **argv) {
-  Args a(argc, argv, 3, {"out", "corner", "low", "refine", "netlist"}, {"no-extract", "ccs"},
-         kUsage);
+  Args a(argc, argv, 3, {"out", "corner", "low", "refine", "netlist"},
+         {"no-extract", "ccs", "no-floor"}, kUsage);
   std::string out = a.get("out", "out/lsbuf");
   std::string corner = a.get("corner", "tt_025C_1v80");
   double low = a.number("low", 1.2);
@@ -155,12 +156,15 @@ int cornersLsbuf(int argc, char **argv) {
       offGridCheck(r_split.lib_path, corner, netlist, split_opt.out_dir + "/offgrid", 8, 1);
   writeJsonFile(split_opt.out_dir + "/offgrid.json", chk.json);
   writeFileAtomic(split_opt.out_dir + "/offgrid.md", chk.markdown);
-  FloorOptions fo;
-  fo.corner = corner;
-  fo.netlist_path = netlist;
-  fo.work_dir = out + "/floor";
-  FloorResult fl = shifterFloor(fo);
-  writeJsonFile(out + "/floor.json", fl.json);
+  FloorResult fl;
+  if (!a.has("no-floor")) {
+    FloorOptions fo;
+    fo.corner = corner;
+    fo.netlist_path = netlist;
+    fo.work_dir = out + "/floor";
+    fl = shifterFloor(fo);
+    writeJsonFile(out + "/floor.json", fl.json);
+  }
   double worst = chk.json["offgrid_worst_rel_err"].number();
   std::printf("equal supplies: median_rel_err %.4f vs %s\n", cmp.median_rel_err, kit.name.c_str());
   std::printf("split supplies (LOWLVPWR %.2f V): %s, sta_warnings %d, offgrid_worst %.4f (%s)\n",

@@ -5,24 +5,68 @@
 
 #include "Cli.hh"
 #include "Commands.hh"
+#include "methods/study/Dies.hh"
 #include "methods/study/Study.hh"
+#include "util/Error.hh"
 #include "util/Files.hh"
 
 namespace aproscal {
+
+namespace {
+
+// `study --dies D`: the die study (issue 21) instead of the method study.
+int runDiesCommand(const Args &a) {
+  DiesOptions o;
+  o.dies = a.integer("dies", o.dies);
+  o.structures = a.integer("structures", o.structures);
+  o.stages = a.integer("stages", o.stages);
+  o.seed = a.integer("seed", static_cast<int>(o.seed));
+  o.inverter = lpflowCellName(a.get("inverter", o.inverter));
+  o.enable = lpflowCellName(a.get("enable", o.enable));
+  o.lib_path = a.get("lib", o.lib_path);
+  o.corner = a.get("corner", o.corner);
+  o.work_dir = checkedWorkDir(a.get("work", "out/study/dies"));
+  for (const std::string &item : splitList(a.get("corner-libs", ""))) {
+    size_t eq = item.find('=');
+    if (eq == std::string::npos)
+      throw Error("--corner-libs '" + item + "' is not NAME=PATH (e.g. ss=out/ss/x.lib)");
+    o.corner_libs[item.substr(0, eq)] = item.substr(eq + 1);
+  }
+  std::string json = a.get("json", "out/dies.json"), md = a.get("md", "out/dies.md");
+  DiesResult r = runDies(o);
+  Json j = diesJson(o, r);
+  writeJsonFile(json, j);
+  writeFileAtomic(md, diesMarkdown(o, r, j));
+  std::printf("dies: %d x %d structures; delay spread %.4f, P_dyn spread %.4f, leakage "
+              "max/min %.3f; method 2b worst over dies %.4f; corner coverage t_inv %.2f, "
+              "leakage %.2f; wrote %s and %s\n",
+              o.dies, o.structures, j["delay_spread"].number(), j["pdyn_spread"].number(),
+              j["leak_ratio"].number(), j["method_err_by_die"]["2b"].number(),
+              j["corner_coverage"]["t_inv"].number(), j["corner_coverage"]["leakage"].number(),
+              json.c_str(), md.c_str());
+  return j["method_err_by_die"]["2b"].number() <= 0.05 ? 0 : kExitBoundMissed;
+}
+
+}  // namespace
 
 int cmdStudy(int argc, char **argv) {
   Args a(argc, argv, 2,
          {"json", "md", "lib", "out", "steps", "structures", "stages", "seed", "section",
           "per-deck", "inverter", "enable", "corner", "work", "mc-samples", "chains",
-          "chain-stages", "compare"},
+          "chain-stages", "compare", "dies", "corner-libs"},
          {"rerun", "reuse-stale"},
          "aproscal study [--json out/study.json] [--md reports/study_tt.md] "
          "[--lib out/tt/aproscal__tt_025C_1v80.lib] [--out out] "
-         "[--steps ring,chain,sampling,beat,mc,threshold,array] [--rerun] [--reuse-stale] "
+         "[--steps ring,chain,sampling,beat,mc,threshold,dies[,array]] [--rerun] [--reuse-stale] "
          "[--structures 100] [--stages 25 (the paper: 500)] [--seed 1] [--section tt_mm|mc] "
          "[--per-deck 5] [--inverter clkinvkapwr_1] [--enable inputiso0p_1] "
          "[--corner tt_025C_1v80] [--work out/study/rosc] [--mc-samples 100] [--chains 16] "
-         "[--chain-stages 20] [--compare OTHER/rosc_array.json,...]");
+         "[--chain-stages 20] [--compare OTHER/rosc_array.json,...]\n"
+         "  aproscal study --dies D [--structures 16] [--stages 25] [--seed 1] "
+         "[--json out/dies.json] [--md out/dies.md] [--work out/study/dies] "
+         "[--corner-libs ss=LIB,ff=LIB]: the die study (process and mismatch; the corner "
+         "libraries are characterized unless given)");
+  if (a.has("dies")) return runDiesCommand(a);
   StudyOptions opt;
   opt.json = a.get("json", opt.json);
   opt.md = a.get("md", opt.md);

@@ -19,6 +19,9 @@
 *
 * Named values per structure (point 2k: chain mode, 2k + 1: oscillation):
 *   leak_<rail>  static current of each source with the enable off, A
+*   pv_<i>       in the die study, the value of process parameter i as the
+*                circuit holds it after this structure's reset (a source
+*                set to the parameter), to show one draw per die
 *   t1, t2       x0 crossing vth, {{edge}} 1 and 2: t2 - t1 is one period
 *   i_<rail>     mean current of each source from t1 to t2, A
 *   gd_r, go_r   data input x{{n}} rising, then x0 rising: the gate's
@@ -38,6 +41,9 @@
 V{{r.node}} {{r.node}} 0 {{r.volts}}
 *@end
 VEN en 0 PWL({{en_pwl}})
+*@for p in probes
+VPV{{p.i}} pv{{p.i}} 0 '{{p.name}}'
+*@end
 XG {{gate_ports}} {{gate_cell}}
 *@for s in stages
 XI{{s.k}} {{s.ports}} {{inv_cell}}
@@ -56,6 +62,10 @@ echo "@point {{m.chain}}"
 *@for r in rails
 let leak_{{r.node}} = i(v{{r.node}})
 print leak_{{r.node}}
+*@end
+*@for p in probes
+let pv_{{p.i}} = v(pv{{p.i}})
+print pv_{{p.i}}
 *@end
 destroy all
 save x0 {{last}}

@@ -4,9 +4,10 @@
 usage: /usr/bin/python3 scripts/plot.py OUT_DIR
 
 Reads only the JSON outputs in OUT_DIR (ring.json, chain.json,
-sampling.json, beat.json, threshold.json, mc.json, study.json) and writes
-one PNG per method into OUT_DIR: study_ring.png, study_sampling.png,
-study_beat.png, study_threshold.png, study_mc.png, study_rosc_array.png.
+sampling.json, beat.json, threshold.json, mc.json, study.json, dies.json)
+and writes one PNG per method into OUT_DIR: study_ring.png,
+study_sampling.png, study_beat.png, study_threshold.png, study_mc.png,
+study_rosc_array.png, study_dies.png.
 A missing JSON skips its plot with a note. Needs Debian's matplotlib
 (/usr/bin/python3); the PNGs are never committed.
 """
@@ -220,7 +221,8 @@ def plot_mc(out):
 def plot_rosc_array(out):
     study = load(out, "study.json")
     if study is None or not isinstance(study.get("rosc_array"), dict):
-        print("plot.py: study.json has no rosc_array; run aproscal study", file=sys.stderr)
+        print("plot.py: study.json has no rosc_array (the study's array step, "
+              "--steps ...,array, did not run)", file=sys.stderr)
         return
     a = study["rosc_array"]
     s = a["samples"]
@@ -272,12 +274,53 @@ def plot_rosc_array(out):
     save(fig, out, "study_rosc_array.png")
 
 
+def plot_dies(out):
+    j = load(out, "dies.json")
+    if j is None:
+        return
+    rows = j["die_rows"]
+    fig, axes = plt.subplots(1, 3, figsize=(16, 4.8))
+    ax = axes[0]  # the paper's Fig. 6 kind: leakage against delay, per die
+    for d in rows:
+        s = d["structures"]
+        ax.scatter([1e12 * x["t_inv_2a_s"] for x in s], [1e12 * x["p_leak_w"] for x in s], s=10,
+                   label=f"die {d['die']}" if len(rows) <= 12 else None)
+    for c in j["corners"]:
+        ax.axvline(1e12 * c["t_inv_2a_s"], color="k", ls=":", lw=1)
+        ax.text(1e12 * c["t_inv_2a_s"], ax.get_ylim()[1], c["name"], fontsize=8, va="top")
+    ax.set_xlabel("t_inv by 2a (ps)")
+    ax.set_ylabel("P_leak, chain mode (pW)")
+    ax.set_title(f"{j['dies']} dies x {j['structures']} structures: leakage against delay",
+                 fontsize=10)
+    if len(rows) <= 12:
+        ax.legend(fontsize=7, ncol=2)
+    ax = axes[1]
+    allv = [1e12 * x["t_inv_2a_s"] for d in rows for x in d["structures"]]
+    ax.hist(allv, bins=30, color="tab:blue", alpha=0.6, label="structures")
+    ax.hist([1e12 * d["t_inv_2a_s"] for d in rows], bins=15, histtype="step", lw=2,
+            color="k", label="die means")
+    ax.set_xlabel("t_inv by 2a (ps)")
+    ax.set_title(f"delay: spread {100 * j['delay_spread']:.2f} % (paper 78.6 %)", fontsize=10)
+    ax.legend(fontsize=8)
+    ax = axes[2]
+    m = j["method_err_by_die"]["rows"]
+    ax.plot([r["die"] for r in m], pct([r["err_2a"] for r in m]), "o", label="2a")
+    ax.plot([r["die"] for r in m], pct([r["err_2b"] for r in m]), "s", label="2b")
+    bound_lines(ax, 5.0, vertical=False)
+    ax.set_xlabel("die")
+    ax.set_ylabel("error of the die's mean against its per-arc reference (%)")
+    ax.set_title("the methods under process variation", fontsize=10)
+    ax.legend(fontsize=8)
+    save(fig, out, "study_dies.png")
+
+
 def main():
     if len(sys.argv) != 2:
         print(__doc__, file=sys.stderr)
         return 2
     out = sys.argv[1]
-    for plot in (plot_ring, plot_sampling, plot_beat, plot_threshold, plot_mc, plot_rosc_array):
+    for plot in (plot_ring, plot_sampling, plot_beat, plot_threshold, plot_mc, plot_rosc_array,
+                 plot_dies):
         try:
             plot(out)
         except (KeyError, TypeError, ValueError) as e:

@@ -1,6 +1,8 @@
 // The Rosc/Inv array decks in ngspice: a structure's mismatch draw depends
 // on its seed alone (not on the deck or its place in it), different seeds
-// draw differently, and the nominal section draws nothing.
+// draw differently, and the nominal section draws nothing. The die study:
+// one process draw per die, read back by every structure, and the same seed
+// gives the same JSON bytes.
 #include <gtest/gtest.h>
 
 #include "TestPaths.hh"
@@ -10,7 +12,9 @@
 #include "char/Characterizer.hh"
 #include "liberty/LibertyReader.hh"
 #include "methods/ring/RingCircuit.hh"
+#include "methods/study/Dies.hh"
 #include "methods/study/RoscArray.hh"
+#include "util/Files.hh"
 
 namespace aproscal {
 namespace {
@@ -53,6 +57,34 @@ TEST(StudySpice, MismatchDrawDependsOnTheSeedAlone) {
     // The sample sits within a few percent of the nominal structure.
     EXPECT_LT(std::fabs(r.t_c - n[0].t_c) / n[0].t_c, 0.1);
   }
+}
+
+TEST(StudySpice, DiesShareOneDrawAndReproduce) {
+  CharacterizeOptions c;
+  c.out_dir = kOut + "/dies/tt";
+  c.cells = {kInv, kGate};
+  c.constraints = false;
+  CharacterizeResult tt = characterize(c);
+  DiesOptions o;
+  o.lib_path = tt.lib_path;
+  o.dies = 2;
+  o.structures = 2;
+  o.stages = 5;
+  o.seed = 3;
+  o.work_dir = kOut + "/dies/a";
+  DiesResult a = runDies(o);  // throws unless every structure read its die's draw
+  ASSERT_EQ(a.dies.size(), 2u);
+  EXPECT_NE(a.dies[0].values, a.dies[1].values);
+  EXPECT_NE(a.dies[0].t_ref, a.dies[1].t_ref);
+  // Within a die the structures differ by mismatch alone.
+  EXPECT_NE(a.dies[0].samples[0].t_c, a.dies[0].samples[1].t_c);
+  for (const CornerPrediction &p : a.corners) o.corner_libs[p.name] = p.lib;
+  o.work_dir = kOut + "/dies/b";
+  DiesResult b = runDies(o);
+  EXPECT_EQ(diesJson(o, b).dump(2), diesJson(o, a).dump(2));
+  // ss is slower and leaks less than ff.
+  EXPECT_GT(a.corners[0].t_c, a.corners[2].t_c);
+  EXPECT_LT(a.corners[0].leak_stage, a.corners[2].leak_stage);
 }
 
 }  // namespace

@@ -2,6 +2,8 @@
 // synthetic thresholds of known mu and sigma, and the chain prediction.
 #include <gtest/gtest.h>
 
+#include <algorithm>
+
 #include <cmath>
 #include <random>
 
@@ -70,8 +72,9 @@ TEST(ThresholdSweep, BracketsThenZooms) {
   const int m = 16;
   std::vector<double> first = nextSweep({}, m, 8, 8, 600e-12);
   ASSERT_EQ(first.size(), 8u);
-  EXPECT_NEAR(first.front(), 300e-12, 1e-18);
-  EXPECT_NEAR(first.back(), 1200e-12, 1e-18);
+  EXPECT_NEAR(first.front(), 570e-12, 1e-18);
+  EXPECT_NEAR(first.back(), 780e-12, 1e-18);
+  EXPECT_NEAR(first[1] - first[0], 30e-12, 1e-18);
   // No count-M period yet: extend above the highest.
   std::vector<double> up = nextSweep({{500e-12, 0}, {600e-12, 3}}, m, 4, 8, 600e-12);
   ASSERT_EQ(up.size(), 4u);
@@ -241,6 +244,31 @@ TEST(ThresholdAnalysis, SyntheticEdge) {
   EXPECT_EQ(a.pred_agrees, a.agrees);
   EXPECT_EQ(a.pred_chain_agrees_true, a.sigma_pred_chain >= a.ci_true.low &&
                                           a.sigma_pred_chain <= a.ci_true.high);
+}
+
+TEST(ThresholdMath, SweepFromPathsPlacesEveryPeriodInsideTheThresholds) {
+  // 16 chains with path delays 600 + 3 i ps and a setup offset of 47 ps: the
+  // thresholds run from 647 to 692 ps. One coarse pass at 16.7 % steps
+  // caught nothing at 600 ps, everything at 700 ps and part at 660 ps.
+  std::vector<double> path, t;
+  for (int i = 0; i < 16; ++i) path.push_back((600.0 + 3.0 * ((i * 7) % 16)) * 1e-12);
+  for (double d : path) t.push_back(d + 47e-12);
+  std::vector<double> periods = {600e-12, 660e-12, 700e-12};
+  std::vector<std::vector<bool>> caught;
+  for (double p : periods) {
+    caught.emplace_back();
+    for (double x : t) caught.back().push_back(x <= p);
+  }
+  std::vector<double> next = sweepFromPaths(path, periods, caught, 10, 7);
+  ASSERT_EQ(next.size(), 10u);
+  for (double p : next) {
+    int count = 0;
+    for (double x : t) count += x <= p;
+    EXPECT_GT(count, 0) << p;
+    EXPECT_LT(count, 16) << p;
+  }
+  EXPECT_TRUE(std::is_sorted(next.begin(), next.end()));
+  EXPECT_TRUE(sweepFromPaths({}, periods, caught, 10, 7).empty());
 }
 
 }  // namespace

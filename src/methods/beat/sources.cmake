@@ -7,4 +7,4 @@ list(APPEND APROSCAL_CORE_SOURCES
   src/methods/beat/Beat.cc)
 list(APPEND APROSCAL_APP_SOURCES app/cmd_beat.cc)
 list(APPEND APROSCAL_UNIT_TESTS tests/unit/BeatMathTest.cc tests/unit/BeatCircuitTest.cc)
-list(APPEND APROSCAL_SPICE_TESTS tests/unit/BeatSpiceTest.cc)
+list(APPEND APROSCAL_AFTER_GATE_TESTS tests/unit/BeatGateTest.cc)

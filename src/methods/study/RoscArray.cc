@@ -68,10 +68,15 @@ constexpr double kEnableTime = 0.2e-9, kEnableRamp = 10e-12;
 
 SpiceJob roscArrayJob(Bench &bench, const Cell &inv, const Cell &gate, const RingSpec &ring,
                       const std::string &section, long seed, int first, int count,
-                      double t_c_guess, const std::string &name) {
+                      double t_c_guess, const std::string &name, const RoscDeckModels &die) {
   DeckValues v =
       ringDeckValues(bench, inv, gate, ring, section, kEnableTime, kEnableRamp);
   v.set("section", section);
+  if (!die.models.empty()) v.set("models", die.models);
+  std::vector<DeckRecord> probes;
+  for (size_t i = 0; i < die.probes.size(); ++i)
+    probes.push_back({{"i", std::to_string(i)}, {"name", die.probes[i]}});
+  v.setList("probes", probes);
   structureValues(bench, inv, gate, ring, v);
   double v_out = bench.pinVoltage(inv, *inv.pin(ring.inv.out));
   v.set("vth", bench.thresholds().output_rise * v_out);
@@ -90,7 +95,7 @@ SpiceJob roscArrayJob(Bench &bench, const Cell &inv, const Cell &gate, const Rin
 
 std::vector<RoscRaw> readRoscArray(const Bench &bench, const Cell &inv, const Cell &gate,
                                    const RingSpec &ring, long seed, int first, int count,
-                                   const SpiceResult &result) {
+                                   const SpiceResult &result, size_t n_probes) {
   MeasureLog log = parseMeasureLog(result.output);
   std::string cells = inv.name + " x " + std::to_string(ring.n) + " (gate " + gate.name + ")";
   std::vector<RoscRaw> out;
@@ -101,6 +106,8 @@ std::vector<RoscRaw> readRoscArray(const Bench &bench, const Cell &inv, const Ce
     MeasureContext osc{result.deck_path, cells, "oscillation", point};
     RoscRaw r;
     r.seed = seed + k;
+    for (size_t i = 0; i < n_probes; ++i)
+      r.probes.push_back(requireMeasure(log, c, "pv_" + std::to_string(i), chain));
     r.t_c = requireMeasure(log, o, "t2", osc) - requireMeasure(log, o, "t1", osc);
     r.gate_rise = requireMeasure(log, o, "go_r", osc) - requireMeasure(log, o, "gd_r", osc);
     r.gate_fall = requireMeasure(log, o, "go_f", osc) - requireMeasure(log, o, "gd_f", osc);
@@ -176,15 +183,15 @@ std::string mismatchSection(const RoscArrayOptions &opt, const Corner &corner) {
   return corner.section + "_mm";
 }
 
-// The nominal ring (the ring method's deck) and its Liberty reference at
-// the load it measured.
-RoscNominal runNominal(RingContext &ctx, const RoscArrayOptions &opt) {
-  RingSpec ring = ctx.ring(opt.stages);
+}  // namespace
+
+RoscNominal runRoscNominal(RingContext &ctx, int stages) {
+  RingSpec ring = ctx.ring(stages);
   RingTiming pin = staRingTiming(ctx.sta, ring);
   RingWindow window;
   std::vector<SpiceResult> res = ctx.bench->runner("decks").run(
       {ringJob(*ctx.bench, *ctx.inv, *ctx.gate, ring, pin.period(), window,
-               "nominal_n" + std::to_string(opt.stages))},
+               "nominal_n" + std::to_string(stages))},
       "study nominal ring");
   RingSim sim = readRingSim(*ctx.bench, *ctx.inv, *ctx.gate, ring, window, res.front());
   InRingLoad load = inRingLoad(sim);
@@ -200,10 +207,10 @@ RoscNominal runNominal(RingContext &ctx, const RoscArrayOptions &opt) {
   }
   nom.p_leak_inv = groupPower(sim.leak_w, rails, "inverter");
   nom.p_dyn_inv = groupPower(sim.osc_w, rails, "inverter") - nom.p_leak_inv;
+  nom.in_slew_rise = timing.in_slew_rise;
+  nom.in_slew_fall = timing.in_slew_fall;
   return nom;
 }
-
-}  // namespace
 
 RoscArrayResult runRoscArray(const RoscArrayOptions &opt) {
   auto t0 = std::chrono::steady_clock::now();
@@ -216,7 +223,7 @@ RoscArrayResult runRoscArray(const RoscArrayOptions &opt) {
                   ringAccuracy());
   RoscArrayResult r;
   r.section = mismatchSection(opt, ctx.corner);
-  r.nominal = runNominal(ctx, opt);
+  r.nominal = runRoscNominal(ctx, opt.stages);
   RingSpec ring = ctx.ring(opt.stages);
   std::vector<SpiceJob> jobs;
   std::vector<std::pair<int, int>> spans;

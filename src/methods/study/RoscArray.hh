@@ -20,6 +20,7 @@
 #include <vector>
 
 #include "char/Bench.hh"
+#include "methods/ring/Ring.hh"
 #include "methods/ring/RingCircuit.hh"
 #include "methods/study/StudyMath.hh"
 #include "spice/NgspiceRunner.hh"
@@ -33,8 +34,9 @@ struct RoscArrayOptions {
   std::string lib_path = "out/tt/aproscal__tt_025C_1v80.lib";
   std::string corner = "tt_025C_1v80";
   // Model section of the structures: "<process>_mm" (mismatch, the default
-  // derived from the corner), or "mc" (the kit's global process variation:
-  // one draw per structure, as die-to-die).
+  // derived from the corner), or "mc" (the kit's mc section; in ngspice its
+  // process AGAUSS terms are drawn anew at every use, so per device like
+  // mismatch, not per structure: measured. Dies.hh draws per die).
   std::string section;
   std::string work_dir = "out/study/rosc";
   // Odd (the enable gate does not invert). 25 stages: about 1.8 s of
@@ -54,6 +56,7 @@ struct RoscRaw {
   double t_c = 0.0;
   double gate_rise = 0.0, gate_fall = 0.0;  // the gate's in-ring delays
   std::map<std::string, double> leak_w, osc_w;  // by RingRail::node, W delivered
+  std::vector<double> probes;  // the die study's process parameters as read
 };
 
 // One structure, derived.
@@ -69,6 +72,7 @@ struct RoscSample {
   // RingRail::node: the channel leakage (KAPWR, VPWR) varies with mismatch,
   // the well junctions (VPB) do not.
   std::map<std::string, double> leak_rail_w;
+  std::vector<double> probes;  // RoscRaw::probes (the die study)
 };
 
 // Pure: the derivations of one structure of `n` stages, with `t_gate_lib`
@@ -92,6 +96,19 @@ struct RoscNominal {
   double t_inv_ref = 0.0;  // Liberty via OpenSTA at the in-ring load
   double t_gate_lib = 0.0; // Liberty via OpenSTA: the 2b gate delay
   double p_leak = 0.0, p_dyn = 0.0, p_leak_inv = 0.0, p_dyn_inv = 0.0;
+  double in_slew_rise = 0.0, in_slew_fall = 0.0;  // STA: into the gate's data pin
+};
+
+// Runs the nominal ring of `stages` (the corner's own section, no
+// mismatch) and its Liberty reference at the in-ring load it measured.
+RoscNominal runRoscNominal(RingContext &ctx, int stages);
+
+// A die's models for the array's decks (the die study): the include file
+// of the die's draw (empty: the section's own) and the process parameters
+// the deck reads back per structure (pv_<i>).
+struct RoscDeckModels {
+  std::string models;
+  std::vector<std::string> probes;
 };
 
 struct RoscArrayResult {
@@ -108,13 +125,14 @@ struct RoscArrayResult {
 // `t_c_guess` (the nominal period) sizes the run.
 SpiceJob roscArrayJob(Bench &bench, const Cell &inv, const Cell &gate, const RingSpec &ring,
                       const std::string &section, long seed, int first, int count,
-                      double t_c_guess, const std::string &name);
+                      double t_c_guess, const std::string &name,
+                      const RoscDeckModels &die = {});
 
 // Reads the `count` structures of one deck. Throws naming the deck, the
 // cells, the structure's seed and the measure on a failed measure.
 std::vector<RoscRaw> readRoscArray(const Bench &bench, const Cell &inv, const Cell &gate,
                                    const RingSpec &ring, long seed, int first, int count,
-                                   const SpiceResult &result);
+                                   const SpiceResult &result, size_t n_probes = 0);
 
 // Runs the nominal ring and its STA reference, then the array (progress on
 // stderr). Throws aproscal::Error on any failed run or measure.

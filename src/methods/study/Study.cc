@@ -41,6 +41,12 @@ std::vector<StudyStep> studySteps(const StudyOptions &opt) {
         o + "threshold/work"},
        o + "threshold.json",
        {o + "mc.json"}},
+      {"dies",
+       {"study", "--dies", std::to_string(opt.dies), "--structures",
+        std::to_string(opt.die_structures), "--lib", opt.lib, "--json", o + "dies.json",
+        "--md", o + "dies.md", "--work", o + "study/dies"},
+       o + "dies.json",
+       {}},
       {"array", {}, o + "study/rosc_array.json", {}},
   };
   std::vector<StudyStep> out;
@@ -50,7 +56,7 @@ std::vector<StudyStep> studySteps(const StudyOptions &opt) {
       if (s.name == name) out.push_back(s), found = true;
     if (!found)
       throw Error("unknown study step '" + name + "'; the steps are ring, chain, sampling, "
-                  "beat, mc, threshold, array");
+                  "beat, mc, threshold, dies, array");
   }
   return out;
 }
@@ -203,6 +209,7 @@ std::vector<MethodScore> scoreStep(const std::string &name, const Json &j,
   if (name == "beat") return scoreBeat(j, src);
   if (name == "mc") return scoreMc(j, src);
   if (name == "threshold") return scoreThreshold(j, src);
+  if (name == "dies") return scoreDies(j, src);
   return scoreRoscArray(j, src);
 }
 

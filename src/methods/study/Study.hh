@@ -1,5 +1,6 @@
 // The study (mission item 8): runs every method in order, or reuses its
-// JSON when fresh, runs the Rosc/Inv array under mismatch (RoscArray.hh),
+// JSON when fresh, runs the dies (Dies.hh, `study --dies`) and, when asked,
+// the Rosc/Inv array under mismatch alone (RoscArray.hh),
 // and gathers each method's verdict (StudyScores.hh) and the seed paper's
 // statistics into out/study.json and reports/study_tt.md.
 //
@@ -24,7 +25,7 @@ namespace aproscal {
 
 // One method run by the study.
 struct StudyStep {
-  std::string name;               // ring, chain, sampling, beat, mc, threshold, array
+  std::string name;               // ring, chain, sampling, beat, mc, threshold, dies, array
   std::vector<std::string> args;  // after the binary: {"ring", "--json", ...}
   std::string json;               // what it writes
   std::vector<std::string> depends;  // JSONs it reads
@@ -36,12 +37,15 @@ struct StudyOptions {
   std::string lib = "out/tt/aproscal__tt_025C_1v80.lib";
   std::string out_dir = "out";       // the methods' JSONs
   std::string log_dir = "out/study/logs";
+  // "array" (the Rosc/Inv array under mismatch alone) is not a default
+  // step: the dies (process and mismatch) hold its figures and more.
   std::vector<std::string> steps = {"ring", "chain", "sampling", "beat", "mc", "threshold",
-                                    "array"};
+                                    "dies"};
   bool rerun = false;        // run every step even when fresh
   bool reuse_stale = false;  // reuse any JSON present, fresh or not (report only)
   int mc_samples = 100;
   int threshold_chains = 16, threshold_stages = 20;
+  int dies = 10, die_structures = 16;  // the dies step (issue 21)
   RoscArrayOptions array;    // array.work_dir under out/study
   // Other arrays' JSONs (e.g. a --section mc run) shown beside this one.
   std::vector<std::string> compare_arrays;

@@ -1,5 +1,6 @@
 #include "methods/study/StudyMath.hh"
 
+#include <algorithm>
 #include <cmath>
 #include <string>
 
@@ -72,6 +73,20 @@ double expectedNormalRange(int count) {
   double s = f(a) + f(a + steps * h);
   for (int i = 1; i < steps; ++i) s += (i % 2 ? 4.0 : 2.0) * f(a + i * h);
   return s * h / 3.0;
+}
+
+double fractionBelow(const std::vector<double> &v, double x) {
+  if (v.empty()) throw Error("fractionBelow: no values");
+  double n = 0.0;
+  for (double e : v) n += e < x ? 1.0 : 0.0;
+  return n / static_cast<double>(v.size());
+}
+
+double fractionInside(const std::vector<double> &v, double a, double b) {
+  if (v.empty()) throw Error("fractionInside: no values");
+  double lo = std::min(a, b), hi = std::max(a, b), n = 0.0;
+  for (double e : v) n += e >= lo && e <= hi ? 1.0 : 0.0;
+  return n / static_cast<double>(v.size());
 }
 
 }  // namespace aproscal

@@ -41,4 +41,12 @@ SpreadStats spreadStats(const std::vector<double> &v, const char *what);
 // integration of 1 - F(x)^n - (1 - F(x))^n. Throws unless count >= 2.
 double expectedNormalRange(int count);
 
+// The fraction of `v` strictly below `x` (where x sits in v's empirical
+// distribution: 0 below every value, 1 above every value). Throws on an
+// empty `v`.
+double fractionBelow(const std::vector<double> &v, double x);
+
+// The fraction of `v` inside [min(a, b), max(a, b)]. Throws on an empty `v`.
+double fractionInside(const std::vector<double> &v, double a, double b);
+
 }  // namespace aproscal

@@ -62,21 +62,35 @@ Json stepJson(const StepStatus &s) {
 }  // namespace
 
 std::vector<std::string> studyPlots() {
-  return {"study_ring.png",      "study_sampling.png", "study_beat.png",
-          "study_threshold.png", "study_mc.png",       "study_rosc_array.png"};
+  return {"study_ring.png", "study_sampling.png",   "study_beat.png", "study_threshold.png",
+          "study_mc.png",   "study_rosc_array.png", "study_dies.png"};
 }
 
-Json studyJson(const StudyOptions &opt, const StudyResult &r) {
-  Json a = arrayJson(opt, r);
+namespace {
+
+// The dies' JSON, or a null when its step did not run or failed.
+Json stepJsonOf(const StudyResult &r, const std::string &step) {
+  for (const StepStatus &s : r.steps)
+    if (s.name == step && s.status != "failed" && fileExists(s.json)) return readJsonFile(s.json);
+  return Json();
+}
+
+// The paper's statistics: over the dies (process and mismatch) when they
+// ran, else over the mismatch-only array.
+void paperStatistics(Json &j, const Json &a, const Json &d) {
   bool have = a.kind() == Json::Kind::Object;
   auto stat = [&](const char *q, const char *f) -> Json {
     return have ? Json(a["stats"][q][f].number()) : Json();
   };
-  Json methods = Json::array(), steps = Json::array(), plots = Json::array();
-  for (const MethodScore &s : r.scores) methods.push(methodScoreJson(s));
-  for (const StepStatus &s : r.steps) steps.push(stepJson(s));
-  for (const std::string &p : studyPlots()) plots.push(opt.out_dir + "/" + p);
-  Json j = Json::object();
+  if (d.kind() == Json::Kind::Object) {
+    j.set("delay_spread", d["delay_spread"]).set("delay_spread_measured", d["delay_spread_meas"])
+        .set("pdyn_spread", d["pdyn_spread"]).set("leak_ratio", d["leak_ratio"])
+        .set("leak_ratio_inverters", d["leak_ratio_inv"])
+        .set("samples", Json(d["dies"].number() * d["structures"].number()))
+        .set("stages", d["stages"]).set("section", d["section"])
+        .set("statistics_of", "dies.json: process (one draw per die) and mismatch");
+    return;
+  }
   j.set("delay_spread", stat("t_inv_2a_s", "spread"))
       .set("delay_spread_2b", stat("t_inv_2b_s", "spread"))
       .set("delay_spread_measured", stat("t_inv_meas_s", "spread"))
@@ -87,8 +101,21 @@ Json studyJson(const StudyOptions &opt, const StudyResult &r) {
       .set("samples", have ? a["structures"] : Json(0))
       .set("stages", have ? a["stages"] : Json())
       .set("section", have ? a["section"] : Json())
-      .set("delay_spread_of", "t_inv by the paper's formula (2a) per structure, as the paper "
-                              "derives it; _2b and _measured beside it")
+      .set("statistics_of", "study/rosc_array.json: mismatch alone");
+}
+
+}  // namespace
+
+Json studyJson(const StudyOptions &opt, const StudyResult &r) {
+  Json a = arrayJson(opt, r);
+  Json methods = Json::array(), steps = Json::array(), plots = Json::array();
+  for (const MethodScore &s : r.scores) methods.push(methodScoreJson(s));
+  for (const StepStatus &s : r.steps) steps.push(stepJson(s));
+  for (const std::string &p : studyPlots()) plots.push(opt.out_dir + "/" + p);
+  Json j = Json::object();
+  paperStatistics(j, a, stepJsonOf(r, "dies"));
+  j.set("delay_spread_of", "t_inv by the paper's formula (2a) per structure, as the paper "
+                           "derives it; _measured beside it")
       .set("paper", paperJson())
       .set("methods", methods)
       .set("steps", steps)
@@ -234,6 +261,25 @@ std::string arrayTable(const Json &a) {
   for (const auto &rail : s["p_leak_by_rail_w"].members())
     t.row(statCells("P_leak rail " + rail.first + ", pW", rail.second, 1e12, "pW", ""));
   return t.str();
+}
+
+std::string diesTable(const Json &d) {
+  MarkdownTable t({"statistic", "dies", "paper (36 x 63, 90 nm, 1.0 V)"});
+  t.row({"delay spread (2a)", formatPercent(d["delay_spread"].number()), "78.6 %"});
+  t.row({"P_dyn spread", formatPercent(d["pdyn_spread"].number()), "94.0 %"});
+  t.row({"leakage max / min", formatNumber(d["leak_ratio"].number(), "%.3fx"), "19.5x"});
+  t.row({"delay: die-to-die / within-die sigma",
+         formatPercent(d["die_sigma_frac"]["delay"].number()) + " / " +
+             formatPercent(d["within_sigma_frac"]["delay"].number()), ""});
+  t.row({"leakage: die-to-die / within-die sigma",
+         formatPercent(d["die_sigma_frac"]["leakage"].number()) + " / " +
+             formatPercent(d["within_sigma_frac"]["leakage"].number()), ""});
+  t.row({"dies inside [ff, ss]: t_c / leakage",
+         formatPercent(d["corner_coverage"]["t_inv"].number()) + " / " +
+             formatPercent(d["corner_coverage"]["leakage"].number()), ""});
+  return std::to_string(static_cast<int>(d["dies"].number())) + " dies x " +
+         std::to_string(static_cast<int>(d["structures"].number())) + " structures of " +
+         std::to_string(static_cast<int>(d["stages"].number())) + " stages.\n\n" + t.str();
 }
 
 std::string section(const std::string &title, const StudyResult &r, const std::string &step,
@@ -397,7 +443,9 @@ std::string plotsText(const StudyOptions &opt) {
       "and interval",
       "mc: sigma/mean per arc table (median, min, max), playback sigma against the interval",
       "rosc array: histograms of t_inv (2a, 2b, measured), P_dyn, P_leak and of the 2a/2b "
-      "errors over the structures"};
+      "errors over the structures",
+      "dies: leakage against delay per die (the paper's Fig. 6 kind), the delay distribution "
+      "of structures and die means, 2a and 2b per die against its reference"};
   std::vector<std::string> plots = studyPlots();
   for (size_t i = 0; i < plots.size(); ++i)
     md += "- `" + opt.out_dir + "/" + plots[i] + "`: " + what[i] + "\n";
@@ -427,8 +475,9 @@ std::string studyMarkdown(const StudyOptions &opt, const StudyResult &r) {
   md += section("Monte Carlo and LVF playback (reports/mc_tt.md)", r, "mc", mcTable, "");
   md += section("Threshold counting (reports/threshold_tt.md)", r, "threshold", thresholdTable,
                 "");
-  md += section("Rosc/Inv array under mismatch: the paper's statistics", r, "array", arrayTable,
-                arrayText(j));
+  md += section("Dies: process and mismatch, the paper's statistics (reports/dies_tt.md)", r,
+                "dies", diesTable, "");
+  md += section("Rosc/Inv array under mismatch alone", r, "array", arrayTable, arrayText(j));
   md += compareText(opt, j);
   md += workedFigures();
   md += plotsText(opt);

@@ -256,6 +256,25 @@ std::vector<MethodScore> scoreRoscArray(const Json &j, const std::string &src) {
           " (the formula's gate-share bias)")};
 }
 
+std::vector<MethodScore> scoreDies(const Json &j, const std::string &src) {
+  return {withReference(
+              verdict("dies: 2b against each die's reference", j, src, "method_err_2b_worst",
+                      "<=", 0.05,
+                      "worst |error| over the dies of a die's mean 2b reading against the "
+                      "die's own direct per-arc reference (issue 21)"),
+              jsonNum(j, "method_err_2b_worst", src),
+              "the die's mean 2b reading against its per-arc reference (process and mismatch)",
+              "2a: worst " + formatPercent(jsonNum(j, "method_err_2a_worst", src))),
+          withReference(verdict("dies: 2b against each structure", j, src,
+                                "worst_err_2b_vs_meas", "<=", 0.05,
+                                "worst |error| over every structure of every die (the 2b "
+                                "bound)"),
+                        jsonNum(j, "worst_err_2b_vs_meas", src),
+                        "2b with the tt Liberty's gate delay against each structure's "
+                        "measured mean stage delay",
+                        "")};
+}
+
 Json methodScoreJson(const MethodScore &s) {
   return Json::object()
       .set("name", s.name)

@@ -53,6 +53,7 @@ std::vector<MethodScore> scoreThreshold(const Json &threshold, const std::string
 // The Rosc/Inv array (RoscArray.hh JSON): 2b under mismatch against each
 // structure's measured mean stage delay.
 std::vector<MethodScore> scoreRoscArray(const Json &array, const std::string &source);
+std::vector<MethodScore> scoreDies(const Json &dies, const std::string &source);
 
 Json methodScoreJson(const MethodScore &s);
 

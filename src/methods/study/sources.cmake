@@ -5,6 +5,8 @@
 list(APPEND APROSCAL_CORE_SOURCES
   src/methods/study/StudyMath.cc
   src/methods/study/RoscArray.cc
+  src/methods/study/Dies.cc
+  src/methods/study/DiesReport.cc
   src/methods/study/StudyScores.cc
   src/methods/study/StudyReport.cc
   src/methods/study/Study.cc)

@@ -337,6 +337,28 @@ void runPass(const ThresholdPlan &p, ThresholdRun &s, int pass, const std::vecto
                     .set("decks", static_cast<int>(jobs.size())).set("seconds", secs));
 }
 
+// One edge's next periods: inside a bracket that still lacks periods,
+// placed from the chains' measured path delays (sweepFromPaths); else the
+// operator's sweep (nextSweep). `min_inside` chains + 1 keeps a finished
+// edge sampling.
+std::vector<double> edgeSweep(const ThresholdPlan &p, const ThresholdRun &s, bool rising,
+                              int min_inside, double estimate, int n = 0) {
+  const ThresholdOptions &o = *p.opt;
+  n = std::max(n, o.pass_points);
+  const EdgeRun &e = rising ? s.rise : s.fall;
+  std::vector<CountPoint> sorted = monotoneCounts(e.points, o.chains);
+  CountBracket b = bracketOf(sorted, o.chains);
+  if (b.hasLow() && b.hasHigh() && b.inside < min_inside && !s.chains.dr.empty()) {
+    std::vector<double> path, periods;
+    for (int i = 0; i < o.chains; ++i)
+      path.push_back(rising ? s.chains.br[i] + s.chains.dr[i] : s.chains.bf[i] + s.chains.df[i]);
+    for (const CountPoint &c : e.points) periods.push_back(c.period);
+    return sweepFromPaths(path, periods, e.caught, n,
+                          std::max(0, std::min(min_inside, o.min_inside) - b.inside));
+  }
+  return nextSweep(sorted, o.chains, n, min_inside, estimate);
+}
+
 // The sweep: passes of decks until both edges have enough periods inside
 // their brackets.
 ThresholdRun sweep(const ThresholdPlan &p, double estimate) {
@@ -350,18 +372,20 @@ ThresholdRun sweep(const ThresholdPlan &p, double estimate) {
     return s;
   }
   for (int pass = 1;; ++pass) {
-    std::vector<CountPoint> sr = monotoneCounts(s.rise.points, o.chains);
-    std::vector<CountPoint> sf = monotoneCounts(s.fall.points, o.chains);
-    std::vector<double> pr = nextSweep(sr, o.chains, o.pass_points, o.min_inside, estimate);
-    std::vector<double> pf = nextSweep(sf, o.chains, o.pass_points, o.min_inside, estimate);
+    std::vector<double> pr = edgeSweep(p, s, true, o.min_inside, estimate);
+    std::vector<double> pf = edgeSweep(p, s, false, o.min_inside, estimate);
     if (pr.empty() && pf.empty()) break;
     if (pass > o.max_passes)
       throw Error("the sweep did not bracket both edges with " + std::to_string(o.min_inside) +
                   " periods inside after " + std::to_string(o.max_passes) +
                   " passes; raise --max-passes or --pass-points");
     // A finished edge keeps sampling inside its bracket: the decks alternate edges.
-    if (pr.empty()) pr = nextSweep(sr, o.chains, o.pass_points, o.chains + 1, estimate);
-    if (pf.empty()) pf = nextSweep(sf, o.chains, o.pass_points, o.chains + 1, estimate);
+    if (pr.empty()) pr = edgeSweep(p, s, true, o.chains + 1, estimate);
+    if (pf.empty()) pf = edgeSweep(p, s, false, o.chains + 1, estimate);
+    // The decks alternate edges: the shorter list takes as many periods.
+    int most = static_cast<int>(std::max(pr.size(), pf.size()));
+    if (static_cast<int>(pr.size()) < most) pr = edgeSweep(p, s, true, o.chains + 1, estimate, most);
+    if (static_cast<int>(pf.size()) < most) pf = edgeSweep(p, s, false, o.chains + 1, estimate, most);
     runPass(p, s, pass, pr, pf, settleHint(s, o.chains, estimate));
     CountBracket br = bracketOf(monotoneCounts(s.rise.points, o.chains), o.chains);
     CountBracket bf = bracketOf(monotoneCounts(s.fall.points, o.chains), o.chains);

@@ -181,10 +181,19 @@ std::vector<double> geometric(double lo, double hi, int n) {
 
 }  // namespace
 
+namespace {
+constexpr double kFirstFrom = 0.95, kFirstTo = 1.30;  // the first sweep, x estimate
+}  // namespace
+
 std::vector<double> nextSweep(const std::vector<CountPoint> &sorted, int chains, int n,
                               int min_inside, double estimate) {
   if (n < 1) throw Error("a sweep needs at least one period per pass");
-  if (sorted.empty()) return geometric(0.5 * estimate, 2.0 * estimate, n);
+  if (sorted.empty()) {  // the path's estimate plus a flop's setup: -5 % to +30 %
+    std::vector<double> v;
+    for (int k = 0; k < n; ++k)
+      v.push_back(estimate * (kFirstFrom + (kFirstTo - kFirstFrom) * k / std::max(1, n - 1)));
+    return v;
+  }
   CountBracket b = bracketOf(sorted, chains);
   if (!b.hasLow()) {
     std::vector<double> v = geometric(0.5 * sorted.front().period, sorted.front().period, n + 1);
@@ -200,6 +209,66 @@ std::vector<double> nextSweep(const std::vector<CountPoint> &sorted, int chains,
   std::vector<double> v;
   for (int k = 1; k <= n; ++k) v.push_back(b.low + (b.high - b.low) * k / (n + 1));
   return v;
+}
+
+namespace {
+
+// Catches that offset s gets wrong (chain i caught at P iff path[i] + s <= P).
+int misses(const std::vector<double> &path, const std::vector<double> &periods,
+           const std::vector<std::vector<bool>> &caught, double s) {
+  int m = 0;
+  for (size_t k = 0; k < periods.size(); ++k)
+    for (size_t i = 0; i < path.size(); ++i)
+      m += (path[i] + s <= periods[k]) != caught[k][i];
+  return m;
+}
+
+}  // namespace
+
+std::vector<double> sweepFromPaths(const std::vector<double> &path,
+                                   const std::vector<double> &periods,
+                                   const std::vector<std::vector<bool>> &caught, int n,
+                                   int need) {
+  if (path.empty() || periods.empty() || n < 1) return {};
+  // The boundaries P - path[i] cut the offset axis into intervals of
+  // constant misses; [lo, hi] spans the run of intervals with the fewest
+  // (the outermost intervals end at the outermost boundaries).
+  std::vector<double> b;
+  for (double p : periods)
+    for (double d : path) b.push_back(p - d);
+  std::sort(b.begin(), b.end());
+  int best = std::numeric_limits<int>::max();
+  size_t j0 = 0, j1 = 0;
+  for (size_t j = 0; j <= b.size(); ++j) {  // interval j: (b[j - 1], b[j])
+    double c = j == 0 ? b.front() - 1e-12
+                      : j == b.size() ? b.back() + 1e-12 : 0.5 * (b[j - 1] + b[j]);
+    int m = misses(path, periods, caught, c);
+    if (m < best) best = m, j0 = j1 = j;
+    else if (m == best) j1 = j;
+  }
+  double lo = b[j0 == 0 ? 0 : j0 - 1], hi = b[std::min(j1, b.size() - 1)];
+  // Every offset in [lo, hi] explains the catches equally well: the
+  // predicted thresholds are those of offsets spread evenly over it.
+  std::vector<double> t;
+  const int k_offsets = lo == hi ? 1 : 21;
+  for (int j = 0; j < k_offsets; ++j) {
+    double s = k_offsets == 1 ? lo : lo + (hi - lo) * j / (k_offsets - 1);
+    for (double d : path) t.push_back(d + s);
+  }
+  std::sort(t.begin(), t.end());
+  // About need * (spread + ambiguity) / spread periods land `need` inside.
+  double w0 = *std::max_element(path.begin(), path.end()) -
+              *std::min_element(path.begin(), path.end());
+  if (w0 > 0.0)
+    n = std::min(2 * n, std::max(n, static_cast<int>(std::ceil(need * (w0 + hi - lo) / w0)) + 1));
+  std::vector<double> out;
+  for (int k = 1; k <= n; ++k) {
+    double q = (k - 0.5) / n * (t.size() - 1);
+    size_t i = static_cast<size_t>(q);
+    double f = q - i;
+    out.push_back(i + 1 < t.size() ? t[i] + f * (t[i + 1] - t[i]) : t[i]);
+  }
+  return out;
 }
 
 namespace {

@@ -66,13 +66,32 @@ struct CountBracket {
 CountBracket bracketOf(const std::vector<CountPoint> &sorted, int chains);
 
 // The next sweep of one launch edge, as a bench operator would run it:
-// no data: `n` periods geometrically from 0.5 * estimate to 2 * estimate;
+// no data: `n` periods evenly from 0.95 * estimate to 1.30 * estimate (the
+// estimate is the launch path's delay from the library: a flop's setup adds
+// to it; measured at 16 x 20: thresholds at +6 % and +14 % of it, spread
+// +-5 %); a sweep that misses goes on outward as below;
 // no count-0 period yet: `n` periods geometrically from lowest/2 up to below
 // the lowest; no count-M period: above the highest up to 2 * highest;
 // fewer than `min_inside` periods inside the bracket: `n` periods evenly
 // spaced strictly inside it. Empty when the edge needs nothing more.
 std::vector<double> nextSweep(const std::vector<CountPoint> &sorted, int chains, int n,
                               int min_inside, double estimate);
+
+// The next sweep of one edge placed from each chain's own launch-path delay
+// (driver plus chain, measured in the decks' first launch): chain i's
+// threshold is taken as path[i] + s, with an offset s (the flops' setup)
+// from the range of offsets that best explain every catch so far
+// (`caught[launch][chain]` at `periods[launch]`: caught means the threshold
+// lies at or below the period); the `n` periods sit at the (k - 0.5) / n
+// quantiles, k = 1..n, of the predicted thresholds over that range of
+// offsets, where the counts step. When that range is wide against the
+// paths' spread, more periods (up to 2n) so that about `need` of them land
+// inside. Only placement: the fit reads the counts alone. Empty when `path`
+// or the catches are empty.
+std::vector<double> sweepFromPaths(const std::vector<double> &path,
+                                   const std::vector<double> &periods,
+                                   const std::vector<std::vector<bool>> &caught, int n,
+                                   int need);
 
 // Fit of the count curve to M * Phi((P - mu) / sigma).
 // NaN until a fit sets them.

@@ -60,6 +60,7 @@ Yosys and Magic must be on PATH; the kit is read where it lies under
 | `mc [--samples 100] [--check-samples N]` | Monte Carlo with the kit's mismatch models; LVF sigma tables | `reports/mc_tt.md` |
 | `threshold [--chains 16 --stages 20] [--seeds 1-10] [--delays-only] [--resume]` | threshold counting under mismatch; the in-context path sigma (`src/mc/PathSigma.hh`) as item 6's prediction; `--seeds` one run per seed and `agree_count`; `--resume` reads back the decks a killed run finished | `reports/threshold_tt.md` |
 | `study` | the papers' statistics, every method's error, plots | `reports/study_tt.md` |
+| `study --dies D --structures S` | dies under process and mismatch: the paper's statistics, die-to-die and within-die parts, corners against dies, 2a/2b per die | `reports/dies_tt.md` |
 | `extract` (with `scripts/extract`) | Magic-extracted netlists checked against the schematic | `reports/reference_tt_extracted.md` |
 | `corners` | the ss/ff corners and the level shifter; `corners methods --dir D` runs ring and beat on each corner's CCS library | `reports/corners.md` |
 
@@ -287,11 +288,15 @@ prints a table of its steps' times at the end:
   so no setup term, which the documented run with the flop's LVF adds,
   `reports/threshold_tt.md`); the 64 chains' own delays (64 x 20, delays
   only: the in-context chain sigma inside their interval, both edges); the
-  study's Rosc/Inv array;
-- lane b: the level shifter at split supplies (`corners lsbuf`: OpenSTA
-  silent, off-grid worst <= 5 %); the extracted netlists (Magic),
-  characterized the same way and compared with the kit (median <= 10 %),
-  validated off-grid; the refined library validated: OpenSTA reads
+  dies (10 x 16 structures, process and mismatch: 2b against each die's
+  reference and each structure's own stage delay, <= 5 %);
+- lane b: the level shifter at split supplies (`corners lsbuf --no-floor`:
+  OpenSTA silent, off-grid worst <= 5 %; the lowest-working-supply sweep,
+  which no bound reads, is left to the documented run); the extracted
+  netlists (Magic), characterized the same way without the latch's timing
+  checks (no bound reads the extracted constraint tables; the median
+  against the kit is over delay tables) and compared with the kit (median
+  <= 10 %), validated off-grid; the refined library validated: OpenSTA reads
   Liberty, SPEF and SDF silently, Yosys maps the 8-bit parity
   (`tests/cases/parity8.v`) with the library alone and SAT proves the
   mapped netlist equal to the RTL, `dfflibmap` maps a latch to
@@ -386,6 +391,45 @@ point of a cell; the same seed gives bit-identical results (ctest
 - **Timing checks under mismatch** are root searches per grid point and
   sample (~25 s of CPU a sample): CI runs 20 samples of them
   (`--check-samples 20`), the delay arcs 100.
+
+## Dies: process and mismatch (issue 21)
+
+`aproscal study --dies D --structures S` is the seed paper's chip
+experiment in simulation: D dies, each one draw of the kit's process
+statistics shared by its S Rosc/Inv structures (25 stages of
+clkinvkapwr_1, enable inputiso0p_1; one deck per die), each structure its
+own mismatch draw. Per structure t_inv by 2a and 2b, chain-mode leakage and
+P_dyn in oscillation; per die a direct per-arc reference of the inverter in
+the ring's context at the die's draw with mismatch off
+(`decks/die_arc.sp`); over all, the paper's statistics, their split into
+die-to-die and within-die variance (one-way analysis of variance, 95 %
+intervals), and our ss, tt and ff libraries (the two cells at 25 C, 1.80
+V, characterized in the run) placed among the dies. The same seed gives
+the same JSON bytes (ctest `StudySpice.DiesShareOneDrawAndReproduce`).
+
+- **Why not the kit's `mc` section.** In ngspice a `.param` that holds a
+  random function is substituted into every place it is used, so each use
+  draws anew: measured, two sources set to the same `lvn_threshold` read
+  -0.070 and -0.052, and two identical inverters differ with
+  MC_MM_SWITCH=0. The section's "global" draws are per device, and a later
+  `.param` of the same name is ignored. Its ngspice translation also keeps
+  only poly and active CD as random terms: the threshold-voltage and oxide
+  process terms of the kit's statistics (`sw_vth0_*_mc`, `sw_tox_lv_mc`)
+  are fixed at 0.
+- **The die sections.** `scripts/models` writes `<process>_die.inc`: the
+  mismatch section with each parameter file that holds a process random
+  term replaced by a copy under `build/models/die/` without it, so every
+  process parameter is a plain number. A die draws every parameter of the
+  kit's `statistics { process { vary ... } }` block (models_global.spice;
+  gauss, percent and lnorm as the block states) once from a seeded
+  generator and sets them by `.param` lines (`decks/die_process.sp`); every
+  structure's deck reads them back (a source per parameter) and the run
+  stops unless all structures of a die read the die's values and dies
+  differ. With no draw and mismatch off the die section equals `tt` to the
+  printed digit.
+
+The documented run is 36 dies x 63 structures, as the paper (`reports/dies_tt.md`
+has its figures and time); CI runs 10 x 16.
 
 ## Layout of the code
 
