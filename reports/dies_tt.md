@@ -27,13 +27,13 @@ to 5 %).
   quarter of the spread its dies will show.
 - **The corners bound the dies, by far.** Every die lies inside [ff, ss] by
   t_c and by leakage; tt sits at the 22nd percentile of t_c. ss and ff are
-  at +25 % and -16 % of tt's t_c, about 7 and 5 die-to-die sigmas: the
-  kit's ss/ff sections are much wider than its own process statistics.
+  at +23 % and -18 % of the dies' mean t_c, about 7 and 6 die-to-die
+  sigmas: the kit's ss/ff sections are much wider than its own process
+  statistics.
 - **The methods do not change across dies.** 2a reads +3.4 to +4.4 % over
   the die's own direct per-arc reference on every die (the gate's share,
   as at tt), 2b within -1.42 to +1.00 % with the tt library's gate delay:
-  the gate's delay moves with the die's process as the inverters' do, so
-  its tt value costs at most 1.4 %.
+  a die moves the gate's ~90 ps by a few ps, shared over 25 stages.
 - **What the kit's ngspice models do not give.** The `mc` section is not
   a die draw in ngspice (README: its random parameters are drawn at every
   use); this run draws the kit's stated statistics per die itself.
