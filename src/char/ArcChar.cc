@@ -52,7 +52,8 @@ Timeline timeline(const EdgeShape &shape, const Cell &cell, const DerivedArc &ar
   w.after_fall *= set.window_scale;
   if (isLatchEnableArc(arc))
     return latchTimeline(shape, p.slew, set.data_slew, w, vin,
-                         arc.timing_type == "rising_edge", cell.ff.has_value());
+                         arc.timing_type == "rising_edge", cell.ff.has_value(),
+                         isComplementOutput(cell, arc));
   return combTimeline(shape, p.slew, w, vin);
 }
 

@@ -99,7 +99,7 @@ bool activeHigh(const FuncExpr &expr, const std::string &pin) {
   return false;
 }
 
-void latchArcs(const Cell &cell, const Pin &out, std::vector<DerivedArc> &arcs) {
+void latchArcs(const Cell &cell, const Pin &out, bool checks, std::vector<DerivedArc> &arcs) {
   const Latch &l = *cell.latch;
   FuncExpr data = FuncExpr::parse(l.data_in, where(cell, "latch data_in"));
   FuncExpr enable = FuncExpr::parse(l.enable, where(cell, "latch enable"));
@@ -114,7 +114,7 @@ void latchArcs(const Cell &cell, const Pin &out, std::vector<DerivedArc> &arcs) 
     a.related_pin = d;
     a.timing_type = "combinational";
     Assign s{{d, true}};
-    a.timing_sense = data.eval(s) ? "positive_unate" : "negative_unate";
+    a.timing_sense = data.eval(s) == checks ? "positive_unate" : "negative_unate";
     a.side[en] = high;
     arcs.push_back(a);
   }
@@ -124,6 +124,7 @@ void latchArcs(const Cell &cell, const Pin &out, std::vector<DerivedArc> &arcs) 
   e.timing_type = high ? "rising_edge" : "falling_edge";
   e.timing_sense = "non_unate";
   arcs.push_back(e);
+  if (!checks) return;  // Q_N: the checks are Q's
   std::string close = high ? "falling" : "rising";
   for (const std::string &d : data.variables())
     for (const char *kind : {"setup_", "hold_"}) {
@@ -148,6 +149,11 @@ bool usesLatchState(const Cell &cell, const FuncExpr &f) {
   return false;
 }
 
+// Whether `f` is the variable `state` alone.
+bool isStateOnly(const FuncExpr &f, const std::string &state) {
+  return f.variables().size() == 1 && f.variables()[0] == state;
+}
+
 bool usesFlopState(const Cell &cell, const FuncExpr &f) {
   if (!cell.ff) return false;
   for (const std::string &v : f.variables())
@@ -157,14 +163,15 @@ bool usesFlopState(const Cell &cell, const FuncExpr &f) {
 
 // The flop's arcs: clock->Q on the capturing edge, setup and hold of D on
 // it, and the clock's minimum pulse width (high and low).
-void flopArcs(const Storage &st, std::vector<DerivedArc> &arcs) {
+void flopArcs(const Storage &st, const std::string &out, std::vector<DerivedArc> &arcs) {
   std::string edge = st.active_high ? "rising" : "falling";
   DerivedArc cq;
-  cq.pin = st.out;
+  cq.pin = out;
   cq.related_pin = st.clock;
   cq.timing_type = edge + "_edge";
   cq.timing_sense = "non_unate";
   arcs.push_back(cq);
+  if (out != st.out) return;  // Q_N: the checks are Q's
   for (const char *kind : {"setup_", "hold_"}) {
     DerivedArc c;
     c.pin = st.data;
@@ -215,11 +222,20 @@ std::optional<Storage> storageOf(const Cell &cell) {
   }
   if (!data_positive)
     throw Error("cell " + cell.name + ": inverted data input; extend storageOf");
-  std::vector<const Pin *> outs = cell.outputs();
-  if (outs.size() != 1)
-    throw Error("cell " + cell.name + ": a storage cell with " + std::to_string(outs.size()) +
-                " outputs; the benches read one (extend storageOf)");
-  s.out = outs.front()->name;
+  for (const Pin *o : cell.outputs()) {
+    FuncExpr f = FuncExpr::parse(o->function, where(cell, o->name));
+    std::string *slot = isStateOnly(f, s.state)     ? &s.out
+                        : isStateOnly(f, s.state_n) ? &s.out_n
+                                                    : nullptr;
+    if (!slot || !slot->empty())
+      throw Error(where(cell, o->name) + ": output '" + o->function + "' of a storage cell is "
+                  "neither its state " + s.state + " nor its complement " + s.state_n +
+                  " (once each); extend storageOf");
+    *slot = o->name;
+  }
+  if (s.out.empty())
+    throw Error("cell " + cell.name + ": no output is the state " + s.state +
+                "; the benches read it (extend storageOf)");
   return s;
 }
 
@@ -230,21 +246,20 @@ std::vector<DerivedArc> deriveArcs(const Cell &cell) {
       throw Error(where(cell, out->name) +
                   ": output has no function; the reference Liberty must give one");
     FuncExpr f = FuncExpr::parse(out->function, where(cell, out->name));
-    if (usesFlopState(cell, f)) {
-      if (f.variables().size() != 1 || f.variables()[0] != cell.ff->state)
-        throw Error(where(cell, out->name) + ": function '" + out->function +
-                    "' is not the flop state " + cell.ff->state + "; extend deriveArcs");
-      flopArcs(*storageOf(cell), arcs);
-    } else if (usesLatchState(cell, f)) {
-      if (f.variables().size() != 1 || f.variables()[0] != cell.latch->state)
-        throw Error(where(cell, out->name) + ": function '" + out->function +
-                    "' mixes latch state and inputs; extend deriveArcs");
-      latchArcs(cell, *out, arcs);
+    if (usesFlopState(cell, f) || usesLatchState(cell, f)) {
+      Storage st = *storageOf(cell);  // throws unless Q or Q_N alone
+      if (st.flop) flopArcs(st, out->name, arcs);
+      else latchArcs(cell, *out, out->name == st.out, arcs);
     } else {
       combinationalArcs(cell, *out, f, arcs);
     }
   }
   return arcs;
+}
+
+bool isComplementOutput(const Cell &cell, const DerivedArc &arc) {
+  std::optional<Storage> st = storageOf(cell);
+  return st && !st->out_n.empty() && arc.pin == st->out_n;
 }
 
 std::vector<Assign> leakageStates(const Cell &cell) {

@@ -32,12 +32,17 @@ struct Storage {
   bool flop = false;        // edge-triggered (ff group), else a latch
   std::string data;         // D (data_in / next_state names one pin)
   std::string clock;        // the latch enable or the flop's clocked_on pin
-  std::string out;          // Q
+  std::string out;          // Q (the output that is the state)
+  std::string out_n;        // Q_N (the output that is the state's complement), or empty
   std::string state, state_n;  // IQ, IQ_N
   // A latch is open while the clock is high; a flop captures on the rising
   // clock edge. False: open low / captures on the falling edge.
   bool active_high = true;
 };
+
+// Whether the arc's output is the storage's complementary output (Q_N):
+// its benches drive the inverted data, so that it rises first as Q does.
+bool isComplementOutput(const Cell &cell, const DerivedArc &arc);
 
 // The storage of a latch or a flop, nullopt for a combinational cell.
 // Throws when the cell has set/reset or a data or clock expression of more

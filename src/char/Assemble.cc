@@ -158,7 +158,7 @@ TimingArc constraintFromResult(const ConstraintTables &c) {
   t.related_pin = c.arc.related_pin;
   t.timing_type = c.arc.timing_type;
   t.related_output_pin = c.arc.related_output_pin;
-  t.setTable("rise_constraint", c.rise);
+  t.setTable(c.open_low ? "fall_constraint" : "rise_constraint", c.rise);
   if (!c.fall.empty()) t.setTable("fall_constraint", c.fall);
   return t;
 }

@@ -6,6 +6,7 @@
 #include "liberty/FuncExpr.hh"
 #include "spice/MeasureParser.hh"
 #include "util/Error.hh"
+#include "util/Text.hh"
 
 namespace aproscal {
 
@@ -243,9 +244,10 @@ CheckBench::CheckBench(Bench &bench, const Cell &cell, double load)
     if (p.name == st->data) return "d";
     if (p.name == st->clock) return "en";
     if (p.name == st->out) return "out";
+    if (p.name == st->out_n) return "o_" + toLower(p.name);  // Q_N, unloaded
     throw Error(cell.name + ": pin " + p.name + " is neither data (" + st->data + "), clock (" +
                 st->clock + ") nor output (" + st->out +
-                "); the timing-check bench drives only those three");
+                "); the timing-check bench drives only those three (and leaves Q_N open)");
   };
   ports_ = instancePorts(bench.netlist(cell.name), Bench::portMap(cell, node_of));
 }
@@ -373,9 +375,13 @@ std::vector<ConstraintTables> unsetTables(const Cell &reference,
   for (const DerivedArc &a : arcs) {
     if (a.isDelay()) continue;
     const TimingArc *ref = referenceArc(reference, a);
-    const Table *grid = ref->table("rise_constraint");
-    if (!grid) throw Error("reference arc " + a.id() + " has no rise_constraint grid");
+    std::optional<Storage> st = storageOf(reference);
     ConstraintTables ct;
+    ct.open_low = checkKindOf(a.timing_type) == CheckKind::MinPulseWidth && st && !st->flop &&
+                  !st->active_high;
+    const char *name = ct.open_low ? "fall_constraint" : "rise_constraint";
+    const Table *grid = ref->table(name);
+    if (!grid) throw Error("reference arc " + a.id() + " has no " + name + " grid");
     ct.arc = a;
     ct.rise = gridOnly(*grid);
     // A latch enable's pulse width is one table (its open level); a flop's
@@ -384,7 +390,7 @@ std::vector<ConstraintTables> unsetTables(const Cell &reference,
     if (checkKindOf(a.timing_type) != CheckKind::MinPulseWidth) {
       if (!fg) throw Error("reference arc " + a.id() + " has no fall_constraint grid");
       ct.fall = gridOnly(*fg);
-    } else if (fg && storageOf(reference) && storageOf(reference)->flop) {
+    } else if (fg && st && st->flop) {
       ct.fall = gridOnly(*fg);
     }
     out.push_back(ct);

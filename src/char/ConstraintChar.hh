@@ -134,6 +134,9 @@ std::string checkDeckName(const std::string &cell, const std::string &timing_typ
 struct ConstraintTables {
   DerivedArc arc;
   Table rise, fall;  // rise_constraint / fall_constraint (fall empty for a latch enable's mpw)
+  // A latch enabled low: its one pulse-width table (the open level's, in
+  // `rise`) is Liberty's fall_constraint, the minimum low pulse.
+  bool open_low = false;
   int runs = 0;      // candidate simulations used
 };
 

@@ -20,17 +20,24 @@ constexpr double kMaxStep = 20e-6;
 constexpr double kSettled = 0.02;  // the two windows agree within 2 %
 constexpr double kAbstol = 1e-16;                    // A: leakage is ~1e-13
 
+// The output the bench reads: a storage cell's Q (its state), else the
+// first output.
+const Pin *readOutput(const Cell &cell) {
+  std::optional<Storage> st = storageOf(cell);
+  return st ? cell.pin(st->out) : cell.outputs().at(0);
+}
+
 std::vector<std::string> stateOrder(const Cell &cell) {
   std::vector<std::string> names;
   for (const Pin *p : cell.inputs()) names.push_back(p->name);
-  if (storageOf(cell)) names.push_back(cell.outputs().at(0)->name);
+  if (storageOf(cell)) names.push_back(readOutput(cell)->name);
   return names;
 }
 
 // Output value the state implies: the function for a combinational cell,
 // the stored value for a latch or a flop.
 bool expectedOutput(const Cell &cell, const std::map<std::string, bool> &state) {
-  const Pin *out = cell.outputs().at(0);
+  const Pin *out = readOutput(cell);
   if (storageOf(cell)) return state.at(out->name);
   return FuncExpr::parse(out->function, "cell " + cell.name).eval(state);
 }
@@ -69,7 +76,7 @@ std::string inputNode(const Pin &p) { return "p_" + Bench::railNode(p.name); }
 
 std::vector<SpiceJob> leakageJobs(Bench &bench, const Cell &cell) {
   std::vector<SpiceJob> jobs;
-  const Pin *out = cell.outputs().at(0);
+  const Pin *out = readOutput(cell);
   auto node_of = [&](const Pin &p) {
     return p.isOutput() ? dutNode(p, out->name, "") : inputNode(p);
   };
@@ -100,7 +107,7 @@ std::vector<LeakageResult> readLeakageResults(Bench &bench, const Cell &cell,
   if (states.size() != results.size())
     throw Error("cell " + cell.name + ": " + std::to_string(results.size()) +
                 " leakage decks for " + std::to_string(states.size()) + " states");
-  double vout = bench.pinVoltage(cell, *cell.outputs().at(0));
+  double vout = bench.pinVoltage(cell, *readOutput(cell));
   std::vector<LeakageResult> out;
   for (size_t i = 0; i < states.size(); ++i) {
     LeakageResult r;

@@ -30,7 +30,7 @@ Timeline combTimeline(const EdgeShape &shape, double slew, const Windows &w, dou
 }
 
 Timeline latchTimeline(const EdgeShape &shape, double slew, double data_slew, const Windows &w,
-                       double vin, bool active_high, bool flop) {
+                       double vin, bool active_high, bool flop, bool invert_data) {
   const Thresholds &thr = shape.thresholds();
   Timeline t;
   double on = active_high ? vin : 0.0, off = active_high ? 0.0 : vin;
@@ -39,7 +39,9 @@ Timeline latchTimeline(const EdgeShape &shape, double slew, double data_slew, co
   double t_close = thr.rampTime(data_slew, !active_high);
   double td_r = thr.rampTime(data_slew, true), td_f = thr.rampTime(data_slew, false);
   double settle_close = 2 * t_close + kDataRampSettle;
-  Pwl en(flop ? off : on), d(0.0);
+  double lo = invert_data ? vin : 0.0, hi = invert_data ? 0.0 : vin;
+  double to_hi = invert_data ? td_f : td_r, to_lo = invert_data ? td_r : td_f;
+  Pwl en(flop ? off : on), d(lo);
   double ta = kFirstEdgeTime;
   if (flop) {
     // The flop captures the low data first (Q low), as the open latch does;
@@ -50,14 +52,14 @@ Timeline latchTimeline(const EdgeShape &shape, double slew, double data_slew, co
   }
   en.rampAt(ta, off, t_close);
   double tb = ta + settle_close;
-  d.rampAt(tb, vin, td_r);
-  t.t1 = tb + td_r + kDataRampSettle;
+  d.rampAt(tb, hi, to_hi);
+  t.t1 = tb + to_hi + kDataRampSettle;
   shape.edgeAt(en, t.t1, on, slew, active_high);
   t.t3 = t.t1 + w.after_rise;
   en.rampAt(t.t3, off, t_close);
   double tc = t.t3 + settle_close;
-  d.rampAt(tc, 0.0, td_f);
-  t.t4 = tc + td_f + kDataRampSettle;
+  d.rampAt(tc, lo, to_lo);
+  t.t4 = tc + to_lo + kDataRampSettle;
   shape.edgeAt(en, t.t4, on, slew, active_high);
   t.t5 = t.t4 + w.after_rise;
   t.pwl_en = en.holdUntil(t.t5).text();

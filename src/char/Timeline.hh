@@ -42,8 +42,11 @@ Timeline combTimeline(const EdgeShape &shape, double slew, const Windows &w, dou
 // w.after_rise. The measured edges have the shape's waveform. A flop's
 // clock (`flop`) starts inactive and first captures the low data (Q low);
 // then the same sequence: its measured active edges capture high, then low
-// data.
+// data. With `invert_data` every data level is the other one: the
+// complementary output (Q_N) then rises at t1 and falls at t4, as Q does
+// without it.
 Timeline latchTimeline(const EdgeShape &shape, double slew, double data_slew, const Windows &w,
-                       double vin, bool active_high, bool flop = false);
+                       double vin, bool active_high, bool flop = false,
+                       bool invert_data = false);
 
 }  // namespace aproscal

@@ -65,7 +65,7 @@ DeckRecord mcPointRecord(Bench &bench, const Cell &cell, const McArc &a, size_t 
   const EdgeShape &shape = bench.edgeShape();
   Windows w = nominalWindows(shape, a, i, j, rise1);
   Timeline t = a.latch ? latchTimeline(shape, a.slews[i], a.slews.front(), w, vin, true,
-                                       cell.ff.has_value())
+                                       cell.ff.has_value(), isComplementOutput(cell, a.arc))
                        : combTimeline(shape, a.slews[i], w, vin);
   double tstop = t.t5 + kRunTail;
   DeckRecord r{{"load", spiceNumber(a.loads[j])}, {"tstop", spiceNumber(tstop)},

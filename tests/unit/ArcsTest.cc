@@ -96,6 +96,33 @@ TEST(KitFlop, ArcsStorageLeakageAndQuietStates) {
   EXPECT_FALSE(storageOf(*readLiberty(kitTtLib(), {kInv}).cell(kInv)).has_value());
 }
 
+// Complementary outputs: the flop dfxbp_1 and the latches dlxbp_1 and
+// dlxbn_1 (enabled low) give Q_N its delay arcs (the latch's data arc
+// negative) and keep the checks on Q; Q_N's benches drive inverted data.
+TEST(KitStorage, ComplementOutputsAndALatchEnabledLow) {
+  const std::vector<std::string> names = {"sky130_fd_sc_hd__dfxbp_1", "sky130_fd_sc_hd__dlxbp_1",
+                                          "sky130_fd_sc_hd__dlxbn_1"};
+  Library kit = readLiberty(kitTtLib(), {names.begin(), names.end()});
+  for (const std::string &n : names) {
+    const Cell &c = *kit.cell(n);
+    std::vector<DerivedArc> arcs = deriveArcs(c);
+    EXPECT_TRUE(diffArcLists(arcs, c).empty()) << n;
+    std::optional<Storage> st = storageOf(c);
+    ASSERT_TRUE(st.has_value());
+    EXPECT_EQ(st->out + "," + st->out_n, "Q,Q_N") << n;
+    int checks = 0;
+    for (const DerivedArc &a : arcs) {
+      checks += a.isDelay() ? 0 : 1;
+      EXPECT_NE(a.related_output_pin, "Q_N") << n << " " << a.id();
+      EXPECT_EQ(isComplementOutput(c, a), a.pin == "Q_N") << n << " " << a.id();
+      bool data_arc = a.pin == "Q_N" && a.timing_type == "combinational";
+      EXPECT_TRUE(!data_arc || a.timing_sense == "negative_unate") << n << " " << a.id();
+    }
+    EXPECT_EQ(checks, 3) << n;
+  }
+  EXPECT_FALSE(storageOf(*kit.cell("sky130_fd_sc_hd__dlxbn_1"))->active_high);
+}
+
 // Several side states sensitize a21oi_1's B1->Y: one conditional arc per
 // state and the default (the kit lists only the default); xor2_1 splits
 // each input by sense with no `when`, as the kit does.

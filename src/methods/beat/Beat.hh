@@ -20,7 +20,12 @@
 namespace aproscal {
 
 struct BeatOptions : RingRunOptions {
-  BeatOptions() { work_dir = "out/beat"; }
+  // The beat reads a period difference that is a few percent of each
+  // ring's period: the characterization's trtol 1, not the ring's 3.
+  BeatOptions() {
+    work_dir = "out/beat";
+    accuracy.trtol = 1.0;
+  }
   std::vector<std::string> duts = defaultBeatDuts();
   int n = 11;  // ring A's inverters
   BeatWindow window;

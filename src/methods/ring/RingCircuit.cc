@@ -252,6 +252,10 @@ int probeStage(const RingSpec &ring) { return (ring.n + 1) / 2 + 1; }
 Accuracy ringAccuracy() {
   Accuracy a;
   a.reltol = 1e-4;
+  // trtol 3 (1 is the characterization's): t_c at n = 11 moves from +0.016 %
+  // to +0.034 % of the 1 ps reference (RingSpice's bound 0.1 %), and a ring
+  // deck takes 28 % less CPU (n = 27: 3.30 s -> 2.37 s).
+  a.trtol = 3.0;
   return a;
 }
 

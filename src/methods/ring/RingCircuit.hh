@@ -150,9 +150,10 @@ double groupPower(const std::map<std::string, double> &power_w,
 // after the middle of the chain, (n + 1) / 2 + 1.
 int probeStage(const RingSpec &ring);
 
-// Accuracy of the ring decks: reltol 1e-4 with the 100 ps step keeps t_c
-// within 0.1 % of a 1 ps / reltol 1e-6 reference (RingSpiceTest shows it;
-// measured 0.015 % at n = 11) at half the cost of reltol 1e-5.
+// Accuracy of the ring decks: reltol 1e-4 and trtol 3 with the 100 ps step
+// keep t_c within 0.1 % of a 1 ps / reltol 1e-6 reference (RingSpiceTest
+// shows it; measured 0.034 % at n = 11, 0.015 % with trtol 1) at a third of
+// the cost of reltol 1e-5, trtol 1.
 Accuracy ringAccuracy();
 
 }  // namespace aproscal

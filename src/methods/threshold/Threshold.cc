@@ -303,6 +303,9 @@ void runPass(const ThresholdPlan &p, ThresholdRun &s, int pass, const std::vecto
                        p.bench->tools().spiceinit());
   runner.setTimeout(o.deck_timeout);
   runner.setResume(o.resume);
+  if (pr.empty() || pf.empty())
+    throw Error("internal: threshold pass " + std::to_string(pass) + " has no period for the " +
+                (pr.empty() ? "rising" : "falling") + " edge; report this as a bug");
   size_t pairs = std::max(pr.size(), pf.size()), n_groups = p.groups.size();
   size_t parts = std::max<size_t>(
       1, std::min(pairs, static_cast<size_t>(std::max(1, runner.workers())) / n_groups));
@@ -339,8 +342,8 @@ void runPass(const ThresholdPlan &p, ThresholdRun &s, int pass, const std::vecto
 
 // One edge's next periods: inside a bracket that still lacks periods,
 // placed from the chains' measured path delays (sweepFromPaths); else the
-// operator's sweep (nextSweep). `min_inside` chains + 1 keeps a finished
-// edge sampling.
+// operator's sweep (nextSweep). A `min_inside` no count reaches keeps a
+// finished edge sampling.
 std::vector<double> edgeSweep(const ThresholdPlan &p, const ThresholdRun &s, bool rising,
                               int min_inside, double estimate, int n = 0) {
   const ThresholdOptions &o = *p.opt;
@@ -379,13 +382,15 @@ ThresholdRun sweep(const ThresholdPlan &p, double estimate) {
       throw Error("the sweep did not bracket both edges with " + std::to_string(o.min_inside) +
                   " periods inside after " + std::to_string(o.max_passes) +
                   " passes; raise --max-passes or --pass-points");
-    // A finished edge keeps sampling inside its bracket: the decks alternate edges.
-    if (pr.empty()) pr = edgeSweep(p, s, true, o.chains + 1, estimate);
-    if (pf.empty()) pf = edgeSweep(p, s, false, o.chains + 1, estimate);
-    // The decks alternate edges: the shorter list takes as many periods.
+    // A finished edge keeps sampling inside its bracket (no count of
+    // periods inside satisfies it): the decks alternate edges, and the
+    // shorter list takes as many periods.
+    const int always = std::numeric_limits<int>::max();
+    if (pr.empty()) pr = edgeSweep(p, s, true, always, estimate);
+    if (pf.empty()) pf = edgeSweep(p, s, false, always, estimate);
     int most = static_cast<int>(std::max(pr.size(), pf.size()));
-    if (static_cast<int>(pr.size()) < most) pr = edgeSweep(p, s, true, o.chains + 1, estimate, most);
-    if (static_cast<int>(pf.size()) < most) pf = edgeSweep(p, s, false, o.chains + 1, estimate, most);
+    if (static_cast<int>(pr.size()) < most) pr = edgeSweep(p, s, true, always, estimate, most);
+    if (static_cast<int>(pf.size()) < most) pf = edgeSweep(p, s, false, always, estimate, most);
     runPass(p, s, pass, pr, pf, settleHint(s, o.chains, estimate));
     CountBracket br = bracketOf(monotoneCounts(s.rise.points, o.chains), o.chains);
     CountBracket bf = bracketOf(monotoneCounts(s.fall.points, o.chains), o.chains);

@@ -99,7 +99,16 @@ Yosys and Magic must be on PATH; the kit is read where it lies under
   `reltol=1e-6 chgtol=1e-17` with a 1 ps step: no delay or transition moves
   by more than 0.2 % (measured: 0.17 %, at a near-zero cell_fall). A second
   ctest checks cell_fall against an independent single-point deck (PULSE
-  source, netlist `.measure`) within 0.5 %.
+  source, netlist `.measure`) within 0.5 %. trtol 2 or 3 would save about
+  20 % of the CPU but moves the same table by 0.31 % and 0.34 % (measured):
+  the characterization keeps trtol 1. The ring decks (ring, chain, dies;
+  reltol 1e-4) take trtol 3: t_c moves from +0.016 % to +0.034 % of a 1 ps
+  reference (bound 0.1 %) for 28 % less CPU; the beat keeps trtol 1 (it
+  reads a period difference of a few percent).
+- **Storage cells** (ff and latch groups): Q's arcs and checks; a second
+  output Q_N (`IQ_N`) gets its delay arcs, its benches driving the inverted
+  data (Q_N rises first, as Q does), the checks staying on Q; a latch open
+  low writes its one pulse-width table as `fall_constraint`.
 - **Pin capacitance**: the charge a pin draws over a whole transition
   (Miller charge included) divided by the supply, at the grid's middle point
   of the pin's first combinational arc (output switching); for a pin with

@@ -81,8 +81,36 @@ measured fault of ours:
   floor of the simulator's accuracy (8.8e-17 A, then -1.8e-17 A against a
   1e-16 A floor); the check was not widened;
 - dlxtn_1 (a latch open low): the kit's `min_pulse_width` on GATE_N has
-  only a `fall_constraint` (the low pulse) and the constraint code takes
-  `rise_constraint` as the pulse-width grid.
+  only a `fall_constraint` (the low pulse) and the constraint code took
+  `rise_constraint` as the pulse-width grid (fixed: the third batch).
+
+## A third batch: complementary outputs and a latch open low
+
+`build/aproscal characterize --cells dfxbp_1,dlxbp_1,dlxbn_1,dlxtn_1 --out out/qn`
+(with the timing checks; 216 s wall on 8 workers, 25 minutes of CPU;
+OpenSTA silent): median **19.1 %** over 48 delay tables.
+
+- **Q_N** (`IQ_N`): the storage's second output gets its own delay arcs
+  (the flop's CLK->Q_N `rising_edge`, the latch's GATE->Q_N edge arc and
+  D->Q_N `negative_unate`); the checks stay on Q (`related_output_pin` Q),
+  as the kit lists them. Q_N's benches drive the inverted data, so that
+  Q_N rises on the first measured edge as Q does (`latchTimeline`'s
+  `invert_data`); the other output is left open in every bench.
+- **A latch open low** (dlxtn_1, dlxbn_1: enable `!GATE_N`): the one
+  pulse-width table is the low pulse, written as `fall_constraint`, the
+  kit's form.
+
+| cell | arc | cell_rise / cell_fall median vs kit |
+|---|---|---|
+| dfxbp_1 | CLK->Q, CLK->Q_N | 28.8 / 36.9 %, 30.7 / 31.7 % |
+| dlxbp_1 | GATE->Q, GATE->Q_N; D->Q, D->Q_N | 25.4 / 33.9 %, 28.4 / 28.2 %; 23.3 / 19.2 %, 15.5 / 25.6 % |
+| dlxbn_1 | GATE_N->Q, GATE_N->Q_N; D->Q, D->Q_N | 22.7 / 20.7 %, 17.2 / 25.7 %; 23.4 / 19.1 %, 15.4 / 25.5 % |
+| dlxtn_1 | GATE_N->Q; D->Q | 22.7 / 20.7 %; 23.4 / 19.2 % |
+
+Checks: setup and hold 2-28 % (the fall_constraint tables within 10 %),
+the pulse widths 20-27 %, in line with dfxtp_1 and dlxtp_1. Q_N's arcs sit
+as far from the kit as Q's: the storage cells' schematic netlists run
+faster than the kit's tables, as the flop's do (`reports/flop_tt.md`).
 
 ## Cells that still stop (probed, `characterize --cells X`)
 
@@ -93,13 +121,12 @@ measured fault of ours:
 | dlclkp_1 | GCLK has no function (a `clock_gating_integrated_cell`) | the clock-gate's statetable and its checks |
 
 | and4_1, o311ai_0 | the leakage bench (above) | a leakage figure robust at the simulator's floor |
-| dlxtn_1 | the pulse-width grid of a latch open low | take the pulse tables the reference lists |
-| dlxbp_1, dlxbn_1, dfxbp_1 | a second output, Q_N (`IQ_N`) | storage cells with two outputs |
-| dlrtp_1 | arc check (the reset's arcs) | clear/preset |
+| dlrtp_1, dfrbp_1 | arc check (the reset's arcs) | clear/preset |
 | edfxtp_1, sdfxtp_1 | `next_state` of several pins (enable, scan) | data expressions in the benches |
 | sdlclkp_1 | a clock gate | as dlclkp_1 |
 
-With both batches, the flop dfxtp_1 (`reports/flop_tt.md`), the 8 lpflow
-cells and the level shifter, the engine has characterized 67 of the kit's
-428 cells, and 7 of its 18 timing types (combinational, rising_edge,
-setup_rising/falling, hold_rising/falling, min_pulse_width).
+With the three batches, the flop dfxtp_1 (`reports/flop_tt.md`), the 8
+lpflow cells and the level shifter, the engine has characterized 71 of the
+kit's 428 cells, and 8 of its 18 timing types (combinational,
+rising_edge, falling_edge, setup_rising/falling, hold_rising/falling,
+min_pulse_width).

@@ -131,10 +131,19 @@ from the runs named in each section (JSON under `out/threshold*`).
   under a free-running clock. Without this, the count fell with a longer P:
   dfxtp_1's setup depends on its previous Q. At 4 x 4 the count went
   1 → 0 → 1 over 216 → 225 → 234 ps.
-- Sweep, driven by counts only: pass 1 uses 10 periods geometric over
-  [0.5, 2] x a prior from the LVF library's nominal tables. Later passes put
-  10 periods inside [last P with count 0, first P with count M]. The sweep
-  stops when 8 or more periods lie strictly inside. Each pass is split over
+- Sweep: pass 1 uses 10 periods evenly over [0.95, 1.30] x a prior from the
+  LVF library's nominal tables (the launch path's delay; the flop's setup
+  adds to it: the thresholds sat at +6 % and +14 % of it). Once a pass
+  brackets an edge, the next pass is placed from each chain's own
+  driver-plus-chain delay, measured in the decks' first launch: the
+  thresholds are taken as those delays plus one offset (the flop's setup)
+  that explains every catch so far, and the periods sit at the quantiles of
+  that prediction (`sweepFromPaths`); without a bracket the sweep goes on
+  outward. The placement reads the chains' delays; the fit reads the counts
+  alone. The sweep stops when 8 or more periods lie strictly inside. At
+  16 x 20 this takes 2 passes where the earlier placement (pass 1
+  geometric over [0.5, 2], later passes evenly inside the bracket) took 3:
+  227 s against 298 s on 2 cores alone, both agreeing. Each pass is split over
   the worker decks; every deck uses the same seed and the same netlist, so
   the realization is the same.
 - The same deck measures each chain's own delay (c_0 → c_S, 50 %), the
@@ -199,8 +208,10 @@ The disagreement is in what the bench measures and what the prediction
 leaves out.
 
 Time, on 2 cores (`taskset -c 0,1`, `APROSCAL_JOBS=2`, machine load
-average 7–10 from other sessions): 2 min 45 s and 3 min 15 s. Each run is
-3 passes, 60 launches and 6 decks. Bound: 5 min. An earlier setting with 12
+average 7–10 from other sessions), before the sweep was placed from the
+chains' delays: 2 min 45 s and 3 min 15 s. Each run was 3 passes, 60
+launches and 6 decks (now 2 passes, 42 launches, 4 decks, 227 s with the
+machine otherwise idle). Bound: 5 min. An earlier setting with 12
 periods per pass took 3 min 18 s and 5 min 06 s; it was lowered to 10 for
 cost only.
 
