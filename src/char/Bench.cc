@@ -233,7 +233,9 @@ DeckTemplate Bench::deck(const std::string &name) const {
 }
 
 NgspiceRunner Bench::runner(const std::string &sub_dir) const {
-  return NgspiceRunner(work_dir_ + "/" + sub_dir, tools_.spiceinit());
+  NgspiceRunner r(work_dir_ + "/" + sub_dir, tools_.spiceinit());
+  r.setResume(resume_);
+  return r;
 }
 
 }  // namespace aproscal

@@ -113,7 +113,10 @@ public:
       const std::string &rail_prefix = "");
 
   DeckTemplate deck(const std::string &name) const;
+  // A pool in <work dir>/<sub_dir>; with setResume, a deck whose text a
+  // finished run there already had is read back, not run (NgspiceRunner).
   NgspiceRunner runner(const std::string &sub_dir) const;
+  void setResume(bool resume) { resume_ = resume; }
 
 private:
   ToolPaths tools_;
@@ -125,6 +128,7 @@ private:
   Thresholds thr_;
   EdgeShape shape_;
   std::map<std::string, CellNetlist> netlists_;
+  bool resume_ = false;
 };
 
 }  // namespace aproscal

@@ -41,15 +41,20 @@ Bench makeBench(const FaultOptions &opt, const Library &lib, const std::string &
 }
 
 // Worst scored playback error on one arc of one cell, OpenSTA reading
-// `lib_path`, midpoints of the grid only.
+// `lib_path`, midpoints of the grid only. The ngspice decks run under
+// `spice_dir` (default `work`), reading back any deck of the same text a
+// run there finished: a fault that moves only the Liberty's values (a
+// swap) plays back the very decks of the clean library.
 double playbackOnArc(const FaultOptions &opt, const std::string &lib_path,
-                     const std::string &cell, const std::string &arc, const std::string &work) {
+                     const std::string &cell, const std::string &arc, const std::string &work,
+                     const std::string &spice_dir = "") {
   Library all = readLiberty(lib_path);
   Library one = all;
   one.cells.clear();
   if (!all.cell(cell)) throw Error(lib_path + " has no cell " + cell);
   one.cells.push_back(*all.cell(cell));
-  Bench bench = makeBench(opt, all, work);
+  Bench bench = makeBench(opt, all, spice_dir.empty() ? work : spice_dir);
+  bench.setResume(true);
   PlaybackResult r = offGridPlayback(bench, one, lib_path, work, 0, 1);
   double worst = 0.0;
   for (const PlaybackRow &row : r.rows)
@@ -104,8 +109,9 @@ FaultOutcome swapFault(const FaultOptions &opt, const std::string &cell, std::st
   std::string path = work + "/swapped.lib";
   writeLibertyFile(lib, path);
   FaultOutcome f{"rise and fall swapped", cell + " " + arc, 0.0, kPlaybackTol, 0.0, false, "", ""};
-  f.figure = playbackOnArc(opt, absolutePath(path), cell, arc, work);
-  f.clean_figure = playbackOnArc(opt, absolutePath(opt.lib_path), cell, arc, work + "/clean");
+  std::string clean = opt.work_dir + "/clean_" + shortCellName(cell);
+  f.clean_figure = playbackOnArc(opt, absolutePath(opt.lib_path), cell, arc, clean);
+  f.figure = playbackOnArc(opt, absolutePath(path), cell, arc, work, clean);
   f.caught = f.figure > f.tolerance;
   f.by = "value";
   return f;
@@ -127,7 +133,8 @@ FaultOutcome unitFault(const FaultOptions &opt, const std::string &what) {
   FaultOutcome f{what + " off by 1000", std::string(kInv) + " A->Y", 0.0, kPlaybackTol, 0.0,
                  false, "", ""};
   f.figure = playbackOnArc(opt, absolutePath(path), kInv, "A->Y", work);
-  f.clean_figure = playbackOnArc(opt, absolutePath(opt.lib_path), kInv, "A->Y", work + "/clean");
+  f.clean_figure = playbackOnArc(opt, absolutePath(opt.lib_path), kInv, "A->Y",
+                                 opt.work_dir + "/clean_" + shortCellName(kInv));
   f.caught = f.figure > f.tolerance;
   f.by = "value";
   return f;

@@ -151,7 +151,9 @@ Timing deckTiming(const ThresholdPlan &p, const std::vector<Launch> &ls, double 
     double reclock = tk + base + o.t_read + kReclockAfterRead;
     pulse(reclock);
     t.tstop = reclock;
-    tk = reclock + o.t_read + o.gap;
+    // The next launch reaches D a chain's delay later: Q settles from the
+    // re-clock long before the next capture.
+    tk = reclock + o.clk_high + o.gap;
   }
   t.launch_pwl = launch.text();
   t.clk_pwl = clk.text();
@@ -272,7 +274,7 @@ double priorEstimate(const Library &lvf, const ThresholdOptions &o) {
 }
 
 double settleHint(const ThresholdRun &s, int chains, double estimate) {
-  double hint = 2.0 * estimate;
+  double hint = 1.5 * estimate;  // past the first sweep's top, 1.3 x estimate
   bool all = true;
   double worst = 0.0;
   for (const EdgeRun *e : {&s.rise, &s.fall}) {

@@ -211,7 +211,9 @@ Time, on 2 cores (`taskset -c 0,1`, `APROSCAL_JOBS=2`, machine load
 average 7–10 from other sessions), before the sweep was placed from the
 chains' delays: 2 min 45 s and 3 min 15 s. Each run was 3 passes, 60
 launches and 6 decks (now 2 passes, 42 launches, 4 decks, 227 s with the
-machine otherwise idle). Bound: 5 min. An earlier setting with 12
+machine otherwise idle; 178 s once the first pass settles for 1.5 x the
+estimate instead of 2 x and the next launch follows the re-clock pulse
+instead of a second read delay: same counts but one, same verdict). Bound: 5 min. An earlier setting with 12
 periods per pass took 3 min 18 s and 5 min 06 s; it was lowered to 10 for
 cost only.
 
