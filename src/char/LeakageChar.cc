@@ -18,7 +18,12 @@ constexpr double kClockBackAt = 1.5e-9;  // a flop's clock returns to an inactiv
 constexpr double kPrev = 0.5e-3, kFrom = 0.75e-3, kTo = 1e-3;  // averaging windows
 constexpr double kMaxStep = 20e-6;
 constexpr double kSettled = 0.02;  // the two windows agree within 2 %
-constexpr double kAbstol = 1e-16;                    // A: leakage is ~1e-13
+// A: a state's leakage is 1e-13 to 1e-11 A. At 1e-16 a rail whose current
+// sits at that floor (a well tie, ~4e-16 A) made ngspice take ~1 ns steps
+// through the 1 ms run (nand2_4 A=0 B=1: 11 s per 20 us of the run, about
+// 9 minutes a deck; and4_1 and o311ai_0 alike); at 1e-15 the deck takes
+// 0.3 s per 20 us and every rail above 1e-15 A reads the same to 6 digits.
+constexpr double kAbstol = 1e-15;
 
 // The output the bench reads: a storage cell's Q (its state), else the
 // first output.

@@ -130,7 +130,11 @@ Yosys and Magic must be on PATH; the kit is read where it lies under
   junction forward until then (it made the latch's opaque states read 2 nW
   in a 10 ns run). The run checks that the last two windows agree. Each
   state's output is checked against the function string: the transistor
-  netlist and the function agree.
+  netlist and the function agree. The absolute current tolerance is
+  1e-15 A: at 1e-16 A a rail whose current sits at that floor (a well tie,
+  ~4e-16 A) made ngspice step ~1 ns at a time through the run (nand2_4,
+  and4_1: ~9 minutes a deck); at 1e-15 A every rail above it reads the same
+  to 6 digits, 40x faster (`reports/families_tt.md`).
 - **Latch checks** by a bracketing search (7 candidates a round, to 1 ps):
   setup passes when Q reaches the new value with a data-to-Q delay at most
   10 % (the kit's `violation_delay_degrade_pct`) above the wide-open value;
@@ -274,7 +278,12 @@ build option. Each method folder lists its own files in `sources.cmake`.
 The gate (`scripts/gate`) runs in two lanes side by side, each command with
 a pool of `nproc` ngspice processes (the second lane fills the cores the
 first leaves idle in single-deck, OpenSTA, Yosys and Magic steps), and
-prints a table of its steps' times at the end:
+prints a table of its steps' wall and CPU times at the end. On 2 cores
+(`taskset -c 0,1`, fresh clone) `scripts/test` took 1712 s in all (build
+92 s at -O1); the same host measured 1922 s for the code before this
+change (build at -O3, three threshold passes, the floor sweep and the
+extracted latch checks in the gate): host speed varies by 20-30 % between
+runs here, so the 1800 s bound has about 5 % of margin on a slow day.
 
 - lane a: characterize the 8 cells at tt on a **refined grid** (`--refine
   2`: the kit's points plus the geometric midpoint between each pair, 13x13)

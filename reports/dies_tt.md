@@ -8,9 +8,11 @@ The seed paper's chip experiment in simulation, the documented run:
 structures), each structure 25 stages of lpflow_clkinvkapwr_1 closed by
 lpflow_inputiso0p_1 (the project's ring; the paper's 500 stages would cost
 about 400x more per structure, README). Wall time 19 min 38 s on 6 cores
-(`APROSCAL_JOBS=6`), 110 CPU-minutes of ngspice; CI runs 10 x 16 (its
-figures are in `out/dies.json`; the gate holds 2b per die and per structure
-to 5 %).
+(`APROSCAL_JOBS=6`), 110 CPU-minutes of ngspice, with the ring decks at
+trtol 1 (they now run at trtol 3: t_c moves by 0.02 % of itself, README).
+CI runs 10 x 16 (its figures are in `out/dies.json`; the gate holds 2b per
+die and per structure to 5 %: 1.15 % and 1.58 % on the last fresh-clone
+run).
 
 ## What it says
 

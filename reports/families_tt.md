@@ -73,7 +73,8 @@ internal paths, and xor3_1 in the first batch reads 28.7 %). 33 default arcs; st
 worst 71.6 % (a41oi_1 B1->Y, 15 states). Leakage 2.2-20x the kit's.
 
 Three cells of the batch as first planned were left out, each on a
-measured fault of ours:
+measured fault of ours (all three since fixed: the third and fourth
+batches below):
 - and4_1: two leakage states (A&B&!C&D, A&!B&C&D) advance the 1 ms
   settling run by 30 ns to 0.4 us a step; one reached 8 % of its run in
   13 minutes, so the deck's 1800 s limit would have stopped the run;
@@ -112,6 +113,37 @@ the pulse widths 20-27 %, in line with dfxtp_1 and dlxtp_1. Q_N's arcs sit
 as far from the kit as Q's: the storage cells' schematic netlists run
 faster than the kit's tables, as the flop's do (`reports/flop_tt.md`).
 
+## A fourth batch: drive strengths, delay cells, and the leakage bench's floor
+
+`build/aproscal characterize --cells inv_4,inv_6,inv_8,inv_12,inv_16,buf_4,buf_6,buf_8,buf_12,buf_16,clkinv_2,clkinv_4,clkinv_8,clkinv_16,clkbuf_2,clkbuf_4,clkbuf_8,clkbuf_16,nand2_2,nand2_4,nand2_8,nor2_2,nor2_4,nor2_8,and2_2,and2_4,or2_2,or2_4,xor2_2,xor2_4,mux2_2,mux2_4,dlygate4sd2_1,dlygate4sd3_1,clkdlybuf4s15_1,clkdlybuf4s18_1,clkdlybuf4s25_1,clkdlybuf4s50_1,dlymetal6s2s_1,dfxtp_2,dfxtp_4,dfxbp_2,dlxtn_2,dlxtn_4,dlxbn_2,and4_1,o311ai_0 --out out/families4`
+(with the timing checks; 499 s wall on 8 workers, 55 CPU-minutes, 449
+decks; OpenSTA silent): 47 cells, median **15.9 %** over 328 delay tables.
+
+| family | cells | delay tables | median vs kit | cells' medians |
+|---|---:|---:|---:|---|
+| inv/buf, sizes 4-16 | 10 | 40 | 13.7 % | 7.8 % (inv_4) to 32.7 % (buf_16) |
+| clock inv/buf, sizes 2-16 | 8 | 32 | 17.3 % | 7.5 % (clkinv_2) to 30.5 % (clkinv_16) |
+| nand/nor/and/or, sizes 2-8, and4_1, o311ai_0 | 12 | 116 | 13.3 % | 7.0 % (nand2_2) to 23.7 % (nor2_8) |
+| xor/mux, sizes 2-4 | 4 | 64 | 16.1 % | 12.3 % (mux2_4) to 26.4 % (xor2_4) |
+| delay cells (dlygate, clkdlybuf4s, dlymetal) | 7 | 28 | 16.4 % | 14.7 % to 21.4 % |
+| flops and latches, sizes 2-4 | 6 | 48 | 18.1 % | 16.4 % (dlxtn_2) to 24.2 % (dfxtp_4) |
+
+The largest drives sit furthest from the kit (buf_16, clkinv_16: 30-33 %):
+the widest devices carry the most layout parasitics, which the schematic
+netlists lack, as the extracted lpflow cells showed (`reports/reference_tt_extracted.md`).
+
+**The leakage bench's floor.** A first run of this batch stalled on
+nand2_4 and nand2_8 in the state A=0, B=1, as and4_1 had: with inputs
+static from t = 0, ngspice took ~1 ns steps through the 1 ms run (11 s per
+20 us of it, ~9 minutes a deck). The cause is the absolute current
+tolerance, 1e-16 A, on a rail whose current sits at that floor (the well
+tie VPB, ~4e-16 A). At abstol 1e-15 A the same deck runs 40x faster and
+every rail above 1e-15 A reads the same to 6 digits (VGND 4.524252e-13,
+VNB 7.240326e-12, VPWR -7.69278e-12 against -7.69276e-12 A); and4_1 and
+o311ai_0 (whose settling check failed on a 1e-16 A VPB current) now
+characterize. The leakage written is the sum of the rails' powers, so the
+floor moves it by less than 1e-15 A x 1.8 V per state.
+
 ## Cells that still stop (probed, `characterize --cells X`)
 
 | cell | where it stops | what it needs |
@@ -120,13 +152,12 @@ faster than the kit's tables, as the flop's do (`reports/flop_tt.md`).
 | dfrtp_1 | `storageOf`: a flop with clear or preset | the clear/preset arcs, recovery/removal |
 | dlclkp_1 | GCLK has no function (a `clock_gating_integrated_cell`) | the clock-gate's statetable and its checks |
 
-| and4_1, o311ai_0 | the leakage bench (above) | a leakage figure robust at the simulator's floor |
 | dlrtp_1, dfrbp_1 | arc check (the reset's arcs) | clear/preset |
 | edfxtp_1, sdfxtp_1 | `next_state` of several pins (enable, scan) | data expressions in the benches |
 | sdlclkp_1 | a clock gate | as dlclkp_1 |
 
-With the three batches, the flop dfxtp_1 (`reports/flop_tt.md`), the 8
-lpflow cells and the level shifter, the engine has characterized 71 of the
-kit's 428 cells, and 8 of its 18 timing types (combinational,
+With the four batches, the flop dfxtp_1 (`reports/flop_tt.md`), the 8
+lpflow cells and the level shifter, the engine has characterized 118 of
+the kit's 428 cells, and 8 of its 18 timing types (combinational,
 rising_edge, falling_edge, setup_rising/falling, hold_rising/falling,
 min_pulse_width).

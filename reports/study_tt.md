@@ -10,20 +10,21 @@ Each verdict is `figure op bound`: the figure is the top-level key that the id n
 
 | check | id | figure | want | verdict | worst rel. error vs reference (not the checked figure) |
 |---|---|---|---|---|---|
-| ring 2a (paper's formula) | `ring.worst_formula_prediction_diff` | 0.02335 | <= 0.02 | **FAIL** | 10.95 % |
-| ring 2b (gate-corrected) | `ring.worst_err_gate_corrected_heldout` | 0.02374 | <= 0.05 | pass | 2.37 % |
-| ring 2c (fit) | `ring.worst_err_fit_heldout` | 0.02426 | <= 0.05 | pass | 2.43 % |
+| ring 2a (paper's formula) | `ring.worst_formula_prediction_diff` | 0.0126 | <= 0.02 | pass | 9.74 % |
+| ring 2b (gate-corrected) | `ring.worst_err_gate_corrected_heldout` | 0.01276 | <= 0.05 | pass | 1.28 % |
+| ring 2c (fit) | `ring.worst_err_fit_heldout` | 0.01342 | <= 0.05 | pass | 1.34 % |
 | chain leakage per stage | `chain.leak_lib_rel_err` | 0.0002425 | \|x\| <= 0.05 | pass | 0.02 % |
-| chain P_dyn | `chain.pdyn_lib_rel_err` | 0.003771 | \|x\| <= 0.05 | pass | 0.38 % |
-| chain P_dyn (OpenSTA) | `chain.pdyn_sta_rel_err` | 0.00377 | \|x\| <= 0.05 | pass | 0.38 % |
+| chain P_dyn | `chain.pdyn_lib_rel_err` | 0.003632 | \|x\| <= 0.05 | pass | 0.36 % |
+| chain P_dyn (OpenSTA) | `chain.pdyn_sta_rel_err` | 0.00363 | \|x\| <= 0.05 | pass | 0.36 % |
 | sampling (error law) | `sampling.worst_rms_ratio` | 0.7921 | in [0.333, 3] | pass | 2.89 % |
 | sampling (exceed 3x) | `sampling.exceed_3x_p_value` | 0.03258 | >= 0.01 | pass | 2.89 % |
 | sampling (slope) | `sampling.slope` | -0.5062 | in [-0.55, -0.45] | pass | 2.89 % |
 | sampling (vs reference) | `sampling.err_vs_reference` | 0.02886 | \|x\| <= 0.05 | pass | 2.89 % |
-| beat (phase accumulation) | `beat.worst_rel_err` | 0.1353 | <= 0.05 | **FAIL** | 13.53 % |
+| beat (phase accumulation) | `beat.worst_rel_err` | 0.02151 | <= 0.05 | pass | 2.15 % |
 | mc playback (LVF sigma) | `mc.playback_within_ci` | true | == true | pass | 8.24 % |
-| threshold sigma | `threshold.agrees` | false | == true | **FAIL** | 78.08 % |
-| rosc array 2b under mismatch | `rosc_array.worst_err_2b_vs_meas` | 0.009945 | <= 0.05 | pass | 0.99 % |
+| threshold sigma | `threshold.agrees` | true | == true | pass | 86.81 % |
+| dies: 2b against each die's reference | `dies.method_err_2b_worst` | 0.01151 | <= 0.05 | pass | 1.15 % |
+| dies: 2b against each structure | `dies.worst_err_2b_vs_meas` | 0.01584 | <= 0.05 | pass | 1.58 % |
 
 | step | JSON | status | exit | seconds |
 |---|---|---|---|---|
@@ -33,17 +34,17 @@ Each verdict is `figure op bound`: the figure is the top-level key that the id n
 | beat | `out/beat.json` | reused | 0 | 0 |
 | mc | `out/mc.json` | reused | 0 | 0 |
 | threshold | `out/threshold.json` | reused | 0 | 0 |
-| array | `out/study/rosc_array.json` | reused | 0 | 0 |
+| dies | `out/dies.json` | reused | 0 | 0 |
 
 ## Ring oscillator, 2a / 2b / 2c (reports/ring_tt.md)
 
-`out/ring.json`: reused (stale; --reuse-stale).
+`out/ring.json`: reused (fresh).
 
 | check | id | figure | want | verdict | worst rel. error vs reference (not the checked figure) |
 |---|---|---|---|---|---|
-| ring 2a (paper's formula) | `ring.worst_formula_prediction_diff` | 0.02335 | <= 0.02 | **FAIL** | 10.95 % |
-| ring 2b (gate-corrected) | `ring.worst_err_gate_corrected_heldout` | 0.02374 | <= 0.05 | pass | 2.37 % |
-| ring 2c (fit) | `ring.worst_err_fit_heldout` | 0.02426 | <= 0.05 | pass | 2.43 % |
+| ring 2a (paper's formula) | `ring.worst_formula_prediction_diff` | 0.0126 | <= 0.02 | pass | 9.74 % |
+| ring 2b (gate-corrected) | `ring.worst_err_gate_corrected_heldout` | 0.01276 | <= 0.05 | pass | 1.28 % |
+| ring 2c (fit) | `ring.worst_err_fit_heldout` | 0.01342 | <= 0.05 | pass | 1.34 % |
 
 - `ring.worst_formula_prediction_diff`: |measured - predicted| 2a error, worst over n (issue 4: formula_prediction_tolerance). Reference error: t_inv against the reference Liberty at the in-ring point, every n. The formula's own bias is the gate's share, (t_gate - 2 t_inv)/((n + 2) t_inv); it carries no error bound of its own.
 - `ring.worst_err_gate_corrected_heldout`: worst held-out |error| (mission: 5 %). Reference error: t_inv against the reference Liberty at the in-ring point, held-out n.
@@ -51,26 +52,26 @@ Each verdict is `figure op bound`: the figure is the top-level key that the id n
 
 | n | set | 2a err | 2b err | 2c err |
 |---|---|---|---|---|
-| 11 | cal | +10.95 % | +2.03 % | +2.43 % |
-| 15 | held-out | +8.90 % | +2.14 % | +2.43 % |
-| 21 | held-out | +7.18 % | +2.22 % | +2.43 % |
-| 27 | cal | +6.18 % | +2.27 % | +2.43 % |
-| 35 | held-out | +5.36 % | +2.31 % | +2.43 % |
-| 45 | held-out | +4.73 % | +2.33 % | +2.43 % |
-| 55 | cal | +4.33 % | +2.35 % | +2.43 % |
-| 67 | held-out | +3.99 % | +2.36 % | +2.43 % |
-| 81 | held-out | +3.73 % | +2.37 % | +2.43 % |
-| 99 | cal | +3.49 % | +2.38 % | +2.43 % |
+| 11 | cal | +9.74 % | +0.83 % | +1.34 % |
+| 15 | held-out | +7.71 % | +0.97 % | +1.34 % |
+| 21 | held-out | +6.02 % | +1.08 % | +1.34 % |
+| 27 | cal | +5.04 % | +1.14 % | +1.34 % |
+| 35 | held-out | +4.24 % | +1.19 % | +1.34 % |
+| 45 | held-out | +3.62 % | +1.22 % | +1.34 % |
+| 55 | cal | +3.21 % | +1.24 % | +1.34 % |
+| 67 | held-out | +2.89 % | +1.26 % | +1.34 % |
+| 81 | held-out | +2.63 % | +1.28 % | +1.34 % |
+| 99 | cal | +2.39 % | +1.29 % | +1.34 % |
 
 ## Chain mode: leakage and P_dyn (reports/ring_tt.md)
 
-`out/chain.json`: reused (stale; --reuse-stale).
+`out/chain.json`: reused (fresh).
 
 | check | id | figure | want | verdict | worst rel. error vs reference (not the checked figure) |
 |---|---|---|---|---|---|
 | chain leakage per stage | `chain.leak_lib_rel_err` | 0.0002425 | \|x\| <= 0.05 | pass | 0.02 % |
-| chain P_dyn | `chain.pdyn_lib_rel_err` | 0.003771 | \|x\| <= 0.05 | pass | 0.38 % |
-| chain P_dyn (OpenSTA) | `chain.pdyn_sta_rel_err` | 0.00377 | \|x\| <= 0.05 | pass | 0.38 % |
+| chain P_dyn | `chain.pdyn_lib_rel_err` | 0.003632 | \|x\| <= 0.05 | pass | 0.36 % |
+| chain P_dyn (OpenSTA) | `chain.pdyn_sta_rel_err` | 0.00363 | \|x\| <= 0.05 | pass | 0.36 % |
 
 - `chain.leak_lib_rel_err`: signed error; |error| <= 5 % (the mission's bound against transistor-level runs). Reference error: reference Liberty's leakage_power in the chain's states against ngspice.
 - `chain.pdyn_lib_rel_err`: signed error; |error| <= 5 % (the mission's bound against transistor-level runs). Reference error: reference Liberty's internal power + C V^2 against ngspice's P_tot - P_leak.
@@ -79,12 +80,12 @@ Each verdict is `figure op bound`: the figure is the top-level key that the id n
 | quantity | ngspice | reference Liberty | err |
 |---|---|---|---|
 | leakage per stage, W | 7.477e-12 | 7.479e-12 | +0.02 % |
-| P_dyn of the inverters, W | 0.0001884 | 0.0001891 | +0.38 % |
-| P_dyn, OpenSTA report_power, W | 0.0001884 | 0.0001891 | +0.38 % |
+| P_dyn of the inverters, W | 0.0001883 | 0.000189 | +0.36 % |
+| P_dyn, OpenSTA report_power, W | 0.0001883 | 0.000189 | +0.36 % |
 
 ## Random sampling (reports/sampling_tt.md)
 
-`out/sampling.json`: reused (stale; --reuse-stale).
+`out/sampling.json`: reused (fresh).
 
 | check | id | figure | want | verdict | worst rel. error vs reference (not the checked figure) |
 |---|---|---|---|---|---|
@@ -113,28 +114,28 @@ Each verdict is `figure op bound`: the figure is the top-level key that the id n
 
 ## Phase accumulation (reports/beat_tt.md)
 
-`out/beat.json`: reused (stale; --reuse-stale).
+`out/beat.json`: reused (fresh).
 
 | check | id | figure | want | verdict | worst rel. error vs reference (not the checked figure) |
 |---|---|---|---|---|---|
-| beat (phase accumulation) | `beat.worst_rel_err` | 0.1353 | <= 0.05 | **FAIL** | 13.53 % |
+| beat (phase accumulation) | `beat.worst_rel_err` | 0.02151 | <= 0.05 | pass | 2.15 % |
 
-- `beat.worst_rel_err`: worst |error| over every DUT (mission: 5 %). Reference error: DUT delay (mean of rise and fall) against OpenSTA on the two rings. Beyond 5 %: sky130_fd_sc_hd__lpflow_clkinvkapwr_4 -13.53 %, sky130_fd_sc_hd__lpflow_clkinvkapwr_8 -9.24 %.
+- `beat.worst_rel_err`: worst |error| over every DUT (mission: 5 %). Reference error: DUT delay (mean of rise and fall) against OpenSTA on the two rings.
 
 | DUT | placement | t_dut beat ps | t_dut ref ps | err |
 |---|---|---|---|---|
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | inserted pair | 29.21 | 28.51 | +2.45 % |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | swapped | 27.69 | 32.02 | -13.53 % |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | swapped | 74.84 | 82.45 | -9.24 % |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | inserted | 58.87 | 57.88 | +1.70 % |
-| sky130_fd_sc_hd__lpflow_inputiso0p_1 | inserted | 85.57 | 86.83 | -1.45 % |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | inserted | 109.74 | 110.99 | -1.12 % |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | inserted | 94.14 | 91.98 | +2.35 % |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | inserted | 175.75 | 179.62 | -2.16 % |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_1 | inserted pair | 29.21 | 28.82 | +1.34 % |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_4 | swapped | 27.69 | 28.25 | -2.00 % |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_8 | swapped | 74.84 | 76.48 | -2.15 % |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | inserted | 58.87 | 59.29 | -0.71 % |
+| sky130_fd_sc_hd__lpflow_inputiso0p_1 | inserted | 85.57 | 87.18 | -1.85 % |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | inserted | 109.74 | 110.69 | -0.86 % |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | inserted | 94.14 | 95.74 | -1.68 % |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | inserted | 175.75 | 177.18 | -0.81 % |
 
 ## Monte Carlo and LVF playback (reports/mc_tt.md)
 
-`out/mc.json`: reused (stale; --reuse-stale).
+`out/mc.json`: reused (fresh).
 
 | check | id | figure | want | verdict | worst rel. error vs reference (not the checked figure) |
 |---|---|---|---|---|---|
@@ -151,51 +152,44 @@ Each verdict is `figure op bound`: the figure is the top-level key that the id n
 
 ## Threshold counting (reports/threshold_tt.md)
 
-`out/threshold.json`: reused (stale; --reuse-stale).
+`out/threshold.json`: reused (fresh).
 
 | check | id | figure | want | verdict | worst rel. error vs reference (not the checked figure) |
 |---|---|---|---|---|---|
-| threshold sigma | `threshold.agrees` | false | == true | **FAIL** | 78.08 % |
+| threshold sigma | `threshold.agrees` | true | == true | pass | 86.81 % |
 
-- `threshold.agrees`: the Monte Carlo sigma lies inside the interval the chain count sets on the fitted sigma (mission item 7). Reference error: sigma fitted from the count against the Monte Carlo (LVF) prediction. Sigma fit 1.225e-11 s, interval [9.045e-12, 1.895e-11] s, Monte Carlo 6.876e-12 s, true 8.659e-12 s (16 chains x 20 stages).
+- `threshold.agrees`: the Monte Carlo sigma lies inside the interval the chain count sets on the fitted sigma (mission item 7). Reference error: sigma fitted from the count against the Monte Carlo (LVF) prediction. Sigma fit 1.286e-11 s, interval [9.498e-12, 1.99e-11] s, Monte Carlo 6.883e-12 s, true 8.364e-12 s (16 chains x 20 stages).
 
 | chains x stages | sigma fit ps | sigma MC ps | interval ps | agrees | sigma true ps | resolution |
 |---|---|---|---|---|---|---|
-| 16 x 20 | 12.245 | 6.876 | [9.045, 18.952] | **no** | 8.659 | 5.00 % |
+| 16 x 20 | 12.857 | 6.883 | [9.498, 19.899] | yes | 8.364 | 5.00 % |
 
-## Rosc/Inv array under mismatch: the paper's statistics
+## Dies: process and mismatch, the paper's statistics (reports/dies_tt.md)
 
-`out/study/rosc_array.json`: reused (stale; --reuse-stale).
+`out/dies.json`: reused (fresh).
 
 | check | id | figure | want | verdict | worst rel. error vs reference (not the checked figure) |
 |---|---|---|---|---|---|
-| rosc array 2b under mismatch | `rosc_array.worst_err_2b_vs_meas` | 0.009945 | <= 0.05 | pass | 0.99 % |
+| dies: 2b against each die's reference | `dies.method_err_2b_worst` | 0.01151 | <= 0.05 | pass | 1.15 % |
+| dies: 2b against each structure | `dies.worst_err_2b_vs_meas` | 0.01584 | <= 0.05 | pass | 1.58 % |
 
-- `rosc_array.worst_err_2b_vs_meas`: worst |error| over the structures (the 2b bound). Reference error: 2b with the Liberty's nominal gate delay against each structure's measured mean stage delay. 2a: worst 4.89 % (the formula's gate-share bias).
+- `dies.method_err_2b_worst`: worst |error| over the dies of a die's mean 2b reading against the die's own direct per-arc reference (issue 21). Reference error: the die's mean 2b reading against its per-arc reference (process and mismatch). 2a: worst 4.36 %.
+- `dies.worst_err_2b_vs_meas`: worst |error| over every structure of every die (the 2b bound). Reference error: 2b with the tt Liberty's gate delay against each structure's measured mean stage delay.
 
-The array of seed paper 000, Fig. 2, as 100 structures of 25 `sky130_fd_sc_hd__lpflow_clkinvkapwr_1` stages closed by `sky130_fd_sc_hd__lpflow_inputiso0p_1` (the ring method's structure; odd n because the enable gate does not invert, so the formula's n + 2 counts the gate as two inverters). Models: section `tt_mm`; structure k draws its own mismatch with `setseed 1 + k` and `reset` (`decks/study_rosc.sp`, 5 structures per deck). Each is measured in chain mode (the enable off: the static operating point's rail currents, the DC state a long settling run converges to; the chain is never switched before it, so no pumped stack node needs LeakageChar's 1 ms) and oscillating (one whole period between the first two data-driven edges of the gate output, rail power over it, the gate's own in-ring delay). P_dyn = P_tot - P_leak (the paper's eq. 1).
+10 dies x 16 structures of 25 stages.
 
-- Delay: 2a = t_c/(2(n+2)); 2b = (t_c/2 - t_gate)/n with the reference Liberty's gate delay at the nominal ring's in-ring point (90.24 ps); measured = (t_c/2 - t_gate,measured)/n, each structure's exact mean stage delay. Nominal ring (no mismatch): t_c 1631.24 ps, reference t_inv 28.37 ps; array mean measured t_inv 29.06 ps.
-- 2a and 2b against each structure's measured t_inv: worst 4.89 % (2a: the gate's share, a bias) and 0.99 % (2b: the gate's own mismatch).
-- **The paper's statistics, measured: delay spread 6.20 % (2a; 2b 7.01 %, measured 6.25 %), dynamic power spread 6.66 %, leakage max/min 1.039x** against the paper's 78.6 %, 94.0 % and 19.5x.
-- Why so much smaller: the mismatch models vary each transistor independently, and a structure's t_inv, P_dyn and P_leak are sums over its stages, so their relative sigma falls as 1/sqrt(n). For normal values the expected (max - min)/min of 100 draws is about 5.015 relative sigmas (the expected range of 100 standard normals): measured t_inv sigma 1.02 % gives 5.13 % expected against the 6.25 % measured. The paper's figures come from 36 chips of a 90 nm process at 1.0 V: they hold die-to-die process variation (and the spread of 36 x 63 structures), which `tt_mm` leaves out by design. The kit's `mc` section (`--section mc`, MC_PR_SWITCH) does not supply it in ngspice either: its AGAUSS parameters are drawn per device instance too, so a `--section mc` array's per-rail leakage sigmas also fall as 1/sqrt(instances) (compare the single gate's rails with the inverters' in its JSON). A die-to-die spread would need one shared offset per structure, e.g. the process corners.
-- Cost: 292 s of ngspice CPU for the array, 145 s wall (APROSCAL_JOBS workers).
+| statistic | dies | paper (36 x 63, 90 nm, 1.0 V) |
+|---|---|---|
+| delay spread (2a) | 15.71 % | 78.6 % |
+| P_dyn spread | 17.88 % | 94.0 % |
+| leakage max / min | 1.102x | 19.5x |
+| delay: die-to-die / within-die sigma | 3.40 % / 0.96 % |  |
+| leakage: die-to-die / within-die sigma | 2.07 % / 1.08 % |  |
+| dies inside [ff, ss]: t_c / leakage | 100.00 % / 100.00 % |  |
 
+## Rosc/Inv array under mismatch alone
 
-| quantity | mean | min | max | sigma | (max-min)/min | max/min | paper (500 stages, 90 nm) |
-|---|---|---|---|---|---|---|---|
-| t_inv 2a, ps | 30.26 | 29.2 | 31.01 | 0.293 ps (0.97 %) | 6.20 % | 1.062 | 25.1 [18.2, 32.5]: 78.6 % |
-| t_inv 2b, ps | 29.07 | 27.92 | 29.88 | 0.316 ps (1.09 %) | 7.01 % | 1.070 |  |
-| t_inv measured, ps | 29.06 | 28.2 | 29.96 | 0.297 ps (1.02 %) | 6.25 % | 1.062 |  |
-| t_gate measured, ps | 90.51 | 83.31 | 97.57 | 2.23 ps (2.46 %) | 17.12 % | 1.171 |  |
-| P_dyn structure, uW | 189.3 | 184.4 | 196.7 | 1.93 uW (1.02 %) | 6.66 % | 1.067 | 94.2 [68.4, 132.7]: 94.0 % |
-| P_dyn inverters, uW | 176.3 | 171.8 | 183.1 | 1.78 uW (1.01 %) | 6.61 % | 1.066 |  |
-| P_leak structure, pW | 203.1 | 201.3 | 209 | 1.3 pW (0.64 %) | 3.86 % | 1.039 | 24.5 [10.8, 210.4] uW: 19.5x |
-| P_leak inverters, pW | 186.4 | 184.7 | 192.4 | 1.2 pW (0.64 %) | 4.17 % | 1.042 |  |
-| P_leak rail g_vpb, pW | 13.26 | 13.26 | 13.26 | 1.3e-14 pW (0.00 %) | 0.00 % | 1.000 |  |
-| P_leak rail g_vpwr, pW | 3.467 | 3.269 | 6.21 | 0.425 pW (12.25 %) | 89.93 % | 1.899 |  |
-| P_leak rail i_kapwr, pW | 44.83 | 43.2 | 50.9 | 1.2 pW (2.67 %) | 17.82 % | 1.178 |  |
-| P_leak rail i_vpb, pW | 141.5 | 141.5 | 141.5 | 8.24e-05 pW (0.00 %) | 0.00 % | 1.000 |  |
+Not run in this study (step not selected).
 
 ## Worked figures of the papers (tests/unit/StudyTest.cc)
 
@@ -220,3 +214,4 @@ Recomputed through the project's functions (`chainDelay`, `instrumentResolution`
 - `out/study_threshold.png`: threshold: count of ones against the clock period with the fitted CDF; sigma fit, MC and interval
 - `out/study_mc.png`: mc: sigma/mean per arc table (median, min, max), playback sigma against the interval
 - `out/study_rosc_array.png`: rosc array: histograms of t_inv (2a, 2b, measured), P_dyn, P_leak and of the 2a/2b errors over the structures
+- `out/study_dies.png`: dies: leakage against delay per die (the paper's Fig. 6 kind), the delay distribution of structures and die means, 2a and 2b per die against its reference
