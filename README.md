@@ -279,11 +279,13 @@ The gate (`scripts/gate`) runs in two lanes side by side, each command with
 a pool of `nproc` ngspice processes (the second lane fills the cores the
 first leaves idle in single-deck, OpenSTA, Yosys and Magic steps), and
 prints a table of its steps' wall and CPU times at the end. On 2 cores
-(`taskset -c 0,1`, fresh clone) `scripts/test` took 1712 s in all (build
-92 s at -O1); the same host measured 1922 s for the code before this
-change (build at -O3, three threshold passes, the floor sweep and the
+(`taskset -c 0,1`, fresh clone) `scripts/test` took 1623-1712 s in all
+(build 86-97 s at -O1; the gate ~2940 CPU-seconds, the dies, the
+threshold bench, the extracted and the refined characterizations the
+largest at 320-370 each); the same host measured 1922 s for the code
+before (build at -O3, three threshold passes, the floor sweep and the
 extracted latch checks in the gate): host speed varies by 20-30 % between
-runs here, so the 1800 s bound has about 5 % of margin on a slow day.
+runs here, so the 1800 s bound has 5-10 % of margin.
 
 - lane a: characterize the 8 cells at tt on a **refined grid** (`--refine
   2`: the kit's points plus the geometric midpoint between each pair, 13x13)

@@ -130,7 +130,19 @@ decks; OpenSTA silent): 47 cells, median **15.9 %** over 328 delay tables.
 
 The largest drives sit furthest from the kit (buf_16, clkinv_16: 30-33 %):
 the widest devices carry the most layout parasitics, which the schematic
-netlists lack, as the extracted lpflow cells showed (`reports/reference_tt_extracted.md`).
+netlists lack. Measured on buf_16 and inv_4, extracted by Magic with
+`tcl/extract_cell.tcl` (as `scripts/extract` does for the lpflow cells) and
+characterized from the extracted netlists:
+
+| cell | schematic | lumped C (style c) | R and C (style rc) |
+|---|---:|---:|---:|
+| buf_16 | 32.7 % | 22.2 % | 12.0 % (cell_fall 4.1 %) |
+| inv_4 | 7.8 % | 2.3 % | - |
+
+For a wide device the fingers' resistance matters as much as their
+capacitance: the whole library's extracted netlists (issue 17) want the
+rc style at least for the large drives; the gate's lpflow extraction
+uses lumped C (`reports/reference_tt_extracted.md`).
 
 **The leakage bench's floor.** A first run of this batch stalled on
 nand2_4 and nand2_8 in the state A=0, B=1, as and4_1 had: with inputs
