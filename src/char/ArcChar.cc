@@ -45,15 +45,15 @@ std::vector<DeckRecord> sideSources(Bench &bench, const Cell &cell, const Derive
   return out;
 }
 
+// `complement`: the arc's output is Q_N (isComplementOutput, once per arc).
 Timeline timeline(const EdgeShape &shape, const Cell &cell, const DerivedArc &arc,
-                  const ArcPoint &p, const ArcPointSet &set, double vin) {
+                  const ArcPoint &p, const ArcPointSet &set, double vin, bool complement) {
   Windows w = gridWindows(shape, p.slew, p.load / set.max_load, true);
   w.after_rise *= set.window_scale;
   w.after_fall *= set.window_scale;
   if (isLatchEnableArc(arc))
     return latchTimeline(shape, p.slew, set.data_slew, w, vin,
-                         arc.timing_type == "rising_edge", cell.ff.has_value(),
-                         isComplementOutput(cell, arc));
+                         arc.timing_type == "rising_edge", cell.ff.has_value(), complement);
   return combTimeline(shape, p.slew, w, vin);
 }
 
@@ -196,10 +196,11 @@ std::vector<SpiceJob> arcPointJobs(Bench &bench, const Cell &cell, const Derived
   DeckTemplate deck = bench.deck(latch ? "latch_enable_arc.sp" : "comb_arc.sp");
   std::vector<SpiceJob> jobs;
   const std::vector<ArcPoint> &pts = set.points;
+  bool complement = isComplementOutput(cell, arc);
   for (size_t k0 = 0; k0 < pts.size(); k0 += points_per_deck) {
     std::vector<DeckRecord> records;
     for (size_t k = k0; k < std::min(pts.size(), k0 + points_per_deck); ++k) {
-      Timeline t = timeline(bench.edgeShape(), cell, arc, pts[k], set, vin);
+      Timeline t = timeline(bench.edgeShape(), cell, arc, pts[k], set, vin, complement);
       DeckRecord p{{"k", std::to_string(k)},
                    {"load", spiceNumber(pts[k].load)}, {"t1", spiceNumber(t.t1)},
                    {"t3", spiceNumber(t.t3)}, {"t5", spiceNumber(t.t5)},
@@ -229,6 +230,7 @@ std::vector<ArcPointResult> readArcPoints(Bench &bench, const Cell &cell,
   double vout = bench.pinVoltage(cell, *cell.pin(arc.pin));
   bool latch = isLatchEnableArc(arc);
   bool rise1 = latch ? true : firstOutputRises(cell, arc);
+  bool complement = isComplementOutput(cell, arc);
   const std::vector<ArcPoint> &pts = set.points;
   std::vector<ArcPointResult> res(pts.size());
   std::vector<bool> seen(pts.size(), false);
@@ -242,7 +244,7 @@ std::vector<ArcPointResult> readArcPoints(Bench &bench, const Cell &cell,
                          "slew " + spiceNumber(pts[k].slew) + " s, load " +
                              spiceNumber(pts[k].load) + " F"};
       auto get = [&](const std::string &name) { return requireMeasure(log, pm.index, name, ctx); };
-      Timeline t = timeline(bench.edgeShape(), cell, arc, pts[k], set, vin);
+      Timeline t = timeline(bench.edgeShape(), cell, arc, pts[k], set, vin, complement);
       for (int e = 1; e <= 2; ++e) {
         std::string s = std::to_string(e);
         bool out_rises = (e == 1) == rise1;

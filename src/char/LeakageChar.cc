@@ -35,15 +35,15 @@ const Pin *readOutput(const Cell &cell) {
 std::vector<std::string> stateOrder(const Cell &cell) {
   std::vector<std::string> names;
   for (const Pin *p : cell.inputs()) names.push_back(p->name);
-  if (storageOf(cell)) names.push_back(readOutput(cell)->name);
+  if (std::optional<Storage> st = storageOf(cell)) names.push_back(st->out);
   return names;
 }
 
 // Output value the state implies: the function for a combinational cell,
 // the stored value for a latch or a flop.
 bool expectedOutput(const Cell &cell, const std::map<std::string, bool> &state) {
-  const Pin *out = readOutput(cell);
-  if (storageOf(cell)) return state.at(out->name);
+  if (std::optional<Storage> st = storageOf(cell)) return state.at(st->out);
+  const Pin *out = cell.outputs().at(0);
   return FuncExpr::parse(out->function, "cell " + cell.name).eval(state);
 }
 

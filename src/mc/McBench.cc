@@ -65,7 +65,7 @@ DeckRecord mcPointRecord(Bench &bench, const Cell &cell, const McArc &a, size_t 
   const EdgeShape &shape = bench.edgeShape();
   Windows w = nominalWindows(shape, a, i, j, rise1);
   Timeline t = a.latch ? latchTimeline(shape, a.slews[i], a.slews.front(), w, vin, true,
-                                       cell.ff.has_value(), isComplementOutput(cell, a.arc))
+                                       cell.ff.has_value(), a.complement)
                        : combTimeline(shape, a.slews[i], w, vin);
   double tstop = t.t5 + kRunTail;
   DeckRecord r{{"load", spiceNumber(a.loads[j])}, {"tstop", spiceNumber(tstop)},
@@ -156,6 +156,7 @@ std::vector<McArc> mcArcs(const Library &lib) {
       m.slews = t->table("cell_rise")->index_1;
       m.loads = t->table("cell_rise")->index_2;
       m.latch = a.timing_type == "rising_edge";
+      m.complement = isComplementOutput(c, a);
       for (size_t k = 0; k < 4; ++k) {
         const Table *nt = t->table(kDelayTables[k]);
         if (!nt) throw Error("library " + lib.name + " lacks " + kDelayTables[k] + " of " +

@@ -28,6 +28,7 @@ struct McArc {
   DerivedArc arc;
   std::vector<double> slews, loads;  // the arc's grid
   bool latch = false;                // a latch enable or flop clock arc (an edge arc)
+  bool complement = false;           // its output is the storage's Q_N (isComplementOutput)
   // The nominal library's values on the grid, as in kDelayTables: they size
   // each point's windows (the settling checks guard them).
   std::array<Table, 4> nominal;

@@ -163,7 +163,8 @@ void checkDrawShared(const std::vector<DieResult> &dies,
         if (std::fabs(got - want) > 1e-5 * std::max(std::fabs(want), 1e-30))
           throw Error("die " + std::to_string(d.die) + ", structure setseed " +
                       std::to_string(s.seed) + ": " + params[i].vary.name + " reads " +
-                      formatNumber(got, "%.6g") + " in the deck, the die drew " + formatNumber(want, "%.6g") +
+                      formatNumber(got, "%.6g") + " in the deck, the die drew " +
+                      formatNumber(want, "%.6g") +
                       "; the die's draw is not shared by its structures (check the die "
                       "section build/models/*_die.inc from scripts/models)");
       }
@@ -180,10 +181,8 @@ void readDie(RingContext &ctx, const RingSpec &ring, const DiesOptions &opt,
   long seed0 = opt.seed + static_cast<long>(d.die) * opt.structures;
   std::vector<RingRail> rails = ringRails(*ctx.bench, *ctx.inv, *ctx.gate);
   for (const RoscRaw &raw : readRoscArray(*ctx.bench, *ctx.inv, *ctx.gate, ring, seed0, 0,
-                                          opt.structures, rosc, n_probes)) {
+                                          opt.structures, rosc, n_probes))
     d.samples.push_back(deriveRosc(raw, opt.stages, nom.t_gate_lib, rails));
-    d.samples.back().probes = raw.probes;
-  }
   MeasureLog log = parseMeasureLog(arc.output);
   MeasureContext c{arc.deck_path, ctx.inv->name, "A->Y in the ring, die " +
                    std::to_string(d.die) + " (mismatch off)", "stage 3 of 5"};

@@ -4,15 +4,13 @@
 
 #include "methods/study/Dies.hh"
 #include "methods/study/StudyMath.hh"
+#include "methods/study/StudyReport.hh"
 #include "report/Stats.hh"
 #include "util/Format.hh"
 
 namespace aproscal {
 
 namespace {
-
-// The seed paper's figures (36 chips x 63 structures, 90 nm at 1.0 V).
-constexpr double kPaperDelaySpread = 0.786, kPaperPdynSpread = 0.940, kPaperLeakRatio = 19.5;
 
 std::vector<double> column(const DiesResult &r, double RoscSample::*f) {
   std::vector<double> v;
@@ -140,18 +138,23 @@ Json methodJson(const DiesResult &r) {
 
 Json diesJson(const DiesOptions &opt, const DiesResult &r) {
   int D = static_cast<int>(r.dies.size()), S = opt.structures;
-  SpreadStats delay = spreadStats(column(r, &RoscSample::t_inv_2a), "t_inv (2a)");
+  std::vector<double> t_2a = column(r, &RoscSample::t_inv_2a);
+  std::vector<double> p_leak = column(r, &RoscSample::p_leak);
+  std::vector<double> p_dyn = column(r, &RoscSample::p_dyn);
+  SpreadStats delay = spreadStats(t_2a, "t_inv (2a)");
   SpreadStats meas = spreadStats(column(r, &RoscSample::t_inv_meas), "t_inv (measured)");
-  SpreadStats pdyn = spreadStats(column(r, &RoscSample::p_dyn), "P_dyn");
-  SpreadStats leak = spreadStats(column(r, &RoscSample::p_leak), "P_leak");
+  SpreadStats pdyn = spreadStats(p_dyn, "P_dyn");
+  SpreadStats leak = spreadStats(p_leak, "P_leak");
   SpreadStats leak_inv = spreadStats(column(r, &RoscSample::p_leak_inv), "P_leak (inverters)");
-  VarianceComponents vd = varianceComponents(column(r, &RoscSample::t_inv_2a), D, S, 0.95);
-  VarianceComponents vl = varianceComponents(column(r, &RoscSample::p_leak), D, S, 0.95);
-  VarianceComponents vp = varianceComponents(column(r, &RoscSample::p_dyn), D, S, 0.95);
+  VarianceComponents vd = varianceComponents(t_2a, D, S, 0.95);
+  VarianceComponents vl = varianceComponents(p_leak, D, S, 0.95);
+  VarianceComponents vp = varianceComponents(p_dyn, D, S, 0.95);
+  Json cd = componentsJson(vd), cl = componentsJson(vl);
   double worst_meas = 0.0;
   for (double e : column(r, &RoscSample::err_2b)) worst_meas = std::max(worst_meas, std::fabs(e));
   Json coverage = Json::object(), dies = Json::array();
-  Json corners = cornersJson(r, &coverage);
+  Json corners = cornersJson(r, &coverage), method = methodJson(r);
+  PaperFigures paper;  // 36 chips x 63 structures, 90 nm at 1.0 V
   for (const DieResult &d : r.dies) dies.push(dieJson(d));
   const RoscNominal &n = r.nominal;
   return Json::object()
@@ -165,19 +168,19 @@ Json diesJson(const DiesOptions &opt, const DiesResult &r) {
       .set("delay_spread", delay.spread).set("delay_spread_meas", meas.spread)
       .set("pdyn_spread", pdyn.spread).set("leak_ratio", leak.ratio)
       .set("leak_ratio_inv", leak_inv.ratio).set("leak_by_rail", railsJson(r))
-      .set("paper", Json::object().set("delay_spread", kPaperDelaySpread)
-                        .set("pdyn_spread", kPaperPdynSpread).set("leak_ratio", kPaperLeakRatio))
-      .set("die_sigma_frac", Json::object().set("delay", std::sqrt(vd.var_between) / vd.grand_mean)
-                                 .set("leakage", std::sqrt(vl.var_between) / vl.grand_mean))
-      .set("within_sigma_frac", Json::object().set("delay", std::sqrt(vd.var_within) / vd.grand_mean)
-                                    .set("leakage", std::sqrt(vl.var_within) / vl.grand_mean))
-      .set("variance_components", Json::object().set("delay_2a", componentsJson(vd))
-                                      .set("leakage", componentsJson(vl))
+      .set("paper", Json::object()
+                        .set("delay_spread", spreadOf(paper.t_inv_min, paper.t_inv_max))
+                        .set("pdyn_spread", spreadOf(paper.pdyn_min, paper.pdyn_max))
+                        .set("leak_ratio", ratioOf(paper.leak_min, paper.leak_max)))
+      .set("die_sigma_frac", Json::object().set("delay", cd["die_sigma_frac"])
+                                 .set("leakage", cl["die_sigma_frac"]))
+      .set("within_sigma_frac", Json::object().set("delay", cd["within_sigma_frac"])
+                                    .set("leakage", cl["within_sigma_frac"]))
+      .set("variance_components", Json::object().set("delay_2a", cd).set("leakage", cl)
                                       .set("pdyn", componentsJson(vp)))
       .set("corner_coverage", coverage).set("corners", corners)
-      .set("method_err_by_die", methodJson(r)).set("worst_err_2b_vs_meas", worst_meas)
-      .set("method_err_2a_worst", methodJson(r)["2a"].number())
-      .set("method_err_2b_worst", methodJson(r)["2b"].number())
+      .set("method_err_by_die", method).set("worst_err_2b_vs_meas", worst_meas)
+      .set("method_err_2a_worst", method["2a"]).set("method_err_2b_worst", method["2b"])
       .set("die_rows", dies);
 }
 

@@ -128,6 +128,7 @@ RoscSample deriveRosc(const RoscRaw &raw, int n, double t_gate_lib,
                       const std::vector<RingRail> &rails) {
   RoscSample s;
   s.seed = raw.seed;
+  s.probes = raw.probes;
   s.t_c = raw.t_c;
   s.t_gate_meas = 0.5 * (raw.gate_rise + raw.gate_fall);
   s.t_inv_2a = tInvFormula(raw.t_c, n);
