@@ -1,4 +1,5 @@
-// Subcommand `threshold`: the threshold-counting bench (mission item 7).
+// Subcommand `threshold`: the threshold-counting bench (request, Priority 2,
+// item 7).
 #include <cstdio>
 #include <string>
 #include <vector>
@@ -36,13 +37,13 @@ std::vector<int> parseSeeds(const std::string &text) {
 int cmdThreshold(int argc, char **argv) {
   Args a(argc, argv, 2,
          {"chains", "stages", "seed", "seeds", "json", "md", "corner", "lvf", "work", "pass-points",
-          "min-inside", "max-passes", "chains-per-deck", "reltol", "trtol", "slew-ps", "t-read-ps", "deck-timeout"},
+          "min-inside", "max-passes", "chains-per-deck", "reltol", "trtol", "slew-ps", "t-read-ps"},
          {"delays-only", "stage-delays", "resume"},
          "aproscal threshold [--chains 16] [--stages 20] [--seed 1] [--json out/threshold.json]"
          " [--md out/threshold.md] [--corner tt_025C_1v80]"
          " [--lvf out/mc/aproscal__tt_025C_1v80_lvf.lib] [--work out/threshold/work]"
          " [--pass-points 10] [--min-inside 8] [--max-passes 6] [--chains-per-deck 0] [--reltol 1e-3] [--trtol 7]"
-         " [--slew-ps 20] [--t-read-ps 500] [--deck-timeout 7200] [--delays-only] [--stage-delays]"
+         " [--slew-ps 20] [--t-read-ps 500] [--delays-only] [--stage-delays]"
          " [--seeds 1-10] [--resume]\n  --seeds A-B: one run per seed (work dirs <work>/seedN), agree_count\n"
          "  --resume: read back the decks an earlier run of the same command finished in --work");
   ThresholdOptions o;
@@ -60,7 +61,6 @@ int cmdThreshold(int argc, char **argv) {
   o.trtol = a.number("trtol", o.trtol);
   o.launch_slew = a.number("slew-ps", o.launch_slew * 1e12) * 1e-12;
   o.t_read = a.number("t-read-ps", o.t_read * 1e12) * 1e-12;
-  o.deck_timeout = a.number("deck-timeout", o.deck_timeout);
   o.delays_only = a.has("delays-only");
   o.stage_delays = a.has("stage-delays");
   o.resume = a.has("resume");

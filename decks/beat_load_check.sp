@@ -28,7 +28,10 @@ XD {{driver_real_ports}} {{driver_cell}}
 XX {{load_ports}} {{load_cell}}
 CX zx 0 {{tail_cap}}
 
+* Every transient stops after {{step_cap}} accepted time points (the step
+* cap, src/spice/StepCap.hh): a point that reaches it fails.
 .control
+stop after {{step_cap}}
 tran {{tstep}} {{tstop}}
 echo "@point 1"
 meas tran t_ir when v(in)={{vth}} rise=1

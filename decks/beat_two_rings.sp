@@ -1,8 +1,10 @@
-* aproscal: phase accumulation (second seed paper, section 2). Two ring
-* oscillators in one transient: ring A ({{n}} x {{inv_cell}} closed by
-* {{gate_cell}} as the enable gate) and ring B, the same ring holding the
-* DUT {{dut_cell}} ({{placement}}). Both share the models, the rails and
-* the enable, which switches on at t_en.
+* aproscal: phase accumulation between two rings (Matkarimov, Paltashev and
+* Churaev, «In-Circuit High-Precision Measurements of Timing Parameters of
+* Standard Library Cells», section 2). Two ring oscillators in one
+* transient: ring A ({{n}} x {{inv_cell}} closed by {{gate_cell}} as the
+* enable gate) and ring B, the same ring holding the DUT {{dut_cell}}
+* ({{placement}}). Both share the models, the rails and the enable, which
+* switches on at t_en.
 *
 * Ring A's nodes are a0 ... (a0 the gate output), ring B's b0 ...; cell k
 * drives node k. Side inputs of the DUT are tied to their passing level.
@@ -46,7 +48,10 @@ VP{{p.name}} {{p.from}} {{p.to}} 0
 .nodeset v({{s.node}})={{s.volts}}
 *@end
 
+* Every transient stops after {{step_cap}} accepted time points (the step
+* cap, src/spice/StepCap.hh): a point that reaches it fails.
 .control
+stop after {{step_cap}}
 save a0 b0
 *@for p in probes
 save {{p.from}} {{p.out}} vp{{p.name}}#branch

@@ -47,7 +47,10 @@ VLOAD out out_c 0
 CLOAD out_c 0 1f
 *@end
 
+* Every transient stops after {{step_cap}} accepted time points (the step
+* cap, src/spice/StepCap.hh): a point that reaches it fails.
 .control
+stop after {{step_cap}}
 *@for p in points
 alter @vin[pwl] = [ {{p.pwl}} ]
 alter cload = {{p.load}}

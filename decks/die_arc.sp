@@ -25,7 +25,10 @@ VIN x0 0 PWL({{in_pwl}})
 XI{{s.k}} {{s.ports}} {{inv_cell}}
 *@end
 
+* Every transient stops after {{step_cap}} accepted time points (the step
+* cap, src/spice/StepCap.hh): a point that reaches it fails.
 .control
+stop after {{step_cap}}
 save x2 x3
 tran {{tstep}} {{tstop}}
 echo "@point 0"

@@ -9,6 +9,9 @@
 * one value of a sweep and two transients run: the input rises at t1 (x
 * rises), then, starting high, it falls at t1 (x falls).
 *
+* The marker follows each of the two transients of a point, so a
+* simulator message of either lands on that point.
+*
 * Named measures per point:
 *   tr_<j>, tf_<j>   x crossing fraction j of its swing on its rising and
 *                    falling edge (the fractions and levels are in the
@@ -34,7 +37,10 @@ CX x 0 1f
 XC {{ports_c}} {{cell}}
 XD {{ports_d}} {{cell}}
 
+* Every transient stops after {{step_cap}} accepted time points (the step
+* cap, src/spice/StepCap.hh): a point that reaches it fails.
 .control
+stop after {{step_cap}}
 *@for p in points
 alter cx = {{p.cx}}
 alter @vin[pwl] = [ {{p.pwl_rise}} ]
@@ -46,6 +52,7 @@ meas tran tr_{{l.j}} when v(x)={{l.v_rise}} rise=LAST
 destroy all
 alter @vin[pwl] = [ {{p.pwl_fall}} ]
 tran {{tstep}} {{p.tstop}}
+echo "@point {{p.k}}"
 *@for l in levels
 meas tran tf_{{l.j}} when v(x)={{l.v_fall}} fall=LAST
 *@end

@@ -43,7 +43,10 @@ VLOAD out out_c 0
 CLOAD out_c 0 1f
 *@end
 
+* Every transient stops after {{step_cap}} accepted time points (the step
+* cap, src/spice/StepCap.hh): a point that reaches it fails.
 .control
+stop after {{step_cap}}
 *@for p in points
 alter @vd[pwl] = [ {{p.pwl_d}} ]
 alter @ven[pwl] = [ {{p.pwl_en}} ]

@@ -27,7 +27,10 @@ V{{x.name}} {{x.node}} 0 PWL({{x.pwl}})
 XDUT {{ports}} {{cell}}
 CLOAD out 0 {{load}}
 
+* Every transient stops after {{step_cap}} accepted time points (the step
+* cap, src/spice/StepCap.hh): a point that reaches it fails.
 .control
+stop after {{step_cap}}
 tran {{tstep}} {{tstop}} 0 {{tmax}}
 echo "@point 0"
 *@for r in rails

@@ -34,7 +34,10 @@ VIN in 0 PWL(0 0 1n 0)
 XDUT {{ports}} {{cell}}
 CLOAD out 0 {{load}}
 
+* Every transient stops after {{step_cap}} accepted time points (the step
+* cap, src/spice/StepCap.hh): a point that reaches it fails.
 .control
+stop after {{step_cap}}
 *@for p in points
 alter v{{rail}} = {{p.vsup}}
 alter @vin[pwl] = [ {{p.pwl}} ]

@@ -33,9 +33,13 @@ V1 p1 0 PWL(0 0 1n 0)
 XDUT {{ports}} {{cell}}
 CLOAD out 0 1f
 
+* Every transient stops after {{step_cap}} accepted time points (the step
+* cap, src/spice/StepCap.hh; `reset` clears it, so it is set after each
+* reset): a point that reaches it fails.
 .control
 setseed {{seed}}
 reset
+stop after {{step_cap}}
 *@for p in points
 alter @v0[pwl] = [ {{p.pwl0}} ]
 alter @v1[pwl] = [ {{p.pwl1}} ]

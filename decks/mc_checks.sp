@@ -25,9 +25,13 @@ VEN en 0 PWL(0 0 1n 0)
 XDUT {{ports}} {{cell}}
 CLOAD out 0 {cload}
 
+* Every transient stops after {{step_cap}} accepted time points (the step
+* cap, src/spice/StepCap.hh; `reset` clears it, so it is set after each
+* reset): a point that reaches it fails.
 .control
 setseed {{seed}}
 reset
+stop after {{step_cap}}
 *@for p in points
 alter @vd[pwl] = [ {{p.pwl_d}} ]
 alter @ven[pwl] = [ {{p.pwl_en}} ]

@@ -21,10 +21,14 @@ V1 p1 0 PWL({{pwl1}})
 XDUT {{ports}} {{cell}}
 CLOAD out 0 {{load}}
 
+* Every transient stops after {{step_cap}} accepted time points (the step
+* cap, src/spice/StepCap.hh; `reset` clears it, so it is set after each
+* reset): a point that reaches it fails.
 .control
 setseed {{seed}}
 *@for s in samples
 reset
+stop after {{step_cap}}
 tran {{tstep}} {{tstop}}
 echo "@point {{s.k}}"
 meas tran d1 trig v({{in}}) val={{in_th1}} td={{t1}} {{in_edge1}}=1 targ v(out) val={{out_th1}} td={{t1}} {{out1}}=1

@@ -39,7 +39,10 @@ C{{c.name}} {{c.node}} 0 {{c.value}}
 R{{r.name}} {{r.a}} {{r.b}} {{r.value}}
 *@end
 
+* Every transient stops after {{step_cap}} accepted time points (the step
+* cap, src/spice/StepCap.hh): a point that reaches it fails.
 .control
+stop after {{step_cap}}
 tran {{tstep}} {{tstop}}
 echo "@point 0"
 meas tran delay trig v({{from}}) val={{vin_th}} {{in_edge}}=1 targ v({{to}}) val={{vout_th}} cross=1

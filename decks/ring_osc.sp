@@ -1,6 +1,7 @@
 * aproscal: ring oscillator of {{n}} inverter stages ({{inv_cell}}) closed by
-* an isolation cell ({{gate_cell}}) as the enable gate: the test structure of
-* the first seed paper, Fig. 1.
+* an isolation cell ({{gate_cell}}) as the enable gate: the Rosc/Inv test
+* structure of Yang, Gao and Yu, «Research on a Measurement Circuit for UDSM
+* CMOS Process Parameter Variation», section 3, Fig. 1.
 *
 * x0 is the gate output and stage 1's input, stage k drives x<k>, x<n> drives
 * the gate's data input. The enable starts off: the operating point is the
@@ -51,7 +52,10 @@ VPG {{gate_from}} {{gate_to}} 0
 .nodeset v({{s.node}})={{s.volts}}
 *@end
 
+* Every transient stops after {{step_cap}} accepted time points (the step
+* cap, src/spice/StepCap.hh): a point that reaches it fails.
 .control
+stop after {{step_cap}}
 op
 echo "@point 0"
 *@for r in rails

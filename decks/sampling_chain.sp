@@ -1,5 +1,7 @@
-* aproscal: the random-sampling DUT (mission item 4; seed paper 001 after
-* Maggioni et al. 2003). A chain of identical non-inverting cells
+* aproscal: the random-sampling DUT (request, Priority 1, item 4; Matkarimov,
+* Paltashev and Churaev, «In-Circuit High-Precision Measurements of Timing
+* Parameters of Standard Library Cells», section 1, after Maggioni et al.
+* 2003). A chain of identical non-inverting cells
 * {{cell}}: stage k drives node n<k> from n<k-1>; the chain input is n0
 * ({{in_node}}), its output {{out_node}}; one more cell of the same kind
 * loads the last stage like every other stage. Side inputs sit at the state
@@ -37,7 +39,10 @@ VIN {{in_node}} 0 PULSE(0 {{vin}} 0 10p 10p 1n 2n)
 X{{x.k}} {{x.ports}} {{cell}}
 *@end
 
+* Every transient stops after {{step_cap}} accepted time points (the step
+* cap, src/spice/StepCap.hh): a point that reaches it fails.
 .control
+stop after {{step_cap}}
 set filetype=binary
 *@for p in points
 alter @vin[pulse] = [ 0 {{vin}} {{p.td}} {{p.tr}} {{p.tf}} {{p.pw}} {{p.per}} ]

@@ -1,8 +1,9 @@
-* aproscal: Rosc/Inv structures under mismatch, the array of the first seed
-* paper's Fig. 2. Each structure is {{n}} inverter stages ({{inv_cell}})
-* closed by an isolation cell ({{gate_cell}}) as the enable gate, as in
-* decks/ring_osc.sp: x0 is the gate output and stage 1's input, stage k
-* drives x<k>, x{{n}} drives the gate's data input.
+* aproscal: Rosc/Inv structures under mismatch, the 63-structure array of
+* Yang, Gao and Yu, «Research on a Measurement Circuit for UDSM CMOS Process
+* Parameter Variation», section 3, Fig. 2. Each structure is {{n}} inverter
+* stages ({{inv_cell}}) closed by an isolation cell ({{gate_cell}}) as the
+* enable gate, as in decks/ring_osc.sp: x0 is the gate output and stage
+* 1's input, stage k drives x<k>, x{{n}} drives the gate's data input.
 *
 * Models: section {{section}} (tt_mm: every transistor instance draws its
 * own mismatch). Per structure the control section sets its seed and
@@ -53,10 +54,14 @@ XI{{s.k}} {{s.ports}} {{inv_cell}}
 .nodeset v({{s.node}})={{s.volts}}
 *@end
 
+* Every transient stops after {{step_cap}} accepted time points (the step
+* cap, src/spice/StepCap.hh; `reset` clears it, so it is set after each
+* reset): a point that reaches it fails.
 .control
 *@for m in structures
 setseed {{m.seed}}
 reset
+stop after {{step_cap}}
 op
 echo "@point {{m.chain}}"
 *@for r in rails

@@ -1,5 +1,7 @@
-* aproscal: the threshold-counting bench (mission item 7; seed paper 000,
-* Fig. 3 and 4). {{chains}} parallel chains of {{stages}} {{inv}}
+* aproscal: the threshold-counting bench (request, Priority 2, item 7; Yang,
+* Gao and Yu, «Research on a Measurement Circuit for UDSM CMOS Process
+* Parameter Variation», section 3, Fig. 3 and 4). {{chains}} parallel
+* chains of {{stages}} {{inv}}
 * stages under the mismatch models ({{section}}: every transistor instance
 * draws its own AGAUSS, so every chain, driver and flop has its own
 * realization; `setseed` then one `reset` fix it, no `.option seed`).
@@ -52,10 +54,15 @@ XI{{s.name}} {{s.ports}} {{inv}}
 XF{{f.i}} {{f.ports}} {{flop}}
 *@end
 
+* Every transient stops after {{step_cap}} accepted time points (the step
+* cap, src/spice/StepCap.hh; `reset` clears it, so it is set after each
+* reset): a point that reaches it fails. `reset` clears `save` too: the
+* saved nodes are named after it.
 .control
-save launch clk {{saved}}
 setseed {{seed}}
 reset
+save launch clk {{saved}}
+stop after {{step_cap}}
 tran {{tstep}} {{tstop}}
 echo "@point 0"
 *@for c in chain_meas

@@ -1,3 +1,5 @@
+// Delay arcs over grids of (slew, load) points: their decks, with the step
+// cap of their longest window, and the reading of their logs.
 #include "char/ArcChar.hh"
 
 #include <algorithm>
@@ -6,6 +8,7 @@
 
 #include "char/Timeline.hh"
 #include "liberty/FuncExpr.hh"
+#include "spice/StepCap.hh"
 #include "util/Error.hh"
 #include "util/Text.hh"
 
@@ -193,14 +196,17 @@ std::vector<SpiceJob> arcPointJobs(Bench &bench, const Cell &cell, const Derived
   }
   setCcsLists(base, thr, set.ccs, latch, arc, vin, vout,
               latch ? true : firstOutputRises(cell, arc));
-  DeckTemplate deck = bench.deck(latch ? "latch_enable_arc.sp" : "comb_arc.sp");
+  std::string deck_name = latch ? "latch_enable_arc.sp" : "comb_arc.sp";
+  DeckTemplate deck = bench.deck(deck_name);
   std::vector<SpiceJob> jobs;
   const std::vector<ArcPoint> &pts = set.points;
   bool complement = isComplementOutput(cell, arc);
   for (size_t k0 = 0; k0 < pts.size(); k0 += points_per_deck) {
     std::vector<DeckRecord> records;
+    StepCap cap(deck_name);
     for (size_t k = k0; k < std::min(pts.size(), k0 + points_per_deck); ++k) {
       Timeline t = timeline(bench.edgeShape(), cell, arc, pts[k], set, vin, complement);
+      cap.addTran(bench.accuracy().tstep, t.t5 + kRunTail);
       DeckRecord p{{"k", std::to_string(k)},
                    {"load", spiceNumber(pts[k].load)}, {"t1", spiceNumber(t.t1)},
                    {"t3", spiceNumber(t.t3)}, {"t5", spiceNumber(t.t5)},
@@ -216,6 +222,7 @@ std::vector<SpiceJob> arcPointJobs(Bench &bench, const Cell &cell, const Derived
     }
     DeckValues v = base;
     v.setList("points", records);
+    cap.set(v);
     jobs.push_back({cell.name + "__" + slug(arc) + "__" + set.tag + std::to_string(k0),
                     deck.fill(v)});
   }

@@ -1,3 +1,5 @@
+// Latch and flop timing checks (setup, hold, minimum pulse width) by
+// bracketing searches over candidate decks, and their judging.
 #include "char/ConstraintChar.hh"
 
 #include <algorithm>
@@ -5,6 +7,7 @@
 
 #include "liberty/FuncExpr.hh"
 #include "spice/MeasureParser.hh"
+#include "spice/StepCap.hh"
 #include "util/Error.hh"
 #include "util/Text.hh"
 
@@ -433,7 +436,7 @@ Table &tableOf(std::vector<ConstraintTables> &tables, const SearchState &s) {
 std::vector<SpiceJob> roundJobs(std::vector<ConstraintTables> &tables,
                                 const std::vector<SearchState> &searches,
                                 const CheckBench &lb, const DeckTemplate &deck,
-                                const Cell &cell, int round,
+                                const Cell &cell, int round, double tstep,
                                 std::vector<std::pair<size_t, std::vector<double>>> *plan) {
   std::vector<SpiceJob> jobs;
   for (size_t s = 0; s < searches.size(); ++s) {
@@ -445,8 +448,10 @@ std::vector<SpiceJob> roundJobs(std::vector<ConstraintTables> &tables,
       xs.push_back(st.bracket.hi);
     }
     DeckValues dv = lb.values();
-    dv.setList("points", lb.records(st.kind, st.data_rises,
-                                    lb.ramps(tableOf(tables, st), st.i, st.j, st.data_rises), xs));
+    std::vector<DeckRecord> points = lb.records(
+        st.kind, st.data_rises, lb.ramps(tableOf(tables, st), st.i, st.j, st.data_rises), xs);
+    StepCap(deck.name()).addRecords(points, tstep).set(dv);
+    dv.setList("points", points);
     jobs.push_back({checkDeckName(cell.name, st.arc->timing_type, st.data_rises, st.i, st.j, round),
                     deck.fill(dv)});
     plan->emplace_back(s, xs);
@@ -477,7 +482,8 @@ std::vector<ConstraintTables> characterizeConstraints(Bench &bench, const Cell &
   DeckTemplate deck = bench.deck("latch_constraint.sp");
   for (int round = 0;; ++round) {
     std::vector<std::pair<size_t, std::vector<double>>> plan;
-    std::vector<SpiceJob> jobs = roundJobs(out, searches, lb, deck, cell, round, &plan);
+    std::vector<SpiceJob> jobs =
+        roundJobs(out, searches, lb, deck, cell, round, bench.accuracy().tstep, &plan);
     if (jobs.empty()) break;
     std::vector<SpiceResult> results =
         runner.run(jobs, cell.name + " timing checks, round " + std::to_string(round + 1));

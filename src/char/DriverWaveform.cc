@@ -7,6 +7,7 @@
 
 #include "spice/DeckTemplate.hh"
 #include "spice/MeasureParser.hh"
+#include "spice/StepCap.hh"
 #include "util/Error.hh"
 
 namespace aproscal {
@@ -129,6 +130,7 @@ SpiceJob driverWaveformJob(Bench &bench, const Cell &driver, const std::vector<d
                       {"tstop", spiceNumber(tstop)}});
   }
   v.setList("points", points);
+  StepCap("driver_waveform.sp").addRecords(points, bench.accuracy().tstep).set(v);
   return {name, bench.deck("driver_waveform.sp").fill(v)};
 }
 

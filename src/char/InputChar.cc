@@ -1,3 +1,5 @@
+// Input-pin internal power and pin charge with the output quiet: the decks
+// of one pin toggling in a state where no output moves, and their reading.
 #include "char/InputChar.hh"
 
 #include <algorithm>
@@ -8,6 +10,7 @@
 #include "char/Timeline.hh"
 #include "liberty/FuncExpr.hh"
 #include "spice/MeasureParser.hh"
+#include "spice/StepCap.hh"
 #include "util/Error.hh"
 #include "util/Text.hh"
 
@@ -138,6 +141,7 @@ std::vector<SpiceJob> inputJobs(Bench &bench, const Cell &cell, const std::strin
                       {"tstop", spiceNumber(t.t5 + 20e-12)}});
   }
   v.setList("points", points);
+  StepCap("quiet_input.sp").addRecords(points, bench.accuracy().tstep).set(v);
   return {{cell.name + "__quiet_" + pin, bench.deck("quiet_input.sp").fill(v)}};
 }
 

@@ -1,3 +1,5 @@
+// Leakage power per input state: one long deck per state, the currents
+// averaged over the run's last quarter and checked to have settled.
 #include "char/LeakageChar.hh"
 
 #include <cmath>
@@ -6,6 +8,7 @@
 #include "char/Arcs.hh"
 #include "liberty/FuncExpr.hh"
 #include "spice/MeasureParser.hh"
+#include "spice/StepCap.hh"
 #include "util/Error.hh"
 
 namespace aproscal {
@@ -101,6 +104,7 @@ std::vector<SpiceJob> leakageJobs(Bench &bench, const Cell &cell) {
     v.setList("inputs", inputs);
     v.set("t_prev", kPrev).set("t_from", kFrom).set("t_to", kTo).set("tstop", kTo + 1e-6);
     v.set("tmax", kMaxStep).set("abstol", kAbstol).set("load", 1e-15);
+    StepCap("leakage.sp").addTran(bench.accuracy().tstep, kTo + 1e-6, kMaxStep).set(v);
     jobs.push_back({cell.name + "__leak" + std::to_string(k++), bench.deck("leakage.sp").fill(v)});
   }
   return jobs;

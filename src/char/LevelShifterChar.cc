@@ -8,6 +8,7 @@
 #include "char/Arcs.hh"
 #include "char/Stimulus.hh"
 #include "spice/MeasureParser.hh"
+#include "spice/StepCap.hh"
 #include "util/Error.hh"
 
 namespace aproscal {
@@ -64,6 +65,7 @@ SpiceJob shifterLevelJob(Bench &bench, const Cell &cell, const std::vector<doubl
                       {"pwl", pwl.holdUntil(tstop).text()}});
   }
   v.setList("points", points);
+  StepCap("ls_levels.sp").addTran(bench.accuracy().tstep, tstop).set(v);
   return {job_name, bench.deck("ls_levels.sp").fill(v)};
 }
 

@@ -1,3 +1,6 @@
+// The Monte Carlo benches: one deck per sample and cell (every delay arc and
+// grid point under one draw), one deck of many samples at one point, and
+// their reading.
 #include "mc/McBench.hh"
 
 #include <algorithm>
@@ -6,6 +9,7 @@
 #include "char/Timeline.hh"
 #include "spice/DeckTemplate.hh"
 #include "spice/MeasureParser.hh"
+#include "spice/StepCap.hh"
 #include "util/Error.hh"
 
 namespace aproscal {
@@ -181,6 +185,7 @@ SpiceJob mcCellJob(Bench &bench, const Library &lib, const std::vector<McArc> &a
         points.push_back(r);
       }
   v.setList("points", points);
+  StepCap("mc_cell.sp").addRecords(points, bench.accuracy().tstep).set(v);
   return {name, bench.deck("mc_cell.sp").fill(v)};
 }
 
@@ -213,6 +218,7 @@ SpiceJob mcPointJob(Bench &bench, const Library &lib, const McArc &a, size_t i, 
   std::vector<DeckRecord> s;
   for (int k = 0; k < samples; ++k) s.push_back({{"k", std::to_string(k)}});
   v.setList("samples", s);
+  StepCap("mc_point.sp").addRecords({r}, bench.accuracy().tstep).set(v);
   return {name, bench.deck("mc_point.sp").fill(v)};
 }
 

@@ -1,3 +1,5 @@
+// Latch timing checks under mismatch: per sample, bracketing searches whose
+// candidates run in one deck per sample and round.
 #include "mc/McChecks.hh"
 
 #include <cmath>
@@ -6,6 +8,7 @@
 #include "liberty/FuncExpr.hh"
 #include "spice/DeckTemplate.hh"
 #include "spice/MeasureParser.hh"
+#include "spice/StepCap.hh"
 #include "util/Error.hh"
 
 namespace aproscal {
@@ -217,6 +220,7 @@ std::vector<McCheckTable> runMcChecks(Bench &bench, const Cell &cell, int n, lon
         pts.push_back(r);
       }
       dv.setList("points", pts);
+      StepCap(deck.name()).addRecords(pts, bench.accuracy().tstep).set(dv);
       char name[64];
       std::snprintf(name, sizeof name, "sample_%04zu_round%d", k, round);
       jobs.push_back({name, deck.fill(dv)});

@@ -1,4 +1,5 @@
-# Monte Carlo with the kit's mismatch models and LVF tables (issue 7).
+# Monte Carlo with the kit's mismatch models and LVF tables (request,
+# Priority 2, item 6).
 list(APPEND APROSCAL_CORE_SOURCES
   src/mc/McBench.cc
   src/mc/Lvf.cc

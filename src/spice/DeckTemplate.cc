@@ -1,3 +1,5 @@
+// Deck templates: reading decks/*.sp and filling their {{key}} values and
+// *@for lists.
 #include "spice/DeckTemplate.hh"
 
 #include <cstdio>
@@ -61,7 +63,8 @@ public:
     expand(lines, i, lines.size(), out);
     if (i < lines.size()) fail("line " + std::to_string(i + 1) + ": *@end without *@for");
     for (const auto &s : v_.scalars)
-      if (!used_.count(s.first)) fail("value '" + s.first + "' is given but the deck never uses it");
+      if (!used_.count(s.first))
+        fail("value '" + s.first + "' is given but the deck never uses it");
     for (const auto &s : v_.lists)
       if (!used_.count(s.first)) fail("list '" + s.first + "' is given but the deck never uses it");
     return out;

@@ -6,7 +6,9 @@
 //   ...{{x.field}}...       per record of the list `key`
 //   *@end
 // Both directive lines are SPICE comments, so a template stays a readable
-// deck; Tcl templates (tcl/*.tcl) write them `#@for` and `#@end`. Every key of the template must be given and every given key used.
+// deck; Tcl templates (tcl/*.tcl) write them `#@for` and `#@end`. Every
+// key of the template must be given and every given key used; a deck that
+// runs a transient takes `step_cap` (spice/StepCap.hh).
 #pragma once
 
 #include <map>

@@ -1,14 +1,19 @@
+// Runs ngspice batch processes in a pool of threads, each thread in its own
+// working folder, and reads back finished runs on resume.
 #include "spice/NgspiceRunner.hh"
 
+#include <algorithm>
 #include <atomic>
+#include <cerrno>
 #include <chrono>
 #include <cstdio>
 #include <cstdlib>
+#include <exception>
 #include <fcntl.h>
 #include <mutex>
 #include <sched.h>
-#include <signal.h>
 #include <spawn.h>
+#include <sys/types.h>
 #include <sys/wait.h>
 #include <thread>
 #include <unistd.h>
@@ -21,6 +26,43 @@
 extern char **environ;
 
 namespace aproscal {
+
+namespace {
+
+// What ngspice printed before it opened its log (its banner), or why it
+// could not: the worker folder's console file.
+const char *kConsole = "console.txt";
+
+// Starts `ngspice -b -o log deck` in `dir` and waits for it; its exit
+// status. With -o, ngspice writes stdout (unbuffered) and stderr into the
+// one log in the order it prints them, so a simulator message stands
+// before the @point marker the deck echoes after the analysis; stdout
+// redirected by the shell is block-buffered and lands after later stderr
+// lines.
+int spawnNgspice(const std::string &dir, const std::string &deck, const std::string &log) {
+  posix_spawn_file_actions_t fa;
+  posix_spawn_file_actions_init(&fa);
+  posix_spawn_file_actions_addchdir_np(&fa, dir.c_str());
+  posix_spawn_file_actions_addopen(&fa, 0, "/dev/null", O_RDONLY, 0);
+  posix_spawn_file_actions_addopen(&fa, 1, kConsole, O_WRONLY | O_CREAT | O_TRUNC, 0644);
+  posix_spawn_file_actions_adddup2(&fa, 1, 2);
+  std::string deck_arg = deck, log_arg = log;
+  char arg0[] = "ngspice", arg1[] = "-b", arg2[] = "-o";
+  char *argv[] = {arg0, arg1, arg2, log_arg.data(), deck_arg.data(), nullptr};
+  pid_t pid = 0;
+  int rc = posix_spawnp(&pid, "ngspice", &fa, nullptr, argv, environ);
+  posix_spawn_file_actions_destroy(&fa);
+  if (rc != 0)
+    throw Error("cannot start ngspice for deck " + deck + " in " + dir +
+                "; is ngspice 45 on PATH?");
+  int status = 0;
+  while (waitpid(pid, &status, 0) < 0)
+    if (errno != EINTR)
+      throw Error("lost the ngspice process of deck " + deck + "; read " + log);
+  return WIFEXITED(status) ? WEXITSTATUS(status) : 128 + WTERMSIG(status);
+}
+
+}  // namespace
 
 int defaultWorkers() {
   std::string env = envOr("APROSCAL_JOBS", "");
@@ -36,8 +78,14 @@ int defaultWorkers() {
 
 NgspiceRunner::NgspiceRunner(std::string work_dir, std::string spiceinit, int workers)
     : work_dir_(std::move(work_dir)), workers_(workers > 0 ? workers : defaultWorkers()) {
-  makeDirs(work_dir_);
-  writeFileAtomic(work_dir_ + "/.spiceinit", readFile(spiceinit));
+  std::string init = readFile(spiceinit);
+  // One beside the decks too, so a deck rerun by hand in <work> behaves alike.
+  writeFileAtomic(work_dir_ + "/.spiceinit", init);
+  for (int k = 0; k < workers_; ++k) writeFileAtomic(workerDir(k) + "/.spiceinit", init);
+}
+
+std::string NgspiceRunner::workerDir(int k) const {
+  return work_dir_ + "/w" + std::to_string(k);
 }
 
 bool NgspiceRunner::readBack(const SpiceJob &job, SpiceResult *r) const {
@@ -51,7 +99,7 @@ bool NgspiceRunner::readBack(const SpiceJob &job, SpiceResult *r) const {
   return true;
 }
 
-SpiceResult NgspiceRunner::runOne(const SpiceJob &job) const {
+SpiceResult NgspiceRunner::runOne(const SpiceJob &job, int worker) const {
   SpiceResult r;
   r.name = job.name;
   r.deck_path = work_dir_ + "/" + job.name + ".sp";
@@ -59,45 +107,18 @@ SpiceResult NgspiceRunner::runOne(const SpiceJob &job) const {
   if (readBack(job, &r)) return r;
   std::string done = work_dir_ + "/" + job.name + ".done";
   std::remove(done.c_str());
+  std::remove(r.log_path.c_str());
   writeFileAtomic(r.deck_path, job.deck_text);
+  std::string dir = workerDir(worker);
   auto start = std::chrono::steady_clock::now();
-
-  posix_spawn_file_actions_t fa;
-  posix_spawn_file_actions_init(&fa);
-  posix_spawn_file_actions_addchdir_np(&fa, work_dir_.c_str());
-  std::string log_name = job.name + ".log";
-  posix_spawn_file_actions_addopen(&fa, 1, log_name.c_str(),
-                                   O_WRONLY | O_CREAT | O_TRUNC, 0644);
-  posix_spawn_file_actions_adddup2(&fa, 1, 2);
-  posix_spawn_file_actions_addopen(&fa, 0, "/dev/null", O_RDONLY, 0);
-  std::string deck_name = job.name + ".sp";
-  char arg0[] = "ngspice", arg1[] = "-b";
-  char *argv[] = {arg0, arg1, deck_name.data(), nullptr};
-  pid_t pid = 0;
-  int rc = posix_spawnp(&pid, "ngspice", &fa, nullptr, argv, environ);
-  posix_spawn_file_actions_destroy(&fa);
-  if (rc != 0)
-    throw Error("cannot start ngspice for deck " + r.deck_path +
-                "; is ngspice 45 on PATH?");
-  int status = 0;
-  while (true) {
-    pid_t w = waitpid(pid, &status, WNOHANG);
-    if (w == pid) break;
-    double t = secondsSince(start);
-    if (t > timeout_) {
-      kill(pid, SIGKILL);
-      waitpid(pid, &status, 0);
-      throw Error("ngspice ran over " + std::to_string(static_cast<int>(timeout_)) +
-                  " s on deck " + r.deck_path + "; read " + r.log_path);
-    }
-    std::this_thread::sleep_for(std::chrono::milliseconds(5));
-  }
+  r.exit_code = spawnNgspice(dir, absolutePath(r.deck_path), absolutePath(r.log_path));
   r.seconds = secondsSince(start);
-  r.exit_code = WIFEXITED(status) ? WEXITSTATUS(status) : 128 + WTERMSIG(status);
-  r.output = readFile(r.log_path);
+  std::string console = dir + "/" + kConsole;
+  r.output = fileExists(r.log_path) ? readFile(r.log_path) : "";
   if (r.exit_code != 0)
-    throw Error("ngspice exited with code " + std::to_string(r.exit_code) +
-                " on deck " + r.deck_path + "; read " + r.log_path);
+    throw Error("ngspice exited with code " + std::to_string(r.exit_code) + " on deck " +
+                r.deck_path + " (worker folder " + dir + "); read " + r.log_path + " and " +
+                console);
   writeFileAtomic(done, formatNumber(r.seconds, "%.6f") + "\n");
   return r;
 }
@@ -110,7 +131,7 @@ std::vector<SpiceResult> NgspiceRunner::run(const std::vector<SpiceJob> &jobs,
   std::mutex mu;
   std::string first_error;
   auto start = std::chrono::steady_clock::now();
-  auto worker = [&]() {
+  auto worker = [&](int k) {
     while (true) {
       size_t i = next++;
       if (i >= jobs.size()) return;
@@ -119,7 +140,7 @@ std::vector<SpiceResult> NgspiceRunner::run(const std::vector<SpiceJob> &jobs,
         if (!first_error.empty()) return;
       }
       try {
-        results[i] = runOne(jobs[i]);
+        results[i] = runOne(jobs[i], k);
       } catch (const std::exception &e) {
         std::lock_guard<std::mutex> lock(mu);
         if (first_error.empty()) first_error = e.what();
@@ -139,7 +160,7 @@ std::vector<SpiceResult> NgspiceRunner::run(const std::vector<SpiceJob> &jobs,
   };
   std::vector<std::thread> threads;
   int n = std::min<int>(workers_, static_cast<int>(jobs.size()));
-  for (int k = 0; k < n; ++k) threads.emplace_back(worker);
+  for (int k = 0; k < n; ++k) threads.emplace_back(worker, k);
   for (auto &t : threads) t.join();
   if (!first_error.empty()) throw Error(first_error);
   return results;

@@ -10,6 +10,7 @@
 
 #include "spice/DeckTemplate.hh"
 #include "spice/MeasureParser.hh"
+#include "spice/StepCap.hh"
 #include "sta/Sta.hh"
 #include "util/Error.hh"
 #include "util/Files.hh"
@@ -246,7 +247,9 @@ SpiceJob pathDeck(Bench &bench, const Library &lib, const GateNetlist &n, const 
   dv.set("vout_th", (out_rise ? thr.output_rise : thr.output_fall) * v);
   dv.set("in_edge", p.rise ? "rise" : "fall");
   dv.set("tstop", run).set("tend", run - 10e-12);
-  return {job, bench.deck(rc ? "rc_path_timing.sp" : "path_timing.sp").fill(dv)};
+  std::string deck = rc ? "rc_path_timing.sp" : "path_timing.sp";
+  StepCap(deck).addTran(bench.accuracy().tstep, run).set(dv);
+  return {job, bench.deck(deck).fill(dv)};
 }
 
 // OpenSTA's paths under every delay calculator; the first run is the one

@@ -16,11 +16,10 @@ namespace {
 // calibration keeps a period, and the sampled Trr lies within a few
 // predicted rms of the exact one.
 TEST(SamplingSpice, SmallChainAgreesWithMeasureAndReference) {
-  std::string ref = kCases + "/../../out/tt/aproscal__tt_025C_1v80.lib";
-  // Label after_gate: scripts/test runs it after scripts/gate wrote out/tt.
-  ASSERT_TRUE(std::filesystem::exists(ref))
-      << "reference Liberty " << ref << " is absent; run scripts/gate (or aproscal characterize "
-      << "--out out/tt) first";
+  // The reference: the tt library as the gate writes it (its nominal tables;
+  // the LVF library of tests/cases carries them unchanged beside its sigmas).
+  std::string ref = kCases + "/aproscal__tt_025C_1v80_lvf.lib";
+  ASSERT_TRUE(std::filesystem::exists(ref)) << "reference Liberty " << ref << " is absent";
   SamplingOptions opt;
   opt.stages = std::vector<int>(1, 2);
   opt.n_samples = {1000, 100000};

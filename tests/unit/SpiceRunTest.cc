@@ -1,14 +1,19 @@
+// Tests that run ngspice: the runner (resume, worker folders, the step
+// cap) and the characterization's accuracy against independent decks.
 #include <gtest/gtest.h>
-
-#include "TestPaths.hh"
 
 #include <cmath>
 #include <cstdio>
+#include <string>
+#include <vector>
+
+#include "TestPaths.hh"
 
 #include "char/Characterizer.hh"
 #include "spice/DeckTemplate.hh"
 #include "spice/MeasureParser.hh"
 #include "spice/NgspiceRunner.hh"
+#include "util/Error.hh"
 #include "util/Files.hh"
 
 namespace aproscal {
@@ -57,6 +62,46 @@ TEST(SpiceRun, ResumeReadsBackOnlyFinishedDecksOfTheSameText) {
               1.35, 1e-6);
   std::remove((dir + "/divider.done").c_str());  // as a killed run leaves it
   EXPECT_FALSE(again.run({job("3k")}, "resume test").at(0).reused);
+}
+
+// A deck that reaches its step cap fails the point whose transient it
+// stopped, by a count, and the error names the deck; the same deck one
+// point above its longest transient passes. Each worker runs in its own
+// folder with its own .spiceinit; decks and logs stay under their job names.
+TEST(SpiceRun, ADeckThatReachesItsStepCapFailsNamingTheDeck) {
+  ToolPaths tools = ToolPaths::locate();
+  DeckTemplate deck =
+      DeckTemplate::fromText("step_cap_rc.sp", readFile(kCases + "/step_cap_rc.sp"));
+  auto job = [&](const std::string &name, long cap) {
+    DeckValues v;
+    v.set("step_cap", std::to_string(cap)).set("tstop0", "10n").set("tstop1", "100n");
+    return SpiceJob{name, deck.fill(v)};
+  };
+  std::string dir = kOut + "/step_cap";
+  NgspiceRunner runner(dir, tools.spiceinit(), 2);
+  std::vector<SpiceResult> res =
+      runner.run({job("capped", 500), job("inside", 1126)}, "step cap test");
+  EXPECT_EQ(res[0].deck_path, dir + "/capped.sp");
+  EXPECT_EQ(res[0].log_path, dir + "/capped.log");
+  MeasureLog capped = parseMeasureLog(res[0].output);
+  MeasureContext ctx{res[0].deck_path, "RC", "in->out", "tstop 100 ns"};
+  EXPECT_NEAR(requireMeasure(capped, 0, "v0", ctx), 0.7672317, 1e-6);
+  try {
+    requireMeasure(capped, 1, "v1", ctx);
+    ADD_FAILURE() << "the capped point passed";
+  } catch (const Error &e) {
+    std::string m = e.what();
+    for (const std::string &part : {res[0].deck_path, std::string("step cap of 500"),
+                                    std::string("tstop 100 ns")})
+      EXPECT_NE(m.find(part), std::string::npos) << m;
+  }
+  EXPECT_THROW(requireMeasure(capped, 2, "v2", ctx), Error);  // reads the same transient
+  MeasureLog inside = parseMeasureLog(res[1].output);
+  EXPECT_NEAR(requireMeasure(inside, 1, "v1", ctx), 0.7672317, 1e-6);
+  EXPECT_NEAR(requireMeasure(inside, 2, "v2", ctx), 0.9144408, 1e-6);
+  for (int k = 0; k < 2; ++k) EXPECT_TRUE(fileExists(runner.workerDir(k) + "/.spiceinit"));
+  for (const SpiceResult &r : res)  // decks/spiceinit's ngbehavior, read in the worker folder
+    EXPECT_NE(r.output.find("Compatibility modes selected: hs a"), std::string::npos);
 }
 
 TEST(SpiceRun, CellFallAgreesWithAnIndependentSinglePointDeck) {

@@ -1,14 +1,21 @@
+// Pure tests of the SPICE layer and the characterization's small parts:
+// the measure parser (with the step cap), the step-cap table, deck
+// templates, stimuli, searches and the timing-check judges.
 #include <gtest/gtest.h>
 
+#include <cmath>
+#include <filesystem>
 #include <sstream>
 
 #include "TestPaths.hh"
 
+#include "char/Bench.hh"
 #include "char/ConstraintChar.hh"
 #include "char/Search.hh"
 #include "char/Stimulus.hh"
 #include "spice/DeckTemplate.hh"
 #include "spice/MeasureParser.hh"
+#include "spice/StepCap.hh"
 #include "util/Error.hh"
 #include "util/Files.hh"
 
@@ -38,11 +45,142 @@ TEST(MeasureParser, GroupsByPointAndRecordsFailures) {
   EXPECT_THROW(requireMeasure(log, 7, "d1", ctx), Error);   // no such point
 }
 
-TEST(MeasureParser, SimulatorErrorFailsThePoint) {
+// An error after the last marker belongs to no point the deck reports: it
+// fails the whole log.
+TEST(MeasureParser, SimulatorErrorAfterTheLastMarkerFailsTheLog) {
   MeasureLog log = parseMeasureLog(readFile(kCases + "/measure_error.out"));
   ASSERT_EQ(log.points.size(), 1u);
-  EXPECT_EQ(log.points[0].errors.size(), 1u);
+  EXPECT_TRUE(log.points[0].errors.empty());
+  EXPECT_EQ(log.errors.size(), 1u);
   EXPECT_THROW(requireMeasure(log, 0, "d1", {"d", "c", "a", "p"}), Error);
+}
+
+// The message of `f`, which must throw aproscal::Error.
+template <typename F>
+std::string errorOf(F f) {
+  try {
+    f();
+  } catch (const Error &e) {
+    return e.what();
+  }
+  ADD_FAILURE() << "no error thrown";
+  return "";
+}
+
+// tests/cases/step_cap_rc.sp at step_cap 500: point 0's transient (117
+// points) finished, point 1's (1125 points) stopped at 500, and point 2
+// reads point 1's transient. The stop message stands before point 1's
+// marker: it is point 1's, and point 2's, never point 0's.
+TEST(MeasureParser, StepCapStopBelongsToThePointItInterrupted) {
+  MeasureLog log = parseMeasureLog(readFile(kCases + "/measure_capped.out"));
+  ASSERT_EQ(log.points.size(), 3u);
+  EXPECT_EQ(log.points[0].step_cap, 0);
+  EXPECT_TRUE(log.points[0].errors.empty());
+  EXPECT_EQ(log.points[1].step_cap, 500);
+  EXPECT_EQ(log.points[2].step_cap, 500);
+  EXPECT_TRUE(log.errors.empty());
+  MeasureContext ctx{"rc.sp", "cellX", "A->Y", "slew 1e-11"};
+  EXPECT_NEAR(requireMeasure(log, 0, "v0", ctx), 0.7672317, 1e-7);
+  // v1 and v2 were measured (their instants lie before the stop): the cap
+  // alone fails them.
+  EXPECT_EQ(log.points[1].values.count("v1"), 1u);
+  for (int k : {1, 2}) {
+    std::string m = errorOf([&] { requireMeasure(log, k, "v" + std::to_string(k), ctx); });
+    for (const char *part : {"step cap of 500 accepted time points", "rc.sp", "cellX", "A->Y",
+                             "slew 1e-11", "StepCap.cc"})
+      EXPECT_NE(m.find(part), std::string::npos) << m;
+  }
+}
+
+// The same deck at step_cap 1126, one above its longest transient's 1125
+// points: every point passes.
+TEST(MeasureParser, StepCapJustAboveTheLongestTransientPasses) {
+  MeasureLog log = parseMeasureLog(readFile(kCases + "/measure_inside_cap.out"));
+  ASSERT_EQ(log.points.size(), 3u);
+  MeasureContext ctx{"rc.sp", "-", "-", "-"};
+  EXPECT_NEAR(requireMeasure(log, 1, "v1", ctx), 0.7672317, 1e-7);
+  EXPECT_NEAR(requireMeasure(log, 2, "v2", ctx), 0.9144408, 1e-7);
+  for (const PointMeasures &p : log.points) EXPECT_EQ(p.step_cap, 0);
+}
+
+// Attribution of simulator errors: printed during an analysis, they belong
+// to the marker echoed after it; a marker echoed again (a second analysis
+// of the same point) adds its analysis's; before any analysis, the log's.
+TEST(MeasureParser, ErrorsGoToTheNextMarkersPoint) {
+  const std::string a = "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\n";
+  const std::string stop = "1 : condition met: stop  after 80\n";
+  MeasureLog two = parseMeasureLog(a + "@point 0\nd1 = 1e-10\n" + a +
+                                   "doAnalyses: TRAN:  Timestep too small\n@point 1\nd1 = 2e-10\n");
+  EXPECT_TRUE(two.point(0)->errors.empty());
+  EXPECT_EQ(two.point(1)->errors.size(), 1u);
+  MeasureLog again = parseMeasureLog(a + "@point 3\nr = 1\n" + a + stop + "@point 3\nf = 2\n" +
+                                     a + "@point 4\nr = 3\n");
+  ASSERT_EQ(again.points.size(), 2u);
+  EXPECT_EQ(again.point(3)->step_cap, 80);
+  EXPECT_EQ(again.point(3)->values.size(), 2u);
+  EXPECT_EQ(again.point(4)->step_cap, 0);
+  MeasureLog before = parseMeasureLog("Error: unknown subckt xdut\n" + a + "@point 0\nd1 = 1\n");
+  EXPECT_EQ(before.errors.size(), 1u);
+  EXPECT_THROW(requireMeasure(before, 0, "d1", {"d", "c", "a", "p"}), Error);
+  MeasureLog after = parseMeasureLog(a + "@point 0\nd1 = 1\n" + a + stop);
+  EXPECT_EQ(after.step_cap, 80);
+  EXPECT_NE(errorOf([&] { requireMeasure(after, 0, "d1", {"deck.sp", "c", "a", "p"}); })
+                .find("step cap of 80"),
+            std::string::npos);
+}
+
+TEST(StepCap, QuietStepsFollowNgspicesLargestStep) {
+  // No tmax: the smaller of tstep and tstop / 50.
+  EXPECT_DOUBLE_EQ(largestStep(100e-12, 1.4e-9), 1.4e-9 / 50);
+  EXPECT_NEAR(quietSteps(100e-12, 1.4e-9), 50.0, 1e-9);
+  EXPECT_NEAR(quietSteps(100e-12, 57e-9), 570.0, 1e-9);
+  // tmax given: it is the largest step (the leakage bench: 20 us in 1 ms).
+  EXPECT_NEAR(quietSteps(100e-12, 1.001e-3, 20e-6), 50.05, 1e-9);
+}
+
+TEST(StepCap, CapIsMarginTimesBudgetTimesTheLongestAnalysis) {
+  const StepBudget &b = stepBudget("comb_arc.sp");
+  EXPECT_GT(b.measured, 0.0);
+  EXPECT_GT(b.margin, 1.0);
+  StepCap cap("comb_arc.sp");
+  cap.addTran(100e-12, 57e-9).addTran(100e-12, 1.4e-9);
+  EXPECT_EQ(cap.count(), static_cast<long>(std::ceil(b.margin * b.measured * 570.0)));
+  std::vector<DeckRecord> points = {{{"tstop", "1.4e-09"}}, {{"tstop", "5.7e-08"}}};
+  EXPECT_EQ(StepCap("comb_arc.sp").addRecords(points, 100e-12).count(), cap.count());
+  DeckValues v;
+  cap.set(v);
+  EXPECT_EQ(v.scalars.at("step_cap"), std::to_string(cap.count()));
+  // Chains per deck multiply the threshold bench's budget.
+  const StepBudget &t = stepBudget("threshold_chains.sp");
+  EXPECT_EQ(StepCap("threshold_chains.sp", 16).addTran(100e-12, 10e-9).count(),
+            static_cast<long>(std::ceil(t.margin * t.measured * 16 * 100.0)));
+  EXPECT_THROW(StepCap("no_such_deck.sp"), Error);
+  EXPECT_THROW(StepCap("comb_arc.sp").count(), Error);  // no transient added
+  EXPECT_THROW(StepCap("comb_arc.sp").addRecords({{{"k", "0"}}}, 100e-12), Error);
+}
+
+// Every template that runs a transient sets the cap before its first one
+// and again after each `reset` (which clears it), and has a budget.
+TEST(StepCap, EveryTransientDeckSetsItsCap) {
+  std::string dir = ToolPaths::locate().decks_dir;
+  int decks = 0;
+  for (const auto &e : std::filesystem::directory_iterator(dir)) {
+    if (e.path().extension() != ".sp") continue;
+    std::string name = e.path().filename().string(), text = readFile(e.path().string());
+    std::istringstream in(text.substr(std::min(text.size(), text.find("\n.control\n"))));
+    bool capped = false;
+    for (std::string l; std::getline(in, l);) {
+      if (l == "reset") capped = false;
+      if (l == "stop after {{step_cap}}") capped = true;
+      if (l.rfind("tran ", 0) == 0) {
+        EXPECT_TRUE(capped) << name << ": " << l;
+      }
+    }
+    if (text.find("\ntran ") == std::string::npos) continue;
+    ++decks;
+    EXPECT_NO_THROW(stepBudget(name)) << name;
+  }
+  EXPECT_GE(decks, 19);
 }
 
 TEST(DeckTemplate, FillsScalarsAndNestedLists) {

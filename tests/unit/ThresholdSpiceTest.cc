@@ -22,11 +22,10 @@ TEST(ThresholdSpice, SmallBenchBracketsBothEdges) {
   o.pass_points = 6;
   o.min_inside = 3;
   o.work_dir = kOut + "/threshold";
-  // The Monte Carlo LVF of `aproscal mc`, in the repository's out/ (tests/cases/../../).
-  o.lvf_lib = envOr("APROSCAL_LVF", kCases + "/../../" + o.lvf_lib);
-  // Label after_gate: scripts/test runs it after scripts/gate wrote out/mc.
-  ASSERT_TRUE(fileExists(o.lvf_lib))
-      << "no LVF Liberty at " << o.lvf_lib << "; run scripts/gate (or aproscal mc) first";
+  // The Monte Carlo LVF of `aproscal mc` as the gate runs it, kept in
+  // tests/cases (tests/cases/README.md says how it was written).
+  o.lvf_lib = envOr("APROSCAL_LVF", kCases + "/aproscal__tt_025C_1v80_lvf.lib");
+  ASSERT_TRUE(fileExists(o.lvf_lib)) << "no LVF Liberty at " << o.lvf_lib;
   ThresholdResult r = runThreshold(o);
   const Json &j = r.json;
   EXPECT_EQ(j["chains"].number(), 4);

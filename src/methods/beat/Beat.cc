@@ -1,6 +1,6 @@
-// Mission item 5, the phase-accumulation method: ring A and every DUT's
-// ring B through STA and one two-ring deck each, the beat and the fits, and
-// the JSON and Markdown report.
+// The phase-accumulation method (request, Priority 1, item 5): ring A and
+// every DUT's ring B through STA and one two-ring deck each, the beat and
+// the fits, and the JSON and Markdown report.
 #include "methods/beat/Beat.hh"
 
 #include <algorithm>

@@ -1,5 +1,7 @@
-// Mission item 5, the phase-accumulation method of the second seed paper:
-// two ring oscillators differing in one DUT cell run in one transient; the
+// The phase-accumulation method (request, Priority 1, item 5) of
+// Matkarimov, Paltashev and Churaev, «In-Circuit High-Precision Measurements
+// of Timing Parameters of Standard Library Cells», section 2: two ring
+// oscillators differing in one DUT cell run in one transient; the
 // time their phase difference takes to accumulate whole turns gives the
 // period difference and so the DUT's delay. Scored against the same
 // difference computed by OpenSTA from our reference Liberty on the two

@@ -10,6 +10,7 @@
 #include "char/Stimulus.hh"
 #include "liberty/FuncExpr.hh"
 #include "spice/MeasureParser.hh"
+#include "spice/StepCap.hh"
 #include "util/Error.hh"
 #include "util/Text.hh"
 
@@ -332,6 +333,7 @@ SpiceJob beatJob(Bench &bench, const Library &lib, const BeatRing &a, const Beat
                   {"e2", pre + std::to_string(e1 + 1)}});
   }
   v.setList("probes", pr);
+  StepCap("beat_two_rings.sp").addTran(acc.tstep, plan.tstop).set(v);
   return {name, bench.deck("beat_two_rings.sp").fill(v)};
 }
 
@@ -399,7 +401,9 @@ SpiceJob loadCheckJob(Bench &bench, const Cell &driver, const Cell &load, double
   Pwl in(0.0);
   in.rampAt(0.5e-9, v_in, ramp_r).rampAt(1.5e-9, 0.0, ramp_f);
   v.set("in_pwl", in.text()).set("ramp_rise", ramp_r).set("vth", bench.thresholds().input_rise * v_in);
-  v.set("tstep", 1e-12).set("tstop", 2.5e-9);
+  const double tstep = 1e-12, tstop = 2.5e-9;
+  v.set("tstep", tstep).set("tstop", tstop);
+  StepCap("beat_load_check.sp").addTran(tstep, tstop).set(v);
   return {name, bench.deck("beat_load_check.sp").fill(v)};
 }
 

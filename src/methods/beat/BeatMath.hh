@@ -1,6 +1,7 @@
-// Phase accumulation between two ring oscillators (second seed paper,
-// section 2), as pure functions on edge times so that unit tests cover them
-// without a simulator.
+// Phase accumulation between two ring oscillators (Matkarimov, Paltashev
+// and Churaev, «In-Circuit High-Precision Measurements of Timing Parameters
+// of Standard Library Cells», section 2), as pure functions on edge times so
+// that unit tests cover them without a simulator.
 //
 // Each ring's phase, in turns, is its rising-edge index: edge k of a ring
 // has phase k, and between two edges the phase grows linearly (exact for a

@@ -1,5 +1,5 @@
-# Phase accumulation between two rings (mission item 5). Included by the
-# top CMakeLists.txt.
+# Phase accumulation between two rings (request, Priority 1, item 5).
+# Included by the top CMakeLists.txt.
 list(APPEND APROSCAL_CORE_SOURCES
   src/methods/beat/BeatMath.cc
   src/methods/beat/BeatCircuit.cc

@@ -1,5 +1,6 @@
-// Mission item 2, the ring-oscillator method: the rings' STA and decks, the
-// three derivations of t_inv, and the JSON and Markdown report.
+// The ring-oscillator method (request, Priority 1, item 2): the rings' STA
+// and decks, the three derivations of t_inv, and the JSON and Markdown
+// report.
 #include "methods/ring/Ring.hh"
 
 #include <algorithm>

@@ -1,8 +1,10 @@
-// Mission item 2: the ring-oscillator method. For each odd stage count n
-// ngspice gives the period t_c of the ring; OpenSTA on our reference Liberty
-// gives the in-ring reference t_inv and the gate delay; three derivations
-// (2a the paper's formula, 2b the gate-corrected formula, 2c a line fitted
-// on calibration rings) are scored against the reference.
+// The ring-oscillator method (request, Priority 1, item 2). For each odd
+// stage count n ngspice gives the period t_c of the ring; OpenSTA on our
+// reference Liberty gives the in-ring reference t_inv and the gate delay;
+// three derivations (2a the formula of Yang, Gao and Yu, «Research on a
+// Measurement Circuit for UDSM CMOS Process Parameter Variation», section
+// 3, eq. (3); 2b the gate-corrected formula; 2c a line fitted on
+// calibration rings) are scored against the reference.
 #pragma once
 
 #include <memory>

@@ -9,6 +9,7 @@
 #include "char/Stimulus.hh"
 #include "liberty/FuncExpr.hh"
 #include "spice/MeasureParser.hh"
+#include "spice/StepCap.hh"
 #include "util/Error.hh"
 
 namespace aproscal {
@@ -205,7 +206,9 @@ SpiceJob ringJob(Bench &bench, const Cell &inv, const Cell &gate, const RingSpec
   v.set("vth", bench.thresholds().output_rise * v_out);
   v.set("r1", std::to_string(window.riseAtT1())).set("r2", std::to_string(window.riseAtT2()));
   v.set("periods", std::to_string(window.periods));
-  v.set("tstop", window.stopTime(t_c_guess, ring.gate.disabled_output));
+  double tstop = window.stopTime(t_c_guess, ring.gate.disabled_output);
+  v.set("tstop", tstop);
+  StepCap("ring_osc.sp").addTran(bench.accuracy().tstep, tstop).set(v);
   return {name, bench.deck("ring_osc.sp").fill(v)};
 }
 

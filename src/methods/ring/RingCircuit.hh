@@ -1,6 +1,7 @@
-// The ring-oscillator test structure of the first seed paper (Fig. 1): n
-// inverter stages closed by an isolation cell used as the enable gate.
-// Enable on: a ring oscillator; enable off: a static inverter chain.
+// The Rosc/Inv test structure of Yang, Gao and Yu, «Research on a
+// Measurement Circuit for UDSM CMOS Process Parameter Variation» (section 3,
+// Fig. 1): n inverter stages closed by an isolation cell used as the enable
+// gate. Enable on: a ring oscillator; enable off: a static inverter chain.
 //
 // Nodes: x0 is the gate output and stage 1's input; stage k drives x<k>;
 // x<n> drives the gate's data input. Instances: g (the gate), i1 ... i<n>.

@@ -1,6 +1,7 @@
-// The ring-oscillator derivations of the first seed paper and their checks,
-// as pure functions (numbers in, numbers out) so that unit tests cover them
-// without a simulator.
+// The ring-oscillator derivations of Yang, Gao and Yu, «Research on a
+// Measurement Circuit for UDSM CMOS Process Parameter Variation» (section 3,
+// eq. (1)-(3)) and their checks, as pure functions (numbers in, numbers
+// out) so that unit tests cover them without a simulator.
 //
 // A ring of n inverters closed by a non-inverting enable gate carries one
 // edge at a time. Each half period one edge runs once around the ring; the
@@ -23,7 +24,8 @@
 
 namespace aproscal {
 
-// The paper's formula (its eq. 3): t_inv = t_c / (2 (n + extra_stages)),
+// The formula of «Measurement Circuit for UDSM CMOS Process Parameter
+// Variation», section 3, eq. (3): t_inv = t_c / (2 (n + extra_stages)),
 // extra_stages = 2 stating that the enable gate is worth two inverters.
 double tInvFormula(double t_c, int n, int extra_stages = 2);
 
@@ -34,7 +36,8 @@ double tInvGateCorrected(double t_c, int n, double t_gate);
 // Relative error (estimate - reference) / reference.
 double relErr(double estimate, double reference);
 
-// Error the paper's formula makes when t_c / 2 = n t_inv + t_gate:
+// Error the eq. (3) formula («Measurement Circuit for UDSM CMOS Process
+// Parameter Variation», section 3) makes when t_c / 2 = n t_inv + t_gate:
 // (t_gate - 2 t_inv) / ((n + 2) t_inv). (Written with t_c's full gate delay,
 // 2 t_gate, this is (2 t_gate - 4 t_inv) / (2 (n + 2) t_inv): the same.)
 double predictedFormulaError(int n, double t_inv, double t_gate);
@@ -83,8 +86,9 @@ struct PredictionCheck {
 PredictionCheck checkFormulaPrediction(double t_c, int n, double t_inv_ref, double t_gate,
                                        int extra_stages = 2, double tolerance = 0.02);
 
-// Planted fault: the paper's formula with its +2 dropped, t_c / (2 n), run
-// through the 2a prediction check. The check must fail on the number
+// Planted fault: the eq. (3) formula («Measurement Circuit for UDSM CMOS
+// Process Parameter Variation», section 3) with its +2 dropped, t_c / (2 n),
+// run through the 2a prediction check. The check must fail on the number
 // (caught = true, by = "value"); at n = 11 the difference is about 20 %.
 // Throws nothing: a non-finite or non-positive input gives
 // by = "error: ..." and caught = false.

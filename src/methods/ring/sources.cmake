@@ -1,4 +1,5 @@
-# Ring oscillator method (mission item 2). Included by the top CMakeLists.txt.
+# Ring oscillator method (request, Priority 1, item 2). Included by the top
+# CMakeLists.txt.
 list(APPEND APROSCAL_CORE_SOURCES
   src/methods/ring/RingMath.cc
   src/methods/ring/RingCircuit.cc

@@ -1,8 +1,11 @@
-// Random sampling of a periodic DUT waveform (mission item 4; seed paper
-// 001 after Maggioni et al. 2003). Pure functions: waveforms and counters
-// in, times and statistics out; no simulator.
+// Random sampling of a periodic DUT waveform (request, Priority 1, item 4;
+// Matkarimov, Paltashev and Churaev, «In-Circuit High-Precision Measurements
+// of Timing Parameters of Standard Library Cells», sections 1-3, after
+// Maggioni et al. 2003). Pure functions: waveforms and counters in, times
+// and statistics out; no simulator.
 //
-// Names: the paper writes N for two things. Here `n_elements` is the number
+// Names: «In-Circuit Timing Measurements of Standard Library Cells» writes
+// N for two things (section 2, Trr = C1/(C1+C2+C3+C4)*T/N). Here `n_elements` is the number
 // of identical cells in the DUT chain and `n_samples` (N_s) the number of
 // random sampling instants.
 //
@@ -48,7 +51,8 @@ struct StateTimes {
   double trr = 0.0, thh = 0.0, tff = 0.0, tll = 0.0;
 };
 // Throws aproscal::Error when C5 != C1 + C2 + C3 + C4 (a lost sample: the
-// paper's consistency check) or no sample was taken.
+// counters' consistency check of «In-Circuit Timing Measurements of
+// Standard Library Cells», section 2) or no sample was taken.
 StateTimes stateTimes(const Counters &c, double period, int n_elements);
 
 // One threshold crossing of a sampled waveform, by linear interpolation
@@ -107,8 +111,9 @@ StateTimes crossingTimes(const StateTimeline &tl, int n_elements);
 // states; C5 counts the strobes separately.
 Counters sampleCounts(const StateTimeline &tl, uint64_t n_samples, std::mt19937_64 &rng);
 
-// The paper's rms error of Trr per element: sqrt(T * Trr_chain / N_s) / N,
-// with Trr_chain = n_elements * trr_element.
+// The rms error of Trr per element of «In-Circuit Timing Measurements of
+// Standard Library Cells», section 1: sqrt(T * Trr_chain / N_s) / N, with
+// Trr_chain = n_elements * trr_element.
 double predictedRms(double period, double trr_element, uint64_t n_samples, int n_elements);
 
 // Seed of one repeat: a std::seed_seq of (seed, row, repeat).
@@ -148,7 +153,8 @@ double logLogSlope(const std::vector<double> &x, const std::vector<double> &y);
 
 // Probability that a Binomial(n, p) count lands more than z * sqrt(n p)
 // from its mean n p: the chance that one repeat's Trr error exceeds z times
-// the paper's predicted rms (which omits the binomial factor 1 - p).
+// the predicted rms of «In-Circuit Timing Measurements of Standard Library
+// Cells», section 1 (which omits the binomial factor 1 - p).
 double binomialBeyond(uint64_t n, double p, double z);
 
 // Exact distribution of the number of successes of independent trials with
@@ -186,7 +192,8 @@ struct CalibrationChoice {
   int index = -1;      // chosen point, -1 when none passes
   std::string reason;  // why the next shorter period was refused
 };
-// The paper's section 3: walk the periods from the longest down and keep
+// The calibration of «In-Circuit Timing Measurements of Standard Library
+// Cells», section 3: walk the periods from the longest down and keep
 // shrinking while min(Thh, Tll) >= margin * max(Trr, Tff) and Trr and Tff
 // stay within `settle_tol` (relative) of their values at the longest period
 // (the cell has settled before the next edge). Returns the last period that

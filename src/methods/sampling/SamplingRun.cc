@@ -1,3 +1,6 @@
+// The random-sampling study's runs: the DUT chain's decks (each point's
+// raw file written at an absolute path under the work folder), the period
+// calibration, the sampling in C++ and the report.
 #include "methods/sampling/SamplingRun.hh"
 
 #include <algorithm>
@@ -13,6 +16,7 @@
 #include "methods/sampling/RawFile.hh"
 #include "methods/sampling/Sampling.hh"
 #include "spice/MeasureParser.hh"
+#include "spice/StepCap.hh"
 #include "sta/Sta.hh"
 #include "util/Clock.hh"
 #include "util/Error.hh"
@@ -121,6 +125,7 @@ SpiceJob chainJob(Bench &bench, const Config &c, const SamplingOptions &opt,
     points.push_back(pointRecord(bench, c, opt, static_cast<int>(k), periods[k], raw));
   }
   v.setList("points", points);
+  StepCap("sampling_chain.sp").addRecords(points, bench.accuracy().tstep).set(v);
   return {c.tag + "_" + name, bench.deck("sampling_chain.sp").fill(v)};
 }
 
@@ -458,7 +463,8 @@ Json samplingSummaryJson(const std::vector<ConfigResult> &results, const Overall
   for (const ConfigResult &r : results) cfgs.push(r.json);
   for (const ErrorLawRow &row : results.front().rows) rows.push(errorLawRowJson(row));
   return Json::object()
-      .set("method", "random sampling (seed 001, Maggioni et al. 2003)")
+      .set("method", "random sampling («In-Circuit High-Precision Measurements of Timing "
+                     "Parameters of Standard Library Cells», section 1, after Maggioni et al. 2003)")
       .set("corner", opt.corner).set("seed", static_cast<double>(opt.seed))
       .set("repeats", opt.repeats)
       .set("primary", configName(results.front()))

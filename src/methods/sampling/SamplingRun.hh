@@ -1,9 +1,10 @@
-// The random-sampling study (mission item 4): simulates the DUT chain with
-// ngspice (decks/sampling_chain.sp), calibrates the period T as the seed
-// paper's section 3, samples the waveform in C++ (Sampling.hh), checks the
-// error law sqrt(T Trr / N_s) and compares Trr and Tff per element with the
-// reference Liberty through OpenSTA on the same chain
-// (tcl/sampling_chain.tcl).
+// The random-sampling study (request, Priority 1, item 4): simulates the DUT
+// chain with ngspice (decks/sampling_chain.sp), calibrates the period T as
+// Matkarimov, Paltashev and Churaev, «In-Circuit High-Precision Measurements
+// of Timing Parameters of Standard Library Cells», section 3, does, samples
+// the waveform in C++ (Sampling.hh), checks the error law sqrt(T Trr / N_s)
+// of its section 1 and compares Trr and Tff per element with the reference
+// Liberty through OpenSTA on the same chain (tcl/sampling_chain.tcl).
 #pragma once
 
 #include <cstdint>
@@ -15,7 +16,7 @@
 
 namespace aproscal {
 
-// The non-inverting cells of the mission's set that the DUT may use.
+// The non-inverting cells of the request's set that the DUT may use.
 const std::vector<std::string> &samplingCells();
 
 struct SamplingOptions {

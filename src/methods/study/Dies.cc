@@ -3,6 +3,7 @@
 // decks, and the corner libraries' predictions.
 #include "methods/study/Dies.hh"
 
+#include <algorithm>
 #include <chrono>
 #include <cmath>
 #include <cstdio>
@@ -16,6 +17,7 @@
 #include "methods/ring/RingSta.hh"
 #include "methods/study/StudyMath.hh"
 #include "spice/MeasureParser.hh"
+#include "spice/StepCap.hh"
 #include "util/Clock.hh"
 #include "util/Error.hh"
 #include "util/Files.hh"
@@ -129,7 +131,9 @@ SpiceJob arcJob(RingContext &ctx, const RingSpec &ring, const RoscNominal &nom,
   Pwl in(0.0);
   in.rampAt(0.1e-9, vdd, th.rampTime(nom.in_slew_rise, true));
   in.rampAt(0.1e-9 + gap, 0.0, th.rampTime(nom.in_slew_fall, false));
-  v.set("in_pwl", in.text()).set("tstop", 0.1e-9 + 2.0 * gap);
+  double tstop = 0.1e-9 + 2.0 * gap;
+  v.set("in_pwl", in.text()).set("tstop", tstop);
+  StepCap("die_arc.sp").addTran(acc.tstep, tstop).set(v);
   return {"die_arc_" + std::to_string(die), b.deck("die_arc.sp").fill(v)};
 }
 
@@ -278,7 +282,6 @@ DiesResult runDies(const DiesOptions &opt) {
     r.dies.push_back(die);
   }
   NgspiceRunner runner = ctx.bench->runner("decks");
-  runner.setTimeout(std::max(1800.0, 40.0 * opt.structures * (opt.stages / 25.0)));
   double cpu0 = childrenCpuSeconds();
   std::vector<SpiceResult> res = runner.run(jobs, "die study");
   for (int d = 0; d < opt.dies; ++d)

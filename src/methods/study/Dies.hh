@@ -1,13 +1,17 @@
-// The seed paper's chip experiment in simulation (issue 21): D dies, each
-// one draw of the kit's process statistics (mc/ProcessDraw.hh) shared by
-// its S Rosc/Inv structures (RoscArray.hh's deck, one deck per die), each
-// structure its own mismatch draw (setseed/reset). Per structure: t_inv by
-// 2a and 2b, chain-mode leakage, P_dyn in oscillation. Per die: a direct
+// The chip experiment of Yang, Gao and Yu, «Research on a Measurement
+// Circuit for UDSM CMOS Process Parameter Variation», section 4 (36 chips of
+// the 63-structure array of its section 3, Fig. 2), in simulation: D dies,
+// each one draw of the kit's process statistics (mc/ProcessDraw.hh) shared
+// by its S Rosc/Inv structures (RoscArray.hh's deck, one deck per die),
+// each structure its own mismatch draw (setseed/reset). Per structure: t_inv
+// by 2a and 2b, chain-mode leakage, P_dyn in oscillation. Per die: a direct
 // per-arc reference of the inverter at the die's draw with mismatch off
 // (decks/die_arc.sp), against which the die's mean 2a and 2b readings are
-// judged. Over all: the paper's statistics, split into die-to-die and
-// within-die variance; and the ss, tt and ff corner libraries' predictions
-// of t_c and leakage placed in the die distribution.
+// judged. Over all: the statistics of «Measurement Circuit for UDSM CMOS
+// Process Parameter Variation», section 4 (request, Priority 2, item 8),
+// split into die-to-die and within-die variance; and the ss, tt and ff
+// corner libraries' predictions of t_c and leakage placed in the die
+// distribution.
 #pragma once
 
 #include <map>

@@ -1,3 +1,5 @@
+// The Rosc/Inv array under mismatch: its decks (one structure per seed, a
+// step cap from the window), their reading and the array's statistics.
 #include "methods/study/RoscArray.hh"
 
 #include <algorithm>
@@ -12,6 +14,7 @@
 #include "methods/ring/RingSta.hh"
 #include "report/Stats.hh"
 #include "spice/MeasureParser.hh"
+#include "spice/StepCap.hh"
 #include "util/Clock.hh"
 #include "util/Error.hh"
 #include "util/Files.hh"
@@ -83,7 +86,9 @@ SpiceJob roscArrayJob(Bench &bench, const Cell &inv, const Cell &gate, const Rin
   v.set("edge", timedEdge(ring)).set("last", ringNode(ring.n));
   // The second timed edge comes 1.5 periods after the enable's edge;
   // mismatch moves t_c by a few percent: 2 periods leave a third of one.
-  v.set("tstop", kEnableTime + kEnableRamp + 2.0 * t_c_guess);
+  double tstop = kEnableTime + kEnableRamp + 2.0 * t_c_guess;
+  v.set("tstop", tstop);
+  StepCap("study_rosc.sp").addTran(bench.accuracy().tstep, tstop).set(v);
   std::vector<DeckRecord> structures;
   for (int k = first; k < first + count; ++k)
     structures.push_back({{"seed", std::to_string(seed + k)},
@@ -236,8 +241,6 @@ RoscArrayResult runRoscArray(const RoscArrayOptions &opt) {
                                 "rosc_" + std::to_string(first)));
   }
   NgspiceRunner runner = ctx.bench->runner("decks");
-  runner.setTimeout(std::max(1800.0, 600.0 * opt.per_deck * (opt.stages / 25.0) *
-                                         (opt.stages / 25.0)));
   double cpu0 = childrenCpuSeconds();
   std::vector<SpiceResult> res = runner.run(jobs, "study rosc array");
   r.cpu_s = childrenCpuSeconds() - cpu0;

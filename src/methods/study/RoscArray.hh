@@ -1,17 +1,20 @@
-// The Rosc/Inv array of the first seed paper (Fig. 2) under mismatch: K
-// ring/chain structures (the ring method's structure, RingCircuit.hh), each
-// its own mismatch draw of the kit's tt_mm models, each measured in chain
-// mode (static rail currents with the enable off: leakage) and oscillating
-// (period t_c, rail power, the gate's own in-ring delay). Per structure:
-//   t_inv by 2a  t_c / (2 (n + 2))                     (the paper's eq. 3)
+// The Rosc/Inv array of Yang, Gao and Yu, «Research on a Measurement Circuit
+// for UDSM CMOS Process Parameter Variation» (section 3, Fig. 2) under
+// mismatch: K ring/chain structures (the ring method's structure,
+// RingCircuit.hh), each its own mismatch draw of the kit's tt_mm models,
+// each measured in chain mode (static rail currents with the enable off:
+// leakage) and oscillating (period t_c, rail power, the gate's own in-ring
+// delay). Per structure:
+//   t_inv by 2a  t_c / (2 (n + 2))                    (section 3, eq. (3))
 //   t_inv by 2b  (t_c / 2 - t_gate) / n, t_gate from the reference Liberty
 //                at the nominal ring's in-ring point (OpenSTA, RingSta.hh)
 //   t_inv measured  (t_c / 2 - t_gate,measured) / n: the exact mean stage
 //                delay of that structure (RingMath.hh: t_c / 2 = n t_inv +
 //                t_gate over a whole period)
-//   P_dyn = P_tot - P_leak (the paper's eq. 1), over every rail of the
+//   P_dyn = P_tot - P_leak (section 3, eq. (1)), over every rail of the
 //                structure and over the inverters' rails alone
-// and over the array the paper's statistics: (max - min) / min for delay and
+// and over the array the statistics of «Measurement Circuit for UDSM CMOS
+// Process Parameter Variation», section 4: (max - min) / min for delay and
 // dynamic power, max / min for leakage.
 #pragma once
 
@@ -42,8 +45,10 @@ struct RoscArrayOptions {
   // Odd (the enable gate does not invert). 25 stages: about 1.8 s of
   // ngspice CPU per structure on this machine, K = 100 about 3 min, inside
   // the CI's share. The cost grows as n^2 (n stages times a period that
-  // grows with n): 101 stages took 30 s per structure, so the paper's size
-  // (--stages 499 or 501) is about 12 min per structure.
+  // grows with n): 101 stages took 30 s per structure, so the ring of the
+  // paper's test chip («Measurement Circuit for UDSM CMOS Process Parameter
+  // Variation», section 3: 500 stages; --stages 499 or 501) is about 12 min
+  // per structure.
   int stages = 25;
   int structures = 100;  // K
   long seed = 1;         // structure k draws with setseed seed + k

@@ -23,6 +23,7 @@
 #include "report/Compare.hh"
 #include "report/Stats.hh"
 #include "spice/MeasureParser.hh"
+#include "spice/StepCap.hh"
 #include "util/Clock.hh"
 #include "util/Error.hh"
 #include "util/Files.hh"
@@ -187,6 +188,7 @@ SpiceJob deckJob(const ThresholdPlan &p, const ChainGroup &g, const std::vector<
   v.setList("stage_list", g.stage_list).setList("flops", g.flops);
   v.setList("chain_meas", g.chain_meas).setList("launches", launches);
   v.setList("stage_meas", g.stage_meas);
+  StepCap("threshold_chains.sp", g.count).addTran(p.bench->accuracy().tstep, t.tstop).set(v);
   return {name, p.bench->deck("threshold_chains.sp").fill(v)};
 }
 
@@ -303,7 +305,6 @@ void runPass(const ThresholdPlan &p, ThresholdRun &s, int pass, const std::vecto
   const ThresholdOptions &o = *p.opt;
   NgspiceRunner runner(p.bench->workDir() + "/pass" + std::to_string(pass),
                        p.bench->tools().spiceinit());
-  runner.setTimeout(o.deck_timeout);
   runner.setResume(o.resume);
   if (pr.empty() || pf.empty())
     throw Error("internal: threshold pass " + std::to_string(pass) + " has no period for the " +

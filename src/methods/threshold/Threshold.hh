@@ -1,10 +1,12 @@
-// The threshold-counting bench (mission item 7; seed paper 000, Fig. 3 and
-// 4): M chains of S lpflow_clkinvkapwr_1 stages under the mismatch models,
-// launched together through balanced drivers and sampled by one kit flop
-// each at a swept clock period P (decks/threshold_chains.sp). The count of
-// flops that caught the launch against P is the CDF of the chain delay; its
-// fit (ThresholdMath.hh) gives sigma, compared with the mismatch-only
-// prediction from the Monte Carlo LVF tables (mission item 6).
+// The threshold-counting bench (request, Priority 2, item 7; Yang, Gao and
+// Yu, «Research on a Measurement Circuit for UDSM CMOS Process Parameter
+// Variation», section 3, Fig. 3 and 4): M chains of S lpflow_clkinvkapwr_1
+// stages under the mismatch models, launched together through balanced
+// drivers and sampled by one kit flop each at a swept clock period P
+// (decks/threshold_chains.sp). The count of flops that caught the launch
+// against P is the CDF of the chain delay; its fit (ThresholdMath.hh) gives
+// sigma, compared with the mismatch-only prediction from the Monte Carlo
+// LVF tables (request, Priority 2, item 6).
 #pragma once
 
 #include <string>
@@ -45,7 +47,6 @@ struct ThresholdOptions {
   double clk_high = 0.25e-9;  // capture pulse width
   double gap = 0.1e-9;        // after the read, before the next launch
   double confidence = 0.95;
-  double deck_timeout = 7200.0;  // s per deck
   // Read back every deck an earlier run with the same options finished in
   // the same work directory (NgspiceRunner::setResume): a killed run goes
   // on where it stopped.

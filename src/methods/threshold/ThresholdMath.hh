@@ -1,7 +1,8 @@
-// The threshold-counting method (seed paper 000, Fig. 3 and 4) as pure
-// functions: counting the flops that caught a launch, the clock-period sweep,
-// the fit of the count curve to a normal CDF and the mismatch-only prediction
-// of the chain sigma from per-stage sigmas.
+// The threshold-counting method (Yang, Gao and Yu, «Research on a
+// Measurement Circuit for UDSM CMOS Process Parameter Variation», section 3,
+// Fig. 3 and 4) as pure functions: counting the flops that caught a launch,
+// the clock-period sweep, the fit of the count curve to a normal CDF and the
+// mismatch-only prediction of the chain sigma from per-stage sigmas.
 //
 // Model. Chain i (driver, S stages, flop) catches a launch at clock period P
 // when P >= T_i, T_i = T_path,i + t_setup,i. The count of ones n(P) is then
@@ -133,7 +134,8 @@ struct ChainPrediction {
 ChainPrediction predictChainSigma(double sigma_stage_rise, double sigma_stage_fall, int stages,
                                   bool rising_input);
 
-// The paper's resolution statement: a chain of S stages resolves a
+// The resolution statement of «Measurement Circuit for UDSM CMOS Process
+// Parameter Variation», section 3: a chain of S stages resolves a
 // variation of one stage delay in the chain, 1 / S of its delay
 // (200 stages: 0.5 %).
 double stageResolution(int stages);

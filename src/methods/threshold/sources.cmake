@@ -1,9 +1,9 @@
 # Threshold counting: M chains under mismatch sampled by a flop at a swept
-# clock period (mission item 7).
+# clock period (request, Priority 2, item 7).
 list(APPEND APROSCAL_CORE_SOURCES
   src/methods/threshold/ThresholdMath.cc
   src/methods/threshold/ThresholdReport.cc
   src/methods/threshold/Threshold.cc)
 list(APPEND APROSCAL_APP_SOURCES app/cmd_threshold.cc)
 list(APPEND APROSCAL_UNIT_TESTS tests/unit/ThresholdTest.cc)
-list(APPEND APROSCAL_AFTER_GATE_TESTS tests/unit/ThresholdSpiceTest.cc)
+list(APPEND APROSCAL_SPICE_TESTS tests/unit/ThresholdSpiceTest.cc)
