@@ -8,6 +8,7 @@
 #include "Commands.hh"
 #include "methods/beat/Beat.hh"
 #include "methods/ring/Ring.hh"
+#include "methods/study/StudyScores.hh"
 #include "util/Error.hh"
 #include "util/Files.hh"
 
@@ -61,7 +62,9 @@ int cmdBeat(int argc, char **argv) {
   if (a.has("json")) writeJsonFile(a.get("json"), r.json);
   if (a.has("md")) writeFileAtomic(a.get("md"), r.markdown);
   std::printf("%s", r.markdown.c_str());
-  return r.worst_rel_err <= 0.05 ? 0 : kExitBoundMissed;
+  // The exit code's bound is bounds.txt's (request, Acceptance: method 5
+  // within 5 %).
+  return boundHolds("beat.worst_rel_err", r.worst_rel_err) ? 0 : kExitBoundMissed;
 }
 
 }  // namespace aproscal

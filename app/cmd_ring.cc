@@ -7,6 +7,7 @@
 #include "Commands.hh"
 #include "methods/chain/Chain.hh"
 #include "methods/ring/Ring.hh"
+#include "methods/study/StudyScores.hh"
 #include "util/Error.hh"
 #include "util/Files.hh"
 
@@ -52,10 +53,11 @@ int cmdRing(int argc, char **argv) {
   RingResult r = runRing(opt);
   writeOutputs(a, r);
   std::printf("%s", r.markdown.c_str());
-  // The mission's bound: 2b within 5 % over the held-out stage counts. The
-  // 2a prediction check is reported (JSON formula_prediction_pass) but is
-  // not the mission's acceptance.
-  return r.worst_err_gate_corrected_heldout <= 0.05 ? 0 : kExitBoundMissed;
+  // The exit code's bound is bounds.txt's (request, Acceptance: 2b within
+  // 5 % over the held-out stage counts); the other figures are the gate's.
+  return boundHolds("ring.worst_err_gate_corrected_heldout", r.worst_err_gate_corrected_heldout)
+             ? 0
+             : kExitBoundMissed;
 }
 
 int cmdChain(int argc, char **argv) {

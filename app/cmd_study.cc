@@ -1,12 +1,16 @@
-// Subcommand of the study (mission item 8): every method's verdict, the
-// Rosc/Inv array under mismatch and the seed paper's statistics.
+// Subcommand of the study (request, Priority 2, item 8): every method's
+// verdict under scripts/bounds.txt, the dies and the Rosc/Inv array, and
+// the statistics of «Research on a Measurement Circuit for UDSM CMOS Process
+// Parameter Variation», section 4.
 #include <cstdio>
 #include <string>
 
 #include "Cli.hh"
 #include "Commands.hh"
 #include "methods/study/Dies.hh"
+#include "methods/study/GateBounds.hh"
 #include "methods/study/Study.hh"
+#include "methods/study/StudyScores.hh"
 #include "util/Error.hh"
 #include "util/Files.hh"
 
@@ -14,8 +18,16 @@ namespace aproscal {
 
 namespace {
 
-// `study --dies D`: the die study (issue 21) instead of the method study.
+// The bounds file: --bounds, else GateBounds::defaultPath().
+std::string boundsPath(const Args &a) {
+  return a.has("bounds") ? a.get("bounds") : GateBounds::defaultPath();
+}
+
+// `study --dies D`: the die study instead of the method study. Exits
+// kExitBoundMissed when the gate's bound on the dies' 2b (bounds.txt's
+// dies.method_err_2b_worst) is missed.
 int runDiesCommand(const Args &a) {
+  GateBounds bounds = GateBounds::read(boundsPath(a));
   DiesOptions o;
   o.dies = a.integer("dies", o.dies);
   o.structures = a.integer("structures", o.structures);
@@ -44,7 +56,9 @@ int runDiesCommand(const Args &a) {
               j["leak_ratio"].number(), j["method_err_by_die"]["2b"].number(),
               j["corner_coverage"]["t_inv"].number(), j["corner_coverage"]["leakage"].number(),
               json.c_str(), md.c_str());
-  return j["method_err_by_die"]["2b"].number() <= 0.05 ? 0 : kExitBoundMissed;
+  MethodScore s = scoreDies(j, json, bounds).front();
+  std::printf("dies: %s\n", verdictText(s).c_str());
+  return s.pass ? 0 : kExitBoundMissed;
 }
 
 }  // namespace
@@ -53,7 +67,7 @@ int cmdStudy(int argc, char **argv) {
   Args a(argc, argv, 2,
          {"json", "md", "lib", "out", "steps", "structures", "stages", "seed", "section",
           "per-deck", "inverter", "enable", "corner", "work", "mc-samples", "chains",
-          "chain-stages", "compare", "dies", "corner-libs"},
+          "chain-stages", "compare", "dies", "corner-libs", "bounds"},
          {"rerun", "reuse-stale"},
          "aproscal study [--json out/study.json] [--md reports/study_tt.md] "
          "[--lib out/tt/aproscal__tt_025C_1v80.lib] [--out out] "
@@ -61,10 +75,12 @@ int cmdStudy(int argc, char **argv) {
          "[--structures 100] [--stages 25 (the paper: 500)] [--seed 1] [--section tt_mm|mc] "
          "[--per-deck 5] [--inverter clkinvkapwr_1] [--enable inputiso0p_1] "
          "[--corner tt_025C_1v80] [--work out/study/rosc] [--mc-samples 100] [--chains 16] "
-         "[--chain-stages 20] [--compare OTHER/rosc_array.json,...]\n"
+         "[--chain-stages 20] [--compare OTHER/rosc_array.json,...] "
+         "[--bounds scripts/bounds.txt (or APROSCAL_BOUNDS)]\n"
          "  aproscal study --dies D [--structures 16] [--stages 25] [--seed 1] "
          "[--json out/dies.json] [--md out/dies.md] [--work out/study/dies] "
-         "[--corner-libs ss=LIB,ff=LIB]: the die study (process and mismatch; the corner "
+         "[--corner-libs ss=LIB,ff=LIB] [--bounds F]: the die study (process and mismatch; "
+         "the corner "
          "libraries are characterized unless given)");
   if (a.has("dies")) return runDiesCommand(a);
   StudyOptions opt;
@@ -74,6 +90,7 @@ int cmdStudy(int argc, char **argv) {
   opt.out_dir = a.get("out", opt.out_dir);
   opt.log_dir = opt.out_dir + "/study/logs";
   if (a.has("steps")) opt.steps = splitList(a.get("steps"));
+  opt.bounds = boundsPath(a);
   opt.rerun = a.has("rerun");
   opt.reuse_stale = a.has("reuse-stale");
   opt.mc_samples = a.integer("mc-samples", opt.mc_samples);

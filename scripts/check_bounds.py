@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The one checker of every bound the gate holds (issue 14).
+"""The one checker of every bound the gate holds.
 
 Each bound is a row of scripts/bounds.txt, keyed by an id. A figure that
 misses its bound passes only when its id is listed in UNMET.md, the one list
@@ -11,7 +11,8 @@ fails whatever the list says.
       prints one line per id: ok, UNMET (listed), FAIL, holds now, MISSING;
       exits 1 when any line is not ok or UNMET (listed).
   check_bounds.py unmet [--out out] [--bounds F] [--unmet F]
-      prints UNMET.md's rows with the figure measured in this run beside
+      prints UNMET.md's rows (id, bound, what was measured and why it
+      misses, specification) with the figure measured in this run beside
       each.
 
 bounds.txt: one bound per line, whitespace-separated,
@@ -21,9 +22,14 @@ bounds.txt: one bound per line, whitespace-separated,
         picks the element of a top-level list whose field is v
   op    <=  >=  ==  in (bound "lo..hi")  caught (a planted fault: the element
         has caught true and by "value"; bound is "value")
-  source  the rest of the line: which acceptance the bound comes from.
-The ids of out/study.json's verdict rows (methods[*].id) must be ids here,
-with the same figure: the study and the gate say the same thing.
+  source  the rest of the line: the request's section the bound comes
+        from; a project tolerance says which section it serves and why
+        that number.
+out/study.json must exist, and each of its verdict rows (methods[*]) must
+agree with this file: a gated row's id is an id here, with the same
+figure, op and bound (the study reads its bounds from this file); an
+informational row's id is not bounded here. The study and the gate say
+the same thing.
 """
 import argparse
 import json
@@ -172,24 +178,64 @@ def same_figure(a, b):
     return False
 
 
+def study_form(b):
+    """(op, bound) as the study writes them for bound b: "abs<=" for an
+    abs: key under <=; "in" bounds as [lo, hi]; None for a planted fault."""
+    if b.op == "caught":
+        return None
+    op = "abs<=" if b.key.startswith("abs:") and b.op == "<=" else b.op
+    if b.op == "in":
+        return op, [eval_number(x) for x in b.bound.split("..")]
+    return op, parse_value(b.bound)
+
+
+def same_bound(a, b):
+    if isinstance(a, list) or isinstance(b, list):
+        return (isinstance(a, list) and isinstance(b, list) and len(a) == len(b)
+                and all(same_figure(x, y) for x, y in zip(a, b)))
+    return same_figure(a, b)
+
+
+def study_row_problems(m, by_id):
+    """What is wrong with one study verdict row against bounds.txt."""
+    i = m.get("id")
+    gated = m.get("gated", True)
+    if not gated:
+        return ([f"study row {i}: informational in the study, but bounds.txt bounds it"]
+                if i in by_id else [])
+    if i not in by_id:
+        return [f"study row {m.get('name')!r} has id {i!r}, which no bound has"]
+    b, fig = by_id[i]
+    problems = []
+    theirs = m.get("figure")
+    if b.key.startswith("abs:") and isinstance(theirs, (int, float)):
+        theirs = abs(theirs)
+    if b.op != "caught" and not same_figure(theirs, fig):
+        problems.append(f"study row {i}: figure {theirs} but the checker reads {fig}")
+    want = study_form(b)
+    if want is None:
+        problems.append(f"study row {i}: bounds.txt has it as a planted fault (caught)")
+    elif m.get("op") != want[0] or not same_bound(m.get("bound"), want[1]):
+        problems.append(f"study row {i}: op {m.get('op')} bound {m.get('bound')} but bounds.txt "
+                        f"has {want[0]} {want[1]}; rerun the study (it reads bounds.txt)")
+    return problems
+
+
 def study_agrees(rows, out_dir):
-    """The study's verdict rows name checker ids and show the same figures."""
+    """The study's verdict rows name checker ids, with the same figures, ops
+    and bounds; its informational rows name no checker id."""
     path = os.path.join(out_dir, "study.json")
     if not os.path.exists(path):
-        return []
+        return [f"{path} was not written: run the study (aproscal study --out {out_dir} "
+                f"--json {path}); the gate's run writes it"]
+    with open(path) as f:
+        methods = json.load(f).get("methods", [])
+    if not methods:
+        return [f"{path} has no verdict rows (methods); rerun the study"]
     by_id = {b.id: (b, fig) for b, _, _, fig in rows}
     problems = []
-    for m in json.load(open(path)).get("methods", []):
-        i = m.get("id")
-        if i not in by_id:
-            problems.append(f"study row {m.get('name')!r} has id {i!r}, which no bound has")
-            continue
-        b, fig = by_id[i]
-        theirs = m.get("figure")
-        if b.key.startswith("abs:") and isinstance(theirs, (int, float)):
-            theirs = abs(theirs)
-        if b.op != "caught" and not same_figure(theirs, fig):
-            problems.append(f"study row {i}: figure {theirs} but the checker reads {fig}")
+    for m in methods:
+        problems += study_row_problems(m, by_id)
     return problems
 
 
@@ -214,7 +260,7 @@ def cmd_check(args, bounds, unmet):
 def cmd_unmet(args, bounds, unmet):
     by_id = {b.id: b for b in bounds}
     print(f"{args.unmet} with this run's figures ({len(unmet)} rows):")
-    print("| id | bound | this run | what was measured and why it misses | issue |")
+    print("| id | bound | this run | what was measured and why it misses | specification |")
     print("|---|---|---|---|---|")
     for i, cells in unmet.items():
         b = by_id.get(i)
@@ -223,8 +269,8 @@ def cmd_unmet(args, bounds, unmet):
             ((_, status, text, _),) = evaluate([b], unmet, args.out)
             fig = text if status != "missing" else "not measured: " + text
         why = cells[2] if len(cells) > 2 else ""
-        issue = cells[3] if len(cells) > 3 else ""
-        print(f"| {i} | {b.text() if b else '?'} | {fig} | {why} | {issue} |")
+        spec = cells[3] if len(cells) > 3 else ""
+        print(f"| {i} | {b.text() if b else '?'} | {fig} | {why} | {spec} |")
     return 0
 
 

@@ -4,11 +4,13 @@
 usage: /usr/bin/python3 scripts/plot.py OUT_DIR
 
 Reads only the JSON outputs in OUT_DIR (ring.json, chain.json,
-sampling.json, beat.json, threshold.json, mc.json, study.json, dies.json)
-and writes one PNG per method into OUT_DIR: study_ring.png,
+sampling.json, beat.json, threshold.json, mc.json, dies.json) and the
+bounds it draws from scripts/bounds.txt (the gate's one source of bounds),
+and writes one PNG per plot into OUT_DIR: study_ring.png,
 study_sampling.png, study_beat.png, study_threshold.png, study_mc.png,
-study_rosc_array.png, study_dies.png.
-A missing JSON skips its plot with a note. Needs Debian's matplotlib
+study_dies.png, study_structures.png. Every plot is required: one that
+cannot be drawn (an absent JSON, a key it lacks) is an error, the others
+are still drawn, and the run exits 1. Needs Debian's matplotlib
 (/usr/bin/python3); the PNGs are never committed.
 """
 import json
@@ -21,12 +23,38 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import check_bounds  # noqa: E402  (the bounds file's one reader)
+
+
+class PlotError(Exception):
+    """A plot that cannot be drawn: what, where and what to do."""
+
+
+def bound_pct(bid):
+    """The <= bound of bounds.txt's id `bid`, in percent."""
+    path = os.path.join(check_bounds.HERE, "bounds.txt")
+    for b in check_bounds.read_bounds(path):
+        if b.id == bid:
+            if b.op != "<=":
+                raise PlotError(f"{path}: {bid} has op {b.op}, not <=; plot.py draws <= bounds")
+            return 100.0 * float(b.bound)
+    raise PlotError(f"{path} has no bound {bid}; plot.py draws it as a dashed line")
+
+
+def upper_of(bid):
+    """The upper end of bounds.txt's "in" bound `bid`."""
+    path = os.path.join(check_bounds.HERE, "bounds.txt")
+    for b in check_bounds.read_bounds(path):
+        if b.id == bid and b.op == "in":
+            return check_bounds.eval_number(b.bound.split("..")[1])
+    raise PlotError(f"{path} has no 'in' bound {bid}; plot.py draws its upper end")
+
 
 def load(out, name):
     path = os.path.join(out, name)
     if not os.path.exists(path):
-        print(f"plot.py: {path} absent; run its method (aproscal study) first", file=sys.stderr)
-        return None
+        raise PlotError(f"{path} is absent; run its method (aproscal study --out {out}) first")
     with open(path) as f:
         return json.load(f)
 
@@ -50,9 +78,8 @@ def save(fig, out, name):
 
 def plot_ring(out):
     ring = load(out, "ring.json")
-    if ring is None:
-        return
     chain = load(out, "chain.json")
+    ring_bound = bound_pct("ring.worst_err_gate_corrected_heldout")
     rows = ring["rows"]
     series = [("2a formula", "err_formula"), ("2b gate-corrected", "err_gate_corrected"),
               ("2c fit", "err_fit")]
@@ -60,10 +87,10 @@ def plot_ring(out):
     ax = axes[0]
     for label, key in series:
         ax.hist(pct([r[key] for r in rows]), bins=12, histtype="step", lw=2, label=label)
-    bound_lines(ax, 5.0)
+    bound_lines(ax, ring_bound)
     ax.set_xlabel("t_inv error against the reference Liberty (%)")
     ax.set_ylabel("stage counts n")
-    ax.set_title(f"ring: error histogram over {len(rows)} n (5 % bound dashed)")
+    ax.set_title(f"ring: error histogram over {len(rows)} n ({ring_bound:g} % bound dashed)")
     ax.legend()
     ax = axes[1]
     n = [r["n"] for r in rows]
@@ -72,28 +99,22 @@ def plot_ring(out):
     held = [r["n"] for r in rows if not r["calibration"]]
     for x in held:
         ax.axvline(x, color="0.85", lw=6, zorder=0)
-    bound_lines(ax, 5.0, vertical=False)
+    bound_lines(ax, ring_bound, vertical=False)
     ax.set_xlabel("stages n (grey: held out of the 2c fit)")
     ax.set_ylabel("error (%)")
     ax.set_title("ring: error against n")
     ax = axes[2]
-    if chain is not None:
-        names = ["leakage/stage", "P_dyn (Liberty)", "P_dyn (report_power)"]
-        vals = pct([chain["leak_lib_rel_err"], chain["pdyn_lib_rel_err"],
-                    chain["pdyn_sta_rel_err"]])
-        ax.bar(names, vals, color=["tab:purple", "tab:olive", "tab:cyan"])
-        bound_lines(ax, 5.0, vertical=False)
-        ax.set_ylabel("error against ngspice (%)")
-        ax.set_title(f"chain mode, n = {chain['n']}")
-    else:
-        ax.set_axis_off()
+    names = ["leakage/stage", "P_dyn (Liberty)", "P_dyn (report_power)"]
+    vals = pct([chain["leak_lib_rel_err"], chain["pdyn_lib_rel_err"], chain["pdyn_sta_rel_err"]])
+    ax.bar(names, vals, color=["tab:purple", "tab:olive", "tab:cyan"])
+    bound_lines(ax, bound_pct("chain.leak_lib_rel_err"), vertical=False)
+    ax.set_ylabel("error against ngspice (%)")
+    ax.set_title(f"chain mode, n = {chain['n']}")
     save(fig, out, "study_ring.png")
 
 
 def plot_sampling(out):
     s = load(out, "sampling.json")
-    if s is None:
-        return
     fig, axes = plt.subplots(1, 2, figsize=(12, 4.5))
     ax = axes[0]
     for c in s["configs"]:
@@ -101,7 +122,8 @@ def plot_sampling(out):
         ns = [r["n_samples"] for r in c["rows"]]
         ax.plot(ns, [r["worst_ratio"] for r in c["rows"]], "o-", label=label + " worst")
         ax.plot(ns, [r["rms_ratio"] for r in c["rows"]], "s--", label=label + " rms")
-    ax.axhline(3.0, color="red", ls="--", lw=1, label="3x bound")
+    top = upper_of("sampling.worst_rms_ratio")
+    ax.axhline(top, color="red", ls="--", lw=1, label=f"{top:g}x bound (on the rms)")
     ax.set_xscale("log")
     ax.set_xlabel("samples N_s")
     ax.set_ylabel("|error| / predicted rms sqrt(T Trr / N_s)")
@@ -115,7 +137,7 @@ def plot_sampling(out):
             errs.append((st["spice_fall_s"] - st["sta_fall_s"]) / st["sta_fall_s"])
         errs += [c["reference"]["err_sampled_trr"], c["reference"]["err_sampled_tff"]]
     ax.hist(pct(errs), bins=12, color="tab:green")
-    bound_lines(ax, 5.0)
+    bound_lines(ax, bound_pct("sampling.err_vs_reference"))
     ax.set_xlabel("error against the reference Liberty (%)")
     ax.set_ylabel("count (stages and sampled Trr/Tff)")
     ax.set_title(f"sampling vs reference: worst {100 * s['err_vs_reference']:.2f} %")
@@ -124,21 +146,20 @@ def plot_sampling(out):
 
 def plot_beat(out):
     b = load(out, "beat.json")
-    if b is None:
-        return
+    limit = bound_pct("beat.worst_rel_err")
     rows = b["rows"]
     fig, axes = plt.subplots(1, 2, figsize=(13, 4.5))
     ax = axes[0]
     ax.hist(pct([r["rel_err"] for r in rows]), bins=10, color="tab:orange")
-    bound_lines(ax, 5.0)
+    bound_lines(ax, limit)
     ax.set_xlabel("DUT delay error against the reference (%)")
     ax.set_ylabel("DUT cells")
-    ax.set_title(f"beat: worst {100 * b['worst_rel_err']:.2f} % (5 % bound dashed)")
+    ax.set_title(f"beat: worst {100 * b['worst_rel_err']:.2f} % ({limit:g} % bound dashed)")
     ax = axes[1]
     names = [r["dut"].split("lpflow_")[-1] for r in rows]
     vals = pct([r["rel_err"] for r in rows])
-    ax.barh(names, vals, color=["tab:red" if abs(v) > 5 else "tab:blue" for v in vals])
-    bound_lines(ax, 5.0)
+    ax.barh(names, vals, color=["tab:red" if abs(v) > limit else "tab:blue" for v in vals])
+    bound_lines(ax, limit)
     ax.set_xlabel("error (%)")
     ax.set_title("beat: per DUT")
     save(fig, out, "study_beat.png")
@@ -150,8 +171,6 @@ def normal_cdf(x):
 
 def plot_threshold(out):
     t = load(out, "threshold.json")
-    if t is None:
-        return
     fig, axes = plt.subplots(1, 2, figsize=(12, 4.5))
     ax = axes[0]
     m = t["chains"]
@@ -185,8 +204,6 @@ def plot_threshold(out):
 
 def plot_mc(out):
     mc = load(out, "mc.json")
-    if mc is None:
-        return
     arcs = [a for a in mc["arcs"] if "sigma_over_mean_median" in a]
     fig, axes = plt.subplots(1, 3, figsize=(16, 4.5))
     ax = axes[0]
@@ -218,69 +235,56 @@ def plot_mc(out):
     save(fig, out, "study_mc.png")
 
 
-def plot_rosc_array(out):
-    study = load(out, "study.json")
-    if study is None or not isinstance(study.get("rosc_array"), dict):
-        print("plot.py: study.json has no rosc_array (the study's array step, "
-              "--steps ...,array, did not run)", file=sys.stderr)
-        return
-    a = study["rosc_array"]
-    s = a["samples"]
+def plot_structures(out):
+    """Every Rosc/Inv structure of every die (dies.json): t_inv by 2a, 2b
+    and measured, P_dyn, P_leak, 2b's error against the structure's own
+    stage delay, and the leakage of each rail."""
+    j = load(out, "dies.json")
+    s = [x for d in j["die_rows"] for x in d["structures"]]
     fig, axes = plt.subplots(2, 3, figsize=(16, 8.5))
     ax = axes[0][0]
     for label, key in (("2a", "t_inv_2a_s"), ("2b", "t_inv_2b_s"), ("measured", "t_inv_meas_s")):
-        ax.hist([1e12 * x[key] for x in s], bins=20, histtype="step", lw=2, label=label)
-    ax.axvline(1e12 * a["nominal"]["t_inv_ref_s"], color="k", ls=":", label="reference (nominal)")
+        ax.hist([1e12 * x[key] for x in s], bins=25, histtype="step", lw=2, label=label)
+    ax.axvline(1e12 * j["nominal"]["t_inv_ref_s"], color="k", ls=":", label="reference (nominal)")
     ax.set_xlabel("t_inv (ps)")
     ax.set_ylabel("structures")
-    ax.set_title(f"{len(s)} structures x {a['stages']} stages, {a['section']}: "
-                 f"spread {100 * study['delay_spread']:.2f} % (2a)", fontsize=10)
-    ax.legend(fontsize=8, loc="upper center")
+    ax.set_title(f"{j['dies']} dies x {j['structures']} structures x {j['stages']} stages: "
+                 f"spread {100 * j['delay_spread']:.2f} % (2a)", fontsize=10)
+    ax.legend(fontsize=8, loc="upper right")
     ax = axes[0][1]
-    ax.hist([1e6 * x["p_dyn_w"] for x in s], bins=20, color="tab:olive")
+    ax.hist([1e6 * x["p_dyn_w"] for x in s], bins=25, color="tab:olive")
     ax.set_xlabel("P_dyn = P_tot - P_leak (uW)")
-    ax.set_title(f"dynamic power: spread {100 * study['pdyn_spread']:.2f} %")
+    ax.set_title(f"dynamic power: spread {100 * j['pdyn_spread']:.2f} %")
     ax = axes[0][2]
-    ax.hist([1e12 * x["p_leak_w"] for x in s], bins=20, color="tab:purple")
+    ax.hist([1e12 * x["p_leak_w"] for x in s], bins=25, color="tab:purple")
     ax.set_xlabel("P_leak, chain mode (pW)")
-    ax.set_title(f"leakage: max/min {study['leak_ratio']:.3f}x")
+    ax.set_title(f"leakage: max/min {j['leak_ratio']:.3f}x")
     ax = axes[1][0]
-    ax.hist(pct([x["err_2a"] for x in s]), bins=20, histtype="step", lw=2, label="2a")
-    ax.hist(pct([x["err_2b"] for x in s]), bins=20, histtype="step", lw=2, label="2b")
-    bound_lines(ax, 5.0)
-    ax.set_xlabel("error against the structure's measured t_inv (%)")
+    ax.hist(pct([x["err_2b_vs_meas"] for x in s]), bins=25, color="tab:orange")
+    bound_lines(ax, bound_pct("dies.worst_err_2b_vs_meas"))
+    ax.set_xlabel("2b error against the structure's measured t_inv (%)")
     ax.set_ylabel("structures")
-    ax.set_title("2a / 2b under mismatch")
-    ax.legend(fontsize=8)
+    ax.set_title(f"2b under process and mismatch: worst {100 * j['worst_err_2b_vs_meas']:.2f} %")
     ax = axes[1][1]
-    ax.hist([1e12 * x["t_gate_meas_s"] for x in s], bins=20, color="tab:brown")
-    ax.axvline(1e12 * a["nominal"]["t_gate_lib_s"], color="k", ls=":", label="Liberty (2b)")
-    ax.set_xlabel("enable gate's in-ring delay (ps)")
-    ax.set_title("gate delay under mismatch")
-    ax.legend(fontsize=8)
+    ax.hist([1e12 * x["p_leak_inv_w"] for x in s], bins=25, color="tab:brown")
+    ax.set_xlabel("P_leak of the inverters' rails (pW)")
+    ax.set_title(f"inverters' leakage: max/min {j['leak_ratio_inv']:.3f}x")
     ax = axes[1][2]
-    constant = []
-    for rail, st in sorted(a["stats"]["p_leak_by_rail_w"].items()):
-        if st["sigma"] < 1e-4 * st["mean"]:
-            constant.append(rail)  # no mismatch on it (well junctions)
-            continue
-        v = [x["p_leak_by_rail_w"][rail] for x in s]
-        ax.hist([100 * (x / st["mean"] - 1) for x in v], bins=20, histtype="step", lw=2,
-                label=f"{rail}: mean {1e12 * st['mean']:.3g} pW, max/min {st['ratio']:.3f}")
-    ax.set_xlabel("leakage of each rail, relative to its mean (%)")
-    ax.set_title("leakage by rail" + (f" (constant: {', '.join(constant)})" if constant else ""),
-                 fontsize=10)
-    ax.legend(fontsize=8)
-    save(fig, out, "study_rosc_array.png")
+    rails = sorted(j["leak_by_rail"].items())
+    ax.bar([r for r, _ in rails], [st["ratio"] for _, st in rails], color="tab:gray")
+    for k, (_, st) in enumerate(rails):
+        ax.text(k, st["ratio"], f"{1e12 * st['mean_w']:.3g} pW", ha="center", va="bottom",
+                fontsize=8)
+    ax.set_ylabel("max / min over the structures")
+    ax.set_title("leakage by rail (label: mean)", fontsize=10)
+    save(fig, out, "study_structures.png")
 
 
 def plot_dies(out):
     j = load(out, "dies.json")
-    if j is None:
-        return
     rows = j["die_rows"]
     fig, axes = plt.subplots(1, 3, figsize=(16, 4.8))
-    ax = axes[0]  # the paper's Fig. 6 kind: leakage against delay, per die
+    ax = axes[0]  # the kind of «Research on a Measurement Circuit», section 4, Fig. 6(a)
     for d in rows:
         s = d["structures"]
         ax.scatter([1e12 * x["t_inv_2a_s"] for x in s], [1e12 * x["p_leak_w"] for x in s], s=10,
@@ -300,13 +304,14 @@ def plot_dies(out):
     ax.hist([1e12 * d["t_inv_2a_s"] for d in rows], bins=15, histtype="step", lw=2,
             color="k", label="die means")
     ax.set_xlabel("t_inv by 2a (ps)")
-    ax.set_title(f"delay: spread {100 * j['delay_spread']:.2f} % (paper 78.6 %)", fontsize=10)
+    ax.set_title(f"delay: spread {100 * j['delay_spread']:.2f} % (the paper's section 4: "
+                 "78.6 %)", fontsize=10)
     ax.legend(fontsize=8)
     ax = axes[2]
     m = j["method_err_by_die"]["rows"]
     ax.plot([r["die"] for r in m], pct([r["err_2a"] for r in m]), "o", label="2a")
     ax.plot([r["die"] for r in m], pct([r["err_2b"] for r in m]), "s", label="2b")
-    bound_lines(ax, 5.0, vertical=False)
+    bound_lines(ax, bound_pct("dies.method_err_2b_worst"), vertical=False)
     ax.set_xlabel("die")
     ax.set_ylabel("error of the die's mean against its per-arc reference (%)")
     ax.set_title("the methods under process variation", fontsize=10)
@@ -314,18 +319,30 @@ def plot_dies(out):
     save(fig, out, "study_dies.png")
 
 
+PLOTS = (plot_ring, plot_sampling, plot_beat, plot_threshold, plot_mc, plot_dies,
+         plot_structures)
+
+
 def main():
     if len(sys.argv) != 2:
         print(__doc__, file=sys.stderr)
         return 2
     out = sys.argv[1]
-    for plot in (plot_ring, plot_sampling, plot_beat, plot_threshold, plot_mc, plot_rosc_array,
-                 plot_dies):
+    failed = []
+    for plot in PLOTS:
         try:
             plot(out)
-        except (KeyError, TypeError, ValueError) as e:
-            print(f"plot.py: {plot.__name__} could not read its JSON ({e!r}); "
-                  "its keys may have changed", file=sys.stderr)
+        except PlotError as e:
+            failed.append(f"{plot.__name__}: {e}")
+        except (KeyError, TypeError, ValueError, IndexError) as e:
+            failed.append(f"{plot.__name__}: its JSON lacks what it draws ({e!r}); the "
+                          "method's JSON keys changed: update scripts/plot.py with them")
+    for f in failed:
+        print(f"plot.py: error: {f}", file=sys.stderr)
+    if failed:
+        print(f"plot.py: {len(failed)} of {len(PLOTS)} plots not drawn", file=sys.stderr)
+        return 1
+    print(f"plot.py: drew all {len(PLOTS)} plots into {out}")
     return 0
 
 

@@ -13,7 +13,8 @@ double mean(const std::vector<double> &v);
 double stddev(const std::vector<double> &v);
 double minOf(const std::vector<double> &v);
 double maxOf(const std::vector<double> &v);
-// (max - min) / min, the seed paper's spread.
+// (max - min) / min, the spread of «Research on a Measurement Circuit for
+// UDSM CMOS Process Parameter Variation», section 4.
 double spread(const std::vector<double> &v);
 
 }  // namespace aproscal

@@ -1,5 +1,7 @@
-// RingMath: the ring formulas, the gate correction, the fit and the 2a
-// prediction, on worked numbers.
+// RingMath: the ring formulas of «Research on a Measurement Circuit for UDSM
+// CMOS Process Parameter Variation» (Yang, Gao and Yu; section 3, eq. (2)
+// and (3)), the gate correction, the fit and the 2a prediction, on worked
+// numbers.
 #include <gtest/gtest.h>
 
 #include <cmath>
@@ -52,8 +54,9 @@ TEST(RingMath, PredictedFormulaErrorMatchesWhenTheModelHolds) {
     EXPECT_TRUE(c.pass);
     EXPECT_NEAR(c.diff, 0.0, 1e-12);
   }
-  // The mission's "(t_gate - 2 t_inv) / (2 (n + 2) t_inv)" with t_gate the
-  // gate's full contribution to t_c (rise + fall) is the same number.
+  // The same error from the paper's eq. (2) and (3) written as
+  // "(t_gate - 2 t_inv) / (2 (n + 2) t_inv)", with t_gate the gate's full
+  // contribution to t_c (rise + fall), is the same number.
   double t_inv = 26.5e-12, g = 101e-12;
   EXPECT_NEAR((2 * g - 4 * t_inv) / (2 * 13 * t_inv), predictedFormulaError(11, t_inv, g), 1e-15);
 }
@@ -120,10 +123,11 @@ TEST(RingMath, StageCountsAndParsing) {
   EXPECT_THROW(parseCounts("11,-3", "stages"), Error);
 }
 
-TEST(RingMath, SeedPaperWorkedFigures) {
-  // 500 stages at 25.1 ps make the 12.6 ns chain; a 0.2 ns instrument then
-  // resolves 1.6 % of it; the 200-stage threshold bench resolves one stage
-  // in 200 (0.5 %).
+TEST(RingMath, MeasurementCircuitPaperWorkedFigures) {
+  // «Research on a Measurement Circuit», section 3: 500 stages at 25.1 ps
+  // (section 4) make the 12.6 ns chain; a 0.2 ns instrument then resolves
+  // 1.6 % of it; the 200-stage threshold bench resolves one stage in 200
+  // (0.5 %).
   double chain = 500 * 25.1e-12;
   EXPECT_NEAR(chain, 12.6e-9, 0.06e-9);  // the paper rounds 12.55 ns
   EXPECT_NEAR(0.2e-9 / 12.6e-9, 0.016, 0.0005);

@@ -1,3 +1,5 @@
+// Random sampling (request, Priority 1, item 4) without ngspice: the counters,
+// Trr, the error law and its binomial statistics, the period calibration.
 #include <gtest/gtest.h>
 
 #include <cmath>
@@ -85,10 +87,13 @@ TEST(Sampling, CountersFromAddKeepC5) {
   EXPECT_EQ(c.sum(), c.c5);
 }
 
-// The seed paper's Table 1 (NI, NID4): low 938, fall 64, rise 54, high 943 ps
-// on a 2 ns period (the four add to the period within 1 ps); counters in
-// proportion give back the times, and 5 ps rms (the paper's standard error)
-// at Trr = 100 ps and T = 2 ns takes T Trr / (5 ps)^2 = 8000 samples.
+// «In-Circuit High-Precision Measurements of Timing Parameters of Standard
+// Library Cells» (Matkarimov, Paltashev and Churaev), Table 1 (NI, NID4):
+// low 938, fall 64, rise 54, high 943 ps on a 2 ns period (the four add to
+// the period within 1 ps); counters in proportion give back the times
+// (section 2: Trr = C1/(C1+C2+C3+C4)*T/N), and 5 ps rms (the standard error
+// of section 4) at Trr = 100 ps and T = 2 ns takes, by section 1's
+// sqrt(T*Trr/N), T Trr / (5 ps)^2 = 8000 samples.
 TEST(Sampling, PaperWorkedFigures) {
   Counters c;
   c.c[0] = 54, c.c[1] = 943, c.c[2] = 64, c.c[3] = 938;

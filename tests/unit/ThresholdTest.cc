@@ -153,7 +153,9 @@ TEST(ThresholdPrediction, AlternatingEdgesAddInQuadrature) {
   EXPECT_NEAR(oddf.sigma, std::sqrt(2 * 1.0 + 4.0) * 1e-12, 1e-18);
 }
 
-// The seed paper's figures: one stage in 200 is 0.5 %, in 500 is 0.2 %.
+// «Research on a Measurement Circuit for UDSM CMOS Process Parameter
+// Variation», section 3 (the threshold-counting circuit of Fig. 3): one
+// stage in 200 is 0.5 %, in 500 is 0.2 %.
 TEST(ThresholdPrediction, PaperResolution) {
   EXPECT_DOUBLE_EQ(stageResolution(200), 0.005);
   EXPECT_DOUBLE_EQ(stageResolution(500), 0.002);

@@ -1,4 +1,4 @@
-// Mission item 3, chain mode: one ring deck (static chain, then
+// Request, Priority 1, item 3, chain mode: one ring deck (static chain, then
 // oscillation), leakage and dynamic power against the Liberties and
 // OpenSTA report_power, as JSON and Markdown.
 #include "methods/chain/Chain.hh"

@@ -1,8 +1,10 @@
-// Mission item 3: chain mode of the ring structure. With the enable off the
-// ring is a static inverter chain: each rail's static current gives the
-// leakage per stage. Oscillating, the rails' mean power over whole periods
-// less the leakage is the dynamic power P_dyn = P_tot - P_leak (the seed
-// paper's eq. 1), and per stage per cycle the energy a Liberty should hold.
+// Request, Priority 1, item 3: chain mode of the ring structure. With the
+// enable off the ring is a static inverter chain: each rail's static
+// current gives the leakage per stage. Oscillating, the rails' mean power
+// over whole periods less the leakage is the dynamic power P_dyn = P_tot -
+// P_leak («Research on a Measurement Circuit for UDSM CMOS Process
+// Parameter Variation», section 3, eq. (1)), and per stage per cycle the
+// energy a Liberty should hold.
 // Both are compared with our Liberty, the kit's, and OpenSTA report_power.
 #pragma once
 

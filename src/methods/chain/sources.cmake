@@ -1,5 +1,5 @@
-# Chain mode of the ring structure (mission item 3). It builds on the ring
-# folder, which it pulls in when built alone.
+# Chain mode of the ring structure (request, Priority 1, item 3). It builds
+# on the ring folder, which it pulls in when built alone.
 include(${CMAKE_SOURCE_DIR}/src/methods/ring/sources.cmake)
 list(APPEND APROSCAL_CORE_SOURCES
   src/methods/chain/ChainPower.cc

@@ -1,4 +1,6 @@
-// The die study's JSON and Markdown report (issue 21).
+// The die study's JSON and Markdown report: the chip experiment of
+// «Research on a Measurement Circuit for UDSM CMOS Process Parameter
+// Variation» (Yang, Gao and Yu), section 4, in simulation (Dies.hh).
 #include <algorithm>
 #include <cmath>
 
@@ -154,7 +156,7 @@ Json diesJson(const DiesOptions &opt, const DiesResult &r) {
   for (double e : column(r, &RoscSample::err_2b)) worst_meas = std::max(worst_meas, std::fabs(e));
   Json coverage = Json::object(), dies = Json::array();
   Json corners = cornersJson(r, &coverage), method = methodJson(r);
-  PaperFigures paper;  // 36 chips x 63 structures, 90 nm at 1.0 V
+  PaperFigures paper;  // 36 test chips x 63 structures at 1.0 V
   for (const DieResult &d : r.dies) dies.push(dieJson(d));
   const RoscNominal &n = r.nominal;
   return Json::object()
@@ -199,7 +201,7 @@ std::string ciPct(const Json &c, const std::string &k) {
 }
 
 std::string statisticsSection(const Json &j) {
-  MarkdownTable t({"statistic", "ours (D x S structures)", "paper (36 x 63, 90 nm, 1.0 V)"});
+  MarkdownTable t({"statistic", "ours (D x S structures)", "paper (36 chips x 63, 1.0 V)"});
   const Json &p = j["paper"];
   t.row({"delay spread (max - min) / min, t_inv by 2a", pctOf(j, "delay_spread"),
          pctOf(p, "delay_spread")});
@@ -222,8 +224,9 @@ std::string statisticsSection(const Json &j) {
     v.row({k, ciPct(c, "die_sigma_frac"), ciPct(c, "within_sigma_frac"),
            formatPercent(c["die_variance_share"].number())});
   }
-  return "## The paper's statistics\n\n" + t.str() +
-         "\nThe numbers are not expected to match (90 nm at 1.0 V against sky130 at 1.8 V, "
+  return "## The paper's statistics (section 4)\n\n" + t.str() +
+         "\nThe numbers are not expected to match (the paper's test chip at 1.0 V against "
+         "sky130 at 1.8 V, "
          "and the kit's statistics, not a fab's); the ranking is the comparison.\n\n"
          "## Die-to-die and within-die parts\n\nOne-way analysis of variance over the dies "
          "(src/mc/ProcessDraw.hh): within-die from the structures of each die, die-to-die "

@@ -1,3 +1,4 @@
+// Runs the study's steps and scores each method's JSON (Study.hh).
 #include "methods/study/Study.hh"
 
 #include <chrono>
@@ -9,6 +10,7 @@
 #include <unistd.h>
 
 #include "methods/ring/Ring.hh"
+#include "methods/study/GateBounds.hh"
 #include "methods/study/StudyReport.hh"
 #include "util/Error.hh"
 #include "util/Files.hh"
@@ -202,21 +204,23 @@ void addLvfArgument(StudyStep &s, const StudyOptions &opt) {
 }
 
 std::vector<MethodScore> scoreStep(const std::string &name, const Json &j,
-                                   const std::string &src) {
-  if (name == "ring") return scoreRing(j, src);
-  if (name == "chain") return scoreChain(j, src);
-  if (name == "sampling") return scoreSampling(j, src);
-  if (name == "beat") return scoreBeat(j, src);
-  if (name == "mc") return scoreMc(j, src);
-  if (name == "threshold") return scoreThreshold(j, src);
-  if (name == "dies") return scoreDies(j, src);
-  return scoreRoscArray(j, src);
+                                   const std::string &src, const GateBounds &b) {
+  if (name == "ring") return scoreRing(j, src, b);
+  if (name == "chain") return scoreChain(j, src, b);
+  if (name == "sampling") return scoreSampling(j, src, b);
+  if (name == "beat") return scoreBeat(j, src, b);
+  if (name == "mc") return scoreMc(j, src, b);
+  if (name == "threshold") return scoreThreshold(j, src, b);
+  if (name == "dies") return scoreDies(j, src, b);
+  return scoreRoscArray(j, src, b);
 }
 
 }  // namespace
 
 StudyResult runStudy(const StudyOptions &opt, const std::string &self) {
   if (!fileExists(self)) throw Error("aproscal binary " + self + " not found");
+  GateBounds bounds =
+      GateBounds::read(opt.bounds.empty() ? GateBounds::defaultPath() : opt.bounds);
   makeDirs(opt.log_dir);
   StudyResult r;
   std::vector<Json> loaded;
@@ -230,7 +234,7 @@ StudyResult runStudy(const StudyOptions &opt, const std::string &self) {
     if (st.status != "failed") {
       try {
         Json j = readJsonFile(s.json);
-        std::vector<MethodScore> sc = scoreStep(s.name, j, s.json);
+        std::vector<MethodScore> sc = scoreStep(s.name, j, s.json, bounds);
         r.scores.insert(r.scores.end(), sc.begin(), sc.end());
       } catch (const std::exception &e) {
         st.status = "failed";

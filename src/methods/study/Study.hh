@@ -1,8 +1,10 @@
-// The study (mission item 8): runs every method in order, or reuses its
-// JSON when fresh, runs the dies (Dies.hh, `study --dies`) and, when asked,
-// the Rosc/Inv array under mismatch alone (RoscArray.hh),
-// and gathers each method's verdict (StudyScores.hh) and the seed paper's
-// statistics into out/study.json and reports/study_tt.md.
+// The study (request, Priority 2, item 8): runs every method in order, or
+// reuses its JSON when fresh, runs the dies (Dies.hh, `study --dies`) and,
+// when asked, the Rosc/Inv array under mismatch alone (RoscArray.hh), and
+// gathers each method's verdict (StudyScores.hh: op and bound from
+// scripts/bounds.txt, GateBounds.hh) and the statistics of «Research on a
+// Measurement Circuit for UDSM CMOS Process Parameter Variation» (section 4)
+// into out/study.json and reports/study_tt.md.
 //
 // The methods run as child processes of the same aproscal binary (`aproscal
 // ring --json out/ring.json`, ...), each with its stdout in a log under
@@ -41,11 +43,13 @@ struct StudyOptions {
   // step: the dies (process and mismatch) hold its figures and more.
   std::vector<std::string> steps = {"ring", "chain", "sampling", "beat", "mc", "threshold",
                                     "dies"};
+  // The gate's bounds (GateBounds.hh); empty: GateBounds::defaultPath().
+  std::string bounds;
   bool rerun = false;        // run every step even when fresh
   bool reuse_stale = false;  // reuse any JSON present, fresh or not (report only)
   int mc_samples = 100;
   int threshold_chains = 16, threshold_stages = 20;
-  int dies = 10, die_structures = 16;  // the dies step (issue 21)
+  int dies = 10, die_structures = 16;  // the dies step
   RoscArrayOptions array;    // array.work_dir under out/study
   // Other arrays' JSONs (e.g. a --section mc run) shown beside this one.
   std::vector<std::string> compare_arrays;
@@ -78,8 +82,9 @@ struct StudyResult {
 };
 
 // `self` is the aproscal binary (children run it). Throws aproscal::Error
-// only on what prevents the study itself (no binary, unknown step); a
-// method that fails is recorded in its step's status.
+// only on what prevents the study itself (no binary, unknown step, no
+// bounds file); a method that fails, or whose id has no bound, is recorded
+// in its step's status.
 StudyResult runStudy(const StudyOptions &opt, const std::string &self);
 
 // Path of the running executable (/proc/self/exe).

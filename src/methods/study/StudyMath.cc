@@ -1,3 +1,4 @@
+// The study's arithmetic: chain delay, resolution, spreads and the normal range (StudyMath.hh).
 #include "methods/study/StudyMath.hh"
 
 #include <algorithm>

@@ -1,5 +1,6 @@
-// The study's arithmetic (mission item 8, seed paper 000): the worked
-// figures of the paper and its statistics over an array of test
+// The study's arithmetic (request, Priority 2, item 8): the worked figures
+// of «Research on a Measurement Circuit for UDSM CMOS Process Parameter
+// Variation» (sections 3 and 4) and its statistics over an array of test
 // structures. Pure functions: numbers in, numbers out.
 #pragma once
 

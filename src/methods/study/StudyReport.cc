@@ -1,3 +1,4 @@
+// out/study.json and the study's Markdown from each step's JSON (StudyReport.hh).
 #include "methods/study/StudyReport.hh"
 
 #include <cmath>
@@ -62,8 +63,8 @@ Json stepJson(const StepStatus &s) {
 }  // namespace
 
 std::vector<std::string> studyPlots() {
-  return {"study_ring.png", "study_sampling.png",   "study_beat.png", "study_threshold.png",
-          "study_mc.png",   "study_rosc_array.png", "study_dies.png"};
+  return {"study_ring.png", "study_sampling.png", "study_beat.png", "study_threshold.png",
+          "study_mc.png",   "study_dies.png",     "study_structures.png"};
 }
 
 namespace {
@@ -135,8 +136,9 @@ MarkdownTable verdictTable() {
 }
 
 void verdictRow(MarkdownTable &t, const MethodScore &s) {
-  t.row({s.name, "`" + s.id + "`", figureText(s), wantText(s), s.pass ? "pass" : "**FAIL**",
-         formatPercent(s.worst_rel_err_vs_reference)});
+  std::string word = verdictWord(s);
+  t.row({s.name, "`" + s.id + "`", figureText(s), wantText(s),
+         word == "FAIL" ? "**FAIL**" : word, formatPercent(s.worst_rel_err_vs_reference)});
 }
 
 std::string verdicts(const std::vector<MethodScore> &scores, const std::string &source) {
@@ -145,8 +147,10 @@ std::string verdicts(const std::vector<MethodScore> &scores, const std::string &
   for (const MethodScore &s : scores) {
     if (s.source != source) continue;
     verdictRow(t, s);
-    notes += "- `" + s.id + "`: " + s.figure_is + ". Reference error: " + s.reference_is +
-             (s.note.empty() ? "" : ". " + s.note) + ".\n";
+    std::string bound = s.gated ? "Bound " + wantText(s) + " (" + s.bound_source + ")"
+                                : "No bound of the gate: informational";
+    notes += "- `" + s.id + "`: " + s.figure_is + ". " + bound + ". Reference error: " +
+             s.reference_is + (s.note.empty() ? "" : ". " + s.note) + ".\n";
   }
   return t.rows() ? t.str() + "\n" + notes + "\n" : "";
 }
@@ -248,7 +252,7 @@ std::vector<std::string> statCells(const std::string &what, const Json &s, doubl
 std::string arrayTable(const Json &a) {
   const Json &s = a["stats"];
   MarkdownTable t({"quantity", "mean", "min", "max", "sigma", "(max-min)/min", "max/min",
-                   "paper (500 stages, 90 nm)"});
+                   "paper (500 stages)"});
   t.row(statCells("t_inv 2a, ps", s["t_inv_2a_s"], 1e12, "ps", "25.1 [18.2, 32.5]: 78.6 %"));
   t.row(statCells("t_inv 2b, ps", s["t_inv_2b_s"], 1e12, "ps", ""));
   t.row(statCells("t_inv measured, ps", s["t_inv_meas_s"], 1e12, "ps", ""));
@@ -264,7 +268,7 @@ std::string arrayTable(const Json &a) {
 }
 
 std::string diesTable(const Json &d) {
-  MarkdownTable t({"statistic", "dies", "paper (36 x 63, 90 nm, 1.0 V)"});
+  MarkdownTable t({"statistic", "dies", "paper (36 chips x 63 structures, 1.0 V)"});
   t.row({"delay spread (2a)", formatPercent(d["delay_spread"].number()), "78.6 %"});
   t.row({"P_dyn spread", formatPercent(d["pdyn_spread"].number()), "94.0 %"});
   t.row({"leakage max / min", formatNumber(d["leak_ratio"].number(), "%.3fx"), "19.5x"});
@@ -309,7 +313,8 @@ std::string arrayText(const Json &j) {
   int k = static_cast<int>(num(a, "structures"));
   double d2 = expectedNormalRange(k);
   std::string md;
-  md += "The array of seed paper 000, Fig. 2, as " + std::to_string(k) + " structures of " +
+  md += "The array of «Research on a Measurement Circuit for UDSM CMOS Process Parameter "
+        "Variation», section 3, Fig. 2, as " + std::to_string(k) + " structures of " +
         formatNumber(num(a, "stages"), "%.0f") + " `" + a["inverter"].str() +
         "` stages closed by `" +
         a["enable"].str() + "` (the ring method's structure; odd n because the enable gate "
@@ -322,7 +327,8 @@ std::string arrayText(const Json &j) {
         "currents, the DC state a long settling run converges to; the chain is never switched "
         "before it, so no pumped stack node needs LeakageChar's 1 ms) and oscillating (one whole "
         "period between the first two data-driven edges of the gate output, rail power over "
-        "it, the gate's own in-ring delay). P_dyn = P_tot - P_leak (the paper's eq. 1).\n\n";
+        "it, the gate's own in-ring delay). P_dyn = P_tot - P_leak (the paper's section 3, "
+        "eq. (1)).\n\n";
   md += "- Delay: 2a = t_c/(2(n+2)); 2b = (t_c/2 - t_gate)/n with the reference Liberty's gate "
         "delay at the nominal ring's in-ring point (" + formatPs(num(nom, "t_gate_lib_s")) +
         " ps); measured = (t_c/2 - t_gate,measured)/n, each structure's exact mean stage "
@@ -350,7 +356,7 @@ std::string arrayText(const Json &j) {
         formatPercent(d2 * num(s["t_inv_meas_s"], "sigma") / num(s["t_inv_meas_s"], "mean")) +
         " expected against the " + formatPercent(num(s["t_inv_meas_s"], "spread")) +
         " measured. The "
-        "paper's figures come from 36 chips of a 90 nm process at 1.0 V: they hold die-to-die "
+        "paper's figures come from 36 of its test chips at 1.0 V: they hold die-to-die "
         "process variation (and the spread of 36 x 63 structures), which `tt_mm` leaves out by "
         "design. The kit's `mc` section (`--section mc`, MC_PR_SWITCH) does not supply it in "
         "ngspice either: its AGAUSS parameters are drawn per device instance too, so a `--section "
@@ -395,8 +401,13 @@ std::string compareText(const StudyOptions &opt, const Json &j) {
 std::string workedFigures() {
   PaperFigures p;
   std::string md = "## Worked figures of the papers (tests/unit/StudyTest.cc)\n\n";
-  md += "Recomputed through the project's functions (`chainDelay`, `instrumentResolution`, "
-        "`stageResolution`, `spreadOf`, `ratioOf`, `tInvFormula`, `stateTimes`):\n\n";
+  md += "«Research on a Measurement Circuit for UDSM CMOS Process Parameter Variation» "
+        "(Yang, Gao and Yu): the chain, the resolution and one stage in 200 from section 3, "
+        "the spreads from section 4; the formulas of «In-Circuit High-Precision Measurements "
+        "of Timing Parameters of Standard Library Cells» (Matkarimov, Paltashev and Churaev), "
+        "section 2, in the unit tests. Recomputed through the project's functions "
+        "(`chainDelay`, `instrumentResolution`, `stageResolution`, `spreadOf`, `ratioOf`, "
+        "`tInvFormula`, `stateTimes`):\n\n";
   MarkdownTable t({"figure", "recomputed", "paper"});
   t.row({"500 stages at 25.1 ps", formatNumber(1e9 * chainDelay(500, 25.1e-12), "%.3f ns"),
          "12.6 ns"});
@@ -423,8 +434,11 @@ std::string verdictsText(const StudyResult &r) {
     steps.row({s.name, "`" + s.json + "`", s.status, std::to_string(s.exit_code),
                formatNumber(s.seconds, "%.0f")});
   return "## Verdicts\n\nEach verdict is `figure op bound`: the figure is the top-level key "
-         "that the id names (`<JSON stem>.<key>`) in that method's JSON, and pass is computed "
-         "from figure, op and bound alone. The last column is the method's worst relative "
+         "that the id names (`<JSON stem>.<key>`) in that method's JSON; op and bound are the "
+         "id's row of `scripts/bounds.txt`, the gate's one source of bounds "
+         "(`scripts/check_bounds.py` checks that this study shows the same figure, op and "
+         "bound), and pass is computed from figure, op and bound alone. A figure the gate "
+         "bounds nowhere is informational. The last column is the method's worst relative "
          "error against its reference, shown beside the verdict, not checked by it.\n\n" +
          v.str() + "\n" + steps.str() + "\n";
 }
@@ -432,20 +446,23 @@ std::string verdictsText(const StudyResult &r) {
 std::string plotsText(const StudyOptions &opt) {
   std::string md = "## Plots\n\n`/usr/bin/python3 scripts/plot.py " + opt.out_dir +
                    "/` reads only the JSON outputs (ring, chain, sampling, beat, mc, threshold, "
-                   "study) and writes one PNG per method into `" + opt.out_dir + "/` (never "
-                   "committed). It needs Debian's matplotlib, installed for /usr/bin/python3; "
-                   "the pyenv `python3` first on PATH lacks it.\n\n";
+                   "dies) and the bounds in `scripts/bounds.txt`, and writes these PNGs into `" +
+                   opt.out_dir + "/` (never committed); every one is required, and a plot it "
+                   "cannot draw fails the run. It needs Debian's matplotlib, installed for "
+                   "/usr/bin/python3; the pyenv `python3` first on PATH lacks it.\n\n";
   const char *what[] = {
       "ring: histograms of the 2a, 2b and 2c errors over n, chain-mode errors as bars",
-      "sampling: |error|/predicted rms per N_s and DUT, the 3x bound, errors vs reference",
-      "beat: error per DUT cell against the 5 % bound",
+      "sampling: |error|/predicted rms per N_s and DUT, the rms bound, errors vs reference",
+      "beat: error per DUT cell against its bound",
       "threshold: count of ones against the clock period with the fitted CDF; sigma fit, MC "
       "and interval",
       "mc: sigma/mean per arc table (median, min, max), playback sigma against the interval",
-      "rosc array: histograms of t_inv (2a, 2b, measured), P_dyn, P_leak and of the 2a/2b "
-      "errors over the structures",
-      "dies: leakage against delay per die (the paper's Fig. 6 kind), the delay distribution "
-      "of structures and die means, 2a and 2b per die against its reference"};
+      "dies: leakage against delay per die (the kind of the paper's section 4, Fig. 6(a)), "
+      "the delay distribution of structures and die means, 2a and 2b per die against its "
+      "reference",
+      "structures: over every structure of every die, histograms of t_inv (2a, 2b, "
+      "measured), P_dyn, P_leak, the inverters' leakage and 2b's error against the "
+      "structure's own stage delay, and each rail's leakage max/min"};
   std::vector<std::string> plots = studyPlots();
   for (size_t i = 0; i < plots.size(); ++i)
     md += "- `" + opt.out_dir + "/" + plots[i] + "`: " + what[i] + "\n";
@@ -457,15 +474,18 @@ std::string plotsText(const StudyOptions &opt) {
 std::string studyMarkdown(const StudyOptions &opt, const StudyResult &r) {
   Json j = studyJson(opt, r);
   std::string md;
-  md += "# The study, tt_025C_1v80 (mission item 8)\n\n";
+  md += "# The study, tt_025C_1v80 (request, Priority 2, item 8)\n\n";
   md += "Written by `aproscal study --json " + opt.json + "` (`src/methods/study/`): it runs "
         "each method in order as `aproscal <method>`, or reuses its JSON when fresh (at least "
         "as new as the reference Liberty `" + opt.lib + "`, the aproscal binary and the JSONs "
         "the method reads), then the Rosc/Inv array below. `--rerun` runs everything; "
         "`--reuse-stale` renders from whatever JSON is present.\n\n";
   md += "Every verdict reads the method's own JSON (its report is under `reports/`); nothing "
-        "is re-measured. Errors are against the reference (mission item 1: our ngspice-"
-        "characterized Liberty, read through OpenSTA at each method's own operating point).\n\n";
+        "is re-measured. Errors are against the reference (request, Priority 1, item 1: our "
+        "ngspice-characterized Liberty, read through OpenSTA at each method's own operating "
+        "point). \"The paper\" below is «Research on a Measurement Circuit for UDSM CMOS "
+        "Process Parameter Variation» (Yang, Gao and Yu), whose section 4 gives the statistics "
+        "(request, Priority 2, item 8: the document's statistics).\n\n";
   md += verdictsText(r);
   md += section("Ring oscillator, 2a / 2b / 2c (reports/ring_tt.md)", r, "ring", ringTable, "");
   md += section("Chain mode: leakage and P_dyn (reports/ring_tt.md)", r, "chain", chainTable,

@@ -14,7 +14,9 @@ namespace aproscal {
 struct StudyOptions;
 struct StudyResult;
 
-// The seed paper's figures (seed 000, section 4), as printed.
+// The figures of «Research on a Measurement Circuit for UDSM CMOS Process
+// Parameter Variation» (Yang, Gao and Yu), section 4, as printed: 36 test
+// chips, 63 structures of 500 stages each.
 struct PaperFigures {
   double t_inv_mean = 25.1e-12, t_inv_min = 18.2e-12, t_inv_max = 32.5e-12;
   double pdyn_mean = 94.2e-6, pdyn_min = 68.4e-6, pdyn_max = 132.7e-6;

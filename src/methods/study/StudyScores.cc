@@ -1,5 +1,5 @@
 // The study's verdicts: one `figure op bound` per checked key of each
-// method's JSON (StudyScores.hh).
+// method's JSON, op and bound from scripts/bounds.txt (StudyScores.hh).
 #include "methods/study/StudyScores.hh"
 
 #include <algorithm>
@@ -42,21 +42,42 @@ std::string valueText(const Json &v, const char *number_format) {
   return "null";
 }
 
-Json range(double lo, double hi) { return Json::array().push(lo).push(hi); }
-
-// The verdict on top-level `key` of `j`; the caller adds the extra column.
-MethodScore verdict(const std::string &name, const Json &j, const std::string &src,
-                    const std::string &key, const std::string &op, const Json &bound,
-                    const std::string &figure_is) {
+// The figure of top-level `key` of `j`, no bound yet.
+MethodScore shown(const std::string &name, const Json &j, const std::string &src,
+                  const std::string &key, const std::string &figure_is) {
   MethodScore s;
   s.name = name;
   s.source = src;
   s.id = std::filesystem::path(src).stem().string() + "." + key;
   s.figure = need(j, key, src);
-  s.op = op;
-  s.bound = bound;
   s.figure_is = figure_is;
-  s.pass = verdictPasses(s.figure, op, bound, s.id);
+  return s;
+}
+
+// A row of bounds.txt for another JSON or key than the study's figure would
+// make the study and the gate judge different numbers under one id.
+void checkRowNames(const GateBound &b, const std::string &src, const std::string &key,
+                   const std::string &path) {
+  std::string file = std::filesystem::path(src).filename().string();
+  std::string row_key = b.key.rfind("abs:", 0) == 0 ? b.key.substr(4) : b.key;
+  if (std::filesystem::path(b.json).filename().string() != file || row_key != key)
+    throw Error(path + ":" + std::to_string(b.line) + ": " + b.id + " reads " + b.json + " " +
+                b.key + ", but the study's figure of that id is " + key + " of " + src +
+                "; make the row name the study's JSON and key");
+}
+
+// The verdict on top-level `key` of `j` under its id's row of bounds.txt.
+MethodScore verdict(const std::string &name, const Json &j, const std::string &src,
+                    const std::string &key, const GateBounds &bounds,
+                    const std::string &figure_is) {
+  MethodScore s = shown(name, j, src, key, figure_is);
+  const GateBound &b = bounds.at(s.id);
+  checkRowNames(b, src, key, bounds.path());
+  s.gated = true;
+  s.op = studyOp(b, bounds.path());
+  s.bound = studyBound(b, bounds.path());
+  s.bound_source = b.source;
+  s.pass = verdictPasses(s.figure, s.op, s.bound, s.id);
   return s;
 }
 
@@ -76,7 +97,8 @@ bool verdictPasses(const Json &figure, const std::string &op, const Json &bound,
   auto fail = [&](const std::string &why) {
     return Error("verdict " + id + ": " + why + " (figure " + valueText(figure, "%.6g") +
                  ", op '" + op + "', bound " + valueText(bound, "%.6g") +
-                 "); fix the score in src/methods/study/StudyScores.cc");
+                 "); fix the id's row in scripts/bounds.txt (op and bound) or the score in "
+                 "src/methods/study/StudyScores.cc (which key it reads)");
   };
   bool numbers = figure.kind() == K::Number && bound.kind() == K::Number;
   if (op == "<=" || op == ">=" || op == "abs<=") {
@@ -98,62 +120,73 @@ bool verdictPasses(const Json &figure, const std::string &op, const Json &bound,
   throw fail("unknown op; use <=, >=, ==, in or abs<=");
 }
 
+bool boundHolds(const std::string &id, double figure) {
+  GateBounds bounds = GateBounds::read(GateBounds::defaultPath());
+  const GateBound &b = bounds.at(id);
+  return verdictPasses(Json(figure), studyOp(b, bounds.path()), studyBound(b, bounds.path()), id);
+}
+
 std::string figureText(const MethodScore &s) { return valueText(s.figure, "%.4g"); }
 
 std::string wantText(const MethodScore &s) {
+  if (!s.gated) return "no bound";
   return (s.op == "abs<=" ? "|x| <=" : s.op) + " " + valueText(s.bound, "%.3g");
 }
 
-std::string verdictText(const MethodScore &s) {
-  return s.id + " = " + figureText(s) + " (want " + wantText(s) + ") " +
-         (s.pass ? "pass" : "FAIL");
+std::string verdictWord(const MethodScore &s) {
+  return !s.gated ? "informational" : s.pass ? "pass" : "FAIL";
 }
 
-std::vector<MethodScore> scoreRing(const Json &j, const std::string &src) {
+std::string verdictText(const MethodScore &s) {
+  if (!s.gated)
+    return s.id + " = " + figureText(s) + " (informational: no bound of the gate)";
+  return s.id + " = " + figureText(s) + " (want " + wantText(s) + ") " + verdictWord(s);
+}
+
+std::vector<MethodScore> scoreRing(const Json &j, const std::string &src,
+                                   const GateBounds &bounds) {
   const std::string ref = "t_inv against the reference Liberty at the in-ring point, every n";
   const std::string held = "t_inv against the reference Liberty at the in-ring point, "
                            "held-out n";
   return {
       withReference(
-          verdict("ring 2a (paper's formula)", j, src, "worst_formula_prediction_diff", "<=",
-                  jsonNum(j, "formula_prediction_tolerance", src),
-                  "|measured - predicted| 2a error, worst over n (issue 4: "
-                  "formula_prediction_tolerance)"),
+          verdict("ring 2a (the method's formula)", j, src, "worst_formula_prediction_diff",
+                  bounds, "|measured - predicted| 2a error, worst over n"),
           jsonNum(j, "worst_err_formula", src), ref,
           "The formula's own bias is the gate's share, (t_gate - 2 t_inv)/((n + 2) t_inv); "
           "it carries no error bound of its own"),
       withReference(verdict("ring 2b (gate-corrected)", j, src,
-                            "worst_err_gate_corrected_heldout", "<=", 0.05,
-                            "worst held-out |error| (mission: 5 %)"),
+                            "worst_err_gate_corrected_heldout", bounds,
+                            "worst |error| over the stage counts held out of calibration"),
                     jsonNum(j, "worst_err_gate_corrected_heldout", src), held),
-      withReference(verdict("ring 2c (fit)", j, src, "worst_err_fit_heldout", "<=", 0.05,
-                            "worst held-out |error| (the 2b bound, for comparison; the "
-                            "mission bounds 2b)"),
+      withReference(verdict("ring 2c (fit)", j, src, "worst_err_fit_heldout", bounds,
+                            "worst |error| over the stage counts held out of the fit"),
                     jsonNum(j, "worst_err_fit_heldout", src), held),
   };
 }
 
-std::vector<MethodScore> scoreChain(const Json &j, const std::string &src) {
-  const std::string bound = "signed error; |error| <= 5 % (the mission's bound against "
-                            "transistor-level runs)";
+std::vector<MethodScore> scoreChain(const Json &j, const std::string &src,
+                                    const GateBounds &bounds) {
+  const std::string signed_error = "signed error, bounded in magnitude";
   return {
-      withReference(verdict("chain leakage per stage", j, src, "leak_lib_rel_err", "abs<=",
-                            0.05, bound),
+      withReference(verdict("chain leakage per stage", j, src, "leak_lib_rel_err", bounds,
+                            signed_error),
                     std::fabs(jsonNum(j, "leak_lib_rel_err", src)),
                     "reference Liberty's leakage_power in the chain's states against ngspice"),
-      withReference(verdict("chain P_dyn", j, src, "pdyn_lib_rel_err", "abs<=", 0.05, bound),
+      withReference(verdict("chain P_dyn", j, src, "pdyn_lib_rel_err", bounds, signed_error),
                     std::fabs(jsonNum(j, "pdyn_lib_rel_err", src)),
                     "reference Liberty's internal power + C V^2 against ngspice's "
                     "P_tot - P_leak"),
-      withReference(verdict("chain P_dyn (OpenSTA)", j, src, "pdyn_sta_rel_err", "abs<=", 0.05,
-                            "signed error; |error| <= 5 % (issue 4: OpenSTA's report_power)"),
+      withReference(verdict("chain P_dyn (OpenSTA)", j, src, "pdyn_sta_rel_err", bounds,
+                            signed_error),
                     std::fabs(jsonNum(j, "pdyn_sta_rel_err", src)),
                     "OpenSTA's report_power on the reference Liberty against ngspice's "
                     "P_tot - P_leak"),
   };
 }
 
-std::vector<MethodScore> scoreSampling(const Json &j, const std::string &src) {
+std::vector<MethodScore> scoreSampling(const Json &j, const std::string &src,
+                                       const GateBounds &bounds) {
   double err = jsonNum(j, "err_vs_reference", src);
   const std::string ref =
       "sampled Trr/Tff per element against the reference Liberty (OpenSTA on the chain)";
@@ -165,42 +198,45 @@ std::vector<MethodScore> scoreSampling(const Json &j, const std::string &src) {
       formatNumber(jsonNum(j, "worst_ratio_to_predicted", src), "%.4g") +
       " (a probability, not a bound)";
   return {
-      withReference(verdict("sampling (error law)", j, src, "worst_rms_ratio", "in",
-                            range(1.0 / 3.0, 3.0),
+      withReference(verdict("sampling (error law)", j, src, "worst_rms_ratio", bounds,
                             "rms error over the repeats / predicted rms sqrt(T Trr / N_s), "
-                            "furthest from 1 over every N_s (mission: within 3x)"),
+                            "furthest from 1 over every N_s"),
                     err, ref, note),
-      withReference(verdict("sampling (exceed 3x)", j, src, "exceed_3x_p_value", ">=", 0.01,
+      withReference(verdict("sampling (exceed 3x)", j, src, "exceed_3x_p_value", bounds,
                             "two-sided p-value of the repeats beyond 3x predicted rms under "
                             "their exact binomial distribution"),
                     err, ref),
-      withReference(verdict("sampling (slope)", j, src, "slope", "in", range(-0.55, -0.45),
-                            "slope of log rms error against log N_s (issue 5: -0.5 +- 0.05)"),
+      withReference(verdict("sampling (slope)", j, src, "slope", bounds,
+                            "slope of log rms error against log N_s"),
                     err, ref),
-      withReference(verdict("sampling (vs reference)", j, src, "err_vs_reference", "abs<=", 0.05,
-                            "worst |error| of the sampled Trr, Tff at the largest N_s (issue 5)"),
+      withReference(verdict("sampling (vs reference)", j, src, "err_vs_reference", bounds,
+                            "worst |error| of the sampled Trr, Tff at the largest N_s"),
                     err, ref),
   };
 }
 
-std::vector<MethodScore> scoreBeat(const Json &j, const std::string &src) {
+std::vector<MethodScore> scoreBeat(const Json &j, const std::string &src,
+                                   const GateBounds &bounds) {
+  MethodScore s = verdict("beat (phase accumulation)", j, src, "worst_rel_err", bounds,
+                          "worst |error| over every DUT");
+  double limit = s.bound.number();
   std::string note;
   const Json &rows = need(j, "rows", src);
   for (size_t i = 0; i < rows.size(); ++i) {
     double e = jsonNum(rows[i], "rel_err", src);
-    if (std::fabs(e) > 0.05) {
+    if (std::fabs(e) > limit) {
       std::string dut = need(rows[i], "dut", src).str();
-      note += (note.empty() ? "Beyond 5 %: " : ", ") + dut + " " + formatSignedPercent(e);
+      std::string lead = "Beyond " + formatNumber(100.0 * limit, "%g %%") + ": ";
+      note += (note.empty() ? lead : ", ") + dut + " " + formatSignedPercent(e);
     }
   }
-  return {withReference(verdict("beat (phase accumulation)", j, src, "worst_rel_err", "<=",
-                                0.05, "worst |error| over every DUT (mission: 5 %)"),
-                        jsonNum(j, "worst_rel_err", src),
+  return {withReference(s, jsonNum(j, "worst_rel_err", src),
                         "DUT delay (mean of rise and fall) against OpenSTA on the two rings",
                         note)};
 }
 
-std::vector<MethodScore> scoreMc(const Json &j, const std::string &src) {
+std::vector<MethodScore> scoreMc(const Json &j, const std::string &src,
+                                 const GateBounds &bounds) {
   const Json &rows = need(need(j, "playback", src), "rows", src);
   double worst = 0.0;
   int outside = 0;
@@ -221,14 +257,15 @@ std::vector<MethodScore> scoreMc(const Json &j, const std::string &src) {
   note = std::to_string(outside) + " of " + std::to_string(rows.size()) +
          " playback points outside the interval" +
          (note.empty() ? "" : "; " + note);
-  return {withReference(verdict("mc playback (LVF sigma)", j, src, "playback_within_ci", "==",
-                                true, "every playback sigma inside the chi-square interval "
-                                      "of the table sigma (issue 7)"),
+  return {withReference(verdict("mc playback (LVF sigma)", j, src, "playback_within_ci", bounds,
+                                "every playback sigma inside the chi-square interval of the "
+                                "table sigma"),
                         worst, "independent Monte Carlo sigma against the LVF table's sigma",
                         note)};
 }
 
-std::vector<MethodScore> scoreThreshold(const Json &j, const std::string &src) {
+std::vector<MethodScore> scoreThreshold(const Json &j, const std::string &src,
+                                        const GateBounds &bounds) {
   double fit = jsonNum(j, "sigma_fit_s", src), mc = jsonNum(j, "sigma_mc_s", src);
   double lo = jsonNum(j, "ci_low_s", src), hi = jsonNum(j, "ci_high_s", src);
   std::string note = "Sigma fit " + formatNumber(fit, "%.4g") + " s, interval [" +
@@ -237,18 +274,21 @@ std::vector<MethodScore> scoreThreshold(const Json &j, const std::string &src) {
                      formatNumber(jsonNum(j, "sigma_true_s", src), "%.4g") + " s (" +
                      formatNumber(jsonNum(j, "chains", src), "%.0f") + " chains x " +
                      formatNumber(jsonNum(j, "stages", src), "%.0f") + " stages)";
-  return {withReference(verdict("threshold sigma", j, src, "agrees", "==", true,
+  return {withReference(verdict("threshold sigma", j, src, "agrees", bounds,
                                 "the Monte Carlo sigma lies inside the interval the chain "
-                                "count sets on the fitted sigma (mission item 7)"),
+                                "count sets on the fitted sigma"),
                         std::fabs(fit - mc) / mc,
                         "sigma fitted from the count against the Monte Carlo (LVF) prediction",
                         note)};
 }
 
-std::vector<MethodScore> scoreRoscArray(const Json &j, const std::string &src) {
+std::vector<MethodScore> scoreRoscArray(const Json &j, const std::string &src,
+                                        const GateBounds &bounds) {
+  (void)bounds;  // the gate bounds the dies' figure, not the array's
   return {withReference(
-      verdict("rosc array 2b under mismatch", j, src, "worst_err_2b_vs_meas", "<=", 0.05,
-              "worst |error| over the structures (the 2b bound)"),
+      shown("rosc array 2b under mismatch", j, src, "worst_err_2b_vs_meas",
+            "worst |error| over the structures (informational: the gate bounds the same "
+            "figure over the dies, dies.worst_err_2b_vs_meas)"),
       jsonNum(j, "worst_err_2b_vs_meas", src),
       "2b with the Liberty's nominal gate delay against each structure's measured mean stage "
       "delay",
@@ -256,19 +296,19 @@ std::vector<MethodScore> scoreRoscArray(const Json &j, const std::string &src) {
           " (the formula's gate-share bias)")};
 }
 
-std::vector<MethodScore> scoreDies(const Json &j, const std::string &src) {
+std::vector<MethodScore> scoreDies(const Json &j, const std::string &src,
+                                   const GateBounds &bounds) {
   return {withReference(
               verdict("dies: 2b against each die's reference", j, src, "method_err_2b_worst",
-                      "<=", 0.05,
+                      bounds,
                       "worst |error| over the dies of a die's mean 2b reading against the "
-                      "die's own direct per-arc reference (issue 21)"),
+                      "die's own direct per-arc reference"),
               jsonNum(j, "method_err_2b_worst", src),
               "the die's mean 2b reading against its per-arc reference (process and mismatch)",
               "2a: worst " + formatPercent(jsonNum(j, "method_err_2a_worst", src))),
           withReference(verdict("dies: 2b against each structure", j, src,
-                                "worst_err_2b_vs_meas", "<=", 0.05,
-                                "worst |error| over every structure of every die (the 2b "
-                                "bound)"),
+                                "worst_err_2b_vs_meas", bounds,
+                                "worst |error| over every structure of every die"),
                         jsonNum(j, "worst_err_2b_vs_meas", src),
                         "2b with the tt Liberty's gate delay against each structure's "
                         "measured mean stage delay",
@@ -281,9 +321,12 @@ Json methodScoreJson(const MethodScore &s) {
       .set("id", s.id)
       .set("source", s.source)
       .set("figure", s.figure)
-      .set("op", s.op)
+      .set("gated", s.gated)
+      .set("op", s.gated ? Json(s.op) : Json())
       .set("bound", s.bound)
-      .set("pass", s.pass)
+      .set("bound_source", s.gated ? Json(s.bound_source) : Json())
+      .set("pass", s.gated ? Json(s.pass) : Json())
+      .set("verdict", verdictWord(s))
       .set("figure_is", s.figure_is)
       .set("worst_rel_err_vs_reference", s.worst_rel_err_vs_reference)
       .set("reference_is", s.reference_is)

@@ -1,13 +1,15 @@
-# Phase accumulation (mission item 5), tt_025C_1v80
+# Phase accumulation (request, Priority 1, item 5), tt_025C_1v80
 
-**Since issue 15** the gate's beat reads the CCS library and its reference
+**Since the in-context timing models** (`reports/ccs_tt.md`) the gate's beat reads the CCS library and its reference
 is the CCS receiver model: worst **3.75 %** over the 8 DUTs (swapped
 clkinvkapwr_4 -3.75 %, _8 -2.24 %; the rest within 2.50 %), and over ring
 lengths 11 to 99 and the ss/ff corners in `reports/ccs_tt.md` and
 `reports/corners.md`. The load-matched design (`--load-matched`) is there
 too. The analysis below is the NLDM library's, which named the cause.
 
-Second seed paper, section 2: two ring oscillators that differ in one DUT
+«In-Circuit High-Precision Measurements of Timing Parameters of Standard
+Library Cells» (Matkarimov, Paltashev and Churaev), section 2, phase
+accumulation between two rings: two ring oscillators that differ in one DUT
 cell. One deck per DUT (`decks/beat_two_rings.sp`) holds both rings in one
 transient (one ngspice process, models loaded once, a shared enable):
 ring A is the ring of the ring method, 11 x `lpflow_clkinvkapwr_1` closed by

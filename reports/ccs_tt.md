@@ -1,4 +1,4 @@
-# In-context timing models: CCS, receiver capacitance, driver waveform (issue 15), tt_025C_1v80
+# In-context timing models: CCS, receiver capacitance, driver waveform, tt_025C_1v80
 
 Run: `build/aproscal characterize --corner tt_025C_1v80 --ccs --refine 2
 --out out/tt_ccs --name aproscal__tt_025C_1v80_ccs` (8 cells, 13x13 grid,
@@ -119,7 +119,8 @@ The acceptance's own command characterizes on the kit's grid (no
 `ccs_ceff`: paths 3.66 %, RC paths 0.65 %, but off-grid **10.75 %**
 (isobufsrc_4 SLEEP->X cell_fall at 0.988 ns, 0.84 fF): the bilinear
 interpolation between the kit's 7x7 points that keeps the ramp kit-grid
-library at 13.6 % (`UNMET.md`, issue 3). The refined grid is what meets 5 %.
+library at 13.6 % (`UNMET.md`, request, CI: points the fit never saw). The
+refined grid is what meets 5 %.
 
 On the NLDM library `ccs_ceff` and `prima` have no CCS data and give the
 `dmp_ceff_elmore` numbers. On the CCS library `prima` and `arnoldi` are 11-15

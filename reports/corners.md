@@ -1,4 +1,4 @@
-# Corners and the level shifter (issue 11)
+# Corners and the level shifter (request, Next release)
 
 `aproscal characterize --corner all --out out/` characterizes the 8 lpflow
 cells at 20 corners in one ngspice pool: the 16 sky130_fd_sc_hd corners the
@@ -96,7 +96,7 @@ sources:
 - floor: input ramps 0 -> LOWLVPWR -> 0 over 100 ns each; the cell still
   shifts at LOWLVPWR = 0.89 V (tt, VPWR 1.8 V), not below.
 
-## Methods across corners, on each corner's CCS library (issue 15)
+## Methods across corners, on each corner's CCS library (`reports/ccs_tt.md`)
 
 Commands: `aproscal characterize --corner all --ccs --no-checks --out
 out/corners_ccs` (20 CCS libraries on the kit's grid, the driver waveform

@@ -1,6 +1,8 @@
-# Dies: process and mismatch variation at tt_025C_1v80 (issue 21)
+# Dies: process and mismatch variation at tt_025C_1v80 (request, Priority 2, item 8)
 
-The seed paper's chip experiment in simulation, the documented run:
+The chip experiment of «Research on a Measurement Circuit for UDSM CMOS
+Process Parameter Variation» (Yang, Gao and Yu), section 4, in simulation,
+the documented run:
 
     build/aproscal study --dies 36 --structures 63 --json out/dies36.json --md out/dies36.md --work out/study/dies36
 
@@ -98,9 +100,9 @@ Each die draws every parameter of the kit's process statistics (the commented `s
 
 Not defined by the ngspice models (not drawn): none.
 
-## The paper's statistics
+## The paper's statistics (section 4)
 
-| statistic | ours (D x S structures) | paper (36 x 63, 90 nm, 1.0 V) |
+| statistic | ours (D x S structures) | paper (36 chips x 63, 1.0 V) |
 |---|---|---|
 | delay spread (max - min) / min, t_inv by 2a | 21.49 % | 78.60 % |
 | delay spread, measured t_inv | 21.99 % | - |
@@ -112,7 +114,7 @@ Not defined by the ngspice models (not drawn): none.
 | leakage max / min, rail i_kapwr (mean 45.5 pW) | 2.15x | - |
 | leakage max / min, rail i_vpb (mean 141.5 pW) | 1.11x | - |
 
-The numbers are not expected to match (90 nm at 1.0 V against sky130 at 1.8 V, and the kit's statistics, not a fab's); the ranking is the comparison.
+The numbers are not expected to match (the paper's test chip at 1.0 V against sky130 at 1.8 V, and the kit's statistics, not a fab's); the ranking is the comparison.
 
 ## Die-to-die and within-die parts
 

@@ -1,4 +1,4 @@
-# Cells beyond the lpflow set: seven families (issue 17, first step), tt_025C_1v80
+# Cells beyond the lpflow set: seven families (a first step beyond the request's cell set), tt_025C_1v80
 
 `build/aproscal characterize --cells inv_1,buf_1,nand2_1,nor2_1,nand3_1,nor3_1,nand4_1,and2_1,or2_1,and3_1,a21oi_1,a21o_1,o21ai_0,o21a_1,a22oi_1,a22o_1,a211oi_1,o211ai_1,a31oi_1,o31ai_1,a32o_1,a2bb2o_1,o2bb2a_1,mux2_1,mux2i_1,mux4_1,xor2_1,xnor2_1,xor3_1,maj3_1,fa_1,ha_1,clkinv_1,dlygate4sd1_1,conb_1,dlxtp_1 --out out/families`
 (schematic netlists, the kit's grids): 36 cells, 1026 decks, 53 minutes of
@@ -140,7 +140,7 @@ characterized from the extracted netlists:
 | inv_4 | 7.8 % | 2.3 % | - |
 
 For a wide device the fingers' resistance matters as much as their
-capacitance: the whole library's extracted netlists (issue 17) want the
+capacitance: the whole library's extracted netlists (a later step) want the
 rc style at least for the large drives; the gate's lpflow extraction
 uses lumped C (`reports/reference_tt_extracted.md`).
 

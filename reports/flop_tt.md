@@ -1,4 +1,4 @@
-# The first flop: sky130_fd_sc_hd__dfxtp_1 (issue 16 item 1), tt_025C_1v80
+# The first flop: sky130_fd_sc_hd__dfxtp_1 (beyond the request's cell set), tt_025C_1v80
 
 `build/aproscal characterize --cells sky130_fd_sc_hd__dfxtp_1 --out out/dff`
 (schematic netlist, the kit's 7x7 delay grid and 3x3 check grids): 12 decks
@@ -19,7 +19,7 @@ before anything runs. The latch and the flop share one view (`Storage`:
 data pin, clock or enable pin, active level or edge, Q) that the delay,
 leakage, input-power, timing-check and Monte Carlo benches read; a flop
 with clear, preset or a data expression of more than one pin stops with an
-error naming what to extend (issue 17's sequential cells).
+error naming what to extend (the library's other sequential cells).
 
 - **The operating point of a closed flop is bistable.** Under one Monte
   Carlo sample the solver started Q high at a 162 fF load, and the first
@@ -56,8 +56,8 @@ error naming what to extend (issue 17's sequential cells).
 | min_pulse_width rise_constraint | 27.1 | 94.7 |
 | min_pulse_width fall_constraint | 19.6 | 74.1 |
 
-Median over the four delay tables **24.8 %** (the mission's bound for
-schematic netlists is 25 %). Pin capacitance CLK 1.33 fF (kit 1.79, -26 %),
+Median over the four delay tables **24.8 %** (request, Acceptance: at most
+25 % for schematic netlists). Pin capacitance CLK 1.33 fF (kit 1.79, -26 %),
 D 1.09 fF (kit 1.68, -35 %).
 
 **Why the flop is further from the kit than the lpflow cells (14 %): its

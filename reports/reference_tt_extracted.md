@@ -1,6 +1,7 @@
 # Reference characterization on Magic-extracted netlists (tt_025C_1v80)
 
-Issue 10. All numbers from our own Magic 8.3.629 and ngspice runs; the kit's
+Request, Next release (Magic-extracted netlists) and Acceptance (at most
+10 % once the netlists are extracted). All numbers from our own Magic 8.3.629 and ngspice runs; the kit's
 Liberty is only the reference. Reproduce with
 `APROSCAL_JOBS=3 scripts/extract --all out/extract build/aproscal` (about 4 min
 on 3 jobs: Magic 6 s, kit-grid characterization 70 s, `--refine 2` 111 s,

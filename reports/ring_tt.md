@@ -1,13 +1,19 @@
-# Ring oscillator and inverter chain (mission items 2 and 3), tt_025C_1v80
+# Ring oscillator and inverter chain (request, Priority 1, items 2 and 3), tt_025C_1v80
 
-**Since issue 15** the gate's ring reads the CCS library (`out/tt_ccs`,
-driver waveform and receiver capacitances) and its reference is the CCS
-receiver model: 2b held-out worst **0.52 %**, 2c 0.61 %, 2a measured minus
+**Since the in-context timing models** (`reports/ccs_tt.md`) the gate's
+ring reads the CCS library (`out/tt_ccs`, driver waveform and receiver
+capacitances) and its reference is the CCS receiver model: on the refined
+CCS library 2b held-out worst **0.52 %**, 2c 0.61 %, 2a measured minus
 predicted 0.52 % (pass); the middle stage 29.03 ps against 29.20 ps in the
-ring (`reports/ccs_tt.md`). The tables below are the NLDM library's (linear
+ring. On the kit-grid CCS library the gate characterizes, 2b 1.28 %, 2c
+1.34 %, 2a measured minus predicted 1.26 pp (the gate's run), against the
+request's 5 % (request, Acceptance: method 2 with the measured enable-gate
+correction, over stage counts not used in calibration). The tables below are the NLDM library's (linear
 ramps, pin capacitances), kept for what they show.
 
-Structure of seed paper 000, Fig. 1: n stages of `lpflow_clkinvkapwr_1`
+Structure of «Research on a Measurement Circuit for UDSM CMOS Process
+Parameter Variation» (Yang, Gao and Yu), section 3, Fig. 1 (the Rosc/Inv
+circuit, t_inv = t_c/(2(n+2)) by its eq. (2) and (3)): n stages of `lpflow_clkinvkapwr_1`
 closed by `lpflow_inputiso0p_1` as the enable gate (X = A & !SLEEP, so
 SLEEP = 0 oscillates; the enable pin, its active level and the chain's
 static levels are read from the Liberty function string). One deck per n
@@ -61,8 +67,8 @@ Liberty's pin capacitances are kept beside them (`pin_cap_reference`).
 | 81 | held-out | 4901.92 | 28.47 | 90.25 | +3.73 % | +1.41 % | +2.38 % | +2.43 % | +10.13 % |
 | 99 | cal | 5953.18 | 28.48 | 90.25 | +3.50 % | +1.16 % | +2.38 % | +2.43 % | +10.13 % |
 
-- Held-out worst |error|: **2b 2.38 %** (bound 5 %, aim 2 % missed by
-  0.38 pp), 2c 2.43 %. Against the pin-capacitance reference: 2b 10.13 %,
+- Held-out worst |error|: **2b 2.38 %** (bound 5 %, request, Acceptance),
+  2c 2.43 %. Against the pin-capacitance reference: 2b 10.13 %,
   2c 10.14 % (would fail the 5 % bound).
 - Fit (2c): t_inv = 29.20 ps, t_0 = 85.54 ps, rms residual 0.02 ps. The
   middle stage's delay measured directly in the ring is 29.20 ps (rise
@@ -75,9 +81,10 @@ Liberty's pin capacitances are kept beside them (`pin_cap_reference`).
 - 2a prediction, (t_gate - 2 t_inv)/((n+2) t_inv): measured minus predicted
   is exactly n/(n+2) times the 2b error, 1.75 pp at n = 11 rising to 2.34 pp
   at n = 99. Within 2 pp for n = 11 and 15 only; fails for n >= 21 by at
-  most 0.34 pp, for the same 2.4 % per-stage reason. (The brief's
-  (t_gate - 2 t_inv)/(2 (n+2) t_inv) is the same number when t_gate is the
-  gate's whole rise + fall contribution to t_c.)
+  most 0.34 pp, for the same 2.4 % per-stage reason. (The same error from
+  the paper's eq. (2) and (3) written as (t_gate - 2 t_inv)/(2 (n+2) t_inv)
+  is the same number when t_gate is the gate's whole rise + fall
+  contribution to t_c.)
 - Planted fault `ringFormulaWithoutPlusTwoFault` (src/methods/ring/
   RingMath.hh): t_c/(2n) in the 2a check; at n = 11 the measured error is
   31.2 % against a predicted 9.2 %: |diff| 21.9 % > 2 % tolerance, caught

@@ -1,6 +1,9 @@
-# Random sampling (mission item 4), tt_025C_1v80
+# Random sampling (request, Priority 1, item 4), tt_025C_1v80
 
-Method of seed paper 001 (after Maggioni et al. 2003). A chain of N
+Method of «In-Circuit High-Precision Measurements of Timing Parameters of
+Standard Library Cells» (Matkarimov, Paltashev and Churaev), section 1
+(random sampling, rms error sqrt(T*Trr/N)) and section 2 (the counters,
+Trr = C1/(C1+C2+C3+C4)*T/N), after Maggioni et al. 2003. A chain of N
 identical non-inverting cells (N elements; the last one loaded by one more
 cell) is driven by a periodic ramp of period T (20 ps library slew, 33.3 ps
 0-100 % ramp) in ngspice (`decks/sampling_chain.sp`); v(in) and v(out) come
@@ -15,7 +18,7 @@ Run: `build/aproscal sampling --json out/sampling.json --md out/sampling.md`
 CPU on 6 cores). `--cells all`, `--stages`, `--seed`,
 `--seed-scan K` select more.
 
-## Calibration of T (paper section 3)
+## Calibration of T (the paper's section 3)
 
 T shrinks geometrically (x 0.88) from a long period while
 min(Thh, Tll) >= 0.5 * max(Trr, Tff) (chain values) and Trr, Tff stay within

@@ -1,6 +1,6 @@
-# Threshold counting (mission item 7), tt_025C_1v80
+# Threshold counting (request, Priority 2, item 7), tt_025C_1v80
 
-## Since issue 16: item 6's prediction of the same path, and the flop in the library
+## Item 6's prediction of the same path, and the flop in the library
 
 **The prediction.** `src/mc/PathSigma.hh` (pure, Eigen, unit tests
 `PathSigma.*` against the closed form of a hand-made 3-stage path) walks
@@ -46,7 +46,8 @@ rising delay's slope in it. The model's neighbour correlation alternates
 (0.89 after a falling stage, 0.02 after a rising one); its mean is within
 0.08 of the measured mean.
 
-**The mission comparison, seed 1** (16 x 20, the gate's run; its LVF holds
+**The request's comparison (request, Acceptance: sigma from item 7 agrees
+with item 6 within the interval the chain count sets), seed 1** (16 x 20, the gate's run; its LVF holds
 the driver and the inverter only, `mc --cells clkinvkapwr_1,clkbufkapwr_2`):
 in-context driver + chain **9.602 ps** (rising) inside the fit's interval
 [9.045, 18.952] ps, **8.978 ps** (falling) inside [7.244, 15.178] ps:
@@ -99,7 +100,9 @@ parts. A sweep with fewer launches was not built.
 The sections below are the analysis that led here (the independent-stage
 prediction against the same runs).
 
-Seed paper 000, Fig. 3 and 4: M chains launched together, a flop at each
+«Research on a Measurement Circuit for UDSM CMOS Process Parameter
+Variation» (Yang, Gao and Yu), section 3, Fig. 3 and 4 (the
+threshold-counting circuit): M chains launched together, a flop at each
 chain end, the clock period P swept; the count of flops that caught the
 launch against P is the CDF of the path delay. `aproscal threshold`,
 `decks/threshold_chains.sp`, `src/methods/threshold/`. All figures below come
@@ -208,7 +211,7 @@ The disagreement is in what the bench measures and what the prediction
 leaves out.
 
 Time, on 2 cores (`taskset -c 0,1`, `APROSCAL_JOBS=2`, machine load
-average 7–10 from other sessions), before the sweep was placed from the
+average 7–10), before the sweep was placed from the
 chains' delays: 2 min 45 s and 3 min 15 s. Each run was 3 passes, 60
 launches and 6 decks (now 2 passes, 42 launches, 4 decks, 227 s with the
 machine otherwise idle; 178 s once the first pass settles for 1.5 x the
@@ -231,7 +234,7 @@ There are two measured causes.
    | rising | 8.66 | 10.35 | 10.90 | 12.33 |
    | falling | 7.23 | 7.76 | 9.85 | 9.88 |
 
-   Values are sigma in ps. dfxtp_1 is not in the mission's cell set, so
+   Values are sigma in ps. dfxtp_1 is not in the request's cell set, so
    item 6 has no LVF for its setup, and the prediction cannot include it.
    At S = 200 the chain term dominates: the driver spread is 3.3 ps against
    27.9 ps for the chain.

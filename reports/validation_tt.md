@@ -1,14 +1,14 @@
-# Validation at tt_025C_1v80 (issue 3)
+# Validation at tt_025C_1v80 (request, CI)
 
 Made by `scripts/test` (`scripts/gate`) on a fresh clone on 2 cores
-(`taskset -c 0,1`). The figures are unchanged since the 1902 s run of
-issue 3; issue 14 brought the whole of `scripts/test` to **1402 s**
+(`taskset -c 0,1`). The figures are unchanged since the first 1902 s run;
+the work on the CI's time brought the whole of `scripts/test` to **1402 s**
 (set-up and build 100 s, gate 1291 s) with every check still run. The
 figures below are from that run's `out/`.
 
-### Where the time went (issue 14)
+### Where the time went
 
-Measured on 2 cores, before and after issue 14 (set-up and build; ctest;
+Measured on 2 cores, before and after that work (set-up and build; ctest;
 gate):
 
 | run | build s | ctest s | gate s | all s |

@@ -1,5 +1,5 @@
 # Unmet figures
 
-| id | bound | what was measured and why it misses | issue |
+| id | bound | what was measured and why it misses | specification |
 |---|---|---|---|
-| x.misses | <= 0.05 | 0.1: crafted to miss | #14 |
+| x.misses | <= 0.05 | 0.1: crafted to miss | request, CI (crafted) |

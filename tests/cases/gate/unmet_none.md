@@ -1,4 +1,4 @@
 # Unmet figures
 
-| id | bound | what was measured and why it misses | issue |
+| id | bound | what was measured and why it misses | specification |
 |---|---|---|---|
