@@ -76,6 +76,8 @@ CharacterizeOptions characterizeOptions(const Args &a) {
     opt.driver_cell = d == "ramp" ? d : cellList(d).at(0);
   }
   opt.driver_netlist = a.get("driver-netlist", "");
+  if (a.has("work")) opt.work_dir = checkedWorkDir(a.get("work"));
+  opt.resume = a.has("resume");
   if (a.has("cells")) opt.cells = cellList(a.get("cells"));
   if (a.has("supply")) opt.supplies = parseSupplies(a.get("supply"));
   return opt;
@@ -86,12 +88,16 @@ CharacterizeOptions characterizeOptions(const Args &a) {
 int cmdCharacterize(int argc, char **argv) {
   Args a(argc, argv, 2,
          {"corner", "out", "netlist", "rows-per-deck", "refine", "name", "cells", "supply",
-          "kit-grid", "kit-grid-name", "driver-cell", "driver-netlist"},
-         {"no-checks", "ccs"},
+          "kit-grid", "kit-grid-name", "driver-cell", "driver-netlist", "work"},
+         {"no-checks", "ccs", "resume"},
          "aproscal characterize [--corner tt_025C_1v80 | NAME,NAME,... | all] [--out out/tt] "
          "[--netlist FILE.spice] [--refine K] [--name LIB] [--cells C1,C2] "
          "[--supply LOWLVPWR=1.2,...] [--no-checks] [--kit-grid DIR [--kit-grid-name LIB]] "
-         "[--ccs] [--driver-cell CELL|ramp] [--driver-netlist F]\n"
+         "[--ccs] [--driver-cell CELL|ramp] [--driver-netlist F] [--work DIR] [--resume]\n"
+         "  --work DIR: decks, logs and cell netlists (default <out>/work)\n"
+         "  --resume: read back every deck of the work folder that a run finished with the "
+         "same text instead of running it again (a killed run, or a second library that "
+         "shares the first one's timing checks)\n"
          "  --ccs: also CCS output_current_rise/fall and receiver_capacitance1/2 on every "
          "delay arc; the input edges are then the measured waveform of --driver-cell "
          "(default lpflow_clkinvkapwr_1; 'ramp' keeps linear ramps), read from "

@@ -337,13 +337,17 @@ bool arcPointsSettled(Bench &bench, const Cell &cell, const DerivedArc &arc,
   bool edge = arc.timing_type == "rising_edge" || arc.timing_type == "falling_edge";
   bool rise1 = edge ? true : arcOutput(cell, arc, true);
   for (const SpiceResult &r : results)
-    for (const PointMeasures &pm : parseMeasureLog(r.output).points)
+    for (const PointMeasures &pm : parseMeasureLog(r.output).points) {
+      // A point that reached its step cap is an error, which a longer
+      // window would only repeat: readArcPoints reports it at once.
+      if (pm.step_cap > 0) continue;
       for (int e = 1; e <= 2; ++e) {
         auto it = pm.values.find("v" + std::to_string(e));
         bool high = (e == 1) == rise1;
         if (it != pm.values.end() && std::fabs(it->second - (high ? vout : 0.0)) > 0.01 * vout)
           return false;
       }
+    }
   return true;
 }
 
@@ -383,6 +387,11 @@ std::vector<double> plannedSlews(const Library &ref, int refine) {
   return {s.begin(), s.end()};
 }
 
+// The run's decks, logs and cell netlists.
+std::string workDir(const CharacterizeOptions &opt) {
+  return opt.work_dir.empty() ? opt.out_dir + "/work" : opt.work_dir;
+}
+
 // Measures the driver's waveform, makes it the bench's input edges and
 // writes it into the library (normalized_driver_waveform, and
 // driver_waveform_rise/fall on every input pin).
@@ -397,7 +406,8 @@ void setDriverWaveform(Run &run, const std::string &conventions_lib) {
   std::unique_ptr<Bench> own;
   if (!run.opt.driver_netlist.empty()) {
     own = std::make_unique<Bench>(run.bench->tools(), run.bench->corner(), run.opt.accuracy,
-                                  run.opt.driver_netlist, run.opt.out_dir + "/work", *run.ref);
+                                  run.opt.driver_netlist, workDir(run.opt), *run.ref);
+    own->setResume(run.opt.resume);
     bench = own.get();
   }
   MeasuredDriverWaveform m = measureDriverWaveform(
@@ -456,7 +466,8 @@ std::unique_ptr<Run> prepare(const CharacterizeOptions &opt) {
   run->lib = librarySkeleton(*run->ref, run->name, kit.lef());
   std::string netlist = opt.netlist_path.empty() ? kit.spice() : opt.netlist_path;
   run->bench = std::make_unique<Bench>(ToolPaths::locate(), cc.corner, opt.accuracy, netlist,
-                                       opt.out_dir + "/work", *run->ref);
+                                       workDir(opt), *run->ref);
+  run->bench->setResume(opt.resume);
   if (driverCell(opt) != "ramp") setDriverWaveform(*run, cc.corner.conventions_lib);
   if (opt.ccs) addCcsConventions(run->lib, cc.corner.voltage);
   run->plan = planJobs(*run->bench, *run->ref, opt);

@@ -34,6 +34,13 @@ constexpr double kCheckResolution = 1e-12;
 struct CharacterizeOptions {
   std::string corner = "tt_025C_1v80";
   std::string out_dir = "out/tt";
+  // Decks, logs and cell netlists: <out_dir>/work unless set.
+  std::string work_dir;
+  // Read back every deck of work_dir that an earlier run finished with the
+  // same text (NgspiceRunner::setResume) instead of running it again: a
+  // killed run resumed, or a second library sharing the first one's decks
+  // (the refined library's timing checks are the kit-grid run's).
+  bool resume = false;
   // Transistor netlists: the kit's schematic SPICE unless set (extracted).
   std::string netlist_path;
   std::string netlist_kind = "schematic";

@@ -19,7 +19,7 @@ StaOutput runSta(const std::string &work_dir, const std::string &name,
   out.script_path = work_dir + "/" + name + ".tcl";
   writeFileAtomic(out.script_path, script);
   std::string log = work_dir + "/" + name + ".log";
-  std::string cmd = "cd '" + work_dir + "' && sta -no_splash -exit '" + name + ".tcl' > '" +
+  std::string cmd = "cd '" + work_dir + "' && sta -no_init -no_splash -exit '" + name + ".tcl' > '" +
                     name + ".log' 2>&1";
   int rc = std::system(cmd.c_str());
   if (rc == -1) throw Error("cannot start sta for " + out.script_path + "; is OpenSTA on PATH?");

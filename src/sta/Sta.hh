@@ -15,7 +15,7 @@ struct StaOutput {
   std::string script_path;
 };
 
-// Writes `script` to <work_dir>/<name>.tcl and runs `sta -no_splash -exit`
+// Writes `script` to <work_dir>/<name>.tcl and runs `sta -no_init -no_splash -exit`
 // on it there. Throws aproscal::Error if sta cannot start or exits non-zero.
 StaOutput runSta(const std::string &work_dir, const std::string &name,
                  const std::string &script);

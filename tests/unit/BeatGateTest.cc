@@ -1,9 +1,11 @@
-// The gate's phase-accumulation run (out/beat.json, every DUT of the set)
-// read back: for each DUT the beat, the fit over every sample and the fit
-// on part of a turn agree with the period difference ngspice measured
-// directly, and the in-ring load of the DUT's input is of the order of its
-// Liberty pin capacitance. Label after_gate: scripts/test runs it after
-// scripts/gate; it runs no simulator (the run it reads is the gate's).
+// The phase-accumulation run's JSON read back (every DUT of the set): for
+// each DUT the beat, the fit over every sample and the fit on part of a turn
+// agree with the period difference ngspice measured directly, and the
+// in-ring load of the DUT's input is of the order of its Liberty pin
+// capacitance. It runs no simulator. It reads the gate's out/beat.json when
+// APROSCAL_GATE_OUT names the gate's output folder (scripts/test runs it
+// after scripts/gate, label after_gate), and otherwise a run of the same
+// command kept in tests/cases/beat_tt.json.
 #include <gtest/gtest.h>
 
 #include "TestPaths.hh"
@@ -17,9 +19,10 @@ namespace aproscal {
 namespace {
 
 TEST(BeatGate, BeatFitAndDirectPeriodDifferenceAgreeForEveryDut) {
-  std::string path = kCases + "/../../out/beat.json";
+  std::string gate_out = envOr("APROSCAL_GATE_OUT", "");
+  std::string path = gate_out.empty() ? kCases + "/beat_tt.json" : gate_out + "/beat.json";
   ASSERT_TRUE(std::filesystem::exists(path))
-      << path << " is absent; run scripts/gate (or aproscal beat --json out/beat.json) first";
+      << path << " is absent; run scripts/gate (or aproscal beat --json " << path << ") first";
   Json j = readJsonFile(path);
   const Json &rows = j["rows"];
   ASSERT_GE(rows.size(), 1u);

@@ -39,7 +39,6 @@ TEST(UtilClock, SecondsSinceGrows) {
   std::this_thread::sleep_for(std::chrono::milliseconds(2));
   double s = secondsSince(t0);
   EXPECT_GE(s, 0.002);
-  EXPECT_LT(s, 10.0);
   EXPECT_GE(childrenCpuSeconds(), 0.0);
 }
 

@@ -5,6 +5,7 @@
 #include <cmath>
 #include <limits>
 
+#include "char/Arcs.hh"
 #include "mc/PathSigma.hh"
 #include "report/Compare.hh"
 #include "report/Stats.hh"

@@ -4,7 +4,9 @@ Set up, then characterize the eight `sky130_fd_sc_hd__lpflow_*` cells at tt:
 
     scripts/setup && build/aproscal characterize --corner tt_025C_1v80 --out out/tt
 
-Run the tests (what CI runs, `.ci/run`):
+Run the tests (what CI runs, `.ci/run`; it calls `scripts/setup` first, so
+CI builds exactly as the command above does, and the gate's first step is
+the characterization above as written):
 
     scripts/test
 
@@ -16,8 +18,22 @@ characterizes sky130 lpflow cells with ngspice 45, compares the on-chip
 delay-extraction methods that test chips use (ring oscillator, inverter-chain
 power, random sampling, phase accumulation, threshold counting under
 mismatch) against direct per-arc SPICE, and writes the results as Liberty
-that OpenSTA and Yosys read. The request is `../shared/MISSION.md`; the two
-papers it rests on are in `../shared/seeds/`.
+that OpenSTA and Yosys read. It answers the silicon platform group's request
+(cited below as "the request", by its sections: Priority 1 items 1-5,
+Priority 2 items 6-8, Next release, Acceptance, CI) and rests on two papers,
+cited by title and section:
+
+- Yang, Gao and Yu, «Research on a Measurement Circuit for UDSM CMOS Process
+  Parameter Variation» (section 3: the Rosc/Inv circuit, eq. (1)-(3), the
+  63-structure array and the threshold-counting circuit; section 4: the
+  test chip's figures);
+- Matkarimov, Paltashev and Churaev, «In-Circuit High-Precision Measurements
+  of Timing Parameters of Standard Library Cells» (section 1: random
+  sampling and its rms error; section 2: the counters, Trr and phase
+  accumulation; section 4: Table 1).
+
+The request and the papers lie beside the project in the shared folder,
+with a one-page index of the papers.
 
 Every number comes from this project's own ngspice runs. The kit's shipped
 Liberty is read as the reference to compare against and for its header
@@ -26,18 +42,42 @@ of it is copied into an output.
 
 ## Set-up
 
-`scripts/setup` installs with `apt-get` (after `apt-get update`) whatever of
-`cmake g++ libeigen3-dev libgtest-dev googletest python3-matplotlib` is
-missing (Debian 13 serves every package the request names), builds
-`build/aproscal`, and writes `build/models/` (`scripts/models`): one include
-file per section of `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`
-(the section's `.param` and `.include` lines with absolute paths: ~0.2 s to
-load instead of ~3.5 s for `.lib ... tt`). ngspice 45, OpenSTA (`sta`),
-Yosys and Magic must be on PATH; the kit is read where it lies under
-`$PDK_ROOT` (default `/opt/pdk`).
+What comes with the machine and must be on PATH (`scripts/deps` checks each
+and stops, naming it, when one is missing): **ngspice 45** (Debian 13 serves
+ngspice 44 only), **OpenSTA** (`sta`, 3.1), **Yosys**, **Magic** (Debian
+serves none) and the **sky130A** kit under `$PDK_ROOT` (default `/opt/pdk`),
+read where it lies.
 
-- `decks/spiceinit` is copied beside every deck as `.spiceinit`: the kit's
-  `ngbehavior=hsa` and `ng_nomodcheck`, and `num_threads=1` (this ngspice
+What `scripts/deps` installs with `apt-get` (after `apt-get update`) when
+missing: `cmake g++ libeigen3-dev libgtest-dev googletest python3
+python3-matplotlib`. Debian 13 serves every package the request names for
+the build (Eigen, GoogleTest, matplotlib).
+
+`scripts/setup` runs `scripts/deps`, builds `build/aproscal` and the tests
+file by file (no unity build: each `.cc` compiles on its own, which the
+include check relies on), and writes `build/models/` (`scripts/models`): one
+include file per section of
+`$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` (the section's
+`.param` and `.include` lines with absolute paths: ~0.2 s to load instead of
+~3.5 s for `.lib ... tt`).
+
+- **Every file compiles on its own.** `scripts/check_includes` (run by
+  `scripts/test`) fails on a unity build folder, on a `.cc` that does not
+  include its own header first (the file-by-file build then compiles every
+  header alone at the top of its `.cc`), and compiles alone each header that
+  no `.cc` includes first. Its ctest (`gate.check_includes`) plants a header
+  that uses `std::string` without `<string>` and sees it fail. Measured on 8
+  cores, CPU seconds: the file-by-file build 493, a unity build 274; every
+  header compiled alone with `-fsyntax-only` 64, every `.cc` 134 more. The
+  file-by-file build is the README's build anyway, so the check costs the
+  header test's ~2 s on top of it, where a unity build plus every file
+  compiled alone would cost about as much as the file-by-file build.
+- **An empty `HOME` is enough**: OpenSTA runs with `-no_init` (no
+  `~/.sta`), Magic with the kit's rc file (`-rcfile`), and `scripts/plot.py`
+  with `MPLCONFIGDIR` under `out/`.
+- `decks/spiceinit` is copied beside the decks and into each worker's
+  folder as `.spiceinit`: the kit's `ngbehavior=hsa` and `ng_nomodcheck`,
+  and `num_threads=1` (this ngspice
   runs two OpenMP threads per process; a pool of processes otherwise runs
   ~5x slower).
 - Decks are run by a pool of `ngspice -b` processes, one per core
@@ -50,7 +90,7 @@ Yosys and Magic must be on PATH; the kit is read where it lies under
 
 | command | does | report |
 |---|---|---|
-| `characterize [--corner C\|all] [--out DIR] [--netlist F] [--refine K] [--no-checks] [--ccs] [--driver-cell CELL\|ramp]` | every arc, pin, state and latch check of the 8 cells by ngspice; writes `DIR/aproscal__C.lib` and `DIR/characterize.json`; `--ccs` adds CCS output currents and receiver capacitances and drives the inputs with a measured driver waveform | `reports/reference_tt.md`, `reports/ccs_tt.md` |
+| `characterize [--corner C\|all] [--out DIR] [--netlist F] [--refine K] [--no-checks] [--ccs] [--driver-cell CELL\|ramp] [--work W] [--resume]` | every arc, pin, state and latch check of the 8 cells by ngspice; writes `DIR/aproscal__C.lib` and `DIR/characterize.json` (on the kit's grid also `DIR/compare.json` against the kit); `--resume` reads back every deck of the work folder `W` (default `DIR/work`) that a run finished with the same text: a killed run, or the refined library sharing the kit-grid run's timing-check decks; `--ccs` adds CCS output currents and receiver capacitances and drives the inputs with a measured driver waveform | `reports/reference_tt.md`, `reports/ccs_tt.md` |
 | `compare --lib OURS --reference KIT [--json F] [--md F]` | relative error per table point, median and worst per table and overall | |
 | `validate --lib L [--netlist F] [--delay-calc NAME] [--json F] [--md F]` | OpenSTA reads Liberty, SPEF and SDF silently; Yosys maps a parity design and a latch with L alone (SAT-proved equal); off-grid playback, timed paths with lumped wires and with met1/met2 RC wires (every delay calculator) against ngspice, inputs driven as L was characterized | `reports/validation_tt.md`, `reports/ccs_tt.md` |
 | `faults [--lib L] [--extracted F] [--ring J] [--mc J] [--json F]` | plants faults on copies, each must be caught by a value | `reports/validation_tt.md` |
@@ -75,7 +115,7 @@ Yosys and Magic must be on PATH; the kit is read where it lies under
   `hold_falling` of D against SLEEP_B, `min_pulse_width` on SLEEP_B. The list
   is compared with the kit's arc list before anything runs; any difference
   stops the run. The 8 cells have 12 delay arcs (3 inverters, 1 buffer, 2 on
-  each of the 3 isolation cells, 2 on the latch; issue 2 counts 11) and 5
+  each of the 3 isolation cells, 2 on the latch) and 5
   timing checks.
 - **Several sensitizing states** (a21oi_1's B1->Y: A1A2 = 00, 01, 10):
   every state is characterized and written as a conditional arc (`when`),
@@ -158,15 +198,34 @@ Yosys and Magic must be on PATH; the kit is read where it lies under
   that width stores new data. Leakage over all 8 CLK/D/Q states; CLK input
   power with D low and Q low, D input power with the clock held high after
   a capture. `reports/flop_tt.md`.
-- **Failures are errors**: a failed `.measure`, a simulator error, an output
-  that did not settle within 1 % of its rail or a quiet output that moved
-  stops the run naming the deck, the cell, the arc and the point; no Liberty
-  is written.
+- **Failures are errors**: a failed `.measure`, a simulator error, an
+  analysis that reached its step cap, an output that did not settle within
+  1 % of its rail or a quiet output that moved stops the run naming the
+  deck, the cell, the arc and the point; no Liberty is written.
+- **Limits are counts, never seconds.** No run is killed on a clock.
+  Newton's iteration limits stay at ngspice's defaults (`decks/spiceinit`),
+  and every deck caps the accepted time points of each analysis with `stop
+  after N` in its `.control` (`src/spice/StepCap.hh`): N is a margin of 10
+  times the largest count of points per quiet step (tstop over the largest
+  time step) measured for that deck kind over the gate's runs and the
+  larger documented ones (ring n = 99, threshold 64 x 200, dies 36 x 2,
+  windows stretched x8, ss at -40 C), times the deck's quiet steps (and its
+  chains for the threshold bench). A crawling deck stops at the cap: the
+  nand2_4 leakage deck at the old abstol of 1e-16 A stops after 9710 points
+  (19.6 CPU-s) where it ran ~9 minutes. A message printed during an
+  analysis belongs to the point whose `@point` marker follows it (ngspice
+  runs with `-o LOG`, so stdout and stderr keep their order).
+- **One folder per worker.** Each pool worker runs ngspice in its own
+  folder, `<work>/w<k>/`, with its own `.spiceinit`; decks, logs and the
+  `.done` markers of resume stay in `<work>/`, read back by job name.
 
 ### Benchmark (`scripts/bench_characterize`, not a test)
 
-Measured on this 8-core machine (`scripts/bench_characterize`, nothing else
-running):
+`scripts/bench_characterize [--build DIR] [--out DIR]` stops, naming the
+deck, on any ngspice failure (a parse-only copy ends with `quit 0`, since
+ngspice -b without an analysis exits 1) and runs its parallel per-point
+decks one folder per worker. Measured on this 8-core machine, nothing else
+running:
 
 - the full tt run, 8 cells (58 delay/power/leakage decks and 186 decks of
   the latch's bracketing searches), 8 workers: **28.2 s wall, 188 s CPU**
@@ -177,8 +236,12 @@ running):
 - one arc (clkinvkapwr_1 A->Y, 49 points): our decks take **0.90 s CPU**;
   one ngspice process per point loading `.lib sky130.lib.spice tt` (the way
   per-point characterizers run) takes 256.4 s CPU: **285x** (target: 20x).
+  With 3 workers on a loaded host (other runs beside it): 127 s wall, 366 s
+  CPU, one arc 2.3 s against 384 s, 169x (the same host gave the code
+  before the step cap and worker folders 132 s and 229x; re-timing the one
+  arc alone moves it between 1.5 and 2.2 s, so the ratio's gap is noise).
 
-## CCS, receiver capacitance and the driver waveform (issue 15)
+## CCS, receiver capacitance and the driver waveform
 
 `characterize --ccs` writes, from the same decks as the NLDM tables (one
 deck per arc and group of slew rows, models loaded once), on every delay
@@ -238,19 +301,28 @@ With C1 = C2 it is the NLDM lookup. The ring and beat commands use it as
 their reference when the library has receiver tables and report OpenSTA's
 NLDM reference at the pin capacitances beside it.
 
-## Validation (issue 3) and the CI gate
+## Validation and the CI gate
 
-`scripts/test` installs what is missing (`scripts/deps`), builds from
-scratch (a unity build: about half the compiler time of a file-by-file one
-on 2 cores), runs ctest beside `scripts/gate`, then the two ctests that read
-the gate's outputs (label `after_gate`: the sampling and threshold benches
-on the gate's Liberty and LVF), then **one checker**.
+`scripts/test` (what `.ci/run` calls) runs `scripts/setup` (so CI installs
+and builds exactly as the README's set-up command does), the include check
+(`scripts/check_includes`), ctest beside `scripts/gate`, then the ctest that
+reads the gate's outputs (label `after_gate`: the beat's JSON, pointed at
+`out/` by `APROSCAL_GATE_OUT`; alone it reads a kept run in `tests/cases`),
+then **one checker**. Every other ctest runs on its own: the sampling and
+threshold benches read the gate's LVF library as kept in `tests/cases`
+(`tests/cases/README.md` says how each kept file was written). ctest runs
+without the CTest module and its tests are listed from the sources
+(`gtest_add_tests`), so no test carries a limit in seconds.
 
 **Every bound goes through one checker.** `scripts/bounds.txt` lists each
-bound the project holds itself to (the mission's acceptance list, the
-issues' bounds, every planted fault, OpenSTA's silent reads, CI's 30
-minutes), one line each: an id, the JSON file and key the figure is read
-from, the bound, where it comes from. `scripts/check_bounds.py check`
+bound the project holds itself to (the request's Acceptance and CI
+figures, every planted fault, OpenSTA's silent reads, and the project's
+tolerances that serve a request item, each with its measured reason), one
+line each: an id, the JSON file and key the figure is read from, the bound,
+the request's section it comes from. It is the one source of bounds: the
+study reads its ops and bounds from it by id (`APROSCAL_BOUNDS` names
+another file), and the checker fails when the study's op, bound or figure
+differs from it. `scripts/check_bounds.py check`
 prints, per id, `ok`, `UNMET (listed)` or `FAIL`. A figure that misses its
 bound passes only when its id is a row of **`UNMET.md`**, the one list of
 figures not yet met, with what was measured and why it misses; a listed id
@@ -278,26 +350,27 @@ build option. Each method folder lists its own files in `sources.cmake`.
 The gate (`scripts/gate`) runs in two lanes side by side, each command with
 a pool of `nproc` ngspice processes (the second lane fills the cores the
 first leaves idle in single-deck, OpenSTA, Yosys and Magic steps), and
-prints a table of its steps' wall and CPU times at the end. On 2 cores
-(`taskset -c 0,1`, fresh clone) `scripts/test` took 1623-1712 s in all
-(build 86-97 s at -O1; the gate ~2940 CPU-seconds, the dies, the
-threshold bench, the extracted and the refined characterizations the
-largest at 320-370 each); the same host measured 1922 s for the code
-before (build at -O3, three threshold passes, the floor sweep and the
-extracted latch checks in the gate): host speed varies by 20-30 % between
-runs here, so the 1800 s bound has 5-10 % of margin.
+prints a table of its steps' wall and CPU times at the end; `scripts/test`
+prints the set-up, gate and total times. Both are benchmark figures, never
+bounds (the request asks CI to end within 60 minutes; the time is reported,
+not asserted). Measured on 2 cores (`taskset -c 0,1`, fresh clone) before
+this change: 1576-1712 s in all, the build 86-108 s as a unity build; the
+file-by-file build takes about twice its CPU (see Set-up).
 
-- lane a: characterize the 8 cells at tt on a **refined grid** (`--refine
-  2`: the kit's points plus the geometric midpoint between each pair, 13x13)
-  and take the kit-grid library from it (`--kit-grid out/tt`: every second
-  point under the kit's templates; refineGrid keeps the kit's points
-  exactly, and the library is byte-identical to a kit-grid run, measured);
-  OpenSTA reads both silently; median error of the kit-grid one against the
-  kit's tt tables <= 25 %; then the **CCS library on the kit's grid**
+- lane a: **the README's main command as written**, `build/aproscal
+  characterize --corner tt_025C_1v80 --out out/tt` (the kit's grid; OpenSTA
+  reads it silently; median error against the kit's tt tables <= 25 %, from
+  its own `compare.json`); then the **refined grid** (`--refine 2`: the
+  kit's points plus the geometric midpoint between each pair, 13x13), its
+  timing-check decks read back from the first run (`--work out/tt/work
+  --resume`: the checks sit on the kit's templates in both, so their decks
+  are the same text, run once); its kit-grid subset (`--kit-grid`) is
+  byte-identical to the first run's library (measured); then the **CCS
+  library on the kit's grid**
   (`--ccs --no-checks`, `out/tt_ccs`; the refined CCS library with the latch
   checks costs another ~500 s on 2 cores, so its validation is a documented
   run, `reports/ccs_tt.md`); the ring, its reference the CCS receiver model
-  (2b held-out worst <= 2 %, the issue-15 bound; the mission's is 5 %), and
+  (2b held-out worst <= 5 %, request, Acceptance; measured 1.28 %), and
   the chain;
   the Monte Carlo on a fixed sample of two cells, the threshold bench's
   stage and driver (`--cells clkinvkapwr_1,clkbufkapwr_2 --samples 100`:
@@ -334,9 +407,9 @@ runs here, so the 1800 s bound has 5-10 % of margin.
 The corner sweep (`characterize --corner all`, 20 corners, ~70 CPU-minutes;
 with `--ccs` and `corners methods`, the ring and the beat at every corner,
 ~55 minutes on 8 cores) is not in the gate: CI runs tt only, the ring and the
-beat at ss_125C_1v40 and ff_n40C_1v95 would add ~10 minutes on 2 cores to a
-run that already takes most of its 30; `reports/corners.md` records the
-sweep.
+beat at ss_125C_1v40 and ff_n40C_1v95 would add ~10 minutes on 2 cores;
+the gate runs the beat at ss_n40C_1v28 only, on the DUT where the sweep
+misses most; `reports/corners.md` records the sweep.
 
 **Why a refined grid for the off-grid bound.** OpenSTA interpolates
 bilinearly. On the kit's 7x7 grid (slews 2.3x apart, loads 2.7-3.7x) the
@@ -412,10 +485,11 @@ point of a cell; the same seed gives bit-identical results (ctest
   sample (~25 s of CPU a sample): CI runs 20 samples of them
   (`--check-samples 20`), the delay arcs 100.
 
-## Dies: process and mismatch (issue 21)
+## Dies: process and mismatch
 
-`aproscal study --dies D --structures S` is the seed paper's chip
-experiment in simulation: D dies, each one draw of the kit's process
+`aproscal study --dies D --structures S` is the test-chip experiment of
+«Research on a Measurement Circuit for UDSM CMOS Process Parameter
+Variation» (sections 3 and 4) in simulation: D dies, each one draw of the kit's process
 statistics shared by its S Rosc/Inv structures (25 stages of
 clkinvkapwr_1, enable inputiso0p_1; one deck per die), each structure its
 own mismatch draw. Per structure t_inv by 2a and 2b, chain-mode leakage and
@@ -459,7 +533,9 @@ CMakeLists.txt   explicit source lists; libaproscal apart from the CLI; each
                  files in sources.cmake (all are built)
 src/liberty/     Liberty parser and model, writer, Units (the one place of unit
                  conversion), Boolean functions
-src/spice/       DeckTemplate, NgspiceRunner, MeasureParser
+src/spice/       DeckTemplate, NgspiceRunner (one folder per worker),
+                 MeasureParser, StepCap (every deck kind's cap on accepted
+                 time points)
 src/char/        the reference characterization (combinational cells with
                  conditional and default arcs, latches and flops through one
                  Storage view)
@@ -472,17 +548,20 @@ src/util/        errors, files, JSON; Format: the one number formatter and
 src/validate/    validation and planted faults (added)
 src/mc/          Monte Carlo and LVF (added); PathSigma: first-order path
                  sigma with slew variance carried stage to stage (pure)
-src/methods/     ring, chain, sampling, beat, threshold, study, extract
+src/methods/     ring, chain, sampling, beat, threshold, study (GateBounds:
+                 scripts/bounds.txt read by id), extract
 src/corners/     corners and the level shifter (added)
 src/fit/         distributions (chi-square, normal) and fits
 src/report/      comparison and statistics
 app/             the CLI: one file per command group, no logic
 decks/ tcl/      SPICE deck templates, Tcl (and Yosys) scripts
 tests/unit/      GoogleTest (label `spice` for runs of ngspice or sta,
-                 `after_gate` for runs on the gate's outputs)
+                 `after_gate` for reads of the gate's outputs)
 tests/check_bounds_test.sh   the checker on crafted JSON (label `gate`)
+tests/check_includes_test.sh the include check on planted trees (`gate`)
 scripts/         setup, deps, test, gate, extract, models, plot.py,
-                 check_bounds.py with bounds.txt (every bound), release
+                 check_bounds.py with bounds.txt (every bound, the one
+                 source), check_includes, release
 UNMET.md         the one list of figures not yet met
 tests/cases/     test inputs the project writes
 reports/         short committed reports

@@ -1,0 +1,17 @@
+# Test inputs the project writes itself
+
+Each file is read by the tests named beside it; none is taken from
+elsewhere (such files would go in `tests/fixtures/`). Outputs of the tool are
+kept as the command wrote them, so that a test runs on its own without the
+end-to-end gate.
+
+| file | what it is | read by |
+|---|---|---|
+| `aproscal__tt_025C_1v80_lvf.lib` | the Monte Carlo LVF library as the gate writes it: `aproscal characterize --corner tt_025C_1v80 --out out/tt`, then `aproscal mc --lib out/tt/aproscal__tt_025C_1v80.lib --cells clkinvkapwr_1,clkbufkapwr_2 --samples 100`; the 8 cells' nominal tables unchanged (`compare` against the tt library: worst point 5e-15) and `ocv_sigma_*` tables on the two Monte Carlo cells | `ThresholdSpice` (the bench's LVF), `SamplingSpice` (the reference tables) |
+| `beat_tt.json` | `aproscal beat --lib out/tt_ccs/aproscal__tt_025C_1v80_ccs.lib --json out/beat.json` as the gate runs it (every DUT of the set) | `BeatGate` when `APROSCAL_GATE_OUT` is not set |
+| `small.lib`, `ccs_small.lib`, `malformed_*.lib` | hand-written Liberty for the reader's tests | `LibertyTest`, `WireRcTest` |
+| `measure_*.out` | ngspice output texts for the measure parser | `SpiceTest` |
+| `single_point_fall.sp`, `resume_divider.sp`, `step_cap_rc.sp` | small decks run by the ngspice tests | `SpiceRunTest`, `SpiceTest` |
+| `process_statistics.spice` | the form of the kit's process statistics block | `ProcessDrawTest` |
+| `parity8.v`, `latch1.v`, `chain_all.v`, `rc_chain.v` | designs that Yosys maps and OpenSTA times | `validate` (paths, RC paths, Yosys), `faults`, the Monte Carlo POCV check |
+| `gate/` | crafted bounds, figures and UNMET lists | `tests/check_bounds_test.sh` |
