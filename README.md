@@ -353,9 +353,15 @@ first leaves idle in single-deck, OpenSTA, Yosys and Magic steps), and
 prints a table of its steps' wall and CPU times at the end; `scripts/test`
 prints the set-up, gate and total times. Both are benchmark figures, never
 bounds (the request asks CI to end within 60 minutes; the time is reported,
-not asserted). Measured on 2 cores (`taskset -c 0,1`, fresh clone) before
-this change: 1576-1712 s in all, the build 86-108 s as a unity build; the
-file-by-file build takes about twice its CPU (see Set-up).
+not asserted). Measured on 2 cores (`taskset -c 0,1`, fresh clone, empty
+`HOME`): **2659 s** in all: set-up and the file-by-file build 213 s, the
+gate 2446 s with ctest beside it. The same steps took 1.3-2x fewer CPU
+seconds on the host of the earlier measurement (1576-1712 s in all, with a
+unity build of 86-108 s); on today's host the code before this change runs
+as fast as after it (the same characterization, new against old, paired
+runs: CPU ratio 1.03 at the median, 0.88-1.27 over five pairs). New in the
+gate: the README's kit-grid run as a step of its own (~300 CPU-s; the
+refined run then reads its timing checks back).
 
 - lane a: **the README's main command as written**, `build/aproscal
   characterize --corner tt_025C_1v80 --out out/tt` (the kit's grid; OpenSTA
