@@ -1,10 +1,10 @@
 #include "Cli.hh"
 
 #include <algorithm>
-#include <cstdlib>
 
 #include "util/Error.hh"
 #include "util/Files.hh"
+#include "util/Text.hh"
 
 namespace aproscal {
 
@@ -42,9 +42,8 @@ std::string Args::require(const std::string &name) const {
 double Args::number(const std::string &name, double fallback) const {
   auto it = values_.find(name);
   if (it == values_.end()) return fallback;
-  char *end = nullptr;
-  double v = std::strtod(it->second.c_str(), &end);
-  if (end == it->second.c_str() || *end)
+  double v = 0.0;
+  if (!wholeNumber(it->second, &v))
     throw Error("option --" + name + " needs a number, not '" + it->second + "'");
   return v;
 }

@@ -55,6 +55,11 @@ class Bound:
     def text(self):
         return f"{self.op} {self.bound}"
 
+    def interval(self):
+        """[lo, hi] of an "in" bound ("lo..hi", either end a number or a
+        fraction such as 1/3)."""
+        return [eval_number(x) for x in self.bound.split("..")]
+
 
 def read_bounds(path):
     bounds = []
@@ -122,7 +127,7 @@ def holds(b, fig):
     if b.op == "caught":
         return bool(fig.get("caught")) and fig.get("by") == "value"
     if b.op == "in":
-        lo, hi = (eval_number(x) for x in b.bound.split(".."))
+        lo, hi = b.interval()
         return lo <= fig <= hi
     want = parse_value(b.bound)
     if isinstance(want, bool) or isinstance(fig, bool):
@@ -185,7 +190,7 @@ def study_form(b):
         return None
     op = "abs<=" if b.key.startswith("abs:") and b.op == "<=" else b.op
     if b.op == "in":
-        return op, [eval_number(x) for x in b.bound.split("..")]
+        return op, b.interval()
     return op, parse_value(b.bound)
 
 

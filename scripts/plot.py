@@ -31,24 +31,29 @@ class PlotError(Exception):
     """A plot that cannot be drawn: what, where and what to do."""
 
 
-def bound_pct(bid):
-    """The <= bound of bounds.txt's id `bid`, in percent."""
+def bound_row(bid):
+    """bounds.txt's row of id `bid`."""
     path = os.path.join(check_bounds.HERE, "bounds.txt")
     for b in check_bounds.read_bounds(path):
         if b.id == bid:
-            if b.op != "<=":
-                raise PlotError(f"{path}: {bid} has op {b.op}, not <=; plot.py draws <= bounds")
-            return 100.0 * float(b.bound)
+            return b
     raise PlotError(f"{path} has no bound {bid}; plot.py draws it as a dashed line")
+
+
+def bound_pct(bid):
+    """The <= bound of bounds.txt's id `bid`, in percent."""
+    b = bound_row(bid)
+    if b.op != "<=":
+        raise PlotError(f"bounds.txt: {bid} has op {b.op}, not <=; plot.py draws <= bounds")
+    return 100.0 * float(b.bound)
 
 
 def upper_of(bid):
     """The upper end of bounds.txt's "in" bound `bid`."""
-    path = os.path.join(check_bounds.HERE, "bounds.txt")
-    for b in check_bounds.read_bounds(path):
-        if b.id == bid and b.op == "in":
-            return check_bounds.eval_number(b.bound.split("..")[1])
-    raise PlotError(f"{path} has no 'in' bound {bid}; plot.py draws its upper end")
+    b = bound_row(bid)
+    if b.op != "in":
+        raise PlotError(f"bounds.txt: {bid} has op {b.op}, not in; plot.py draws its upper end")
+    return b.interval()[1]
 
 
 def load(out, name):

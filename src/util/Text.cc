@@ -2,6 +2,7 @@
 #include "util/Text.hh"
 
 #include <cctype>
+#include <cstdlib>
 #include <sstream>
 
 namespace aproscal {
@@ -23,6 +24,15 @@ std::vector<std::string> words(const std::string &line) {
   std::vector<std::string> w;
   for (std::string x; in >> x;) w.push_back(x);
   return w;
+}
+
+bool wholeNumber(const std::string &text, double *value) {
+  const char *start = text.c_str();
+  char *end = nullptr;
+  double v = std::strtod(start, &end);
+  if (end == start || *end != '\0') return false;
+  *value = v;
+  return true;
 }
 
 }  // namespace aproscal

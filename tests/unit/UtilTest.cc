@@ -29,6 +29,19 @@ TEST(UtilText, WordsSplitOnWhiteSpace) {
   EXPECT_TRUE(words(" \t ").empty());
 }
 
+TEST(UtilText, WholeNumberTakesOnlyAWholeWord) {
+  double v = -1.0;
+  EXPECT_TRUE(wholeNumber("0.05", &v));
+  EXPECT_DOUBLE_EQ(v, 0.05);
+  EXPECT_TRUE(wholeNumber("-1e-3", &v));
+  EXPECT_DOUBLE_EQ(v, -1e-3);
+  v = 7.0;
+  EXPECT_FALSE(wholeNumber("", &v));
+  EXPECT_FALSE(wholeNumber("0.05x", &v));
+  EXPECT_FALSE(wholeNumber("5 %", &v));
+  EXPECT_DOUBLE_EQ(v, 7.0);  // untouched when not a number
+}
+
 TEST(UtilFormat, FemtofaradsAsNumber) {
   EXPECT_EQ(formatFf(1.5e-15), "1.500");
   EXPECT_EQ(formatFf(2.26e-15, "%.1f"), "2.3");

@@ -33,17 +33,6 @@ GateBound boundRow(const std::string &line, const std::string &path, int n) {
   return b;
 }
 
-// The whole of `text` as a number, or false.
-bool wholeNumber(const std::string &text, double *v) {
-  try {
-    size_t used = 0;
-    *v = std::stod(text, &used);
-    return used == text.size();
-  } catch (const std::exception &) {
-    return false;
-  }
-}
-
 // One end of an "in" bound: a number or a fraction such as 1/3.
 double boundEnd(const std::string &text, const GateBound &b, const std::string &path) {
   size_t slash = text.find('/');
