@@ -23,5 +23,6 @@ int cmdBeat(int argc, char **argv);
 int cmdCorners(int argc, char **argv);
 int cmdThreshold(int argc, char **argv);
 int cmdStudy(int argc, char **argv);
+int cmdCoverage(int argc, char **argv);
 
 }  // namespace aproscal

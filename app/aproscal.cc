@@ -37,6 +37,8 @@ const Command kCommands[] = {
      "threshold counting: M chains under mismatch, flop count vs clock period, sigma vs MC"},
     {"study", aproscal::cmdStudy,
      "every method's verdict, the Rosc/Inv array under mismatch, the paper's statistics"},
+    {"coverage", aproscal::cmdCoverage,
+     "what of a reference library the engine can characterize, and what is not built yet"},
 };
 
 void usage() {

@@ -104,8 +104,9 @@ void latchArcs(const Cell &cell, const Pin &out, bool checks, std::vector<Derive
   FuncExpr data = FuncExpr::parse(l.data_in, where(cell, "latch data_in"));
   FuncExpr enable = FuncExpr::parse(l.enable, where(cell, "latch enable"));
   if (enable.variables().size() != 1)
-    throw Error(where(cell, out.name) + ": latch enable '" + l.enable +
-                "' must name one pin; extend deriveArcs for gated enables");
+    throw Unsupported("clock_several_pins", where(cell, out.name) + ": latch enable '" +
+                                                l.enable + "' must name one pin; extend "
+                                                "deriveArcs for gated enables");
   std::string en = enable.variables().front();
   bool high = activeHigh(enable, en);
   for (const std::string &d : data.variables()) {
@@ -188,14 +189,52 @@ void flopArcs(const Storage &st, const std::string &out, std::vector<DerivedArc>
 }
 
 // The one pin of a data or clock expression, and whether it is taken true.
+// An expression of several pins (a scan or enable flop's next_state, a
+// gated clock) is refused as `reason`.
 std::string onePin(const Cell &cell, const std::string &expr, const std::string &what,
-                   bool *positive) {
+                   const std::string &reason, bool *positive) {
   FuncExpr e = FuncExpr::parse(expr, where(cell, what));
   if (e.variables().size() != 1)
-    throw Error(where(cell, what) + " '" + expr + "' must name one pin; extend storageOf");
+    throw Unsupported(reason, where(cell, what) + " '" + expr +
+                                  "' must name one pin; the benches drive one data and one "
+                                  "clock pin (extend storageOf and the benches)");
   std::string pin = e.variables().front();
   *positive = activeHigh(e, pin);
   return pin;
+}
+
+// Refuses a storage cell with an asynchronous clear or preset.
+void refuseClearPreset(const Cell &cell, const std::string &group, const std::string &clear,
+                       const std::string &preset) {
+  if (clear.empty() && preset.empty()) return;
+  throw Unsupported("clear_preset",
+                    "cell " + cell.name + ": a " + group + " with clear '" + clear +
+                        "' / preset '" + preset + "'; the clear, preset, recovery and removal "
+                        "arcs and their benches are not built (extend storageOf and the benches)");
+}
+
+// Refuses the cell kinds whose arcs and benches are not built: clock
+// gates, statetables, tri-state outputs and scan cells.
+void refuseUnbuilt(const Cell &cell) {
+  const std::string what = "cell " + cell.name + ": ";
+  if (!cell.clock_gating_integrated_cell.empty())
+    throw Unsupported("clock_gating_integrated_cell",
+                      what + "an integrated clock gate (clock_gating_integrated_cell '" +
+                          cell.clock_gating_integrated_cell + "'); its gating checks and "
+                          "benches are not built");
+  if (!cell.statetable.empty())
+    throw Unsupported("statetable", what + "a statetable (" + cell.statetable +
+                                        ") gives its state; the derivation reads ff, latch "
+                                        "and function only");
+  for (const Pin &p : cell.pins)
+    if (!p.three_state.empty())
+      throw Unsupported("three_state",
+                        where(cell, p.name) + ": a tri-state output (three_state '" +
+                            p.three_state + "'); three_state_enable/disable arcs and their "
+                            "benches are not built");
+  if (cell.test_cell)
+    throw Unsupported("test_cell", what + "a scan cell (test_cell group); its scan arcs, "
+                                           "checks and test_cell group are not built");
 }
 
 }  // namespace
@@ -207,21 +246,23 @@ std::optional<Storage> storageOf(const Cell &cell) {
   bool data_positive = true;
   if (s.flop) {
     const Flop &f = *cell.ff;
-    if (!f.clear.empty() || !f.preset.empty())
-      throw Error("cell " + cell.name + ": a flop with clear or preset; the benches drive "
-                  "only clock and data so far (extend storageOf and the benches)");
-    s.data = onePin(cell, f.next_state, "ff next_state", &data_positive);
-    s.clock = onePin(cell, f.clocked_on, "ff clocked_on", &s.active_high);
+    refuseClearPreset(cell, "flop", f.clear, f.preset);
+    s.data = onePin(cell, f.next_state, "ff next_state", "next_state_several_pins",
+                    &data_positive);
+    s.clock = onePin(cell, f.clocked_on, "ff clocked_on", "clock_several_pins", &s.active_high);
     s.state = f.state;
     s.state_n = f.state_n;
   } else {
-    s.data = onePin(cell, cell.latch->data_in, "latch data_in", &data_positive);
-    s.clock = onePin(cell, cell.latch->enable, "latch enable", &s.active_high);
+    const Latch &l = *cell.latch;
+    refuseClearPreset(cell, "latch", l.clear, l.preset);
+    s.data = onePin(cell, l.data_in, "latch data_in", "data_in_several_pins", &data_positive);
+    s.clock = onePin(cell, l.enable, "latch enable", "clock_several_pins", &s.active_high);
     s.state = cell.latch->state;
     s.state_n = cell.latch->state_n;
   }
   if (!data_positive)
-    throw Error("cell " + cell.name + ": inverted data input; extend storageOf");
+    throw Unsupported("inverted_data", "cell " + cell.name +
+                                           ": inverted data input; extend storageOf");
   for (const Pin *o : cell.outputs()) {
     FuncExpr f = FuncExpr::parse(o->function, where(cell, o->name));
     std::string *slot = isStateOnly(f, s.state)     ? &s.out
@@ -240,6 +281,7 @@ std::optional<Storage> storageOf(const Cell &cell) {
 }
 
 std::vector<DerivedArc> deriveArcs(const Cell &cell) {
+  refuseUnbuilt(cell);
   std::vector<DerivedArc> arcs;
   for (const Pin *out : cell.outputs()) {
     if (out->function.empty())

@@ -45,8 +45,10 @@ struct Storage {
 bool isComplementOutput(const Cell &cell, const DerivedArc &arc);
 
 // The storage of a latch or a flop, nullopt for a combinational cell.
-// Throws when the cell has set/reset or a data or clock expression of more
-// than one pin (extend the benches first).
+// Throws Unsupported (reason clear_preset, next_state_several_pins,
+// data_in_several_pins, clock_several_pins, inverted_data) when the cell has
+// clear or preset or a data or clock expression of more than one pin
+// (extend the benches first), Error when an output is neither state.
 std::optional<Storage> storageOf(const Cell &cell);
 
 // All arcs of a cell: combinational arcs for each output and each input that
@@ -55,8 +57,10 @@ std::optional<Storage> storageOf(const Cell &cell);
 // against the enable, and min_pulse_width on the enable; for a flop
 // (cell.ff set) clock->Q rising_edge (falling_edge), setup/hold on the
 // capturing edge of D against the clock and min_pulse_width (both pulse
-// levels) on the clock. Throws on a
-// function the derivation cannot handle.
+// levels) on the clock. Throws Unsupported (its reason) on a cell kind the
+// engine does not build (clock_gating_integrated_cell, statetable,
+// three_state, test_cell, and storageOf's), Error on a function the
+// derivation cannot read.
 std::vector<DerivedArc> deriveArcs(const Cell &cell);
 
 // Input states for leakage_power, each a full assignment of inputs and, for a

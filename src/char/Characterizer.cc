@@ -13,6 +13,7 @@
 #include <sys/resource.h>
 
 #include "char/Assemble.hh"
+#include "char/ConstraintChar.hh"
 #include "char/DriverWaveform.hh"
 #include "char/KitGrid.hh"
 #include "liberty/FuncExpr.hh"
@@ -213,42 +214,58 @@ void checkArcs(const Cell &ref, const std::vector<DerivedArc> &arcs) {
   if (diffs.empty()) return;
   std::string msg = "arcs derived from the function strings differ from the kit's:";
   for (const std::string &d : diffs) msg += "\n  " + d;
-  throw Error(msg + "\nfix the derivation (src/char/Arcs.cc) before characterizing");
+  throw Unsupported("arcs_differ_from_reference",
+                    msg + "\nfix the derivation (src/char/Arcs.cc) before characterizing");
+}
+
+// One cell's delay, input-pin and leakage decks appended to `plan`.
+void planCell(Plan &plan, Bench &bench, const Cell &rc, const CharacterizeOptions &opt) {
+  std::vector<DerivedArc> arcs = deriveArcs(rc);
+  checkArcs(rc, arcs);
+  double min_load = 0.0;
+  std::vector<double> input_slews;  // the last delay arc's slews
+  for (const DerivedArc &a : arcs) {
+    if (!a.isDelay()) continue;
+    const Table *g = referenceTiming(rc, a).table("cell_rise");
+    if (!g) throw Error("reference arc " + a.id() + " of " + rc.name + " has no cell_rise grid");
+    std::vector<double> slews = refineGrid(g->index_1, opt.refine);
+    std::vector<double> loads = refineGrid(g->index_2, opt.refine);
+    ArcPointSet set = gridPointSet(slews, loads);
+    set.ccs = opt.ccs;
+    size_t per_deck = static_cast<size_t>(opt.rows_per_deck) * loads.size();
+    std::vector<SpiceJob> jobs = arcPointJobs(bench, rc, a, set, per_deck);
+    plan.arcs.push_back({&rc, a, slews, loads, g->template_name, plan.jobs.size(), jobs.size(),
+                         set, 1.0, per_deck, {}});
+    plan.jobs.insert(plan.jobs.end(), jobs.begin(), jobs.end());
+    min_load = g->index_2.front();
+    input_slews = slews;
+  }
+  if (input_slews.empty())
+    throw Unsupported("no_delay_arc",
+                      "cell " + rc.name + " has no delay arc, so no grid for its input pins' "
+                      "slews; pin capacitance and leakage of a cell without timing are not "
+                      "built (extend planCell)");
+  for (const Pin *p : rc.inputs()) {
+    std::vector<SpiceJob> jobs = inputJobs(bench, rc, p->name, input_slews, min_load);
+    if (jobs.empty()) continue;
+    plan.inputs.push_back({&rc, p->name, input_slews, min_load, plan.jobs.size(), jobs.size()});
+    plan.jobs.insert(plan.jobs.end(), jobs.begin(), jobs.end());
+  }
+  std::vector<SpiceJob> leak = leakageJobs(bench, rc);
+  plan.leaks.push_back({&rc, plan.jobs.size(), leak.size()});
+  plan.jobs.insert(plan.jobs.end(), leak.begin(), leak.end());
 }
 
 Plan planJobs(Bench &bench, const Library &ref, const CharacterizeOptions &opt) {
   Plan plan;
-  for (const Cell &rc : ref.cells) {
-    std::vector<DerivedArc> arcs = deriveArcs(rc);
-    checkArcs(rc, arcs);
-    double min_load = 0.0;
-    for (const DerivedArc &a : arcs) {
-      if (!a.isDelay()) continue;
-      const Table *g = referenceTiming(rc, a).table("cell_rise");
-      if (!g) throw Error("reference arc " + a.id() + " of " + rc.name + " has no cell_rise grid");
-      std::vector<double> slews = refineGrid(g->index_1, opt.refine);
-      std::vector<double> loads = refineGrid(g->index_2, opt.refine);
-      ArcPointSet set = gridPointSet(slews, loads);
-      set.ccs = opt.ccs;
-      size_t per_deck = static_cast<size_t>(opt.rows_per_deck) * loads.size();
-      std::vector<SpiceJob> jobs = arcPointJobs(bench, rc, a, set, per_deck);
-      plan.arcs.push_back({&rc, a, slews, loads, g->template_name, plan.jobs.size(), jobs.size(),
-                           set, 1.0, per_deck, {}});
-      plan.jobs.insert(plan.jobs.end(), jobs.begin(), jobs.end());
-      min_load = g->index_2.front();
-    }
-    for (const Pin *p : rc.inputs()) {
-      const std::vector<double> &slews = plan.arcs.back().slews;
-      std::vector<SpiceJob> jobs = inputJobs(bench, rc, p->name, slews, min_load);
-      if (jobs.empty()) continue;
-      plan.inputs.push_back({&rc, p->name, slews, min_load, plan.jobs.size(), jobs.size()});
-      plan.jobs.insert(plan.jobs.end(), jobs.begin(), jobs.end());
-    }
-    std::vector<SpiceJob> leak = leakageJobs(bench, rc);
-    plan.leaks.push_back({&rc, plan.jobs.size(), leak.size()});
-    plan.jobs.insert(plan.jobs.end(), leak.begin(), leak.end());
-  }
+  for (const Cell &rc : ref.cells) planCell(plan, bench, rc, opt);
   return plan;
+}
+
+// The load a storage cell's timing checks run into: the first load of its
+// first output's first reference table.
+double checkLoad(const Cell &rc) {
+  return rc.outputs().at(0)->timing.at(0).table("cell_rise")->index_2.front();
 }
 
 std::vector<SpiceResult> slice(const std::vector<SpiceResult> &all, size_t first, size_t n) {
@@ -601,7 +618,7 @@ int constraintRuns(Run &run) {
   if (!run.opt.constraints) return 0;
   for (const Cell &rc : run.ref->cells) {
     if (!storageOf(rc)) continue;
-    double load = rc.outputs().at(0)->timing.at(0).table("cell_rise")->index_2.front();
+    double load = checkLoad(rc);
     for (const ConstraintTables &ct : characterizeConstraints(
              *run.bench, rc, rc, deriveArcs(rc), load, run.opt.check_tol)) {
       run.lib.cell(rc.name)->pin(ct.arc.pin)->timing.push_back(constraintFromResult(ct));
@@ -779,6 +796,23 @@ std::vector<CharacterizeResult> characterizeMany(const std::vector<CharacterizeO
     }
   }
   return out;
+}
+
+size_t planCellDecks(Bench &bench, const Cell &reference_cell, const CharacterizeOptions &opt) {
+  Plan plan;
+  planCell(plan, bench, reference_cell, opt);
+  size_t decks = plan.jobs.size();
+  if (isLevelShifter(reference_cell)) {
+    const Pin *data = reference_cell.inputs().at(0);
+    shifterLevelJob(bench, reference_cell, {bench.pinVoltage(reference_cell, *data)},
+                    reference_cell.name + "__levels");
+    ++decks;
+  }
+  if (opt.constraints && storageOf(reference_cell))
+    decks += firstCheckRound(bench, reference_cell, reference_cell, deriveArcs(reference_cell),
+                             checkLoad(reference_cell))
+                 .size();
+  return decks;
 }
 
 }  // namespace aproscal

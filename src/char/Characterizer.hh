@@ -111,6 +111,14 @@ std::vector<CharacterizeResult> characterizeMany(const std::vector<CharacterizeO
 bool arcPointsSettled(Bench &bench, const Cell &cell, const DerivedArc &arc,
                       const std::vector<SpiceResult> &results);
 
+// Everything the characterization does to one cell of the reference before
+// ngspice runs: its arcs derived from the functional description and
+// checked against the cell's own list, and every delay, input-pin, leakage
+// and level deck and the timing checks' first round written in memory (run
+// by nobody). Returns the number of decks. Throws Unsupported (the reason)
+// where the engine refuses the cell, Error where the run would stop.
+size_t planCellDecks(Bench &bench, const Cell &reference_cell, const CharacterizeOptions &opt);
+
 // A corner's conventions: the header (units, thresholds, voltage_map,
 // operating conditions, nom_*) and the `cells` of corner.conventions_lib.
 struct CornerConventions {

@@ -470,6 +470,17 @@ void requireResolved(const Cell &cell, const std::vector<ConstraintTables> &tabl
 
 }  // namespace
 
+std::vector<SpiceJob> firstCheckRound(Bench &bench, const Cell &cell, const Cell &reference,
+                                      const std::vector<DerivedArc> &arcs, double load) {
+  if (!storageOf(cell)) return {};
+  std::vector<ConstraintTables> tables = unsetTables(reference, arcs);
+  CheckBench lb(bench, cell, load);
+  std::vector<SearchState> searches = plannedSearches(tables, lb);
+  std::vector<std::pair<size_t, std::vector<double>>> plan;
+  return roundJobs(tables, searches, lb, bench.deck("latch_constraint.sp"), cell, 0,
+                   bench.accuracy().tstep, &plan);
+}
+
 std::vector<ConstraintTables> characterizeConstraints(Bench &bench, const Cell &cell,
                                                       const Cell &reference,
                                                       const std::vector<DerivedArc> &arcs,

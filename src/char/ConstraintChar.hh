@@ -140,6 +140,12 @@ struct ConstraintTables {
   int runs = 0;      // candidate simulations used
 };
 
+// The decks of the searches' first round, written in memory and run by
+// nobody: what characterizeConstraints starts with (aproscal coverage's
+// check that a storage cell's timing checks can be set up).
+std::vector<SpiceJob> firstCheckRound(Bench &bench, const Cell &cell, const Cell &reference,
+                                      const std::vector<DerivedArc> &arcs, double load);
+
 // Runs the search for every constraint arc of a latch or flop cell on the grids of
 // the reference arc tables; resolution `tol` seconds. Progress on stderr.
 std::vector<ConstraintTables> characterizeConstraints(Bench &bench, const Cell &cell,

@@ -288,6 +288,8 @@ private:
     p.related_power_pin = g.attrValue("related_power_pin");
     p.related_ground_pin = g.attrValue("related_ground_pin");
     p.power_down_function = g.attrValue("power_down_function");
+    p.three_state = g.attrValue("three_state");
+    p.state_function = g.attrValue("state_function");
     p.capacitance = cap(g, "capacitance");
     p.rise_capacitance = cap(g, "rise_capacitance");
     p.fall_capacitance = cap(g, "fall_capacitance");
@@ -332,7 +334,13 @@ private:
     // latch/ff ("IQ", "IQ_N"): the state variables are the group's arguments.
     auto arg = [](const LibGroup *l, size_t i) { return i < l->args.size() ? l->args[i] : ""; };
     for (const LibGroup *l : g.children("latch"))
-      c.latch = Latch{arg(l, 0), arg(l, 1), l->attrValue("data_in"), l->attrValue("enable")};
+      c.latch = Latch{arg(l, 0), arg(l, 1), l->attrValue("data_in"), l->attrValue("enable"),
+                      l->attrValue("clear"), l->attrValue("preset"),
+                      l->attrValue("clear_preset_var1"), l->attrValue("clear_preset_var2")};
+    for (const LibGroup *st : g.children("statetable"))
+      c.statetable = arg(st, 0) + (st->args.size() > 1 ? ", " + arg(st, 1) : "");
+    c.clock_gating_integrated_cell = g.attrValue("clock_gating_integrated_cell");
+    c.test_cell = !g.children("test_cell").empty();
     for (const LibGroup *l : g.children("ff")) {
       Flop f;
       f.state = arg(l, 0);

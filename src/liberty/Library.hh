@@ -102,6 +102,8 @@ struct Pin {
   std::string related_power_pin;
   std::string related_ground_pin;
   std::string power_down_function;
+  std::string three_state;     // the tri-state output's disable condition
+  std::string state_function;  // an output given by a statetable's state
   std::optional<double> capacitance, rise_capacitance, fall_capacitance;  // F
   std::optional<double> max_capacitance;  // F
   std::optional<double> max_transition;   // s
@@ -116,9 +118,11 @@ struct Pin {
   bool isOutput() const { return direction == "output"; }
 };
 
-// latch("IQ", "IQ_N") { data_in; enable; }
+// latch("IQ", "IQ_N") { data_in; enable; clear; preset;
+// clear_preset_var1; clear_preset_var2; } (empty strings where absent)
 struct Latch {
   std::string state, state_n, data_in, enable;
+  std::string clear, preset, clear_preset_var1, clear_preset_var2;
 };
 
 // ff("IQ", "IQ_N") { clocked_on; next_state; clear; preset;
@@ -139,6 +143,13 @@ struct Cell {
   std::vector<Pin> pins;
   std::optional<Latch> latch;
   std::optional<Flop> ff;
+  // Read so that the derivation can name what it does not build: a
+  // statetable's arguments ("CLK GATE", "M0"), the clock gate's kind
+  // (clock_gating_integrated_cell), and whether a test_cell group (a scan
+  // cell) is present.
+  std::string statetable;
+  std::string clock_gating_integrated_cell;
+  bool test_cell = false;
   std::vector<LeakagePower> leakage_power;
   std::optional<double> cell_leakage_power;  // W
 

@@ -54,7 +54,7 @@ TEST(BeatCircuit, DutPlacementFromFunctions) {
   EXPECT_FALSE(iso.cell.held[0].enable);
   Cell latch = cell("isolatch", {pin("D", "input"), pin("SLEEP_B", "input"),
                                  pin("Q", "output", "IQ")});
-  latch.latch = Latch{"IQ", "IQ_N", "D", "SLEEP_B"};
+  latch.latch = Latch{"IQ", "IQ_N", "D", "SLEEP_B", "", "", "", ""};
   DutSpec l = dutOf(latch, "inv1");
   EXPECT_EQ(l.cell.in_pin, "D");
   EXPECT_EQ(l.cell.out_pin, "Q");

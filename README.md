@@ -10,8 +10,10 @@ the characterization above as written):
 
     scripts/test
 
-Figures the project does not meet yet are listed in one place, `UNMET.md`;
-`scripts/test` ends by printing it with this run's figures.
+Figures the project does not meet yet, and everything the specification
+asks for that is not built yet, are listed in one place, `UNMET.md`;
+`scripts/test` ends by printing both its tables with this run's figures
+(how to read it: "The one list", below).
 
 aproscal is a C++17 study tool for library and timing engineers. It
 characterizes sky130 lpflow cells with ngspice 45, compares the on-chip
@@ -102,6 +104,7 @@ include file per section of
 | `study` | the papers' statistics, every method's error, plots | `reports/study_tt.md` |
 | `study --dies D --structures S` | dies under process and mismatch: the paper's statistics, die-to-die and within-die parts, corners against dies, 2a/2b per die | `reports/dies_tt.md` |
 | `extract` (with `scripts/extract`) | Magic-extracted netlists checked against the schematic | `reports/reference_tt_extracted.md` |
+| `coverage --reference KIT.lib [--written a.lib,b.lib] [--json F]` | every cell of a reference library planned as `characterize` plans it (arcs from the functional description checked against the reference's list, every deck written in memory; no ngspice run): cells supported, timing types supported, formats written, and the reasons cells are refused with their counts; `--written` names the libraries a run wrote (their cells count as characterized, and each format a command claims must be in them) | `UNMET.md` |
 | `corners` | the ss/ff corners and the level shifter; `corners methods --dir D` runs ring and beat on each corner's CCS library | `reports/corners.md` |
 
 ## Reference characterization, as measured
@@ -331,6 +334,31 @@ UNMET.md"), so the list never goes stale; a figure that was not written
 fails whatever the list says. The study's verdict table (`aproscal study`)
 uses the same ids and shows the same figures; the checker compares them.
 The checker's own test (ctest label `gate`) runs it on crafted JSON.
+
+**The one list.** `UNMET.md` has two tables. The first, "Unmet figures",
+holds each bound of `scripts/bounds.txt` that this run's figure misses,
+with the figure, why it misses and the request's section. The second, "Not
+built yet", holds each thing the specification asks for that the engine
+does not build: cell kinds (one row per reason the code refuses a cell,
+`todo.cells.<reason>`), timing types (`todo.timing.<type>`), Liberty
+formats (`todo.format.<id>`), the cells the engine takes that CI does not
+characterize and compare, Liberty entry types without an independent
+simulation, planted faults not planted yet, runs not made (64 x 200
+threshold counting, a routed design), and the beat at each corner of the
+sweep that misses, each with its measured figure. The list is empty only
+when everything is built and met; `scripts/release` refuses while either
+table holds a row. `aproscal coverage` decides the `todo.cells.`,
+`todo.timing.` and `todo.format.` rows and `todo.uncompared_cells`: the
+gate runs it on the kit's hd tt Liberty beside the libraries it wrote
+(`out/coverage.json`), and the checker fails when coverage finds something
+missing that has no row, or finds a listed row built now ("built now:
+remove its row"). Each reason comes from the code path that refuses the
+cell (`Unsupported` in `src/util/Error.hh`, thrown in `src/char/Arcs.cc`
+and `planCellDecks`), not from a list. Measured on this machine:
+345 of the kit's 428 hd cells supported (24 with clear or preset, 24 scan,
+13 tri-state, 6 clock gates, 2 enable flops, 14 without a delay arc
+refused), 8 of its 18 timing types, in 10 s. The other rows stay until the
+change that builds them removes them.
 
 **No swallowed failures.** Every command that produces a figure must
 succeed: the commands exit 0 when their figures are written and within
@@ -565,10 +593,12 @@ tests/unit/      GoogleTest (label `spice` for runs of ngspice or sta,
                  `after_gate` for reads of the gate's outputs)
 tests/check_bounds_test.sh   the checker on crafted JSON (label `gate`)
 tests/check_includes_test.sh the include check on planted trees (`gate`)
+tests/coverage_unmet_test.sh UNMET.md's "Not built yet" against a real
+                 coverage run, and its two failures (`gate`)
 scripts/         setup, deps, test, gate, extract, models, plot.py,
                  check_bounds.py with bounds.txt (every bound, the one
                  source), check_includes, release
-UNMET.md         the one list of figures not yet met
+UNMET.md         the one list: figures not yet met, and what is not built yet
 tests/cases/     test inputs the project writes
 reports/         short committed reports
 ```

@@ -5,3 +5,53 @@
 | validate_kit.offgrid_worst_rel_err | <= 0.05 | 0.1363 (isobufsrc_4 SLEEP->X cell_fall at 0.988 ns, 0.84 fF): OpenSTA's bilinear interpolation between the kit's 7x7 points (slews 2.3x, loads 2.7-3.7x apart); every grid point is exact, and the refined library (validate_r2, 13x13) meets 5 % (reports/validation_tt.md) | request, CI: worst error over points the fit never saw, at most 5% |
 | validate_ccs.offgrid_worst_rel_err | <= 0.05 | 0.1078 (the same point, isobufsrc_4 SLEEP->X cell_fall at 0.988 ns, 0.84 fF, the geometric midpoint of the kit's 0.651 and 1.5 ns slews): the kit-grid CCS library's bilinear interpolation, as in the row above; the refined CCS library (13x13, reports/ccs_tt.md) has 3.67 % under ccs_ceff | request, CI: worst error over points the fit never saw, at most 5% |
 | beat_ss_n40C_1v28.worst_rel_err | <= 0.05 | 0.1053 (the swapped clkinvkapwr_4 at ss, -40 C, 1.28 V; the beat misses 5 % at the four ss corners at -40 C and 1.28-1.44 V, 7.7-10.5 %, on the swapped clkinvkapwr_4 and _8 only, and holds at the other 16): the DUT's driver is modelled within 0.1 ps, the DUT's own rise is 9.3 % fast in the CCS receiver model (its input edge, clkinvkapwr_1 into its Miller-loaded 7.3 fF, has a shape the library's driver waveform lacks); the kit grid's interpolation is 2.5 pp of it (+8.01 % on the refined grid) (reports/corners.md) | request, Acceptance: the worst error is at most 5% for method 5 (at the Next release's ss and ff corners) |
+
+## Not built yet
+
+Everything the specification asks for that the engine does not build yet. Rows whose id starts with `todo.cells.`, `todo.timing.`, `todo.format.` or is `todo.uncompared_cells` are decided by `aproscal coverage` on the kit's `sky130_fd_sc_hd` tt Liberty (the gate writes `out/coverage.json`; list the cells of a reason with `build/aproscal coverage --reference <kit tt Liberty> --json F`, `reasons[].cells`): a missing one without a row fails CI, and a row it no longer finds fails with "built now". The other rows stay until the change that builds them removes them.
+
+| id | what is not built | measured | specification |
+|---|---|---|---|
+| todo.cells.clear_preset | flops and latches with an asynchronous clear or preset (`dfrtp`, `dfrbp`, `dfstp`, `dfsbp`, `dfbbp`, `dfbbn`, `dlrtp`, `dlrbp`, `dlrbn`, `dlrtn`): no benches drive a third pin | 24 cells refused | request, Conventions: read function strings (the kit's `ff`/`latch` groups with `clear`/`preset`) |
+| todo.cells.test_cell | scan flops (`sdfxtp`, `sdfxbp`, `sedfxtp`, `sedfxbp`, `sdfrtp`, `sdfstp`, `sdfbbp`, ...): `test_cell` groups, scan arcs and checks | 24 cells refused | request, Conventions: read function strings |
+| todo.cells.three_state | tri-state drivers (`ebufn`, `einvn`, `einvp`): `three_state` outputs | 13 cells refused | request, Conventions: read function strings |
+| todo.cells.clock_gating_integrated_cell | integrated clock gates (`dlclkp`, `sdlclkp`): `statetable` state, gating checks | 6 cells refused | request, Conventions: read function strings |
+| todo.cells.next_state_several_pins | enable flops (`edfxtp_1`, `edfxbp_1`): `next_state` over D, DE and the state; 32 of the 35 flops of ORFS's gcd | 2 cells refused | request, Conventions: read function strings |
+| todo.cells.no_delay_arc | cells without a delay arc (`conb_1`, `decap_*`, `diode_2`, `fill_*`, `tapvpwrvgnd_1`, `lpflow_decapkapwr_*`, ...): pin capacitance and leakage of a cell without timing | 14 cells refused | request, Conventions: read pg_pins; CI: write the models afresh |
+| todo.uncompared_cells | cells the engine takes that CI does not characterize and compare with the kit's tables (CI runs the eight lpflow cells and `dfxtp_1`; `reports/families_tt.md` compares more families outside CI, at tt only) | 336 of 345 (this run's figure) | request, Acceptance: median error at most 25 % against the shipped tt tables |
+| todo.timing.clear | timing type `clear` (RESET_B->Q) | 38 arcs in the kit | request, item 1: every arc with related_pin, timing_sense and when |
+| todo.timing.preset | timing type `preset` (SET_B->Q) | 30 arcs in the kit | request, item 1: every arc |
+| todo.timing.recovery_rising | timing type `recovery_rising` | 29 arcs in the kit | request, item 1: every arc |
+| todo.timing.recovery_falling | timing type `recovery_falling` | 15 arcs in the kit | request, item 1: every arc |
+| todo.timing.removal_rising | timing type `removal_rising` | 29 arcs in the kit | request, item 1: every arc |
+| todo.timing.removal_falling | timing type `removal_falling` | 15 arcs in the kit | request, item 1: every arc |
+| todo.timing.three_state_enable | timing type `three_state_enable` | 13 arcs in the kit | request, item 1: every arc |
+| todo.timing.three_state_disable | timing type `three_state_disable` | 13 arcs in the kit | request, item 1: every arc |
+| todo.timing.non_seq_setup_rising | timing type `non_seq_setup_rising` (SET_B against RESET_B) | 12 arcs in the kit | request, item 1: every arc |
+| todo.timing.non_seq_hold_rising | timing type `non_seq_hold_rising` | 12 arcs in the kit | request, item 1: every arc |
+| todo.format.ccs_noise | CCS noise (`ccsn_first_stage`, `ccsn_last_stage`, ...): written by no command; the kit ships it at ff_n40C_1v95 and ss_n40C_1v60 | not written | request, CI: write the models afresh (the kit's formats) |
+| todo.format.ccs_power | CCS power (`dynamic_current`, `leakage_current`, `intrinsic_parasitic`) | not written | request, item 3: compare with the library's leakage and internal power |
+| todo.format.lvf_moments | LVF moments (`ocv_std_dev_*`, `ocv_skewness_*`, `ocv_mean_shift_*`): the Monte Carlo writes `ocv_sigma_*` only | not written | request, item 6: LVF tables for every arc |
+| todo.format.wire_load | wire-load models (`wire_load` groups, `default_wire_load`): the kit holds four (Small to Huge); no command writes them | not written | request, Conventions: match the kit's header |
+| todo.latch_min_pulse_width | the latch's `min_pulse_width` as the maximum over data values: written is the pulse that stores a 1 | 56.5 ps written at 0.01 ns slew, storing a 0 takes 165.7 ps (3-8x optimistic) | request, item 1: every arc on the shipped grid; the Liberty reference's meaning of a minimum pulse width |
+| todo.independent.transition | `rise_transition`/`fall_transition` compared with an independent simulation point by point (today only inside timed paths) | not compared | request, CI: values agree with an independent reference |
+| todo.independent.pin_capacitance | `capacitance`/`rise_capacitance`/`fall_capacitance` against an independent simulation (today a 0.5-2x window in one test) | not compared | request, CI: values agree with an independent reference |
+| todo.independent.input_power | `internal_power` of input pins against an independent simulation | not compared | request, item 3; CI: independent reference |
+| todo.independent.leakage | `leakage_power` per `when` state and `cell_leakage_power` against an independent simulation (the chain measures per stage only) | not compared | request, item 3; CI: independent reference |
+| todo.independent.constraints | `setup_*`, `hold_*`, `min_pulse_width` against an independent simulation | not compared | request, CI: independent reference |
+| todo.independent.limits | `max_transition`/`max_capacitance` against the kit's and an independent check | not compared | request, Conventions: match the kit's header |
+| todo.independent.ocv_sigma | `ocv_sigma_*` against an independent Monte Carlo tighter than the chi-square window on two cells | two cells, wide window | request, item 6; CI: independent reference |
+| todo.independent.ccs | `output_current_*`, `receiver_capacitance*`, `normalized_driver_waveform` each against an independent simulation (today inside the CCS paths only) | not compared | request, CI: independent reference |
+| todo.independent.offgrid_playback | the off-grid playback runs the characterizer's own `comb_arc.sp`: it shares the deck with what it checks | shares a deck | request, CI: worst error over points the fit never saw |
+| todo.fault.factor_of_2 | a planted factor of 2 on each Liberty entry type, caught by value | none planted | request, CI: planted faults each caught by a value outside its tolerance |
+| todo.fault.swapped_edge | rise and fall swapped on each entry type beyond `cell_rise`/`cell_fall` (transitions, constraints, power, capacitance) | planted on cell_rise/cell_fall only | request, CI: rise and fall swapped on an arc where they differ |
+| todo.fault.min_for_max | a minimum written where the maximum is meant (the latch's pulse width above), planted and caught | none planted | request, CI: planted faults caught by value |
+| todo.threshold_64x200 | the threshold-counting run at 64 chains of 200 stages | not run (CI runs 16 x 20 and 64 x 20) | request, item 7: 64 chains of 200 stages is an option |
+| todo.design_routed | a routed design (ORFS's gcd) timed with our library alone against the kit's and against SPICE of its worst paths | not built: our library lacks `edfxtp_1`; with the kit's `edfxtp_1` beside ours, setup WNS -1.22 ns against the kit's -1.67 ns | request, CI: 10 % over whole timed paths |
+| todo.beat.ss_n40C_1v35 | the beat at ss_n40C_1v35 within 5 % (outside CI; `reports/corners.md`) | 8.71 % (clkinvkapwr_4, swapped) | request, Acceptance: method 5 at most 5 % (Next release's ss corners) |
+| todo.beat.ss_n40C_1v40 | the beat at ss_n40C_1v40 within 5 % (outside CI) | 10.44 % (clkinvkapwr_4, swapped) | request, Acceptance: method 5 at most 5 % |
+| todo.beat.ss_n40C_1v44 | the beat at ss_n40C_1v44 within 5 % (outside CI) | 7.74 % (clkinvkapwr_4, swapped) | request, Acceptance: method 5 at most 5 % |
+| todo.ccs_refined_ss_n40C_1v28 | the refined (13 x 13) CCS library of the eight cells at ss_n40C_1v28 | stops: isobufsrc_4 A->X at 10 ps into 0.78 fF has a load current against the output edge at 99 % of the swing (a coupling bump in the tail), which the CCS vector builder rejects rather than write a vector that is not monotonic | request, Next release: ss and ff corners |
+| todo.spec_values | a test of every written library's header, limits and each corner's wire R and C against the kit's files for that corner (the RC paths run at tt on `__nom` only) | not built | request, Conventions: thresholds, derate, units and index grids from the kit's header |
+| todo.gates_bite | each of the gate's bounds shown to fail just past its limit on each side, and one bad item among many | the checker's own test crafts one `<=` figure at twice its bound | request, CI: planted faults each caught by value |
+| todo.executor_slurm | the ngspice pool handing its decks to Slurm (`--executor slurm`), for the whole library at every corner | not started | request, Next release: ss and ff corners from -40 to 125 C (hundreds of CPU-hours) |
