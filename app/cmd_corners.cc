@@ -33,11 +33,16 @@ const char *kUsage =
     "        [--no-floor]                    (no lowest-working-supply sweep: the gate's)\n"
     "  offgrid --lib F --corner C [--netlist F] [--work D] [--json F] [--md F]\n"
     "  report --dir D --refined D2[,D3] [--corners all|a,b] --md reports/corners.md\n"
-    "                                        (per corner the last refined dir validated)\n"
+    "                                        (per corner the last refined dir validated;\n"
+    "                                        exit 3 when a kit corner's median misses 25 %)\n"
     "  methods --dir D [--corners all|a,b] [--keep] [--md F]\n"
     "                                        ring and beat on D/<c>/aproscal__<c>.lib at\n"
     "                                        each corner (D/<c>/ring.json, beat.json);\n"
     "                                        --keep reuses JSON newer than the Liberty";
+
+// Every corner's median error against the kit's tables (request,
+// Acceptance: at most 25 % against the shipped tables).
+constexpr double kCornerMedianBound = 0.25;
 
 std::vector<std::string> cornerArg(const Args &a) {
   std::string c = a.get("corners", "all");
@@ -184,7 +189,11 @@ int cornersReport(int argc, char **argv) {
   std::string md = cornersMarkdown(rows);
   if (a.has("md")) writeFileAtomic(a.get("md"), md);
   std::printf("%s", md.c_str());
-  return 0;
+  CornerMediansVerdict v = judgeCornerMedians(rows, kCornerMedianBound);
+  for (const std::string &c : v.past)
+    std::fprintf(stderr, "corners report: %s: median error against the kit missing or past "
+                 "%.0f %%\n", c.c_str(), 100.0 * kCornerMedianBound);
+  return v.pass ? 0 : kExitBoundMissed;
 }
 
 // `path` was written after `lib` (a figure of this Liberty, not an older one).

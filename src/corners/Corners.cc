@@ -240,6 +240,17 @@ std::string cornersMarkdown(const std::vector<CornerRow> &rows) {
   return md;
 }
 
+CornerMediansVerdict judgeCornerMedians(const std::vector<CornerRow> &rows, double bound) {
+  CornerMediansVerdict v;
+  for (const CornerRow &r : rows) {
+    if (!r.kit_file) continue;
+    if (r.median_vs_kit >= 0.0 && r.median_vs_kit <= bound) continue;
+    v.pass = false;
+    v.past.push_back(r.corner);
+  }
+  return v;
+}
+
 namespace {
 
 // The beat's DUT errors as "name +x.x %", worst first.

@@ -105,6 +105,19 @@ CornerRow readCornerRow(const std::string &corner, const std::string &dir,
 // The Markdown table: one row per corner. Pure.
 std::string cornersMarkdown(const std::vector<CornerRow> &rows);
 
+// The corners' medians judged (request, Acceptance: a median error of at
+// most 25 % against the shipped tables, at the corners of request, Next
+// release). Pure: every corner with a kit file has a median (its
+// compare.json) at most `bound`; a corner without a kit file has no shipped
+// table to hold (direct SPICE is its only reference). `past` names the
+// corners that miss, in row order, a corner with a kit file but no median
+// among them.
+struct CornerMediansVerdict {
+  bool pass = true;
+  std::vector<std::string> past;
+};
+CornerMediansVerdict judgeCornerMedians(const std::vector<CornerRow> &rows, double bound);
+
 // The on-chip methods at one corner: the ring's and the beat's JSON as
 // `aproscal ring` and `aproscal beat` write them (Null where not run).
 struct CornerMethods {

@@ -331,11 +331,7 @@ McPlayback runPlayback(Bench &bench, const Library &lib, const McOptions &opt,
                                opt.playback_seed + static_cast<long>(k) * 7919,
                                opt.playback_samples, "playback_" + std::to_string(k / 2)));
   std::vector<SpiceResult> pres = bench.runner("playback").run(pjobs, "monte carlo playback");
-  double per_check = std::pow(opt.confidence, 1.0 / static_cast<double>(targets.size()));
-  McPlayback pb;
-  Json rows = Json::array();
-  SigmaCheck first{};
-  double first_playback = 0.0;
+  std::vector<PlaybackSigmas> sigmas;
   for (size_t k = 0; k < targets.size(); ++k) {
     const Target &t = targets[k];
     const McArc &b = benches[t.bench];
@@ -343,15 +339,18 @@ McPlayback runPlayback(Bench &bench, const Library &lib, const McOptions &opt,
     std::vector<double> x;
     for (const auto &s : pv) x.push_back(s[t.table]);
     size_t point = t.i * b.loads.size() + t.j;
-    SigmaCheck c = checkSigma(st[t.bench][t.table][point].sigma, opt.samples, stddev(x), per_check);
-    if (k == 0) first = c, first_playback = stddev(x);
-    pb.within = pb.within && c.within;
-    rows.push(playbackRow(b, t, c));
+    sigmas.push_back({st[t.bench][t.table][point].sigma, stddev(x)});
   }
+  PlaybackVerdict v = judgePlayback(sigmas, opt.samples, opt.confidence);
+  McPlayback pb;
+  pb.within = v.within;
+  Json rows = Json::array();
+  for (size_t k = 0; k < targets.size(); ++k)
+    rows.push(playbackRow(benches[targets[k].bench], targets[k], v.checks[k]));
   pb.json = Json::object().set("samples", opt.playback_samples)
                 .set("confidence_family", opt.confidence)
-                .set("confidence_per_check", per_check).set("rows", rows);
-  pb.fault = plantedFault(first, first_playback, opt.samples, per_check,
+                .set("confidence_per_check", v.per_check).set("rows", rows);
+  pb.fault = plantedFault(v.checks[0], v.checks[0].playback_sigma, opt.samples, v.per_check,
                           benches[targets[0].bench], targets[0]);
   return pb;
 }
@@ -407,6 +406,20 @@ SigmaCheck checkSigma(double table_sigma, int n_table, double playback_sigma,
   c.ci_high = ci.high;
   c.within = playback_sigma >= ci.low && playback_sigma <= ci.high;
   return c;
+}
+
+PlaybackVerdict judgePlayback(const std::vector<PlaybackSigmas> &sigmas, int n_table,
+                              double family_confidence) {
+  if (sigmas.empty())
+    throw Error("judgePlayback: no playback checks to judge; pass at least one table sigma "
+                "with its playback sigma");
+  PlaybackVerdict v;
+  v.per_check = std::pow(family_confidence, 1.0 / static_cast<double>(sigmas.size()));
+  for (const PlaybackSigmas &s : sigmas) {
+    v.checks.push_back(checkSigma(s.table_sigma, n_table, s.playback_sigma, v.per_check));
+    v.within = v.within && v.checks.back().within;
+  }
+  return v;
 }
 
 McResult runMonteCarlo(const McOptions &opt) {

@@ -70,4 +70,22 @@ double pocvPathSigma(const std::string &tcl_dir, const std::string &lvf_path,
 SigmaCheck checkSigma(double table_sigma, int n_table, double playback_sigma,
                       double confidence);
 
+// The playback's verdict, mc.json's playback_within_ci (request, Priority
+// 2, item 6, against an independent reference as request, CI asks). Pure:
+// each check's table sigma (from `n_table` samples) against its playback
+// sigma, inside the chi-square interval at the per-check confidence that
+// gives `family_confidence` for every check together (Sidak:
+// family^(1/checks)); within when every check lies inside both ends.
+// Throws aproscal::Error when `sigmas` is empty.
+struct PlaybackSigmas {
+  double table_sigma = 0.0, playback_sigma = 0.0;
+};
+struct PlaybackVerdict {
+  double per_check = 0.0;           // confidence of each check's interval
+  std::vector<SigmaCheck> checks;   // in the order given
+  bool within = true;
+};
+PlaybackVerdict judgePlayback(const std::vector<PlaybackSigmas> &sigmas, int n_table,
+                              double family_confidence);
+
 }  // namespace aproscal

@@ -123,6 +123,13 @@ void compareScalars(const Cell &oc, const Cell &rc, Comparison &out) {
 
 }  // namespace
 
+double pooledMedianRelErr(const std::vector<TableComparison> &tables) {
+  std::vector<double> mag;
+  for (const TableComparison &t : tables)
+    for (double e : t.rel_err) mag.push_back(std::fabs(e));
+  return median(mag);
+}
+
 double lookup(const Table &t, double x1, double x2) {
   if (t.index_2.empty())
     return lerp1(t.index_1, [&](size_t i) { return t.at(i, 0); }, x1);
@@ -172,9 +179,7 @@ Comparison compareLibraries(const Library &ours, const Library &ref) {
     }
     compareScalars(oc, *rc, out);
   }
-  std::vector<double> mag;
-  for (double e : all) mag.push_back(std::fabs(e));
-  out.median_rel_err = median(mag);
+  out.median_rel_err = pooledMedianRelErr(out.tables);
   out.max_rel_err = maxAbs(all);
   return out;
 }

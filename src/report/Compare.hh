@@ -33,6 +33,12 @@ struct Comparison {
   std::vector<std::string> missing;  // arcs or tables without a counterpart
 };
 
+// The library's median, compare.json's median_rel_err (request, Acceptance:
+// at most 25 % against the shipped tt tables, 10 % once the netlists are
+// extracted). Pure: the median |rel_err| over every point of `tables`
+// pooled, not the median of their medians; NaN for no points.
+double pooledMedianRelErr(const std::vector<TableComparison> &tables);
+
 // Bilinear interpolation (linear extrapolation outside the grid), as STA
 // tools read a table.
 double lookup(const Table &t, double x1, double x2);

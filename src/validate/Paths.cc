@@ -302,10 +302,7 @@ PathRow scorePath(const std::string &design, const PathSpec &p,
               requireMeasure(log, 0, "delay", ctx), 0.0, {}, {}};
   for (size_t c = 0; c < delay_calcs.size(); ++c) {
     const StaPath &x = sp[c].at(k);
-    StaFigures f{x.max_ns * 1e-9, x.min_ns * 1e-9, 0.0};
-    f.rel_err = std::max(std::fabs(f.sta_max - row.spice), std::fabs(f.sta_min - row.spice)) /
-                row.spice;
-    row.by_calc[delay_calcs[c]] = f;
+    row.by_calc[delay_calcs[c]] = pathFigures(x.max_ns * 1e-9, x.min_ns * 1e-9, row.spice);
   }
   row.worst_rel_err = row.by_calc.at(delay_calcs[0]).rel_err;
   if (!probe_pins.empty()) row.stages = stageRows(s, probe_pins, log, ctx);
@@ -347,13 +344,30 @@ PathsResult timePaths(Bench &bench, const Library &lib, const std::string &lib_p
   for (size_t k = 0; k < design.paths.size(); ++k) {
     PathRow row = scorePath(design.name, design.paths[k], sp, delay_calcs, static_cast<int>(k),
                             results[k], lib.voltage("VPWR"), probe_pins);
-    res.edge_mismatches += row.out_rise != row.spice_out_rise;
-    res.worst_rel_err = std::max(res.worst_rel_err, row.worst_rel_err);
-    for (const auto &f : row.by_calc)
-      res.worst_by_calc[f.first] = std::max(res.worst_by_calc[f.first], f.second.rel_err);
-    res.rows.push_back(row);
+    addPathRow(res, row);
   }
   return res;
+}
+
+StaFigures pathFigures(double sta_max, double sta_min, double spice) {
+  StaFigures f{sta_max, sta_min, 0.0};
+  f.rel_err = std::max(std::fabs(sta_max - spice), std::fabs(sta_min - spice)) / spice;
+  return f;
+}
+
+void addPathRow(PathsResult &res, const PathRow &row) {
+  res.edge_mismatches += row.out_rise != row.spice_out_rise;
+  res.worst_rel_err = std::max(res.worst_rel_err, row.worst_rel_err);
+  for (const auto &f : row.by_calc)
+    res.worst_by_calc[f.first] = std::max(res.worst_by_calc[f.first], f.second.rel_err);
+  res.rows.push_back(row);
+}
+
+void addPaths(PathsResult &into, const PathsResult &one) {
+  into.rows.insert(into.rows.end(), one.rows.begin(), one.rows.end());
+  into.worst_rel_err = std::max(into.worst_rel_err, one.worst_rel_err);
+  into.sta_warnings += one.sta_warnings;
+  into.edge_mismatches += one.edge_mismatches;
 }
 
 std::vector<PathSpec> parityPaths() {

@@ -76,6 +76,23 @@ PathsResult timePaths(Bench &bench, const Library &lib, const std::string &lib_p
                       const PathDesign &design, const std::string &work_dir,
                       const std::vector<std::string> &delay_calcs = {kDefaultDelayCalc});
 
+// OpenSTA's max and min arrivals of a path against ngspice's delay `spice`
+// (s): rel_err is the worse of |sta_max - spice| and |sta_min - spice| over
+// spice. Pure.
+StaFigures pathFigures(double sta_max, double sta_min, double spice);
+
+// Adds a scored path to `res`: its row, worst_rel_err over the rows (each
+// row's, under the first delay calculator), worst_by_calc per calculator,
+// and one edge mismatch when OpenSTA's output edge is not ngspice's. Pure.
+void addPathRow(PathsResult &res, const PathRow &row);
+
+// Adds a design's paths `one` to `into`: the rows, the worse worst_rel_err,
+// the sums of sta_warnings and edge_mismatches (worst_by_calc and the file
+// paths stay into's). path_worst_rel_err and path_edge_mismatches of
+// validate.json are these over every design, held to 10% and 0 (request,
+// CI). Pure.
+void addPaths(PathsResult &into, const PathsResult &one);
+
 // Parity paths (several inputs, both edges, alternating side values) for a
 // netlist whose inputs are d[0..7] and output p.
 std::vector<PathSpec> parityPaths();

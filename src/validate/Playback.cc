@@ -1,5 +1,8 @@
+// Off-grid playback: OpenSTA's delays and transitions at points no table
+// holds against direct ngspice runs, and the worst error over them.
 #include "validate/Playback.hh"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <map>
@@ -65,20 +68,12 @@ void runArcs(Bench &bench, std::vector<ArcRun> &arcs) {
   }
 }
 
-void score(PlaybackResult &res, PlaybackRow row) {
+PlaybackRow scored(PlaybackRow row) {
   row.rel_err = (row.sta - row.spice) / row.spice;
   double floor = kNearZeroFraction * row.slew;
   row.near_zero = std::fabs(row.spice) < floor;
   row.scored_err = (row.sta - row.spice) / std::max(std::fabs(row.spice), floor);
-  res.near_zero += row.near_zero;
-  res.worst_raw_rel_err = std::max(res.worst_raw_rel_err, std::fabs(row.rel_err));
-  if (std::fabs(row.scored_err) > std::fabs(res.worst_rel_err)) {
-    res.worst_rel_err = row.scored_err;
-    res.worst_where = row.cell + " " + row.arc + " " + row.table + " at slew " +
-                      formatNumber(row.slew * 1e9, "%.4g") + " ns, load " + formatNumber(row.load * 1e12, "%.4g") +
-                      " pF";
-  }
-  res.rows.push_back(row);
+  return row;
 }
 
 }  // namespace
@@ -99,6 +94,25 @@ std::vector<ArcPoint> offGridPoints(const std::vector<double> &slews,
     pts.push_back({logUniform(slews.front(), slews.back()), logUniform(loads.front(), loads.back())});
   return pts;
 }
+
+PlaybackResult scorePlayback(const std::vector<PlaybackRow> &rows) {
+  PlaybackResult res;
+  for (const PlaybackRow &in : rows) {
+    PlaybackRow row = scored(in);
+    res.near_zero += row.near_zero;
+    res.worst_raw_rel_err = std::max(res.worst_raw_rel_err, std::fabs(row.rel_err));
+    if (std::fabs(row.scored_err) > std::fabs(res.worst_rel_err)) {
+      res.worst_rel_err = row.scored_err;
+      res.worst_where = row.cell + " " + row.arc + " " + row.table + " at slew " +
+                        formatNumber(row.slew * 1e9, "%.4g") + " ns, load " +
+                        formatNumber(row.load * 1e12, "%.4g") + " pF";
+    }
+    res.rows.push_back(row);
+  }
+  return res;
+}
+
+double offgridWorstRelErr(const PlaybackResult &r) { return std::fabs(r.worst_rel_err); }
 
 namespace {
 
@@ -141,11 +155,12 @@ PlaybackPlan playbackPlan(const Library &lib, const std::string &lib_path, int n
   return pl;
 }
 
-// One arc's rows: per point and output edge, the delay and the transition
-// of OpenSTA against ngspice.
-void scoreArc(PlaybackResult &res, const ArcRun &a, const std::vector<ArcPointResult> &spice,
-              const std::map<int, std::map<std::string, DcalcValue>> &dcalc,
-              const std::string &script_path, int n_random) {
+// One arc's rows, unscored: per point and output edge, the delay and the
+// transition of OpenSTA against ngspice.
+void addArcRows(std::vector<PlaybackRow> &rows, const ArcRun &a,
+                const std::vector<ArcPointResult> &spice,
+                const std::map<int, std::map<std::string, DcalcValue>> &dcalc,
+                const std::string &script_path, int n_random) {
   for (size_t k = 0; k < spice.size(); ++k) {
     int sp = a.first_sta_point + static_cast<int>(k);
     for (const char *edge : {"rise", "fall"}) {
@@ -167,7 +182,7 @@ void scoreArc(PlaybackResult &res, const ArcRun &a, const std::vector<ArcPointRe
         row.sta = (which == 0 ? dv.delay : dv.slew) * 1e-9;
         row.spice = which == 0 ? m.delay : m.transition;
         row.midpoint = k + static_cast<size_t>(n_random) < spice.size();
-        score(res, row);
+        rows.push_back(row);
       }
     }
   }
@@ -191,11 +206,12 @@ PlaybackResult offGridPlayback(Bench &bench, const Library &lib, const std::stri
   auto dcalc = parseDcalc(sta.text);
   runArcs(bench, pl.arcs);
 
-  PlaybackResult res;
-  res.sta_warnings = sta.warnings + sta.errors;
+  std::vector<PlaybackRow> rows;
   for (const ArcRun &a : pl.arcs)
-    scoreArc(res, a, readArcPoints(bench, *a.cell, a.arc, a.set, a.results), dcalc,
-             sta.script_path, n_random);
+    addArcRows(rows, a, readArcPoints(bench, *a.cell, a.arc, a.set, a.results), dcalc,
+               sta.script_path, n_random);
+  PlaybackResult res = scorePlayback(rows);
+  res.sta_warnings = sta.warnings + sta.errors;
   return res;
 }
 
@@ -208,7 +224,7 @@ Json playbackJson(const PlaybackResult &r) {
                   .set("scored_err", x.scored_err).set("near_zero", x.near_zero)
                   .set("kind", x.midpoint ? "midpoint" : "random"));
   return Json::object()
-      .set("worst_rel_err", std::fabs(r.worst_rel_err))
+      .set("worst_rel_err", offgridWorstRelErr(r))
       .set("worst_where", r.worst_where)
       .set("worst_raw_rel_err", r.worst_raw_rel_err)
       .set("near_zero_values", r.near_zero)

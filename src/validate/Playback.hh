@@ -59,6 +59,18 @@ PlaybackResult offGridPlayback(Bench &bench, const Library &lib, const std::stri
                                const std::string &work_dir, int n_random, uint64_t seed,
                                const std::string &delay_calc = kDefaultDelayCalc);
 
+// Scores every row (rel_err, scored_err against the floor of
+// kNearZeroFraction of its input transition, near_zero) and returns them
+// with the worsts over them: worst_rel_err the signed scored_err of largest
+// magnitude (the first of equals) and where it is, worst_raw_rel_err, and
+// the near-zero count; sta_warnings is left 0. The rows are every cell, arc,
+// point, output edge and table (delay and transition) of a playback. Pure.
+PlaybackResult scorePlayback(const std::vector<PlaybackRow> &rows);
+
+// offgrid_worst_rel_err of validate.json and of the off-grid check: the
+// magnitude of r.worst_rel_err, held to 5% (request, CI).
+double offgridWorstRelErr(const PlaybackResult &r);
+
 Json playbackJson(const PlaybackResult &r);
 // Worst |error| per cell, arc and table, as Markdown rows.
 std::string playbackMarkdown(const PlaybackResult &r);

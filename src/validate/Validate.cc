@@ -3,7 +3,6 @@
 #include "validate/Validate.hh"
 
 #include <algorithm>
-#include <cmath>
 #include <cstdio>
 
 #include "char/Bench.hh"
@@ -43,13 +42,6 @@ struct AllPaths {
   std::vector<LayerRc> layers;
   std::string tech_lef;
 };
-
-void addPaths(PathsResult &into, const PathsResult &one) {
-  into.rows.insert(into.rows.end(), one.rows.begin(), one.rows.end());
-  into.worst_rel_err = std::max(into.worst_rel_err, one.worst_rel_err);
-  into.sta_warnings += one.sta_warnings;
-  into.edge_mismatches += one.edge_mismatches;
-}
 
 AllPaths timeAllPaths(Bench &bench, const Library &lib, const ValidateOptions &opt,
                       const std::string &parity_netlist) {
@@ -114,7 +106,7 @@ Json validateJson(const ValidateOptions &opt, const PlaybackResult &pb, const Al
   return Json::object()
       .set("library", opt.lib_path)
       .set("delay_calc", opt.delay_calc)
-      .set("offgrid_worst_rel_err", std::fabs(pb.worst_rel_err))
+      .set("offgrid_worst_rel_err", offgridWorstRelErr(pb))
       .set("offgrid_worst_where", pb.worst_where)
       .set("offgrid_bound", opt.offgrid_bound)
       .set("path_worst_rel_err", paths.all.worst_rel_err)
@@ -182,7 +174,7 @@ std::string resultMarkdown(const Library &lib, const ValidateOptions &opt, const
     md += shortCellName(kv.first) + " x" + std::to_string(kv.second) + " ";
   md += "\n\n## Off-grid playback\n\nWorst |OpenSTA - ngspice| / max(|ngspice|, " +
         formatNumber(100 * kNearZeroFraction, "%.0f") + " % of the input transition) over " +
-        std::to_string(pb.rows.size()) + " values: " + formatPercent(std::fabs(pb.worst_rel_err)) +
+        std::to_string(pb.rows.size()) + " values: " + formatPercent(offgridWorstRelErr(pb)) +
         " (" + pb.worst_where + "); " + std::to_string(pb.near_zero) +
         " values are near zero; the worst plain relative error is " +
         formatPercent(pb.worst_raw_rel_err) + ".\n\n" + playbackMarkdown(pb);
@@ -212,6 +204,10 @@ std::string validateSummary(const ValidateOptions &opt, double offgrid, const Pl
 
 }  // namespace
 
+int staWarningCount(int liberty_read, const PlaybackResult &pb, const PathsResult &paths) {
+  return liberty_read + pb.sta_warnings + paths.sta_warnings;
+}
+
 ValidateResult validateLibrary(const ValidateOptions &options) {
   ValidateOptions opt = options;
   opt.lib_path = absolutePath(opt.lib_path);
@@ -229,7 +225,7 @@ ValidateResult validateLibrary(const ValidateOptions &options) {
   bench.setEdgeShape(edgeShapeOf(lib));
 
   ValidateResult r;
-  int sta_warnings = staReadWarnings(opt.lib_path, opt.work_dir);
+  int liberty_read = staReadWarnings(opt.lib_path, opt.work_dir);
   YosysMapResult parity = yosysMap(tools.tcl_dir, opt.work_dir + "/yosys",
                                    tools.cases_dir + "/parity8.v", "parity8", opt.lib_path, true);
   YosysMapResult latch = yosysMap(tools.tcl_dir, opt.work_dir + "/yosys",
@@ -238,13 +234,10 @@ ValidateResult validateLibrary(const ValidateOptions &options) {
   bool latch_mapped = latch.cells.count("sky130_fd_sc_hd__lpflow_inputisolatch_1") > 0;
   PlaybackResult pb = offGridPlayback(bench, lib, opt.lib_path, opt.work_dir + "/offgrid",
                                       opt.n_random, opt.seed, opt.delay_calc);
-  sta_warnings += pb.sta_warnings;
   AllPaths paths;
-  if (opt.paths && parity.errors == 0) {
-    paths = timeAllPaths(bench, lib, opt, parity.mapped_path);
-    sta_warnings += paths.all.sta_warnings;
-  }
-  double offgrid = std::fabs(pb.worst_rel_err);
+  if (opt.paths && parity.errors == 0) paths = timeAllPaths(bench, lib, opt, parity.mapped_path);
+  int sta_warnings = staWarningCount(liberty_read, pb, paths.all);
+  double offgrid = offgridWorstRelErr(pb);
   r.pass = sta_warnings == 0 && yosys_errors == 0 && parity.equivalent && latch_mapped &&
            offgrid <= opt.offgrid_bound &&
            (!opt.paths || (paths.all.worst_rel_err <= opt.path_bound && paths.all.edge_mismatches == 0));

@@ -10,6 +10,8 @@
 
 #include "util/Json.hh"
 #include "validate/DelayCalc.hh"
+#include "validate/Paths.hh"
+#include "validate/Playback.hh"
 
 namespace aproscal {
 
@@ -35,6 +37,13 @@ struct ValidateResult {
   std::string markdown;  // the validation report
   std::string summary;   // a few lines for the terminal
 };
+
+// sta_warnings of validate.json: OpenSTA's warning and error lines over
+// every run that reads what is checked: `liberty_read` (the Liberty read
+// alone), the playback's run (`pb`), and every timed design's runs under
+// each delay calculator and its SPEF and SDF read back (`paths`, the designs
+// added by addPaths). Any line misses the silent read of request, CI. Pure.
+int staWarningCount(int liberty_read, const PlaybackResult &pb, const PathsResult &paths);
 
 ValidateResult validateLibrary(const ValidateOptions &opt);
 

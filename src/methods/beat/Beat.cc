@@ -75,6 +75,19 @@ BeatRow deriveBeat(const std::string &dut, const DutSpec &spec, const BeatSim &s
   return r;
 }
 
+BeatWorst beatWorst(const std::vector<BeatRow> &rows) {
+  BeatWorst w;
+  for (const BeatRow &r : rows) {
+    w.beat = std::max(w.beat, std::fabs(r.rel_err));
+    w.fit = std::max(w.fit, std::fabs(r.rel_err_fit));
+    w.fit_partial = std::max(w.fit_partial, std::fabs(r.rel_err_fit_partial));
+    w.mid = std::max(w.mid, std::fabs(r.rel_err_mid));
+    w.nldm = std::max(w.nldm, std::fabs(r.rel_err_nldm));
+  }
+  w.overall = std::max(w.beat, w.fit);
+  return w;
+}
+
 namespace {
 
 double pinCapMean(const Library &lib, const RingCell &c) {
@@ -394,16 +407,15 @@ void addDiagnostics(BeatContext &ctx, const DutCase &c, const BeatSim &sim, Beat
   r->rel_err_mid = relErr(r->t_dut_beat, r->t_dut_ref_mid);
 }
 
-void addWorst(const BeatRow &r, BeatResult *out) {
-  out->worst_rel_err_beat = std::max(out->worst_rel_err_beat, std::fabs(r.rel_err));
-  out->worst_rel_err_fit = std::max(out->worst_rel_err_fit, std::fabs(r.rel_err_fit));
-  out->worst_rel_err_fit_partial =
-      std::max(out->worst_rel_err_fit_partial, std::fabs(r.rel_err_fit_partial));
-  out->worst_rel_err_mid = std::max(out->worst_rel_err_mid, std::fabs(r.rel_err_mid));
-  out->worst_rel_err_nldm = std::max(out->worst_rel_err_nldm, std::fabs(r.rel_err_nldm));
-  out->worst_rel_err = std::max(out->worst_rel_err_beat, out->worst_rel_err_fit);
-  out->sim_time_total += r.sim_time;
-  out->deck_seconds_total += r.deck_seconds;
+// The worst errors over every row in `out`.
+void setWorst(BeatResult *out) {
+  BeatWorst w = beatWorst(out->rows);
+  out->worst_rel_err = w.overall;
+  out->worst_rel_err_beat = w.beat;
+  out->worst_rel_err_fit = w.fit;
+  out->worst_rel_err_fit_partial = w.fit_partial;
+  out->worst_rel_err_mid = w.mid;
+  out->worst_rel_err_nldm = w.nldm;
 }
 
 Json beatJson(const BeatContext &ctx, const BeatOptions &opt, const BeatResult &out) {
@@ -441,14 +453,7 @@ Json beatJson(const BeatContext &ctx, const BeatOptions &opt, const BeatResult &
 
 namespace {
 
-void addSweepWorst(const BeatResult &r, BeatResult *all) {
-  all->worst_rel_err = std::max(all->worst_rel_err, r.worst_rel_err);
-  all->worst_rel_err_beat = std::max(all->worst_rel_err_beat, r.worst_rel_err_beat);
-  all->worst_rel_err_fit = std::max(all->worst_rel_err_fit, r.worst_rel_err_fit);
-  all->worst_rel_err_fit_partial =
-      std::max(all->worst_rel_err_fit_partial, r.worst_rel_err_fit_partial);
-  all->worst_rel_err_mid = std::max(all->worst_rel_err_mid, r.worst_rel_err_mid);
-  all->worst_rel_err_nldm = std::max(all->worst_rel_err_nldm, r.worst_rel_err_nldm);
+void addSweepTotals(const BeatResult &r, BeatResult *all) {
   all->sim_time_total += r.sim_time_total;
   all->deck_seconds_total += r.deck_seconds_total;
   all->cpu_children_s += r.cpu_children_s;
@@ -479,10 +484,11 @@ BeatResult runBeatSweep(const BeatOptions &opt, const std::vector<int> &stages) 
                   .set("worst_rel_err_nldm_pin_cap", r.worst_rel_err_nldm)
                   .set("wall_s", r.wall_s).set("sim_time_total_s", r.sim_time_total));
     all.rows.insert(all.rows.end(), r.rows.begin(), r.rows.end());
-    addSweepWorst(r, &all);
+    addSweepTotals(r, &all);
     all.markdown += "## n = " + std::to_string(n) + "\n\n" + r.markdown + "\n";
     if (all.json.kind() == Json::Kind::Null) all.json = r.json;
   }
+  setWorst(&all);
   all.json.set("n", Json()).set("stages", by_n).set("rows", rows);
   all.json.set("worst_rel_err", all.worst_rel_err).set("worst_rel_err_beat", all.worst_rel_err_beat)
       .set("worst_rel_err_fit", all.worst_rel_err_fit)
@@ -518,9 +524,11 @@ BeatResult runBeat(const BeatOptions &opt) {
       r.load_check = checks.at(i);
       r.load_checked = true;
     }
-    addWorst(r, &out);
+    out.sim_time_total += r.sim_time;
+    out.deck_seconds_total += r.deck_seconds;
     out.rows.push_back(r);
   }
+  setWorst(&out);
   out.cpu_children_s = childrenCpuSeconds() - cpu0;
   out.wall_s = secondsSince(t0);
   out.json = beatJson(ctx, opt, out);

@@ -97,6 +97,17 @@ struct BeatResult {
   std::string markdown;
 };
 
+// The worst |relative error| of each reading over `rows` (every DUT, at
+// every ring length of a sweep); pure. `overall` is the figure the
+// acceptance bounds (beat.json worst_rel_err; request, Acceptance: method
+// 5 within 5 %): the larger of the beat's and the phase fit's over every
+// row. The partial fit and the mid-swing and NLDM references are reported
+// beside it, not in it.
+struct BeatWorst {
+  double overall = 0.0, beat = 0.0, fit = 0.0, fit_partial = 0.0, mid = 0.0, nldm = 0.0;
+};
+BeatWorst beatWorst(const std::vector<BeatRow> &rows);
+
 // STA on ring A and each ring B, one deck per DUT in the NgspiceRunner
 // pool, then the beat and the fits. Throws aproscal::Error on any failed
 // run or measure.

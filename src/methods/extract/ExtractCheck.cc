@@ -179,6 +179,22 @@ DeviceCheck compareDevices(const ExtNetlist &schematic, const ExtNetlist &extrac
   return d;
 }
 
+ExtractCellVerdict judgeExtractedCell(const ExtNetlist &schematic, const ExtNetlist &c,
+                                      const ExtNetlist &rc) {
+  ExtractCellVerdict v;
+  v.ports_c = comparePorts(schematic.cell.ports, c.cell.ports);
+  v.ports_rc = comparePorts(schematic.cell.ports, rc.cell.ports);
+  v.devices_c = compareDevices(schematic, c);
+  v.devices_rc = compareDevices(schematic, rc);
+  v.pass = v.ports_c.same_set && v.ports_rc.same_set && v.devices_c.match && v.devices_rc.match;
+  return v;
+}
+
+bool extractionPasses(const std::vector<ExtractCellVerdict> &cells) {
+  return std::all_of(cells.begin(), cells.end(),
+                     [](const ExtractCellVerdict &v) { return v.pass; });
+}
+
 std::map<std::string, NetCap> netCapacitance(const ExtNetlist &n,
                                              const std::string &substrate) {
   std::map<std::string, NetCap> m;

@@ -58,6 +58,21 @@ struct DeviceCheck {
 };
 DeviceCheck compareDevices(const ExtNetlist &schematic, const ExtNetlist &extracted);
 
+// One cell's part of extract.json's pass (serving request, Acceptance and
+// CI: the 10 % once the netlists are extracted judges their parasitics
+// alone): the schematic's ports as a set, and its devices one to one
+// (model, W, L, terminals), in both the lumped-C and the extresist netlist.
+// The node capacitances are reported, not judged. Pure.
+struct ExtractCellVerdict {
+  PortCheck ports_c, ports_rc;
+  DeviceCheck devices_c, devices_rc;
+  bool pass = false;  // all four hold
+};
+ExtractCellVerdict judgeExtractedCell(const ExtNetlist &schematic, const ExtNetlist &c,
+                                      const ExtNetlist &rc);
+// extract.json's pass: every cell's verdict passes (true for no cells).
+bool extractionPasses(const std::vector<ExtractCellVerdict> &cells);
+
 // Capacitance a net sees, its extresist subnodes merged into it; a
 // capacitor inside one net (both ends on it) counts for nothing.
 struct NetCap {

@@ -91,25 +91,23 @@ struct Sources {
 };
 
 // The checks of one cell; adds its rows to the tables and its JSON to `cells`.
-bool checkCell(const std::string &cell, const Sources &src, CheckTables *tables, Json *cells,
-               std::string *summary) {
+ExtractCellVerdict checkCell(const std::string &cell, const Sources &src, CheckTables *tables,
+                             Json *cells, std::string *summary) {
   const std::string &schematic_path = src.schematic_path, &substrate = src.substrate;
   ExtNetlist sch = parseExtNetlist(parseCellNetlist(src.schematic, cell, schematic_path));
   ExtNetlist c = parseExtNetlist(parseCellNetlist(src.c, cell, src.c_path));
   ExtNetlist rc = parseExtNetlist(parseCellNetlist(src.rc, cell, src.rc_path));
-  PortCheck p = comparePorts(sch.cell.ports, c.cell.ports);
-  PortCheck prc = comparePorts(sch.cell.ports, rc.cell.ports);
-  DeviceCheck d = compareDevices(sch, c);
-  DeviceCheck drc = compareDevices(sch, rc);
-  bool pass = p.same_set && prc.same_set && d.match && drc.match;
-  if (!pass)
+  ExtractCellVerdict v = judgeExtractedCell(sch, c, rc);
+  const PortCheck &p = v.ports_c;
+  const DeviceCheck &d = v.devices_c;
+  if (!v.pass)
     *summary += "extract: " + cell + ": ports or devices differ from " + schematic_path +
                 " (missing: " + join(p.missing) + "; extra: " + join(p.extra) + "; " +
                 join(d.differences) + ")\n";
   cells->push(extractCellJson(sch, c, rc, substrate));
   cellMarkdown(cell, p, d, compareStyles(c, rc, substrate), c.cell.ports, netResistance(rc),
                tables);
-  return pass;
+  return v;
 }
 
 Json totalsJson(const Totals &t) {
@@ -159,11 +157,12 @@ ExtractCheckResult checkExtraction(const std::string &schematic_path,
   Sources src{schematic_path, c_path, rc_path, substrate,
               readFile(schematic_path), readFile(c_path), readFile(rc_path)};
   ExtractCheckResult r;
-  r.pass = true;
   Json jcells = Json::array();
   CheckTables tables;
+  std::vector<ExtractCellVerdict> verdicts;
   for (const std::string &cell : cells)
-    r.pass = checkCell(cell, src, &tables, &jcells, &r.summary) && r.pass;
+    verdicts.push_back(checkCell(cell, src, &tables, &jcells, &r.summary));
+  r.pass = extractionPasses(verdicts);
   r.json = Json::object();
   r.json.set("schematic", schematic_path).set("c", c_path).set("rc", rc_path);
   r.json.set("substrate", substrate).set("pass", r.pass);

@@ -76,7 +76,6 @@ RingResult deriveRing(const std::vector<int> &n, const std::vector<double> &t_c,
   for (size_t i = 0; i < n.size(); ++i)
     if (cal.count(n[i])) cal_n.push_back(n[i]), cal_t.push_back(t_c[i]);
   r.fit = fitHalfPeriod(cal_n, cal_t);
-  r.prediction_pass = true;
   for (size_t i = 0; i < n.size(); ++i) {
     RingRow w;
     w.n = n[i];
@@ -98,19 +97,32 @@ RingResult deriveRing(const std::vector<int> &n, const std::vector<double> &t_c,
     w.err_fit_vs_mean = relErr(w.t_inv_fit, w.t_inv_ref);
     w.prediction = checkFormulaPrediction(w.t_c, w.n, w.t_inv_ref, w.t_gate, 2,
                                           prediction_tolerance);
-    r.worst_err_formula = std::max(r.worst_err_formula, std::fabs(w.err_formula));
-    r.worst_err_gate_corrected =
-        std::max(r.worst_err_gate_corrected, std::fabs(w.err_gate_corrected));
-    if (!w.calibration) {
-      r.worst_err_gate_corrected_heldout =
-          std::max(r.worst_err_gate_corrected_heldout, std::fabs(w.err_gate_corrected));
-      r.worst_err_fit_heldout = std::max(r.worst_err_fit_heldout, std::fabs(w.err_fit));
-    }
-    r.worst_prediction_diff = std::max(r.worst_prediction_diff, w.prediction.diff);
-    r.prediction_pass = r.prediction_pass && w.prediction.pass;
     r.rows.push_back(w);
   }
+  RingWorst worst = ringWorst(r.rows);
+  r.worst_err_gate_corrected_heldout = worst.gate_corrected_heldout;
+  r.worst_err_fit_heldout = worst.fit_heldout;
+  r.worst_err_gate_corrected = worst.gate_corrected;
+  r.worst_err_formula = worst.formula;
+  r.worst_prediction_diff = worst.prediction_diff;
+  r.prediction_pass = worst.prediction_pass;
   return r;
+}
+
+RingWorst ringWorst(const std::vector<RingRow> &rows) {
+  RingWorst worst;
+  for (const RingRow &w : rows) {
+    worst.formula = std::max(worst.formula, std::fabs(w.err_formula));
+    worst.gate_corrected = std::max(worst.gate_corrected, std::fabs(w.err_gate_corrected));
+    if (!w.calibration) {
+      worst.gate_corrected_heldout =
+          std::max(worst.gate_corrected_heldout, std::fabs(w.err_gate_corrected));
+      worst.fit_heldout = std::max(worst.fit_heldout, std::fabs(w.err_fit));
+    }
+    worst.prediction_diff = std::max(worst.prediction_diff, w.prediction.diff);
+    worst.prediction_pass = worst.prediction_pass && w.prediction.pass;
+  }
+  return worst;
 }
 
 namespace {

@@ -85,6 +85,21 @@ struct RingResult {
   std::string markdown;
 };
 
+// The worst figures over the rows, one per stage count n; pure. The
+// acceptance's (ring.json, request, Acceptance and Priority 1, item 2):
+// |2b| and |2c| over the n not used in calibration
+// (worst_err_gate_corrected_heldout, worst_err_fit_heldout) and the 2a
+// prediction's |measured - predicted| over every n
+// (worst_formula_prediction_diff); beside them |2a| and |2b| over every n
+// and whether every n's prediction check passed.
+struct RingWorst {
+  double gate_corrected_heldout = 0.0, fit_heldout = 0.0;
+  double gate_corrected = 0.0, formula = 0.0;
+  double prediction_diff = 0.0;
+  bool prediction_pass = true;
+};
+RingWorst ringWorst(const std::vector<RingRow> &rows);
+
 // Runs STA and one deck per n (in the NgspiceRunner pool), then the
 // derivations. Throws aproscal::Error on any failed run or measure, on an
 // even n, or when the calibration set is not a subset of the stages with

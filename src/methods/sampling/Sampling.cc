@@ -1,7 +1,11 @@
+// Random sampling's pure functions (Sampling.hh): states, crossings and
+// timelines, the sampled counters, the error law and its figures.
 #include "methods/sampling/Sampling.hh"
 
 #include <algorithm>
 #include <cmath>
+#include <string>
+#include <vector>
 
 #include <Eigen/Dense>
 
@@ -322,6 +326,51 @@ PooledExceed pooledExceed(const std::vector<ErrorLawRow> &rows) {
   }
   out.p_value = twoSidedPValue(poissonBinomialPmf(p), static_cast<size_t>(out.count));
   return out;
+}
+
+LawFigures lawFigures(const std::vector<ErrorLawRow> &rows) {
+  LawFigures f;
+  std::vector<double> ratios;
+  for (const ErrorLawRow &r : rows) {
+    f.worst_ratio = std::max(f.worst_ratio, r.worst_ratio);
+    ratios.push_back(r.rmsRatio());
+  }
+  f.worst_rms_ratio = worstLogRatio(ratios);
+  f.exceed = pooledExceed(rows);
+  return f;
+}
+
+double errorLawSlope(const std::vector<ErrorLawRow> &rows) {
+  std::vector<double> xs, ys;
+  for (const ErrorLawRow &row : rows) {
+    xs.push_back(static_cast<double>(row.n_samples));
+    ys.push_back(row.rms_err);
+  }
+  return logLogSlope(xs, ys);
+}
+
+SamplingFigures samplingFigures(const std::vector<ConfigFigures> &configs) {
+  if (configs.empty())
+    throw Error("sampling figures over no configuration; give at least one cell and one "
+                "chain length");
+  SamplingFigures o;
+  std::vector<ErrorLawRow> all;
+  o.slope = errorLawSlope(configs.front().rows);
+  o.slope_of = configs.front().name;
+  for (const ConfigFigures &c : configs) {
+    all.insert(all.end(), c.rows.begin(), c.rows.end());
+    double slope = errorLawSlope(c.rows);
+    if (std::fabs(slope + 0.5) > std::fabs(o.slope + 0.5)) o.slope = slope, o.slope_of = c.name;
+    o.err_ref = std::max(o.err_ref, std::max(std::fabs(c.err_trr), std::fabs(c.err_tff)));
+    o.err_exact =
+        std::max(o.err_exact, std::max(std::fabs(c.err_exact_trr), std::fabs(c.err_exact_tff)));
+  }
+  o.law = lawFigures(all);
+  for (const ConfigFigures &c : configs)
+    for (const ErrorLawRow &row : c.rows)
+      if (row.rmsRatio() == o.law.worst_rms_ratio)
+        o.worst_rms_of = c.name + " at N_s = " + std::to_string(row.n_samples);
+  return o;
 }
 
 CalibrationChoice choosePeriod(const std::vector<CalibrationPoint> &points, double margin,

@@ -182,6 +182,45 @@ struct PooledExceed {
 };
 PooledExceed pooledExceed(const std::vector<ErrorLawRow> &rows);
 
+// The error law's figures over a set of rows (one configuration's, or
+// every configuration's pooled): the per-repeat worst ratio, the rms ratio
+// furthest from 1 (worstLogRatio) and the pooled exceed-3x count
+// (pooledExceed). Throws as worstLogRatio does.
+struct LawFigures {
+  double worst_ratio = 0.0;      // per-repeat max |err| / predicted rms
+  double worst_rms_ratio = 1.0;  // rms / predicted, furthest from 1 in log terms
+  PooledExceed exceed;
+};
+LawFigures lawFigures(const std::vector<ErrorLawRow> &rows);
+
+// The slope of the error law: log rms error against log N_s over the rows
+// (logLogSlope; -0.5 when the error follows sqrt(T Trr / N_s)).
+double errorLawSlope(const std::vector<ErrorLawRow> &rows);
+
+// One configuration (cell, chain length) as the acceptance pools it: its
+// error-law rows (the first seed's) and its Trr and Tff per element against
+// the reference, reference-relative and signed (x / reference - 1): the
+// sampled ones at the largest N_s and the deck's exact crossings.
+struct ConfigFigures {
+  std::string name;  // "<cell> x<N>"
+  std::vector<ErrorLawRow> rows;
+  double err_trr = 0.0, err_tff = 0.0;
+  double err_exact_trr = 0.0, err_exact_tff = 0.0;
+};
+
+// The acceptance figures over every configuration (sampling.json): every
+// row pooled (worst_rms_ratio, exceed_3x_p_value), the slope furthest from
+// -0.5 (slope) and the worst |sampled / reference - 1| of Trr and Tff
+// (err_vs_reference; err_exact the same of the exact crossings); `*_of`
+// names where the worst rms ratio and the slope come from. Pure. Throws
+// aproscal::Error on an empty list, or as lawFigures and errorLawSlope do.
+struct SamplingFigures {
+  LawFigures law;
+  std::string worst_rms_of, slope_of;
+  double slope = 0.0, err_ref = 0.0, err_exact = 0.0;
+};
+SamplingFigures samplingFigures(const std::vector<ConfigFigures> &configs);
+
 // One simulated period of the calibration sweep (chain times, not per
 // element).
 struct CalibrationPoint {

@@ -5,7 +5,6 @@
 
 #include <algorithm>
 #include <chrono>
-#include <cmath>
 #include <cstdio>
 #include <set>
 
@@ -229,32 +228,15 @@ Json timesJson(const StateTimes &t) {
       .set("trr_s", t.trr).set("thh_s", t.thh).set("tff_s", t.tff).set("tll_s", t.tll);
 }
 
-// The figures the acceptance reads, over a set of error-law rows.
-struct LawFigures {
-  double worst_ratio = 0.0;      // per-repeat max |err| / predicted rms
-  double worst_rms_ratio = 1.0;  // rms / predicted, furthest from 1 in log terms
-  PooledExceed exceed;
-};
-
-LawFigures lawFigures(const std::vector<ErrorLawRow> &rows) {
-  LawFigures f;
-  std::vector<double> ratios;
-  for (const ErrorLawRow &r : rows) {
-    f.worst_ratio = std::max(f.worst_ratio, r.worst_ratio);
-    ratios.push_back(r.rmsRatio());
-  }
-  f.worst_rms_ratio = worstLogRatio(ratios);
-  f.exceed = pooledExceed(rows);
-  return f;
-}
-
 struct ConfigResult {
   Json json;
   std::vector<std::string> md_cells;
   std::vector<ErrorLawRow> rows;
   StateTimes exact, from_raw;
   double period = 0.0, p_rising = 0.0;
-  double slope = 0.0, err_sampled = 0.0, err_exact = 0.0;
+  double slope = 0.0;
+  // Against the reference (x / reference - 1): sampled at the largest N_s, exact.
+  double err_trr = 0.0, err_tff = 0.0, err_exact_trr = 0.0, err_exact_tff = 0.0;
   LawFigures law;
   std::vector<LawFigures> scan;  // per scanned seed
 };
@@ -300,12 +282,7 @@ void runErrorLaw(const Config &c, const StateTimeline &tl, const SamplingOptions
     if (s == 0) r->rows = rows;
   }
   r->law = r->scan.front();
-  std::vector<double> xs, ys;
-  for (const ErrorLawRow &row : r->rows) {
-    xs.push_back(static_cast<double>(row.n_samples));
-    ys.push_back(row.rms_err);
-  }
-  r->slope = logLogSlope(xs, ys);
+  r->slope = errorLawSlope(r->rows);
 }
 
 Json calibrationJson(const Config &c, const SamplingOptions &opt) {
@@ -335,9 +312,8 @@ Json referenceJson(const Config &c, const ConfigResult &r, const StaChain &sta,
       .set("sta_trr_s", sta.trr).set("sta_tff_s", sta.tff)
       .set("sampled_trr_s", big.first_trr).set("sampled_tff_s", big.first_tff)
       .set("sampled_n_samples", static_cast<double>(big.n_samples))
-      .set("err_exact_trr", r.exact.trr / sta.trr - 1).set("err_exact_tff", r.exact.tff / sta.tff - 1)
-      .set("err_sampled_trr", big.first_trr / sta.trr - 1)
-      .set("err_sampled_tff", big.first_tff / sta.tff - 1)
+      .set("err_exact_trr", r.err_exact_trr).set("err_exact_tff", r.err_exact_tff)
+      .set("err_sampled_trr", r.err_trr).set("err_sampled_tff", r.err_tff)
       .set("stages", stages);
 }
 
@@ -415,10 +391,10 @@ ConfigResult analyse(const Config &c, const SamplingOptions &opt, const Threshol
   runErrorLaw(c, tl, opt, &r);
   StaChain sta = staChain(c, opt, lib_path);
   const ErrorLawRow &big = r.rows.back();
-  r.err_exact =
-      std::max(std::fabs(r.exact.trr / sta.trr - 1), std::fabs(r.exact.tff / sta.tff - 1));
-  r.err_sampled =
-      std::max(std::fabs(big.first_trr / sta.trr - 1), std::fabs(big.first_tff / sta.tff - 1));
+  r.err_exact_trr = r.exact.trr / sta.trr - 1;
+  r.err_exact_tff = r.exact.tff / sta.tff - 1;
+  r.err_trr = big.first_trr / sta.trr - 1;
+  r.err_tff = big.first_tff / sta.tff - 1;
   r.json = configJson(c, opt, th, r, sta, lib_path);
   r.md_cells = configCells(c, r, sta);
   return r;
@@ -429,35 +405,16 @@ std::string configName(const ConfigResult &r) {
          std::to_string(static_cast<int>(r.json["n_elements"].number()));
 }
 
-// The acceptance figures over every configuration: every row pooled, the
-// slope furthest from -0.5, the worst errors against the reference.
-struct Overall {
-  LawFigures law;
-  std::string worst_rms_of, slope_of;
-  double slope = 0.0, err_ref = 0.0, err_exact = 0.0;
-};
-
-Overall overall(const std::vector<ConfigResult> &results) {
-  Overall o;
-  std::vector<ErrorLawRow> all;
-  o.slope = results.front().slope;
-  o.slope_of = configName(results.front());
-  for (const ConfigResult &r : results) {
-    all.insert(all.end(), r.rows.begin(), r.rows.end());
-    if (std::fabs(r.slope + 0.5) > std::fabs(o.slope + 0.5))
-      o.slope = r.slope, o.slope_of = configName(r);
-    o.err_ref = std::max(o.err_ref, r.err_sampled);
-    o.err_exact = std::max(o.err_exact, r.err_exact);
-  }
-  o.law = lawFigures(all);
+// The acceptance figures over every configuration (samplingFigures).
+SamplingFigures overall(const std::vector<ConfigResult> &results) {
+  std::vector<ConfigFigures> configs;
   for (const ConfigResult &r : results)
-    for (const ErrorLawRow &row : r.rows)
-      if (row.rmsRatio() == o.law.worst_rms_ratio)
-        o.worst_rms_of = configName(r) + " at N_s = " + std::to_string(row.n_samples);
-  return o;
+    configs.push_back({configName(r), r.rows, r.err_trr, r.err_tff, r.err_exact_trr,
+                       r.err_exact_tff});
+  return samplingFigures(configs);
 }
 
-Json samplingSummaryJson(const std::vector<ConfigResult> &results, const Overall &o,
+Json samplingSummaryJson(const std::vector<ConfigResult> &results, const SamplingFigures &o,
                          const SamplingOptions &opt) {
   Json cfgs = Json::array(), rows = Json::array();
   for (const ConfigResult &r : results) cfgs.push(r.json);
@@ -497,7 +454,7 @@ std::string errorLawTable(const ConfigResult &r) {
   return t.str();
 }
 
-std::string summaryText(const Overall &o, const SamplingOptions &opt,
+std::string summaryText(const SamplingFigures &o, const SamplingOptions &opt,
                         const std::vector<ConfigResult> &results) {
   std::string s = "slope " + formatNumber(o.slope, "%.4f") + " (" + o.slope_of + ")\n" +
                   "worst_rms_ratio " + formatNumber(o.law.worst_rms_ratio, "%.3f") + " (" +
@@ -524,7 +481,7 @@ SamplingResult summarize(const std::vector<Config> &configs, const SamplingOptio
                          const Thresholds &th) {
   std::vector<ConfigResult> results;
   for (const Config &c : configs) results.push_back(analyse(c, opt, th, opt.reference_lib));
-  Overall o = overall(results);
+  SamplingFigures o = overall(results);
   SamplingResult out;
   out.json = samplingSummaryJson(results, o, opt);
   MarkdownTable t(configHeader());

@@ -16,6 +16,7 @@
 #include "methods/ring/RingMath.hh"
 #include "methods/ring/RingSta.hh"
 #include "methods/study/StudyMath.hh"
+#include "report/Stats.hh"
 #include "spice/MeasureParser.hh"
 #include "spice/StepCap.hh"
 #include "util/Clock.hh"
@@ -155,6 +156,16 @@ void summarizeDie(DieResult &d, int n) {
   }
   d.err_2a = relErr(d.t_inv_2a, d.t_ref);
   d.err_2b = relErr(d.t_inv_2b, d.t_ref);
+}
+
+DiesWorst worstDieErrors(const std::vector<DieResult> &dies) {
+  std::vector<double> die_2a, die_2b, structure_2b;
+  for (const DieResult &d : dies) {
+    die_2a.push_back(d.err_2a);
+    die_2b.push_back(d.err_2b);
+    for (const RoscSample &s : d.samples) structure_2b.push_back(s.err_2b);
+  }
+  return {maxAbs(die_2a), maxAbs(die_2b), maxAbs(structure_2b)};
 }
 
 void checkDrawShared(const std::vector<DieResult> &dies,

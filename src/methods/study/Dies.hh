@@ -80,6 +80,19 @@ struct DiesResult {
 // (set t_ref_* and samples first); `n` stages.
 void summarizeDie(DieResult &d, int n);
 
+// The dies' worst errors, the figures dies.json bounds (request, Acceptance:
+// method 2 with the gate correction within 5 %, under the variation of
+// request, Priority 2, item 8). Pure: the worst |err_2a| and |err_2b| over
+// the dies (a die's mean reading against its own per-arc reference:
+// method_err_2a_worst, method_err_2b_worst) and the worst |err_2b| over
+// every structure of every die against the structure's own measured stage
+// delay (worst_err_2b_vs_meas); 0 for no dies.
+struct DiesWorst {
+  double err_2a = 0.0, err_2b = 0.0;  // over the dies
+  double err_2b_vs_meas = 0.0;        // over every structure of every die
+};
+DiesWorst worstDieErrors(const std::vector<DieResult> &dies);
+
 // Pure: throws naming the die and structure unless every structure of a
 // die read back the die's drawn values (relative 1e-5, ngspice's print) and
 // two dies differ.

@@ -123,17 +123,14 @@ Json railsJson(const DiesResult &r) {
   return out;
 }
 
-Json methodJson(const DiesResult &r) {
-  double w2a = 0.0, w2b = 0.0;
+Json methodJson(const DiesResult &r, const DiesWorst &worst) {
   Json rows = Json::array();
   for (const DieResult &d : r.dies) {
-    w2a = std::max(w2a, std::fabs(d.err_2a));
-    w2b = std::max(w2b, std::fabs(d.err_2b));
     rows.push(Json::object().set("die", d.die).set("t_ref_s", d.t_ref)
                   .set("t_inv_2a_s", d.t_inv_2a).set("t_inv_2b_s", d.t_inv_2b)
                   .set("err_2a", d.err_2a).set("err_2b", d.err_2b));
   }
-  return Json::object().set("2a", w2a).set("2b", w2b).set("rows", rows);
+  return Json::object().set("2a", worst.err_2a).set("2b", worst.err_2b).set("rows", rows);
 }
 
 }  // namespace
@@ -152,10 +149,9 @@ Json diesJson(const DiesOptions &opt, const DiesResult &r) {
   VarianceComponents vl = varianceComponents(p_leak, D, S, 0.95);
   VarianceComponents vp = varianceComponents(p_dyn, D, S, 0.95);
   Json cd = componentsJson(vd), cl = componentsJson(vl);
-  double worst_meas = 0.0;
-  for (double e : column(r, &RoscSample::err_2b)) worst_meas = std::max(worst_meas, std::fabs(e));
+  DiesWorst worst = worstDieErrors(r.dies);
   Json coverage = Json::object(), dies = Json::array();
-  Json corners = cornersJson(r, &coverage), method = methodJson(r);
+  Json corners = cornersJson(r, &coverage), method = methodJson(r, worst);
   PaperFigures paper;  // 36 test chips x 63 structures at 1.0 V
   for (const DieResult &d : r.dies) dies.push(dieJson(d));
   const RoscNominal &n = r.nominal;
@@ -181,7 +177,7 @@ Json diesJson(const DiesOptions &opt, const DiesResult &r) {
       .set("variance_components", Json::object().set("delay_2a", cd).set("leakage", cl)
                                       .set("pdyn", componentsJson(vp)))
       .set("corner_coverage", coverage).set("corners", corners)
-      .set("method_err_by_die", method).set("worst_err_2b_vs_meas", worst_meas)
+      .set("method_err_by_die", method).set("worst_err_2b_vs_meas", worst.err_2b_vs_meas)
       .set("method_err_2a_worst", method["2a"]).set("method_err_2b_worst", method["2b"])
       .set("die_rows", dies);
 }

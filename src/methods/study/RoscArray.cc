@@ -4,7 +4,6 @@
 
 #include <algorithm>
 #include <chrono>
-#include <cmath>
 #include <cstdio>
 
 #include "char/CellNetlist.hh"
@@ -174,10 +173,8 @@ RoscArrayStats roscArrayStats(const std::vector<RoscSample> &samples) {
     if (maxOf(v) <= 0.0) continue;  // a rail the cell does not use (clkinvkapwr's VPWR)
     st.leak_rail[rail.first] = spreadStats(v, ("P_leak of rail " + rail.first).c_str());
   }
-  for (const RoscSample &s : samples) {
-    st.worst_err_2a = std::max(st.worst_err_2a, std::fabs(s.err_2a));
-    st.worst_err_2b = std::max(st.worst_err_2b, std::fabs(s.err_2b));
-  }
+  st.worst_err_2a = maxAbs(col(&RoscSample::err_2a));
+  st.worst_err_2b = maxAbs(col(&RoscSample::err_2b));
   return st;
 }
 

@@ -117,13 +117,24 @@ void setInPathPrediction(const PathSigma &in_path, int stages, EdgeAnalysis *a) 
     a->sigma_pred_setup = in_path.stages.back().sigma_delay;
   }
   a->sigma_pred_independent = in_path.linear.sigma_independent;
-  a->pred_agrees =
-      a->ml.ok && a->sigma_pred_path >= a->ci.low && a->sigma_pred_path <= a->ci.high;
-  a->pred_chain_agrees_true =
-      a->sigma_pred_chain >= a->ci_true.low && a->sigma_pred_chain <= a->ci_true.high;
+  a->pred_agrees = edgeAgrees(*a, false);
+  a->pred_chain_agrees_true = edgeAgrees(*a, true);
 }
 
 }  // namespace
+
+bool insideInterval(double sigma, const SigmaInterval &ci) {
+  return sigma >= ci.low && sigma <= ci.high;
+}
+
+bool edgeAgrees(const EdgeAnalysis &a, bool delays_only) {
+  if (delays_only) return insideInterval(a.sigma_pred_chain, a.ci_true);
+  return a.ml.ok && insideInterval(a.sigma_pred_path, a.ci);
+}
+
+bool thresholdAgrees(const EdgeAnalysis &rise, const EdgeAnalysis &fall, bool delays_only) {
+  return edgeAgrees(rise, delays_only) && edgeAgrees(fall, delays_only);
+}
 
 EdgeAnalysis analyzeEdge(const EdgeRun &e, const ChainMeasures &c, const StageSigma &st,
                          const PathSigma &in_path, int chains, int stages, double confidence) {
@@ -148,12 +159,12 @@ EdgeAnalysis analyzeEdge(const EdgeRun &e, const ChainMeasures &c, const StageSi
   a.sigma_driver = stddev(buf);
   a.predicted = predictChainSigma(st.sigma_rise, st.sigma_fall, stages, e.rising);
   a.ci = a.ml.ok ? sigmaConfidenceInterval(a.ml.sigma, chains, confidence) : SigmaInterval{kNan, kNan};
-  a.agrees = a.ml.ok && a.predicted.sigma >= a.ci.low && a.predicted.sigma <= a.ci.high;
+  a.agrees = a.ml.ok && insideInterval(a.predicted.sigma, a.ci);
   double drv = e.rising ? st.driver_rise : st.driver_fall;
   a.predicted_path = std::sqrt(a.predicted.sigma * a.predicted.sigma + drv * drv);
-  a.path_agrees = a.ml.ok && a.predicted_path >= a.ci.low && a.predicted_path <= a.ci.high;
+  a.path_agrees = a.ml.ok && insideInterval(a.predicted_path, a.ci);
   a.ci_true = sigmaConfidenceInterval(a.sigma_true, chains, confidence);
-  a.true_agrees = a.predicted.sigma >= a.ci_true.low && a.predicted.sigma <= a.ci_true.high;
+  a.true_agrees = insideInterval(a.predicted.sigma, a.ci_true);
   setInPathPrediction(in_path, stages, &a);
   std::vector<double> offsets, periods, thresholds;
   for (const CountPoint &p : e.points) periods.push_back(p.period);
@@ -438,8 +449,7 @@ ThresholdResult thresholdReport(const ThresholdOptions &opt, const Library &lvf,
   // Delays only: the measured quantity is each chain's own delay, so the
   // prediction is the chain's share and the interval the chains' own.
   bool d = opt.delays_only;
-  r.agrees = d ? er.pred_chain_agrees_true && ef.pred_chain_agrees_true
-               : er.pred_agrees && ef.pred_agrees;
+  r.agrees = thresholdAgrees(er, ef, d);
   const SigmaInterval &ci = d ? er.ci_true : er.ci;
   r.json = predictionJson(opt, run, er, ef)
       .set("ci_low_s", ci.low).set("ci_high_s", ci.high).set("agrees", r.agrees)

@@ -100,6 +100,20 @@ struct EdgeAnalysis {
   double sigma_pred_setup = 0.0;        // its own LVF sigma, s
 };
 
+// Whether `sigma` lies in the interval, ends included.
+bool insideInterval(double sigma, const SigmaInterval &ci);
+
+// One edge's term of the run's verdict: item 6's in-context prediction
+// inside the interval item 7's sigma sets. A sweep: driver + chain
+// (sigma_pred_path) inside the fit's interval (ci), the fit converged
+// (pred_agrees); delays only: the chain's share (sigma_pred_chain) inside
+// the chains' own interval (ci_true; pred_chain_agrees_true).
+bool edgeAgrees(const EdgeAnalysis &a, bool delays_only);
+
+// The run's verdict (threshold.json and t64.json "agrees"; request,
+// Acceptance and Priority 2, item 7): both launch edges agree. Pure.
+bool thresholdAgrees(const EdgeAnalysis &rise, const EdgeAnalysis &fall, bool delays_only);
+
 // The threshold bench's path in the LVF library: the driver (its output
 // takes the launch edge) and the S inverters, each loaded by the
 // inverter's A capacitance, from the launch slew; when the library holds

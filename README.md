@@ -333,7 +333,17 @@ whose figure now holds fails CI ("holds now: remove its row from
 UNMET.md"), so the list never goes stale; a figure that was not written
 fails whatever the list says. The study's verdict table (`aproscal study`)
 uses the same ids and shows the same figures; the checker compares them.
-The checker's own test (ctest label `gate`) runs it on crafted JSON.
+The checker's own test (ctest label `gate`) runs it on crafted JSON, and
+`tests/bounds_bite_test.py` generates, for every row of `bounds.txt`,
+figures just past its limit (1e-3 relative beyond, the next integer for a
+count, the other value for a flag, a fault not caught or caught by an
+error, a missing, null or NaN figure) and just inside: each just-past case
+fails and each just-inside case passes (299 cases over 55 bounds), and the
+checker with any one of its comparisons removed is caught. A row added to
+`bounds.txt` brings its cases without a new test. The gate's other
+verdicts, a command's exit code (0 and 3 pass, anything else stops the
+gate) and OpenSTA's read of a Liberty (one planted warning counted and
+failing), live in `scripts/gate_verdicts.sh` with their own test.
 
 **The one list.** `UNMET.md` has two tables. The first, "Unmet figures",
 holds each bound of `scripts/bounds.txt` that this run's figure misses,
@@ -595,7 +605,11 @@ tests/check_bounds_test.sh   the checker on crafted JSON (label `gate`)
 tests/check_includes_test.sh the include check on planted trees (`gate`)
 tests/coverage_unmet_test.sh UNMET.md's "Not built yet" against a real
                  coverage run, and its two failures (`gate`)
-scripts/         setup, deps, test, gate, extract, models, plot.py,
+tests/bounds_bite_test.py    every bound just past and just inside its
+                 limit, and the checker without each comparison (`gate`)
+tests/gate_verdicts_test.sh  the gate's exit-code verdict and OpenSTA's
+                 read check, one planted warning (`gate`)
+scripts/         setup, deps, test, gate (gate_verdicts.sh), extract, models, plot.py,
                  check_bounds.py with bounds.txt (every bound, the one
                  source), check_includes, release
 UNMET.md         the one list: figures not yet met, and what is not built yet

@@ -16,3 +16,4 @@ end-to-end gate.
 | `process_statistics.spice` | the form of the kit's process statistics block | `ProcessDrawTest` |
 | `parity8.v`, `latch1.v`, `chain_all.v`, `rc_chain.v` | designs that Yosys maps and OpenSTA times | `validate` (paths, RC paths, Yosys), `faults`, the Monte Carlo POCV check |
 | `gate/` | crafted bounds, figures, coverage JSON (`gate/coverage/`) and UNMET lists with both tables | `tests/check_bounds_test.sh` |
+| `gate/sta_clean.lib`, `gate/sta_one_warning.lib` | a hand-written inverter OpenSTA reads without a warning, and the same with its fall_transition left out (one warning) | `tests/gate_verdicts_test.sh` |
