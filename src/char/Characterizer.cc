@@ -2,6 +2,7 @@
 // cell set, runs them in one pool, assembles and writes the Liberty.
 #include "char/Characterizer.hh"
 
+#include <algorithm>
 #include <chrono>
 #include <cmath>
 #include <cstdio>
@@ -53,18 +54,12 @@ std::string pdkRoot() { return envOr("PDK_ROOT", "/opt/pdk"); }
 
 namespace {
 
-// Header attributes that carry the kit's conventions into our library.
-const std::vector<std::string> &conventionAttrs() {
-  static const std::vector<std::string> a = {
-      "delay_model", "bus_naming_style", "input_threshold_pct_rise",
-      "input_threshold_pct_fall", "output_threshold_pct_rise", "output_threshold_pct_fall",
-      "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
-      "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
-      "slew_derate_from_library", "nom_process", "nom_temperature", "nom_voltage",
-      "default_operating_conditions", "default_max_transition", "default_fanout_load",
-      "default_inout_pin_cap", "default_input_pin_cap", "default_output_pin_cap",
-      "default_cell_leakage_power", "default_leakage_power_density"};
-  return a;
+// Header attributes of the kit that our library leaves out: the wire-load
+// models they name are not written (UNMET.md todo.format.wire_load; naming
+// an absent one is an OpenSTA warning), and the kit file's own revision.
+// Every other header attribute is a convention the library carries.
+bool leftOutOfHeader(const std::string &attr) {
+  return attr == "default_wire_load" || attr == "default_wire_load_mode" || attr == "revision";
 }
 
 std::map<std::string, double> lefAreas(const std::string &lef_path) {
@@ -107,6 +102,11 @@ Cell cellSkeleton(const Cell &ref, const std::map<std::string, double> &areas) {
     p.power_down_function = rp.power_down_function;
     p.clock = rp.clock;
     p.flags = rp.flags;
+    // Limits are the kit's design rules (request, Conventions), not
+    // measured: at tt the kit's grid ends at them, at ss_100C_1v60 it does
+    // not (max_capacitance 0.103 pF against a last load of 0.349 pF).
+    p.max_capacitance = rp.max_capacitance;
+    p.max_transition = rp.max_transition;
     c.pins.push_back(p);
   }
   return c;
@@ -119,9 +119,8 @@ Library librarySkeleton(const Library &reference, const std::string &name,
   Library lib;
   lib.name = name;
   lib.units = reference.units;
-  for (const std::string &a : conventionAttrs())
-    for (const auto &h : reference.header)
-      if (h.first == a) lib.header.push_back(h);
+  for (const auto &h : reference.header)
+    if (!leftOutOfHeader(h.first)) lib.header.push_back(h);
   lib.operating_conditions = reference.operating_conditions;
   lib.default_operating_conditions = reference.default_operating_conditions;
   lib.voltage_map = reference.voltage_map;
@@ -431,6 +430,11 @@ void setDriverWaveform(Run &run, const std::string &conventions_lib) {
       *bench, *d, plannedSlews(*run.ref, run.opt.refine), "driver_waveform_template");
   run.bench->setEdgeShape(m.shape(run.bench->thresholds()));
   run.lib.driver_waveforms = {m.rise, m.fall};
+  // The inputs are driven by the measured waveform, not by the ramp the
+  // kit's driver_model names.
+  auto &h = run.lib.header;
+  auto is_driver_model = [](const auto &a) { return a.first == "driver_model"; };
+  h.erase(std::remove_if(h.begin(), h.end(), is_driver_model), h.end());
   for (Cell &c : run.lib.cells)
     for (Pin &p : c.pins) {
       if (!p.isInput()) continue;
@@ -534,13 +538,11 @@ void assembleArcs(Run &run, Json &arcs_json) {
     out.timing.push_back(timingFromResult(r, refinedTemplate(lib, a.tmpl, n1, n2)));
     if (run.opt.ccs)
       addCcs(out.timing.back(), r, refinedTemplate(lib, a.tmpl, n1, n2), kCcsTemplate);
-    out.max_capacitance = a.loads.back();
     double vout = bench.pinVoltage(c, out);
     const std::string power_tmpl = refinedTemplate(lib, "power_outputs_1", n1, n2);
     for (InternalPower &p : outputPowerFromResult(c, r, power_tmpl, vout))
       out.internal_power.push_back(p);
     Pin &in = *c.pin(a.arc.related_pin);
-    in.max_transition = a.slews.back();
     if (a.arc.timing_type == "combinational" && !cap_done[c.name + "/" + in.name]) {
       size_t mid = (a.slews.size() / 2) * a.loads.size() + a.loads.size() / 2;
       const EdgeMeasure &up = r.input_rises_for_out_rise ? r.out_rise[mid] : r.out_fall[mid];

@@ -372,8 +372,8 @@ double pocvPathSigma(const std::string &tcl_dir, const std::string &lvf_path,
   DeckValues v;
   v.set("liberty", absolutePath(lvf_path)).set("netlist", absolutePath(path.netlist));
   v.set("design", path.design).set("from", path.from).set("to", path.to);
-  v.set("input_transition", formatNumber(path.input_transition_ns, "%.6g"));
-  v.set("load", formatNumber(path.load_pf, "%.6g"));
+  v.set("input_transition", formatNumber(path.input_transition_ns, "%.10g"));
+  v.set("load", formatNumber(path.load_pf, "%.10g"));
   std::vector<DeckRecord> cases;
   for (const auto &c : path.cases)
     cases.push_back({{"port", c.first}, {"level", std::to_string(c.second)}});

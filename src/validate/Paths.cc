@@ -20,8 +20,6 @@ namespace aproscal {
 
 namespace {
 
-constexpr double kSlew = 50e-12;     // input transition, s
-constexpr double kOutLoad = 5e-15;   // F on every output
 constexpr double kWireBase = 1e-15;  // F per net
 constexpr double kWirePerSink = 1e-15;
 constexpr double kPathEdgeTime = 100e-12;
@@ -122,7 +120,8 @@ StaOutput runPathSta(Bench &bench, const PathDesign &d, const GateNetlist &n,
   }
   DeckValues v;
   v.set("liberty", lib_path).set("netlist", d.netlist_path).set("top", n.top);
-  v.set("spef", spef).set("sdf", sdf).set("slew", kSlew * 1e9).set("load", kOutLoad * 1e12);
+  v.set("spef", spef).set("sdf", sdf).set("slew", kPathSlew * 1e9)
+      .set("load", kPathOutLoad * 1e12);
   v.set("delay_calc", delay_calc).set("readout", bench.tools().tcl_dir + "/arc_readout.tcl");
   v.setList("paths", recs);
   return runSta(work, name, DeckTemplate(bench.tools().tcl_dir, "paths.tcl").fill(v));
@@ -214,7 +213,7 @@ void wireRecords(const GateNetlist &n, const Wiring &w, DeckValues &dv,
   }
   for (const std::string &o : n.outputs)
     caps.push_back({{"name", "load_" + spiceNet(o)}, {"node", spiceNet(o)},
-                    {"value", spiceNumber(kOutLoad)}});
+                    {"value", spiceNumber(kPathOutLoad)}});
   dv.setList("caps", caps);
   if (!w.rc.empty()) dv.setList("resistors", res).setList("probes", probes);
 }
@@ -230,12 +229,13 @@ SpiceJob pathDeck(Bench &bench, const Library &lib, const GateNetlist &n, const 
   dv.set("models", bench.tools().modelInclude(bench.corner().section));
   dv.set("chgtol", bench.accuracy().chgtol).set("reltol", bench.accuracy().reltol);
   dv.set("trtol", bench.accuracy().trtol).set("tstep", bench.accuracy().tstep);
-  dv.set("temp", bench.corner().temperature).set("slew", kSlew).set("load", kOutLoad);
+  dv.set("temp", bench.corner().temperature).set("slew", kPathSlew).set("load", kPathOutLoad);
   pathInstanceRecords(bench, lib, n, w, dv);
   std::vector<DeckRecord> srcs;
   for (const std::string &in : n.inputs) {
     Pwl pwl(in == p.from ? (p.rise ? 0.0 : v) : (p.side.count(in) && p.side.at(in) ? v : 0.0));
-    if (in == p.from) bench.edgeShape().edgeAt(pwl, kPathEdgeTime, p.rise ? v : 0.0, kSlew, p.rise);
+    if (in == p.from)
+      bench.edgeShape().edgeAt(pwl, kPathEdgeTime, p.rise ? v : 0.0, kPathSlew, p.rise);
     srcs.push_back({{"name", "in_" + spiceNet(in)}, {"node", spiceNet(in)},
                     {"pwl", pwl.holdUntil(run).text()}});
   }

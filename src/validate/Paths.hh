@@ -16,6 +16,12 @@
 
 namespace aproscal {
 
+// The timed paths' conditions, in paths.tcl's SDC and in their decks alike
+// (validate.json states them): every input's transition and every output's
+// load.
+constexpr double kPathSlew = 50e-12;    // s
+constexpr double kPathOutLoad = 5e-15;  // F
+
 struct PathSpec {
   std::string name;
   std::string from;                  // input port

@@ -40,6 +40,7 @@ struct AllPaths {
   PathDesign rc_design;
   std::vector<std::string> rc_calcs;
   std::vector<LayerRc> layers;
+  std::string rc_corner;  // the technology LEF's corner paired with the process
   std::string tech_lef;
 };
 
@@ -52,7 +53,8 @@ AllPaths timeAllPaths(Bench &bench, const Library &lib, const ValidateOptions &o
   for (const PathDesign &d : {pd, cd})
     addPaths(a.all, timePaths(bench, lib, opt.lib_path, d, opt.work_dir + "/paths",
                               {opt.delay_calc}));
-  a.tech_lef = kitTechLef(pdkRoot());
+  a.rc_corner = rcCornerOf(bench.corner().section);
+  a.tech_lef = kitTechLef(pdkRoot(), a.rc_corner);
   a.layers = kitLayers(a.tech_lef);
   RcWireOptions wo;
   wo.seed = opt.seed;
@@ -125,6 +127,11 @@ Json validateJson(const ValidateOptions &opt, const PlaybackResult &pb, const Al
       .set("rc_wires", rc["wires"])
       .set("rc_layers", rc["layers"])
       .set("rc_tech_lef", rc["tech_lef"])
+      .set("rc_corner", paths.rc_corner)
+      .set("corner", opt.corner)
+      .set("path_input_transition_s", kPathSlew)
+      .set("path_output_load_f", kPathOutLoad)
+      .set("work_dir", opt.work_dir)
       .set("offgrid", playbackJson(pb));
 }
 

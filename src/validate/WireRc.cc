@@ -14,8 +14,17 @@
 
 namespace aproscal {
 
-std::string kitTechLef(const std::string &pdk_root) {
-  return pdk_root + "/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef";
+std::string kitTechLef(const std::string &pdk_root, const std::string &rc_corner) {
+  return pdk_root + "/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__" + rc_corner +
+         ".tlef";
+}
+
+std::string rcCornerOf(const std::string &process_section) {
+  if (process_section == "tt") return "nom";
+  if (process_section == "ss") return "max";
+  if (process_section == "ff") return "min";
+  throw Error("no RC corner is paired with process section '" + process_section +
+              "'; the pairing covers tt (nom), ss (max) and ff (min)");
 }
 
 LayerRc readLayerRc(const std::string &lef_text, const std::string &layer,

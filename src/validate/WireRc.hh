@@ -18,9 +18,20 @@ struct LayerRc {
   double farad_per_um = 0.0;  // area (CPERSQDIST x WIDTH) plus two edges
 };
 
-// The kit's technology LEF for sky130_fd_sc_hd, nominal corner:
-// <pdk_root>/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef.
-std::string kitTechLef(const std::string &pdk_root);
+// The kit's technology LEF for sky130_fd_sc_hd at an RC corner ("min",
+// "nom", "max"):
+// <pdk_root>/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__<rc>.tlef.
+// The three differ in the metals' RESISTANCE RPERSQ (met1 0.105, 0.125,
+// 0.145 ohm/square), not in their capacitance.
+std::string kitTechLef(const std::string &pdk_root, const std::string &rc_corner = "nom");
+
+// The RC corner paired with a process section: tt with nom, ss with max, ff
+// with min, as LibreLane, the kit's own flow, pairs them for its sign-off
+// corners (max_ss_100C_1v60 for setup, min_ff_n40C_1v95 for hold,
+// nom_tt_025C_1v80; its STA runs every pairing of min/nom/max with
+// tt/ss/ff and these are the extremes it signs off on). Throws naming the
+// section for any other.
+std::string rcCornerOf(const std::string &process_section);
 
 // Reads `layer`'s block of a LEF technology text: WIDTH (um), RESISTANCE
 // RPERSQ (ohm/square), CAPACITANCE CPERSQDIST (pF/um^2) and EDGECAPACITANCE

@@ -9,7 +9,7 @@
 #include <limits>
 #include <map>
 #include <set>
-#include <tuple>
+#include <string>
 
 #include "char/Bench.hh"
 #include "char/Characterizer.hh"
@@ -407,9 +407,10 @@ ThresholdRun sweep(const ThresholdPlan &p, double estimate) {
 
 // The bench's launch path as a gate netlist (the driver, then the S
 // inverters to a port loaded by one inverter input) and OpenSTA's POCV
-// sigma of it on the LVF library, both edges.
-std::pair<double, double> pocvSigmas(const ThresholdOptions &opt, const Library &lvf,
-                                     const std::string &tcl_dir) {
+// sigma of it on the LVF library, both edges, with the input transition
+// and load its script sets.
+void pocvSigmas(const ThresholdOptions &opt, const Library &lvf, const std::string &tcl_dir,
+                ThresholdRun &s) {
   std::string v = "// aproscal threshold: the launch path (written by the run)\n"
                   "module threshold_path (input in, output out);\n";
   for (int k = 0; k < opt.stages; ++k) v += "  wire n" + std::to_string(k) + ";\n";
@@ -426,8 +427,11 @@ std::pair<double, double> pocvSigmas(const ThresholdOptions &opt, const Library 
   path.to = "[get_ports out]";
   path.input_transition_ns = opt.launch_slew / kNs;
   path.load_pf = *lvf.cell(opt.inverter)->pin("A")->capacitance / kPf;
-  return {pocvPathSigma(tcl_dir, opt.lvf_lib, path, opt.work_dir, true),
-          pocvPathSigma(tcl_dir, opt.lvf_lib, path, opt.work_dir, false)};
+  s.pocv_rise = pocvPathSigma(tcl_dir, opt.lvf_lib, path, opt.work_dir, true);
+  s.pocv_fall = pocvPathSigma(tcl_dir, opt.lvf_lib, path, opt.work_dir, false);
+  s.pocv_ran = true;
+  s.pocv_input_transition = path.input_transition_ns * kNs;
+  s.pocv_load = path.load_pf * kPf;
 }
 
 }  // namespace
@@ -465,7 +469,7 @@ ThresholdResult runThreshold(const ThresholdOptions &opt) {
   ThresholdRun s = sweep(p, estimate);
   s.estimate = estimate;
   s.vdd = p.vdd;
-  std::tie(s.pocv_rise, s.pocv_fall) = pocvSigmas(opt, lvf, bench.tools().tcl_dir);
+  pocvSigmas(opt, lvf, bench.tools().tcl_dir, s);
   s.seconds = secondsSince(t0);
   return thresholdReport(opt, lvf, bench.thresholds(), s);
 }

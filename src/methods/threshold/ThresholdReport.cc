@@ -472,7 +472,11 @@ ThresholdResult thresholdReport(const ThresholdOptions &opt, const Library &lvf,
       .set("edges", Json::array().push(edgeJson(er, st)).push(edgeJson(ef, st)))
       .set("per_chain", perChainJson(run.chains))
       .set("passes", run.passes).set("decks", run.decks)
-      .set("seconds", run.seconds);
+      .set("seconds", run.seconds).set("work_dir", opt.work_dir);
+  // The conditions of sigma_pocv_s, in SI, as OpenSTA's script sets them.
+  if (run.pocv_ran)
+    r.json.set("pocv_input_transition_s", run.pocv_input_transition)
+        .set("pocv_load_f", run.pocv_load);
   r.markdown = thresholdMarkdown(opt, run, st, er, ef);
   r.summary = summary(opt, er, ef, r.agrees);
   return r;

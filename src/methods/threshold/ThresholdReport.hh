@@ -44,6 +44,11 @@ struct ThresholdRun {
   // OpenSTA's POCV sigma of driver + chain on the LVF library (independent
   // stages, no slew variance), rising and falling launch, s.
   double pocv_rise = 0.0, pocv_fall = 0.0;
+  // The conditions OpenSTA timed them under, as its script states them
+  // (set_input_transition on the input, set_load on the output), s and F;
+  // pocv_ran false when no POCV run happened.
+  bool pocv_ran = false;
+  double pocv_input_transition = 0.0, pocv_load = 0.0;
 };
 
 // The Monte Carlo per-stage sigmas at the in-chain point.

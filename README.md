@@ -94,7 +94,7 @@ include file per section of
 |---|---|---|
 | `characterize [--corner C\|all] [--out DIR] [--netlist F] [--refine K] [--no-checks] [--ccs] [--driver-cell CELL\|ramp] [--work W] [--resume]` | every arc, pin, state and latch check of the 8 cells by ngspice; writes `DIR/aproscal__C.lib` and `DIR/characterize.json` (on the kit's grid also `DIR/compare.json` against the kit); `--resume` reads back every deck of the work folder `W` (default `DIR/work`) that a run finished with the same text: a killed run, or the refined library sharing the kit-grid run's timing-check decks; `--ccs` adds CCS output currents and receiver capacitances and drives the inputs with a measured driver waveform | `reports/reference_tt.md`, `reports/ccs_tt.md` |
 | `compare --lib OURS --reference KIT [--json F] [--md F]` | relative error per table point, median and worst per table and overall | |
-| `validate --lib L [--netlist F] [--delay-calc NAME] [--json F] [--md F]` | OpenSTA reads Liberty, SPEF and SDF silently; Yosys maps a parity design and a latch with L alone (SAT-proved equal); off-grid playback, timed paths with lumped wires and with met1/met2 RC wires (every delay calculator) against ngspice, inputs driven as L was characterized | `reports/validation_tt.md`, `reports/ccs_tt.md` |
+| `validate --lib L [--netlist F] [--delay-calc NAME] [--json F] [--md F]` | OpenSTA reads Liberty, SPEF and SDF silently; Yosys maps a parity design and a latch with L alone (SAT-proved equal); off-grid playback, timed paths with lumped wires and with met1/met2 RC wires (every delay calculator; R and C from the kit's technology LEF paired with `--corner`: tt `__nom`, ss `__max`, ff `__min`) against ngspice, inputs driven as L was characterized | `reports/validation_tt.md`, `reports/ccs_tt.md` |
 | `faults [--lib L] [--extracted F] [--ring J] [--mc J] [--json F]` | plants faults on copies, each must be caught by a value | `reports/validation_tt.md` |
 | `ring`, `chain` | ring oscillator (2a, 2b, 2c) and inverter-chain leakage and power | `reports/ring_tt.md` |
 | `sampling` | random sampling of a periodic DUT waveform | `reports/sampling_tt.md` |
@@ -338,7 +338,7 @@ The checker's own test (ctest label `gate`) runs it on crafted JSON, and
 figures just past its limit (1e-3 relative beyond, the next integer for a
 count, the other value for a flag, a fault not caught or caught by an
 error, a missing, null or NaN figure) and just inside: each just-past case
-fails and each just-inside case passes (299 cases over 55 bounds), and the
+fails and each just-inside case passes (the test prints how many), and the
 checker with any one of its comparisons removed is caught. A row added to
 `bounds.txt` brings its cases without a new test. The gate's other
 verdicts, a command's exit code (0 and 3 pass, anything else stops the
@@ -443,10 +443,41 @@ refined run then reads its timing checks back).
   listed in `UNMET.md`, see below); the flop `dfxtp_1` characterized
   without its timing checks (their searches cost ~5 minutes on 2 cores;
   `reports/flop_tt.md` has them), read by OpenSTA silently, median against
-  the kit <= 25 %; random sampling; the beat method on the
-  CCS library (worst <= 5 %); the planted faults, each caught by a value,
-  once lane a's ring and Monte Carlo are written;
-- then the study (reusing every JSON) and `scripts/plot.py`.
+  the kit <= 25 %; random sampling; the 8 cells' CCS libraries at the
+  sign-off corners ss_100C_1v60 and ff_n40C_1v95, read by OpenSTA silently
+  and their RC-wire paths validated under `ccs_ceff` with the technology LEF
+  paired with each corner (<= 5 %; measured 0.69 % and 1.05 %); the beat
+  method on the CCS library (worst <= 5 %); the planted faults, each caught
+  by a value, once lane a's ring and Monte Carlo are written;
+- then the coverage of the kit's hd library (`aproscal coverage`), the
+  study (reusing every JSON) and `scripts/plot.py`.
+
+**The specification's values.** Before any table, each library the gate
+writes is held to the kit's Liberty of its corner (`SpecificationGate`,
+label `after_gate`, over every `characterize.json` under `out/`): units,
+every header attribute (thresholds, `slew_derate_from_library`, `nom_*`,
+every `default_*`, `min_pulse_width_mode`, ...) but the wire-load ones
+(no wire-load models are written: `todo.format.wire_load`), the
+operating conditions, the `voltage_map` (a run's stated `--supply` and a
+CCS library's `VDD` the only differences), no `k_*` derate the kit lacks,
+and every pin's `max_capacitance` and `max_transition` equal to the kit's:
+limits are the kit's design rules, not the grid's ends (at ss_100C_1v60 the
+kit's grid runs to 5 ns and 0.349 pF on clkinvkapwr_1, its limits are
+1.5 ns and 0.103 pF). A corner the kit lacks takes the nearest file's
+header at its own temperature and voltage. No Tcl script applies
+`set_timing_derate`. The RC paths read the technology LEF paired with the
+corner's process, as LibreLane, the kit's flow, signs off: tt with
+`__nom`, ss with `__max` (setup at max_ss), ff with `__min` (hold at
+min_ff); the three differ in the metals' resistance (met1 0.125, 0.145,
+0.105 ohm per square), and each validation's wire R and C are compared
+with its LEF read on its own. The SDC of every timed path and of the
+threshold bench's POCV run (input transition, load, in the units its
+`set_cmd_units` sets) and the threshold bench's capture periods (from its
+decks' launch and clock sources) are compared with what their reports
+state. `SpecificationTest` and `ThresholdSdcTest` plant one mismatch of
+each kind (a threshold, a `default_*` attribute, a derate, a supply, a pin
+limit, the nominal wires at ss, an input transition, a load, a period) and
+see it fail.
 
 The corner sweep (`characterize --corner all`, 20 corners, ~70 CPU-minutes;
 with `--ccs` and `corners methods`, the ring and the beat at every corner,

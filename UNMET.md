@@ -52,5 +52,4 @@ Everything the specification asks for that the engine does not build yet. Rows w
 | todo.beat.ss_n40C_1v40 | the beat at ss_n40C_1v40 within 5 % (outside CI) | 10.44 % (clkinvkapwr_4, swapped) | request, Acceptance: method 5 at most 5 % |
 | todo.beat.ss_n40C_1v44 | the beat at ss_n40C_1v44 within 5 % (outside CI) | 7.74 % (clkinvkapwr_4, swapped) | request, Acceptance: method 5 at most 5 % |
 | todo.ccs_refined_ss_n40C_1v28 | the refined (13 x 13) CCS library of the eight cells at ss_n40C_1v28 | stops: isobufsrc_4 A->X at 10 ps into 0.78 fF has a load current against the output edge at 99 % of the swing (a coupling bump in the tail), which the CCS vector builder rejects rather than write a vector that is not monotonic | request, Next release: ss and ff corners |
-| todo.spec_values | a test of every written library's header, limits and each corner's wire R and C against the kit's files for that corner (the RC paths run at tt on `__nom` only) | not built | request, Conventions: thresholds, derate, units and index grids from the kit's header |
 | todo.executor_slurm | the ngspice pool handing its decks to Slurm (`--executor slurm`), for the whole library at every corner | not started | request, Next release: ss and ff corners from -40 to 125 C (hundreds of CPU-hours) |
