@@ -615,7 +615,29 @@ Json assembleDefaults(Run &run) {
   return out;
 }
 
-int constraintRuns(Run &run) {
+// Each pulse-width table point: the widths that store a 1 and a 0, and
+// which one the table holds (the larger).
+void addPulseRows(const std::string &cell, const ConstraintTables &ct, Json &rows) {
+  const std::vector<PulseCase> &cases = ct.pulse_cases;
+  for (const PulseCase &one : cases) {
+    if (!one.data_rises) continue;
+    for (const PulseCase &zero : cases) {
+      if (zero.data_rises || zero.table_rise != one.table_rise || zero.i != one.i ||
+          zero.j != one.j)
+        continue;
+      bool rise = one.table_rise != ct.open_low;
+      rows.push(Json::object().set("cell", cell).set("arc", ct.arc.id())
+                    .set("table", rise ? "rise_constraint" : "fall_constraint")
+                    .set("i", static_cast<int>(one.i)).set("j", static_cast<int>(one.j))
+                    .set("store_1_s", one.width).set("store_0_s", zero.width)
+                    .set("sets", one.width >= zero.width ? "store 1" : "store 0"));
+    }
+  }
+}
+
+// The timing checks of every storage cell into the library; returns the
+// candidate runs, `pulse_rows` gets each pulse width's two data values.
+int constraintRuns(Run &run, Json &pulse_rows) {
   int check_runs = 0;
   if (!run.opt.constraints) return 0;
   for (const Cell &rc : run.ref->cells) {
@@ -625,6 +647,7 @@ int constraintRuns(Run &run) {
              *run.bench, rc, rc, deriveArcs(rc), load, run.opt.check_tol)) {
       run.lib.cell(rc.name)->pin(ct.arc.pin)->timing.push_back(constraintFromResult(ct));
       check_runs += ct.runs;
+      addPulseRows(rc.name, ct, pulse_rows);
     }
   }
   return check_runs;
@@ -668,7 +691,8 @@ CharacterizeResult finish(Run &run) {
   Json defaults_json = assembleDefaults(run);
   Json leak_json = assembleLeakage(run);
   Json shifters = assembleShifters(run);
-  int check_runs = constraintRuns(run);
+  Json pulse_rows = Json::array();
+  int check_runs = constraintRuns(run, pulse_rows);
 
   CharacterizeResult res;
   res.lib_path = opt.out_dir + "/" + run.name + ".lib";
@@ -685,6 +709,7 @@ CharacterizeResult finish(Run &run) {
                     .set("wall_s", wall)
                     .set("ngspice_process_s", sim_cpu)
                     .set("timing_check_runs", check_runs)
+                    .set("pulse_widths", pulse_rows)
                     .set("arcs", arcs_json)
                     .set("default_arcs", defaults_json)
                     .set("leakage", leak_json);

@@ -136,13 +136,13 @@ Stimulus flopCheckStimulus(CheckKind kind, bool data_rises, double x, double t_c
   return s;
 }
 
-Stimulus flopPulseStimulus(bool high_pulse, double x, double t_cap, double t_back, double td,
-                           double v, bool active_high) {
+Stimulus flopPulseStimulus(bool high_pulse, bool data_rises, double x, double t_cap,
+                           double t_back, double td, double v, bool active_high) {
   Stimulus s;
   double on = active_high ? v : 0.0, off = active_high ? 0.0 : v;
-  // A high pulse writes a 1 (data there before the pulse, Q holding 0), a
-  // low pulse a 0 (Q holding 1): the pulse of width x must store it.
-  double d_old = high_pulse ? 0.0 : v, d_new = high_pulse ? v : 0.0;
+  // Q holds the old value; data moves to the new one before the pulse, and
+  // the pulse of width x must store it.
+  double d_old = data_rises ? 0.0 : v, d_new = data_rises ? v : 0.0;
   Pwl clk(off), d(d_old);
   double t = flopPrep(clk, t_cap, t_back, on, off);
   bool active_pulse = high_pulse == active_high;
@@ -170,6 +170,9 @@ struct SearchState {
   const DerivedArc *arc;
   CheckKind kind;
   bool data_rises;
+  // The table it fills: rise_constraint (a flop's high pulse) or
+  // fall_constraint; for setup and hold the data edge's own.
+  bool table_rise;
   size_t i, j;  // en slew index, data slew index
   Bracket bracket;
   double dq_open = 0.0;
@@ -267,13 +270,13 @@ CheckBench::Ramps CheckBench::ramps(const Table &t, size_t i, size_t j,
 }
 
 std::vector<DeckRecord> CheckBench::records(CheckKind kind, bool data_rises,
-                                                 const Ramps &r,
-                                                 const std::vector<double> &xs) const {
+                                                 const Ramps &r, const std::vector<double> &xs,
+                                                 bool pulse_high) const {
   const Thresholds &thr = bench_.thresholds();
   std::string edge = data_rises ? "rise" : "fall";
   std::vector<DeckRecord> out;
   for (size_t k = 0; k < xs.size(); ++k) {
-    Stimulus sm = stimulus(kind, data_rises, r, xs[k]);
+    Stimulus sm = stimulus(kind, data_rises, r, xs[k], pulse_high);
     DeckRecord rec{{"k", std::to_string(k)}, {"pwl_d", sm.pwl_d}, {"pwl_en", sm.pwl_en},
                    {"tclose", spiceNumber(sm.tclose)}, {"tend", spiceNumber(sm.tend)},
                    {"tstop", spiceNumber(sm.tend + 20e-12)}};
@@ -298,12 +301,13 @@ std::vector<DeckRecord> CheckBench::records(CheckKind kind, bool data_rises,
   return out;
 }
 
-Stimulus CheckBench::stimulus(CheckKind kind, bool data_rises, const Ramps &r, double x) const {
+Stimulus CheckBench::stimulus(CheckKind kind, bool data_rises, const Ramps &r, double x,
+                              bool pulse_high) const {
   if (flop_) {
     // The capture edge is the clock's active edge (t_open), the return its
     // inactive one (t_close).
     if (kind == CheckKind::MinPulseWidth)
-      return flopPulseStimulus(data_rises, x, r.t_open, r.t_close, r.td, v_, high_);
+      return flopPulseStimulus(pulse_high, data_rises, x, r.t_open, r.t_close, r.td, v_, high_);
     return flopCheckStimulus(kind, data_rises, x, r.t_open, r.t_close, r.td, v_, high_);
   }
   if (kind == CheckKind::MinPulseWidth)
@@ -364,9 +368,10 @@ Bracket checkBracket(CheckKind kind, const CheckBench::Ramps &r) {
 }
 
 std::string checkDeckName(const std::string &cell, const std::string &timing_type,
-                          bool data_rises, size_t i, size_t j, int round) {
-  return cell + "__" + timing_type + (data_rises ? "_r" : "_f") + "_" + std::to_string(i) +
-         "_" + std::to_string(j) + "_round" + std::to_string(round);
+                          bool table_rise, size_t i, size_t j, int round,
+                          const std::string &variant) {
+  return cell + "__" + timing_type + (table_rise ? "_r" : "_f") + variant + "_" +
+         std::to_string(i) + "_" + std::to_string(j) + "_round" + std::to_string(round);
 }
 
 namespace {
@@ -410,10 +415,15 @@ std::vector<SearchState> plannedSearches(const std::vector<ConstraintTables> &ta
     CheckKind kind = checkKindOf(ct.arc.timing_type);
     for (int e = 0; e < (ct.fall.empty() ? 1 : 2); ++e) {
       const Table &t = e == 0 ? ct.rise : ct.fall;
+      // A pulse width must store either value: both are searched and the
+      // table takes the larger.
+      std::vector<bool> data = {e == 0};
+      if (kind == CheckKind::MinPulseWidth) data = {true, false};
       for (size_t i = 0; i < t.rows(); ++i)
         for (size_t j = 0; j < t.cols(); ++j)
-          searches.push_back(
-              {&ct.arc, kind, e == 0, i, j, checkBracket(kind, lb.ramps(t, i, j, e == 0))});
+          for (bool d : data)
+            searches.push_back(
+                {&ct.arc, kind, d, e == 0, i, j, checkBracket(kind, lb.ramps(t, i, j, d))});
     }
   }
   return searches;
@@ -428,7 +438,7 @@ ConstraintTables &ownerOf(std::vector<ConstraintTables> &tables, const SearchSta
 
 Table &tableOf(std::vector<ConstraintTables> &tables, const SearchState &s) {
   ConstraintTables &ct = ownerOf(tables, s);
-  return s.data_rises ? ct.rise : ct.fall;
+  return s.table_rise ? ct.rise : ct.fall;
 }
 
 // One deck per open search, its candidates as points; `plan` gets each
@@ -448,15 +458,32 @@ std::vector<SpiceJob> roundJobs(std::vector<ConstraintTables> &tables,
       xs.push_back(st.bracket.hi);
     }
     DeckValues dv = lb.values();
-    std::vector<DeckRecord> points = lb.records(
-        st.kind, st.data_rises, lb.ramps(tableOf(tables, st), st.i, st.j, st.data_rises), xs);
+    std::vector<DeckRecord> points =
+        lb.records(st.kind, st.data_rises,
+                   lb.ramps(tableOf(tables, st), st.i, st.j, st.data_rises), xs, st.table_rise);
     StepCap(deck.name()).addRecords(points, tstep).set(dv);
     dv.setList("points", points);
-    jobs.push_back({checkDeckName(cell.name, st.arc->timing_type, st.data_rises, st.i, st.j, round),
+    bool pulse = st.kind == CheckKind::MinPulseWidth;
+    std::string variant = pulse ? (st.data_rises ? "_d1" : "_d0") : "";
+    jobs.push_back({checkDeckName(cell.name, st.arc->timing_type, st.table_rise, st.i, st.j,
+                                  round, variant),
                     deck.fill(dv)});
     plan->emplace_back(s, xs);
   }
   return jobs;
+}
+
+// A finished search into its table: a pulse width is the largest over the
+// data values (each kept in pulse_cases for the report).
+void recordResult(std::vector<ConstraintTables> &tables, const SearchState &st) {
+  double &cell = tableOf(tables, st).at(st.i, st.j);
+  double x = st.bracket.hi;
+  if (st.kind != CheckKind::MinPulseWidth) {
+    cell = x;
+    return;
+  }
+  cell = std::isnan(cell) ? x : std::max(cell, x);
+  ownerOf(tables, st).pulse_cases.push_back({st.table_rise, st.data_rises, st.i, st.j, x});
 }
 
 void requireResolved(const Cell &cell, const std::vector<ConstraintTables> &tables) {
@@ -502,7 +529,7 @@ std::vector<ConstraintTables> characterizeConstraints(Bench &bench, const Cell &
       SearchState &st = searches[plan[r].first];
       ownerOf(out, st).runs += static_cast<int>(plan[r].second.size());
       if (advanceSearch(st, plan[r].second, results[r], lb, cell, round, tol))
-        tableOf(out, st).at(st.i, st.j) = st.bracket.hi;
+        recordResult(out, st);
     }
   }
   requireResolved(cell, out);

@@ -62,9 +62,10 @@ Stimulus flopCheckStimulus(CheckKind kind, bool data_rises, double x, double t_c
 
 // A flop's minimum pulse width: a clock pulse of width x (50 % to 50 %) at
 // the active level (`high_pulse` on a rising-edge flop) or the inactive one
-// must store new data (a 1 for a high pulse, a 0 for a low one).
-Stimulus flopPulseStimulus(bool high_pulse, double x, double t_cap, double t_back, double td,
-                           double v, bool active_high);
+// must store new data, a 1 (`data_rises`, Q holding 0) or a 0; the table
+// takes the larger of the two widths.
+Stimulus flopPulseStimulus(bool high_pulse, bool data_rises, double x, double t_cap,
+                           double t_back, double td, double v, bool active_high);
 
 // The measures of one candidate run.
 struct CheckMeasures {
@@ -94,9 +95,10 @@ public:
   };
   // Enable and data ramps at grid point (i, j) of a check table.
   Ramps ramps(const Table &t, size_t i, size_t j, bool data_rises) const;
-  // Deck records of candidates xs (points k = 0, 1, ...).
+  // Deck records of candidates xs (points k = 0, 1, ...). `pulse_high`: a
+  // flop's pulse-width candidates pulse the clock high (else low).
   std::vector<DeckRecord> records(CheckKind kind, bool data_rises, const Ramps &r,
-                                  const std::vector<double> &xs) const;
+                                  const std::vector<double> &xs, bool pulse_high) const;
   // The deck values common to every check deck of this cell.
   DeckValues values() const;
   // Measures of candidate `k` of a log. Throws through requireMeasure.
@@ -109,7 +111,8 @@ public:
     return kind == CheckKind::Setup || (flop_ && kind == CheckKind::Hold);
   }
   // The candidate's waveforms.
-  Stimulus stimulus(CheckKind kind, bool data_rises, const Ramps &r, double x) const;
+  Stimulus stimulus(CheckKind kind, bool data_rises, const Ramps &r, double x,
+                    bool pulse_high) const;
 
 private:
   Bench &bench_;
@@ -126,10 +129,21 @@ private:
 // gives the wide-open data-to-Q delay.
 Bracket checkBracket(CheckKind kind, const CheckBench::Ramps &r);
 
-// The deck of one search round at grid point (i, j):
-// <cell>__<timing_type>_<r|f>_<i>_<j>_round<round>.
+// The deck of one search round at grid point (i, j) of the rise (r) or fall
+// (f) table: <cell>__<timing_type>_<r|f><variant>_<i>_<j>_round<round>;
+// `variant` "_d1"/"_d0" tells a pulse width's two data values apart.
 std::string checkDeckName(const std::string &cell, const std::string &timing_type,
-                          bool data_rises, size_t i, size_t j, int round);
+                          bool table_rise, size_t i, size_t j, int round,
+                          const std::string &variant = "");
+
+// One pulse-width search's result: the width that stores a 1
+// (`data_rises`) or a 0 at point (i, j) of the rise or fall table.
+struct PulseCase {
+  bool table_rise = true;
+  bool data_rises = true;
+  size_t i = 0, j = 0;
+  double width = 0.0;  // s
+};
 
 struct ConstraintTables {
   DerivedArc arc;
@@ -138,6 +152,8 @@ struct ConstraintTables {
   // `rise`) is Liberty's fall_constraint, the minimum low pulse.
   bool open_low = false;
   int runs = 0;      // candidate simulations used
+  // A pulse width's table holds the larger of its two data values: each.
+  std::vector<PulseCase> pulse_cases;
 };
 
 // The decks of the searches' first round, written in memory and run by

@@ -215,7 +215,11 @@ std::vector<McCheckTable> runMcChecks(Bench &bench, const Cell &cell, int n, lon
       std::vector<DeckRecord> pts;
       for (const auto &c : plan[k]) {
         const Search &s = searches[c.first];
-        DeckRecord r = lb.records(s.kind, s.data_rises, s.ramps, {c.second}).front();
+        // A pulse width's sigma: the data value its table edge stores (a
+        // high pulse a 1), as the search of Monte Carlo samples starts from
+        // the nominal table.
+        DeckRecord r =
+            lb.records(s.kind, s.data_rises, s.ramps, {c.second}, s.data_rises).front();
         r["k"] = std::to_string(pts.size());
         pts.push_back(r);
       }

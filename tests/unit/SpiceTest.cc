@@ -288,10 +288,16 @@ TEST(FlopStimulus, SetupAndHoldPlaceDataAroundTheCaptureEdge) {
   EXPECT_NEAR(pwlAt(ho.pwl_d, 0.0), v, 1e-9);                    // Q prepared at new (1)
   EXPECT_NEAR(pwlAt(ho.pwl_d, ho.tclose), 0.0, 1e-9);            // old (0) at the capture
   EXPECT_NEAR(pwlAt(ho.pwl_d, ho.tclose + x), 0.9, 1e-6);        // new data x after it
-  Stimulus lo = flopPulseStimulus(false, 80e-12, t_cap, t_back, td, v, true);
+  Stimulus lo = flopPulseStimulus(false, false, 80e-12, t_cap, t_back, td, v, true);
   EXPECT_NEAR(pwlAt(lo.pwl_en, lo.tclose), 0.9, 1e-6);           // the pulse's second 50 %
   EXPECT_NEAR(pwlAt(lo.pwl_en, lo.tclose - 80e-12), 0.9, 1e-6);  // its first, x before
   EXPECT_NEAR(pwlAt(lo.pwl_en, lo.tclose - 40e-12), 0.0, 1e-6);  // low between them
+  // A pulse width is searched for either new value at each level: a high
+  // pulse storing a 0 starts with data (and Q) at 1.
+  Stimulus hi0 = flopPulseStimulus(true, false, 80e-12, t_cap, t_back, td, v, true);
+  EXPECT_NEAR(pwlAt(hi0.pwl_d, 0.0), v, 1e-9);
+  EXPECT_NEAR(pwlAt(hi0.pwl_d, hi0.tclose), 0.0, 1e-9);
+  EXPECT_NEAR(pwlAt(hi0.pwl_en, hi0.tclose - 40e-12), v, 1e-6);  // high between the 50 %s
 }
 
 TEST(ConstraintDecks, NamesSeparateGridIndices) {
@@ -301,6 +307,8 @@ TEST(ConstraintDecks, NamesSeparateGridIndices) {
   EXPECT_NE(a, b);
   EXPECT_EQ(a, "c__setup_falling_r_1_12_round0");
   EXPECT_EQ(checkDeckName("c", "hold_falling", false, 0, 3, 2), "c__hold_falling_f_0_3_round2");
+  EXPECT_EQ(checkDeckName("c", "min_pulse_width", true, 0, 0, 1, "_d0"),
+            "c__min_pulse_width_r_d0_0_0_round1");
 }
 
 TEST(ConstraintDecks, BracketsSpanTheRamps) {

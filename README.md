@@ -182,7 +182,12 @@ include file per section of
   setup passes when Q reaches the new value with a data-to-Q delay at most
   10 % (the kit's `violation_delay_degrade_pct`) above the wide-open value;
   hold when Q moves less than 10 % of the supply towards the new data;
-  minimum pulse width when the pulse passes new data to Q.
+  minimum pulse width when the pulse passes new data to Q, searched for new
+  data 1 and new data 0 and written as the larger (a pulse width must work
+  for either value; the pulse that stores a 1 alone was 3 to 8 times
+  optimistic on inputisolatch_1: 56.5 ps against 167.0 ps at 0.01 ns);
+  `characterize.json` lists both at every point (`pulse_widths`) and which
+  one the table holds.
 - **Flops** (`ff` group; so far `clocked_on` and `next_state` of one pin
   each, no clear or preset: `sky130_fd_sc_hd__dfxtp_1`, `characterize
   --cells sky130_fd_sc_hd__dfxtp_1`). Arcs from the `ff` group: CLK->Q
@@ -198,7 +203,8 @@ include file per section of
   the edge capturing old data, data moving to new after it) when Q takes
   the old data with the clock-to-Q at most 10 % above the delay with data
   moving long after; minimum pulse width when a high (a low) clock pulse of
-  that width stores new data. Leakage over all 8 CLK/D/Q states; CLK input
+  that width stores new data, the larger over new data 1 and 0, as the
+  latch's. Leakage over all 8 CLK/D/Q states; CLK input
   power with D low and Q low, D input power with the clock held high after
   a capture. `reports/flop_tt.md`.
 - **Failures are errors**: a failed `.measure`, a simulator error, an

@@ -36,7 +36,11 @@ error naming what to extend (the library's other sequential cells).
   the edge capturing old data, data moving to new after it) when Q takes
   the old data with a clock-to-Q at most 10 % above the delay with data
   moving long after; minimum pulse width when a high (a low) clock pulse of
-  that width, 50 % to 50 %, stores new data.
+  that width, 50 % to 50 %, stores new data, searched for new data 1 and
+  0 and written as the larger (`characterize.json`, `pulse_widths`: the
+  high pulse needs more to store a 1, 91.8 against 49.4 ps at 0.01 ns; the
+  low pulse more to store a 0 at 0.01 ns, 117.6 against 89.3 ps, and a 1
+  at 0.5 and 1.5 ns, 347.7 and 657.0 against 342.4 and 647.5 ps).
 - **Power**: CLK input power with D and Q low (Q does not move), D input
   power with the clock held high after a capture; leakage over all 8
   CLK/D/Q states.
@@ -54,7 +58,7 @@ error naming what to extend (the library's other sequential cells).
 | hold_rising rise_constraint | 23.7 | 54.3 |
 | hold_rising fall_constraint | 7.2 | 20.6 |
 | min_pulse_width rise_constraint | 27.1 | 94.7 |
-| min_pulse_width fall_constraint | 19.6 | 74.1 |
+| min_pulse_width fall_constraint | 19.4 | 73.7 |
 
 Median over the four delay tables **24.8 %** (request, Acceptance: at most
 25 % for schematic netlists). Pin capacitance CLK 1.33 fF (kit 1.79, -26 %),
@@ -75,8 +79,8 @@ The check tables agree at fast clock edges and part at slow ones: at a
 1.5 ns clock slew the kit's setup (rise) falls to -45 ps while ours stays at
 +43 ps; at 0.5 and 1.5 ns the kit's pulse widths are exactly the clock's
 full ramp (slew / 0.6: 0.833 and 2.5 ns), a floor the kit imposes; ours are
-the measured minimum (a triangle pulse that still stores the data: 157 and
-132 ps high, 342 and 647 ps low). Why the setup trends differ at slow clock
+the measured minimum (a triangle pulse that still stores either value: 157
+and 132 ps high, 348 and 657 ps low). Why the setup trends differ at slow clock
 slews was not measured (an extracted run with the checks would tell).
 
 Leakage: 54-65 pW per state against the kit's 8.0-9.2 pW; 44-78 % of ours

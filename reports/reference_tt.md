@@ -40,9 +40,11 @@ What the numbers say:
   Both are what this ngspice and these models give; the kit's values come
   from another simulation that we cannot reproduce.
 - **Latch timing checks** (reported, error relative to each table's largest
-  value): setup and hold medians 5 to 22 %; min_pulse_width 30 %. Criteria
+  value): setup and hold medians 5 to 22 %; min_pulse_width 27 %. Criteria
   in README (setup: 10 % data-to-Q degradation; hold: 10 % glitch; pulse
-  width: the pulse passes data).
+  width: the pulse passes data, the larger over new data 1 and 0: 167.0,
+  159.2 and 127.8 ps at the three enable slews, all set by storing a 0;
+  storing a 1 takes 56.5, 92.8 and 16.1 ps).
 
 Overall median |relative error| over every point of the 48 delay tables: **14.1 %** (worst point 222.5 %).
 
@@ -105,4 +107,4 @@ Timing checks (error relative to the table's largest |value|):
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D setup_falling SLEEP_B | fall_constraint | 21.5 | 28.5 |
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D hold_falling SLEEP_B | rise_constraint | 6.1 | 19.3 |
 | sky130_fd_sc_hd__lpflow_inputisolatch_1 | D hold_falling SLEEP_B | fall_constraint | 11.0 | 13.2 |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B min_pulse_width SLEEP_B | rise_constraint | 29.6 | 99.4 |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | SLEEP_B min_pulse_width SLEEP_B | rise_constraint | 27.0 | 94.9 |
