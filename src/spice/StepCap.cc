@@ -73,6 +73,10 @@ const std::vector<StepBudget> &stepBudgets() {
       {"sampling_chain.sp", q, 14.5, "clkbufkapwr_2 x 4, longest period, tt", 10},
       {"study_rosc.sp", q, 33.9, "dies 36 x 2 (and 10 x 16), 25 stages", 10},
       {"die_arc.sp", q, 5.5, "dies 36, the per-arc reference", 10},
+      {"indep_delay.sp", "quiet step x grid-point copy of the deck", 4.23,
+       "the independent delay check's 13 decks, inputisolatch_1 D->Q, tt", 10},
+      {"indep_pin_cap.sp", q, 1.75, "the independent pin-capacitance check, inputisolatch_1 D, tt",
+       10},
       {"threshold_chains.sp", "quiet step x chain of the deck", 15.5,
        "threshold 16 x 20 at reltol 1e-5, trtol 1 (at 1e-3, 7: 3.16 at 4 x 4)", 10},
   };

@@ -37,7 +37,8 @@ double unitScale(const std::string &text, char base, const std::string &where) {
 
 // The command units in force: SI value of one unit, NaN until set.
 struct CmdUnits {
-  double time = std::numeric_limits<double>::quiet_NaN(), cap = std::numeric_limits<double>::quiet_NaN();
+  double time = std::numeric_limits<double>::quiet_NaN();
+  double cap = std::numeric_limits<double>::quiet_NaN();
 };
 
 void readCmdUnits(const std::vector<std::string> &w, const std::string &where, CmdUnits *u) {

@@ -4,7 +4,7 @@
 // in-ring load of the DUT's input is of the order of its Liberty pin
 // capacitance. It runs no simulator. It reads the gate's out/beat.json when
 // APROSCAL_GATE_OUT names the gate's output folder (scripts/test runs it
-// after scripts/gate, label after_gate), and otherwise a run of the same
+// after scripts/gate, label outputs), and otherwise a run of the same
 // command kept in tests/cases/beat_tt.json.
 #include <gtest/gtest.h>
 

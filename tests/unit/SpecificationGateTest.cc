@@ -1,5 +1,5 @@
 // The specification's values in everything the gate wrote (label
-// after_gate; scripts/test points APROSCAL_GATE_OUT at out/): every library
+// outputs; scripts/test points APROSCAL_GATE_OUT at out/): every library
 // (each characterize.json names one, its corner and what its run set on
 // purpose) against the kit's Liberty of its corner for header, derates and
 // pin limits; every validation's RC paths against the kit's technology LEF
@@ -32,7 +32,7 @@ namespace fs = std::filesystem;
 std::string gateOut() {
   std::string out = envOr("APROSCAL_GATE_OUT", "");
   EXPECT_FALSE(out.empty()) << "these tests read the gate's outputs: run scripts/gate, then "
-                               "ctest -L after_gate with APROSCAL_GATE_OUT=<its out folder>";
+                               "ctest -L outputs with APROSCAL_GATE_OUT=<its out folder>";
   return out;
 }
 

@@ -1,0 +1,65 @@
+* aproscal: an independent check of one cell's delay arc (cell_rise,
+* cell_fall, rise_transition, fall_transition) at a few grid points, read by
+* tests/unit/IndependentDelayTest.cc. It shares nothing with the
+* characterization decks but the models and the kit's cell netlist.
+*
+* Every point is a copy of the cell of its own, all in one transient: its
+* own input nodes (suffix _<k>), its output loaded by an ideal capacitor,
+* its side inputs held by DC sources. The pins that move are PULSE sources
+* whose linear edges start at phase boundaries (each copy's phases shifted
+* a little from the others', so no two breakpoints meet), so each measured
+* edge comes after an edge of the same pin that toggled it once and settled:
+*   a combinational arc: the input rises, falls (measured), rises (measured);
+*   an edge arc: the clock (or enable) opens to capture the low data,
+*   closes, the data rises, the clock opens (measured: Q rises), closes,
+*   the data falls, the clock opens (measured: Q falls).
+*
+* Named measures per point, each window starting where its input edge does:
+*   cr, rt   input threshold to output rise threshold; output rise between
+*            the slew thresholds
+*   cf, ft   the same for the output fall
+*   r0, r1   output before the rising window and at its end (settled check)
+*   f0, f1   the same for the falling window
+
+.include "{{models}}"
+.include "{{netlist}}"
+.option scale=1e-6
+.option chgtol=1e-16 reltol=1e-5 trtol=1
+.temp {{temp}}
+
+* Supplies, one per pg_pin.
+*@for r in rails
+V{{r.name}} {{r.node}} 0 {{r.volts}}
+*@end
+* Inputs held for the whole run.
+*@for s in levels
+V{{s.name}} {{s.node}} 0 {{s.volts}}
+*@end
+* Inputs that move: PULSE(from to delay first_edge second_edge width period).
+*@for s in pulses
+V{{s.name}} {{s.node}} 0 PULSE({{s.v1}} {{s.v2}} {{s.td}} {{s.tr}} {{s.tf}} {{s.pw}} {{s.per}})
+*@end
+*@for d in duts
+X{{d.k}} {{d.ports}} {{cell}}
+C{{d.k}} {{d.out}} 0 {{d.load}}
+*@end
+
+* The transient stops after {{step_cap}} accepted time points (the step
+* cap, src/spice/StepCap.hh, this deck's budget in the test): a point it
+* stops fails.
+.control
+stop after {{step_cap}}
+tran {{tstep}} {{tstop}} 0 {{tmax}}
+*@for p in points
+echo "@point {{p.k}}"
+meas tran cr trig v({{p.in}}) val={{p.in_th_r}} td={{p.td_r}} {{p.edge_r}}=1 targ v({{p.out}}) val={{out_th_r}} td={{p.td_r}} rise=1
+meas tran rt trig v({{p.out}}) val={{lo_r}} td={{p.td_r}} rise=1 targ v({{p.out}}) val={{hi_r}} td={{p.td_r}} rise=1
+meas tran cf trig v({{p.in}}) val={{p.in_th_f}} td={{p.td_f}} {{p.edge_f}}=1 targ v({{p.out}}) val={{out_th_f}} td={{p.td_f}} fall=1
+meas tran ft trig v({{p.out}}) val={{hi_f}} td={{p.td_f}} fall=1 targ v({{p.out}}) val={{lo_f}} td={{p.td_f}} fall=1
+meas tran r0 find v({{p.out}}) at={{p.td_r}}
+meas tran r1 find v({{p.out}}) at={{p.end_r}}
+meas tran f0 find v({{p.out}}) at={{p.td_f}}
+meas tran f1 find v({{p.out}}) at={{p.end_f}}
+*@end
+.endc
+.end

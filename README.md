@@ -315,8 +315,10 @@ NLDM reference at the pin capacitances beside it.
 `scripts/test` (what `.ci/run` calls) runs `scripts/setup` (so CI installs
 and builds exactly as the README's set-up command does), the include check
 (`scripts/check_includes`), ctest beside `scripts/gate`, then the ctest that
-reads the gate's outputs (label `after_gate`: the beat's JSON, pointed at
-`out/` by `APROSCAL_GATE_OUT`; alone it reads a kept run in `tests/cases`),
+reads the gate's outputs (label `outputs`: the beat's JSON and every
+library, validation and threshold report for the specification's values,
+pointed at `out/` by `APROSCAL_GATE_OUT`; alone the beat's reads a kept run
+in `tests/cases` and the others ask for the gate's folder),
 then **one checker**. Every other ctest runs on its own: the sampling and
 threshold benches read the gate's LVF library as kept in `tests/cases`
 (`tests/cases/README.md` says how each kept file was written). ctest runs
@@ -458,9 +460,24 @@ refined run then reads its timing checks back).
 - then the coverage of the kit's hd library (`aproscal coverage`), the
   study (reusing every JSON) and `scripts/plot.py`.
 
+**Liberty entry types against independent simulations.** Cell delay and
+transition (both edges, two grid points of every delay arc), pin
+capacitance (rise, fall and the mean, every input pin) and leakage (every
+`when` state and `cell_leakage_power`) of the eight lpflow cells and
+dfxtp_1 are compared, in ctest (label `spice`), with decks of their own
+(`decks/indep_*.sp`: their own stimulus, a settled toggle before the
+measured edge, their own measures) that share nothing with the
+characterization; each tolerance is stated with its measured residual and
+each test shows a value scaled by 2, and rise and fall swapped where they
+differ, failing it (and the smallest leakage state written as the default).
+`reports/entry_types_tt.md` has the methods, points, worst errors and
+tolerances, and what they found (the leakage is mostly ngspice's `gmin`;
+two rise capacitances describe a pin at rest). The other entry types are
+rows of `UNMET.md`.
+
 **The specification's values.** Before any table, each library the gate
 writes is held to the kit's Liberty of its corner (`SpecificationGate`,
-label `after_gate`, over every `characterize.json` under `out/`): units,
+label `outputs`, over every `characterize.json` under `out/`): units,
 every header attribute (thresholds, `slew_derate_from_library`, `nom_*`,
 every `default_*`, `min_pulse_width_mode`, ...) but the wire-load ones
 (no wire-load models are written: `todo.format.wire_load`), the
@@ -637,7 +654,7 @@ src/report/      comparison and statistics
 app/             the CLI: one file per command group, no logic
 decks/ tcl/      SPICE deck templates, Tcl (and Yosys) scripts
 tests/unit/      GoogleTest (label `spice` for runs of ngspice or sta,
-                 `after_gate` for reads of the gate's outputs)
+                 `outputs` for reads of the gate's outputs)
 tests/check_bounds_test.sh   the checker on crafted JSON (label `gate`)
 tests/check_includes_test.sh the include check on planted trees (`gate`)
 tests/coverage_unmet_test.sh UNMET.md's "Not built yet" against a real
