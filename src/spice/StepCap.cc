@@ -77,6 +77,14 @@ const std::vector<StepBudget> &stepBudgets() {
        "the independent delay check's 13 decks, inputisolatch_1 D->Q, tt", 10},
       {"indep_pin_cap.sp", q, 1.75, "the independent pin-capacitance check, inputisolatch_1 D, tt",
        10},
+      {"indep_check.sp", "quiet step x candidate copy of the deck", 1.69,
+       "the independent timing-check test's 28 decks, dfxtp_1 min_pulse_width fall_constraint "
+       "at 0.01 ns (planted-fault candidates), tt", 10},
+      {"indep_power.sp", "quiet step x grid-point copy of the deck", 7.31,
+       "the independent power check's 9 decks, clkinvkapwr_8 A->Y (2 copies), tt", 10},
+      {"indep_sigma.sp", q, 11.85,
+       "the independent sigma check's 24 decks (20 copies sharing one input), clkbufkapwr_2 "
+       "A->X at (3,3), tt_mm", 10},
       {"threshold_chains.sp", "quiet step x chain of the deck", 15.5,
        "threshold 16 x 20 at reltol 1e-5, trtol 1 (at 1e-3, 7: 3.16 at 4 x 4)", 10},
   };

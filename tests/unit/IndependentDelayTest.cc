@@ -17,6 +17,7 @@
 #include <utility>
 #include <vector>
 
+#include "IndependentCommon.hh"
 #include "TestPaths.hh"
 
 #include "char/Bench.hh"
@@ -62,44 +63,6 @@ constexpr double kRelTol = 0.005, kAbsTol = 0.5e-12;
 
 const char *const kTables[] = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
 const char *const kMeasures[] = {"cr", "cf", "rt", "ft"};
-
-std::string lower(std::string s) {
-  for (char &c : s) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-  return s;
-}
-
-// The library's measurement conventions, as fractions of the swing.
-struct Conventions {
-  double in_rise, in_fall, out_rise, out_fall;
-  double lo_rise, hi_rise, lo_fall, hi_fall;
-  double derate;  // slew_derate_from_library
-
-  static Conventions read(const Library &lib) {
-    auto pct = [&](const char *attr) { return lib.headerNumber(attr) / 100.0; };
-    return {pct("input_threshold_pct_rise"),      pct("input_threshold_pct_fall"),
-            pct("output_threshold_pct_rise"),     pct("output_threshold_pct_fall"),
-            pct("slew_lower_threshold_pct_rise"), pct("slew_upper_threshold_pct_rise"),
-            pct("slew_lower_threshold_pct_fall"), pct("slew_upper_threshold_pct_fall"),
-            lib.headerNumber("slew_derate_from_library")};
-  }
-  // Full-swing time of a linear ramp of library slew `slew`: Liberty's slew
-  // times the derate is its time between the slew thresholds.
-  double ramp(double slew, bool rising) const {
-    return slew * derate / (rising ? hi_rise - lo_rise : hi_fall - lo_fall);
-  }
-};
-
-// A pin's low and high levels: its related ground and power pins' voltages.
-std::pair<double, double> pinLevels(const Library &lib, const Cell &cell, const Pin &pin) {
-  auto volts = [&](const std::string &pg) {
-    const PgPin *p = cell.pgPin(pg);
-    if (!p)
-      throw Error(cell.name + " pin " + pin.name + ": related pg_pin '" + pg +
-                  "' is not a pg_pin of the cell; fix the library");
-    return lib.voltage(p->voltage_name);
-  };
-  return {volts(pin.related_ground_pin), volts(pin.related_power_pin)};
-}
 
 // One delay arc to check and how its deck moves the cell's pins.
 struct ArcCheck {

@@ -17,6 +17,7 @@
 #include <string>
 #include <vector>
 
+#include "IndependentCommon.hh"
 #include "TestPaths.hh"
 
 #include "char/Bench.hh"
@@ -119,15 +120,6 @@ double pinVolts(const Library &lib, const Cell &cell, const Pin &pin) {
     throw Error(where(cell, pin.name) + ": related_power_pin '" + pin.related_power_pin +
                 "' is no pg_pin of the cell; fix the library before checking its capacitance");
   return lib.voltage(pg->voltage_name);
-}
-
-// Full-swing time of a linear ramp whose library slew is `slew`, from the
-// library's own slew thresholds and derate.
-double rampTime(const Library &lib, double slew, bool rising) {
-  std::string edge = rising ? "rise" : "fall";
-  double lower = lib.headerNumber("slew_lower_threshold_pct_" + edge) / 100.0;
-  double upper = lib.headerNumber("slew_upper_threshold_pct_" + edge) / 100.0;
-  return slew * lib.headerNumber("slew_derate_from_library") / (upper - lower);
 }
 
 // The first combinational arc a pin drives, or nullptr.

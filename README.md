@@ -462,18 +462,22 @@ refined run then reads its timing checks back).
 
 **Liberty entry types against independent simulations.** Cell delay and
 transition (both edges, two grid points of every delay arc), pin
-capacitance (rise, fall and the mean, every input pin) and leakage (every
-`when` state and `cell_leakage_power`) of the eight lpflow cells and
-dfxtp_1 are compared, in ctest (label `spice`), with decks of their own
+capacitance (rise, fall and the mean, every input pin), internal power
+(output arcs and input pins, per rail), leakage (every `when` state and
+`cell_leakage_power`), setup, hold and minimum pulse width (a candidate
+5 ps either side of two grid points of every table) of the eight lpflow
+cells and dfxtp_1, and the LVF sigmas (an own Monte Carlo at one point of
+each Monte Carlo arc) are compared, in ctest (label `spice`), with decks of their own
 (`decks/indep_*.sp`: their own stimulus, a settled toggle before the
 measured edge, their own measures) that share nothing with the
 characterization; each tolerance is stated with its measured residual and
 each test shows a value scaled by 2, and rise and fall swapped where they
-differ, failing it (and the smallest leakage state written as the default).
+differ, failing it (and the smallest leakage state written as the default,
+and a pulse width over one data value).
 `reports/entry_types_tt.md` has the methods, points, worst errors and
 tolerances, and what they found (the leakage is mostly ngspice's `gmin`;
-two rise capacitances describe a pin at rest). The other entry types are
-rows of `UNMET.md`.
+two rise capacitances describe a pin at rest; isobufsrc_4's energies never
+settle). The CCS entry types are rows of `UNMET.md`.
 
 **The specification's values.** Before any table, each library the gate
 writes is held to the kit's Liberty of its corner (`SpecificationGate`,

@@ -34,14 +34,11 @@ Everything the specification asks for that the engine does not build yet. Rows w
 | todo.format.lvf_moments | LVF moments (`ocv_std_dev_*`, `ocv_skewness_*`, `ocv_mean_shift_*`): the Monte Carlo writes `ocv_sigma_*` only | not written | request, item 6: LVF tables for every arc |
 | todo.format.wire_load | wire-load models (`wire_load` groups, `default_wire_load`): the kit holds four (Small to Huge); no command writes them | not written | request, Conventions: match the kit's header |
 | todo.lvf_pulse_width_data | the Monte Carlo sigma of a `min_pulse_width` taken over both data values, as its nominal table now is: `mc` searches the pulse that stores a 1 on a high pulse (a 0 on a low one) | sigma of one data value (the latch's nominal width is set by storing a 0: 167.0 against 56.5 ps at 0.01 ns) | request, item 6: LVF tables for every arc |
-| todo.independent.internal_power | `internal_power` of input pins and of output arcs against an independent simulation (the chain compares a ring's total dynamic power only) | not compared | request, item 3; CI: values agree with an independent reference |
-| todo.independent.constraints | `setup_*`, `hold_*`, `min_pulse_width` against an independent simulation | not compared | request, CI: independent reference |
-| todo.independent.ocv_sigma | `ocv_sigma_*` against an independent Monte Carlo tighter than the chi-square window on two cells | two cells, wide window | request, item 6; CI: independent reference |
 | todo.independent.ccs | `output_current_*`, `receiver_capacitance*`, `normalized_driver_waveform` each against an independent simulation (today inside the CCS paths only) | not compared | request, CI: independent reference |
 | todo.independent.offgrid_playback | the off-grid playback runs the characterizer's own `comb_arc.sp`: it shares the deck with what it checks | shares a deck | request, CI: worst error over points the fit never saw |
-| todo.fault.factor_of_2 | a planted factor of 2 on each Liberty entry type in `aproscal faults`, caught by value, with its bound | shown caught inside the independent checks of delay, transition, pin capacitance and leakage (`reports/entry_types_tt.md`); planted in `faults` on none | request, CI: planted faults each caught by a value outside its tolerance |
-| todo.fault.swapped_edge | rise and fall swapped on each entry type beyond `cell_rise`/`cell_fall` in `aproscal faults` (transitions, constraints, power, capacitance), caught by value, with its bound | planted in `faults` on cell_rise/cell_fall only; shown caught inside the independent delay, transition and pin-capacitance checks | request, CI: rise and fall swapped on an arc where they differ |
-| todo.fault.min_for_max | a minimum written where the maximum is meant (a pulse width over one data value, a leakage default as the smallest state), planted in `aproscal faults` and caught by value | the leakage default as the smallest state shown caught inside the independent leakage check; planted in `faults` on none | request, CI: planted faults caught by value |
+| todo.fault.factor_of_2 | a planted factor of 2 on each Liberty entry type in `aproscal faults`, caught by value, with its bound | shown caught inside the independent checks of every entry type but the CCS ones (`reports/entry_types_tt.md`); planted in `faults` on none | request, CI: planted faults each caught by a value outside its tolerance |
+| todo.fault.swapped_edge | rise and fall swapped on each entry type beyond `cell_rise`/`cell_fall` in `aproscal faults` (transitions, constraints, power, capacitance), caught by value, with its bound | planted in `faults` on cell_rise/cell_fall only; shown caught inside the independent delay, transition, pin-capacitance, power and sigma checks | request, CI: rise and fall swapped on an arc where they differ |
+| todo.fault.min_for_max | a minimum written where the maximum is meant (a pulse width over one data value, a leakage default as the smallest state), planted in `aproscal faults` and caught by value | the leakage default as the smallest state and a pulse width over one data value shown caught inside the independent leakage and timing-check tests; planted in `faults` on none | request, CI: planted faults caught by value |
 | todo.threshold_64x200 | the threshold-counting run at 64 chains of 200 stages | not run (CI runs 16 x 20 and 64 x 20) | request, item 7: 64 chains of 200 stages is an option |
 | todo.design_routed | a routed design (ORFS's gcd) timed with our library alone against the kit's and against SPICE of its worst paths | not built: our library lacks `edfxtp_1`; with the kit's `edfxtp_1` beside ours, setup WNS -1.22 ns against the kit's -1.67 ns | request, CI: 10 % over whole timed paths |
 | todo.beat.ss_n40C_1v35 | the beat at ss_n40C_1v35 within 5 % (outside CI; `reports/corners.md`) | 8.71 % (clkinvkapwr_4, swapped) | request, Acceptance: method 5 at most 5 % (Next release's ss corners) |

@@ -4,7 +4,8 @@ Each check runs its own deck template (`decks/indep_*.sp`), its own stimulus
 (a steady-state toggle of the pin before the measured edge) and its own
 `.measure`s, on the kit's schematic subcircuits, and compares with the
 written libraries kept in `tests/cases` (`aproscal__tt_025C_1v80_lvf.lib`:
-the eight lpflow cells; `aproscal__tt_025C_1v80_dfxtp_1.lib`: the flop). It
+the eight lpflow cells and the Monte Carlo's sigmas of two of them;
+`aproscal__tt_025C_1v80_dfxtp_1.lib`: the flop). It
 shares no deck and no measuring code with the characterization. ctest label
 `spice`; ngspice CPU measured on this machine, 2 processes.
 
@@ -12,6 +13,9 @@ shares no deck and no measuring code with the characterization. ctest label
 |---|---|---|---|---|---|---|
 | `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` | `IndependentDelay` (`decks/indep_delay.sp`) | one transient per arc, a cell copy per grid point loaded by the grid's capacitor, linear ramps at the grid slew (full swing = slew x derate / the slew-threshold span), the measured edge after a settled toggle; latch and flop edges after a preparing open/close; delays between the library's thresholds, transitions between its slew thresholds over `slew_derate_from_library` | 13 arcs x 2 grid points ((1,1), (5,4)) x 4 tables = 104 values, 12.6 s CPU | 0.95 % (0.48 ps, isobufsrc_4 SLEEP->X cell_rise at (1,1)); largest absolute 1.89 ps (0.45 %, the latch's SLEEP_B->Q cell_fall at (5,4)) | 0.5 % + 0.5 ps | x2 on 104 of 104; rise and fall swapped on 102 of the 102 values where they differ by more than the tolerance (clkinvkapwr_1's transitions at (1,1), 13.21 against 13.46 ps, do not) |
 | `capacitance`, `rise_capacitance`, `fall_capacitance` | `IndependentPinCap` (`decks/indep_pin_cap.sp`) | an ideal ramp at the arc's middle slew into the pin, the output loaded as the library's point, the side inputs in the state the library used; the source's charge over a 3.2 ns window (settled: the last 0.5 ns carries under 0.1 % of it) over the pin's supply; Gear integration (the trapezoidal rule rang by 1.9 uA after the edge) | 14 input pins of the nine cells, 7.8 s CPU | 1.30 % (inputiso0p_1 A rise), 0.90 % (inputisolatch_1 D rise); 0.15 % with the at-rest effect below taken out, 0.1 % elsewhere | 0.25 %, plus the at-rest effect measured per pin on rise (1.15 % and 0.93 % on those two, 0.02 % or less elsewhere) | x2 on 42 of 42 values; swap on the 2 pins whose rise and fall differ by more than the tolerance (1.37 %, 1.03 %); on the other 12 they are 0.00-0.09 % apart, as physics has them after a toggle (0.03 %) |
+| `internal_power` of output arcs and input pins (`rise_power`, `fall_power`, per `related_pg_pin`) | `IndependentPower` (`decks/indep_power.sp`) | a cell copy per point with its own supply sources, linear ramps, the measured edge after a settled toggle; each rail's energy (its `related_bias_pin`'s added) is its voltage times the charge its source delivered over a window from 50 ps before the edge to 50 ps before the next, read from a meter the simulator integrates (a source current into 1 fF); half of C V^2 taken off both output edges on the output's related power pin, as the library splits it | output arcs at (1,1), (5,4): 13 arcs, 17 groups, 68 values; input pins at slews 1 and 5: 10 groups, 40 values; 25-29 s CPU | 2.1e-16 J (-4.9 %, isobufsrc_4 SLEEP->X fall_power (1,1)); largest relative -11.2 % on 1.3e-16 J (inputiso1n_1 SLEEP_B rise_power) | 1 % + 2.5e-17 J + the window's unsettled energy (the last 300 ps's current x the window x ln 10) | x2 on 108 of 108; swap on 108 of 108 (no group's rise and fall lie within the tolerance of each other) |
+| `setup_*`, `hold_*`, `min_pulse_width` | `IndependentCheck` (`decks/indep_check.sp`) | its own preparing edges (Q checked at a known level), its own reference delay (data to Q with the enable wide open; clock to Q with data settled or moving long after), the tested data and clock edges at the table's slews, and its own implementation of the criteria (10 % push-out, 10 % glitch, a pulse stores both a 1 and a 0); a candidate kMargin above the table value must pass and one below must fail | 11 tables of the latch and the flop, 2 grid points each (22), 28 decks, 41-43 s CPU | this deck's boundary lies 3 ps below to 2 ps above the library's values (the cells' memory of earlier edges: 1 ns more settling moves it 1 ps) | kMargin 5 ps each side (the search resolution 1 ps) | x2 on 21 of 22 (the latch's hold at (0,0), 4.5 ps, is too small for doubling to cross); a pulse width over one data value on 6 of 6; it caught the kept library's latch pulse widths still written over one data value before it was regenerated |
+| `ocv_sigma_cell_rise/fall`, `ocv_sigma_rise/fall_transition` | `IndependentSigma` (`decks/indep_sigma.sp`) | its own Monte Carlo under the kit's `tt_mm` section: 20 copies of the cell per deck, each copy's devices drawing their own mismatch at netlist expansion (`.option seed` fixes them), one input driving all, the measured edges after a settled toggle; the sample sigma against the table's inside an interval combining its own chi-square interval (N = 240) and the table's own 100-sample spread, 99 % family confidence, Sidak over the 8 checks | the middle grid point (3,3) of clkinvkapwr_1 A->Y and clkbufkapwr_2 A->X, 8 tables; 42-47 s CPU | every table sigma inside its interval and inside the narrower one N alone sets; means within 0.45 % of the nominal tables | the interval (e.g. clkinvkapwr_1 cell_fall: 7.50 ps in [4.99, 11.15]) | x2 on 8 of 8; rise and fall swapped on 8 of 8 |
 | `leakage_power` per `when`, `cell_leakage_power` | `IndependentLeakage` (`decks/indep_leakage.sp`) | a DC operating point per state, every pg_pin at its `voltage_map` value, each rail's power its source current times its voltage, summed as the library sums them (no `related_pg_pin`); the latch's and the flop's stored state set by `.nodeset` on their loop nodes and read back (each within 5 % of its rail, else an error) | 34 states of the nine cells, 11.5 s CPU | 5.2e-5 relative per state (inputisolatch_1 `!D&!SLEEP_B&!Q`); 9.3e-6 on `cell_leakage_power` (the mean over the states) | 1e-3 | x2 on every state and every cell; the smallest state written as `cell_leakage_power` on all 9 cells (2.1 % off on the latch, up to 56 % on clkinvkapwr_1) |
 
 Limits (`max_transition`, `max_capacitance`) are the kit's design rules, held
@@ -36,6 +40,20 @@ equal to the kit's on every pin of every written library
   internal node sits elsewhere at rest, and a rise from rest draws 1.15 % /
   0.93 % more charge: the whole of their written rise-fall asymmetry. After
   a toggle rise and fall agree within 0.03 %.
+- **isobufsrc_4's energies never settle.** When SLEEP rises, the node
+  between its series p-devices is left near the p-device threshold and
+  leaks a VPB current falling as 1/t: the energy grows with the log of the
+  window. The characterization's window ends about 0.8 ns after the edge at
+  small loads, so SLEEP->X fall_power (1,1) reads -4.9 % against a 3.5 ns
+  window and -7.9 % against an 11 ns one.
+- **The kapwr cells' VPWR groups are noise.** VPWR reaches no device there,
+  so their groups hold only the n-well's energy (about 7.4e-17 J); the
+  tables scatter by up to 40 % around it, likely the `meas integ` of the
+  source current in the characterization's decks (an integrating meter
+  shows none).
+- **The data pins' input power states no stored value.** inputisolatch_1 D
+  (`!SLEEP_B`) and dfxtp_1 D (`CLK`) are written for Q high; with Q low
+  they differ by up to 1.8 % and 6.5 % (of very small values).
 - **Delays at the 0.3-1 % level carry the stimulus history.** Internal
   floating nodes relax for tens of ns after an edge; moving the check's
   settle time from 1 to 60 ns moves values by up to 1.4 %. All transitions
@@ -43,8 +61,7 @@ equal to the kit's on every pin of every written library
 
 ## Not checked independently yet
 
-Input-pin and output-arc `internal_power`, `setup_*`/`hold_*`/
-`min_pulse_width`, `ocv_sigma_*`, `output_current_*`,
-`receiver_capacitance*`, `normalized_driver_waveform`, and the planted x2,
-swap and min-for-max faults per entry type in `aproscal faults` with their
-bounds: rows of `UNMET.md`.
+`output_current_*`, `receiver_capacitance*`, `normalized_driver_waveform`
+(no CCS library is kept in `tests/cases` yet), the off-grid playback's own
+deck, and the planted x2, swap and min-for-max faults per entry type in
+`aproscal faults` with their bounds: rows of `UNMET.md`.
