@@ -23,16 +23,9 @@ bool sameNumber(double a, double b, double rel) {
   return std::fabs(a - b) <= rel * std::max(std::fabs(a), std::fabs(b));
 }
 
-// Whole text as a number.
-bool asNumber(const std::string &text, double *x) {
-  char *end = nullptr;
-  *x = std::strtod(text.c_str(), &end);
-  return !text.empty() && end != text.c_str() && *end == '\0';
-}
-
 bool sameValue(const std::string &a, const std::string &b) {
   double x = 0, y = 0;
-  if (asNumber(a, &x) && asNumber(b, &y)) return sameNumber(x, y, 1e-9);
+  if (wholeNumber(a, &x) && wholeNumber(b, &y)) return sameNumber(x, y, 1e-9);
   return a == b;
 }
 

@@ -454,7 +454,10 @@ refined run then reads its timing checks back).
   the kit <= 25 %; random sampling; the 8 cells' CCS libraries at the
   sign-off corners ss_100C_1v60 and ff_n40C_1v95, read by OpenSTA silently
   and their RC-wire paths validated under `ccs_ceff` with the technology LEF
-  paired with each corner (<= 5 %; measured 0.69 % and 1.05 %); the beat
+  paired with each corner (<= 5 %; measured 0.69 % and 1.05 %), their
+  lumped paths (<= 5 %; 5.17 % at ss, listed in `UNMET.md`, 3.13 % at ff)
+  and 2 random off-grid points per arc (<= 5 %; the kit grid gives 11.4 %
+  and 25.3 %, listed, as at tt); the beat
   method on the CCS library (worst <= 5 %); the planted faults, each caught
   by a value, once lane a's ring and Monte Carlo are written;
 - then the coverage of the kit's hd library (`aproscal coverage`), the

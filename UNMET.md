@@ -5,6 +5,9 @@
 | validate_kit.offgrid_worst_rel_err | <= 0.05 | 0.1363 (isobufsrc_4 SLEEP->X cell_fall at 0.988 ns, 0.84 fF): OpenSTA's bilinear interpolation between the kit's 7x7 points (slews 2.3x, loads 2.7-3.7x apart); every grid point is exact, and the refined library (validate_r2, 13x13) meets 5 % (reports/validation_tt.md) | request, CI: worst error over points the fit never saw, at most 5% |
 | validate_ccs.offgrid_worst_rel_err | <= 0.05 | 0.1078 (the same point, isobufsrc_4 SLEEP->X cell_fall at 0.988 ns, 0.84 fF, the geometric midpoint of the kit's 0.651 and 1.5 ns slews): the kit-grid CCS library's bilinear interpolation, as in the row above; the refined CCS library (13x13, reports/ccs_tt.md) has 3.67 % under ccs_ceff | request, CI: worst error over points the fit never saw, at most 5% |
 | beat_ss_n40C_1v28.worst_rel_err | <= 0.05 | 0.1053 (the swapped clkinvkapwr_4 at ss, -40 C, 1.28 V; the beat misses 5 % at the four ss corners at -40 C and 1.28-1.44 V, 7.7-10.5 %, on the swapped clkinvkapwr_4 and _8 only, and holds at the other 16): the DUT's driver is modelled within 0.1 ps, the DUT's own rise is 9.3 % fast in the CCS receiver model (its input edge, clkinvkapwr_1 into its Miller-loaded 7.3 fF, has a shape the library's driver waveform lacks); the kit grid's interpolation is 2.5 pp of it (+8.01 % on the refined grid) (reports/corners.md) | request, Acceptance: the worst error is at most 5% for method 5 (at the Next release's ss and ff corners) |
+| validate_ss.offgrid_worst_rel_err | <= 0.05 | 0.1139 (isobufsrc_4 SLEEP->X cell_fall at 2.979 ns, 0.894 fF): the kit-grid CCS library at ss_100C_1v60, whose slews run to 5 ns (2.8x apart), read by OpenSTA's bilinear interpolation between grid points, as the tt kit-grid row above; a refined library at this corner has not been run | request, CI: worst error over points the fit never saw, at most 5% |
+| validate_ff.offgrid_worst_rel_err | <= 0.05 | 0.2532 (clkinvkapwr_4 A->Y cell_fall at 0.988 ns, 12.07 fF, between the kit's 0.651 and 1.5 ns slews): the kit-grid CCS library at ff_n40C_1v95, interpolated between grid points as the tt kit-grid row above; the ff cell_fall bends more between those slews; a refined library at this corner has not been run | request, CI: worst error over points the fit never saw, at most 5% |
+| validate_ss.path_worst_rel_err | <= 0.05 | 0.0517 (chain_all in rise -> u8 D->Q -> out fall: OpenSTA 1.570 ns max against 1.493 ns in ngspice): the same path is the worst at tt (3.66 %); at ss_100C_1v60 the kit-grid library's slews run to 5 ns; not yet split into stages by measurement; within the request's 10 % for whole paths | request, CI: 10% over whole timed paths; held to the tt CCS library's 5% |
 
 ## Not built yet
 
@@ -33,6 +36,11 @@ Everything the specification asks for that the engine does not build yet. Rows w
 | todo.format.ccs_power | CCS power (`dynamic_current`, `leakage_current`, `intrinsic_parasitic`) | not written | request, item 3: compare with the library's leakage and internal power |
 | todo.format.lvf_moments | LVF moments (`ocv_std_dev_*`, `ocv_skewness_*`, `ocv_mean_shift_*`): the Monte Carlo writes `ocv_sigma_*` only | not written | request, item 6: LVF tables for every arc |
 | todo.format.wire_load | wire-load models (`wire_load` groups, `default_wire_load`): the kit holds four (Small to Huge); no command writes them | not written | request, Conventions: match the kit's header |
+| todo.leakage_gmin | leakage without ngspice's default gmin (1e-12 S across every junction) in the leakage decks | clkinvkapwr_1 `!A` 3.31 pW written, 0.076 pW at gmin 1e-15 (the kit: 0.24); dfxtp_1 54-65 pW against 10-21 (the kit: 8.0-9.2) (reports/entry_types_tt.md) | request, item 3: compare leakage with the library's |
+| todo.rise_capacitance_at_rest | rise_capacitance measured after a toggle, not from the DC operating point | inputiso0p_1 A +1.15 %, inputisolatch_1 D +0.93 % against a switching pin (the independent check allows exactly that measured difference) | request, CI: values agree with an independent reference |
+| todo.power_window_settles | internal power over windows that settle: isobufsrc_4's stranded node leaks as 1/t | SLEEP->X fall_power (1,1) -4.9 % against a 3.5 ns window, -7.9 % against 11 ns (the independent check allows the window's measured unsettled energy) | request, item 3: compare with the library's internal power |
+| todo.power_vpwr_noise | the kapwr cells' VPWR internal-power groups measured without scatter | up to 40 % scatter around 7.4e-17 J across neighbouring points (likely `meas integ` of the source current) | request, item 3 |
+| todo.input_power_state | the data pins' input internal power written per stored value (`when` naming Q) | inputisolatch_1 D and dfxtp_1 D written for Q high; with Q low 1.8 % and 6.5 % apart | request, item 1: every arc with related_pin, timing_sense and when |
 | todo.lvf_pulse_width_data | the Monte Carlo sigma of a `min_pulse_width` taken over both data values, as its nominal table now is: `mc` searches the pulse that stores a 1 on a high pulse (a 0 on a low one) | sigma of one data value (the latch's nominal width is set by storing a 0: 167.0 against 56.5 ps at 0.01 ns) | request, item 6: LVF tables for every arc |
 | todo.independent.ccs | `output_current_*`, `receiver_capacitance*`, `normalized_driver_waveform` each against an independent simulation (today inside the CCS paths only) | not compared | request, CI: independent reference |
 | todo.independent.offgrid_playback | the off-grid playback runs the characterizer's own `comb_arc.sp`: it shares the deck with what it checks | shares a deck | request, CI: worst error over points the fit never saw |
