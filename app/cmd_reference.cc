@@ -188,9 +188,11 @@ int cmdValidate(int argc, char **argv) {
 }
 
 int cmdFaults(int argc, char **argv) {
-  Args a(argc, argv, 2, {"lib", "corner", "json", "md", "work", "extracted", "ring", "mc"}, {},
+  Args a(argc, argv, 2, {"lib", "corner", "json", "md", "work", "extracted", "ring", "mc", "ccs", "flop"},
+         {},
          "aproscal faults [--lib CLEAN.lib] [--corner tt_025C_1v80] [--extracted F.spice] "
-         "[--ring out/ring.json] [--mc out/mc.json] [--json F] [--md F]");
+         "[--ring out/ring.json] [--mc out/mc.json] [--ccs CCS.lib] [--flop DFXTP.lib] "
+         "[--json F] [--md F]");
   FaultOptions opt;
   opt.corner = a.get("corner", opt.corner);
   opt.work_dir = a.get("work", "out/faults");
@@ -198,6 +200,8 @@ int cmdFaults(int argc, char **argv) {
   opt.extracted_netlist = a.get("extracted", "");
   opt.ring_report = a.get("ring", "");
   opt.mc_report = a.get("mc", "");
+  opt.ccs_lib = a.get("ccs", "");
+  opt.flop_lib = a.get("flop", "");
   if (opt.lib_path.empty()) {
     // The checks hold a clean library to the off-grid bound, which the
     // kit's coarse grid cannot meet (see reports/validation_tt.md): use a

@@ -136,10 +136,24 @@ std::string capMessage(long cap, const MeasureContext &ctx, bool after_last_poin
          "with a measured count of a normal run";
 }
 
+// The last `count` non-blank lines of `text`, each indented.
+std::string lastLines(const std::string &text, size_t count) {
+  std::vector<std::string> lines;
+  std::istringstream in(text);
+  for (std::string line; std::getline(in, line);)
+    if (line.find_first_not_of(" \t\r") != std::string::npos) lines.push_back(line);
+  std::string out;
+  for (size_t i = lines.size() > count ? lines.size() - count : 0; i < lines.size(); ++i)
+    out += "  " + lines[i] + "\n";
+  return out.empty() ? "  (the log is empty)\n" : out;
+}
+
 }  // namespace
 
 MeasureLog parseMeasureLog(const std::string &text) {
-  return LogReader().read(text);
+  MeasureLog log = LogReader().read(text);
+  log.tail = lastLines(text, 6);
+  return log;
 }
 
 std::string MeasureContext::describe() const {
@@ -155,7 +169,8 @@ void requirePoint(const MeasureLog &log, int index, const MeasureContext &ctx) {
   const PointMeasures *p = log.point(index);
   if (!p)
     throw Error("no result for " + ctx.describe() +
-                ": the run stopped before this point; read the deck's log");
+                ": the run stopped before this point; read the deck's log, which ends:\n" +
+                log.tail);
   if (p->step_cap > 0) throw Error(capMessage(p->step_cap, ctx, false));
   if (!p->errors.empty())
     throw Error("simulator error at " + ctx.describe() + ": " + p->errors.front() +

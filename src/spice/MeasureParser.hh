@@ -30,6 +30,7 @@ struct MeasureLog {
   std::vector<PointMeasures> points;  // in log order, one per index
   std::vector<std::string> errors;    // errors outside any point
   long step_cap = 0;                  // > 0: an analysis outside any point stopped there
+  std::string tail;                   // the log's last lines, for a message on a missing point
 
   // The point with this index, or nullptr.
   const PointMeasures *point(int index) const;

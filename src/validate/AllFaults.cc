@@ -8,6 +8,14 @@
 #include "util/Error.hh"
 #include "util/Files.hh"
 #include "util/Json.hh"
+#include "validate/indep/CcsCheck.hh"
+#include "validate/indep/ConstraintCheck.hh"
+#include "validate/indep/DelayCheck.hh"
+#include "validate/indep/LeakageCheck.hh"
+#include "validate/indep/LimitCheck.hh"
+#include "validate/indep/LvfSigmaCheck.hh"
+#include "validate/indep/PinCapCheck.hh"
+#include "validate/indep/PowerCheck.hh"
 
 namespace aproscal {
 
@@ -73,6 +81,9 @@ std::vector<PlantedFault> allFaults() {
   std::vector<PlantedFault> all = libraryFaults();
   all.push_back({"ring formula", ringFault});
   all.push_back({"sigma x1000", sigmaFault});
+  for (auto entry : {delayFaults, pinCapFaults, powerFaults, leakageFaults, constraintFaults,
+                     limitFaults, lvfSigmaFaults, ccsFaults})
+    for (PlantedFault &f : entry()) all.push_back(f);
   return all;
 }
 

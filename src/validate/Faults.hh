@@ -24,6 +24,12 @@ struct FaultOptions {
   // LVF library and its independent playback sigmas). Empty: not run.
   std::string ring_report;
   std::string mc_report;
+  // Libraries of the entry types the clean library above does not hold:
+  // a CCS library of the same cells (output currents, receiver
+  // capacitances, the driver waveform) and one of the flop dfxtp_1. Empty:
+  // their faults stop with an error that names the option.
+  std::string ccs_lib;
+  std::string flop_lib;
 };
 
 // A fault and the check that must catch it, as one callable: returns the

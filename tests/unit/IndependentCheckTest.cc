@@ -20,7 +20,8 @@
 #include <utility>
 #include <vector>
 
-#include "IndependentCommon.hh"
+#include "validate/indep/Common.hh"
+#include "util/Text.hh"
 #include "TestPaths.hh"
 
 #include "char/Bench.hh"
@@ -539,7 +540,7 @@ std::vector<Candidate> candidates(const TableCheck &c, const GridPoint &g) {
 }
 
 // One copy's node of a pin.
-std::string node(const std::string &pin, size_t k) { return lower(pin) + "_" + std::to_string(k); }
+std::string node(const std::string &pin, size_t k) { return toLower(pin) + "_" + std::to_string(k); }
 
 // The deck's lists, copy by copy.
 struct DeckLists {
@@ -553,7 +554,7 @@ void addCopy(const Storage &st, const Conventions &cv, const CellNetlist &n, siz
     lists.sources.push_back({{"name", node(pin, k)}, {"node", node(pin, k)},
                              {"pwl", wave->text()}});
   std::vector<std::pair<std::string, std::string>> map;
-  for (const PgPin &p : st.cell->pg_pins) map.emplace_back(p.name, lower(p.name));
+  for (const PgPin &p : st.cell->pg_pins) map.emplace_back(p.name, toLower(p.name));
   for (const Pin &p : st.cell->pins) map.emplace_back(p.name, node(p.name, k));
   lists.duts.push_back({{"k", std::to_string(k)}, {"ports", instancePorts(n, map)},
                         {"out", node(st.out, k)}});
@@ -575,7 +576,7 @@ void addCopy(const Storage &st, const Conventions &cv, const CellNetlist &n, siz
 std::vector<DeckRecord> rails(const Storage &st) {
   std::vector<DeckRecord> records;
   for (const PgPin &p : st.cell->pg_pins)
-    records.push_back({{"name", p.name}, {"node", lower(p.name)},
+    records.push_back({{"name", p.name}, {"node", toLower(p.name)},
                        {"volts", spiceNumber(st.lib->voltage(p.voltage_name))}});
   return records;
 }

@@ -17,7 +17,8 @@
 #include <utility>
 #include <vector>
 
-#include "IndependentCommon.hh"
+#include "validate/indep/Common.hh"
+#include "util/Text.hh"
 #include "TestPaths.hh"
 
 #include "char/Bench.hh"
@@ -217,7 +218,7 @@ struct DeckLists {
 };
 
 // One copy's node of a pin.
-std::string node(const std::string &pin, size_t k) { return lower(pin) + "_" + std::to_string(k); }
+std::string node(const std::string &pin, size_t k) { return toLower(pin) + "_" + std::to_string(k); }
 
 // A pin's PULSE: from v1 to v2 at td in `first`, back after `high` more in
 // `second`, again every `period`.
@@ -295,7 +296,7 @@ void addEdgeCopy(const ArcCheck &a, const Conventions &cv, size_t k, const GridP
 // copy's own nodes, its output loaded by the grid point's capacitance.
 DeckRecord dutRecord(const ArcCheck &a, const CellNetlist &n, size_t k, const GridPoint &g) {
   std::vector<std::pair<std::string, std::string>> map;
-  for (const PgPin &p : a.cell->pg_pins) map.emplace_back(p.name, lower(p.name));
+  for (const PgPin &p : a.cell->pg_pins) map.emplace_back(p.name, toLower(p.name));
   for (const Pin &p : a.cell->pins) map.emplace_back(p.name, node(p.name, k));
   return {{"k", std::to_string(k)}, {"ports", instancePorts(n, map)},
           {"out", node(a.out->name, k)}, {"load", spiceNumber(g.load)}};
@@ -304,7 +305,7 @@ DeckRecord dutRecord(const ArcCheck &a, const CellNetlist &n, size_t k, const Gr
 std::vector<DeckRecord> rails(const ArcCheck &a) {
   std::vector<DeckRecord> records;
   for (const PgPin &p : a.cell->pg_pins)
-    records.push_back({{"name", p.name}, {"node", lower(p.name)},
+    records.push_back({{"name", p.name}, {"node", toLower(p.name)},
                        {"volts", spiceNumber(a.lib->voltage(p.voltage_name))}});
   return records;
 }

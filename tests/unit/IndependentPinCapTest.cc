@@ -17,7 +17,7 @@
 #include <string>
 #include <vector>
 
-#include "IndependentCommon.hh"
+#include "validate/indep/Common.hh"
 #include "TestPaths.hh"
 
 #include "char/Bench.hh"

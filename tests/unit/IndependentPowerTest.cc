@@ -37,7 +37,7 @@
 #include <utility>
 #include <vector>
 
-#include "IndependentCommon.hh"
+#include "validate/indep/Common.hh"
 #include "TestPaths.hh"
 
 #include "char/Bench.hh"

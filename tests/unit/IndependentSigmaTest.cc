@@ -18,7 +18,8 @@
 #include <utility>
 #include <vector>
 
-#include "IndependentCommon.hh"
+#include "validate/indep/Common.hh"
+#include "util/Text.hh"
 #include "TestPaths.hh"
 
 #include "char/Bench.hh"
@@ -199,7 +200,7 @@ void setStimulus(const SigmaArc &a, const Conventions &cv, const Timing &tm, Dec
 std::vector<DeckRecord> rails(const SigmaArc &a) {
   std::vector<DeckRecord> records;
   for (const PgPin &p : a.cell->pg_pins)
-    records.push_back({{"name", p.name}, {"node", lower(p.name)},
+    records.push_back({{"name", p.name}, {"node", toLower(p.name)},
                        {"volts", spiceNumber(a.lib->voltage(p.voltage_name))}});
   return records;
 }
@@ -209,9 +210,9 @@ std::vector<DeckRecord> rails(const SigmaArc &a) {
 std::vector<DeckRecord> samples(const SigmaArc &a, const CellNetlist &n) {
   std::vector<DeckRecord> records;
   for (int k = 0; k < kCopies; ++k) {
-    std::string out = lower(a.out->name) + "_" + std::to_string(k);
+    std::string out = toLower(a.out->name) + "_" + std::to_string(k);
     std::vector<std::pair<std::string, std::string>> map;
-    for (const PgPin &p : a.cell->pg_pins) map.emplace_back(p.name, lower(p.name));
+    for (const PgPin &p : a.cell->pg_pins) map.emplace_back(p.name, toLower(p.name));
     map.emplace_back(a.in->name, "in");
     map.emplace_back(a.out->name, out);
     records.push_back({{"k", std::to_string(k)}, {"ports", instancePorts(n, map)},

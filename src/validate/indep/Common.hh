@@ -1,10 +1,9 @@
-// What the independent checks (tests/unit/Independent*Test.cc) read from a
-// written library the same way: its measurement conventions and a pin's
-// levels. Reading a library's header is not measuring: the checks share
-// this, and nothing with the characterization.
+// What the independent checks (src/validate/indep) read from a written
+// library the same way: its measurement conventions and a pin's levels.
+// Reading a library's header is not measuring: the checks share this, and
+// nothing with the characterization.
 #pragma once
 
-#include <cctype>
 #include <string>
 #include <utility>
 
@@ -12,11 +11,6 @@
 #include "util/Error.hh"
 
 namespace aproscal {
-
-inline std::string lower(std::string s) {
-  for (char &c : s) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-  return s;
-}
 
 // The library's measurement conventions, as fractions of the swing.
 struct Conventions {
