@@ -188,11 +188,11 @@ int cmdValidate(int argc, char **argv) {
 }
 
 int cmdFaults(int argc, char **argv) {
-  Args a(argc, argv, 2, {"lib", "corner", "json", "md", "work", "extracted", "ring", "mc", "ccs", "flop"},
+  Args a(argc, argv, 2, {"lib", "corner", "json", "md", "work", "extracted", "ring", "mc", "ccs", "flop", "only"},
          {},
          "aproscal faults [--lib CLEAN.lib] [--corner tt_025C_1v80] [--extracted F.spice] "
          "[--ring out/ring.json] [--mc out/mc.json] [--ccs CCS.lib] [--flop DFXTP.lib] "
-         "[--json F] [--md F]");
+         "[--only ID,ID] [--json F] [--md F]");
   FaultOptions opt;
   opt.corner = a.get("corner", opt.corner);
   opt.work_dir = a.get("work", "out/faults");
@@ -202,6 +202,7 @@ int cmdFaults(int argc, char **argv) {
   opt.mc_report = a.get("mc", "");
   opt.ccs_lib = a.get("ccs", "");
   opt.flop_lib = a.get("flop", "");
+  std::vector<PlantedFault> faults = selectFaults(allFaults(), a.get("only", ""));
   if (opt.lib_path.empty()) {
     // The checks hold a clean library to the off-grid bound, which the
     // kit's coarse grid cannot meet (see reports/validation_tt.md): use a
@@ -214,7 +215,7 @@ int cmdFaults(int argc, char **argv) {
     opt.lib_path = co.out_dir + "/" + co.lib_name + ".lib";
     if (!fileExists(opt.lib_path)) characterize(co);
   }
-  std::vector<FaultOutcome> rows = runFaults(allFaults(), opt);
+  std::vector<FaultOutcome> rows = runFaults(faults, opt);
   Json arr = Json::array();
   bool all = true;
   for (const FaultOutcome &f : rows) {

@@ -236,6 +236,25 @@ std::string faultId(const std::string &name) {
   return id;
 }
 
+std::vector<PlantedFault> selectFaults(const std::vector<PlantedFault> &all,
+                                       const std::string &ids) {
+  if (ids.empty()) return all;
+  std::vector<PlantedFault> out;
+  std::stringstream in(ids);
+  for (std::string id; std::getline(in, id, ',');) {
+    size_t before = out.size();
+    for (const PlantedFault &f : all)
+      if (faultId(f.name) == id) out.push_back(f);
+    if (out.size() == before) {
+      std::string known;
+      for (const PlantedFault &f : all) known += " " + faultId(f.name);
+      throw Error("--only names '" + id + "', which is no planted fault's id; the ids are:" +
+                  known);
+    }
+  }
+  return out;
+}
+
 std::vector<FaultOutcome> runFaults(const std::vector<PlantedFault> &faults,
                                     const FaultOptions &opt) {
   std::vector<FaultOutcome> out;

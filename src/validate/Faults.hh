@@ -53,6 +53,11 @@ std::vector<PlantedFault> libraryFaults();
 // registry name with '_' for ' ' ("swap clkinv" -> "swap_clkinv").
 std::string faultId(const std::string &name);
 
+// The faults of `all` whose ids `ids` lists (comma-separated); all of them
+// when `ids` is empty. Throws naming an id that is not a fault's.
+std::vector<PlantedFault> selectFaults(const std::vector<PlantedFault> &all,
+                                       const std::string &ids);
+
 std::vector<FaultOutcome> runFaults(const std::vector<PlantedFault> &faults,
                                     const FaultOptions &opt);
 
