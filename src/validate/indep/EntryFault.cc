@@ -41,13 +41,13 @@ FaultOutcome entryFault(const std::string &name, const std::string &lib_path,
   Library clean = onlyCells(readLiberty(lib_path), cells, lib_path);
   Library faulted = clean;
   plant(faulted);
-  EntryVerdict c = check(roundTrip(clean, work + "/clean.lib"), work + "/clean");
+  EntryVerdict c = check(roundTrip(clean, work + "/clean.lib"), work + "/runs");
   if (!c.pass)
     throw Error("the clean copy of " + lib_path + " fails its own check at " + c.where +
                 " (figure " + std::to_string(c.figure) + ", tolerance " +
                 std::to_string(c.tolerance) + "): the fault '" + name +
                 "' cannot be told from the library's own miss; fix the library or the check");
-  EntryVerdict f = check(roundTrip(faulted, work + "/faulted.lib"), work + "/faulted");
+  EntryVerdict f = check(roundTrip(faulted, work + "/faulted.lib"), work + "/runs");
   FaultOutcome out;
   out.name = name;
   out.arc = f.where;

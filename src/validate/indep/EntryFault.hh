@@ -30,8 +30,11 @@ using EntryCheck = std::function<EntryVerdict(const Library &lib, const std::str
 using EntryPlant = std::function<void(Library &lib)>;
 
 // `cells` of `lib_path` written to `work_dir`/clean.lib and, with `plant`
-// applied, to `work_dir`/faulted.lib; each read back and checked by `check`
-// (runs under work_dir/clean and work_dir/faulted). The outcome names
+// applied, to `work_dir`/faulted.lib; each read back and checked by `check`,
+// the clean copy first, both in one run folder, work_dir/runs: a check whose
+// decks do not depend on the library's values (they measure the cell at the
+// library's grid points) resumes there and reads the clean run's decks back
+// (NgspiceRunner::setResume). The outcome names
 // `name`, the arc the faulted verdict names, its figure and tolerance and
 // the clean figure; caught when the faulted copy fails. A clean copy that
 // fails stops the fault (an error: the check cannot tell a fault from the
