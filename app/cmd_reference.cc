@@ -188,10 +188,10 @@ int cmdValidate(int argc, char **argv) {
 }
 
 int cmdFaults(int argc, char **argv) {
-  Args a(argc, argv, 2, {"lib", "corner", "json", "md", "work", "extracted", "ring", "mc", "ccs", "flop", "only"},
+  Args a(argc, argv, 2, {"lib", "corner", "json", "md", "work", "extracted", "ring", "mc", "ccs", "only"},
          {},
          "aproscal faults [--lib CLEAN.lib] [--corner tt_025C_1v80] [--extracted F.spice] "
-         "[--ring out/ring.json] [--mc out/mc.json] [--ccs CCS.lib] [--flop DFXTP.lib] "
+         "[--ring out/ring.json] [--mc out/mc.json] [--ccs CCS.lib] "
          "[--only ID,ID] [--json F] [--md F]");
   FaultOptions opt;
   opt.corner = a.get("corner", opt.corner);
@@ -201,7 +201,6 @@ int cmdFaults(int argc, char **argv) {
   opt.ring_report = a.get("ring", "");
   opt.mc_report = a.get("mc", "");
   opt.ccs_lib = a.get("ccs", "");
-  opt.flop_lib = a.get("flop", "");
   std::vector<PlantedFault> faults = selectFaults(allFaults(), a.get("only", ""));
   if (opt.lib_path.empty()) {
     // The checks hold a clean library to the off-grid bound, which the

@@ -1,6 +1,6 @@
 * aproscal: an independent check of a latch's or flop's timing checks
-* (setup, hold, minimum pulse width) at a few grid points, read by
-* tests/unit/IndependentCheckTest.cc. It shares nothing with the
+* (setup, hold, minimum pulse width) at a few grid points, filled and read
+* by src/validate/indep/ConstraintCheck.cc. It shares nothing with the
 * characterization decks but the models and the kit's cell netlist.
 *
 * Every candidate (a constraint value tried on one side of the table's) is
@@ -47,8 +47,8 @@ C{{d.k}} {{d.out}} 0 {{load}}
 *@end
 
 * The transient stops after {{step_cap}} accepted time points (the step
-* cap, src/spice/StepCap.hh, this deck's budget in the test): a candidate it
-* stops fails.
+* cap, src/spice/StepCap.hh, this deck's budget in src/spice/StepCap.cc): a
+* run it stops is an error naming the deck, never a verdict.
 .control
 stop after {{step_cap}}
 tran {{tstep}} {{tstop}} 0 {{tmax}}

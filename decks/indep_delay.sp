@@ -1,14 +1,16 @@
 * aproscal: an independent check of one cell's delay arc (cell_rise,
-* cell_fall, rise_transition, fall_transition) at a few grid points, read by
-* tests/unit/IndependentDelayTest.cc. It shares nothing with the
-* characterization decks but the models and the kit's cell netlist.
+* cell_fall, rise_transition, fall_transition) at a few (slew, load) points,
+* built and read by src/validate/indep/DelayCheck.cc. It shares nothing with
+* the characterization decks but the models and the cells' netlist.
 *
 * Every point is a copy of the cell of its own, all in one transient: its
 * own input nodes (suffix _<k>), its output loaded by an ideal capacitor,
 * its side inputs held by DC sources. The pins that move are PULSE sources
-* whose linear edges start at phase boundaries (each copy's phases shifted
-* a little from the others', so no two breakpoints meet), so each measured
-* edge comes after an edge of the same pin that toggled it once and settled:
+* (linear ramps of the point's slew) or PWL sources (the driver waveform
+* the library states for the pin: normalized_driver_waveform) whose edges
+* start at phase boundaries (each copy's phases shifted a little from the
+* others', so no two breakpoints meet), so each measured edge comes after
+* an edge of the same pin that toggled it once and settled:
 *   a combinational arc: the input rises, falls (measured), rises (measured);
 *   an edge arc: the clock (or enable) opens to capture the low data,
 *   closes, the data rises, the clock opens (measured: Q rises), closes,
@@ -35,9 +37,15 @@ V{{r.name}} {{r.node}} 0 {{r.volts}}
 *@for s in levels
 V{{s.name}} {{s.node}} 0 {{s.volts}}
 *@end
-* Inputs that move: PULSE(from to delay first_edge second_edge width period).
+* Inputs that move in linear ramps:
+* PULSE(from to delay first_edge second_edge width period).
 *@for s in pulses
 V{{s.name}} {{s.node}} 0 PULSE({{s.v1}} {{s.v2}} {{s.td}} {{s.tr}} {{s.tf}} {{s.pw}} {{s.per}})
+*@end
+* Inputs that move in the library's driver waveform for the pin at the
+* point's slew: PWL(time volts ...).
+*@for s in waves
+V{{s.name}} {{s.node}} 0 PWL({{s.points}})
 *@end
 *@for d in duts
 X{{d.k}} {{d.ports}} {{cell}}
@@ -45,7 +53,7 @@ C{{d.k}} {{d.out}} 0 {{d.load}}
 *@end
 
 * The transient stops after {{step_cap}} accepted time points (the step
-* cap, src/spice/StepCap.hh, this deck's budget in the test): a point it
+* cap, src/spice/StepCap.hh, this deck's budget in StepCap.cc): a point it
 * stops fails.
 .control
 stop after {{step_cap}}

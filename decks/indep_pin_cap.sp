@@ -1,7 +1,7 @@
 * aproscal independent check: the charge one input pin of one cell draws
 * over a rising and a falling ramp, read as its pin capacitance (rise,
 * fall). It shares nothing with the characterization's decks: its own
-* stimulus, windows and measures (tests/unit/IndependentPinCapTest.cc).
+* stimulus, windows and measures (src/validate/indep/PinCapCheck.cc).
 *
 * An ideal source drives the pin with linear ramps: one whole toggle first
 * (up at t_prep, down a window later), so that the measured edges start

@@ -1,6 +1,6 @@
 * aproscal: an independent check of one cell's internal energies (the
 * rise_power and fall_power of its output arcs and input pins) at a few
-* points, read by tests/unit/IndependentPowerTest.cc. It shares nothing with
+* points, read by src/validate/indep/PowerCheck.cc. It shares nothing with
 * the characterization decks but the models and the kit's cell netlist.
 *
 * Every point is a copy of the cell of its own, all in one transient. A
@@ -67,8 +67,8 @@ C{{d.k}} {{d.out}} 0 {{d.load}}
 *@end
 
 * The transient stops after {{step_cap}} accepted time points (the step
-* cap, src/spice/StepCap.hh, this deck's budget in the test): a run that
-* reaches it fails.
+* cap, src/spice/StepCap.hh; this deck's budget is in src/spice/StepCap.cc):
+* a run that reaches it fails.
 .control
 stop after {{step_cap}}
 tran {{tstep}} {{tstop}} 0 {{tmax}}

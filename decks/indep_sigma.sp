@@ -1,5 +1,7 @@
 * aproscal: an independent Monte Carlo of one cell's delay arc at one grid
-* point under the kit's mismatch, read by tests/unit/IndependentSigmaTest.cc.
+* point under the kit's mismatch, filled and read by
+* src/validate/indep/LvfSigmaCheck.cc (the ctest IndependentSigma and the
+* planted sigma faults of aproscal faults).
 * It shares nothing with the characterization's Monte Carlo decks but the
 * models and the kit's cell netlist.
 *

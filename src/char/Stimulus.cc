@@ -136,23 +136,13 @@ void EdgeShape::edgeAt(Pwl &pwl, double t, double v, double slew, bool rising) c
     if (fp.second > 0.0) pwl.point(t + fp.second, v0 + fp.first * (v - v0));
 }
 
-namespace {
-
-std::string pinFlag(const Pin &p, const std::string &name) {
-  for (const auto &f : p.flags)
-    if (f.first == name) return f.second;
-  return "";
-}
-
-}  // namespace
-
 EdgeShape edgeShapeOf(const Library &lib) {
   Thresholds thr = Thresholds::fromLibrary(lib);
   std::string rise, fall, where;
   for (const Cell &c : lib.cells)
     for (const Pin &p : c.pins) {
       if (!p.isInput()) continue;
-      std::string r = pinFlag(p, "driver_waveform_rise"), f = pinFlag(p, "driver_waveform_fall");
+      std::string r = p.flag("driver_waveform_rise"), f = p.flag("driver_waveform_fall");
       if (where.empty()) {
         rise = r, fall = f, where = c.name + "/" + p.name;
       } else if (r != rise || f != fall) {

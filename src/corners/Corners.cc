@@ -1,3 +1,6 @@
+// Corners and the level shifter with two supplies: the level shifter's
+// working floor, its Magic extraction, the off-grid check of a corner's (or
+// the level shifter's) library, and the corners report and methods table.
 #include "corners/Corners.hh"
 
 #include <algorithm>
@@ -13,6 +16,7 @@
 #include "char/CellNetlist.hh"
 #include "liberty/LibertyReader.hh"
 #include "methods/extract/ExtractCheck.hh"
+#include "spice/DeckTemplate.hh"
 #include "sta/Sta.hh"
 #include "util/Error.hh"
 #include "util/Files.hh"
@@ -146,17 +150,17 @@ OffGridCheck offGridCheck(const std::string &lib_path_in, const std::string &cor
                           int n_random, uint64_t seed) {
   std::string lib_path = absolutePath(lib_path_in), work = absolutePath(work_in);
   Library lib = readLiberty(lib_path);
-  KitPaths kit{pdkRoot()};
-  Corner corner = Corner::resolve(corner_name, kit.pdk_root);
-  std::string netlist = netlist_path.empty() ? kit.spice() : netlist_path;
-  Bench bench(ToolPaths::locate(), corner, Accuracy(), netlist, work, lib);
-  bench.setEdgeShape(edgeShapeOf(lib));
   OffGridCheck r;
   DeckValues v;
   v.set("liberty", lib_path);
-  StaOutput sta = runSta(work, "read", DeckTemplate(bench.tools().tcl_dir,
+  StaOutput sta = runSta(work, "read", DeckTemplate(ToolPaths::locate().tcl_dir,
                                                     "corners_read.tcl").fill(v));
-  r.playback = offGridPlayback(bench, lib, lib_path, work + "/offgrid", n_random, seed);
+  PlaybackRun run;
+  run.corner = corner_name;
+  run.netlist = netlist_path;
+  run.n_random = n_random;
+  run.seed = seed;
+  r.playback = offGridPlayback(lib, lib_path, work + "/offgrid", run);
   r.sta_warnings = sta.warnings + sta.errors + r.playback.sta_warnings;
   double worst = std::fabs(r.playback.worst_rel_err);
   r.json = Json::object()

@@ -63,10 +63,12 @@ std::string extractCell(const std::string &cell, const std::string &work_dir);
 // --- Off-grid check without Yosys ----------------------------------------
 
 // OpenSTA reads the Liberty (warnings counted), then off-grid playback of
-// every delay arc (offGridPlayback) against direct ngspice runs at the
-// library's own supplies (its voltage_map) and the corner's models and
-// temperature. The per-corner check, and the level shifter's (a library
-// Yosys cannot map a design with).
+// every delay arc (offGridPlayback) against the independent delay check's
+// direct ngspice runs of `netlist_path` (the kit's when empty) at the
+// library's own supplies (its voltage_map: the level shifter's input side
+// at LOWLVPWR) and the corner's models and temperature. The per-corner
+// check, and the level shifter's (a library Yosys cannot map a design
+// with).
 struct OffGridCheck {
   int sta_warnings = 0;
   PlaybackResult playback;

@@ -3,6 +3,7 @@
 #include <cstdlib>
 
 #include "util/Error.hh"
+#include "util/Text.hh"
 
 namespace aproscal {
 
@@ -49,6 +50,17 @@ std::string TimingArc::id(const std::string &pin) const {
     s = related_pin + "->" + pin + " " + timing_type;
   if (!when.empty()) s += " [" + when + "]";
   return s;
+}
+
+std::string Pin::flag(const std::string &attr) const {
+  for (const auto &f : flags)
+    if (f.first == attr) {
+      std::string v;
+      for (char c : f.second)
+        if (c != '"') v += c;
+      return trim(v);
+    }
+  return "";
 }
 
 const Pin *Cell::pin(const std::string &pin_name) const { return findNamed(pins, pin_name); }

@@ -116,6 +116,9 @@ struct Pin {
 
   bool isInput() const { return direction == "input"; }
   bool isOutput() const { return direction == "output"; }
+  // The text of the carried attribute `attr` (a member of flags) without
+  // quotes or surrounding white space; empty when the pin has none.
+  std::string flag(const std::string &attr) const;
 };
 
 // latch("IQ", "IQ_N") { data_in; enable; clear; preset;

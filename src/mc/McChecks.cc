@@ -1,9 +1,14 @@
 // Latch timing checks under mismatch: per sample, bracketing searches whose
-// candidates run in one deck per sample and round.
+// candidates run in one deck per sample and round; a pulse width the
+// larger over the two data values, as its nominal table.
 #include "mc/McChecks.hh"
 
 #include <cmath>
+#include <cstdio>
 #include <limits>
+#include <string>
+#include <utility>
+#include <vector>
 
 #include "liberty/FuncExpr.hh"
 #include "spice/DeckTemplate.hh"
@@ -26,13 +31,18 @@ constexpr int kMaxRounds = 16;
 const double kNaN = std::numeric_limits<double>::quiet_NaN();
 
 struct Search {
-  size_t table;       // index into the McCheckTable list
-  size_t point;       // row-major over the table's grid
-  CheckKind kind;
-  bool data_rises;
+  size_t table = 0;   // index into the McCheckTable list
+  size_t point = 0;   // row-major over the table's grid
+  CheckKind kind = CheckKind::Setup;
+  bool data_rises = true;
+  bool pulse_high = true;  // a flop's pulse level: the table's edge (rise_constraint high)
   CheckBench::Ramps ramps;
   std::vector<CheckRootFinder> finders;  // per sample
   std::vector<double> dq_open;           // per sample (setup)
+  // A pulse width: the other data value's search of the same point, and
+  // per sample whether this one stopped below it (belowOther).
+  long partner = -1;
+  std::vector<char> dropped;
 };
 
 // The far candidate that gives the reference delay (setup's wide-open
@@ -94,6 +104,10 @@ bool CheckRootFinder::record(double x, bool pass, double margin, std::string *wh
   return true;
 }
 
+bool belowOther(const CheckRootFinder &a, const CheckRootFinder &b) {
+  return a.passed() && b.failed() && a.lowestPass() <= b.highestFail();
+}
+
 void CheckRootFinder::settle() {
   if (!have_lo_ || !have_hi_) {
     ++expansions_;
@@ -106,8 +120,7 @@ void CheckRootFinder::settle() {
 
 namespace {
 
-// Every grid point of every check table of the latch or flop, one search
-// per sample.
+// Whether a check of `timing_type` is among `kinds` (empty: every check).
 bool wanted(const std::string &timing_type, const std::vector<std::string> &kinds) {
   if (kinds.empty()) return true;
   for (const std::string &k : kinds)
@@ -115,6 +128,37 @@ bool wanted(const std::string &timing_type, const std::vector<std::string> &kind
   return false;
 }
 
+// The searches of grid point (i, j) of table `table`: one, or for a pulse
+// width one per data value (a 1, then a 0), partners. Both start from the
+// table's value: the Liberty holds no other, and it is the larger one's
+// nominal, so the data value that sets the width starts where the nominal
+// search ended and the other stops at its first pass below that one's
+// fail (request, item 6).
+void addPointSearches(std::vector<Search> *searches, size_t table, const Table &nom, size_t i,
+                      size_t j, CheckKind kind, bool rises, const CheckBench &lb, int n,
+                      double tol) {
+  std::vector<bool> data = {rises};
+  if (kind == CheckKind::MinPulseWidth) data = {true, false};
+  size_t first = searches->size();
+  for (bool d : data) {
+    Search s;
+    s.table = table;
+    s.point = i * nom.cols() + j;
+    s.kind = kind;
+    s.data_rises = d;
+    s.pulse_high = rises;
+    s.ramps = lb.ramps(nom, i, j, d);
+    s.dq_open.assign(static_cast<size_t>(n), 0.0);
+    s.dropped.assign(static_cast<size_t>(n), 0);
+    for (int k = 0; k < n; ++k)
+      s.finders.emplace_back(nom.at(i, j), firstStep(s.ramps.t_close, s.ramps.td), tol);
+    if (data.size() == 2) s.partner = static_cast<long>(d ? first + 1 : first);
+    searches->push_back(s);
+  }
+}
+
+// Every grid point of every check table of the latch or flop: its
+// searches, each with a finder per sample.
 std::vector<Search> plannedMcSearches(const Cell &cell, const CheckBench &lb, int n,
                                       double tol, const std::vector<std::string> &kinds,
                                       std::vector<McCheckTable> *tables) {
@@ -127,15 +171,12 @@ std::vector<Search> plannedMcSearches(const Cell &cell, const CheckBench &lb, in
         if (!nom) continue;
         bool rises = std::string(name) == "rise_constraint";
         for (size_t i = 0; i < nom->rows(); ++i)
-          for (size_t j = 0; j < nom->cols(); ++j) {
-            Search s{tables->size(), i * nom->cols() + j, checkKindOf(t.timing_type), rises,
-                     lb.ramps(*nom, i, j, rises), {}, std::vector<double>(static_cast<size_t>(n))};
-            for (int k = 0; k < n; ++k)
-              s.finders.emplace_back(nom->at(i, j), firstStep(s.ramps.t_close, s.ramps.td), tol);
-            searches.push_back(s);
-          }
+          for (size_t j = 0; j < nom->cols(); ++j)
+            addPointSearches(&searches, tables->size(), *nom, i, j, checkKindOf(t.timing_type),
+                             rises, lb, n, tol);
         tables->push_back({p.name, t.timing_type, name, *nom,
-                           std::vector<std::vector<double>>(static_cast<size_t>(n))});
+                           std::vector<std::vector<double>>(static_cast<size_t>(n)),
+                           {}, {}, 0, 0});
       }
     }
   return searches;
@@ -149,6 +190,7 @@ std::vector<std::vector<std::pair<size_t, double>>> roundPlan(const std::vector<
   for (size_t si = 0; si < searches.size(); ++si)
     for (size_t k = 0; k < static_cast<size_t>(n); ++k) {
       const Search &s = searches[si];
+      if (s.dropped[k]) continue;
       if (round == 0 && lb.needsReference(s.kind)) plan[k].push_back({si, openOffset(s)});
       for (double x : s.finders[k].next()) plan[k].push_back({si, x});
     }
@@ -192,6 +234,73 @@ void recordSample(std::vector<Search> &searches, const std::vector<McCheckTable>
   }
 }
 
+// A pulse width's data value that can no longer set a sample's width
+// stops: no more candidates for it.
+void dropBelowPartner(std::vector<Search> &searches) {
+  for (Search &s : searches) {
+    if (s.partner < 0) continue;
+    const Search &o = searches[static_cast<size_t>(s.partner)];
+    for (size_t k = 0; k < s.finders.size(); ++k)
+      if (!s.dropped[k] && !o.dropped[k] && belowOther(s.finders[k], o.finders[k]))
+        s.dropped[k] = 1;
+  }
+}
+
+// Sample k's deck of one round: its candidates as points under its seed.
+SpiceJob sampleJob(Bench &bench, const CheckBench &lb, const DeckTemplate &deck,
+                   const std::vector<Search> &searches,
+                   const std::vector<std::pair<size_t, double>> &plan, size_t k, long seed,
+                   int round) {
+  DeckValues dv = lb.values();
+  dv.set("models", bench.tools().modelInclude(bench.corner().section + "_mm"));
+  dv.set("seed", std::to_string(seed + static_cast<long>(k)));
+  std::vector<DeckRecord> pts;
+  for (const auto &c : plan) {
+    const Search &s = searches[c.first];
+    DeckRecord r = lb.records(s.kind, s.data_rises, s.ramps, {c.second}, s.pulse_high).front();
+    r["k"] = std::to_string(pts.size());
+    pts.push_back(r);
+  }
+  dv.setList("points", pts);
+  StepCap(deck.name()).addRecords(pts, bench.accuracy().tstep).set(dv);
+  char name[64];
+  std::snprintf(name, sizeof name, "sample_%04zu_round%d", k, round);
+  return {name, deck.fill(dv)};
+}
+
+// Search s's finder of sample k, which must have converged.
+const CheckRootFinder &finished(const Search &s, size_t k, const std::string &cell) {
+  if (!s.finders[k].done())
+    throw Error("cell " + cell + ": a Monte Carlo timing-check search of sample " +
+                std::to_string(k) + " did not converge in " + std::to_string(kMaxRounds) +
+                " rounds; widen its first step");
+  return s.finders[k];
+}
+
+// Sample k's value of search s's point into its table: its threshold, or
+// for a pulse width (s the data value 1's search) the larger over both data
+// values, counting which one sets it.
+void collectSample(const std::vector<Search> &searches, const Search &s, size_t k,
+                   const std::string &cell, McCheckTable &t) {
+  std::vector<double> &row = t.samples[k];
+  row.resize(t.nominal.values.size());
+  t.runs += s.finders[k].runs();
+  if (s.partner < 0) {
+    row[s.point] = finished(s, k, cell).threshold();
+    return;
+  }
+  const Search &z = searches[static_cast<size_t>(s.partner)];
+  t.runs += z.finders[k].runs();
+  bool one_sets = z.dropped[k] || (!s.dropped[k] && finished(s, k, cell).threshold() >=
+                                                        finished(z, k, cell).threshold());
+  const Search &sets = one_sets ? s : z;
+  row[s.point] = finished(sets, k, cell).threshold();
+  t.runs_losing += (one_sets ? z : s).finders[k].runs();
+  t.store_1_sets.resize(row.size());
+  t.store_0_sets.resize(row.size());
+  ++(one_sets ? t.store_1_sets : t.store_0_sets)[s.point];
+}
+
 }  // namespace
 
 std::vector<McCheckTable> runMcChecks(Bench &bench, const Cell &cell, int n, long seed,
@@ -209,25 +318,7 @@ std::vector<McCheckTable> runMcChecks(Bench &bench, const Cell &cell, int n, lon
     std::vector<size_t> job_sample;
     for (size_t k = 0; k < plan.size(); ++k) {
       if (plan[k].empty()) continue;
-      DeckValues dv = lb.values();
-      dv.set("models", bench.tools().modelInclude(bench.corner().section + "_mm"));
-      dv.set("seed", std::to_string(seed + static_cast<long>(k)));
-      std::vector<DeckRecord> pts;
-      for (const auto &c : plan[k]) {
-        const Search &s = searches[c.first];
-        // A pulse width's sigma: the data value its table edge stores (a
-        // high pulse a 1), as the search of Monte Carlo samples starts from
-        // the nominal table.
-        DeckRecord r =
-            lb.records(s.kind, s.data_rises, s.ramps, {c.second}, s.data_rises).front();
-        r["k"] = std::to_string(pts.size());
-        pts.push_back(r);
-      }
-      dv.setList("points", pts);
-      StepCap(deck.name()).addRecords(pts, bench.accuracy().tstep).set(dv);
-      char name[64];
-      std::snprintf(name, sizeof name, "sample_%04zu_round%d", k, round);
-      jobs.push_back({name, deck.fill(dv)});
+      jobs.push_back(sampleJob(bench, lb, deck, searches, plan[k], k, seed, round));
       job_sample.push_back(k);
     }
     if (jobs.empty()) break;
@@ -236,17 +327,12 @@ std::vector<McCheckTable> runMcChecks(Bench &bench, const Cell &cell, int n, lon
     for (size_t r = 0; r < res.size(); ++r)
       recordSample(searches, tables, plan[job_sample[r]], job_sample[r], res[r], lb, cell.name,
                    round);
+    dropBelowPartner(searches);
   }
   for (const Search &s : searches)
-    for (size_t k = 0; k < static_cast<size_t>(n); ++k) {
-      if (!s.finders[k].done())
-        throw Error("cell " + cell.name + ": a Monte Carlo timing-check search of sample " +
-                    std::to_string(k) + " did not converge in " + std::to_string(kMaxRounds) +
-                    " rounds; widen its first step");
-      std::vector<double> &row = tables[s.table].samples[k];
-      row.resize(tables[s.table].nominal.values.size());
-      row[s.point] = s.finders[k].threshold();
-    }
+    if (s.partner < 0 || s.data_rises)
+      for (size_t k = 0; k < static_cast<size_t>(n); ++k)
+        collectSample(searches, s, k, cell.name, tables[s.table]);
   return tables;
 }
 

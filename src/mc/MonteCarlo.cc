@@ -211,17 +211,37 @@ std::string mcPlaybackMarkdown(const McOptions &opt, const Json &playback, bool 
          (fault["caught"].boolean() ? "caught by value" : "NOT caught") + ".\n";
 }
 
+// A pulse width's line: which data value set the samples' widths.
+std::string pulseSetsLine(const Json &c) {
+  double ones = 0, zeros = 0;
+  for (size_t k = 0; k < c["store_1_sets"].size(); ++k) {
+    ones += c["store_1_sets"][k].number();
+    zeros += c["store_0_sets"][k].number();
+  }
+  return "- " + c["arc"].str() + " " + c["table"].str() + ": storing a 1 sets " +
+         formatNumber(ones, "%.0f") + " and storing a 0 " + formatNumber(zeros, "%.0f") +
+         " of the samples' grid points; " +
+         formatNumber(c["candidate_runs_not_setting"].number(), "%.0f") + " of " +
+         formatNumber(c["candidate_runs"].number(), "%.0f") +
+         " candidate runs went to the data value that did not set the point\n";
+}
+
 std::string checksMarkdown(const Json &check_arcs, int check_samples) {
   MarkdownTable t({"check", "table", "sigma type", "median ps", "min ps", "max ps"});
+  std::string pulses;
   for (size_t k = 0; k < check_arcs.size(); ++k) {
     const Json &c = check_arcs[k];
     t.row({c["arc"].str(), c["table"].str(), c["sigma_type"].str(),
            formatPs(c["sigma_median_s"].number(), kPsDigits),
            formatPs(c["sigma_min_s"].number(), kPsDigits),
            formatPs(c["sigma_max_s"].number(), kPsDigits)});
+    if (c.has("store_1_sets")) pulses += pulseSetsLine(c);
   }
+  if (!pulses.empty())
+    pulses = "\nA pulse width per sample is the larger over the two data values, as its "
+             "nominal table:\n\n" + pulses;
   return "\n## Timing checks of the latch and flop (sigma per grid point, " +
-         std::to_string(check_samples) + " samples)\n\n" + t.str();
+         std::to_string(check_samples) + " samples)\n\n" + t.str() + pulses;
 }
 
 std::string pocvMarkdown(const McOptions &opt, double pocv_rise, double pocv_fall) {
@@ -246,12 +266,21 @@ Json checkArcJson(const std::string &cell, const McCheckTable &t,
     for (double v : smp) row.push(v);
     per_sample.push(row);
   }
-  return Json::object().set("cell", cell).set("arc", t.pin + " " + t.timing_type)
+  Json out = Json::object().set("cell", cell).set("arc", t.pin + " " + t.timing_type)
       .set("nominal_s", nominal).set("samples_s", per_sample)
       .set("table", t.table).set("samples", check_samples)
       .set("sigma_type", skewed ? "early/late" : "early_and_late")
       .set("sigma_median_s", median(sig)).set("sigma_min_s", minOf(sig))
-      .set("sigma_max_s", maxOf(sig));
+      .set("sigma_max_s", maxOf(sig)).set("candidate_runs", t.runs);
+  if (t.store_1_sets.empty()) return out;
+  // A pulse width: per point, how many samples each data value set.
+  Json ones = Json::array(), zeros = Json::array();
+  for (size_t k = 0; k < t.store_1_sets.size(); ++k) {
+    ones.push(t.store_1_sets[k]);
+    zeros.push(t.store_0_sets[k]);
+  }
+  return out.set("store_1_sets", ones).set("store_0_sets", zeros)
+      .set("candidate_runs_not_setting", t.runs_losing);
 }
 
 // The latch checks' Monte Carlo: sigma tables added to `lvf`; one JSON row

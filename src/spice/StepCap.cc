@@ -73,18 +73,23 @@ const std::vector<StepBudget> &stepBudgets() {
       {"sampling_chain.sp", q, 14.5, "clkbufkapwr_2 x 4, longest period, tt", 10},
       {"study_rosc.sp", q, 33.9, "dies 36 x 2 (and 10 x 16), 25 stages", 10},
       {"die_arc.sp", q, 5.5, "dies 36, the per-arc reference", 10},
-      {"indep_delay.sp", "quiet step x grid-point copy of the deck", 4.23,
-       "the independent delay check's 13 decks, inputisolatch_1 D->Q, tt", 10},
+      {"indep_delay.sp", "quiet step x grid-point copy of the deck", 7.06,
+       "the off-grid playback's decks of 2 copies on the independent delay deck, tt (the grid "
+       "check's 13 decks: 4.23, inputisolatch_1 D->Q)", 10},
       {"indep_pin_cap.sp", q, 1.75, "the independent pin-capacitance check, inputisolatch_1 D, tt",
        10},
-      {"indep_check.sp", "quiet step x candidate copy of the deck", 1.69,
-       "the independent timing-check test's 28 decks, dfxtp_1 min_pulse_width fall_constraint "
-       "at 0.01 ns (planted-fault candidates), tt", 10},
+      {"indep_check.sp", "quiet step x candidate copy of the deck", 1.92,
+       "the independent timing-check tests' 50 decks of 2 or 4 copies, the densest of them "
+       "(planted-fault candidates included), tt", 10},
       {"indep_power.sp", "quiet step x grid-point copy of the deck", 7.31,
        "the independent power check's 9 decks, clkinvkapwr_8 A->Y (2 copies), tt", 10},
       {"indep_sigma.sp", q, 11.85,
        "the independent sigma check's 24 decks (20 copies sharing one input), clkbufkapwr_2 "
        "A->X at (3,3), tt_mm", 10},
+      {"indep_ccs_current.sp", q, 1.099,
+       "the independent CCS current check, isobufsrc_4 SLEEP->X at (1,1), tt", 10},
+      {"indep_ccs_receiver.sp", q, 2.582,
+       "the independent receiver-capacitance check, inputisolatch_1 D->Q at (1,1), tt", 10},
       {"threshold_chains.sp", "quiet step x chain of the deck", 15.5,
        "threshold 16 x 20 at reltol 1e-5, trtol 1 (at 1e-3, 7: 3.16 at 4 x 4)", 10},
   };

@@ -34,17 +34,17 @@ Bench makeBench(const FaultOptions &opt, const Library &lib, const std::string &
   KitPaths kit{pdkRoot()};
   Bench bench(ToolPaths::locate(), Corner::resolve(opt.corner, kit.pdk_root), Accuracy(),
               netlist.empty() ? kit.spice() : netlist, work, lib);
-  // Played back with the input edges the clean library was characterized
-  // with (a planted unit fault must not move the reference's stimulus).
+  // Timed with the input edges the clean library was characterized with
+  // (a planted fault must not move the reference's stimulus).
   bench.setEdgeShape(edgeShapeOf(readLiberty(opt.lib_path)));
   return bench;
 }
 
 // Worst scored playback error on one arc of one cell, OpenSTA reading
-// `lib_path`, midpoints of the grid only. The ngspice decks run under
-// `spice_dir` (default `work`), reading back any deck of the same text a
-// run there finished: a fault that moves only the Liberty's values (a
-// swap) plays back the very decks of the clean library.
+// `lib_path`, midpoints of the grid only. The independent delay check's
+// decks run under `spice_dir` (default `work`)/spice, reading back any deck
+// of the same text a run there finished: a fault that moves only the
+// Liberty's values (a swap) plays back the very decks of the clean library.
 double playbackOnArc(const FaultOptions &opt, const std::string &lib_path,
                      const std::string &cell, const std::string &arc, const std::string &work,
                      const std::string &spice_dir = "") {
@@ -53,9 +53,11 @@ double playbackOnArc(const FaultOptions &opt, const std::string &lib_path,
   one.cells.clear();
   if (!all.cell(cell)) throw Error(lib_path + " has no cell " + cell);
   one.cells.push_back(*all.cell(cell));
-  Bench bench = makeBench(opt, all, spice_dir.empty() ? work : spice_dir);
-  bench.setResume(true);
-  PlaybackResult r = offGridPlayback(bench, one, lib_path, work, 0, 1);
+  PlaybackRun run;
+  run.corner = opt.corner;
+  run.spice_dir = (spice_dir.empty() ? work : spice_dir) + "/spice";
+  run.resume = true;
+  PlaybackResult r = offGridPlayback(one, lib_path, work, run);
   double worst = 0.0;
   for (const PlaybackRow &row : r.rows)
     if (row.arc == arc) worst = std::max(worst, std::fabs(row.scored_err));

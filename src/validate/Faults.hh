@@ -24,12 +24,10 @@ struct FaultOptions {
   // LVF library and its independent playback sigmas). Empty: not run.
   std::string ring_report;
   std::string mc_report;
-  // Libraries of the entry types the clean library above does not hold:
-  // a CCS library of the same cells (output currents, receiver
-  // capacitances, the driver waveform) and one of the flop dfxtp_1. Empty:
-  // their faults stop with an error that names the option.
+  // A CCS library of the same cells, for the entry types the clean library
+  // above does not hold (output currents, receiver capacitances, the driver
+  // waveform). Empty: their faults stop with an error that names --ccs.
   std::string ccs_lib;
-  std::string flop_lib;
 };
 
 // A fault and the check that must catch it, as one callable: returns the

@@ -1,6 +1,10 @@
 // Off-grid playback: at (slew, load) points that no table holds, the delay
 // and output slew OpenSTA interpolates from a written Liberty against a
-// direct ngspice run of the transistor netlist.
+// direct ngspice run of the transistor netlist by the independent delay
+// check (validate/indep/DelayCheck.hh, decks/indep_delay.sp), which shares
+// no deck with the characterization that wrote the tables (request, CI:
+// the worst error over points the fit never saw, against direct
+// transistor-level runs).
 #pragma once
 
 #include <cstdint>
@@ -8,7 +12,6 @@
 #include <vector>
 
 #include "char/ArcChar.hh"
-#include "char/Bench.hh"
 #include "liberty/Library.hh"
 #include "util/Json.hh"
 #include "validate/DelayCalc.hh"
@@ -48,16 +51,38 @@ std::vector<ArcPoint> offGridPoints(const std::vector<double> &slews,
                                     const std::vector<double> &loads, int n_random,
                                     uint64_t seed);
 
-// Runs the playback for every delay arc of `lib` (read from `lib_path`).
-// `bench` simulates the transistor netlists of the same cells, at its
-// corner's models, temperature and supplies; an arc whose output did not
-// settle is run again with its windows doubled (a slow corner at low
-// supply), as the characterization does. OpenSTA times the points under
-// `delay_calc` (on a lumped load ccs_ceff and prima fall back to the NLDM
+// Where and how a playback runs.
+struct PlaybackRun {
+  // The corner whose models and temperature ngspice runs at (DelayRun::
+  // corner), e.g. "ss_100C_1v60". The supplies are its voltage_map with
+  // the library's own entries set over it: a level shifter at split
+  // supplies states LOWLVPWR 1.2 V, and each pin swings between its
+  // related ground and power pins' supplies.
+  std::string corner;
+  std::string netlist;    // SPICE file of the cells' subcircuits; empty: the kit's
+  std::string spice_dir;  // the decks' folder; empty: <work_dir>/spice
+  // Read back every deck whose text a finished run in spice_dir already
+  // had: a fault that moves only the Liberty's values plays back the clean
+  // library's decks.
+  bool resume = false;
+  int n_random = 0;  // seeded random points per arc after the midpoints
+  uint64_t seed = 1;
+  std::string delay_calc = kDefaultDelayCalc;
+};
+
+// Runs the playback for every delay arc of `lib` (read from `lib_path`,
+// OpenSTA's files in `work_dir`): the points of offGridPoints on each
+// arc's cell_rise grid, measured by measureDelays (its own decks; input
+// edges of the point's slew, linear ramps or the driver waveform the
+// library states; a deck whose output has not settled runs again with its
+// settle time doubled, a bounded count of times, as a slow corner at low
+// supply needs). Throws, naming the arc, when several side states
+// sensitize an arc or two delay arcs join the same pins: OpenSTA times one
+// arc of one state between two pins. OpenSTA times the points under
+// run.delay_calc (on a lumped load ccs_ceff and prima fall back to the NLDM
 // tables).
-PlaybackResult offGridPlayback(Bench &bench, const Library &lib, const std::string &lib_path,
-                               const std::string &work_dir, int n_random, uint64_t seed,
-                               const std::string &delay_calc = kDefaultDelayCalc);
+PlaybackResult offGridPlayback(const Library &lib, const std::string &lib_path,
+                               const std::string &work_dir, const PlaybackRun &run);
 
 // Scores every row (rel_err, scored_err against the floor of
 // kNearZeroFraction of its input transition, near_zero) and returns them

@@ -239,8 +239,13 @@ ValidateResult validateLibrary(const ValidateOptions &options) {
                                   tools.cases_dir + "/latch1.v", "latch1", opt.lib_path, false);
   int yosys_errors = parity.errors + latch.errors + parity.internal_cells + latch.internal_cells;
   bool latch_mapped = latch.cells.count("sky130_fd_sc_hd__lpflow_inputisolatch_1") > 0;
-  PlaybackResult pb = offGridPlayback(bench, lib, opt.lib_path, opt.work_dir + "/offgrid",
-                                      opt.n_random, opt.seed, opt.delay_calc);
+  PlaybackRun run;
+  run.corner = opt.corner;
+  run.netlist = opt.netlist_path;
+  run.n_random = opt.n_random;
+  run.seed = opt.seed;
+  run.delay_calc = opt.delay_calc;
+  PlaybackResult pb = offGridPlayback(lib, opt.lib_path, opt.work_dir + "/offgrid", run);
   AllPaths paths;
   if (opt.paths && parity.errors == 0) paths = timeAllPaths(bench, lib, opt, parity.mapped_path);
   int sta_warnings = staWarningCount(liberty_read, pb, paths.all);

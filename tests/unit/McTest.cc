@@ -1,7 +1,11 @@
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <random>
+#include <string>
+#include <utility>
+#include <vector>
 
 #include "fit/Distributions.hh"
 #include "mc/Lvf.hh"
@@ -92,6 +96,51 @@ TEST(CheckRootFinder, InterpolatesTheMarginOrBisects) {
   std::string why;
   EXPECT_TRUE(f.record(5e-12, true, std::nan(""), &why));
   EXPECT_FALSE(f.record(8e-12, false, std::nan(""), &why));  // fails above a pass
+}
+
+// A pulse width per sample is the larger over its two data values (as the
+// nominal table: storing a 0 167 ps, a 1 56.5 ps). Both searches start from
+// the table's value; the one that passes at or below a candidate where the
+// other fails stops there. The larger threshold is the one that searching
+// both to the end gives, in fewer runs.
+TEST(CheckRootFinder, PulseWidthTakesTheLargerDataValue) {
+  auto search = [](double one, double zero, bool stop_below) {
+    std::vector<CheckRootFinder> f(2, CheckRootFinder(167e-12, 10e-12, 1e-12));
+    const double thr[2] = {one, zero};
+    bool dropped[2] = {false, false};
+    for (int round = 0; round < 20; ++round) {
+      for (int d = 0; d < 2; ++d)
+        for (double x : dropped[d] ? std::vector<double>{} : f[d].next()) {
+          std::string why;
+          EXPECT_TRUE(f[d].record(x, x >= thr[d], std::nan(""), &why)) << why;
+        }
+      for (int d = 0; d < 2 && stop_below; ++d)
+        dropped[d] = dropped[d] || (!dropped[1 - d] && belowOther(f[d], f[1 - d]));
+    }
+    for (int d = 0; d < 2; ++d) EXPECT_TRUE(dropped[d] || f[d].done());
+    double width = dropped[0]   ? f[1].threshold()
+                   : dropped[1] ? f[0].threshold()
+                                : std::max(f[0].threshold(), f[1].threshold());
+    return std::make_pair(width, f[0].runs() + f[1].runs());
+  };
+  auto stopped = search(56.5e-12, 167.3e-12, true);
+  auto full = search(56.5e-12, 167.3e-12, false);
+  EXPECT_EQ(stopped.first, full.first);
+  EXPECT_NEAR(stopped.first, 167.3e-12, 1e-12);
+  EXPECT_LT(stopped.second, full.second);
+  // Close data values: both searched on, the larger kept (here a 1).
+  auto close_stopped = search(131.2e-12, 130.6e-12, true);
+  EXPECT_EQ(close_stopped.first, search(131.2e-12, 130.6e-12, false).first);
+  EXPECT_NEAR(close_stopped.first, 131.2e-12, 1e-12);
+
+  CheckRootFinder a(0.0, 10e-12, 1e-12), b(0.0, 10e-12, 1e-12);
+  std::string why;
+  EXPECT_FALSE(belowOther(a, b));
+  EXPECT_TRUE(a.record(5e-12, true, std::nan(""), &why));
+  EXPECT_FALSE(belowOther(a, b));  // b has no fail yet
+  EXPECT_TRUE(b.record(5e-12, false, std::nan(""), &why));
+  EXPECT_TRUE(belowOther(a, b));   // a passes where b fails
+  EXPECT_FALSE(belowOther(b, a));
 }
 
 }  // namespace

@@ -1,8 +1,844 @@
-// The independent check of cell delay and transition (cell_rise, cell_fall, rise_transition, fall_transition).
+// The independent check of cell delay and transition (cell_rise, cell_fall,
+// rise_transition, fall_transition): every delay arc measured by
+// decks/indep_delay.sp at given points, compared with the written library
+// on its grid points; and its planted faults.
 #include "validate/indep/DelayCheck.hh"
+
+#include <algorithm>
+#include <array>
+#include <cctype>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <map>
+#include <set>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "char/Bench.hh"
+#include "char/CellNetlist.hh"
+#include "char/Characterizer.hh"
+#include "liberty/FuncExpr.hh"
+#include "liberty/LibertyReader.hh"
+#include "liberty/Units.hh"
+#include "spice/DeckTemplate.hh"
+#include "spice/MeasureParser.hh"
+#include "spice/NgspiceRunner.hh"
+#include "spice/StepCap.hh"
+#include "util/Error.hh"
+#include "util/Files.hh"
+#include "util/Format.hh"
+#include "util/Text.hh"
+#include "validate/indep/Common.hh"
+#include "validate/indep/InputEdge.hh"
 
 namespace aproscal {
 
-std::vector<PlantedFault> delayFaults() { return {}; }
+namespace {
+
+constexpr const char *kDeck = "indep_delay.sp";
+// Every edge starts at a phase boundary; a phase is the slowest ramp of the
+// deck plus kSettle times the deck's window scale (DelayRun::window_scale,
+// doubled per stretch). Copy k starts at kStart + k x kStagger, so no two
+// copies' edges meet (coincident breakpoints a rounding apart stop ngspice
+// with "Timestep too small").
+constexpr double kStart = 0.2e-9, kSettle = 2.5e-9, kStagger = 0.1e-9;
+// The run ends this fraction of a phase before the last copy's next edge
+// (its measures end at 0.99 of a phase): an edge at tstop is a breakpoint
+// there, and ngspice stops on it with "Timestep too small".
+constexpr double kEndBeforeEdge = 0.005;
+constexpr double kTstep = 10e-12, kTmax = 50e-12;
+// The output must sit within this fraction of its swing of the rail before
+// a measured edge and at the end of its window.
+constexpr double kSettledFraction = 0.01;
+// Tolerance of a check: |measured - library| <= kRelTol x library + kAbsTol.
+// Measured residual over the 104 values: worst 0.95 % / 0.48 ps (isobufsrc_4
+// SLEEP->X cell_rise at (1,1)), worst absolute 1.89 ps / 0.45 % (the latch's
+// SLEEP_B->Q cell_fall at (5,4), also the largest residual over its
+// tolerance: 0.72, 1.89 of 2.61 ps). The residual is the cells' memory, not
+// numerics: reltol 1e-6 with 5 ps steps moves no value by more than 0.14 %,
+// but floating nodes inside the cells relax for tens of ns after an edge,
+// so a value depends on how long the previous edge settled (kSettle from
+// 1 ns to 60 ns moves these values by up to 1.4 %; the characterizer's
+// first edge starts from the DC state, its second after a short window).
+constexpr double kRelTol = 0.005, kAbsTol = 0.5e-12;
+
+// The deck's measure of each of kDelayTables.
+constexpr std::array<const char *, 4> kMeasures = {"cr", "cf", "rt", "ft"};
+
+// The corner a run measures at: its models' section and temperature, and
+// the library whose voltage_map gives the supplies.
+struct DelayCorner {
+  Corner corner;
+  Library supplies;
+};
+
+// One delay arc to check and how its deck moves the cell's pins.
+struct ArcCheck {
+  const Library *lib = nullptr;       // the checked library: tables, conventions
+  const Library *supplies = nullptr;  // the corner's voltage_map
+  const Cell *cell = nullptr;
+  const Pin *out = nullptr;
+  const TimingArc *arc = nullptr;
+  bool edge = false;          // a clock or enable edge arc, else combinational
+  bool positive = true;       // the output follows the input (edge: the data)
+  bool opens_on_rise = true;  // edge arcs: the active edge of the clock rises
+  std::string data_pin;       // edge arcs
+  // Side-input levels, one copy of the cell per state and point: the arc's
+  // sensitizing states (its `when` ones when it has one).
+  std::vector<std::map<std::string, bool>> states;
+
+  std::string id() const { return arc->id(out->name); }
+  std::string where() const { return cell->name + " " + id(); }
+  std::pair<double, double> levels(const Pin &pin) const {
+    return pinLevels(*supplies, *cell, pin);
+  }
+};
+
+// The signal inputs of a cell other than `pin`.
+std::vector<std::string> otherInputs(const Cell &cell, const std::string &pin) {
+  std::vector<std::string> names;
+  for (const Pin *p : cell.inputs())
+    if (p->name != pin) names.push_back(p->name);
+  return names;
+}
+
+// A combinational arc: the output's function, or for a latch's state its
+// data_in with the enable held open; every side state that makes the output
+// follow the related pin and meets the arc's `when`.
+void planCombinational(ArcCheck &a) {
+  const Cell &c = *a.cell;
+  std::string fn = a.out->function, cond;
+  if (c.latch && fn == c.latch->state) {
+    fn = c.latch->data_in;
+    cond = c.latch->enable;
+  }
+  FuncExpr f = FuncExpr::parse(fn, a.where() + " function");
+  std::vector<std::string> sides = otherInputs(c, a.arc->related_pin);
+  auto holds = [&](const std::string &text, const std::map<std::string, bool> &v) {
+    return text.empty() || FuncExpr::parse(text, a.where()).eval(v);
+  };
+  std::vector<bool> senses;
+  for (unsigned mask = 0; mask < (1u << sides.size()); ++mask) {
+    std::map<std::string, bool> v;
+    for (size_t k = 0; k < sides.size(); ++k) v[sides[k]] = (mask >> k) & 1u;
+    v[a.arc->related_pin] = false;
+    bool low = f.eval(v);
+    if (!holds(a.arc->when, v) || !holds(cond, v)) continue;
+    v[a.arc->related_pin] = true;
+    if (f.eval(v) == low) continue;
+    senses.push_back(!low);
+    v.erase(a.arc->related_pin);
+    a.states.push_back(v);
+  }
+  bool unate = std::all_of(senses.begin(), senses.end(), [&](bool s) { return s == senses[0]; });
+  if (a.states.empty() || !unate)
+    throw Error(a.where() + ": no side state, or states of both senses, sensitize the arc "
+                "(function '" + fn + "'); this check measures unate arcs only, fix the library or "
+                "extend planCombinational");
+  a.positive = senses[0];
+}
+
+// An edge arc: the clock (latch enable) opens on its active edge; Q follows
+// the one data pin of the latch's data_in or the flop's next_state.
+void planEdge(ArcCheck &a) {
+  const Cell &c = *a.cell;
+  a.edge = true;
+  a.opens_on_rise = a.arc->timing_type == "rising_edge";
+  std::string data = c.latch ? c.latch->data_in : c.ff ? c.ff->next_state : "";
+  std::string state_n = c.latch ? c.latch->state_n : c.ff ? c.ff->state_n : "";
+  FuncExpr d = FuncExpr::parse(data.empty() ? "0" : data, a.where() + " data");
+  std::vector<std::string> vars = d.variables();
+  if (vars.size() != 1 || otherInputs(c, a.arc->related_pin) != vars)
+    throw Error(a.where() + ": an edge arc is checked on a cell with one clock and one data "
+                "pin only (data '" + data + "'); extend planEdge for this cell");
+  a.data_pin = vars[0];
+  a.positive = d.eval({{a.data_pin, true}}) != (a.out->function == state_n);
+  a.states = {{}};
+}
+
+// Every delay arc (one with a cell_rise table) of a cell.
+std::vector<ArcCheck> delayArcs(const Library &lib, const Library &supplies, const Cell &c) {
+  std::vector<ArcCheck> arcs;
+  for (const Pin *out : c.outputs())
+    for (const TimingArc &t : out->timing) {
+      if (!t.table("cell_rise")) continue;
+      ArcCheck a;
+      a.lib = &lib;
+      a.supplies = &supplies;
+      a.cell = &c;
+      a.out = out;
+      a.arc = &t;
+      if (t.timing_type == "combinational") planCombinational(a);
+      else if (t.timing_type == "rising_edge" || t.timing_type == "falling_edge") planEdge(a);
+      else
+        throw Error(a.where() + ": timing_type '" + t.timing_type + "' has delay tables this "
+                    "check does not drive; extend delayArcs");
+      arcs.push_back(a);
+    }
+  return arcs;
+}
+
+// Whether a delay table's template puts the input slew first.
+bool slewFirst(const Library &lib, const Table &t, const std::string &where) {
+  const TableTemplate *tt = lib.tableTemplate(t.template_name);
+  if (tt && tt->variables.size() == 2) {
+    if (tt->variables[0] == "input_net_transition") return true;
+    if (tt->variables[0] == "total_output_net_capacitance") return false;
+  }
+  throw Error(where + ": template '" + t.template_name + "' is not a slew-by-load table; "
+              "this check reads two-variable delay tables only");
+}
+
+// The grid point (slew_i, load_j) of an arc's cell_rise table.
+DelayPoint gridPoint(const Library &lib, const TimingArc &arc, const std::string &where,
+                     size_t slew_i, size_t load_j) {
+  const Table &t = *arc.table("cell_rise");
+  bool first = slewFirst(lib, t, where);
+  const std::vector<double> &slews = first ? t.index_1 : t.index_2;
+  const std::vector<double> &loads = first ? t.index_2 : t.index_1;
+  if (slew_i >= slews.size() || load_j >= loads.size())
+    throw Error(where + ": cell_rise has no grid point (" + std::to_string(slew_i) + "," +
+                std::to_string(load_j) + "); measure at grid points its table holds");
+  return {slews[slew_i], loads[load_j], std::pair{slew_i, load_j}};
+}
+
+// A table's value at a grid point; its indices must be cell_rise's.
+double tableAt(const Library &lib, const TimingArc &arc, const std::string &where,
+               const std::string &name, const DelayPoint &p) {
+  const Table *t = arc.table(name);
+  const Table &ref = *arc.table("cell_rise");
+  if (!t || t->index_1 != ref.index_1 || t->index_2 != ref.index_2)
+    throw Error(where + ": " + name + " is missing or not on cell_rise's grid; fix the "
+                "library");
+  auto [i, j] = *p.grid;
+  return slewFirst(lib, *t, where) ? t->at(i, j) : t->at(j, i);
+}
+
+}  // namespace
+
+std::string DelayPoint::describe() const {
+  char text[96];
+  std::snprintf(text, sizeof text, "slew %.6g ns, load %.6g pF", slew / kNs, load / kPf);
+  if (!grid) return text;
+  return "grid (" + std::to_string(grid->first) + "," + std::to_string(grid->second) + "): " +
+         text;
+}
+
+DelayPoints delayGridPoints(std::vector<std::pair<size_t, size_t>> indices) {
+  return [indices](const Library &lib, const Cell &cell, const Pin &out, const TimingArc &arc) {
+    std::vector<DelayPoint> points;
+    for (auto [i, j] : indices)
+      points.push_back(gridPoint(lib, arc, cell.name + " " + arc.id(out.name), i, j));
+    return points;
+  };
+}
+
+DelayPoints delayGridPoints() {
+  return delayGridPoints(std::vector<std::pair<size_t, size_t>>(kDelayGrid.begin(),
+                                                                kDelayGrid.end()));
+}
+
+double delayTolerance(double lib) { return kRelTol * std::fabs(lib) + kAbsTol; }
+
+bool withinDelay(double measured, double lib) {
+  return std::fabs(measured - lib) <= delayTolerance(lib);
+}
+
+namespace {
+
+// The deck's lists, copy by copy.
+struct DeckLists {
+  std::vector<DeckRecord> levels, pulses, waves, duts, points;
+};
+
+// One copy's node of a pin.
+std::string node(const std::string &pin, size_t k) {
+  return toLower(pin) + "_" + std::to_string(k);
+}
+
+// An edge of `pin` at library slew `slew` (src/validate/indep/InputEdge.hh).
+InputEdge inputEdge(const ArcCheck &a, const Pin &pin, bool rising, double slew) {
+  return inputEdge(*a.lib, *a.cell, pin, rising, slew,
+                   a.where() + " pin " + pin.name + (rising ? " rise" : " fall"));
+}
+
+// Whether the library states a driver waveform for either edge of `pin`.
+bool statesWaveform(const Pin &pin) {
+  return !pin.flag("driver_waveform_rise").empty() || !pin.flag("driver_waveform_fall").empty();
+}
+
+// A pin of copy k that moves at library slew `slew`: edges starting at
+// `times`, alternately away from its level before the first (rising first
+// when `rises`) and back. Linear ramps are a PULSE repeating every
+// `period` (as PWL sources, ngspice stopped a deck of 8 copies with
+// "Timestep too small" that it ran as PULSE sources); the edges of a
+// driver waveform the library states are a PWL of its row at the slew.
+void addInput(const ArcCheck &a, const Pin &pin, size_t k, double slew, bool rises,
+              const std::vector<double> &times, double period, DeckLists &lists) {
+  auto [lo, hi] = a.levels(pin);
+  std::string name = node(pin.name, k);
+  if (!statesWaveform(pin) && !a.lib->driverWaveform("")) {
+    Conventions cv = Conventions::read(*a.lib);
+    double first = cv.ramp(slew, rises), second = cv.ramp(slew, !rises);
+    lists.pulses.push_back({{"name", name}, {"node", name},
+                            {"v1", spiceNumber(rises ? lo : hi)},
+                            {"v2", spiceNumber(rises ? hi : lo)},
+                            {"td", spiceNumber(times[0])}, {"tr", spiceNumber(first)},
+                            {"tf", spiceNumber(second)},
+                            {"pw", spiceNumber(times[1] - times[0] - first)},
+                            {"per", spiceNumber(period)}});
+    return;
+  }
+  std::string text = "0 " + spiceNumber(rises ? lo : hi);
+  for (size_t n = 0; n < times.size(); ++n) {
+    bool up = (n % 2 == 0) == rises;
+    InputEdge e = inputEdge(a, pin, up, slew);
+    for (size_t j = 0; j < e.t.size(); ++j) {
+      double swing = e.f[j] * (hi - lo);
+      text += (j % 4 == 0 ? "\n+ " : " ") + spiceNumber(times[n] + e.t[j]) + " " +
+              spiceNumber(up ? lo + swing : hi - swing);
+    }
+  }
+  lists.waves.push_back({{"name", name}, {"node", name}, {"points", text}});
+}
+
+// The longest input edge of an arc's moving pins at `slew`.
+double slowestEdge(const ArcCheck &a, double slew) {
+  std::vector<const Pin *> pins = {a.cell->pin(a.arc->related_pin)};
+  if (a.edge) pins.push_back(a.cell->pin(a.data_pin));
+  double slowest = 0.0;
+  for (const Pin *p : pins)
+    for (bool rising : {true, false})
+      slowest = std::max(slowest, inputEdge(a, *p, rising, slew).duration());
+  return slowest;
+}
+
+// A measured window: where the input edge that moves the output starts.
+struct Window {
+  double td;
+  bool in_rises;
+};
+
+// One copy's measures: the output's rise and fall windows.
+DeckRecord pointRecord(const ArcCheck &a, const Conventions &cv, size_t k,
+                       const std::string &in_pin, Window rise, Window fall, double phase) {
+  auto [lo, hi] = a.levels(*a.cell->pin(in_pin));
+  auto th = [&](const Window &w) {
+    return spiceNumber(lo + (w.in_rises ? cv.in_rise : cv.in_fall) * (hi - lo));
+  };
+  auto edge = [](const Window &w) { return std::string(w.in_rises ? "rise" : "fall"); };
+  return {{"k", std::to_string(k)},          {"in", node(in_pin, k)},
+          {"out", node(a.out->name, k)},      {"td_r", spiceNumber(rise.td)},
+          {"edge_r", edge(rise)},             {"in_th_r", th(rise)},
+          {"end_r", spiceNumber(rise.td + 0.99 * phase)},
+          {"td_f", spiceNumber(fall.td)},     {"edge_f", edge(fall)},
+          {"in_th_f", th(fall)},              {"end_f", spiceNumber(fall.td + 0.99 * phase)}};
+}
+
+// A combinational copy: the related pin rises at `start`, falls one phase
+// later (measured) and rises again one more phase later (measured); the
+// side pins hold the state.
+void addCombinationalCopy(const ArcCheck &a, const Conventions &cv, size_t k,
+                          const std::map<std::string, bool> &state, const DelayPoint &p,
+                          double start, double phase, DeckLists &lists) {
+  const Pin &in = *a.cell->pin(a.arc->related_pin);
+  addInput(a, in, k, p.slew, true, {start, start + phase, start + 2.0 * phase}, 2.0 * phase,
+           lists);
+  for (const auto &[pin, high] : state) {
+    auto [side_lo, side_hi] = a.levels(*a.cell->pin(pin));
+    lists.levels.push_back({{"name", node(pin, k)}, {"node", node(pin, k)},
+                            {"volts", spiceNumber(high ? side_hi : side_lo)}});
+  }
+  Window in_rise{start + 2.0 * phase, true}, in_fall{start + phase, false};
+  lists.points.push_back(pointRecord(a, cv, k, in.name, a.positive ? in_rise : in_fall,
+                                     a.positive ? in_fall : in_rise, phase));
+}
+
+// An edge copy: the clock opens at `start` (Q takes the low data), closes
+// a phase later, the data rises at 2 phases, the clock opens at 3 (measured)
+// and closes at 4, the data falls at 5, the clock opens at 6 (measured).
+void addEdgeCopy(const ArcCheck &a, const Conventions &cv, size_t k, const DelayPoint &p,
+                 double start, double phase, DeckLists &lists) {
+  const Pin &clk = *a.cell->pin(a.arc->related_pin), &data = *a.cell->pin(a.data_pin);
+  bool opens = a.opens_on_rise;
+  std::vector<double> clock_edges;
+  for (double at : {0.0, 1.0, 3.0, 4.0, 6.0}) clock_edges.push_back(start + at * phase);
+  addInput(a, clk, k, p.slew, opens, clock_edges, 3.0 * phase, lists);
+  addInput(a, data, k, p.slew, true, {start + 2.0 * phase, start + 5.0 * phase}, 6.0 * phase,
+           lists);
+  Window high{start + 3.0 * phase, opens}, low{start + 6.0 * phase, opens};
+  lists.points.push_back(pointRecord(a, cv, k, clk.name, a.positive ? high : low,
+                                     a.positive ? low : high, phase));
+}
+
+// The instance of one copy: pg pins on the shared rails, signal pins on the
+// copy's own nodes, its output loaded by the point's capacitance.
+DeckRecord dutRecord(const ArcCheck &a, const CellNetlist &n, size_t k, const DelayPoint &p) {
+  std::vector<std::pair<std::string, std::string>> map;
+  for (const PgPin &pg : a.cell->pg_pins) map.emplace_back(pg.name, toLower(pg.name));
+  for (const Pin &pin : a.cell->pins) map.emplace_back(pin.name, node(pin.name, k));
+  return {{"k", std::to_string(k)}, {"ports", instancePorts(n, map)},
+          {"out", node(a.out->name, k)}, {"load", spiceNumber(p.load)}};
+}
+
+// One supply per pg_pin at the corner's voltage.
+std::vector<DeckRecord> rails(const ArcCheck &a) {
+  std::vector<DeckRecord> records;
+  for (const PgPin &p : a.cell->pg_pins)
+    records.push_back({{"name", p.name}, {"node", toLower(p.name)},
+                       {"volts", spiceNumber(a.supplies->voltage(p.voltage_name))}});
+  return records;
+}
+
+// The output's thresholds in volts.
+void setOutputLevels(const ArcCheck &a, const Conventions &cv, DeckValues &v) {
+  auto [lo, hi] = a.levels(*a.out);
+  auto at = [&](double fraction) { return spiceNumber(lo + fraction * (hi - lo)); };
+  v.set("out_th_r", at(cv.out_rise)).set("out_th_f", at(cv.out_fall));
+  v.set("lo_r", at(cv.lo_rise)).set("hi_r", at(cv.hi_rise));
+  v.set("lo_f", at(cv.lo_fall)).set("hi_f", at(cv.hi_fall));
+}
+
+// One deck of an arc: the job, its points (copy k measures state k /
+// points.size() at point k % points.size()), the first one's index among
+// the arc's points, its place among the arc's decks, its settle time's
+// scale, and the deck's size.
+struct ArcDeck {
+  ArcCheck arc;
+  std::vector<DelayPoint> points;
+  size_t first = 0;
+  size_t index = 0, decks = 1;
+  double window_scale = 1.0;
+  SpiceJob job;
+  size_t copies = 0;
+  double quiet_steps = 0.0;
+};
+
+// The deck's name: cell and arc, the deck's place among the arc's when it
+// has several, and its settle time's scale when not 1 ("__w2").
+std::string jobName(const ArcDeck &d) {
+  std::string name = d.arc.cell->name + "__" + d.arc.id();
+  if (d.decks > 1) name += "__p" + std::to_string(d.index);
+  if (d.window_scale != 1.0) name += "__w" + formatNumber(d.window_scale, "%g");
+  for (char &c : name)
+    if (!std::isalnum(static_cast<unsigned char>(c)) && c != '_') c = c == '.' ? 'p' : '_';
+  return name;
+}
+
+// The copies of an arc's deck: one per side state and point.
+DeckLists copies(const ArcCheck &a, const Conventions &cv, const CellNetlist &n,
+                 const std::vector<DelayPoint> &points, double phase) {
+  DeckLists lists;
+  for (size_t s = 0; s < a.states.size(); ++s)
+    for (size_t g = 0; g < points.size(); ++g) {
+      size_t k = s * points.size() + g;
+      double start = kStart + double(k) * kStagger;
+      if (a.edge) addEdgeCopy(a, cv, k, points[g], start, phase, lists);
+      else addCombinationalCopy(a, cv, k, a.states[s], points[g], start, phase, lists);
+      lists.duts.push_back(dutRecord(a, n, k, points[g]));
+    }
+  return lists;
+}
+
+// Where a deck is built: the template, the tools, the corner, the run
+// folder and the SPICE file of the cells' subcircuits.
+struct DeckSetting {
+  const DeckTemplate &tpl;
+  const ToolPaths &tools;
+  const Corner &corner;
+  std::string dir;
+  std::string netlist;
+};
+
+// The deck measuring `d.arc` at `d.points` with its settle time's scale,
+// named by jobName.
+void buildDeck(ArcDeck &d, const DeckSetting &s) {
+  const ArcCheck &a = d.arc;
+  Conventions cv = Conventions::read(*a.lib);
+  CellNetlist n = readCellNetlist(s.netlist, a.cell->name);
+  std::string netlist = s.dir + "/cells/" + a.cell->name + ".sp";
+  writeFileAtomic(netlist, n.text + "\n");
+  double slowest = 0.0;
+  for (const DelayPoint &p : d.points) slowest = std::max(slowest, slowestEdge(a, p.slew));
+  double phase = slowest + kSettle * d.window_scale;
+  DeckLists lists = copies(a, cv, n, d.points, phase);
+  double tstop = kStart + double(lists.duts.size() - 1) * kStagger +
+                 ((a.edge ? 7.0 : 3.0) - kEndBeforeEdge) * phase;
+  DeckValues v;
+  v.set("models", s.tools.modelInclude(s.corner.section)).set("netlist", netlist);
+  v.set("temp", s.corner.temperature).set("cell", a.cell->name);
+  v.setList("rails", rails(a)).setList("levels", lists.levels).setList("pulses", lists.pulses).setList("waves", lists.waves);
+  v.setList("duts", lists.duts).setList("points", lists.points);
+  setOutputLevels(a, cv, v);
+  v.set("tstep", kTstep).set("tstop", tstop).set("tmax", kTmax);
+  d.copies = lists.duts.size();
+  d.quiet_steps = quietSteps(kTstep, tstop, kTmax);
+  // The step cap of this deck kind (its budget in spice/StepCap.cc).
+  StepCap(s.tpl.name(), double(d.copies)).addTran(kTstep, tstop, kTmax).set(v);
+  d.job = {jobName(d), s.tpl.fill(v)};
+}
+
+// The decks of one arc at its points, at most `per_deck` points each, with
+// the settle time scaled by `window_scale`.
+std::vector<ArcDeck> arcDecks(const ArcCheck &a, const std::vector<DelayPoint> &points,
+                              size_t per_deck, double window_scale, const DeckSetting &s) {
+  if (points.empty())
+    throw Error(a.where() + ": no point to measure the arc at; give the check its points");
+  size_t decks = (points.size() + per_deck - 1) / per_deck;
+  std::vector<ArcDeck> out;
+  for (size_t k = 0; k < decks; ++k) {
+    size_t first = k * per_deck, last = std::min(points.size(), first + per_deck);
+    ArcDeck d;
+    d.arc = a;
+    d.points.assign(points.begin() + long(first), points.begin() + long(last));
+    d.first = first;
+    d.index = k;
+    d.decks = decks;
+    d.window_scale = window_scale;
+    buildDeck(d, s);
+    out.push_back(std::move(d));
+  }
+  return out;
+}
+
+// Where copy k of a deck reads its values: deck, cell, arc, point and the
+// side state.
+MeasureContext copyContext(const ArcDeck &d, const SpiceResult &r, size_t k) {
+  const ArcCheck &a = d.arc;
+  std::string point = d.points[k % d.points.size()].describe();
+  if (!a.states[k / d.points.size()].empty())
+    point += ", side " + whenString(otherInputs(*a.cell, a.arc->related_pin),
+                                    a.states[k / d.points.size()]);
+  return {r.deck_path, a.cell->name, a.id(), point};
+}
+
+// Why copy k's output had not settled (off its rail before a measured edge
+// or at the end of its window), or empty. Throws as requireMeasure does.
+std::string unsettled(const ArcDeck &d, const SpiceResult &r, const MeasureLog &log, size_t k) {
+  MeasureContext ctx = copyContext(d, r, k);
+  auto [lo, hi] = d.arc.levels(*d.arc.out);
+  for (auto [name, level] : {std::pair{"r0", lo}, {"r1", hi}, {"f0", hi}, {"f1", lo}}) {
+    double got = requireMeasure(log, int(k), name, ctx);
+    if (std::fabs(got - level) > kSettledFraction * (hi - lo))
+      return ctx.describe() + ": the output is at " + std::to_string(got) + " V, not " +
+             std::to_string(level) + " V, at measure " + name + " (before or at the end of a " +
+             "measured edge) with the settle time x" + formatNumber(d.window_scale, "%g");
+  }
+  return "";
+}
+
+// Why some copy of a deck had not settled, or empty.
+std::string deckUnsettled(const ArcDeck &d, const SpiceResult &r) {
+  MeasureLog log = parseMeasureLog(r.output);
+  for (size_t k = 0; k < d.copies; ++k) {
+    std::string why = unsettled(d, r, log, k);
+    if (!why.empty()) return why;
+  }
+  return "";
+}
+
+// The four values of one copy in kDelayTables order, as the library states
+// them (transitions divided by the derate). Throws naming deck, cell, arc
+// and point when a measure failed or the output had not settled.
+std::vector<double> readCopy(const ArcDeck &d, const SpiceResult &r, const MeasureLog &log,
+                             size_t k) {
+  const ArcCheck &a = d.arc;
+  MeasureContext ctx = copyContext(d, r, k);
+  std::string why = unsettled(d, r, log, k);
+  if (!why.empty())
+    throw Error(why + "; raise DelayRun::stretch_rounds or window_scale, or check the side "
+                "states");
+  double derate = Conventions::read(*a.lib).derate;
+  std::vector<double> values;
+  for (size_t t = 0; t < kMeasures.size(); ++t)
+    values.push_back(requireMeasure(log, int(k), kMeasures[t], ctx) / (t < 2 ? 1.0 : derate));
+  return values;
+}
+
+// One value of a deck: the measured one, and at a grid point the library's
+// of the same and of the other edge.
+DelayValue delayValue(const ArcDeck &d, size_t g, size_t t, double measured) {
+  const ArcCheck &a = d.arc;
+  const DelayPoint &p = d.points[g];
+  DelayValue v;
+  v.cell = a.cell->name;
+  v.arc = a.id();
+  v.table = kDelayTables[t];
+  v.point = p;
+  v.point_index = d.first + g;
+  v.where = a.where() + " " + p.describe() + " " + v.table;
+  v.measured = measured;
+  if (p.grid) {
+    v.lib = tableAt(*a.lib, *a.arc, a.where(), kDelayTables[t], p);
+    v.other_edge = tableAt(*a.lib, *a.arc, a.where(), kDelayTables[t ^ 1], p);
+  }
+  v.tolerance = delayTolerance(v.lib ? *v.lib : measured);
+  return v;
+}
+
+// A deck's values point by point: each the worst (largest) over the arc's
+// states.
+void readDeck(const ArcDeck &d, const SpiceResult &r, std::vector<DelayValue> &out) {
+  MeasureLog log = parseMeasureLog(r.output);
+  const ArcCheck &a = d.arc;
+  for (size_t g = 0; g < d.points.size(); ++g) {
+    std::vector<double> worst(kDelayTables.size(), -1.0);
+    for (size_t s = 0; s < a.states.size(); ++s) {
+      std::vector<double> v = readCopy(d, r, log, s * d.points.size() + g);
+      for (size_t t = 0; t < worst.size(); ++t) worst[t] = std::max(worst[t], v[t]);
+    }
+    for (size_t t = 0; t < worst.size(); ++t) out.push_back(delayValue(d, g, t, worst[t]));
+  }
+}
+
+// Accepted time points of a run's transient ("No. of Data Rows"), or 0.
+long acceptedPoints(const std::string &output) {
+  const std::string key = "No. of Data Rows :";
+  size_t at = output.find(key);
+  return at == std::string::npos ? 0 : std::atol(output.c_str() + at + key.size());
+}
+
+// The corner a run measures `lib`'s `cells` at, resolved as the
+// characterization resolves it, with `supplies` set over its voltage_map.
+DelayCorner delayCorner(const Library &lib, const std::string &name,
+                        const std::vector<const Cell *> &cells,
+                        const std::vector<std::pair<std::string, double>> &supplies) {
+  std::string corner = name.empty() ? lib.default_operating_conditions : name;
+  if (corner.empty())
+    throw Error("library '" + lib.name + "' states no default_operating_conditions; name the "
+                "corner the delay check measures at");
+  std::set<std::string> names;
+  for (const Cell *c : cells) names.insert(c->name);
+  CornerConventions cc = cornerConventions(corner, names);
+  for (const auto &[supply, volts] : supplies) cc.library.setVoltage(supply, volts);
+  return {cc.corner, std::move(cc.library)};
+}
+
+// The cells of `lib` that `names` lists (every cell when empty).
+std::vector<const Cell *> chosenCells(const Library &lib, const std::vector<std::string> &names) {
+  std::vector<const Cell *> cells;
+  for (const Cell &c : lib.cells)
+    if (names.empty() || std::find(names.begin(), names.end(), c.name) != names.end())
+      cells.push_back(&c);
+  for (const std::string &n : names)
+    if (!lib.cell(n))
+      throw Error("library '" + lib.name + "' has no cell " + n + "; the delay check cannot "
+                  "measure it, name a cell of the library");
+  return cells;
+}
+
+// Throws when a grid point would compare the library's values with a run
+// at another corner than the library's.
+void requireSameCorner(const Library &lib, const Corner &corner, const ArcDeck &d) {
+  if (corner.name == lib.default_operating_conditions) return;
+  for (const DelayPoint &p : d.points)
+    if (p.grid)
+      throw Error(d.arc.where() + " " + p.describe() + ": the delay check measures at corner " +
+                  corner.name + " but library '" + lib.name + "' is of corner '" +
+                  lib.default_operating_conditions + "'; compare the library of that corner, "
+                  "or measure off-grid points only");
+}
+
+// One run of a deck as the measurement lists it.
+DelayDeck deckRun(const ArcDeck &d, const SpiceResult &r) {
+  double density = acceptedPoints(r.output) / (d.quiet_steps * double(d.copies));
+  return {r.name, density, r.seconds, r.reused, d.window_scale};
+}
+
+// Runs the decks and reads their values. A deck in which an output has not
+// settled runs again with its settle time doubled, at most
+// run.stretch_rounds times; readDeck throws if it still has not.
+DelayMeasurement runDecks(std::vector<ArcDeck> decks, const DelayRun &run,
+                          const DeckSetting &setting) {
+  NgspiceRunner runner(run.run_dir, ToolPaths::locate().spiceinit(), run.workers);
+  runner.setResume(run.resume);
+  DelayMeasurement m;
+  std::vector<SpiceResult> results(decks.size());
+  std::vector<size_t> pending(decks.size());
+  for (size_t i = 0; i < decks.size(); ++i) pending[i] = i;
+  for (int round = 0; !pending.empty(); ++round) {
+    std::vector<SpiceJob> jobs;
+    for (size_t i : pending) jobs.push_back(decks[i].job);
+    std::string label = "independent delay";
+    if (round > 0) label += ", settle time doubled " + std::to_string(round) + "x";
+    std::vector<SpiceResult> res = runner.run(jobs, label);
+    std::vector<size_t> again;
+    for (size_t j = 0; j < pending.size(); ++j) {
+      ArcDeck &d = decks[pending[j]];
+      m.decks.push_back(deckRun(d, res[j]));
+      m.seconds += res[j].seconds;
+      results[pending[j]] = res[j];
+      if (round >= run.stretch_rounds || deckUnsettled(d, res[j]).empty()) continue;
+      d.window_scale *= 2.0;
+      buildDeck(d, setting);
+      again.push_back(pending[j]);
+    }
+    pending = std::move(again);
+  }
+  for (size_t i = 0; i < decks.size(); ++i) readDeck(decks[i], results[i], m.values);
+  return m;
+}
+
+// Throws when a run's counts or scale cannot measure anything.
+void requireRunLimits(const DelayRun &run) {
+  if (run.points_per_deck == 0)
+    throw Error("the delay check's points_per_deck is 0; give each deck at least one point");
+  if (!(run.window_scale > 0.0) || run.stretch_rounds < 0)
+    throw Error("the delay check's window_scale is " + formatNumber(run.window_scale, "%g") +
+                " and stretch_rounds " + std::to_string(run.stretch_rounds) + "; give a "
+                "positive scale and a count of 0 or more");
+}
+
+// Throws, naming the arc and its states, when several side states
+// sensitize it.
+void requireOneState(const ArcCheck &a) {
+  if (a.states.size() <= 1) return;
+  std::string states;
+  for (const auto &st : a.states)
+    states += (states.empty() ? "" : "; ") +
+              whenString(otherInputs(*a.cell, a.arc->related_pin), st);
+  throw Error(a.where() + ": " + std::to_string(a.states.size()) + " side states sensitize the "
+              "arc (" + states + ") and its value would be the worst over them, while a timer's "
+              "arc stands for one; give the library one arc per state (a `when` each) or "
+              "compare without one_state");
+}
+
+}  // namespace
+
+DelayMeasurement measureDelays(const Library &lib, const DelayRun &run) {
+  requireRunLimits(run);
+  std::vector<const Cell *> cells = chosenCells(lib, run.cells);
+  DelayCorner corner = delayCorner(lib, run.corner, cells, run.supplies);
+  ToolPaths tools = ToolPaths::locate();
+  DeckTemplate tpl(tools.decks_dir, kDeck);
+  std::string netlist = run.netlist.empty() ? KitPaths{pdkRoot()}.spice() : run.netlist;
+  DeckSetting setting{tpl, tools, corner.corner, absolutePath(run.run_dir), netlist};
+  DelayPoints points = run.points ? run.points : delayGridPoints();
+  std::vector<ArcDeck> decks;
+  for (const Cell *c : cells)
+    for (const ArcCheck &a : delayArcs(lib, corner.supplies, *c)) {
+      if (run.one_state) requireOneState(a);
+      for (ArcDeck &d : arcDecks(a, points(lib, *c, *a.out, *a.arc), run.points_per_deck,
+                                 run.window_scale, setting)) {
+        requireSameCorner(lib, corner.corner, d);
+        decks.push_back(std::move(d));
+      }
+    }
+  return runDecks(std::move(decks), run, setting);
+}
+
+EntryVerdict delayVerdict(const std::vector<DelayValue> &values) {
+  EntryVerdict v;
+  v.tolerance = 1.0;
+  bool any = false;
+  for (const DelayValue &d : values) {
+    if (!d.lib) continue;
+    double share = std::fabs(d.measured - *d.lib) / d.tolerance;
+    if (!any || share > v.figure) {
+      v.figure = share;
+      v.where = d.where;
+    }
+    any = true;
+    v.pass = v.pass && share <= 1.0;
+  }
+  if (!any)
+    throw Error("no value of the delay check has a library value (every point is off the "
+                "grid); measure at grid points to compare with the library");
+  return v;
+}
+
+namespace {
+
+constexpr const char *kInv = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1";
+
+// The delay check as an entry fault's check: the library at its corner, at
+// the check's own grid points, resuming in the run folder.
+EntryCheck delayEntryCheck(const std::string &corner) {
+  return [corner](const Library &lib, const std::string &dir) {
+    DelayRun run;
+    run.run_dir = dir;
+    run.resume = true;
+    run.corner = corner;
+    return delayVerdict(measureDelays(lib, run).values);
+  };
+}
+
+// The arc of `cell`'s pin `pin` whose id (TimingArc::id) is `id`.
+TimingArc &arcById(Library &lib, const std::string &cell, const std::string &pin,
+                   const std::string &id) {
+  Cell *c = lib.cell(cell);
+  Pin *p = c ? c->pin(pin) : nullptr;
+  if (p)
+    for (TimingArc &t : p->timing)
+      if (t.id(pin) == id) return t;
+  throw Error("the library has no arc " + cell + " " + id + "; cannot plant the fault");
+}
+
+// Where rise_transition and fall_transition differ most.
+struct Asymmetry {
+  std::string cell, pin, arc;
+  double figure = -1.0;  // |rise - fall| over the tolerance of the smaller
+};
+
+// The delay arc of `lib` whose two transitions differ most at the check's
+// grid points, counted in the check's tolerance.
+Asymmetry mostAsymmetricTransitions(const Library &lib, const std::string &lib_path) {
+  Asymmetry best;
+  DelayPoints points = delayGridPoints();
+  for (const Cell &c : lib.cells)
+    for (const Pin *out : c.outputs())
+      for (const TimingArc &t : out->timing) {
+        if (!t.table("cell_rise")) continue;
+        std::string where = c.name + " " + t.id(out->name);
+        for (const DelayPoint &p : points(lib, c, *out, t)) {
+          double rise = tableAt(lib, t, where, "rise_transition", p);
+          double fall = tableAt(lib, t, where, "fall_transition", p);
+          double figure = std::fabs(rise - fall) / delayTolerance(std::min(rise, fall));
+          if (figure > best.figure) best = {c.name, out->name, t.id(out->name), figure};
+        }
+      }
+  if (best.figure < 0.0)
+    throw Error(lib_path + " has no delay arc to swap transitions on; characterize its cells "
+                "first");
+  return best;
+}
+
+// clkinvkapwr_1's A->Y cell_rise doubled.
+FaultOutcome cellRiseFault(const FaultOptions &opt) {
+  EntryPlant plant = [](Library &lib) {
+    scaleTable(findTable(findArc(lib, kInv, "Y", "A", "combinational"), "cell_rise"), 2.0);
+  };
+  return entryFault("cell rise x2", opt.lib_path, {kInv}, plant, delayEntryCheck(opt.corner),
+                    opt.work_dir + "/cell_rise_x2");
+}
+
+// rise_transition and fall_transition exchanged on the arc where they
+// differ most (isobufsrc_4's A->X in the kept tt library: 0.191 against
+// 0.066 ns at (5,4)).
+FaultOutcome transitionsFault(const FaultOptions &opt) {
+  Asymmetry a = mostAsymmetricTransitions(readLiberty(opt.lib_path), opt.lib_path);
+  EntryPlant plant = [a](Library &lib) {
+    swapTables(arcById(lib, a.cell, a.pin, a.arc), "rise_transition", "fall_transition");
+  };
+  return entryFault("transitions swapped", opt.lib_path, {a.cell}, plant,
+                    delayEntryCheck(opt.corner), opt.work_dir + "/transitions_swapped");
+}
+
+}  // namespace
+
+// No minimum written for a maximum: a value of this check is a maximum over
+// side states only on an arc that more than one side state sensitizes, and
+// no delay arc of the 8 lpflow cells has one (the isolation cells' two
+// inputs leave one sensitizing state for each arc, the latch's D->Q holds
+// its enable open, its SLEEP_B->Q and the one-input cells have no side
+// input), so the minimum over the states is the same value.
+std::vector<PlantedFault> delayFaults() {
+  return {
+      {"cell rise x2", cellRiseFault},
+      {"transitions swapped", transitionsFault},
+  };
+}
 
 }  // namespace aproscal

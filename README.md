@@ -95,7 +95,7 @@ include file per section of
 | `characterize [--corner C\|all] [--out DIR] [--netlist F] [--refine K] [--no-checks] [--ccs] [--driver-cell CELL\|ramp] [--work W] [--resume]` | every arc, pin, state and latch check of the 8 cells by ngspice; writes `DIR/aproscal__C.lib` and `DIR/characterize.json` (on the kit's grid also `DIR/compare.json` against the kit); `--resume` reads back every deck of the work folder `W` (default `DIR/work`) that a run finished with the same text: a killed run, or the refined library sharing the kit-grid run's timing-check decks; `--ccs` adds CCS output currents and receiver capacitances and drives the inputs with a measured driver waveform | `reports/reference_tt.md`, `reports/ccs_tt.md` |
 | `compare --lib OURS --reference KIT [--json F] [--md F]` | relative error per table point, median and worst per table and overall | |
 | `validate --lib L [--netlist F] [--delay-calc NAME] [--json F] [--md F]` | OpenSTA reads Liberty, SPEF and SDF silently; Yosys maps a parity design and a latch with L alone (SAT-proved equal); off-grid playback, timed paths with lumped wires and with met1/met2 RC wires (every delay calculator; R and C from the kit's technology LEF paired with `--corner`: tt `__nom`, ss `__max`, ff `__min`) against ngspice, inputs driven as L was characterized | `reports/validation_tt.md`, `reports/ccs_tt.md` |
-| `faults [--lib L] [--extracted F] [--ring J] [--mc J] [--json F]` | plants faults on copies, each must be caught by a value | `reports/validation_tt.md` |
+| `faults [--lib L] [--extracted F] [--ring J] [--mc J] [--ccs L] [--only ID,...] [--json F]` | plants faults on copies, each must be caught by a value (on every Liberty entry type a factor of 2, rise and fall swapped and a minimum for a maximum, each caught by its independent check) | `reports/validation_tt.md` |
 | `ring`, `chain` | ring oscillator (2a, 2b, 2c) and inverter-chain leakage and power | `reports/ring_tt.md` |
 | `sampling` | random sampling of a periodic DUT waveform | `reports/sampling_tt.md` |
 | `beat [--stages 11,21,51,99] [--turns T] [--load-matched]` | phase accumulation of two rings that differ in one DUT; under 2 turns the phase fit is the reading; `--load-matched` the test-chip design with the DUT's driver equally loaded in both rings | `reports/beat_tt.md` |
@@ -552,7 +552,16 @@ compared with the kit on cell_fall, on the extracted netlist where the bound
 is 10 %: on the schematic netlist, which runs 10-16 % faster than the kit,
 the +29 % the fault adds lands as far on the other side and the 25 % bound
 cannot see it); the ring formula without its +2; a sigma table scaled by
-1000.
+1000. On every Liberty entry type the independent checks
+(`src/validate/indep/`, one engine each, shared with the `spice` ctests)
+catch a factor of 2, rise and fall swapped where the two differ by more than
+the check's tolerance, and a minimum written for a maximum where a value is
+a maximum (the leakage default as the smallest state, a pulse width over
+one data value): each fault written into a copy of the clean library, read
+back and checked like the clean copy, which must pass
+(`reports/entry_types_tt.md`). The off-grid playback runs the same
+independent delay deck (`decks/indep_delay.sp`), never the
+characterization's.
 
 ## Monte Carlo and LVF
 

@@ -41,12 +41,8 @@ Everything the specification asks for that the engine does not build yet. Rows w
 | todo.power_window_settles | internal power over windows that settle: isobufsrc_4's stranded node leaks as 1/t | SLEEP->X fall_power (1,1) -4.9 % against a 3.5 ns window, -7.9 % against 11 ns (the independent check allows the window's measured unsettled energy) | request, item 3: compare with the library's internal power |
 | todo.power_vpwr_noise | the kapwr cells' VPWR internal-power groups measured without scatter | up to 40 % scatter around 7.4e-17 J across neighbouring points (likely `meas integ` of the source current) | request, item 3 |
 | todo.input_power_state | the data pins' input internal power written per stored value (`when` naming Q) | inputisolatch_1 D and dfxtp_1 D written for Q high; with Q low 1.8 % and 6.5 % apart | request, item 1: every arc with related_pin, timing_sense and when |
-| todo.lvf_pulse_width_data | the Monte Carlo sigma of a `min_pulse_width` taken over both data values, as its nominal table now is: `mc` searches the pulse that stores a 1 on a high pulse (a 0 on a low one) | sigma of one data value (the latch's nominal width is set by storing a 0: 167.0 against 56.5 ps at 0.01 ns) | request, item 6: LVF tables for every arc |
-| todo.independent.ccs | `output_current_*`, `receiver_capacitance*`, `normalized_driver_waveform` each against an independent simulation (today inside the CCS paths only) | not compared | request, CI: independent reference |
-| todo.independent.offgrid_playback | the off-grid playback runs the characterizer's own `comb_arc.sp`: it shares the deck with what it checks | shares a deck | request, CI: worst error over points the fit never saw |
-| todo.fault.factor_of_2 | a planted factor of 2 on each Liberty entry type in `aproscal faults`, caught by value, with its bound | shown caught inside the independent checks of every entry type but the CCS ones (`reports/entry_types_tt.md`); planted in `faults` on none | request, CI: planted faults each caught by a value outside its tolerance |
-| todo.fault.swapped_edge | rise and fall swapped on each entry type beyond `cell_rise`/`cell_fall` in `aproscal faults` (transitions, constraints, power, capacitance), caught by value, with its bound | planted in `faults` on cell_rise/cell_fall only; shown caught inside the independent delay, transition, pin-capacitance, power and sigma checks | request, CI: rise and fall swapped on an arc where they differ |
-| todo.fault.min_for_max | a minimum written where the maximum is meant (a pulse width over one data value, a leakage default as the smallest state), planted in `aproscal faults` and caught by value | the leakage default as the smallest state and a pulse width over one data value shown caught inside the independent leakage and timing-check tests; planted in `faults` on none | request, CI: planted faults caught by value |
+| todo.ccs_vector_first_crossing | every CCS output-current vector starting at the output's edge: a vector whose output first dips through its 99 % level (the input's edge coupling in, then an overshoot) starts at that early crossing | three fall vectors at (1,1) hold 35-48 % more charge than the load takes (inputiso0p_1 SLEEP->X, inputiso1n_1 SLEEP_B->X, isobufsrc_4 A->X; the vector starts 72 ps before the edge), found by the independent CCS check | request, CI: independent reference |
+| todo.receiver_c1_window | `receiver_capacitance1` over the window the Liberty reference defines, cited by its section | written from the input edge's start to the delay threshold; over the lower slew threshold to the delay threshold it reads up to 8.2 % less (inputiso0p_1; the independent check admits the measured gap and says so) | request, CI: write the models afresh (the kit's formats) |
 | todo.threshold_64x200 | the threshold-counting run at 64 chains of 200 stages | not run (CI runs 16 x 20 and 64 x 20) | request, item 7: 64 chains of 200 stages is an option |
 | todo.design_routed | a routed design (ORFS's gcd) timed with our library alone against the kit's and against SPICE of its worst paths | not built: our library lacks `edfxtp_1`; with the kit's `edfxtp_1` beside ours, setup WNS -1.22 ns against the kit's -1.67 ns | request, CI: 10 % over whole timed paths |
 | todo.beat.ss_n40C_1v35 | the beat at ss_n40C_1v35 within 5 % (outside CI; `reports/corners.md`) | 8.71 % (clkinvkapwr_4, swapped) | request, Acceptance: method 5 at most 5 % (Next release's ss corners) |

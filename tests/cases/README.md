@@ -9,6 +9,7 @@ end-to-end gate.
 |---|---|---|
 | `aproscal__tt_025C_1v80_lvf.lib` | the Monte Carlo LVF library as the gate writes it: `aproscal characterize --corner tt_025C_1v80 --out out/tt`, then `aproscal mc --lib out/tt/aproscal__tt_025C_1v80.lib --cells clkinvkapwr_1,clkbufkapwr_2 --samples 100`; the 8 cells' nominal tables unchanged (`compare` against the tt library: worst point 5e-15) and `ocv_sigma_*` tables on the two Monte Carlo cells | `ThresholdSpice` (the bench's LVF), `SamplingSpice` (the reference tables), `Coverage` (a written library: the formats it holds), the independent checks (`Independent*Test`: the values each compares) |
 | `aproscal__tt_025C_1v80_dfxtp_1.lib` | `aproscal characterize --cells sky130_fd_sc_hd__dfxtp_1 --out out/dffc` (with its timing checks; the pulse widths the larger over both data values) | the independent checks (`Independent*Test`) |
+| `aproscal__tt_025C_1v80_ccs_small.lib` | `aproscal characterize --corner tt_025C_1v80 --ccs --no-checks --cells lpflow_inputiso0p_1` (one cell: a CCS arc is about 108 kB; two arcs of both senses with a side input, both driver waveforms) | `IndependentCcsTest` |
 | `beat_tt.json` | `aproscal beat --lib out/tt_ccs/aproscal__tt_025C_1v80_ccs.lib --json out/beat.json` as the gate runs it (every DUT of the set) | `BeatGate` when `APROSCAL_GATE_OUT` is not set |
 | `small.lib`, `ccs_small.lib`, `malformed_*.lib` | hand-written Liberty for the reader's tests | `LibertyTest`, `WireRcTest` |
 | `coverage_kinds.lib` | hand-written Liberty: one cell of each kind the engine takes or refuses (an inverter; a buffer whose sense disagrees with its function; constant outputs; a tri-state, a clock gate, a scan flop, a flop and a latch with clear, an enable flop), the kit's cell and pin names with made-up tables | `CoverageTest` |
