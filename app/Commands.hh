@@ -24,5 +24,6 @@ int cmdCorners(int argc, char **argv);
 int cmdThreshold(int argc, char **argv);
 int cmdStudy(int argc, char **argv);
 int cmdCoverage(int argc, char **argv);
+int cmdDesign(int argc, char **argv);
 
 }  // namespace aproscal

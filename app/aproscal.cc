@@ -39,6 +39,8 @@ const Command kCommands[] = {
      "every method's verdict, the Rosc/Inv array under mismatch, the paper's statistics"},
     {"coverage", aproscal::cmdCoverage,
      "what of a reference library the engine can characterize, and what is not built yet"},
+    {"design", aproscal::cmdDesign,
+     "a routed design timed with our library and the kit's, its worst paths in ngspice"},
 };
 
 void usage() {

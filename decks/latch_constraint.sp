@@ -1,6 +1,8 @@
 * aproscal: candidate points of a latch or flop timing check (setup, hold, minimum
 * pulse width): data and enable waveforms per point come from the caller's
-* search; the caller judges pass or fail from the measures.
+* search; the caller judges pass or fail from the measures. An enable flop's
+* enable pin (the list enables, else empty) has a waveform of its own: held
+* at its capturing level, or moving as the constrained pin.
 *
 * Named measures per point:
 *   qend        Q at the end of the run
@@ -20,6 +22,9 @@ V{{r.name}} {{r.node}} 0 {{r.volts}}
 *@end
 VD d 0 PWL(0 0 1n 0)
 VEN en 0 PWL(0 0 1n 0)
+*@for e in enables
+V{{e.name}} {{e.node}} 0 PWL(0 0 1n 0)
+*@end
 XDUT {{ports}} {{cell}}
 CLOAD out 0 {cload}
 
@@ -30,6 +35,9 @@ stop after {{step_cap}}
 *@for p in points
 alter @vd[pwl] = [ {{p.pwl_d}} ]
 alter @ven[pwl] = [ {{p.pwl_en}} ]
+*@for e in enables
+alter @v{{e.name}}[pwl] = [ {{p.pwl_e}} ]
+*@end
 tran {{tstep}} {{p.tstop}}
 echo "@point {{p.k}}"
 meas tran qend find v(out) at={{p.tend}}

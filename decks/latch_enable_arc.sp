@@ -7,7 +7,8 @@
 *   t1 (measured edge: Q rises), closes at t3, data falls, the enable opens
 *   again at t4 (measured edge: Q falls) and the run ends at t5. A flop's
 *   clock first captures the low data (its "en" starts inactive), then the
-*   same sequence; every measure starts at t1 or t4 (td).
+*   same sequence; every measure starts at t1 or t4 (td). Side inputs (an
+*   enable flop's enable) sit at the level that captures data.
 * Named measures per point:
 *   d1, s1   enable 50 % to Q rise 50 %, Q rise transition  (cell_rise)
 *   d2, s2   enable 50 % to Q fall 50 %, Q fall transition  (cell_fall)
@@ -30,6 +31,9 @@
 
 *@for r in rails
 V{{r.name}} {{r.node}} 0 {{r.volts}}
+*@end
+*@for s in sides
+V{{s.name}} {{s.node}} 0 {{s.volts}}
 *@end
 VD d 0 PWL(0 0 1n 0)
 VEN en 0 PWL(0 0 1n 0)

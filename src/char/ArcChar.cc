@@ -26,12 +26,14 @@ bool isLatchEnableArc(const DerivedArc &arc) {
   return arc.timing_type == "rising_edge" || arc.timing_type == "falling_edge";
 }
 
-// Ports: pin under test "in" (or "d"/"en" for a latch), output "out", side
+// Ports: pin under test "in" (or "d"/"en" for a latch or a flop, whose
+// side inputs, an enable flop's enable, are "s_<pin>"), output "out", side
 // inputs "s_<pin>", pg pins their rail nodes.
 std::vector<std::pair<std::string, std::string>> portMap(const Cell &cell,
                                                          const DerivedArc &arc) {
   return Bench::portMap(cell, [&](const Pin &p) -> std::string {
-    if (!p.isOutput() && isLatchEnableArc(arc)) return p.name == arc.related_pin ? "en" : "d";
+    if (!p.isOutput() && isLatchEnableArc(arc) && !arc.side.count(p.name))
+      return p.name == arc.related_pin ? "en" : "d";
     return dutNode(p, arc.pin, arc.related_pin);
   });
 }
@@ -180,6 +182,7 @@ std::vector<SpiceJob> arcPointJobs(Bench &bench, const Cell &cell, const Derived
   DeckValues base = bench.commonValues(cell);
   base.set("vin", vin).set("vout", vout);
   base.set("ports", instancePorts(bench.netlist(cell.name), portMap(cell, arc)));
+  base.setList("sides", sideSources(bench, cell, arc));
   if (latch) {
     bool high = arc.timing_type == "rising_edge";
     base.set("en_edge", high ? "rise" : "fall");
@@ -188,7 +191,6 @@ std::vector<SpiceJob> arcPointJobs(Bench &bench, const Cell &cell, const Derived
     base.set("rise_from", thr.slew_lower_rise * vout).set("rise_to", thr.slew_upper_rise * vout);
     base.set("fall_from", thr.slew_upper_fall * vout).set("fall_to", thr.slew_lower_fall * vout);
   } else {
-    base.setList("sides", sideSources(bench, cell, arc));
     base.set("vin_th1", thr.input_rise * vin).set("vin_th2", thr.input_fall * vin);
     bool rise1 = firstOutputRises(cell, arc);
     setEdgeThresholds(base, thr, vout, 1, rise1);

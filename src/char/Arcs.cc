@@ -162,29 +162,39 @@ bool usesFlopState(const Cell &cell, const FuncExpr &f) {
   return false;
 }
 
-// The flop's arcs: clock->Q on the capturing edge, setup and hold of D on
-// it, and the clock's minimum pulse width (high and low).
+// The flop's arcs: clock->Q on the capturing edge, setup and hold of D
+// (and of an enable flop's enable) on it, and the clock's minimum pulse
+// width (high and low). Every arc but the enable's own checks holds the
+// enable at the level that captures D.
 void flopArcs(const Storage &st, const std::string &out, std::vector<DerivedArc> &arcs) {
   std::string edge = st.active_high ? "rising" : "falling";
+  Assign captures;
+  if (!st.enable.empty()) captures[st.enable] = st.enable_high;
   DerivedArc cq;
   cq.pin = out;
   cq.related_pin = st.clock;
   cq.timing_type = edge + "_edge";
   cq.timing_sense = "non_unate";
+  cq.side = captures;
   arcs.push_back(cq);
   if (out != st.out) return;  // Q_N: the checks are Q's
-  for (const char *kind : {"setup_", "hold_"}) {
-    DerivedArc c;
-    c.pin = st.data;
-    c.related_pin = st.clock;
-    c.timing_type = kind + edge;
-    arcs.push_back(c);
-  }
+  std::vector<std::string> constrained = {st.data};
+  if (!st.enable.empty()) constrained.push_back(st.enable);
+  for (const std::string &pin : constrained)
+    for (const char *kind : {"setup_", "hold_"}) {
+      DerivedArc c;
+      c.pin = pin;
+      c.related_pin = st.clock;
+      c.timing_type = kind + edge;
+      if (pin == st.data) c.side = captures;
+      arcs.push_back(c);
+    }
   DerivedArc mpw;
   mpw.pin = st.clock;
   mpw.related_pin = st.clock;
   mpw.timing_type = "min_pulse_width";
   mpw.related_output_pin = st.out;
+  mpw.side = captures;
   arcs.push_back(mpw);
 }
 
@@ -201,6 +211,43 @@ std::string onePin(const Cell &cell, const std::string &expr, const std::string 
   std::string pin = e.variables().front();
   *positive = activeHigh(e, pin);
   return pin;
+}
+
+// Whether `next` is the mux "data when `enable` is at `level`, else
+// `state`" over every assignment of its variables.
+bool isEnableMux(const FuncExpr &next, const std::string &data, const std::string &enable,
+                 bool level, const std::string &state) {
+  for (const Assign &a : allAssignments(next.variables()))
+    if (next.eval(a) != (a.at(enable) == level ? a.at(data) : a.at(state))) return false;
+  return true;
+}
+
+// An enable flop's data and enable pins read from its next_state (two pins
+// and the state: the data pin captured while the enable is at its level,
+// the state held otherwise). Refuses any other next_state of several pins.
+void enableFlopPins(const Cell &cell, Storage &s) {
+  const Flop &f = *cell.ff;
+  FuncExpr next = FuncExpr::parse(f.next_state, where(cell, "ff next_state"));
+  std::vector<std::string> pins;
+  bool has_state = false;
+  for (const std::string &v : next.variables()) {
+    if (v == f.state) has_state = true;
+    else pins.push_back(v);
+  }
+  if (has_state && pins.size() == 2)
+    for (size_t d = 0; d < 2; ++d)
+      for (bool level : {true, false})
+        if (isEnableMux(next, pins[d], pins[1 - d], level, f.state)) {
+          s.data = pins[d];
+          s.enable = pins[1 - d];
+          s.enable_high = level;
+          return;
+        }
+  throw Unsupported("next_state_several_pins",
+                    where(cell, "ff next_state") + " '" + f.next_state + "' is neither one pin "
+                    "nor a data pin and an enable pin choosing between it and the state " +
+                    f.state + "; the benches drive those two forms (extend storageOf and the "
+                    "benches)");
 }
 
 // Refuses a storage cell with an asynchronous clear or preset.
@@ -247,8 +294,11 @@ std::optional<Storage> storageOf(const Cell &cell) {
   if (s.flop) {
     const Flop &f = *cell.ff;
     refuseClearPreset(cell, "flop", f.clear, f.preset);
-    s.data = onePin(cell, f.next_state, "ff next_state", "next_state_several_pins",
-                    &data_positive);
+    if (FuncExpr::parse(f.next_state, where(cell, "ff next_state")).variables().size() > 1)
+      enableFlopPins(cell, s);
+    else
+      s.data = onePin(cell, f.next_state, "ff next_state", "next_state_several_pins",
+                      &data_positive);
     s.clock = onePin(cell, f.clocked_on, "ff clocked_on", "clock_several_pins", &s.active_high);
     s.state = f.state;
     s.state_n = f.state_n;
@@ -324,14 +374,18 @@ bool quietState(const Cell &cell, const std::string &pin, Assign *side) {
   for (const std::string &n : inputNames(cell))
     if (n != pin) others.push_back(n);
   if (cell.ff) {
-    // The clock toggles with data low and Q prepared low; data toggles with
-    // the clock held at its active level after a capture (the master
-    // closed).
+    // The clock toggles with data low and Q prepared low; data and an
+    // enable toggle with the clock held at its active level after a capture
+    // (the master closed). An enable captures while the others toggle, so
+    // that the preparing edge stores data; data is low while it toggles.
     Storage st = *storageOf(cell);
-    if (pin == st.clock)
+    if (pin == st.clock) {
       (*side)[st.data] = false;
-    else
+    } else {
       (*side)[st.clock] = st.active_high;
+      if (pin == st.enable) (*side)[st.data] = false;
+    }
+    if (!st.enable.empty() && pin != st.enable) (*side)[st.enable] = st.enable_high;
     return true;
   }
   if (cell.latch) {

@@ -27,10 +27,11 @@ struct DerivedArc {
 };
 
 // A latch or a flop as the benches drive it: the data pin, the pin that
-// opens the latch or clocks the flop, and the stored output.
+// opens the latch or clocks the flop, and the stored output; for an enable
+// flop also the pin that chooses between capturing data and holding.
 struct Storage {
   bool flop = false;        // edge-triggered (ff group), else a latch
-  std::string data;         // D (data_in / next_state names one pin)
+  std::string data;         // D (data_in / next_state's data pin)
   std::string clock;        // the latch enable or the flop's clocked_on pin
   std::string out;          // Q (the output that is the state)
   std::string out_n;        // Q_N (the output that is the state's complement), or empty
@@ -38,17 +39,25 @@ struct Storage {
   // A latch is open while the clock is high; a flop captures on the rising
   // clock edge. False: open low / captures on the falling edge.
   bool active_high = true;
+  // An enable flop (next_state "(D&DE) | (IQ&!DE)": data when the enable
+  // is at `enable_high`'s level, else the state held): DE; empty otherwise.
+  std::string enable;
+  bool enable_high = true;
 };
 
 // Whether the arc's output is the storage's complementary output (Q_N):
 // its benches drive the inverted data, so that it rises first as Q does.
 bool isComplementOutput(const Cell &cell, const DerivedArc &arc);
 
-// The storage of a latch or a flop, nullopt for a combinational cell.
+// The storage of a latch or a flop, nullopt for a combinational cell. A
+// flop's next_state is one pin, or a data pin and an enable pin choosing
+// between it and the stored state (read by evaluating the function: every
+// assignment of the two pins and the state must agree with that mux).
 // Throws Unsupported (reason clear_preset, next_state_several_pins,
 // data_in_several_pins, clock_several_pins, inverted_data) when the cell has
-// clear or preset or a data or clock expression of more than one pin
-// (extend the benches first), Error when an output is neither state.
+// clear or preset, a next_state of any other form, or a latch data or a
+// clock expression of more than one pin (extend the benches first), Error
+// when an output is neither state.
 std::optional<Storage> storageOf(const Cell &cell);
 
 // All arcs of a cell: combinational arcs for each output and each input that
@@ -57,18 +66,30 @@ std::optional<Storage> storageOf(const Cell &cell);
 // against the enable, and min_pulse_width on the enable; for a flop
 // (cell.ff set) clock->Q rising_edge (falling_edge), setup/hold on the
 // capturing edge of D against the clock and min_pulse_width (both pulse
-// levels) on the clock. Throws Unsupported (its reason) on a cell kind the
+// levels) on the clock; an enable flop adds setup/hold of its enable pin,
+// and its arcs of the clock and of D hold the enable at the level that
+// captures D (their side), while the enable's own checks run with D
+// differing from the stored value, so that the enable decides between
+// capturing and holding (both such states are benched, each D level
+// holding the other value; their side is left empty). None has a `when`:
+// one state sensitizes each (the kit writes none on these cells). Throws
+// Unsupported (its reason) on a cell kind the
 // engine does not build (clock_gating_integrated_cell, statetable,
 // three_state, test_cell, and storageOf's), Error on a function the
 // derivation cannot read.
 std::vector<DerivedArc> deriveArcs(const Cell &cell);
 
 // Input states for leakage_power, each a full assignment of inputs and, for a
-// latch, its output; latch states that the function forbids are left out.
+// latch or a flop, its output Q; latch states that the function forbids are
+// left out.
 std::vector<std::map<std::string, bool>> leakageStates(const Cell &cell);
 
 // A state of the other inputs in which toggling `pin` changes no output, for
-// input-pin internal power; empty map and false when none exists.
+// input-pin internal power; empty map and false when none exists. A flop's
+// clock toggles with data low (an enable at its capturing level, so that
+// the preparing edge stores the low data); its data and enable pins toggle
+// with the clock held at its active level after a capture (data low while
+// the enable toggles, the enable capturing while data toggles).
 bool quietState(const Cell &cell, const std::string &pin,
                 std::map<std::string, bool> *side);
 

@@ -144,11 +144,12 @@ void setLeakage(Cell &cell, const std::vector<LeakageResult> &results) {
   cell.leakage_power.clear();
   double sum = 0.0;
   for (const LeakageResult &r : results) {
+    sum += r.total;
+    if (r.when.empty()) continue;  // the one state of a cell without inputs
     LeakagePower lp;
     lp.when = r.when;
     lp.value = r.total;
     cell.leakage_power.push_back(lp);
-    sum += r.total;
   }
   if (!results.empty()) cell.cell_leakage_power = sum / static_cast<double>(results.size());
 }

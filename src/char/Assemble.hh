@@ -40,7 +40,9 @@ std::vector<InternalPower> inputPowerFromResult(const Cell &cell, const InputPin
 // Power pg_pins and the pg pins whose energy they carry.
 std::vector<std::pair<std::string, std::vector<std::string>>> powerRails(const Cell &cell);
 
-// leakage_power per state and cell_leakage_power (mean over states).
+// leakage_power per state and cell_leakage_power (mean over states); a
+// cell without inputs (conb_1, a decap) has one state with no `when`, and
+// gets cell_leakage_power alone, as the kit writes it.
 void setLeakage(Cell &cell, const std::vector<LeakageResult> &results);
 
 // rise_constraint/fall_constraint timing group of a check.

@@ -177,7 +177,7 @@ const CellNetlist &Bench::netlist(const std::string &cell) {
   auto it = netlists_.find(cell);
   if (it != netlists_.end()) return it->second;
   CellNetlist n = readCellNetlist(netlist_path_, cell);
-  writeFileAtomic(work_dir_ + "/cells/" + cell + ".sp", n.text);
+  writeFileAtomic(work_dir_ + "/cells/" + cell + ".sp", n.text + n.dependencies);
   return netlists_.emplace(cell, std::move(n)).first->second;
 }
 

@@ -92,7 +92,8 @@ public:
   const std::string &workDir() const { return work_dir_; }
   const std::string &netlistPath() const { return netlist_path_; }
 
-  // The cell's subckt, read once and written to <work>/cells/<cell>.sp.
+  // The cell's subckt, read once and written to <work>/cells/<cell>.sp
+  // with the subcircuits of the netlist file it calls.
   const CellNetlist &netlist(const std::string &cell);
   std::string netlistFile(const std::string &cell);
 

@@ -1,9 +1,10 @@
-// A cell's transistor netlist: the .subckt from a SPICE file, its ports and
-// which ports its devices use.
+// A cell's transistor netlist: the .subckt from a SPICE file, its ports,
+// which ports its devices use, and the subcircuits of the file it calls.
 #pragma once
 
 #include <set>
 #include <string>
+#include <utility>
 #include <vector>
 
 namespace aproscal {
@@ -13,12 +14,18 @@ struct CellNetlist {
   std::vector<std::string> ports;  // .subckt order
   std::string text;                // .subckt ... .ends
   std::set<std::string> used_nets; // nets that some device line touches
+  // The .subckt blocks of the same file that it instantiates, directly or
+  // through one another, each once (macro_sparecell's nand2_2, nor2_2,
+  // inv_2 and conb_1); empty for a cell of devices only.
+  std::string dependencies;
 
   bool usesPort(const std::string &port) const { return used_nets.count(port) > 0; }
 };
 
-// Finds `.subckt <cell>` in a SPICE file (continuation lines joined).
-// Throws aproscal::Error naming file and cell if absent.
+// Finds `.subckt <cell>` in a SPICE file (continuation lines joined), and
+// the file's subcircuits it calls (names the file does not define, the
+// device models, are not looked for). Throws aproscal::Error naming file
+// and cell if absent.
 CellNetlist readCellNetlist(const std::string &spice_path, const std::string &cell);
 // Same from text (tests).
 CellNetlist parseCellNetlist(const std::string &text, const std::string &cell,

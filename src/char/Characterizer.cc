@@ -25,6 +25,7 @@
 #include "util/Clock.hh"
 #include "util/Error.hh"
 #include "util/Files.hh"
+#include "util/Text.hh"
 
 namespace aproscal {
 
@@ -199,8 +200,10 @@ struct Plan {
                    double stretch = 1.0;     // windows lengthened by this factor
                    size_t points_per_deck = 0;
                    std::vector<SpiceResult> results; };
+  // power: the pin's internal power is written (every pin of a cell with
+  // timing); a cell without timing gets the pin's capacitance alone.
   struct InputItem { const Cell *cell; std::string pin; std::vector<double> slews;
-                     double load; size_t first, count; };
+                     double load; size_t first, count; bool power = true; };
   struct LeakItem { const Cell *cell; size_t first, count; };
   std::vector<ArcItem> arcs;
   std::vector<InputItem> inputs;
@@ -217,10 +220,75 @@ void checkArcs(const Cell &ref, const std::vector<DerivedArc> &arcs) {
                     msg + "\nfix the derivation (src/char/Arcs.cc) before characterizing");
 }
 
+// The cell's leakage decks, one per state, appended to `plan`.
+void planLeakage(Plan &plan, Bench &bench, const Cell &rc) {
+  std::vector<SpiceJob> leak = leakageJobs(bench, rc);
+  plan.leaks.push_back({&rc, plan.jobs.size(), leak.size()});
+  plan.jobs.insert(plan.jobs.end(), leak.begin(), leak.end());
+}
+
+// The slew an input pin of a cell without timing is measured at: the first
+// point of the kit's input-transition grid for the pin, the index_1 of its
+// input internal_power table in the reference (the kit's 7-point grid,
+// from 0.01 ns). Throws Unsupported when the reference gives none.
+std::vector<double> untimedPinSlews(const Cell &rc, const Pin &p) {
+  for (const InternalPower &ip : p.internal_power)
+    if (ip.related_pin.empty() && !ip.rise_power.index_1.empty())
+      return {ip.rise_power.index_1.front()};
+  throw Unsupported("no_delay_arc",
+                    "cell " + rc.name + " pin " + p.name + ": the cell has no timing and the "
+                    "reference gives the pin no input-transition grid (an input internal_power "
+                    "table), so no slew to measure its capacitance at (extend "
+                    "untimedPinSlews)");
+}
+
+// Refuses a cell whose netlist gives a device an `area` without a unit
+// suffix that is larger than the whole cell's, both in um^2 (the decks'
+// `.option scale=1e-6`). The kit's diode_2 gives its one diode
+// area=4.347e+11 and perim=2.64e+06 without the suffixes (p, u) that make
+// them 0.4347 um^2 and 2.64 um: read as written they are 0.43 m^2 and
+// 2.64 m, and the pin would be 427 uF.
+void checkDeviceAreas(Bench &bench, const Cell &rc) {
+  if (!rc.area) return;
+  std::istringstream in(bench.netlist(rc.name).text);
+  for (std::string line; std::getline(in, line);)
+    for (const std::string &w : words(line)) {
+      double um2 = 0.0;
+      if (toLower(w).rfind("area=", 0) != 0 || !wholeNumber(w.substr(5), &um2)) continue;
+      if (um2 <= *rc.area) continue;
+      throw Unsupported(
+          "no_delay_arc",
+          "cell " + rc.name + " has no delay arc, and its netlist (" + bench.netlistPath() +
+              ") gives '" + line + "' " + w + ": " + libertyNumber(um2) + " um^2 at the decks' "
+              "scale (.option scale=1e-6), more than the cell's " + libertyNumber(*rc.area) +
+              " um^2; the geometry has lost its unit suffix (p for an area in um^2, u for a "
+              "perimeter in um). Give a netlist whose geometry carries its units (--netlist)");
+    }
+}
+
+// A cell without timing (conb_1, the decaps, diode_2, ...): each input
+// pin's capacitance from a quiet-input deck at untimedPinSlews' slew with
+// no load, and the leakage of every state.
+void planUntimedCell(Plan &plan, Bench &bench, const Cell &rc) {
+  checkDeviceAreas(bench, rc);
+  for (const Pin *p : rc.inputs()) {
+    std::vector<double> slews = untimedPinSlews(rc, *p);
+    std::vector<SpiceJob> jobs = inputJobs(bench, rc, p->name, slews, 0.0);
+    if (jobs.empty())
+      throw Error("cell " + rc.name + " pin " + p->name + ": no state of the other inputs "
+                  "keeps every output still while it toggles, yet the cell has no arc; "
+                  "check the reference's function strings");
+    plan.inputs.push_back({&rc, p->name, slews, 0.0, plan.jobs.size(), jobs.size(), false});
+    plan.jobs.insert(plan.jobs.end(), jobs.begin(), jobs.end());
+  }
+  planLeakage(plan, bench, rc);
+}
+
 // One cell's delay, input-pin and leakage decks appended to `plan`.
 void planCell(Plan &plan, Bench &bench, const Cell &rc, const CharacterizeOptions &opt) {
   std::vector<DerivedArc> arcs = deriveArcs(rc);
   checkArcs(rc, arcs);
+  if (arcs.empty()) return planUntimedCell(plan, bench, rc);
   double min_load = 0.0;
   std::vector<double> input_slews;  // the last delay arc's slews
   for (const DerivedArc &a : arcs) {
@@ -241,18 +309,15 @@ void planCell(Plan &plan, Bench &bench, const Cell &rc, const CharacterizeOption
   }
   if (input_slews.empty())
     throw Unsupported("no_delay_arc",
-                      "cell " + rc.name + " has no delay arc, so no grid for its input pins' "
-                      "slews; pin capacitance and leakage of a cell without timing are not "
-                      "built (extend planCell)");
+                      "cell " + rc.name + " has timing checks but no delay arc, so no grid "
+                      "for its input pins' slews (extend planCell)");
   for (const Pin *p : rc.inputs()) {
     std::vector<SpiceJob> jobs = inputJobs(bench, rc, p->name, input_slews, min_load);
     if (jobs.empty()) continue;
     plan.inputs.push_back({&rc, p->name, input_slews, min_load, plan.jobs.size(), jobs.size()});
     plan.jobs.insert(plan.jobs.end(), jobs.begin(), jobs.end());
   }
-  std::vector<SpiceJob> leak = leakageJobs(bench, rc);
-  plan.leaks.push_back({&rc, plan.jobs.size(), leak.size()});
-  plan.jobs.insert(plan.jobs.end(), leak.begin(), leak.end());
+  planLeakage(plan, bench, rc);
 }
 
 Plan planJobs(Bench &bench, const Library &ref, const CharacterizeOptions &opt) {
@@ -391,15 +456,20 @@ std::string driverCell(const CharacterizeOptions &opt) {
   return opt.ccs ? kDefaultDriverCell : "ramp";
 }
 
-// Every slew the delay decks run at: the refined grids' index_1 values.
+// Every slew the delay and input decks run at: the refined grids' index_1
+// values, and the slew of each input pin of a cell without timing.
 std::vector<double> plannedSlews(const Library &ref, int refine) {
   std::set<double> s;
-  for (const Cell &c : ref.cells)
-    for (const DerivedArc &a : deriveArcs(c)) {
+  for (const Cell &c : ref.cells) {
+    std::vector<DerivedArc> arcs = deriveArcs(c);
+    if (arcs.empty())
+      for (const Pin *p : c.inputs()) s.insert(untimedPinSlews(c, *p).front());
+    for (const DerivedArc &a : arcs) {
       if (!a.isDelay()) continue;
       for (double x : refineGrid(referenceTiming(c, a).table("cell_rise")->index_1, refine))
         s.insert(x);
     }
+  }
   return {s.begin(), s.end()};
 }
 
@@ -410,7 +480,8 @@ std::string workDir(const CharacterizeOptions &opt) {
 
 // Measures the driver's waveform, makes it the bench's input edges and
 // writes it into the library (normalized_driver_waveform, and
-// driver_waveform_rise/fall on every input pin).
+// driver_waveform_rise/fall on every input pin); a cell set without an
+// input pin has no edge to shape and gets none.
 void setDriverWaveform(Run &run, const std::string &conventions_lib) {
   std::string name = driverCell(run.opt);
   Library drv = readLiberty(conventions_lib, {name});
@@ -426,8 +497,10 @@ void setDriverWaveform(Run &run, const std::string &conventions_lib) {
     own->setResume(run.opt.resume);
     bench = own.get();
   }
-  MeasuredDriverWaveform m = measureDriverWaveform(
-      *bench, *d, plannedSlews(*run.ref, run.opt.refine), "driver_waveform_template");
+  std::vector<double> slews = plannedSlews(*run.ref, run.opt.refine);
+  if (slews.empty()) return;  // no input pin to drive: pg pins and constant outputs alone
+  MeasuredDriverWaveform m =
+      measureDriverWaveform(*bench, *d, slews, "driver_waveform_template");
   run.bench->setEdgeShape(m.shape(run.bench->thresholds()));
   run.lib.driver_waveforms = {m.rise, m.fall};
   // The inputs are driven by the measured waveform, not by the ramp the
@@ -559,15 +632,29 @@ void assembleArcs(Run &run, Json &arcs_json) {
                                         run.results[it.first]);
     Cell &c = *lib.cell(it.cell->name);
     Pin &in = *c.pin(it.pin);
-    for (InternalPower &p : inputPowerFromResult(
-             c, r, refinedTemplate(lib, "power_inputs_1", it.slews.size(), 0)))
-      in.internal_power.push_back(p);
+    if (it.power)
+      for (InternalPower &p : inputPowerFromResult(
+               c, r, refinedTemplate(lib, "power_inputs_1", it.slews.size(), 0)))
+        in.internal_power.push_back(p);
     if (!cap_done[c.name + "/" + in.name]) {
       size_t mid = it.slews.size() / 2;
       setCap(in, r.rise[mid].input_charge, r.fall[mid].input_charge, bench.pinVoltage(c, in));
       cap_done[c.name + "/" + in.name] = true;
     }
   }
+}
+
+// The input pins of cells without timing: the slew their capacitance was
+// measured at and the value written.
+Json untimedPins(const Run &run) {
+  Json out = Json::array();
+  for (const Plan::InputItem &it : run.plan.inputs) {
+    if (it.power) continue;
+    const Pin &p = *run.lib.cell(it.cell->name)->pin(it.pin);
+    out.push(Json::object().set("cell", it.cell->name).set("pin", it.pin)
+                 .set("slew_s", it.slews.front()).set("capacitance_f", *p.capacitance));
+  }
+  return out;
 }
 
 Json assembleLeakage(Run &run) {
@@ -615,29 +702,37 @@ Json assembleDefaults(Run &run) {
   return out;
 }
 
-// Each pulse-width table point: the widths that store a 1 and a 0, and
-// which one the table holds (the larger).
-void addPulseRows(const std::string &cell, const ConstraintTables &ct, Json &rows) {
-  const std::vector<PulseCase> &cases = ct.pulse_cases;
-  for (const PulseCase &one : cases) {
-    if (!one.data_rises) continue;
-    for (const PulseCase &zero : cases) {
-      if (zero.data_rises || zero.table_rise != one.table_rise || zero.i != one.i ||
-          zero.j != one.j)
+// Each point of a table of two cases: a pulse width's widths that store a
+// 1 and a 0 (into `pulse_rows`), an enable flop's enable check with data
+// high and low (into `enable_rows`), and which one the table holds (the
+// larger).
+void addCaseRows(const std::string &cell, const ConstraintTables &ct, Json &pulse_rows,
+                 Json &enable_rows) {
+  bool pulse = checkKindOf(ct.arc.timing_type) == CheckKind::MinPulseWidth;
+  const char *one_key = pulse ? "store_1_s" : "data_1_s";
+  const char *zero_key = pulse ? "store_0_s" : "data_0_s";
+  const char *what = pulse ? "store " : "data ";
+  for (const CaseResult &one : ct.cases) {
+    if (!one.high) continue;
+    for (const CaseResult &zero : ct.cases) {
+      if (zero.high || zero.table_rise != one.table_rise || zero.i != one.i || zero.j != one.j)
         continue;
       bool rise = one.table_rise != ct.open_low;
-      rows.push(Json::object().set("cell", cell).set("arc", ct.arc.id())
+      (pulse ? pulse_rows : enable_rows)
+          .push(Json::object().set("cell", cell).set("arc", ct.arc.id())
                     .set("table", rise ? "rise_constraint" : "fall_constraint")
                     .set("i", static_cast<int>(one.i)).set("j", static_cast<int>(one.j))
-                    .set("store_1_s", one.width).set("store_0_s", zero.width)
-                    .set("sets", one.width >= zero.width ? "store 1" : "store 0"));
+                    .set(one_key, one.value).set(zero_key, zero.value)
+                    .set("sets", std::string(what) + (one.value >= zero.value ? "1" : "0")));
     }
   }
 }
 
 // The timing checks of every storage cell into the library; returns the
-// candidate runs, `pulse_rows` gets each pulse width's two data values.
-int constraintRuns(Run &run, Json &pulse_rows) {
+// candidate runs and adds their decks' ngspice process seconds to
+// `process_s`; `pulse_rows` gets each pulse width's two data values and
+// `enable_rows` each enable check's two data levels.
+int constraintRuns(Run &run, Json &pulse_rows, Json &enable_rows, double *process_s) {
   int check_runs = 0;
   if (!run.opt.constraints) return 0;
   for (const Cell &rc : run.ref->cells) {
@@ -647,7 +742,8 @@ int constraintRuns(Run &run, Json &pulse_rows) {
              *run.bench, rc, rc, deriveArcs(rc), load, run.opt.check_tol)) {
       run.lib.cell(rc.name)->pin(ct.arc.pin)->timing.push_back(constraintFromResult(ct));
       check_runs += ct.runs;
-      addPulseRows(rc.name, ct, pulse_rows);
+      *process_s += ct.process_s;
+      addCaseRows(rc.name, ct, pulse_rows, enable_rows);
     }
   }
   return check_runs;
@@ -691,8 +787,9 @@ CharacterizeResult finish(Run &run) {
   Json defaults_json = assembleDefaults(run);
   Json leak_json = assembleLeakage(run);
   Json shifters = assembleShifters(run);
-  Json pulse_rows = Json::array();
-  int check_runs = constraintRuns(run, pulse_rows);
+  Json pulse_rows = Json::array(), enable_rows = Json::array();
+  double check_process_s = 0.0;
+  int check_runs = constraintRuns(run, pulse_rows, enable_rows, &check_process_s);
 
   CharacterizeResult res;
   res.lib_path = opt.out_dir + "/" + run.name + ".lib";
@@ -709,7 +806,9 @@ CharacterizeResult finish(Run &run) {
                     .set("wall_s", wall)
                     .set("ngspice_process_s", sim_cpu)
                     .set("timing_check_runs", check_runs)
+                    .set("timing_check_process_s", check_process_s)
                     .set("pulse_widths", pulse_rows)
+                    .set("enable_checks", enable_rows)
                     .set("arcs", arcs_json)
                     .set("default_arcs", defaults_json)
                     .set("leakage", leak_json);
@@ -727,6 +826,8 @@ CharacterizeResult finish(Run &run) {
     res.summary.set("supplies_v", s);
   }
   if (!run.shifters.empty()) res.summary.set("level_shifters", shifters);
+  Json untimed = untimedPins(run);
+  if (untimed.size() > 0) res.summary.set("untimed_pins", untimed);
   writeJsonFile(opt.out_dir + "/characterize.json", res.summary);
   res.lib = std::move(run.lib);
   return res;

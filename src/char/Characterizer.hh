@@ -115,8 +115,11 @@ bool arcPointsSettled(Bench &bench, const Cell &cell, const DerivedArc &arc,
 // ngspice runs: its arcs derived from the functional description and
 // checked against the cell's own list, and every delay, input-pin, leakage
 // and level deck and the timing checks' first round written in memory (run
-// by nobody). Returns the number of decks. Throws Unsupported (the reason)
-// where the engine refuses the cell, Error where the run would stop.
+// by nobody). A cell without any arc (conb_1, a decap, lpflow_bleeder_1)
+// gets each input pin's capacitance deck, at the first slew of the pin's
+// input-power grid in the reference, and its leakage decks. Returns the
+// number of decks. Throws Unsupported (the reason) where the engine refuses
+// the cell, Error where the run would stop.
 size_t planCellDecks(Bench &bench, const Cell &reference_cell, const CharacterizeOptions &opt);
 
 // A corner's conventions: the header (units, thresholds, voltage_map,

@@ -1,9 +1,14 @@
 // Latch and flop timing checks (setup, hold, minimum pulse width) by
-// bracketing searches over candidate decks, and their judging.
+// bracketing searches over candidate decks, and their judging; an enable
+// flop's enable pin is benched as a constrained pin of its own.
 #include "char/ConstraintChar.hh"
 
 #include <algorithm>
 #include <cmath>
+#include <map>
+#include <optional>
+#include <string>
+#include <vector>
 
 #include "liberty/FuncExpr.hh"
 #include "spice/MeasureParser.hh"
@@ -164,14 +169,68 @@ Stimulus flopPulseStimulus(bool high_pulse, bool data_rises, double x, double t_
   return s;
 }
 
+Stimulus enableCheckStimulus(CheckKind kind, bool enable_rises, bool data_high, double x,
+                             double t_cap, double t_back, double td, double v,
+                             bool active_high, bool enable_high) {
+  Stimulus s;
+  double on = active_high ? v : 0.0, off = active_high ? 0.0 : v;
+  double d_level = data_high ? v : 0.0;
+  double e_cap = enable_high ? v : 0.0, e_new = enable_rises ? v : 0.0, e_old = v - e_new;
+  bool setup = kind == CheckKind::Setup;
+  // The preparing capture stores the complement of data's level; then data
+  // takes its level and the enable its old one, and the enable moves.
+  Pwl clk(off), d(v - d_level), e(e_cap);
+  double t = flopPrep(clk, t_cap, t_back, on, off);
+  d.rampAt(t, d_level, td);
+  if (e_old != e_cap) e.rampAt(t, e_old, td);
+  t += td + kPrepHold;
+  double anchor = t + td + t_cap + std::fabs(x);  // capture edge 50 %
+  double t_em = setup ? anchor - x : anchor + x;  // enable 50 %
+  clk.rampAt(anchor - 0.5 * t_cap, on, t_cap);
+  e.rampAt(t_em - 0.5 * td, e_new, td);
+  s.tclose = anchor;
+  s.tedge = anchor - 0.5 * t_cap;
+  s.tend = std::max(anchor + t_cap, t_em + td) + tailWindow(std::max(t_cap, td));
+  s.pwl_en = clk.holdUntil(s.tend).text();
+  s.pwl_d = d.holdUntil(s.tend).text();
+  s.pwl_e = e.holdUntil(s.tend).text();
+  return s;
+}
+
+QOutcome flopOutcome(const Cell &cell, const CheckCase &c) {
+  std::optional<Storage> st = storageOf(cell);
+  if (!st || !st->flop)
+    throw Error("cell " + cell.name + " is not a flop: no capture outcome for its checks");
+  QOutcome q;
+  std::map<std::string, bool> at_edge;  // the pins' levels the capture edge sees
+  if (!st->enable.empty()) at_edge[st->enable] = st->enable_high;
+  if (c.kind == CheckKind::MinPulseWidth) {
+    q.before = !c.rises;
+    at_edge[st->data] = c.rises;
+  } else if (c.pin == st->data) {
+    q.before = c.kind == CheckKind::Setup ? !c.rises : c.rises;
+    at_edge[st->data] = !q.before;
+  } else if (c.pin == st->enable) {
+    q.before = !c.data_high;
+    at_edge[st->data] = c.data_high;
+    at_edge[st->enable] = c.kind == CheckKind::Setup ? c.rises : !c.rises;
+  } else {
+    throw Error("cell " + cell.name + ": pin " + c.pin + " is neither the data pin " + st->data +
+                " nor the enable pin '" + st->enable + "'; no check constrains it");
+  }
+  at_edge[st->state] = q.before;
+  q.after = FuncExpr::parse(cell.ff->next_state, "cell " + cell.name + " ff next_state")
+                .eval(at_edge);
+  return q;
+}
+
 namespace {
 
 struct SearchState {
   const DerivedArc *arc;
-  CheckKind kind;
-  bool data_rises;
+  CheckCase c;
   // The table it fills: rise_constraint (a flop's high pulse) or
-  // fall_constraint; for setup and hold the data edge's own.
+  // fall_constraint; for setup and hold the constrained pin's edge's own.
   bool table_rise;
   size_t i, j;  // en slew index, data slew index
   Bracket bracket;
@@ -205,7 +264,7 @@ bool advanceSearch(SearchState &st, const std::vector<double> &xs, const SpiceRe
     ms.push_back(lb.measures(log, static_cast<int>(k),
                              {result.deck_path, cell.name, st.arc->id(),
                               "candidate " + spiceNumber(xs[k]) + " s"}));
-  if (round == 0 && lb.needsReference(st.kind)) {
+  if (round == 0 && lb.needsReference(st.c)) {
     if (!ms.back().has_dq)
       throw Error("cell " + cell.name + ", arc " + st.arc->id() +
                   ": no reference delay to Q at the bracket's far end (deck " +
@@ -213,10 +272,8 @@ bool advanceSearch(SearchState &st, const std::vector<double> &xs, const SpiceRe
     st.dq_open = ms.back().dq;
   }
   std::vector<bool> pass;
-  for (const CheckMeasures &m : ms)
-    pass.push_back(judgeCheck(st.kind, st.data_rises, m, lb.vout(), st.dq_open, kCheckDegrade,
-                              lb.flop()));
-  if (st.kind == CheckKind::MinPulseWidth && st.bracket.lo == 0.0 && !xs.empty() &&
+  for (const CheckMeasures &m : ms) pass.push_back(lb.judge(st.c, m, st.dq_open));
+  if (st.c.kind == CheckKind::MinPulseWidth && st.bracket.lo == 0.0 && !xs.empty() &&
       xs.front() == 0.0 && pass.front()) {
     // A pulse of zero width at 50 % (a triangle peaking at half the supply)
     // already writes the latch: the measured minimum is not positive and
@@ -242,6 +299,7 @@ CheckBench::CheckBench(Bench &bench, const Cell &cell, double load)
     : bench_(bench), cell_(cell), load_(load) {
   std::optional<Storage> st = storageOf(cell);
   if (!st) throw Error("cell " + cell.name + " is neither a latch nor a flop: no timing checks");
+  st_ = *st;
   high_ = st->active_high;
   flop_ = st->flop;
   v_ = bench.pinVoltage(cell, *cell.pin(st->data));
@@ -249,11 +307,12 @@ CheckBench::CheckBench(Bench &bench, const Cell &cell, double load)
   auto node_of = [&](const Pin &p) -> std::string {
     if (p.name == st->data) return "d";
     if (p.name == st->clock) return "en";
+    if (p.name == st->enable) return "de";
     if (p.name == st->out) return "out";
     if (p.name == st->out_n) return "o_" + toLower(p.name);  // Q_N, unloaded
     throw Error(cell.name + ": pin " + p.name + " is neither data (" + st->data + "), clock (" +
-                st->clock + ") nor output (" + st->out +
-                "); the timing-check bench drives only those three (and leaves Q_N open)");
+                st->clock + "), enable ('" + st->enable + "') nor output (" + st->out +
+                "); the timing-check bench drives only those (and leaves Q_N open)");
   };
   ports_ = instancePorts(bench.netlist(cell.name), Bench::portMap(cell, node_of));
 }
@@ -269,26 +328,28 @@ CheckBench::Ramps CheckBench::ramps(const Table &t, size_t i, size_t j,
   return r;
 }
 
-std::vector<DeckRecord> CheckBench::records(CheckKind kind, bool data_rises,
-                                                 const Ramps &r, const std::vector<double> &xs,
-                                                 bool pulse_high) const {
+std::vector<DeckRecord> CheckBench::records(const CheckCase &c, const Ramps &r,
+                                            const std::vector<double> &xs) const {
   const Thresholds &thr = bench_.thresholds();
-  std::string edge = data_rises ? "rise" : "fall";
+  std::string edge = c.rises ? "rise" : "fall";
   std::vector<DeckRecord> out;
   for (size_t k = 0; k < xs.size(); ++k) {
-    Stimulus sm = stimulus(kind, data_rises, r, xs[k], pulse_high);
+    Stimulus sm = stimulus(c, r, xs[k]);
     DeckRecord rec{{"k", std::to_string(k)}, {"pwl_d", sm.pwl_d}, {"pwl_en", sm.pwl_en},
                    {"tclose", spiceNumber(sm.tclose)}, {"tend", spiceNumber(sm.tend)},
                    {"tstop", spiceNumber(sm.tend + 20e-12)}};
+    if (!st_.enable.empty()) rec["pwl_e"] = sm.pwl_e;
     if (!flop_) {
       // Data to Q: the data pin's first edge to Q's first edge.
       rec.insert({{"trig_node", "d"}, {"trig_td", "0"}, {"targ_td", "0"}, {"trig_edge", edge},
-                  {"trig_mid", spiceNumber((data_rises ? thr.input_rise : thr.input_fall) * v_)},
+                  {"trig_mid", spiceNumber((c.rises ? thr.input_rise : thr.input_fall) * v_)},
                   {"q_edge", edge}});
     } else {
-      // Clock to Q: the capture edge to Q's edge towards the captured value
-      // (setup: new data; hold: old), both after the capture edge starts.
-      bool q_rises = kind == CheckKind::Hold ? !data_rises : data_rises;
+      // Clock to Q: the capture edge to Q's edge towards the value captured
+      // (where Q keeps its value, towards the other: a glitch that got
+      // through), both after the capture edge starts.
+      QOutcome q = flopOutcome(cell_, c);
+      bool q_rises = q.moves() ? q.after : !q.before;
       rec.insert({{"trig_node", "en"}, {"trig_td", spiceNumber(sm.tedge)},
                   {"targ_td", spiceNumber(sm.tedge)}, {"trig_edge", high_ ? "rise" : "fall"},
                   {"trig_mid", spiceNumber((high_ ? thr.input_rise : thr.input_fall) * v_)},
@@ -301,24 +362,81 @@ std::vector<DeckRecord> CheckBench::records(CheckKind kind, bool data_rises,
   return out;
 }
 
-Stimulus CheckBench::stimulus(CheckKind kind, bool data_rises, const Ramps &r, double x,
-                              bool pulse_high) const {
-  if (flop_) {
-    // The capture edge is the clock's active edge (t_open), the return its
-    // inactive one (t_close).
-    if (kind == CheckKind::MinPulseWidth)
-      return flopPulseStimulus(pulse_high, data_rises, x, r.t_open, r.t_close, r.td, v_, high_);
-    return flopCheckStimulus(kind, data_rises, x, r.t_open, r.t_close, r.td, v_, high_);
+std::vector<DeckRecord> CheckBench::records(CheckKind kind, bool data_rises, const Ramps &r,
+                                            const std::vector<double> &xs,
+                                            bool pulse_high) const {
+  if (!st_.enable.empty())
+    throw Error("cell " + cell_.name + ": an enable flop's checks constrain " + st_.data +
+                " and " + st_.enable + "; its candidates need the constrained pin "
+                "(CheckBench::records with a CheckCase)");
+  CheckCase c;
+  c.kind = kind;
+  c.pin = kind == CheckKind::MinPulseWidth ? st_.clock : st_.data;
+  c.rises = data_rises;
+  c.pulse_high = pulse_high;
+  return records(c, r, xs);
+}
+
+std::vector<CheckCase> CheckBench::cases(const DerivedArc &arc, bool table_rise) const {
+  CheckCase c;
+  c.kind = checkKindOf(arc.timing_type);
+  c.pin = arc.pin;
+  c.rises = table_rise;
+  c.pulse_high = table_rise;
+  // A pulse width must store either value, and an enable must decide
+  // either way: both are searched and the table takes the larger.
+  CheckCase other = c;
+  if (c.kind == CheckKind::MinPulseWidth) {
+    c.rises = true;
+    other.rises = false;
+    return {c, other};
   }
-  if (kind == CheckKind::MinPulseWidth)
-    return pulseStimulus(data_rises, x, r.t_open, r.t_close, r.td, v_, high_);
-  return checkStimulus(kind, data_rises, x, r.t_close, r.td, v_, high_);
+  if (arc.pin != st_.enable) return {c};
+  other.data_high = false;
+  return {c, other};
+}
+
+bool CheckBench::needsReference(const CheckCase &c) const {
+  if (!flop_) return needsReference(c.kind);
+  return c.kind != CheckKind::MinPulseWidth && flopOutcome(cell_, c).moves();
+}
+
+bool CheckBench::judge(const CheckCase &c, const CheckMeasures &m, double dq_ref) const {
+  if (!flop_) return judgeCheck(c.kind, c.rises, m, vout_, dq_ref, kCheckDegrade);
+  return judgeFlopCheck(c.kind, flopOutcome(cell_, c), m, vout_, dq_ref, kCheckDegrade);
+}
+
+Stimulus CheckBench::stimulus(const CheckCase &c, const Ramps &r, double x) const {
+  if (!flop_) {
+    if (c.kind == CheckKind::MinPulseWidth)
+      return pulseStimulus(c.rises, x, r.t_open, r.t_close, r.td, v_, high_);
+    return checkStimulus(c.kind, c.rises, x, r.t_close, r.td, v_, high_);
+  }
+  // The capture edge is the clock's active edge (t_open), the return its
+  // inactive one (t_close).
+  if (c.pin == st_.enable && !st_.enable.empty())
+    return enableCheckStimulus(c.kind, c.rises, c.data_high, x, r.t_open, r.t_close, r.td, v_,
+                               high_, st_.enable_high);
+  Stimulus s = c.kind == CheckKind::MinPulseWidth
+                   ? flopPulseStimulus(c.pulse_high, c.rises, x, r.t_open, r.t_close, r.td, v_,
+                                       high_)
+                   : flopCheckStimulus(c.kind, c.rises, x, r.t_open, r.t_close, r.td, v_, high_);
+  // An enable holds its capturing level through the data pin's checks.
+  if (!st_.enable.empty())
+    s.pwl_e = Pwl(st_.enable_high ? v_ : 0.0).holdUntil(s.tend).text();
+  return s;
 }
 
 DeckValues CheckBench::values() const {
   DeckValues v = bench_.commonValues(cell_);
   v.set("load", load_).set("ports", ports_);
   return v;
+}
+
+void CheckBench::addEnableSources(DeckValues &v) const {
+  std::vector<DeckRecord> sources;
+  if (!st_.enable.empty()) sources.push_back({{"name", "de"}, {"node", "de"}});
+  v.setList("enables", sources);
 }
 
 CheckMeasures CheckBench::measures(const MeasureLog &log, int k,
@@ -352,6 +470,17 @@ bool judgeCheck(CheckKind kind, bool data_rises, const CheckMeasures &m, double 
       return std::fabs(m.qend - v_new) < 0.1 * vout;
   }
   return false;
+}
+
+bool judgeFlopCheck(CheckKind kind, const QOutcome &q, const CheckMeasures &m, double vout,
+                    double dq_ref, double degrade) {
+  // Where Q keeps its value, the glitch criterion of a latch's hold, the
+  // other value playing the new data.
+  if (!q.moves()) return judgeCheck(CheckKind::Hold, !q.before, m, vout, 0.0, degrade);
+  double v_after = q.after ? vout : 0.0;
+  bool ends_right = std::fabs(m.qend - v_after) < 0.1 * vout;
+  if (kind == CheckKind::MinPulseWidth) return ends_right;
+  return ends_right && m.has_dq && m.dq <= (1.0 + degrade) * dq_ref;
 }
 
 Bracket checkBracket(CheckKind kind, const CheckBench::Ramps &r) {
@@ -406,26 +535,21 @@ std::vector<ConstraintTables> unsetTables(const Cell &reference,
   return out;
 }
 
-// One search per grid point of every table in `tables` (which must outlive
-// the searches: they point at its arcs).
+// One search per grid point and case of every table in `tables` (which
+// must outlive the searches: they point at its arcs).
 std::vector<SearchState> plannedSearches(const std::vector<ConstraintTables> &tables,
                                          const CheckBench &lb) {
   std::vector<SearchState> searches;
-  for (const ConstraintTables &ct : tables) {
-    CheckKind kind = checkKindOf(ct.arc.timing_type);
+  for (const ConstraintTables &ct : tables)
     for (int e = 0; e < (ct.fall.empty() ? 1 : 2); ++e) {
       const Table &t = e == 0 ? ct.rise : ct.fall;
-      // A pulse width must store either value: both are searched and the
-      // table takes the larger.
-      std::vector<bool> data = {e == 0};
-      if (kind == CheckKind::MinPulseWidth) data = {true, false};
+      std::vector<CheckCase> cases = lb.cases(ct.arc, e == 0);
       for (size_t i = 0; i < t.rows(); ++i)
         for (size_t j = 0; j < t.cols(); ++j)
-          for (bool d : data)
+          for (const CheckCase &c : cases)
             searches.push_back(
-                {&ct.arc, kind, d, e == 0, i, j, checkBracket(kind, lb.ramps(t, i, j, d))});
+                {&ct.arc, c, e == 0, i, j, checkBracket(c.kind, lb.ramps(t, i, j, c.rises))});
     }
-  }
   return searches;
 }
 
@@ -439,6 +563,15 @@ ConstraintTables &ownerOf(std::vector<ConstraintTables> &tables, const SearchSta
 Table &tableOf(std::vector<ConstraintTables> &tables, const SearchState &s) {
   ConstraintTables &ct = ownerOf(tables, s);
   return s.table_rise ? ct.rise : ct.fall;
+}
+
+// What tells a search's deck from its partner's, whose table takes the
+// larger of the two: "_d1"/"_d0" for a pulse width's new data and an
+// enable's data level; empty for a table of one case.
+std::string caseVariant(const SearchState &st, const CheckBench &lb) {
+  if (st.c.kind == CheckKind::MinPulseWidth) return st.c.rises ? "_d1" : "_d0";
+  if (lb.cases(*st.arc, st.table_rise).size() < 2) return "";
+  return st.c.data_high ? "_d1" : "_d0";
 }
 
 // One deck per open search, its candidates as points; `plan` gets each
@@ -458,32 +591,33 @@ std::vector<SpiceJob> roundJobs(std::vector<ConstraintTables> &tables,
       xs.push_back(st.bracket.hi);
     }
     DeckValues dv = lb.values();
+    lb.addEnableSources(dv);
     std::vector<DeckRecord> points =
-        lb.records(st.kind, st.data_rises,
-                   lb.ramps(tableOf(tables, st), st.i, st.j, st.data_rises), xs, st.table_rise);
+        lb.records(st.c, lb.ramps(tableOf(tables, st), st.i, st.j, st.c.rises), xs);
     StepCap(deck.name()).addRecords(points, tstep).set(dv);
     dv.setList("points", points);
-    bool pulse = st.kind == CheckKind::MinPulseWidth;
-    std::string variant = pulse ? (st.data_rises ? "_d1" : "_d0") : "";
     jobs.push_back({checkDeckName(cell.name, st.arc->timing_type, st.table_rise, st.i, st.j,
-                                  round, variant),
+                                  round, caseVariant(st, lb)),
                     deck.fill(dv)});
     plan->emplace_back(s, xs);
   }
   return jobs;
 }
 
-// A finished search into its table: a pulse width is the largest over the
-// data values (each kept in pulse_cases for the report).
-void recordResult(std::vector<ConstraintTables> &tables, const SearchState &st) {
+// A finished search into its table: a table of two cases (a pulse width's
+// data values, an enable's data levels) holds the larger (each kept in
+// `cases` for the report).
+void recordResult(std::vector<ConstraintTables> &tables, const SearchState &st,
+                  const CheckBench &lb) {
   double &cell = tableOf(tables, st).at(st.i, st.j);
   double x = st.bracket.hi;
-  if (st.kind != CheckKind::MinPulseWidth) {
+  if (lb.cases(*st.arc, st.table_rise).size() < 2) {
     cell = x;
     return;
   }
   cell = std::isnan(cell) ? x : std::max(cell, x);
-  ownerOf(tables, st).pulse_cases.push_back({st.table_rise, st.data_rises, st.i, st.j, x});
+  bool high = st.c.kind == CheckKind::MinPulseWidth ? st.c.rises : st.c.data_high;
+  ownerOf(tables, st).cases.push_back({st.table_rise, high, st.i, st.j, x});
 }
 
 void requireResolved(const Cell &cell, const std::vector<ConstraintTables> &tables) {
@@ -528,8 +662,9 @@ std::vector<ConstraintTables> characterizeConstraints(Bench &bench, const Cell &
     for (size_t r = 0; r < results.size(); ++r) {
       SearchState &st = searches[plan[r].first];
       ownerOf(out, st).runs += static_cast<int>(plan[r].second.size());
+      ownerOf(out, st).process_s += results[r].seconds;
       if (advanceSearch(st, plan[r].second, results[r], lb, cell, round, tol))
-        recordResult(out, st);
+        recordResult(out, st, lb);
     }
   }
   requireResolved(cell, out);

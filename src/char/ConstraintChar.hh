@@ -1,7 +1,7 @@
 // Latch and flop timing checks by bracketing search over ngspice runs:
-// setup and hold of the data pin against the enable's closing edge (a
-// flop's capturing clock edge), and the enable's (clock's) minimum pulse
-// width.
+// setup and hold of the data pin (and of an enable flop's enable pin)
+// against the enable's closing edge (a flop's capturing clock edge), and
+// the enable's (clock's) minimum pulse width.
 //
 // Criteria (stated in the report):
 //  - setup: Q reaches the new data value and the data-to-Q delay is at most
@@ -10,6 +10,12 @@
 //    supply towards the new data;
 //  - minimum pulse width: an enable pulse of that width (50 % to 50 %)
 //    passes new data to Q.
+// A flop's checks are judged by what its next_state makes of the levels at
+// the capture edge: where Q must take a new value, by the push-out (the
+// clock-to-Q delay at most (1 + degrade) times the delay with the
+// constrained pin moving far from the edge); where Q must keep its value
+// (an enable flop's enable choosing to hold), by the glitch criterion
+// above.
 // `degrade` is the kit's violation_delay_degrade_pct (10 %).
 #pragma once
 
@@ -32,10 +38,10 @@ CheckKind checkKindOf(const std::string &timing_type);
 // The kit's violation_delay_degrade_pct, as a fraction.
 constexpr double kCheckDegrade = 0.10;
 
-// The data and enable waveforms of one candidate, and when the enable
-// closes and the run ends.
+// The data and enable waveforms of one candidate (and an enable flop's
+// enable pin's, else empty), and when the enable closes and the run ends.
 struct Stimulus {
-  std::string pwl_d, pwl_en;
+  std::string pwl_d, pwl_en, pwl_e;
   double tclose = 0.0, tend = 0.0;
   double tedge = 0.0;  // a flop's capture edge (or pulse) starts: its measures start here
 };
@@ -67,6 +73,42 @@ Stimulus flopCheckStimulus(CheckKind kind, bool data_rises, double x, double t_c
 Stimulus flopPulseStimulus(bool high_pulse, bool data_rises, double x, double t_cap,
                            double t_back, double td, double v, bool active_high);
 
+// An enable flop's setup/hold of its enable pin: the clock starts inactive
+// and first captures the complement of the data level `data_high` (the
+// enable at its capturing level, `enable_high`); then data takes its level
+// and the enable its old one (the other of `enable_rises`), and the
+// enable's new level reaches 50 % x before the capture edge's 50 % (setup)
+// or x after it (hold). Ramps as flopCheckStimulus; data's preparing edge
+// takes the enable's td. pwl_d is data's, pwl_e the enable's.
+Stimulus enableCheckStimulus(CheckKind kind, bool enable_rises, bool data_high, double x,
+                             double t_cap, double t_back, double td, double v,
+                             bool active_high, bool enable_high);
+
+// One family of candidates of a check: the pin it constrains and that
+// pin's edge, the clock's pulse level for a pulse width, and for an enable
+// flop's enable pin the level data holds while the enable moves (the flop
+// stores the other beforehand, so that the enable decides between
+// capturing and holding).
+struct CheckCase {
+  CheckKind kind = CheckKind::Setup;
+  std::string pin;          // the constrained pin; a pulse width's: the clock
+  bool rises = true;        // its edge; a pulse width: the new data is a 1
+  bool pulse_high = true;   // a flop's pulse width: the clock pulses high
+  bool data_high = true;    // an enable flop's enable pin: data's level
+};
+
+// What a flop holds before a check's capture edge and what its next_state
+// makes it hold after: a data pin's check stores the old value (setup) or
+// the new one (hold, whose edge then captures the old) with any enable at
+// its capturing level; an enable pin's check stores the complement of data
+// and captures or holds as the enable's level at the edge (setup: new,
+// hold: old) says; a pulse width stores the complement of the new data.
+struct QOutcome {
+  bool before = false, after = false;
+  bool moves() const { return before != after; }
+};
+QOutcome flopOutcome(const Cell &cell, const CheckCase &c);
+
 // The measures of one candidate run.
 struct CheckMeasures {
   double qend = 0.0, qmax = 0.0, qmin = 0.0;
@@ -83,9 +125,19 @@ struct CheckMeasures {
 bool judgeCheck(CheckKind kind, bool data_rises, const CheckMeasures &m, double vout,
                 double dq_open, double degrade, bool flop = false);
 
-// The latch, its pins and supplies as the timing-check decks
+// Pure judgement of a flop's candidate by its outcome: where Q moves, it
+// must end at `q.after` (the push-out: with a clock-to-Q at most (1 +
+// degrade) times `dq_ref`, but for a pulse width); where it keeps its value,
+// it must never move `degrade` of `vout` towards the other one and end at
+// its own. For a plain flop's data pin the same as judgeCheck's.
+bool judgeFlopCheck(CheckKind kind, const QOutcome &q, const CheckMeasures &m, double vout,
+                    double dq_ref, double degrade);
+
+// The latch or flop, its pins and supplies as the timing-check decks
 // (latch_constraint.sp, mc_checks.sp) see them, and the candidates' deck
-// records and measures.
+// records and measures. An enable flop's enable pin has its own source
+// (latch_constraint.sp's list `enables`, set by addEnableSources): held at
+// its capturing level, or moving as the constrained pin.
 class CheckBench {
 public:
   CheckBench(Bench &bench, const Cell &cell, double load);
@@ -95,12 +147,23 @@ public:
   };
   // Enable and data ramps at grid point (i, j) of a check table.
   Ramps ramps(const Table &t, size_t i, size_t j, bool data_rises) const;
-  // Deck records of candidates xs (points k = 0, 1, ...). `pulse_high`: a
-  // flop's pulse-width candidates pulse the clock high (else low).
+  // Deck records of candidates xs (points k = 0, 1, ...) of a case.
+  std::vector<DeckRecord> records(const CheckCase &c, const Ramps &r,
+                                  const std::vector<double> &xs) const;
+  // The same for the data pin's checks of a latch or a flop without an
+  // enable pin; throws on an enable flop, whose checks name their pin.
+  // `pulse_high`: a flop's pulse-width candidates pulse the clock high.
   std::vector<DeckRecord> records(CheckKind kind, bool data_rises, const Ramps &r,
                                   const std::vector<double> &xs, bool pulse_high) const;
+  // The cases of one table (rise or fall) of a check arc: one, or two where
+  // the table takes the larger (a pulse width: new data 1 and 0; an enable
+  // flop's enable pin: data high and low).
+  std::vector<CheckCase> cases(const DerivedArc &arc, bool table_rise) const;
   // The deck values common to every check deck of this cell.
   DeckValues values() const;
+  // latch_constraint.sp's list `enables`: the enable flop's enable pin's
+  // source, or empty.
+  void addEnableSources(DeckValues &v) const;
   // Measures of candidate `k` of a log. Throws through requireMeasure.
   CheckMeasures measures(const MeasureLog &log, int k, const MeasureContext &ctx) const;
   double vout() const { return vout_; }
@@ -110,13 +173,17 @@ public:
   bool needsReference(CheckKind kind) const {
     return kind == CheckKind::Setup || (flop_ && kind == CheckKind::Hold);
   }
+  // The same for a case: a flop's where Q moves (not a pulse width).
+  bool needsReference(const CheckCase &c) const;
+  // Whether a candidate of case `c` passes; `dq_ref` the reference delay.
+  bool judge(const CheckCase &c, const CheckMeasures &m, double dq_ref) const;
   // The candidate's waveforms.
-  Stimulus stimulus(CheckKind kind, bool data_rises, const Ramps &r, double x,
-                    bool pulse_high) const;
+  Stimulus stimulus(const CheckCase &c, const Ramps &r, double x) const;
 
 private:
   Bench &bench_;
   const Cell &cell_;
+  Storage st_;
   double load_, v_, vout_;
   bool high_, flop_ = false;
   std::string ports_;
@@ -136,13 +203,15 @@ std::string checkDeckName(const std::string &cell, const std::string &timing_typ
                           bool table_rise, size_t i, size_t j, int round,
                           const std::string &variant = "");
 
-// One pulse-width search's result: the width that stores a 1
-// (`data_rises`) or a 0 at point (i, j) of the rise or fall table.
-struct PulseCase {
+// One search's result where a table point takes the larger of two cases
+// (CheckBench::cases): a pulse width that stores a 1 (`high`) or a 0, or an
+// enable flop's enable check with data high (`high`) or low, at point
+// (i, j) of the rise or fall table.
+struct CaseResult {
   bool table_rise = true;
-  bool data_rises = true;
+  bool high = true;
   size_t i = 0, j = 0;
-  double width = 0.0;  // s
+  double value = 0.0;  // s
 };
 
 struct ConstraintTables {
@@ -152,8 +221,9 @@ struct ConstraintTables {
   // `rise`) is Liberty's fall_constraint, the minimum low pulse.
   bool open_low = false;
   int runs = 0;      // candidate simulations used
-  // A pulse width's table holds the larger of its two data values: each.
-  std::vector<PulseCase> pulse_cases;
+  double process_s = 0.0;  // the ngspice processes' seconds of its decks
+  // A table of two cases holds the larger: each.
+  std::vector<CaseResult> cases;
 };
 
 // The decks of the searches' first round, written in memory and run by

@@ -4,6 +4,10 @@
 
 #include <algorithm>
 #include <cmath>
+#include <map>
+#include <optional>
+#include <string>
+#include <vector>
 
 #include "char/ArcChar.hh"
 #include "char/Arcs.hh"
@@ -30,12 +34,15 @@ struct QuietTimeline {
 // The pin starts high, falls at `start` (so a latch enable starts open and
 // the state is set), then rises at t1 and falls at t3; measured windows
 // [t1,t3], [t3,t5]. With `prep_rise` (a flop's clock) it starts low and
-// first rises at kFirstEdgeTime, capturing the data pin's level.
+// first rises at kFirstEdgeTime, capturing the data pin's level. The
+// windows allow for a load of the grid's largest size, or for none where
+// `load` is zero (a cell without an output).
 QuietTimeline quietTimeline(const EdgeShape &shape, double slew, double load,
                             double v, double start, bool prep_rise) {
   QuietTimeline t;
   double tr = shape.duration(slew, true), tf = shape.duration(slew, false);
-  double w_r = settleWindow(tr, load, load), w_f = settleWindow(tf, load, load);
+  double loaded = load > 0.0 ? 1.0 : 0.0;
+  double w_r = settleWindow(tr, loaded, 1.0), w_f = settleWindow(tf, loaded, 1.0);
   Pwl p(prep_rise ? 0.0 : v);
   if (prep_rise) p.rampAt(kFirstEdgeTime, v, kLatchCloseRamp);
   shape.edgeAt(p, start, 0.0, slew, false);
@@ -81,6 +88,26 @@ double quietStart(const Cell &cell, const std::string &pin) {
   return pin != clock || flop ? kLatchStart : kFirstEdgeTime;
 }
 
+// An enable flop's enable, when it is the toggling pin, starts high at the
+// clock's preparing capture (quietTimeline): the capture stores data only
+// where high is the enable's capturing level.
+void requireCapturingStart(const Cell &cell, const std::string &pin) {
+  std::optional<Storage> st = storageOf(cell);
+  if (st && pin == st->enable && !st->enable_high)
+    throw Error("cell " + cell.name + ": enable " + pin + " captures data when low; the "
+                "input-power bench starts the toggling pin high at the clock's preparing "
+                "capture, which would hold an unknown state (extend InputChar)");
+}
+
+// The output the deck watches (its first), or null for a cell without one
+// (a diode): nothing can move, and the deck's out node, which the cell
+// does not drive, is held at 0 V by a source of its own (a node with a
+// capacitor alone is singular at the operating point).
+const Pin *quietOutput(const Cell &cell) {
+  std::vector<const Pin *> outs = cell.outputs();
+  return outs.empty() ? nullptr : outs.front();
+}
+
 // DC sources of the side inputs at their quiet levels; a latch enable opens
 // first, then closes on its level.
 std::vector<DeckRecord> inputDeckSides(Bench &bench, const Cell &cell, const std::string &pin,
@@ -115,6 +142,7 @@ std::vector<DeckRecord> inputDeckSides(Bench &bench, const Cell &cell, const std
     sides.push_back({{"name", "s_" + toLower(p.name)}, {"node", "s_" + toLower(p.name)},
                      {"spec", spec}});
   }
+  if (!quietOutput(cell)) sides.push_back({{"name", "out"}, {"node", "out"}, {"spec", "DC 0"}});
   return sides;
 }
 
@@ -124,12 +152,13 @@ std::vector<SpiceJob> inputJobs(Bench &bench, const Cell &cell, const std::strin
                                 const std::vector<double> &slews, double load) {
   std::map<std::string, bool> side;
   if (!quietState(cell, pin, &side)) return {};
+  requireCapturingStart(cell, pin);
   const Pin *in = cell.pin(pin);
   double vin = bench.pinVoltage(cell, *in);
-  const Pin *out = cell.outputs().at(0);
+  const Pin *out = quietOutput(cell);
   DeckValues v = bench.commonValues(cell);
-  v.set("vin", vin).set("vout", bench.pinVoltage(cell, *out)).set("load", load);
-  auto node_of = [&](const Pin &p) { return dutNode(p, out->name, pin); };
+  v.set("vin", vin).set("vout", out ? bench.pinVoltage(cell, *out) : 0.0).set("load", load);
+  auto node_of = [&](const Pin &p) { return dutNode(p, out ? out->name : "", pin); };
   v.set("ports", instancePorts(bench.netlist(cell.name), Bench::portMap(cell, node_of)));
   v.setList("sides", inputDeckSides(bench, cell, pin, side));
   std::vector<DeckRecord> points;
@@ -155,7 +184,8 @@ InputPinResult readInputResults(Bench &bench, const Cell &cell, const std::strin
   res.load = load;
   quietState(cell, pin, &res.side);
   double vin = bench.pinVoltage(cell, *cell.pin(pin));
-  double vout = bench.pinVoltage(cell, *cell.outputs().at(0));
+  const Pin *out = quietOutput(cell);
+  double vout = out ? bench.pinVoltage(cell, *out) : 0.0;
   MeasureLog log = parseMeasureLog(result.output);
   for (size_t k = 0; k < slews.size(); ++k) {
     MeasureContext ctx{result.deck_path, cell.name, "input " + pin + " quiet",
@@ -167,7 +197,7 @@ InputPinResult readInputResults(Bench &bench, const Cell &cell, const std::strin
     // large output stage with a 10 ps edge) returns and is no error.
     double v0 = get("v0");
     double moved = std::max(std::fabs(get("v1") - v0), std::fabs(get("v2") - v0));
-    if (moved > kQuietSwing * vout)
+    if (out && moved > kQuietSwing * vout)
       throw Error("output settled " + spiceNumber(moved) + " V away from its level while only " +
                   pin + " toggled (peak-to-peak " + spiceNumber(get("vmax") - get("vmin")) +
                   " V) at " + ctx.describe() + "; the quiet state is wrong for this cell");

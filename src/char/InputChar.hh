@@ -25,11 +25,13 @@ struct InputPinResult {
 };
 
 // One deck per pin with a quiet state (see quietState); empty when none.
+// `load` hangs on the cell's first output; zero for a cell without an
+// output (a diode), whose windows then allow for the input edge alone.
 std::vector<SpiceJob> inputJobs(Bench &bench, const Cell &cell, const std::string &pin,
                                 const std::vector<double> &slews, double load);
 
 // Throws naming deck, cell, pin and slew on a failed measure or an output
-// that moved.
+// that moved (a cell without an output has none to move).
 InputPinResult readInputResults(Bench &bench, const Cell &cell, const std::string &pin,
                                 const std::vector<double> &slews, double load,
                                 const SpiceResult &result);

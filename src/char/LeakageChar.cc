@@ -3,6 +3,10 @@
 #include "char/LeakageChar.hh"
 
 #include <cmath>
+#include <map>
+#include <optional>
+#include <string>
+#include <vector>
 
 #include "char/ArcChar.hh"
 #include "char/Arcs.hh"
@@ -29,10 +33,15 @@ constexpr double kSettled = 0.02;  // the two windows agree within 2 %
 constexpr double kAbstol = 1e-15;
 
 // The output the bench reads: a storage cell's Q (its state), else the
-// first output.
+// first output; null for a cell without an output (a diode, a decap):
+// the deck's out node, which the cell does not drive, is then held at 0 V
+// by a source of its own (a node with a capacitor alone is singular at the
+// operating point).
 const Pin *readOutput(const Cell &cell) {
   std::optional<Storage> st = storageOf(cell);
-  return st ? cell.pin(st->out) : cell.outputs().at(0);
+  if (st) return cell.pin(st->out);
+  std::vector<const Pin *> outs = cell.outputs();
+  return outs.empty() ? nullptr : outs.front();
 }
 
 std::vector<std::string> stateOrder(const Cell &cell) {
@@ -53,8 +62,9 @@ bool expectedOutput(const Cell &cell, const std::map<std::string, bool> &state) 
 // The input waveform that leaves a storage cell holding the state's Q with
 // its pins at the state's levels. A latch first opens with data at the
 // stored value, then closes, then data takes the state's value. A flop's
-// clock starts inactive with data at the stored value, captures it, returns
-// inactive if the state says so, then data takes the state's value.
+// clock starts inactive with data at the stored value (an enable flop's
+// enable at its capturing level), captures it, returns inactive if the
+// state says so, then data and the enable take the state's values.
 Pwl storagePrep(const Storage &st, const Pin &p, double vp,
                 const std::map<std::string, bool> &state) {
   double final_v = state.at(p.name) ? vp : 0.0;
@@ -72,6 +82,7 @@ Pwl storagePrep(const Storage &st, const Pin &p, double vp,
     return pwl;
   }
   double start_v = p.name == st.data ? (q ? vp : 0.0) : final_v;
+  if (p.name == st.enable) start_v = st.enable_high ? vp : 0.0;
   Pwl pwl(start_v);
   if (start_v != final_v) pwl.rampAt(kDataAt, final_v, kRamp);
   return pwl;
@@ -100,6 +111,8 @@ std::vector<SpiceJob> leakageJobs(Bench &bench, const Cell &cell) {
       Pwl pwl = st ? storagePrep(*st, p, vp, state) : Pwl(state.at(p.name) ? vp : 0.0);
       inputs.push_back({{"name", node}, {"node", node}, {"pwl", pwl.holdUntil(kTo).text()}});
     }
+    if (!out)
+      inputs.push_back({{"name", "out"}, {"node", "out"}, {"pwl", Pwl(0.0).holdUntil(kTo).text()}});
     v.set("ports", instancePorts(bench.netlist(cell.name), Bench::portMap(cell, node_of)));
     v.setList("inputs", inputs);
     v.set("t_prev", kPrev).set("t_from", kFrom).set("t_to", kTo).set("tstop", kTo + 1e-6);
@@ -116,7 +129,8 @@ std::vector<LeakageResult> readLeakageResults(Bench &bench, const Cell &cell,
   if (states.size() != results.size())
     throw Error("cell " + cell.name + ": " + std::to_string(results.size()) +
                 " leakage decks for " + std::to_string(states.size()) + " states");
-  double vout = bench.pinVoltage(cell, *readOutput(cell));
+  const Pin *read = readOutput(cell);
+  double vout = read ? bench.pinVoltage(cell, *read) : 0.0;
   std::vector<LeakageResult> out;
   for (size_t i = 0; i < states.size(); ++i) {
     LeakageResult r;
@@ -124,10 +138,11 @@ std::vector<LeakageResult> readLeakageResults(Bench &bench, const Cell &cell,
     r.state = states[i];
     r.when = whenString(stateOrder(cell), states[i]);
     MeasureLog log = parseMeasureLog(results[i].output);
-    MeasureContext ctx{results[i].deck_path, cell.name, "leakage", "state " + r.when};
+    std::string state = r.when.empty() ? "the one state (no inputs)" : "state " + r.when;
+    MeasureContext ctx{results[i].deck_path, cell.name, "leakage", state};
     double v_out = requireMeasure(log, 0, "vout", ctx);
-    double want = expectedOutput(cell, states[i]) ? vout : 0.0;
-    if (std::fabs(v_out - want) > 0.05 * vout)
+    double want = read && expectedOutput(cell, states[i]) ? vout : 0.0;
+    if (read && std::fabs(v_out - want) > 0.05 * vout)
       throw Error("output is " + spiceNumber(v_out) + " V, not " + spiceNumber(want) +
                   " V, at " + ctx.describe() + "; the state preparation failed");
     for (const PgPin &pg : cell.pg_pins) {

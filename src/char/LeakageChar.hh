@@ -21,7 +21,9 @@ struct LeakageResult {
 std::vector<SpiceJob> leakageJobs(Bench &bench, const Cell &cell);
 
 // Results in leakageJobs order. Throws naming deck, cell and state on a
-// failed measure or an output that is not at the state's value.
+// failed measure or an output that is not at the state's value (the first
+// output, or a storage cell's Q; a cell without an output has none to
+// check). A cell without inputs has one state, its `when` empty.
 std::vector<LeakageResult> readLeakageResults(Bench &bench, const Cell &cell,
                                               const std::vector<SpiceResult> &results);
 

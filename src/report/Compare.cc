@@ -5,6 +5,8 @@
 #include <functional>
 #include <map>
 #include <optional>
+#include <string>
+#include <vector>
 
 #include "char/Characterizer.hh"
 #include "liberty/FuncExpr.hh"
@@ -14,6 +16,22 @@
 namespace aproscal {
 
 namespace {
+
+// The one assignment of `vars` that makes `f` true, or none (empty) when
+// `f` is not a single minterm of them.
+std::map<std::string, bool> mintermOf(const FuncExpr &f, const std::vector<std::string> &vars) {
+  std::map<std::string, bool> found;
+  int hits = 0;
+  for (unsigned m = 0; m < (1u << vars.size()); ++m) {
+    std::map<std::string, bool> s;
+    for (size_t k = 0; k < vars.size(); ++k) s[vars[k]] = (m >> k) & 1u;
+    if (f.eval(s)) {
+      found = s;
+      ++hits;
+    }
+  }
+  return hits == 1 ? found : std::map<std::string, bool>{};
+}
 
 // Index of the segment holding x (clamped so that extrapolation uses the
 // end segments).
@@ -112,11 +130,11 @@ void compareScalars(const Cell &oc, const Cell &rc, Comparison &out) {
       FuncExpr a = FuncExpr::parse(ol.when, "when"), b = FuncExpr::parse(rl.when, "when");
       std::vector<std::string> vars = a.variables();
       bool same = vars.size() == b.variables().size();
-      std::map<std::string, bool> s;
-      // Each when is a single minterm: it is true for exactly one assignment.
-      for (const std::string &v : vars) s[v] = ol.when.find("!" + v) == std::string::npos;
+      // Each when is a single minterm: the one assignment that makes ours
+      // true ("!D" and "!DE" are two pins, never one's text in the other's).
+      std::map<std::string, bool> s = mintermOf(a, vars);
       for (const std::string &v : b.variables()) same = same && s.count(v);
-      if (same && b.eval(s)) add("leakage " + ol.when, ol.value, rl.value);
+      if (same && !s.empty() && b.eval(s)) add("leakage " + ol.when, ol.value, rl.value);
     }
   add("cell_leakage_power", oc.cell_leakage_power, rc.cell_leakage_power);
 }

@@ -67,6 +67,9 @@ const std::vector<StepBudget> &stepBudgets() {
       {"mc_checks.sp", q, 17.9, "inputisolatch_1 checks under mismatch, tt_mm", 10},
       {"path_timing.sp", q, 23.5, "parity8 path 2, tt CCS library validation", 10},
       {"rc_path_timing.sp", q, 12.7, "rc_chain path 1, met1/met2 RC wires, tt", 10},
+      {"path_replay.sp", q, 24.0,
+       "tests/fixtures/gcd: its 8 worst max paths, 2 from input ports, 2 min paths (4 to 12 "
+       "stages, subcircuit and pin-capacitance loads), tt (densest: to dpath.a_reg.out[8])", 10},
       {"ring_osc.sp", q, 50.2, "ring n = 99, tt (n = 11..99; ss_n40C_1v28 lower)", 10},
       {"beat_two_rings.sp", q, 86.7, "beat, DUT clkbufkapwr_2, tt (ss_n40C_1v28 lower)", 10},
       {"beat_load_check.sp", q, 1.02, "beat load check, clkinvkapwr_4, 1 ps step", 10},

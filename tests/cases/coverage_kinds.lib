@@ -134,7 +134,7 @@ library (coverage_kinds) {
       }
     }
   }
-  /* no_delay_arc: constant outputs */
+  /* taken: constant outputs (no timing: leakage alone) */
   cell ("sky130_fd_sc_hd__conb_1") {
     area : 3.75;
     pg_pin ("VGND") { pg_type : primary_ground; related_bias_pin : "VNB"; voltage_name : "VGND"; }
@@ -154,6 +154,21 @@ library (coverage_kinds) {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       max_capacitance : 0.1;
+    }
+  }
+  /* no_delay_arc: an input pin of a cell without timing, with no input
+     internal_power table to give the slew its capacitance is measured at */
+  cell ("sky130_fd_sc_hd__lpflow_bleeder_1") {
+    area : 7.5;
+    pg_pin ("VGND") { pg_type : primary_ground; related_bias_pin : "VNB"; voltage_name : "VGND"; }
+    pg_pin ("VNB") { pg_type : pwell; physical_connection : device_layer; voltage_name : "VNB"; }
+    pg_pin ("VPB") { pg_type : nwell; physical_connection : device_layer; voltage_name : "VPB"; }
+    pg_pin ("VPWR") { pg_type : primary_power; related_bias_pin : "VPB"; voltage_name : "VPWR"; }
+    pin ("SHORT") {
+      direction : input;
+      capacitance : 0.002;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
     }
   }
   /* three_state: a tri-state buffer */

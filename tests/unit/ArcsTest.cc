@@ -1,12 +1,19 @@
 #include <gtest/gtest.h>
 
+#include <map>
+#include <optional>
+#include <string>
+#include <vector>
+
 #include "TestPaths.hh"
 
 #include "char/ArcChar.hh"
 #include "char/Arcs.hh"
 #include "char/Assemble.hh"
+#include "char/CellNetlist.hh"
 #include "char/Characterizer.hh"
 #include "char/ConstraintChar.hh"
+#include "char/LeakageChar.hh"
 #include "liberty/FuncExpr.hh"
 #include "liberty/LibertyReader.hh"
 #include "util/Error.hh"
@@ -121,6 +128,106 @@ TEST(KitStorage, ComplementOutputsAndALatchEnabledLow) {
     EXPECT_EQ(checks, 3) << n;
   }
   EXPECT_FALSE(storageOf(*kit.cell("sky130_fd_sc_hd__dlxbn_1"))->active_high);
+}
+
+// The kit's enable flops: next_state "(D&DE) | (IQ&!DE)" read as D muxed
+// with the state by DE; their arcs match the kit's lists (no `when`: one
+// state sensitizes each); the clock's and D's arcs hold DE at 1, DE's own
+// checks leave D to the bench; leakage over CLK, D, DE and Q; the quiet
+// states of CLK, D and DE.
+TEST(KitEnableFlop, ArcsFromTheMuxedNextState) {
+  Library kit = readLiberty(kitTtLib(), {"sky130_fd_sc_hd__edfxtp_1", "sky130_fd_sc_hd__edfxbp_1"});
+  const std::vector<std::string> want = {"Q:rising_edge",  "D:setup_rising",
+                                         "D:hold_rising",  "DE:setup_rising",
+                                         "DE:hold_rising", "CLK:min_pulse_width"};
+  for (const char *name : {"sky130_fd_sc_hd__edfxtp_1", "sky130_fd_sc_hd__edfxbp_1"}) {
+    const Cell &c = *kit.cell(name);
+    ASSERT_EQ(c.ff->next_state, "(D&DE) | (IQ&!DE)") << name;
+    std::optional<Storage> st = storageOf(c);
+    ASSERT_TRUE(st.has_value()) << name;
+    EXPECT_EQ(st->data + "," + st->enable + "," + st->clock + "," + st->out, "D,DE,CLK,Q");
+    EXPECT_TRUE(st->flop && st->active_high && st->enable_high) << name;
+    std::vector<DerivedArc> arcs = deriveArcs(c);
+    EXPECT_TRUE(diffArcLists(arcs, c).empty()) << name;
+    EXPECT_TRUE(defaultArcs(arcs).empty()) << name;
+    std::vector<std::string> types;
+    for (const DerivedArc &a : arcs) {
+      types.push_back(a.pin + ":" + a.timing_type);
+      EXPECT_TRUE(a.when.empty()) << name << " " << a.id();
+      std::map<std::string, bool> captures = {{"DE", true}}, none;
+      EXPECT_EQ(a.side, a.pin == "DE" ? none : captures) << name << " " << a.id();
+    }
+    std::vector<std::string> types_want = want;
+    if (!st->out_n.empty()) types_want.push_back("Q_N:rising_edge");
+    EXPECT_EQ(types, types_want) << name;
+    EXPECT_EQ(leakageStates(c).size(), 16u) << name;  // CLK, D, DE, Q: the kit's 16
+  }
+  EXPECT_EQ(storageOf(*kit.cell("sky130_fd_sc_hd__edfxbp_1"))->out_n, "Q_N");
+  const Cell &ff = *kit.cell("sky130_fd_sc_hd__edfxtp_1");
+  std::map<std::string, bool> side;
+  ASSERT_TRUE(quietState(ff, "CLK", &side));
+  EXPECT_EQ(side, (std::map<std::string, bool>{{"D", false}, {"DE", true}}));
+  ASSERT_TRUE(quietState(ff, "D", &side));
+  EXPECT_EQ(side, (std::map<std::string, bool>{{"CLK", true}, {"DE", true}}));
+  ASSERT_TRUE(quietState(ff, "DE", &side));
+  EXPECT_EQ(side, (std::map<std::string, bool>{{"CLK", true}, {"D", false}}));
+  // A check the kit lists and the derivation lost is a difference.
+  std::vector<DerivedArc> fewer;
+  for (const DerivedArc &a : deriveArcs(ff))
+    if (!(a.pin == "DE" && a.timing_type == "hold_rising")) fewer.push_back(a);
+  std::vector<std::string> d = diffArcLists(fewer, ff);
+  ASSERT_EQ(d.size(), 1u);
+  EXPECT_NE(d[0].find("DE"), std::string::npos);
+}
+
+// The mux is read by evaluation: an enable active low is taken; a
+// next_state of several pins of another form stays refused.
+TEST(KitEnableFlop, OtherNextStatesOfSeveralPins) {
+  Library kit = readLiberty(kitTtLib(), {"sky130_fd_sc_hd__edfxtp_1"});
+  Cell c = *kit.cell("sky130_fd_sc_hd__edfxtp_1");
+  c.ff->next_state = "(IQ&DE) | (!DE&D)";
+  std::optional<Storage> low = storageOf(c);
+  ASSERT_TRUE(low.has_value());
+  EXPECT_EQ(low->data + "," + low->enable, "D,DE");
+  EXPECT_FALSE(low->enable_high);
+  for (const char *next : {"D&DE", "(D&DE) | (IQ&DE)", "D^DE^IQ"}) {
+    c.ff->next_state = next;
+    try {
+      storageOf(c);
+      ADD_FAILURE() << next << " was not refused";
+    } catch (const Unsupported &u) {
+      EXPECT_EQ(u.reason(), "next_state_several_pins") << next;
+    }
+  }
+}
+
+// What the enable flop's checks expect at Q, from its next_state: D's
+// checks capture (DE at 1); DE rising captures D in setup and holds in
+// hold, DE falling the other way round; D differs from the state held.
+TEST(KitEnableFlop, CheckOutcomesFromTheNextState) {
+  Library kit = readLiberty(kitTtLib(), {"sky130_fd_sc_hd__edfxtp_1", "sky130_fd_sc_hd__dfxtp_1"});
+  const Cell &ff = *kit.cell("sky130_fd_sc_hd__edfxtp_1");
+  auto outcome = [&](const Cell &cell, CheckKind kind, const std::string &pin, bool rises,
+                     bool data_high) {
+    CheckCase c;
+    c.kind = kind;
+    c.pin = pin;
+    c.rises = rises;
+    c.data_high = data_high;
+    QOutcome q = flopOutcome(cell, c);
+    return std::string(q.before ? "1" : "0") + (q.after ? "1" : "0");
+  };
+  for (const Cell *cell : std::vector<const Cell *>{&ff, kit.cell("sky130_fd_sc_hd__dfxtp_1")}) {
+    EXPECT_EQ(outcome(*cell, CheckKind::Setup, "D", true, true), "01") << cell->name;
+    EXPECT_EQ(outcome(*cell, CheckKind::Hold, "D", true, true), "10") << cell->name;
+    EXPECT_EQ(outcome(*cell, CheckKind::MinPulseWidth, "CLK", false, true), "10") << cell->name;
+  }
+  EXPECT_EQ(outcome(ff, CheckKind::Setup, "DE", true, true), "01");    // captures D
+  EXPECT_EQ(outcome(ff, CheckKind::Setup, "DE", true, false), "10");
+  EXPECT_EQ(outcome(ff, CheckKind::Setup, "DE", false, true), "00");   // holds Q
+  EXPECT_EQ(outcome(ff, CheckKind::Hold, "DE", true, true), "00");     // old DE 0 holds
+  EXPECT_EQ(outcome(ff, CheckKind::Hold, "DE", false, false), "10");   // old DE 1 captures
+  EXPECT_THROW(outcome(ff, CheckKind::Setup, "CLK", true, true), Error);
 }
 
 // Several side states sensitize a21oi_1's B1->Y: one conditional arc per
@@ -239,6 +346,71 @@ TEST(BenchPorts, DutNodesAndPortMap) {
   EXPECT_EQ(shortCellName("other"), "other");
   EXPECT_EQ(bareCellName("sky130_fd_sc_hd__lpflow_isobufsrc_4"), "isobufsrc_4");
   EXPECT_EQ(bareCellName("other"), "other");
+}
+
+TEST(CellNetlist, SubcircuitsOfTheFileThatACellCallsFollowIt) {
+  const std::string text =
+      ".subckt leaf A Y VDD VSS\n"
+      "X0 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=420000u l=150000u\n"
+      ".ends\n"
+      ".subckt mid A Y VDD VSS\n"
+      "Xl0 A n1 VDD VSS leaf\n"
+      "Xl1 n1 Y VDD VSS leaf\n"
+      ".ends\n"
+      ".subckt top A\n"
+      "+ Y VDD VSS\n"
+      "Xm A Y VDD VSS mid\n"
+      ".ends\n"
+      ".subckt unused A\n"
+      ".ends\n";
+  CellNetlist top = parseCellNetlist(text, "top", "test");
+  EXPECT_EQ(top.ports, (std::vector<std::string>{"A", "Y", "VDD", "VSS"}));
+  // The continuation joined (its '+' replaced by a space).
+  EXPECT_EQ(top.text, ".subckt top A  Y VDD VSS\nXm A Y VDD VSS mid\n.ends\n");
+  EXPECT_TRUE(top.usesPort("VSS"));
+  // mid, then leaf once; the device model is the model include's.
+  EXPECT_EQ(top.dependencies,
+            ".subckt mid A Y VDD VSS\nXl0 A n1 VDD VSS leaf\nXl1 n1 Y VDD VSS leaf\n.ends\n"
+            ".subckt leaf A Y VDD VSS\n"
+            "X0 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=420000u l=150000u\n.ends\n");
+  EXPECT_EQ(parseCellNetlist(text, "leaf", "test").dependencies, "");
+  EXPECT_THROW(parseCellNetlist(text, "absent", "test"), Error);
+}
+
+TEST(KitUntimed, NoArcsOneStateWithoutInputsAndQuietPins) {
+  Library kit = readLiberty(kitTtLib(), {"sky130_fd_sc_hd__conb_1", "sky130_fd_sc_hd__diode_2",
+                                         "sky130_fd_sc_hd__macro_sparecell"});
+  const Cell &conb = *kit.cell("sky130_fd_sc_hd__conb_1");
+  const Cell &diode = *kit.cell("sky130_fd_sc_hd__diode_2");
+  for (const Cell &c : kit.cells) EXPECT_TRUE(deriveArcs(c).empty()) << c.name;
+  // Outputs tied inside the cell: one state, with no `when`.
+  std::vector<std::map<std::string, bool>> states = leakageStates(conb);
+  ASSERT_EQ(states.size(), 1u);
+  EXPECT_TRUE(states[0].empty());
+  EXPECT_EQ(whenString({}, states[0]), "");
+  EXPECT_EQ(leakageStates(diode).size(), 2u);
+  std::map<std::string, bool> side = {{"stale", true}};
+  EXPECT_TRUE(quietState(diode, "DIODE", &side));  // no output to move
+  EXPECT_TRUE(side.empty());
+}
+
+TEST(Assemble, CellWithoutInputsGetsCellLeakagePowerAlone) {
+  Cell c;
+  LeakageResult one;
+  one.total = 3e-12;
+  setLeakage(c, {one});
+  EXPECT_TRUE(c.leakage_power.empty());
+  ASSERT_TRUE(c.cell_leakage_power.has_value());
+  EXPECT_DOUBLE_EQ(*c.cell_leakage_power, 3e-12);
+  LeakageResult lo, hi;
+  lo.when = "!A";
+  lo.total = 1e-12;
+  hi.when = "A";
+  hi.total = 3e-12;
+  setLeakage(c, {lo, hi});
+  ASSERT_EQ(c.leakage_power.size(), 2u);
+  EXPECT_EQ(c.leakage_power[1].when, "A");
+  EXPECT_DOUBLE_EQ(*c.cell_leakage_power, 2e-12);
 }
 
 TEST(ConstraintChar, CheckKindFromTimingType) {

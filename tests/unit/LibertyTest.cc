@@ -4,7 +4,9 @@
 
 #include <algorithm>
 #include <cmath>
+#include <set>
 #include <sstream>
+#include <string>
 
 #include "char/Characterizer.hh"
 #include "liberty/LibertyReader.hh"
@@ -238,6 +240,37 @@ TEST(LibertyWriter, OpenStaReadsCcsRoundTripSilently) {
   std::string dir = ::testing::TempDir() + "aproscal_ccs_sta";
   writeLibertyFile(lib, dir + "/ccs_small_roundtrip.lib");
   StaOutput out = runStaSilent(dir, "read_ccs", "read_liberty ccs_small_roundtrip.lib\n");
+  EXPECT_EQ(out.warnings, 0) << out.text;
+  EXPECT_EQ(out.errors, 0) << out.text;
+}
+
+TEST(LibertyWriter, CellsWithoutTimingRoundTripAndOpenStaReadsThemSilently) {
+  const std::set<std::string> names = {"sky130_fd_sc_hd__conb_1", "sky130_fd_sc_hd__decap_3",
+                                       "sky130_fd_sc_hd__diode_2",
+                                       "sky130_fd_sc_hd__lpflow_decapkapwr_3"};
+  Library kit = readLiberty(kitTtLib(), names);
+  Library lib = librarySkeleton(kit, "untimed", KitPaths{pdkRoot()}.lef());
+  for (Cell &c : lib.cells) c.cell_leakage_power = 1e-12;
+  Cell &diode = *lib.cell("sky130_fd_sc_hd__diode_2");
+  diode.leakage_power = {LeakagePower{"DIODE", "", 1.5e-12}, LeakagePower{"!DIODE", "", 0.5e-12}};
+  Pin &pin = *diode.pin("DIODE");
+  pin.capacitance = pin.rise_capacitance = pin.fall_capacitance = 0.5e-15;
+  std::string dir = ::testing::TempDir() + "aproscal_untimed_sta";
+  writeLibertyFile(lib, dir + "/untimed.lib");
+  Library back = readLiberty(dir + "/untimed.lib");
+  ASSERT_EQ(back.cells.size(), 4u);
+  const Cell &conb = *back.cell("sky130_fd_sc_hd__conb_1");
+  EXPECT_EQ(conb.pin("HI")->function, "1");
+  EXPECT_EQ(conb.pin("LO")->function, "0");
+  EXPECT_EQ(conb.pin("HI")->power_down_function, "!VPWR");
+  EXPECT_TRUE(conb.leakage_power.empty());
+  EXPECT_DOUBLE_EQ(*conb.cell_leakage_power, 1e-12);
+  EXPECT_NEAR(*conb.area, 3.7536, 1e-9);  // from the kit's LEF
+  EXPECT_TRUE(back.cell("sky130_fd_sc_hd__decap_3")->pins.empty());
+  EXPECT_EQ(back.cell("sky130_fd_sc_hd__lpflow_decapkapwr_3")->pg_pins.size(), 5u);
+  EXPECT_NEAR(*back.cell("sky130_fd_sc_hd__diode_2")->pin("DIODE")->capacitance, 0.5e-15, 1e-24);
+  EXPECT_EQ(back.cell("sky130_fd_sc_hd__diode_2")->leakage_power.size(), 2u);
+  StaOutput out = runStaSilent(dir, "read_untimed", "read_liberty untimed.lib\n");
   EXPECT_EQ(out.warnings, 0) << out.text;
   EXPECT_EQ(out.errors, 0) << out.text;
 }

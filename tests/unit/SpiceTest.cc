@@ -300,6 +300,60 @@ TEST(FlopStimulus, SetupAndHoldPlaceDataAroundTheCaptureEdge) {
   EXPECT_NEAR(pwlAt(hi0.pwl_en, hi0.tclose - 40e-12), v, 1e-6);  // high between the 50 %s
 }
 
+// An enable flop's enable check: Q first stores the complement of data
+// (the enable capturing), then data takes its level and the enable its old
+// one, and the enable's new level crosses 50 % x before (setup) or after
+// (hold) the capture edge's 50 %.
+TEST(FlopStimulus, EnableCheckPlacesTheEnableAroundTheCaptureEdge) {
+  const double v = 1.8, t_cap = 50e-12, t_back = 60e-12, td = 40e-12, x = 120e-12;
+  Stimulus su = enableCheckStimulus(CheckKind::Setup, true, true, x, t_cap, t_back, td, v,
+                                    true, true);
+  EXPECT_NEAR(pwlAt(su.pwl_en, 100e-12), v, 1e-6);               // the preparing capture
+  EXPECT_NEAR(pwlAt(su.pwl_d, 100e-12), 0.0, 1e-9);              // of data's complement
+  EXPECT_NEAR(pwlAt(su.pwl_e, 100e-12), v, 1e-9);                // the enable capturing
+  EXPECT_NEAR(pwlAt(su.pwl_en, su.tclose), 0.9, 1e-6);           // capture edge's 50 %
+  EXPECT_NEAR(pwlAt(su.pwl_d, su.tedge), v, 1e-9);               // data at its level
+  EXPECT_NEAR(pwlAt(su.pwl_e, su.tclose - x), 0.9, 1e-6);        // enable rises x before
+  EXPECT_NEAR(pwlAt(su.pwl_e, su.tclose - x - td), 0.0, 1e-9);   // from its old level
+  EXPECT_NEAR(pwlAt(su.pwl_e, su.tend), v, 1e-9);
+  Stimulus ho = enableCheckStimulus(CheckKind::Hold, false, false, x, t_cap, t_back, td, v,
+                                    true, true);
+  EXPECT_NEAR(pwlAt(ho.pwl_d, 100e-12), v, 1e-9);                // Q stores a 1
+  EXPECT_NEAR(pwlAt(ho.pwl_d, ho.tclose), 0.0, 1e-9);            // data 0 at the capture
+  EXPECT_NEAR(pwlAt(ho.pwl_e, ho.tclose), v, 1e-9);              // old enable level 1
+  EXPECT_NEAR(pwlAt(ho.pwl_e, ho.tclose + x), 0.9, 1e-6);        // falls x after the edge
+  EXPECT_NEAR(pwlAt(ho.pwl_e, ho.tend), 0.0, 1e-9);
+}
+
+// A flop's candidate by what Q must do: move (push-out) or keep its value
+// (the glitch criterion).
+TEST(ConstraintJudge, FlopOutcomeMovesOrKeeps) {
+  CheckMeasures m;
+  m.qend = 1.79;
+  m.has_dq = true;
+  m.dq = 100e-12;
+  QOutcome rise{false, true};
+  EXPECT_TRUE(judgeFlopCheck(CheckKind::Setup, rise, m, 1.8, 95e-12, 0.1));
+  EXPECT_FALSE(judgeFlopCheck(CheckKind::Setup, rise, m, 1.8, 80e-12, 0.1));  // degraded
+  EXPECT_TRUE(judgeFlopCheck(CheckKind::MinPulseWidth, rise, m, 1.8, 0.0, 0.1));
+  // The same as judgeCheck's flop criteria for a plain flop's data pin.
+  EXPECT_EQ(judgeFlopCheck(CheckKind::Hold, QOutcome{false, true}, m, 1.8, 95e-12, 0.1),
+            judgeCheck(CheckKind::Hold, false, m, 1.8, 95e-12, 0.1, true));
+  QOutcome keep_low{false, false};
+  m.qend = 0.01;
+  m.qmax = 0.1;
+  m.has_dq = false;
+  EXPECT_TRUE(judgeFlopCheck(CheckKind::Setup, keep_low, m, 1.8, 0.0, 0.1));
+  m.qmax = 0.3;  // moved more than 10 % of the supply towards 1
+  EXPECT_FALSE(judgeFlopCheck(CheckKind::Setup, keep_low, m, 1.8, 0.0, 0.1));
+  QOutcome keep_high{true, true};
+  m.qend = 1.79;
+  m.qmin = 1.7;
+  EXPECT_TRUE(judgeFlopCheck(CheckKind::Hold, keep_high, m, 1.8, 0.0, 0.1));
+  m.qend = 0.01;  // captured the other value
+  EXPECT_FALSE(judgeFlopCheck(CheckKind::Hold, keep_high, m, 1.8, 0.0, 0.1));
+}
+
 TEST(ConstraintDecks, NamesSeparateGridIndices) {
   // (1, 12) and (11, 2) once both gave "_112".
   std::string a = checkDeckName("c", "setup_falling", true, 1, 12, 0);

@@ -16,7 +16,7 @@ namespace aproscal {
 
 namespace {
 
-const char *kInv = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1";
+const char *const kInv = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1";
 
 // Every limit of `lib` against the kit's for `corner`: the figure is the
 // count of pins whose limit differs (0 passes).

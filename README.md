@@ -104,6 +104,7 @@ include file per section of
 | `study` | the papers' statistics, every method's error, plots | `reports/study_tt.md` |
 | `study --dies D --structures S` | dies under process and mismatch: the paper's statistics, die-to-die and within-die parts, corners against dies, 2a/2b per die | `reports/dies_tt.md` |
 | `extract` (with `scripts/extract`) | Magic-extracted netlists checked against the schematic | `reports/reference_tt_extracted.md` |
+| `design --netlist V --spef S --sdc C --top M --lib OURS --reference KIT [--spice-paths N] [--json F]` | a routed design (ORFS's gcd in `tests/fixtures/gcd`, remade by `scripts/orfs_design gcd`) timed by OpenSTA with our library alone and with the kit's: setup and hold WNS/TNS, every endpoint's slack difference, `report_power`; our N worst setup and hold paths timed again with the kit's through the same pins and replayed in ngspice (the kit's subcircuits, every net's SPEF RC, the other fanout as loads, each stage in the state OpenSTA times it by), path by path and stage by stage | `reports/gcd_tt.md` |
 | `coverage --reference KIT.lib [--written a.lib,b.lib] [--json F]` | every cell of a reference library planned as `characterize` plans it (arcs from the functional description checked against the reference's list, every deck written in memory; no ngspice run): cells supported, timing types supported, formats written, and the reasons cells are refused with their counts; `--written` names the libraries a run wrote (their cells count as characterized, and each format a command claims must be in them) | `UNMET.md` |
 | `corners` | the ss/ff corners and the level shifter; `corners methods --dir D` runs ring and beat on each corner's CCS library | `reports/corners.md` |
 
@@ -207,6 +208,19 @@ include file per section of
   latch's. Leakage over all 8 CLK/D/Q states; CLK input
   power with D low and Q low, D input power with the clock held high after
   a capture. `reports/flop_tt.md`.
+- **Enable flops** (`edfxtp_1`, `edfxbp_1`: `next_state` "(D&DE) |
+  (IQ&!DE)", read as "D when DE is high, else the stored state"). The same
+  arcs as `dfxtp_1` with DE held high, and DE's own `setup_rising` and
+  `hold_rising`: DE rising must capture D (the push-out criterion) and DE
+  falling must keep Q (the glitch criterion), each searched with D = 1 over
+  a stored 0 and D = 0 over a stored 1 and written as the larger
+  (`characterize.json` `enable_checks` holds both). No `when` on the checks,
+  as the kit writes them; leakage over the 16 states.
+- **Cells without timing** (`conb_1`, the decaps, `lpflow_bleeder_1`,
+  `macro_sparecell`): their pins with direction and function as the kit
+  writes them, input pin capacitance at the first slew of the kit's grid,
+  leakage per state and `cell_leakage_power`; `diode_2` is refused (its
+  netlist gives the diode an area without a unit).
 - **Failures are errors**: a failed `.measure`, a simulator error, an
   analysis that reached its step cap, an output that did not settle within
   1 % of its rail or a quiet output that moved stops the run naming the
@@ -373,9 +387,9 @@ missing that has no row, or finds a listed row built now ("built now:
 remove its row"). Each reason comes from the code path that refuses the
 cell (`Unsupported` in `src/util/Error.hh`, thrown in `src/char/Arcs.cc`
 and `planCellDecks`), not from a list. Measured on this machine:
-345 of the kit's 428 hd cells supported (24 with clear or preset, 24 scan,
-13 tri-state, 6 clock gates, 2 enable flops, 14 without a delay arc
-refused), 8 of its 18 timing types, in 10 s. The other rows stay until the
+360 of the kit's 428 hd cells supported (24 with clear or preset, 24 scan,
+13 tri-state, 6 clock gates and `diode_2` refused), 8 of its 18 timing
+types, in 10 s. The other rows stay until the
 change that builds them removes them.
 
 **No swallowed failures.** Every command that produces a figure must

@@ -2,12 +2,13 @@
 
 | id | bound | what was measured and why it misses | specification |
 |---|---|---|---|
-| validate_kit.offgrid_worst_rel_err | <= 0.05 | 0.1363 (isobufsrc_4 SLEEP->X cell_fall at 0.988 ns, 0.84 fF): OpenSTA's bilinear interpolation between the kit's 7x7 points (slews 2.3x, loads 2.7-3.7x apart); every grid point is exact, and the refined library (validate_r2, 13x13) meets 5 % (reports/validation_tt.md) | request, CI: worst error over points the fit never saw, at most 5% |
+| validate_kit.offgrid_worst_rel_err | <= 0.05 | 0.1364 (isobufsrc_4 SLEEP->X cell_fall at 0.988 ns, 0.84 fF): OpenSTA's bilinear interpolation between the kit's 7x7 points (slews 2.3x, loads 2.7-3.7x apart); every grid point is exact, and the refined library (validate_r2, 13x13) meets 5 % (reports/validation_tt.md) | request, CI: worst error over points the fit never saw, at most 5% |
 | validate_ccs.offgrid_worst_rel_err | <= 0.05 | 0.1078 (the same point, isobufsrc_4 SLEEP->X cell_fall at 0.988 ns, 0.84 fF, the geometric midpoint of the kit's 0.651 and 1.5 ns slews): the kit-grid CCS library's bilinear interpolation, as in the row above; the refined CCS library (13x13, reports/ccs_tt.md) has 3.67 % under ccs_ceff | request, CI: worst error over points the fit never saw, at most 5% |
 | beat_ss_n40C_1v28.worst_rel_err | <= 0.05 | 0.1053 (the swapped clkinvkapwr_4 at ss, -40 C, 1.28 V; the beat misses 5 % at the four ss corners at -40 C and 1.28-1.44 V, 7.7-10.5 %, on the swapped clkinvkapwr_4 and _8 only, and holds at the other 16): the DUT's driver is modelled within 0.1 ps, the DUT's own rise is 9.3 % fast in the CCS receiver model (its input edge, clkinvkapwr_1 into its Miller-loaded 7.3 fF, has a shape the library's driver waveform lacks); the kit grid's interpolation is 2.5 pp of it (+8.01 % on the refined grid) (reports/corners.md) | request, Acceptance: the worst error is at most 5% for method 5 (at the Next release's ss and ff corners) |
-| validate_ss.offgrid_worst_rel_err | <= 0.05 | 0.1139 (isobufsrc_4 SLEEP->X cell_fall at 2.979 ns, 0.894 fF): the kit-grid CCS library at ss_100C_1v60, whose slews run to 5 ns (2.8x apart), read by OpenSTA's bilinear interpolation between grid points, as the tt kit-grid row above; a refined library at this corner has not been run | request, CI: worst error over points the fit never saw, at most 5% |
-| validate_ff.offgrid_worst_rel_err | <= 0.05 | 0.2532 (clkinvkapwr_4 A->Y cell_fall at 0.988 ns, 12.07 fF, between the kit's 0.651 and 1.5 ns slews): the kit-grid CCS library at ff_n40C_1v95, interpolated between grid points as the tt kit-grid row above; the ff cell_fall bends more between those slews; a refined library at this corner has not been run | request, CI: worst error over points the fit never saw, at most 5% |
+| validate_ss.offgrid_worst_rel_err | <= 0.05 | 0.1140 (isobufsrc_4 SLEEP->X cell_fall at 2.979 ns, 0.894 fF): the kit-grid CCS library at ss_100C_1v60, whose slews run to 5 ns (2.8x apart), read by OpenSTA's bilinear interpolation between grid points, as the tt kit-grid row above; a refined library at this corner has not been run | request, CI: worst error over points the fit never saw, at most 5% |
+| validate_ff.offgrid_worst_rel_err | <= 0.05 | 0.2533 (clkinvkapwr_4 A->Y cell_fall at 0.988 ns, 12.07 fF, between the kit's 0.651 and 1.5 ns slews): the kit-grid CCS library at ff_n40C_1v95, interpolated between grid points as the tt kit-grid row above; the ff cell_fall bends more between those slews; a refined library at this corner has not been run | request, CI: worst error over points the fit never saw, at most 5% |
 | validate_ss.path_worst_rel_err | <= 0.05 | 0.0517 (chain_all in rise -> u8 D->Q -> out fall: OpenSTA 1.570 ns max against 1.493 ns in ngspice): the same path is the worst at tt (3.66 %); at ss_100C_1v60 the kit-grid library's slews run to 5 ns; not yet split into stages by measurement; within the request's 10 % for whole paths | request, CI: 10% over whole timed paths; held to the tt CCS library's 5% |
+| design.ours_path_worst_rel_err | abs <= 0.05 | -0.0727 (gcd's worst hold path, dpath.a_reg.out[14] CLK -> dpath.b_reg.out[14] D: OpenSTA 372.2 ps with our library, ngspice 401.4 ps; the setup paths are within 1.5 %, 40 paths in reports/gcd_tt.md): a stage's delay depends on the shape of its input waveform, which NLDM reduces to a ramp of the same 20-80 % slew. Measured on the stage furthest off, mux2_4 A0->X into 3.43 fF: a ramp of OpenSTA's 113.6 ps slew gives 136.8 ps (our table: 136.4), the waveform the edfxtp_1 Q drives through its SPEF net gives 152.7 ps; buf_2 into an output port: ramp 96.3 ps (table 95.9), in situ 78.9 ps. Short hold paths (400 ps, 2-3 stages) carry it at full weight | request, CI: against direct transistor-level runs, at most 10% over whole timed paths (held to 5 %) |
 
 ## Not built yet
 
@@ -19,9 +20,8 @@ Everything the specification asks for that the engine does not build yet. Rows w
 | todo.cells.test_cell | scan flops (`sdfxtp`, `sdfxbp`, `sedfxtp`, `sedfxbp`, `sdfrtp`, `sdfstp`, `sdfbbp`, ...): `test_cell` groups, scan arcs and checks | 24 cells refused | request, Conventions: read function strings |
 | todo.cells.three_state | tri-state drivers (`ebufn`, `einvn`, `einvp`): `three_state` outputs | 13 cells refused | request, Conventions: read function strings |
 | todo.cells.clock_gating_integrated_cell | integrated clock gates (`dlclkp`, `sdlclkp`): `statetable` state, gating checks | 6 cells refused | request, Conventions: read function strings |
-| todo.cells.next_state_several_pins | enable flops (`edfxtp_1`, `edfxbp_1`): `next_state` over D, DE and the state; 32 of the 35 flops of ORFS's gcd | 2 cells refused | request, Conventions: read function strings |
-| todo.cells.no_delay_arc | cells without a delay arc (`conb_1`, `decap_*`, `diode_2`, `fill_*`, `tapvpwrvgnd_1`, `lpflow_decapkapwr_*`, ...): pin capacitance and leakage of a cell without timing | 14 cells refused | request, Conventions: read pg_pins; CI: write the models afresh |
-| todo.uncompared_cells | cells the engine takes that CI does not characterize and compare with the kit's tables (CI runs the eight lpflow cells and `dfxtp_1`; `reports/families_tt.md` compares more families outside CI, at tt only) | 336 of 345 (this run's figure) | request, Acceptance: median error at most 25 % against the shipped tt tables |
+| todo.cells.no_delay_arc | cells without a delay arc that the engine still refuses: `diode_2`, whose kit netlist gives its diode `perim=2.64e+06 area=4.347e+11` without the unit suffixes (`u`, `p`) that make them 2.64 um and 0.4347 um^2: read at the decks' `.option scale=1e-6` the area is 0.43 m^2 and DIODE would read 427 uF, so planning refuses a bare device area larger than its cell (`planUntimedCell`); with the suffixes restored (`--netlist`) DIODE reads 0.522 fF (the kit: 0.878 fF) and both states 0 W (its reverse current flows from DIODE into VNB at 0 V; the kit: 9.4 and 3.3 pW) | 1 cell refused | request, Conventions: read pg_pins; CI: write the models afresh |
+| todo.uncompared_cells | cells the engine takes that CI does not characterize and compare with the kit's tables (CI runs the eight lpflow cells and `dfxtp_1`, and compares the kept library of gcd's 66 cell types; `reports/families_tt.md` compares more families outside CI, at tt only) | 285 of 360 (this run's figure) | request, Acceptance: median error at most 25 % against the shipped tt tables |
 | todo.timing.clear | timing type `clear` (RESET_B->Q) | 38 arcs in the kit | request, item 1: every arc with related_pin, timing_sense and when |
 | todo.timing.preset | timing type `preset` (SET_B->Q) | 30 arcs in the kit | request, item 1: every arc |
 | todo.timing.recovery_rising | timing type `recovery_rising` | 29 arcs in the kit | request, item 1: every arc |
@@ -44,7 +44,6 @@ Everything the specification asks for that the engine does not build yet. Rows w
 | todo.ccs_vector_first_crossing | every CCS output-current vector starting at the output's edge: a vector whose output first dips through its 99 % level (the input's edge coupling in, then an overshoot) starts at that early crossing | three fall vectors at (1,1) hold 35-48 % more charge than the load takes (inputiso0p_1 SLEEP->X, inputiso1n_1 SLEEP_B->X, isobufsrc_4 A->X; the vector starts 72 ps before the edge), found by the independent CCS check | request, CI: independent reference |
 | todo.receiver_c1_window | `receiver_capacitance1` over the window the Liberty reference defines, cited by its section | written from the input edge's start to the delay threshold; over the lower slew threshold to the delay threshold it reads up to 8.2 % less (inputiso0p_1; the independent check admits the measured gap and says so) | request, CI: write the models afresh (the kit's formats) |
 | todo.threshold_64x200 | the threshold-counting run at 64 chains of 200 stages | not run (CI runs 16 x 20 and 64 x 20) | request, item 7: 64 chains of 200 stages is an option |
-| todo.design_routed | a routed design (ORFS's gcd) timed with our library alone against the kit's and against SPICE of its worst paths | not built: our library lacks `edfxtp_1`; with the kit's `edfxtp_1` beside ours, setup WNS -1.22 ns against the kit's -1.67 ns | request, CI: 10 % over whole timed paths |
 | todo.beat.ss_n40C_1v35 | the beat at ss_n40C_1v35 within 5 % (outside CI; `reports/corners.md`) | 8.71 % (clkinvkapwr_4, swapped) | request, Acceptance: method 5 at most 5 % (Next release's ss corners) |
 | todo.beat.ss_n40C_1v40 | the beat at ss_n40C_1v40 within 5 % (outside CI) | 10.44 % (clkinvkapwr_4, swapped) | request, Acceptance: method 5 at most 5 % |
 | todo.beat.ss_n40C_1v44 | the beat at ss_n40C_1v44 within 5 % (outside CI) | 7.74 % (clkinvkapwr_4, swapped) | request, Acceptance: method 5 at most 5 % |

@@ -37,7 +37,7 @@ clean copy must pass, the faulted one fail on a value. Rows `fault.*` of
 `scripts/bounds.txt`. Figures on the gate's refined library at tt (the
 check's worst residual over its tolerance, 1 the bound; for the timing
 checks the count of candidate pairs that no longer bracket the boundary,
-0 the bound):
+0 the bound; the CCS rows give the figure as a share of the measured value, against its tolerance):
 
 | entry type | x2 | rise and fall swapped | minimum for maximum |
 |---|---|---|---|
@@ -48,7 +48,7 @@ checks the count of candidate pairs that no longer bracket the boundary,
 | setup, hold, pulse width | `setup_x2`, `pulse_width_x2`: 2 pairs | `hold_rise_and_fall_swapped`: 4 pairs | `pulse_width_over_one_data_value`: 2 pairs |
 | limits | `max_capacitance_x2`, `max_transition_x2`: 1 pin each | - | - |
 | LVF sigma | `sigma_x2`: 1.30 (clean 0.72) | `sigma_rise_and_fall_swapped`: 4.39; early and late are one table here (the samples' one-sided sigmas differ by 0.32 of the interval at most): no swap to see | - |
-| CCS | `output_current_x2`, `receiver_capacitance_x2`, `driver_waveform_slew_x2` | `receiver_capacitance_rise_and_fall_swapped` | - |
+| CCS (the gate's CCS library) | `output_current_x2` (inputiso0p_1 A->X charge): 1.005 against 0.02 (clean 0.0027); `receiver_capacitance_x2`: 0.93 against 0.044 (clean 0.037); `driver_waveform_slew_x2`: 1.0 against 1e-6 | `receiver_capacitance_rise_and_fall_swapped` (inputiso0p_1 SLEEP->X C2): 0.19 against 0.01 | - |
 
 ## What the checks found
 
