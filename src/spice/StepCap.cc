@@ -79,8 +79,8 @@ const std::vector<StepBudget> &stepBudgets() {
       {"indep_delay.sp", "quiet step x grid-point copy of the deck", 7.06,
        "the off-grid playback's decks of 2 copies on the independent delay deck, tt (the grid "
        "check's 13 decks: 4.23, inputisolatch_1 D->Q)", 10},
-      {"indep_pin_cap.sp", q, 1.75, "the independent pin-capacitance check, inputisolatch_1 D, tt",
-       10},
+      {"indep_pin_cap.sp", q, 1.80, "the independent pin-capacitance check, edfxtp_1 DE, tt "
+       "(1.792; inputisolatch_1 D 1.749)", 10},
       {"indep_check.sp", "quiet step x candidate copy of the deck", 1.92,
        "the independent timing-check tests' 50 decks of 2 or 4 copies, the densest of them "
        "(planted-fault candidates included), tt", 10},

@@ -14,6 +14,7 @@
 #include "util/Error.hh"
 #include "util/Format.hh"
 #include "validate/PathSpice.hh"
+#include "validate/indep/Common.hh"
 
 namespace aproscal {
 
@@ -35,40 +36,9 @@ double arcDelay(const Library &lib, const TimingArc &arc, const PathStage &s) {
   if (!t)
     throw Error("design: " + s.cell + " " + s.in_pin + "->" + s.out_pin + " when " + arc.when +
                 " has no " + (s.out_rises ? "cell_rise" : "cell_fall") + " table; fix the library");
-  const TableTemplate *tt = lib.tableTemplate(t->template_name);
-  bool load_first = tt && !tt->variables.empty() &&
-                    tt->variables[0] == "total_output_net_capacitance";
-  return load_first ? lookup(*t, s.out_load_f, s.in_slew_s) : lookup(*t, s.in_slew_s, s.out_load_f);
-}
-
-// Each stage's side state: where our library holds several conditional
-// arcs for the stage's pins, the one OpenSTA times it by (the slowest for
-// a setup path, the fastest for a hold path), so that ngspice runs the
-// state the library is compared in.
-void chooseStates(std::vector<TimedPath> &paths, const std::vector<std::string> &ours) {
-  std::vector<Library> libs;
-  for (const std::string &f : ours) libs.push_back(readLiberty(f));
-  for (TimedPath &p : paths)
-    for (PathStage &s : p.stages) {
-      const Cell *cell = cellIn(libs, s.cell);
-      const Pin *out = cell ? cell->pin(s.out_pin) : nullptr;
-      if (!out) continue;
-      const Library *lib = nullptr;
-      for (const Library &l : libs)
-        if (l.cell(s.cell) == cell) lib = &l;
-      double best = 0.0;
-      int conditional = 0;
-      for (const TimingArc &a : out->timing) {
-        if (a.related_pin != s.in_pin || a.when.empty() || !a.table("cell_rise")) continue;
-        double d = arcDelay(*lib, a, s);
-        bool better = p.check == "hold" ? d < best : d > best;
-        if (conditional++ == 0 || better) {
-          best = d;
-          s.when = a.when;
-        }
-      }
-      if (conditional < 2) s.when.clear();
-    }
+  return slewFirst(lib, *t, s.cell + " " + s.in_pin + "->" + s.out_pin)
+             ? lookup(*t, s.in_slew_s, s.out_load_f)
+             : lookup(*t, s.out_load_f, s.in_slew_s);
 }
 
 // The worst setup paths of our timing, then its worst hold paths.
@@ -121,6 +91,30 @@ void replay(DesignReport &r, const std::vector<TimedPath> &paths, const DesignOp
 
 }  // namespace
 
+void chooseStates(std::vector<TimedPath> &paths, const std::vector<Library> &libs) {
+  for (TimedPath &p : paths)
+    for (PathStage &s : p.stages) {
+      const Cell *cell = cellIn(libs, s.cell);
+      const Pin *out = cell ? cell->pin(s.out_pin) : nullptr;
+      if (!out) continue;
+      const Library *lib = nullptr;
+      for (const Library &l : libs)
+        if (l.cell(s.cell) == cell) lib = &l;
+      double best = 0.0;
+      int conditional = 0;
+      for (const TimingArc &a : out->timing) {
+        if (a.related_pin != s.in_pin || a.when.empty() || !a.table("cell_rise")) continue;
+        double d = arcDelay(*lib, a, s);
+        bool better = p.check == "hold" ? d < best : d > best;
+        if (conditional++ == 0 || better) {
+          best = d;
+          s.when = a.when;
+        }
+      }
+      if (conditional < 2) s.when.clear();
+    }
+}
+
 double worstRelErr(const std::vector<DesignPathRow> &rows, bool ours) {
   double worst = 0.0;
   for (const DesignPathRow &p : rows) {
@@ -141,7 +135,9 @@ DesignReport designReport(const DesignOptions &opt) {
                opt.ours.front().c_str());
   r.ours = timeDesign(opt.design, opt.ours, opt.work_dir + "/ours", opt.spice_paths);
   std::vector<TimedPath> paths = replayedPaths(r.ours);
-  chooseStates(paths, opt.ours);
+  std::vector<Library> ours_libs;
+  for (const std::string &f : opt.ours) ours_libs.push_back(readLiberty(f));
+  chooseStates(paths, ours_libs);
   std::fprintf(stderr, "design: timing it with %s\n", opt.kit.front().c_str());
   r.kit = timeDesign(opt.design, opt.kit, opt.work_dir + "/kit", opt.spice_paths, paths);
   r.compared = compareTimings(r.ours, r.kit);

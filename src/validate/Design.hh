@@ -6,6 +6,7 @@
 #include <string>
 #include <vector>
 
+#include "liberty/Library.hh"
 #include "sta/DesignTiming.hh"
 #include "util/Json.hh"
 
@@ -47,6 +48,13 @@ struct DesignReport {
 // Times the design with each library (ours' worst paths timed again with
 // the kit's, through the same pins) and replays those paths in ngspice.
 DesignReport designReport(const DesignOptions &opt);
+
+// Each stage's side state (PathStage::when): where `libs` (ours, in read
+// order) hold several conditional arcs for the stage's pins, the one
+// OpenSTA times it by, read from the tables at the stage's slew and load:
+// the slowest for a setup path, the fastest for a hold path; so that
+// ngspice runs the state the library is compared in. Empty otherwise.
+void chooseStates(std::vector<TimedPath> &paths, const std::vector<Library> &libs);
 
 // The rows' worst relative errors (signed, the largest magnitude); pure.
 double worstRelErr(const std::vector<DesignPathRow> &rows, bool ours);

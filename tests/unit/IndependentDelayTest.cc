@@ -1,12 +1,13 @@
 // Independent check of the written delay tables: cell_rise, cell_fall,
 // rise_transition and fall_transition of every delay arc of the kept
-// libraries (the 8 lpflow cells and dfxtp_1, tt_025C_1v80), measured at two
-// on-grid points per arc by the check of src/validate/indep/DelayCheck.hh
-// (decks/indep_delay.sp, a deck of its own), and the planted x2 and
-// swapped-edge faults that must fail on every value. Then what the off-grid
-// playback asks of the check: a settle time doubled until the output
-// settles, one side state per arc, a level shifter's split supplies and
-// the input edges a library's driver waveform states.
+// libraries (the 8 lpflow cells, dfxtp_1 and edfxtp_1, tt_025C_1v80),
+// measured at two on-grid points per arc by the check of
+// src/validate/indep/DelayCheck.hh (decks/indep_delay.sp, a deck of its
+// own), and the planted x2 and swapped-edge faults that must fail on every
+// value. Then what the off-grid playback asks of the check: a settle time
+// doubled until the output settles, one side state per arc, a level
+// shifter's split supplies and the input edges a library's driver waveform
+// states.
 #include <gtest/gtest.h>
 
 #include <algorithm>
@@ -50,12 +51,14 @@ void printDecks(const std::vector<DelayDeck> &decks) {
 std::vector<DelayValue> measureKept(bool resume, const std::string &a, const std::string &b) {
   std::vector<DelayDeck> decks;
   std::vector<DelayValue> values;
-  for (const char *lib : {"aproscal__tt_025C_1v80_lvf.lib", "aproscal__tt_025C_1v80_dfxtp_1.lib"}) {
+  for (const char *lib : {"aproscal__tt_025C_1v80_lvf.lib", "aproscal__tt_025C_1v80_dfxtp_1.lib",
+                          "aproscal__tt_025C_1v80_edfxtp_1.lib"}) {
     DelayRun run;
     run.run_dir = kOut + "/indep_delay";
     run.resume = resume;
-    // Every arc of the lpflow cells and the flop has one sensitizing side
-    // state (the isolation cells' two inputs leave one for each arc).
+    // Every arc of the lpflow cells and the flops has one sensitizing side
+    // state (the isolation cells' two inputs leave one for each arc; the
+    // enable flop's CLK->Q follows D with DE high alone).
     run.one_state = true;
     DelayMeasurement m = measureDelays(readLiberty(kCases + "/" + lib), run);
     decks.insert(decks.end(), m.decks.begin(), m.decks.end());
@@ -64,8 +67,8 @@ std::vector<DelayValue> measureKept(bool resume, const std::string &a, const std
   }
   printDecks(decks);
   // 4 one-input cells, 3 isolation cells x 2 arcs, the latch's D->Q and
-  // SLEEP_B->Q, the flop's CLK->Q.
-  EXPECT_EQ(decks.size(), 13u);
+  // SLEEP_B->Q, each flop's CLK->Q.
+  EXPECT_EQ(decks.size(), 14u);
   return values;
 }
 
@@ -76,6 +79,9 @@ void expectWithinTolerance(const std::vector<DelayValue> &values) {
   for (const DelayValue &v : values) {
     ASSERT_TRUE(v.lib) << v.where << ": a grid point without the library's value";
     double diff = std::fabs(v.measured - *v.lib);
+    std::printf("%-96s %9.3f %9.3f ps %+7.3f %% (%.2f of the tolerance)\n", v.where.c_str(),
+                v.measured / 1e-12, *v.lib / 1e-12, 100.0 * (v.measured / *v.lib - 1.0),
+                diff / v.tolerance);
     EXPECT_LE(diff, v.tolerance)
         << v.where << ": measured " << v.measured / kNs << " ns, library " << *v.lib / kNs
         << " ns; the library's table is off at this point, or the tolerance (kRelTol, "
@@ -115,23 +121,23 @@ size_t checkPlantedFaults(const std::vector<DelayValue> &values) {
 // The first of the suite runs every deck afresh.
 TEST(IndependentDelay, CellRiseAndCellFallOfEveryArcMatchAnIndependentDeckAtTwoGridPoints) {
   std::vector<DelayValue> values = measureKept(false, "cell_rise", "cell_fall");
-  ASSERT_EQ(values.size(), 52u);
+  ASSERT_EQ(values.size(), 56u);
   expectWithinTolerance(values);
   // Planted faults: every value x2 fails; cell_rise and cell_fall swapped
-  // fail on all 52 values.
-  EXPECT_EQ(checkPlantedFaults(values), 52u);
+  // fail on all 56 values.
+  EXPECT_EQ(checkPlantedFaults(values), 56u);
 }
 
 // Reads back the decks the test above ran (the same decks measure all four
 // tables).
 TEST(IndependentDelay, RiseAndFallTransitionOfEveryArcMatchAnIndependentDeckAtTwoGridPoints) {
   std::vector<DelayValue> values = measureKept(true, "rise_transition", "fall_transition");
-  ASSERT_EQ(values.size(), 52u);
+  ASSERT_EQ(values.size(), 56u);
   expectWithinTolerance(values);
   // Planted faults: every value x2 fails; the transitions swapped fail on
-  // the 50 values whose two tables differ by more than the tolerance (all
+  // the 54 values whose two tables differ by more than the tolerance (all
   // but clkinvkapwr_1's at (1,1): 13.214 and 13.456 ps).
-  EXPECT_EQ(checkPlantedFaults(values), 50u);
+  EXPECT_EQ(checkPlantedFaults(values), 54u);
 }
 
 // --- What the off-grid playback asks of the check -------------------------

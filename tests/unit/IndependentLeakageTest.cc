@@ -24,7 +24,8 @@ namespace aproscal {
 namespace {
 
 const std::vector<std::string> kLibraries = {"aproscal__tt_025C_1v80_lvf.lib",
-                                             "aproscal__tt_025C_1v80_dfxtp_1.lib"};
+                                             "aproscal__tt_025C_1v80_dfxtp_1.lib",
+                                             "aproscal__tt_025C_1v80_edfxtp_1.lib"};
 
 struct Measured {
   std::vector<Library> libs;
@@ -100,7 +101,8 @@ TEST_F(IndependentLeakage, EveryWhenStateMatchesItsOperatingPoint) {
       }
       ++groups;
     }
-  EXPECT_EQ(groups, 34u);  // 26 groups on the eight lpflow cells, 8 on the flop
+  // 26 groups on the eight lpflow cells, 8 on the flop, 16 on the enable flop
+  EXPECT_EQ(groups, 50u);
   RecordProperty("worst_state_rel_err", std::to_string(worst));
   RecordProperty("ngspice_seconds", std::to_string(m_->ngspice_seconds));
   std::printf("worst state error %.2e at %s; ngspice %.1f s over the decks\n", worst,
@@ -147,7 +149,7 @@ TEST_F(IndependentLeakage, CellLeakageIsTheMeanOfTheMeasuredStates) {
                 run.decks_read_back, run.decks);
     cells += run.cells;
   }
-  EXPECT_EQ(cells, 9u);
+  EXPECT_EQ(cells, 10u);
   RecordProperty("worst_mean_rel_err", std::to_string(worst));
 }
 

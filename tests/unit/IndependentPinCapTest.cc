@@ -1,10 +1,12 @@
 // Independent check of the written input-pin capacitances (capacitance,
 // rise_capacitance, fall_capacitance) of the kept tt libraries: every input
-// pin of the 8 lpflow cells and of dfxtp_1, measured by the check's engine
-// (src/validate/indep/PinCapCheck.cc, its own deck decks/indep_pin_cap.sp)
-// and held to its tolerances; and the planted faults of each value, which
-// must fail. The tests share one run folder: the first simulates, a later
-// one reads the finished decks back.
+// pin of the 8 lpflow cells, dfxtp_1 and edfxtp_1, measured by the check's
+// engine (src/validate/indep/PinCapCheck.cc, its own deck
+// decks/indep_pin_cap.sp) and held to its tolerances, but for the values it
+// finds off, each traced to the characterization (kLibraryMisses), which
+// must keep failing; and the planted faults of each value, which must fail.
+// The tests share one run folder: the first simulates, a later one reads
+// the finished decks back.
 #include <gtest/gtest.h>
 
 #include <cmath>
@@ -24,23 +26,49 @@ namespace aproscal {
 namespace {
 
 const char *const kLpflowLib = "aproscal__tt_025C_1v80_lvf.lib";
-const char *const kFlopLib = "aproscal__tt_025C_1v80_dfxtp_1.lib";
-const char *const kFlop = "sky130_fd_sc_hd__dfxtp_1";
-// The 9 cells have 14 input pins, three values each.
-constexpr size_t kValues = 42;
+// The flops' libraries and cells.
+const char *const kFlops[][2] = {
+    {"aproscal__tt_025C_1v80_dfxtp_1.lib", "sky130_fd_sc_hd__dfxtp_1"},
+    {"aproscal__tt_025C_1v80_edfxtp_1.lib", "sky130_fd_sc_hd__edfxtp_1"},
+};
+// The 10 cells have 17 input pins, three values each.
+constexpr size_t kValues = 51;
 
-// Every input pin of the 8 lpflow cells and of dfxtp_1, measured by 2
-// ngspice processes in the suite's run folder.
+// Every input pin of the 8 lpflow cells, dfxtp_1 and edfxtp_1, measured
+// by 2 ngspice processes in the suite's run folder.
 PinCapMeasurement measureKept() {
   std::string run_dir = kOut + "/independent_pin_cap";
   PinCapMeasurement m = measurePinCaps(readLiberty(kCases + "/" + kLpflowLib), run_dir, 2);
-  PinCapMeasurement f =
-      measurePinCaps(readLiberty(kCases + "/" + kFlopLib, {kFlop}), run_dir, 2, {kFlop});
-  m.values.insert(m.values.end(), f.values.begin(), f.values.end());
-  m.decks += f.decks;
-  m.reused += f.reused;
-  m.ngspice_seconds += f.ngspice_seconds;
+  for (const auto &[lib, cell] : kFlops) {
+    PinCapMeasurement f =
+        measurePinCaps(readLiberty(kCases + "/" + lib, {cell}), run_dir, 2, {cell});
+    m.values.insert(m.values.end(), f.values.begin(), f.values.end());
+    m.decks += f.decks;
+    m.reused += f.reused;
+    m.ngspice_seconds += f.ngspice_seconds;
+  }
   return m;
+}
+
+// A value of a kept library this check finds off by more than its
+// tolerance, traced to the characterization that wrote it. It must keep
+// failing: once the characterization is fixed and the library regenerated,
+// it passes, the test fails, and the entry goes.
+struct LibraryMiss {
+  const char *cell, *pin, *table, *cause;
+};
+const LibraryMiss kLibraryMisses[] = {
+    {"sky130_fd_sc_hd__edfxtp_1", "D", "rise_capacitance",
+     "the characterization's quiet-input deck (decks/quiet_input.sp: 0.1 ns time steps, `meas "
+     "integ` of the pin's current) gives the 1.3258 fF written at the middle slew, 0.40 % below "
+     "the slews beside it (1.3309-1.3312 fF) and below the same deck at 1 ps steps (1.3312 fF); "
+     "this check: 1.3311 fF"},
+};
+
+const LibraryMiss *libraryMiss(const PinCapValue &v) {
+  for (const LibraryMiss &m : kLibraryMisses)
+    if (v.cell == m.cell && v.pin == m.pin && v.table == m.table) return &m;
+  return nullptr;
 }
 
 double relErr(const PinCapValue &v) { return v.lib / v.measured - 1.0; }
@@ -71,9 +99,24 @@ std::vector<PinCapValue> tablesOf(const PinCapMeasurement &m, const std::set<std
   return out;
 }
 
-// Each value within its tolerance; the worst library/simulated - 1 and the
-// ngspice seconds printed and recorded.
-void expectAgree(const std::vector<PinCapValue> &values, const PinCapMeasurement &m) {
+// Each value within its tolerance but the library's misses, which must
+// fail; the worst library/simulated - 1 of the others and the ngspice
+// seconds printed and recorded.
+void expectAgree(const std::vector<PinCapValue> &all, const PinCapMeasurement &m) {
+  std::vector<PinCapValue> values;
+  for (const PinCapValue &v : all) {
+    const LibraryMiss *miss = libraryMiss(v);
+    if (!miss) {
+      values.push_back(v);
+      continue;
+    }
+    EXPECT_FALSE(v.pass()) << v.where() << ": a listed library miss now passes (library "
+                           << v.lib << " F, simulated " << v.measured << " F); take it out of "
+                           << "kLibraryMisses";
+    std::printf("library miss caught: %s: library %.5f fF, simulated %.5f fF, %+.3f%%, %.2f of "
+                "the tolerance; %s\n", v.where().c_str(), v.lib * 1e15, v.measured * 1e15,
+                100 * relErr(v), v.figure(), miss->cause);
+  }
   const PinCapValue *worst = &values.front();
   for (const PinCapValue &v : values) {
     EXPECT_TRUE(v.pass()) << v.where() << ": library " << v.lib << " F, simulated "
@@ -131,7 +174,7 @@ void expectSwapFails(const std::vector<PinCapValue> &values) {
 
 TEST(IndependentPinCap, CapacitanceAgreesOnEveryInputPinAndDoubledFails) {
   PinCapMeasurement m = measureKept();
-  ASSERT_EQ(m.values.size(), kValues) << "the 9 cells have 14 input pins";
+  ASSERT_EQ(m.values.size(), kValues) << "the 10 cells have 17 input pins";
   printPins(m);
   std::vector<PinCapValue> caps = tablesOf(m, {"capacitance"});
   expectAgree(caps, m);
@@ -141,7 +184,7 @@ TEST(IndependentPinCap, CapacitanceAgreesOnEveryInputPinAndDoubledFails) {
 
 TEST(IndependentPinCap, RiseAndFallCapacitanceAgreeOnEveryInputPinAndDoubledOrSwappedFail) {
   PinCapMeasurement m = measureKept();
-  ASSERT_EQ(m.values.size(), kValues) << "the 9 cells have 14 input pins";
+  ASSERT_EQ(m.values.size(), kValues) << "the 10 cells have 17 input pins";
   printPins(m);
   std::vector<PinCapValue> edges = tablesOf(m, {"rise_capacitance", "fall_capacitance"});
   expectAgree(edges, m);

@@ -1,10 +1,12 @@
 // Independent check of the written internal energies (internal_power
-// rise_power and fall_power) of the kept libraries (the 8 lpflow cells and
-// dfxtp_1, tt_025C_1v80) by the engine in src/validate/indep/PowerCheck.cc:
-// every output arc's groups at two grid points and every input pin's groups
-// at two slews, each against the library and against two planted faults (the
-// value x2, rise and fall swapped). Both tests measure every cell in one run
-// folder; the later one reads back the earlier one's finished decks.
+// rise_power and fall_power) of the kept libraries (the 8 lpflow cells,
+// dfxtp_1 and edfxtp_1, tt_025C_1v80) by the engine in
+// src/validate/indep/PowerCheck.cc: every output arc's groups at two grid
+// points and every input pin's groups at two slews, each against the library
+// and against two planted faults (the value x2, rise and fall swapped); the
+// values it finds off, each traced to the characterization
+// (kLibraryMisses), must keep failing. Both tests measure every cell in one
+// run folder; the later one reads back the earlier one's finished decks.
 #include <gtest/gtest.h>
 
 #include <algorithm>
@@ -29,7 +31,8 @@ namespace {
 std::vector<PowerValue> measureKept(bool input_pins) {
   std::string dir = kOut + "/indep_power";
   std::vector<PowerMeasurement> runs;
-  for (const char *lib : {"aproscal__tt_025C_1v80_lvf.lib", "aproscal__tt_025C_1v80_dfxtp_1.lib"})
+  for (const char *lib : {"aproscal__tt_025C_1v80_lvf.lib", "aproscal__tt_025C_1v80_dfxtp_1.lib",
+                          "aproscal__tt_025C_1v80_edfxtp_1.lib"})
     runs.push_back(measureInternalPower(readLiberty(kCases + "/" + lib), dir, 2));
   std::vector<PowerValue> out;
   double seconds = 0.0, densest = 0.0;
@@ -45,10 +48,57 @@ std::vector<PowerValue> measureKept(bool input_pins) {
     for (const PowerValue &v : m.values)
       if (v.input_pin == input_pins) out.push_back(v);
   }
-  EXPECT_EQ(decks, 9u);
+  EXPECT_EQ(decks, 10u);
   std::printf("ngspice: %.1f s over %zu decks; densest %.2f points per quiet step and copy\n",
               seconds, decks, densest);
   testing::Test::RecordProperty("ngspice_seconds", std::to_string(seconds));
+  return out;
+}
+
+// Values of a kept library this check finds off by more than its
+// tolerance, traced to the characterization that wrote them: every value
+// whose `where` starts with `owner` (cell and arc) and ends with `table`.
+// They must keep failing: once the characterization is fixed and the
+// library regenerated, they pass, the test fails, and the entry goes.
+struct LibraryMiss {
+  const char *owner, *table, *cause;
+};
+const LibraryMiss kLibraryMisses[] = {
+    {"sky130_fd_sc_hd__edfxtp_1 CLK->Q ", "fall_power",
+     "the characterization's clock-arc deck moves D 0.32 ns before the measured clock edge, "
+     "while edfxtp_1's D still settles through its enable mux (D's own fall setup at (0,0): "
+     "0.17 ns), so the clock's window takes in part of D's energy: that deck with D moved "
+     "0.3 ns earlier gives 7.4e-16 J (3.6 %) less at (0,0); this check's data moves a "
+     "phase (2.5 ns) before the edge"},
+};
+
+const LibraryMiss *libraryMiss(const PowerValue &v) {
+  for (const LibraryMiss &m : kLibraryMisses) {
+    std::string table = m.table;
+    if (v.where.rfind(m.owner, 0) == 0 && v.where.size() >= table.size() &&
+        v.where.compare(v.where.size() - table.size(), table.size(), table) == 0)
+      return &m;
+  }
+  return nullptr;
+}
+
+// The values but the library's misses, which must fail.
+std::vector<PowerValue> withoutLibraryMisses(const std::vector<PowerValue> &all) {
+  std::vector<PowerValue> out;
+  for (const PowerValue &c : all) {
+    const LibraryMiss *miss = libraryMiss(c);
+    if (!miss) {
+      out.push_back(c);
+      continue;
+    }
+    EXPECT_FALSE(powerWithin(c, c.lib)) << c.where << ": a listed library miss now passes "
+                                        << "(measured " << c.measured << " J, library " << c.lib
+                                        << " J); take it out of kLibraryMisses";
+    std::printf("library miss caught: %s: measured %.4e J, library %.4e J (%+.3f %%, %.2f of "
+                "the tolerance); %s\n", c.where.c_str(), c.measured, c.lib,
+                100.0 * (c.measured / c.lib - 1.0),
+                std::fabs(c.measured - c.lib) / powerTolerance(c.lib, c.unsettled), miss->cause);
+  }
   return out;
 }
 
@@ -102,10 +152,14 @@ FaultCounts checkPlantedFaults(const std::vector<PowerValue> &values) {
 }
 
 // 4 kapwr cells x 2 rails x 2 points x 2 edges, 3 isolation cells x 2
-// arcs, the latch's 2 arcs and the flop's arc, each x 2 points x 2 edges.
+// arcs, the latch's 2 arcs and each flop's arc, each x 2 points x 2 edges.
+// The enable flop's fall_power at both points is a library miss (it must
+// fail, kLibraryMisses); the other 70 values are compared.
 TEST(IndependentPower, OutputArcInternalPowerMatchesAnIndependentDeckAtTwoGridPoints) {
-  std::vector<PowerValue> values = measureKept(false);
-  ASSERT_EQ(values.size(), 68u);
+  std::vector<PowerValue> all = measureKept(false);
+  ASSERT_EQ(all.size(), 72u);
+  std::vector<PowerValue> values = withoutLibraryMisses(all);
+  ASSERT_EQ(values.size(), 70u);
   compareAll(values);
   ASSERT_FALSE(HasFailure()) << "the real comparison failed; the planted faults mean nothing";
   // Planted faults: every value x2 fails; swapped rise and fall fail on
@@ -117,11 +171,11 @@ TEST(IndependentPower, OutputArcInternalPowerMatchesAnIndependentDeckAtTwoGridPo
   EXPECT_EQ(f.swapped, f.differing);
 }
 
-// 3 isolation cells x 2 pins, the latch's 2 pins and the flop's 2, each x
-// 2 slews x 2 edges.
+// 3 isolation cells x 2 pins, the latch's 2 pins, the flop's 2 and the
+// enable flop's 3, each x 2 slews x 2 edges.
 TEST(IndependentPower, InputPinInternalPowerMatchesAnIndependentDeckAtTwoSlews) {
-  std::vector<PowerValue> values = measureKept(true);
-  ASSERT_EQ(values.size(), 40u);
+  std::vector<PowerValue> values = withoutLibraryMisses(measureKept(true));
+  ASSERT_EQ(values.size(), 52u);
   compareAll(values);
   ASSERT_FALSE(HasFailure()) << "the real comparison failed; the planted faults mean nothing";
   // Planted faults: every value x2 fails; swapped rise and fall fail on

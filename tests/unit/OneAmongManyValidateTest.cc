@@ -3,13 +3,15 @@
 // (each side, each term of the verdict) while the rest pass, and with all
 // just inside. Here the figures of `validate` (validate.json) and of the
 // level shifter's off-grid check: the off-grid playback worst, the timed
-// paths worst and edge mismatches, the RC paths worst, and OpenSTA's
-// warnings over its reads.
+// paths worst and edge mismatches, the RC paths worst, OpenSTA's warnings
+// over its reads, and a routed design's worst replayed path (design).
 #include <gtest/gtest.h>
 
+#include <cmath>
 #include <string>
 #include <vector>
 
+#include "validate/Design.hh"
 #include "validate/Paths.hh"
 #include "validate/Playback.hh"
 #include "validate/RcPaths.hh"
@@ -297,6 +299,56 @@ TEST(OneAmongMany, StaWarningsOneRunWarns) {
     EXPECT_EQ(staWarnings(runs), 1);
     EXPECT_NE(staWarnings(runs), kStaWarningBound);
   }
+}
+
+}  // namespace
+}  // namespace aproscal
+
+namespace aproscal {
+namespace {
+
+// scripts/bounds.txt design.ours_path_worst_rel_err (abs, <=).
+constexpr double kDesignPathBound = 0.05;
+
+// Eight replayed paths of a design (setup and hold), every error `inside`
+// of the bound with alternating signs, path `bad` (if any) at `err`.
+std::vector<DesignPathRow> designPaths(int bad, double err) {
+  std::vector<DesignPathRow> rows;
+  for (int k = 0; k < 8; ++k) {
+    DesignPathRow r;
+    r.check = k < 4 ? "setup" : "hold";
+    double e = (k % 2 ? -1.0 : 1.0) * kDesignPathBound * 0.999;
+    r.ours_rel_err = k == bad ? err : e;
+    r.kit_rel_err = 0.3;
+    rows.push_back(r);
+  }
+  return rows;
+}
+
+bool designPathsPass(const std::vector<DesignPathRow> &rows) {
+  return std::fabs(worstRelErr(rows, true)) <= kDesignPathBound;
+}
+
+TEST(OneAmongMany, DesignPathWorstAllJustInside) {
+  EXPECT_TRUE(designPathsPass(designPaths(-1, 0.0)));
+}
+
+TEST(OneAmongMany, DesignPathWorstOneSetupPathAbove) {
+  std::vector<DesignPathRow> rows = designPaths(2, kDesignPathBound * 1.001);
+  EXPECT_FALSE(designPathsPass(rows));
+  EXPECT_GT(worstRelErr(rows, true), 0.0);
+}
+
+TEST(OneAmongMany, DesignPathWorstOneHoldPathBelow) {
+  std::vector<DesignPathRow> rows = designPaths(5, -kDesignPathBound * 1.001);
+  EXPECT_FALSE(designPathsPass(rows));
+  EXPECT_LT(worstRelErr(rows, true), 0.0);
+}
+
+TEST(OneAmongMany, DesignPathWorstReadsOursNotTheKits) {
+  std::vector<DesignPathRow> rows = designPaths(-1, 0.0);
+  EXPECT_NEAR(worstRelErr(rows, false), 0.3, 1e-12);
+  EXPECT_TRUE(designPathsPass(rows));
 }
 
 }  // namespace

@@ -228,21 +228,9 @@ struct CcsPoint {
   }
 };
 
-// Whether a table of the arc puts the input slew first (its template's
-// variables).
-bool slewFirst(const CcsArc &a, const Table &t) {
-  const TableTemplate *tt = a.lib->tableTemplate(t.template_name);
-  if (tt && tt->variables.size() == 2) {
-    if (tt->variables[0] == "input_net_transition") return true;
-    if (tt->variables[0] == "total_output_net_capacitance") return false;
-  }
-  throw Error(a.where() + ": template '" + t.template_name + "' is not a slew-by-load table; "
-              "this check reads two-variable tables only");
-}
-
 std::vector<CcsPoint> arcPoints(const CcsArc &a) {
   const Table &t = *a.arc->table("cell_rise");
-  bool first = slewFirst(a, t);
+  bool first = slewFirst(*a.lib, t, a.where());
   const std::vector<double> &slews = first ? t.index_1 : t.index_2;
   const std::vector<double> &loads = first ? t.index_2 : t.index_1;
   std::vector<CcsPoint> points;
@@ -262,7 +250,7 @@ double tableAt(const CcsArc &a, const std::string &name, const CcsPoint &p) {
   if (!t || t->index_1 != ref.index_1 || t->index_2 != ref.index_2)
     throw Error(a.where() + ": " + name + " is missing or not on cell_rise's grid; fix the "
                 "library");
-  return slewFirst(a, *t) ? t->at(p.i, p.j) : t->at(p.j, p.i);
+  return slewFirst(*a.lib, *t, a.where()) ? t->at(p.i, p.j) : t->at(p.j, p.i);
 }
 
 // An input edge of the arc's related pin (src/validate/indep/InputEdge.hh).

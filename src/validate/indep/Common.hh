@@ -38,6 +38,19 @@ inline double rampTime(const Library &lib, double slew, bool rising) {
   return Conventions::read(lib).ramp(slew, rising);
 }
 
+// Whether a two-variable table's template puts the input slew first
+// (input_net_transition) rather than the load; throws naming `where` when
+// it is no slew-by-load table.
+inline bool slewFirst(const Library &lib, const Table &t, const std::string &where) {
+  const TableTemplate *tt = lib.tableTemplate(t.template_name);
+  if (tt && tt->variables.size() == 2) {
+    if (tt->variables[0] == "input_net_transition") return true;
+    if (tt->variables[0] == "total_output_net_capacitance") return false;
+  }
+  throw Error(where + ": template '" + t.template_name + "' is not a slew-by-load table; "
+              "this check reads two-variable tables only");
+}
+
 // A pin's low and high levels: its related ground and power pins' voltages.
 inline std::pair<double, double> pinLevels(const Library &lib, const Cell &cell, const Pin &pin) {
   auto volts = [&](const std::string &pg) {

@@ -1,6 +1,7 @@
 // The independent check of setup, hold and min_pulse_width: the cells'
-// waveforms, the deck of every grid point's candidates, the criteria, and
-// the planted faults on the latch.
+// waveforms (an enable flop's enable checks among them), the deck of every
+// grid point's candidates, the criteria, and the planted faults on the
+// latch.
 #include "validate/indep/ConstraintCheck.hh"
 
 #include <algorithm>
@@ -9,6 +10,8 @@
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>
+#include <map>
+#include <optional>
 #include <utility>
 
 #include "char/Bench.hh"
@@ -58,6 +61,16 @@ std::pair<std::string, bool> onePin(const std::string &text, const std::string &
   return {vars[0], f.eval({{vars[0], true}})};
 }
 
+// An enable flop's enable: the input next_state reads besides the data
+// pin, choosing between the data (at its capturing level) and the stored
+// value. It holds its capturing level through the data pin's and the
+// clock's checks and has checks of its own.
+struct Enable {
+  std::string pin;
+  bool captures_high = true;
+  double v = 0.0;  // its high level
+};
+
 // The latch or flop as the check drives it.
 struct StorageCell {
   const Library *lib = nullptr;
@@ -68,6 +81,7 @@ struct StorageCell {
   bool q_follows = true;   // Q high when the stored data is high
   double v_in = 0.0, v_clock = 0.0, v_out = 0.0;
   double load = 0.0;       // the smallest load of Q's delay tables
+  std::optional<Enable> enable;
 };
 
 // A pin's high level; its low level must be 0 V.
@@ -95,6 +109,47 @@ double smallestLoad(const Library &lib, const Pin &out, const std::string &where
   return (load_first ? delay->index_1 : delay->index_2).front();
 }
 
+// next_state of flop `cell` with the stored value `stored` and the pins at
+// `levels`.
+bool nextState(const Cell &cell, std::map<std::string, bool> levels, bool stored) {
+  levels[cell.ff->state] = stored;
+  if (!cell.ff->state_n.empty()) levels[cell.ff->state_n] = !stored;
+  return FuncExpr::parse(cell.ff->next_state, cell.name + " ff next_state").eval(levels);
+}
+
+// Whether flop `cell`'s next_state is `data` while `enable` is at `level`
+// and the stored value while it is at the other, whatever the two store.
+bool isEnableMux(const Cell &cell, const std::string &data, const std::string &enable,
+                 bool level) {
+  for (bool d : {false, true})
+    for (bool stored : {false, true})
+      for (bool e : {false, true})
+        if (nextState(cell, {{data, d}, {enable, e}}, stored) != (e == level ? d : stored))
+          return false;
+  return true;
+}
+
+// An enable flop's data pin and enable read from next_state: two inputs
+// and the stored value, one input followed while the other is at one level
+// and the stored value kept while it is at the other. Returns the data pin;
+// throws for any other next_state of several pins.
+std::string enableFlopPins(const Library &lib, const Cell &cell, StorageCell &s) {
+  std::vector<std::string> pins;
+  for (const std::string &v :
+       FuncExpr::parse(cell.ff->next_state, cell.name + " ff next_state").variables())
+    if (v != cell.ff->state && v != cell.ff->state_n) pins.push_back(v);
+  if (pins.size() == 2)
+    for (size_t d = 0; d < 2; ++d)
+      for (bool level : {true, false})
+        if (isEnableMux(cell, pins[d], pins[1 - d], level)) {
+          s.enable = Enable{pins[1 - d], level, pinVolts(lib, cell, pins[1 - d])};
+          return pins[d];
+        }
+  throw Error(cell.name + " ff: next_state '" + cell.ff->next_state + "' is neither one pin "
+              "nor a data pin and an enable choosing between it and the stored value; this "
+              "check drives those two forms, extend storageOf");
+}
+
 StorageCell storageOf(const Library &lib, const Cell &cell) {
   StorageCell s;
   s.lib = &lib;
@@ -104,7 +159,10 @@ StorageCell storageOf(const Library &lib, const Cell &cell) {
     throw Error(cell.name + " is neither a latch nor a flop: it has no timing checks to check");
   std::string where = cell.name + (s.flop ? " ff" : " latch");
   std::string state = s.flop ? cell.ff->state : cell.latch->state;
-  auto [data, data_true] = onePin(s.flop ? cell.ff->next_state : cell.latch->data_in, where);
+  std::string data_text = s.flop ? cell.ff->next_state : cell.latch->data_in;
+  if (s.flop && FuncExpr::parse(data_text, where).variables().size() > 1)
+    data_text = enableFlopPins(lib, cell, s);
+  auto [data, data_true] = onePin(data_text, where);
   auto [clock, clock_true] = onePin(s.flop ? cell.ff->clocked_on : cell.latch->enable, where);
   std::vector<const Pin *> outs = cell.outputs();
   if (outs.size() != 1 || outs[0]->timing.empty())
@@ -133,6 +191,8 @@ struct TableCheck {
   bool rise = true;               // the table's edge: data rising, or a high pulse
 
   std::string where() const { return st->cell->name + " " + arc + " " + table; }
+  // An enable flop's enable's own check.
+  bool onEnable() const { return st->enable && pin->name == st->enable->pin; }
 };
 
 ConstraintKind kindOf(const std::string &timing_type, const std::string &where) {
@@ -283,12 +343,16 @@ private:
 // The full ramps of a grid point's edges.
 struct Ramps {
   double open = 0.0, close = 0.0;   // clock: the active (capturing) edge, the other
-  double to_new = 0.0, to_old = 0.0;  // data: to the tested value and back
+  double to_new = 0.0, to_old = 0.0;  // the checked pin: to the tested value and back
+  double data_up = 0.0, data_down = 0.0;  // an enable's check: the data pin's edges
 };
 
-Ramps rampsAt(const StorageCell &st, const Conventions &cv, const GridPoint &g, bool data_rises) {
+// The ramps at grid point `g`, the checked pin's tested edge rising when
+// `rises`; the data pin of an enable's check moves at the enable's slew.
+Ramps rampsAt(const StorageCell &st, const Conventions &cv, const GridPoint &g, bool rises) {
   return {cv.ramp(g.clock_slew, st.opens_high), cv.ramp(g.clock_slew, !st.opens_high),
-          cv.ramp(g.data_slew, data_rises), cv.ramp(g.data_slew, !data_rises)};
+          cv.ramp(g.data_slew, rises),          cv.ramp(g.data_slew, !rises),
+          cv.ramp(g.data_slew, true),           cv.ramp(g.data_slew, false)};
 }
 
 // A delay measured on a copy: from the data (or clock) pin crossing its
@@ -306,8 +370,12 @@ struct Copy {
   Copy(double data_level, double clock_level) : data(data_level), clock(clock_level) {}
 
   Wave data, clock;
+  std::optional<Wave> enable;  // an enable flop's enable
   double t0 = 0.0, tend = 0.0, stop = 0.0;
   bool q0_high = false;
+  // An enable's check is judged by what next_state stores (enableCheck):
+  // Q's level after the tested edges when the check's value holds.
+  bool by_outcome = false, q_after_high = false;
   std::vector<Delay> delays;
 };
 
@@ -459,8 +527,73 @@ Copy flopPulse(const StorageCell &st, const Ramps &r, double x, bool rises, bool
   return c;
 }
 
-// One copy of the cell for candidate x of a table's check.
-Copy buildCopy(const TableCheck &c, const Ramps &r, double x, bool rises, double t, double p) {
+// The enable's three levels in an enable's check: where it captures, and
+// before and after its tested edge.
+struct EnableLevels {
+  double capture, old_level, new_level;
+
+  EnableLevels(const Enable &e, bool rises)
+      : capture(e.captures_high ? e.v : 0.0), old_level(rises ? 0.0 : e.v),
+        new_level(rises ? e.v : 0.0) {}
+};
+
+// Q's level after the tested edges of an enable's check when the check's
+// value holds: next_state with data at `d_high`, the stored value its
+// complement, and the enable where the value puts it at the edge (setup:
+// its new level; hold: its old one).
+bool enableOutcome(const StorageCell &st, const TableCheck &c, bool d_high) {
+  bool e_high = c.kind == ConstraintKind::Setup ? c.rise : !c.rise;
+  bool stored = nextState(*st.cell, {{st.data, d_high}, {st.enable->pin, e_high}}, !d_high);
+  return qHigh(st, stored);
+}
+
+// An enable's check: the enable's tested edge (rising when c.rise) x
+// before (setup) or after (hold) the capturing edge (50 % to 50 %), data at
+// `d_high`. With the enable capturing, the flop captures the complement of
+// data, data (the reference: clock to Q, all long settled) and the
+// complement again; then data takes its level and the enable its old one.
+// Where the edge must store data (enableOutcome), the push-out criterion
+// judges it and the clock captures again after the window, with the
+// enable capturing, so that Q's crossing exists; where it must keep the
+// stored value, the glitch criterion.
+Copy enableCheck(const TableCheck &c, const Ramps &r, double x, bool d_high, double t, double p) {
+  const StorageCell &st = *c.st;
+  Levels lv(st, d_high);  // d_old: the stored value's level, d_new: data's
+  EnableLevels en(*st.enable, c.rise);
+  Copy cp(lv.d_old, lv.idle);
+  cp.enable = Wave(en.capture);
+  double to_d = d_high ? r.data_up : r.data_down, to_stored = d_high ? r.data_down : r.data_up;
+  capture(cp, lv, r, t, p);
+  cp.data.ramp(t + 2.0 * p, lv.d_new, to_d);
+  capture(cp, lv, r, t + 3.0 * p, p);
+  cp.data.ramp(t + 5.0 * p, lv.d_old, to_stored);
+  capture(cp, lv, r, t + 6.0 * p, p);
+  cp.data.ramp(t + 8.0 * p, lv.d_new, to_d);
+  if (en.old_level != en.capture) cp.enable->ramp(t + 8.0 * p, en.old_level, r.to_old);
+  cp.t0 = t + 9.0 * p;
+  bool setup = c.kind == ConstraintKind::Setup;
+  double edge = cp.t0 + std::max(0.5 * r.open, (setup ? x : -x) + 0.5 * r.to_new);
+  double moves = edge + (setup ? -x : x);  // the enable's 50 %
+  cp.clock.ramp(edge - 0.5 * r.open, lv.active, r.open);
+  cp.enable->ramp(moves - 0.5 * r.to_new, en.new_level, r.to_new);
+  cp.tend = std::max(edge + 0.5 * r.open, moves + 0.5 * r.to_new) + kSettle;
+  cp.q0_high = qHigh(st, !d_high);
+  cp.by_outcome = true;
+  cp.q_after_high = enableOutcome(st, c, d_high);
+  cp.stop = cp.tend + kStagger;
+  if (cp.q_after_high == cp.q0_high) return cp;
+  cp.clock.ramp(cp.tend, lv.idle, r.close).ramp(cp.tend + p, lv.active, r.open);
+  if (en.new_level != en.capture) cp.enable->ramp(cp.tend, en.capture, r.to_old);
+  cp.stop = cp.tend + 2.0 * p;
+  cp.delays = {{"ref", true, t + 3.0 * p, st.opens_high, cp.q_after_high},
+               {"dq", true, cp.t0, st.opens_high, cp.q_after_high}};
+  return cp;
+}
+
+// One copy of the cell for candidate x of a table's check of the data pin
+// or the clock.
+Copy dataOrClockCopy(const TableCheck &c, const Ramps &r, double x, bool rises, double t,
+                     double p) {
   const StorageCell &st = *c.st;
   switch (c.kind) {
     case ConstraintKind::Setup: return st.flop ? flopSetup(st, r, x, rises, t, p)
@@ -471,6 +604,16 @@ Copy buildCopy(const TableCheck &c, const Ramps &r, double x, bool rises, double
   }
   if (st.flop) return flopPulse(st, r, x, rises, c.rise == st.opens_high, t, p);
   return latchPulse(st, r, x, rises, t, p);
+}
+
+// One copy of the cell for candidate x of a table's check; an enable flop's
+// enable holds its capturing level through the data pin's and the clock's
+// checks.
+Copy buildCopy(const TableCheck &c, const Ramps &r, double x, bool rises, double t, double p) {
+  if (c.onEnable()) return enableCheck(c, r, x, rises, t, p);
+  Copy copy = dataOrClockCopy(c, r, x, rises, t, p);
+  if (c.st->enable) copy.enable = Wave(EnableLevels(*c.st->enable, true).capture);
+  return copy;
 }
 
 // What a candidate tries: the table's value offset to its passing side
@@ -490,15 +633,23 @@ const char *sideName(Side s) {
 struct Candidate {
   Side side;
   double x;
-  bool rises;  // the data's tested edge rises (a pulse width: it stores a 1)
+  bool rises;  // the data's tested edge rises (a pulse width: it stores a 1;
+               // an enable's check: data is high)
 };
 
 // A grid point's candidates: the value + kConstraintMargin and the value -
-// kConstraintMargin; a pulse width's each for both data values.
+// kConstraintMargin; a pulse width's each for both data values, an
+// enable's each for both data levels (the table holds the larger over
+// them, so each must pass above it).
 std::vector<Candidate> candidates(const TableCheck &c, const GridPoint &g) {
   std::vector<std::pair<Side, double>> xs = {{Side::Above, g.value + kConstraintMargin},
                                              {Side::Below, g.value - kConstraintMargin}};
   std::vector<Candidate> out;
+  if (c.onEnable()) {
+    for (auto [side, x] : xs)
+      for (bool d_high : {true, false}) out.push_back({side, x, d_high});
+    return out;
+  }
   if (c.kind != ConstraintKind::MinPulseWidth) {
     for (auto [side, x] : xs) out.push_back({side, x, c.rise});
     return out;
@@ -533,10 +684,14 @@ DeckRecord delayRecord(const StorageCell &st, const Conventions &cv, size_t k, c
           {"out_edge", d.q_rises ? "rise" : "fall"}};
 }
 
-// A copy's records: its two sources, its instance, its levels and delays.
+// A copy's records: its sources (data, clock, an enable flop's enable),
+// its instance, its levels and delays.
 void addCopy(const StorageCell &st, const Conventions &cv, const CellNetlist &n, size_t k,
              const Copy &c, DeckLists &lists) {
-  for (const auto &[pin, wave] : {std::pair{st.data, &c.data}, {st.clock, &c.clock}})
+  std::vector<std::pair<std::string, const Wave *>> waves = {{st.data, &c.data},
+                                                             {st.clock, &c.clock}};
+  if (c.enable) waves.emplace_back(st.enable->pin, &*c.enable);
+  for (const auto &[pin, wave] : waves)
     lists.sources.push_back({{"name", node(pin, k)}, {"node", node(pin, k)},
                              {"pwl", wave->text()}});
   std::vector<std::pair<std::string, std::string>> map;
@@ -594,7 +749,7 @@ double layCopies(PointDeck &d, const CellNetlist &n, DeckLists &lists) {
   Conventions cv = Conventions::read(*st.lib);
   double tstop = 0.0;
   for (size_t k = 0; k < d.cands.size(); ++k) {
-    Ramps r = rampsAt(st, cv, d.grid, d.cands[k].rises);
+    Ramps r = rampsAt(st, cv, d.grid, c.onEnable() ? c.rise : d.cands[k].rises);
     double phase = std::max({r.open, r.close, r.to_new, r.to_old}) + kSettle;
     d.copies.push_back(buildCopy(c, r, d.cands[k].x, d.cands[k].rises,
                                  kStart + double(k) * kStagger, phase));
@@ -656,7 +811,8 @@ std::string candidateText(const TableCheck &c, const Candidate &cand) {
   char text[96];
   std::snprintf(text, sizeof text, "%s candidate %.4f ps, %s", sideName(cand.side),
                 cand.x / 1e-12,
-                c.kind == ConstraintKind::MinPulseWidth
+                c.onEnable() ? (cand.rises ? "data high" : "data low")
+                : c.kind == ConstraintKind::MinPulseWidth
                     ? (cand.rises ? "storing 1" : "storing 0")
                     : (cand.rises ? "data rising" : "data falling"));
   return text;
@@ -707,6 +863,20 @@ bool passes(const TableCheck &c, bool rises, const Measured &m) {
   return false;
 }
 
+// An enable's check: where the edge must store the data, Q takes it no
+// more than kDegrade slower than the reference; where it must keep the
+// stored value, Q moves less than kLevelFraction of the supply towards the
+// other value and ends where it was.
+bool outcomePasses(const StorageCell &st, const Copy &cp, const Measured &m) {
+  double before = cp.q0_high ? st.v_out : 0.0, after = cp.q_after_high ? st.v_out : 0.0;
+  double tol = kLevelFraction * st.v_out;
+  if (cp.q_after_high == cp.q0_high) {
+    double moved = cp.q0_high ? before - m.qmin : m.qmax - before;
+    return moved < tol && std::fabs(m.qend - before) < tol;
+  }
+  return std::fabs(m.qend - after) < tol && m.dq <= (1.0 + kDegrade) * m.ref;
+}
+
 std::string measuredText(const Measured &m) {
   char text[128];
   if (std::isnan(m.ref))
@@ -725,7 +895,8 @@ ConstraintCopy judgeCopy(const PointDeck &d, const SpiceResult &r, const Measure
   Measured m = readCopy(d, r, log, k);
   ConstraintCopy c;
   c.data_rises = cand.rises;
-  c.passed = passes(*d.check, cand.rises, m);
+  const Copy &cp = d.copies[k];
+  c.passed = cp.by_outcome ? outcomePasses(*d.check->st, cp, m) : passes(*d.check, cand.rises, m);
   c.q_end = m.qend;
   c.q_max = m.qmax;
   c.q_min = m.qmin;

@@ -1,6 +1,7 @@
 // The independent check of setup_*, hold_* and min_pulse_width: at two grid
-// points of every rise_constraint and fall_constraint of a latch or flop,
-// decks/indep_check.sp tries the table's value offset by kConstraintMargin
+// points of every rise_constraint and fall_constraint of a latch or flop (an
+// enable flop's data and enable checks among them), decks/indep_check.sp
+// tries the table's value offset by kConstraintMargin
 // above it (it must pass) and below it (it must fail), with a stimulus,
 // measures and judgement of its own: nothing of the characterizer's benches,
 // stimuli or searches is used, only the Liberty reader, the kit's netlists
@@ -26,7 +27,14 @@ namespace aproscal {
 // latch's hold at (2,1)): the two benches' cells saw different edges before
 // the tested one, and a cell remembers them (1 ns of settling instead of 2
 // moves the latch's hold boundary by 1 ps). 5 ps leaves 2 ps beyond the
-// worst on either side. The criterion is steep there: at the point whose
+// worst on either side. Around the enable flop's (edfxtp_1) values, swept
+// from -13 to +13 ps in 2 ps steps, it lies within 3 ps on either side (up
+// to 3 ps above: D's setup, falling data, and DE's setups at (0,0)), but
+// for two holds at (0,0) that the library writes 12 to 16 ps pessimistic
+// (D's rising data, DE's falling edge: the characterization's bench settles
+// the data 0.27-0.31 ns before the edge, while it still settles through the
+// enable mux; tests/unit/IndependentCheckTest.cc, kLibraryMisses). The
+// criterion is steep there: at the point whose
 // delay to Q varies least, the latch's setup (falling data) at (2,1), the
 // two candidates are 8.8 % and 10.8 % slower than the reference.
 constexpr double kConstraintMargin = 5e-12;
@@ -39,7 +47,8 @@ const char *constraintKindName(ConstraintKind kind);
 // One copy of the cell at a candidate: the data value it tries and the
 // measures that decided its verdict (NaN where the copy has none).
 struct ConstraintCopy {
-  bool data_rises = true;  // the tested data edge rises (a pulse width: it stores a 1)
+  bool data_rises = true;  // the tested data edge rises (a pulse width: it stores a 1;
+                           // an enable's check: its data is high)
   bool passed = false;
   double q_end = 0.0, q_max = 0.0, q_min = 0.0;  // V, over the output's window
   double delay = 0.0, reference = 0.0;           // s: setup and a flop's hold
@@ -47,8 +56,8 @@ struct ConstraintCopy {
 };
 
 // A candidate: the table's value offset to one side; setup and hold try the
-// table's data edge, a pulse width both data values. It passes when every
-// copy does.
+// table's data edge, a pulse width both data values, an enable flop's
+// enable both levels of its data. It passes when every copy does.
 struct ConstraintCandidate {
   double x = 0.0;  // s
   bool passed = false;

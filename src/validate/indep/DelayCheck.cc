@@ -11,6 +11,7 @@
 #include <cstdio>
 #include <cstdlib>
 #include <map>
+#include <optional>
 #include <set>
 #include <string>
 #include <utility>
@@ -53,7 +54,8 @@ constexpr double kTstep = 10e-12, kTmax = 50e-12;
 // a measured edge and at the end of its window.
 constexpr double kSettledFraction = 0.01;
 // Tolerance of a check: |measured - library| <= kRelTol x library + kAbsTol.
-// Measured residual over the 104 values: worst 0.95 % / 0.48 ps (isobufsrc_4
+// Measured residual over the 112 values of the kept libraries (the lpflow
+// cells, dfxtp_1, edfxtp_1): worst 0.95 % / 0.48 ps (isobufsrc_4
 // SLEEP->X cell_rise at (1,1)), worst absolute 1.89 ps / 0.45 % (the latch's
 // SLEEP_B->Q cell_fall at (5,4), also the largest residual over its
 // tolerance: 0.72, 1.89 of 2.61 ps). The residual is the cells' memory, not
@@ -140,8 +142,61 @@ void planCombinational(ArcCheck &a) {
   a.positive = senses[0];
 }
 
+// next_state of `c` under `v`, the same whatever the flop stores; empty
+// when the stored value decides it.
+std::optional<bool> nextWhateverStored(const Cell &c, const FuncExpr &next,
+                                       std::map<std::string, bool> v) {
+  std::optional<bool> out;
+  for (bool stored : {false, true}) {
+    v[c.ff->state] = stored;
+    if (!c.ff->state_n.empty()) v[c.ff->state_n] = !stored;
+    bool got = next.eval(v);
+    if (out && *out != got) return std::nullopt;
+    out = got;
+  }
+  return out;
+}
+
+// A flop whose next_state reads more than its data pin (an enable flop's
+// "(D&DE) | (IQ&!DE)"): the data pin is the input next_state follows
+// whatever the flop stores, in the side states of the other inputs that
+// make it so and meet the arc's `when` (the enable at its capturing level);
+// one copy per such state.
+void planFlopEdge(ArcCheck &a, const FuncExpr &next) {
+  const Cell &c = *a.cell;
+  std::vector<bool> senses;
+  for (const std::string &pin : otherInputs(c, a.arc->related_pin)) {
+    std::vector<std::string> sides = otherInputs(c, a.arc->related_pin);
+    sides.erase(std::find(sides.begin(), sides.end(), pin));
+    for (unsigned mask = 0; mask < (1u << sides.size()); ++mask) {
+      std::map<std::string, bool> v;
+      for (size_t k = 0; k < sides.size(); ++k) v[sides[k]] = (mask >> k) & 1u;
+      if (!a.arc->when.empty() && !FuncExpr::parse(a.arc->when, a.where()).eval(v)) continue;
+      v[pin] = false;
+      std::optional<bool> low = nextWhateverStored(c, next, v);
+      v[pin] = true;
+      std::optional<bool> high = nextWhateverStored(c, next, v);
+      if (!low || !high || *low == *high) continue;
+      if (!a.data_pin.empty() && a.data_pin != pin)
+        throw Error(a.where() + ": next_state '" + c.ff->next_state + "' follows both " +
+                    a.data_pin + " and " + pin + "; this check drives one data pin, extend "
+                    "planFlopEdge");
+      a.data_pin = pin;
+      senses.push_back(*high);
+      v.erase(pin);
+      a.states.push_back(v);
+    }
+  }
+  if (a.states.empty() ||
+      !std::all_of(senses.begin(), senses.end(), [&](bool s) { return s == senses[0]; }))
+    throw Error(a.where() + ": no input, or one in states of both senses, sets next_state '" +
+                c.ff->next_state + "' whatever the flop stores; extend planFlopEdge");
+  a.positive = senses[0] != (a.out->function == c.ff->state_n);
+}
+
 // An edge arc: the clock (latch enable) opens on its active edge; Q follows
-// the one data pin of the latch's data_in or the flop's next_state.
+// the one data pin of the latch's data_in or the flop's next_state, or a
+// flop's data pin as planFlopEdge finds it.
 void planEdge(ArcCheck &a) {
   const Cell &c = *a.cell;
   a.edge = true;
@@ -150,6 +205,10 @@ void planEdge(ArcCheck &a) {
   std::string state_n = c.latch ? c.latch->state_n : c.ff ? c.ff->state_n : "";
   FuncExpr d = FuncExpr::parse(data.empty() ? "0" : data, a.where() + " data");
   std::vector<std::string> vars = d.variables();
+  if (c.ff && (vars.size() != 1 || otherInputs(c, a.arc->related_pin) != vars)) {
+    planFlopEdge(a, d);
+    return;
+  }
   if (vars.size() != 1 || otherInputs(c, a.arc->related_pin) != vars)
     throw Error(a.where() + ": an edge arc is checked on a cell with one clock and one data "
                 "pin only (data '" + data + "'); extend planEdge for this cell");
@@ -178,17 +237,6 @@ std::vector<ArcCheck> delayArcs(const Library &lib, const Library &supplies, con
       arcs.push_back(a);
     }
   return arcs;
-}
-
-// Whether a delay table's template puts the input slew first.
-bool slewFirst(const Library &lib, const Table &t, const std::string &where) {
-  const TableTemplate *tt = lib.tableTemplate(t.template_name);
-  if (tt && tt->variables.size() == 2) {
-    if (tt->variables[0] == "input_net_transition") return true;
-    if (tt->variables[0] == "total_output_net_capacitance") return false;
-  }
-  throw Error(where + ": template '" + t.template_name + "' is not a slew-by-load table; "
-              "this check reads two-variable delay tables only");
 }
 
 // The grid point (slew_i, load_j) of an arc's cell_rise table.
@@ -337,6 +385,16 @@ DeckRecord pointRecord(const ArcCheck &a, const Conventions &cv, size_t k,
           {"in_th_f", th(fall)},              {"end_f", spiceNumber(fall.td + 0.99 * phase)}};
 }
 
+// Copy k's side pins held at the levels of `state`.
+void holdSides(const ArcCheck &a, size_t k, const std::map<std::string, bool> &state,
+               DeckLists &lists) {
+  for (const auto &[pin, high] : state) {
+    auto [side_lo, side_hi] = a.levels(*a.cell->pin(pin));
+    lists.levels.push_back({{"name", node(pin, k)}, {"node", node(pin, k)},
+                            {"volts", spiceNumber(high ? side_hi : side_lo)}});
+  }
+}
+
 // A combinational copy: the related pin rises at `start`, falls one phase
 // later (measured) and rises again one more phase later (measured); the
 // side pins hold the state.
@@ -346,11 +404,7 @@ void addCombinationalCopy(const ArcCheck &a, const Conventions &cv, size_t k,
   const Pin &in = *a.cell->pin(a.arc->related_pin);
   addInput(a, in, k, p.slew, true, {start, start + phase, start + 2.0 * phase}, 2.0 * phase,
            lists);
-  for (const auto &[pin, high] : state) {
-    auto [side_lo, side_hi] = a.levels(*a.cell->pin(pin));
-    lists.levels.push_back({{"name", node(pin, k)}, {"node", node(pin, k)},
-                            {"volts", spiceNumber(high ? side_hi : side_lo)}});
-  }
+  holdSides(a, k, state, lists);
   Window in_rise{start + 2.0 * phase, true}, in_fall{start + phase, false};
   lists.points.push_back(pointRecord(a, cv, k, in.name, a.positive ? in_rise : in_fall,
                                      a.positive ? in_fall : in_rise, phase));
@@ -358,9 +412,12 @@ void addCombinationalCopy(const ArcCheck &a, const Conventions &cv, size_t k,
 
 // An edge copy: the clock opens at `start` (Q takes the low data), closes
 // a phase later, the data rises at 2 phases, the clock opens at 3 (measured)
-// and closes at 4, the data falls at 5, the clock opens at 6 (measured).
-void addEdgeCopy(const ArcCheck &a, const Conventions &cv, size_t k, const DelayPoint &p,
-                 double start, double phase, DeckLists &lists) {
+// and closes at 4, the data falls at 5, the clock opens at 6 (measured);
+// the side pins hold the state.
+void addEdgeCopy(const ArcCheck &a, const Conventions &cv, size_t k,
+                 const std::map<std::string, bool> &state, const DelayPoint &p, double start,
+                 double phase, DeckLists &lists) {
+  holdSides(a, k, state, lists);
   const Pin &clk = *a.cell->pin(a.arc->related_pin), &data = *a.cell->pin(a.data_pin);
   bool opens = a.opens_on_rise;
   std::vector<double> clock_edges;
@@ -435,7 +492,7 @@ DeckLists copies(const ArcCheck &a, const Conventions &cv, const CellNetlist &n,
     for (size_t g = 0; g < points.size(); ++g) {
       size_t k = s * points.size() + g;
       double start = kStart + double(k) * kStagger;
-      if (a.edge) addEdgeCopy(a, cv, k, points[g], start, phase, lists);
+      if (a.edge) addEdgeCopy(a, cv, k, a.states[s], points[g], start, phase, lists);
       else addCombinationalCopy(a, cv, k, a.states[s], points[g], start, phase, lists);
       lists.duts.push_back(dutRecord(a, n, k, points[g]));
     }

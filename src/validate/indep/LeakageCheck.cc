@@ -39,12 +39,12 @@ constexpr double kGminLibrary = 1e-12;
 // A probed node is at its level within this fraction of its rail.
 constexpr double kLevelTol = 0.05;
 // Per state, |library - operating point| / operating point. Measured
-// residual: 5.2e-5 at worst (inputisolatch_1 !D&!SLEEP_B&!Q; 34 states),
-// the library's 1 ms transient average against the operating point. A
-// value x2 is off by 1.
+// residual: 7.2e-5 at worst (edfxtp_1 !CLK&D&!DE&!Q; 50 states: the
+// lpflow cells, dfxtp_1 and edfxtp_1), the library's 1 ms transient average
+// against the operating point. A value x2 is off by 1.
 constexpr double kStateTol = 1e-3;
 // cell_leakage_power against the mean of the measured states. Measured
-// residual: 9.3e-6 at worst (clkbufkapwr_2; 9 cells). The smallest state
+// residual: 1.5e-5 at worst (edfxtp_1; 10 cells). The smallest state
 // written instead is 2.1 % off on the latch, the closest case; a value x2
 // is off by 1.
 constexpr double kMeanTol = 1e-3;
@@ -66,6 +66,11 @@ struct StorageCell {
 // CLK is low (the master is open) and the value it gave Q while CLK is
 // high, and the complement on a_466_413#. inputisolatch_1: Q's inverter
 // reads a_476_47#, whose complement a_629_21# feeds the loop back.
+// edfxtp_1: the same two loops behind a mux that passes D while DE is high
+// and Q (from a_791_264#) while it is low, so its master holds that choice
+// of the two while CLK is low: the slave loop holds Q on a_791_264# (the
+// inverter of a_1591_413#, as Q is) and its complement on a_1591_413#; the
+// master holds on a_1150_159# and its complement on a_986_413#.
 // The guesses are needed: without them dfxtp_1's operating point settles on
 // one stored value whatever the inputs (4 of its 8 states wrong). They are
 // sound: both stored values are operating points of a holding loop, the
@@ -79,6 +84,11 @@ std::vector<StorageCell> storageCells() {
         {"a_1059_315#", "!Q"},
         {"a_634_159#", "CLK&Q | !CLK&D"},
         {"a_466_413#", "!(CLK&Q | !CLK&D)"}}},
+      {"sky130_fd_sc_hd__edfxtp_1",
+       {{"a_791_264#", "Q"},
+        {"a_1591_413#", "!Q"},
+        {"a_1150_159#", "CLK&Q | !CLK&(D&DE | Q&!DE)"},
+        {"a_986_413#", "!(CLK&Q | !CLK&(D&DE | Q&!DE))"}}},
       {"sky130_fd_sc_hd__lpflow_inputisolatch_1", {{"a_476_47#", "!Q"}, {"a_629_21#", "Q"}}},
   };
 }

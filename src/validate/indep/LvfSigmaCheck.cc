@@ -131,17 +131,6 @@ struct SigmaArc {
   bool split(size_t t) const { return sigma(t, SigmaSide::early).sigma_type != "early_and_late"; }
 };
 
-// Whether a delay table's template puts the input slew first.
-bool slewFirst(const Library &lib, const std::string &where, const Table &t) {
-  const TableTemplate *tt = lib.tableTemplate(t.template_name);
-  if (tt && tt->variables.size() == 2) {
-    if (tt->variables[0] == "input_net_transition") return true;
-    if (tt->variables[0] == "total_output_net_capacitance") return false;
-  }
-  throw Error(where + ": template '" + t.template_name + "' is not a slew-by-load table; "
-              "this check reads two-variable delay tables only");
-}
-
 // Whether a delay arc holds any ocv_sigma table of kTables.
 bool hasSigmas(const TimingArc &arc) {
   if (arc.isConstraint()) return false;
@@ -168,7 +157,7 @@ SigmaArc planArc(const Library &lib, const Cell &cell, const Pin &out, const Tim
                 sense + "); fix the library");
   a.positive = sense == "positive_unate";
   const Table &t = *arc.table("cell_rise");
-  a.slew_first = slewFirst(lib, where, t);
+  a.slew_first = slewFirst(lib, t, where);
   const std::vector<double> &slews = a.slew_first ? t.index_1 : t.index_2;
   const std::vector<double> &loads = a.slew_first ? t.index_2 : t.index_1;
   if (slews.size() <= kSlewIndex || loads.size() <= kLoadIndex)

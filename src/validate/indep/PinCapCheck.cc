@@ -10,6 +10,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstddef>
+#include <functional>
 #include <map>
 #include <optional>
 #include <string>
@@ -179,9 +180,106 @@ void setupFromArc(PinSetup &s, const TimingArc &arc) {
   s.out_high = f.eval(hi);
 }
 
+// The inputs next_state reads other than `pin` (the stored value's
+// variables are not inputs).
+std::vector<std::string> nextStatePins(const Cell &c, const FuncExpr &next,
+                                       const std::string &pin) {
+  std::vector<std::string> pins;
+  for (const std::string &v : next.variables())
+    if (v != pin && v != c.ff->state && v != c.ff->state_n) pins.push_back(v);
+  return pins;
+}
+
+// next_state under `levels`, the same whatever the flop stores; empty when
+// the stored value decides it.
+std::optional<bool> nextWhateverStored(const Cell &c, const FuncExpr &next, Levels levels) {
+  std::optional<bool> out;
+  for (bool stored : {false, true}) {
+    levels[c.ff->state] = stored;
+    if (!c.ff->state_n.empty()) levels[c.ff->state_n] = !stored;
+    bool v = next.eval(levels);
+    if (out && *out != v) return std::nullopt;
+    out = v;
+  }
+  return out;
+}
+
+// Every assignment of `pins` that `keep` accepts.
+std::vector<Levels> assignmentsWhere(const std::vector<std::string> &pins,
+                                     const std::function<bool(const Levels &)> &keep) {
+  std::vector<Levels> out;
+  for (size_t bits = 0; bits < (size_t{1} << pins.size()); ++bits) {
+    Levels l;
+    for (size_t k = 0; k < pins.size(); ++k) l[pins[k]] = (bits >> k) & 1;
+    if (keep(l)) out.push_back(l);
+  }
+  return out;
+}
+
+// A flop's other next_state inputs while `pin` toggles. The clock: the one
+// state in which next_state is low whatever the flop stores (data low; an
+// enable flop's enable at its capturing level too). Another input: the
+// one state in which next_state follows it whatever the flop stores (an
+// enable flop's data: the enable capturing), or, where none does (the
+// enable itself), every other input low.
+Levels flopSides(const Cell &c, const FuncExpr &next, const std::string &pin, bool is_clock) {
+  std::vector<std::string> others = nextStatePins(c, next, pin);
+  std::vector<Levels> found = assignmentsWhere(others, [&](const Levels &l) {
+    if (is_clock) return nextWhateverStored(c, next, l) == std::optional<bool>(false);
+    Levels lo = l, hi = l;
+    lo[pin] = false;
+    hi[pin] = true;
+    std::optional<bool> at_lo = nextWhateverStored(c, next, lo);
+    std::optional<bool> at_hi = nextWhateverStored(c, next, hi);
+    return at_lo && at_hi && *at_lo != *at_hi;
+  });
+  if (found.empty() && !is_clock) {
+    Levels low;
+    for (const std::string &o : others) low[o] = false;
+    return low;
+  }
+  if (found.size() != 1)
+    throw Error(where(c, pin) + ": " + std::to_string(found.size()) + " states of the other "
+                "next_state inputs " + (is_clock ? "make it low whatever the flop stores" :
+                "make it follow the pin") + " (next_state '" + c.ff->next_state + "'); the check "
+                "knows the library's state only when there is one, extend flopSides");
+  return found.front();
+}
+
+// The output's level once the flop stores `stored`.
+bool outputStoring(const Cell &c, const Pin &out, bool stored) {
+  Levels l{{c.ff->state, stored}};
+  if (!c.ff->state_n.empty()) l[c.ff->state_n] = !stored;
+  return FuncExpr::parse(out.function, where(c, out.name) + " function").eval(l);
+}
+
+// A flop's input without a combinational arc: the clock toggles in the
+// state flopSides gives, having captured low; another input toggles with
+// the clock held active after capturing in that state with the pin high.
+void setupFlopQuiet(PinSetup &s, const std::string &clock) {
+  const Cell &c = *s.cell;
+  FuncExpr next = FuncExpr::parse(c.ff->next_state, where(c, "next_state"));
+  bool is_clock = s.pin->name == clock;
+  s.side = flopSides(c, next, s.pin->name, is_clock);
+  if (is_clock) {
+    s.out_low = s.out_high = outputStoring(c, *s.out, false);
+    return;
+  }
+  Levels at_capture = s.side;
+  at_capture[s.pin->name] = true;
+  std::optional<bool> stored = nextWhateverStored(c, next, at_capture);
+  if (!stored)
+    throw Error(where(c, s.pin->name) + ": the capture with the pin high stores what the flop "
+                "held before (next_state '" + c.ff->next_state + "'), which the check does "
+                "not know; extend setupFlopQuiet");
+  s.side[clock] = FuncExpr::parse(c.ff->clocked_on, where(c, "clocked_on")).eval({{clock, true}});
+  s.capture = clock;
+  s.out_low = s.out_high = outputStoring(c, *s.out, *stored);
+}
+
 // A storage pin with no combinational arc, toggled with the output still:
-// a flop's clock with data low; a flop's data with the clock held active
-// after capturing the pin's high; a latch's enable with data low.
+// a flop's pins as setupFlopQuiet drives them; a latch's enable with data
+// low.
 void setupQuiet(PinSetup &s) {
   const Cell &c = *s.cell;
   const TimingArc &arc = lastDelayArc(c, *s.out);
@@ -189,25 +287,19 @@ void setupQuiet(PinSetup &s) {
   s.slew = t->index_1[t->index_1.size() / 2];
   s.load = t->index_2.front();
   s.basis = "no combinational arc: middle slew, first load of " + arc.id(s.out->name);
-  std::string clock, data;
   if (c.ff) {
-    clock = FuncExpr::parse(c.ff->clocked_on, where(c, "clocked_on")).variables().front();
-    data = c.ff->next_state;
-  } else if (c.latch) {
-    clock = FuncExpr::parse(c.latch->enable, where(c, "enable")).variables().front();
-    data = c.latch->data_in;
-  } else {
+    FuncExpr clocked = FuncExpr::parse(c.ff->clocked_on, where(c, "clocked_on"));
+    setupFlopQuiet(s, clocked.variables().front());
+    return;
+  }
+  if (!c.latch)
     throw Error(where(c, s.pin->name) + ": a combinational cell's pin without a combinational "
                 "arc; the check has no state for it");
-  }
+  std::string clock = FuncExpr::parse(c.latch->enable, where(c, "enable")).variables().front();
   if (s.pin->name == clock) {
-    for (const std::string &d : FuncExpr::parse(data, where(c, "data")).variables())
+    for (const std::string &d : FuncExpr::parse(c.latch->data_in, where(c, "data")).variables())
       s.side[d] = false;
     s.out_low = s.out_high = false;
-  } else if (c.ff) {
-    s.side[clock] = FuncExpr::parse(c.ff->clocked_on, where(c, "clocked_on")).eval({{clock, true}});
-    s.capture = clock;
-    s.out_low = s.out_high = true;
   } else {
     throw Error(where(c, s.pin->name) + ": a latch pin that is neither enable nor a data pin "
                 "with an arc; the check has no state for it");

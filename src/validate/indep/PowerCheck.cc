@@ -34,6 +34,7 @@
 #include <cstdlib>
 #include <functional>
 #include <map>
+#include <optional>
 #include <set>
 #include <string>
 #include <utility>
@@ -156,7 +157,7 @@ std::vector<Levels> statesWhere(const std::vector<std::string> &pins, const std:
 // A storage cell's clock (latch enable) and data, seen from its inputs.
 struct Clocked {
   bool flop = false;
-  std::string clock, data, state_n;
+  std::string clock, data, state, state_n;
   bool active_high = true;
 };
 
@@ -164,10 +165,10 @@ struct Clocked {
 bool clockedOf(const Cell &cell, Clocked *s) {
   std::string clocked;
   if (cell.ff) {
-    *s = {true, "", cell.ff->next_state, cell.ff->state_n, true};
+    *s = {true, "", cell.ff->next_state, cell.ff->state, cell.ff->state_n, true};
     clocked = cell.ff->clocked_on;
   } else if (cell.latch) {
-    *s = {false, "", cell.latch->data_in, cell.latch->state_n, true};
+    *s = {false, "", cell.latch->data_in, cell.latch->state, cell.latch->state_n, true};
     clocked = cell.latch->enable;
   } else {
     return false;
@@ -191,11 +192,13 @@ struct Subject {
   std::string when;
   std::vector<std::pair<Rail, const InternalPower *>> groups;
   enum Kind { kComb, kEdge, kInput } kind = kInput;
-  Levels side;           // the other inputs' levels (kComb, kInput)
+  Levels side;           // the other inputs' levels (kComb, kInput; kEdge: besides
+                         // the data pin)
   bool positive = true;  // kComb, kEdge: the output follows the related pin (data)
   bool out_high = false; // kInput: the quiet output's level
   std::string companion;    // kInput on a storage cell's data pin: its clock
   bool companion_from = false, companion_to = false;  // the clock's levels
+  bool starts_high = false;  // kInput: the pin is high from time 0 (planInput)
   std::string data_pin;  // kEdge
 
   std::string id() const {
@@ -258,7 +261,51 @@ void planComb(Subject &s) {
   s.side = found.front();
 }
 
-// A clock (enable) arc: Q follows the one data pin on the opening edge.
+// The data (next_state, data_in) under `v`, the same whatever the cell
+// stores; empty when the stored value decides it.
+std::optional<bool> storedWhatever(const Clocked &st, const FuncExpr &data, Levels v) {
+  std::optional<bool> out;
+  for (bool stored : {false, true}) {
+    v[st.state] = stored;
+    if (!st.state_n.empty()) v[st.state_n] = !stored;
+    bool got = data.eval(v);
+    if (out && *out != got) return std::nullopt;
+    out = got;
+  }
+  return out;
+}
+
+// A clock arc of a flop whose next_state reads more than its data pin (an
+// enable flop's "(D&DE) | (IQ&!DE)"): the one input next_state follows
+// whatever the flop stores, in the one side state of the other inputs that
+// makes it so and meets the group's `when` (the enable capturing).
+void planFlopEdge(Subject &s, const Clocked &st) {
+  FuncExpr next = FuncExpr::parse(st.data, s.where() + " next_state");
+  std::vector<std::pair<std::string, Levels>> found;
+  for (const std::string &pin : otherInputs(*s.cell, s.related_pin)) {
+    std::vector<std::string> sides = otherInputs(*s.cell, s.related_pin);
+    sides.erase(std::find(sides.begin(), sides.end(), pin));
+    for (Levels v : statesWhere(sides, s.when, s.where())) {
+      v[pin] = false;
+      std::optional<bool> low = storedWhatever(st, next, v);
+      v[pin] = true;
+      std::optional<bool> high = storedWhatever(st, next, v);
+      if (!low || !high || *low == *high) continue;
+      s.positive = *high != (s.pin->function == st.state_n);
+      v.erase(pin);
+      found.emplace_back(pin, v);
+    }
+  }
+  if (found.size() != 1)
+    throw Error(s.where() + ": " + std::to_string(found.size()) + " inputs and side states set "
+                "next_state '" + st.data + "' whatever the flop stores; this check drives a "
+                "clock arc in one: give the groups a `when`, or extend planFlopEdge");
+  s.data_pin = found.front().first;
+  s.side = found.front().second;
+}
+
+// A clock (enable) arc: Q follows the one data pin on the opening edge, or
+// a flop's data pin as planFlopEdge finds it.
 void planEdge(Subject &s) {
   s.kind = Subject::kEdge;
   Clocked st;
@@ -266,6 +313,10 @@ void planEdge(Subject &s) {
     throw Error(s.where() + ": an edge arc whose related pin is not the cell's clock; extend "
                 "planEdge");
   std::vector<std::string> vars = FuncExpr::parse(st.data, s.where() + " data").variables();
+  if (st.flop && (vars.size() != 1 || otherInputs(*s.cell, s.related_pin) != vars)) {
+    planFlopEdge(s, st);
+    return;
+  }
   if (vars.size() != 1 || otherInputs(*s.cell, s.related_pin) != vars)
     throw Error(s.where() + ": a clock arc is driven on a cell with one clock and one data pin "
                 "only (data '" + st.data + "'); extend planEdge");
@@ -307,7 +358,11 @@ void planInput(Subject &s) {
   }
   Levels at_capture = s.side;
   at_capture[s.pin->name] = true;  // a data pin is high when stored
-  bool stored = FuncExpr::parse(st.data, s.where() + " data").eval(at_capture);
+  std::optional<bool> stored =
+      storedWhatever(st, FuncExpr::parse(st.data, s.where() + " data"), at_capture);
+  if (!stored)
+    throw Error(s.where() + ": in the `when` state with the pin high, '" + st.data + "' keeps "
+                "what the cell held before, which the check does not know; extend planInput");
   if (s.pin->name != st.clock) {
     bool active = s.side.at(st.clock) == st.active_high;
     if (active != st.flop)
@@ -317,8 +372,18 @@ void planInput(Subject &s) {
     s.companion = st.clock;
     s.companion_to = s.side.at(st.clock);
     s.companion_from = !s.companion_to;
+    // A flop's pin whose low level makes next_state keep the stored value
+    // (an enable flop's enable) starts high: with it low, the master, open
+    // before the capture, would take the stored value back from Q, and the
+    // operating point at time 0 settled between the two values (edfxtp_1
+    // DE: Q at 0.61 V, 18 uA through the cell, which the charge meters'
+    // leak then carried into every window of the copy: 1.3e-13 J).
+    Levels low = s.side;
+    low[s.pin->name] = false;
+    FuncExpr data = FuncExpr::parse(st.data, s.where() + " data");
+    s.starts_high = st.flop && !storedWhatever(st, data, low);
   }
-  s.out_high = stored != (out.function == st.state_n);
+  s.out_high = *stored != (out.function == st.state_n);
 }
 
 std::vector<const InternalPower *> groupsOf(const Pin &pin, const std::string &related,
@@ -514,7 +579,8 @@ void addComb(CellDeck &d, Point &p, size_t k, double start) {
 
 // A clock arc: the clock opens at start (Q takes the low data), closes a
 // phase later, the data rises at 2 phases, the clock opens at 3 (window)
-// and closes at 4, the data falls at 5, the clock opens at 6 (window).
+// and closes at 4, the data falls at 5, the clock opens at 6 (window); the
+// side pins hold the state.
 void addEdge(CellDeck &d, Point &p, size_t k, double start) {
   const Subject &s = *p.subject;
   Clocked st;
@@ -531,6 +597,7 @@ void addEdge(CellDeck &d, Point &p, size_t k, double start) {
     clk.ramp(start + e * d.phase, opens ? open : closed, opens ? opening : closing);
   }
   c.inputs[st.clock] = clk;
+  for (const auto &[pin, high] : s.side) c.inputs[pin].v0 = levelOf(d, pin, high);
   Wave data;
   data.ramp(start + 2.0 * d.phase, levelOf(d, s.data_pin, true), rampTime(*d.lib, p.slew, true));
   data.ramp(start + 5.0 * d.phase, 0.0, rampTime(*d.lib, p.slew, false));
@@ -543,13 +610,18 @@ void addEdge(CellDeck &d, Point &p, size_t k, double start) {
   c.tstop = start + 7.0 * d.phase;
 }
 
-// An input pin: it rises at start (a storage cell's clock then captures,
-// or its enable closes, on it when it is the data pin), falls a phase
-// later, rises at 2 phases (window) and falls at 3 (window).
+// An input pin: it rises at start (or is high from time 0: starts_high; a
+// storage cell's clock then captures, or its enable closes, on it when it
+// is the data pin), falls a phase later, rises at 2 phases (window) and
+// falls at 3 (window).
 void addInput(CellDeck &d, Point &p, size_t k, double start) {
   const Subject &s = *p.subject;
   Copy &c = d.copies[k];
-  c.inputs[s.pin->name] = toggling(d, s.pin->name, p, start, 4);
+  Wave &w = c.inputs[s.pin->name] = toggling(d, s.pin->name, p, start, 4);
+  if (s.starts_high) {
+    w.v0 = levelOf(d, s.pin->name, true);
+    w.pts.erase(w.pts.begin(), w.pts.begin() + 2);
+  }
   for (const auto &[pin, high] : s.side) c.inputs[pin].v0 = levelOf(d, pin, high);
   if (!s.companion.empty()) {
     double up = rampTime(*d.lib, p.slew, true);

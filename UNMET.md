@@ -41,6 +41,9 @@ Everything the specification asks for that the engine does not build yet. Rows w
 | todo.power_window_settles | internal power over windows that settle: isobufsrc_4's stranded node leaks as 1/t | SLEEP->X fall_power (1,1) -4.9 % against a 3.5 ns window, -7.9 % against 11 ns (the independent check allows the window's measured unsettled energy) | request, item 3: compare with the library's internal power |
 | todo.power_vpwr_noise | the kapwr cells' VPWR internal-power groups measured without scatter | up to 40 % scatter around 7.4e-17 J across neighbouring points (likely `meas integ` of the source current) | request, item 3 |
 | todo.input_power_state | the data pins' input internal power written per stored value (`when` naming Q) | inputisolatch_1 D and dfxtp_1 D written for Q high; with Q low 1.8 % and 6.5 % apart | request, item 1: every arc with related_pin, timing_sense and when |
+| todo.enable_flop_d_rise_capacitance | edfxtp_1 D `rise_capacitance` measured at a step fine enough for its `meas integ` | 1.3258 fF written (0.1 ns steps), 1.3311 fF by the independent check and by the same deck at 1 ps steps: 0.40 %, 1.58 times the check's tolerance (`IndependentPinCap`, listed there as a library miss) | request, CI: independent reference |
+| todo.enable_flop_clock_power_settle | edfxtp_1 CLK->Q `fall_power` with D settled through the enable mux before the measured clock edge | -3.8 % at (1,1) and +4.7 % at (5,4) against the independent deck (2.3 and 2.6 times its tolerance): the clock-arc deck moves D 0.32 ns before the edge; 0.3 ns earlier takes 7.4e-16 J (3.6 %) off (`IndependentPower`, a library miss there) | request, CI: independent reference |
+| todo.enable_flop_hold_settle | edfxtp_1 holds with the old data settled before the clock edge | D hold_rising (0,0) -38.85 ps written against -55 to -53 ps, DE hold_falling (0,0) -85.27 against -100 to -97 ps (12-16 ps pessimistic): the hold bench settles the data 0.27-0.31 ns before the edge; 1 ns longer and its own deck passes down to -52.5 ps (`IndependentCheck`, library misses there) | request, CI: independent reference |
 | todo.ccs_vector_first_crossing | every CCS output-current vector starting at the output's edge: a vector whose output first dips through its 99 % level (the input's edge coupling in, then an overshoot) starts at that early crossing | three fall vectors at (1,1) hold 35-48 % more charge than the load takes (inputiso0p_1 SLEEP->X, inputiso1n_1 SLEEP_B->X, isobufsrc_4 A->X; the vector starts 72 ps before the edge), found by the independent CCS check | request, CI: independent reference |
 | todo.receiver_c1_window | `receiver_capacitance1` over the window the Liberty reference defines, cited by its section | written from the input edge's start to the delay threshold; over the lower slew threshold to the delay threshold it reads up to 8.2 % less (inputiso0p_1; the independent check admits the measured gap and says so) | request, CI: write the models afresh (the kit's formats) |
 | todo.threshold_64x200 | the threshold-counting run at 64 chains of 200 stages | not run (CI runs 16 x 20 and 64 x 20) | request, item 7: 64 chains of 200 stages is an option |

@@ -9,6 +9,7 @@ end-to-end gate.
 |---|---|---|
 | `aproscal__tt_025C_1v80_lvf.lib` | the Monte Carlo LVF library as the gate writes it: `aproscal characterize --corner tt_025C_1v80 --out out/tt`, then `aproscal mc --lib out/tt/aproscal__tt_025C_1v80.lib --cells clkinvkapwr_1,clkbufkapwr_2 --samples 100`; the 8 cells' nominal tables unchanged (`compare` against the tt library: worst point 5e-15) and `ocv_sigma_*` tables on the two Monte Carlo cells | `ThresholdSpice` (the bench's LVF), `SamplingSpice` (the reference tables), `Coverage` (a written library: the formats it holds), the independent checks (`Independent*Test`: the values each compares) |
 | `aproscal__tt_025C_1v80_dfxtp_1.lib` | `aproscal characterize --cells sky130_fd_sc_hd__dfxtp_1 --out out/dffc` (with its timing checks; the pulse widths the larger over both data values) | the independent checks (`Independent*Test`) |
+| `aproscal__tt_025C_1v80_edfxtp_1.lib` | `aproscal characterize --cells sky130_fd_sc_hd__edfxtp_1 --out /tmp/edff_fix` (with its timing checks: D's with DE high, DE's own searched for both D levels and written as the larger, as are the pulse widths; about 20 kB; the run's `characterize.json`, not kept, lists both values of each, `enable_checks` and `pulse_widths`, whose smaller ones `IndependentCheckTest` plants as `kOneValue`) | the independent checks (`IndependentDelayTest`, `IndependentPinCapTest`, `IndependentPowerTest`, `IndependentLeakageTest`, `IndependentCheckTest`: the values each compares, and the values they find off, each traced to the characterization, in their `kLibraryMisses`) |
 | `aproscal__tt_025C_1v80_ccs_small.lib` | `aproscal characterize --corner tt_025C_1v80 --ccs --no-checks --cells lpflow_inputiso0p_1` (one cell: a CCS arc is about 108 kB; two arcs of both senses with a side input, both driver waveforms) | `IndependentCcsTest` |
 | `design_timing_gcd_kit.txt` | OpenSTA's output of `tcl/design_timing.tcl` on `tests/fixtures/gcd` with the kit's tt library, 3 worst paths | `DesignTimingTest` |
 | `aproscal__tt_025C_1v80_gcd.lib.gz` | `scripts/gcd_library`: every cell type of ORFS's routed gcd (`tests/fixtures/gcd/cells.txt`, 66) characterized at tt on the kit's grid with their timing checks, gzipped (3 MB of Liberty) | the gate's `design` step (gcd timed with our library alone) and `coverage` |
