@@ -76,9 +76,10 @@ const std::vector<StepBudget> &stepBudgets() {
       {"sampling_chain.sp", q, 14.5, "clkbufkapwr_2 x 4, longest period, tt", 10},
       {"study_rosc.sp", q, 33.9, "dies 36 x 2 (and 10 x 16), 25 stages", 10},
       {"die_arc.sp", q, 5.5, "dies 36, the per-arc reference", 10},
-      {"indep_delay.sp", "quiet step x grid-point copy of the deck", 7.06,
-       "the off-grid playback's decks of 2 copies on the independent delay deck, tt (the grid "
-       "check's 13 decks: 4.23, inputisolatch_1 D->Q)", 10},
+      {"indep_delay.sp", q, 4.91,
+       "the independent grid check's 14 decks of one copy, their points one transient each, "
+       "dfxtp_1 CLK->Q, tt (the off-grid playback's 13 decks of 44 points: 3.87, "
+       "inputisolatch_1 D->Q)", 10},
       {"indep_pin_cap.sp", q, 1.80, "the independent pin-capacitance check, edfxtp_1 DE, tt "
        "(1.792; inputisolatch_1 D 1.749)", 10},
       {"indep_check.sp", "quiet step x candidate copy of the deck", 1.92,

@@ -114,8 +114,8 @@ PathBlock readPathBlock(const std::vector<std::string> &block) {
   return b;
 }
 
-PathStage stageOf(const PinRow &in, const PinRow &out) {
-  PathStage s;
+TimedStage stageOf(const PinRow &in, const PinRow &out) {
+  TimedStage s;
   s.instance = in.instance();
   s.cell = in.kind;
   s.in_pin = in.cellPin();
@@ -316,7 +316,7 @@ DeckRecord retimeRecord(const TimedPath &p, size_t k) {
     throw Error("design timing: path to " + p.endpoint + " has no stage to time again");
   std::string through;
   for (size_t i = 0; i < p.stages.size(); ++i) {
-    const PathStage &s = p.stages[i];
+    const TimedStage &s = p.stages[i];
     if (i > 0)
       through += std::string(" -") + (s.in_rises ? "rise" : "fall") + "_through [get_pins {" +
                  s.instance + "/" + s.in_pin + "}]";

@@ -11,7 +11,7 @@ namespace aproscal {
 // One stage: an instance's arc from an input pin to its output pin, with
 // OpenSTA's arrivals and slews at both pins (the wire before the input pin
 // belongs to the stage before).
-struct PathStage {
+struct TimedStage {
   std::string instance;         // as the netlist names it
   std::string cell;             // its library cell
   std::string in_pin, out_pin;  // cell pin names ("A", "Y"; a launching flop "CLK", "Q")
@@ -35,7 +35,7 @@ struct TimedPath {
   double slack_s = 0.0;
   double start_arrival_s = 0.0;  // at the launching clock pin (or input port)
   double end_arrival_s = 0.0;    // at the capture pin (or output port)
-  std::vector<PathStage> stages; // the launching flop's CLK->Q first
+  std::vector<TimedStage> stages; // the launching flop's CLK->Q first
 
   // The delay the replay compares: capture pin's arrival less the launching
   // clock pin's.

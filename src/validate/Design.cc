@@ -31,7 +31,7 @@ const Cell *cellIn(const std::vector<Library> &libs, const std::string &name) {
 
 // The delay of a conditional arc at the stage's slew and load, as OpenSTA
 // reads the table (bilinear, slew first or load first as its template).
-double arcDelay(const Library &lib, const TimingArc &arc, const PathStage &s) {
+double arcDelay(const Library &lib, const TimingArc &arc, const TimedStage &s) {
   const Table *t = arc.table(s.out_rises ? "cell_rise" : "cell_fall");
   if (!t)
     throw Error("design: " + s.cell + " " + s.in_pin + "->" + s.out_pin + " when " + arc.when +
@@ -93,7 +93,7 @@ void replay(DesignReport &r, const std::vector<TimedPath> &paths, const DesignOp
 
 void chooseStates(std::vector<TimedPath> &paths, const std::vector<Library> &libs) {
   for (TimedPath &p : paths)
-    for (PathStage &s : p.stages) {
+    for (TimedStage &s : p.stages) {
       const Cell *cell = cellIn(libs, s.cell);
       const Pin *out = cell ? cell->pin(s.out_pin) : nullptr;
       if (!out) continue;

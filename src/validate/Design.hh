@@ -49,7 +49,7 @@ struct DesignReport {
 // the kit's, through the same pins) and replays those paths in ngspice.
 DesignReport designReport(const DesignOptions &opt);
 
-// Each stage's side state (PathStage::when): where `libs` (ours, in read
+// Each stage's side state (TimedStage::when): where `libs` (ours, in read
 // order) hold several conditional arcs for the stage's pins, the one
 // OpenSTA times it by, read from the tables at the stage's slew and load:
 // the slowest for a setup path, the fastest for a hold path; so that

@@ -316,7 +316,7 @@ bool clocksFlop(const Cell &cell, const std::string &pin) {
 
 // A path from an input port: the port's net and node.
 void planPort(PathPlan &plan, const DesignIndex &ix, const TimedPath &p, const std::string &where) {
-  const PathStage &s = p.stages[0];
+  const TimedStage &s = p.stages[0];
   const GateNetlist &n = ix.design().netlist;
   std::string net = ix.pinNet(ix.instance(s.instance, where), s.in_pin);
   bool port = std::any_of(n.inputs.begin(), n.inputs.end(),
@@ -336,7 +336,7 @@ PathPlan planPath(const DesignIndex &ix, const TimedPath &p, const std::string &
   if (p.stages.empty()) throw Error(where + ": the path has no stages");
   PathPlan plan;
   for (size_t k = 0; k < p.stages.size(); ++k) {
-    const PathStage &s = p.stages[k];
+    const TimedStage &s = p.stages[k];
     std::string at = where + ", stage " + std::to_string(k) + " (" + s.instance + ")";
     const GateInstance &g = ix.instance(s.instance, at);
     const Cell &cell = ix.cell(g, at);
@@ -372,7 +372,7 @@ double threshold(const Library &lib, const Cell &cell, const Pin &pin, bool rise
 
 // The stage's instance and its measures. `driven` gives pins driven by a
 // source (the launching flop's switching data inputs).
-void addStage(PathDeck &pd, Subckts &sub, const DesignIndex &ix, const PathStage &s,
+void addStage(PathDeck &pd, Subckts &sub, const DesignIndex &ix, const TimedStage &s,
               const Cell &cell, size_t k, const std::string &in_node, const std::string &out_node,
               const PinValues &side, const std::map<std::string, std::string> &driven) {
   std::string tag = "s" + std::to_string(k);
@@ -421,7 +421,7 @@ double rampOf(const Library &lib, double slew, bool rises) {
 // the path has settled.
 Timeline launchFlop(PathDeck &pd, Subckts &sub, const DesignIndex &ix, const TimedPath &p,
                     const PathPlan &plan) {
-  const PathStage &s = p.stages[0];
+  const TimedStage &s = p.stages[0];
   const Cell &cell = *plan.cells[0];
   const Library &lib = ix.lib();
   LaunchValues lv = sensitizeLaunch(cell, s.in_pin, s.in_rises, s.out_pin, s.out_rises,
@@ -457,7 +457,7 @@ Timeline launchFlop(PathDeck &pd, Subckts &sub, const DesignIndex &ix, const Tim
 // input edge as a ramp of the SDC's input transition (or OpenSTA's slew at
 // the first stage's input).
 Timeline launchPort(PathDeck &pd, const DesignIndex &ix, const TimedPath &p, const PathPlan &plan) {
-  const PathStage &s = p.stages[0];
+  const TimedStage &s = p.stages[0];
   const Cell &cell = *plan.cells[0];
   const Pin &pin = *cell.pin(s.in_pin);
   std::pair<double, double> lvl = pinLevels(ix.lib(), cell, pin);
@@ -534,7 +534,7 @@ SpiceJob pathJob(const TimedPath &p, size_t index, const DesignIndex &ix, Subckt
            p.stages[k].out_rises);
   Timeline tl = plan.from_flop ? launchFlop(pd, sub, ix, p, plan) : launchPort(pd, ix, p, plan);
   for (size_t k = plan.from_flop ? 1 : 0; k < n; ++k) {
-    const PathStage &s = p.stages[k];
+    const TimedStage &s = p.stages[k];
     std::string at = pd.where + ", stage " + std::to_string(k) + " (" + s.instance + ")";
     PinValues side =
         sensitizeStage(*plan.cells[k], s.in_pin, s.in_rises, s.out_pin, s.out_rises, at, s.when);
@@ -569,7 +569,7 @@ PathReplay readReplay(const SpiceResult &r, const TimedPath &p, const PathDeck &
   out.ngspice_seconds = r.seconds;
   double t0 = requireMeasure(log, 0, "t_start", ctx);
   for (size_t k = 0; k < p.stages.size(); ++k) {
-    const PathStage &s = p.stages[k];
+    const TimedStage &s = p.stages[k];
     std::string i = std::to_string(k);
     ctx.point = "stage " + i + " (" + s.instance + " " + s.out_pin + ")";
     checkLevel(requireMeasure(log, 0, "v0_" + i, ctx), pd.levels[k], !s.out_rises,
@@ -639,7 +639,7 @@ PathComparison comparePath(const TimedPath &path, const PathReplay &r, size_t wo
   c.spice_s = r.delay_s;
   c.rel_err = relErr(c.sta_s, c.spice_s);
   for (size_t k = 0; k < n; ++k) {
-    const PathStage &s = path.stages[k];
+    const TimedStage &s = path.stages[k];
     StageError e;
     e.instance = s.instance;
     e.cell = s.cell;

@@ -45,7 +45,7 @@ Library twoStateLibrary(bool cross) {
 TimedPath onePath(const std::string &check, double load) {
   TimedPath p;
   p.check = check;
-  PathStage s;
+  TimedStage s;
   s.instance = "u1";
   s.cell = "cellx";
   s.in_pin = "A";

@@ -87,7 +87,7 @@ TEST(DesignTiming, SetupPathStartsWithTheLaunchingFlopsClockToQ) {
   EXPECT_NEAR(p.start_arrival_s, 0.284045e-9, kFs);
   EXPECT_NEAR(p.end_arrival_s, 2.779820e-9, kFs);
   ASSERT_EQ(p.stages.size(), 12u);
-  const PathStage &ff = p.stages[0];
+  const TimedStage &ff = p.stages[0];
   EXPECT_EQ(ff.instance, "dpath.a_reg.out[0]$_DFFE_PP_");
   EXPECT_EQ(ff.cell, "sky130_fd_sc_hd__edfxtp_1");
   EXPECT_EQ(ff.in_pin, "CLK");
@@ -102,7 +102,7 @@ TEST(DesignTiming, SetupPathStartsWithTheLaunchingFlopsClockToQ) {
 
 TEST(DesignTiming, CombinationalStagesCarryHierarchicalNamesEdgesAndWires) {
   const TimedPath p = parseDesignTiming(gcdLog(), 1, "gcd").setup_paths.at(0);
-  const PathStage &inv = p.stages.at(1);
+  const TimedStage &inv = p.stages.at(1);
   EXPECT_EQ(inv.instance, "_119_/_164_");
   EXPECT_EQ(inv.cell, "sky130_fd_sc_hd__clkinv_1");
   EXPECT_EQ(inv.in_pin, "A");
@@ -112,7 +112,7 @@ TEST(DesignTiming, CombinationalStagesCarryHierarchicalNamesEdgesAndWires) {
   EXPECT_NEAR(inv.in_arrival_s, 0.687554e-9, kFs);
   EXPECT_NEAR(inv.in_slew_s, 0.142928e-9, kFs);
   EXPECT_EQ(inv.out_net, "_119_/_035_");
-  const PathStage &last = p.stages.back();
+  const TimedStage &last = p.stages.back();
   EXPECT_EQ(last.instance, "_129_");
   EXPECT_EQ(last.in_pin, "A2");
   EXPECT_EQ(last.out_net, "_044_");

@@ -39,15 +39,15 @@ namespace aproscal {
 namespace {
 
 constexpr const char *kDeck = "indep_delay.sp";
-// Every edge starts at a phase boundary; a phase is the slowest ramp of the
-// deck plus kSettle times the deck's window scale (DelayRun::window_scale,
-// doubled per stretch). Copy k starts at kStart + k x kStagger, so no two
-// copies' edges meet (coincident breakpoints a rounding apart stop ngspice
-// with "Timestep too small").
-constexpr double kStart = 0.2e-9, kSettle = 2.5e-9, kStagger = 0.1e-9;
-// The run ends this fraction of a phase before the last copy's next edge
-// (its measures end at 0.99 of a phase): an edge at tstop is a breakpoint
-// there, and ngspice stops on it with "Timestep too small".
+// Every edge starts at a phase boundary, the first at kStart; a phase is
+// the slowest ramp of the deck plus kSettle times the deck's window scale
+// (DelayRun::window_scale, doubled per stretch). The settle time before an
+// edge moves a value by up to 1.4 % (kRelTol below): each point settled by
+// its own slowest ramp alone moved the grid values by up to 0.19 %.
+constexpr double kStart = 0.2e-9, kSettle = 2.5e-9;
+// The run ends this fraction of a phase before the input's next edge (its
+// measures end at 0.99 of a phase): an edge at tstop is a breakpoint there,
+// and ngspice stops on it with "Timestep too small".
 constexpr double kEndBeforeEdge = 0.005;
 constexpr double kTstep = 10e-12, kTmax = 50e-12;
 // The output must sit within this fraction of its swing of the rail before
@@ -87,7 +87,7 @@ struct ArcCheck {
   bool positive = true;       // the output follows the input (edge: the data)
   bool opens_on_rise = true;  // edge arcs: the active edge of the clock rises
   std::string data_pin;       // edge arcs
-  // Side-input levels, one copy of the cell per state and point: the arc's
+  // Side-input levels, one deck per state: the arc's
   // sensitizing states (its `when` ones when it has one).
   std::vector<std::map<std::string, bool>> states;
 
@@ -161,7 +161,7 @@ std::optional<bool> nextWhateverStored(const Cell &c, const FuncExpr &next,
 // "(D&DE) | (IQ&!DE)"): the data pin is the input next_state follows
 // whatever the flop stores, in the side states of the other inputs that
 // make it so and meet the arc's `when` (the enable at its capturing level);
-// one copy per such state.
+// one deck per such state.
 void planFlopEdge(ArcCheck &a, const FuncExpr &next) {
   const Cell &c = *a.cell;
   std::vector<bool> senses;
@@ -296,15 +296,24 @@ bool withinDelay(double measured, double lib) {
 
 namespace {
 
-// The deck's lists, copy by copy.
-struct DeckLists {
-  std::vector<DeckRecord> levels, pulses, waves, duts, points;
+// A moving pin's source at one point: PULSE fields (td tr tf pw per; its
+// levels v1 v2 stay the same from point to point) or PWL time-volts pairs
+// (points).
+struct InputSource {
+  bool pulse = true;
+  std::string v1, v2;
+  DeckRecord fields;
 };
 
-// One copy's node of a pin.
-std::string node(const std::string &pin, size_t k) {
-  return toLower(pin) + "_" + std::to_string(k);
-}
+// The deck's lists: the sources' definitions at the first point, which of
+// the moving pins' sources are PULSE and which PWL, and the points.
+struct DeckLists {
+  std::vector<DeckRecord> levels, pulses, waves, points;
+  std::map<std::string, std::vector<DeckRecord>> kinds;  // rel_pulse, rel_wave, ...
+};
+
+// The copy's node of a pin.
+std::string node(const std::string &pin) { return toLower(pin) + "_0"; }
 
 // An edge of `pin` at library slew `slew` (src/validate/indep/InputEdge.hh).
 InputEdge inputEdge(const ArcCheck &a, const Pin &pin, bool rising, double slew) {
@@ -317,39 +326,61 @@ bool statesWaveform(const Pin &pin) {
   return !pin.flag("driver_waveform_rise").empty() || !pin.flag("driver_waveform_fall").empty();
 }
 
-// A pin of copy k that moves at library slew `slew`: edges starting at
-// `times`, alternately away from its level before the first (rising first
-// when `rises`) and back. Linear ramps are a PULSE repeating every
-// `period` (as PWL sources, ngspice stopped a deck of 8 copies with
-// "Timestep too small" that it ran as PULSE sources); the edges of a
-// driver waveform the library states are a PWL of its row at the slew.
-void addInput(const ArcCheck &a, const Pin &pin, size_t k, double slew, bool rises,
-              const std::vector<double> &times, double period, DeckLists &lists) {
+// A pin that moves at library slew `slew`: edges starting at `times`,
+// alternately away from its level before the first (rising first when
+// `rises`) and back. Linear ramps are a PULSE repeating every `period` (as
+// PWL sources, ngspice stopped a deck of 8 copies with "Timestep too small"
+// that it ran as PULSE sources); the edges of a driver waveform the library
+// states are a PWL of its row at the slew.
+InputSource inputSource(const ArcCheck &a, const Pin &pin, double slew, bool rises,
+                        const std::vector<double> &times, double period) {
   auto [lo, hi] = a.levels(pin);
-  std::string name = node(pin.name, k);
+  InputSource s;
   if (!statesWaveform(pin) && !a.lib->driverWaveform("")) {
     Conventions cv = Conventions::read(*a.lib);
     double first = cv.ramp(slew, rises), second = cv.ramp(slew, !rises);
-    lists.pulses.push_back({{"name", name}, {"node", name},
-                            {"v1", spiceNumber(rises ? lo : hi)},
-                            {"v2", spiceNumber(rises ? hi : lo)},
-                            {"td", spiceNumber(times[0])}, {"tr", spiceNumber(first)},
-                            {"tf", spiceNumber(second)},
-                            {"pw", spiceNumber(times[1] - times[0] - first)},
-                            {"per", spiceNumber(period)}});
-    return;
+    s.v1 = spiceNumber(rises ? lo : hi);
+    s.v2 = spiceNumber(rises ? hi : lo);
+    s.fields = {{"td", spiceNumber(times[0])}, {"tr", spiceNumber(first)},
+                {"tf", spiceNumber(second)}, {"pw", spiceNumber(times[1] - times[0] - first)},
+                {"per", spiceNumber(period)}};
+    return s;
   }
+  s.pulse = false;
   std::string text = "0 " + spiceNumber(rises ? lo : hi);
   for (size_t n = 0; n < times.size(); ++n) {
     bool up = (n % 2 == 0) == rises;
     InputEdge e = inputEdge(a, pin, up, slew);
     for (size_t j = 0; j < e.t.size(); ++j) {
       double swing = e.f[j] * (hi - lo);
-      text += (j % 4 == 0 ? "\n+ " : " ") + spiceNumber(times[n] + e.t[j]) + " " +
+      text += " " + spiceNumber(times[n] + e.t[j]) + " " +
               spiceNumber(up ? lo + swing : hi - swing);
     }
   }
-  lists.waves.push_back({{"name", name}, {"node", name}, {"points", text}});
+  s.fields = {{"points", text}};
+  return s;
+}
+
+// Source `role` ("rel": the related pin, "data": an edge arc's data pin) of
+// `pin` at one point: its fields in the point's record as <role>_<field>,
+// and at the first point its definition and its kind.
+void addSource(const std::string &role, const Pin &pin, const InputSource &s, DeckRecord &point,
+               DeckLists &lists) {
+  for (const auto &[key, value] : s.fields) point[role + "_" + key] = value;
+  if (!lists.points.empty()) return;
+  DeckRecord def = s.fields;
+  def["name"] = role;
+  def["node"] = node(pin.name);
+  if (s.pulse) {
+    def["v1"] = s.v1;
+    def["v2"] = s.v2;
+    lists.pulses.push_back(def);
+  } else {
+    lists.waves.push_back(def);
+  }
+  lists.kinds[role + "_pulse"] = {};
+  lists.kinds[role + "_wave"] = {};
+  lists.kinds[role + (s.pulse ? "_pulse" : "_wave")] = {{{"v1", s.v1}, {"v2", s.v2}}};
 }
 
 // The longest input edge of an arc's moving pins at `slew`.
@@ -369,75 +400,82 @@ struct Window {
   bool in_rises;
 };
 
-// One copy's measures: the output's rise and fall windows.
-DeckRecord pointRecord(const ArcCheck &a, const Conventions &cv, size_t k,
-                       const std::string &in_pin, Window rise, Window fall, double phase) {
-  auto [lo, hi] = a.levels(*a.cell->pin(in_pin));
+// One point's run: its index, load, stop time and measure windows.
+DeckRecord pointRecord(const ArcCheck &a, const Conventions &cv, size_t k, const DelayPoint &p,
+                       double tstop, Window rise, Window fall, double phase) {
+  auto [lo, hi] = a.levels(*a.cell->pin(a.arc->related_pin));
   auto th = [&](const Window &w) {
     return spiceNumber(lo + (w.in_rises ? cv.in_rise : cv.in_fall) * (hi - lo));
   };
   auto edge = [](const Window &w) { return std::string(w.in_rises ? "rise" : "fall"); };
-  return {{"k", std::to_string(k)},          {"in", node(in_pin, k)},
-          {"out", node(a.out->name, k)},      {"td_r", spiceNumber(rise.td)},
-          {"edge_r", edge(rise)},             {"in_th_r", th(rise)},
+  return {{"k", std::to_string(k)},           {"load", spiceNumber(p.load)},
+          {"tstop", spiceNumber(tstop)},       {"td_r", spiceNumber(rise.td)},
+          {"edge_r", edge(rise)},              {"in_th_r", th(rise)},
           {"end_r", spiceNumber(rise.td + 0.99 * phase)},
-          {"td_f", spiceNumber(fall.td)},     {"edge_f", edge(fall)},
-          {"in_th_f", th(fall)},              {"end_f", spiceNumber(fall.td + 0.99 * phase)}};
+          {"td_f", spiceNumber(fall.td)},      {"edge_f", edge(fall)},
+          {"in_th_f", th(fall)},               {"end_f", spiceNumber(fall.td + 0.99 * phase)}};
 }
 
-// Copy k's side pins held at the levels of `state`.
-void holdSides(const ArcCheck &a, size_t k, const std::map<std::string, bool> &state,
-               DeckLists &lists) {
+// The copy's side pins held at the levels of `state`.
+std::vector<DeckRecord> holdSides(const ArcCheck &a, const std::map<std::string, bool> &state) {
+  std::vector<DeckRecord> levels;
   for (const auto &[pin, high] : state) {
     auto [side_lo, side_hi] = a.levels(*a.cell->pin(pin));
-    lists.levels.push_back({{"name", node(pin, k)}, {"node", node(pin, k)},
-                            {"volts", spiceNumber(high ? side_hi : side_lo)}});
+    levels.push_back({{"name", node(pin)}, {"node", node(pin)},
+                      {"volts", spiceNumber(high ? side_hi : side_lo)}});
   }
+  return levels;
 }
 
-// A combinational copy: the related pin rises at `start`, falls one phase
-// later (measured) and rises again one more phase later (measured); the
-// side pins hold the state.
-void addCombinationalCopy(const ArcCheck &a, const Conventions &cv, size_t k,
-                          const std::map<std::string, bool> &state, const DelayPoint &p,
-                          double start, double phase, DeckLists &lists) {
+// The end of a point's run of phases `phase` long: kEndBeforeEdge of a
+// phase before its next edge.
+double stopTime(const ArcCheck &a, double phase) {
+  return kStart + ((a.edge ? 7.0 : 3.0) - kEndBeforeEdge) * phase;
+}
+
+// A combinational point: the related pin rises at kStart, falls one phase
+// later (measured) and rises again one more phase later (measured).
+void addCombinationalPoint(const ArcCheck &a, const Conventions &cv, size_t k,
+                           const DelayPoint &p, double phase, DeckLists &lists) {
   const Pin &in = *a.cell->pin(a.arc->related_pin);
-  addInput(a, in, k, p.slew, true, {start, start + phase, start + 2.0 * phase}, 2.0 * phase,
-           lists);
-  holdSides(a, k, state, lists);
-  Window in_rise{start + 2.0 * phase, true}, in_fall{start + phase, false};
-  lists.points.push_back(pointRecord(a, cv, k, in.name, a.positive ? in_rise : in_fall,
-                                     a.positive ? in_fall : in_rise, phase));
+  DeckRecord r;
+  addSource("rel", in, inputSource(a, in, p.slew, true, {kStart, kStart + phase,
+                                   kStart + 2.0 * phase}, 2.0 * phase), r, lists);
+  Window in_rise{kStart + 2.0 * phase, true}, in_fall{kStart + phase, false};
+  DeckRecord w = pointRecord(a, cv, k, p, stopTime(a, phase), a.positive ? in_rise : in_fall,
+                             a.positive ? in_fall : in_rise, phase);
+  r.insert(w.begin(), w.end());
+  lists.points.push_back(r);
 }
 
-// An edge copy: the clock opens at `start` (Q takes the low data), closes
-// a phase later, the data rises at 2 phases, the clock opens at 3 (measured)
-// and closes at 4, the data falls at 5, the clock opens at 6 (measured);
-// the side pins hold the state.
-void addEdgeCopy(const ArcCheck &a, const Conventions &cv, size_t k,
-                 const std::map<std::string, bool> &state, const DelayPoint &p, double start,
-                 double phase, DeckLists &lists) {
-  holdSides(a, k, state, lists);
+// An edge point: the clock opens at kStart (Q takes the low data), closes
+// a phase later, the data rises at 2 phases, the clock opens at 3
+// (measured) and closes at 4, the data falls at 5, the clock opens at 6
+// (measured).
+void addEdgePoint(const ArcCheck &a, const Conventions &cv, size_t k, const DelayPoint &p,
+                  double phase, DeckLists &lists) {
   const Pin &clk = *a.cell->pin(a.arc->related_pin), &data = *a.cell->pin(a.data_pin);
   bool opens = a.opens_on_rise;
   std::vector<double> clock_edges;
-  for (double at : {0.0, 1.0, 3.0, 4.0, 6.0}) clock_edges.push_back(start + at * phase);
-  addInput(a, clk, k, p.slew, opens, clock_edges, 3.0 * phase, lists);
-  addInput(a, data, k, p.slew, true, {start + 2.0 * phase, start + 5.0 * phase}, 6.0 * phase,
-           lists);
-  Window high{start + 3.0 * phase, opens}, low{start + 6.0 * phase, opens};
-  lists.points.push_back(pointRecord(a, cv, k, clk.name, a.positive ? high : low,
-                                     a.positive ? low : high, phase));
+  for (double at : {0.0, 1.0, 3.0, 4.0, 6.0}) clock_edges.push_back(kStart + at * phase);
+  DeckRecord r;
+  addSource("rel", clk, inputSource(a, clk, p.slew, opens, clock_edges, 3.0 * phase), r, lists);
+  addSource("data", data, inputSource(a, data, p.slew, true, {kStart + 2.0 * phase,
+                                      kStart + 5.0 * phase}, 6.0 * phase), r, lists);
+  Window high{kStart + 3.0 * phase, opens}, low{kStart + 6.0 * phase, opens};
+  DeckRecord w = pointRecord(a, cv, k, p, stopTime(a, phase), a.positive ? high : low,
+                             a.positive ? low : high, phase);
+  r.insert(w.begin(), w.end());
+  lists.points.push_back(r);
 }
 
-// The instance of one copy: pg pins on the shared rails, signal pins on the
-// copy's own nodes, its output loaded by the point's capacitance.
-DeckRecord dutRecord(const ArcCheck &a, const CellNetlist &n, size_t k, const DelayPoint &p) {
+// The copy's ports: pg pins on the shared rails, signal pins on the copy's
+// own nodes.
+std::string dutPorts(const ArcCheck &a, const CellNetlist &n) {
   std::vector<std::pair<std::string, std::string>> map;
   for (const PgPin &pg : a.cell->pg_pins) map.emplace_back(pg.name, toLower(pg.name));
-  for (const Pin &pin : a.cell->pins) map.emplace_back(pin.name, node(pin.name, k));
-  return {{"k", std::to_string(k)}, {"ports", instancePorts(n, map)},
-          {"out", node(a.out->name, k)}, {"load", spiceNumber(p.load)}};
+  for (const Pin &pin : a.cell->pins) map.emplace_back(pin.name, node(pin.name));
+  return instancePorts(n, map);
 }
 
 // One supply per pg_pin at the corner's voltage.
@@ -458,25 +496,26 @@ void setOutputLevels(const ArcCheck &a, const Conventions &cv, DeckValues &v) {
   v.set("lo_f", at(cv.lo_fall)).set("hi_f", at(cv.hi_fall));
 }
 
-// One deck of an arc: the job, its points (copy k measures state k /
-// points.size() at point k % points.size()), the first one's index among
-// the arc's points, its place among the arc's decks, its settle time's
-// scale, and the deck's size.
+// One deck of an arc: the job, its points (run k measures point k in side
+// state `state`), the first one's index among the arc's points, the arc's
+// place among the run's, its place among the arc's decks, its settle
+// time's scale, and each point's quiet steps (StepCap.hh).
 struct ArcDeck {
   ArcCheck arc;
   std::vector<DelayPoint> points;
-  size_t first = 0;
+  size_t first = 0, state = 0, arc_index = 0;
   size_t index = 0, decks = 1;
   double window_scale = 1.0;
   SpiceJob job;
-  size_t copies = 0;
-  double quiet_steps = 0.0;
+  std::vector<double> quiet_steps;
 };
 
-// The deck's name: cell and arc, the deck's place among the arc's when it
-// has several, and its settle time's scale when not 1 ("__w2").
+// The deck's name: cell and arc, its side state's place when the arc has
+// several, the deck's place among the state's when it has several, and its
+// settle time's scale when not 1 ("__w2").
 std::string jobName(const ArcDeck &d) {
   std::string name = d.arc.cell->name + "__" + d.arc.id();
+  if (d.arc.states.size() > 1) name += "__s" + std::to_string(d.state);
   if (d.decks > 1) name += "__p" + std::to_string(d.index);
   if (d.window_scale != 1.0) name += "__w" + formatNumber(d.window_scale, "%g");
   for (char &c : name)
@@ -484,18 +523,19 @@ std::string jobName(const ArcDeck &d) {
   return name;
 }
 
-// The copies of an arc's deck: one per side state and point.
-DeckLists copies(const ArcCheck &a, const Conventions &cv, const CellNetlist &n,
-                 const std::vector<DelayPoint> &points, double phase) {
+// The runs of an arc's deck, one per point, each of phases the deck's
+// slowest edge long plus the settle time times `scale`.
+DeckLists pointRuns(const ArcCheck &a, const Conventions &cv,
+                    const std::vector<DelayPoint> &points, double scale) {
   DeckLists lists;
-  for (size_t s = 0; s < a.states.size(); ++s)
-    for (size_t g = 0; g < points.size(); ++g) {
-      size_t k = s * points.size() + g;
-      double start = kStart + double(k) * kStagger;
-      if (a.edge) addEdgeCopy(a, cv, k, a.states[s], points[g], start, phase, lists);
-      else addCombinationalCopy(a, cv, k, a.states[s], points[g], start, phase, lists);
-      lists.duts.push_back(dutRecord(a, n, k, points[g]));
-    }
+  double slowest = 0.0;
+  for (const DelayPoint &p : points) slowest = std::max(slowest, slowestEdge(a, p.slew));
+  double phase = slowest + kSettle * scale;
+  for (size_t k = 0; k < points.size(); ++k) {
+    if (a.edge) addEdgePoint(a, cv, k, points[k], phase, lists);
+    else addCombinationalPoint(a, cv, k, points[k], phase, lists);
+  }
+  if (!a.edge) lists.kinds["data_pulse"] = lists.kinds["data_wave"] = {};
   return lists;
 }
 
@@ -509,72 +549,81 @@ struct DeckSetting {
   std::string netlist;
 };
 
-// The deck measuring `d.arc` at `d.points` with its settle time's scale,
-// named by jobName.
+// The deck measuring `d.arc` in its side state at `d.points` with its
+// settle time's scale, named by jobName.
 void buildDeck(ArcDeck &d, const DeckSetting &s) {
   const ArcCheck &a = d.arc;
   Conventions cv = Conventions::read(*a.lib);
   CellNetlist n = readCellNetlist(s.netlist, a.cell->name);
   std::string netlist = s.dir + "/cells/" + a.cell->name + ".sp";
   writeFileAtomic(netlist, n.text + "\n");
-  double slowest = 0.0;
-  for (const DelayPoint &p : d.points) slowest = std::max(slowest, slowestEdge(a, p.slew));
-  double phase = slowest + kSettle * d.window_scale;
-  DeckLists lists = copies(a, cv, n, d.points, phase);
-  double tstop = kStart + double(lists.duts.size() - 1) * kStagger +
-                 ((a.edge ? 7.0 : 3.0) - kEndBeforeEdge) * phase;
+  DeckLists lists = pointRuns(a, cv, d.points, d.window_scale);
   DeckValues v;
   v.set("models", s.tools.modelInclude(s.corner.section)).set("netlist", netlist);
   v.set("temp", s.corner.temperature).set("cell", a.cell->name);
-  v.setList("rails", rails(a)).setList("levels", lists.levels).setList("pulses", lists.pulses).setList("waves", lists.waves);
-  v.setList("duts", lists.duts).setList("points", lists.points);
+  v.setList("rails", rails(a)).setList("levels", holdSides(a, a.states[d.state]));
+  v.setList("pulses", lists.pulses).setList("waves", lists.waves);
+  for (const auto &[kind, records] : lists.kinds) v.setList(kind, records);
+  v.set("ports", dutPorts(a, n)).set("out", node(a.out->name));
+  v.set("in", node(a.arc->related_pin)).set("load", lists.points[0].at("load"));
+  v.setList("points", lists.points);
   setOutputLevels(a, cv, v);
-  v.set("tstep", kTstep).set("tstop", tstop).set("tmax", kTmax);
-  d.copies = lists.duts.size();
-  d.quiet_steps = quietSteps(kTstep, tstop, kTmax);
-  // The step cap of this deck kind (its budget in spice/StepCap.cc).
-  StepCap(s.tpl.name(), double(d.copies)).addTran(kTstep, tstop, kTmax).set(v);
+  v.set("tstep", kTstep).set("tmax", kTmax);
+  // The step cap of this deck kind (its budget in spice/StepCap.cc): the
+  // longest point's transient.
+  StepCap cap(s.tpl.name());
+  d.quiet_steps.clear();
+  for (const DeckRecord &p : lists.points) {
+    double tstop = std::stod(p.at("tstop"));
+    cap.addTran(kTstep, tstop, kTmax);
+    d.quiet_steps.push_back(quietSteps(kTstep, tstop, kTmax));
+  }
+  cap.set(v);
   d.job = {jobName(d), s.tpl.fill(v)};
 }
 
-// The decks of one arc at its points, at most `per_deck` points each, with
-// the settle time scaled by `window_scale`.
-std::vector<ArcDeck> arcDecks(const ArcCheck &a, const std::vector<DelayPoint> &points,
-                              size_t per_deck, double window_scale, const DeckSetting &s) {
+// The decks of one arc (the run's `arc_index`-th) at its points: per side
+// state, at most `per_deck` points each, with the settle time scaled by
+// `window_scale`.
+std::vector<ArcDeck> arcDecks(const ArcCheck &a, size_t arc_index,
+                              const std::vector<DelayPoint> &points, size_t per_deck,
+                              double window_scale, const DeckSetting &s) {
   if (points.empty())
     throw Error(a.where() + ": no point to measure the arc at; give the check its points");
   size_t decks = (points.size() + per_deck - 1) / per_deck;
   std::vector<ArcDeck> out;
-  for (size_t k = 0; k < decks; ++k) {
-    size_t first = k * per_deck, last = std::min(points.size(), first + per_deck);
-    ArcDeck d;
-    d.arc = a;
-    d.points.assign(points.begin() + long(first), points.begin() + long(last));
-    d.first = first;
-    d.index = k;
-    d.decks = decks;
-    d.window_scale = window_scale;
-    buildDeck(d, s);
-    out.push_back(std::move(d));
-  }
+  for (size_t state = 0; state < a.states.size(); ++state)
+    for (size_t k = 0; k < decks; ++k) {
+      size_t first = k * per_deck, last = std::min(points.size(), first + per_deck);
+      ArcDeck d;
+      d.arc = a;
+      d.points.assign(points.begin() + long(first), points.begin() + long(last));
+      d.first = first;
+      d.state = state;
+      d.arc_index = arc_index;
+      d.index = k;
+      d.decks = decks;
+      d.window_scale = window_scale;
+      buildDeck(d, s);
+      out.push_back(std::move(d));
+    }
   return out;
 }
 
-// Where copy k of a deck reads its values: deck, cell, arc, point and the
+// Where run k of a deck reads its values: deck, cell, arc, point and the
 // side state.
-MeasureContext copyContext(const ArcDeck &d, const SpiceResult &r, size_t k) {
+MeasureContext runContext(const ArcDeck &d, const SpiceResult &r, size_t k) {
   const ArcCheck &a = d.arc;
-  std::string point = d.points[k % d.points.size()].describe();
-  if (!a.states[k / d.points.size()].empty())
-    point += ", side " + whenString(otherInputs(*a.cell, a.arc->related_pin),
-                                    a.states[k / d.points.size()]);
+  std::string point = d.points[k].describe();
+  if (!a.states[d.state].empty())
+    point += ", side " + whenString(otherInputs(*a.cell, a.arc->related_pin), a.states[d.state]);
   return {r.deck_path, a.cell->name, a.id(), point};
 }
 
-// Why copy k's output had not settled (off its rail before a measured edge
+// Why run k's output had not settled (off its rail before a measured edge
 // or at the end of its window), or empty. Throws as requireMeasure does.
 std::string unsettled(const ArcDeck &d, const SpiceResult &r, const MeasureLog &log, size_t k) {
-  MeasureContext ctx = copyContext(d, r, k);
+  MeasureContext ctx = runContext(d, r, k);
   auto [lo, hi] = d.arc.levels(*d.arc.out);
   for (auto [name, level] : {std::pair{"r0", lo}, {"r1", hi}, {"f0", hi}, {"f1", lo}}) {
     double got = requireMeasure(log, int(k), name, ctx);
@@ -586,23 +635,23 @@ std::string unsettled(const ArcDeck &d, const SpiceResult &r, const MeasureLog &
   return "";
 }
 
-// Why some copy of a deck had not settled, or empty.
+// Why some run of a deck had not settled, or empty.
 std::string deckUnsettled(const ArcDeck &d, const SpiceResult &r) {
   MeasureLog log = parseMeasureLog(r.output);
-  for (size_t k = 0; k < d.copies; ++k) {
+  for (size_t k = 0; k < d.points.size(); ++k) {
     std::string why = unsettled(d, r, log, k);
     if (!why.empty()) return why;
   }
   return "";
 }
 
-// The four values of one copy in kDelayTables order, as the library states
+// The four values of run k in kDelayTables order, as the library states
 // them (transitions divided by the derate). Throws naming deck, cell, arc
 // and point when a measure failed or the output had not settled.
-std::vector<double> readCopy(const ArcDeck &d, const SpiceResult &r, const MeasureLog &log,
-                             size_t k) {
+std::vector<double> readRun(const ArcDeck &d, const SpiceResult &r, const MeasureLog &log,
+                            size_t k) {
   const ArcCheck &a = d.arc;
-  MeasureContext ctx = copyContext(d, r, k);
+  MeasureContext ctx = runContext(d, r, k);
   std::string why = unsettled(d, r, log, k);
   if (!why.empty())
     throw Error(why + "; raise DelayRun::stretch_rounds or window_scale, or check the side "
@@ -635,26 +684,47 @@ DelayValue delayValue(const ArcDeck &d, size_t g, size_t t, double measured) {
   return v;
 }
 
-// A deck's values point by point: each the worst (largest) over the arc's
-// states.
-void readDeck(const ArcDeck &d, const SpiceResult &r, std::vector<DelayValue> &out) {
-  MeasureLog log = parseMeasureLog(r.output);
-  const ArcCheck &a = d.arc;
-  for (size_t g = 0; g < d.points.size(); ++g) {
-    std::vector<double> worst(kDelayTables.size(), -1.0);
-    for (size_t s = 0; s < a.states.size(); ++s) {
-      std::vector<double> v = readCopy(d, r, log, s * d.points.size() + g);
-      for (size_t t = 0; t < worst.size(); ++t) worst[t] = std::max(worst[t], v[t]);
+// An arc's point as the decks measured it: the worst (largest) of each
+// table over the arc's side states, and a deck that measured it.
+struct WorstOverStates {
+  const ArcDeck *deck = nullptr;
+  size_t g = 0;
+  std::vector<double> worst = std::vector<double>(kDelayTables.size(), -1.0);
+};
+
+// The values of every deck, arc by arc and point by point, each the worst
+// over the arc's side states.
+void readDecks(const std::vector<ArcDeck> &decks, const std::vector<SpiceResult> &results,
+               std::vector<DelayValue> &out) {
+  std::map<std::pair<size_t, size_t>, WorstOverStates> points;
+  for (size_t i = 0; i < decks.size(); ++i) {
+    MeasureLog log = parseMeasureLog(results[i].output);
+    for (size_t g = 0; g < decks[i].points.size(); ++g) {
+      WorstOverStates &w = points[{decks[i].arc_index, decks[i].first + g}];
+      w.deck = &decks[i];
+      w.g = g;
+      std::vector<double> v = readRun(decks[i], results[i], log, g);
+      for (size_t t = 0; t < v.size(); ++t) w.worst[t] = std::max(w.worst[t], v[t]);
     }
-    for (size_t t = 0; t < worst.size(); ++t) out.push_back(delayValue(d, g, t, worst[t]));
   }
+  for (const auto &[key, w] : points)
+    for (size_t t = 0; t < w.worst.size(); ++t)
+      out.push_back(delayValue(*w.deck, w.g, t, w.worst[t]));
 }
 
-// Accepted time points of a run's transient ("No. of Data Rows"), or 0.
-long acceptedPoints(const std::string &output) {
+// The largest of a run's transients' accepted time points ("No. of Data
+// Rows", one per transient in order) over their quiet steps, or 0.
+double densestRun(const std::string &output, const std::vector<double> &quiet_steps) {
   const std::string key = "No. of Data Rows :";
-  size_t at = output.find(key);
-  return at == std::string::npos ? 0 : std::atol(output.c_str() + at + key.size());
+  double densest = 0.0;
+  size_t at = 0;
+  for (size_t k = 0; k < quiet_steps.size(); ++k) {
+    at = output.find(key, at);
+    if (at == std::string::npos) break;
+    at += key.size();
+    densest = std::max(densest, std::atol(output.c_str() + at) / quiet_steps[k]);
+  }
+  return densest;
 }
 
 // The corner a run measures `lib`'s `cells` at, resolved as the
@@ -700,13 +770,12 @@ void requireSameCorner(const Library &lib, const Corner &corner, const ArcDeck &
 
 // One run of a deck as the measurement lists it.
 DelayDeck deckRun(const ArcDeck &d, const SpiceResult &r) {
-  double density = acceptedPoints(r.output) / (d.quiet_steps * double(d.copies));
-  return {r.name, density, r.seconds, r.reused, d.window_scale};
+  return {r.name, densestRun(r.output, d.quiet_steps), r.seconds, r.reused, d.window_scale};
 }
 
 // Runs the decks and reads their values. A deck in which an output has not
 // settled runs again with its settle time doubled, at most
-// run.stretch_rounds times; readDeck throws if it still has not.
+// run.stretch_rounds times; readDecks throws if it still has not.
 DelayMeasurement runDecks(std::vector<ArcDeck> decks, const DelayRun &run,
                           const DeckSetting &setting) {
   NgspiceRunner runner(run.run_dir, ToolPaths::locate().spiceinit(), run.workers);
@@ -734,7 +803,7 @@ DelayMeasurement runDecks(std::vector<ArcDeck> decks, const DelayRun &run,
     }
     pending = std::move(again);
   }
-  for (size_t i = 0; i < decks.size(); ++i) readDeck(decks[i], results[i], m.values);
+  readDecks(decks, results, m.values);
   return m;
 }
 
@@ -774,11 +843,12 @@ DelayMeasurement measureDelays(const Library &lib, const DelayRun &run) {
   DeckSetting setting{tpl, tools, corner.corner, absolutePath(run.run_dir), netlist};
   DelayPoints points = run.points ? run.points : delayGridPoints();
   std::vector<ArcDeck> decks;
+  size_t arcs = 0;
   for (const Cell *c : cells)
     for (const ArcCheck &a : delayArcs(lib, corner.supplies, *c)) {
       if (run.one_state) requireOneState(a);
-      for (ArcDeck &d : arcDecks(a, points(lib, *c, *a.out, *a.arc), run.points_per_deck,
-                                 run.window_scale, setting)) {
+      for (ArcDeck &d : arcDecks(a, arcs++, points(lib, *c, *a.out, *a.arc),
+                                 run.points_per_deck, run.window_scale, setting)) {
         requireSameCorner(lib, corner.corner, d);
         decks.push_back(std::move(d));
       }

@@ -83,13 +83,13 @@ struct DelayRun {
   std::vector<std::string> cells;  // empty: every cell of the library
   DelayPoints points;              // empty: delayGridPoints()
   // Points of one arc per deck, a count: an arc with more points runs as
-  // several decks (each copy of the cell is one side state at one point).
-  // A deck's cost grows with the square of its copies (each copy's edges
-  // add time points, each time point solves every copy), and each deck
-  // loads the models (0.3 s): the off-grid playback of the kept tt library
-  // (12 arcs, 44 points each) took 408 ngspice seconds at 8 points per
-  // deck and 168 at 2; at 1 about as much as at 2.
-  size_t points_per_deck = 2;
+  // several decks (one per side state and at most this many points). A
+  // deck loads the models once (0.2 to 0.3 s) and runs its points one
+  // after another on one copy of the cell, each phase the slowest edge of
+  // the deck's points long: the off-grid playback of the kept tt library
+  // (12 arcs, 44 points each) took 48.7 ngspice seconds at 44 points per
+  // deck (13 decks, one stretched), 144 as decks of 2 copies.
+  size_t points_per_deck = 44;
   // Scale of the settle time after every edge. A deck in which an output
   // has not settled before a measured edge or by the end of its window runs
   // again with the scale doubled, at most `stretch_rounds` times (a slow
@@ -117,8 +117,8 @@ struct DelayValue {
   double tolerance = 0.0;
 };
 
-// One deck's run: its accepted time points per quiet step and copy (the
-// step budget of spice/StepCap.cc) and its ngspice seconds.
+// One deck's run: the largest of its transients' accepted time points per
+// quiet step (the step budget of spice/StepCap.cc) and its ngspice seconds.
 struct DelayDeck {
   std::string name;
   double density = 0.0;
