@@ -74,6 +74,13 @@ include file per section of
   file-by-file build is the README's build anyway, so the check costs the
   header test's ~2 s on top of it, where a unity build plus every file
   compiled alone would cost about as much as the file-by-file build.
+- **One name per type.** `scripts/check_types` (run by `scripts/test`)
+  fails when a class, struct or enum is defined twice at namespace scope
+  (outside an anonymous namespace) anywhere in `src/`, `app/` or
+  `tests/unit/`: two such definitions link silently and share one
+  template's code between two layouts (a timing path's stage and a
+  statistical path's stage, both `PathStage`, made `threshold` die of a
+  `bad_alloc`). Its ctest (`gate.check_types`) plants the duplicate.
 - **An empty `HOME` is enough**: OpenSTA runs with `-no_init` (no
   `~/.sta`), Magic with the kit's rc file (`-rcfile`), and `scripts/plot.py`
   with `MPLCONFIGDIR` under `out/`.
@@ -687,6 +694,7 @@ tests/unit/      GoogleTest (label `spice` for runs of ngspice or sta,
                  `outputs` for reads of the gate's outputs)
 tests/check_bounds_test.sh   the checker on crafted JSON (label `gate`)
 tests/check_includes_test.sh the include check on planted trees (`gate`)
+tests/check_types_test.sh    the type-name check on planted trees (`gate`)
 tests/coverage_unmet_test.sh UNMET.md's "Not built yet" against a real
                  coverage run, and its two failures (`gate`)
 tests/bounds_bite_test.py    every bound just past and just inside its
@@ -695,7 +703,9 @@ tests/gate_verdicts_test.sh  the gate's exit-code verdict and OpenSTA's
                  read check, one planted warning (`gate`)
 scripts/         setup, deps, test, gate (gate_verdicts.sh), extract, models, plot.py,
                  check_bounds.py with bounds.txt (every bound, the one
-                 source), check_includes, release
+                 source), check_includes, check_types, release,
+                 orfs_design (ORFS's gcd routed into build/orfs),
+                 gcd_library (the kept library of gcd's cells)
 UNMET.md         the one list: figures not yet met, and what is not built yet
 tests/cases/     test inputs the project writes
 reports/         short committed reports
