@@ -22,7 +22,8 @@ const char *kUsage =
     "  (median, 95th percentile, worst), report_power; our N worst setup and N worst\n"
     "  hold paths (default 2 each) timed again with the reference through the same\n"
     "  pins and replayed in ngspice (the kit's subcircuits, every net's SPEF RC, the\n"
-    "  other fanout as loads), path by path and stage by stage.";
+    "  other fanout as loads), path by path and stage by stage. Exit 3 when our worst\n"
+    "  replayed path is more than 5 % from ngspice (the figures are written).";
 
 }  // namespace
 
@@ -42,7 +43,7 @@ int cmdDesign(int argc, char **argv) {
   std::string md = designMarkdown(r);
   if (a.has("md")) writeFileAtomic(a.get("md"), md);
   std::printf("%s", md.c_str());
-  return 0;
+  return designWithinBound(r) ? 0 : kExitBoundMissed;
 }
 
 }  // namespace aproscal

@@ -115,6 +115,10 @@ void chooseStates(std::vector<TimedPath> &paths, const std::vector<Library> &lib
     }
 }
 
+bool designWithinBound(const DesignReport &r) {
+  return std::fabs(r.ours_path_worst_rel_err) <= kDesignPathBound;
+}
+
 double worstRelErr(const std::vector<DesignPathRow> &rows, bool ours) {
   double worst = 0.0;
   for (const DesignPathRow &p : rows) {

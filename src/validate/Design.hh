@@ -56,6 +56,15 @@ DesignReport designReport(const DesignOptions &opt);
 // ngspice runs the state the library is compared in. Empty otherwise.
 void chooseStates(std::vector<TimedPath> &paths, const std::vector<Library> &libs);
 
+// The bound on our worst replayed path (scripts/bounds.txt
+// design.ours_path_worst_rel_err; serves request, CI: at most 10 % over
+// whole timed paths, held to 5 %).
+constexpr double kDesignPathBound = 0.05;
+
+// Whether our worst replayed path lies within kDesignPathBound (true when
+// no path was replayed); pure.
+bool designWithinBound(const DesignReport &r);
+
 // The rows' worst relative errors (signed, the largest magnitude); pure.
 double worstRelErr(const std::vector<DesignPathRow> &rows, bool ours);
 

@@ -1,6 +1,7 @@
 // The choice of the side state each replayed stage runs in (chooseStates):
 // the conditional arc OpenSTA times the stage by, slowest for setup,
-// fastest for hold, read from our tables at the stage's slew and load.
+// fastest for hold, read from our tables at the stage's slew and load;
+// and the command's verdict on our worst replayed path.
 #include "validate/Design.hh"
 
 #include <gtest/gtest.h>
@@ -82,6 +83,20 @@ TEST(DesignStates, OneArcOrAnUnknownCellLeavesTheStateOpen) {
   chooseStates(paths, libs);
   EXPECT_EQ(paths[0].stages[0].when, "");
   EXPECT_EQ(paths[1].stages[0].when, "");
+}
+
+// The command's verdict on our worst path, just inside and just past the
+// bound on either side.
+TEST(DesignStates, TheVerdictBitesJustPastTheBoundOnEitherSide) {
+  DesignReport r;
+  for (double e : {0.999, -0.999}) {
+    r.ours_path_worst_rel_err = e * kDesignPathBound;
+    EXPECT_TRUE(designWithinBound(r)) << e;
+  }
+  for (double e : {1.001, -1.001}) {
+    r.ours_path_worst_rel_err = e * kDesignPathBound;
+    EXPECT_FALSE(designWithinBound(r)) << e;
+  }
 }
 
 }  // namespace
