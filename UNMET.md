@@ -5,8 +5,8 @@
 | validate_kit.offgrid_worst_rel_err | <= 0.05 | 0.1366 (isobufsrc_4 SLEEP->X cell_fall at 0.988 ns, 0.84 fF): OpenSTA's bilinear interpolation between the kit's 7x7 points (slews 2.3x, loads 2.7-3.7x apart); every grid point is exact, and the refined library (validate_r2, 13x13) meets 5 % (reports/validation_tt.md) | request, CI: worst error over points the fit never saw, at most 5% |
 | validate_ccs.offgrid_worst_rel_err | <= 0.05 | 0.1078 (the same point, isobufsrc_4 SLEEP->X cell_fall at 0.988 ns, 0.84 fF, the geometric midpoint of the kit's 0.651 and 1.5 ns slews): the kit-grid CCS library's bilinear interpolation, as in the row above; the refined CCS library (13x13, reports/ccs_tt.md) has 3.67 % under ccs_ceff | request, CI: worst error over points the fit never saw, at most 5% |
 | beat_ss_n40C_1v28.worst_rel_err | <= 0.05 | 0.1053 (the swapped clkinvkapwr_4 at ss, -40 C, 1.28 V; the beat misses 5 % at the four ss corners at -40 C and 1.28-1.44 V, 7.7-10.5 %, on the swapped clkinvkapwr_4 and _8 only, and holds at the other 16): the DUT's driver is modelled within 0.1 ps, the DUT's own rise is 9.3 % fast in the CCS receiver model (its input edge, clkinvkapwr_1 into its Miller-loaded 7.3 fF, has a shape the library's driver waveform lacks); the kit grid's interpolation is 2.5 pp of it (+8.01 % on the refined grid) (reports/corners.md) | request, Acceptance: the worst error is at most 5% for method 5 (at the Next release's ss and ff corners) |
-| validate_ss.offgrid_worst_rel_err | <= 0.05 | 0.1140 (isobufsrc_4 SLEEP->X cell_fall at 2.979 ns, 0.894 fF): the kit-grid CCS library at ss_100C_1v60, whose slews run to 5 ns (2.8x apart), read by OpenSTA's bilinear interpolation between grid points, as the tt kit-grid row above; a refined library at this corner has not been run | request, CI: worst error over points the fit never saw, at most 5% |
-| validate_ff.offgrid_worst_rel_err | <= 0.05 | 0.2533 (clkinvkapwr_4 A->Y cell_fall at 0.988 ns, 12.07 fF, between the kit's 0.651 and 1.5 ns slews): the kit-grid CCS library at ff_n40C_1v95, interpolated between grid points as the tt kit-grid row above; the ff cell_fall bends more between those slews; a refined library at this corner has not been run | request, CI: worst error over points the fit never saw, at most 5% |
+| validate_ss.offgrid_worst_rel_err | <= 0.05 | 0.1139 (isobufsrc_4 SLEEP->X cell_fall at 2.979 ns, 0.894 fF): the kit-grid CCS library at ss_100C_1v60, whose slews run to 5 ns (2.8x apart), read by OpenSTA's bilinear interpolation between grid points, as the tt kit-grid row above; a refined library at this corner has not been run | request, CI: worst error over points the fit never saw, at most 5% |
+| validate_ff.offgrid_worst_rel_err | <= 0.05 | 0.2531 (clkinvkapwr_4 A->Y cell_fall at 0.988 ns, 12.07 fF, between the kit's 0.651 and 1.5 ns slews): the kit-grid CCS library at ff_n40C_1v95, interpolated between grid points as the tt kit-grid row above; the ff cell_fall bends more between those slews; a refined library at this corner has not been run | request, CI: worst error over points the fit never saw, at most 5% |
 | validate_ss.path_worst_rel_err | <= 0.05 | 0.0517 (chain_all in rise -> u8 D->Q -> out fall: OpenSTA 1.570 ns max against 1.493 ns in ngspice): the same path is the worst at tt (3.66 %); at ss_100C_1v60 the kit-grid library's slews run to 5 ns; not yet split into stages by measurement; within the request's 10 % for whole paths | request, CI: 10% over whole timed paths; held to the tt CCS library's 5% |
 | design.ours_path_worst_rel_err | abs <= 0.05 | -0.0727 (gcd's worst hold path, dpath.a_reg.out[14] CLK -> dpath.b_reg.out[14] D: OpenSTA 372.2 ps with our library, ngspice 401.4 ps; the setup paths are within 1.5 %, 40 paths in reports/gcd_tt.md): a stage's delay depends on the shape of its input waveform, which NLDM reduces to a ramp of the same 20-80 % slew. Measured on the stage furthest off, mux2_4 A0->X into 3.43 fF: a ramp of OpenSTA's 113.6 ps slew gives 136.8 ps (our table: 136.4), the waveform the edfxtp_1 Q drives through its SPEF net gives 152.7 ps; buf_2 into an output port: ramp 96.3 ps (table 95.9), in situ 78.9 ps. Short hold paths (400 ps, 2-3 stages) carry it at full weight | request, CI: against direct transistor-level runs, at most 10% over whole timed paths (held to 5 %) |
 

@@ -12,7 +12,7 @@ end-to-end gate.
 | `aproscal__tt_025C_1v80_edfxtp_1.lib` | `aproscal characterize --cells sky130_fd_sc_hd__edfxtp_1 --out /tmp/edff_fix` (with its timing checks: D's with DE high, DE's own searched for both D levels and written as the larger, as are the pulse widths; about 20 kB; the run's `characterize.json`, not kept, lists both values of each, `enable_checks` and `pulse_widths`, whose smaller ones `IndependentCheckTest` plants as `kOneValue`) | the independent checks (`IndependentDelayTest`, `IndependentPinCapTest`, `IndependentPowerTest`, `IndependentLeakageTest`, `IndependentCheckTest`: the values each compares, and the values they find off, each traced to the characterization, in their `kLibraryMisses`) |
 | `aproscal__tt_025C_1v80_ccs_small.lib` | `aproscal characterize --corner tt_025C_1v80 --ccs --no-checks --cells lpflow_inputiso0p_1` (one cell: a CCS arc is about 108 kB; two arcs of both senses with a side input, both driver waveforms) | `IndependentCcsTest` |
 | `design_timing_gcd_kit.txt` | OpenSTA's output of `tcl/design_timing.tcl` on `tests/fixtures/gcd` with the kit's tt library, 3 worst paths | `DesignTimingTest` |
-| `aproscal__tt_025C_1v80_gcd.lib.gz` | `scripts/gcd_library`: every cell type of ORFS's routed gcd (`tests/fixtures/gcd/cells.txt`, 66) characterized at tt on the kit's grid with their timing checks, gzipped (3 MB of Liberty) | the gate's `design` step (gcd timed with our library alone) and `coverage` |
+| `aproscal__tt_025C_1v80_gcd.lib.xz` | `scripts/gcd_library`: every cell type of ORFS's routed gcd (`tests/fixtures/gcd/cells.txt`, 66) characterized at tt on the kit's grid with their timing checks, xz-compressed (3 MB of Liberty, 420 kB) | the gate's `design` step (gcd timed with our library alone) and `coverage` |
 | `beat_tt.json` | `aproscal beat --lib out/tt_ccs/aproscal__tt_025C_1v80_ccs.lib --json out/beat.json` as the gate runs it (every DUT of the set) | `BeatGate` when `APROSCAL_GATE_OUT` is not set |
 | `small.lib`, `ccs_small.lib`, `malformed_*.lib` | hand-written Liberty for the reader's tests | `LibertyTest`, `WireRcTest` |
 | `coverage_kinds.lib` | hand-written Liberty: one cell of each kind the engine takes or refuses (an inverter and constant outputs, taken; a buffer whose sense disagrees with its function; an input pin of a cell without timing that has no input-power table to give its slew; a tri-state, a clock gate, a scan flop, a flop and a latch with clear, an enable flop), the kit's cell and pin names with made-up tables | `CoverageTest` |
